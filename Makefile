@@ -1,0 +1,36 @@
+# x8 DQ data slice
+
+PYTHON ?= python3
+CORNER ?= tt
+STAMP := build/.setup
+
+.PHONY: setup lane test signoff lane-corners divider clean
+
+$(STAMP): requirements.txt
+	@echo "setup: Python packages"
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in ngspice iverilog vvp signoff; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is missing"; exit 1; }; done
+	@test -f "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || \
+	  { echo "setup: ASAP7 models are missing under PDK_ROOT"; exit 1; }
+	@mkdir -p build && touch $@
+
+setup: $(STAMP)
+
+lane: $(STAMP)
+	$(PYTHON) -m dqslice.lane --corner $(CORNER)
+
+lane-corners: $(STAMP)
+	for corner in tt ss ff; do $(PYTHON) -m dqslice.lane --corner $$corner || exit 1; done
+
+divider: $(STAMP)
+	$(PYTHON) -m dqslice.lane --corner $(CORNER) --divider-check
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(STAMP)
+	signoff run signoff/lane.toml
+
+clean:
+	rm -rf build

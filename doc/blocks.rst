@@ -1,0 +1,71 @@
+Blocks of the transistor lane
+=============================
+
+Every block is one hand-written SPICE subcircuit in ``circuits/NAME.sp``, named as the file.
+The file begins with a short title comment, then the ``.subckt`` line with exactly the ports
+below, in this order. Supply ports always come last.
+
+Ports
+-----
+
+=============  ==========================================================================  =====================
+block          ports, in order                                                             supplies
+=============  ==========================================================================  =====================
+qclk_buf       ck_in0 ck_in1 ck_in2 ck_in3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3             vdd vss
+ser4           d0 d1 d2 d3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 dout                        vdd vss
+leg_pu         din code0 code1 code2 code3 code4 code5 code6 pad                           vdd vddq vss
+leg_pd         din code0 code1 code2 code3 code4 code5 code6 pad                           vdd vss
+lvstl_drv      dout oe pu0 .. pu6 pd0 .. pd6 pad                                           vdd vddq vss
+odt            en pd0 .. pd6 pad                                                           vdd vss
+sampler        in ref clk q qb                                                             vdd vss
+vref_dac       code0 .. code6 vref                                                         vdd vddq vss
+dqs_rx         rdqs_t rdqs_c rd_en clk                                                     vdd vss
+dly_coarse     clk_in csel0 csel1 csel2 csel3 clk_out                                      vdd vss
+dly_fine       clk_in fsel0 fsel1 fsel2 fsel3 clk_out                                      vdd vss
+dqs_buf        clk_in clk_e clk_o                                                          vdd vss
+retimer        q_e q_o clk_e clk_o rd_en rdata0 rdata1 rdata2 rdata3 rclk                  vdd vss
+=============  ==========================================================================  =====================
+
+Codes are binary with bit 0 the least significant. Every code, enable and select is a static
+CMOS level (0 or vdd) from the logic.
+
+Timing
+------
+
+The unit interval is 125 ps (8 Gb/s). The four quarter-rate phases ``ck_in0`` to ``ck_in3``
+run at 2 GHz with 50 % duty, ``ck_inK`` rising 125 ps x K after ``ck_in0``. The serialiser sends
+``d0`` first and ``d3`` last in each 500 ps nibble.
+
+The read strobe runs at 4 GHz, edge-aligned with the read data. ``sampler`` decides on the
+rising edge of its ``clk``. The even sampler takes ``clk_e`` and the odd sampler ``clk_o``,
+and ``clk_o`` is the complement of ``clk_e``. The retimer's ``rdata0`` is the first bit in time
+of each nibble (even, odd, even, odd) and the nibble is stable around the rising edge of
+``rclk``, which is the delayed strobe divided by two. ``rd_en`` low holds the divider in reset.
+
+The strobe delay code is n = 16 x coarse + fine, so ``csel`` is the high nibble and ``fsel``
+the low nibble of n.
+
+Devices, passives and wires
+---------------------------
+
+Transistors are the kit's ``nmos_rvt`` and ``pmos_rvt`` (lvt and slvt where a reason is
+given), with instance names starting with ``N``. Every device carries its junction
+estimate: ``adej`` and ``asej`` of 1.0e-15 m2 per fin and ``pdej`` and ``psej`` of 1.3e-7 m
+per fin, times ``nfin`` (and ``nf``).
+
+Resistors and capacitors are ideal elements whose values are multiplied by ``res_scale`` or
+``cap_scale``. Every net inside a block carries 0.15 fF x ``cap_scale`` x ``wire_scale`` to
+``vss``. Nets between blocks carry 0.20 fF per um at these lengths, placed by the lane deck:
+
+=====================================================  ========
+net                                                    length
+=====================================================  ========
+strobe spine, dqs_buf to the farthest sampler          120 um
+qclk phase, clock spine to ser4                        50 um
+pad to driver, odt and samplers                        25 um
+vref_dac to samplers                                   15 um
+retimer to the logic edge, each bit                    40 um
+=====================================================  ========
+
+The corner header sets ``vdd``, ``vddq``, ``res_scale``, ``cap_scale``, ``zq_ref_ohm`` and the
+temperature. The project's own decks add ``wire_scale`` (1, or 2 in the doubled-wire run).

@@ -1,0 +1,1 @@
+"""x8 DQ data slice: lane scripts, measurements and link model."""

@@ -1,0 +1,620 @@
+"""Transistor lane run"""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import channel, logic, measure, spice, stimulus
+
+UI = 125.0
+QCLK_PERIOD = 500.0
+STROBE_PERIOD = 250.0
+BITS_PER_BURST = 128
+SOURCE_EDGE = stimulus.edge_full_ps(20.0)
+DRAM_EDGE = stimulus.edge_full_ps(25.0)
+WIRE_FF_PER_UM = 0.20
+
+SUPPLY_RAMP = 200.0
+SUPPLY_NODES = [
+    ("bench", "vdd_bench", "vdd"), ("tx", "vdd_tx", "vdd"), ("drv", "vdd_drv", "vdd"),
+    ("drvq", "vddq_drv", "vddq"), ("odt", "vdd_odt", "vdd"), ("odts", "vdd_odts", "vdd"),
+    ("stb", "vdd_stb", "vdd"), ("rx", "vdd_rx", "vdd"), ("refd", "vdd_ref", "vdd"),
+    ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"), ("dummy", "vdd_dummy", "vdd"),
+]
+
+# blocks placed by the deck above the leaf cells
+PARENTS = ["lvstl_drv", "odt"]
+
+
+@dataclass
+class Timeline:
+    """Event times of one lane run, in ps."""
+
+    lead_nibbles: int = 4
+    write_nibbles: int = BITS_PER_BURST // 4
+    tail_nibbles: int = 2
+    nibble_launch: float = 250.0
+    turnaround: float = 1000.0
+    static_preamble: float = 1000.0
+    toggle_cycles: int = 2
+    postamble: float = 500.0
+    settle: float = 500.0
+
+    @property
+    def write_start(self):
+        return self.nibble_launch + self.lead_nibbles * QCLK_PERIOD
+
+    @property
+    def write_end(self):
+        return self.write_start + (self.write_nibbles + self.tail_nibbles) * QCLK_PERIOD
+
+    @property
+    def oe_fall(self):
+        return self.write_end + 250.0
+
+    @property
+    def odt_rise(self):
+        return self.oe_fall + 250.0
+
+    @property
+    def preamble_start(self):
+        return self.write_end + self.turnaround
+
+    @property
+    def rd_en_rise(self):
+        return self.preamble_start + self.static_preamble / 2
+
+    @property
+    def toggle_start(self):
+        return self.preamble_start + self.static_preamble
+
+    @property
+    def read_start(self):
+        return self.toggle_start + self.toggle_cycles * STROBE_PERIOD
+
+    @property
+    def read_end(self):
+        return self.read_start + BITS_PER_BURST * UI
+
+    @property
+    def rd_en_fall(self):
+        return self.read_end + self.postamble
+
+    @property
+    def stop(self):
+        return self.rd_en_fall + self.settle
+
+
+@dataclass
+class Codes:
+    pu: int
+    pd: int
+    vref: int
+    delay: int
+    source: dict = field(default_factory=dict)
+
+
+def bits_of(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def wire(name, node, length_um):
+    return f"C{name} {node} 0 {{{WIRE_FF_PER_UM * length_um:.4g}f*cap_scale*wire_scale}}"
+
+
+def static_code(prefix, value, width, supply="vdd_bench"):
+    """Code bits as static logic levels through 50 ohm."""
+    lines = []
+    for k, bit in enumerate(bits_of(value, width)):
+        level = "vdd" if bit else "0"
+        lines.append(f"V{prefix}{k}_src {prefix}{k}_src 0 {{{level}}}")
+        lines.append(f"R{prefix}{k} {prefix}{k}_src {prefix}{k} 50")
+    return lines
+
+
+def source(name, node, pwl):
+    """A bench source through 50 ohm."""
+    return [stimulus.wrap(f"V{name} {node}_src 0 {pwl}"), f"R{name} {node}_src {node} 50"]
+
+
+def prbs7_bits(count, start_state=0x7F, skip=0):
+    """Plain PRBS7 (x^7 + x^6 + 1) for the aggressors."""
+    state = start_state
+    out = []
+    for _ in range(count + skip):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        out.append(bit)
+    return out[skip:]
+
+
+
+def header_params(text):
+    """The .param values of a corner header."""
+    params = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.lower().startswith(".param"):
+            for item in line.split()[1:]:
+                key, _, value = item.partition("=")
+                params[key.lower()] = float(value)
+        elif line.lower().startswith(".temp"):
+            params["temp"] = float(line.split()[1])
+    for key in ("vdd", "vddq", "res_scale", "cap_scale"):
+        if key not in params:
+            raise ValueError(f"corner header has no {key}")
+    return params
+
+
+@dataclass
+class Stimulus:
+    """Bits and nibbles of one run."""
+
+    nibbles: list            # write nibbles, d0 first, one per qclk period
+    read_bits: list          # bits the bench DRAM returns
+    aggressor1: list
+    aggressor2: list
+
+
+@dataclass
+class Options:
+    wire_scale: float = 1.0
+    divider_state: int | None = None   # force the retimer's divider through .ic
+    ser4_latency: float = 560.0        # nibble launch to first bit at dout
+    divider_nodes: tuple = ("xret.div_e", "xret.div_o")
+    sample_after: float = 60.0         # rclk rising edge to the logic's capture, ps
+    alignment: tuple | None = None     # (slip, word offset) to hold instead of searching
+    write: bool = True
+
+
+class Deck:
+    def __init__(self, params, timeline, stim, codes, options):
+        self.p = params
+        self.t = timeline
+        self.stim = stim
+        self.codes = codes
+        self.options = options
+        self.lines = []
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def source(self, name, node, pwl, ohms=50):
+        self.add(stimulus.wrap(f"Vs_{name} {node}_src 0 {pwl}"),
+                 f"Rs_{name} {node}_src {node} {ohms}")
+
+    def level(self, name, node, times, levels, high):
+        pwl = stimulus.pwl_levels(np.array(times, dtype=float), levels, SOURCE_EDGE, 0.0, high,
+                                  self.t.stop)
+        self.source(name, node, pwl)
+
+    def code(self, prefix, value, width):
+        for k, bit in enumerate(bits_of(value, width)):
+            self.add(f"V{prefix}{k}_src {prefix}{k}_src 0 {self.p['vdd'] if bit else 0}",
+                     f"R{prefix}{k} {prefix}{k}_src {prefix}{k} 50")
+
+    def supplies(self):
+        # ramp every supply from 0 V and start the transient from rest (uic), because the
+        # latches and samplers of the lane give no operating point to start from
+        self.add("", "* supplies, one source a group for the energy terms")
+        for name, node, value in SUPPLY_NODES:
+            self.add(f"V{name} {node} 0 PWL(0 0 {SUPPLY_RAMP:.0f}p {{{value}}})")
+
+    def transmit(self):
+        vdd, t = self.p["vdd"], self.t
+        self.add("", "* quarter-rate phases from the bench")
+        for k in range(4):
+            pwl = stimulus.clock_pwl(QCLK_PERIOD / 2 + k * UI, QCLK_PERIOD, SOURCE_EDGE, 0.0, vdd,
+                                     t.stop)
+            self.source(f"ck{k}", f"ck_in{k}", pwl)
+        self.add("Xqclk ck_in0 ck_in1 ck_in2 ck_in3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 "
+                 "vdd_tx 0 qclk_buf")
+        for k in range(4):
+            self.add(wire(f"wck{k}", f"ck{k}", 50), wire(f"wckb{k}", f"ckb{k}", 50))
+
+        self.add("", "* write nibbles from the gearbox")
+        launch = [t.nibble_launch + QCLK_PERIOD * n for n in range(len(self.stim.nibbles))]
+        for bit in range(4):
+            times = [0.0] + launch + [launch[-1] + QCLK_PERIOD]
+            levels = [0] + [(nibble >> bit) & 1 for nibble in self.stim.nibbles] + [0]
+            self.level(f"d{bit}", f"d{bit}", times, levels, vdd)
+        self.add("Xser d0 d1 d2 d3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 dout vdd_tx 0 ser4")
+
+        self.add("", "* driver, off after the write")
+        self.level("oe", "oe", [0.0, t.oe_fall], [1 if self.options.write else 0, 0], vdd)
+        self.code("pu", self.codes.pu, 7)
+        self.code("pd", self.codes.pd, 7)
+        pu = " ".join(f"pu{k}" for k in range(7))
+        pd = " ".join(f"pd{k}" for k in range(7))
+        self.add(f"Xdrv dout oe {pu} {pd} dq_pad vdd_drv vddq_drv 0 lvstl_drv")
+
+    def termination(self):
+        vdd, t = self.p["vdd"], self.t
+        pd = " ".join(f"pd{k}" for k in range(7))
+        self.add("", "* terminations, on for the read")
+        self.level("odt", "odt_en", [0.0, t.odt_rise], [0, 1], vdd)
+        for name, pad in (("dq", "dq_pad"), ("rdqs_t", "rdqs_t_pad"), ("rdqs_c", "rdqs_c_pad")):
+            supply = "vdd_odt" if name == "dq" else "vdd_odts"
+            self.add(f"Vsense_{name} {pad} {name}_odt 0",
+                     f"Xodt_{name} odt_en {pd} {name}_odt {supply} 0 odt")
+
+    def receiver(self):
+        self.add("", "* pad wiring and samplers")
+        self.add(wire("wpad", "dq_pad", 25), wire("wvref", "vref", 15))
+        self.code("vc", self.codes.vref, 7)
+        vc = " ".join(f"vc{k}" for k in range(7))
+        self.add(f"Xvref {vc} vref vdd_ref vddq_ref 0 vref_dac",
+                 "Xsample_e dq_pad vref clk_e q_e qb_e vdd_rx 0 sampler",
+                 "Xsample_o dq_pad vref clk_o q_o qb_o vdd_rx 0 sampler")
+
+        self.add("", "* clock inputs of the byte's other fourteen samplers")
+        self.add("Vdummy_ref dummy_ref_src 0 {vddq/4}", "Rdummy_ref dummy_ref_src dummy_ref 1k")
+        for k in range(7):
+            for phase in ("e", "o"):
+                self.add(f"Xdummy_{phase}{k} 0 dummy_ref clk_{phase} dq_{phase}{k} dqb_{phase}{k} "
+                         "vdd_dummy 0 sampler")
+
+    def strobe(self):
+        vdd, t = self.p["vdd"], self.t
+        self.add("", "* strobe path")
+        self.level("rd_en", "rd_en", [0.0, t.rd_en_rise, t.rd_en_fall], [0, 1, 0], vdd)
+        self.add(wire("wrdqs_t", "rdqs_t_pad", 25), wire("wrdqs_c", "rdqs_c_pad", 25))
+        self.add("Xrx rdqs_t_pad rdqs_c_pad rd_en dqs_clk vdd_stb 0 dqs_rx")
+        coarse, fine = divmod(self.codes.delay, 16)
+        self.code("cs", coarse, 4)
+        self.code("fs", fine, 4)
+        self.add("Xcoarse dqs_clk cs0 cs1 cs2 cs3 dly_coarse vdd_stb 0 dly_coarse",
+                 "Xfine dly_coarse fs0 fs1 fs2 fs3 dly_fine vdd_stb 0 dly_fine",
+                 "Xbuf dly_fine clk_e clk_o vdd_stb 0 dqs_buf",
+                 wire("wspine_e", "clk_e", 120), wire("wspine_o", "clk_o", 120))
+
+    def retimer(self):
+        self.add("", "* retimer and the logic edge")
+        self.add("Xret q_e q_o clk_e clk_o rd_en rdata0 rdata1 rdata2 rdata3 rclk vdd_ret 0 retimer")
+        for node in ("rdata0", "rdata1", "rdata2", "rdata3", "rclk"):
+            self.add(wire(f"w{node}", node, 40), f"Cflop_{node} {node} 0 2f")
+
+    def bench(self):
+        vddq, t = self.p["vddq"], self.t
+        self.add("", "* channel, pads and bench DRAM, nominal at every corner")
+        self.add(".include channel.spice",
+                 "Xchannel ag1_c dq_pad ag2_c ag1_d dram_pad ag2_d channel",
+                 "Xchannel_t rdqs_t_pad rdqs_t_dram channel_single",
+                 "Xchannel_c rdqs_c_pad rdqs_c_dram channel_single")
+        for pad in ("dq_pad", "dram_pad", "ag1_c", "ag1_d", "ag2_c", "ag2_d", "rdqs_t_pad",
+                    "rdqs_t_dram", "rdqs_c_pad", "rdqs_c_dram"):
+            self.add(f"Cpad_{pad} {pad} 0 200f")
+
+        # DRAM data: terminate the write, then drive the read burst
+        dram = stimulus.pwl_bits(self.stim.read_bits, t.read_start, UI, DRAM_EDGE, 0.0, vddq,
+                                 t.stop)
+        self.source("dram", "dram_pad", dram, ohms=40)
+
+        # strobe: static preamble, two toggles, burst, postamble
+        for name in ("t", "c"):
+            times, levels = strobe_levels(t, complement=(name == "c"))
+            pwl = stimulus.pwl_levels(np.array(times), levels, DRAM_EDGE, 0.0, vddq, t.stop)
+            self.source(f"rdqs_{name}", f"rdqs_{name}_dram", pwl, ohms=40)
+
+        # aggressors: driven from the near end on the write, the far end on the read
+        for index, bits in ((1, self.stim.aggressor1), (2, self.stim.aggressor2)):
+            write_bits = bits[:len(self.stim.nibbles) * 4]
+            start = t.nibble_launch + self.options.ser4_latency
+            near = stimulus.pwl_bits(write_bits, start, UI, DRAM_EDGE, 0.0, vddq, t.stop)
+            far = stimulus.pwl_bits(bits[:BITS_PER_BURST], t.read_start, UI, DRAM_EDGE, 0.0, vddq,
+                                    t.stop)
+            self.source(f"ag{index}c", f"ag{index}_c", near, ohms=40)
+            self.source(f"ag{index}d", f"ag{index}_d", far, ohms=40)
+
+    def control(self, saves, data_file):
+        t = self.t
+        ics = ""
+        if self.options.divider_state is not None:
+            if not self.options.divider_nodes:
+                raise ValueError("no divider nodes to set")
+            values = []
+            for index, node in enumerate(self.options.divider_nodes):
+                high = (self.options.divider_state >> index) & 1
+                values.append(f"v({node})={self.p['vdd'] if high else 0}")
+            ics = ".ic " + " ".join(values)
+        self.add("", ics, f".tran 1p {t.stop:.0f}p 0 1p uic",
+                 ".control",
+                 "save " + " ".join(saves),
+                 "run",
+                 "set wr_vecnames",
+                 "set wr_singlescale",
+                 f"wrdata {data_file} " + " ".join(saves),
+                 ".endc",
+                 ".end")
+
+    def text(self, saves, data_file):
+        self.lines = ["dq lane", ".include header.spice", ".include cells.spice",
+                      ".include parents.spice", f".param wire_scale={self.options.wire_scale}"]
+        self.supplies()
+        self.transmit()
+        self.termination()
+        self.receiver()
+        self.strobe()
+        self.retimer()
+        self.bench()
+        self.control(saves, data_file)
+        return "\n".join(self.lines) + "\n"
+
+
+
+def strobe_levels(t, complement=False):
+    """Read strobe from the bench DRAM: idle at 0 V, static preamble, toggles, postamble.
+
+    The true pad rises at toggle_start and at every second UI after, so the read data,
+    which starts at read_start, is edge-aligned with it.
+    """
+    times, levels = [0.0], [0]
+    if complement:
+        times.append(t.preamble_start)
+        levels.append(1)
+    edge = t.toggle_start
+    high = True
+    while edge < t.read_end + STROBE_PERIOD / 2:
+        times.append(edge - DRAM_EDGE / 2)
+        levels.append(int(high != complement))
+        high = not high
+        edge += STROBE_PERIOD / 2
+    if levels[-1] != int(complement):
+        times.append(edge - DRAM_EDGE / 2)
+        levels.append(int(complement))
+    if complement:
+        times.append(t.rd_en_fall)
+        levels.append(0)
+    return times, levels
+
+
+# Run and measure
+
+SUPPLIES = {
+    # term: (source, supply parameter)
+    "write": [("vtx", "vdd"), ("vdrv", "vdd"), ("vdrvq", "vddq")],
+    "dq_termination": [("vodt", "vdd")],
+    "rdqs_termination": [("vodts", "vdd")],
+    "strobe": [("vstb", "vdd")],
+    "rest": [("vrx", "vdd"), ("vrefd", "vdd"), ("vrefq", "vddq"), ("vret", "vdd")],
+}
+SENSES = {"dq_termination": ["dq"], "rdqs_termination": ["rdqs_t", "rdqs_c"]}
+PADS = {"dq": "dq_pad", "rdqs_t": "rdqs_t_pad", "rdqs_c": "rdqs_c_pad"}
+
+
+def saved_vectors():
+    vectors = ["v(dq_pad)", "v(dram_pad)", "v(rclk)", "v(clk_e)", "v(rdqs_t_pad)",
+               "v(rdqs_c_pad)"] + [f"v(rdata{k})" for k in range(4)]
+    vectors += [f"i({name})" for sources in SUPPLIES.values() for name, _ in sources]
+    vectors += [f"i(vsense_{name})" for names in SENSES.values() for name in names]
+    return vectors
+
+
+def parents_text():
+    return "".join((spice.CIRCUITS / f"{name}.sp").read_text() + "\n" for name in PARENTS)
+
+
+def write_check(waves, stim, timeline, sent_words, latency_guess):
+    """Write burst sampled at the bench DRAM pad at its best phase, word to word."""
+    bits = [(word >> k) & 1 for word in sent_words for k in range(16)]
+    time, pad = waves["time"], waves["v(dram_pad)"]
+    first = timeline.write_start * 1e-12
+    start = measure.find_start(time, pad, bits, first, first + latency_guess, step=1e-12)
+    eye = measure.fold_eye(time, pad, start, bits)
+    centres = start + (np.arange(len(bits)) + eye.phase_ui) * measure.UI
+    decided = measure.decide(measure.sample(time, pad, centres), eye.level)
+    words = [int(sum(int(b) << k for k, b in enumerate(decided[16 * w:16 * w + 16])))
+             for w in range(len(sent_words))]
+    errors, count = measure.word_errors(sent_words, words)
+    return errors, count, eye, start
+
+
+def read_nibbles(waves, timeline, vdd, sample_after):
+    """Nibbles at the logic edge, taken sample_after each rising edge of rclk."""
+    time = waves["time"]
+    edges = measure.rising_edges(time, waves["v(rclk)"], vdd / 2,
+                                 after=timeline.rd_en_rise * 1e-12)
+    edges = edges[edges + sample_after < time[-1]]
+    nibbles = []
+    for edge in edges:
+        bits = [int(measure.sample(time, waves[f"v(rdata{k})"], [edge + sample_after])[0] > vdd / 2)
+                for k in range(4)]
+        nibbles.append(sum(bit << k for k, bit in enumerate(bits)))
+    return nibbles
+
+
+def energy_terms(waves, params, begin, end):
+    time = waves["time"]
+    terms = {}
+    for term, sources in SUPPLIES.items():
+        total = 0.0
+        for name, supply in sources:
+            voltage = np.full(time.shape, params[supply])
+            total += measure.supply_energy(time, voltage, -waves[f"i({name})"], begin, end)
+        for name in SENSES.get(term, []):
+            total += measure.supply_energy(time, waves[f"v({PADS[name]})"],
+                                           waves[f"i(vsense_{name})"], begin, end)
+        terms[term] = total
+    return terms
+
+
+def read_delay_target(delays):
+    """Delay code whose strobe delay puts the sampling edge nearest the middle of a UI.
+
+    delays maps code to the delay in ps from the RDQS pad crossing to clk_e. The data is
+    edge-aligned with the strobe at the pads, so the eye centre lies half a UI after
+    each strobe edge, modulo the UI.
+    """
+    if not delays:
+        raise ValueError("no strobe delays measured")
+    scored = []
+    for code, delay in delays.items():
+        if not np.isfinite(delay):
+            raise ValueError(f"strobe delay at code {code} is not finite")
+        offset = (delay - UI / 2) % UI
+        scored.append((min(offset, UI - offset), code))
+    return min(scored)[1]
+
+
+def interpolate_delays(measured):
+    """Delay at every code, linear between the measured ones."""
+    codes = sorted(measured)
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != 255:
+        raise ValueError("interpolation needs codes 0 and 255 and at least two in all")
+    values = [measured[code] for code in codes]
+    return {code: float(np.interp(code, codes, values)) for code in range(256)}
+
+
+def run(header_text, cells_text, folder, options=None, timeline=None, codes=None, log=print):
+    """One lane run at the corner of header_text; returns its figures."""
+    options = options or Options()
+    timeline = timeline or Timeline()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = header_params(header_text)
+
+    # find the codes on the transistor blocks
+    if codes is None:
+        from . import strobe, zqsearch
+
+        log("lane: driver and termination code search")
+        zq = zqsearch.search(header_text, cells_text, folder / "zq")
+        log(f"lane: pu_code {zq.pu_code}, pd_code {zq.pd_code}")
+        log("lane: strobe delay search")
+        coarse = strobe.delays(header_text, cells_text, list(range(0, 256, 16)) + [255],
+                               folder / "strobe")
+        delays = interpolate_delays(coarse)
+        delay_code = read_delay_target(delays)
+        vref_code = round((0.25 - 0.1) / 0.3 * 127)
+        codes = Codes(zq.pu_code, zq.pd_code, vref_code, delay_code,
+                      {"pullup_ohm": zq.pullup_ohm, "pulldown_ohm": zq.pulldown_ohm,
+                       "odt_ohm": zq.odt_ohm, "strobe_delay_ps": delays[delay_code],
+                       "strobe_range_ps": delays[255] - delays[0]})
+        log(f"lane: delay code {delay_code} ({delays[delay_code]:.1f} ps), vref code {vref_code}")
+
+    # write burst from the logic
+    log("lane: PRBS7 words and nibbles from the logic")
+    burst = logic.write_burst(words=BITS_PER_BURST // 16)
+    nibbles = [0] * timeline.lead_nibbles + list(burst.nibbles) + [0] * timeline.tail_nibbles
+    sent_bits = [(word >> k) & 1 for word in burst.words for k in range(16)]
+    stim = Stimulus(nibbles=nibbles, read_bits=sent_bits,
+                    aggressor1=prbs7_bits(len(nibbles) * 4, skip=37),
+                    aggressor2=prbs7_bits(len(nibbles) * 4, skip=81))
+
+    # build and run the deck
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells_text)
+    (folder / "parents.spice").write_text(parents_text())
+    (folder / "channel.spice").write_text(channel.netlist())
+    vectors = saved_vectors()
+    deck = Deck(params, timeline, stim, codes, options).text(vectors, "lane.dat")
+    log(f"lane: transient of {timeline.stop / 1000:.1f} ns")
+    before = _child_cpu()
+    spice.run(deck, folder, name="lane")
+    cpu = _child_cpu() - before
+    waves = measure.read_wrdata(folder / "lane.dat", vectors)
+
+    # write: sampled at the DRAM pad
+    figures = {}
+    write_errors, write_bits, write_eye, _ = write_check(
+        waves, stim, timeline, burst.words, (options.ser4_latency + 1500) * 1e-12)
+    figures["write_errors"] = write_errors
+    figures["write_eye_height_mv"] = write_eye.height * 1e3
+
+    # read: nibbles through the logic, word to word
+    nibbles = read_nibbles(waves, timeline, params["vdd"], options.sample_after * 1e-12)
+    if options.alignment is None:
+        alignment = logic.find_slip(nibbles, burst.words)
+    else:
+        # a fixed alignment shows that the read lands the same way every time
+        slip, offset = options.alignment
+        result = logic.read_check(nibbles, slip, burst.words, offset)
+        alignment = logic.Alignment(slip, offset, result.errors, result.bits)
+    figures["read_errors"] = alignment.errors
+    figures["read_slip"] = alignment.slip
+    figures["read_word_offset"] = alignment.offset
+    figures["prbs_errors"] = write_errors + alignment.errors
+    figures["prbs_bits"] = write_bits + alignment.bits
+
+    # read eye at the receiver pad
+    read_start = measure.find_start(waves["time"], waves["v(dq_pad)"], sent_bits,
+                                    timeline.read_start * 1e-12,
+                                    (timeline.read_start + 1000) * 1e-12)
+    eye = measure.fold_eye(waves["time"], waves["v(dq_pad)"], read_start, sent_bits)
+    figures["eye_height_mv"] = eye.height * 1e3
+    figures["eye_width_ui"] = eye.width_ui
+
+    # energy over both bursts
+    terms = energy_terms(waves, params, timeline.write_start * 1e-12, timeline.rd_en_fall * 1e-12)
+    bits = 2 * BITS_PER_BURST
+    for term, energy in terms.items():
+        figures[f"energy_{term}_pj_per_bit"] = measure.pj_per_bit(energy, bits)
+    figures["energy_pj_per_bit"] = measure.pj_per_bit(sum(terms.values()), bits)
+
+    figures.update({f"code_{key}": value for key, value in
+                    (("pu", codes.pu), ("pd", codes.pd), ("vref", codes.vref),
+                     ("delay", codes.delay))})
+    figures.update(codes.source)
+    figures["simulated_bits"] = bits
+    figures["cpu_s_per_bit"] = cpu / bits
+    return figures
+
+
+def _child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the transistor lane at one corner.")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()),
+                        help="corner when not run by signoff")
+    parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--divider-check", action="store_true",
+                        help="run twice with the retimer divider forced into each state")
+    args = parser.parse_args(argv)
+
+    # take the corner from signoff, or make it here
+    handed = spice.corner_from_env()
+    if handed:
+        header_text, cells_text = handed[0].read_text(), handed[1].read_text()
+        folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "lane"
+        corner = os.environ.get("SIGNOFF_CORNER", "signoff")
+    else:
+        corner = args.corner
+        header_text = spice.header_text(corner)
+        cells_text = spice.cells_text()
+        folder = args.folder or spice.ROOT / "build" / "lane" / corner
+    print(f"lane: corner {corner}, wire_scale {args.wire_scale}, run in {folder}", flush=True)
+
+    def log(text):
+        print(text, flush=True)
+
+    states = [0, 3] if args.divider_check else [None]
+    codes = None
+    alignment = None
+    for state in states:
+        options = Options(wire_scale=args.wire_scale, divider_state=state, alignment=alignment)
+        run_folder = folder if state is None else folder / f"divider{state}"
+        try:
+            figures = run(header_text, cells_text, run_folder, options, codes=codes, log=log)
+        except (spice.SpiceError, measure.MeasureError, logic.LogicError, ValueError) as error:
+            print(f"lane: failed: {error}", flush=True)
+            return 1
+        if state is not None:
+            codes = Codes(int(figures["code_pu"]), int(figures["code_pd"]),
+                          int(figures["code_vref"]), int(figures["code_delay"]))
+            alignment = (int(figures["read_slip"]), int(figures["read_word_offset"]))
+            print(f"lane: divider state {state}", flush=True)
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,127 @@
+"""Lane deck, stimulus and code choice"""
+
+import re
+
+import numpy as np
+import pytest
+
+from dqslice import lane, spice, stimulus
+
+LEAVES = ["qclk_buf", "ser4", "leg_pu", "leg_pd", "sampler", "vref_dac", "dqs_rx", "dly_coarse",
+          "dly_fine", "dqs_buf", "retimer"]
+
+
+def small_deck(corner="ss", wire_scale=2.0, state=None):
+    params = lane.header_params(spice.header_text(corner))
+    timeline = lane.Timeline(lead_nibbles=1, write_nibbles=4, tail_nibbles=1)
+    nibbles = [0, 0x5, 0xA, 0x3, 0xC, 0]
+    stim = lane.Stimulus(nibbles, [1, 0, 1, 1, 0, 0, 1, 0] * 16, [0, 1] * 64, [1, 0] * 64)
+    codes = lane.Codes(pu=37, pd=90, vref=64, delay=0x5A)
+    options = lane.Options(wire_scale=wire_scale, divider_state=state)
+    return lane.Deck(params, timeline, stim, codes, options).text(lane.saved_vectors(), "x.dat")
+
+
+def test_header_params_follow_the_corner():
+    params = lane.header_params(spice.header_text("ss"))
+    assert params["vdd"] == pytest.approx(0.665)
+    assert params["vddq"] == pytest.approx(0.475)
+    assert params["res_scale"] == pytest.approx(1.2)
+    assert params["temp"] == pytest.approx(105)
+    assert "7nm_SS.pm" in spice.header_text("ss")
+    assert "7nm_FF.pm" in spice.header_text("ff")
+
+
+def test_header_without_supply_fails():
+    with pytest.raises(ValueError):
+        lane.header_params(".param vdd=0.7\n.temp 25\n")
+
+
+def test_deck_uses_corner_codes_and_wire_scale():
+    deck = small_deck()
+    assert ".include header.spice" in deck
+    assert ".param wire_scale=2.0" in deck
+    # code bits: pu 37 = 0b0100101, vdd of ss is 0.665
+    assert "Vpu0_src pu0_src 0 0.665" in deck
+    assert "Vpu1_src pu1_src 0 0" in deck
+    assert "Vpu5_src pu5_src 0 0.665" in deck
+    # delay code 0x5A: coarse 5, fine 10
+    assert "Vcs0_src cs0_src 0 0.665" in deck and "Vcs1_src cs1_src 0 0\n" in deck
+    assert "Vfs1_src fs1_src 0 0.665" in deck and "Vfs0_src fs0_src 0 0\n" in deck
+
+
+def test_deck_instantiates_only_project_transistor_blocks():
+    deck = small_deck()
+    used = set(re.findall(r"^X\S+ .* (\S+)$", deck, flags=re.MULTILINE))
+    defined = {path.stem for path in spice.CIRCUITS.glob("*.sp")}
+    bench = {"channel", "channel_single"}
+    assert used - bench <= defined
+    assert set(lane.PARENTS) <= used and {"ser4", "sampler", "retimer", "dqs_rx"} <= used
+
+
+@pytest.mark.parametrize("name", LEAVES + lane.PARENTS)
+def test_blocks_hold_no_ideal_active_elements(name):
+    path = spice.CIRCUITS / f"{name}.sp"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    cards = [line.split()[0] for line in path.read_text().splitlines()
+             if line.strip() and line[0] not in "*+."]
+    assert cards, f"{name} is empty"
+    kinds = {card[0].upper() for card in cards}
+    assert kinds <= {"N", "R", "C", "X"}, f"{name} holds {sorted(kinds)}"
+    assert any(card[0].upper() == "N" for card in cards) or name in lane.PARENTS
+
+
+def test_divider_state_sets_both_nodes():
+    deck = small_deck(state=3)
+    assert ".ic v(xret.div_e)=0.665 v(xret.div_o)=0.665" in deck
+    deck = small_deck(state=0)
+    assert ".ic v(xret.div_e)=0 v(xret.div_o)=0" in deck
+
+
+def test_read_delay_target_picks_mid_ui():
+    # 62.5 ps past a strobe edge, modulo the UI, is the eye centre
+    delays = {0: 100.0, 1: 187.0, 2: 300.0}
+    assert lane.read_delay_target(delays) == 1
+    delays = {0: 187.0, 1: 100.0, 2: 300.0}
+    assert lane.read_delay_target(delays) == 0
+    with pytest.raises(ValueError):
+        lane.read_delay_target({})
+    with pytest.raises(ValueError):
+        lane.read_delay_target({0: float("nan")})
+
+
+def test_bits_pwl_crosses_mid_level_at_bit_edges():
+    text = stimulus.pwl_bits([1, 0, 1], 1000.0, 125.0, 40.0, 0.0, 0.5, 2000.0)
+    values = [float(v.rstrip("p")) for v in text[4:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.interp(1000.0, times, levels) == pytest.approx(0.25)
+    assert np.interp(1062.5, times, levels) == pytest.approx(0.5)
+    assert np.interp(1187.5, times, levels) == pytest.approx(0.0)
+    assert np.interp(1125.0, times, levels) == pytest.approx(0.25)
+
+
+def test_strobe_is_edge_aligned_with_the_read_burst():
+    timeline = lane.Timeline()
+    times, levels = lane.strobe_levels(timeline)
+    crossings = [t + lane.DRAM_EDGE / 2 for t, level in zip(times[1:], levels[1:]) if level == 1]
+    assert timeline.read_start in crossings
+    assert crossings[0] == timeline.toggle_start
+    # complement: high through the static preamble, low at the true pad's rising edges
+    times_c, levels_c = lane.strobe_levels(timeline, complement=True)
+    assert levels_c[1] == 1 and times_c[1] == timeline.preamble_start
+    assert levels_c[-1] == 0
+
+
+def test_pwl_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        stimulus.pwl_levels(np.array([0.0, 10.0]), [0], 40.0, 0, 1, 100)
+    with pytest.raises(ValueError):
+        stimulus.pwl_levels(np.array([0.0, 10.0]), [0, 1], 40.0, 0, 1, 100)
+
+
+def test_interpolated_delays():
+    delays = lane.interpolate_delays({0: 100.0, 128: 228.0, 255: 355.0})
+    assert delays[64] == pytest.approx(164.0)
+    assert delays[200] == pytest.approx(228.0 + 72 * 127 / 127)
+    with pytest.raises(ValueError):
+        lane.interpolate_delays({0: 100.0, 128: 200.0})

@@ -1,0 +1,163 @@
+"""Data-path logic in Icarus"""
+
+import shutil
+
+import numpy as np
+import pytest
+
+from dqslice import logic
+
+
+def prbs7_reference(count, seed=0x7F):
+    """b[n] = b[n-6] xor b[n-7], with seed bit k holding b[-1-k]."""
+    history = [(seed >> k) & 1 for k in range(7)][::-1]
+    bits = []
+    for _ in range(count):
+        bit = history[-6] ^ history[-7]
+        bits.append(bit)
+        history.append(bit)
+    return bits
+
+
+def to_words(bits):
+    return [sum(bit << k for k, bit in enumerate(bits[i:i + 16])) for i in range(0, len(bits), 16)]
+
+
+def to_bits(nibbles):
+    return [(value >> k) & 1 for value in nibbles for k in range(4)]
+
+
+def to_nibbles(bits):
+    bits = bits + [0] * (-len(bits) % 4)
+    return [sum(bit << k for k, bit in enumerate(bits[i:i + 4])) for i in range(0, len(bits), 4)]
+
+
+@pytest.fixture(scope="module")
+def burst():
+    return logic.write_burst(words=8, seed=0x7F)
+
+
+# Generator and transmit gearbox
+
+def test_reference_is_prbs7():
+    bits = prbs7_reference(254)
+    print("reference period and ones", bits[:127] == bits[127:], sum(bits[:127]))
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+@pytest.mark.parametrize("seed", [0x7F, 0x15, 0x01])
+def test_generator_words_are_prbs7(seed):
+    result = logic.write_burst(words=9, seed=seed)
+    print(f"seed {seed:#x}: {[hex(word) for word in result.words[:3]]}")
+    assert result.words == to_words(prbs7_reference(9 * 16, seed))
+
+
+def test_gearbox_sends_bit0_and_nibble0_first(burst):
+    print("first nibbles", burst.nibbles[:4], "first word", hex(burst.words[0]))
+    assert burst.words[0] == 0x3040
+    assert burst.nibbles[:4] == [0x0, 0x4, 0x0, 0x3]
+    assert to_bits(burst.nibbles) == prbs7_reference(128)
+
+
+def test_zero_seed_starts_from_all_ones(burst):
+    assert logic.write_burst(words=8, seed=0).words == burst.words
+
+
+# Receive gearbox and checker
+
+def test_round_trip_every_slip(burst):
+    bits = to_bits(burst.nibbles)
+    for slip in range(16):
+        lead = [1, 0, 1, 1] * 4
+        stream = to_nibbles(lead[:slip] + bits)
+        result = logic.read_check(stream, slip, burst.words)
+        wrong = logic.read_check(stream, (slip + 1) % 16, burst.words)
+        print(f"slip {slip}: {result.errors} errors in {result.bits} bits, "
+              f"checker {result.checker_errors} in {result.checker_bits}, wrong slip {wrong.errors}")
+        assert (result.errors, result.bits, result.offset) == (0, 128, 0)
+        assert result.locked and result.checker_errors == 0 and result.checker_bits == 112
+        assert wrong.errors > 20
+
+
+@pytest.mark.parametrize("shift", [0, 5, 15, 23])
+def test_find_slip(burst, shift):
+    lead = ([0, 1, 1] * 20)[:24 + shift]
+    stream = to_nibbles(lead + to_bits(burst.nibbles))
+    found = logic.find_slip(stream, burst.words)
+    print(f"shift {shift}: slip {found.slip}, offset {found.offset}, {found.errors} errors")
+    assert (found.slip, found.errors, found.bits) == ((24 + shift) % 16, 0, 128)
+    assert found.offset == (24 + shift) // 16
+
+
+@pytest.mark.parametrize("flips", [[40], [40, 41], [33, 60, 77, 90, 127]])
+def test_checker_counts_injected_errors(burst, flips):
+    bits = to_bits(burst.nibbles)
+    for position in flips:
+        bits[position] ^= 1
+    result = logic.read_check(to_nibbles(bits), 0, burst.words)
+    print(f"flipped {flips}: checker {result.checker_errors}, word to word {result.errors}")
+    assert result.locked
+    assert result.checker_errors == len(flips)
+    assert result.errors == len(flips)
+
+
+def test_missing_words_count_as_errors(burst):
+    result = logic.read_check(burst.nibbles[:-8], 0, burst.words, offset=0)
+    print(f"two words short: {result.errors} errors in {result.bits} bits")
+    assert (result.errors, result.bits) == (32, 128)
+
+
+def test_numpy_nibbles_accepted(burst):
+    result = logic.read_check(np.array(burst.nibbles), np.int64(0), burst.words)
+    assert result.errors == 0
+
+
+@pytest.mark.parametrize("value", [0x0, 0xA, 0xF])
+def test_stuck_or_garbage_input_does_not_lock(value):
+    result = logic.read_check([value] * 32, 0)
+    print(f"nibbles {value:#x}: locked {result.locked}, {result.checker_bits} bits")
+    assert not result.locked and result.checker_bits == 0
+
+
+# Bad input and broken runs
+
+@pytest.mark.parametrize("nibbles, slip", [([], 0), ([16], 0), ([-1], 0), ([1.0], 0),
+                                           ([1, 2], 16), ([1, 2], -1)])
+def test_bad_read_input_raises(nibbles, slip):
+    with pytest.raises(logic.LogicError):
+        logic.read_check(nibbles, slip)
+
+
+@pytest.mark.parametrize("words, seed", [(0, 1), (8, 128), (8, -1)])
+def test_bad_burst_raises(words, seed):
+    with pytest.raises(logic.LogicError):
+        logic.write_burst(words=words, seed=seed)
+
+
+def broken_copy(tmp_path, monkeypatch, name, old, new):
+    folder = tmp_path / "logic"
+    shutil.copytree(logic.LOGIC, folder)
+    path = folder / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    monkeypatch.setattr(logic, "LOGIC", folder)
+
+
+def test_compile_failure_raises(tmp_path, monkeypatch):
+    broken_copy(tmp_path, monkeypatch, "prbs7_chk.sv", "endmodule", "")
+    with pytest.raises(logic.LogicError, match="iverilog"):
+        logic.read_check([1, 2, 3], 0)
+
+
+def test_unknown_output_raises(tmp_path, monkeypatch):
+    broken_copy(tmp_path, monkeypatch, "tx_gearbox.sv", "            nibble       <= 4'd0;\n", "")
+    with pytest.raises(logic.LogicError, match="unknown output"):
+        logic.write_burst(words=2)
+
+
+def test_unfinished_run_raises(tmp_path, monkeypatch):
+    broken_copy(tmp_path, monkeypatch, "tb/tb_read.sv", '$display("DONE");', "")
+    with pytest.raises(logic.LogicError, match="vvp"):
+        logic.read_check([1, 2, 3], 0)
