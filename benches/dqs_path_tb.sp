@@ -21,8 +21,8 @@ Xbu0 fi0 clke0 clko0 vdd vss dqs_buf
 Cwr0 rx0 vss {0.15f*cap_scale*wire_scale}
 Cwc0 co0 vss {0.15f*cap_scale*wire_scale}
 Cwf0 fi0 vss {0.15f*cap_scale*wire_scale}
-Cse0 clke0 vss {24f*cap_scale*wire_scale}
-Cso0 clko0 vss {24f*cap_scale*wire_scale}
+Cspine_e0 clke0 vss {24f*cap_scale*wire_scale}
+Cspine_o0 clko0 vss {24f*cap_scale*wire_scale}
 Xse0_0 samp_in samp_ref clke0 qe0_0 qbe0_0 vdd vss sampler
 Xse0_1 samp_in samp_ref clke0 qe0_1 qbe0_1 vdd vss sampler
 Xse0_2 samp_in samp_ref clke0 qe0_2 qbe0_2 vdd vss sampler
@@ -53,8 +53,8 @@ Xbu1 fi1 clke1 clko1 vdd vss dqs_buf
 Cwr1 rx1 vss {0.15f*cap_scale*wire_scale}
 Cwc1 co1 vss {0.15f*cap_scale*wire_scale}
 Cwf1 fi1 vss {0.15f*cap_scale*wire_scale}
-Cse1 clke1 vss {24f*cap_scale*wire_scale}
-Cso1 clko1 vss {24f*cap_scale*wire_scale}
+Cspine_e1 clke1 vss {24f*cap_scale*wire_scale}
+Cspine_o1 clko1 vss {24f*cap_scale*wire_scale}
 Xse1_0 samp_in samp_ref clke1 qe1_0 qbe1_0 vdd vss sampler
 Xse1_1 samp_in samp_ref clke1 qe1_1 qbe1_1 vdd vss sampler
 Xse1_2 samp_in samp_ref clke1 qe1_2 qbe1_2 vdd vss sampler
@@ -85,8 +85,8 @@ Xbu2 fi2 clke2 clko2 vdd vss dqs_buf
 Cwr2 rx2 vss {0.15f*cap_scale*wire_scale}
 Cwc2 co2 vss {0.15f*cap_scale*wire_scale}
 Cwf2 fi2 vss {0.15f*cap_scale*wire_scale}
-Cse2 clke2 vss {24f*cap_scale*wire_scale}
-Cso2 clko2 vss {24f*cap_scale*wire_scale}
+Cspine_e2 clke2 vss {24f*cap_scale*wire_scale}
+Cspine_o2 clko2 vss {24f*cap_scale*wire_scale}
 Xse2_0 samp_in samp_ref clke2 qe2_0 qbe2_0 vdd vss sampler
 Xse2_1 samp_in samp_ref clke2 qe2_1 qbe2_1 vdd vss sampler
 Xse2_2 samp_in samp_ref clke2 qe2_2 qbe2_2 vdd vss sampler
@@ -117,8 +117,8 @@ Xbu3 fi3 clke3 clko3 vdd vss dqs_buf
 Cwr3 rx3 vss {0.15f*cap_scale*wire_scale}
 Cwc3 co3 vss {0.15f*cap_scale*wire_scale}
 Cwf3 fi3 vss {0.15f*cap_scale*wire_scale}
-Cse3 clke3 vss {24f*cap_scale*wire_scale}
-Cso3 clko3 vss {24f*cap_scale*wire_scale}
+Cspine_e3 clke3 vss {24f*cap_scale*wire_scale}
+Cspine_o3 clko3 vss {24f*cap_scale*wire_scale}
 Xse3_0 samp_in samp_ref clke3 qe3_0 qbe3_0 vdd vss sampler
 Xse3_1 samp_in samp_ref clke3 qe3_1 qbe3_1 vdd vss sampler
 Xse3_2 samp_in samp_ref clke3 qe3_2 qbe3_2 vdd vss sampler
@@ -149,8 +149,8 @@ Xbu4 fi4 clke4 clko4 vdd vss dqs_buf
 Cwr4 rx4 vss {0.15f*cap_scale*wire_scale}
 Cwc4 co4 vss {0.15f*cap_scale*wire_scale}
 Cwf4 fi4 vss {0.15f*cap_scale*wire_scale}
-Cse4 clke4 vss {24f*cap_scale*wire_scale}
-Cso4 clko4 vss {24f*cap_scale*wire_scale}
+Cspine_e4 clke4 vss {24f*cap_scale*wire_scale}
+Cspine_o4 clko4 vss {24f*cap_scale*wire_scale}
 Xse4_0 samp_in samp_ref clke4 qe4_0 qbe4_0 vdd vss sampler
 Xse4_1 samp_in samp_ref clke4 qe4_1 qbe4_1 vdd vss sampler
 Xse4_2 samp_in samp_ref clke4 qe4_2 qbe4_2 vdd vss sampler
@@ -181,8 +181,8 @@ Xbu5 fi5 clke5 clko5 vdd vss dqs_buf
 Cwr5 rx5 vss {0.15f*cap_scale*wire_scale}
 Cwc5 co5 vss {0.15f*cap_scale*wire_scale}
 Cwf5 fi5 vss {0.15f*cap_scale*wire_scale}
-Cse5 clke5 vss {24f*cap_scale*wire_scale}
-Cso5 clko5 vss {24f*cap_scale*wire_scale}
+Cspine_e5 clke5 vss {24f*cap_scale*wire_scale}
+Cspine_o5 clko5 vss {24f*cap_scale*wire_scale}
 Xse5_0 samp_in samp_ref clke5 qe5_0 qbe5_0 vdd vss sampler
 Xse5_1 samp_in samp_ref clke5 qe5_1 qbe5_1 vdd vss sampler
 Xse5_2 samp_in samp_ref clke5 qe5_2 qbe5_2 vdd vss sampler

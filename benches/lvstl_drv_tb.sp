@@ -4,7 +4,7 @@ LVSTL driver write transient into a 40 ohm load
 
 * calibrated codes, as the code search finds them at tt, ss and ff
 .param pu_code={vddq < 0.49 ? 110 : (vddq > 0.51 ? 27 : 48)}
-.param pd_code={vddq < 0.49 ? 92 : (vddq > 0.51 ? 23 : 40)}
+.param pd_code={vddq < 0.49 ? 99 : (vddq > 0.51 ? 37 : 57)}
 
 * supplies ramped from zero, so no operating point is needed
 Vdd vdd 0 pwl(0 0 100p {vdd})

@@ -70,9 +70,14 @@ Vdq dq_src 0 pwl(
 + 3815.5p {vref_ideal+0.05} 3920.5p {vref_ideal+0.05} 3940.5p {vref_ideal+0.05}
 + 4045.5p {vref_ideal+0.05} 4065.5p {vref_ideal+0.05} 4170.5p {vref_ideal+0.05}
 + 4190.5p {vref_ideal+0.05} 4295.5p {vref_ideal+0.05} 4315.5p {vref_ideal+0.05}
-+ 4420.5p {vref_ideal+0.05} 4440.5p {vref_ideal-0.05} 4545.5p {vref_ideal-0.05}
-+ 4565.5p {vref_ideal-0.05} 4670.5p {vref_ideal-0.05} 4690.5p {vref_ideal-0.05}
-+ 4805.5p {vref_ideal-0.05}
++ 4420.5p {vref_ideal+0.05} 4440.5p {vref_ideal+0.05} 4545.5p {vref_ideal+0.05}
++ 4565.5p {vref_ideal+0.05} 4670.5p {vref_ideal+0.05} 4690.5p {vref_ideal+0.05}
++ 4795.5p {vref_ideal+0.05} 4815.5p {vref_ideal-0.05} 4920.5p {vref_ideal-0.05}
++ 4940.5p {vref_ideal-0.05} 5045.5p {vref_ideal-0.05} 5065.5p {vref_ideal-0.05}
++ 5170.5p {vref_ideal-0.05} 5190.5p {vref_ideal-0.05} 5295.5p {vref_ideal-0.05}
++ 5315.5p {vref_ideal-0.05} 5420.5p {vref_ideal-0.05} 5440.5p {vref_ideal-0.05}
++ 5545.5p {vref_ideal-0.05} 5565.5p {vref_ideal-0.05} 5670.5p {vref_ideal-0.05}
++ 5690.5p {vref_ideal-0.05} 5805.5p {vref_ideal-0.05}
 + )
 Rdq dq_src pad 50
 Cpad pad 0 200f
@@ -89,7 +94,7 @@ Cqo q_o 0 {cq_est}
 Cqbo qb_o 0 0.3f
 
 
-.tran 0.5p 4868p
+.tran 0.5p 5868p
 .control
 run
 let half = 0.5*vdd_cs
@@ -135,8 +140,8 @@ let clk_to_q_5mv_ps = 1e12*max(max(max(max(max(max(max(ckq_e2, ckq_e3), ckq_e5),
 echo "clk_to_q_5mv_ps = $&clk_to_q_5mv_ps"
 
 * output levels
-meas tran qmax max v(q_e) from=368p to=4848p
-meas tran qmin min v(q_e) from=368p to=4848p
+meas tran qmax max v(q_e) from=368p to=5848p
+meas tran qmin min v(q_e) from=368p to=5848p
 let q_swing_v = qmax - qmin
 echo "q_swing_v = $&q_swing_v"
 
@@ -161,9 +166,11 @@ echo "ref_avg_error_mv = $&ref_avg_error_mv"
 echo "ref_sample_error_mv = $&ref_sample_error_mv"
 echo "kick_offset_mv = $&kick_offset_mv"
 
-* pad capacitance of both samplers from a 100 mV step against a quiet boundary
-meas tran qstep integ i(vsin) from=4420.5p to=4515.5p
-meas tran qquiet integ i(vsin) from=3920.5p to=4015.5p
+* pad capacitance of both samplers from a 100 mV step against a quiet stretch
+* Both windows span two clock periods from the same phase, so the kickback of every
+* evaluation and reset inside them cancels.
+meas tran qstep integ i(vsin) from=4795.5p to=5295.5p
+meas tran qquiet integ i(vsin) from=4045.5p to=4545.5p
 let c_in_pair_ff = 1e15*(qquiet - qstep)/0.1
 echo "c_in_pair_ff = $&c_in_pair_ff"
 

@@ -7,35 +7,39 @@ Ninn doutb dout vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2
 Ntgn dout vdd douttg vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ pass gate sized to track the inverter delay
 Ntgp dout vss douttg vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ other half of the pass gate
 
-* pull-up enable, dout and oe
-Nupap upb douttg vdd vdd pmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ fan-out 3 into the enable buffer
-Nupbp upb oe vdd vdd pmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ as its pair
-Nupan upb douttg upx vss nmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ data on top of the stack
-Nupbn upx oe vss vss nmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ static oe at the bottom
-Nupip up upb vdd vdd pmos_rvt nfin=16 adej=16e-15 asej=16e-15 pdej=20.8e-7 psej=20.8e-7 $ drives din of six legs, about 130 gate fins
-Nupin up upb vss vss nmos_rvt nfin=16 adej=16e-15 asej=16e-15 pdej=20.8e-7 psej=20.8e-7 $ matches the pmos
+* pull-up enable, dout and oe, skewed for a fast rise
+Nupap upb douttg vdd vdd pmos_rvt nfin=4 adej=4e-15 asej=4e-15 pdej=5.2e-7 psej=5.2e-7 $ weak, since a slow rise of upb only delays turn-off
+Nupbp upb oe vdd vdd pmos_rvt nfin=4 adej=4e-15 asej=4e-15 pdej=5.2e-7 psej=5.2e-7 $ as its pair
+Nupan upb douttg upx vss nmos_rvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 $ twice the pmos, so the pull-up turns on early
+Nupbn upx oe vss vss nmos_rvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 $ static oe at the bottom, as the data nmos
+Nupip up upb vdd vdd pmos_rvt nfin=20 adej=20e-15 asej=20e-15 pdej=26e-7 psej=26e-7 $ strong rise, since the source-follower pull-up is the slow pad edge
+Nupin up upb vss vss nmos_rvt nfin=14 adej=14e-15 asej=14e-15 pdej=18.2e-7 psej=18.2e-7 $ weaker fall, to meet the pull-down turn-on
 
-* pull-down enable, not dout and oe
-Ndnap dnb doutb vdd vdd pmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ fan-out 3 into the enable buffer
-Ndnbp dnb oe vdd vdd pmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ as its pair
-Ndnan dnb doutb dnx vss nmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ data on top of the stack
-Ndnbn dnx oe vss vss nmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ static oe at the bottom
-Ndnip dn dnb vdd vdd pmos_rvt nfin=16 adej=16e-15 asej=16e-15 pdej=20.8e-7 psej=20.8e-7 $ drives din of six legs, about 130 gate fins
-Ndnin dn dnb vss vss nmos_rvt nfin=16 adej=16e-15 asej=16e-15 pdej=20.8e-7 psej=20.8e-7 $ matches the pmos
+* pull-down enable, not dout and oe, skewed for a fast fall
+Ndnap dnb doutb vdd vdd pmos_rvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 $ twice the nmos, so the pull-down turns off early
+Ndnbp dnb oe vdd vdd pmos_rvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 $ as its pair
+Ndnan dnb doutb dnx vss nmos_rvt nfin=4 adej=4e-15 asej=4e-15 pdej=5.2e-7 psej=5.2e-7 $ weak, since a slow fall of dnb only delays turn-on
+Ndnbn dnx oe vss vss nmos_rvt nfin=4 adej=4e-15 asej=4e-15 pdej=5.2e-7 psej=5.2e-7 $ static oe at the bottom, as the data nmos
+Ndnip dn dnb vdd vdd pmos_rvt nfin=14 adej=14e-15 asej=14e-15 pdej=18.2e-7 psej=18.2e-7 $ weaker rise, to meet the pull-up turn-off
+Ndnin dn dnb vss vss nmos_rvt nfin=20 adej=20e-15 asej=20e-15 pdej=26e-7 psej=26e-7 $ strong fall, so the pull-down lets go as the pull-up turns on
+
+* shared segment gates
+Xgu up pu0 pu1 pu2 pu3 pu4 pu5 pu6 gu0 gu1 gu2 gu3 gu4 gu5 gu6 vdd vss leg_gate
+Xgd dn pd0 pd1 pd2 pd3 pd4 pd5 pd6 gd0 gd1 gd2 gd3 gd4 gd5 gd6 vdd vss leg_gate
 
 * legs
-Xpu1 up pu0 pu1 pu2 pu3 pu4 pu5 pu6 pad vdd vddq vss leg_pu
-Xpu2 up pu0 pu1 pu2 pu3 pu4 pu5 pu6 pad vdd vddq vss leg_pu
-Xpu3 up pu0 pu1 pu2 pu3 pu4 pu5 pu6 pad vdd vddq vss leg_pu
-Xpu4 up pu0 pu1 pu2 pu3 pu4 pu5 pu6 pad vdd vddq vss leg_pu
-Xpu5 up pu0 pu1 pu2 pu3 pu4 pu5 pu6 pad vdd vddq vss leg_pu
-Xpu6 up pu0 pu1 pu2 pu3 pu4 pu5 pu6 pad vdd vddq vss leg_pu
-Xpd1 dn pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vss leg_pd
-Xpd2 dn pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vss leg_pd
-Xpd3 dn pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vss leg_pd
-Xpd4 dn pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vss leg_pd
-Xpd5 dn pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vss leg_pd
-Xpd6 dn pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vss leg_pd
+Xpu1 gu0 gu1 gu2 gu3 gu4 gu5 gu6 pad vddq vss leg_pu
+Xpu2 gu0 gu1 gu2 gu3 gu4 gu5 gu6 pad vddq vss leg_pu
+Xpu3 gu0 gu1 gu2 gu3 gu4 gu5 gu6 pad vddq vss leg_pu
+Xpu4 gu0 gu1 gu2 gu3 gu4 gu5 gu6 pad vddq vss leg_pu
+Xpu5 gu0 gu1 gu2 gu3 gu4 gu5 gu6 pad vddq vss leg_pu
+Xpu6 gu0 gu1 gu2 gu3 gu4 gu5 gu6 pad vddq vss leg_pu
+Xpd1 gd0 gd1 gd2 gd3 gd4 gd5 gd6 pad vss leg_pd
+Xpd2 gd0 gd1 gd2 gd3 gd4 gd5 gd6 pad vss leg_pd
+Xpd3 gd0 gd1 gd2 gd3 gd4 gd5 gd6 pad vss leg_pd
+Xpd4 gd0 gd1 gd2 gd3 gd4 gd5 gd6 pad vss leg_pd
+Xpd5 gd0 gd1 gd2 gd3 gd4 gd5 gd6 pad vss leg_pd
+Xpd6 gd0 gd1 gd2 gd3 gd4 gd5 gd6 pad vss leg_pd
 
 * wire load
 Cdoutb doutb vss {0.15f*cap_scale*wire_scale}
@@ -46,4 +50,18 @@ Cup up vss {0.15f*cap_scale*wire_scale}
 Cdnb dnb vss {0.15f*cap_scale*wire_scale}
 Cdnx dnx vss {0.15f*cap_scale*wire_scale}
 Cdn dn vss {0.15f*cap_scale*wire_scale}
+Cgu0 gu0 vss {0.15f*cap_scale*wire_scale}
+Cgu1 gu1 vss {0.15f*cap_scale*wire_scale}
+Cgu2 gu2 vss {0.15f*cap_scale*wire_scale}
+Cgu3 gu3 vss {0.15f*cap_scale*wire_scale}
+Cgu4 gu4 vss {0.15f*cap_scale*wire_scale}
+Cgu5 gu5 vss {0.15f*cap_scale*wire_scale}
+Cgu6 gu6 vss {0.15f*cap_scale*wire_scale}
+Cgd0 gd0 vss {0.15f*cap_scale*wire_scale}
+Cgd1 gd1 vss {0.15f*cap_scale*wire_scale}
+Cgd2 gd2 vss {0.15f*cap_scale*wire_scale}
+Cgd3 gd3 vss {0.15f*cap_scale*wire_scale}
+Cgd4 gd4 vss {0.15f*cap_scale*wire_scale}
+Cgd5 gd5 vss {0.15f*cap_scale*wire_scale}
+Cgd6 gd6 vss {0.15f*cap_scale*wire_scale}
 .ends lvstl_drv

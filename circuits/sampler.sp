@@ -4,7 +4,7 @@
 * Devices in the signal path are lvt, because rvt gives about 125 ps clk-to-q at ss against a 75 ps budget.
 
 * invert clock for the tail and reset
-Nckp clkb clk vdd vdd pmos_lvt nfin=4 nf=10 adej=40e-15 asej=40e-15 pdej=52e-7 psej=52e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(40)} $ starts the reset within 15 ps at ss
+Nckp clkb clk vdd vdd pmos_lvt nfin=4 nf=10 adej=40e-15 asej=40e-15 pdej=52e-7 psej=52e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(40)} $ starts the reset soon after the falling edge
 Nckn clkb clk vss vss nmos_lvt nfin=4 nf=12 adej=48e-15 asej=48e-15 pdej=62.4e-7 psej=62.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(48)} $ turns the tail on about 15 ps after clk at ss
 
 * tail and input pair
@@ -20,7 +20,7 @@ Nlnr out_ref out_in vss vss nmos_lvt nfin=4 nf=8 adej=32e-15 asej=32e-15 pdej=41
 
 * reset to ground while clk is low
 * The two sides are also shorted, so a reset that ends early leaves no memory of the last bit.
-Nrdi drain_in clkb vss vss nmos_lvt nfin=4 nf=12 adej=48e-15 asej=48e-15 pdej=62.4e-7 psej=62.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(48)} $ empties drain and tail charge within 60 ps at ss
+Nrdi drain_in clkb vss vss nmos_lvt nfin=4 nf=12 adej=48e-15 asej=48e-15 pdej=62.4e-7 psej=62.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(48)} $ empties drain and tail charge before the next rising edge at ss
 Nrdr drain_ref clkb vss vss nmos_lvt nfin=4 nf=12 adej=48e-15 asej=48e-15 pdej=62.4e-7 psej=62.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(48)} $ matches Nrdi
 Nqd drain_in clkb drain_ref vss nmos_lvt nfin=4 nf=6 adej=24e-15 asej=24e-15 pdej=31.2e-7 psej=31.2e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(24)} $ shorts the drains
 Nroi out_in clkb vss vss nmos_lvt nfin=4 nf=3 adej=12e-15 asej=12e-15 pdej=15.6e-7 psej=15.6e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(12)} $ output node
@@ -64,3 +64,13 @@ Cw10 out_refd vss {0.15f*cap_scale*wire_scale}
 Cw11 q vss {0.15f*cap_scale*wire_scale}
 Cw12 qb vss {0.15f*cap_scale*wire_scale}
 .ends sampler
+
+* Sampler clock input alone, as the strobe load of a sampler outside the lane
+* The inverter is the sampler's own, and clkb carries the gates of its tail and reset devices.
+.subckt sampler_clock_load clk vdd vss
+Nckp clkb clk vdd vdd pmos_lvt nfin=4 nf=10 adej=40e-15 asej=40e-15 pdej=52e-7 psej=52e-7 $ as in sampler
+Nckn clkb clk vss vss nmos_lvt nfin=4 nf=12 adej=48e-15 asej=48e-15 pdej=62.4e-7 psej=62.4e-7 $ as in sampler
+Ntail vdd clkb vdd vdd pmos_lvt nfin=4 nf=44 $ gate of the tail
+Nreset vss clkb vss vss nmos_lvt nfin=4 nf=38 $ gates of the six reset devices, 152 fins
+Cclkb clkb vss {0.15f*cap_scale*wire_scale}
+.ends sampler_clock_load

@@ -373,11 +373,15 @@ Ns3_6 node3_1 sel45_2 node2_6 vss nmos_rvt nfin=4 nf=16 adej=64e-15 asej=64e-15 
 Ns3_7 node3_1 sel45_3 node2_7 vss nmos_rvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=83.2e-7 psej=83.2e-7 $ few devices, so wide
 
 * last level on code6
-Ns4_0 vref codeb6 node3_0 vss nmos_rvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=83.2e-7 psej=83.2e-7 $ matches the third level
-Ns4_1 vref code6 node3_1 vss nmos_rvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=83.2e-7 psej=83.2e-7 $ matches the third level
+Ns4_0 vref_hold codeb6 node3_0 vss nmos_rvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=83.2e-7 psej=83.2e-7 $ matches the third level
+Ns4_1 vref_hold code6 node3_1 vss nmos_rvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=83.2e-7 psej=83.2e-7 $ matches the third level
 
 * hold vref against sampler kickback
-Cdecap vref vss {1p*cap_scale}
+* The samplers see the 1 pF through 50 ohm behind 200 fF, about what the pad shows them,
+* so the kickback moves ref as far as it moves in and leaves no offset.
+Cdecap vref_hold vss {1p*cap_scale}
+Riso vref_hold vref {50*res_scale}
+Clocal vref vss {200f*cap_scale}
 
 * local wire load
 Cw0 tap0 vss {0.15f*cap_scale*wire_scale}
@@ -581,4 +585,5 @@ Cw197 node2_6 vss {0.15f*cap_scale*wire_scale}
 Cw198 node2_7 vss {0.15f*cap_scale*wire_scale}
 Cw199 node3_0 vss {0.15f*cap_scale*wire_scale}
 Cw200 node3_1 vss {0.15f*cap_scale*wire_scale}
+Cw201 vref_hold vss {0.15f*cap_scale*wire_scale}
 .ends vref_dac

@@ -13,8 +13,9 @@ block          ports, in order                                                  
 =============  ==========================================================================  =====================
 qclk_buf       ck_in0 ck_in1 ck_in2 ck_in3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3             vdd vss
 ser4           d0 d1 d2 d3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 dout                        vdd vss
-leg_pu         din code0 code1 code2 code3 code4 code5 code6 pad                           vdd vddq vss
-leg_pd         din code0 code1 code2 code3 code4 code5 code6 pad                           vdd vss
+leg_gate       din code0 code1 code2 code3 code4 code5 code6 g0 g1 g2 g3 g4 g5 g6          vdd vss
+leg_pu         g0 g1 g2 g3 g4 g5 g6 pad                                                    vddq vss
+leg_pd         g0 g1 g2 g3 g4 g5 g6 pad                                                    vss
 lvstl_drv      dout oe pu0 .. pu6 pd0 .. pd6 pad                                           vdd vddq vss
 odt            en pd0 .. pd6 pad                                                           vdd vss
 sampler        in ref clk q qb                                                             vdd vss

@@ -113,20 +113,21 @@ Cases from a second reading
      - serious
      - Centre on the middle of the longest unbroken passing run, even where a range end
        cuts it, and sweep strobe phases across a full UI at every corner.
-     - Not covered yet (read training not built). The rule stands in the description of
-       rd_train and the case in ``signoff/pending``.
+     - Not covered yet (read training not built). The rule stands in ``doc/logic.rst``
+       and the case in ``signoff/pending``.
    * - S2
      - Both strobe edges pass through the delay line, whose mismatch adds a duty-cycle
        error of about 5 ps at 3 sigma that one delay code cannot train out.
      - serious
      - Measure the duty-cycle error from the strobe pads to clk_e and clk_o through the
        delay line at the worst code over the mismatch seeds, and use it in the model.
-     - Not covered yet (mismatch runs not built). The case stands in ``signoff/pending``.
+     - Not covered yet (mismatch runs and model not built). The rule stands in
+       ``doc/logic.rst`` and the case in ``signoff/pending``.
    * - S3
      - With 1 mV rms comparator noise and a 2.5 mV step, a code within 0.5 mV of the
        level fails its confirmation about 31 % of the time, so good parts are flagged.
      - serious
      - Majority vote for each comparison, confirm the crossing at code-1 and code+2, and
        seeded comparator noise in the model's ZQ answers.
-     - Not covered yet (ZQ loop and model not built). The case stands in
-       ``signoff/pending``.
+     - Not covered yet (ZQ loop and model not built). The rule stands in
+       ``doc/logic.rst`` and the case in ``signoff/pending``.

@@ -1,6 +1,7 @@
 """Transistor lane run"""
 
 import argparse
+import json
 import os
 import sys
 from dataclasses import dataclass, field
@@ -23,7 +24,7 @@ SUPPLY_NODES = [
     ("bench", "vdd_bench", "vdd"), ("tx", "vdd_tx", "vdd"), ("drv", "vdd_drv", "vdd"),
     ("drvq", "vddq_drv", "vddq"), ("odt", "vdd_odt", "vdd"), ("odts", "vdd_odts", "vdd"),
     ("stb", "vdd_stb", "vdd"), ("rx", "vdd_rx", "vdd"), ("refd", "vdd_ref", "vdd"),
-    ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"), ("dummy", "vdd_dummy", "vdd"),
+    ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"),
 ]
 
 # blocks placed by the deck above the leaf cells
@@ -35,7 +36,7 @@ class Timeline:
     """Event times of one lane run, in ps."""
 
     lead_nibbles: int = 4
-    write_nibbles: int = BITS_PER_BURST // 4
+    burst_bits: int = BITS_PER_BURST
     tail_nibbles: int = 2
     nibble_launch: float = 250.0
     turnaround: float = 1000.0
@@ -50,7 +51,7 @@ class Timeline:
 
     @property
     def write_end(self):
-        return self.write_start + (self.write_nibbles + self.tail_nibbles) * QCLK_PERIOD
+        return self.write_start + (self.burst_bits // 4 + self.tail_nibbles) * QCLK_PERIOD
 
     @property
     def oe_fall(self):
@@ -78,7 +79,7 @@ class Timeline:
 
     @property
     def read_end(self):
-        return self.read_start + BITS_PER_BURST * UI
+        return self.read_start + self.burst_bits * UI
 
     @property
     def rd_en_fall(self):
@@ -168,6 +169,7 @@ class Options:
     divider_nodes: tuple = ("xret.div_e", "xret.div_o")
     sample_after: float = 60.0         # rclk rising edge to the logic's capture, ps
     alignment: tuple | None = None     # (slip, word offset) to hold instead of searching
+    max_step: float = 2.0              # ps; ASAP7 devices fail to converge much above this
     write: bool = True
 
 
@@ -252,11 +254,9 @@ class Deck:
                  "Xsample_o dq_pad vref clk_o q_o qb_o vdd_rx 0 sampler")
 
         self.add("", "* clock inputs of the byte's other fourteen samplers")
-        self.add("Vdummy_ref dummy_ref_src 0 {vddq/4}", "Rdummy_ref dummy_ref_src dummy_ref 1k")
         for k in range(7):
             for phase in ("e", "o"):
-                self.add(f"Xdummy_{phase}{k} 0 dummy_ref clk_{phase} dq_{phase}{k} dqb_{phase}{k} "
-                         "vdd_dummy 0 sampler")
+                self.add(f"Xclock_load_{phase}{k} clk_{phase} vdd_stb 0 sampler_clock_load")
 
     def strobe(self):
         vdd, t = self.p["vdd"], self.t
@@ -305,7 +305,7 @@ class Deck:
             write_bits = bits[:len(self.stim.nibbles) * 4]
             start = t.nibble_launch + self.options.ser4_latency
             near = stimulus.pwl_bits(write_bits, start, UI, DRAM_EDGE, 0.0, vddq, t.stop)
-            far = stimulus.pwl_bits(bits[:BITS_PER_BURST], t.read_start, UI, DRAM_EDGE, 0.0, vddq,
+            far = stimulus.pwl_bits(bits[:t.burst_bits], t.read_start, UI, DRAM_EDGE, 0.0, vddq,
                                     t.stop)
             self.source(f"ag{index}c", f"ag{index}_c", near, ohms=40)
             self.source(f"ag{index}d", f"ag{index}_d", far, ohms=40)
@@ -321,7 +321,8 @@ class Deck:
                 high = (self.options.divider_state >> index) & 1
                 values.append(f"v({node})={self.p['vdd'] if high else 0}")
             ics = ".ic " + " ".join(values)
-        self.add("", ics, f".tran 1p {t.stop:.0f}p 0 1p uic",
+        step = self.options.max_step
+        self.add("", ics, f".tran {step:g}p {t.stop:.0f}p 0 {step:g}p uic",
                  ".control",
                  "save " + " ".join(saves),
                  "run",
@@ -485,8 +486,8 @@ def run(header_text, cells_text, folder, options=None, timeline=None, codes=None
         zq = zqsearch.search(header_text, cells_text, folder / "zq")
         log(f"lane: pu_code {zq.pu_code}, pd_code {zq.pd_code}")
         log("lane: strobe delay search")
-        coarse = strobe.delays(header_text, cells_text, list(range(0, 256, 16)) + [255],
-                               folder / "strobe")
+        # the line is close to linear in its code, so its two ends serve a plain search
+        coarse = strobe.delays(header_text, cells_text, [0, 255], folder / "strobe")
         delays = interpolate_delays(coarse)
         delay_code = read_delay_target(delays)
         vref_code = round((0.25 - 0.1) / 0.3 * 127)
@@ -498,7 +499,7 @@ def run(header_text, cells_text, folder, options=None, timeline=None, codes=None
 
     # write burst from the logic
     log("lane: PRBS7 words and nibbles from the logic")
-    burst = logic.write_burst(words=BITS_PER_BURST // 16)
+    burst = logic.write_burst(words=timeline.burst_bits // 16)
     nibbles = [0] * timeline.lead_nibbles + list(burst.nibbles) + [0] * timeline.tail_nibbles
     sent_bits = [(word >> k) & 1 for word in burst.words for k in range(16)]
     stim = Stimulus(nibbles=nibbles, read_bits=sent_bits,
@@ -550,7 +551,7 @@ def run(header_text, cells_text, folder, options=None, timeline=None, codes=None
 
     # energy over both bursts
     terms = energy_terms(waves, params, timeline.write_start * 1e-12, timeline.rd_en_fall * 1e-12)
-    bits = 2 * BITS_PER_BURST
+    bits = 2 * timeline.burst_bits
     for term, energy in terms.items():
         figures[f"energy_{term}_pj_per_bit"] = measure.pj_per_bit(energy, bits)
     figures["energy_pj_per_bit"] = measure.pj_per_bit(sum(terms.values()), bits)
@@ -575,6 +576,8 @@ def main(argv=None):
                         help="corner when not run by signoff")
     parser.add_argument("--wire-scale", type=float, default=1.0)
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--words", type=int, default=BITS_PER_BURST // 16,
+                        help="16-bit words in each burst")
     parser.add_argument("--divider-check", action="store_true",
                         help="run twice with the retimer divider forced into each state")
     args = parser.parse_args(argv)
@@ -602,7 +605,8 @@ def main(argv=None):
         options = Options(wire_scale=args.wire_scale, divider_state=state, alignment=alignment)
         run_folder = folder if state is None else folder / f"divider{state}"
         try:
-            figures = run(header_text, cells_text, run_folder, options, codes=codes, log=log)
+            figures = run(header_text, cells_text, run_folder, options,
+                          timeline=Timeline(burst_bits=16 * args.words), codes=codes, log=log)
         except (spice.SpiceError, measure.MeasureError, logic.LogicError, ValueError) as error:
             print(f"lane: failed: {error}", flush=True)
             return 1
@@ -613,6 +617,7 @@ def main(argv=None):
             print(f"lane: divider state {state}", flush=True)
         for key, value in figures.items():
             print(f"{key} = {value:.6g}", flush=True)
+        (run_folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     return 0
 
 

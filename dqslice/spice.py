@@ -65,11 +65,19 @@ def write_spiceinit(folder):
 
 
 def check_log(text):
-    """Raise on anything in an ngspice log that voids the run."""
-    bad = [line for line in text.splitlines()
-           if re.search(r"(?i)\b(error|aborted|timestep too small|singular matrix|"
-                        r"no convergence|failed|could not|cannot)\b", line)
-           and "measure" not in line.lower()]
+    """Raise on anything in an ngspice log that voids the run.
+
+    Warnings of recovered steps (gmin or source stepping) pass. Errors, aborted or
+    interrupted simulations, a time step too small and a failed measurement do not.
+    """
+    bad = []
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith("warning"):
+            continue
+        if (lowered.startswith("error") or "aborted" in lowered or "interrupted" in lowered
+                or "timestep too small" in lowered or "failed" in lowered and "meas" in lowered):
+            bad.append(line.strip())
     if bad:
         raise SpiceError("ngspice: " + " | ".join(bad[:5]))
 

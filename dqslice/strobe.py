@@ -52,12 +52,12 @@ def instance(index, code, real_samplers):
         f"Cwr{i} rx{i} vss {{0.15f*cap_scale*wire_scale}}",
         f"Cwc{i} co{i} vss {{0.15f*cap_scale*wire_scale}}",
         f"Cwf{i} fi{i} vss {{0.15f*cap_scale*wire_scale}}",
-        f"Cse{i} clke{i} vss {{{SPINE_UM * 0.20:g}f*cap_scale*wire_scale}}",
-        f"Cso{i} clko{i} vss {{{SPINE_UM * 0.20:g}f*cap_scale*wire_scale}}",
+        f"Cspine_e{i} clke{i} vss {{{SPINE_UM * 0.20:g}f*cap_scale*wire_scale}}",
+        f"Cspine_o{i} clko{i} vss {{{SPINE_UM * 0.20:g}f*cap_scale*wire_scale}}",
     ]
     for clock, net in (("e", f"clke{i}"), ("o", f"clko{i}")):
         if real_samplers:
-            lines += [f"Xs{clock}{i}_{k} samp_in samp_ref {net} q{clock}{i}_{k} qb{clock}{i}_{k} vdd vss sampler"
+            lines += [f"Xs{clock}{i}_{k} {net} vdd vss sampler_clock_load"
                       for k in range(SAMPLERS_PER_CLOCK)]
         else:
             lines.append(f"Cs{clock}{i} {net} vss {SAMPLERS_PER_CLOCK * SAMPLER_CLOCK_FF:g}f")

@@ -5,6 +5,7 @@ import math
 import re
 import sys
 import tempfile
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spice
@@ -12,10 +13,14 @@ from . import spice
 TARGET_OHM = 40.0
 PAD_VOLT = 0.25
 CODES = 128
+COARSE = list(range(0, CODES, 8)) + [CODES - 1]
 SLOT_PS = 100
 START_PS = 300
+EDGE_PS = 10
+ROUNDS = 4
+PARENTS = ("lvstl_drv", "odt")
 
-SWEEP_DECK = """zq code sweep
+SWEEP_DECK = """zq coarse code sweep
 .include header.spice
 {wire}
 .include cells.spice
@@ -25,29 +30,29 @@ SWEEP_DECK = """zq code sweep
 Vdd vdd 0 pwl(0 0 100p {{vdd}})
 Vddq vddq 0 pwl(0 0 100p {{vddq}})
 
-* code bits counting up through every code
+* code bits stepping through the coarse codes, one slot each
 {bits}
 
 * pull-up, pull-down and termination, each pad held at the target level
-Xup vdd vdd c0 c1 c2 c3 c4 c5 c6 c0 c1 c2 c3 c4 c5 c6 padu vdd vddq 0 lvstl_drv
-Xdn 0 vdd c0 c1 c2 c3 c4 c5 c6 c0 c1 c2 c3 c4 c5 c6 padd vdd vddq 0 lvstl_drv
+Xup vdd vdd c0 c1 c2 c3 c4 c5 c6 0 0 0 0 0 0 0 padu vdd vddq 0 lvstl_drv
+Xdn 0 vdd 0 0 0 0 0 0 0 c0 c1 c2 c3 c4 c5 c6 padd vdd vddq 0 lvstl_drv
 Xodt vdd c0 c1 c2 c3 c4 c5 c6 pado vdd 0 odt
 Vpadu padu 0 {pad}
 Vpadd padd 0 {pad}
 Vpado pado 0 {pad}
 
 .control
-tran 20p {stop}p 0 20p uic
+tran 10p {stop}p 0 10p uic
 linearize v(vddq) i(vpadu) i(vpadd) i(vpado)
 let vq = v(vddq)[length(v(vddq)) - 1]
-let code = 0
-while code < {codes}
-  let index = ({start}p + (code + 1)*{slot}p - 10p)/20p
+let slot = 0
+while slot < {slots}
+  let index = ({start}p + (slot + 1)*{slot_ps}p - 10p)/10p
   let up = i(vpadu)[index]
   let down = -i(vpadd)[index]
   let term = -i(vpado)[index]
-  echo "zq_sweep $&code $&vq $&up $&down $&term"
-  let code = code + 1
+  echo "zq_sweep $&slot $&vq $&up $&down $&term"
+  let slot = slot + 1
 end
 .endc
 .end
@@ -78,6 +83,29 @@ class SearchError(RuntimeError):
     pass
 
 
+@dataclass
+class Codes:
+    pu_code: int
+    pd_code: int
+    pullup_ohm: float
+    pulldown_ohm: float
+    odt_ohm: float
+    checked: dict = field(default_factory=dict, repr=False)
+
+    @property
+    def pu_code_to_top(self):
+        return CODES - 1 - self.pu_code
+
+    @property
+    def pd_code_to_top(self):
+        return CODES - 1 - self.pd_code
+
+    def figures(self):
+        return {"pu_code": self.pu_code, "pd_code": self.pd_code, "pullup_ohm": self.pullup_ohm,
+                "pulldown_ohm": self.pulldown_ohm, "odt_ohm": self.odt_ohm,
+                "pu_code_to_top": self.pu_code_to_top, "pd_code_to_top": self.pd_code_to_top}
+
+
 def code_bits(code):
     return ["vdd" if (code >> bit) & 1 else "0" for bit in range(7)]
 
@@ -89,14 +117,24 @@ def wire_line(header):
     return ".param wire_scale=1"
 
 
+def bit_source(bit, codes):
+    """PWL for one code bit that holds each code for one slot."""
+    points = ["0 0"]
+    level = 0
+    for slot, code in enumerate(codes):
+        new = (code >> bit) & 1
+        if new != level:
+            edge = START_PS + slot * SLOT_PS
+            points.append(f"{edge}p {level and '{vdd}' or 0} {edge + EDGE_PS}p {new and '{vdd}' or 0}")
+            level = new
+    return f"Vc{bit} c{bit} 0 pwl({' '.join(points)})"
+
+
 def sweep_deck(wire=""):
-    """Quasi-static sweep through every code, one slot a code."""
-    bits = []
-    for bit in range(7):
-        width = SLOT_PS << bit
-        bits.append(f"Vc{bit} c{bit} 0 pulse(0 {{vdd}} {START_PS + width}p 10p 10p {width - 10}p {2 * width}p)")
-    return SWEEP_DECK.format(wire=wire, bits="\n".join(bits), pad=PAD_VOLT, codes=CODES, slot=SLOT_PS,
-                             start=START_PS, stop=START_PS + CODES * SLOT_PS + 20)
+    """Quasi-static sweep through the coarse codes, one slot a code."""
+    bits = "\n".join(bit_source(bit, COARSE) for bit in range(7))
+    return SWEEP_DECK.format(wire=wire, bits=bits, pad=PAD_VOLT, slots=len(COARSE), slot_ps=SLOT_PS,
+                             start=START_PS, stop=START_PS + len(COARSE) * SLOT_PS + 10)
 
 
 def point_deck(pu_codes, pd_codes, wire=""):
@@ -126,16 +164,17 @@ def ohms(volt, current):
 
 
 def parse_sweep(log):
+    """Pull-up, pull-down and termination ohms at every coarse code."""
     rows = {}
     for line in log.splitlines():
         fields = line.split()
         if len(fields) == 6 and fields[0] == "zq_sweep":
-            code = int(float(fields[1]))
+            slot = int(float(fields[1]))
             vddq, up, down, term = (float(value) for value in fields[2:])
-            rows[code] = (ohms(vddq - PAD_VOLT, up), ohms(PAD_VOLT, down), ohms(PAD_VOLT, term))
-    if sorted(rows) != list(range(CODES)):
-        raise SearchError(f"code sweep returned {len(rows)} of {CODES} codes")
-    return [rows[code] for code in range(CODES)]
+            rows[slot] = (ohms(vddq - PAD_VOLT, up), ohms(PAD_VOLT, down), ohms(PAD_VOLT, term))
+    if sorted(rows) != list(range(len(COARSE))):
+        raise SearchError(f"code sweep returned {len(rows)} of {len(COARSE)} codes")
+    return {code: rows[slot] for slot, code in enumerate(COARSE)}
 
 
 def parse_points(log):
@@ -164,8 +203,42 @@ def nearest(values):
     return best
 
 
-def neighbours(code):
+def estimate(table):
+    """Code where the coarse table crosses the target.
+
+    A leg is a fixed part in series with FETs whose conductance grows with the code, so
+    ohms = a + b/code, which is fitted through the two coarse codes around the crossing.
+    """
+    codes = [code for code in sorted(table) if code > 0 and math.isfinite(table[code])]
+    if len(codes) < 2:
+        raise SearchError("coarse sweep has fewer than two codes with current")
+    upper = next((index for index, code in enumerate(codes) if table[code] <= TARGET_OHM), None)
+    if upper is None:
+        return CODES - 1
+    upper = max(upper, 1)
+    low, high = codes[upper - 1], codes[upper]
+    slope = (table[low] - table[high]) / (1 / low - 1 / high)
+    offset = table[high] - slope / high
+    if slope <= 0 or TARGET_OHM <= offset:
+        return high
+    return min(CODES - 1, max(1, round(slope / (TARGET_OHM - offset))))
+
+
+def window(code):
     return [value for value in (code - 1, code, code + 1) if 0 <= value < CODES]
+
+
+def still_to_check(values):
+    """Codes to check next, or none once two adjacent checked codes straddle the target."""
+    codes = sorted(values)
+    for low, high in zip(codes, codes[1:]):
+        if values[low] >= TARGET_OHM >= values[high]:
+            if high == low + 1:
+                return []
+            return [code for code in range(low + 1, high)][:3]
+    if values[codes[-1]] > TARGET_OHM:
+        return [code for code in range(codes[-1] + 1, codes[-1] + 4) if code < CODES]
+    return [code for code in range(codes[0] - 3, codes[0]) if code >= 0]
 
 
 def read_text(source):
@@ -180,11 +253,18 @@ def search(header, cells, folder=None):
     for name in ("vdd", "vddq"):
         if not re.search(rf"(?im)^\s*\.param\b.*\b{name}\s*=", header):
             raise SearchError(f"corner header sets no {name}")
-    for name in ("lvstl_drv", "odt"):
-        if f".subckt {name} " not in cells.lower():
-            raise SearchError(f"cells hold no {name}")
 
-    # sweep every code in one run
+    # add the driver and termination when only their leaf cells are handed over
+    for name in PARENTS:
+        if f".subckt {name} " not in cells.lower():
+            source = spice.CIRCUITS / f"{name}.sp"
+            if not source.exists():
+                raise SearchError(f"cells hold no {name}")
+            print(f"zqsearch: taking {name} from {source}", flush=True)
+            cells += "\n" + source.read_text()
+    wire = wire_line(header)
+
+    # lay out the run folder
     scratch = None
     if folder is None:
         scratch = tempfile.TemporaryDirectory(prefix="zqsearch")
@@ -193,31 +273,41 @@ def search(header, cells, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(cells)
-    print("zqsearch: sweeping 128 codes", flush=True)
-    _, log = spice.run(sweep_deck(wire_line(header)), folder, name="zq_sweep")
-    table = parse_sweep(log)
-    pu_guess = nearest([row[0] for row in table])
-    pd_guess = nearest([row[1] for row in table])
 
-    # settle the choice with each guess and its neighbours held still
-    print(f"zqsearch: checking pu {pu_guess} and pd {pd_guess} with their neighbours", flush=True)
-    pu_codes, pd_codes = neighbours(pu_guess), neighbours(pd_guess)
-    _, log = spice.run(point_deck(pu_codes, pd_codes, wire_line(header)), folder, name="zq_point")
-    points = parse_points(log)
-    pu_code = pu_codes[nearest([points["pu", code] for code in pu_codes])]
-    pd_code = pd_codes[nearest([points["pd", code] for code in pd_codes])]
+    # sweep the coarse codes in one run
+    print(f"zqsearch: sweeping {len(COARSE)} coarse codes", flush=True)
+    _, log = spice.run(sweep_deck(wire), folder, name="zq_sweep")
+    table = parse_sweep(log)
+    pu_codes = window(estimate({code: row[0] for code, row in table.items()}))
+    pd_codes = window(estimate({code: row[1] for code, row in table.items()}))
+
+    # check each estimate and its neighbours held still, moving on until 40 ohm is inside
+    checked = {}
+    for round_index in range(ROUNDS):
+        print(f"zqsearch: checking pu {pu_codes} and pd {pd_codes}", flush=True)
+        _, log = spice.run(point_deck(pu_codes, pd_codes, wire), folder, name=f"zq_point{round_index}")
+        points = parse_points(log)
+        wanted = [("pu", code) for code in pu_codes] + [(kind, code) for code in pd_codes for kind in ("pd", "odt")]
+        missing = [key for key in wanted if key not in points]
+        if missing:
+            raise SearchError(f"code check printed no current for {missing}")
+        checked.update(points)
+        pu_codes = still_to_check({code: value for (kind, code), value in checked.items() if kind == "pu"})
+        pd_codes = still_to_check({code: value for (kind, code), value in checked.items() if kind == "pd"})
+        if not pu_codes and not pd_codes:
+            break
+    else:
+        raise SearchError(f"no crossing of {TARGET_OHM:g} ohm within {ROUNDS} checks")
     if scratch is not None:
         scratch.cleanup()
-    return {
-        "pu_code": pu_code,
-        "pd_code": pd_code,
-        "pullup_ohm": points["pu", pu_code],
-        "pulldown_ohm": points["pd", pd_code],
-        "odt_ohm": points["odt", pd_code],
-        "pu_code_to_top": CODES - 1 - pu_code,
-        "pd_code_to_top": CODES - 1 - pd_code,
-        "table": table,
-    }
+
+    # nearest of every code checked
+    pu_all = sorted(code for kind, code in checked if kind == "pu")
+    pd_all = sorted(code for kind, code in checked if kind == "pd")
+    pu_code = pu_all[nearest([checked["pu", code] for code in pu_all])]
+    pd_code = pd_all[nearest([checked["pd", code] for code in pd_all])]
+    return Codes(pu_code, pd_code, checked["pu", pu_code], checked["pd", pd_code], checked["odt", pd_code],
+                 checked)
 
 
 def main(argv=None):
@@ -235,9 +325,8 @@ def main(argv=None):
         header, cells = spice.header_text(args.corner), spice.cells_text(args.cells.split(",") if args.cells else None)
     folder = args.folder or spice.ROOT / "build" / "zqsearch" / args.corner
     result = search(header, cells, folder)
-    for key, value in result.items():
-        if key != "table":
-            print(f"{key} = {value:.6g}")
+    for key, value in result.figures().items():
+        print(f"{key} = {value:.6g}")
     return 0
 
 

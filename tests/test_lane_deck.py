@@ -7,13 +7,13 @@ import pytest
 
 from dqslice import lane, spice, stimulus
 
-LEAVES = ["qclk_buf", "ser4", "leg_pu", "leg_pd", "sampler", "vref_dac", "dqs_rx", "dly_coarse",
+LEAVES = ["qclk_buf", "ser4", "leg_gate", "leg_pu", "leg_pd", "sampler", "vref_dac", "dqs_rx", "dly_coarse",
           "dly_fine", "dqs_buf", "retimer"]
 
 
 def small_deck(corner="ss", wire_scale=2.0, state=None):
     params = lane.header_params(spice.header_text(corner))
-    timeline = lane.Timeline(lead_nibbles=1, write_nibbles=4, tail_nibbles=1)
+    timeline = lane.Timeline(lead_nibbles=1, burst_bits=16, tail_nibbles=1)
     nibbles = [0, 0x5, 0xA, 0x3, 0xC, 0]
     stim = lane.Stimulus(nibbles, [1, 0, 1, 1, 0, 0, 1, 0] * 16, [0, 1] * 64, [1, 0] * 64)
     codes = lane.Codes(pu=37, pd=90, vref=64, delay=0x5A)
@@ -52,7 +52,7 @@ def test_deck_uses_corner_codes_and_wire_scale():
 def test_deck_instantiates_only_project_transistor_blocks():
     deck = small_deck()
     used = set(re.findall(r"^X\S+ .* (\S+)$", deck, flags=re.MULTILINE))
-    defined = {path.stem for path in spice.CIRCUITS.glob("*.sp")}
+    defined = set(re.findall(r"^\.subckt (\S+)", spice.cells_text(), flags=re.MULTILINE))
     bench = {"channel", "channel_single"}
     assert used - bench <= defined
     assert set(lane.PARENTS) <= used and {"ser4", "sampler", "retimer", "dqs_rx"} <= used

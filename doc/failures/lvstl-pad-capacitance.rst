@@ -14,11 +14,15 @@ their capacitance shows at 4 GHz. An off fin adds about 0.07 fF at the pad. The 
 bench measures the charge taken on a 0.25 V step with oe and en low: 227 fF for the driver
 and 114 fF for one termination at tt, against 60 fF for all of the IP.
 
-A resistor share of one half would cut the fins per leg by about half and narrow the code
-spread, but it raises the pull-up shift between VDDQ/2 and 0.25 V, which the impedance
-budget holds to 2.5 % at ss, by about half again.
+The pull-up legs use ``nmos_slvt`` to halve their fin count. The two-thirds resistor share
+holds only for the pull-up, whose gate drive falls as the pad rises. The pull-down leg now
+has a fixed part of 120 ohm, half the leg, with 1-fin ``nmos_rvt`` units, 127 fins in all.
+At ss its FET part must reach 96 ohm instead of 48 ohm, so half the fins give about the same
+code, and the calibrated pull-down codes move to 57 at tt, 99 at ss and 37 at ff. The
+transient bench now measures 171 fF for the driver and 58 fF for one termination at tt.
 
-The pull-up legs use ``nmos_slvt`` to halve their fin count. Further cuts need a smaller
-resistor share, a pull-up gate drive above vdd, or a narrower code range, and each of these
-changes an interface or a budget, so the legs are left as they are until the lane shows
-what the extra capacitance costs the read eye.
+A 1-fin unit is the smallest binary unit, so the pull-down cannot be cut further without
+fewer code bits. A stronger pull-down device does not help either, because it keeps the same
+127 units and only raises the codes (slvt would put the ss code above 127). The remaining
+107 fF on the driver is the pull-up sources. They need a smaller resistor share or a gate
+drive above vdd, and each of these changes the impedance budget or an interface.
