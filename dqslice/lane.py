@@ -507,6 +507,7 @@ def run(header_text, cells_text, folder, options=None, timeline=None, codes=None
                     aggressor2=prbs7_bits(len(nibbles) * 4, skip=81))
 
     # build and run the deck
+    (folder / "sent_bits.txt").write_text(" ".join(str(bit) for bit in sent_bits) + "\n")
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
     (folder / "parents.spice").write_text(parents_text())
@@ -617,7 +618,8 @@ def main(argv=None):
             print(f"lane: divider state {state}", flush=True)
         for key, value in figures.items():
             print(f"{key} = {value:.6g}", flush=True)
-        (run_folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+        (run_folder / "figures.json").write_text(
+            json.dumps(dict(figures, corner=corner), indent=1) + "\n")
     return 0
 
 
