@@ -42,7 +42,7 @@ class Timeline:
     turnaround: float = 1000.0
     static_preamble: float = 1000.0
     toggle_cycles: int = 2
-    postamble: float = 500.0
+    postamble_cycles: int = 4
     settle: float = 500.0
 
     @property
@@ -83,7 +83,12 @@ class Timeline:
 
     @property
     def rd_en_fall(self):
-        return self.read_end + self.postamble
+        return self.toggle_end + STROBE_PERIOD
+
+    @property
+    def toggle_end(self):
+        """Last strobe edge: the postamble toggles push the last nibble out of the retimer."""
+        return self.read_end + self.postamble_cycles * STROBE_PERIOD
 
     @property
     def stop(self):
@@ -351,7 +356,8 @@ def strobe_levels(t, complement=False):
     """Read strobe from the bench DRAM: idle at 0 V, static preamble, toggles, postamble.
 
     The true pad rises at toggle_start and at every second UI after, so the read data,
-    which starts at read_start, is edge-aligned with it.
+    which starts at read_start, is edge-aligned with it. The strobe goes on toggling for
+    the postamble cycles after the burst and then rests with the true pad low.
     """
     times, levels = [0.0], [0]
     if complement:
@@ -359,7 +365,7 @@ def strobe_levels(t, complement=False):
         levels.append(1)
     edge = t.toggle_start
     high = True
-    while edge < t.read_end + STROBE_PERIOD / 2:
+    while edge < t.toggle_end:
         times.append(edge - DRAM_EDGE / 2)
         levels.append(int(high != complement))
         high = not high
