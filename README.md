@@ -2,17 +2,17 @@
 
 This is the controller side of one LPDDR5-style byte at 8 Gb/s per pin, for the memory
 controller of a mobile application processor. It is a pre-layout design on the ASAP7
-predictive FinFET models. The core supply is 0.7 V and VDDQ is 0.5 V. One DQ lane and the
+predictive FinFET models, with a 0.7 V core supply and a 0.5 V VDDQ. One DQ lane and the
 read strobe are built as transistors and simulated in ngspice through pads and channel.
 The other seven bits of the byte will exist only in the link model.
 
 Signalling is LVSTL. The driver has NMOS pull-ups to VDDQ and NMOS pull-downs, and the far
 end is terminated to VSS, so a one sits near VDDQ/2 and a zero near 0 V. The driver and the
-40 ohm on-die termination are built from 240 ohm legs whose 7-bit codes come from ZQ
-calibration against an external 240 ohm reference. The read strobe is a 4 GHz differential
-pair, edge-aligned with the data. The controller delays it by a coarse buffer chain and a
-switched-load fine line, and samples DQ with two PMOS-input StrongARM samplers, one on each
-strobe edge, against a per-bit read VREF.
+40 ohm on-die termination are built from six 240 ohm legs each, with 7-bit codes that ZQ
+calibration will find against an external 240 ohm reference. The read strobe is a 4 GHz
+differential pair, edge-aligned with the data. The controller delays it by a coarse buffer
+chain and a switched-load fine line, and samples DQ with two PMOS-input StrongARM
+samplers, one on each strobe edge, against a per-bit read VREF.
 
 ```
  word logic 500 MHz            transistor lane (VDD 0.7 V, VDDQ 0.5 V)                 bench (nominal at every corner)
@@ -25,34 +25,65 @@ strobe edge, against a per-bit read VREF.
 
 ## Results
 
-RESULTS_TABLE
+RESULTS
+
+## The lane run
+
+One lane run at a corner finds its codes, then simulates one transient of about 39 ns
+with every block of the data path as transistors:
+
+1. A write burst of 8 words (128 bits of PRBS7) from the logic's generator and gearbox,
+   through the serialiser, driver, pad and channel into the bench DRAM's 40 ohm
+   termination. The bits are sampled at the DRAM pad at its best phase.
+2. A turnaround with the driver off and the terminations on.
+3. A static strobe preamble (RDQS_t low, RDQS_c high) for 1 ns, during which `rd_en`
+   rises, then two toggling preamble cycles.
+4. A read burst of the same 128 bits from the bench DRAM with the strobe, four postamble
+   cycles, and `rd_en` falling after them.
+
+The retimer's nibbles are taken at each rising edge of `rclk` and go through the logic's
+read gearbox and checker, word for word. The read eye is the 128-bit waveform at the
+receiver pad folded on the UI. The energy counts every supply of the IP and the energy
+dissipated in its three terminations, over both bursts, and is divided by 256 bits. The
+strobe path is charged in full to the one lane.
+
+Until the ZQ loop and the read training exist, the codes come from a plain search in the
+lane script on the transistor blocks at the corner. The driver and termination codes are
+those nearest 40 ohm with the pad held at 0.25 V. The read VREF code is the one for
+VDDQ/4. The strobe delay code is the one that puts `clk_e` nearest the middle of a UI
+after a strobe edge, from the delay measured at codes 0 and 255.
 
 ## Using it
 
 You need the machine's ngspice 45, Icarus Verilog, Yosys, the ASAP7 models under
-`$PDK_ROOT` and the `signoff` command, which the project needs for its sign-off. Two
+`$PDK_ROOT`, and the `signoff` command, which the project needs for its sign-off. Two
 commands set up everything else and run the work:
 
 | command | what it does |
 |---|---|
-| `make lane` | installs the Python packages, runs the transistor lane at the typical corner and prints its figures (`CORNER=ss` for another corner) |
+| `make lane` | installs the Python packages, runs the transistor lane at the typical corner and prints its figures (add `CORNER=ss` or `CORNER=ff` for another corner) |
 | `make test` | installs the Python packages and runs the tests |
 
-`make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
-which CI prints. `make divider` runs the lane twice with the read retimer's divider forced
-into each state and holds the bit slip of the first run for the second.
+A lane run takes about 40 minutes of one core. `make lane-corners` runs all three
+corners one after another. `make divider` runs a short lane twice at tt with the
+retimer's divider forced into each state through `.ic`, and holds the bit slip of the
+first run for the second.
+
+`make signoff` runs `signoff run signoff/lane.toml`, which runs the lane at tt, ss and
+ff. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`, which CI prints after the sign-off.
 
 The Python packages are numpy, scipy, scikit-rf, cocotb, pytest and matplotlib, pinned in
-`requirements.txt`.
+`requirements.txt`. A block testbench runs at one corner with
+`python3 -m dqslice.runbench benches/NAME.sp --corner tt`.
 
-## Layout of the project
+## Contents
 
 | folder | contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block, ports in `doc/blocks.rst` |
-| `benches/` | plain ngspice testbenches of the blocks, run with `python3 -m dqslice.runbench benches/NAME.sp --corner tt` |
-| `logic/` | SystemVerilog of the data path |
-| `dqslice/` | lane script, channel generator, code searches and measurements |
+| `circuits/` | one hand-written SPICE subcircuit a block, with ports in `doc/blocks.rst` |
+| `benches/` | plain ngspice testbenches of the blocks |
+| `logic/` | SystemVerilog of the data path, described in `doc/logic.rst` |
+| `dqslice/` | lane script, channel generator, code searches, measurements and plots |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | block conventions, design review, notes on design failures |
+| `doc/` | block conventions, design review table, notes on design failures, plots |
