@@ -7,7 +7,7 @@ import pytest
 
 from dqslice import lane, spice, stimulus
 
-LEAVES = ["qclk_buf", "ser4", "leg_gate", "leg_pu", "leg_pd", "sampler", "vref_dac", "dqs_rx", "dly_coarse",
+LEAVES = ["qclk_buf", "ser4", "leg_gate", "leg_pu", "leg_pd", "sampler", "sampler_clock_load", "vref_dac", "dqs_rx", "dly_coarse",
           "dly_fine", "dqs_buf", "retimer"]
 
 
