@@ -32,9 +32,11 @@ Findings on the plan
      - serious
      - Static preamble, rd_en gate on the strobe, divider and read FIFO pointer held in
        reset while rd_en is low.
-     - ``make divider``: a read run with the divider forced into each state through
-       ``.ic`` and one bit slip for both, and the retimer testbench
-       (``benches/retimer_tb.sp``) with both initial states.
+     - ``make divider``: a short lane run (two words each way) with the divider forced
+       into each state through ``.ic`` and the first run's bit slip held for the second.
+       Both gave zero errors at tt (schematic, run with the earlier dqs_buf sizing). The
+       retimer testbench (``benches/retimer_tb.sp``) gave zero errors from both initial
+       states at tt, ss and ff.
    * - R3
      - A VREF string over 0.05 to 0.30 V puts mid-code above the read eye, and the first
        delay sweep finds no pass.
@@ -96,6 +98,10 @@ Findings on the plan
 
 Cases from a second reading
 ---------------------------
+
+These cases were found by reading the plan and the specification. None has been
+simulated yet, because the parts that they concern are not built, and each holds for the
+plan as written.
 
 .. list-table::
    :header-rows: 1
