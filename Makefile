@@ -24,7 +24,7 @@ lane-corners: $(STAMP)
 	for corner in tt ss ff; do $(PYTHON) -m dqslice.lane --corner $$corner || exit 1; done
 
 divider: $(STAMP)
-	$(PYTHON) -m dqslice.lane --corner $(CORNER) --divider-check
+	$(PYTHON) -m dqslice.lane --corner $(CORNER) --words 2 --divider-check --folder build/divider/$(CORNER)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -25,7 +25,49 @@ samplers, one on each strobe edge, against a per-bit read VREF.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic, that is, transistor-level ngspice runs of
+the blocks with junction estimates and wire loads, with no extracted layout. They were
+made by one lane run at each corner (`python3 -m dqslice.lane --corner C`, the command
+behind `make lane`), with the codes from the lane's plain search. `signoff run` repeats
+these runs in CI.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| PRBS7 errors, write and read, word to word | 0 | 1 | 0 | 0 |
+| bits compared | 256 | 256 | 256 | at least 254 |
+| read eye height at the receiver pad | 80.8 mV | 76.3 mV | 82.9 mV | at least 70 mV at ss |
+| read eye width at the receiver pad | 0.74 UI | 0.73 UI | 0.73 UI | at least 0.5 UI at ss |
+| write eye height at the bench DRAM pad | 90.7 mV | 86.1 mV | 96.1 mV | |
+| energy per bit, write and read | 0.394 pJ | 0.354 pJ | 0.460 pJ | at most 1.0 pJ at tt |
+| pull-up / pull-down / termination at 0.25 V | 40.1 / 40.2 / 40.2 ohm | 40.0 / 40.0 / 40.0 ohm | 40.4 / 40.0 / 40.0 ohm | 36 to 44 ohm |
+| pull-up / pull-down code | 48 / 57 | 110 / 99 | 27 / 37 | 0 to 127 |
+| strobe delay code and delay | 185, 437 ps | 3, 313 ps | 161, 312 ps | |
+| strobe delay range, codes 0 to 255 | 298 ps | 415 ps | 227 ps | at least 1.25 UI (156 ps) |
+| CPU time per simulated bit | 9.3 s | 6.6 s | 9.7 s | |
+
+The energy at tt is made up of the write path (serialiser, clocks and driver, 0.120 pJ),
+the DQ termination (0.028 pJ), the two strobe terminations (0.057 pJ), the strobe path with
+the clock inputs of the byte's other fourteen samplers (0.133 pJ), and the samplers, VREF DAC and
+retimer (0.056 pJ).
+
+The one error at ss is the first one of the read burst after the preamble and six zeros.
+The untrained read VREF sits at VDDQ/4 (119 mV at ss) while the eye centre is at 100 mV.
+Read training, which sets VREF per bit, is not built yet, so the row of error-free PRBS at
+every corner stands in `signoff/pending`. The impedances above come from the lane's plain
+code search, not from ZQ calibration, and the strobe range is from codes 0 and 255 alone,
+so neither is the specification's row yet.
+
+![Eyes at tt](doc/plots/lane_eyes_tt.png)
+
+The channel is the project's own model of a 40 ohm trace with 7.0 dB of loss at 4 GHz,
+with 200 fF at each end. No compliance with a standard is claimed.
+
+![Channel loss](doc/plots/channel_loss.png)
+
+Not built yet: the ZQ replica and comparator, the control logic (bring-up, ZQ loop, read
+training, registers), the link model, the mismatch runs, the doubled-wire run, the
+logic's OpenROAD flow and the planted faults. Every such part, and every budget figure
+that is missed, is listed in `signoff/pending` with its reason.
 
 ## The lane run
 
