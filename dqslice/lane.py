@@ -112,21 +112,6 @@ def wire(name, node, length_um):
     return f"C{name} {node} 0 {{{WIRE_FF_PER_UM * length_um:.4g}f*cap_scale*wire_scale}}"
 
 
-def static_code(prefix, value, width, supply="vdd_bench"):
-    """Code bits as static logic levels through 50 ohm."""
-    lines = []
-    for k, bit in enumerate(bits_of(value, width)):
-        level = "vdd" if bit else "0"
-        lines.append(f"V{prefix}{k}_src {prefix}{k}_src 0 {{{level}}}")
-        lines.append(f"R{prefix}{k} {prefix}{k}_src {prefix}{k} 50")
-    return lines
-
-
-def source(name, node, pwl):
-    """A bench source through 50 ohm."""
-    return [stimulus.wrap(f"V{name} {node}_src 0 {pwl}"), f"R{name} {node}_src {node} 50"]
-
-
 def prbs7_bits(count, start_state=0x7F, skip=0):
     """Plain PRBS7 (x^7 + x^6 + 1) for the aggressors."""
     state = start_state
