@@ -59,6 +59,8 @@ so neither is the specification's row yet.
 
 ![Eyes at tt](doc/plots/lane_eyes_tt.png)
 
+![Eyes at ss](doc/plots/lane_eyes_ss.png)
+
 The channel is the project's own model of a 40 ohm trace with 7.0 dB of loss at 4 GHz,
 with 200 fF at each end. No compliance with a standard is claimed.
 
@@ -106,7 +108,7 @@ commands set up everything else and run the work:
 | `make lane` | installs the Python packages, runs the transistor lane at the typical corner and prints its figures (add `CORNER=ss` or `CORNER=ff` for another corner) |
 | `make test` | installs the Python packages and runs the tests |
 
-A lane run takes about 40 minutes of one core. `make lane-corners` runs all three
+A lane run takes about 30 to 45 minutes of one core, depending on the corner. CI runs the three corners in parallel through `signoff run` and took about 46 minutes in all. `make lane-corners` runs all three
 corners one after another. `make divider` runs a short lane twice at tt with the
 retimer's divider forced into each state through `.ic`, and holds the bit slip of the
 first run for the second.
