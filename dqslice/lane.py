@@ -390,7 +390,7 @@ def parents_text():
     return "".join((spice.CIRCUITS / f"{name}.sp").read_text() + "\n" for name in PARENTS)
 
 
-def write_check(waves, stim, timeline, sent_words, latency_guess):
+def write_check(waves, timeline, sent_words, latency_guess):
     """Write burst sampled at the bench DRAM pad at its best phase, word to word."""
     bits = [(word >> k) & 1 for word in sent_words for k in range(16)]
     time, pad = waves["time"], waves["v(dram_pad)"]
@@ -478,8 +478,8 @@ def run(header_text, cells_text, folder, options=None, timeline=None, codes=None
         log(f"lane: pu_code {zq.pu_code}, pd_code {zq.pd_code}")
         log("lane: strobe delay search")
         # the line is close to linear in its code, so its two ends serve a plain search
-        coarse = strobe.delays(header_text, cells_text, [0, 255], folder / "strobe")
-        delays = interpolate_delays(coarse)
+        ends = strobe.delays(header_text, cells_text, [0, 255], folder / "strobe")
+        delays = interpolate_delays(ends)
         delay_code = read_delay_target(delays)
         vref_code = round((0.25 - 0.1) / 0.3 * 127)
         codes = Codes(zq.pu_code, zq.pd_code, vref_code, delay_code,
@@ -514,7 +514,7 @@ def run(header_text, cells_text, folder, options=None, timeline=None, codes=None
     # write: sampled at the DRAM pad
     figures = {}
     write_errors, write_bits, write_eye, _ = write_check(
-        waves, stim, timeline, burst.words, (options.ser4_latency + 1500) * 1e-12)
+        waves, timeline, burst.words, (options.ser4_latency + 1500) * 1e-12)
     figures["write_errors"] = write_errors
     figures["write_eye_height_mv"] = write_eye.height * 1e3
 

@@ -1,14 +1,15 @@
 """Lane deck, stimulus and code choice"""
 
 import re
+import tomllib
 
 import numpy as np
 import pytest
 
 from dqslice import lane, spice, stimulus
 
-LEAVES = ["qclk_buf", "ser4", "leg_gate", "leg_pu", "leg_pd", "sampler", "sampler_clock_load", "vref_dac", "dqs_rx", "dly_coarse",
-          "dly_fine", "dqs_buf", "retimer"]
+with open(spice.ROOT / "signoff" / "lane.toml", "rb") as handle:
+    LEAVES = tomllib.load(handle)["library"]["cells"]
 
 
 def small_deck(corner="ss", wire_scale=2.0, state=None):
