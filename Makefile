@@ -2,9 +2,10 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+WORDS ?= 8
 STAMP := build/.setup
 
-.PHONY: setup lane test signoff lane-corners divider clean
+.PHONY: setup lane blocks logic model-data test signoff lane-corners divider clean
 
 $(STAMP): requirements.txt
 	@echo "setup: Python packages"
@@ -18,7 +19,16 @@ $(STAMP): requirements.txt
 setup: $(STAMP)
 
 lane: $(STAMP)
-	$(PYTHON) -m dqslice.lane --corner $(CORNER)
+	$(PYTHON) -m dqslice.lane --corner $(CORNER) --words $(WORDS)
+
+blocks: $(STAMP)
+	$(PYTHON) -m dqslice.blocks --corner $(CORNER)
+
+logic: $(STAMP)
+	$(PYTHON) -m dqslice.logicbench
+
+model-data: $(STAMP)
+	for corner in tt ss ff; do $(PYTHON) -m dqslice.blocks --corner $$corner --model-only || exit 1; done
 
 lane-corners: $(STAMP)
 	for corner in tt ss ff; do $(PYTHON) -m dqslice.lane --corner $$corner || exit 1; done

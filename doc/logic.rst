@@ -1,44 +1,264 @@
 Logic
 =====
 
-The logic runs on the 500 MHz word clock ``wclk``, with the 2 GHz ``qclk`` for the gearboxes
-and ``rclk`` from the retimer. The data path is built. The control modules are not built
-yet, and their rules are given here so that they are built to them.
+The control logic of the slice runs on the 500 MHz word clock ``wclk`` (2 ns a cycle). The
+2 GHz ``qclk`` drives the gearboxes and ``rclk`` from the retimer writes the read FIFO.
+``dq_ctrl_top`` joins a bring-up sequencer, the ZQ calibration loop, read training of the
+byte, the read gate and FIFO, an APB register block and the PRBS7 data path of the one
+transistor lane. Every module is synthesisable SystemVerilog, one module a file in
+``logic/``, and Yosys reads them through ``read_slang``.
+
+============== ===================================================================
+module         function
+============== ===================================================================
+dq_ctrl_top    top level, reset synchroniser, code override, mission write window
+bringup        reset, supply-good wait, ZQ, read training, mission, with time-outs
+zq_loop        pull-down and pull-up code search, vote, confirmation, ZQ stop
+rd_train       strobe delay and per-bit VREF training on the known pattern
+pass_run       longest unbroken passing run of a sweep and its middle code
+rd_gate        ``rd_en`` and ``odt_en`` around each read burst
+rd_fifo        read FIFO from ``rclk`` to ``qclk``, pointers held while ``rd_en`` is low
+apb_regs       control, override, status and readback registers
+prbs7_gen      PRBS7 (x^7 + x^6 + 1) words, bit 0 first in time, seedable
+prbs7_chk      self-synchronising checker, locks after one clean word, counts errors
+               and bits
+tx_gearbox     16:4 from ``wclk`` words to ``qclk`` nibbles, nibble 0 first
+rx_gearbox     4:16 from nibbles to words, with a bit slip of 0 to 15
+============== ===================================================================
+
+``rst_n`` is asynchronous and active low. Its release is synchronised to ``wclk``, and the
+data-path modules take the synchronised reset as their own active-high ``rst``.
+
+Bring-up
+--------
+
+After reset the sequencer runs the whole bring-up by itself. It waits for ``supply_good``,
+runs ZQ calibration, trains the read path and enters mission. Every state that waits on
+the analog side has a time-out counted in ``wclk`` cycles, and each time-out sets its own
+flag and stops the sequencer in ``halt``.
+
+======== ===== ========================= ====================================
+state    code  leaves when               time-out (parameter, default)
+======== ===== ========================= ====================================
+reset    0     16 cycles have passed     none, fixed wait (``RESET_CYCLES``)
+supply   1     ``supply_good`` is high   ``SUPPLY_TIMEOUT``, 25000 (50 µs)
+zq       2     ``zq_loop`` is done       ``ZQ_TIMEOUT``, 2500 (5 µs), held during a ZQ stop
+train    3     ``rd_train`` is done      ``TRAIN_TIMEOUT``, 50000 (100 µs)
+mission  4     a register command        none
+halt     5     a register command        none
+======== ===== ========================= ====================================
+
+In mission or halt, a ZQ command reruns calibration and a training command reruns
+training. A ZQ command from mission returns to mission with the training kept, and one
+from halt continues into training. The ``CYCLES`` register counts the cycles from reset
+release to the first entry to mission, and the training time is that count times 2 ns.
+
+ZQ calibration
+--------------
+
+``zq_loop`` first searches the pull-down code of the replica against RZQ, then the
+pull-up code against the replica pull-down at the code just found. Both are 7-bit binary
+searches for the last code on the weak side of the comparison level. A larger code is a
+stronger leg in both modes, so the comparator's ``up`` means too weak in pd mode and
+strong enough in pu mode.
+
+Each comparison waits 8 cycles for the replica to settle after a code change, then clocks
+the comparator 5 times and takes the majority of the 5 ``up`` decisions. ``zq_clk`` is
+high for one cycle and ``zq_up`` is sampled two cycles after its rising edge, so the
+comparator must hold its decision until the next ``zq_clk``. A search that ends at code
+``c`` is confirmed at ``c-1`` (must be weak) and ``c+2`` (must be strong). These codes sit
+1.5 codes either side of the crossing, so a code that lies on the level within the
+comparator noise cannot fail the confirmation.
+
+A failed confirmation sets ``zq_confirm_miss`` and a search that ends at code 0, 126 or
+127 sets ``zq_no_crossing``. In both cases the whole calibration restarts from the pd
+search, until it succeeds or the ZQ time-out stops it. A missing RZQ therefore ends with
+both ``zq_no_crossing`` and ``zq_timeout``.
+
+``vddq_changing`` (ZQ stop) is synchronised with two flops. While it is high, the loop
+drops its search, stops clocking the comparator, and holds the ZQ time-out. Once VDDQ has
+been quiet for 500 cycles (1 µs) the whole calibration restarts from the pd search. A
+pause longer than ``PAUSE_TIMEOUT`` (10000 cycles, 20 µs) sets ``zq_pause_timeout`` and
+ends the calibration.
+
+The driver and termination keep the last confirmed pair (64/64 after reset). A new pair
+waits until no read or write burst is in progress and is then applied to ``pu_code`` and
+``pd_code`` in one cycle.
+
+Read training
+-------------
+
+``rd_train`` trains one byte strobe delay code (``n = 16·coarse + fine``, 0 to 255) and
+a VREF code for each of the eight DQ bits (0 to 127 over 0.1 to 0.4 VDDQ). It runs
+three sweeps:
+
+1. A delay sweep over all 256 codes with every VREF at code 64, which is VDDQ/4. A code
+   passes when all eight bits return their pattern without an error.
+2. A VREF sweep over all 128 codes at that delay. Each bit keeps its own passing codes.
+3. A second delay sweep at the trained VREF codes, which sets the final delay.
+
+Each sweep keeps the middle of the longest unbroken run of passing codes. A run cut by
+an end of the range counts at the length seen, the first of two equal runs is kept, and
+of two middle codes the lower one is used. The longest run is used instead of a fixed
+fraction of a UI because the delay range holds more than one UI (up to two failing bands
+at ff), and the logic does not know how many codes make a UI.
+
+When the first delay sweep finds no passing code, VREF steps outward from code 64 by 16
+codes, alternating up and down (80, 48, 96, 32, 112, 16, 127, 0), and the delay sweep
+is repeated at each step. When both ends have been tried, or when a later sweep finds no
+passing code for a bit, ``no_eye`` is set and training stops.
+
+A training read raises ``trn_req`` for one cycle with the codes already applied. The
+analog side returns the burst as two ``trn_valid`` cycles of ``trn_data``, whose bits
+``16·b`` to ``16·b + 15`` hold DQ bit ``b``, bit 0 first in time. The logic compares them
+with the known pattern. Bit ``b``'s pattern is 32 bits of ``prbs7_gen`` from seed
+``0x7F, 0x3A, 0x5C, 0x11, 0x66, 0x2D, 0x4B, 0x70`` for ``b`` = 0 to 7, and the link model
+uses the same definition. The logic waits 4 cycles after a delay code change and
+16 cycles (32 ns) after a VREF code change, because the VREF DAC settles to half a step
+within 30 ns.
+
+The strobe's duty-cycle error, from the pads through ``dqs_rx``, the delay line and
+``dqs_buf`` to ``clk_e`` and ``clk_o``, cannot be removed by training, because one delay
+code serves both edges. The link model takes it at the worst delay code over the
+mismatch seeds.
+
+Read gate and FIFO
+------------------
+
+A read command (a training read or a mission ``rd_cmd``) starts ``rd_gate``. ``rd_en``
+rises 6 cycles later, inside the static preamble, and stays high for one preamble
+cycle, the burst (2 cycles for a training burst, 8 for a mission burst) and 2 postamble
+cycles. ``odt_en`` is high one cycle either side of ``rd_en``. While ``rd_en`` is low
+the retimer's divider is held in reset and ``rclk`` is stopped, so ``rd_en`` clears the
+FIFO's write pointer directly. The read side runs on ``qclk``, which shares its source
+with ``wclk``, and passes nibbles to ``rx_gearbox`` and ``prbs7_chk``.
+
+Ports of dq_ctrl_top
+--------------------
+
+=================== ===== ====== ==========================================================
+port                dir   width  function
+=================== ===== ====== ==========================================================
+wclk                in    1      500 MHz word clock
+qclk                in    1      2 GHz nibble clock, rising with ``wclk``
+rclk                in    1      read nibble clock from the retimer
+rst_n               in    1      asynchronous reset, active low
+supply_good         in    1      supplies are up (synchronised inside)
+vddq_changing       in    1      ZQ stop (synchronised inside)
+psel, penable       in    1      APB select and enable
+pwrite              in    1      APB write
+paddr               in    8      APB byte address
+pwdata              in    32     APB write data
+prdata              out   32     APB read data
+pready              out   1      always high
+pslverr             out   1      access to an unknown address
+pu_code, pd_code    out   7      driver and termination codes
+zq_pu_code          out   7      replica pull-up code (64 outside pu mode)
+zq_pd_code          out   7      replica pull-down code
+zq_mode             out   1      0 for pd mode (against RZQ), 1 for pu mode
+zq_clk              out   1      comparator clock, one cycle high
+zq_up               in    1      comparator output, held until the next ``zq_clk``
+vref_codes          out   56     VREF code of bit ``b`` in bits ``7·b`` to ``7·b + 6``
+delay_code          out   8      strobe delay code
+rd_en               out   1      strobe gate
+odt_en              out   1      termination enable
+oe                  out   1      driver enable for a write burst
+trn_req             out   1      training read request, one cycle
+trn_valid           in    1      a received training word is on ``trn_data``
+trn_data            in    128    16 received bits of each DQ bit
+wr_cmd, rd_cmd      in    1      mission write and read commands
+tx_valid, tx_nibble out   1, 4   nibbles to the serialiser
+rx_nibble           in    4      nibbles from the retimer on ``rclk``
+mission             out   1      the sequencer is in mission
+state_code          out   3      sequencer state
+=================== ===== ====== ==========================================================
+
+Registers
+---------
+
+Every register is 32 bits wide at a word address. Codes in the VREF registers sit one a
+byte, bit ``b`` (or ``b - 4``) in byte ``b``.
+
+======= =================== ==== =================================================================
+address name                 type contents
+======= =================== ==== =================================================================
+0x00    CONTROL             rw   [0] ZQ command, [1] training command (both write 1, read 0),
+                                 [2] mission enable (reset 1), [3] code override enable,
+                                 [7:4] bit slip of the read gearbox
+0x04    OVERRIDE_ZQ         rw   [6:0] pull-up, [14:8] pull-down code (reset 64)
+0x08    OVERRIDE_DELAY      rw   [7:0] delay code (reset 0)
+0x0C    OVERRIDE_VREF_0     rw   VREF codes of bits 0 to 3 (reset 64)
+0x10    OVERRIDE_VREF_1     rw   VREF codes of bits 4 to 7 (reset 64)
+0x14    STATUS              ro   [2:0] state, [4] ZQ done, [5] training done, [6] mission,
+                                 [8] supply time-out, [9] ZQ time-out, [10] training time-out,
+                                 [11] ZQ no crossing, [12] ZQ confirmation miss,
+                                 [13] ZQ pause time-out, [14] no eye, [15] PRBS checker locked
+0x18    CODES               ro   [6:0] ``pu_code``, [14:8] ``pd_code``, [23:16] ``delay_code``
+0x1C    VREF_0              ro   applied VREF codes of bits 0 to 3
+0x20    VREF_1              ro   applied VREF codes of bits 4 to 7
+0x24    PRBS_ERRORS         ro   errors counted by the checker
+0x28    PRBS_BITS           ro   bits counted by the checker
+0x2C    CYCLES              ro   cycles from reset release to the first mission
+======= =================== ==== =================================================================
+
+The flags are held until reset. With the override enabled, the analog side gets the
+override values and the readback registers show them.
+
+Running the logic bench
+-----------------------
+
+``python3 -m dqslice.logicbench`` runs the Icarus reset test and every cocotb case,
+prints one line per case and ends with ``failures = N`` and ``tests = N``. A case that
+could not run counts as a failure, and the command exits non-zero when a simulation could
+not run. A case that fails and is listed in ``EXPECTED_MISSES`` with its reason is printed
+as a miss and not counted. Add ``--case NAME`` to run some cases alone. The bench needs
+cocotb 2.1 and Icarus Verilog 13, and it costs about 3 CPU minutes.
+
+The cocotb bench plays the analog side with the link model's ``Answers``: a comparator
+decision for each ``zq_clk`` and a training burst for each ``trn_req``, 8 cycles after the
+request. Each corner takes its model from ``dqslice/data/model_C.json`` when that file
+exists, and otherwise from ``dqslice.model.synthetic(C)``.
+
+============== ====== ======================================================================
+case           corner checks
+============== ====== ======================================================================
+reset          none   no output is X or Z from three cycles into reset to 440 cycles after
+normal         all    mission with no flag, ZQ codes within one code of the model's crossing
+                      with the comparator offset, delay and each VREF within
+                      2 + 0.05·length codes of the middle of the longest passing run
+missing_rzq    tt     halt with ``zq_timeout`` and ``zq_no_crossing``, codes stay at 64/64
+zq_stop        tt     ZQ stop for 3000 cycles during the pu search: no comparator clock
+                      and no code change in the pause, restart in pd mode at least 1 µs
+                      after VDDQ settles, then a normal bring-up
+zq_stop_long   tt     ZQ stop that never ends: halt with ``zq_pause_timeout`` alone
+vref_offset    tt     eye raised by 45 mV, so code 64 finds no pass, VREF follows the eye
+no_eye         tt     eye raised by 200 mV: halt with ``no_eye`` alone
+phases         all    training repeated with the eye moved by eighths of a UI, each centred
+zq_noise       ss     a pd code lies on the level, ten ZQ reruns without a flag
+between_bursts tt     ZQ rerun under back-to-back reads, the new pair lands with ``rd_en``,
+                      ``odt_en`` and ``oe`` low
+loopback       tt     two mission bursts written and read back through the FIFO, no errors
+============== ====== ======================================================================
+
+On the synthetic models a normal bring-up takes 12897 cycles (25.8 µs) at every corner,
+about 0.9 µs of it in ZQ calibration. The delay sweeps cost about 17 cycles a code and the
+VREF sweep about 29, with the bench's read latency of 8 cycles. With the eye raised by
+45 mV the outward VREF steps add 4364 cycles (8.7 µs).
+
+``tests/faults/zq_confirm_straddle.patch`` is a deliberate logic fault for the sign-off.
+It confirms the ZQ crossing at code and code+1, which straddle the level, and the bench
+must fail with it applied (``patch -p1``). ``tests/test_logicbench.py`` applies it to a
+copy of the logic and checks that ``zq_noise`` fails on ``zq_confirm_miss``.
+
+The logic synthesises with ``yosys -p "read_slang FILES --top dq_ctrl_top; synth -top
+dq_ctrl_top"`` to 5228 generic cells, with no latch.
 
 Data path
 ---------
 
-==============  ====================================================================
-module          function
-==============  ====================================================================
-prbs7_gen       PRBS7 (x^7 + x^6 + 1) words, bit 0 first in time, seedable
-prbs7_chk       self-synchronising checker, locks after one clean word, counts errors
-                and bits
-tx_gearbox      16:4 from ``wclk`` words to ``qclk`` nibbles, nibble 0 first
-rx_gearbox      4:16 from nibbles to words, with a bit slip of 0 to 15
-==============  ====================================================================
-
-The lane script runs these in Icarus. The write nibbles come from ``prbs7_gen`` and
-``tx_gearbox``, and the read nibbles, taken from the retimer at each rising edge of
-``rclk``, go back through ``rx_gearbox`` and ``prbs7_chk``.
-
-Control, not built yet
-----------------------
-
-``zq_loop`` searches ``pd_code`` against the external reference and then ``pu_code``
-against the replica, both 7 bits. A single comparison can be wrong when a code lands
-within the comparator noise of the level, so every comparison is taken as a majority of
-several decisions, and the crossing is confirmed at code-1 and code+2 before the pair is
-accepted. The model answers the loop's comparisons with seeded comparator noise, so that
-a confirmation that flags good parts shows up in the logic bench.
-
-``rd_train`` sweeps the strobe delay at the VDDQ/4 VREF code, then VREF per bit, then the
-delay again. It centres on the middle of the longest unbroken run of passing codes, even
-where one end of the range cuts that run, because at ff the range can hold two failing
-bands and no fixed fraction of a UI in codes is known to the logic. Its cocotb cases put
-the eye at strobe phases across a whole UI at every corner.
-
-The link model takes the duty-cycle error of the strobe from the pads through
-``dqs_rx``, the delay line and ``dqs_buf`` to ``clk_e`` and ``clk_o``, at the worst delay
-code over the mismatch seeds, because one delay code serves both edges and training
-cannot remove it.
+The lane script runs the data-path modules in Icarus through ``dqslice/logic.py``. The
+write nibbles come from ``prbs7_gen`` and ``tx_gearbox``, and the read nibbles, taken from
+the retimer at each rising edge of ``rclk``, go back through ``rx_gearbox`` and
+``prbs7_chk``. In ``dq_ctrl_top`` the same modules serve the mission path of the one
+transistor lane. A mission write command opens ``oe`` for 8 words and 3 more cycles while
+the gearbox empties, and the checker's counts are read over APB.

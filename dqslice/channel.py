@@ -18,13 +18,19 @@ LOSS_DB = 7.0
 LOSS_FREQUENCY = 4e9
 UI = 125e-12
 PAD_CAP = 200e-15
-# Mutual L and C to each neighbour, as a share of the section's own L and C at 4 GHz
-COUPLING = 0.05
+DRAM_EDGE = 25e-12 / 0.6
 
-# Spread the ladder along the trace, one section ahead of each T line segment,
-# so that the sections' reflections average out as on a distributed line.
+# Mutual L and C to each neighbour, as a share of the line's own L and C. More L than C
+# coupling, as on an edge-coupled microstrip with part of its field in air, gives far-end
+# crosstalk (kC - kL)/2 * Td * dV/dt. The mean stays near 5 % of self.
+INDUCTIVE_COUPLING = 0.06
+CAPACITIVE_COUPLING = 0.03
+
+# Spread the loss sections along the trace, joined by coupled lossless LC cells, so that
+# the sections' reflections average out and every picosecond of the trace couples.
 SECTIONS = 6
 LADDER_DELAYS = (60e-12, 80e-12, 100e-12, 120e-12, 160e-12)
+CELL_DELAY = 10e-12
 
 # Loss mix before the common scale that sets the target
 DC_OHM_PER_MM = 0.12
@@ -61,7 +67,7 @@ DIELECTRIC_SHAPE = _branch_weights(DIELECTRIC_POLES, lambda f: f / 1e9, 300e6, 1
 
 @dataclass
 class Ladder:
-    """Element values of one ladder section, and the bulk delay left to the T lines."""
+    """Element values of one loss section, and the lossless delay that joins the sections."""
 
     loss_db: float
     scale: float
@@ -76,6 +82,8 @@ class Ladder:
     capacitance: float
     mutual_capacitance: float
     mutual_inductance: float
+    inductive_coupling: float = INDUCTIVE_COUPLING
+    capacitive_coupling: float = CAPACITIVE_COUPLING
 
     sections: int = SECTIONS
 
@@ -83,6 +91,23 @@ class Ladder:
     def coupling_factor(self):
         """K between neighbouring section inductors, which hold only the external part of L."""
         return self.mutual_inductance / self.inductance
+
+    @property
+    def cells(self):
+        """Lossless LC cells in each joint between two loss sections."""
+        return max(1, math.ceil(self.segment_delay / CELL_DELAY - 1e-9))
+
+    @property
+    def segment_delay(self):
+        return self.line_delay / (self.sections - 1)
+
+    @property
+    def cell_inductance(self):
+        return IMPEDANCE * self.segment_delay / self.cells
+
+    @property
+    def cell_capacitance(self):
+        return self.segment_delay / self.cells / IMPEDANCE
 
     def ground_capacitance(self, neighbours):
         return self.capacitance - neighbours * self.mutual_capacitance
@@ -100,7 +125,8 @@ class Ladder:
         return dielectric + 1j * omega * self.ground_capacitance(neighbours)
 
 
-def _section_values(scale, ladder_delay, coupling=COUPLING):
+def _section_values(scale, ladder_delay, inductive=INDUCTIVE_COUPLING,
+                    capacitive=CAPACITIVE_COUPLING):
     """Per-section values of the whole trace's loss, held at the section's delay at 4 GHz."""
     sections = SECTIONS
     total_delay = LENGTH_MM * DELAY_PS_PER_MM * 1e-12
@@ -132,8 +158,9 @@ def _section_values(scale, ladder_delay, coupling=COUPLING):
                 skin_inductance=skin_inductance, inductance=inductance,
                 dielectric_resistance=dielectric_resistance[keep],
                 dielectric_capacitance=dielectric_capacitance[keep], capacitance=capacitance,
-                mutual_capacitance=coupling * section_capacitance,
-                mutual_inductance=coupling * IMPEDANCE * ladder_delay / sections,
+                mutual_capacitance=capacitive * section_capacitance,
+                mutual_inductance=inductive * IMPEDANCE * ladder_delay / sections,
+                inductive_coupling=inductive, capacitive_coupling=capacitive,
                 ladder_delay=ladder_delay, line_delay=total_delay - ladder_delay)
 
 
@@ -151,25 +178,29 @@ def _abcd_shunt(admittance):
     return matrix
 
 
-def _abcd_line(frequency, delay):
-    theta = 2 * np.pi * frequency * delay
-    matrix = np.zeros(frequency.shape + (2, 2), dtype=complex)
-    matrix[..., 0, 0] = matrix[..., 1, 1] = np.cos(theta)
-    matrix[..., 0, 1] = 1j * IMPEDANCE * np.sin(theta)
-    matrix[..., 1, 0] = 1j * np.sin(theta) / IMPEDANCE
-    return matrix
+def _abcd_cells(frequency, ladder):
+    omega = 2 * np.pi * frequency
+    end = _abcd_shunt(1j * omega * ladder.cell_capacitance / 2)
+    cell = end @ _abcd_series(1j * omega * ladder.cell_inductance) @ end
+    return np.linalg.matrix_power(cell, ladder.cells)
 
 
-def ladder_s21(ladder, frequency):
-    """S21 of the uncoupled channel in a 40 ohm system, from its own element values."""
+def ladder_abcd(ladder, frequency):
+    """ABCD matrices of the uncoupled channel, from its own element values."""
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
     series = _abcd_series(ladder.series_impedance(frequency))
     end = _abcd_shunt(ladder.shunt_admittance(frequency) / 2)
     section = end @ series @ end
-    segment = _abcd_line(frequency, ladder.line_delay / (ladder.sections - 1))
+    segment = _abcd_cells(frequency, ladder)
     whole = section
     for _ in range(ladder.sections - 1):
         whole = whole @ segment @ section
+    return whole
+
+
+def ladder_s21(ladder, frequency):
+    """S21 of the uncoupled channel in a 40 ohm system, from its own element values."""
+    whole = ladder_abcd(ladder, frequency)
     a, b, c, d = whole[..., 0, 0], whole[..., 0, 1], whole[..., 1, 0], whole[..., 1, 1]
     return 2 / (a + b / IMPEDANCE + c * IMPEDANCE + d)
 
@@ -178,7 +209,7 @@ def insertion_loss_db(s21):
     return -20 * np.log10(np.abs(s21))
 
 
-def design(loss_db=LOSS_DB, coupling=COUPLING):
+def design(loss_db=LOSS_DB, inductive=INDUCTIVE_COUPLING, capacitive=CAPACITIVE_COUPLING):
     """Ladder whose channel has exactly loss_db of insertion loss at 4 GHz."""
     if loss_db is None or not isinstance(loss_db, (int, float)) or not math.isfinite(loss_db):
         raise ValueError(f"loss target must be a finite number of dB, got {loss_db!r}")
@@ -188,12 +219,13 @@ def design(loss_db=LOSS_DB, coupling=COUPLING):
     # try the shortest ladder delay that keeps every line's own L and C positive
     for ladder_delay in LADDER_DELAYS:
         def miss(scale):
-            values = _section_values(scale, ladder_delay, coupling)
+            values = _section_values(scale, ladder_delay, inductive, capacitive)
             ladder = Ladder(loss_db=loss_db, scale=scale, **values)
             return insertion_loss_db(ladder_s21(ladder, LOSS_FREQUENCY))[0] - loss_db
 
         scale = brentq(miss, 0.01, 10.0, xtol=1e-9)
-        ladder = Ladder(loss_db=loss_db, scale=scale, **_section_values(scale, ladder_delay, coupling))
+        ladder = Ladder(loss_db=loss_db, scale=scale,
+                        **_section_values(scale, ladder_delay, inductive, capacitive))
         section_inductance = IMPEDANCE * ladder_delay / ladder.sections
         section_capacitance = ladder_delay / IMPEDANCE / ladder.sections
         if (ladder.inductance > 0.25 * section_inductance
@@ -208,10 +240,11 @@ def _value(number):
 
 
 def _line(tag, near, far, ladder):
-    """Element lines of one trace, and its section inductors and shunt nodes for coupling.
+    """Element lines of one trace, with its coupled inductors and nodes in trace order.
 
-    Each section is a pi (half shunt, series, half shunt), and a T line segment
-    joins one section to the next.
+    Each loss section is a pi (half shunt, series, half shunt), and a chain of lossless
+    LC cells joins one section to the next. Inductors come back as (name, K) and nodes
+    as (node, mutual capacitance to each neighbour), in the same order on every trace.
     """
     prefix = f"{tag}_" if tag else ""
     neighbours = NEIGHBOURS[tag]
@@ -226,7 +259,7 @@ def _line(tag, near, far, ladder):
             lines.append(f"L{name}_s{k} {node} {following} {_value(l)}")
             node = following
         lines.append(f"L{name} {node} {end} {_value(ladder.inductance)}")
-        inductors.append(f"L{name}")
+        inductors.append((f"L{name}", ladder.coupling_factor))
 
     def shunt(name, node):
         capacitance = ladder.ground_capacitance(neighbours) / 2
@@ -234,9 +267,21 @@ def _line(tag, near, far, ladder):
         for k, (r, c) in enumerate(zip(ladder.dielectric_resistance, ladder.dielectric_capacitance)):
             lines.append(f"R{name}_g{k} {node} {name}_g{k} {_value(2 * r)}")
             lines.append(f"C{name}_g{k} {name}_g{k} 0 {_value(c / 2)}")
-        nodes.append(node)
+        nodes.append((node, ladder.mutual_capacitance / 2))
 
-    segment = ladder.line_delay / (ladder.sections - 1)
+    def cells(name, start, end):
+        own = ladder.cell_capacitance
+        mutual = ladder.capacitive_coupling * own
+        ground = own - neighbours * mutual
+        chain = [start] + [f"{name}_{k}" for k in range(1, ladder.cells)] + [end]
+        for k, node in enumerate(chain):
+            share = 0.5 if k in (0, ladder.cells) else 1.0
+            lines.append(f"C{name}_{k} {node} 0 {_value(share * ground)}")
+            nodes.append((node, share * mutual))
+        for k in range(ladder.cells):
+            lines.append(f"L{name}_{k} {chain[k]} {chain[k + 1]} {_value(ladder.cell_inductance)}")
+            inductors.append((f"L{name}_{k}", ladder.inductive_coupling))
+
     for index in range(1, ladder.sections + 1):
         start = near if index == 1 else f"{prefix}a{index}"
         end = far if index == ladder.sections else f"{prefix}b{index}"
@@ -246,37 +291,49 @@ def _line(tag, near, far, ladder):
         series(f"{prefix}s{index}", start, end)
         shunt(f"{prefix}b{index}", end)
 
-        # bulk delay to the next section
+        # lossless cells to the next section
         if index < ladder.sections:
-            lines.append(f"T{prefix}{index} {end} 0 {prefix}a{index + 1} 0 z0={_value(IMPEDANCE)} "
-                         f"td={_value(segment)} rel=10")
+            cells(f"{prefix}j{index}", end, f"{prefix}a{index + 1}")
     return lines, inductors, nodes
 
 
-def _couple(victim, aggressor, ladder, number):
+def _couple(victim, aggressor, number):
     lines = []
     inductors_v, nodes_v = victim
     inductors_a, nodes_a = aggressor
-    for index, (lv, la) in enumerate(zip(inductors_v, inductors_a)):
-        lines.append(f"K{number}_{index} {lv} {la} {_value(ladder.coupling_factor)}")
-    for index, (nv, na) in enumerate(zip(nodes_v, nodes_a)):
-        lines.append(f"C{number}_m{index} {nv} {na} {_value(ladder.mutual_capacitance / 2)}")
+    for index, ((lv, k), (la, _)) in enumerate(zip(inductors_v, inductors_a)):
+        lines.append(f"K{number}_{index} {lv} {la} {_value(k)}")
+
+    # merge the mutual capacitors where a cell chain meets a loss section
+    mutual = {}
+    for (nv, c), (na, _) in zip(nodes_v, nodes_a):
+        mutual[(nv, na)] = mutual.get((nv, na), 0.0) + c
+    for index, ((nv, na), c) in enumerate(mutual.items()):
+        lines.append(f"C{number}_m{index} {nv} {na} {_value(c)}")
     return lines
 
 
-def netlist(loss_db=LOSS_DB, coupling=COUPLING):
+def _share(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 0.2:
+        raise ValueError(f"{name} coupling must be a share from 0 to 0.2, got {value!r}")
+    return float(value)
+
+
+def netlist(loss_db=LOSS_DB, inductive=INDUCTIVE_COUPLING, capacitive=CAPACITIVE_COUPLING):
     """Both channel subcircuits as SPICE text."""
-    if not isinstance(coupling, (int, float)) or not 0 <= coupling < 0.2:
-        raise ValueError(f"coupling must be a share from 0 to 0.2, got {coupling!r}")
-    ladder = design(loss_db, coupling)
+    inductive = _share("inductive", inductive)
+    capacitive = _share("capacitive", capacitive)
+    ladder = design(loss_db, inductive, capacitive)
     sections = ladder.sections
     head = [
         "* bench channel, generated by dqslice/channel.py (python3 -m dqslice.channel), do not edit",
         f"* {IMPEDANCE:g} ohm trace, {LENGTH_MM:g} mm, {LENGTH_MM * DELAY_PS_PER_MM:g} ps, "
         f"{loss_db:.2f} dB insertion loss at {LOSS_FREQUENCY / 1e9:g} GHz (|S21| between {IMPEDANCE:g} ohm ports)",
-        f"* {sections} RLGC sections ({ladder.ladder_delay * 1e12:g} ps in all), each ahead of a lossless "
-        f"T line segment ({ladder.line_delay / (sections - 1) * 1e12:.4g} ps), loss scale {ladder.scale:.4f}",
-        f"* neighbours coupled with {coupling:.0%} mutual L and C in each section (K = {ladder.coupling_factor:.4g})",
+        f"* {sections} RLGC sections ({ladder.ladder_delay * 1e12:g} ps in all), joined by "
+        f"{ladder.cells} lossless LC cells of {ladder.segment_delay / ladder.cells * 1e12:.4g} ps, "
+        f"loss scale {ladder.scale:.4f}",
+        f"* neighbours coupled along the whole trace with {inductive:.0%} mutual L and "
+        f"{capacitive:.0%} mutual C",
         "* nominal at every corner, pads not included",
         "",
     ]
@@ -292,8 +349,8 @@ def netlist(loss_db=LOSS_DB, coupling=COUPLING):
         body, inductors, nodes = _line(tag, f"c_{tag}", f"d_{tag}", ladder)
         coupled += body
         parts[tag] = (inductors, nodes)
-    coupled += _couple(parts["dq"], parts["ag1"], ladder, 1)
-    coupled += _couple(parts["dq"], parts["ag2"], ladder, 2)
+    coupled += _couple(parts["dq"], parts["ag1"], 1)
+    coupled += _couple(parts["dq"], parts["ag2"], 2)
     coupled += [".ends channel", ""]
     return "\n".join(head + single + coupled)
 
@@ -534,15 +591,46 @@ def report(corner="tt", loss_db=LOSS_DB, folder=None):
     figures["pulse_fft_peak_error"] = match.peak_error
     figures["pulse_fft_shape_error"] = match.shape_error
 
-    # crosstalk of aggressor 1 onto dq, 20 ps edge
-    step = pulse_response("coupled", drive="c_ag1", loss_db=loss_db, corner=corner, rise=20e-12,
-                          width=2.5e-9, stop=3e-9, step=0.5e-12, folder=folder / "crosstalk")
+    # crosstalk of aggressor 1 onto dq, a VDDQ step with the bench DRAM's edge and pads
+    vddq = spice.corners()[corner]["params"]["vddq"]
+    step = pulse_response("coupled", drive="c_ag1", pads=True, loss_db=loss_db, corner=corner,
+                          rise=DRAM_EDGE, amplitude=vddq, width=2.5e-9, stop=3e-9, step=0.5e-12,
+                          folder=folder / "crosstalk")
     early = step.time <= step.delay + 600e-12
     figures["next_mv"] = 1e3 * np.max(step.ports["c_dq"][early])
     arrival = (step.time >= step.delay + 200e-12) & (step.time <= step.delay + 700e-12)
     far = step.ports["d_dq"][arrival]
     figures["fext_mv"] = 1e3 * far[np.argmax(np.abs(far))]
+
+    # size of the subcircuits in the simulator's matrix
+    text = netlist(loss_db)
+    for subckt in ("channel", "channel_single"):
+        figures[f"{subckt}_unknowns"] = unknowns(text, subckt)
     return figures
+
+
+def unknowns(text, subckt):
+    """Nodes and inductor branch currents that a subcircuit adds to the circuit matrix."""
+    nodes, branches, inside, found = set(), 0, False, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == subckt
+            found = found or inside
+            ports = set(words[2:])
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0].upper() in "RLC":
+            nodes.update(words[1:3])
+            branches += words[0][0].upper() == "L"
+        elif inside and words[0][0].upper() != "K":
+            raise ValueError(f"{subckt}: no count for element {words[0]}")
+    if not found:
+        raise ValueError(f"no subcircuit {subckt}")
+    return len(nodes - ports - {"0"}) + branches
 
 
 def main(argv=None):

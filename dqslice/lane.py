@@ -4,7 +4,7 @@ import argparse
 import json
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +21,7 @@ WIRE_FF_PER_UM = 0.20
 
 SUPPLY_RAMP = 200.0
 SUPPLY_NODES = [
-    ("bench", "vdd_bench", "vdd"), ("tx", "vdd_tx", "vdd"), ("drv", "vdd_drv", "vdd"),
+    ("tx", "vdd_tx", "vdd"), ("drv", "vdd_drv", "vdd"),
     ("drvq", "vddq_drv", "vddq"), ("odt", "vdd_odt", "vdd"), ("odts", "vdd_odts", "vdd"),
     ("stb", "vdd_stb", "vdd"), ("rx", "vdd_rx", "vdd"), ("refd", "vdd_ref", "vdd"),
     ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"),
@@ -101,7 +101,6 @@ class Codes:
     pd: int
     vref: int
     delay: int
-    source: dict = field(default_factory=dict)
 
 
 def bits_of(value, width):
@@ -156,6 +155,7 @@ class Options:
     wire_scale: float = 1.0
     divider_state: int | None = None   # force the retimer's divider through .ic
     ser4_latency: float = 560.0        # nibble launch to first bit at dout
+    write_arrival: float = 980.0       # nibble launch to bit 0's DRAM sampling instant at tt, see write_check
     divider_nodes: tuple = ("xret.div_e", "xret.div_o")
     sample_after: float = 60.0         # rclk rising edge to the logic's capture, ps
     alignment: tuple | None = None     # (slip, word offset) to hold instead of searching
@@ -390,19 +390,30 @@ def parents_text():
     return "".join((spice.CIRCUITS / f"{name}.sp").read_text() + "\n" for name in PARENTS)
 
 
-def write_check(waves, timeline, sent_words, latency_guess):
-    """Write burst sampled at the bench DRAM pad at its best phase, word to word."""
+def write_check(waves, timeline, sent_words, params, arrival):
+    """Write burst decided at the bench DRAM pad at a fixed VREF and fixed instants.
+
+    The DRAM's VREF is VDDQ/4, the middle of the LVSTL swing into 40 ohm, and bit k is
+    taken at write_start + arrival + k UI. The arrival is the write latency from the
+    serialiser through the trace, taken from the pulse run of the corner (nibble launch
+    to the start of an isolated bit at the DRAM pad), plus half a UI. It never follows
+    the data of this run. The eye at its best phase is measured too, with its offset
+    from the fixed point.
+    """
     bits = [(word >> k) & 1 for word in sent_words for k in range(16)]
     time, pad = waves["time"], waves["v(dram_pad)"]
-    first = timeline.write_start * 1e-12
-    start = measure.find_start(time, pad, bits, first, first + latency_guess, step=1e-12)
-    eye = measure.fold_eye(time, pad, start, bits)
-    centres = start + (np.arange(len(bits)) + eye.phase_ui) * measure.UI
-    decided = measure.decide(measure.sample(time, pad, centres), eye.level)
+    first = (timeline.write_start + arrival) * 1e-12
+    threshold = params["vddq"] / 4
+    point = measure.fixed_point(time, pad, first, bits, threshold)
+    centres = first + np.arange(len(bits)) * measure.UI
+    decided = measure.decide(measure.sample(time, pad, centres), threshold)
     words = [int(sum(int(b) << k for k, b in enumerate(decided[16 * w:16 * w + 16])))
              for w in range(len(sent_words))]
     errors, count = measure.word_errors(sent_words, words)
-    return errors, count, eye, start
+    start = measure.find_start(time, pad, bits, first - measure.UI, first + measure.UI,
+                               step=1e-12)
+    eye = measure.fold_eye(time, pad, start, bits)
+    return errors, count, point, eye, (start + eye.phase_ui * measure.UI - first) / measure.UI
 
 
 def read_nibbles(waves, timeline, vdd, sample_after):
@@ -434,59 +445,37 @@ def energy_terms(waves, params, begin, end):
     return terms
 
 
-def read_delay_target(delays):
-    """Delay code whose strobe delay puts the sampling edge nearest the middle of a UI.
+def sampling_instants(waves, timeline, vdd, read_start, aperture_ps, settled=8):
+    """Where clk_e's rising edges plus the sampler aperture fall in the read bits, in UI.
 
-    delays maps code to the delay in ps from the RDQS pad crossing to clk_e. The data is
-    edge-aligned with the strobe at the pads, so the eye centre lies half a UI after
-    each strobe edge, modulo the UI.
+    The first edge of the burst is set against the mean of the last `settled` edges, which
+    shows how far the strobe path drifts from the end of the preamble to its settled state.
     """
-    if not delays:
-        raise ValueError("no strobe delays measured")
-    scored = []
-    for code, delay in delays.items():
-        if not np.isfinite(delay):
-            raise ValueError(f"strobe delay at code {code} is not finite")
-        offset = (delay - UI / 2) % UI
-        scored.append((min(offset, UI - offset), code))
-    return min(scored)[1]
+    time = waves["time"]
+    begin = read_start - measure.UI / 2
+    end = read_start + (timeline.burst_bits + 0.5) * measure.UI
+    edges = measure.rising_edges(time, waves["v(clk_e)"], vdd / 2)
+    edges = edges[(edges > begin) & (edges < end)]
+    if edges.size < settled + 1:
+        raise measure.MeasureError(f"only {edges.size} clk_e edges in the read burst")
+    instants = edges + aperture_ps * 1e-12
+    phases = (instants - read_start) / measure.UI
+    phases = phases - np.floor(phases)
+    settled_phase = float(np.mean(phases[-settled:]))
+    return {"sampling_phase_first_ui": float(phases[0]),
+            "sampling_phase_settled_ui": settled_phase,
+            "sampling_drift_ps": float((phases[0] - settled_phase) * measure.UI * 1e12)}
 
 
-def interpolate_delays(measured):
-    """Delay at every code, linear between the measured ones."""
-    codes = sorted(measured)
-    if len(codes) < 2 or codes[0] != 0 or codes[-1] != 255:
-        raise ValueError("interpolation needs codes 0 and 255 and at least two in all")
-    values = [measured[code] for code in codes]
-    return {code: float(np.interp(code, codes, values)) for code in range(256)}
-
-
-def run(header_text, cells_text, folder, options=None, timeline=None, codes=None, log=print):
-    """One lane run at the corner of header_text; returns its figures."""
+def run(header_text, cells_text, folder, codes, options=None, timeline=None, link=None,
+        aperture_ps=None, log=print):
+    """One lane run at the corner of header_text with the given codes; returns its figures."""
     options = options or Options()
     timeline = timeline or Timeline()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = header_params(header_text)
-
-    # find the codes on the transistor blocks
-    if codes is None:
-        from . import strobe, zqsearch
-
-        log("lane: driver and termination code search")
-        zq = zqsearch.search(header_text, cells_text, folder / "zq")
-        log(f"lane: pu_code {zq.pu_code}, pd_code {zq.pd_code}")
-        log("lane: strobe delay search")
-        # the line is close to linear in its code, so its two ends serve a plain search
-        ends = strobe.delays(header_text, cells_text, [0, 255], folder / "strobe")
-        delays = interpolate_delays(ends)
-        delay_code = read_delay_target(delays)
-        vref_code = round((0.25 - 0.1) / 0.3 * 127)
-        codes = Codes(zq.pu_code, zq.pd_code, vref_code, delay_code,
-                      {"pullup_ohm": zq.pullup_ohm, "pulldown_ohm": zq.pulldown_ohm,
-                       "odt_ohm": zq.odt_ohm, "strobe_delay_ps": delays[delay_code],
-                       "strobe_range_ps": delays[255] - delays[0]})
-        log(f"lane: delay code {delay_code} ({delays[delay_code]:.1f} ps), vref code {vref_code}")
+    log(f"lane: codes pu {codes.pu}, pd {codes.pd}, vref {codes.vref}, delay {codes.delay}")
 
     # write burst from the logic
     log("lane: PRBS7 words and nibbles from the logic")
@@ -513,10 +502,14 @@ def run(header_text, cells_text, folder, options=None, timeline=None, codes=None
 
     # write: sampled at the DRAM pad
     figures = {}
-    write_errors, write_bits, write_eye, _ = write_check(
-        waves, timeline, burst.words, (options.ser4_latency + 1500) * 1e-12)
+    write_errors, write_bits, point, write_eye, offset = write_check(
+        waves, timeline, burst.words, params, options.write_arrival)
     figures["write_errors"] = write_errors
+    figures["write_margin_mv"] = point.voltage_margin * 1e3
+    figures["write_margin_early_ui"] = point.early_ui
+    figures["write_margin_late_ui"] = point.late_ui
     figures["write_eye_height_mv"] = write_eye.height * 1e3
+    figures["write_best_phase_offset_ui"] = offset
 
     # read: nibbles through the logic, word to word
     nibbles = read_nibbles(waves, timeline, params["vdd"], options.sample_after * 1e-12)
@@ -540,6 +533,18 @@ def run(header_text, cells_text, folder, options=None, timeline=None, codes=None
     eye = measure.fold_eye(waves["time"], waves["v(dq_pad)"], read_start, sent_bits)
     figures["eye_height_mv"] = eye.height * 1e3
     figures["eye_width_ui"] = eye.width_ui
+    figures["eye_phase_ui"] = eye.phase_ui
+
+    # trained sampling instant in the pad eye, and its drift over the burst
+    if aperture_ps is not None:
+        figures.update(sampling_instants(waves, timeline, params["vdd"], read_start, aperture_ps))
+
+    # the model's eye on the same pattern and aggressor phases
+    if link is not None:
+        model_mv = link.lane_eye_mv(sent_bits, stim.aggressor1[:timeline.burst_bits],
+                                    stim.aggressor2[:timeline.burst_bits])
+        figures["model_eye_height_mv"] = model_mv
+        figures["model_eye_error_pct"] = abs(model_mv - eye.height * 1e3) / (eye.height * 1e3) * 100
 
     # energy over both bursts
     terms = energy_terms(waves, params, timeline.write_start * 1e-12, timeline.rd_en_fall * 1e-12)
@@ -551,7 +556,6 @@ def run(header_text, cells_text, folder, options=None, timeline=None, codes=None
     figures.update({f"code_{key}": value for key, value in
                     (("pu", codes.pu), ("pd", codes.pd), ("vref", codes.vref),
                      ("delay", codes.delay))})
-    figures.update(codes.source)
     figures["simulated_bits"] = bits
     figures["cpu_s_per_bit"] = cpu / bits
     return figures
@@ -570,41 +574,48 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--words", type=int, default=BITS_PER_BURST // 16,
                         help="16-bit words in each burst")
+    parser.add_argument("--codes", help="pu,pd,vref,delay to skip the blocks bench while working")
     parser.add_argument("--divider-check", action="store_true",
                         help="run twice with the retimer divider forced into each state")
     args = parser.parse_args(argv)
+    from . import blocks
 
-    # take the corner from signoff, or make it here
-    handed = spice.corner_from_env()
-    if handed:
-        header_text, cells_text = handed[0].read_text(), handed[1].read_text()
-        folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "lane"
-        corner = os.environ.get("SIGNOFF_CORNER", "signoff")
-    else:
-        corner = args.corner
-        header_text = spice.header_text(corner)
-        cells_text = spice.cells_text()
-        folder = args.folder or spice.ROOT / "build" / "lane" / corner
+    corner, header_text, cells_text, folder = blocks.corner_inputs(args.corner)
+    folder = args.folder or folder or spice.ROOT / "build" / "lane" / corner
     print(f"lane: corner {corner}, wire_scale {args.wire_scale}, run in {folder}", flush=True)
 
     def log(text):
         print(text, flush=True)
 
+    # codes found by the logic on the model, unless given by hand
+    link, aperture = None, None
+    try:
+        if args.codes:
+            codes = Codes(*(int(value) for value in args.codes.split(",")))
+        else:
+            found = blocks.characterise(header_text, cells_text, folder / "blocks", log=log)
+            blocks.print_figures(found.figures)
+            codes, link = found.codes, found.link
+            aperture = found.link.aperture_ps
+    except (spice.SpiceError, RuntimeError, ValueError) as error:
+        print(f"lane: failed: {error}", flush=True)
+        return 1
+
     states = [0, 3] if args.divider_check else [None]
-    codes = None
     alignment = None
     for state in states:
         options = Options(wire_scale=args.wire_scale, divider_state=state, alignment=alignment)
-        run_folder = folder if state is None else folder / f"divider{state}"
+        if link is not None:
+            options.write_arrival = link.write_latency_ps + UI / 2
+        run_folder = folder / ("lane" if state is None else f"divider{state}")
         try:
-            figures = run(header_text, cells_text, run_folder, options,
-                          timeline=Timeline(burst_bits=16 * args.words), codes=codes, log=log)
+            figures = run(header_text, cells_text, run_folder, codes, options,
+                          timeline=Timeline(burst_bits=16 * args.words), link=link,
+                          aperture_ps=aperture, log=log)
         except (spice.SpiceError, measure.MeasureError, logic.LogicError, ValueError) as error:
             print(f"lane: failed: {error}", flush=True)
             return 1
         if state is not None:
-            codes = Codes(int(figures["code_pu"]), int(figures["code_pd"]),
-                          int(figures["code_vref"]), int(figures["code_delay"]))
             alignment = (int(figures["read_slip"]), int(figures["read_word_offset"]))
             print(f"lane: divider state {state}", flush=True)
         for key, value in figures.items():

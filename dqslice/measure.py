@@ -221,6 +221,50 @@ def fold_eye(time, voltage, start, bits, ui=UI, steps=250, span=(-0.5, 1.5)):
     return Eye(height, width, float(phases[best]), level)
 
 
+@dataclass
+class FixedPoint:
+    errors: int
+    voltage_margin: float   # V, least distance of a sample beyond the threshold, negative on an error
+    early_ui: float         # earliest shift of every instant that still decides every bit right
+    late_ui: float          # latest such shift
+
+
+def fixed_point(time, voltage, first, bits, threshold, ui=UI, steps=250, reach=1.0):
+    """Decide known bits at fixed instants first + k x ui, and the margins around them.
+
+    The time margins are the shifts, earlier and later, over which every bit is still
+    decided right, found on a grid of ui/steps and interpolated on the worst sample.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("bits must be a non-empty list of 0 and 1")
+    if not np.isfinite(threshold) or not ui > 0 or steps < 2:
+        raise MeasureError(f"bad fixed-point settings threshold={threshold} ui={ui} steps={steps}")
+
+    # Signed distance of every bit from the threshold, at each shift
+    sign = 2.0 * bits - 1.0
+    shifts = np.arange(-int(reach * steps), int(reach * steps) + 1) / steps
+    instants = first + (np.arange(bits.size)[None, :] + shifts[:, None]) * ui
+    values = sample(time, voltage, instants.ravel()).reshape(instants.shape)
+    worst = ((values - threshold) * sign).min(axis=1)
+    centre = int(reach * steps)
+    errors = int(np.sum(decide(values[centre], threshold) != bits))
+    if worst[centre] <= 0:
+        return FixedPoint(errors, float(worst[centre]), 0.0, 0.0)
+
+    # Walk out from the fixed point to the first shift with an error
+    def edge(direction):
+        index = centre
+        while 0 <= index + direction < shifts.size and worst[index + direction] > 0:
+            index += direction
+        if not 0 <= index + direction < shifts.size:
+            return abs(shifts[index])
+        fraction = worst[index] / (worst[index] - worst[index + direction])
+        return abs(shifts[index]) + fraction / steps
+
+    return FixedPoint(errors, float(worst[centre]), float(edge(-1)), float(edge(+1)))
+
+
 # Energy
 
 def _window(time, power, begin, end):

@@ -57,7 +57,8 @@ def test_netlist_is_nominal_and_labelled():
         assert name not in text.lower()
     assert ".subckt channel c_ag1 c_dq c_ag2 d_ag1 d_dq d_ag2" in text
     assert ".subckt channel_single c d" in text
-    assert "rel=10" in text
+    assert "6% mutual L and 3% mutual C" in text
+    assert not any(line.upper().startswith("T") for line in text.splitlines())
 
 
 def test_ladder_matches_ngspice(single_network):
@@ -68,11 +69,19 @@ def test_ladder_matches_ngspice(single_network):
     assert np.allclose(mine, theirs, rtol=1e-4, atol=1e-6)
 
 
-def test_coupled_dq_keeps_the_loss(tmp_path):
+def test_coupled_lines_lose_the_mode_spread(tmp_path):
     network = channel.sparameters("coupled", fmax=8e9, points=81, folder=tmp_path)
     index = int(np.argmin(np.abs(network.frequency.f - 4e9)))
-    for near, far in ((0, 3), (1, 4), (2, 5)):
-        assert channel.insertion_loss_db(network.s[index, far, near]) == pytest.approx(7.0, abs=0.1)
+
+    # the outer modes of the three lines differ from the middle one by sqrt(2) (kL - kC)/2 Td
+    spread = (np.sqrt(2) * (channel.INDUCTIVE_COUPLING - channel.CAPACITIVE_COUPLING) / 2
+              * channel.LENGTH_MM * channel.DELAY_PS_PER_MM * 1e-12)
+    beat = np.cos(2 * np.pi * 4e9 * spread)
+    expected = {"dq": 7.0 - 20 * np.log10(beat), "ag": 7.0 - 20 * np.log10((1 + beat) / 2)}
+    for near, far, line in ((0, 3, "ag"), (1, 4, "dq"), (2, 5, "ag")):
+        loss = channel.insertion_loss_db(network.s[index, far, near])
+        print(f"  {line} line {loss:.3f} dB at 4 GHz, modal estimate {expected[line]:.3f} dB")
+        assert loss == pytest.approx(expected[line], abs=0.03)
 
 
 # pulse against the FFT of S21
@@ -136,30 +145,56 @@ def test_compare_pulses_known_errors():
 # crosstalk
 
 def test_near_end_crosstalk_is_positive_and_sized(coupled_step):
-    ladder = channel.design()
     time, ports = coupled_step.time, coupled_step.ports
-    edge = (time >= coupled_step.delay) & (time <= coupled_step.delay + coupled_step.rise + 30e-12)
+    early = time <= coupled_step.delay + 500e-12
 
-    # the first section's backward crosstalk during the 0.5 V launched edge
-    expected = channel.COUPLING * ladder.ladder_delay / ladder.sections * 0.5 / coupled_step.rise
-    near = ports["c_dq"][edge]
-    print(f"  NEXT {1e3 * near.max():.2f} mV, expected {1e3 * expected:.2f} mV")
-    assert near.max() == pytest.approx(expected, rel=0.3)
+    # saturated backward crosstalk (kL + kC)/4 of the 0.5 V launched step
+    expected = (channel.INDUCTIVE_COUPLING + channel.CAPACITIVE_COUPLING) / 4 * 0.5
+    near = ports["c_dq"][early]
+    print(f"  NEXT {1e3 * near.max():.2f} mV, lossless {1e3 * expected:.2f} mV")
+    assert near.max() == pytest.approx(expected, rel=0.2)
     assert near.max() > 3 * abs(near.min())
 
     # aggressor 2 is coupled to dq only
-    assert np.max(np.abs(ports["c_ag2"][edge])) < 0.05 * near.max()
+    assert np.max(np.abs(ports["c_ag2"][early])) < 0.05 * near.max()
 
 
-def test_far_end_crosstalk_is_balanced_out(coupled_step):
-    time, ports = coupled_step.time, coupled_step.ports
-    arrival = coupled_step.delay + 260e-12
-    window = (time >= arrival - 60e-12) & (time <= arrival + coupled_step.rise + 300e-12)
-    near = ports["c_dq"][time <= coupled_step.delay + 600e-12].max()
-    far = np.max(np.abs(ports["d_dq"][window]))
-    print(f"  FEXT {1e3 * far:.2f} mV against NEXT {1e3 * near:.2f} mV")
-    assert far < 0.4 * near
-    assert ports["d_ag1"][window].max() > 0.3
+def far_end(step, inductive, capacitive):
+    """Far-end crosstalk at d_dq and its first-order value from the aggressor's own far end."""
+    time, ports = step.time, step.ports
+    window = time <= step.delay + 1.2e-9
+    slope = np.gradient(ports["d_ag1"], time)
+    expected = (capacitive - inductive) / 2 * channel.LENGTH_MM * channel.DELAY_PS_PER_MM * 1e-12 * slope
+    far = ports["d_dq"][window]
+    return far[np.argmax(np.abs(far))], expected[window][np.argmax(np.abs(expected[window]))]
+
+
+def test_far_end_crosstalk_follows_the_coupling(coupled_step):
+    far, expected = far_end(coupled_step, channel.INDUCTIVE_COUPLING, channel.CAPACITIVE_COUPLING)
+    print(f"  FEXT {1e3 * far:.2f} mV, first order {1e3 * expected:.2f} mV")
+    assert far < 0 and expected < 0
+    assert far == pytest.approx(expected, rel=0.2)
+    assert coupled_step.ports["d_ag1"].max() > 0.3
+
+
+def test_far_end_crosstalk_sign_follows_the_larger_coupling(tmp_path):
+    print("channel with more C than L coupling")
+    swapped = channel.netlist(inductive=channel.CAPACITIVE_COUPLING,
+                              capacitive=channel.INDUCTIVE_COUPLING)
+    step = channel.pulse_response("coupled", drive="c_ag1", rise=50e-12, width=2.5e-9, stop=3e-9,
+                                  step=0.5e-12, folder=tmp_path / "swapped", text=swapped)
+    far, expected = far_end(step, channel.CAPACITIVE_COUPLING, channel.INDUCTIVE_COUPLING)
+    print(f"  FEXT {1e3 * far:.2f} mV, first order {1e3 * expected:.2f} mV")
+    assert far > 0 and expected > 0
+    assert far == pytest.approx(expected, rel=0.2)
+
+    # check that equal shares leave only a small residue from the loss sections
+    balanced = channel.netlist(inductive=0.045, capacitive=0.045)
+    step = channel.pulse_response("coupled", drive="c_ag1", rise=50e-12, width=2.5e-9, stop=3e-9,
+                                  step=0.5e-12, folder=tmp_path / "balanced", text=balanced)
+    residue, _ = far_end(step, 0.045, 0.045)
+    print(f"  FEXT with equal shares {1e3 * residue:.2f} mV")
+    assert abs(residue) < abs(expected) / 3
 
 
 # bad input
@@ -176,7 +211,9 @@ def test_bad_kind_and_port_fail():
     with pytest.raises(ValueError):
         channel.pulse_response("single", drive="c_dq")
     with pytest.raises(ValueError):
-        channel.netlist(coupling=0.5)
+        channel.netlist(inductive=0.5)
+    with pytest.raises(ValueError):
+        channel.netlist(capacitive="0.03")
 
 
 def test_ngspice_error_raises(tmp_path):

@@ -79,18 +79,6 @@ def test_divider_state_sets_both_nodes():
     assert ".ic v(xret.div_e)=0 v(xret.div_o)=0" in deck
 
 
-def test_read_delay_target_picks_mid_ui():
-    # 62.5 ps past a strobe edge, modulo the UI, is the eye centre
-    delays = {0: 100.0, 1: 187.0, 2: 300.0}
-    assert lane.read_delay_target(delays) == 1
-    delays = {0: 187.0, 1: 100.0, 2: 300.0}
-    assert lane.read_delay_target(delays) == 0
-    with pytest.raises(ValueError):
-        lane.read_delay_target({})
-    with pytest.raises(ValueError):
-        lane.read_delay_target({0: float("nan")})
-
-
 def test_bits_pwl_crosses_mid_level_at_bit_edges():
     text = stimulus.pwl_bits([1, 0, 1], 1000.0, 125.0, 40.0, 0.0, 0.5, 2000.0)
     values = [float(v.rstrip("p")) for v in text[4:-1].split()]
@@ -120,9 +108,33 @@ def test_pwl_rejects_garbled_input():
         stimulus.pwl_levels(np.array([0.0, 10.0]), [0, 1], 40.0, 0, 1, 100)
 
 
-def test_interpolated_delays():
-    delays = lane.interpolate_delays({0: 100.0, 128: 228.0, 255: 355.0})
-    assert delays[64] == pytest.approx(164.0)
-    assert delays[200] == pytest.approx(228.0 + 72 * 127 / 127)
+def clock_waves(read_start, first_offset, settled_offset, edges=32, vdd=0.7):
+    """clk_e rising every two UI, the first edge early by the given offset, ps."""
+    step = 0.5e-12
+    time = np.arange(read_start - 500e-12, read_start + (2 * edges + 4) * 125e-12, step)
+    voltage = np.zeros(time.shape)
+    for k in range(edges):
+        centre = read_start + (settled_offset + 2 * k * 125 + (first_offset if k == 0 else 0)) * 1e-12
+        voltage += np.clip((time - centre) / 20e-12 + 0.5, 0, 1) * vdd
+        voltage -= np.clip((time - centre - 125e-12) / 20e-12 + 0.5, 0, 1) * vdd
+    return {"time": time, "v(clk_e)": voltage}
+
+
+def test_sampling_instants_known_phase_and_drift():
+    read_start = 5e-9
+    timeline = lane.Timeline(burst_bits=64)
+    waves = clock_waves(read_start, first_offset=10.0, settled_offset=40.0)
+    figures = lane.sampling_instants(waves, timeline, 0.7, read_start, aperture_ps=25.0)
+    print(figures)
+    assert figures["sampling_phase_settled_ui"] == pytest.approx(65 / 125, abs=0.002)
+    assert figures["sampling_phase_first_ui"] == pytest.approx(75 / 125, abs=0.002)
+    assert figures["sampling_drift_ps"] == pytest.approx(10.0, abs=0.3)
+    late = lane.sampling_instants(clock_waves(read_start, -10.0, 40.0), timeline, 0.7, read_start, 25.0)
+    assert late["sampling_drift_ps"] == pytest.approx(-10.0, abs=0.3)
+
+
+def test_sampling_instants_need_edges():
+    read_start = 5e-9
+    waves = clock_waves(read_start, 0.0, 40.0, edges=4)
     with pytest.raises(ValueError):
-        lane.interpolate_delays({0: 100.0, 128: 200.0})
+        lane.sampling_instants(waves, lane.Timeline(burst_bits=64), 0.7, read_start, 25.0)

@@ -229,6 +229,50 @@ def test_eye_outside_waveform_raises():
         measure.fold_eye(time, voltage, 1e-9, np.concatenate([bits, bits]))
 
 
+
+# Decisions at a fixed point
+
+def test_fixed_point_margins_of_a_known_eye():
+    # edges of 30 ps (0 to 100 %) jittered by +-10 ps leave the eye open over 125 - 30 - 20 ps
+    bits = prbs7(127)
+    start = 1e-9
+    time, voltage = nrz(bits, start, high=0.25, low=0.05, rise=30e-12, shifts=[10e-12, -10e-12])
+    point = measure.fixed_point(time, voltage, start + 0.5 * UI, bits, 0.15)
+    print(f"fixed point at the centre: {point}")
+    assert point.errors == 0
+    assert point.voltage_margin == pytest.approx(0.10, abs=1e-3)
+    assert point.early_ui == pytest.approx((62.5 - 10 - 0) / 125, abs=0.01)
+    assert point.late_ui == pytest.approx((62.5 - 10 - 0) / 125, abs=0.01)
+
+
+def test_fixed_point_off_centre_is_lopsided_both_ways():
+    bits = prbs7(127)
+    start = 1e-9
+    time, voltage = nrz(bits, start, high=0.25, low=0.05, rise=30e-12)
+    late = measure.fixed_point(time, voltage, start + 0.7 * UI, bits, 0.15)
+    early = measure.fixed_point(time, voltage, start + 0.3 * UI, bits, 0.15)
+    print(f"late point {late}, early point {early}")
+    assert late.late_ui == pytest.approx(0.3, abs=0.01) and late.early_ui == pytest.approx(0.7, abs=0.01)
+    assert early.early_ui == pytest.approx(0.3, abs=0.01) and early.late_ui == pytest.approx(0.7, abs=0.01)
+
+
+def test_fixed_point_counts_errors_at_a_high_threshold():
+    bits = prbs7(127)
+    start = 1e-9
+    time, voltage = nrz(bits, start, high=0.25, low=0.05, rise=30e-12)
+    point = measure.fixed_point(time, voltage, start + 0.5 * UI, bits, 0.30)
+    assert point.errors == int(bits.sum())
+    assert point.voltage_margin == pytest.approx(-0.05, abs=1e-3)
+    assert point.early_ui == 0 and point.late_ui == 0
+
+
+@pytest.mark.parametrize("bits, threshold", [([], 0.1), ([0, 2, 1], 0.1), ([0, 1, 0], float("nan"))])
+def test_fixed_point_bad_input_raises(bits, threshold):
+    time = np.linspace(0, 2e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.fixed_point(time, np.zeros(100), 0.5e-9, bits, threshold)
+
+
 # Energy
 
 def test_supply_energy_on_uneven_steps():

@@ -1,0 +1,236 @@
+Link model
+==========
+
+The link model estimates the read margin of the whole byte at 1e-12 from pulse responses and
+tables that the transistor benches measure at one corner. It also plays the analog side of
+the logic: it answers the ZQ loop's comparator decisions and the read training's bursts. It
+is pure Python in ``dqslice/model.py`` and runs no simulator. Every figure it gives is a model
+estimate.
+
+Inputs
+------
+
+You build a model with ``LinkModel(pulses, zq, strobe, sampler, corner_params)``. Each table
+can be the dataclass of the same name in ``dqslice/model.py``, a bench's own dataclass with
+the same fields, or a plain dict. ``corner_params`` holds the corner header's parameters and
+may name the ``corner`` and the ``loss_db`` at which the pulses were taken (7 dB unless
+given).
+
+========  ======================================================================================
+table     fields used
+========  ======================================================================================
+Pulses    ``dt_ps``, ``read_victim``, ``read_aggressors`` (two), ``read_zero_v``,
+          ``read_reference_ps``, and the ``write_*`` fields, which are stored but not analysed
+ZQ        ``vddq``, ``ref_v``, ``pd_node_v`` (128), ``pu_node_v(pd_code)`` (128 for each
+          pd code), ``cmp_offset_mv_3sigma``, ``cmp_noise_mv_rms``,
+          ``cmp_up_when_input_above_ref``
+Strobe    ``delay_ps`` (256), ``odd_ps`` (256), ``duty_error_ps_worst``, ``drift_ps``
+Sampler   ``offset_e_mv`` (16), ``offset_o_mv`` (16), ``offset_diff_3sigma_mv``,
+          ``aperture_ps``, ``noise_mv_rms``, ``vref_v`` (128)
+========  ======================================================================================
+
+Each pulse is a list of pad voltages every ``dt_ps``, taken less the all-zero level, with its
+own launch at time zero. The aggressor pulses are the crosstalk at the victim pad for a one-UI
+pulse on each neighbour, launched at the same instant as the victim's bit.
+``read_reference_ps`` is the RDQS pad crossing that belongs to the victim's launch, on the
+same axis. The model resamples every pulse to 500 points a UI (0.25 ps) and takes it as zero
+before its first sample and after its last, so a pulse must have settled to within 5 % of
+its peak by its end. A missing field, a wrong length, a value that is not finite, a pulse
+shorter than 4 UI or one that has not settled raises ``ModelError``.
+
+Peak-distortion eye
+-------------------
+
+Signalling is unipolar. The pad sits at v0 (``read_zero_v``) for all zeros and a one adds the
+victim pulse h. With the main cursor at time t, the cursors are h_k = h(t + k UI), and each
+aggressor's cursors are x_k = x(t + k UI). The inner eye at t is
+
+* worst one: v0 + h_0 + sum over k != 0 of min(0, h_k) + sum over both aggressors and all k of min(0, x_k)
+* worst zero: v0 + sum over k != 0 of max(0, h_k) + sum over both aggressors and all k of max(0, x_k)
+
+An aggressor toggles between 0 and 1 as the victim does, so each of its cursors can only
+add itself or nothing. The victim's own UI is the window of one UI that holds the most
+pulse area, and t runs over that window and a few UI either side. ``pda_eye()`` returns the
+height at the best phase and the width at that phase's mid level.
+
+Sampling instants
+-----------------
+
+The strobe delay is common to the byte. At delay code n the clk_e sampler decides at
+
+    t_e = read_reference_ps + delay_ps[n] + aperture_ps
+
+and the clk_o sampler at t_e + 1 UI + odd_ps[n]. Each instant is moved by whole UIs to lie
+within half a UI of the centre of the victim's own window, because every bit sees the same
+strobe phase one UI later. The bit of the burst that each instant decides follows from the
+same rule, so a delay of more than one UI only swaps which sampler takes the even bits.
+
+The eight bits share the pulse and the strobe. They differ in their VREF codes and their
+sampler offsets. Bit b takes the measured offsets of mismatch seed b + 1 (seeds 1 to 8), not
+a fresh draw. An offset is input-referred: a sampler decides one when its input exceeds its
+reference plus its offset.
+
+Budget
+------
+
+The budget is added to the peak-distortion eye at the trained point. Bounded terms add
+linearly. Gaussian terms add in rss and are taken at Q = 7.03, one-sided for 1e-12.
+
+==========================  =============================================  ========  ==============
+term                        value                                          kind      domain
+==========================  =============================================  ========  ==============
+random jitter               1.5 ps rms                                     Gaussian  time
+deterministic jitter        5 ps dual Dirac, so 2.5 ps each side           bounded   time
+strobe duty-cycle error     half of abs(``duty_error_ps_worst``)           bounded   time
+strobe drift over a burst   abs(``drift_ps``)                              bounded   time
+delay step                  half the larger step beside the trained code   bounded   time
+sampler noise               1 mV rms, or ``noise_mv_rms`` when larger      Gaussian  voltage
+edge sampler difference     half of ``offset_diff_3sigma_mv``              bounded   voltage
+VREF step                   half the largest step beside the bits' codes   bounded   voltage
+==========================  =============================================  ========  ==============
+
+The duty-cycle error is halved because one delay code serves both edges, so training splits
+it between them. The nominal part of the error is also in ``odd_ps``, which places the clk_o
+instant, so the rule counts that part twice and is conservative by at most half of it. The
+drift is not halved because a mission burst need not match the training burst.
+
+The decision level of bit b is vref_v[code_b] plus the mean of its two samplers' offsets.
+The half-difference between them, which no VREF code can remove, is the budget's
+sampler-difference term.
+
+Contour and margins
+-------------------
+
+The 1e-12 contour is built from the worst-one boundary T(t) and the worst-zero boundary
+B(t) in three steps:
+
+1. Each boundary is eroded by the bounded time terms, T_b(t) = min of T over t ± T_bounded,
+   and B_b(t) = max of B over the same span.
+2. Each is moved inward by the bounded voltage terms V_bounded.
+3. Each is moved inward by Q sqrt(sigma_v^2 + (s sigma_t)^2), where s is the boundary's
+   slope (V/ps). On the flat top this is the noise alone, and on a flank random jitter
+   costs voltage.
+
+The voltage margin is the vertical distance from the bit's decision level to the contour at
+the trained instant, the worse of above and below. The time margin is the horizontal
+distance from the trained instant to the contour at the decision level, the worse of early
+and late. A point outside the contour gives a negative time margin, the distance to the
+nearest open point at that level, or -0.5 UI when there is none within a UI.
+``margins(vref_codes, delay_code)`` returns the worst of both over the eight bits and both
+edges, in mV and UI, with a per-bit and per-edge list.
+
+Training answers
+----------------
+
+``answers(seed)`` returns the object that the logic's cocotb bench calls. Every draw comes
+from one numpy generator seeded by the caller, so a run repeats exactly.
+
+=====================================  ==================================================================
+member                                 behaviour
+=====================================  ==================================================================
+``zq_decide(mode, code, pd_code)``     1 when the comparator's ``up`` output is high. In ``'pd'`` mode
+                                       the input is ``pd_node_v[code]``, in ``'pu'`` mode
+                                       ``pu_node_v(pd_code)[code]``. The input is compared with
+                                       ``ref_v`` plus the comparator's offset plus a noise draw.
+``zq_present``                         False puts the pd-mode input at VDDQ, as with no RZQ
+``training_read(vref_codes, delay)``   eight lists of 32 bits, aligned with ``TRAINING_PATTERN``
+``eye_offset_ps``, ``vref_offset_mv``  move the eye later in time and up in voltage
+``corner``, ``ui_ps``                  corner name and 125 ps
+=====================================  ==================================================================
+
+The comparator's offset is drawn once for each answers object from a normal distribution
+whose sigma is a third of ``cmp_offset_mv_3sigma``. Each decision adds a draw of
+``cmp_noise_mv_rms``. With ``cmp_up_when_input_above_ref`` true, ``up`` is high when the input
+is above its level. The decision is the comparator's output in both modes. Because a higher
+pull-up code raises the pu-mode input, the pull-up code must fall when that input is above
+its level.
+
+Bit b's training pattern is the output of ``prbs7_gen`` (x^7 + x^6 + 1) from seed
+TRAINING_SEEDS[b], bit 0 first in time, for 32 bits. The seeds are 0x7F, 0x3A, 0x5C, 0x11,
+0x66, 0x2D, 0x4B and 0x70. For a training read, the model builds each bit's pad waveform by
+superposition with zeros before the pattern, and takes the patterns of bits b - 1 and b + 1
+(modulo 8) as its two aggressors. Each bit of the burst is decided by the strobe edge
+nearest its window's centre, against the bit's VREF plus that sampler's offset plus a
+1 mV rms noise draw.
+
+Reach
+-----
+
+``reach_db()`` finds the largest trace loss at 4 GHz with both margins positive. For each
+loss L the read pulses are multiplied in frequency by H_L(f) / H_7(f), the ratio of the
+bench trace's S21 at L to that at 7 dB, from ``channel.design`` and ``channel.ladder_s21``.
+The ratio is tapered to zero between 40 and 60 GHz. The delay code and each bit's VREF code
+are then re-centred on the code grids by ``best_point()``, and the margins are taken there.
+The search bisects 12 times between 1 and 20 dB. It returns 20 dB when the margins hold
+there, and 0 dB when they fail at 1 dB.
+
+Note that the ratio is that of the bare trace between 40 ohm ports. It leaves out how the
+pads, the termination and the driver interact with a longer trace, and it scales the
+crosstalk pulses by the same ratio. The reach is therefore an estimate that is good near
+7 dB and grows less certain further from it.
+
+``best_point()`` is used only for reach. It takes the delay code in the middle of the run of
+codes with the widest vertical contour opening at both edges, and the VREF code nearest that
+opening's middle less each bit's offset. The logic's trained codes are the ones the margin
+rows use.
+
+Lane agreement
+--------------
+
+``lane_eye_mv(read_bits, aggressor1_bits, aggressor2_bits, aggressor_offsets_ui)`` builds the
+model's waveform of the lane's own read pattern and aggressor streams by superposition and
+folds it as the lane folds its transistor waveform (``measure.fold_eye``, height at the best
+phase). Aggressor bits start at the victim's bit 0 unless an offset in UI is given, as in
+the lane's read burst. The agreement row compares this height with the lane's.
+
+Pad capacitance
+---------------
+
+``pad_capacitance_study(ip_ff, plan_ff)`` shows what the IP's pad capacitance costs. It
+rescales the read pulses from 200 fF plus ``ip_ff`` at the receiving pad to 200 fF plus
+``plan_ff`` by the ratio of 1 + Gamma of a 40 ohm termination in parallel with each
+capacitance on a matched 40 ohm line. It returns the eye, margins and reach for both. The
+same caveat as for reach applies, and reflections from the far end are left out.
+
+Files
+-----
+
+``to_json(path, generated_by)`` writes every table, and ``LinkModel.from_json(path)`` reads it
+back. The pu-mode ZQ table is stored as 128 rows of 128 values, rounded to 0.1 uV. A model
+with ZQ tables alone (``LinkModel.for_zq``) answers ZQ decisions and raises on anything else.
+The per-corner files ``dqslice/data/model_tt.json``, ``model_ss.json`` and ``model_ff.json``
+are written by ``python3 -m dqslice.blocks --corner C --model-only``.
+
+Synthetic models
+----------------
+
+``synthetic(corner)`` gives a model for tt, ss or ff that no bench measured. It serves the
+logic bench until the per-corner files exist. Its pulse is a Gaussian edge (sigma 34, 36 and
+32 ps at tt, ss and ff) with a quarter of the step in a 120 ps tail and a 20 % reflection
+240 ps later, settling to VDDQ/2. Its crosstalk is the pulse's slope times 0.012 UI and
+0.008 UI, inverted. The delay table is linear from 0 ps to 298, 415 and 227 ps. The sampler
+offsets are drawn with sigma 2 mV from a fixed seed, and the ZQ nodes cross the comparison
+level just above the codes that the lane's plain search found (pd 57, 99 and 37, pu 48, 110
+and 27 at tt, ss and ff). The figures below are from ``python3 -m pytest -q tests/test_model.py`` and the
+functions named, on these synthetic models only.
+
+=======================================  ===========  ===========  ===========
+figure (synthetic model)                 tt           ss           ff
+=======================================  ===========  ===========  ===========
+peak-distortion eye                      80.7 mV      71.3 mV      90.4 mV
+eye width at mid level                   0.694 UI     0.677 UI     0.709 UI
+eye of the lane's 128-bit pattern        83.1 mV      73.7 mV      92.7 mV
+margin at ``best_point()``               26.6 mV      22.2 mV      31.4 mV
+time margin at ``best_point()``          0.187 UI     0.171 UI     0.201 UI
+reach                                    9.89 dB      9.66 dB      10.28 dB
+reach with 60 fF at the pad              10.02 dB     9.76 dB      10.37 dB
+=======================================  ===========  ===========  ===========
+
+Tests
+-----
+
+``python3 -m pytest -q tests/test_model.py`` runs in a few seconds. It checks the eye against
+a pulse of known cursors and against every pattern of a short unipolar victim and two
+aggressors, the contour and both margins against hand-worked trapezoid eyes, the training
+pattern against ``prbs7_gen`` in Icarus, the answers, reach, the JSON round trip, and that
+garbled or missing inputs raise.

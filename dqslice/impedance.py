@@ -1,0 +1,154 @@
+"""Driver and termination impedance at given codes"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+
+PAD_VOLT = 0.25
+CODES = 128
+PARENTS = ("lvstl_drv", "odt")
+
+POINT_DECK = """driver and termination impedance
+.include header.spice
+{wire}
+.include cells.spice
+.option method=gear
+
+* supplies ramped from zero and held until every leg has settled
+Vdd vdd 0 pwl(0 0 100p {{vdd}})
+Vddq vddq 0 pwl(0 0 100p {{vddq}})
+{instances}
+
+.control
+tran 5p 600p 0 5p uic
+let vq = v(vddq)[length(v(vddq)) - 1]
+echo "zq_vddq $&vq"
+{prints}
+.endc
+.end
+"""
+
+
+class ImpedanceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Impedance:
+    pu_code: int
+    pd_code: int
+    pullup_ohm: float
+    pulldown_ohm: float
+    odt_ohm: float
+
+
+def code_bits(code):
+    return ["vdd" if (code >> bit) & 1 else "0" for bit in range(7)]
+
+
+def wire_line(header):
+    """Nominal wire load unless the header already sets one."""
+    if re.search(r"(?im)^\s*\.param\b.*\bwire_scale\s*=", header):
+        return ""
+    return ".param wire_scale=1"
+
+
+def point_deck(pu_codes, pd_codes, wire=""):
+    """Settled pull-up, pull-down and termination currents at the listed codes, pads at 0.25 V."""
+    lines, prints = [], []
+    for code in pu_codes:
+        lines.append(f"Xpu{code} vdd vdd {' '.join(code_bits(code))} {' '.join(code_bits(0))} "
+                     f"padu{code} vdd vddq 0 lvstl_drv")
+        lines.append(f"Vpu{code} padu{code} 0 {PAD_VOLT}")
+        prints.append(f'meas tran current avg i(vpu{code}) from=550p to=600p\necho "zq_point pu {code} $&current"')
+    for code in pd_codes:
+        lines.append(f"Xpd{code} 0 vdd {' '.join(code_bits(0))} {' '.join(code_bits(code))} "
+                     f"padd{code} vdd vddq 0 lvstl_drv")
+        lines.append(f"Vpd{code} padd{code} 0 {PAD_VOLT}")
+        lines.append(f"Xodt{code} vdd {' '.join(code_bits(code))} pado{code} vdd 0 odt")
+        lines.append(f"Vodt{code} pado{code} 0 {PAD_VOLT}")
+        prints.append(f'meas tran current avg i(vpd{code}) from=550p to=600p\nlet current = -current\necho "zq_point pd {code} $&current"')
+        prints.append(f'meas tran current avg i(vodt{code}) from=550p to=600p\nlet current = -current\necho "zq_point odt {code} $&current"')
+    return POINT_DECK.format(wire=wire, instances="\n".join(lines), prints="\n".join(prints))
+
+
+def ohms(volt, current):
+    """Impedance from the drop across a leg and its current, infinite when it carries none."""
+    if current <= 0:
+        return math.inf
+    return volt / current
+
+
+def parse_points(log):
+    vddq = None
+    currents = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "zq_vddq":
+            vddq = float(fields[1])
+        elif len(fields) == 4 and fields[0] == "zq_point":
+            currents[fields[1], int(fields[2])] = float(fields[3])
+    if vddq is None or not currents:
+        raise ImpedanceError("impedance run printed no currents")
+    result = {}
+    for (kind, code), current in currents.items():
+        volt = vddq - PAD_VOLT if kind == "pu" else PAD_VOLT
+        result[kind, code] = ohms(volt, current)
+    return result
+
+
+def with_parents(cells):
+    """Add the driver and termination when only their leaf cells are handed over."""
+    for name in PARENTS:
+        if not re.search(rf"(?im)^\.subckt\s+{name}\s", cells):
+            source = spice.CIRCUITS / f"{name}.sp"
+            print(f"impedance: taking {name} from {source}", flush=True)
+            cells += "\n" + source.read_text()
+    return cells
+
+
+def measure(header, cells, folder, pu_code, pd_code):
+    """Pull-up, pull-down and termination ohms at the codes, each pad held at 0.25 V."""
+    for name in ("vdd", "vddq"):
+        if not re.search(rf"(?im)^\s*\.param\b.*\b{name}\s*=", header):
+            raise ImpedanceError(f"corner header sets no {name}")
+    for code in (pu_code, pd_code):
+        if not 0 <= code < CODES:
+            raise ImpedanceError(f"code {code} is outside 0 to {CODES - 1}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(with_parents(cells))
+    _, log = spice.run(point_deck([pu_code], [pd_code], wire_line(header)), folder, name="impedance")
+    points = parse_points(log)
+    missing = [key for key in (("pu", pu_code), ("pd", pd_code), ("odt", pd_code)) if key not in points]
+    if missing:
+        raise ImpedanceError(f"impedance run printed no current for {missing}")
+    result = Impedance(pu_code, pd_code, points["pu", pu_code], points["pd", pd_code], points["odt", pd_code])
+    for name in ("pullup_ohm", "pulldown_ohm", "odt_ohm"):
+        if not math.isfinite(getattr(result, name)):
+            raise ImpedanceError(f"{name} carries no current at pu {pu_code}, pd {pd_code}")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Driver and termination ohms at given codes.")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    parser.add_argument("--pu", type=int, required=True)
+    parser.add_argument("--pd", type=int, required=True)
+    parser.add_argument("--folder", type=Path)
+    args = parser.parse_args(argv)
+    folder = args.folder or spice.ROOT / "build" / "impedance" / args.corner
+    result = measure(spice.header_text(args.corner), spice.cells_text(), folder, args.pu, args.pd)
+    for name in ("pullup_ohm", "pulldown_ohm", "odt_ohm"):
+        print(f"{name} = {getattr(result, name):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

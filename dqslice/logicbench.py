@@ -1,0 +1,281 @@
+"""Logic bench: the control logic in cocotb and Icarus around the link model"""
+
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = ROOT / "logic"
+CASES_DIR = ROOT / "tests" / "cocotb"
+DATA = ROOT / "dqslice" / "data"
+CORNERS = ("tt", "ss", "ff")
+TOP = "dq_ctrl_top"
+SOURCES = ["prbs7_gen.sv", "prbs7_chk.sv", "tx_gearbox.sv", "rx_gearbox.sv", "pass_run.sv",
+           "zq_loop.sv", "rd_train.sv", "bringup.sv", "apb_regs.sv", "rd_gate.sv", "rd_fifo.sv",
+           "dq_ctrl_top.sv"]
+RESET_BENCH = "tb/tb_reset.sv"
+WORD_CLOCK_NS = 2.0
+
+
+class LogicBenchError(RuntimeError):
+    pass
+
+
+def model_file(corner):
+    """The corner's generated model file, or None for the synthetic model until it exists."""
+    path = DATA / f"model_{corner}.json"
+    return str(path) if path.is_file() else None
+
+
+@dataclass
+class Case:
+    name: str
+    kind: str
+    corner: str = "tt"
+    seed: int = 1
+    settings: dict = field(default_factory=dict)
+
+
+CASES = [
+    Case("normal_tt", "normal", "tt"),
+    Case("normal_ss", "normal", "ss"),
+    Case("normal_ff", "normal", "ff"),
+    Case("missing_rzq", "missing_rzq", "tt"),
+    Case("zq_stop", "zq_stop", "tt"),
+    Case("zq_stop_long", "zq_stop_long", "tt"),
+    Case("vref_offset", "vref_offset", "tt", settings={"vref_offset_mv": 45.0}),
+    Case("no_eye", "no_eye", "tt", settings={"vref_offset_mv": 200.0}),
+    Case("phases_tt", "phases", "tt", settings={"phases": 8}),
+    Case("phases_ss", "phases", "ss", settings={"phases": 8}),
+    Case("phases_ff", "phases", "ff", settings={"phases": 8}),
+    Case("zq_noise", "zq_noise", "ss", settings={"repeats": 10}),
+    Case("between_bursts", "between_bursts", "tt", settings={"pd_shift_mv": 5.0, "cycles": 1500}),
+    Case("loopback", "loopback", "tt", settings={"bursts": 2}),
+]
+
+# Cases that fail now, each with its reason. They still run and are printed as misses.
+EXPECTED_MISSES = {}
+
+
+@dataclass
+class Outcome:
+    name: str
+    passed: bool
+    ran: bool
+    message: str = ""
+    result: dict = None
+    seconds: float = 0.0
+
+
+@dataclass
+class Bringup:
+    pu_code: int
+    pd_code: int
+    vref_codes: list
+    delay_code: int
+    cycles: int
+    flags: dict
+    training_us: float
+
+
+def _runner():
+    from cocotb_tools.runner import get_runner
+
+    for path in (str(ROOT), str(CASES_DIR)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    return get_runner("icarus")
+
+
+def build(folder):
+    """Compile the top once for every case."""
+    runner = _runner()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "build.log"
+    try:
+        runner.build(sources=[LOGIC / name for name in SOURCES], hdl_toplevel=TOP,
+                     build_dir=folder / "sim", always=True, timescale=("1ns", "1ps"), log_file=log)
+    except Exception as error:
+        raise LogicBenchError(f"build failed ({error}), see {log}") from None
+    return runner
+
+
+def _failure_text(results_xml):
+    tree = ElementTree.parse(results_xml)
+    cases = tree.getroot().findall(".//testcase")
+    if len(cases) != 1:
+        raise LogicBenchError(f"{results_xml} holds {len(cases)} test results, not 1")
+    failure = cases[0].find("failure")
+    if failure is None:
+        failure = cases[0].find("error")
+    if failure is None:
+        return None
+    text = failure.get("message") or failure.text or "failed without a message"
+    return text.strip().splitlines()[-1] if text.strip() else "failed without a message"
+
+
+def run_case(runner, case, folder, model=None):
+    """One case in its own simulation. Returns an Outcome; a case that cannot run did not pass."""
+    folder = Path(folder).resolve() / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    result_path = folder / "result.json"
+    results_xml = folder / "results.xml"
+    for stale in (result_path, results_xml):
+        stale.unlink(missing_ok=True)
+    model = model if model is not None else model_file(case.corner)
+    setup = dict(case.settings, kind=case.kind, corner=case.corner, seed=case.seed, model=model,
+                 result=str(result_path))
+    # Hide pytest from the runner, which would otherwise judge the results itself and exit
+    start = time.time()
+    pytest_name = os.environ.pop("PYTEST_CURRENT_TEST", None)
+    try:
+        runner.test(test_module="dq_ctrl_cases", hdl_toplevel=TOP, test_dir=CASES_DIR,
+                    build_dir=folder.parent / "sim", extra_env={"DQ_CASE": json.dumps(setup)},
+                    results_xml=str(results_xml), log_file=folder / "sim.log")
+    except (Exception, SystemExit) as error:
+        return Outcome(case.name, False, False, f"simulation did not run: {error!r}",
+                       seconds=time.time() - start)
+    finally:
+        if pytest_name is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = pytest_name
+    seconds = time.time() - start
+    if not results_xml.is_file():
+        return Outcome(case.name, False, False, "no results file", seconds=seconds)
+    try:
+        failure = _failure_text(results_xml)
+    except (ElementTree.ParseError, LogicBenchError) as error:
+        return Outcome(case.name, False, False, f"unreadable results: {error}", seconds=seconds)
+    if failure is not None:
+        return Outcome(case.name, False, True, failure, seconds=seconds)
+    if not result_path.is_file():
+        return Outcome(case.name, False, False, "passed but wrote no result", seconds=seconds)
+    return Outcome(case.name, True, True, "", json.loads(result_path.read_text()), seconds)
+
+
+def reset_test(folder, logic=LOGIC):
+    """The Icarus reset test of the top, which fails on any unknown output."""
+    folder = Path(folder).resolve() / "reset"
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "tb_reset.vvp"
+    start = time.time()
+    command = ["iverilog", "-g2012", "-s", "tb_reset", "-o", str(program)]
+    command += [str(Path(logic) / name) for name in SOURCES + [RESET_BENCH]]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        return Outcome("reset", False, False, f"iverilog failed: {compiled.stderr.strip()[-300:]}")
+    ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder)
+    (folder / "sim.log").write_text(ran.stdout + ran.stderr)
+    lines = ran.stdout.split("\n")
+    seconds = time.time() - start
+    if ran.returncode != 0 or not any(line.startswith("RESET_TEST ") for line in lines):
+        return Outcome("reset", False, False, f"vvp ended without a verdict ({ran.returncode})",
+                       seconds=seconds)
+    if "RESET_TEST PASS" not in lines:
+        unknown = [line for line in lines if line.startswith("UNKNOWN")]
+        return Outcome("reset", False, True, "; ".join(unknown[:2]) or "reset test failed",
+                       seconds=seconds)
+    return Outcome("reset", True, True, seconds=seconds)
+
+
+def bringup(model_json_path, folder, seed, zq_only=False):
+    """One normal bring-up of the logic on a model file: codes, cycles and flags.
+
+    With zq_only the run stops when ZQ calibration hands over to read training, so the
+    codes are known before the transistor runs that need them.
+    """
+    if not Path(model_json_path).is_file():
+        raise LogicBenchError(f"no model file {model_json_path}")
+    runner = build(Path(folder) / "logic")
+    case = Case("bringup", "zq_only" if zq_only else "normal", seed=seed)
+    outcome = run_case(runner, case, Path(folder) / "logic", model=str(Path(model_json_path).resolve()))
+    if not outcome.passed:
+        raise LogicBenchError(f"bring-up on {model_json_path}: {outcome.message}")
+    result = outcome.result
+    return Bringup(result["pu_code"], result["pd_code"], result["vref_codes"], result["delay_code"],
+                   result["cycles"], result["flags"], result["cycles"] * WORD_CLOCK_NS / 1000)
+
+
+def summary(result):
+    if not result:
+        return ""
+    parts = [f"{result.get('state')}", f"pu/pd {result.get('pu_code')}/{result.get('pd_code')}",
+             f"delay {result.get('delay_code')}", f"VREF {result.get('vref_codes')}"]
+    if result.get("state") == "mission" and "training_us" in result:
+        parts.append(f"{result['cycles']} cycles ({result['training_us']:.1f} us)")
+    flags = [name for name, value in result.get("flags", {}).items() if value]
+    parts.append("flags " + (",".join(flags) or "none"))
+    for key in ("delay_codes", "pd_codes", "note"):
+        if key in result:
+            parts.append(f"{key} {result[key]}")
+    return ", ".join(parts)
+
+
+def tally(outcomes, expected_misses):
+    """Failures and one line a case. A listed miss that fails is not counted, one that passes is."""
+    failures = 0
+    lines = []
+    for outcome in outcomes:
+        if outcome.name in expected_misses:
+            if outcome.passed:
+                failures += 1
+                verdict = "FAIL (passes but is listed as a miss)"
+            else:
+                verdict = f"miss, listed: {expected_misses[outcome.name]} ({outcome.message})"
+        elif outcome.passed:
+            verdict = "pass"
+        else:
+            failures += 1
+            verdict = "FAIL: " + outcome.message
+        lines.append(f"  {outcome.name:14s} {verdict} [{outcome.seconds:.1f} s] {summary(outcome.result)}")
+    return failures, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--case", action="append", help="run only these cases (and the reset test)")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    cases = [case for case in CASES if not arguments.case or case.name in arguments.case]
+
+    outcomes = []
+    print("logic: reset test", flush=True)
+    outcomes.append(reset_test(folder))
+    print("logic: building", TOP, flush=True)
+    try:
+        runner = build(folder)
+    except LogicBenchError as error:
+        print(f"logic: {error}", flush=True)
+        runner = None
+    for case in cases:
+        source = model_file(case.corner) or f"synthetic {case.corner}"
+        print(f"logic: case {case.name} on {source}", flush=True)
+        if runner is None:
+            outcomes.append(Outcome(case.name, False, False, "the top did not build"))
+        else:
+            outcomes.append(run_case(runner, case, folder))
+
+    failures, lines = tally(outcomes, EXPECTED_MISSES)
+    for line in lines:
+        print(line, flush=True)
+    cannot_run = any(not outcome.ran for outcome in outcomes)
+
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    print(f"logic: CPU time {cpu:.1f} s")
+    print(f"failures = {failures}")
+    print(f"tests = {len(outcomes)}")
+    return 1 if cannot_run else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,980 @@
+"""Link model of the read path"""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.ndimage import maximum_filter1d, minimum_filter1d
+from scipy.special import ndtr
+
+from . import measure
+
+UI_PS = 125.0
+GRID = 500                  # fine time points a UI
+Q_1E12 = 7.03               # one-sided Q at a bit error rate of 1e-12
+RJ_PS_RMS = 1.5
+DJ_PS = 5.0                 # dual Dirac, peak to peak
+NOISE_MV_RMS = 1.0
+CHANNEL_LOSS_DB = 7.0
+RESCALE_CUTOFF_HZ = (40e9, 60e9)
+TERMINATION_OHM = 40.0
+LINE_OHM = 40.0
+BENCH_PAD_FF = 200.0
+
+VREF_CODES = 128
+DELAY_CODES = 256
+ZQ_CODES = 128
+SEEDS = 16
+BITS = 8
+TRAINING_BITS = 32
+TRAINING_SEEDS = [0x7F, 0x3A, 0x5C, 0x11, 0x66, 0x2D, 0x4B, 0x70]
+SETTLED_TAIL = 0.05         # largest last sample of a pulse, as a share of its peak
+
+
+class ModelError(ValueError):
+    pass
+
+
+# Tables from the block benches
+
+@dataclass
+class Pulses:
+    dt_ps: float
+    read_victim: list
+    read_aggressors: list
+    read_zero_v: float
+    read_reference_ps: float
+    write_victim: list
+    write_aggressors: list
+    write_zero_v: float
+    write_reference_ps: float
+    write_latency_ps: float
+
+
+@dataclass
+class ZqTables:
+    vddq: float
+    ref_v: float
+    pd_node_v: list
+    pu_node_table: list = field(repr=False)     # [pd_code][pu_code]
+    cmp_offset_mv_3sigma: float
+    cmp_noise_mv_rms: float
+    cmp_up_when_input_above_ref: bool
+
+    def pu_node_v(self, pd_code):
+        return list(self.pu_node_table[pd_code])
+
+
+@dataclass
+class StrobeTables:
+    delay_ps: list
+    odd_ps: list
+    duty_error_ps_worst: float
+    drift_ps: float
+    step_ps: float
+    range_ps: float
+
+
+@dataclass
+class SamplerTables:
+    offset_e_mv: list
+    offset_o_mv: list
+    offset_diff_3sigma_mv: float
+    aperture_ps: float
+    noise_mv_rms: float
+    vref_v: list
+    vref_step_mv_max: float
+
+
+# Input checks
+
+def _array(values, name, length=None, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a list of numbers") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise ModelError(f"{name} needs at least {minimum} values in one list")
+    if length is not None and array.size != length:
+        raise ModelError(f"{name} has {array.size} values, not {length}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds values that are not finite")
+    return array
+
+
+def _number(value, name):
+    if isinstance(value, bool):
+        raise ModelError(f"{name} is a flag, not a number")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ModelError(f"{name} is not finite")
+    return number
+
+
+def _code(value, count, name):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < count:
+        raise ModelError(f"{name} {value!r} is not a code from 0 to {count - 1}")
+    return int(value)
+
+
+def _get(source, name):
+    if isinstance(source, dict):
+        if name not in source:
+            raise ModelError(f"missing {name}")
+        return source[name]
+    if not hasattr(source, name):
+        raise ModelError(f"missing {name}")
+    return getattr(source, name)
+
+
+# Pulses on the fine grid
+
+@dataclass
+class Pulse:
+    """A pulse response sampled every UI / GRID, its first point at start_ps."""
+
+    start_ps: float
+    values: np.ndarray
+
+    @property
+    def step_ps(self):
+        return UI_PS / GRID
+
+    def times(self):
+        return self.start_ps + self.step_ps * np.arange(self.values.size)
+
+
+def resample(values, dt_ps, name):
+    """Pulse on the fine grid, zero before its first sample and after its last."""
+    values = _array(values, name, minimum=4)
+    dt_ps = _number(dt_ps, "dt_ps")
+    if dt_ps <= 0:
+        raise ModelError(f"dt_ps {dt_ps} is not positive")
+    span = dt_ps * (values.size - 1)
+    if span < 4 * UI_PS:
+        raise ModelError(f"{name} covers {span:g} ps, less than 4 UI")
+    step = UI_PS / GRID
+    times = np.arange(0.0, span + step / 2, step)
+    return Pulse(0.0, np.interp(times, dt_ps * np.arange(values.size), values))
+
+
+def check_settled(pulse, name):
+    peak = np.max(np.abs(pulse.values))
+    if peak == 0:
+        raise ModelError(f"{name} is zero everywhere")
+    if abs(pulse.values[-1]) > SETTLED_TAIL * peak:
+        raise ModelError(f"{name} has not settled: last value {pulse.values[-1]:.4g} V "
+                         f"against a peak of {peak:.4g} V")
+
+
+def cursor_sums(values):
+    """Sums of the positive and negative samples one UI apart, at each phase of the grid."""
+    count = -(-values.size // GRID)
+    table = np.zeros(count * GRID)
+    table[:values.size] = values
+    table = table.reshape(count, GRID)
+    return np.maximum(table, 0).sum(axis=0), np.minimum(table, 0).sum(axis=0)
+
+
+def pda(victim, aggressors, zero_v):
+    """Worst one and worst zero with the main cursor at each point of the victim's grid.
+
+    worst one  = v0 + h0 + sum_k!=0 min(0, h_k) + sum_agg sum_k min(0, x_k)
+    worst zero = v0 + sum_k!=0 max(0, h_k) + sum_agg sum_k max(0, x_k)
+    Aggressors are on the victim's grid and time axis, and as long or shorter.
+    """
+    h = victim.values
+    positive, negative = cursor_sums(h)
+    phase = np.arange(h.size) % GRID
+    top = zero_v + h + negative[phase] - np.minimum(h, 0)
+    bottom = zero_v + positive[phase] - np.maximum(h, 0)
+    for aggressor in aggressors:
+        x_positive, x_negative = cursor_sums(on_grid(aggressor, victim))
+        top = top + x_negative[phase]
+        bottom = bottom + x_positive[phase]
+    return top, bottom
+
+
+def on_grid(pulse, reference):
+    """A pulse's values on the sample points of a reference pulse, zero outside its record."""
+    return np.interp(reference.times(), pulse.times(), pulse.values, left=0.0, right=0.0)
+
+
+def padded(pulse, before_ui=2, after_ui=2):
+    """The pulse with zeros a few UI either side, so that margins can look past its ends."""
+    head = np.zeros(before_ui * GRID)
+    tail = np.zeros(after_ui * GRID)
+    return Pulse(pulse.start_ps - before_ui * UI_PS, np.concatenate([head, pulse.values, tail]))
+
+
+def bit_window_start(victim):
+    """Start of the UI window that holds the most pulse area, the victim bit's own UI."""
+    area = np.concatenate([[0.0], np.cumsum(victim.values)])
+    window = area[GRID:] - area[:-GRID]
+    return victim.start_ps + victim.step_ps * int(np.argmax(window))
+
+
+# Budget
+
+@dataclass
+class Budget:
+    """Terms added to the peak-distortion eye at one trained point.
+
+    Bounded terms add linearly, Gaussian terms in rss at Q. Time terms are in ps, voltage
+    terms in mV.
+    """
+
+    rj_ps_rms: float
+    dj_ps: float
+    duty_ps: float
+    drift_ps: float
+    delay_step_ps: float
+    noise_mv_rms: float
+    offset_diff_3sigma_mv: float
+    vref_step_mv: float
+    q: float = Q_1E12
+
+    @property
+    def time_bounded_ps(self):
+        return self.dj_ps / 2 + abs(self.duty_ps) / 2 + abs(self.drift_ps) + self.delay_step_ps / 2
+
+    @property
+    def voltage_bounded_mv(self):
+        return self.offset_diff_3sigma_mv / 2 + self.vref_step_mv / 2
+
+
+@dataclass
+class Contour:
+    """Inner eye and its 1e-12 contour on one time axis (ps, V)."""
+
+    time_ps: np.ndarray
+    top_v: np.ndarray
+    bottom_v: np.ndarray
+    top_contour_v: np.ndarray
+    bottom_contour_v: np.ndarray
+
+
+def contour(time_ps, top, bottom, budget):
+    """Eye boundaries less the budget.
+
+    The bounded time terms erode each boundary over +-T (a minimum or maximum filter), the
+    bounded voltage terms shift it by V, and the Gaussian terms shift it by
+    Q sqrt(sigma_v^2 + (slope sigma_t)^2), so that random jitter costs voltage on the flanks.
+    """
+    step = time_ps[1] - time_ps[0]
+    width = 2 * int(round(budget.time_bounded_ps / step)) + 1
+    top_b = minimum_filter1d(top, width, mode="nearest")
+    bottom_b = maximum_filter1d(bottom, width, mode="nearest")
+    sigma_v = budget.noise_mv_rms * 1e-3
+    sigma_t = budget.rj_ps_rms
+    voltage = budget.voltage_bounded_mv * 1e-3
+    top_c = top_b - voltage - budget.q * np.hypot(sigma_v, np.gradient(top_b, step) * sigma_t)
+    bottom_c = bottom_b + voltage + budget.q * np.hypot(sigma_v, np.gradient(bottom_b, step) * sigma_t)
+    return Contour(time_ps, top, bottom, top_c, bottom_c)
+
+
+def voltage_margin(shape, instant_ps, level_v):
+    """Vertical distance from (instant, level) to the contour, the worse side, in V."""
+    top = np.interp(instant_ps, shape.time_ps, shape.top_contour_v)
+    bottom = np.interp(instant_ps, shape.time_ps, shape.bottom_contour_v)
+    return min(top - level_v, level_v - bottom)
+
+
+def time_margin(shape, instant_ps, level_v):
+    """Horizontal distance from (instant, level) to the contour, the worse side, in ps.
+
+    Negative when the point lies outside the contour: then it is minus the distance to the
+    nearest open point at that level, or minus half a UI when there is none within a UI.
+    """
+    time = shape.time_ps
+    opening = np.minimum(shape.top_contour_v - level_v, level_v - shape.bottom_contour_v)
+    here = np.interp(instant_ps, time, opening)
+    if here <= 0:
+        near = np.abs(time - instant_ps) <= UI_PS
+        open_times = time[near & (opening > 0)]
+        if open_times.size == 0:
+            return -UI_PS / 2
+        return -float(np.min(np.abs(open_times - instant_ps)))
+    return min(_closing(time, opening, instant_ps, here, +1),
+               _closing(time, opening, instant_ps, here, -1))
+
+
+def _closing(time, opening, instant, here, direction):
+    """Distance from instant to where the opening first falls to zero, one way."""
+    if direction > 0:
+        shut = np.flatnonzero((time > instant) & (opening <= 0))
+        if shut.size == 0:
+            return UI_PS
+        index = shut[0]
+        inside = index - 1
+        if time[inside] <= instant:
+            inside = None
+    else:
+        shut = np.flatnonzero((time < instant) & (opening <= 0))
+        if shut.size == 0:
+            return UI_PS
+        index = shut[-1]
+        inside = index + 1
+        if time[inside] >= instant:
+            inside = None
+    last_time, last_value = (instant, here) if inside is None else (time[inside], opening[inside])
+    crossing = last_time + (time[index] - last_time) * last_value / (last_value - opening[index])
+    return abs(crossing - instant)
+
+
+# Training pattern
+
+def prbs7(count, seed):
+    """prbs7_gen's output stream from a seed, bit 0 first: b = s[6] ^ s[5], s = {s[5:0], b}."""
+    state = seed & 0x7F or 0x7F
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+TRAINING_PATTERN = [prbs7(TRAINING_BITS, seed) for seed in TRAINING_SEEDS]
+
+
+def waveform(victim, aggressors, zero_v, bits, aggressor_bits, aggressor_offsets_ui=(0, 0),
+             before_ui=4, after_ui=None):
+    """Pad voltage for a bit stream and its aggressors' streams by superposition.
+
+    Bit k of every stream is launched k UI after bit 0, aggressors moved by their offsets in
+    UI. Zeros come before and after. Returns (time_ps, volts) on the victim's grid.
+    """
+    bits = np.asarray(bits, dtype=float)
+    after_ui = after_ui if after_ui is not None else -(-victim.values.size // GRID) + 1
+    count = (before_ui + bits.size + after_ui) * GRID
+    start = victim.start_ps - before_ui * UI_PS
+    total = np.full(count, float(zero_v))
+    streams = [(victim, bits, 0)]
+    for pulse, stream, offset in zip(aggressors, aggressor_bits, aggressor_offsets_ui):
+        streams.append((pulse, np.asarray(stream, dtype=float), offset))
+    for pulse, stream, offset in streams:
+        if stream.size and not np.all((stream == 0) | (stream == 1)):
+            raise ModelError("bit streams hold only 0 and 1")
+        first = int(round((pulse.start_ps - start) / victim.step_ps + offset * GRID))
+        for launch in first + GRID * np.flatnonzero(stream):
+            begin, end = max(launch, 0), min(launch + pulse.values.size, count)
+            if begin < end:
+                total[begin:end] += pulse.values[begin - launch:end - launch]
+    return start + victim.step_ps * np.arange(count), total
+
+
+# The model
+
+class LinkModel:
+    """Read-path link model at one corner, from the block tables."""
+
+    def __init__(self, pulses, zq, strobe, sampler, corner_params):
+        self.corner_params = dict(corner_params)
+        self.corner = str(self.corner_params.get("corner", "signoff"))
+        self.loss_db = _number(self.corner_params.get("loss_db", CHANNEL_LOSS_DB), "loss_db")
+        self._zq(zq)
+        self.has_read = pulses is not None
+        if self.has_read:
+            if strobe is None or sampler is None:
+                raise ModelError("a read model needs the strobe and sampler tables")
+            self._pulses(pulses)
+            self._strobe(strobe)
+            self._sampler(sampler)
+            self._shape = None
+
+    @classmethod
+    def for_zq(cls, zq, corner_params):
+        """A model that answers ZQ comparisons only, before the read tables exist."""
+        return cls(None, zq, None, None, corner_params)
+
+    # inputs
+
+    def _zq(self, zq):
+        self.vddq = _number(_get(zq, "vddq"), "vddq")
+        self.zq_ref_v = _number(_get(zq, "ref_v"), "ref_v")
+        self.pd_node_v = _array(_get(zq, "pd_node_v"), "pd_node_v", ZQ_CODES)
+        table = _get(zq, "pu_node_table") if _has(zq, "pu_node_table") else None
+        if table is None:
+            function = _get(zq, "pu_node_v")
+            if not callable(function):
+                raise ModelError("pu_node_v must be a function of pd_code")
+            table = [function(code) for code in range(ZQ_CODES)]
+        try:
+            self.pu_node_table = np.asarray(table, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError("pu_node_v table is not numeric") from None
+        if self.pu_node_table.shape != (ZQ_CODES, ZQ_CODES) or not np.all(np.isfinite(self.pu_node_table)):
+            raise ModelError(f"pu_node_v table is {self.pu_node_table.shape}, not 128 by 128 finite values")
+        self.cmp_offset_mv_3sigma = _number(_get(zq, "cmp_offset_mv_3sigma"), "cmp_offset_mv_3sigma")
+        self.cmp_noise_mv_rms = _number(_get(zq, "cmp_noise_mv_rms"), "cmp_noise_mv_rms")
+        sense = _get(zq, "cmp_up_when_input_above_ref")
+        if not isinstance(sense, (bool, np.bool_)):
+            raise ModelError("cmp_up_when_input_above_ref must be true or false")
+        self.cmp_up_when_input_above_ref = bool(sense)
+
+    def _pulses(self, pulses):
+        self.pulses = pulses
+        for name in PULSE_FIELDS:
+            _get(pulses, name)
+        dt = _get(pulses, "dt_ps")
+        self.victim = resample(_get(pulses, "read_victim"), dt, "read_victim")
+        check_settled(self.victim, "read_victim")
+        aggressors = _get(pulses, "read_aggressors")
+        if not isinstance(aggressors, (list, tuple)) or len(aggressors) != 2:
+            raise ModelError("read_aggressors needs two pulses")
+        self.aggressors = [resample(values, dt, f"read_aggressors[{k}]")
+                           for k, values in enumerate(aggressors)]
+        self.zero_v = _number(_get(pulses, "read_zero_v"), "read_zero_v")
+        self.reference_ps = _number(_get(pulses, "read_reference_ps"), "read_reference_ps")
+        self.write_latency_ps = _number(_get(pulses, "write_latency_ps"), "write_latency_ps")
+        if np.max(self.victim.values) <= 0:
+            raise ModelError("read_victim never rises above the all-zero level")
+        self.window_ps = bit_window_start(self.victim)
+
+    def _strobe(self, strobe):
+        self.delay_ps = _array(_get(strobe, "delay_ps"), "delay_ps", DELAY_CODES)
+        self.odd_ps = _array(_get(strobe, "odd_ps"), "odd_ps", DELAY_CODES)
+        self.duty_error_ps = _number(_get(strobe, "duty_error_ps_worst"), "duty_error_ps_worst")
+        self.drift_ps = _number(_get(strobe, "drift_ps"), "drift_ps")
+
+    def _sampler(self, sampler):
+        self.offset_e_mv = _array(_get(sampler, "offset_e_mv"), "offset_e_mv", SEEDS)
+        self.offset_o_mv = _array(_get(sampler, "offset_o_mv"), "offset_o_mv", SEEDS)
+        self.offset_diff_3sigma_mv = _number(_get(sampler, "offset_diff_3sigma_mv"),
+                                             "offset_diff_3sigma_mv")
+        self.aperture_ps = _number(_get(sampler, "aperture_ps"), "aperture_ps")
+        self.sampler_noise_mv = _number(_get(sampler, "noise_mv_rms"), "noise_mv_rms")
+        self.vref_v = _array(_get(sampler, "vref_v"), "vref_v", VREF_CODES)
+        if np.any(np.diff(self.vref_v) <= 0):
+            raise ModelError("vref_v does not rise with its code")
+
+    def _need_read(self):
+        if not self.has_read:
+            raise ModelError("this model holds the ZQ tables only")
+
+    # sampling instants
+
+    def instants(self, delay_code):
+        """clk_e and clk_o sampling instants of the victim bit, on the pulse's time axis.
+
+        Each is folded by whole UIs to lie within half a UI of the bit window's centre,
+        because every bit sees the same strobe phase one UI on.
+        """
+        self._need_read()
+        code = _code(delay_code, DELAY_CODES, "delay code")
+        even = self.reference_ps + self.delay_ps[code] + self.aperture_ps
+        odd = even + UI_PS + self.odd_ps[code]
+        centre = self.window_ps + UI_PS / 2
+        fold = lambda instant: instant - UI_PS * round((instant - centre) / UI_PS)
+        return fold(even), fold(odd)
+
+    def thresholds(self, vref_codes):
+        """Decision level of each bit: its VREF and the mean of its two samplers' offsets.
+
+        Bit b takes the measured offsets of mismatch seed b + 1.
+        """
+        self._need_read()
+        codes = list(vref_codes)
+        if len(codes) != BITS:
+            raise ModelError(f"need {BITS} VREF codes, got {len(codes)}")
+        codes = [_code(code, VREF_CODES, f"VREF code of bit {bit}") for bit, code in enumerate(codes)]
+        common = (self.offset_e_mv[:BITS] + self.offset_o_mv[:BITS]) / 2e3
+        return self.vref_v[codes] + common
+
+    # eye and margins
+
+    def shape(self):
+        """Peak-distortion inner eye of the read path on a padded time axis."""
+        self._need_read()
+        if self._shape is None:
+            victim = padded(self.victim)
+            aggressors = [padded(pulse) for pulse in self.aggressors]
+            top, bottom = pda(victim, aggressors, self.zero_v)
+            self._shape = (victim.times(), top, bottom)
+        return self._shape
+
+    def pda_eye(self):
+        """Peak-distortion eye: height at the best phase and width at that phase's mid level."""
+        time, top, bottom = self.shape()
+        return eye_figures(time, top, bottom)
+
+    def budget(self, vref_codes, delay_code):
+        self._need_read()
+        codes = [_code(code, VREF_CODES, "VREF code") for code in vref_codes]
+        delay = _code(delay_code, DELAY_CODES, "delay code")
+        vref_step = max(step_beside(self.vref_v, code) for code in codes) * 1e3
+        return Budget(rj_ps_rms=RJ_PS_RMS, dj_ps=DJ_PS, duty_ps=self.duty_error_ps,
+                      drift_ps=self.drift_ps, delay_step_ps=step_beside(self.delay_ps, delay),
+                      noise_mv_rms=max(NOISE_MV_RMS, self.sampler_noise_mv),
+                      offset_diff_3sigma_mv=self.offset_diff_3sigma_mv, vref_step_mv=vref_step)
+
+    def contour(self, budget):
+        time, top, bottom = self.shape()
+        return contour(time, top, bottom, budget)
+
+    def margins(self, vref_codes, delay_code):
+        """Voltage (mV) and time (UI) margin at the trained point, worst bit and edge."""
+        levels = self.thresholds(vref_codes)
+        budget = self.budget(vref_codes, delay_code)
+        shape = self.contour(budget)
+        detail = []
+        for edge, instant in zip(("e", "o"), self.instants(delay_code)):
+            for bit, level in enumerate(levels):
+                detail.append(dict(bit=bit, edge=edge, instant_ps=float(instant), level_v=float(level),
+                                   margin_mv=float(1e3 * voltage_margin(shape, instant, level)),
+                                   margin_ui=float(time_margin(shape, instant, level) / UI_PS)))
+        margin_mv = min(item["margin_mv"] for item in detail)
+        margin_ui = min(item["margin_ui"] for item in detail)
+        return margin_mv, margin_ui, detail
+
+    def best_point(self):
+        """VREF codes and delay code at the centre of the contour on the code grids.
+
+        The delay code is the middle of the run of codes with the widest vertical opening
+        at both edges, and each bit's VREF code is the one nearest the middle of that
+        opening less the bit's offset.
+        """
+        budget = self.budget([VREF_CODES // 2] * BITS, DELAY_CODES // 2)
+        shape = self.contour(budget)
+        opening, middle = [], []
+        for code in range(DELAY_CODES):
+            even, odd = self.instants(code)
+            top = min(np.interp(even, shape.time_ps, shape.top_contour_v),
+                      np.interp(odd, shape.time_ps, shape.top_contour_v))
+            bottom = max(np.interp(even, shape.time_ps, shape.bottom_contour_v),
+                         np.interp(odd, shape.time_ps, shape.bottom_contour_v))
+            opening.append(top - bottom)
+            middle.append((top + bottom) / 2)
+        opening = np.array(opening)
+        best = int(np.argmax(opening))
+        last = best
+        while last + 1 < DELAY_CODES and opening[last + 1] >= opening[best] - 1e-6:
+            last += 1
+        delay_code = (best + last) // 2
+        common = (self.offset_e_mv[:BITS] + self.offset_o_mv[:BITS]) / 2e3
+        targets = middle[delay_code] - common
+        vref_codes = [int(np.argmin(np.abs(self.vref_v - target))) for target in targets]
+        return vref_codes, delay_code
+
+    # other channels
+
+    def rescaled(self, ratio):
+        """A copy whose read pulses are multiplied in frequency by ratio(f in Hz)."""
+        self._need_read()
+        copy = object.__new__(LinkModel)
+        copy.__dict__.update(self.__dict__)
+        copy.victim = rescale(self.victim, ratio)
+        copy.aggressors = [rescale(pulse, ratio) for pulse in self.aggressors]
+        copy.window_ps = bit_window_start(copy.victim)
+        copy._shape = None
+        return copy
+
+    def at_loss(self, loss_db):
+        """The model with the trace at loss_db at 4 GHz instead of the loss it was taken at."""
+        return self.rescaled(loss_ratio(self.loss_db, loss_db))
+
+    def margin_at_loss(self, loss_db):
+        model = self.at_loss(loss_db)
+        vref_codes, delay_code = model.best_point()
+        margin_mv, margin_ui, _ = model.margins(vref_codes, delay_code)
+        return margin_mv, margin_ui
+
+    def reach_db(self, low_db=1.0, high_db=20.0, steps=12):
+        """Largest trace loss at 4 GHz with both margins positive, by bisection.
+
+        Returns high_db when the margins hold even there, and 0 when they fail at low_db.
+        """
+        self._need_read()
+        passes = lambda loss: min(self.margin_at_loss(loss)) > 0
+        if passes(high_db):
+            return float(high_db)
+        if not passes(low_db):
+            return 0.0
+        for _ in range(steps):
+            middle = (low_db + high_db) / 2
+            if passes(middle):
+                low_db = middle
+            else:
+                high_db = middle
+        return float(low_db)
+
+    def pad_capacitance_study(self, ip_ff=270.0, plan_ff=60.0, reach=True):
+        """Eye, margins and reach with the IP's pad capacitance against the plan's.
+
+        The pulses were taken with ip_ff beside the 200 fF bench pad. The plan's pad is
+        reached by the load ratio of a matched line ending in 40 ohm and C.
+        """
+        self._need_read()
+        plan = self.rescaled(pad_ratio(BENCH_PAD_FF + ip_ff, BENCH_PAD_FF + plan_ff))
+        rows = {}
+        for name, model in (("ip", self), ("plan", plan)):
+            vref_codes, delay_code = model.best_point()
+            margin_mv, margin_ui, _ = model.margins(vref_codes, delay_code)
+            eye = model.pda_eye()
+            rows[name] = dict(pad_ff=BENCH_PAD_FF + (ip_ff if name == "ip" else plan_ff),
+                              eye_mv=eye.height * 1e3, eye_ui=eye.width_ui,
+                              margin_mv=margin_mv, margin_ui=margin_ui,
+                              reach_db=model.reach_db() if reach else None)
+        return rows
+
+    # agreement with the lane
+
+    def lane_eye_mv(self, read_bits, aggressor1_bits, aggressor2_bits, aggressor_offsets_ui=(0, 0)):
+        """Eye height of the model's waveform of a bit pattern, folded as the lane folds its own."""
+        self._need_read()
+        bits = np.asarray(read_bits)
+        for name, stream in (("aggressor1_bits", aggressor1_bits), ("aggressor2_bits", aggressor2_bits)):
+            if len(stream) < bits.size:
+                raise ModelError(f"{name} is shorter than read_bits")
+        time, volts = waveform(self.victim, self.aggressors, self.zero_v, bits,
+                               [aggressor1_bits[:bits.size], aggressor2_bits[:bits.size]],
+                               aggressor_offsets_ui)
+        try:
+            eye = measure.fold_eye(time * 1e-12, volts, self.window_ps * 1e-12, bits)
+        except measure.MeasureError as error:
+            raise ModelError(str(error)) from None
+        return eye.height * 1e3
+
+    # logic bench
+
+    def answers(self, seed):
+        return Answers(self, seed)
+
+    # files
+
+    def to_json(self, path, generated_by=None):
+        data = {"corner_params": self.corner_params, "zq": self._zq_dict()}
+        if self.has_read:
+            data.update(pulses=_plain(self.pulses, PULSE_FIELDS),
+                        strobe=dict(delay_ps=self.delay_ps.tolist(), odd_ps=self.odd_ps.tolist(),
+                                    duty_error_ps_worst=self.duty_error_ps, drift_ps=self.drift_ps,
+                                    step_ps=float(np.max(np.abs(np.diff(self.delay_ps)))),
+                                    range_ps=float(self.delay_ps[-1] - self.delay_ps[0])),
+                        sampler=dict(offset_e_mv=self.offset_e_mv.tolist(),
+                                     offset_o_mv=self.offset_o_mv.tolist(),
+                                     offset_diff_3sigma_mv=self.offset_diff_3sigma_mv,
+                                     aperture_ps=self.aperture_ps,
+                                     noise_mv_rms=self.sampler_noise_mv,
+                                     vref_v=self.vref_v.tolist(),
+                                     vref_step_mv_max=float(np.max(np.diff(self.vref_v)) * 1e3)))
+        if generated_by:
+            data["generated_by"] = generated_by
+        Path(path).write_text(json.dumps(data) + "\n")
+        return Path(path)
+
+    def _zq_dict(self):
+        return dict(vddq=self.vddq, ref_v=self.zq_ref_v, pd_node_v=self.pd_node_v.tolist(),
+                    pu_node_table=np.round(self.pu_node_table, 7).tolist(),
+                    cmp_offset_mv_3sigma=self.cmp_offset_mv_3sigma,
+                    cmp_noise_mv_rms=self.cmp_noise_mv_rms,
+                    cmp_up_when_input_above_ref=self.cmp_up_when_input_above_ref)
+
+    @classmethod
+    def from_json(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"no model file {path}")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ModelError(f"{path}: {error}") from None
+        if not isinstance(data, dict) or "zq" not in data or "corner_params" not in data:
+            raise ModelError(f"{path}: no zq tables or corner_params")
+        zq = data["zq"]
+        if not isinstance(zq, dict):
+            raise ModelError(f"{path}: zq is not a table")
+        if "pulses" not in data:
+            return cls.for_zq(zq, data["corner_params"])
+        for key in ("strobe", "sampler"):
+            if not isinstance(data.get(key), dict):
+                raise ModelError(f"{path}: no {key} tables")
+        pulses = data["pulses"]
+        if not isinstance(pulses, dict):
+            raise ModelError(f"{path}: pulses is not a table")
+        return cls(pulses, zq, data["strobe"], data["sampler"], data["corner_params"])
+
+
+PULSE_FIELDS = ("dt_ps", "read_victim", "read_aggressors", "read_zero_v", "read_reference_ps",
+                "write_victim", "write_aggressors", "write_zero_v", "write_reference_ps",
+                "write_latency_ps")
+
+
+def _has(source, name):
+    return name in source if isinstance(source, dict) else hasattr(source, name)
+
+
+def _plain(source, names):
+    """Plain lists and floats of the named fields, for JSON."""
+    result = {}
+    for name in names:
+        value = _get(source, name)
+        if isinstance(value, (list, tuple, np.ndarray)):
+            value = np.asarray(value, dtype=float).tolist()
+        else:
+            value = float(value)
+        result[name] = value
+    return result
+
+
+def step_beside(table, code):
+    """The larger step of a table beside a code."""
+    steps = []
+    if code > 0:
+        steps.append(abs(table[code] - table[code - 1]))
+    if code + 1 < len(table):
+        steps.append(abs(table[code + 1] - table[code]))
+    return float(max(steps))
+
+
+@dataclass
+class PdaEye:
+    height: float       # V
+    width_ui: float
+    centre_ps: float
+    level: float        # V
+
+
+def eye_figures(time, top, bottom):
+    """Opening at the best phase, and the width at that opening's mid level."""
+    opening = top - bottom
+    best = int(np.argmax(opening))
+    height = float(opening[best])
+    level = float(top[best] + bottom[best]) / 2
+    if height <= 0:
+        return PdaEye(height, 0.0, float(time[best]), level)
+    margin = np.minimum(top - level, level - bottom)
+    left = best
+    while left > 0 and margin[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < margin.size - 1 and margin[right + 1] > 0:
+        right += 1
+    step = time[1] - time[0]
+    left_edge = time[left] - (step * margin[left] / (margin[left] - margin[left - 1]) if left > 0 else 0)
+    right_edge = time[right] + (step * margin[right] / (margin[right] - margin[right + 1])
+                                if right < margin.size - 1 else 0)
+    return PdaEye(height, (right_edge - left_edge) / UI_PS, float(time[best]), level)
+
+
+# Spectral rescaling
+
+def rescale(pulse, ratio):
+    """Pulse times a transfer ratio in frequency, tapered to zero over RESCALE_CUTOFF_HZ."""
+    count = 1 << int(math.ceil(math.log2(4 * pulse.values.size)))
+    step = pulse.step_ps * 1e-12
+    frequency = np.fft.rfftfreq(count, step)
+    low, high = RESCALE_CUTOFF_HZ
+    taper = np.clip((high - frequency) / (high - low), 0, 1)
+    taper = 0.5 - 0.5 * np.cos(np.pi * taper)
+    band = frequency < high
+    factor = np.zeros(frequency.size, dtype=complex)
+    factor[band] = np.asarray(ratio(frequency[band]), dtype=complex) * taper[band]
+    values = np.fft.irfft(np.fft.rfft(pulse.values, count) * factor, count)
+    return Pulse(pulse.start_ps, values[:pulse.values.size])
+
+
+def loss_ratio(from_db, to_db):
+    """H_to(f) / H_from(f) of the bench trace, from the channel's own ladder."""
+    from . import channel
+
+    source = channel.design(from_db)
+    target = channel.design(to_db)
+    return lambda frequency: channel.ladder_s21(target, frequency) / channel.ladder_s21(source, frequency)
+
+
+def pad_ratio(from_ff, to_ff, ohms=TERMINATION_OHM, line_ohms=LINE_OHM):
+    """Change of the voltage across a far-end load R || C when C goes from one value to another.
+
+    On a matched line the load voltage goes as 1 + Gamma = 2 Z / (Z + Z0).
+    """
+    def through(capacitance, frequency):
+        load = ohms / (1 + 2j * np.pi * frequency * ohms * capacitance * 1e-15)
+        return 2 * load / (load + line_ohms)
+
+    return lambda frequency: through(to_ff, frequency) / through(from_ff, frequency)
+
+
+# Answers for the logic bench
+
+class Answers:
+    """The analog side of the logic: ZQ comparator decisions and training reads.
+
+    Every draw comes from one generator seeded by the caller. The ZQ comparator's offset is
+    drawn once, from a normal with a third of the 3-sigma offset.
+    """
+
+    def __init__(self, model, seed):
+        self.model = model
+        self.corner = model.corner
+        self.ui_ps = UI_PS
+        self.zq_present = True
+        self.eye_offset_ps = 0.0
+        self.vref_offset_mv = 0.0
+        self.rng = np.random.default_rng(seed)
+        self.cmp_offset_v = self.rng.normal(0.0, model.cmp_offset_mv_3sigma / 3e3)
+        self._waves = None
+
+    def zq_decide(self, mode, code, pd_code=None):
+        """1 when the comparator's up output is high for this code."""
+        model = self.model
+        code = _code(code, ZQ_CODES, f"{mode} code")
+        if mode == "pd":
+            node = model.pd_node_v[code] if self.zq_present else model.vddq
+        elif mode == "pu":
+            if pd_code is None:
+                raise ModelError("a pu decision needs the pd_code of the replica pull-down")
+            node = model.pu_node_table[_code(pd_code, ZQ_CODES, "pd code"), code]
+        else:
+            raise ModelError(f"ZQ mode {mode!r} is not 'pd' or 'pu'")
+        noise = self.rng.normal(0.0, model.cmp_noise_mv_rms * 1e-3)
+        above = node > model.zq_ref_v + self.cmp_offset_v + noise
+        return int(above == model.cmp_up_when_input_above_ref)
+
+    def waves(self):
+        """Each bit's pad waveform for TRAINING_PATTERN, its neighbours as its aggressors."""
+        model = self.model
+        model._need_read()
+        if self._waves is None:
+            self._waves = []
+            for bit in range(BITS):
+                neighbours = [TRAINING_PATTERN[(bit - 1) % BITS], TRAINING_PATTERN[(bit + 1) % BITS]]
+                self._waves.append(waveform(model.victim, model.aggressors, model.zero_v,
+                                            TRAINING_PATTERN[bit], neighbours))
+        return self._waves
+
+    def training_read(self, vref_codes, delay_code):
+        """The eight samplers' bits for one training burst, aligned with TRAINING_PATTERN.
+
+        Bit j of a burst is decided by the strobe edge nearest the centre of its window,
+        clk_e at even + 2 i UI or clk_o at odd + 2 i UI.
+        """
+        model = self.model
+        model._need_read()
+        codes = [_code(code, VREF_CODES, f"VREF code of bit {bit}") for bit, code in enumerate(vref_codes)]
+        if len(codes) != BITS:
+            raise ModelError(f"need {BITS} VREF codes, got {len(codes)}")
+        code = _code(delay_code, DELAY_CODES, "delay code")
+        even = model.reference_ps + model.delay_ps[code] + model.aperture_ps
+        odd = even + UI_PS + model.odd_ps[code]
+
+        # pick each bit's edge and instant
+        centres = model.window_ps + self.eye_offset_ps + (np.arange(TRAINING_BITS) + 0.5) * UI_PS
+        nearest = lambda first: first + 2 * UI_PS * np.round((centres - first) / (2 * UI_PS))
+        at_even, at_odd = nearest(even), nearest(odd)
+        use_even = np.abs(at_even - centres) <= np.abs(at_odd - centres)
+        instants = np.where(use_even, at_even, at_odd) - self.eye_offset_ps
+
+        # decide against VREF, offset and noise
+        received = []
+        for bit, (time, volts) in enumerate(self.waves()):
+            offset = np.where(use_even, model.offset_e_mv[bit], model.offset_o_mv[bit]) * 1e-3
+            noise = self.rng.normal(0.0, max(NOISE_MV_RMS, model.sampler_noise_mv) * 1e-3, TRAINING_BITS)
+            level = model.vref_v[codes[bit]] + offset + noise
+            sampled = np.interp(instants, time, volts) + self.vref_offset_mv * 1e-3
+            received.append([int(value) for value in sampled > level])
+        return received
+
+
+# Synthetic model
+
+SYNTHETIC = {
+    # corner: vddq, rise sigma ps, delay range ps, aperture ps, odd ps, duty ps, drift ps,
+    #         pd crossing, pu crossing
+    "tt": (0.500, 34.0, 298.0, 25.0, 0.6, 1.2, 2.0, 57, 48),
+    "ss": (0.475, 36.0, 415.0, 30.0, 1.0, 1.5, 3.0, 99, 110),
+    "ff": (0.525, 32.0, 227.0, 20.0, 0.4, 1.0, 1.5, 37, 27),
+}
+SYNTHETIC_DT_PS = 1.0
+SYNTHETIC_LAUNCH_PS = 200.0
+SYNTHETIC_FLIGHT_PS = 300.0
+SYNTHETIC_TAIL = (0.25, 120.0)      # share of the step in the slow tail, its time constant ps
+SYNTHETIC_ECHO = (0.2, 240.0)       # reflection, share of the pulse and its delay ps
+SYNTHETIC_XTALK = (0.012, 0.008)    # far-end crosstalk, share of UI times dV/dt
+
+
+def step_response(time_ps, final_v, sigma_ps, share, tau_ps):
+    """Gaussian edge with a share of the step arriving through an exponential tail."""
+    x = np.asarray(time_ps, dtype=float)
+    fast = ndtr(x / sigma_ps)
+    exponent = np.minimum(-x / tau_ps + sigma_ps ** 2 / (2 * tau_ps ** 2), 50.0)
+    slow = fast - np.exp(exponent) * ndtr(x / sigma_ps - sigma_ps / tau_ps)
+    return final_v * ((1 - share) * fast + share * slow)
+
+
+def synthetic_pulses(vddq, sigma_ps):
+    """One-UI pulses of a smooth analytic channel, on the axis that pulses.extract uses."""
+    time = np.arange(0.0, 4000.0, SYNTHETIC_DT_PS)
+    arrival = SYNTHETIC_LAUNCH_PS + SYNTHETIC_FLIGHT_PS
+    share, tau = SYNTHETIC_TAIL
+    echo, delay = SYNTHETIC_ECHO
+
+    # settle to VDDQ/2 with the reflection included
+    step = lambda t: (step_response(t - arrival, vddq / 2, sigma_ps, share, tau)
+                      + echo * step_response(t - arrival - delay, vddq / 2, sigma_ps, share, tau)) / (1 + echo)
+    victim = step(time) - step(time - UI_PS)
+    slope = np.gradient(victim, SYNTHETIC_DT_PS)
+    aggressors = [(-k * UI_PS * slope).tolist() for k in SYNTHETIC_XTALK]
+    write = step(time - 50.0) - step(time - 50.0 - UI_PS)
+    write_slope = np.gradient(write, SYNTHETIC_DT_PS)
+    return Pulses(dt_ps=SYNTHETIC_DT_PS, read_victim=victim.tolist(), read_aggressors=aggressors,
+                  read_zero_v=0.0, read_reference_ps=arrival - UI_PS / 2 + 5.0,
+                  write_victim=write.tolist(),
+                  write_aggressors=[(-k * UI_PS * write_slope).tolist() for k in SYNTHETIC_XTALK],
+                  write_zero_v=0.0, write_reference_ps=arrival + 50.0 - UI_PS / 2,
+                  write_latency_ps=560.0 + SYNTHETIC_FLIGHT_PS)
+
+
+def synthetic_leg(code, crossing):
+    """Leg resistance against code: 160 ohm of resistor and a FET of conductance ~ code + 1."""
+    return 160.0 + 80.0 * (crossing + 1) / (np.asarray(code, dtype=float) + 1)
+
+
+def synthetic_zq(vddq, pd_crossing, pu_crossing, rzq=240.0):
+    """ZQ tables whose nodes cross the comparison level between a crossing code and the next."""
+    codes = np.arange(ZQ_CODES)
+    pd = synthetic_leg(codes, pd_crossing + 0.5)
+
+    # match the pull-up to the replica pull-down at pd_crossing half a code above pu_crossing
+    match = (pd[pd_crossing] - 160.0) * (pu_crossing + 1.5) / 80.0 - 1
+    pu = synthetic_leg(codes, match)
+    pd_node = vddq * pd / (pd + rzq)
+    pu_table = vddq * pd[:, None] / (pd[:, None] + pu[None, :])
+    return ZqTables(vddq=vddq, ref_v=vddq / 2, pd_node_v=pd_node.tolist(),
+                    pu_node_table=pu_table.tolist(), cmp_offset_mv_3sigma=1.5,
+                    cmp_noise_mv_rms=0.3, cmp_up_when_input_above_ref=True)
+
+
+def synthetic(corner):
+    """A plausible model for a corner, SYNTHETIC: no block was simulated for it.
+
+    The pulse is an analytic edge with a slow tail (about 80 mV by 0.7 UI, centred near
+    VDDQ/4), the delay table is linear from 0 ps to the corner's range, VREF runs from
+    0.1 to 0.4 VDDQ, the sampler offsets are drawn with sigma 2 mV from a fixed seed, and
+    the ZQ tables cross the comparison level between codes near those the lane found
+    (pd/pu 57/48 at tt, 99/110 at ss, 37/27 at ff). It serves the logic bench until the
+    per-corner model files from the block benches exist.
+    """
+    if corner not in SYNTHETIC:
+        raise ModelError(f"no synthetic model for corner {corner!r}")
+    vddq, sigma, span, aperture, odd, duty, drift, pd_cross, pu_cross = SYNTHETIC[corner]
+    codes = np.arange(DELAY_CODES)
+    strobe = StrobeTables(delay_ps=(span * codes / (DELAY_CODES - 1)).tolist(),
+                          odd_ps=[odd] * DELAY_CODES, duty_error_ps_worst=duty, drift_ps=drift,
+                          step_ps=span / (DELAY_CODES - 1), range_ps=span)
+    rng = np.random.default_rng(sorted(SYNTHETIC).index(corner) + 1)
+    offset_e = rng.normal(0.0, 2.0, SEEDS)
+    offset_o = rng.normal(0.0, 2.0, SEEDS)
+    vref = vddq * (0.1 + 0.3 * np.arange(VREF_CODES) / (VREF_CODES - 1))
+    sampler = SamplerTables(offset_e_mv=offset_e.tolist(), offset_o_mv=offset_o.tolist(),
+                            offset_diff_3sigma_mv=float(3 * np.std(offset_e - offset_o, ddof=1)),
+                            aperture_ps=aperture, noise_mv_rms=NOISE_MV_RMS, vref_v=vref.tolist(),
+                            vref_step_mv_max=float(np.max(np.diff(vref)) * 1e3))
+    zq = synthetic_zq(vddq, pd_cross, pu_cross)
+    return LinkModel(synthetic_pulses(vddq, sigma), zq, strobe, sampler,
+                     {"corner": corner, "vddq": vddq, "synthetic": True})

@@ -1,0 +1,495 @@
+"""cocotb cases of the DQ slice control, with the link model as the analog side"""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, RisingEdge, Timer
+
+from dqslice import model as link
+
+RESET, SUPPLY, ZQ, TRAIN, MISSION, HALT = range(6)
+STATE_NAMES = ["reset", "supply", "zq", "train", "mission", "halt"]
+READ_LATENCY = 8
+COMPARATOR_DELAY_PS = 300
+CONTROL, STATUS, CODES, VREF_0, VREF_1, CYCLES = 0x00, 0x14, 0x18, 0x1C, 0x20, 0x2C
+FLAGS = {"supply_timeout": 8, "zq_timeout": 9, "train_timeout": 10, "zq_no_crossing": 11,
+         "zq_confirm_miss": 12, "zq_pause_timeout": 13, "no_eye": 14}
+ZQ_TIMEOUT = 2500
+QUIET_CYCLES = 500
+PAUSE_TIMEOUT = 10000
+WAIT_LIMIT = 80000
+
+
+def load_model(case):
+    if case.get("model"):
+        return link.LinkModel.from_json(case["model"])
+    return link.synthetic(case["corner"])
+
+
+class AnalogSide:
+    """Comparator and training reads answered by the model, as the analog blocks would."""
+
+    def __init__(self, dut, answers):
+        self.dut = dut
+        self.answers = answers
+        self.decisions = {"pd": 0, "pu": 0}
+        self.reads = 0
+        self.log = []
+
+    async def comparator(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.zq_clk)
+            pd_code = int(dut.zq_pd_code.value)
+            if int(dut.zq_mode.value):
+                mode, up = "pu", self.answers.zq_decide("pu", int(dut.zq_pu_code.value), pd_code=pd_code)
+            else:
+                mode, up = "pd", self.answers.zq_decide("pd", pd_code)
+            self.decisions[mode] += 1
+            self.log.append(mode)
+            await Timer(COMPARATOR_DELAY_PS, unit="ps")
+            dut.zq_up.value = up
+
+    async def reader(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.trn_req)
+            vref = vref_codes(dut)
+            delay = int(dut.delay_code.value)
+            bits = self.answers.training_read(vref, delay)
+            self.reads += 1
+            await ClockCycles(dut.wclk, READ_LATENCY)
+            for word in range(2):
+                value = 0
+                for bit in range(8):
+                    for k in range(16):
+                        value |= bits[bit][16 * word + k] << (16 * bit + k)
+                dut.trn_data.value = value
+                dut.trn_valid.value = 1
+                await RisingEdge(dut.wclk)
+            dut.trn_valid.value = 0
+
+
+def vref_codes(dut):
+    packed = int(dut.vref_codes.value)
+    return [(packed >> (7 * bit)) & 0x7F for bit in range(8)]
+
+
+async def apb_write(dut, address, data):
+    dut.psel.value = 1
+    dut.penable.value = 0
+    dut.pwrite.value = 1
+    dut.paddr.value = address
+    dut.pwdata.value = data
+    await RisingEdge(dut.wclk)
+    dut.penable.value = 1
+    await RisingEdge(dut.wclk)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+
+
+async def apb_read(dut, address):
+    dut.psel.value = 1
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    dut.paddr.value = address
+    await RisingEdge(dut.wclk)
+    dut.penable.value = 1
+    await RisingEdge(dut.wclk)
+    value = int(dut.prdata.value)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    return value
+
+
+async def start(dut, answers, supply_good=True):
+    """Clocks, idle inputs and reset, with the analog side running."""
+    Clock(dut.wclk, 2000, unit="ps").start()
+    Clock(dut.qclk, 500, unit="ps").start()
+    for name in ("rclk", "rst_n", "supply_good", "vddq_changing", "psel", "penable", "pwrite",
+                 "paddr", "pwdata", "zq_up", "trn_valid", "trn_data", "wr_cmd", "rd_cmd", "rx_nibble"):
+        getattr(dut, name).value = 0
+    side = AnalogSide(dut, answers)
+    cocotb.start_soon(side.comparator())
+    cocotb.start_soon(side.reader())
+    await ClockCycles(dut.wclk, 4)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.wclk, 20)
+    dut.supply_good.value = 1 if supply_good else 0
+    return side
+
+
+async def wait_state(dut, states, limit=WAIT_LIMIT, step=25):
+    waited = 0
+    while int(dut.state_code.value) not in states:
+        if waited >= limit:
+            raise AssertionError(f"still in state {STATE_NAMES[int(dut.state_code.value)]} "
+                                 f"after {waited} cycles")
+        await ClockCycles(dut.wclk, step)
+        waited += step
+    return waited
+
+
+async def read_result(dut):
+    status = await apb_read(dut, STATUS)
+    codes = await apb_read(dut, CODES)
+    low = await apb_read(dut, VREF_0)
+    high = await apb_read(dut, VREF_1)
+    cycles = await apb_read(dut, CYCLES)
+    vref = [(low >> (8 * k)) & 0x7F for k in range(4)] + [(high >> (8 * k)) & 0x7F for k in range(4)]
+    return {"state": STATE_NAMES[status & 7], "pu_code": codes & 0x7F, "pd_code": (codes >> 8) & 0x7F,
+            "delay_code": (codes >> 16) & 0xFF, "vref_codes": vref, "cycles": cycles,
+            "flags": {name: bool(status >> bit & 1) for name, bit in FLAGS.items()}}
+
+
+# Reference checks on the model
+
+def last_weak_pd(model, answers):
+    level = model.zq_ref_v + answers.cmp_offset_v
+    weak = [code for code in range(128) if (model.pd_node_v[code] > level) == model.cmp_up_when_input_above_ref]
+    return max(weak) if weak else None
+
+
+def last_weak_pu(model, answers, pd_code):
+    level = model.zq_ref_v + answers.cmp_offset_v
+    row = model.pu_node_table[pd_code]
+    weak = [code for code in range(128) if (row[code] > level) != model.cmp_up_when_input_above_ref]
+    return max(weak) if weak else None
+
+
+def runs(passes):
+    """(start, length) of each unbroken passing run."""
+    found, start = [], None
+    for code, good in enumerate(list(passes) + [False]):
+        if good and start is None:
+            start = code
+        elif not good and start is not None:
+            found.append((start, code - start))
+            start = None
+    return found
+
+
+def check_centred(passes, code, what):
+    """The code sits in the middle of a run as long as the longest one, to a code or two."""
+    found = runs(passes)
+    if not found:
+        raise AssertionError(f"{what}: the model passes at no code")
+    longest = max(length for _, length in found)
+    home = [(start, length) for start, length in found if start <= code < start + length]
+    if not home:
+        raise AssertionError(f"{what}: code {code} fails on the model (runs {found})")
+    start, length = home[0]
+    middle = start + (length - 1) / 2
+    if length < longest - 3:
+        raise AssertionError(f"{what}: code {code} is in a run of {length}, the longest is {longest}")
+    if abs(code - middle) > 2 + 0.05 * length:
+        raise AssertionError(f"{what}: code {code} is {code - middle:+.1f} from the middle of "
+                             f"its run {start}..{start + length - 1}")
+    return start, length
+
+
+def check_training(model, answers, result, seed):
+    """Delay centred at the trained VREFs, and each bit's VREF centred at the trained delay."""
+    probe = model.answers(seed + 1000)
+    probe.eye_offset_ps = answers.eye_offset_ps
+    probe.vref_offset_mv = answers.vref_offset_mv
+    pattern = link.TRAINING_PATTERN
+    vref, delay = result["vref_codes"], result["delay_code"]
+    byte = []
+    for code in range(256):
+        bits = probe.training_read(vref, code)
+        byte.append(all(bits[b] == pattern[b] for b in range(8)))
+    delay_run = check_centred(byte, delay, "delay")
+    bit_runs = []
+    columns = [probe.training_read([code] * 8, delay) for code in range(128)]
+    for bit in range(8):
+        passes = [columns[code][bit] == pattern[bit] for code in range(128)]
+        bit_runs.append(check_centred(passes, vref[bit], f"VREF of bit {bit}"))
+    return delay_run, bit_runs
+
+
+def check_zq(model, answers, result):
+    pd_expected = last_weak_pd(model, answers)
+    if pd_expected is None or abs(result["pd_code"] - pd_expected) > 1:
+        raise AssertionError(f"pd_code {result['pd_code']} against {pd_expected} on the model")
+    pu_expected = last_weak_pu(model, answers, result["pd_code"])
+    if pu_expected is None or abs(result["pu_code"] - pu_expected) > 1:
+        raise AssertionError(f"pu_code {result['pu_code']} against {pu_expected} on the model")
+    for name in ("pu_code", "pd_code"):
+        if not 1 <= result[name] <= 125:
+            raise AssertionError(f"{name} {result[name]} is at the end of its range")
+
+
+def raised(result, allowed=()):
+    return [name for name, value in result["flags"].items() if value and name not in allowed]
+
+
+def margins_text(model, result):
+    try:
+        margin_mv, margin_ui, _ = model.margins(result["vref_codes"], result["delay_code"])
+        return f"model margin {margin_mv:.1f} mV, {margin_ui:.3f} UI"
+    except Exception as error:      # the margin is printed for information only
+        return f"model margin not available ({error})"
+
+
+# Cases
+
+async def case_normal(dut, case, model, answers):
+    side = await start(dut, answers)
+    await wait_state(dut, (MISSION, HALT))
+    result = await read_result(dut)
+    dut._log.info("result %s", result)
+    if result["state"] != "mission" or raised(result):
+        raise AssertionError(f"bring-up ended in {result['state']} with flags {raised(result)}")
+    check_zq(model, answers, result)
+    check_training(model, answers, result, case["seed"])
+    result["training_us"] = result["cycles"] * 2 / 1000
+    result["reads"] = side.reads
+    if not (answers.eye_offset_ps or answers.vref_offset_mv):
+        result["note"] = margins_text(model, result)
+    return result
+
+
+async def case_zq_only(dut, case, model, answers):
+    """Bring-up up to the end of ZQ, for the codes that the transistor runs need first."""
+    await start(dut, answers)
+    await wait_state(dut, (TRAIN, MISSION, HALT), step=5)
+    result = await read_result(dut)
+    dut._log.info("result %s", result)
+    if result["state"] == "halt" or raised(result):
+        raise AssertionError(f"ZQ ended in {result['state']} with flags {raised(result)}")
+    check_zq(model, answers, result)
+    return result
+
+
+async def case_missing_rzq(dut, case, model, answers):
+    answers.zq_present = False
+    await start(dut, answers)
+    await wait_state(dut, (MISSION, HALT))
+    result = await read_result(dut)
+    if result["state"] != "halt":
+        raise AssertionError(f"bring-up reached {result['state']} without a ZQ resistor")
+    if not (result["flags"]["zq_timeout"] and result["flags"]["zq_no_crossing"]):
+        raise AssertionError(f"missing resistor flags {raised(result)}, want zq_timeout and zq_no_crossing")
+    if (result["pu_code"], result["pd_code"]) != (64, 64):
+        raise AssertionError(f"driver codes moved to {result['pu_code']}/{result['pd_code']} without a calibration")
+    return result
+
+
+async def case_zq_stop(dut, case, model, answers):
+    """VDDQ changes in the middle of the pull-up search for longer than the ZQ time-out."""
+    side = await start(dut, answers)
+    while not (int(dut.zq_mode.value) and side.decisions["pu"] >= 12):
+        await RisingEdge(dut.wclk)
+    applied = (int(dut.pu_code.value), int(dut.pd_code.value))
+    pause_cycles = case.get("pause_cycles", ZQ_TIMEOUT + 500)
+    # Allow the synchroniser and a comparison already in flight before counting
+    dut.vddq_changing.value = 1
+    await ClockCycles(dut.wclk, 4)
+    before = dict(side.decisions)
+    await ClockCycles(dut.wclk, pause_cycles)
+    if side.decisions != before:
+        raise AssertionError("the comparator was clocked while VDDQ was changing")
+    if (int(dut.pu_code.value), int(dut.pd_code.value)) != applied:
+        raise AssertionError("the driver codes changed during the pause")
+    dut.vddq_changing.value = 0
+
+    # The search restarts in pd mode once VDDQ has been quiet for 1 us
+    quiet = 0
+    while side.decisions == before:
+        await RisingEdge(dut.wclk)
+        quiet += 1
+        if quiet > 4 * QUIET_CYCLES:
+            raise AssertionError("the loop did not restart after the pause")
+    if side.log[-1] != "pd":
+        raise AssertionError("the loop restarted in pu mode, not from the pd search")
+    if quiet < QUIET_CYCLES:
+        raise AssertionError(f"the loop restarted {quiet} cycles after VDDQ settled, before 1 us")
+    await wait_state(dut, (MISSION, HALT))
+    result = await read_result(dut)
+    if result["state"] != "mission" or raised(result):
+        raise AssertionError(f"after the pause bring-up ended in {result['state']} with flags {raised(result)}")
+    check_zq(model, answers, result)
+    result["note"] = f"restart {quiet} cycles after VDDQ settled"
+    return result
+
+
+async def case_zq_stop_long(dut, case, model, answers):
+    """VDDQ keeps changing past the pause time-out."""
+    side = await start(dut, answers)
+    while not (int(dut.zq_mode.value) and side.decisions["pu"] >= 12):
+        await RisingEdge(dut.wclk)
+    dut.vddq_changing.value = 1
+    await wait_state(dut, (MISSION, HALT), limit=PAUSE_TIMEOUT + 2000)
+    result = await read_result(dut)
+    if result["state"] != "halt" or raised(result) != ["zq_pause_timeout"]:
+        raise AssertionError(f"long pause ended in {result['state']} with flags {raised(result)}")
+    return result
+
+
+async def case_vref_offset(dut, case, model, answers):
+    """The eye sits above the VDDQ/4 code, so the first delay sweep must step VREF outward."""
+    answers.vref_offset_mv = case["vref_offset_mv"]
+    result = await case_normal(dut, case, model, answers)
+    low = min(result["vref_codes"])
+    if low <= 64 + 16:
+        raise AssertionError(f"VREF codes {result['vref_codes']} did not follow the eye up")
+    return result
+
+
+async def case_no_eye(dut, case, model, answers):
+    answers.vref_offset_mv = case["vref_offset_mv"]
+    await start(dut, answers)
+    await wait_state(dut, (MISSION, HALT))
+    result = await read_result(dut)
+    if result["state"] != "halt" or raised(result) != ["no_eye"]:
+        raise AssertionError(f"closed eye ended in {result['state']} with flags {raised(result)}")
+    return result
+
+
+async def case_phases(dut, case, model, answers):
+    """Training repeated with the eye moved by steps of an eighth of a UI."""
+    await start(dut, answers)
+    await wait_state(dut, (MISSION, HALT))
+    first = await read_result(dut)
+    if first["state"] != "mission":
+        raise AssertionError(f"bring-up ended in {first['state']} with flags {raised(first)}")
+    placed = []
+    for step in range(case["phases"]):
+        answers.eye_offset_ps = step * link.UI_PS / case["phases"]
+        await apb_write(dut, CONTROL, 0b0110)
+        await ClockCycles(dut.wclk, 4)
+        await wait_state(dut, (MISSION, HALT))
+        result = await read_result(dut)
+        if result["state"] != "mission" or raised(result):
+            raise AssertionError(f"phase {answers.eye_offset_ps:.1f} ps: ended in {result['state']} "
+                                 f"with flags {raised(result)}")
+        try:
+            check_training(model, answers, result, case["seed"] + step)
+        except AssertionError as error:
+            raise AssertionError(f"phase {answers.eye_offset_ps:.1f} ps: {error}") from None
+        placed.append(result["delay_code"])
+        dut._log.info("phase %.1f ps: delay code %d, VREF %s", answers.eye_offset_ps,
+                      result["delay_code"], result["vref_codes"])
+    first["delay_codes"] = placed
+    return first
+
+
+async def case_zq_noise(dut, case, model, answers):
+    """A pd code sits exactly on the comparison level, and ZQ runs again and again."""
+    level = model.zq_ref_v + answers.cmp_offset_v
+    crossing = last_weak_pd(model, answers)
+    model.pd_node_v = model.pd_node_v + (level - model.pd_node_v[crossing])
+    side = await start(dut, answers)
+    await wait_state(dut, (MISSION, HALT))
+    found = []
+    for _ in range(case["repeats"]):
+        await apb_write(dut, CONTROL, 0b0101)
+        await ClockCycles(dut.wclk, 4)
+        await wait_state(dut, (MISSION, HALT))
+        result = await read_result(dut)
+        found.append(result["pd_code"])
+        if result["state"] != "mission" or raised(result):
+            raise AssertionError(f"calibration {len(found)} ended in {result['state']} with flags "
+                                 f"{raised(result)}, pd codes so far {found}")
+    if not set(found) <= {crossing - 1, crossing}:
+        raise AssertionError(f"pd codes {found} around a level at code {crossing}")
+    result["pd_codes"] = found
+    result["note"] = f"code {crossing} on the level, {side.decisions['pd']} pd decisions"
+    return result
+
+
+async def case_between_bursts(dut, case, model, answers):
+    """ZQ reruns in mission under back-to-back reads, and the new pair lands between bursts."""
+    side = await start(dut, answers)
+    await wait_state(dut, (MISSION, HALT))
+    before = await read_result(dut)
+    model.pd_node_v = model.pd_node_v - case["pd_shift_mv"] * 1e-3
+    dut.rd_cmd.value = 1
+    await apb_write(dut, CONTROL, 0b0101)
+    changes = []
+    codes = (int(dut.pu_code.value), int(dut.pd_code.value))
+    for cycle in range(case["cycles"]):
+        await RisingEdge(dut.wclk)
+        now = (int(dut.pu_code.value), int(dut.pd_code.value))
+        if now != codes:
+            changes.append((cycle, int(dut.rd_en.value), int(dut.odt_en.value), int(dut.oe.value)))
+            codes = now
+    dut.rd_cmd.value = 0
+    await wait_state(dut, (MISSION, HALT))
+    result = await read_result(dut)
+    if result["state"] != "mission" or raised(result):
+        raise AssertionError(f"ZQ under reads ended in {result['state']} with flags {raised(result)}")
+    if result["pd_code"] == before["pd_code"] or len(changes) != 1:
+        raise AssertionError(f"pd code {before['pd_code']} -> {result['pd_code']}, changes {changes}")
+    if any(changes[0][1:]):
+        raise AssertionError(f"the pair changed during a burst (rd_en, odt_en, oe = {changes[0][1:]})")
+    result["note"] = f"pd {before['pd_code']} -> {result['pd_code']} at cycle {changes[0][0]}, {side.reads} reads"
+    return result
+
+
+async def case_loopback(dut, case, model, answers):
+    """Mission writes looped back as reads through the read FIFO, gearbox and checker."""
+    await start(dut, answers)
+    await wait_state(dut, (MISSION, HALT))
+    sent = []
+
+    async def capture():
+        while True:
+            await RisingEdge(dut.qclk)
+            if int(dut.tx_valid.value):
+                sent.append(int(dut.tx_nibble.value))
+
+    async def strobe(nibbles):
+        # rclk runs only while the strobe toggles, a nibble on each rising edge
+        await RisingEdge(dut.rd_en)
+        await Timer(1500, unit="ps")
+        for nibble in nibbles + [0, 0]:
+            dut.rx_nibble.value = nibble
+            await Timer(250, unit="ps")
+            dut.rclk.value = 1
+            await Timer(250, unit="ps")
+            dut.rclk.value = 0
+
+    watcher = cocotb.start_soon(capture())
+    for burst in range(case["bursts"]):
+        dut.wr_cmd.value = 1
+        await RisingEdge(dut.wclk)
+        dut.wr_cmd.value = 0
+        await ClockCycles(dut.wclk, 20)
+        nibbles = sent[32 * burst:32 * burst + 32]
+        if len(nibbles) != 32:
+            raise AssertionError(f"write burst {burst} sent {len(nibbles)} nibbles, not 32")
+        reader = cocotb.start_soon(strobe(nibbles))
+        dut.rd_cmd.value = 1
+        await RisingEdge(dut.wclk)
+        dut.rd_cmd.value = 0
+        await ClockCycles(dut.wclk, 30)
+        reader.cancel()
+    watcher.cancel()
+    errors = await apb_read(dut, 0x24)
+    bits = await apb_read(dut, 0x28)
+    result = await read_result(dut)
+    result["note"] = f"{bits} bits checked, {errors} errors"
+    if errors != 0 or bits < 16 * 7 * case["bursts"]:
+        raise AssertionError(f"loopback checked {bits} bits with {errors} errors")
+    return result
+
+
+CASES = {"normal": case_normal, "zq_only": case_zq_only, "missing_rzq": case_missing_rzq, "zq_stop": case_zq_stop,
+         "zq_stop_long": case_zq_stop_long, "vref_offset": case_vref_offset, "no_eye": case_no_eye,
+         "phases": case_phases, "zq_noise": case_zq_noise, "between_bursts": case_between_bursts,
+         "loopback": case_loopback}
+
+
+@cocotb.test()
+async def run_case(dut):
+    case = json.loads(os.environ["DQ_CASE"])
+    model = load_model(case)
+    answers = model.answers(case["seed"])
+    result = await CASES[case["kind"]](dut, case, model, answers)
+    Path(case["result"]).write_text(json.dumps(result) + "\n")

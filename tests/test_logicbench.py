@@ -1,0 +1,206 @@
+"""Logic bench: reset test, pass runs, verdicts, bring-up and the planted fault"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dqslice import logicbench
+from dqslice import model as link
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
+import dq_ctrl_cases as cases  # noqa: E402
+
+FAULT = ROOT / "tests" / "faults" / "zq_confirm_straddle.patch"
+
+
+# Reset test
+
+def test_reset_test_passes(tmp_path):
+    outcome = logicbench.reset_test(tmp_path)
+    print("reset test", outcome)
+    assert outcome.passed and outcome.ran
+
+
+def test_reset_test_catches_an_unreset_output(tmp_path):
+    logic = tmp_path / "logic"
+    shutil.copytree(ROOT / "logic", logic)
+    gate = logic / "rd_gate.sv"
+    text = gate.read_text()
+    assert text.count("            odt_en <= 1'b0;\n") == 1
+    gate.write_text(text.replace("            odt_en <= 1'b0;\n", ""))
+    outcome = logicbench.reset_test(tmp_path / "run", logic=logic)
+    print("reset test without the odt_en reset", outcome)
+    assert outcome.ran and not outcome.passed
+    assert "UNKNOWN" in outcome.message
+
+
+def test_reset_test_that_cannot_compile_did_not_run(tmp_path):
+    logic = tmp_path / "logic"
+    shutil.copytree(ROOT / "logic", logic)
+    (logic / "dq_ctrl_top.sv").write_text("module dq_ctrl_top (\n")
+    outcome = logicbench.reset_test(tmp_path / "run", logic=logic)
+    print(outcome.message)
+    assert not outcome.ran and not outcome.passed
+
+
+# Longest passing run in the logic
+
+def pass_run(tmp_path, passes):
+    program = tmp_path / "pass_run.vvp"
+    if not program.is_file():
+        subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "logic" / "pass_run.sv"),
+                        str(ROOT / "logic" / "tb" / "tb_pass_run.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(program), f"+passes={passes}"], capture_output=True, text=True)
+    fields = dict(line.split() for line in result.stdout.splitlines() if line.split()[:1] in (["LENGTH"], ["CENTRE"]))
+    if result.returncode != 0 or "DONE" not in result.stdout or len(fields) != 2:
+        raise RuntimeError(f"pass_run driver failed: {result.stdout}{result.stderr}")
+    return int(fields["LENGTH"]), int(fields["CENTRE"])
+
+
+@pytest.mark.parametrize("passes, length, centre", [
+    ("..###..#####..", 5, 9),               # the longer second run wins
+    ("..#####..###..", 5, 4),               # the longer first run wins
+    ("######.....###", 6, 2),               # a run cut by the start of the range still counts
+    ("...####....#######", 7, 14),          # and one cut by the end
+    ("..###...###..", 3, 3),                # the first of two equal runs
+    ("..##..", 2, 2),                       # the lower of two middles
+    ("......", 0, None),
+])
+def test_pass_run_centres_on_the_longest_run(tmp_path, passes, length, centre):
+    found = pass_run(tmp_path, passes)
+    print(passes, found)
+    assert found[0] == length
+    if centre is not None:
+        assert found[1] == centre
+
+
+def test_pass_run_over_the_whole_range(tmp_path):
+    assert pass_run(tmp_path, "#" * 256) == (256, 127)
+
+
+def test_pass_run_driver_rejects_a_garbled_string(tmp_path):
+    with pytest.raises(RuntimeError):
+        pass_run(tmp_path, "..#x#..")
+
+
+# Reference checks of the cocotb cases
+
+def test_runs_known_answer():
+    assert cases.runs([0, 1, 1, 0, 1, 1, 1]) == [(1, 2), (4, 3)]
+    assert cases.runs([1, 1, 0]) == [(0, 2)]
+    assert cases.runs([0, 0]) == []
+
+
+def test_check_centred_takes_the_longest_run_in_either_order():
+    short_first = [0, 1, 1, 1, 0, 0, 1, 1, 1, 1, 1, 1, 1, 0]
+    assert cases.check_centred(short_first, 10, "delay") == (6, 7)
+    with pytest.raises(AssertionError, match="longest"):
+        cases.check_centred(short_first, 2, "delay")
+    long_first = short_first[::-1]
+    assert cases.check_centred(long_first, 4, "delay") == (1, 7)
+    with pytest.raises(AssertionError, match="longest"):
+        cases.check_centred(long_first, 11, "delay")
+
+
+def test_check_centred_rejects_an_edge_code_and_a_closed_eye():
+    passes = [0] * 5 + [1] * 40 + [0] * 5
+    cases.check_centred(passes, 24, "delay")
+    with pytest.raises(AssertionError, match="middle"):
+        cases.check_centred(passes, 10, "delay")
+    with pytest.raises(AssertionError, match="fails"):
+        cases.check_centred(passes, 2, "delay")
+    with pytest.raises(AssertionError, match="no code"):
+        cases.check_centred([0] * 10, 4, "delay")
+
+
+def test_zq_references_follow_the_comparator_sense():
+    model = link.synthetic("tt")
+    answers = model.answers(3)
+    pd_code = cases.last_weak_pd(model, answers)
+    level = model.zq_ref_v + answers.cmp_offset_v
+    print("last weak pd code", pd_code)
+    assert model.pd_node_v[pd_code] > level > model.pd_node_v[pd_code + 1]
+    pu_code = cases.last_weak_pu(model, answers, pd_code)
+    row = model.pu_node_table[pd_code]
+    assert row[pu_code] < level < row[pu_code + 1]
+
+
+# Verdicts
+
+def outcome(name, passed, ran=True):
+    return logicbench.Outcome(name, passed, ran, "" if passed else "broke")
+
+
+def test_tally_counts_failures_and_listed_misses():
+    outcomes = [outcome("a", True), outcome("b", False), outcome("c", False), outcome("d", True),
+                outcome("e", False, ran=False)]
+    failures, lines = logicbench.tally(outcomes, {"c": "known", "d": "known"})
+    print("\n".join(lines))
+    assert failures == 3
+    assert "miss, listed: known" in lines[2]
+    assert "listed as a miss" in lines[3]
+
+
+def test_failure_text_reads_cocotb_results(tmp_path):
+    passed = tmp_path / "pass.xml"
+    passed.write_text('<testsuites><testsuite><testcase name="run_case"/></testsuite></testsuites>')
+    assert logicbench._failure_text(passed) is None
+    failed = tmp_path / "fail.xml"
+    failed.write_text('<testsuites><testsuite><testcase name="run_case">'
+                      '<failure message="AssertionError: pd_code 3 against 57"/></testcase>'
+                      '</testsuite></testsuites>')
+    assert logicbench._failure_text(failed) == "AssertionError: pd_code 3 against 57"
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites></testsuites>")
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench._failure_text(empty)
+
+
+# Bring-up for the blocks bench
+
+def test_bringup_on_a_model_file(tmp_path):
+    path = link.synthetic("tt").to_json(tmp_path / "model_tt.json")
+    result = logicbench.bringup(path, tmp_path / "run", seed=1)
+    print(result)
+    assert not any(result.flags.values())
+    assert 40 <= result.pu_code <= 56 and 49 <= result.pd_code <= 65
+    assert result.training_us == pytest.approx(result.cycles * 2 / 1000)
+    assert 1 < result.training_us < 100
+
+
+def test_bringup_without_a_model_file_raises(tmp_path):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.bringup(tmp_path / "nokit.json", tmp_path / "run", seed=1)
+
+
+# The planted fault, in a copy of the project
+
+def run_copy(tmp_path, patch):
+    copy = tmp_path / "copy"
+    for name in ("logic", "dqslice"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "tests" / "cocotb", copy / "tests" / "cocotb",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True)
+    result = subprocess.run([sys.executable, "-m", "dqslice.logicbench", "--case", "zq_noise",
+                             "--folder", str(copy / "build")], cwd=copy, capture_output=True, text=True)
+    print(result.stdout[-1500:], result.stderr[-1500:])
+    failures = [int(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("failures = ")]
+    assert len(failures) == 1
+    return failures[0], result.stdout
+
+
+def test_fault_makes_the_logic_bench_fail(tmp_path):
+    failures, text = run_copy(tmp_path, patch=True)
+    assert failures > 0
+    assert "zq_confirm_miss" in text
+
+
+def test_same_copy_without_the_fault_passes(tmp_path):
+    failures, _ = run_copy(tmp_path, patch=False)
+    assert failures == 0

@@ -1,0 +1,552 @@
+"""Link model tests"""
+
+import itertools
+import json
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dqslice import lane, model
+
+UI = model.UI_PS
+CASES = Path(__file__).parent / "cases"
+LOGIC = Path(__file__).parent.parent / "logic"
+
+
+def staircase(cursors, dt=1.0, lead_ui=2, tail_ui=4):
+    """A pulse that holds cursor k over the whole of UI k, after lead_ui UI of zeros."""
+    per_ui = int(UI / dt)
+    values = np.zeros((lead_ui + len(cursors) + tail_ui) * per_ui)
+    for k, value in enumerate(cursors):
+        start = (lead_ui + k) * per_ui
+        values[start:start + per_ui] = value
+    return values.tolist()
+
+
+def pulses(victim, aggressors=None, zero_v=0.0, reference_ps=0.0, dt=1.0):
+    aggressors = aggressors or [[0.0] * len(victim)] * 2
+    return model.Pulses(dt_ps=dt, read_victim=victim, read_aggressors=aggressors,
+                        read_zero_v=zero_v, read_reference_ps=reference_ps, write_victim=victim,
+                        write_aggressors=aggressors, write_zero_v=zero_v,
+                        write_reference_ps=reference_ps, write_latency_ps=0.0)
+
+
+def with_pulses(base, new_pulses):
+    """The synthetic model's tables around other pulses."""
+    return model.LinkModel(new_pulses, model.synthetic_zq(0.5, 57, 48), synthetic_strobe(base),
+                           synthetic_sampler(base), {"corner": "test"})
+
+
+def synthetic_strobe(link):
+    return model.StrobeTables(delay_ps=link.delay_ps.tolist(), odd_ps=link.odd_ps.tolist(),
+                              duty_error_ps_worst=link.duty_error_ps, drift_ps=link.drift_ps,
+                              step_ps=1.0, range_ps=float(link.delay_ps[-1]))
+
+
+def synthetic_sampler(link, **changes):
+    tables = model.SamplerTables(offset_e_mv=link.offset_e_mv.tolist(),
+                                 offset_o_mv=link.offset_o_mv.tolist(),
+                                 offset_diff_3sigma_mv=link.offset_diff_3sigma_mv,
+                                 aperture_ps=link.aperture_ps, noise_mv_rms=link.sampler_noise_mv,
+                                 vref_v=link.vref_v.tolist(), vref_step_mv_max=1.0)
+    return replace(tables, **changes)
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return model.synthetic("tt")
+
+
+# Peak-distortion eye
+
+CURSORS = [0.02, 0.20, 0.05, -0.01, 0.015]        # pre, main, three post
+AGGRESSOR1 = [0.003, -0.002, 0.001]
+AGGRESSOR2 = [-0.001, 0.002, 0.0]
+ZERO = 0.01
+WORST_ONE = ZERO + 0.20 - 0.01 - 0.002 - 0.001
+WORST_ZERO = ZERO + 0.02 + 0.05 + 0.015 + 0.003 + 0.001 + 0.002
+
+
+def staircase_pda(cursors, aggressor1, aggressor2):
+    victim = model.resample(staircase(cursors), 1.0, "victim")
+    aggressors = [model.resample(staircase(x + [0] * (len(cursors) - len(x))), 1.0, "x")
+                  for x in (aggressor1, aggressor2)]
+    top, bottom = model.pda(victim, aggressors, ZERO)
+    main = (2 + 1) * model.GRID + model.GRID // 2       # middle of the main cursor's UI
+    return top[main], bottom[main]
+
+
+def test_pda_known_cursors():
+    print("PDA of a staircase pulse with known cursors and two aggressors")
+    top, bottom = staircase_pda(CURSORS, AGGRESSOR1, AGGRESSOR2)
+    print(f"  worst one {top * 1e3:.3f} mV, worst zero {bottom * 1e3:.3f} mV")
+    assert top == pytest.approx(WORST_ONE, abs=1e-12)
+    assert bottom == pytest.approx(WORST_ZERO, abs=1e-12)
+
+
+@pytest.mark.parametrize("cursors, aggressor1", [
+    ([0.02, 0.40, 0.05, -0.01, 0.015], AGGRESSOR1),      # main doubled
+    ([0.02, 0.20, 0.05, -0.01, 0.0], AGGRESSOR1),        # a post cursor dropped
+    ([0.0, 0.20, 0.05, -0.01, 0.015], AGGRESSOR1),       # the pre cursor dropped
+    ([0.02, 0.20, 0.05, 0.01, 0.015], AGGRESSOR1),       # a cursor's sign flipped
+    (CURSORS, [-0.003, -0.002, 0.001]),                  # an aggressor cursor's sign flipped
+    (CURSORS, [0.006, -0.004, 0.002]),                   # aggressor doubled
+])
+def test_pda_sees_every_cursor(cursors, aggressor1):
+    top, bottom = staircase_pda(cursors, aggressor1, AGGRESSOR2)
+    assert abs(top - WORST_ONE) > 5e-4 or abs(bottom - WORST_ZERO) > 5e-4
+
+
+def test_pda_matches_every_unipolar_pattern():
+    print("PDA against all 2^12 patterns of a unipolar victim and two unipolar aggressors")
+    cursors = [0.03, 0.18, 0.04, -0.02]
+    aggressor1 = [0.004, -0.006, 0.002, 0.0]
+    aggressor2 = [-0.003, 0.001, 0.005, -0.002]
+    top, bottom = staircase_pda(cursors, aggressor1, aggressor2)
+    ones, zeros = [], []
+    for bits in itertools.product((0, 1), repeat=12):
+        victim_bits, a1, a2 = bits[:4], bits[4:8], bits[8:]
+        value = ZERO + np.dot(victim_bits, cursors) + np.dot(a1, aggressor1) + np.dot(a2, aggressor2)
+        (ones if victim_bits[1] else zeros).append(value)
+    print(f"  lowest one {min(ones) * 1e3:.3f} mV, highest zero {max(zeros) * 1e3:.3f} mV")
+    assert top == pytest.approx(min(ones), abs=1e-12)
+    assert bottom == pytest.approx(max(zeros), abs=1e-12)
+
+
+def test_pda_eye_of_staircase(tt):
+    link = with_pulses(tt, pulses(staircase(CURSORS, tail_ui=30), zero_v=ZERO))
+    eye = link.pda_eye()
+    assert eye.height == pytest.approx(0.20 - 0.01 - (0.02 + 0.05 + 0.015), abs=1e-9)
+    assert eye.level == pytest.approx(ZERO + (0.19 + 0.085) / 2, abs=1e-9)
+    assert eye.width_ui == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(read_victim=[]), "at least"),
+    (dict(read_victim=[0.1, float("nan")] * 400), "not finite"),
+    (dict(read_victim="garbled"), "list of numbers"),
+    (dict(read_victim=[0.1] * 200), "less than 4 UI"),
+    (dict(read_victim=[0.0] * 600 + [0.2] * 600), "not settled"),
+    (dict(read_aggressors=[[0.0] * 800]), "two pulses"),
+    (dict(read_zero_v=None), "not a number"),
+    (dict(dt_ps=0.0), "not positive"),
+])
+def test_bad_pulses_raise(tt, change, message):
+    good = pulses(staircase(CURSORS))
+    with pytest.raises(model.ModelError, match=message):
+        with_pulses(tt, replace(good, **change))
+
+
+def test_missing_pulse_field_raises(tt):
+    good = {name: getattr(pulses(staircase(CURSORS)), name) for name in model.PULSE_FIELDS}
+    del good["read_reference_ps"]
+    with pytest.raises(model.ModelError, match="read_reference_ps"):
+        with_pulses(tt, good)
+
+
+# Contour and margins
+
+def trapezoid(time, left_edge, right_edge, height, slope):
+    """A top boundary flat at height between the edges, falling at slope (V/ps) outside."""
+    fall = np.maximum(left_edge - time, 0) + np.maximum(time - right_edge, 0)
+    return height - slope * fall
+
+
+def test_contour_bounded_terms():
+    time = np.arange(-200.0, 200.0, 0.25)
+    top = trapezoid(time, -50, 50, 0.1, 0.002)
+    bottom = np.zeros_like(time)
+    budget = model.Budget(rj_ps_rms=0, dj_ps=4, duty_ps=2, drift_ps=1, delay_step_ps=4,
+                          noise_mv_rms=0, offset_diff_3sigma_mv=4, vref_step_mv=2)
+    assert budget.time_bounded_ps == pytest.approx(2 + 1 + 1 + 2)
+    assert budget.voltage_bounded_mv == pytest.approx(3)
+    shape = model.contour(time, top, bottom, budget)
+    assert model.voltage_margin(shape, 0.0, 0.05) == pytest.approx(0.047, abs=1e-9)
+
+    # top flank crosses 53 mV at |t| = 50 + 23.5, less 6 ps of erosion
+    assert model.time_margin(shape, 0.0, 0.05) == pytest.approx(67.5, abs=0.01)
+
+
+def test_contour_gaussian_terms_in_rss():
+    time = np.arange(-200.0, 200.0, 0.25)
+    top = trapezoid(time, -50, 50, 0.1, 0.002)
+    budget = model.Budget(rj_ps_rms=1.5, dj_ps=10, duty_ps=0, drift_ps=0, delay_step_ps=0,
+                          noise_mv_rms=1.0, offset_diff_3sigma_mv=0, vref_step_mv=6)
+    shape = model.contour(time, top, np.zeros_like(time), budget)
+
+    # flat top: Q sigma_v; flank: Q sqrt(sigma_v^2 + (2 mV/ps x 1.5 ps)^2)
+    assert model.voltage_margin(shape, 0.0, 0.05) == pytest.approx(0.05 - 0.003 - 7.03e-3, abs=1e-9)
+    flank = 7.03 * np.hypot(1e-3, 3e-3)
+    crossing = 50 - 5 + (0.1 - 0.003 - flank - 0.05) / 0.002
+    assert model.time_margin(shape, 0.0, 0.05) == pytest.approx(crossing, abs=0.02)
+
+
+@pytest.mark.parametrize("left, right, expected", [(-40, 60, 40 + 25), (-60, 40, 40 + 25)])
+def test_time_margin_takes_the_worse_side(left, right, expected):
+    time = np.arange(-200.0, 200.0, 0.25)
+    top = trapezoid(time, left, right, 0.1, 0.002)
+    budget = model.Budget(0, 0, 0, 0, 0, 0, 0, 0)
+    shape = model.contour(time, top, np.zeros_like(time), budget)
+    assert model.time_margin(shape, 0.0, 0.05) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("level, expected", [(0.03, 0.03), (0.07, 0.03)])
+def test_voltage_margin_takes_the_worse_side(level, expected):
+    time = np.arange(-200.0, 200.0, 0.25)
+    shape = model.contour(time, np.full_like(time, 0.1), np.zeros_like(time),
+                          model.Budget(0, 0, 0, 0, 0, 0, 0, 0))
+    assert model.voltage_margin(shape, 0.0, level) == pytest.approx(expected, abs=1e-12)
+
+
+def test_time_margin_outside_the_eye_is_negative():
+    time = np.arange(-200.0, 200.0, 0.25)
+    shape = model.contour(time, trapezoid(time, -50, 50, 0.1, 0.002), np.zeros_like(time),
+                          model.Budget(0, 0, 0, 0, 0, 0, 0, 0))
+    assert model.time_margin(shape, 100.0, 0.05) == pytest.approx(-(100 - 75), abs=0.3)
+    assert model.time_margin(shape, 0.0, 0.2) == -UI / 2
+
+
+def test_instants(tt):
+    code = 100
+    even, odd = tt.instants(code)
+    raw = tt.reference_ps + tt.delay_ps[code] + tt.aperture_ps
+    assert (even - raw) % UI == pytest.approx(0, abs=1e-9)
+    assert odd - even == pytest.approx(tt.odd_ps[code], abs=1e-9)
+    assert abs(even - (tt.window_ps + UI / 2)) <= UI / 2
+
+
+def test_budget_terms(tt):
+    budget = tt.budget([64] * 8, 100)
+    assert budget.delay_step_ps == pytest.approx(298.0 / 255)
+    assert budget.vref_step_mv == pytest.approx(0.5 * 0.3 / 127 * 1e3)
+    assert budget.time_bounded_ps == pytest.approx(2.5 + 0.6 + 2.0 + 298.0 / 255 / 2)
+    offset = tt.offset_diff_3sigma_mv
+    assert budget.voltage_bounded_mv == pytest.approx(offset / 2 + 0.5 * 0.3 / 127 * 1e3 / 2)
+    assert budget.duty_ps == 1.2 and budget.drift_ps == 2.0
+    assert budget.rj_ps_rms == 1.5 and budget.dj_ps == 5.0 and budget.noise_mv_rms == 1.0
+
+
+def test_margins_worst_bit_both_orders(tt):
+    vref, delay = tt.best_point()
+    margin_mv, margin_ui, detail = tt.margins(vref, delay)
+    print(f"synthetic tt at its best point: {margin_mv:.2f} mV, {margin_ui:.3f} UI")
+    assert len(detail) == 16
+    assert margin_mv == min(item["margin_mv"] for item in detail)
+    assert margin_ui == min(item["margin_ui"] for item in detail)
+    for bit in (0, 7):
+        moved = list(vref)
+        moved[bit] += 8
+        worse_mv, _, worse = tt.margins(moved, delay)
+        assert worse_mv < margin_mv - 5
+        assert min(worse, key=lambda item: item["margin_mv"])["bit"] == bit
+
+
+def test_margins_reject_bad_codes(tt):
+    with pytest.raises(model.ModelError):
+        tt.margins([64] * 7, 100)
+    with pytest.raises(model.ModelError):
+        tt.margins([64] * 7 + [128], 100)
+    with pytest.raises(model.ModelError):
+        tt.margins([64] * 8, 256)
+
+
+def test_margin_drops_off_centre(tt):
+    vref, delay = tt.best_point()
+    _, centred, _ = tt.margins(vref, delay)
+    _, early, _ = tt.margins(vref, delay - 15)
+    _, late, _ = tt.margins(vref, delay + 15)
+    assert early < centred and late < centred
+
+
+# Training pattern and answers
+
+def test_training_pattern_known_words():
+    words = [sum(bit << k for k, bit in enumerate(model.TRAINING_PATTERN[0][:16]))]
+    assert words == [0x3040]
+    assert model.TRAINING_PATTERN[7][16:] == [(0x44F1 >> k) & 1 for k in range(16)]
+    assert model.TRAINING_PATTERN[0] == lane.prbs7_bits(32, start_state=0x7F)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_training_pattern_matches_prbs7_gen(tmp_path):
+    print("prbs7_gen in Icarus, two words from each training seed")
+    program = tmp_path / "prbs.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(LOGIC / "prbs7_gen.sv"),
+                    str(CASES / "model_prbs7_tb.sv")], check=True)
+    text = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True,
+                          text=True).stdout
+    words = [line.split() for line in text.splitlines() if line.startswith("P ")]
+    assert len(words) == 16 and "DONE" in text
+    for _, bit, index, word in words:
+        bits = model.TRAINING_PATTERN[int(bit)][16 * int(index):16 * int(index) + 16]
+        assert sum(b << k for k, b in enumerate(bits)) == int(word, 16)
+
+
+def quiet_answers(link, seed=1):
+    answers = link.answers(seed)
+    answers.cmp_offset_v = 0.0
+    link.cmp_noise_mv_rms = 0.0
+    return answers
+
+
+def test_zq_decide_pd_crossing():
+    link = model.synthetic("tt")
+    answers = quiet_answers(link)
+    ups = [answers.zq_decide("pd", code) for code in range(128)]
+    crossing = ups.index(0)
+    print(f"synthetic tt pd crossing at code {crossing}")
+    assert crossing == 58 and all(ups[:crossing]) and not any(ups[crossing:])
+    link.cmp_up_when_input_above_ref = False
+    assert [answers.zq_decide("pd", code) for code in range(128)] == [1 - up for up in ups]
+
+
+def test_zq_decide_pu_against_replica():
+    link = model.synthetic("ss")
+    answers = quiet_answers(link)
+    ups = [answers.zq_decide("pu", code, pd_code=99) for code in range(128)]
+    crossing = ups.index(1)
+    print(f"synthetic ss pu crossing at code {crossing}")
+    assert crossing == 111 and not any(ups[:crossing]) and all(ups[crossing:])
+    assert ups != [answers.zq_decide("pu", code, pd_code=60) for code in range(128)]
+
+
+def test_zq_missing_resistor_sits_high():
+    answers = quiet_answers(model.synthetic("ff"))
+    answers.zq_present = False
+    assert all(answers.zq_decide("pd", code) == 1 for code in range(128))
+
+
+def test_zq_decide_rejects_bad_calls():
+    answers = model.synthetic("tt").answers(1)
+    for call in (lambda: answers.zq_decide("pu", 10), lambda: answers.zq_decide("up", 10),
+                 lambda: answers.zq_decide("pd", 128), lambda: answers.zq_decide("pd", 1.5)):
+        with pytest.raises(model.ModelError):
+            call()
+
+
+def test_zq_noise_near_crossing_is_seeded():
+    link = model.synthetic("tt")
+
+    def draws(seed):
+        answers = link.answers(seed)
+        answers.cmp_offset_v = 0.0
+        return [answers.zq_decide("pd", 57) for _ in range(200)]
+
+    assert draws(3) == draws(3)
+    assert draws(3) != draws(4)
+    assert 0 < sum(draws(3)) < 200
+
+
+def test_training_read_at_best_point(tt):
+    vref, delay = tt.best_point()
+    answers = tt.answers(5)
+    assert answers.training_read(vref, delay) == model.TRAINING_PATTERN
+    assert answers.corner == "tt" and answers.ui_ps == 125
+
+
+def test_training_read_moves_with_the_eye(tt):
+    vref, delay = tt.best_point()
+    answers = tt.answers(5)
+
+    # one whole UI later the eye lines up again, half a UI later it does not
+    answers.eye_offset_ps = UI
+    assert answers.training_read(vref, delay) == model.TRAINING_PATTERN
+    answers.eye_offset_ps = UI / 2
+    assert answers.training_read(vref, delay) != model.TRAINING_PATTERN
+    answers.eye_offset_ps = 0.0
+    answers.vref_offset_mv = 200.0
+    assert answers.training_read(vref, delay) == [[1] * 32] * 8
+    answers.vref_offset_mv = -200.0
+    assert answers.training_read(vref, delay) == [[0] * 32] * 8
+
+
+def test_training_read_is_seeded(tt):
+    vref, delay = tt.best_point()
+    reads = lambda seed, codes: [tt.answers(seed).training_read(codes, delay) for _ in range(2)]
+    noisy = 0
+    for step in range(0, 60, 2):
+        codes = [code + step for code in vref]
+        assert reads(2, codes) == reads(2, codes)
+        noisy += reads(2, codes) != reads(9, codes)
+    assert noisy > 0
+
+
+def test_training_read_rejects_bad_codes(tt):
+    answers = tt.answers(1)
+    with pytest.raises(model.ModelError):
+        answers.training_read([64] * 7, 10)
+    with pytest.raises(model.ModelError):
+        answers.training_read([64] * 8, -1)
+
+
+def test_zq_only_model_has_no_reads(tmp_path):
+    zq = model.synthetic_zq(0.5, 57, 48)
+    link = model.LinkModel.for_zq(zq, {"vddq": 0.5, "vdd": 0.7})
+    path = link.to_json(tmp_path / "zq.json")
+    again = model.LinkModel.from_json(path)
+    assert again.answers(1).zq_decide("pd", 0) == 1
+    with pytest.raises(model.ModelError, match="ZQ tables only"):
+        again.answers(1).training_read([64] * 8, 10)
+
+
+# Lane agreement pattern
+
+def test_lane_eye_known_answer(tt):
+    bits = lane.prbs7_bits(128)
+    quiet = [0] * 128
+    link = with_pulses(tt, pulses(staircase([0.2, 0.05], tail_ui=30)))
+    assert link.lane_eye_mv(bits, quiet, quiet) == pytest.approx(150.0, abs=1e-6)
+
+    # an aggressor that pulls a one down by 10 mV when it is high with a victim one
+    x = staircase([-0.01], tail_ui=31)
+    link = with_pulses(tt, pulses(staircase([0.2, 0.05], tail_ui=30), [x, [0.0] * len(x)]))
+    assert link.lane_eye_mv(bits, bits, quiet) == pytest.approx(140.0, abs=1e-6)
+    assert link.lane_eye_mv(bits, quiet, bits) == pytest.approx(150.0, abs=1e-6)
+
+
+def test_lane_eye_against_pda(tt):
+    bits = lane.prbs7_bits(128)
+    height = tt.lane_eye_mv(bits, lane.prbs7_bits(128, skip=37), lane.prbs7_bits(128, skip=81))
+    pda = tt.pda_eye().height * 1e3
+    print(f"synthetic tt: lane pattern eye {height:.1f} mV, PDA eye {pda:.1f} mV")
+    assert pda <= height < 1.3 * pda
+
+
+def test_lane_eye_rejects_bad_patterns(tt):
+    bits = lane.prbs7_bits(128)
+    with pytest.raises(model.ModelError):
+        tt.lane_eye_mv(bits, bits[:10], bits)
+    with pytest.raises(model.ModelError):
+        tt.lane_eye_mv([1] * 128, bits, bits)
+    with pytest.raises(model.ModelError):
+        tt.lane_eye_mv([2] + bits[1:], bits, bits)
+
+
+# Spectral rescaling and reach
+
+def test_rescale_known_ratios(tt):
+    pulse = tt.victim
+    half = model.rescale(pulse, lambda f: 0.5 * np.ones_like(f))
+    assert np.max(np.abs(half.values - pulse.values / 2)) < 1e-3 * np.max(pulse.values)
+    delay = 10e-12
+    later = model.rescale(pulse, lambda f: np.exp(-2j * np.pi * f * delay))
+    shift = int(round(10.0 / pulse.step_ps))
+    assert np.max(np.abs(later.values[shift:] - pulse.values[:-shift])) < 1e-3 * np.max(pulse.values)
+
+
+def test_loss_ratio_is_one_at_its_own_loss():
+    frequency = np.linspace(0, 40e9, 81)
+    assert np.allclose(model.loss_ratio(7.0, 7.0)(frequency), 1.0)
+    more = np.abs(model.loss_ratio(7.0, 9.0)(np.array([4e9])))[0]
+    assert 20 * np.log10(more) == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_pad_ratio():
+    ratio = model.pad_ratio(470.0, 260.0)
+    assert ratio(np.array([0.0]))[0] == pytest.approx(1.0)
+    assert np.allclose(model.pad_ratio(300.0, 300.0)(np.array([1e9, 1e10])), 1.0)
+    assert np.abs(ratio(np.array([1e12]))[0]) == pytest.approx(470 / 260, rel=0.01)
+
+
+def test_reach_synthetic(tt):
+    reach = tt.reach_db()
+    above, _ = tt.margin_at_loss(reach + 0.05)
+    below = tt.margin_at_loss(reach - 0.05)
+    print(f"synthetic tt reach {reach:.2f} dB")
+    assert 8 < reach < 12
+    assert min(below) > 0 and min(tt.margin_at_loss(reach + 0.05)) <= 0
+
+
+def test_reach_limits(tt):
+    assert tt.reach_db(low_db=12.0, high_db=14.0) == 0.0
+    assert tt.reach_db(low_db=1.0, high_db=3.0) == 3.0
+
+
+def test_pad_capacitance_study(tt):
+    rows = tt.pad_capacitance_study(reach=False)
+    print(f"synthetic tt: {rows['ip']['eye_mv']:.1f} mV at 470 fF, "
+          f"{rows['plan']['eye_mv']:.1f} mV at 260 fF")
+    assert rows["plan"]["eye_mv"] > rows["ip"]["eye_mv"]
+    assert rows["ip"]["eye_mv"] == pytest.approx(tt.pda_eye().height * 1e3)
+
+
+# Files and the synthetic corners
+
+def test_json_round_trip(tt, tmp_path):
+    path = tt.to_json(tmp_path / "model.json", generated_by="test")
+    again = model.LinkModel.from_json(path)
+    vref, delay = tt.best_point()
+    assert again.best_point() == (vref, delay)
+    assert again.margins(vref, delay)[:2] == pytest.approx(tt.margins(vref, delay)[:2], abs=1e-9)
+    assert again.answers(4).training_read(vref, delay) == tt.answers(4).training_read(vref, delay)
+    zq_calls = lambda link: [link.answers(4).zq_decide("pu", code, 57) for code in range(40, 60)]
+    assert zq_calls(again) == zq_calls(tt)
+    second = again.to_json(tmp_path / "again.json", generated_by="test")
+    assert json.loads(second.read_text()) == json.loads(path.read_text())
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{not json", "Expecting"),
+    ("[]", "no zq tables"),
+    ('{"zq": {}, "corner_params": {}}', "missing vddq"),
+])
+def test_json_garbled_raises(tmp_path, text, message):
+    path = tmp_path / "bad.json"
+    path.write_text(text)
+    with pytest.raises(model.ModelError, match=message):
+        model.LinkModel.from_json(path)
+
+
+def test_json_missing_file_and_table_raise(tt, tmp_path):
+    with pytest.raises(model.ModelError, match="no model file"):
+        model.LinkModel.from_json(tmp_path / "none.json")
+    data = json.loads(tt.to_json(tmp_path / "model.json").read_text())
+    del data["sampler"]
+    (tmp_path / "cut.json").write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="sampler"):
+        model.LinkModel.from_json(tmp_path / "cut.json")
+    data = json.loads(tt.to_json(tmp_path / "model.json").read_text())
+    data["strobe"]["delay_ps"] = data["strobe"]["delay_ps"][:200]
+    (tmp_path / "short.json").write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="delay_ps has 200"):
+        model.LinkModel.from_json(tmp_path / "short.json")
+
+
+@pytest.mark.parametrize("corner, pd, pu", [("tt", 57, 48), ("ss", 99, 110), ("ff", 37, 27)])
+def test_synthetic_corners(corner, pd, pu):
+    link = model.synthetic(corner)
+    eye = link.pda_eye()
+    vddq = link.vddq
+    print(f"synthetic {corner}: {eye.height * 1e3:.1f} mV by {eye.width_ui:.3f} UI at "
+          f"{eye.level * 1e3:.1f} mV")
+    assert 65e-3 < eye.height < 95e-3 and 0.6 < eye.width_ui < 0.8
+    assert eye.level == pytest.approx(vddq / 4, rel=0.1)
+    below = link.pd_node_v - link.zq_ref_v
+    assert below[pd] > 0 > below[pd + 1]
+    pu_row = link.pu_node_table[pd] - link.zq_ref_v
+    assert pu_row[pu] < 0 < pu_row[pu + 1]
+    assert "SYNTHETIC" in model.synthetic.__doc__
+
+
+def test_synthetic_unknown_corner():
+    with pytest.raises(model.ModelError):
+        model.synthetic("nokit_corner")
+
+
+def test_duck_typed_tables(tt):
+    """Tables as plain objects with a pu_node_v function, as the block benches give them."""
+    zq = model.synthetic_zq(0.5, 57, 48)
+
+    class Tables:
+        vddq, ref_v, pd_node_v = zq.vddq, zq.ref_v, zq.pd_node_v
+        cmp_offset_mv_3sigma, cmp_noise_mv_rms, cmp_up_when_input_above_ref = 1.5, 0.3, True
+
+        def pu_node_v(self, pd_code):
+            return zq.pu_node_table[pd_code]
+
+    link = model.LinkModel.for_zq(Tables(), {"vddq": 0.5})
+    assert np.array_equal(link.pu_node_table, np.asarray(zq.pu_node_table))
