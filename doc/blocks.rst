@@ -25,6 +25,8 @@ dly_coarse     clk_in csel0 csel1 csel2 csel3 clk_out                           
 dly_fine       clk_in fsel0 fsel1 fsel2 fsel3 clk_out                                      vdd vss
 dqs_buf        clk_in clk_e clk_o                                                          vdd vss
 retimer        q_e q_o clk_e clk_o rd_en rdata0 rdata1 rdata2 rdata3 rclk                  vdd vss
+zq_replica     pd0 .. pd6 pu0 .. pu6 mode zq_pin cmp_in ref                                vdd vddq vss
+zq_cmp         cmp_in ref clk up                                                           vdd vss
 =============  ==========================================================================  =====================
 
 Codes are binary with bit 0 the least significant. Every code, enable and select is a static
@@ -38,7 +40,7 @@ run at 2 GHz with 50 % duty, ``ck_inK`` rising 125 ps x K after ``ck_in0``. The 
 ``d0`` first and ``d3`` last in each 500 ps nibble.
 
 The read strobe runs at 4 GHz, edge-aligned with the read data. ``sampler`` decides on the
-rising edge of its ``clk``. The even sampler takes ``clk_e`` and the odd sampler ``clk_o``,
+rising edge of its ``clk``, and so does ``zq_cmp``, which holds ``up`` until its next decision. The even sampler takes ``clk_e`` and the odd sampler ``clk_o``,
 and ``clk_o`` is the complement of ``clk_e``. The retimer's ``rdata0`` is the first bit in time
 of each nibble (even, odd, even, odd) and the nibble is stable around the rising edge of
 ``rclk``, which is the delayed strobe divided by two. ``rd_en`` low holds the divider in reset.

@@ -24,7 +24,8 @@ SUPPLY_NODES = [
     ("tx", "vdd_tx", "vdd"), ("drv", "vdd_drv", "vdd"),
     ("drvq", "vddq_drv", "vddq"), ("odt", "vdd_odt", "vdd"), ("odts", "vdd_odts", "vdd"),
     ("stb", "vdd_stb", "vdd"), ("rx", "vdd_rx", "vdd"), ("refd", "vdd_ref", "vdd"),
-    ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"),
+    ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"), ("zq", "vdd_zq", "vdd"),
+    ("zqq", "vddq_zq", "vddq"),
 ]
 
 # blocks placed by the deck above the leaf cells
@@ -268,6 +269,12 @@ class Deck:
         for node in ("rdata0", "rdata1", "rdata2", "rdata3", "rclk"):
             self.add(wire(f"w{node}", node, 40), f"Cflop_{node} {node} 0 2f")
 
+    def calibration(self):
+        from . import zq
+
+        # the ZQ replica and comparator at the codes in use, outside the energy terms
+        self.add("", *zq.lane_lines(self.codes.pd, self.codes.pu))
+
     def bench(self):
         vddq, t = self.p["vddq"], self.t
         self.add("", "* channel, pads and bench DRAM, nominal at every corner")
@@ -331,6 +338,7 @@ class Deck:
         self.receiver()
         self.strobe()
         self.retimer()
+        self.calibration()
         self.bench()
         self.control(saves, data_file)
         return "\n".join(self.lines) + "\n"

@@ -57,6 +57,7 @@ def test_deck_instantiates_only_project_transistor_blocks():
     bench = {"channel", "channel_single"}
     assert used - bench <= defined
     assert set(lane.PARENTS) <= used and {"ser4", "sampler", "retimer", "dqs_rx"} <= used
+    assert {"zq_replica", "zq_cmp"} <= used
 
 
 @pytest.mark.parametrize("name", LEAVES + lane.PARENTS)
