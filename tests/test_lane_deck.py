@@ -9,7 +9,8 @@ import pytest
 from dqslice import lane, spice, stimulus
 
 with open(spice.ROOT / "signoff" / "lane.toml", "rb") as handle:
-    LEAVES = tomllib.load(handle)["library"]["cells"]
+    CONFIG = tomllib.load(handle)
+LEAVES = CONFIG["library"]["cells"]
 
 
 def small_deck(corner="ss", wire_scale=2.0, state=None):
@@ -139,3 +140,12 @@ def test_sampling_instants_need_edges():
     waves = clock_waves(read_start, 0.0, 40.0, edges=4)
     with pytest.raises(ValueError):
         lane.sampling_instants(waves, lane.Timeline(burst_bits=64), 0.7, read_start, 25.0)
+
+
+# every block bench is handed the whole leaf list, and every leaf is a circuit
+def test_bench_cell_lists_equal_the_library():
+    benches = [bench for bench in CONFIG["bench"] if "cell" in bench]
+    assert {bench["name"] for bench in benches} >= {"blocks", "lane"}
+    for bench in benches:
+        assert bench["cell"] == LEAVES, f"bench {bench['name']} lists other cells"
+    assert all((spice.CIRCUITS / f"{name}.sp").is_file() for name in LEAVES)

@@ -1,0 +1,188 @@
+"""Block figures and the link model at one corner"""
+
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import impedance, lane, logicbench, model, pulses, sampler, spice, strobe, zq
+
+UI_PS = 125.0
+DATA = spice.ROOT / "dqslice" / "data"
+LOGIC_SEED = 1
+LANE_BIT = 0
+
+
+@dataclass
+class Corner:
+    """Everything the blocks bench finds at one corner."""
+
+    figures: dict
+    model_path: Path
+    codes: lane.Codes
+    link: object = field(repr=False)
+
+
+def _cpu():
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+class Steps:
+    """Progress and wall seconds of each step, printed as they finish.
+
+    Steps can run side by side, so the bench's CPU seconds are counted once, for the
+    whole bench, from the children's times.
+    """
+
+    def __init__(self, log):
+        self.log = log
+        self.seconds = {}
+
+    def run(self, name, function, *args, **kwargs):
+        self.log(f"blocks: {name}")
+        before = time.monotonic()
+        result = function(*args, **kwargs)
+        self.seconds[name] = time.monotonic() - before
+        self.log(f"blocks: {name} took {self.seconds[name]:.0f} s")
+        return result
+
+
+def characterise(header, cells, folder, log=print, model_only=False):
+    """Block tables, model, logic bring-up and block figures at the corner of header."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = lane.header_params(header)
+    steps = Steps(log)
+    start = _cpu()
+    figures = {}
+
+    # ZQ tables, then the logic's ZQ loop alone for the codes the other runs need
+    zq_tables = steps.run("ZQ replica sweep and comparator seeds", zq.sweep, header, cells,
+                          folder / "zq")
+    zq_model = model.LinkModel.for_zq(zq_tables, params)
+    zq_path = folder / "model_zq.json"
+    zq_model.to_json(zq_path)
+    found = steps.run("ZQ loop on the model", logicbench.bringup, zq_path, folder / "logic_zq",
+                      LOGIC_SEED, zq_only=True)
+    pu_code, pd_code = found.pu_code, found.pd_code
+    log(f"blocks: ZQ codes pu {pu_code}, pd {pd_code}")
+
+    # transistor tables at those codes, three runs side by side in their own folders
+    with ThreadPoolExecutor(3) as pool:
+        strobe_job = pool.submit(steps.run, "strobe delay at every code and seeds",
+                                 strobe.characterise, header, cells, folder / "strobe", pd_code)
+        sampler_job = pool.submit(steps.run, "samplers and VREF DAC", sampler.characterise,
+                                  header, cells, folder / "sampler", pd_code)
+        pulse_job = pool.submit(steps.run, "pulse responses", pulses.extract, header, cells,
+                                folder / "pulses", pu_code, pd_code)
+    strobe_tables, sampler_tables, pulse_set = (job.result() for job in
+                                                (strobe_job, sampler_job, pulse_job))
+
+    # the model, and the whole bring-up on it
+    link = model.LinkModel(pulse_set, zq_tables, strobe_tables, sampler_tables, params)
+    model_path = folder / "model.json"
+    link.to_json(model_path)
+    if model_only:
+        return Corner(figures, model_path, None, link)
+    bringup = steps.run("bring-up on the model", logicbench.bringup, model_path,
+                        folder / "logic", LOGIC_SEED)
+    if (bringup.pu_code, bringup.pd_code) != (pu_code, pd_code):
+        raise RuntimeError(f"the bring-up found pu {bringup.pu_code}, pd {bringup.pd_code}, "
+                           f"against {pu_code}, {pd_code} from the ZQ loop alone")
+    # a raised flag is printed and the codes are used as they stand, so the rows show it
+    raised = sorted(name for name, value in bringup.flags.items() if value)
+    if raised:
+        log(f"blocks: the bring-up raised {', '.join(raised)}")
+    figures["logic_flags_raised"] = len(raised)
+    codes = lane.Codes(pu_code, pd_code, bringup.vref_codes[LANE_BIT], bringup.delay_code)
+
+    # impedance at the codes found, at exactly 0.25 V on the pad
+    ohms = steps.run("impedance at the codes", impedance.measure, header, cells,
+                     folder / "impedance", pu_code, pd_code)
+    figures.update(pullup_ohm=ohms.pullup_ohm, pulldown_ohm=ohms.pulldown_ohm,
+                   odt_ohm=ohms.odt_ohm)
+    figures.update(pu_code=pu_code, pd_code=pd_code,
+                   pu_code_to_bottom=pu_code, pu_code_to_top=127 - pu_code,
+                   pd_code_to_bottom=pd_code, pd_code_to_top=127 - pd_code,
+                   zq_cmp_offset_mv_3sigma=zq_tables.cmp_offset_mv_3sigma)
+
+    # strobe delay line
+    figures.update(delay_step_ps=strobe_tables.step_ps, delay_range_ps=strobe_tables.range_ps,
+                   delay_range_ui=strobe_tables.range_ps / UI_PS,
+                   strobe_duty_error_ps=strobe_tables.duty_error_ps_worst,
+                   strobe_drift_ps=strobe_tables.drift_ps)
+
+    # samplers and VREF
+    figures.update(sampler_offset_diff_mv_3sigma=sampler_tables.offset_diff_3sigma_mv,
+                   sampler_aperture_ps=sampler_tables.aperture_ps,
+                   vref_step_mv_max=sampler_tables.vref_step_mv_max)
+
+    # trained point on the model
+    margin_mv, margin_ui, _ = link.margins(bringup.vref_codes, bringup.delay_code)
+    figures.update(margin_mv=margin_mv, margin_ui=margin_ui,
+                   reach_db=steps.run("reach", link.reach_db),
+                   training_us=bringup.training_us, training_cycles=bringup.cycles,
+                   delay_code=bringup.delay_code)
+    for bit, code in enumerate(bringup.vref_codes):
+        figures[f"vref_code_{bit}"] = code
+    for name, seconds in steps.seconds.items():
+        log(f"blocks: {seconds:8.0f} s  {name}")
+    figures["blocks_cpu_s"] = _cpu() - start
+    return Corner(figures, model_path, codes, link)
+
+
+def corner_inputs(corner_name):
+    """Header, cells and run folder from signoff, or made here for a corner by name."""
+    handed = spice.corner_from_env()
+    if handed:
+        header, cells = handed[0].read_text(), handed[1].read_text()
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        corner = os.environ.get("SIGNOFF_CORNER", "signoff")
+    else:
+        corner = corner_name
+        header, cells = spice.header_text(corner), spice.cells_text()
+        folder = None
+    return corner, header, cells, folder
+
+
+def print_figures(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block figures and the link model at one corner.")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()),
+                        help="corner when not run by signoff")
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--model-only", action="store_true",
+                        help="write the corner's model file into dqslice/data for the logic bench")
+    args = parser.parse_args(argv)
+    corner, header, cells, folder = corner_inputs(args.corner)
+    folder = args.folder or folder or spice.ROOT / "build" / "blocks" / corner
+    print(f"blocks: corner {corner}, run in {folder}", flush=True)
+    try:
+        result = characterise(header, cells, folder / "blocks", log=lambda text: print(text, flush=True),
+                              model_only=args.model_only)
+    except (spice.SpiceError, RuntimeError, ValueError) as error:
+        print(f"blocks: failed: {error}", flush=True)
+        return 1
+    if args.model_only:
+        DATA.mkdir(exist_ok=True)
+        target = DATA / f"model_{corner}.json"
+        data = json.loads(result.model_path.read_text())
+        data["generated_by"] = f"python3 -m dqslice.blocks --corner {corner} --model-only"
+        target.write_text(json.dumps(data) + "\n")
+        print(f"blocks: wrote {target}", flush=True)
+        return 0
+    print_figures(result.figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
