@@ -2,8 +2,8 @@
 .subckt dqs_rx rdqs_t rdqs_c rd_en clk vdd vss mismatch=0
 
 * Enable
-Nenn enb rd_en vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ drives two tail gates
-Nenp enb rd_en vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ drives two tail gates
+Nenn enb rd_en vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(2)} $ drives two tail gates
+Nenp enb rd_en vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(2)} $ drives two tail gates
 
 * Amplifier a, output high while rdqs_t is above rdqs_c
 Ntla taila enb vdd vdd pmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(8)} $ about 180 uA at tt, off while rd_en is low
@@ -11,7 +11,7 @@ Nita xa rdqs_t taila vdd pmos_rvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=8.32
 Nica oa rdqs_c taila vdd pmos_rvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=8.32e-6 psej=8.32e-6 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(64)} $ matches Nita
 Nmda xa xa vss vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(8)} $ mirror, small for a fast pole
 Nmoa oa xa vss vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(8)} $ matches Nmda
-Nrsa oa enb vss vss nmos_rvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=1.3e-7 $ parks oa low while idle
+Nrsa oa enb vss vss nmos_rvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=1.3e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(1)} $ parks oa low while idle
 
 * Amplifier b, the mirror image, output high while rdqs_c is above rdqs_t
 Ntlb tailb enb vdd vdd pmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(8)} $ matches Ntla
@@ -19,7 +19,7 @@ Nicb xb rdqs_c tailb vdd pmos_rvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=8.32
 Nitb ob rdqs_t tailb vdd pmos_rvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=8.32e-6 psej=8.32e-6 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(64)} $ matches Nita
 Nmdb xb xb vss vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(8)} $ matches Nmda
 Nmob ob xb vss vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(8)} $ matches Nmda
-Nrsb ob rd_en vdd vdd pmos_rvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=1.3e-7 $ parks ob high while idle
+Nrsb ob rd_en vdd vdd pmos_rvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=1.3e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(1)} $ parks ob high while idle
 
 * Square up each output, trip point low in the amplifier swing
 Nsan pa oa vss vss nmos_lvt nfin=3 adej=3e-15 asej=3e-15 pdej=3.9e-7 psej=3.9e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(3)} $ sets the trip point with Nsap, trimmed for duty cycle
@@ -34,18 +34,18 @@ Nxbn pa pb vss vss nmos_lvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=1.3e-7
 Nxbp pa pb vdd vdd pmos_lvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=1.3e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(1)} $ matches Nxap
 
 * Gate with rd_en, pb is high while rdqs_t is above rdqs_c
-Ngbp1 gb pb vdd vdd pmos_lvt nfin=4 adej=4e-15 asej=4e-15 pdej=5.2e-7 psej=5.2e-7 $ clock input of the gate
-Ngbp2 gb rd_en vdd vdd pmos_lvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=1.3e-7 $ static enable
-Ngbn1 gb pb gbx vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 $ doubled against the stack
-Ngbn2 gbx rd_en vss vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 $ doubled against the stack
-Ngap1 ga pa vdd vdd pmos_lvt nfin=4 adej=4e-15 asej=4e-15 pdej=5.2e-7 psej=5.2e-7 $ dummy gate, equal load on pa
-Ngap2 ga rd_en vdd vdd pmos_lvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=1.3e-7 $ dummy gate, equal load on pa
-Ngan1 ga pa gax vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 $ dummy gate, equal load on pa
-Ngan2 gax rd_en vss vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 $ dummy gate, equal load on pa
+Ngbp1 gb pb vdd vdd pmos_lvt nfin=4 adej=4e-15 asej=4e-15 pdej=5.2e-7 psej=5.2e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(4)} $ clock input of the gate
+Ngbp2 gb rd_en vdd vdd pmos_lvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=1.3e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(1)} $ static enable
+Ngbn1 gb pb gbx vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(8)} $ doubled against the stack
+Ngbn2 gbx rd_en vss vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(8)} $ doubled against the stack
+Ngap1 ga pa vdd vdd pmos_lvt nfin=4 adej=4e-15 asej=4e-15 pdej=5.2e-7 psej=5.2e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(4)} $ dummy gate, equal load on pa
+Ngap2 ga rd_en vdd vdd pmos_lvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=1.3e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(1)} $ dummy gate, equal load on pa
+Ngan1 ga pa gax vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(8)} $ dummy gate, equal load on pa
+Ngan2 gax rd_en vss vss nmos_lvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(8)} $ dummy gate, equal load on pa
 
 * Output inverter
-Non clk gb vss vss nmos_lvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ drives the first coarse stage
-Nop clk gb vdd vdd pmos_lvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ drives the first coarse stage
+Non clk gb vss vss nmos_lvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(6)} $ drives the first coarse stage
+Nop clk gb vdd vdd pmos_lvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(6)} $ drives the first coarse stage
 
 * Local wire load
 Cw1 enb vss {0.15f*cap_scale*wire_scale}

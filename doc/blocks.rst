@@ -29,6 +29,8 @@ zq_replica     pd0 .. pd6 pu0 .. pu6 mode zq_pin cmp_in ref                     
 zq_cmp         cmp_in ref clk up                                                           vdd vss
 =============  ==========================================================================  =====================
 
+``sampler``, ``dqs_rx``, ``dly_coarse``, ``dly_fine``, ``dqs_buf`` and ``zq_cmp`` take a parameter ``mismatch=0``. With ``mismatch=1`` every transistor draws its own threshold offset (``delvtrand``, sigma 25 mV/sqrt(nfin x nf)) from the run's seed.
+
 Codes are binary with bit 0 the least significant. Every code, enable and select is a static
 CMOS level (0 or vdd) from the logic.
 

@@ -75,7 +75,8 @@ def characterise(header, cells, folder, log=print, model_only=False):
     # transistor tables at those codes, three runs side by side in their own folders
     with ThreadPoolExecutor(3) as pool:
         strobe_job = pool.submit(steps.run, "strobe delay at every code and seeds",
-                                 strobe.characterise, header, cells, folder / "strobe", pd_code)
+                                 strobe.characterise, header, cells, folder / "strobe", pd_code,
+                                 toggle_cycles=lane.Timeline().toggle_cycles)
         sampler_job = pool.submit(steps.run, "samplers and VREF DAC", sampler.characterise,
                                   header, cells, folder / "sampler", pd_code)
         pulse_job = pool.submit(steps.run, "pulse responses", pulses.extract, header, cells,

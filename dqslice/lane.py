@@ -261,6 +261,8 @@ class Deck:
         self.add("Xcoarse dqs_clk cs0 cs1 cs2 cs3 dly_coarse vdd_stb 0 dly_coarse",
                  "Xfine dly_coarse fs0 fs1 fs2 fs3 dly_fine vdd_stb 0 dly_fine",
                  "Xbuf dly_fine clk_e clk_o vdd_stb 0 dqs_buf",
+                 *(f"Cw_{node} {node} 0 {{0.15f*cap_scale*wire_scale}}"
+                   for node in ("dqs_clk", "dly_coarse", "dly_fine")),
                  wire("wspine_e", "clk_e", 120), wire("wspine_o", "clk_o", 120))
 
     def retimer(self):

@@ -1,164 +1,746 @@
-"""Strobe path delay"""
+"""Strobe path characterisation"""
 
+import math
 import re
-from dataclasses import dataclass
+import resource
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spice
+import numpy as np
+
+from . import channel, spice, stimulus
+from .measure import MeasureError, read_wrdata
 
 UI_PS = 125.0
-HALF_PERIOD = 125e-12
-RAMP = 41.7e-12               # 25 ps from 20 to 80 %
-PAD_LOW, PAD_HIGH = 0.045, 0.195
-ENABLE_AT = 200e-12
-TOGGLE_AT = 800e-12           # after the chain has settled from power-up
-EDGE = 3                      # third rising pad crossing after the preamble
+PERIOD_PS = 250.0
+CODES = 256
+FINE_CODES = 16
+SEEDS = tuple(range(1, 17))
+
+# bench
+DRAM_OHM = 40
+DRAM_EDGE_PS = stimulus.edge_full_ps(25.0)
+LOGIC_OHM = 50
+LOGIC_EDGE_PS = stimulus.edge_full_ps(20.0)
+PAD_FF = 200
+WIRE_FF_PER_UM = 0.20
+PAD_WIRE_UM = 25
+SPINE_UM = 120
 SAMPLERS_PER_CLOCK = 8
-SAMPLER_CLOCK_FF = 3.0
-SPINE_UM = 120.0
-RESULT = re.compile(r"^\s*strobe_(delay|high|period|odd)_(\d+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+# timeline, ps
+SUPPLY_RAMP_PS = 50.0
+PREAMBLE_START_PS = 400.0
+STATIC_PREAMBLE_PS = 1000.0
+SHORT_PREAMBLE_PS = 500.0
+FIRST_LAUNCH_PS = 700.0
+IDLE_GAP_PS = 500.0
+SETTLE_PERIODS = 8
+PRIME_PERIODS = 3
+COARSE_PERIODS = 3
+DRIFT_PERIODS = 12
+SETTLED_PERIODS = 4
+SEED_PERIODS = 4
+
+# select timing, ps
+SELECT_DELAY_PS = 42.0
+SELECT_SPREAD_PS = 25.0
+FINE_GUARD_PS = 8.0
+COARSE_GUARD_PS = 200.0
+DELAY_LIMIT_PS = 1100.0
+CHANNEL_LAG_PS = channel.LENGTH_MM * channel.DELAY_PS_PER_MM
+
+# draws of the mismatch runs that may print alike
+PRINTED_TIES = 2
+
+# saved vectors
+PADS = ("v(rdqs_t_pad)", "v(rdqs_c_pad)")
+CLOCKS = ("v(co)", "v(fi)", "v(clk_e)", "v(clk_o)")
+FINE_SELECTS = tuple(f"v(xfine.{name}{bit})" for name in ("s", "fselb") for bit in range(4))
+COARSE_SELECTS = tuple(f"v(xcoarse.{name}{bit})" for name in ("s", "a", "b") for bit in range(4))
+
+
+class StrobeError(RuntimeError):
+    pass
 
 
 @dataclass
-class StrobeTiming:
+class StrobeTables:
+    delay_ps: list
+    odd_ps: list
+    duty_error_ps_worst: float
+    drift_ps: float
+    step_ps: float
+    range_ps: float
+
+
+@dataclass
+class Edge:
+    """Crossings of one strobe period, in ps, at one delay code."""
+
     code: int
-    delay_ps: float            # pad crossing to clk_e rising
-    duty_error_ps: float       # clk_e high time less half its period
-    odd_error_ps: float        # clk_o rising less half a period after clk_e rising
+    launch: float          # bench DRAM rising edge, mid-swing at the source
+    pad_rise: float
+    pad_fall: float
+    co_rise: float
+    co_fall: float
+    fi_rise: float
+    fi_fall: float
+    e_rise: float
+    e_fall: float
+    o_rise: float
+
+    @property
+    def delay_ps(self):
+        return self.e_rise - self.pad_rise
+
+    @property
+    def duty_ps(self):
+        return self.e_fall - self.e_rise - PERIOD_PS / 2
+
+    @property
+    def odd_ps(self):
+        return self.o_rise - self.e_rise - PERIOD_PS / 2
+
+    @property
+    def launch_delay_ps(self):
+        return self.e_rise - self.launch
 
 
-def instance(index, code, real_samplers):
-    """One pad pair and strobe path at one delay code."""
-    if not 0 <= code <= 255:
-        raise ValueError(f"delay code {code} is outside 0 to 255")
-    i = index
-    csel = " ".join("vdd" if (code >> (4 + b)) & 1 else "vss" for b in range(4))
-    fsel = " ".join("vdd" if (code >> b) & 1 else "vss" for b in range(4))
-    high, low = PAD_HIGH, PAD_LOW
-    period = 2 * HALF_PERIOD
-    width = HALF_PERIOD - RAMP
-    lines = [
-        f"* code {code}",
-        f"Vt{i} srct{i} vss pulse({low} {high} {TOGGLE_AT} {RAMP} {RAMP} {width} {period})",
-        f"Vc{i} srcc{i} vss pulse({high} {low} {TOGGLE_AT} {RAMP} {RAMP} {width} {period})",
-        f"Rt{i} srct{i} padt{i} 40",
-        f"Rc{i} srcc{i} padc{i} 40",
-        f"Cpt{i} padt{i} vss 200f",
-        f"Cpc{i} padc{i} vss 200f",
-        f"Xrx{i} padt{i} padc{i} rd_en rx{i} vdd vss dqs_rx",
-        f"Xco{i} rx{i} {csel} co{i} vdd vss dly_coarse",
-        f"Xfi{i} co{i} {fsel} fi{i} vdd vss dly_fine",
-        f"Xbu{i} fi{i} clke{i} clko{i} vdd vss dqs_buf",
-        f"Cwr{i} rx{i} vss {{0.15f*cap_scale*wire_scale}}",
-        f"Cwc{i} co{i} vss {{0.15f*cap_scale*wire_scale}}",
-        f"Cwf{i} fi{i} vss {{0.15f*cap_scale*wire_scale}}",
-        f"Cspine_e{i} clke{i} vss {{{SPINE_UM * 0.20:g}f*cap_scale*wire_scale}}",
-        f"Cspine_o{i} clko{i} vss {{{SPINE_UM * 0.20:g}f*cap_scale*wire_scale}}",
-    ]
-    for clock, net in (("e", f"clke{i}"), ("o", f"clko{i}")):
-        if real_samplers:
-            lines += [f"Xs{clock}{i}_{k} {net} vdd vss sampler_clock_load"
-                      for k in range(SAMPLERS_PER_CLOCK)]
-        else:
-            lines.append(f"Cs{clock}{i} {net} vss {SAMPLERS_PER_CLOCK * SAMPLER_CLOCK_FF:g}f")
+@dataclass
+class Sweep:
+    edges: dict                      # code -> Edge
+    drift_edges: list                # last code, periods after a static preamble
+    settle_edges: list = field(default_factory=list)   # first code, periods from idle
+    cpu_s: float = 0.0
+
+    def drift_ps(self):
+        """Launch-to-clk_e delay of each period after the preamble less the settled one."""
+        if not self.drift_edges:
+            raise StrobeError("the sweep ran no periods after a static preamble")
+        settled = self.edges[self.drift_edges[0].code].launch_delay_ps
+        return [edge.launch_delay_ps - settled for edge in self.drift_edges]
+
+    def table(self, name):
+        missing = [code for code in range(CODES) if code not in self.edges]
+        if missing:
+            raise StrobeError(f"codes {missing[:8]} were not measured")
+        return [getattr(self.edges[code], name) for code in range(CODES)]
+
+
+@dataclass
+class Estimate:
+    """Rough path timing that places the select changes of a sweep."""
+
+    pad_lag: float       # launch to pad crossing
+    delay: tuple         # d(0), d(255)
+    fine: tuple          # co to fi at fine code 0 and 15
+    buffer: float        # fi to clk_e
+
+    def delay_at(self, code):
+        return self.delay[0] + (self.delay[1] - self.delay[0]) * code / (CODES - 1)
+
+    def fine_at(self, code):
+        return self.fine[0] + (self.fine[1] - self.fine[0]) * (code % FINE_CODES) / (FINE_CODES - 1)
+
+
+# Corner header
+
+def header_values(header):
+    """vdd and vddq of a corner header."""
+    values = {}
+    for match in re.finditer(r"(?im)^\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", header):
+        values[match.group(1).lower()] = float(match.group(2))
+    for name in ("vdd", "vddq"):
+        if name not in values:
+            raise StrobeError(f"corner header sets no {name}")
+    return values
+
+
+def prepare(header, cells, folder, wire_scale=1.0):
+    """Write the header, cells and channel of a run folder."""
+    if not re.search(r"(?im)^\.subckt\s+dqs_rx\b", cells):
+        raise StrobeError("the cells hold no dqs_rx")
+    for name in ("odt",):
+        if not re.search(rf"(?im)^\.subckt\s+{name}\b", cells):
+            cells += "\n" + (spice.CIRCUITS / f"{name}.sp").read_text()
+    if not re.search(r"(?im)^\s*\.param\s+wire_scale\s*=", header):
+        header += f".param wire_scale={wire_scale:g}\n"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells)
+    (folder / "channel.spice").write_text(channel.netlist())
+    return header_values(header), folder
+
+
+# Stimulus
+
+def code_bits(code):
+    if not 0 <= code < CODES:
+        raise ValueError(f"delay code {code} is outside 0 to {CODES - 1}")
+    coarse, fine = divmod(code, FINE_CODES)
+    return [(coarse >> bit) & 1 for bit in range(4)], [(fine >> bit) & 1 for bit in range(4)]
+
+
+@dataclass
+class Group:
+    """Strobe periods from the bench DRAM, with the pair's state before and after them."""
+
+    launches: list            # mid-swing times of the true strobe's rising edges at the source
+    preamble: float = None    # start of the static preamble, or None to start from idle
+    idle_after: float = None  # return to idle (both low) at this time, or stay static
+
+
+def strobe_source(groups, stop, complement, high):
+    """Bench DRAM strobe: idle low, optional static preamble, then one period a launch."""
+    times, levels = [0.0], [0]
+    for group in groups:
+        if complement and group.preamble is not None:
+            times.append(group.preamble)
+            levels.append(1)
+        for launch in group.launches:
+            times += [launch - DRAM_EDGE_PS / 2, launch + UI_PS - DRAM_EDGE_PS / 2]
+            levels += [int(not complement), int(complement)]
+        if complement and group.idle_after is not None:
+            times.append(group.idle_after)
+            levels.append(0)
+    return stimulus.pwl_levels(np.array(times), levels, DRAM_EDGE_PS, 0.0, high, stop)
+
+
+def select_source(changes, bit, stop, high):
+    """PWL of one select bit for a list of (time, code) changes, the first at time 0."""
+    times, levels = [], []
+    for time, code in changes:
+        coarse, fine = code_bits(code)
+        times.append(time)
+        levels.append((coarse + fine)[bit])
+    return stimulus.pwl_levels(np.array(times), levels, LOGIC_EDGE_PS, 0.0, high, stop)
+
+
+def enable_source(enables, stop, high):
+    """PWL of rd_en from (time, level) pairs."""
+    times = [0.0] + [time for time, _ in enables]
+    levels = [0] + [level for _, level in enables]
+    return stimulus.pwl_levels(np.array(times), levels, LOGIC_EDGE_PS, 0.0, high, stop)
+
+
+# Netlist
+
+def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symbolic=False):
+    """Bench DRAM, channel copies, terminated pads and the strobe path with its loads.
+
+    With symbolic set, the levels are written as the header's vdd and vddq, so that the
+    lines serve a plain deck at any corner.
+    """
+    if not 0 <= pd_code < 128:
+        raise ValueError(f"pd code {pd_code} is outside 0 to 127")
+    if symbolic:
+        vdd, vddq = "{vdd}", "{vddq}"
+        enable_pwl = symbolic_pwl(enable_source(enables, stop, 1.0), "vdd")
+        select_pwls = [symbolic_pwl(select_source(changes, bit, stop, 1.0), "vdd") for bit in range(8)]
+        dram_pwls = [symbolic_pwl(strobe_source(groups, stop, complement, 1.0), "vddq") for complement in (False, True)]
+    else:
+        vdd, vddq = values["vdd"], values["vddq"]
+        enable_pwl = enable_source(enables, stop, vdd)
+        select_pwls = [select_source(changes, bit, stop, vdd) for bit in range(8)]
+        dram_pwls = [strobe_source(groups, stop, complement, vddq) for complement in (False, True)]
+    names = [f"cs{bit}" for bit in range(4)] + [f"fs{bit}" for bit in range(4)]
+    pd = " ".join(f"pd{bit}" for bit in range(7))
+    lines = ["", "* supply, enables and codes",
+             f"Vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP_PS:g}p {vdd})", "Vvss vss 0 0",
+             stimulus.wrap(f"Vrd_en rd_en_src 0 {enable_pwl}"),
+             f"Rrd_en rd_en_src rd_en {LOGIC_OHM}",
+             f"Vodt_en odt_en_src 0 {vdd}", f"Rodt_en odt_en_src odt_en {LOGIC_OHM}"]
+    for bit in range(7):
+        lines += [f"Vpd{bit} pd{bit}_src 0 {vdd if (pd_code >> bit) & 1 else 0}",
+                  f"Rpd{bit} pd{bit}_src pd{bit} {LOGIC_OHM}"]
+    for bit, name in enumerate(names):
+        lines += [stimulus.wrap(f"V{name} {name}_src 0 {select_pwls[bit]}"),
+                  f"R{name} {name}_src {name} {LOGIC_OHM}"]
+
+    lines += ["", "* bench DRAM strobe pair through the channel copies",
+              stimulus.wrap(f"Vdram_t dram_t_src 0 {dram_pwls[0]}"),
+              f"Rdram_t dram_t_src rdqs_t_dram {DRAM_OHM}",
+              stimulus.wrap(f"Vdram_c dram_c_src 0 {dram_pwls[1]}"),
+              f"Rdram_c dram_c_src rdqs_c_dram {DRAM_OHM}",
+              "Xchannel_t rdqs_t_pad rdqs_t_dram channel_single",
+              "Xchannel_c rdqs_c_pad rdqs_c_dram channel_single"]
+    for node in ("rdqs_t_pad", "rdqs_c_pad", "rdqs_t_dram", "rdqs_c_dram"):
+        lines.append(f"Cpad_{node} {node} 0 {PAD_FF}f")
+
+    lines += ["", "* terminated pads",
+              f"Cwire_t rdqs_t_pad 0 {{{WIRE_FF_PER_UM * PAD_WIRE_UM:g}f*cap_scale*wire_scale}}",
+              f"Cwire_c rdqs_c_pad 0 {{{WIRE_FF_PER_UM * PAD_WIRE_UM:g}f*cap_scale*wire_scale}}",
+              f"Xodt_t odt_en {pd} rdqs_t_pad vdd vss odt",
+              f"Xodt_c odt_en {pd} rdqs_c_pad vdd vss odt"]
+
+    lines += ["", "* strobe path",
+              f"Xrx rdqs_t_pad rdqs_c_pad rd_en rx vdd vss dqs_rx mismatch={mismatch}",
+              f"Xcoarse rx cs0 cs1 cs2 cs3 co vdd vss dly_coarse mismatch={mismatch}",
+              f"Xfine co fs0 fs1 fs2 fs3 fi vdd vss dly_fine mismatch={mismatch}",
+              f"Xbuf fi clk_e clk_o vdd vss dqs_buf mismatch={mismatch}"]
+    for node in ("rx", "co", "fi"):
+        lines.append(f"Cwire_{node} {node} vss {{0.15f*cap_scale*wire_scale}}")
+
+    lines += ["", "* spine and the byte's sixteen sampler clock inputs"]
+    for phase in ("e", "o"):
+        lines.append(f"Cspine_{phase} clk_{phase} vss {{{WIRE_FF_PER_UM * SPINE_UM:g}f*cap_scale*wire_scale}}")
+        lines += [f"Xload_{phase}{k} clk_{phase} vdd vss sampler_clock_load" for k in range(SAMPLERS_PER_CLOCK)]
     return lines
 
 
-def measurement(index, code):
-    """Control lines that print one instance's timing."""
-    i = index
-    start = TOGGLE_AT - 50e-12
-    return [
-        f"let dpad{i} = v(padt{i}) - v(padc{i})",
-        f"meas tran pad{i} when dpad{i}=0 rise={EDGE} td={start:g}",
-        f"meas tran pad{i}n when dpad{i}=0 rise={EDGE + 1} td={start:g}",
-        f"meas tran er{i} when v(clke{i})=$&half rise={EDGE} td={start:g}",
-        f"meas tran er{i}n when v(clke{i})=$&half rise={EDGE + 1} td={start:g}",
-        f"meas tran ef{i} when v(clke{i})=$&half fall={EDGE} td={start:g}",
-        f"meas tran or{i} when v(clko{i})=$&half rise={EDGE} td={start:g}",
-        f"let delay{i} = (er{i} - pad{i})*1e12",
-        f"let high{i} = (ef{i} - er{i})*1e12",
-        f"let period{i} = (er{i}n - er{i})*1e12",
-        f"let odd{i} = (or{i} - er{i})*1e12",
-        f'echo "strobe_delay_{code} = $&delay{i}"',
-        f'echo "strobe_high_{code} = $&high{i}"',
-        f'echo "strobe_period_{code} = $&period{i}"',
-        f'echo "strobe_odd_{code} = $&odd{i}"',
-    ]
-
-
-def deck(codes, real_samplers=True):
-    """Deck of one strobe path for each code, all driven alike."""
-    if not codes:
-        raise ValueError("no delay codes given")
-    if len(set(codes)) != len(codes):
-        raise ValueError("delay codes repeat")
-    stop = TOGGLE_AT + (EDGE + 1) * 2 * HALF_PERIOD + 600e-12
-    lines = ["strobe path delay", ".include header.spice", ".include cells.spice",
-             # ramp the supply and start from zero, because the operating point of many
-             # long chains does not converge without source stepping
-             "Vvdd vdd 0 pwl(0 0 50p {vdd})",
-             "Vvss vss 0 0",
-             f"Ven enable vss pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 33e-12:g} {{vdd}})",
-             "Ren enable rd_en 50",
-             "Vin samp_in vss 0.13",
-             "Vref samp_ref vss 0.12"]
-    for index, code in enumerate(codes):
-        lines += instance(index, code, real_samplers)
-    lines += [f".tran 1p {stop:g} 0 1p uic", ".control", "run",
-              "let half = v(vdd)[length(v(vdd)) - 1]/2"]
-    for index, code in enumerate(codes):
-        lines += measurement(index, code)
+def deck_text(title, body, stop, max_step, vectors, data_file, header="header.spice", report_mismatch=False):
+    lines = [title, f".include {header}", ".include cells.spice", ".include channel.spice"] + body
+    lines += ["", f".tran {max_step:g}p {stop:.0f}p 0 {max_step:g}p uic", ".control", "run", "rusage all",
+              "set wr_vecnames", "set wr_singlescale",
+              stimulus.wrap(f"wrdata {data_file} " + " ".join(vectors))]
+    if report_mismatch:
+        lines.append("show all : delvtrand")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse(text, codes):
-    """Timing of each code from the printed lines, or an error if any is missing."""
-    values = {}
-    for kind, code, number in RESULT.findall(text):
-        try:
-            values[(kind, int(code))] = float(number)
-        except ValueError as error:
-            raise ValueError(f"strobe_{kind}_{code} is not a number: {number}") from error
-    timings = {}
-    for code in codes:
-        try:
-            delay, high, period, odd = (values[(kind, code)] for kind in ("delay", "high", "period", "odd"))
-        except KeyError as error:
-            raise ValueError(f"no strobe timing printed for code {code}") from error
-        if not (0 < delay < 2000 and 0 < high < period and abs(period - 2 * UI_PS) < 0.1 * UI_PS):
-            raise ValueError(f"code {code}: implausible timing, delay {delay} ps, high {high} ps, period {period} ps")
-        timings[code] = StrobeTiming(code, delay, high - period / 2, odd - period / 2)
-    return timings
+# Schedules
+
+@dataclass
+class Slot:
+    code: int
+    launches: list       # launches held at this code; the last is measured
+    switch: float        # time the selects start to move
 
 
-def measure(header, cells, codes, folder, real_samplers=True, batch=8, wire_scale=1.0):
-    """Run the strobe path at each code by ngspice transient, a few codes a deck."""
+def sweep_slots(codes, estimate, first_launch, settle_periods):
+    """One strobe period a code where only the fine code steps up, two elsewhere.
+
+    A fine change is placed between the falling edge of the previous code leaving the fine
+    line and the rising edge of the next code entering it, because either edge would
+    otherwise see part of each code. A coarse change may glitch the tap tree, and the
+    predecoded tap enables settle slowly at ss, so its code gets two spare periods and
+    switches as soon as the previous code's last edge has passed. So does a fine change whose
+    gap is too short for the select buffers.
+    """
+    slots = [Slot(codes[0], [first_launch + PERIOD_PS * k for k in range(settle_periods)], 0.0)]
+    for code in codes[1:]:
+        previous = slots[-1]
+        last = previous.launches[-1]
+        leaves = last + UI_PS + estimate.pad_lag + estimate.delay_at(previous.code) - estimate.buffer
+        launch = last + PERIOD_PS
+        enters = launch + estimate.pad_lag + estimate.delay_at(code) - estimate.buffer - estimate.fine_at(code)
+        fine_only = code == previous.code + 1 and code % FINE_CODES != 0
+        if fine_only and enters - leaves > 4 * FINE_GUARD_PS + SELECT_SPREAD_PS:
+            switch = (leaves + enters) / 2 - SELECT_DELAY_PS
+            slots.append(Slot(code, [launch], switch))
+        else:
+            slots.append(Slot(code, [last + PERIOD_PS * k for k in range(1, COARSE_PERIODS + 1)],
+                              leaves + FINE_GUARD_PS))
+    return slots
+
+
+def slot_changes(slots, estimate=None):
+    """Select changes of a sweep.
+
+    With an estimate, the first code starts with every fine load switched in for a few
+    periods. A load that has never been connected holds its power-up level, and its first
+    connection would otherwise move the delay of the one period measured at that code.
+    """
+    changes = [(0.0 if index == 0 else slot.switch, slot.code) for index, slot in enumerate(slots)]
+    first = slots[0]
+    if estimate is not None and first.code % FINE_CODES != FINE_CODES - 1 and len(first.launches) > PRIME_PERIODS:
+        last = first.launches[PRIME_PERIODS - 1]
+        leaves = last + UI_PS + estimate.pad_lag + estimate.delay_at(first.code) - estimate.buffer
+        changes = [(0.0, first.code | (FINE_CODES - 1)), (leaves + FINE_GUARD_PS, first.code)] + changes[1:]
+    return changes
+
+
+# Waveforms
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level in one direction, linear between points."""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_after(times, start, end, what):
+    """First of times in [start, end), or an error naming what was looked for."""
+    found = times[(times >= start) & (times < end)]
+    if not len(found):
+        raise StrobeError(f"no {what} between {start:.1f} and {end:.1f} ps")
+    return float(found[0])
+
+
+def read_waves(path, vectors):
+    """wrdata vectors with the time in ps."""
+    try:
+        waves = read_wrdata(path, vectors)
+    except MeasureError as error:
+        raise StrobeError(str(error)) from None
+    waves["time"] = waves["time"] * 1e12
+    return waves
+
+
+def edge_at(waves, half, code, launch, delay_guess):
+    """Crossings of the period launched at `launch`, with clk_e found near its expected delay."""
+    time = waves["time"]
+    pad = waves["v(rdqs_t_pad)"] - waves["v(rdqs_c_pad)"]
+    lag = CHANNEL_LAG_PS
+    pad_rise = first_after(crossings(time, pad, 0.0, True), launch + lag - UI_PS, launch + lag + UI_PS,
+                           "rising pad crossing")
+    pad_fall = first_after(crossings(time, pad, 0.0, False), pad_rise, pad_rise + PERIOD_PS, "falling pad crossing")
+    e_rise = first_after(crossings(time, waves["v(clk_e)"], half, True),
+                         pad_rise + delay_guess - PERIOD_PS / 2, pad_rise + delay_guess + PERIOD_PS / 2, "clk_e rise")
+    e_fall = first_after(crossings(time, waves["v(clk_e)"], half, False), e_rise, e_rise + PERIOD_PS, "clk_e fall")
+    o_rise = first_after(crossings(time, waves["v(clk_o)"], half, True), e_rise, e_rise + PERIOD_PS, "clk_o rise")
+    fi_rise = _before(crossings(time, waves["v(fi)"], half, True), e_rise, "fi rise")
+    fi_fall = _before(crossings(time, waves["v(fi)"], half, False), e_fall, "fi fall")
+    co_rise = _before(crossings(time, waves["v(co)"], half, True), fi_rise, "co rise")
+    co_fall = _before(crossings(time, waves["v(co)"], half, False), fi_fall, "co fall")
+    return Edge(code, launch, pad_rise, pad_fall, co_rise, co_fall, fi_rise, fi_fall, e_rise, e_fall, o_rise)
+
+
+def _before(times, end, what):
+    found = times[(times <= end) & (times > end - PERIOD_PS / 2)]
+    if not len(found):
+        raise StrobeError(f"no {what} within half a period before {end:.1f} ps")
+    return float(found[-1])
+
+
+def check_selects(waves, half, slots, edges):
+    """Raise when a select moved while a measured edge was inside the part it controls."""
+    time = waves["time"]
+    fine_moves = np.sort(np.concatenate([crossings(time, waves[name], half, rising)
+                                         for name in FINE_SELECTS if name in waves for rising in (True, False)]))
+    coarse_moves = np.sort(np.concatenate([crossings(time, waves[name], half, rising)
+                                           for name in COARSE_SELECTS if name in waves
+                                           for rising in (True, False)]))
+    for slot in slots:
+        edge = edges[slot.code]
+        for start, end in ((edge.co_rise, edge.fi_rise), (edge.co_fall, edge.fi_fall)):
+            inside = fine_moves[(fine_moves > start - FINE_GUARD_PS) & (fine_moves < end + FINE_GUARD_PS)]
+            if len(inside):
+                raise StrobeError(f"code {slot.code}: a fine select moved at {inside[0]:.1f} ps, "
+                                  f"inside the fine line from {start:.1f} to {end:.1f} ps")
+        window = coarse_moves[(coarse_moves > edge.co_rise - COARSE_GUARD_PS) & (coarse_moves < edge.co_fall)]
+        if len(window):
+            raise StrobeError(f"code {slot.code}: a coarse select moved at {window[0]:.1f} ps, "
+                              f"within {COARSE_GUARD_PS:g} ps of the measured edge at the tap tree")
+
+
+def mismatch_values(log):
+    """(device, delvtrand) of every transistor as `show all` prints it.
+
+    ngspice cuts long device names to the column width, so two devices can print the same
+    name and the pairs are kept as a list.
+    """
+    values, names = [], []
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "device":
+            names = fields[1:]
+        elif fields[0] == "delvtrand":
+            for name, value in zip(names, fields[1:]):
+                if name.startswith("n."):
+                    try:
+                        values.append((name, float(value)))
+                    except ValueError as error:
+                        raise StrobeError(f"{name}: delvtrand {value} is not a number") from error
+    return values
+
+
+def check_mismatch(values, expected):
+    """Every transistor of the strobe path draws its own threshold offset.
+
+    `show` prints six digits, so two independent draws out of several hundred can print
+    alike. A draw shared by a subcircuit would repeat in every instance of it, so a few
+    equal pairs pass and more do not.
+    """
+    path = [value for name, value in values if re.match(r"n\.x(rx|coarse|fine|buf)\.", name)]
+    if len(path) != expected:
+        raise StrobeError(f"{len(path)} strobe path transistors report delvtrand, expected {expected}")
+    if any(value == 0.0 for value in path):
+        raise StrobeError("a strobe path transistor has no threshold offset")
+    if len(path) - len(set(path)) > PRINTED_TIES:
+        raise StrobeError(f"{len(path) - len(set(path))} strobe path transistors share a threshold offset")
+    return path
+
+
+# Runs
+
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def probe_plan(codes):
+    """Groups, code changes and measured launches of a probe, with its stop time."""
     codes = list(codes)
-    if not re.search(r"\.subckt\s+dqs_rx\b", cells, re.IGNORECASE):
-        raise ValueError("the cells hold no dqs_rx")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # add the wire scale that the signoff header leaves to the project's decks
-    if not re.search(r"^\.param\s+wire_scale\s*=", header, re.MULTILINE | re.IGNORECASE):
-        header += f".param wire_scale={wire_scale}\n"
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(cells)
-    timings = {}
-    for start in range(0, len(codes), batch):
-        group = codes[start:start + batch]
-        print(f"strobe: codes {group[0]} to {group[-1]}", flush=True)
-        _, log = spice.run(deck(group, real_samplers), folder, name=f"strobe_{start // batch}")
-        timings.update(parse(log, group))
-    return timings
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError("probe codes must be given once each")
+    for code in codes:
+        code_bits(code)
+    segment = SHORT_PREAMBLE_PS + SETTLED_PERIODS * PERIOD_PS + CHANNEL_LAG_PS + DELAY_LIMIT_PS
+    groups, changes, measured = [], [], []
+    start = PREAMBLE_START_PS
+    for index, code in enumerate(codes):
+        changes.append((0.0 if index == 0 else start, code))
+        first = start + SHORT_PREAMBLE_PS
+        groups.append(Group([first + PERIOD_PS * k for k in range(SETTLED_PERIODS)], start if index == 0 else None))
+        measured.append((code, start, groups[-1].launches[-1]))
+        start += segment
+    enables = [(PREAMBLE_START_PS + SHORT_PREAMBLE_PS / 2, 1)]
+    return groups, changes, measured, enables, start - SHORT_PREAMBLE_PS - PERIOD_PS
 
 
-def delays(header, cells, codes, folder, **options):
-    """Delay in ps from the RDQS pad crossing to clk_e rising, for each code."""
-    return {code: timing.delay_ps for code, timing in measure(header, cells, codes, folder, **options).items()}
+def probe(header, cells, folder, pd_code, codes=(0, CODES - 1), max_step=2.0, wire_scale=1.0, log=print):
+    """Timing at a few codes, each a few periods after its own static preamble.
 
+    The pair rests in the static state while the code changes, so that no edge is in the
+    line and every tap sits at the same level.
+    """
+    groups, changes, measured, enables, stop = probe_plan(codes)
+    values, folder = prepare(header, cells, folder, wire_scale)
+    body = path_lines(values, pd_code, groups, enables, changes, stop)
+    vectors = list(PADS + CLOCKS)
+    log(f"strobe: probe of codes {list(codes)}, {stop / 1000:.1f} ns")
+    before = _cpu()
+    spice.run(deck_text("strobe path probe", body, stop, max_step, vectors, "probe.dat"), folder, name="probe")
+    cpu = _cpu() - before
+    waves = read_waves(folder / "probe.dat", vectors)
+    half = values["vdd"] / 2
+    edges = {code: edge_at(waves, half, code, launch, _delay_from_count(waves, half, launch))
+             for code, _, launch in measured}
+    return edges, cpu
+
+
+def bench_deck(pd_code, codes=(0, 15, 16, CODES - 1), max_step=2.0):
+    """Plain deck of the probe that prints its own figures at any corner header."""
+    groups, changes, measured, enables, stop = probe_plan(codes)
+    body = path_lines({"vdd": 1.0, "vddq": 1.0}, pd_code, groups, enables, changes, stop, symbolic=True)
+    lines = ["strobe path testbench",
+             f"* generated by python3 -m dqslice.strobe --pd-code {pd_code} --bench benches/dqs_path_tb.sp",
+             "* the bench channel is inline, and both pads are terminated at the tt code",
+             ".include header.spice", ".include cells.spice", "",
+             "* bench channel", channel.netlist()] + body
+    lines += ["", f".tran {max_step:g}p {stop:.0f}p 0 {max_step:g}p uic", ".control", "run",
+              "let half = v(vdd)[length(v(vdd)) - 1]/2", "let dpad = v(rdqs_t_pad) - v(rdqs_c_pad)"]
+    for code, start, _ in measured:
+        edge = SETTLED_PERIODS
+        lines += [f"meas tran pad_{code} when dpad=0 rise={edge} td={start:.0f}p",
+                  f"meas tran er_{code} when v(clk_e)=$&half rise={edge} td={start:.0f}p",
+                  f"meas tran ef_{code} when v(clk_e)=$&half fall={edge} td={start:.0f}p",
+                  f"meas tran or_{code} when v(clk_o)=$&half rise={edge} td={start:.0f}p",
+                  f"let delay_{code} = (er_{code} - pad_{code})*1e12",
+                  f"let duty_{code} = (ef_{code} - er_{code})*1e12 - {UI_PS:g}",
+                  f"let odd_{code} = (or_{code} - er_{code})*1e12 - {UI_PS:g}",
+                  f'echo "strobe_delay_code{code}_ps = $&delay_{code}"',
+                  f'echo "strobe_duty_code{code}_ps = $&duty_{code}"',
+                  f'echo "strobe_odd_code{code}_ps = $&odd_{code}"']
+    codes = [code for code, _, _ in measured]
+    steps = [f"step_{low}" for low, high in zip(codes, codes[1:]) if high == low + 1]
+    for name in steps:
+        low = int(name.split("_")[1])
+        lines.append(f"let {name} = abs(delay_{low + 1} - delay_{low})")
+    if steps:
+        lines.append(f"let worst_step = {steps[0]}")
+        for name in steps[1:]:
+            lines += [f"if {name} > worst_step", f"let worst_step = {name}", "end"]
+        lines.append('echo "worst_step_ps = $&worst_step"')
+    if 0 in codes and FINE_CODES - 1 in codes:
+        lines += [f"let fine_step_mean = (delay_{FINE_CODES - 1} - delay_0)/{FINE_CODES - 1}",
+                  'echo "fine_step_mean_ps = $&fine_step_mean"']
+    if 0 in codes and CODES - 1 in codes:
+        lines += [f"let coarse_step_mean = (delay_{CODES - 1} - delay_0)/{CODES - 1}*{FINE_CODES}",
+                  f"let range = delay_{CODES - 1} - delay_0", f"let range_ui = range/{UI_PS:g}",
+                  'echo "coarse_step_mean_ps = $&coarse_step_mean"',
+                  'echo "range_ps = $&range"', 'echo "range_ui = $&range_ui"']
+    lines.append(f"let duty_worst = duty_{codes[0]}")
+    for code in codes[1:]:
+        lines += [f"if abs(duty_{code}) > abs(duty_worst)", f"let duty_worst = duty_{code}", "end"]
+    lines.append('echo "duty_error_worst_ps = $&duty_worst"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def symbolic_pwl(pwl, name):
+    """A PWL of 0 and 1 levels with the 1 written as the parameter `name`."""
+    inner = pwl[pwl.index("(") + 1:pwl.rindex(")")].split()
+    for index in range(1, len(inner), 2):
+        value = float(inner[index])
+        if value not in (0.0, 1.0):
+            raise ValueError(f"level {value} is neither 0 nor 1")
+        inner[index] = f"{{{name}}}" if value else "0"
+    return "PWL(" + " ".join(inner) + ")"
+
+
+def _delay_from_count(waves, half, launch):
+    """Delay of the last period of a group, pairing pad and clk_e rises in order.
+
+    After a static preamble the first clk_e rise belongs to the first pad rise.
+    """
+    time = waves["time"]
+    pad = waves["v(rdqs_t_pad)"] - waves["v(rdqs_c_pad)"]
+    pads = crossings(time, pad, 0.0, True)
+    clocks = crossings(time, waves["v(clk_e)"], half, True)
+    group_start = launch - (SETTLED_PERIODS - 1) * PERIOD_PS
+    pad_group = pads[pads >= group_start][:SETTLED_PERIODS]
+    clock_group = clocks[clocks >= pad_group[0]] if len(pad_group) else clocks[:0]
+    if len(pad_group) < SETTLED_PERIODS or len(clock_group) < SETTLED_PERIODS:
+        raise StrobeError(f"the group launched up to {launch:.0f} ps gives too few edges")
+    delay = clock_group[SETTLED_PERIODS - 1] - pad_group[SETTLED_PERIODS - 1]
+    if not 0 < delay < DELAY_LIMIT_PS:
+        raise StrobeError(f"strobe delay {delay:.1f} ps is implausible")
+    return delay
+
+
+def estimate_from(edges):
+    low, high = edges[0], edges[CODES - 1]
+    return Estimate(pad_lag=low.pad_rise - low.launch, delay=(low.delay_ps, high.delay_ps),
+                    fine=(low.fi_rise - low.co_rise, high.fi_rise - high.co_rise),
+                    buffer=(low.e_rise - low.fi_rise + high.e_rise - high.fi_rise) / 2)
+
+
+def idle_start(estimate):
+    """rd_en rising just before the first pad edge of a start from idle."""
+    return [(FIRST_LAUNCH_PS + estimate.pad_lag - UI_PS, 1)]
+
+
+def sweep(header, cells, folder, pd_code, estimate, codes=None, settle_periods=SETTLE_PERIODS,
+          drift_periods=DRIFT_PERIODS, max_step=2.0, wire_scale=1.0, log=print):
+    """Delay, duty and odd timing at every code in one transient of one path.
+
+    The strobe starts from idle, where both pads are low, so that the pair carries no
+    differential level into the sweep. At the end the pair returns to idle, rests in the
+    static preamble for its full length and toggles again at the last code, which shows how
+    far the first edges after the preamble land from the settled ones.
+    """
+    codes = list(range(CODES)) if codes is None else list(codes)
+    values, folder = prepare(header, cells, folder, wire_scale)
+    slots, groups, enables, stop = sweep_plan(codes, estimate, settle_periods, drift_periods)
+    body = path_lines(values, pd_code, groups, enables, slot_changes(slots, estimate), stop)
+    vectors = list(PADS + CLOCKS + FINE_SELECTS + COARSE_SELECTS)
+    log(f"strobe: sweep of {len(codes)} codes, {stop / 1000:.1f} ns")
+    before = _cpu()
+    spice.run(deck_text("strobe path sweep", body, stop, max_step, vectors, "sweep.dat"), folder, name="sweep")
+    cpu = _cpu() - before
+    result = sweep_edges(read_waves(folder / "sweep.dat", vectors), values["vdd"] / 2, slots, groups, estimate)
+    result.cpu_s = cpu
+    return result
+
+
+def sweep_plan(codes, estimate, settle_periods=SETTLE_PERIODS, drift_periods=DRIFT_PERIODS):
+    """Slots, strobe groups, rd_en changes and stop time of a sweep."""
+    slots = sweep_slots(codes, estimate, FIRST_LAUNCH_PS, settle_periods)
+    launches = [launch for slot in slots for launch in slot.launches]
+    groups = [Group(launches, None, launches[-1] + PERIOD_PS - DRAM_EDGE_PS / 2)]
+    enables = idle_start(estimate)
+    if drift_periods:
+        # replay the lane's read start: idle, static preamble, rd_en halfway, toggles
+        flushed = launches[-1] + UI_PS + estimate.pad_lag + max(estimate.delay) + PERIOD_PS
+        preamble = flushed + IDLE_GAP_PS
+        first = preamble + STATIC_PREAMBLE_PS
+        groups.append(Group([first + PERIOD_PS * k for k in range(drift_periods)], preamble))
+        enables += [(flushed, 0), (preamble + STATIC_PREAMBLE_PS / 2, 1)]
+    last = groups[-1].launches[-1]
+    stop = last + UI_PS + estimate.pad_lag + estimate.delay_at(codes[-1]) + PERIOD_PS
+    return slots, groups, enables, stop
+
+
+def sweep_edges(waves, half, slots, groups, estimate):
+    """The measured period of every slot, the settling from idle and the periods after the preamble."""
+    edges = {slot.code: edge_at(waves, half, slot.code, slot.launches[-1], estimate.delay_at(slot.code))
+             for slot in slots}
+    check_selects(waves, half, slots[1:], edges)
+    first, last = slots[0].code, slots[-1].code
+
+    # skip the periods with every fine load switched in
+    settle = [edge_at(waves, half, first, launch, estimate.delay_at(first))
+              for launch in slots[0].launches[PRIME_PERIODS + 1:]]
+    drift = [edge_at(waves, half, last, launch, estimate.delay_at(last))
+             for launch in (groups[1].launches if len(groups) > 1 else [])]
+    return Sweep(edges, drift, settle)
+
+
+def seed_duty(header, cells, folder, pd_code, code, estimate, seeds=SEEDS, max_step=2.0, wire_scale=1.0,
+              log=print):
+    """Duty error of clk_e at one code, nominal and for each mismatch seed, one run each."""
+    values, folder = prepare(header, cells, folder, wire_scale)
+    launches = [FIRST_LAUNCH_PS + PERIOD_PS * k for k in range(SEED_PERIODS)]
+    groups = [Group(launches)]
+    stop = launches[-1] + UI_PS + estimate.pad_lag + estimate.delay_at(code) + PERIOD_PS / 2
+    vectors = list(PADS + CLOCKS)
+    half = values["vdd"] / 2
+    expected = _path_transistors(cells)
+    duty, cpu, draws = {}, 0.0, {}
+    for seed in (None,) + tuple(seeds):
+        mismatch = 0 if seed is None else 1
+        body = path_lines(values, pd_code, groups, idle_start(estimate), [(0.0, code)], stop, mismatch=mismatch)
+        name = "nominal" if seed is None else f"seed{seed}"
+        log(f"strobe: code {code}, {name}")
+
+        (folder / f"header_{name}.spice").write_text(seeded_header((folder / "header.spice").read_text(), seed or 1))
+        before = _cpu()
+        _, text = spice.run(deck_text(f"strobe path mismatch {name}", body, stop, max_step, vectors,
+                                      f"{name}.dat", header=f"header_{name}.spice",
+                                      report_mismatch=seed is not None),
+                            folder, name=name)
+        cpu += _cpu() - before
+        if seed is not None:
+            drawn = check_mismatch(mismatch_values(text), expected)
+            fingerprint = tuple(drawn[:8])
+            if fingerprint in draws:
+                raise StrobeError(f"seeds {draws[fingerprint]} and {seed} drew the same offsets")
+            draws[fingerprint] = seed
+        waves = read_waves(folder / f"{name}.dat", vectors)
+        duty[seed] = edge_at(waves, half, code, launches[-1], estimate.delay_at(code)).duty_ps
+    return duty, cpu
+
+
+def seeded_header(header, seed):
+    """The corner header with its own seed replaced, because the first seed given wins."""
+    return f".option seed={seed}\n" + re.sub(r"(?im)^\s*\.option\s+seed\s*=.*(\n|$)", "", header)
+
+
+def _path_transistors(cells):
+    """Transistors in dqs_rx, dly_coarse, dly_fine and dqs_buf, nested cells counted per use."""
+    bodies, stack = {}, []
+    for line in cells.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            stack.append((words[1].lower(), []))
+        elif keyword == ".ends":
+            if not stack:
+                raise StrobeError("the cells close a subcircuit that was never opened")
+            name, lines = stack.pop()
+            bodies[name] = lines
+        elif stack:
+            stack[-1][1].append(words)
+
+    def count(name):
+        if name not in bodies:
+            raise StrobeError(f"the cells hold no {name}")
+        total = 0
+        for words in bodies[name]:
+            if words[0][0] in "Nn":
+                total += 1
+            elif words[0][0] in "Xx":
+                total += count([word for word in words if "=" not in word][-1].lower())
+        return total
+
+    return sum(count(name) for name in ("dqs_rx", "dly_coarse", "dly_fine", "dqs_buf"))
+
+
+# Figures
 
 def worst_step(delay_by_code):
     """Largest |d(n+1) - d(n)| over the measured neighbours, and its lower code."""
@@ -173,6 +755,125 @@ def worst_step(delay_by_code):
 def delay_range(delay_by_code):
     """d(255) - d(0)."""
     try:
-        return delay_by_code[255] - delay_by_code[0]
+        return delay_by_code[CODES - 1] - delay_by_code[0]
     except KeyError as error:
         raise ValueError("the range needs codes 0 and 255") from error
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign, and its key."""
+    if not values:
+        raise ValueError("no values to pick a worst from")
+    key = max(values, key=lambda k: (abs(values[k]), k))
+    if not math.isfinite(values[key]):
+        raise ValueError(f"{key}: value is not finite")
+    return values[key], key
+
+
+def drift(launch_delays, settled, first_data):
+    """Launch-to-clk_e delay at the first data edge, after first_data toggles, less the settled one."""
+    if not 0 <= first_data < len(launch_delays):
+        raise ValueError(f"{len(launch_delays)} periods cannot give the drift after {first_data} toggles")
+    if not all(math.isfinite(value) for value in list(launch_delays) + [settled]):
+        raise ValueError("a delay is not finite")
+    return launch_delays[first_data] - settled
+
+
+def run(header, cells, folder, pd_code, toggle_cycles=2, max_step=2.0, wire_scale=1.0, log=print):
+    """Strobe tables and the runs behind them."""
+    header, cells = _text(header), _text(cells)
+    folder = Path(folder)
+    edges, cpu = probe(header, cells, folder / "probe", pd_code, codes=(CODES - 1, 0), max_step=max_step,
+                       wire_scale=wire_scale, log=log)
+    estimate = estimate_from(edges)
+    log(f"strobe: probe d(0) {estimate.delay[0]:.1f} ps, d(255) {estimate.delay[1]:.1f} ps")
+
+    result = sweep(header, cells, folder / "sweep", pd_code, estimate, max_step=max_step,
+                   wire_scale=wire_scale, log=log)
+    cpu += result.cpu_s
+    delays = dict(enumerate(result.table("delay_ps")))
+    duties = dict(enumerate(result.table("duty_ps")))
+    step, step_code = worst_step(delays)
+    _, duty_code = worst_signed(duties)
+    log(f"strobe: step {step:.2f} ps at code {step_code}, range {delay_range(delays):.1f} ps, "
+        f"worst duty at code {duty_code}")
+
+    seeds, seed_cpu = seed_duty(header, cells, folder / "seeds", pd_code, duty_code, estimate,
+                                max_step=max_step, wire_scale=wire_scale, log=log)
+    cpu += seed_cpu
+    worst, seed = worst_signed({key: duties[duty_code] + value - seeds[None]
+                                for key, value in seeds.items() if key is not None})
+    log(f"strobe: worst duty error {worst:.2f} ps (seed {seed}), CPU {cpu:.0f} s")
+    tables = StrobeTables(
+        delay_ps=result.table("delay_ps"), odd_ps=result.table("odd_ps"), duty_error_ps_worst=worst,
+        drift_ps=drift([edge.launch_delay_ps for edge in result.drift_edges],
+                       result.edges[CODES - 1].launch_delay_ps, toggle_cycles),
+        step_ps=step, range_ps=delay_range(delays))
+    details = {"cpu_s": cpu, "step_code": step_code, "duty_code": duty_code, "duty_seed": seed,
+               "seed_duty_ps": seeds, "sweep": result, "probe": edges}
+    return tables, details
+
+
+def characterise(header, cells, folder, pd_code, **options):
+    """StrobeTables at the corner of `header`, with the pads terminated at pd_code."""
+    return run(header, cells, folder, pd_code, **options)[0]
+
+
+def delays(header, cells, codes, folder, pd_code=64, **options):
+    """Settled delay in ps from the RDQS pad crossing to clk_e rising, at each code."""
+    edges, _ = probe(_text(header), _text(cells), folder, pd_code, codes=codes, **options)
+    return {code: edge.delay_ps for code, edge in edges.items()}
+
+
+def _text(source):
+    return source.read_text() if isinstance(source, Path) else source
+
+
+def main(argv=None):
+    import argparse
+    import json
+
+    parser = argparse.ArgumentParser(description="Characterise the strobe path at one corner.")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    parser.add_argument("--pd-code", type=int, required=True, help="termination code of both strobe pads")
+    parser.add_argument("--toggle-cycles", type=int, default=2)
+    parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--json", type=Path, help="write the tables and the drift curve here")
+    parser.add_argument("--bench", type=Path, help="write the plain testbench deck here and stop")
+    args = parser.parse_args(argv)
+    if args.bench:
+        args.bench.write_text(bench_deck(args.pd_code))
+        return 0
+
+    # take the corner from signoff when it hands one over
+    handed = spice.corner_from_env()
+    header, cells = handed if handed else (spice.header_text(args.corner), spice.cells_text())
+    folder = args.folder or spice.ROOT / "build" / "strobe" / args.corner
+    tables, details = run(header, cells, folder, args.pd_code, toggle_cycles=args.toggle_cycles,
+                          wire_scale=args.wire_scale)
+
+    # print the figures
+    sweep_result = details["sweep"]
+    figures = {"strobe_step_ps": tables.step_ps, "strobe_step_code": details["step_code"],
+               "strobe_range_ps": tables.range_ps, "strobe_range_ui": tables.range_ps / UI_PS,
+               "strobe_delay_code0_ps": tables.delay_ps[0], "strobe_delay_code255_ps": tables.delay_ps[-1],
+               "strobe_duty_error_ps_worst": tables.duty_error_ps_worst, "strobe_duty_code": details["duty_code"],
+               "strobe_duty_nominal_ps": sweep_result.edges[details["duty_code"]].duty_ps,
+               "strobe_drift_ps": tables.drift_ps, "strobe_cpu_s": details["cpu_s"]}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for cycles, value in enumerate(sweep_result.drift_ps()):
+        print(f"strobe_drift_after_{cycles}_toggles_ps = {value:.4g}")
+    if args.json:
+        args.json.write_text(json.dumps({
+            "corner": args.corner, "pd_code": args.pd_code, "tables": tables.__dict__, "figures": figures,
+            "drift_curve_ps": sweep_result.drift_ps(),
+            "duty_ps": sweep_result.table("duty_ps"),
+            "seed_duty_ps": {str(key): value for key, value in details["seed_duty_ps"].items()},
+            "settle_launch_delay_ps": [edge.launch_delay_ps for edge in sweep_result.settle_edges]}, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

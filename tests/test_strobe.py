@@ -1,86 +1,101 @@
-"""Strobe path delay measurement"""
+"""Strobe path measurements"""
 
-import math
 import shutil
 
+import numpy as np
 import pytest
 
-from dqslice import strobe
+from dqslice import spice, strobe
 
-# Stand-ins with a known delay: a comparator 50 mV above the pad crossing into a 10 ps RC,
-# then 100 ps of line. The pads cross at 0.3 V over 41.7 ps, so 50 mV takes 6.95 ps and
-# the RC adds 6.93 ps to each edge at half vdd. Rising edges come late by both and falling
-# edges early by the first, so the high time is short by 13.9 ps.
+# Stand-in path with a known answer. The receiver's output crosses half vdd exactly at the
+# pad crossing, and the coarse line is a 100 ps line, so the delay is 100 ps and clk_e keeps
+# the duty cycle of the pads. clk_o comes 5 ps later than the complement of clk_e, so odd_ps
+# runs 5 ps above duty_ps. Select nodes are dummies with the names that the sweep saves.
 FAKE_CELLS = """
-.subckt dqs_rx rdqs_t rdqs_c rd_en clk vdd vss
-Bcmp raw vss v = (v(rd_en) > 0.35) ? ((v(rdqs_t) - v(rdqs_c) > 0.05) ? 0.7 : 0) : 0
-Rrc raw clk 1k
-Crc clk vss 10f
+.subckt dqs_rx rdqs_t rdqs_c rd_en clk vdd vss mismatch=0
+Bcmp clk vss v = (v(rd_en) > 0.35) ? 0.35 * (1 + tanh((v(rdqs_t) - v(rdqs_c)) / 0.02)) : 0
 .ends dqs_rx
-.subckt dly_coarse clk_in csel0 csel1 csel2 csel3 clk_out vdd vss
+.subckt dly_coarse clk_in csel0 csel1 csel2 csel3 clk_out vdd vss mismatch=0
 Ecopy x vss clk_in vss 1
 Rsrc x y 50
 Tline y vss z vss z0=50 td=100p
 Rterm z vss 50
 Eout clk_out vss z vss 2
+Rs0 csel0 s0 1k
+Rs1 csel1 s1 1k
+Rs2 csel2 s2 1k
+Rs3 csel3 s3 1k
+Ra0 csel0 a0 1k
+Ra1 csel1 a1 1k
+Ra2 csel0 a2 1k
+Ra3 csel1 a3 1k
+Rb0 csel2 b0 1k
+Rb1 csel3 b1 1k
+Rb2 csel2 b2 1k
+Rb3 csel3 b3 1k
 .ends dly_coarse
-.subckt dly_fine clk_in fsel0 fsel1 fsel2 fsel3 clk_out vdd vss
+.subckt dly_fine clk_in fsel0 fsel1 fsel2 fsel3 clk_out vdd vss mismatch=0
 Ecopy clk_out vss clk_in vss 1
+Rs0 fsel0 s0 1k
+Rs1 fsel1 s1 1k
+Rs2 fsel2 s2 1k
+Rs3 fsel3 s3 1k
+Rb0 fsel0 fselb0 1k
+Rb1 fsel1 fselb1 1k
+Rb2 fsel2 fselb2 1k
+Rb3 fsel3 fselb3 1k
 .ends dly_fine
-.subckt dqs_buf clk_in clk_e clk_o vdd vss
+.subckt dqs_buf clk_in clk_e clk_o vdd vss mismatch=0
 Ee clk_e vss clk_in vss 1
-Eo clk_o vss vdd clk_in 1
+Einv inv vss vdd clk_in 1
+Rsrc inv p 50
+Tline p vss q vss z0=50 td=5p
+Rterm q vss 50
+Eo clk_o vss q vss 2
 .ends dqs_buf
+.subckt sampler_clock_load clk vdd vss
+Cclk clk vss 5f
+.ends sampler_clock_load
+.subckt odt en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vss
+Rterm pad vss 40
+.ends odt
 """
-FAKE_HEADER = ".param vdd=0.7\n.param cap_scale=1.0\n"
-SLEW_PS = 0.05 / (0.3 / 41.7e-12) * 1e12
-RC_PS = 10.0 * math.log(2)
+FAKE_HEADER = ".param vdd=0.7\n.param vddq=0.5\n.param cap_scale=1.0\n"
 
 
-def printed(code, delay=200.0, high=125.0, period=250.0, odd=125.0):
-    return (f"strobe_delay_{code} = {delay}\nstrobe_high_{code} = {high}\n"
-            f"strobe_period_{code} = {period}\nstrobe_odd_{code} = {odd}\n")
+def fake_edge(code=7, launch=1000.0, pad=270.0, delay=300.0, high=124.0, odd_late=0.0):
+    rise = launch + pad
+    return strobe.Edge(code, launch, rise, rise + 125.0, rise + delay - 80, rise + delay - 80 + high,
+                       rise + delay - 40, rise + delay - 40 + high, rise + delay, rise + delay + high,
+                       rise + delay + 125.0 + odd_late)
 
 
-# Parse printed figures
+# Figures
 
-def test_parse_known_answer():
-    print("parse: known figures")
-    timing = strobe.parse(printed(37, delay=212.5, high=123.0, period=250.2, odd=126.5), [37])[37]
-    assert timing.delay_ps == pytest.approx(212.5)
-    assert timing.duty_error_ps == pytest.approx(-2.1)
-    assert timing.odd_error_ps == pytest.approx(1.4)
-
-
-def test_parse_missing_code_fails():
-    print("parse: a code that was not printed")
-    with pytest.raises(ValueError, match="code 5"):
-        strobe.parse(printed(4), [4, 5])
+def test_edge_figures_known_answer():
+    print("edge: delay, duty and odd from known crossings")
+    edge = fake_edge(delay=312.5, high=122.0, odd_late=1.5)
+    assert edge.delay_ps == pytest.approx(312.5)
+    assert edge.duty_ps == pytest.approx(-3.0)
+    assert edge.odd_ps == pytest.approx(1.5)
+    assert edge.launch_delay_ps == pytest.approx(582.5)
 
 
-def test_parse_garbled_fails():
-    print("parse: garbled and implausible figures")
-    with pytest.raises(ValueError):
-        strobe.parse(printed(3).replace("strobe_delay_3 = 200.0", "strobe_delay_3 = 2.0.0"), [3])
-    with pytest.raises(ValueError):
-        strobe.parse(printed(3, high=260.0), [3])
-    with pytest.raises(ValueError):
-        strobe.parse(printed(3, delay=-20.0), [3])
-    with pytest.raises(ValueError):
-        strobe.parse("", [3])
+def test_join_step_known_answer():
+    print("step: a synthetic line with one join 4.5 ps back")
+    table = {code: 200.0 + 1.5 * code for code in range(256)}
+    for code in range(112, 256):
+        table[code] -= 4.5 + 1.5
+    step, code = strobe.worst_step(table)
+    assert step == pytest.approx(4.5)
+    assert code == 111
+    assert strobe.delay_range(table) == pytest.approx(255 * 1.5 - 6.0)
 
-
-# Step and range
 
 def test_worst_step_either_order():
     print("step: the larger step wins wherever it sits")
     assert strobe.worst_step({0: 100.0, 1: 103.0, 2: 108.0}) == (pytest.approx(5.0), 1)
     assert strobe.worst_step({0: 100.0, 1: 105.0, 2: 108.0}) == (pytest.approx(5.0), 0)
-
-
-def test_worst_step_counts_a_fall():
-    print("step: a delay that falls back at a join")
-    assert strobe.worst_step({15: 130.0, 16: 123.0, 17: 125.0}) == (pytest.approx(7.0), 15)
 
 
 def test_worst_step_needs_neighbours():
@@ -89,42 +104,291 @@ def test_worst_step_needs_neighbours():
         strobe.worst_step({0: 100.0, 16: 120.0})
 
 
-def test_range():
-    print("range: d(255) - d(0)")
-    assert strobe.delay_range({0: 150.0, 128: 300.0, 255: 420.0}) == pytest.approx(270.0)
+def test_range_needs_both_ends():
+    print("range: codes 0 and 255 must be there")
     with pytest.raises(ValueError):
         strobe.delay_range({0: 150.0, 254: 400.0})
 
 
-# Deck
-
-def test_deck_rejects_bad_codes():
-    print("deck: codes out of range, repeated or missing")
-    for codes in ([256], [-1], [3, 3], []):
-        with pytest.raises(ValueError):
-            strobe.deck(codes)
-
-
-def test_deck_sets_selects():
-    print("deck: code 0x5a sets csel 0101 and fsel 1010")
-    text = strobe.deck([0x5A], real_samplers=False)
-    assert "Xco0 rx0 vdd vss vdd vss co0" in text
-    assert "Xfi0 co0 vss vdd vss vdd fi0" in text
-
-
-def test_measure_rejects_missing_cells(tmp_path):
-    print("measure: cells without a strobe receiver")
+def test_worst_signed_either_order():
+    print("duty: the larger magnitude wins with its sign")
+    assert strobe.worst_signed({3: -2.5, 9: 1.5}) == (pytest.approx(-2.5), 3)
+    assert strobe.worst_signed({3: 1.5, 9: -2.5}) == (pytest.approx(-2.5), 9)
     with pytest.raises(ValueError):
-        strobe.measure(FAKE_HEADER, "", [0], tmp_path)
+        strobe.worst_signed({})
+    with pytest.raises(ValueError):
+        strobe.worst_signed({1: float("nan"), 2: 0.1})
+
+
+def test_drift_known_answer():
+    print("drift: first data edge against the settled delay")
+    delays = [520.0, 506.0, 503.0, 502.0, 501.0]
+    assert strobe.drift(delays, 500.0, 2) == pytest.approx(3.0)
+    assert strobe.drift(delays, 500.0, 0) == pytest.approx(20.0)
+    assert strobe.drift([498.0, 499.5], 500.0, 1) == pytest.approx(-0.5)
+    with pytest.raises(ValueError):
+        strobe.drift(delays, 500.0, 5)
+    with pytest.raises(ValueError):
+        strobe.drift(delays, float("nan"), 2)
+
+
+def test_sweep_table_missing_code_fails():
+    print("sweep: a code that was not measured")
+    edges = {code: fake_edge(code) for code in range(256) if code != 77}
+    with pytest.raises(strobe.StrobeError, match="77"):
+        strobe.Sweep(edges, []).table("delay_ps")
+
+
+# Waveforms
+
+def test_crossings_direction():
+    print("crossings: a triangle crosses once each way")
+    time = np.array([0.0, 10.0, 20.0])
+    value = np.array([0.0, 1.0, 0.0])
+    assert strobe.crossings(time, value, 0.25, True) == pytest.approx([2.5])
+    assert strobe.crossings(time, value, 0.25, False) == pytest.approx([17.5])
+
+
+def waves_for(delay, high, odd_late, pad_high=125.0):
+    """Waveforms of one settled period with linear 20 ps edges."""
+    time = np.arange(0.0, 3000.0, 0.5)
+
+    def square(rise, width, low=0.0, top=0.7, edge=20.0):
+        value = np.full_like(time, low)
+        for start in (rise - 250.0, rise, rise + 250.0):
+            up = np.clip((time - start + edge / 2) / edge, 0, 1)
+            down = np.clip((time - start - width + edge / 2) / edge, 0, 1)
+            value += (top - low) * (up - down)
+        return value
+
+    pad = square(1270.0, pad_high, -0.1, 0.1)
+    return {"time": time, "v(rdqs_t_pad)": pad, "v(rdqs_c_pad)": -pad,
+            "v(co)": square(1270.0 + delay - 80, high), "v(fi)": square(1270.0 + delay - 40, high),
+            "v(clk_e)": square(1270.0 + delay, high),
+            "v(clk_o)": square(1270.0 + delay + 125.0 + odd_late, 250.0 - high)}
+
+
+def test_edge_at_known_answer():
+    print("edge_at: crossings of a synthetic period")
+    edge = strobe.edge_at(waves_for(330.0, 121.0, 2.0), 0.35, 5, 1000.0, 320.0)
+    assert edge.pad_rise == pytest.approx(1270.0, abs=0.01)
+    assert edge.delay_ps == pytest.approx(330.0, abs=0.01)
+    assert edge.duty_ps == pytest.approx(-4.0, abs=0.01)
+    assert edge.odd_ps == pytest.approx(2.0, abs=0.01)
+
+
+def test_edge_at_missing_clock_fails():
+    print("edge_at: a clk_e that never rises")
+    waves = waves_for(330.0, 121.0, 0.0)
+    waves["v(clk_e)"] = np.zeros_like(waves["time"])
+    with pytest.raises(strobe.StrobeError, match="clk_e"):
+        strobe.edge_at(waves, 0.35, 5, 1000.0, 320.0)
+
+
+def test_check_selects_catches_a_late_fine_change():
+    print("selects: a fine select that moves inside the fine line")
+    waves = waves_for(330.0, 121.0, 0.0)
+    time = waves["time"]
+    edge = strobe.edge_at(waves, 0.35, 5, 1000.0, 330.0)
+    slot = strobe.Slot(5, [1000.0], 0.0)
+    for name in strobe.FINE_SELECTS + strobe.COARSE_SELECTS:
+        waves[name] = np.zeros_like(time)
+    waves[strobe.FINE_SELECTS[0]] = np.where(time > edge.co_rise + 1.0, 0.7, 0.0)
+    with pytest.raises(strobe.StrobeError, match="fine select"):
+        strobe.check_selects(waves, 0.35, [slot], {5: edge})
+    waves[strobe.FINE_SELECTS[0]] = np.where(time > edge.fi_fall + 30.0, 0.7, 0.0)
+    strobe.check_selects(waves, 0.35, [slot], {5: edge})
+
+
+# Schedules and netlist
+
+ESTIMATE = strobe.Estimate(pad_lag=270.0, delay=(230.0, 530.0), fine=(28.0, 46.0), buffer=42.0)
+
+
+def test_sweep_slots_periods():
+    print("slots: one period for a fine step, two for a coarse change")
+    slots = strobe.sweep_slots([0, 1, 15, 16, 17], ESTIMATE, 1400.0, 4)
+    assert [len(slot.launches) for slot in slots] == [4, 1, 3, 3, 1]
+    assert slots[1].launches == [1400.0 + 4 * 250.0]
+
+
+def test_sweep_slots_fine_change_between_edges():
+    print("slots: a fine change falls after the last edge and before the next")
+    slots = strobe.sweep_slots([40, 41], ESTIMATE, 1400.0, 4)
+    previous, slot = slots
+    leaves = previous.launches[-1] + 125 + 270 + ESTIMATE.delay_at(40) - 42
+    enters = slot.launches[0] + 270 + ESTIMATE.delay_at(41) - 42 - ESTIMATE.fine_at(41)
+    middle = slot.switch + strobe.SELECT_DELAY_PS
+    assert leaves + strobe.FINE_GUARD_PS + strobe.SELECT_SPREAD_PS / 2 < middle
+    assert middle + strobe.SELECT_SPREAD_PS / 2 + strobe.FINE_GUARD_PS < enters
+
+
+def test_sweep_slots_short_gap_gets_two_periods():
+    print("slots: a fine line too slow for one period between edges")
+    slow = strobe.Estimate(pad_lag=270.0, delay=(330.0, 740.0), fine=(80.0, 95.0), buffer=57.0)
+    slots = strobe.sweep_slots([40, 41], slow, 1400.0, 4)
+    assert len(slots[1].launches) == 3
+
+
+def test_slot_changes_prime_the_fine_loads():
+    print("slots: the first code starts with every fine load switched in")
+    slots = strobe.sweep_slots([32, 33], ESTIMATE, 1400.0, 8)
+    changes = strobe.slot_changes(slots, ESTIMATE)
+    assert [code for _, code in changes] == [47, 32, 33]
+    primed, following = slots[0].launches[strobe.PRIME_PERIODS - 1:strobe.PRIME_PERIODS + 1]
+    assert changes[1][0] > primed + 125 + 270 + ESTIMATE.delay_at(32) - 42
+    enters = following + 270 + ESTIMATE.delay_at(32) - 42 - ESTIMATE.fine_at(32)
+    assert changes[1][0] + strobe.SELECT_DELAY_PS + strobe.SELECT_SPREAD_PS / 2 < enters
+    assert [code for _, code in strobe.slot_changes(slots)] == [32, 33]
+
+
+def test_code_bits():
+    print("codes: 0x5a is coarse 5 and fine 10")
+    assert strobe.code_bits(0x5A) == ([1, 0, 1, 0], [0, 1, 0, 1])
+    for code in (-1, 256):
+        with pytest.raises(ValueError):
+            strobe.code_bits(code)
+
+
+def test_path_lines_bench():
+    print("netlist: channel copies, terminations and sixteen clock loads")
+    groups = [strobe.Group([1400.0], 400.0)]
+    text = "\n".join(strobe.path_lines({"vdd": 0.7, "vddq": 0.5}, 57, groups, [(900.0, 1)],
+                                      [(0.0, 0x5A)], 3000.0))
+    assert "Xchannel_t rdqs_t_pad rdqs_t_dram channel_single" in text
+    assert "Xchannel_c rdqs_c_pad rdqs_c_dram channel_single" in text
+    assert "Rdram_t dram_t_src rdqs_t_dram 40" in text
+    assert "Xodt_t odt_en pd0 pd1 pd2 pd3 pd4 pd5 pd6 rdqs_t_pad vdd vss odt" in text
+    assert "Xodt_c odt_en pd0 pd1 pd2 pd3 pd4 pd5 pd6 rdqs_c_pad vdd vss odt" in text
+    assert text.count("sampler_clock_load") == 16
+    assert "Vpd0 pd0_src 0 0.7" in text and "Vpd3 pd3_src 0 0" in text
+    with pytest.raises(ValueError):
+        strobe.path_lines({"vdd": 0.7, "vddq": 0.5}, 128, groups, [(900.0, 1)], [(0.0, 0)], 3000.0)
+
+
+def test_header_needs_supplies():
+    print("header: vddq must be set")
+    with pytest.raises(strobe.StrobeError, match="vddq"):
+        strobe.header_values(".param vdd=0.7\n")
+
+
+# Mismatch report
+
+SHOW = """
+     device            n.xrx.nita            n.xrx.nica          c.xrx.cw1
+  delvtrand           -0.00988756            0.00821561          ?????????
+     device   n.xcoarse.n.xs0.nan         n.xload_e0.nckp
+  delvtrand             0.0445088                       0
+"""
+CUT = """
+     device  n.xcoarse.n.xm1_0.n0n  n.xcoarse.n.xm1_0.n0n
+  delvtrand             0.0123               -0.0045
+"""
+
+
+def test_mismatch_values_parse():
+    print("mismatch: delvtrand of every transistor, cut names kept apart")
+    values = strobe.mismatch_values(SHOW)
+    assert values == [("n.xrx.nita", pytest.approx(-0.00988756)), ("n.xrx.nica", pytest.approx(0.00821561)),
+                      ("n.xcoarse.n.xs0.nan", pytest.approx(0.0445088)), ("n.xload_e0.nckp", 0.0)]
+    assert len(strobe.check_mismatch(values, 3)) == 3
+
+
+def test_mismatch_cut_names():
+    print("mismatch: two devices whose printed names were cut alike")
+    assert len(strobe.check_mismatch(strobe.mismatch_values(CUT), 2)) == 2
+
+
+def test_mismatch_check_fails():
+    print("mismatch: shared, missing or zero offsets, and one printed tie that passes")
+    values = strobe.mismatch_values(SHOW)
+    with pytest.raises(strobe.StrobeError, match="expected 4"):
+        strobe.check_mismatch(values, 4)
+    shared = [("n.xrx.n", 0.0125)] * 4
+    with pytest.raises(strobe.StrobeError, match="share"):
+        strobe.check_mismatch(shared, 4)
+    tie = [values[0], (values[1][0], values[0][1])] + values[2:]
+    assert len(strobe.check_mismatch(tie, 3)) == 3
+    with pytest.raises(strobe.StrobeError, match="no threshold"):
+        strobe.check_mismatch([values[0], (values[1][0], 0.0)] + values[2:], 3)
+    with pytest.raises(strobe.StrobeError):
+        strobe.mismatch_values(SHOW.replace("0.0445088", "0.04.45"))
+
+
+def test_seeded_header_has_one_seed():
+    print("mismatch: the seed replaces the header's own")
+    text = strobe.seeded_header(spice.header_text("tt"), 7)
+    assert text.lower().count(".option seed") == 1
+    assert text.startswith(".option seed=7\n")
+    assert ".param vddq=0.5" in text
+
+
+def test_path_transistor_count():
+    print("mismatch: transistors of the strobe path in the cells")
+    cells = spice.cells_text(["dqs_rx", "dly_coarse", "dly_fine", "dqs_buf"])
+    assert strobe._path_transistors(cells) == 32 + 468 + 64 + 18
+    with pytest.raises(strobe.StrobeError):
+        strobe._path_transistors(spice.cells_text(["dqs_rx"]))
+
+
+def test_cells_need_receiver(tmp_path):
+    print("prepare: cells without a strobe receiver")
+    with pytest.raises(strobe.StrobeError):
+        strobe.prepare(FAKE_HEADER, "", tmp_path)
+
+
+# Runs on the stand-in path
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_probe_known_delay(tmp_path):
+    print("probe: stand-in path with a known delay, in ngspice")
+    edges, _ = strobe.probe(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, codes=(255, 0))
+    for code, edge in edges.items():
+        pad_duty = edge.pad_fall - edge.pad_rise - 125.0
+        print(f"  code {code}: delay {edge.delay_ps:.2f} ps, duty {edge.duty_ps:.2f} ps, pad {pad_duty:.2f} ps")
+        assert edge.delay_ps == pytest.approx(100.0, abs=0.3)
+        assert edge.duty_ps == pytest.approx(pad_duty, abs=0.3)
+        assert edge.odd_ps == pytest.approx(pad_duty + 5.0, abs=0.3)
+        assert edge.pad_rise - edge.launch == pytest.approx(strobe.CHANNEL_LAG_PS, abs=30)
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_measure_known_delay(tmp_path):
-    print("measure: stand-in path with a known delay, in ngspice")
-    timings = strobe.measure(FAKE_HEADER, FAKE_CELLS, [0, 255], tmp_path, real_samplers=False)
-    expected = 100.0 + SLEW_PS + RC_PS
-    for code in (0, 255):
-        print(f"  code {code}: {timings[code].delay_ps:.2f} ps, expected {expected:.2f} ps")
-        assert timings[code].delay_ps == pytest.approx(expected, abs=1.0)
-        assert timings[code].duty_error_ps == pytest.approx(-2 * SLEW_PS, abs=1.0)
-        assert timings[code].odd_error_ps == pytest.approx(-2 * SLEW_PS, abs=1.0)
+def test_sweep_known_delay(tmp_path):
+    print("sweep: stand-in path over a coarse change, in ngspice")
+    estimate = strobe.Estimate(pad_lag=270.0, delay=(100.0, 100.0), fine=(0.0, 0.0), buffer=0.0)
+    result = strobe.sweep(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, estimate, codes=[14, 15, 16, 17],
+                          settle_periods=6, drift_periods=6)
+    assert sorted(result.edges) == [14, 15, 16, 17]
+    for edge in result.edges.values():
+        assert edge.delay_ps == pytest.approx(100.0, abs=0.3)
+    drift = result.drift_ps()
+    print("  drift after the preamble:", " ".join(f"{value:.2f}" for value in drift))
+    assert len(drift) == 6
+    assert drift[0] > drift[-1] > -0.5
+
+
+# Plain testbench
+
+def test_symbolic_pwl():
+    print("bench: levels of 1 become the corner's supply")
+    assert strobe.symbolic_pwl("PWL(0.000p 0 10.000p 1 20.000p 0)", "vddq") == "PWL(0.000p 0 10.000p {vddq} 20.000p 0)"
+    with pytest.raises(ValueError):
+        strobe.symbolic_pwl("PWL(0.000p 0 10.000p 0.5)", "vdd")
+
+
+def test_bench_deck_levels_and_figures():
+    print("bench: corner levels, inline channel and one measurement a code")
+    text = strobe.bench_deck(57, codes=(0, 15, 16, 255))
+    assert ".subckt channel_single" in text
+    assert "Vvdd vdd 0 pwl(0 0 50p {vdd})" in text
+    assert "{vddq}" in text and " 1.0" not in text
+    for code in (0, 15, 16, 255):
+        assert f'echo "strobe_delay_code{code}_ps = $&delay_{code}"' in text
+    for name in ("worst_step_ps", "fine_step_mean_ps", "range_ui", "duty_error_worst_ps"):
+        assert f'echo "{name} = ' in text
+
+
+def test_committed_bench_matches_generator():
+    print("bench: benches/dqs_path_tb.sp is the generator's output")
+    committed = (spice.ROOT / "benches" / "dqs_path_tb.sp").read_text()
+    assert committed == strobe.bench_deck(57)
