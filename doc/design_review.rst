@@ -24,8 +24,9 @@ Findings on the plan
      - serious
      - Fine step at most 2 ps and coarse step at most 30 ps at ss, fine loads made of gate
        capacitance matched to a coarse stage so that k stays within 0.85 to 1.15.
-     - Not covered yet. The delay step over all 256 codes belongs to the blocks bench,
-       which is not built.
+     - ``delay_step_ps`` of the blocks bench, from one transient that measures all 256
+       codes through the strobe pads' channel copies at each corner (row
+       strobe_delay_step). The doubled-wire run is not built yet.
    * - R2
      - The retimer's divide-by-two can start in either phase, which shifts every read
        nibble by two bits against the trained bit slip.
@@ -43,30 +44,34 @@ Findings on the plan
      - serious
      - Span 0.1 to 0.4 VDDQ in 7 bits, start at the VDDQ/4 code, search outward and flag
        when no eye is found.
-     - ``benches/vref_dac_tb.sp`` prints the span and step of every code. The cocotb case
-       with an off-centre eye is not built yet.
+     - The sampler runs of the blocks bench take the DAC output at all 128 codes on the
+       lane's pad network (``vref_step_mv_max``). The logic bench's cases
+       ``vref_offset`` (eye 45 mV off centre) and ``no_eye`` (eye out of range, flag).
    * - R4
      - Taking the full eye width at the trained VREF ignores how noise, offset and VREF
        steps move the threshold along the eye's flank, 7 to 12 ps on a 75 mV eye.
      - serious
      - Margin on the joint 1e-12 contour, sampler offset sigma at most 2.0 mV, strobe
        duty-cycle error at most 1.5 ps over the mismatch seeds.
-     - Not covered yet (link model and mismatch runs are not built).
+     - ``margin_mv`` and ``margin_ui`` of the blocks bench, from the model's contour at the
+       trained point, with the sampler offsets and the strobe duty-cycle error of the
+       mismatch runs (seeds 1 to 16). Both budgets are missed, see ``signoff/pending``.
    * - R5
      - Calibrating the NMOS pull-up at VDDQ/2 and judging it at 0.25 V moves it by up to
        13 % at ss.
      - serious
      - At least two thirds of each pull-up leg is resistor on the VDDQ side, the shift is
        budgeted, and the impedance is measured at exactly 0.25 V.
-     - Not covered yet as a row. The plain code search of the lane measures both sides
-       at 0.25 V at every corner.
+     - ``pullup_ohm``, ``pulldown_ohm`` and ``odt_ohm`` of the blocks bench, measured at
+       exactly 0.25 V on the pad at the codes that the logic's ZQ loop found on the
+       model (rows pullup_impedance, pulldown_impedance, termination_impedance).
    * - R6
      - A 6-bit code cannot span ss to ff with half an LSB at 1 %.
      - serious
      - 7-bit codes and the reference resistor at the end of its tolerance that widens
        the range.
-     - The plain code search prints the codes found at each corner. The ZQ sweep with the
-       distance from each end of the range is not built yet.
+     - The blocks bench prints ``pu_code``, ``pd_code`` and each code's distance from both
+       ends of its range at every corner, from the ZQ replica sweep.
    * - R7
      - Scaling the channel with the IP's passive spread made the trace 7.9 dB at ss.
      - serious
@@ -76,7 +81,9 @@ Findings on the plan
      - Peak-distortion and PRBS7 eyes of the same pulse differ by about 19 %.
      - moderate
      - Agreement is taken on the lane's own pattern and aggressor phases.
-     - Not covered yet (link model not built).
+     - ``model_eye_error_pct`` of the lane, the model's eye on the lane's own 128-bit
+       pattern and aggressor phases against the transistor eye at the pad (row
+       model_agreement), and the known-pattern tests in ``tests/test_model.py``.
    * - R9
      - The energy left out the strobe termination, 1.56 mW during a read.
      - moderate
@@ -88,20 +95,21 @@ Findings on the plan
        band between.
      - moderate
      - Range at least 220 ps at ff.
-     - Not covered yet (read training not built).
+     - ``delay_range_ui`` of the blocks bench (row strobe_delay_range), and the logic
+       bench's ``phases_tt``, ``phases_ss`` and ``phases_ff`` cases, which place the eye at
+       eight strobe phases across a whole UI.
    * - R11
      - Bits decided at the old VDDQ were kept across a ZQ pause, and the time-out ran on.
      - moderate
      - Restart calibration after the pause, keep the last confirmed pair, stop the ZQ
        time-out during a pause and give the pause its own time-out.
-     - Not covered yet (ZQ loop not built).
+     - The logic bench's ``zq_stop`` case (VDDQ changes in the middle of the pull-up
+       search) and ``zq_stop_long`` (the pause never ends and its own time-out flags).
 
 Cases from a second reading
 ---------------------------
 
-These cases were found by reading the plan and the specification. None has been
-simulated yet, because the parts that they concern are not built, and each holds for the
-plan as written.
+These cases were found by reading the plan and the specification.
 
 .. list-table::
    :header-rows: 1
@@ -119,21 +127,106 @@ plan as written.
      - serious
      - Centre on the middle of the longest unbroken passing run, even where a range end
        cuts it, and sweep strobe phases across a full UI at every corner.
-     - Not covered yet (read training not built). The rule stands in ``doc/logic.rst``
-       and the case in ``signoff/pending``.
+     - ``rd_train`` centres each sweep with ``pass_run``. The logic bench's ``phases_*``
+       cases put the eye at eight strobe phases across a whole UI at tt, ss and ff, and
+       ``logic/tb/tb_pass_run.sv`` holds runs cut by either range end.
    * - S2
      - Both strobe edges pass through the delay line, whose mismatch adds a duty-cycle
        error of about 5 ps at 3 sigma that one delay code cannot train out.
      - serious
      - Measure the duty-cycle error from the strobe pads to clk_e and clk_o through the
        delay line at the worst code over the mismatch seeds, and use it in the model.
-     - Not covered yet (mismatch runs and model not built). The rule stands in
-       ``doc/logic.rst`` and the case in ``signoff/pending``.
+     - The strobe runs of the blocks bench measure the duty-cycle error from the pads
+       through the delay line to clk_e and clk_o at the worst code over seeds 1 to 16,
+       and the model takes it into the time margin. The figure is far over its budget,
+       see ``signoff/pending``.
    * - S3
      - With 1 mV rms comparator noise and a 2.5 mV step, a code within 0.5 mV of the
        level fails its confirmation about 31 % of the time, so good parts are flagged.
      - serious
      - Majority vote for each comparison, confirm the crossing at code-1 and code+2, and
        seeded comparator noise in the model's ZQ answers.
-     - Not covered yet (ZQ loop and model not built). The rule stands in
-       ``doc/logic.rst`` and the case in ``signoff/pending``.
+     - ``zq_loop`` takes a majority of five decisions and confirms at code-1 and code+2.
+       The model answers with the comparator's measured offset and seeded noise. The
+       logic bench's ``zq_noise`` case puts the pull-down code on the comparison level at
+       ss ten times, and the planted fault (confirmation at code and code+1) must make
+       the logic bench fail.
+
+Findings on the first lane
+--------------------------
+
+The first transistor lane was read as a designer would read it, and its tt and ss runs
+were repeated. These are faults of the built design and its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - Equal shares of L and C coupling, only along the ladder, give about 1 mV of
+       crosstalk a neighbour at the receiving pad.
+     - serious
+     - Couple along the whole trace with 6 % mutual inductance and 3 % mutual
+       capacitance, as on a microstrip.
+     - ``tests/test_channel.py`` holds the far-end crosstalk to its first-order size and
+       sign, and its sign flips with the shares swapped. ``doc/channel.rst`` states the
+       crosstalk at each pad. The model takes the aggressors' pulses from the transistor
+       runs. The read eye at ss fell below its row, see ``signoff/pending``.
+   * - L2
+     - The strobe benches drive ideal trapezoids with no channel and no termination.
+     - serious
+     - Drive the strobe path from the bench DRAM through the channel copies with both
+       pads terminated, levels following VDDQ.
+     - ``dqslice/strobe.py`` and ``benches/dqs_path_tb.sp``, whose delay table the model
+       uses.
+   * - L3
+     - The sampling instant leaves out the sampler's aperture and the strobe's drift
+       after the preamble.
+     - serious
+     - The model's instant is clk_e's crossing plus the aperture measured at each corner.
+       The lane prints where the trained instant falls in the pad eye and how far it
+       drifts over the burst.
+     - The lane's ``sampling_phase_first_ui``, ``sampling_phase_settled_ui`` and
+       ``sampling_drift_ps``, and the strobe runs' ``drift_ps``. The drift after two
+       toggling preamble cycles is still about 4 ps, see ``signoff/pending``.
+   * - L4
+     - The write check decides at the level and phase found from the bits it checks.
+     - serious
+     - Decide at a fixed DRAM VREF (VDDQ/4) and at the write latency from the pulse run of
+       the corner, and print the margins to that point.
+     - The lane's ``write_errors``, ``write_margin_mv``, ``write_margin_early_ui`` and
+       ``write_margin_late_ui``, with ``measure.fixed_point`` tested in
+       ``tests/test_measure.py``.
+   * - L5
+     - The sampler benches use a 50 ohm, 205 fF pad instead of the lane's network.
+     - serious
+     - Put the lane's pad network (channel, termination, driver off, both samplers, VREF
+       DAC) into the sampler and mismatch runs.
+     - ``dqslice/sampler.py``, whose offsets over seeds 1 to 16 and aperture the model
+       uses.
+   * - L6
+     - Benches load blocks lighter than their next stage.
+     - moderate
+     - Load every block with its real next stage or loads measured from it at the same
+       corner.
+     - The sampler runs carry the retimer's measured load, the strobe runs carry the
+       spine and the byte's sampler clock loads, and the pulse runs carry the samplers'
+       measured input load. ``benches/sampler_tb.sp`` still uses its own pad and loads.
+   * - L7
+     - The lane costs about 9 CPU s a simulated bit.
+     - moderate
+     - A cheaper lane with the same circuits, checked against the 2 ps deck.
+     - Not covered yet. Each lane run prints ``cpu_s_per_bit``, and the row stands in
+       ``signoff/pending``.
+   * - L8
+     - The sampler offset is above its 2.0 mV budget.
+     - moderate
+     - Re-size the input pair, or carry the real figure into the model's budget.
+     - The real figure (3.0 to 3.5 mV sigma, 16 to 19 mV for the even and odd samplers'
+       difference) goes into the model, and the budget row stands in
+       ``signoff/pending``.

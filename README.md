@@ -4,12 +4,14 @@ This is the controller side of one LPDDR5-style byte at 8 Gb/s per pin, for the 
 controller of a mobile application processor. It is a pre-layout design on the ASAP7
 predictive FinFET models, with a 0.7 V core supply and a 0.5 V VDDQ. One DQ lane and the
 read strobe are built as transistors and simulated in ngspice through pads and channel.
-The other seven bits of the byte will exist only in the link model.
+The other seven bits of the byte exist only in the link model, which is fitted to the
+transistors at each corner.
 
 Signalling is LVSTL. The driver has NMOS pull-ups to VDDQ and NMOS pull-downs, and the far
 end is terminated to VSS, so a one sits near VDDQ/2 and a zero near 0 V. The driver and the
 40 ohm on-die termination are built from six 240 ohm legs each, with 7-bit codes that ZQ
-calibration will find against an external 240 ohm reference. The read strobe is a 4 GHz
+calibration finds against an external 240 ohm reference through a replica leg and a
+clocked comparator. The read strobe is a 4 GHz
 differential pair, edge-aligned with the data. The controller delays it by a coarse buffer
 chain and a switched-load fine line, and samples DQ with two PMOS-input StrongARM
 samplers, one on each strobe edge, against a per-bit read VREF.
@@ -25,60 +27,98 @@ samplers, one on each strobe edge, against a per-bit read VREF.
 
 ## Results
 
-Every figure below comes from the schematic, that is, transistor-level ngspice runs of
-the blocks with junction estimates and wire loads, with no extracted layout. They were
-made by one lane run at each corner (`python3 -m dqslice.lane --corner C`, the command
-behind `make lane`), with the codes from the lane's plain search. `signoff run` repeats
-these runs in CI.
+Every figure below names where it comes from: the schematic (transistor-level ngspice runs
+of the blocks with junction estimates and wire loads, no extracted layout) or the model
+(the link model fitted to those runs at the same corner). They come from one rehearsal of
+CI on this machine, `signoff run signoff/lane.toml` in a fresh clone, whose benches are
+`blocks` and `lane` at tt, ss and ff and `logic` once.
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| PRBS7 errors, write and read, word to word | 0 | 1 | 0 | 0 |
-| bits compared | 256 | 256 | 256 | at least 254 |
-| read eye height at the receiver pad | 80.8 mV | 76.3 mV | 82.9 mV | at least 70 mV at ss |
-| read eye width at the receiver pad | 0.74 UI | 0.73 UI | 0.73 UI | at least 0.5 UI at ss |
-| write eye height at the bench DRAM pad | 90.7 mV | 86.1 mV | 96.1 mV | |
-| energy per bit, write and read | 0.394 pJ | 0.354 pJ | 0.460 pJ | at most 1.0 pJ at tt |
-| pull-up / pull-down / termination at 0.25 V | 40.1 / 40.2 / 40.2 ohm | 40.0 / 40.0 / 40.0 ohm | 40.4 / 40.0 / 40.0 ohm | 36 to 44 ohm |
-| pull-up / pull-down code | 48 / 57 | 110 / 99 | 27 / 37 | 0 to 127 |
-| strobe delay code and delay | 185, 437 ps | 3, 313 ps | 161, 312 ps | |
-| strobe delay range, codes 0 to 255 | 298 ps | 415 ps | 227 ps | at least 1.25 UI (156 ps) |
-| CPU time per simulated bit | 9.3 s | 6.6 s | 9.7 s | |
+The codes are the logic's. At each corner the blocks bench runs the ZQ replica sweep, the
+logic's ZQ loop on the model for the driver and termination codes, the strobe, sampler and
+pulse runs at those codes, builds the model, and then runs the logic's whole bring-up on
+it for the per-bit VREF codes and the byte's strobe delay code.
 
-The energy at tt is made up of the write path (serialiser, clocks and driver, 0.120 pJ),
-the DQ termination (0.028 pJ), the two strobe terminations (0.057 pJ), the strobe path with
-the clock inputs of the byte's other fourteen samplers (0.133 pJ), and the samplers, VREF DAC and
-retimer (0.056 pJ).
+| figure | tt | ss | ff | limit | from |
+|---|---|---|---|---|---|
+| PRBS7 errors, write and read, word to word | 0 | 63 (read) | 0 | 0 | schematic, lane |
+| bits compared | 256 | 256 | 256 | at least 254 | schematic, lane |
+| read eye height at the receiver pad | 69.2 mV | 66.7 mV | 72.9 mV | at least 70 mV at ss | schematic, lane |
+| read eye width at the receiver pad | 0.68 UI | 0.68 UI | 0.68 UI | at least 0.5 UI at ss | schematic, lane |
+| model eye on the lane's pattern, and its error | 72.7 mV, 5.0 % | 69.1 mV, 3.6 % | 76.8 mV, 5.3 % | within 20 % | model against schematic |
+| trained sampling instant in the read bits, first and settled | 0.46, 0.40 UI | 0.69, 0.40 UI | 0.46, 0.40 UI | | schematic, lane |
+| write: errors, voltage margin, early and late margin at the fixed point | 0, 24.4 mV, 0.18 / 0.35 UI | 0, 24.6 mV, 0.34 / 0.30 UI | 0, 10.3 mV, 0.28 / 0.35 UI | | schematic, lane |
+| energy per bit, write and read | 0.396 pJ | 0.352 pJ | 0.458 pJ | at most 1.0 pJ at tt | schematic, lane |
+| CPU time per simulated bit | 8.1 s | 5.0 s | 7.8 s | | lane |
 
-The one error at ss is the first one of the read burst after the preamble and six zeros.
-The untrained read VREF sits at VDDQ/4 (119 mV at ss) while the eye centre is at 100 mV.
-Read training, which sets VREF per bit, is not built yet, so the row of error-free PRBS at
-every corner stands in `signoff/pending`. The impedances above come from the lane's plain
-code search, not from ZQ calibration, and the strobe range is from codes 0 and 255 alone,
-so neither is the specification's row yet.
+| figure | tt | ss | ff | limit | from |
+|---|---|---|---|---|---|
+| pull-up / pull-down / termination at 0.25 V | 40.1 / 40.2 / 40.2 ohm | 40.0 / 39.8 / 39.8 ohm | 41.3 / 40.7 / 40.7 ohm | 36 to 44 ohm | schematic, blocks |
+| pull-up / pull-down code (distance to the top) | 48 / 57 (79 / 70) | 110 / 100 (17 / 27) | 26 / 36 (101 / 91) | 0 to 127 | logic on the model |
+| ZQ comparator offset, mean + 3 sigma, seeds 1 to 16 | 1.16 mV | 1.11 mV | 1.14 mV | 1.5 mV (plan) | schematic, blocks |
+| strobe delay step, all 256 codes | 1.35 ps | 1.84 ps | 1.10 ps | at most 6 ps | schematic, blocks |
+| strobe delay range | 297 ps (2.38 UI) | 413 ps (3.30 UI) | 226 ps (1.81 UI) | at least 1.25 UI | schematic, blocks |
+| strobe duty-cycle error, worst code, seeds 1 to 16 | -13.8 ps | -35.6 ps | -9.6 ps | 1.5 ps (plan) | schematic, blocks |
+| strobe drift after the preamble | 4.1 ps | 6.2 ps | 3.5 ps | | schematic, blocks |
+| sampler offset, even less odd, mean + 3 sigma | 16.4 mV | 16.6 mV | 18.2 mV | 8.5 mV (plan) | schematic, blocks |
+| sampler aperture after the clock crossing | 18.1 ps | 24.6 ps | 13.3 ps | | schematic, blocks |
+| largest VREF step over 128 codes | 1.18 mV | 1.12 mV | 1.24 mV | 1.25 mV (plan) | schematic, blocks |
+| trained VREF codes, bits 0 to 7 | 45 44 50 50 47 48 47 49 | 45 44 51 48 48 46 47 49 | 45 45 50 50 47 48 48 49 | | logic on the model |
+| trained strobe delay code | 62 | 136 | 149 | | logic on the model |
+| voltage margin at the trained point, 1e-12 | -11.6 mV | -29.2 mV | -7.6 mV | at least 20 mV at ss | model |
+| time margin at the trained point, 1e-12 | closed | closed | closed | at least 0.15 UI at ss | model |
+| reach, trace loss at 4 GHz with positive margin | 7.3 dB | 5.2 dB | 7.6 dB | at least 9 dB | model |
+| training time, ZQ and read training of the byte | 25.8 us | 25.8 us | 25.8 us | at most 100 us | logic on the model |
+
+The margins are taken by peak-distortion analysis of the transistor pulse responses, with
+the trace's tail carried on to 20 ns, the far-end crosstalk of both neighbours, 1.5 ps rms
+random and 5 ps deterministic jitter, 1 mV rms sampler noise, half the samplers' offset
+difference, the duty-cycle error, the strobe drift and half a VREF and a delay step. They
+are estimates at 1e-12 and assume that noise and jitter, as `doc/model.rst` sets out. The
+contour is closed at every corner: the sampler offset difference and the strobe
+duty-cycle error from the mismatch runs are each several times their budget, and the
+peak-distortion eye with the far-end crosstalk is smaller than the plan's 75 mV. These rows
+stand in `signoff/pending`.
+
+The 63 read errors at ss are the read gate's, not the samplers'. Training put the
+strobe delay at about 4.4 UI at ss (about 2.4 UI at tt and ff), and `rd_en`, which falls
+one strobe period after the pads' postamble, cuts the delayed strobe's last edges, so the
+retimer's nibbles stand one off. The pad sampled at the trained instants decides all 128
+bits right (`doc/failures/lane-read-gate-delay.rst`). The read eye at ss is 66.7 mV
+against 70 mV since the channel couples its neighbours along the whole trace, with far-end
+crosstalk. Both rows stand in `signoff/pending`.
 
 ![Eyes at tt](doc/plots/lane_eyes_tt.png)
 
 ![Eyes at ss](doc/plots/lane_eyes_ss.png)
 
+The logic bench passes all fifteen cases (normal bring-up at tt, ss and ff, missing ZQ
+resistor, ZQ stop and a pause that never ends, eye off centre in VREF, no eye, the eye at
+eight strobe phases across a UI at each corner, comparator noise on the comparison level,
+a ZQ update between bursts, mission loopback and the Icarus reset test). It runs on the
+model's synthetic corners until the per-corner model files are generated.
+
 The channel is the project's own model of a 40 ohm trace with 7.0 dB of loss at 4 GHz,
-with 200 fF at each end. No compliance with a standard is claimed.
+200 fF at each end and two neighbours coupled along the whole trace (`doc/channel.rst`).
+No compliance with a standard is claimed.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-Not built yet: the ZQ replica and comparator, the control logic (bring-up, ZQ loop, read
-training, registers), the link model, the mismatch runs, the doubled-wire run, the
-logic's OpenROAD flow and the planted faults. Every such part, and every budget figure
-that is missed, is listed in `signoff/pending` with its reason.
+Not built yet: the lane with every wire load doubled, the logic's OpenROAD flow, and three
+of the four planted faults. Every such part, and every figure that is missed, is listed in
+`signoff/pending` with its reason. The crossed corners (slow and cold, fast and hot at low
+supply, passives against transistors) were run outside CI, see `doc/crossed_corners.rst`.
 
 ## The lane run
 
-One lane run at a corner finds its codes, then simulates one transient of about 39 ns
-with every block of the data path as transistors:
+One lane run at a corner first runs the blocks bench for its codes, then simulates one
+transient of about 39.5 ns with every block of the data path as transistors, and the ZQ
+replica and comparator at the codes in use:
 
 1. A write burst of 8 words (128 bits of PRBS7) from the logic's generator and gearbox,
    through the serialiser, driver, pad and channel into the bench DRAM's 40 ohm
-   termination. The bits are sampled at the DRAM pad at its best phase.
+   termination. The DRAM decides each bit at a fixed VREF of VDDQ/4 and at the write
+   latency of the corner's pulse run plus half a UI, never at a point found from the
+   data, and the lane prints the margins to that point.
 2. A turnaround with the driver off and the terminations on.
 3. A static strobe preamble (RDQS_t low, RDQS_c high) for 1 ns, during which `rd_en`
    rises, then two toggling preamble cycles.
@@ -87,15 +127,12 @@ with every block of the data path as transistors:
 
 The retimer's nibbles are taken at each rising edge of `rclk` and go through the logic's
 read gearbox and checker, word for word. The read eye is the 128-bit waveform at the
-receiver pad folded on the UI. The energy counts every supply of the IP and the energy
-dissipated in its three terminations, over both bursts, and is divided by 256 bits. The
-strobe path is charged in full to the one lane.
-
-Until the ZQ loop and the read training exist, the codes come from a plain search in the
-lane script on the transistor blocks at the corner. The driver and termination codes are
-those nearest 40 ohm with the pad held at 0.25 V. The read VREF code is the one for
-VDDQ/4. The strobe delay code is the one that puts `clk_e` nearest the middle of a UI
-after a strobe edge, from the delay measured at codes 0 and 255.
+receiver pad folded on the UI. The lane also prints where `clk_e` plus the sampler's
+aperture falls in the read bits, first and settled, and the model's eye on the same
+pattern and aggressor phases against the pad eye. The energy counts every supply of the
+IP and the energy dissipated in its three terminations, over both bursts, and is divided
+by 256 bits. The strobe path is charged in full to the one lane, and the ZQ blocks are
+left out.
 
 ## Using it
 
@@ -105,21 +142,28 @@ commands set up everything else and run the work:
 
 | command | what it does |
 |---|---|
-| `make lane` | installs the Python packages, runs the transistor lane at the typical corner and prints its figures (add `CORNER=ss` or `CORNER=ff` for another corner) |
+| `make lane` | installs the Python packages, runs the blocks bench and the transistor lane at the typical corner and prints their figures (add `CORNER=ss` or `CORNER=ff` for another corner, `WORDS=2` for a short lane) |
 | `make test` | installs the Python packages and runs the tests |
 
-A lane run takes about 30 to 45 minutes of one core, depending on the corner. CI runs the three corners in parallel through `signoff run` and took about 46 minutes in all. `make lane-corners` runs all three
-corners one after another. `make divider` runs a short lane twice at tt with the
-retimer's divider forced into each state through `.ic`, and holds the bit slip of the
-first run for the second.
+Other targets: `make blocks` runs the blocks bench alone, `make logic` the logic bench,
+`make model-data` writes the per-corner model files for the logic bench, `make
+lane-corners` runs the lane at all three corners one after another, and `make divider`
+runs a short lane twice with the retimer's divider forced into each state through `.ic`.
+`python3 -m dqslice.lane --codes PU,PD,VREF,DELAY` skips the blocks bench while you work.
 
-`make signoff` runs `signoff run signoff/lane.toml`, which runs the lane at tt, ss and
-ff. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in `signoff/pending`, which CI prints after the sign-off.
+A blocks bench takes about 40 minutes of wall time on a loaded machine (about 55 CPU
+minutes, three runs side by side), most of it the strobe sweep of all 256 codes with its
+seventeen mismatch runs and the sampler's sixteen seeds. A lane run adds about 35 to 45
+minutes of one core. The rehearsal of CI took about 85 minutes on this 8-core machine (tests 1 minute, `signoff run` 80 minutes with the three corners side by side), inside CI's 120 minutes and far over its 30-minute aim.
+
+`make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints after the sign-off.
 
 The Python packages are numpy, scipy, scikit-rf, cocotb, pytest and matplotlib, pinned in
 `requirements.txt`. A block testbench runs at one corner with
-`python3 -m dqslice.runbench benches/NAME.sp --corner tt`.
+`python3 -m dqslice.runbench benches/NAME.sp --corner tt`, or at a crossed corner with
+`--crossing NAME`.
 
 ## Contents
 
@@ -127,7 +171,8 @@ The Python packages are numpy, scipy, scikit-rf, cocotb, pytest and matplotlib, 
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, with ports in `doc/blocks.rst` |
 | `benches/` | plain ngspice testbenches of the blocks |
-| `logic/` | SystemVerilog of the data path, described in `doc/logic.rst` |
-| `dqslice/` | lane script, channel generator, code searches, measurements and plots |
+| `logic/` | SystemVerilog of the data path and the control, described in `doc/logic.rst` |
+| `dqslice/` | lane and blocks scripts, channel generator, block characterisation, link model, logic bench, measurements and plots |
+| `tests/` | the tests, the cocotb cases and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | block conventions, design review table, notes on design failures, plots |
+| `doc/` | block conventions, channel, model, logic, design review table, crossed corners, notes on design failures, plots |
