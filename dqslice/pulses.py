@@ -378,7 +378,7 @@ def pulses_from_waves(waves, timing):
     """Pulses on axes whose origin is each pulse's launch, from one run's waveforms.
 
     The all-zero level is the still stretch before the victim, where both aggressors'
-    crosstalk has died away. The lead-in of each aggressor must lie within QUIET_V of it.
+    crosstalk has died away. The stretch before each aggressor must lie within QUIET_V of it.
     """
     time = np.asarray(waves["time"], dtype=float) * 1e12
     t = timing

@@ -10,6 +10,7 @@ import numpy as np
 
 from . import channel, spice, stimulus
 from .measure import MeasureError, read_wrdata
+from .model import StrobeTables
 
 UI_PS = 125.0
 PERIOD_PS = 250.0
@@ -62,16 +63,6 @@ COARSE_SELECTS = tuple(f"v(xcoarse.{name}{bit})" for name in ("s", "a", "b") for
 
 class StrobeError(RuntimeError):
     pass
-
-
-@dataclass
-class StrobeTables:
-    delay_ps: list
-    odd_ps: list
-    duty_error_ps_worst: float
-    drift_ps: float
-    step_ps: float
-    range_ps: float
 
 
 @dataclass
