@@ -30,7 +30,7 @@ samplers, one on each strobe edge, against a per-bit read VREF.
 Every figure below names where it comes from: the schematic (transistor-level ngspice runs
 of the blocks with junction estimates and wire loads, no extracted layout) or the model
 (the link model fitted to those runs at the same corner). They come from one rehearsal of
-CI on this machine, `signoff run signoff/lane.toml` in a fresh clone, whose benches are
+CI on this machine (commit 04e80bf, `signoff run signoff/lane.toml` in a fresh clone), whose benches are
 `blocks` and `lane` at tt, ss and ff and `logic` once.
 
 The codes are the logic's. At each corner the blocks bench runs the ZQ replica sweep, the
