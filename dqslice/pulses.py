@@ -494,22 +494,15 @@ def linear_pulse(length_ps, dt_ps=DT_PS, near_ff=PAD_FF + 5.0, far_ff=PAD_FF + 3
 def missing_tail(victim, dt_ps=DT_PS, span_ps=1000.0, reach_ps=60000.0):
     """Sum of the cursors that fall after a pulse's window, at its main-cursor phase, in V.
 
-    The channel's linear pulse is scaled to the pulse over the window's last span_ps
-    and its cursors beyond the window are summed.
+    The pulse is carried on with the channel's own tail (with_tail) and the cursors
+    beyond the window are summed.
     """
     victim = np.asarray(victim, dtype=float)
-    last = int(round(span_ps / dt_ps))
-    if victim.size < 2 * last or not np.all(np.isfinite(victim)):
-        raise measure.MeasureError("pulse is too short for its tail to be sized")
-    reference = linear_pulse(reach_ps, dt_ps)
-    if reference.size <= victim.size:
-        raise measure.MeasureError("tail reach is shorter than the pulse")
-    span = slice(victim.size - last, victim.size)
-    scale = np.dot(victim[span], reference[span]) / np.dot(reference[span], reference[span])
+    tailed = with_tail(victim, dt_ps, span_ps, reach_ps)
     samples = int(round(UI / dt_ps))
     phase = int(np.argmax(victim)) % samples
-    beyond = np.arange(phase, reference.size, samples)
-    return float(scale * reference[beyond[beyond >= victim.size]].sum())
+    beyond = np.arange(phase, tailed.size, samples)
+    return float(tailed[beyond[beyond >= victim.size]].sum())
 
 
 def with_tail(victim, dt_ps=DT_PS, span_ps=1000.0, reach_ps=20000.0):
