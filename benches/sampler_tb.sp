@@ -1,181 +1,284 @@
-sampler testbench
+sampler testbench on the lane's pad network
 .include header.spice
 .include cells.spice
+.include channel.spice
+.include codes.spice
 .csparam vdd_cs={vdd}
-.csparam vddq_cs={vddq}
 
-* supplies
-Vdd vdd 0 {vdd}
-Vddq vddq 0 {vddq}
+* supplies and static controls ramped from 0 V
+* A cold operating point of the VREF decode fails at ss and -10 C, so the run starts with uic.
+.param ramp=200p
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Vddq vddq 0 pwl(0 0 {ramp} {vddq})
 
-* estimated loads, per sampler clock input and per retimer input
-.param cclk_est=2.5f
-.param cq_est=1f
+* channel, pads and bench DRAM, nominal at every corner
+Xchannel ag1_c dq_pad ag2_c ag1_d dram_pad ag2_d channel
+Cpad_dq dq_pad 0 200f
+Cpad_dram dram_pad 0 200f
+Cpad_ag1c ag1_c 0 200f
+Cpad_ag1d ag1_d 0 200f
+Cpad_ag2c ag2_c 0 200f
+Cpad_ag2d ag2_d 0 200f
+Rquiet_ag1c ag1_c 0 40
+Rquiet_ag1d ag1_d 0 40
+Rquiet_ag2c ag2_c 0 40
+Rquiet_ag2d ag2_d 0 40
 
-* read vref at code 64, the code nearest vddq/4
-.param vref_ideal={vddq*(0.1+0.3*64/127)}
-.csparam vref_ideal_cs={vddq*(0.1+0.3*64/127)}
-Vc0 c0 0 0
-Vc1 c1 0 0
-Vc2 c2 0 0
-Vc3 c3 0 0
-Vc4 c4 0 0
-Vc5 c5 0 0
-Vc6 c6 0 {vdd}
-Xdac c0 c1 c2 c3 c4 c5 c6 ref vdd vddq 0 vref_dac
-Cref ref 0 {3f*cap_scale*wire_scale}
-
-* 4 GHz strobe pair through 50 ohm
-Vcke cke_src 0 pulse(0 {vdd} 60p 20p 20p 105p 250p)
-Vcko cko_src 0 pulse({vdd} 0 60p 20p 20p 105p 250p)
-Rcke cke_src cke_in 50
-Rcko cko_src cko_in 50
-
-* bench strobe buffer, one per phase
-Nbe1p cke_mid cke_in vdd vdd pmos_rvt nfin=4 nf=2 adej=8e-15 asej=8e-15 pdej=1.04e-6 psej=1.04e-6
-Nbe1n cke_mid cke_in 0 0 nmos_rvt nfin=4 adej=4e-15 asej=4e-15 pdej=0.52e-6 psej=0.52e-6
-Nbe2p clk_e cke_mid vdd vdd pmos_rvt nfin=4 nf=10 adej=40e-15 asej=40e-15 pdej=5.2e-6 psej=5.2e-6
-Nbe2n clk_e cke_mid 0 0 nmos_rvt nfin=4 nf=8 adej=32e-15 asej=32e-15 pdej=4.16e-6 psej=4.16e-6
-Nbo1p cko_mid cko_in vdd vdd pmos_rvt nfin=4 nf=2 adej=8e-15 asej=8e-15 pdej=1.04e-6 psej=1.04e-6
-Nbo1n cko_mid cko_in 0 0 nmos_rvt nfin=4 adej=4e-15 asej=4e-15 pdej=0.52e-6 psej=0.52e-6
-Nbo2p clk_o cko_mid vdd vdd pmos_rvt nfin=4 nf=10 adej=40e-15 asej=40e-15 pdej=5.2e-6 psej=5.2e-6
-Nbo2n clk_o cko_mid 0 0 nmos_rvt nfin=4 nf=8 adej=32e-15 asej=32e-15 pdej=4.16e-6 psej=4.16e-6
-
-* spine wire and the other seven samplers on each phase
-Cspe clk_e 0 {24f*cap_scale*wire_scale+7*cclk_est}
-Cspo clk_o 0 {24f*cap_scale*wire_scale+7*cclk_est}
-
-* read data at the pad, 125 ps bits centred on the even and odd sampling edges
-Vdq dq_src 0 pwl(
-+ 0p {vref_ideal+0.05} 170.5p {vref_ideal+0.05} 190.5p {vref_ideal-0.05}
-+ 295.5p {vref_ideal-0.05} 315.5p {vref_ideal+0.1} 420.5p {vref_ideal+0.1}
-+ 440.5p {vref_ideal-0.1} 545.5p {vref_ideal-0.1} 565.5p {vref_ideal-0.005}
-+ 670.5p {vref_ideal-0.005} 690.5p {vref_ideal+0.005} 795.5p {vref_ideal+0.005}
-+ 815.5p {vref_ideal+0.005} 920.5p {vref_ideal+0.005} 940.5p {vref_ideal-0.005}
-+ 1045.5p {vref_ideal-0.005} 1065.5p {vref_ideal+0.005} 1170.5p {vref_ideal+0.005}
-+ 1190.5p {vref_ideal-0.005} 1295.5p {vref_ideal-0.005} 1315.5p {vref_ideal-0.005}
-+ 1420.5p {vref_ideal-0.005} 1440.5p {vref_ideal+0.005} 1545.5p {vref_ideal+0.005}
-+ 1565.5p {vref_ideal-0.005} 1670.5p {vref_ideal-0.005} 1690.5p {vref_ideal+0.005}
-+ 1795.5p {vref_ideal+0.005} 1815.5p {vref_ideal-0.1} 1920.5p {vref_ideal-0.1}
-+ 1940.5p {vref_ideal+0.1} 2045.5p {vref_ideal+0.1} 2065.5p {vref_ideal+0.005}
-+ 2170.5p {vref_ideal+0.005} 2190.5p {vref_ideal-0.005} 2295.5p {vref_ideal-0.005}
-+ 2315.5p {vref_ideal+0.1} 2420.5p {vref_ideal+0.1} 2440.5p {vref_ideal-0.1}
-+ 2545.5p {vref_ideal-0.1} 2565.5p {vref_ideal+0.005} 2670.5p {vref_ideal+0.005}
-+ 2690.5p {vref_ideal-0.005} 2795.5p {vref_ideal-0.005} 2815.5p {vref_ideal-0.1}
-+ 2920.5p {vref_ideal-0.1} 2940.5p {vref_ideal+0.1} 3045.5p {vref_ideal+0.1}
-+ 3065.5p {vref_ideal-0.005} 3170.5p {vref_ideal-0.005} 3190.5p {vref_ideal+0.005}
-+ 3295.5p {vref_ideal+0.005} 3315.5p {vref_ideal+0.05} 3420.5p {vref_ideal+0.05}
-+ 3440.5p {vref_ideal-0.05} 3545.5p {vref_ideal-0.05} 3565.5p {vref_ideal+0.05}
-+ 3670.5p {vref_ideal+0.05} 3690.5p {vref_ideal+0.05} 3795.5p {vref_ideal+0.05}
-+ 3815.5p {vref_ideal+0.05} 3920.5p {vref_ideal+0.05} 3940.5p {vref_ideal+0.05}
-+ 4045.5p {vref_ideal+0.05} 4065.5p {vref_ideal+0.05} 4170.5p {vref_ideal+0.05}
-+ 4190.5p {vref_ideal+0.05} 4295.5p {vref_ideal+0.05} 4315.5p {vref_ideal+0.05}
-+ 4420.5p {vref_ideal+0.05} 4440.5p {vref_ideal+0.05} 4545.5p {vref_ideal+0.05}
-+ 4565.5p {vref_ideal+0.05} 4670.5p {vref_ideal+0.05} 4690.5p {vref_ideal+0.05}
-+ 4795.5p {vref_ideal+0.05} 4815.5p {vref_ideal-0.05} 4920.5p {vref_ideal-0.05}
-+ 4940.5p {vref_ideal-0.05} 5045.5p {vref_ideal-0.05} 5065.5p {vref_ideal-0.05}
-+ 5170.5p {vref_ideal-0.05} 5190.5p {vref_ideal-0.05} 5295.5p {vref_ideal-0.05}
-+ 5315.5p {vref_ideal-0.05} 5420.5p {vref_ideal-0.05} 5440.5p {vref_ideal-0.05}
-+ 5545.5p {vref_ideal-0.05} 5565.5p {vref_ideal-0.05} 5670.5p {vref_ideal-0.05}
-+ 5690.5p {vref_ideal-0.05} 5805.5p {vref_ideal-0.05}
+* pad levels against the nominal VREF at code 57, held 1 ns each with 25 ps edges
+* Each level reaches the pad about 60 ps after an even clock edge, so the even sampler sees it
+* nearly settled at its first decision. The pad takes about 0.45 of the DRAM source near VREF
+* (the termination is not quite linear). The decisions are judged against the pad and VREF
+* as measured, so this gain only places the levels.
+.param vref_nominal={vddq*(0.1+0.3*57/127)}
+.param pad_per_source=0.453
+.param s0={(vref_nominal+0.050)/pad_per_source}
+.param s1={(vref_nominal-0.050)/pad_per_source}
+.param s2={(vref_nominal-0.006)/pad_per_source}
+.param s3={(vref_nominal+0.006)/pad_per_source}
+.param s4={(vref_nominal-0.006)/pad_per_source}
+.param s5={(vref_nominal+0.100)/pad_per_source}
+.param s6={(vref_nominal-0.100)/pad_per_source}
+.param s7={(vref_nominal+0.006)/pad_per_source}
+.param s8={(vref_nominal-0.006)/pad_per_source}
+.param s9={(vref_nominal+0.050)/pad_per_source}
+Vdram dram_src 0 pwl(
++ 0 {s0}
++ 2844.17p {s0} 2885.83p {s1}
++ 3844.17p {s1} 3885.83p {s2}
++ 4844.17p {s2} 4885.83p {s3}
++ 5844.17p {s3} 5885.83p {s4}
++ 6844.17p {s4} 6885.83p {s5}
++ 7844.17p {s5} 7885.83p {s6}
++ 8844.17p {s6} 8885.83p {s7}
++ 9844.17p {s7} 9885.83p {s8}
++ 10844.17p {s8} 10885.83p {s9}
++ 12200p {s9}
 + )
-Rdq dq_src pad 50
-Cpad pad 0 200f
-Cpw pad 0 {5f*cap_scale*wire_scale}
-Vsin pad in 0
+Rdram dram_src dram_pad 40
 
-* even and odd samplers on the pad
-Vsck clk_e clk_dut 0
-Xeven in ref clk_dut q_e qb_e vdd 0 sampler
-Xodd in ref clk_o q_o qb_o vdd 0 sampler
-Cqe q_e 0 {cq_est}
-Cqbe qb_e 0 0.3f
-Cqo q_o 0 {cq_est}
-Cqbo qb_o 0 0.3f
+* driver off, termination on at the corner's pull-down code
+.param pd0={floor(pd_code/1)-2*floor(pd_code/2)}
+.param pd1={floor(pd_code/2)-2*floor(pd_code/4)}
+.param pd2={floor(pd_code/4)-2*floor(pd_code/8)}
+.param pd3={floor(pd_code/8)-2*floor(pd_code/16)}
+.param pd4={floor(pd_code/16)-2*floor(pd_code/32)}
+.param pd5={floor(pd_code/32)-2*floor(pd_code/64)}
+.param pd6={floor(pd_code/64)-2*floor(pd_code/128)}
+Vpd0 pd0_src 0 pwl(0 0 {ramp} {vdd*pd0})
+Vpd1 pd1_src 0 pwl(0 0 {ramp} {vdd*pd1})
+Vpd2 pd2_src 0 pwl(0 0 {ramp} {vdd*pd2})
+Vpd3 pd3_src 0 pwl(0 0 {ramp} {vdd*pd3})
+Vpd4 pd4_src 0 pwl(0 0 {ramp} {vdd*pd4})
+Vpd5 pd5_src 0 pwl(0 0 {ramp} {vdd*pd5})
+Vpd6 pd6_src 0 pwl(0 0 {ramp} {vdd*pd6})
+Rpd0 pd0_src pd0 50
+Rpd1 pd1_src pd1 50
+Rpd2 pd2_src pd2 50
+Rpd3 pd3_src pd3 50
+Rpd4 pd4_src pd4 50
+Rpd5 pd5_src pd5 50
+Rpd6 pd6_src pd6 50
+Vdout dout_src 0 0
+Rdout dout_src dout 50
+Voe oe_src 0 0
+Roe oe_src oe 50
+Vodt odt_src 0 pwl(0 0 {ramp} {vdd})
+Rodt odt_src odt_en 50
+Xdrv dout oe pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 dq_pad vdd vddq 0 lvstl_drv
+Xodt odt_en pd0 pd1 pd2 pd3 pd4 pd5 pd6 dq_pad vdd 0 odt
+Cwpad dq_pad 0 {5f*cap_scale*wire_scale}
 
+* read VREF at code 57, its hold capacitor started near the tap
+Vc0 c0_src 0 pwl(0 0 {ramp} {vdd})
+Vc1 c1_src 0 0
+Vc2 c2_src 0 0
+Vc3 c3_src 0 pwl(0 0 {ramp} {vdd})
+Vc4 c4_src 0 pwl(0 0 {ramp} {vdd})
+Vc5 c5_src 0 pwl(0 0 {ramp} {vdd})
+Vc6 c6_src 0 0
+Rc0 c0_src c0 50
+Rc1 c1_src c1 50
+Rc2 c2_src c2 50
+Rc3 c3_src c3 50
+Rc4 c4_src c4 50
+Rc5 c5_src c5 50
+Rc6 c6_src c6 50
+Xvref c0 c1 c2 c3 c4 c5 c6 vref vdd vddq 0 vref_dac
+Cwvref vref 0 {3f*cap_scale*wire_scale}
+.ic v(xvref.vref_hold)={vref_nominal} v(vref)={vref_nominal}
 
-.tran 0.5p 5868p
+* samplers as the lane places them, the pad and the even clock through 0 V sources
+Vsin dq_pad in 0
+Vsck clk_e clk_e_dut 0
+Xsample_e in vref clk_e_dut q_e qb_e vdd 0 sampler
+Xsample_o in vref clk_o q_o qb_o vdd 0 sampler
+
+* 4 GHz strobe through 50 ohm with 20 ps edges, started once VREF has settled
+Vclk clk_src 0 pulse(0 {vdd} 2000p 33.33p 33.33p 91.67p 250p)
+Rclk clk_src clk_in 50
+Xbuf clk_in clk_e clk_o vdd 0 dqs_buf
+Cwspine_e clk_e 0 {24f*cap_scale*wire_scale}
+Cwspine_o clk_o 0 {24f*cap_scale*wire_scale}
+
+* the byte's other fourteen sampler clocks
+Xclock_load_e0 clk_e vdd 0 sampler_clock_load
+Xclock_load_e1 clk_e vdd 0 sampler_clock_load
+Xclock_load_e2 clk_e vdd 0 sampler_clock_load
+Xclock_load_e3 clk_e vdd 0 sampler_clock_load
+Xclock_load_e4 clk_e vdd 0 sampler_clock_load
+Xclock_load_e5 clk_e vdd 0 sampler_clock_load
+Xclock_load_e6 clk_e vdd 0 sampler_clock_load
+Xclock_load_o0 clk_o vdd 0 sampler_clock_load
+Xclock_load_o1 clk_o vdd 0 sampler_clock_load
+Xclock_load_o2 clk_o vdd 0 sampler_clock_load
+Xclock_load_o3 clk_o vdd 0 sampler_clock_load
+Xclock_load_o4 clk_o vdd 0 sampler_clock_load
+Xclock_load_o5 clk_o vdd 0 sampler_clock_load
+Xclock_load_o6 clk_o vdd 0 sampler_clock_load
+
+* retimer behind q and 40 um to the logic edge
+Vrd rd_src 0 pwl(0 0 {ramp} {vdd})
+Rrd rd_src rd_en 50
+Xret q_e q_o clk_e clk_o rd_en rdata0 rdata1 rdata2 rdata3 rclk vdd 0 retimer
+Cwrdata0 rdata0 0 {8f*cap_scale*wire_scale}
+Cwrdata1 rdata1 0 {8f*cap_scale*wire_scale}
+Cwrdata2 rdata2 0 {8f*cap_scale*wire_scale}
+Cwrdata3 rdata3 0 {8f*cap_scale*wire_scale}
+Cwrclk rclk 0 {8f*cap_scale*wire_scale}
+Cflop_rdata0 rdata0 0 2f
+Cflop_rdata1 rdata1 0 2f
+Cflop_rdata2 rdata2 0 2f
+Cflop_rdata3 rdata3 0 2f
+Cflop_rclk rclk 0 2f
+
+.tran 1p 12100p 0 2p uic
 .control
 run
 let half = 0.5*vdd_cs
 set hv = "$&half"
 
-* check every decision, just after it and again just before the next one
-compose want_e values 1 1 0 1 1 0 0 0 1 1 1 0 0 1
-compose want_o values 0 0 1 0 0 1 1 1 0 0 0 1 1 0
-echo "checking 28 decisions at two times each"
+* every decision against pad less VREF a typical aperture after its clock crossing
+* Decisions within 2 mV of the threshold are not judged. The worst clock to q is taken over
+* the decisions that toggle q from 2 to 8 mV, and the small decisions reach 10 mV.
+echo "checking 76 decisions"
+let aperture = 20e-12
 let wrong = 0
-let k = 1
-while k < 14
-  let tev = 1.18e-10 + 2.5e-10*k
-  let tov = tev + 1.25e-10
-  let te1 = tev + 120e-12
-  let te2 = tev + 240e-12
-  let to1 = tov + 120e-12
-  let to2 = tov + 240e-12
-  meas tran qe1 find v(q_e) at=$&te1
-  meas tran qe2 find v(q_e) at=$&te2
-  meas tran qo1 find v(q_o) at=$&to1
-  meas tran qo2 find v(q_o) at=$&to2
-  let miss = abs((qe1 gt half) - want_e[k]) + abs((qe2 gt half) - want_e[k]) + abs((qo1 gt half) - want_o[k]) + abs((qo2 gt half) - want_o[k])
-  if miss gt 0
-    echo "wrong decision at bit pair $&k"
+let judged = 0
+let small = 0
+let ckq_worst = 0
+let ckq_count = 0
+let prev_e = -1
+let prev_o = -1
+let k = 0
+while k lt 38
+  let tguess_e = 2.05e-9 + 250e-12*k - 50e-12
+  let tguess_o = tguess_e + 125e-12
+
+  * even sampler
+  meas tran tce when v(clk_e)=$hv rise=1 td=$&tguess_e
+  let ts = tce + aperture
+  let tq = tce + 200e-12
+  meas tran pad_s find v(dq_pad) at=$&ts
+  meas tran ref_s find v(vref) at=$&ts
+  meas tran q_s find v(q_e) at=$&tq
+  let diff = pad_s - ref_s
+  let dec = q_s gt half
+  if abs(diff) ge 2e-3
+    let judged = judged + 1
+    if dec ne (diff gt 0)
+      echo "wrong even decision at clock edge $&k, pad less VREF $&diff"
+      let wrong = wrong + 1
+    end
+    if abs(diff) le 10e-3
+      let small = small + 1
+    end
+    if abs(diff) le 8e-3
+      if prev_e ge 0
+        if dec ne prev_e
+          let tstart = tce - 5e-12
+          meas tran ckq trig v(clk_e) val=$hv rise=1 td=$&tstart targ v(q_e) val=$hv cross=1 td=$&tstart
+          let ckq_worst = max(ckq_worst, ckq)
+          let ckq_count = ckq_count + 1
+        end
+      end
+    end
   end
-  let wrong = wrong + miss
+  let prev_e = dec
+
+  * odd sampler
+  meas tran tco when v(clk_o)=$hv rise=1 td=$&tguess_o
+  let ts = tco + aperture
+  let tq = tco + 200e-12
+  meas tran pad_s find v(dq_pad) at=$&ts
+  meas tran ref_s find v(vref) at=$&ts
+  meas tran q_s find v(q_o) at=$&tq
+  let diff = pad_s - ref_s
+  let dec = q_s gt half
+  if abs(diff) ge 2e-3
+    let judged = judged + 1
+    if dec ne (diff gt 0)
+      echo "wrong odd decision at clock edge $&k, pad less VREF $&diff"
+      let wrong = wrong + 1
+    end
+    if abs(diff) le 10e-3
+      let small = small + 1
+    end
+    if abs(diff) le 8e-3
+      if prev_o ge 0
+        if dec ne prev_o
+          let tstart = tco - 5e-12
+          meas tran ckq trig v(clk_o) val=$hv rise=1 td=$&tstart targ v(q_o) val=$hv cross=1 td=$&tstart
+          let ckq_worst = max(ckq_worst, ckq)
+          let ckq_count = ckq_count + 1
+        end
+      end
+    end
+  end
+  let prev_o = dec
   let k = k + 1
 end
-echo "decisions_wrong = $&wrong"
-echo "decisions_total = 52"
 
-* clock to output at 5 mV, every decision that toggles q
-meas tran ckq_e2 trig v(clk_dut) val=$hv rise=1 td=578p targ v(q_e) val=$hv fall=1 td=578p
-meas tran ckq_e3 trig v(clk_dut) val=$hv rise=1 td=828p targ v(q_e) val=$hv rise=1 td=828p
-meas tran ckq_e5 trig v(clk_dut) val=$hv rise=1 td=1328p targ v(q_e) val=$hv fall=1 td=1328p
-meas tran ckq_e8 trig v(clk_dut) val=$hv rise=1 td=2078p targ v(q_e) val=$hv rise=1 td=2078p
-meas tran ckq_o2 trig v(clk_o) val=$hv rise=1 td=703p targ v(q_o) val=$hv rise=1 td=703p
-meas tran ckq_o3 trig v(clk_o) val=$hv rise=1 td=953p targ v(q_o) val=$hv fall=1 td=953p
-meas tran ckq_o5 trig v(clk_o) val=$hv rise=1 td=1453p targ v(q_o) val=$hv rise=1 td=1453p
-meas tran ckq_o8 trig v(clk_o) val=$hv rise=1 td=2203p targ v(q_o) val=$hv fall=1 td=2203p
-let clk_to_q_5mv_ps = 1e12*max(max(max(max(max(max(max(ckq_e2, ckq_e3), ckq_e5), ckq_e8), ckq_o2), ckq_o3), ckq_o5), ckq_o8)
-echo "clk_to_q_5mv_ps = $&clk_to_q_5mv_ps"
+* a run that judged too few decisions prints no verdict figures
+echo "decisions_judged = $&judged"
+echo "decisions_small = $&small"
+echo "toggles_small = $&ckq_count"
+if judged ge 60
+  if small ge 12
+    echo "decisions_wrong = $&wrong"
+    echo "decisions_total = $&judged"
+  end
+end
+if ckq_count ge 3
+  let clk_to_q_5mv_ps = 1e12*ckq_worst
+  echo "clk_to_q_5mv_ps = $&clk_to_q_5mv_ps"
+end
 
-* output levels
-meas tran qmax max v(q_e) from=368p to=5848p
-meas tran qmin min v(q_e) from=368p to=5848p
-let q_swing_v = qmax - qmin
-echo "q_swing_v = $&q_swing_v"
-
-* kickback and vref over quiet cycles
-meas tran inmax max v(in) from=3598p to=4348p
-meas tran inmin min v(in) from=3598p to=4348p
-meas tran refmax max v(ref) from=3598p to=4348p
-meas tran refmin min v(ref) from=3598p to=4348p
-meas tran refavg avg v(ref) from=3598p to=4348p
-meas tran refs1 find v(ref) when v(clk_dut)=$hv rise=15
-meas tran refs2 find v(ref) when v(clk_o)=$hv rise=15
-meas tran ins1 find v(in) when v(clk_dut)=$hv rise=15
-meas tran ins2 find v(in) when v(clk_o)=$hv rise=15
+* kickback over the last two clock periods of the first +6 mV hold
+meas tran inmax max v(dq_pad) from=5600p to=6100p
+meas tran inmin min v(dq_pad) from=5600p to=6100p
+meas tran refmax max v(vref) from=5600p to=6100p
+meas tran refmin min v(vref) from=5600p to=6100p
 let kick_in_mv = 1e3*(inmax - inmin)
 let kick_ref_mv = 1e3*(refmax - refmin)
-let ref_avg_error_mv = 1e3*(refavg - vref_ideal_cs)
-let ref_sample_error_mv = 1e3*(0.5*(refs1 + refs2) - vref_ideal_cs)
-let kick_offset_mv = 1e3*(0.5*(ins1 + ins2) - vref_ideal_cs - 0.05) - ref_sample_error_mv
 echo "kick_in_mv = $&kick_in_mv"
 echo "kick_ref_mv = $&kick_ref_mv"
-echo "ref_avg_error_mv = $&ref_avg_error_mv"
-echo "ref_sample_error_mv = $&ref_sample_error_mv"
-echo "kick_offset_mv = $&kick_offset_mv"
 
-* pad capacitance of both samplers from a 100 mV step against a quiet stretch
-* Both windows span two clock periods from the same phase, so the kickback of every
-* evaluation and reset inside them cancels.
-meas tran qstep integ i(vsin) from=4795.5p to=5295.5p
-meas tran qquiet integ i(vsin) from=4045.5p to=4545.5p
-let c_in_pair_ff = 1e15*(qquiet - qstep)/0.1
+* pad capacitance of both samplers from the 200 mV step against the quiet cycles before it
+* Both windows span two clock periods from the same phase, so the kickback in them cancels,
+* and the pad's own settling in the quiet window is taken out with its charge.
+meas tran qstep integ i(vsin) from=7950p to=8450p
+meas tran qquiet integ i(vsin) from=7450p to=7950p
+meas tran vfirst find v(dq_pad) at=7450p
+meas tran vbefore find v(dq_pad) at=7950p
+meas tran vafter find v(dq_pad) at=8450p
+let c_in_pair_ff = 1e15*(qstep - qquiet)/((vafter - vbefore) - (vbefore - vfirst))
 echo "c_in_pair_ff = $&c_in_pair_ff"
 
-* clock input charge on one rising edge
-meas tran qclk integ i(vsck) from=3838p to=3958p
+* even clock input charge on one rising edge
+meas tran tclk when v(clk_e)=$hv rise=1 td=9950p
+let tfrom = tclk - 60e-12
+let tto = tclk + 60e-12
+meas tran qclk integ i(vsck) from=$&tfrom to=$&tto
 let c_clk_ff = 1e15*qclk/vdd_cs
 echo "c_clk_ff = $&c_clk_ff"
 .endc

@@ -13,8 +13,8 @@ Nin drain_in in tail vdd pmos_lvt nfin=4 nf=96 adej=384e-15 asej=384e-15 pdej=49
 Nref drain_ref ref tail vdd pmos_lvt nfin=4 nf=96 adej=384e-15 asej=384e-15 pdej=499.2e-7 psej=499.2e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(384)} $ matches Nin
 
 * cross-coupled latch
-Nlpi out_in out_ref drain_in vdd pmos_lvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=83.2e-7 psej=83.2e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(64)} $ 64 fins, referred through the input stage gain
-Nlpr out_ref out_in drain_ref vdd pmos_lvt nfin=4 nf=16 adej=64e-15 asej=64e-15 pdej=83.2e-7 psej=83.2e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(64)} $ matches Nlpi
+Nlpi out_in out_ref drain_in vdd pmos_lvt nfin=4 nf=32 adej=128e-15 asej=128e-15 pdej=166.4e-7 psej=166.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(128)} $ 128 fins, its shift reaches the input at about half and carries the largest share of offset
+Nlpr out_ref out_in drain_ref vdd pmos_lvt nfin=4 nf=32 adej=128e-15 asej=128e-15 pdej=166.4e-7 psej=166.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(128)} $ matches Nlpi
 Nlni out_in out_ref vss vss nmos_lvt nfin=4 nf=8 adej=32e-15 asej=32e-15 pdej=41.6e-7 psej=41.6e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(32)} $ 32 fins, acts last so its share is small
 Nlnr out_ref out_in vss vss nmos_lvt nfin=4 nf=8 adej=32e-15 asej=32e-15 pdej=41.6e-7 psej=41.6e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(32)} $ matches Nlni
 

@@ -14,7 +14,7 @@ module         function
 dq_ctrl_top    top level, reset synchroniser, code override, mission write window
 bringup        reset, supply-good wait, ZQ, read training, mission, with time-outs
 zq_loop        pull-down and pull-up code search, vote, confirmation, ZQ stop
-rd_train       strobe delay and per-bit VREF training on the known pattern
+rd_train       strobe delay, per-bit VREF and read word alignment on the known bursts
 pass_run       longest unbroken passing run of a sweep and its middle code
 rd_gate        ``rd_en`` and ``odt_en`` around each read burst
 rd_fifo        read FIFO from ``rclk`` to ``qclk``, pointers held while ``rd_en`` is low
@@ -88,12 +88,12 @@ waits until no read or write burst is in progress and is then applied to ``pu_co
 Read training
 -------------
 
-``rd_train`` trains one byte strobe delay code (``n = 16·coarse + fine``, 0 to 255) and
-a VREF code for each of the eight DQ bits (0 to 127 over 0.1 to 0.4 VDDQ). It runs
-three sweeps:
+``rd_train`` trains one byte strobe delay code (``n = 16·coarse + fine``, 0 to 255), a
+VREF code for each of the eight DQ bits (0 to 127 over 0.1 to 0.4 VDDQ) and the bit slip
+of the read words. It runs three sweeps:
 
 1. A delay sweep over all 256 codes with every VREF at code 64, which is VDDQ/4. A code
-   passes when all eight bits return their pattern without an error.
+   passes when all eight bits return their burst without an error.
 2. A VREF sweep over all 128 codes at that delay. Each bit keeps its own passing codes.
 3. A second delay sweep at the trained VREF codes, which sets the final delay.
 
@@ -109,13 +109,75 @@ is repeated at each step. When both ends have been tried, or when a later sweep 
 passing code for a bit, ``no_eye`` is set and training stops.
 
 A training read raises ``trn_req`` for one cycle with the codes already applied. The
-analog side returns the burst as two ``trn_valid`` cycles of ``trn_data``, whose bits
-``16·b`` to ``16·b + 15`` hold DQ bit ``b``, bit 0 first in time. The logic compares them
-with the known pattern. Bit ``b``'s pattern is 32 bits of ``prbs7_gen`` from seed
-``0x7F, 0x3A, 0x5C, 0x11, 0x66, 0x2D, 0x4B, 0x70`` for ``b`` = 0 to 7, and the link model
-uses the same definition. The logic waits 4 cycles after a delay code change and
-16 cycles (32 ns) after a VREF code change, because the VREF DAC settles to half a step
-within 30 ns.
+analog side returns three ``trn_valid`` cycles of ``trn_data``, whose bits ``16·b`` to
+``16·b + 15`` hold one read word of DQ bit ``b``, bit 0 first in time. The read path
+delays the 32-bit burst by a slip of 0 to 15 bits in these 48 bits, and the idle bus
+around the burst reads low. The logic compares the burst with the known one of each bit
+at the slip. It waits 4 cycles after a delay code change and 16 cycles (32 ns) after a
+VREF code change, because the VREF DAC settles to half a step within 30 ns.
+
+Training bursts
+~~~~~~~~~~~~~~~
+
+Every training read returns the same burst on each DQ bit, and the link model uses the
+same definition (``TRAINING_PATTERN``). In the hex value, bit 0 (first in time) is the
+least significant bit.
+
+======= =============== ==============================
+DQ bits burst           bits in time order
+======= =============== ==============================
+even    ``BFFF_FFFD``   1, 0, 28 ones, 0, 1
+odd     ``DFFF_FFFD``   1, 0, 27 ones, 0, 1, 1
+======= =============== ==============================
+
+All three sweeps use these bursts, which are built for the VREF sweep. The read pulse has no negative cursor and a
+long positive tail, so the lowest one is a lone one after a run of zeros and the highest
+zero is a lone zero after a run of ones, followed by a one for the pre-cursor. The
+opening one follows the idle bus. The lone zero follows the longest run of ones that a
+32-bit burst can hold. Odd bits place their lone zero one bit earlier, so that a victim's
+neighbours are high during its lone zero, which is their worst case for it, and do not
+switch in the same direction as the victim around that zero.
+
+These bursts replace 32 bits of PRBS7 a bit (seeds ``0x7F`` to ``0x70``). With PRBS7 the
+lowest one came within 1 to 8 mV of the peak-distortion worst one at ss, but the highest
+zero sat 22 to 31 mV below the worst zero, because PRBS7 holds only short runs. The VREF
+sweep then centred about 10 codes below the middle of the 1e-12 contour. The table gives
+the link model's margins at the trained point, with the model files of the transistors
+from the CI run and seed 1. These are model figures.
+
+====== ============================= ============================= ==============
+corner PRBS7 bursts                  run bursts                    best point
+====== ============================= ============================= ==============
+tt     -11.6 mV, closed (VREF 44-50) -2.8 mV, -0.019 UI (53-57)    2.6 mV
+ss     -29.2 mV, closed (VREF 44-51) -24.2 mV, closed (52-59)      -14.1 mV
+ff     -7.6 mV, closed (VREF 45-50)  2.0 mV, 0.011 UI (52-58)      6.1 mV
+====== ============================= ============================= ==============
+
+Two effects remain at ss. The tail after 31 UI, which no 32-bit burst can hold, adds
+about 10 mV to the worst zero, so VREF still trains 1 to 3 codes low. The second delay
+sweep centres the time opening at the trained VREF, while the best point takes the
+widest vertical opening. At ss the two lie about 4 ps apart, which costs about 6 mV.
+
+Word alignment
+~~~~~~~~~~~~~~
+
+The slip is found in the first delay sweep. Until it is found, each read is compared at
+a guessed slip. Every burst opens with a one after the idle bus, so the position of the
+first one in bit 0's first word is the slip. The first read in which all eight bits match
+at the guessed slip fixes it and sets ``slip_found``, and every later read of the
+training is compared at that slip. A burst that matches at one slip matches at no other,
+so the sweeps pass and fail exactly as with a known slip, and the trained codes do not
+depend on it.
+
+When no read ever matches, ``slip_found`` stays low and the first sweep ends with
+``no_eye`` after the outward VREF steps. A closed eye, a slip of 16 bits or more and a
+high bit on the idle bus before the burst all end this way. ``no_eye`` with
+``slip_found`` set means that a later sweep lost the eye.
+
+Each training command searches again. The slip goes to ``rx_gearbox`` for mission reads
+and reads back in ``CODES``. Note that the model's slip does not move with the delay
+code, while in the transistor lane a strobe delay one UI later moves every bit one place
+in the read words.
 
 The strobe's duty-cycle error, from the pads through ``dqs_rx``, the delay line and
 ``dqs_buf`` to ``clk_e`` and ``clk_o``, cannot be removed by training, because one delay
@@ -164,8 +226,8 @@ rd_en               out   1      strobe gate
 odt_en              out   1      termination enable
 oe                  out   1      driver enable for a write burst
 trn_req             out   1      training read request, one cycle
-trn_valid           in    1      a received training word is on ``trn_data``
-trn_data            in    128    16 received bits of each DQ bit
+trn_valid           in    1      a read word of a training burst is on ``trn_data``
+trn_data            in    128    16 received bits of each DQ bit, three words a burst
 wr_cmd, rd_cmd      in    1      mission write and read commands
 tx_valid, tx_nibble out   1, 4   nibbles to the serialiser
 rx_nibble           in    4      nibbles from the retimer on ``rclk``
@@ -184,7 +246,7 @@ address name                 type contents
 ======= =================== ==== =================================================================
 0x00    CONTROL             rw   [0] ZQ command, [1] training command (both write 1, read 0),
                                  [2] mission enable (reset 1), [3] code override enable,
-                                 [7:4] bit slip of the read gearbox
+                                 [7:4] override bit slip of the read gearbox
 0x04    OVERRIDE_ZQ         rw   [6:0] pull-up, [14:8] pull-down code (reset 64)
 0x08    OVERRIDE_DELAY      rw   [7:0] delay code (reset 0)
 0x0C    OVERRIDE_VREF_0     rw   VREF codes of bits 0 to 3 (reset 64)
@@ -192,8 +254,10 @@ address name                 type contents
 0x14    STATUS              ro   [2:0] state, [4] ZQ done, [5] training done, [6] mission,
                                  [8] supply time-out, [9] ZQ time-out, [10] training time-out,
                                  [11] ZQ no crossing, [12] ZQ confirmation miss,
-                                 [13] ZQ pause time-out, [14] no eye, [15] PRBS checker locked
-0x18    CODES               ro   [6:0] ``pu_code``, [14:8] ``pd_code``, [23:16] ``delay_code``
+                                 [13] ZQ pause time-out, [14] no eye, [15] PRBS checker locked,
+                                 [16] read slip found
+0x18    CODES               ro   [6:0] ``pu_code``, [14:8] ``pd_code``, [23:16] ``delay_code``,
+                                 [27:24] read slip
 0x1C    VREF_0              ro   applied VREF codes of bits 0 to 3
 0x20    VREF_1              ro   applied VREF codes of bits 4 to 7
 0x24    PRBS_ERRORS         ro   errors counted by the checker
@@ -201,8 +265,9 @@ address name                 type contents
 0x2C    CYCLES              ro   cycles from reset release to the first mission
 ======= =================== ==== =================================================================
 
-The flags are held until reset. With the override enabled, the analog side gets the
-override values and the readback registers show them.
+The flags are held until reset, except the slip found, which clears when training starts.
+With the override enabled, the analog side and the read gearbox get the override values
+and the readback registers show them.
 
 Running the logic bench
 -----------------------
@@ -215,16 +280,16 @@ as a miss and not counted. Add ``--case NAME`` to run some cases alone. The benc
 cocotb 2.1 and Icarus Verilog 13, and it costs about 3 CPU minutes.
 
 The cocotb bench plays the analog side with the link model's ``Answers``: a comparator
-decision for each ``zq_clk`` and a training burst for each ``trn_req``, 8 cycles after the
-request. Each corner takes its model from ``dqslice/data/model_C.json`` when that file
+decision for each ``zq_clk`` and the three read words of ``training_stream`` for each
+``trn_req``, 8 cycles after the request. ``read_slip`` (0 by default) sets the slip. Each corner takes its model from ``dqslice/data/model_C.json`` when that file
 exists, and otherwise from ``dqslice.model.synthetic(C)``.
 
 ============== ====== ======================================================================
 case           corner checks
 ============== ====== ======================================================================
 reset          none   no output is X or Z from three cycles into reset to 440 cycles after
-normal         all    mission with no flag, ZQ codes within one code of the model's crossing
-                      with the comparator offset, delay and each VREF within
+normal         all    mission with no flag and slip 0 found, ZQ codes within one code of the
+                      model's crossing with the comparator offset, delay and each VREF within
                       2 + 0.05·length codes of the middle of the longest passing run
 missing_rzq    tt     halt with ``zq_timeout`` and ``zq_no_crossing``, codes stay at 64/64
 zq_stop        tt     ZQ stop for 3000 cycles during the pu search: no comparator clock
@@ -232,18 +297,26 @@ zq_stop        tt     ZQ stop for 3000 cycles during the pu search: no comparato
                       after VDDQ settles, then a normal bring-up
 zq_stop_long   tt     ZQ stop that never ends: halt with ``zq_pause_timeout`` alone
 vref_offset    tt     eye raised by 45 mV, so code 64 finds no pass, VREF follows the eye
-no_eye         tt     eye raised by 200 mV: halt with ``no_eye`` alone
+no_eye         tt     eye raised by 200 mV: halt with ``no_eye`` alone and no slip found
 phases         all    training repeated with the eye moved by eighths of a UI, each centred
 zq_noise       ss     a pd code lies on the level, ten ZQ reruns without a flag
 between_bursts tt     ZQ rerun under back-to-back reads, the new pair lands with ``rd_en``,
                       ``odt_en`` and ``oe`` low
 loopback       tt     two mission bursts written and read back through the FIFO, no errors
+slip           all    read slip 3 (tt), 9 (ss) or 14 (ff): a normal bring-up that finds the
+                      slip, then training from one seed at that slip and at slip 0 ends on
+                      exactly the same codes
 ============== ====== ======================================================================
 
-On the synthetic models a normal bring-up takes 12897 cycles (25.8 µs) at every corner,
-about 0.9 µs of it in ZQ calibration. The delay sweeps cost about 17 cycles a code and the
-VREF sweep about 29, with the bench's read latency of 8 cycles. With the eye raised by
-45 mV the outward VREF steps add 4364 cycles (8.7 µs).
+On the synthetic models a normal bring-up takes 13537 cycles (27.1 µs) at every corner and
+at every slip, about 0.9 µs of it in ZQ calibration. The delay sweeps cost about 18 cycles
+a code and the VREF sweep about 30, with the bench's read latency of 8 cycles. With the
+eye raised by 45 mV the outward VREF steps add 4620 cycles (9.2 µs).
+
+``tests/test_logicbench.py`` also runs ``rd_train`` alone in Icarus
+(``logic/tb/tb_rd_train_slip.sv``) on ideal bursts at each of the 16 slips, a burst a
+whole word late, a burst with a wrong bit, and a copy of ``rd_train`` that ignores the
+slip, which must fail.
 
 ``tests/faults/zq_confirm_straddle.patch`` is a deliberate logic fault for the sign-off.
 It confirms the ZQ crossing at code and code+1, which straddle the level, and the bench
@@ -251,7 +324,7 @@ must fail with it applied (``patch -p1``). ``tests/test_logicbench.py`` applies 
 copy of the logic and checks that ``zq_noise`` fails on ``zq_confirm_miss``.
 
 The logic synthesises with ``yosys -p "read_slang FILES --top dq_ctrl_top; synth -top
-dq_ctrl_top"`` to 5228 generic cells, with no latch.
+dq_ctrl_top"`` to 5761 generic cells, with no latch.
 
 Data path
 ---------

@@ -134,6 +134,9 @@ member                                 behaviour
                                        ``ref_v`` plus the comparator's offset plus a noise draw.
 ``zq_present``                         False puts the pd-mode input at VDDQ, as with no RZQ
 ``training_read(vref_codes, delay)``   eight lists of 32 bits, aligned with ``TRAINING_PATTERN``
+``training_stream(vref_codes, delay)`` eight lists of 48 bits, the burst ``read_slip`` bits in, the
+                                       idle bus around it decided against VREF
+``read_slip``                          0 to 15, the word slip of the read path that training must find
 ``eye_offset_ps``, ``vref_offset_mv``  move the eye later in time and up in voltage
 ``corner``, ``ui_ps``                  corner name and 125 ps
 =====================================  ==================================================================
@@ -145,13 +148,14 @@ is above its level. The decision is the comparator's output in both modes. Becau
 pull-up code raises the pu-mode input, the pull-up code must fall when that input is above
 its level.
 
-Bit b's training pattern is the output of ``prbs7_gen`` (x^7 + x^6 + 1) from seed
-TRAINING_SEEDS[b], bit 0 first in time, for 32 bits. The seeds are 0x7F, 0x3A, 0x5C, 0x11,
-0x66, 0x2D, 0x4B and 0x70. For a training read, the model builds each bit's pad waveform by
-superposition with zeros before the pattern, and takes the patterns of bits b - 1 and b + 1
-(modulo 8) as its two aggressors. Each bit of the burst is decided by the strobe edge
-nearest its window's centre, against the bit's VREF plus that sampler's offset plus a
-1 mV rms noise draw.
+Bit b's training burst is ``training_burst(b)``: a lone one, ones up to a lone zero at bit
+30 (even bits) or 29 (odd bits), then ones, bit 0 first in time (``BFFF_FFFD`` and
+``DFFF_FFFD``). The lone one after the idle bus and the lone zero after a long run of ones
+hold the worst cases of the pulse's long positive tail. For a training read, the model
+builds each bit's pad waveform by superposition with zeros before the pattern, and takes
+the patterns of bits b - 1 and b + 1 (modulo 8) as its two aggressors. Each bit of the
+burst is decided by the strobe edge nearest its window's centre, against the bit's VREF
+plus that sampler's offset plus a 1 mV rms noise draw.
 
 Reach
 -----

@@ -131,6 +131,14 @@ def characterise(header, cells, folder, log=print, model_only=False):
                    delay_code=bringup.delay_code)
     for bit, code in enumerate(bringup.vref_codes):
         figures[f"vref_code_{bit}"] = code
+
+    # where the margin goes: the eye itself, the best point, and no receiver mismatch
+    eye = link.pda_eye()
+    best_mv, best_ui, _ = link.margins(*link.best_point())
+    bound_mv, bound_ui = link.receiver_bound()
+    figures.update(pda_eye_mv=eye.height * 1e3, pda_eye_ui=eye.width_ui,
+                   margin_best_mv=best_mv, margin_best_ui=best_ui,
+                   margin_bound_mv=bound_mv, margin_bound_ui=bound_ui)
     for name, seconds in steps.seconds.items():
         log(f"blocks: {seconds:8.0f} s  {name}")
     figures["blocks_cpu_s"] = _cpu() - start

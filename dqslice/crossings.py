@@ -177,6 +177,10 @@ def run_bench(deck, cells, bench, name, folder, wire_scale=1.0):
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(cells)
 
+    # channel and code files that the deck includes; runbench imports this module
+    from . import runbench
+    runbench.write_support(deck, folder, name)
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures, _ = spice.run(deck, folder, name=bench)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -42,8 +42,10 @@ class Timeline:
     nibble_launch: float = 250.0
     turnaround: float = 1000.0
     static_preamble: float = 1000.0
-    toggle_cycles: int = 2
+    toggle_cycles: int = 4
     postamble_cycles: int = 4
+    gate_hold: float = 1000.0
+    static_postamble: float = 1250.0
     settle: float = 500.0
 
     @property
@@ -84,7 +86,17 @@ class Timeline:
 
     @property
     def rd_en_fall(self):
-        return self.toggle_end + STROBE_PERIOD
+        """Gate close: the delayed postamble must reach the retimer first.
+
+        gate_hold covers the longest strobe path delay, 739 ps at code 255 at ss, and one
+        strobe period, so rd_en never cuts the delayed strobe at any trained code.
+        """
+        return self.toggle_end + self.gate_hold
+
+    @property
+    def strobe_idle(self):
+        """End of the DRAM's static postamble, after which both strobe pads rest low."""
+        return self.toggle_end + self.static_postamble
 
     @property
     def toggle_end(self):
@@ -352,7 +364,8 @@ def strobe_levels(t, complement=False):
 
     The true pad rises at toggle_start and at every second UI after, so the read data,
     which starts at read_start, is edge-aligned with it. The strobe goes on toggling for
-    the postamble cycles after the burst and then rests with the true pad low.
+    the postamble cycles after the burst and then rests with the true pad low until the
+    static postamble ends, after rd_en has fallen.
     """
     times, levels = [0.0], [0]
     if complement:
@@ -369,7 +382,7 @@ def strobe_levels(t, complement=False):
         times.append(edge - DRAM_EDGE / 2)
         levels.append(int(complement))
     if complement:
-        times.append(t.rd_en_fall)
+        times.append(t.strobe_idle)
         levels.append(0)
     return times, levels
 

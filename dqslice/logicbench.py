@@ -58,6 +58,9 @@ CASES = [
     Case("zq_noise", "zq_noise", "ss", settings={"repeats": 10}),
     Case("between_bursts", "between_bursts", "tt", settings={"pd_shift_mv": 5.0, "cycles": 1500}),
     Case("loopback", "loopback", "tt", settings={"bursts": 2}),
+    Case("slip_tt", "slip", "tt", settings={"read_slip": 3}),
+    Case("slip_ss", "slip", "ss", settings={"read_slip": 9}),
+    Case("slip_ff", "slip", "ff", settings={"read_slip": 14}),
 ]
 
 # Cases that fail now, each with its reason. They still run and are printed as misses.
@@ -83,6 +86,7 @@ class Bringup:
     cycles: int
     flags: dict
     training_us: float
+    slip: int = 0
 
 
 def _runner():
@@ -200,7 +204,8 @@ def bringup(model_json_path, folder, seed, zq_only=False):
         raise LogicBenchError(f"bring-up on {model_json_path}: {outcome.message}")
     result = outcome.result
     return Bringup(result["pu_code"], result["pd_code"], result["vref_codes"], result["delay_code"],
-                   result["cycles"], result["flags"], result["cycles"] * WORD_CLOCK_NS / 1000)
+                   result["cycles"], result["flags"], result["cycles"] * WORD_CLOCK_NS / 1000,
+                   result.get("slip", 0))
 
 
 def summary(result):
@@ -208,6 +213,8 @@ def summary(result):
         return ""
     parts = [f"{result.get('state')}", f"pu/pd {result.get('pu_code')}/{result.get('pd_code')}",
              f"delay {result.get('delay_code')}", f"VREF {result.get('vref_codes')}"]
+    if result.get("slip_found"):
+        parts.append(f"slip {result['slip']}")
     if result.get("state") == "mission" and "training_us" in result:
         parts.append(f"{result['cycles']} cycles ({result['training_us']:.1f} us)")
     flags = [name for name, value in result.get("flags", {}).items() if value]

@@ -18,7 +18,7 @@ RJ_PS_RMS = 1.5
 DJ_PS = 5.0                 # dual Dirac, peak to peak
 NOISE_MV_RMS = 1.0
 CHANNEL_LOSS_DB = 7.0
-RESCALE_CUTOFF_HZ = (40e9, 60e9)
+RESCALE_CUTOFF_HZ = (16e9, 24e9)    # below the ladder's LC cut-off, see loss_ratio
 TERMINATION_OHM = 40.0
 LINE_OHM = 40.0
 BENCH_PAD_FF = 200.0
@@ -29,7 +29,9 @@ ZQ_CODES = 128
 SEEDS = 16
 BITS = 8
 TRAINING_BITS = 32
-TRAINING_SEEDS = [0x7F, 0x3A, 0x5C, 0x11, 0x66, 0x2D, 0x4B, 0x70]
+TRAINING_LONE_ZERO = (30, 29)       # bit of the lone zero in even and odd DQ bits
+READ_SLIPS = 16
+STREAM_BITS = TRAINING_BITS + 16    # three read words hold a burst at any slip
 SETTLED_TAIL = 0.05         # largest last sample of a pulse, as a share of its peak
 
 
@@ -329,18 +331,19 @@ def _closing(time, opening, instant, here, direction):
 
 # Training pattern
 
-def prbs7(count, seed):
-    """prbs7_gen's output stream from a seed, bit 0 first: b = s[6] ^ s[5], s = {s[5:0], b}."""
-    state = seed & 0x7F or 0x7F
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
+def training_burst(bit):
+    """DQ bit's training burst, bit 0 first in time.
+
+    A lone one opens the burst after the idle bus, which is the worst one because the pulse
+    has no negative cursor. Ones then run up to a lone zero followed by a one, which is the
+    worst zero the burst can hold. Odd bits place their lone zero one bit before even bits,
+    so that a victim's neighbours are high during its lone zero.
+    """
+    zero = TRAINING_LONE_ZERO[bit % 2]
+    return [1, 0] + [1] * (zero - 2) + [0] + [1] * (TRAINING_BITS - zero - 1)
 
 
-TRAINING_PATTERN = [prbs7(TRAINING_BITS, seed) for seed in TRAINING_SEEDS]
+TRAINING_PATTERN = [training_burst(bit) for bit in range(BITS)]
 
 
 def waveform(victim, aggressors, zero_v, bits, aggressor_bits, aggressor_offsets_ui=(0, 0),
@@ -518,10 +521,10 @@ class LinkModel:
         time, top, bottom = self.shape()
         return contour(time, top, bottom, budget)
 
-    def margins(self, vref_codes, delay_code):
+    def margins(self, vref_codes, delay_code, budget=None):
         """Voltage (mV) and time (UI) margin at the trained point, worst bit and edge."""
         levels = self.thresholds(vref_codes)
-        budget = self.budget(vref_codes, delay_code)
+        budget = budget or self.budget(vref_codes, delay_code)
         shape = self.contour(budget)
         detail = []
         for edge, instant in zip(("e", "o"), self.instants(delay_code)):
@@ -533,14 +536,14 @@ class LinkModel:
         margin_ui = min(item["margin_ui"] for item in detail)
         return margin_mv, margin_ui, detail
 
-    def best_point(self):
+    def best_point(self, budget=None):
         """VREF codes and delay code at the centre of the contour on the code grids.
 
         The delay code is the middle of the run of codes with the widest vertical opening
         at both edges, and each bit's VREF code is the one nearest the middle of that
         opening less the bit's offset.
         """
-        budget = self.budget([VREF_CODES // 2] * BITS, DELAY_CODES // 2)
+        budget = budget or self.budget([VREF_CODES // 2] * BITS, DELAY_CODES // 2)
         shape = self.contour(budget)
         opening, middle = [], []
         for code in range(DELAY_CODES):
@@ -561,6 +564,24 @@ class LinkModel:
         targets = middle[delay_code] - common
         vref_codes = [int(np.argmin(np.abs(self.vref_v - target))) for target in targets]
         return vref_codes, delay_code
+
+    def receiver_bound(self):
+        """Margins at the best point with no sampler offset, duty-cycle error or drift.
+
+        Jitter, noise and the code steps stay in, so this is what the pulses leave for a
+        receiver without mismatch. The samplers' offsets also leave the decision levels.
+        """
+        self._need_read()
+        bound = object.__new__(LinkModel)
+        bound.__dict__.update(self.__dict__)
+        bound.offset_e_mv = np.zeros_like(self.offset_e_mv)
+        bound.offset_o_mv = np.zeros_like(self.offset_o_mv)
+        bound.offset_diff_3sigma_mv = 0.0
+        bound.duty_error_ps = 0.0
+        bound.drift_ps = 0.0
+        vref_codes, delay_code = bound.best_point()
+        margin_mv, margin_ui, _ = bound.margins(vref_codes, delay_code)
+        return margin_mv, margin_ui
 
     # other channels
 
@@ -780,7 +801,12 @@ def rescale(pulse, ratio):
 
 
 def loss_ratio(from_db, to_db):
-    """H_to(f) / H_from(f) of the bench trace, from the channel's own ladder."""
+    """H_to(f) / H_from(f) of the bench trace, from the channel's own ladder.
+
+    The ladder's lossless LC cells cut off above about 30 GHz, where both transfers fall
+    by more than 100 dB and their ratio grows without bound, so rescale tapers it out
+    over RESCALE_CUTOFF_HZ.
+    """
     from . import channel
 
     source = channel.design(from_db)
@@ -806,7 +832,8 @@ class Answers:
     """The analog side of the logic: ZQ comparator decisions and training reads.
 
     Every draw comes from one generator seeded by the caller. The ZQ comparator's offset is
-    drawn once, from a normal with a third of the 3-sigma offset.
+    drawn once, from a normal with a third of the 3-sigma offset. read_slip is the read
+    path's latency beyond whole words, in bits (0 to 15).
     """
 
     def __init__(self, model, seed):
@@ -816,6 +843,7 @@ class Answers:
         self.zq_present = True
         self.eye_offset_ps = 0.0
         self.vref_offset_mv = 0.0
+        self.read_slip = 0
         self.rng = np.random.default_rng(seed)
         self.cmp_offset_v = self.rng.normal(0.0, model.cmp_offset_mv_3sigma / 3e3)
         self._waves = None
@@ -879,6 +907,23 @@ class Answers:
             sampled = np.interp(instants, time, volts) + self.vref_offset_mv * 1e-3
             received.append([int(value) for value in sampled > level])
         return received
+
+    def training_stream(self, vref_codes, delay_code):
+        """Each bit's read words for one training burst, STREAM_BITS bits, bit 0 first.
+
+        The burst's decisions start read_slip bits in. The idle bus before and after the
+        burst sits at zero_v and is decided against the bit's VREF without noise.
+        """
+        slip = self.read_slip
+        if isinstance(slip, bool) or not isinstance(slip, (int, np.integer)) or not 0 <= slip < READ_SLIPS:
+            raise ModelError(f"read slip {slip!r} is not 0 to {READ_SLIPS - 1}")
+        burst = self.training_read(vref_codes, delay_code)
+        model = self.model
+        streams = []
+        for bit, bits in enumerate(burst):
+            idle = int(model.zero_v + self.vref_offset_mv * 1e-3 > model.vref_v[vref_codes[bit]])
+            streams.append([idle] * slip + bits + [idle] * (STREAM_BITS - TRAINING_BITS - slip))
+        return streams
 
 
 # Synthetic model

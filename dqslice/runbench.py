@@ -1,11 +1,49 @@
 """Run one plain bench deck at one corner"""
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
 
-from . import crossings, spice
+from . import channel, crossings, spice
+
+# pull-down codes that the ZQ sweep of the blocks bench calibrates at each locked corner
+# A crossing takes the code of the corner it starts from, as the lane would keep it.
+PD_CODES = {"tt": 57, "ss": 100, "ff": 36}
+
+
+def codes_text(corner):
+    base = crossings.CROSSINGS[corner][0] if corner in crossings.CROSSINGS else corner
+    if base not in PD_CODES:
+        raise spice.SpiceError(f"no calibrated pull-down code for {corner}")
+    return f"* calibrated codes at {corner}\n.param pd_code={PD_CODES[base]}\n"
+
+
+# files a deck may include beside header.spice and cells.spice, and their writers
+SUPPORT = {"channel.spice": lambda corner: channel.netlist(), "codes.spice": codes_text}
+INCLUDE = re.compile(r"^\s*\.include\s+[\"']?([\w./-]+?)[\"']?\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def support_files(deck, corner):
+    """Generated files the deck includes, by name.
+
+    An included file that is neither written here nor beside header.spice and cells.spice
+    raises, so a deck never runs against a stale copy left in its folder.
+    """
+    files = {}
+    for name in INCLUDE.findall(deck):
+        if name in ("header.spice", "cells.spice"):
+            continue
+        if name not in SUPPORT:
+            raise spice.SpiceError(f"the deck includes {name}, which no writer makes")
+        files[name] = SUPPORT[name](corner)
+    return files
+
+
+def write_support(deck, folder, corner):
+    for name, text in support_files(deck, corner).items():
+        (Path(folder) / name).write_text(text)
 
 
 def main(argv=None):
@@ -32,9 +70,12 @@ def main(argv=None):
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(spice.cells_text(args.cells.split(",") if args.cells else None))
 
+    deck = args.deck.read_text()
+    write_support(deck, folder, name)
+
     # run and report
     print(f"{args.deck.name} at {name}, run in {folder}", flush=True)
-    figures, _ = spice.run(args.deck.read_text(), folder, name=args.deck.stem)
+    figures, _ = spice.run(deck, folder, name=args.deck.stem)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -343,8 +343,8 @@ DC_VECTORS = ["v(vref)", "v(dq_pad)"] + [f"v(xvref.tap{k})" for k in range(VREF_
 def dc_levels(waves):
     """Every tap, output, tap and pad at each of DC_CODES, and the pad at half swing.
 
-    Each value is read at the end of its window, and a value that still drifts by more
-    than SETTLED_MV over the last DC_DRIFT raises.
+    Each value is the mean over the last half of DC_DRIFT in its window, and a value whose
+    mean moves by more than SETTLED_MV from the half before raises.
     """
     time = np.asarray(waves["time"]) * 1e12
     windows = len(DC_CODES) + 1
@@ -352,14 +352,17 @@ def dc_levels(waves):
         raise measure.MeasureError("the VREF run stopped before its last window")
 
     def settled(name, window):
+        # compare the means of two half spans, because single points carry the solver's ripple
         end = (window + 1) * DC_WINDOW - CODE_EDGE
-        values = np.interp([end - DC_DRIFT, end], time, waves[name])
+        grid = np.linspace(end - DC_DRIFT, end, 201)
+        values = np.interp(grid, time, waves[name])
         if not np.all(np.isfinite(values)):
             raise measure.MeasureError(f"{name} is not finite")
-        if abs(values[1] - values[0]) > SETTLED_MV * 1e-3:
-            raise measure.MeasureError(f"{name} still moves {1e3 * (values[1] - values[0]):+.3f} "
+        early, late = values[:100].mean(), values[101:].mean()
+        if abs(late - early) > SETTLED_MV * 1e-3:
+            raise measure.MeasureError(f"{name} still moves {1e3 * (late - early):+.3f} "
                                        f"mV at the end of window {window}")
-        return float(values[1])
+        return float(late)
 
     points = {code: (settled("v(vref)", k), settled(f"v(xvref.tap{code})", k),
                      settled("v(dq_pad)", k)) for k, code in enumerate(DC_CODES)}

@@ -16,15 +16,16 @@ module apb_regs (
     output logic        train_command,
     output logic        mission_enable,
     output logic        override_enable,
-    output logic [3:0]  slip,
+    output logic [3:0]  override_slip,
     output logic [6:0]  override_pu,
     output logic [6:0]  override_pd,
     output logic [7:0]  override_delay,
     output logic [55:0] override_vref,
-    input  logic [15:0] status,
+    input  logic [16:0] status,
     input  logic [6:0]  pu_code,
     input  logic [6:0]  pd_code,
     input  logic [7:0]  delay_code,
+    input  logic [3:0]  read_slip,
     input  logic [55:0] vref_codes,
     input  logic [31:0] prbs_errors,
     input  logic [31:0] prbs_bits,
@@ -63,13 +64,13 @@ module apb_regs (
     logic known;
     always_comb begin
         case (paddr)
-            CONTROL:         prdata = {24'd0, slip, override_enable, mission_enable, 2'b00};
+            CONTROL:         prdata = {24'd0, override_slip, override_enable, mission_enable, 2'b00};
             OVERRIDE_ZQ:     prdata = {17'd0, override_pd, 1'b0, override_pu};
             OVERRIDE_DELAY:  prdata = {24'd0, override_delay};
             OVERRIDE_VREF_0: prdata = override_vref_0;
             OVERRIDE_VREF_1: prdata = override_vref_1;
-            STATUS:          prdata = {16'd0, status};
-            CODES:           prdata = {8'd0, delay_code, 1'b0, pd_code, 1'b0, pu_code};
+            STATUS:          prdata = {15'd0, status};
+            CODES:           prdata = {4'd0, read_slip, delay_code, 1'b0, pd_code, 1'b0, pu_code};
             VREF_0:          prdata = vref_0;
             VREF_1:          prdata = vref_1;
             PRBS_ERRORS:     prdata = prbs_errors;
@@ -92,7 +93,7 @@ module apb_regs (
             train_command   <= 1'b0;
             mission_enable  <= 1'b1;
             override_enable <= 1'b0;
-            slip            <= 4'd0;
+            override_slip   <= 4'd0;
             override_pu     <= 7'd64;
             override_pd     <= 7'd64;
             override_delay  <= 8'd0;
@@ -105,7 +106,7 @@ module apb_regs (
                     CONTROL: begin
                         mission_enable  <= pwdata[2];
                         override_enable <= pwdata[3];
-                        slip            <= pwdata[7:4];
+                        override_slip   <= pwdata[7:4];
                     end
                     OVERRIDE_ZQ: begin
                         override_pu <= pwdata[6:0];

@@ -69,12 +69,13 @@ module dq_ctrl_top (
     logic        train_command;
     logic        mission_enable;
     logic        override_enable;
-    logic [3:0]  slip;
+    logic [3:0]  override_slip;
+    logic [3:0]  read_slip;
     logic [6:0]  override_pu;
     logic [6:0]  override_pd;
     logic [7:0]  override_delay;
     logic [55:0] override_vref;
-    logic [15:0] status;
+    logic [16:0] status;
     logic [31:0] prbs_errors;
     logic [31:0] prbs_bits;
     logic [31:0] cycles;
@@ -82,10 +83,11 @@ module dq_ctrl_top (
         .clk(wclk), .rst_n(reset_n), .psel(psel), .penable(penable), .pwrite(pwrite),
         .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .zq_command(zq_command), .train_command(train_command), .mission_enable(mission_enable),
-        .override_enable(override_enable), .slip(slip), .override_pu(override_pu),
+        .override_enable(override_enable), .override_slip(override_slip), .override_pu(override_pu),
         .override_pd(override_pd), .override_delay(override_delay), .override_vref(override_vref),
         .status(status), .pu_code(pu_code), .pd_code(pd_code), .delay_code(delay_code),
-        .vref_codes(vref_codes), .prbs_errors(prbs_errors), .prbs_bits(prbs_bits), .cycles(cycles));
+        .read_slip(read_slip), .vref_codes(vref_codes), .prbs_errors(prbs_errors),
+        .prbs_bits(prbs_bits), .cycles(cycles));
 
     // Sequencer
     logic zq_start, zq_abort, zq_done, zq_fail, zq_paused, zq_busy;
@@ -116,18 +118,22 @@ module dq_ctrl_top (
     // Read training
     logic [55:0] trained_vref;
     logic [7:0]  trained_delay;
+    logic [3:0]  trained_slip;
+    logic        slip_found;
     logic        no_eye;
     rd_train training (
         .clk(wclk), .rst_n(reset_n), .start(train_start), .abort(train_abort),
         .trn_req(trn_req), .trn_valid(trn_valid), .trn_data(trn_data),
-        .vref_codes(trained_vref), .delay_code(trained_delay), .busy(train_busy),
-        .done(train_done), .fail(train_fail), .no_eye(no_eye));
+        .vref_codes(trained_vref), .delay_code(trained_delay), .slip(trained_slip),
+        .slip_found(slip_found), .busy(train_busy), .done(train_done), .fail(train_fail),
+        .no_eye(no_eye));
 
-    // Codes to the analog side, or the register values when overridden
+    // Codes to the analog side and the read gearbox, or the register values when overridden
     assign pu_code    = override_enable ? override_pu    : zq_loop_pu;
     assign pd_code    = override_enable ? override_pd    : zq_loop_pd;
     assign delay_code = override_enable ? override_delay : trained_delay;
     assign vref_codes = override_enable ? override_vref  : trained_vref;
+    assign read_slip  = override_enable ? override_slip  : trained_slip;
 
     // Mission commands
     logic mission_on;
@@ -182,13 +188,13 @@ module dq_ctrl_top (
     logic        prbs_locked;
     rd_fifo fifo (.rclk(rclk), .qclk(qclk), .rd_en(rd_en), .wdata(rx_nibble),
                   .rvalid(fifo_valid), .rdata(fifo_nibble));
-    rx_gearbox receive (.wclk(wclk), .qclk(qclk), .rst(reset), .slip(slip),
+    rx_gearbox receive (.wclk(wclk), .qclk(qclk), .rst(reset), .slip(read_slip),
                         .nibble_valid(fifo_valid), .nibble(fifo_nibble), .valid(rx_valid),
                         .word(rx_word));
     prbs7_chk check (.clk(wclk), .rst(reset), .valid(rx_valid), .word(rx_word),
                        .locked(prbs_locked), .err_count(prbs_errors), .bit_count(prbs_bits));
 
-    assign status = {prbs_locked, no_eye, pause_timeout, confirm_miss, no_crossing, train_timeout,
+    assign status = {slip_found, prbs_locked, no_eye, pause_timeout, confirm_miss, no_crossing, train_timeout,
                      zq_timeout, supply_timeout, 1'b0, mission, train_ok, zq_ok, 1'b0, state_code};
 
 endmodule

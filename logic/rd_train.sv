@@ -16,6 +16,8 @@ module rd_train #(
     input  logic [127:0] trn_data,
     output logic [55:0]  vref_codes,
     output logic [7:0]   delay_code,
+    output logic [3:0]   slip,
+    output logic         slip_found,
     output logic         busy,
     output logic         done,
     output logic         fail,
@@ -27,8 +29,9 @@ module rd_train #(
     state_t state;
     sweep_t sweep;
 
-    // Pattern seeds of bits 7 down to 0
-    localparam logic [55:0] SEEDS = {7'h70, 7'h4B, 7'h2D, 7'h66, 7'h11, 7'h5C, 7'h3A, 7'h7F};
+    // Training bursts of even and odd DQ bits, bit 0 first in time
+    localparam logic [31:0] EVEN_BURST = 32'hBFFF_FFFD;
+    localparam logic [31:0] ODD_BURST  = 32'hDFFF_FFFD;
 
     logic [7:0] sweep_code;
     logic [4:0] count;
@@ -42,20 +45,42 @@ module rd_train #(
     logic [6:0] trained_vref [8];
     logic [7:0] trained_delay;
     logic [7:0] mismatch;
-    logic       second_word;
+    logic [1:0] word_count;
+    logic [3:0] slip_try;
+    logic       try_valid;
 
-    // Expected training words, one generator a DQ bit, stepped as each word arrives
-    logic        pattern_restart;
-    logic        pattern_step;
-    assign pattern_restart = (state == REQUEST);
-    assign pattern_step    = (state == PRIME) || (state == COLLECT && trn_valid);
-    logic [15:0] pattern_word [8];
-    logic [7:0]  word_differs;
-    for (genvar b = 0; b < 8; b++) begin : pattern
-        logic unused_valid;
-        prbs7_gen generator (.clk(clk), .rst(pattern_restart || !rst_n), .en(pattern_step),
-                             .seed(SEEDS[7*b +: 7]), .valid(unused_valid), .word(pattern_word[b]));
-        assign word_differs[b] = (trn_data[16*b +: 16] != pattern_word[b]);
+    logic [15:0] last_word [8];
+
+    // Guess the slip from the first one in bit 0's first word, because every burst opens with a one
+    logic [15:0] lead_word;
+    logic [3:0]  slip_guess;
+    logic        guess_valid;
+    assign lead_word = last_word[0];
+    always_comb begin
+        slip_guess  = 4'd0;
+        guess_valid = 1'b0;
+        for (int k = 15; k >= 0; k--) begin
+            if (lead_word[k]) begin
+                slip_guess  = 4'(k);
+                guess_valid = 1'b1;
+            end
+        end
+    end
+
+    // Compare the burst word that ends in this word at the slip in use
+    logic [3:0] slip_use;
+    logic       slip_usable;
+    assign slip_use    = slip_found ? slip : (word_count == 2'd1 ? slip_guess : slip_try);
+    assign slip_usable = slip_found || (word_count == 2'd1 ? guess_valid : try_valid);
+    logic [7:0] word_differs;
+    for (genvar b = 0; b < 8; b++) begin : compare
+        logic [31:0] window;
+        logic [31:0] burst;
+        logic [15:0] expected;
+        assign window   = {trn_data[16*b +: 16], last_word[b]};
+        assign burst    = (b % 2 == 0) ? EVEN_BURST : ODD_BURST;
+        assign expected = (word_count == 2'd1) ? burst[15:0] : burst[31:16];
+        assign word_differs[b] = (window[slip_use +: 16] != expected) || !slip_usable;
     end
 
     // Longest passing run of the byte over delay, and of each bit over VREF
@@ -115,8 +140,13 @@ module rd_train #(
             go_up           <= 1'b1;
             trained_delay   <= 8'd0;
             for (int b = 0; b < 8; b++) trained_vref[b] <= VREF_START;
+            for (int b = 0; b < 8; b++) last_word[b] <= 16'd0;
             mismatch        <= 8'd0;
-            second_word     <= 1'b0;
+            word_count      <= 2'd0;
+            slip_try        <= 4'd0;
+            try_valid       <= 1'b0;
+            slip            <= 4'd0;
+            slip_found      <= 1'b0;
             trn_req         <= 1'b0;
             run_clear       <= 1'b0;
             done            <= 1'b0;
@@ -142,6 +172,7 @@ module rd_train #(
                             up_end      <= 1'b0;
                             down_end    <= 1'b0;
                             go_up       <= 1'b1;
+                            slip_found  <= 1'b0;
                             run_clear   <= 1'b1;
                             settle_long <= 1'b1;
                             count       <= 5'd0;
@@ -155,25 +186,37 @@ module rd_train #(
                     end
 
                     REQUEST: begin
-                        trn_req     <= 1'b1;
-                        mismatch    <= 8'd0;
-                        second_word <= 1'b0;
-                        state       <= PRIME;
+                        trn_req    <= 1'b1;
+                        mismatch   <= 8'd0;
+                        word_count <= 2'd0;
+                        state      <= PRIME;
                     end
 
                     PRIME: state <= COLLECT;
 
-                    // Two words a bit make one 32-bit burst
+                    // Three read words hold the 32-bit burst at any slip
                     COLLECT: begin
                         if (trn_valid) begin
-                            mismatch    <= mismatch | word_differs;
-                            second_word <= 1'b1;
-                            if (second_word) state <= EVALUATE;
+                            for (int b = 0; b < 8; b++) last_word[b] <= trn_data[16*b +: 16];
+                            word_count <= word_count + 2'd1;
+                            if (word_count == 2'd1) begin
+                                slip_try  <= slip_use;
+                                try_valid <= slip_usable;
+                            end
+                            if (word_count != 2'd0) mismatch <= mismatch | word_differs;
+                            if (word_count == 2'd2) state <= EVALUATE;
                         end
                     end
 
-                    // Trackers take this code's result on the way out
-                    EVALUATE: state <= FINISH;
+                    // Trackers take this code's result on the way out, and the first pass
+                    // fixes the slip
+                    EVALUATE: begin
+                        if (!slip_found && mismatch == 8'd0) begin
+                            slip       <= slip_try;
+                            slip_found <= 1'b1;
+                        end
+                        state <= FINISH;
+                    end
 
                     FINISH: begin
                         count <= 5'd0;

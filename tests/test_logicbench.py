@@ -87,6 +87,73 @@ def test_pass_run_driver_rejects_a_garbled_string(tmp_path):
         pass_run(tmp_path, "..#x#..")
 
 
+# Word alignment in read training
+
+def burst_word(bit):
+    return sum(value << k for k, value in enumerate(link.TRAINING_PATTERN[bit]))
+
+
+def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic"):
+    """rd_train in Icarus against ideal reads delayed by slip bits, optionally one bit flipped."""
+    program = tmp_path / "rd_train_slip.vvp"
+    if not program.is_file():
+        subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic / "pass_run.sv"),
+                        str(logic / "rd_train.sv"), str(ROOT / "logic" / "tb" / "tb_rd_train_slip.sv")],
+                       check=True, capture_output=True)
+    command = ["vvp", "-n", str(program), f"+even={burst_word(0):08x}", f"+odd={burst_word(1):08x}",
+               f"+slip={slip}"]
+    if flip is not None:
+        command.append(f"+flip={flip}")
+    result = subprocess.run(command, capture_output=True, text=True)
+    fields = dict(line.split() for line in result.stdout.splitlines()
+                  if line.split()[:1] in (["READS"], ["PASSED"], ["NO_EYE"], ["FOUND"], ["SLIP"], ["DELAY"]))
+    if result.returncode != 0 or "DONE" not in result.stdout or len(fields) != 6:
+        raise RuntimeError(f"rd_train slip driver failed: {result.stdout}{result.stderr}")
+    return {name: int(value) for name, value in fields.items()}
+
+
+def test_training_finds_every_slip(tmp_path):
+    for slip in range(16):
+        found = train_at_slip(tmp_path, slip)
+        print("slip", slip, found)
+        assert found["PASSED"] == 1 and found["FOUND"] == 1 and found["NO_EYE"] == 0
+        assert found["SLIP"] == slip and found["DELAY"] == 127
+
+
+def test_training_with_no_matching_slip_flags_no_eye(tmp_path):
+    late = train_at_slip(tmp_path, 16)
+    broken = train_at_slip(tmp_path, 6, flip=6 + 20)
+    print("a word late", late, "one bit wrong in every burst", broken)
+    for found in (late, broken):
+        assert found["PASSED"] == 0 and found["NO_EYE"] == 1 and found["FOUND"] == 0
+
+
+def test_training_compares_the_burst_alone(tmp_path):
+    after = train_at_slip(tmp_path, 4, flip=4 + 32)
+    before = train_at_slip(tmp_path, 4, flip=2)
+    print("a one after the burst", after, "a one before it", before)
+    assert after["PASSED"] == 1 and after["SLIP"] == 4
+    assert before["PASSED"] == 0 and before["FOUND"] == 0
+
+
+def test_training_that_ignores_the_slip_fails(tmp_path):
+    logic = tmp_path / "logic"
+    shutil.copytree(ROOT / "logic", logic)
+    source = logic / "rd_train.sv"
+    text = source.read_text()
+    assert text.count("window[slip_use +: 16]") == 1
+    source.write_text(text.replace("window[slip_use +: 16]", "window[15:0]"))
+    assert train_at_slip(tmp_path, 0, logic=logic)["PASSED"] == 1
+    found = train_at_slip(tmp_path, 5, logic=logic)
+    print("slip ignored", found)
+    assert found["PASSED"] == 0
+
+
+def test_slip_driver_rejects_a_bad_slip(tmp_path):
+    with pytest.raises(RuntimeError):
+        train_at_slip(tmp_path, 17)
+
+
 # Reference checks of the cocotb cases
 
 def test_runs_known_answer():

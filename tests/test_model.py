@@ -2,8 +2,6 @@
 
 import itertools
 import json
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -13,7 +11,6 @@ import pytest
 from dqslice import lane, model
 
 UI = model.UI_PS
-CASES = Path(__file__).parent / "cases"
 LOGIC = Path(__file__).parent.parent / "logic"
 
 
@@ -263,28 +260,6 @@ def test_margin_drops_off_centre(tt):
 
 
 # Training pattern and answers
-
-def test_training_pattern_known_words():
-    words = [sum(bit << k for k, bit in enumerate(model.TRAINING_PATTERN[0][:16]))]
-    assert words == [0x3040]
-    assert model.TRAINING_PATTERN[7][16:] == [(0x44F1 >> k) & 1 for k in range(16)]
-    assert model.TRAINING_PATTERN[0] == lane.prbs7_bits(32, start_state=0x7F)
-
-
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-def test_training_pattern_matches_prbs7_gen(tmp_path):
-    print("prbs7_gen in Icarus, two words from each training seed")
-    program = tmp_path / "prbs.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(LOGIC / "prbs7_gen.sv"),
-                    str(CASES / "model_prbs7_tb.sv")], check=True)
-    text = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True,
-                          text=True).stdout
-    words = [line.split() for line in text.splitlines() if line.startswith("P ")]
-    assert len(words) == 16 and "DONE" in text
-    for _, bit, index, word in words:
-        bits = model.TRAINING_PATTERN[int(bit)][16 * int(index):16 * int(index) + 16]
-        assert sum(b << k for k, b in enumerate(bits)) == int(word, 16)
-
 
 def quiet_answers(link, seed=1):
     answers = link.answers(seed)
@@ -550,3 +525,92 @@ def test_duck_typed_tables(tt):
 
     link = model.LinkModel.for_zq(Tables(), {"vddq": 0.5})
     assert np.array_equal(link.pu_node_table, np.asarray(zq.pu_node_table))
+
+
+# Training bursts and the read path's slip
+
+def test_training_bursts_known_words():
+    words = [sum(bit << k for k, bit in enumerate(burst)) for burst in model.TRAINING_PATTERN]
+    print([f"{word:08x}" for word in words])
+    assert words == [0xBFFFFFFD, 0xDFFFFFFD] * 4
+
+
+def test_training_bursts_hold_the_worst_runs():
+    for bit, burst in enumerate(model.TRAINING_PATTERN):
+        zero = 30 - bit % 2
+        assert len(burst) == model.TRAINING_BITS
+        assert burst[:2] == [1, 0] and burst[zero:zero + 2] == [0, 1]
+        assert burst[2:zero] == [1] * (zero - 2) and sum(burst) == 30
+
+
+def test_training_bursts_match_rd_train():
+    text = (LOGIC / "rd_train.sv").read_text()
+    constants = {}
+    for name in ("EVEN_BURST", "ODD_BURST"):
+        found = [line for line in text.splitlines() if f"localparam logic [31:0] {name}" in line]
+        assert len(found) == 1, f"{name} is not defined once in rd_train.sv"
+        constants[name] = int(found[0].split("32'h")[1].rstrip(";").replace("_", ""), 16)
+    for bit, burst in enumerate(model.TRAINING_PATTERN):
+        word = sum(value << k for k, value in enumerate(burst))
+        assert word == constants["ODD_BURST" if bit % 2 else "EVEN_BURST"]
+
+
+@pytest.mark.parametrize("slip", [0, 5, 15])
+def test_training_stream_places_the_burst_at_the_slip(tt, slip):
+    vref, delay = tt.best_point()
+    answers = tt.answers(5)
+    answers.read_slip = slip
+    streams = answers.training_stream(vref, delay)
+    for bit, stream in enumerate(streams):
+        assert len(stream) == model.STREAM_BITS == 48
+        assert stream[slip:slip + 32] == model.TRAINING_PATTERN[bit]
+        assert stream[:slip] == [0] * slip and stream[slip + 32:] == [0] * (16 - slip)
+
+
+def test_training_stream_draws_like_a_training_read(tt):
+    vref, delay = tt.best_point()
+    shifted, aligned = tt.answers(8), tt.answers(8)
+    shifted.read_slip = 9
+    for step in range(0, 40, 4):
+        codes = [code + step for code in vref]
+        stream = shifted.training_stream(codes, delay)
+        assert [bits[9:41] for bits in stream] == aligned.training_read(codes, delay)
+
+
+def test_training_stream_idle_bus_follows_the_eye(tt):
+    vref, delay = tt.best_point()
+    answers = tt.answers(5)
+    answers.read_slip = 3
+    answers.vref_offset_mv = 200.0
+    assert answers.training_stream(vref, delay) == [[1] * 48] * 8
+
+
+@pytest.mark.parametrize("slip", [-1, 16, 2.0, True, None, "3"])
+def test_training_stream_rejects_a_bad_slip(tt, slip):
+    answers = tt.answers(1)
+    answers.read_slip = slip
+    with pytest.raises(model.ModelError, match="read slip"):
+        answers.training_stream([64] * 8, 10)
+
+
+# Receiver bound
+
+def test_receiver_bound_drops_only_the_receiver_terms(tt):
+    copy = model.synthetic("tt")
+    copy.offset_e_mv = copy.offset_e_mv + 6.0
+    copy.offset_o_mv = copy.offset_o_mv - 6.0
+    copy.offset_diff_3sigma_mv = 30.0
+    copy.duty_error_ps = -30.0
+    copy.drift_ps = 10.0
+    worse = copy.margins(*copy.best_point())
+    bound = copy.receiver_bound()
+    clean = model.synthetic("tt")
+    clean.offset_e_mv = np.zeros(model.SEEDS)
+    clean.offset_o_mv = np.zeros(model.SEEDS)
+    clean.offset_diff_3sigma_mv = clean.duty_error_ps = clean.drift_ps = 0.0
+    expected = clean.margins(*clean.best_point())[:2]
+    print(f"with the receiver terms {worse[0]:.1f} mV, {worse[1]:.3f} UI; bound "
+          f"{bound[0]:.1f} mV, {bound[1]:.3f} UI")
+    assert bound == pytest.approx(expected)
+    assert bound[0] > worse[0] + 10 and bound[1] > worse[1] + 0.1
+    assert copy.duty_error_ps == -30.0 and copy.offset_diff_3sigma_mv == 30.0

@@ -179,6 +179,14 @@ def test_dc_levels_at_the_window_ends():
     assert pad_half == pytest.approx(0.115)
 
 
+def test_dc_levels_average_out_solver_ripple():
+    waves = dc_waves()
+    ripple = 0.15e-3 * np.where(np.arange(waves["time"].size) % 2, 1.0, -1.0)
+    waves["v(vref)"] = waves["v(vref)"] + ripple
+    taps, points, _ = sampler.dc_levels(waves)
+    assert points[127][0] == pytest.approx(0.20 + 1e-6, abs=5e-6)
+
+
 def test_dc_levels_that_still_move_or_stop_early_raise():
     with pytest.raises(measure.MeasureError):
         sampler.dc_levels(dc_waves(drift_mv=2.0))

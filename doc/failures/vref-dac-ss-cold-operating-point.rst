@@ -24,6 +24,11 @@ decision, but at tt it reads a clock-to-q 3 ps longer than the bench (54.1 again
 A ``.nodeset`` of every decode node at its logic level does not help at ss_cold, although
 the same copy reproduces the bench exactly at tt.
 
-Fix: start every deck that holds the DAC from ramped supplies and ``uic``, with the hold
-capacitor and ``vref`` set by ``.ic`` near the code's tap voltage, and give VREF time to
-settle before the first figure is read.
+Fix: every deck that holds the DAC starts from ramped supplies and ``uic``, with the hold
+capacitor and ``vref`` set by ``.ic`` near the code's tap voltage, and gives VREF time to
+settle before the first figure is read. ``vref_dac_tb`` ramps its supplies over 1 ns and
+starts at code 0 for 5 ns before the full-scale step. ``sampler_tb`` now runs on the lane's
+pad network, ramps its supplies and controls over 200 ps and starts its clocks at 2 ns.
+Both benches run through at ss_cold. ``vref_dac_tb`` gives a span of 0.1000 to 0.4000 VDDQ,
+a largest step of 1.136 mV and 20.5 ns settling, and ``sampler_tb`` decides all 68 judged
+inputs right with a clock-to-q of 61.5 ps.

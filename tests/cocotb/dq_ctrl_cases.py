@@ -13,8 +13,10 @@ from dqslice import model as link
 RESET, SUPPLY, ZQ, TRAIN, MISSION, HALT = range(6)
 STATE_NAMES = ["reset", "supply", "zq", "train", "mission", "halt"]
 READ_LATENCY = 8
+READ_WORDS = link.STREAM_BITS // 16
 COMPARATOR_DELAY_PS = 300
 CONTROL, STATUS, CODES, VREF_0, VREF_1, CYCLES = 0x00, 0x14, 0x18, 0x1C, 0x20, 0x2C
+SLIP_FOUND = 16
 FLAGS = {"supply_timeout": 8, "zq_timeout": 9, "train_timeout": 10, "zq_no_crossing": 11,
          "zq_confirm_miss": 12, "zq_pause_timeout": 13, "no_eye": 14}
 ZQ_TIMEOUT = 2500
@@ -59,10 +61,10 @@ class AnalogSide:
             await RisingEdge(dut.trn_req)
             vref = vref_codes(dut)
             delay = int(dut.delay_code.value)
-            bits = self.answers.training_read(vref, delay)
+            bits = self.answers.training_stream(vref, delay)
             self.reads += 1
             await ClockCycles(dut.wclk, READ_LATENCY)
-            for word in range(2):
+            for word in range(READ_WORDS):
                 value = 0
                 for bit in range(8):
                     for k in range(16):
@@ -142,7 +144,8 @@ async def read_result(dut):
     cycles = await apb_read(dut, CYCLES)
     vref = [(low >> (8 * k)) & 0x7F for k in range(4)] + [(high >> (8 * k)) & 0x7F for k in range(4)]
     return {"state": STATE_NAMES[status & 7], "pu_code": codes & 0x7F, "pd_code": (codes >> 8) & 0x7F,
-            "delay_code": (codes >> 16) & 0xFF, "vref_codes": vref, "cycles": cycles,
+            "delay_code": (codes >> 16) & 0xFF, "slip": (codes >> 24) & 0xF,
+            "slip_found": bool(status >> SLIP_FOUND & 1), "vref_codes": vref, "cycles": cycles,
             "flags": {name: bool(status >> bit & 1) for name, bit in FLAGS.items()}}
 
 
@@ -240,11 +243,18 @@ def margins_text(model, result):
 
 async def case_normal(dut, case, model, answers):
     side = await start(dut, answers)
+    return await checked_bringup(dut, case, model, answers, side)
+
+
+async def checked_bringup(dut, case, model, answers, side):
     await wait_state(dut, (MISSION, HALT))
     result = await read_result(dut)
     dut._log.info("result %s", result)
     if result["state"] != "mission" or raised(result):
         raise AssertionError(f"bring-up ended in {result['state']} with flags {raised(result)}")
+    if not result["slip_found"] or result["slip"] != answers.read_slip:
+        raise AssertionError(f"slip {result['slip']} (found {result['slip_found']}) against the read "
+                             f"path's {answers.read_slip}")
     check_zq(model, answers, result)
     check_training(model, answers, result, case["seed"])
     result["training_us"] = result["cycles"] * 2 / 1000
@@ -348,6 +358,8 @@ async def case_no_eye(dut, case, model, answers):
     result = await read_result(dut)
     if result["state"] != "halt" or raised(result) != ["no_eye"]:
         raise AssertionError(f"closed eye ended in {result['state']} with flags {raised(result)}")
+    if result["slip_found"]:
+        raise AssertionError(f"slip {result['slip']} found with the eye closed")
     return result
 
 
@@ -480,7 +492,40 @@ async def case_loopback(dut, case, model, answers):
     return result
 
 
-CASES = {"normal": case_normal, "zq_only": case_zq_only, "missing_rzq": case_missing_rzq, "zq_stop": case_zq_stop,
+async def retrain(dut, side, answers):
+    side.answers = answers
+    await apb_write(dut, CONTROL, 0b0110)
+    await ClockCycles(dut.wclk, 4)
+    await wait_state(dut, (MISSION, HALT))
+    return await read_result(dut)
+
+
+async def case_slip(dut, case, model, answers):
+    """The read path delays every burst by some bits, and training must find it.
+
+    The bring-up runs at the slip. Then training runs twice more from the same seed, at the
+    slip and at slip 0, and both must end on exactly the same codes.
+    """
+    answers.read_slip = case["read_slip"]
+    side = await start(dut, answers)
+    result = await checked_bringup(dut, case, model, answers, side)
+    codes = {}
+    for slip in (case["read_slip"], 0):
+        again = model.answers(case["seed"] + 500)
+        again.read_slip = slip
+        found = await retrain(dut, side, again)
+        if found["state"] != "mission" or raised(found) or not found["slip_found"] or found["slip"] != slip:
+            raise AssertionError(f"training at slip {slip} ended in {found['state']} with flags "
+                                 f"{raised(found)}, slip {found['slip']} (found {found['slip_found']})")
+        codes[slip] = (found["delay_code"], found["vref_codes"])
+    if codes[case["read_slip"]] != codes[0]:
+        raise AssertionError(f"codes at slip {case['read_slip']} {codes[case['read_slip']]} differ from "
+                             f"those at slip 0 {codes[0]}")
+    result["note"] = f"slip {result['slip']} found, retrained codes equal at slips {case['read_slip']} and 0"
+    return result
+
+
+CASES = {"normal": case_normal, "slip": case_slip, "zq_only": case_zq_only, "missing_rzq": case_missing_rzq, "zq_stop": case_zq_stop,
          "zq_stop_long": case_zq_stop_long, "vref_offset": case_vref_offset, "no_eye": case_no_eye,
          "phases": case_phases, "zq_noise": case_zq_noise, "between_bursts": case_between_bursts,
          "loopback": case_loopback}

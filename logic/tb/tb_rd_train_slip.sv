@@ -1,0 +1,90 @@
+// Read-training slip driver
+`timescale 1ns/1ps
+
+module tb_rd_train_slip;
+
+    localparam int READ_LATENCY = 8;
+    localparam int CYCLE_LIMIT  = 60000;
+
+    logic         clk = 1'b0;
+    logic         rst_n = 1'b0;
+    logic         start = 1'b0;
+    logic         trn_req;
+    logic         trn_valid = 1'b0;
+    logic [127:0] trn_data = '0;
+    logic [55:0]  vref_codes;
+    logic [7:0]   delay_code;
+    logic [3:0]   slip;
+    logic         slip_found, busy, done, fail, no_eye;
+
+    logic [31:0]  even_burst;
+    logic [31:0]  odd_burst;
+    int           read_slip;
+    int           flip;
+    logic [47:0]  stream [8];
+    int           reads = 0;
+    bit           ended = 1'b0;
+    bit           passed = 1'b0;
+
+    always #1.0 clk = ~clk;
+
+    rd_train dut (.clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .trn_req(trn_req),
+                  .trn_valid(trn_valid), .trn_data(trn_data), .vref_codes(vref_codes),
+                  .delay_code(delay_code), .slip(slip), .slip_found(slip_found), .busy(busy),
+                  .done(done), .fail(fail), .no_eye(no_eye));
+
+    // Answer each request with three read words of every bit's stream
+    always @(posedge clk) begin
+        if (trn_req) begin
+            reads++;
+            repeat (READ_LATENCY) @(posedge clk);
+            for (int word = 0; word < 3; word++) begin
+                #0.2;
+                trn_valid = 1'b1;
+                for (int b = 0; b < 8; b++) trn_data[16*b +: 16] = stream[b][16*word +: 16];
+                @(posedge clk);
+            end
+            #0.2;
+            trn_valid = 1'b0;
+        end
+    end
+
+    always @(posedge clk) begin
+        if (done || fail) begin
+            ended  = 1'b1;
+            passed = done;
+        end
+    end
+
+    // Burst placed read_slip bits into the stream with the idle bus low, one bit flipped on request
+    initial begin
+        if (!$value$plusargs("even=%h", even_burst)) $fatal(1, "no even burst");
+        if (!$value$plusargs("odd=%h", odd_burst)) $fatal(1, "no odd burst");
+        if (!$value$plusargs("slip=%d", read_slip)) $fatal(1, "no slip");
+        if (!$value$plusargs("flip=%d", flip)) flip = -1;
+        if (read_slip < 0 || read_slip > 16) $fatal(1, "slip %0d is not 0 to 16", read_slip);
+        for (int b = 0; b < 8; b++) begin
+            stream[b] = {16'd0, (b % 2 == 0) ? even_burst : odd_burst} << read_slip;
+            if (flip >= 0) stream[b][flip] = ~stream[b][flip];
+        end
+
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        for (int cycle = 0; cycle < CYCLE_LIMIT && !ended; cycle++) @(negedge clk);
+        if (!ended) $fatal(1, "training did not end in %0d cycles", CYCLE_LIMIT);
+        @(negedge clk);
+        $display("READS %0d", reads);
+        $display("PASSED %0d", passed);
+        $display("NO_EYE %0d", no_eye);
+        $display("FOUND %0d", slip_found);
+        $display("SLIP %0d", slip);
+        $display("DELAY %0d", delay_code);
+        $display("DONE");
+        $finish;
+    end
+
+endmodule
