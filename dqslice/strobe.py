@@ -51,6 +51,9 @@ COARSE_GUARD_PS = 200.0
 DELAY_LIMIT_PS = 1100.0
 CHANNEL_LAG_PS = channel.LENGTH_MM * channel.DELAY_PS_PER_MM
 
+# strobe path instances and their cells
+BLOCKS = {"rx": "dqs_rx", "coarse": "dly_coarse", "fine": "dly_fine", "buf": "dqs_buf"}
+
 # draws of the mismatch runs that may print alike
 PRINTED_TIES = 2
 
@@ -218,14 +221,19 @@ def enable_source(enables, stop, high):
 
 # Netlist
 
-def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symbolic=False):
+def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symbolic=False,
+               mismatch_blocks=BLOCKS):
     """Bench DRAM, channel copies, terminated pads and the strobe path with its loads.
 
     With symbolic set, the levels are written as the header's vdd and vddq, so that the
-    lines serve a plain deck at any corner.
+    lines serve a plain deck at any corner. Mismatch is switched on in mismatch_blocks only.
     """
     if not 0 <= pd_code < 128:
         raise ValueError(f"pd code {pd_code} is outside 0 to 127")
+    unknown = set(mismatch_blocks) - set(BLOCKS)
+    if unknown:
+        raise ValueError(f"no strobe block named {sorted(unknown)}")
+    drawn = {block: mismatch if block in mismatch_blocks else 0 for block in BLOCKS}
     if symbolic:
         vdd, vddq = "{vdd}", "{vddq}"
         enable_pwl = symbolic_pwl(enable_source(enables, stop, 1.0), "vdd")
@@ -267,10 +275,10 @@ def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symb
               f"Xodt_c odt_en {pd} rdqs_c_pad vdd vss odt"]
 
     lines += ["", "* strobe path",
-              f"Xrx rdqs_t_pad rdqs_c_pad rd_en rx vdd vss dqs_rx mismatch={mismatch}",
-              f"Xcoarse rx cs0 cs1 cs2 cs3 co vdd vss dly_coarse mismatch={mismatch}",
-              f"Xfine co fs0 fs1 fs2 fs3 fi vdd vss dly_fine mismatch={mismatch}",
-              f"Xbuf fi clk_e clk_o vdd vss dqs_buf mismatch={mismatch}"]
+              f"Xrx rdqs_t_pad rdqs_c_pad rd_en rx vdd vss dqs_rx mismatch={drawn['rx']}",
+              f"Xcoarse rx cs0 cs1 cs2 cs3 co vdd vss dly_coarse mismatch={drawn['coarse']}",
+              f"Xfine co fs0 fs1 fs2 fs3 fi vdd vss dly_fine mismatch={drawn['fine']}",
+              f"Xbuf fi clk_e clk_o vdd vss dqs_buf mismatch={drawn['buf']}"]
     for node in ("rx", "co", "fi"):
         lines.append(f"Cwire_{node} {node} vss {{0.15f*cap_scale*wire_scale}}")
 
@@ -446,14 +454,15 @@ def mismatch_values(log):
     return values
 
 
-def check_mismatch(values, expected):
+def check_mismatch(values, expected, blocks=tuple(BLOCKS)):
     """Every transistor of the strobe path draws its own threshold offset.
 
     `show` prints six digits, so two independent draws out of several hundred can print
     alike. A draw shared by a subcircuit would repeat in every instance of it, so a few
     equal pairs pass and more do not.
     """
-    path = [value for name, value in values if re.match(r"n\.x(rx|coarse|fine|buf)\.", name)]
+    pattern = re.compile(r"n\.x(" + "|".join(blocks) + r")\.")
+    path = [value for name, value in values if pattern.match(name)]
     if len(path) != expected:
         raise StrobeError(f"{len(path)} strobe path transistors report delvtrand, expected {expected}")
     if any(value == 0.0 for value in path):
@@ -487,7 +496,10 @@ def probe_plan(codes):
         measured.append((code, start, groups[-1].launches[-1]))
         start += segment
     enables = [(PREAMBLE_START_PS + SHORT_PREAMBLE_PS / 2, 1)]
-    return groups, changes, measured, enables, start - SHORT_PREAMBLE_PS - PERIOD_PS
+
+    # the last code still needs its clk_e edges after a slow corner's delay
+    stop = groups[-1].launches[-1] + CHANNEL_LAG_PS + DELAY_LIMIT_PS
+    return groups, changes, measured, enables, stop
 
 
 def probe(header, cells, folder, pd_code, codes=(0, CODES - 1), max_step=2.0, wire_scale=1.0, log=print):
@@ -523,11 +535,13 @@ def bench_deck(pd_code, codes=(0, 15, 16, CODES - 1), max_step=2.0):
     lines += ["", f".tran {max_step:g}p {stop:.0f}p 0 {max_step:g}p uic", ".control", "run",
               "let half = v(vdd)[length(v(vdd)) - 1]/2", "let dpad = v(rdqs_t_pad) - v(rdqs_c_pad)"]
     for code, start, _ in measured:
-        edge = SETTLED_PERIODS
-        lines += [f"meas tran pad_{code} when dpad=0 rise={edge} td={start:.0f}p",
-                  f"meas tran er_{code} when v(clk_e)=$&half rise={edge} td={start:.0f}p",
-                  f"meas tran ef_{code} when v(clk_e)=$&half fall={edge} td={start:.0f}p",
-                  f"meas tran or_{code} when v(clk_o)=$&half rise={edge} td={start:.0f}p",
+        # count from the middle of the preamble, because both pads idle near 0 V before it and
+        # the pair can cross zero there
+        edge, begin = SETTLED_PERIODS, start + SHORT_PREAMBLE_PS / 2
+        lines += [f"meas tran pad_{code} when dpad=0 rise={edge} td={begin:.0f}p",
+                  f"meas tran er_{code} when v(clk_e)=$&half rise={edge} td={begin:.0f}p",
+                  f"meas tran ef_{code} when v(clk_e)=$&half fall={edge} td={begin:.0f}p",
+                  f"meas tran or_{code} when v(clk_o)=$&half rise={edge} td={begin:.0f}p",
                   f"let delay_{code} = (er_{code} - pad_{code})*1e12",
                   f"let duty_{code} = (ef_{code} - er_{code})*1e12 - {UI_PS:g}",
                   f"let odd_{code} = (or_{code} - er_{code})*1e12 - {UI_PS:g}",
@@ -660,19 +674,24 @@ def sweep_edges(waves, half, slots, groups, estimate):
 
 
 def seed_duty(header, cells, folder, pd_code, code, estimate, seeds=SEEDS, max_step=2.0, wire_scale=1.0,
-              log=print):
-    """Duty error of clk_e at one code, nominal and for each mismatch seed, one run each."""
+              blocks=tuple(BLOCKS), log=print):
+    """Duty error of clk_e at one code, nominal and for each mismatch seed, one run each.
+
+    Every transistor draws its offset in every run, and blocks picks those whose offsets are
+    applied, so that one block's share of a seed's error can be run on its own.
+    """
     values, folder = prepare(header, cells, folder, wire_scale)
     launches = [FIRST_LAUNCH_PS + PERIOD_PS * k for k in range(SEED_PERIODS)]
     groups = [Group(launches)]
     stop = launches[-1] + UI_PS + estimate.pad_lag + estimate.delay_at(code) + PERIOD_PS / 2
     vectors = list(PADS + CLOCKS)
     half = values["vdd"] / 2
-    expected = _path_transistors(cells)
+    expected = _path_transistors(cells, [BLOCKS[block] for block in blocks])
     duty, cpu, draws = {}, 0.0, {}
     for seed in (None,) + tuple(seeds):
         mismatch = 0 if seed is None else 1
-        body = path_lines(values, pd_code, groups, idle_start(estimate), [(0.0, code)], stop, mismatch=mismatch)
+        body = path_lines(values, pd_code, groups, idle_start(estimate), [(0.0, code)], stop, mismatch=mismatch,
+                          mismatch_blocks=blocks)
         name = "nominal" if seed is None else f"seed{seed}"
         log(f"strobe: code {code}, {name}")
 
@@ -684,7 +703,7 @@ def seed_duty(header, cells, folder, pd_code, code, estimate, seeds=SEEDS, max_s
                             folder, name=name)
         cpu += _cpu() - before
         if seed is not None:
-            drawn = check_mismatch(mismatch_values(text), expected)
+            drawn = check_mismatch(mismatch_values(text), expected, blocks)
             fingerprint = tuple(drawn[:8])
             if fingerprint in draws:
                 raise StrobeError(f"seeds {draws[fingerprint]} and {seed} drew the same offsets")
@@ -699,8 +718,8 @@ def seeded_header(header, seed):
     return f".option seed={seed}\n" + re.sub(r"(?im)^\s*\.option\s+seed\s*=.*(\n|$)", "", header)
 
 
-def _path_transistors(cells):
-    """Transistors in dqs_rx, dly_coarse, dly_fine and dqs_buf, nested cells counted per use."""
+def _path_transistors(cells, names=tuple(BLOCKS.values())):
+    """Transistors in the named cells of the strobe path, nested cells counted per use."""
     bodies, stack = {}, []
     for line in cells.splitlines():
         words = line.split("$")[0].split()
@@ -728,7 +747,7 @@ def _path_transistors(cells):
                 total += count([word for word in words if "=" not in word][-1].lower())
         return total
 
-    return sum(count(name) for name in ("dqs_rx", "dly_coarse", "dly_fine", "dqs_buf"))
+    return sum(count(name) for name in names)
 
 
 # Figures

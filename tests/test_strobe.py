@@ -1,6 +1,5 @@
 """Strobe path measurements"""
 
-import shutil
 
 import numpy as np
 import pytest
@@ -266,6 +265,20 @@ def test_path_lines_bench():
         strobe.path_lines({"vdd": 0.7, "vddq": 0.5}, 128, groups, [(900.0, 1)], [(0.0, 0)], 3000.0)
 
 
+def test_path_lines_mismatch_on_one_block():
+    print("netlist: mismatch applied to the receiver only, unknown block refused")
+    groups = [strobe.Group([1400.0], 400.0)]
+    args = ({"vdd": 0.7, "vddq": 0.5}, 57, groups, [(900.0, 1)], [(0.0, 0)], 3000.0)
+    text = "\n".join(strobe.path_lines(*args, mismatch=1, mismatch_blocks=("rx",)))
+    assert "dqs_rx mismatch=1" in text
+    for cell in ("dly_coarse", "dly_fine", "dqs_buf"):
+        assert f"{cell} mismatch=0" in text
+    every = "\n".join(strobe.path_lines(*args, mismatch=1))
+    assert every.count("mismatch=1") == 4
+    with pytest.raises(ValueError, match="nokit"):
+        strobe.path_lines(*args, mismatch=1, mismatch_blocks=("nokit",))
+
+
 def test_header_needs_supplies():
     print("header: vddq must be set")
     with pytest.raises(strobe.StrobeError, match="vddq"):
@@ -315,6 +328,15 @@ def test_mismatch_check_fails():
         strobe.mismatch_values(SHOW.replace("0.0445088", "0.04.45"))
 
 
+def test_mismatch_check_one_block():
+    print("mismatch: a receiver-only run counts the receiver's transistors alone")
+    values = strobe.mismatch_values(SHOW)
+    assert len(strobe.check_mismatch(values, 2, ("rx",))) == 2
+    assert len(strobe.check_mismatch(values, 1, ("coarse",))) == 1
+    with pytest.raises(strobe.StrobeError, match="expected 3"):
+        strobe.check_mismatch(values, 3, ("rx",))
+
+
 def test_seeded_header_has_one_seed():
     print("mismatch: the seed replaces the header's own")
     text = strobe.seeded_header(spice.header_text("tt"), 7)
@@ -327,6 +349,8 @@ def test_path_transistor_count():
     print("mismatch: transistors of the strobe path in the cells")
     cells = spice.cells_text(["dqs_rx", "dly_coarse", "dly_fine", "dqs_buf"])
     assert strobe._path_transistors(cells) == 32 + 468 + 64 + 18
+    assert strobe._path_transistors(cells, ["dqs_rx"]) == 32
+    assert strobe._path_transistors(cells, ["dly_fine", "dqs_buf"]) == 64 + 18
     with pytest.raises(strobe.StrobeError):
         strobe._path_transistors(spice.cells_text(["dqs_rx"]))
 
@@ -339,7 +363,6 @@ def test_cells_need_receiver(tmp_path):
 
 # Runs on the stand-in path
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_probe_known_delay(tmp_path):
     print("probe: stand-in path with a known delay, in ngspice")
     edges, _ = strobe.probe(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, codes=(255, 0))
@@ -352,7 +375,6 @@ def test_probe_known_delay(tmp_path):
         assert edge.pad_rise - edge.launch == pytest.approx(strobe.CHANNEL_LAG_PS, abs=30)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_sweep_known_delay(tmp_path):
     print("sweep: stand-in path over a coarse change, in ngspice")
     estimate = strobe.Estimate(pad_lag=270.0, delay=(100.0, 100.0), fine=(0.0, 0.0), buffer=0.0)
