@@ -37,7 +37,9 @@ Findings on the plan
        into each state through ``.ic`` and the first run's bit slip held for the second.
        Both gave zero errors at tt (schematic, run with the earlier dqs_buf sizing). The
        retimer testbench (``benches/retimer_tb.sp``) gave zero errors from both initial
-       states at tt, ss and ff.
+       states at tt, ss and ff. Read training finds the bit slip on its known bursts
+       (logic bench cases ``slip_tt``, ``slip_ss`` and ``slip_ff``, and the Icarus runs
+       of ``rd_train`` in ``tests/test_logicbench.py``).
    * - R3
      - A VREF string over 0.05 to 0.30 V puts mid-code above the read eye, and the first
        delay sweep finds no pass.
@@ -192,8 +194,10 @@ were repeated. These are faults of the built design and its benches.
        The lane prints where the trained instant falls in the pad eye and how far it
        drifts over the burst.
      - The lane's ``sampling_phase_first_ui``, ``sampling_phase_settled_ui`` and
-       ``sampling_drift_ps``, and the strobe runs' ``drift_ps``. The drift after two
-       toggling preamble cycles is still about 4 ps, see ``signoff/pending``.
+       ``sampling_drift_ps``, and the strobe runs' ``drift_ps``. The bench DRAM sends
+       four toggling preamble cycles, which give the retimer two edges of its own before
+       bit 0 at the longest delay and leave about 2 ps of drift at ss, see
+       ``signoff/pending``.
    * - L4
      - The write check decides at the level and phase found from the bits it checks.
      - serious
@@ -208,7 +212,7 @@ were repeated. These are faults of the built design and its benches.
      - Put the lane's pad network (channel, termination, driver off, both samplers, VREF
        DAC) into the sampler and mismatch runs.
      - ``dqslice/sampler.py``, whose offsets over seeds 1 to 16 and aperture the model
-       uses.
+       uses, and ``benches/sampler_tb.sp``, which runs on the same network.
    * - L6
      - Benches load blocks lighter than their next stage.
      - moderate
@@ -216,7 +220,8 @@ were repeated. These are faults of the built design and its benches.
        corner.
      - The sampler runs carry the retimer's measured load, the strobe runs carry the
        spine and the byte's sampler clock loads, and the pulse runs carry the samplers'
-       measured input load. ``benches/sampler_tb.sp`` still uses its own pad and loads.
+       measured input load. ``benches/sampler_tb.sp`` drives the samplers through the
+       lane's pad network with clocks from dqs_buf and the retimer behind them.
    * - L7
      - The lane costs about 9 CPU s a simulated bit.
      - moderate
@@ -227,6 +232,7 @@ were repeated. These are faults of the built design and its benches.
      - The sampler offset is above its 2.0 mV budget.
      - moderate
      - Re-size the input pair, or carry the real figure into the model's budget.
-     - The real figure (3.0 to 3.5 mV sigma, 16 to 19 mV for the even and odd samplers'
+     - The VREF output is built like the pad and the latch pair is twice as wide. The
+       real figure (2.5 to 2.7 mV sigma, 12.5 to 13.4 mV for the even and odd samplers'
        difference) goes into the model, and the budget row stands in
        ``signoff/pending``.

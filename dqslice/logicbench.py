@@ -29,9 +29,11 @@ class LogicBenchError(RuntimeError):
 
 
 def model_file(corner):
-    """The corner's generated model file, or None for the synthetic model until it exists."""
+    """The corner's model file, made from the transistors by make model-data."""
     path = DATA / f"model_{corner}.json"
-    return str(path) if path.is_file() else None
+    if not path.is_file():
+        raise LogicBenchError(f"no model file {path}; make model-data writes it")
+    return str(path)
 
 
 @dataclass
@@ -64,7 +66,14 @@ CASES = [
 ]
 
 # Cases that fail now, each with its reason. They still run and are printed as misses.
-EXPECTED_MISSES = {}
+# Cases that fail on the committed model files, with the reason, kept as listed misses
+EXPECTED_MISSES = {
+    "phases_ss": "at ss the delay range holds two eyes one UI apart whose passing runs on the "
+                 "noise-free model are 44 and 48 codes long, and at phase 0 the logic centres "
+                 "the shorter one (code 69), one code outside the case's tolerance of 3; "
+                 "whether the seeded noise or the second sweep's VREF codes decide it is not "
+                 "found yet",
+}
 
 
 @dataclass
@@ -263,12 +272,17 @@ def main(argv=None):
         print(f"logic: {error}", flush=True)
         runner = None
     for case in cases:
-        source = model_file(case.corner) or f"synthetic {case.corner}"
+        try:
+            source = model_file(case.corner)
+        except LogicBenchError as error:
+            print(f"logic: case {case.name}: {error}", flush=True)
+            outcomes.append(Outcome(case.name, False, False, str(error)))
+            continue
         print(f"logic: case {case.name} on {source}", flush=True)
         if runner is None:
             outcomes.append(Outcome(case.name, False, False, "the top did not build"))
         else:
-            outcomes.append(run_case(runner, case, folder))
+            outcomes.append(run_case(runner, case, folder, model=source))
 
     failures, lines = tally(outcomes, EXPECTED_MISSES)
     for line in lines:

@@ -8,16 +8,16 @@ from pathlib import Path
 
 from . import channel, crossings, spice
 
-# pull-down codes that the ZQ sweep of the blocks bench calibrates at each locked corner
-# A crossing takes the code of the corner it starts from, as the lane would keep it.
-PD_CODES = {"tt": 57, "ss": 100, "ff": 36}
+# pull-down codes that ZQ calibration finds at each locked corner (blocks bench) and at each
+# crossing (lvstl_drv_dc, doc/crossed_corners.rst), because a part is calibrated where it runs
+PD_CODES = {"tt": 57, "ss": 100, "ff": 36,
+            "ss_cold": 85, "ff_hot_low": 48, "ss_fast_passives": 73, "ff_slow_passives": 51}
 
 
 def codes_text(corner):
-    base = crossings.CROSSINGS[corner][0] if corner in crossings.CROSSINGS else corner
-    if base not in PD_CODES:
+    if corner not in PD_CODES:
         raise spice.SpiceError(f"no calibrated pull-down code for {corner}")
-    return f"* calibrated codes at {corner}\n.param pd_code={PD_CODES[base]}\n"
+    return f"* calibrated codes at {corner}\n.param pd_code={PD_CODES[corner]}\n"
 
 
 # files a deck may include beside header.spice and cells.spice, and their writers

@@ -1,5 +1,6 @@
 """Logic bench: reset test, pass runs, verdicts, bring-up and the planted fault"""
 
+import json
 import shutil
 import subprocess
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from dqslice import logicbench
+from dqslice import lane, logicbench, spice
 from dqslice import model as link
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,13 +26,19 @@ def test_reset_test_passes(tmp_path):
     assert outcome.passed and outcome.ran
 
 
-def test_reset_test_catches_an_unreset_output(tmp_path):
+def patched_logic(tmp_path, name, old, new):
+    """A copy of logic/ with one line of one file replaced."""
     logic = tmp_path / "logic"
     shutil.copytree(ROOT / "logic", logic)
-    gate = logic / "rd_gate.sv"
-    text = gate.read_text()
-    assert text.count("            odt_en <= 1'b0;\n") == 1
-    gate.write_text(text.replace("            odt_en <= 1'b0;\n", ""))
+    source = logic / name
+    text = source.read_text()
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, new))
+    return logic
+
+
+def test_reset_test_catches_an_unreset_output(tmp_path):
+    logic = patched_logic(tmp_path, "rd_gate.sv", "            odt_en <= 1'b0;\n", "")
     outcome = logicbench.reset_test(tmp_path / "run", logic=logic)
     print("reset test without the odt_en reset", outcome)
     assert outcome.ran and not outcome.passed
@@ -137,12 +144,7 @@ def test_training_compares_the_burst_alone(tmp_path):
 
 
 def test_training_that_ignores_the_slip_fails(tmp_path):
-    logic = tmp_path / "logic"
-    shutil.copytree(ROOT / "logic", logic)
-    source = logic / "rd_train.sv"
-    text = source.read_text()
-    assert text.count("window[slip_use +: 16]") == 1
-    source.write_text(text.replace("window[slip_use +: 16]", "window[15:0]"))
+    logic = patched_logic(tmp_path, "rd_train.sv", "window[slip_use +: 16]", "window[15:0]")
     assert train_at_slip(tmp_path, 0, logic=logic)["PASSED"] == 1
     found = train_at_slip(tmp_path, 5, logic=logic)
     print("slip ignored", found)
@@ -271,3 +273,20 @@ def test_fault_makes_the_logic_bench_fail(tmp_path):
 def test_same_copy_without_the_fault_passes(tmp_path):
     failures, _ = run_copy(tmp_path, patch=False)
     assert failures == 0
+
+
+def test_model_file_of_each_corner_is_committed():
+    for corner in ("tt", "ss", "ff"):
+        path = logicbench.model_file(corner)
+        data = json.loads(Path(path).read_text())
+        print(corner, path, data["generated_by"])
+        assert data["generated_by"] == f"python3 -m dqslice.blocks --corner {corner} --model-only"
+        header = lane.header_params(spice.header_text(corner))
+        for key in ("temp", "vdd", "vddq", "res_scale", "cap_scale"):
+            assert data["corner_params"][key] == pytest.approx(header[key])
+
+
+def test_missing_model_file_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(logicbench, "DATA", tmp_path)
+    with pytest.raises(logicbench.LogicBenchError, match="make model-data"):
+        logicbench.model_file("tt")

@@ -57,7 +57,8 @@ def test_runbench_refuses_an_include_it_cannot_write(tmp_path):
         runbench.write_support("bench\n.include header.spice\n.include parents.spice\n.end\n", tmp_path, "tt")
 
 
-@pytest.mark.parametrize("corner, code", [("tt", 57), ("ss", 100), ("ff", 36), ("ss_cold", 100)])
+@pytest.mark.parametrize("corner, code", [("tt", 57), ("ss", 100), ("ff", 36), ("ss_cold", 85),
+                                         ("ss_fast_passives", 73)])
 def test_runbench_writes_the_corner_pull_down_code(tmp_path, corner, code):
     from dqslice import runbench
 

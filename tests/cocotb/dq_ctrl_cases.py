@@ -26,9 +26,9 @@ WAIT_LIMIT = 80000
 
 
 def load_model(case):
-    if case.get("model"):
-        return link.LinkModel.from_json(case["model"])
-    return link.synthetic(case["corner"])
+    if not case.get("model"):
+        raise ValueError(f"case {case.get('kind')} at {case.get('corner')} names no model file")
+    return link.LinkModel.from_json(case["model"])
 
 
 class AnalogSide:

@@ -1,0 +1,101 @@
+Read margin, reach and the eye at the slow corner
+================================================
+
+The read margin is the link model's distance from the trained point to the 1e-12 contour
+of the peak-distortion eye, at the worst of the eight bits and both edges. Four rows of
+the specification depend on the read path's eye and on the receiver's mismatch: the eye
+at the slow-corner pad (70 mV), the trained margin at ss (20 mV and 0.15 UI) and the reach
+(9 dB). None of them is met yet, and each stands in ``signoff/pending``. This page
+separates what the channel leaves from what the receiver costs, and keeps the attempts
+made on these rows with their figures.
+
+Every figure below is a model figure unless it is marked as the lane's. The analysis was
+run on the models that the blocks bench built from the transistor runs of the CI
+rehearsal at commit 04e80bf (pulses, strobe, sampler and ZQ tables at tt, ss and ff), with
+the reach rescaling of ``doc/failures/model-reach-rescale.rst``.
+
+What the channel leaves
+-----------------------
+
+The peak-distortion eye of the read pulse, with both neighbours' far-end crosstalk and
+the trace's tail to 20 ns, is 54.4 mV at tt, 51.7 mV at ss and 57.6 mV at ff, about
+0.58 UI wide. Without the crosstalk it would be 58.8 mV at ss. The plan assumed about
+75 mV.
+
+The bound below takes the samplers' offsets, the strobe duty-cycle error and the drift as
+zero, and keeps the specification's jitter and noise, the VREF and delay steps and the
+1e-12 contour. It is what a receiver without mismatch could reach on these pulses.
+
+=====================================================  ===============  ===============  ===============
+figure                                                 tt               ss               ff
+=====================================================  ===============  ===============  ===============
+margin at the best point, as built                     2.6 mV, 0.00 UI  -14.1 mV, closed 6.1 mV, 0.03 UI
+margin at the best point, plan's receiver budget       13.7 mV, 0.11 UI 11.9 mV, 0.09 UI
+margin at the best point, no receiver mismatch         18.7 mV, 0.14 UI 16.6 mV, 0.12 UI 20.4 mV, 0.14 UI
+reach, as built                                        7.3 dB           5.2 dB           7.7 dB
+reach, plan's receiver budget                          8.6 dB           8.5 dB
+reach, no receiver mismatch                            9.2 dB           9.1 dB           9.3 dB
+=====================================================  ===============  ===============  ===============
+
+The plan's receiver budget is an offset difference of 8.5 mV (3 sigma), a duty-cycle
+error of 1.5 ps and no drift. At ss the margin row asks for 20 mV and 0.15 UI, which is
+more than the bound, so the row cannot be met by any receiver on this channel without
+equalisation. Reach needs a positive margin only, and the bound reaches 9 dB at every
+corner, but only with the offset difference, the duty-cycle error and the drift all near
+zero.
+
+The eye at the pad does not depend on the receiver. Its only levers in the IP are the
+termination, which must stay at 40 ohm, and the capacitance that the IP adds to the pad.
+On the lane's own 128-bit pattern the model gives 69.1 mV at ss as built (the lane
+measured 66.7 mV), 70.8 mV with the plan's 60 fF instead of about 270 fF, and 71.1 mV
+with no IP capacitance at all. Scaled by the model's 3.6 % excess over the lane, an IP with
+no capacitance would give about 68.6 mV, below the 70 mV row. Bringing the pad to the
+plan's capacitance adds about 1.9 mV to the peak-distortion eye and 0.1 to 0.2 dB of
+reach.
+
+Attempts
+--------
+
+The eye row was met at 76.3 mV until the channel was corrected to couple both neighbours
+along the whole trace, with more inductive than capacitive coupling so that far-end
+crosstalk reaches the pads. The CI rehearsal at 04e80bf then measured 66.7 mV at ss on the
+lane (schematic). No design change has been aimed at the eye since, because the analysis
+above leaves no lever in the IP that closes the gap.
+
+Each attempt on the margin and reach rows is a design change aimed at them, with the
+figures that it gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - attempt
+     - change
+     - figures at ss
+     - run
+   * - 1
+     - Read training reads a fixed burst for each bit (a lone one after the idle bus, a
+       run of ones, a lone zero) instead of 32 bits of PRBS7, so that the VREF sweep meets
+       the worst one and the worst zero of the pulse's long positive tail. With PRBS7 the
+       trained VREF sat about 10 codes below the contour's centre.
+     - Trained margin -24.2 mV, contour closed (was -29.2 mV). At tt -2.8 mV and at ff
+       +2.0 mV (was -11.6 and -7.6 mV).
+     - Model, logic bring-up (seed 1) on the transistor models of the 04e80bf rehearsal.
+   * - 2
+     - The receiver side of the margin: the VREF output is built like the pad so that the
+       samplers' kickback moves both inputs alike, the samplers' PMOS latch pair is twice
+       as wide, the strobe receiver's mirror keeps its input pair saturated at ss, and the
+       bench DRAM sends four toggling preamble cycles so that the strobe path settles
+       before bit 0. Offset difference 12.5 mV (was 16.5 mV), duty-cycle error +14.8 ps
+       (was -35.6 ps), drift 2.0 ps (was 6.2 ps).
+     - Trained margin -1.0 mV, -0.01 UI, reach 7.7 dB. At tt 4.5 mV, 0.02 UI, 8.0 dB and
+       at ff 6.2 mV, 0.04 UI, 8.2 dB. The bound without receiver mismatch is 17.3 mV and
+       0.15 UI at ss.
+     - Model, logic bring-up (seed 1) on the committed model files (``make model-data``
+       at commit 0ea93f8).
+
+The next attempt on these rows is the duty-cycle corrector that the failure note on the
+strobe duty-cycle spread describes: a trim between the fine line and dqs_buf, set by read
+training from the even and odd bits' eye centres. It would remove most of the 14.8 ps
+duty-cycle error at ss, down to about half its 0.8 ps step. The margin row stays out of
+reach even then, because the bound itself is below it.
