@@ -243,8 +243,41 @@ the duty-cycle budget is missed at tt too. The zq_cmp_tb offset at tt is 0.33 mV
 The CPU time of the whole set is 870 to 910 s a crossing (808 s at ss_cold, where two runs
 stopped early), about half of it in ``dqs_path_tb``.
 
-Misses
-------
+Rerun after the receiver changes
+--------------------------------
+
+The sampler, the VREF DAC and the strobe receiver changed after the runs above (see the
+failure notes on the samplers' even and odd split, on VREF settling and on the strobe
+receiver's headroom), and ``sampler_tb`` and ``dqs_path_tb`` were rebuilt on the lane's
+networks. Their benches were run again at every crossing with
+``python3 -m dqslice.crossings --bench sampler_tb,vref_dac_tb --revision 620f22c`` and
+``--bench sampler_tb,dqs_path_tb --revision 0ea93f8``. ``sampler_tb`` now holds the
+termination at the pull-down code that ZQ calibration finds at the crossing (85, 48, 73
+and 51, from the ``lvstl_drv_dc`` runs above), because a part is calibrated where it
+runs. With the codes of the locked corners instead (the first of the two runs), it
+judged too few decisions near the threshold at ff_hot_low and ss_fast_passives and
+printed no verdict, which counts as a miss. Every figure is from the schematic.
+
+================  ============================================  ============================================  ==========================================
+crossing          sampler_tb (0ea93f8)                          vref_dac_tb (620f22c)                         dqs_path_tb (0ea93f8)
+================  ============================================  ============================================  ==========================================
+ss_cold           0 wrong, clock-to-q 64.1 ps, 202 s            span 0.1000 to 0.4000 VDDQ, step 1.136 mV,    range 3.01 UI, worst join 0.15 ps,
+                                                                settling 20.5 ns, 230 s                       duty -11.75 ps, miss, 134 s
+ff_hot_low        0 wrong, 45.4 ps, 167 s                       0.1000 to 0.4000, 1.123 mV, 12.0 ns, 223 s    2.25 UI, 0.71 ps, -10.67 ps, miss, 145 s
+ss_fast_passives  0 wrong, 66.0 ps, 178 s                       0.1000 to 0.4000, 1.123 mV, 14.2 ns, 218 s    3.24 UI, 1.22 ps, -10.38 ps, miss, 123 s
+ff_slow_passives  0 wrong, 38.2 ps, 191 s                       0.1000 to 0.4000, 1.248 mV, 17.6 ns, 232 s    1.87 UI, 0.18 ps, -10.69 ps, miss, 122 s
+================  ============================================  ============================================  ==========================================
+
+Every sampler decision is right and every VREF figure holds at every crossing, so the
+two misses of the VREF DAC below are mended. ``dqs_path_tb`` now counts its edges from
+the first toggle and measures the fourth strobe period after a static preamble, so its
+duty-cycle figure holds 3 to 9 ps of settling and is read at code 255. The same bench
+reads -10.21 ps at ss, and the crossings stay within 1.5 ps of it. The settled error at
+ss is within 2.3 ps. This is the locked corner's miss of the duty-cycle budget, not a
+miss of the crossings, and it stands in ``signoff/pending``.
+
+Misses of the first runs
+------------------------
 
 VREF DAC operating point at ss_cold
     Both benches that hold the DAC stop at their first operating point. The DAC's code
@@ -319,7 +352,9 @@ code range must cover.
 What was not run
 ----------------
 
-The lane, the blocks bench, ``lvstl_drv_tb``, ``sampler_mismatch_tb`` and any mismatch
-seeds other than seed 1 were not run at the crossings. The strobe runs use the committed
-``dqs_path_tb``, which drives the strobe pads with trapezoids through 40 ohm and no
-channel, and reads the delay at six codes only.
+The lane, the blocks bench, ``lvstl_drv_tb`` and any mismatch seeds other than seed 1
+were not run at the crossings. The first strobe runs used the ``dqs_path_tb`` of 78c15de,
+which drove the strobe pads with trapezoids through 40 ohm and no channel. The rerun's
+``dqs_path_tb`` drives them from the bench DRAM through the channel copies with both pads
+terminated. Both read the delay at a few codes only, so the step over all 256 codes was
+not taken at the crossings.

@@ -68,11 +68,10 @@ CASES = [
 # Cases that fail now, each with its reason. They still run and are printed as misses.
 # Cases that fail on the committed model files, with the reason, kept as listed misses
 EXPECTED_MISSES = {
-    "phases_ss": "at ss the delay range holds two eyes one UI apart whose passing runs on the "
-                 "noise-free model are 44 and 48 codes long, and at phase 0 the logic centres "
-                 "the shorter one (code 69), one code outside the case's tolerance of 3; "
-                 "whether the seeded noise or the second sweep's VREF codes decide it is not "
-                 "found yet",
+    "phases_ss": "at ss the delay range holds two eyes one UI apart whose passing runs, in the "
+                 "check's own seeded reads, are 44 and 48 codes long, and when training is "
+                 "repeated at phase 0 the logic centres the shorter one (code 69, the first "
+                 "bring-up took 147), one code outside the case's tolerance of 3",
 }
 
 
