@@ -66,7 +66,6 @@ CASES = [
 ]
 
 # Cases that fail now, each with its reason. They still run and are printed as misses.
-# Cases that fail on the committed model files, with the reason, kept as listed misses
 EXPECTED_MISSES = {
     "phases_ss": "at ss the delay range holds two eyes one UI apart whose passing runs, in the "
                  "check's own seeded reads, are 44 and 48 codes long, and when training is "

@@ -521,10 +521,10 @@ class LinkModel:
         time, top, bottom = self.shape()
         return contour(time, top, bottom, budget)
 
-    def margins(self, vref_codes, delay_code, budget=None):
+    def margins(self, vref_codes, delay_code):
         """Voltage (mV) and time (UI) margin at the trained point, worst bit and edge."""
         levels = self.thresholds(vref_codes)
-        budget = budget or self.budget(vref_codes, delay_code)
+        budget = self.budget(vref_codes, delay_code)
         shape = self.contour(budget)
         detail = []
         for edge, instant in zip(("e", "o"), self.instants(delay_code)):
@@ -536,14 +536,14 @@ class LinkModel:
         margin_ui = min(item["margin_ui"] for item in detail)
         return margin_mv, margin_ui, detail
 
-    def best_point(self, budget=None):
+    def best_point(self):
         """VREF codes and delay code at the centre of the contour on the code grids.
 
         The delay code is the middle of the run of codes with the widest vertical opening
         at both edges, and each bit's VREF code is the one nearest the middle of that
         opening less the bit's offset.
         """
-        budget = budget or self.budget([VREF_CODES // 2] * BITS, DELAY_CODES // 2)
+        budget = self.budget([VREF_CODES // 2] * BITS, DELAY_CODES // 2)
         shape = self.contour(budget)
         opening, middle = [], []
         for code in range(DELAY_CODES):
@@ -565,6 +565,12 @@ class LinkModel:
         vref_codes = [int(np.argmin(np.abs(self.vref_v - target))) for target in targets]
         return vref_codes, delay_code
 
+    def _copy(self):
+        """A shallow copy whose fields can be replaced without touching this model."""
+        copy = object.__new__(LinkModel)
+        copy.__dict__.update(self.__dict__)
+        return copy
+
     def receiver_bound(self):
         """Margins at the best point with no sampler offset, duty-cycle error or drift.
 
@@ -572,8 +578,7 @@ class LinkModel:
         receiver without mismatch. The samplers' offsets also leave the decision levels.
         """
         self._need_read()
-        bound = object.__new__(LinkModel)
-        bound.__dict__.update(self.__dict__)
+        bound = self._copy()
         bound.offset_e_mv = np.zeros_like(self.offset_e_mv)
         bound.offset_o_mv = np.zeros_like(self.offset_o_mv)
         bound.offset_diff_3sigma_mv = 0.0
@@ -588,8 +593,7 @@ class LinkModel:
     def rescaled(self, ratio):
         """A copy whose read pulses are multiplied in frequency by ratio(f in Hz)."""
         self._need_read()
-        copy = object.__new__(LinkModel)
-        copy.__dict__.update(self.__dict__)
+        copy = self._copy()
         copy.victim = rescale(self.victim, ratio)
         copy.aggressors = [rescale(pulse, ratio) for pulse in self.aggressors]
         copy.window_ps = bit_window_start(copy.victim)

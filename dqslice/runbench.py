@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -57,29 +56,16 @@ def main(argv=None):
     parser.add_argument("--cells", help="comma-separated blocks to include (default: all of circuits/)")
     args = parser.parse_args(argv)
 
-    # pick the corner or crossing header
+    # lay out the run folder and run, as the crossings do
     name = args.crossing or args.corner or "tt"
-    if args.crossing:
-        header = crossings.header_text(args.crossing, args.wire_scale)
-    else:
-        header = spice.header_text(name, args.wire_scale)
-
-    # lay out the run folder
     folder = args.folder or spice.ROOT / "build" / "bench" / args.deck.stem / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(spice.cells_text(args.cells.split(",") if args.cells else None))
-
-    deck = args.deck.read_text()
-    write_support(deck, folder, name)
-
-    # run and report
+    cells = spice.cells_text(args.cells.split(",") if args.cells else None)
     print(f"{args.deck.name} at {name}, run in {folder}", flush=True)
-    figures, _ = spice.run(deck, folder, name=args.deck.stem)
+    figures, cpu = crossings.run_bench(args.deck.read_text(), cells, args.deck.stem, name, folder,
+                                       args.wire_scale)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.1f} s")
+    print(f"ngspice CPU time {cpu:.1f} s")
     return 0
 
 
