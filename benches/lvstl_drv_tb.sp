@@ -37,27 +37,27 @@ Vdata data 0 pwl(0 0 1250p 0 1283p {vdd} 1375p {vdd} 1408p 0 2000p 0 2033p {vdd}
 Rdata data dout 50
 Cdout dout 0 {0.15f*cap_scale*wire_scale}
 
-* oe high through the burst, low from 8.6 ns for the leakage check
+* oe high through the burst, low from 8.6 ns for the leakage check, then odt_en for the termination
 Voe oe 0 pwl(0 0 100p {vdd} 8600p {vdd} 8633p 0)
+Vodt odt_en 0 pwl(0 0 10200p 0 10233p {vdd})
 
-* driver under test and the termination, each with its pad current sensed
-Xdrv dout oe pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 drvpad vdd vddq 0 lvstl_drv
+* driver under test with its pad current sensed
+Xdrv dout oe odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 drvpad vdd vddq 0 lvstl_drv
 Vsense drvpad pad 0
-Xodt 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 odtpad vdd 0 odt
-Vsenseodt odtpad pad 0
 
 * rest of the pad: sampler gates (estimate 2 fF each), 25 um of wire and the 200 fF pad
 Csamp pad 0 {4f*cap_scale}
 Cwire pad 0 {5f*cap_scale*wire_scale}
 Cpad pad 0 200f
 
-* far-end termination, moved to 0.25 V and vddq after oe falls
+* far-end termination, moved to 0.25 V and vddq after oe falls, so the driver's own
+* termination later settles the pad near 0.25 V
 Rterm pad term 40
 Vterm term 0 pwl(0 0 9200p 0 9220p 0.25 9600p 0.25 9620p {vddq})
 
 .option method=gear
 .control
-tran 1p 10n 0 1p uic
+tran 1p 10.8n 0 1p uic
 let ui = 125p
 let t0 = 500p
 let vdd_half = v(vdd)[length(v(vdd)) - 1]/2
@@ -120,12 +120,14 @@ meas tran leak0 avg i(vsense) from=9.0n to=9.2n
 meas tran leak1 avg i(vsense) from=9.4n to=9.6n
 meas tran leak2 avg i(vsense) from=9.8n to=10n
 
-* pad capacitance from the charge taken by each block on the 0.25 V step
+* pad capacitance from the charge taken on the 0.25 V step
 meas tran qdrv integ i(vsense) from=9.19n to=9.5n
-meas tran qodt integ i(vsenseodt) from=9.19n to=9.5n
-meas tran leakodt avg i(vsenseodt) from=9.4n to=9.6n
 let drv_pad_cap_ff = -(qdrv - leak1*0.31n)/0.25*1e15
-let odt_pad_cap_ff = -(qodt - leakodt*0.31n)/0.25*1e15
+
+* DQ termination through the pull-down legs, oe low and odt_en high
+meas tran vterm avg v(pad) from=10.6n to=10.8n
+meas tran iterm avg i(vsense) from=10.6n to=10.8n
+let dq_termination_ohm = vterm/max(-iterm, 1e-12)
 
 * report
 let vhigh_mv = vhigh*1e3
@@ -161,6 +163,8 @@ echo "leak_pad0_ua = $&leak_pad0_ua"
 echo "leak_pad025_ua = $&leak_pad025_ua"
 echo "leak_padvddq_ua = $&leak_padvddq_ua"
 echo "drv_pad_cap_ff = $&drv_pad_cap_ff"
-echo "odt_pad_cap_ff = $&odt_pad_cap_ff"
+let vterm_mv = vterm*1e3
+echo "dq_termination_ohm = $&dq_termination_ohm"
+echo "dq_termination_pad_mv = $&vterm_mv"
 .endc
 .end

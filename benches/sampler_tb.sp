@@ -56,7 +56,7 @@ Vdram dram_src 0 pwl(
 + )
 Rdram dram_src dram_pad 40
 
-* driver off, termination on at the corner's pull-down code
+* driver off, its termination on at the corner's pull-down code
 .param pd0={floor(pd_code/1)-2*floor(pd_code/2)}
 .param pd1={floor(pd_code/2)-2*floor(pd_code/4)}
 .param pd2={floor(pd_code/4)-2*floor(pd_code/8)}
@@ -84,8 +84,7 @@ Voe oe_src 0 0
 Roe oe_src oe 50
 Vodt odt_src 0 pwl(0 0 {ramp} {vdd})
 Rodt odt_src odt_en 50
-Xdrv dout oe pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 dq_pad vdd vddq 0 lvstl_drv
-Xodt odt_en pd0 pd1 pd2 pd3 pd4 pd5 pd6 dq_pad vdd 0 odt
+Xdrv dout oe odt_en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 dq_pad vdd vddq 0 lvstl_drv
 Cwpad dq_pad 0 {5f*cap_scale*wire_scale}
 
 * read VREF at code 57, its hold capacitor started near the tap

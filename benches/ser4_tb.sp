@@ -72,7 +72,7 @@ Cspb3 ckb3 0 {50*0.20f*cap_scale*wire_scale}
 
 * driver as the load, enabled at a mid code into 40 ohm, dout wire as a local net
 Cwd dout 0 {0.15f*cap_scale*wire_scale}
-Xdrv dout vdd_drv 0 0 0 0 0 0 vdd_drv 0 0 0 0 0 0 vdd_drv pad vdd_drv vddq 0 lvstl_drv
+Xdrv dout vdd_drv 0 0 0 0 0 0 0 vdd_drv 0 0 0 0 0 0 vdd_drv pad vdd_drv vddq 0 lvstl_drv
 Cpad pad 0 {25*0.20f*cap_scale*wire_scale}
 Rterm pad 0 40
 

@@ -1,5 +1,5 @@
-* LVSTL DQ driver, 40 ohm
-.subckt lvstl_drv dout oe pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vddq vss
+* LVSTL DQ driver and termination, 40 ohm
+.subckt lvstl_drv dout oe odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vddq vss
 
 * split dout into true and complement
 Ninp doutb dout vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ small load on the serialiser
@@ -15,9 +15,12 @@ Nupbn upx oe vss vss nmos_rvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.
 Nupip up upb vdd vdd pmos_rvt nfin=20 adej=20e-15 asej=20e-15 pdej=26e-7 psej=26e-7 $ strong rise, since the source-follower pull-up is the slow pad edge
 Nupin up upb vss vss nmos_rvt nfin=14 adej=14e-15 asej=14e-15 pdej=18.2e-7 psej=18.2e-7 $ weaker fall, to meet the pull-down turn-on
 
-* pull-down enable, not dout and oe, skewed for a fast fall
-Ndnap dnb doutb vdd vdd pmos_rvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 $ twice the nmos, so the pull-down turns off early
-Ndnbp dnb oe vdd vdd pmos_rvt nfin=8 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7 $ as its pair
+* pull-down enable, not dout and oe, or odt_en for the read termination, skewed for a fast fall
+* odt_en must stay low while oe is high, because both banks would then conduct together.
+Ndncp dny odt_en vdd vdd pmos_rvt nfin=32 adej=32e-15 asej=32e-15 pdej=41.6e-7 psej=41.6e-7 $ static, wide so the stack keeps the pair's rise
+Ndnap dnb doutb dny vdd pmos_rvt nfin=10 adej=10e-15 asej=10e-15 pdej=13e-7 psej=13e-7 $ widened from 8 fins for the odt_en pmos in series, so the pull-down still turns off early
+Ndnbp dnb oe dny vdd pmos_rvt nfin=10 adej=10e-15 asej=10e-15 pdej=13e-7 psej=13e-7 $ as its pair
+Ndncn dnb odt_en vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ static, only holds dnb low while oe is low
 Ndnan dnb doutb dnx vss nmos_rvt nfin=4 adej=4e-15 asej=4e-15 pdej=5.2e-7 psej=5.2e-7 $ weak, since a slow fall of dnb only delays turn-on
 Ndnbn dnx oe vss vss nmos_rvt nfin=4 adej=4e-15 asej=4e-15 pdej=5.2e-7 psej=5.2e-7 $ static oe at the bottom, as the data nmos
 Ndnip dn dnb vdd vdd pmos_rvt nfin=14 adej=14e-15 asej=14e-15 pdej=18.2e-7 psej=18.2e-7 $ weaker rise, to meet the pull-up turn-off
@@ -49,6 +52,7 @@ Cupx upx vss {0.15f*cap_scale*wire_scale}
 Cup up vss {0.15f*cap_scale*wire_scale}
 Cdnb dnb vss {0.15f*cap_scale*wire_scale}
 Cdnx dnx vss {0.15f*cap_scale*wire_scale}
+Cdny dny vss {0.15f*cap_scale*wire_scale}
 Cdn dn vss {0.15f*cap_scale*wire_scale}
 Cgu0 gu0 vss {0.15f*cap_scale*wire_scale}
 Cgu1 gu1 vss {0.15f*cap_scale*wire_scale}

@@ -1,4 +1,4 @@
-* On-die termination, 40 ohm to vss
+* On-die termination of the strobe pads, 40 ohm to vss
 .subckt odt en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vss
 
 * shared segment gates, held on by en

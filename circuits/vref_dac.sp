@@ -380,10 +380,10 @@ Ns4_1 vref_hold code6 node3_1 vss nmos_rvt nfin=4 nf=32 adej=1.28e-13 asej=1.28e
 
 * hold vref against sampler kickback
 * Every evaluation and reset kicks in and ref with about the same charge. Build vref like
-* the pad (about 460 fF behind 20 ohm), so both inputs move together inside the aperture.
+* the pad (about 400 fF behind 20 ohm), so both inputs move together inside the aperture.
 Cdecap vref_hold vss {1p*cap_scale} $ holds the level between kicks, settling stays in budget
 Riso vref_hold vref {20*res_scale} $ termination and channel in parallel at the pad
-Clocal vref vss {430f*cap_scale} $ pad, driver and odt less the 15 um wire and the sampler gates
+Clocal vref vss {372f*cap_scale} $ pad and driver, which also terminates, less the 15 um wire and the sampler gates
 
 * local wire load
 Cw0 tap0 vss {0.15f*cap_scale*wire_scale}

@@ -16,20 +16,21 @@ ser4           d0 d1 d2 d3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 dout             
 leg_gate       din code0 code1 code2 code3 code4 code5 code6 g0 g1 g2 g3 g4 g5 g6          vdd vss
 leg_pu         g0 g1 g2 g3 g4 g5 g6 pad                                                    vddq vss
 leg_pd         g0 g1 g2 g3 g4 g5 g6 pad                                                    vss
-lvstl_drv      dout oe pu0 .. pu6 pd0 .. pd6 pad                                           vdd vddq vss
+lvstl_drv      dout oe odt_en pu0 .. pu6 pd0 .. pd6 pad                                    vdd vddq vss
 odt            en pd0 .. pd6 pad                                                           vdd vss
 sampler        in ref clk q qb                                                             vdd vss
 vref_dac       code0 .. code6 vref                                                         vdd vddq vss
 dqs_rx         rdqs_t rdqs_c rd_en clk                                                     vdd vss
 dly_coarse     clk_in csel0 csel1 csel2 csel3 clk_out                                      vdd vss
 dly_fine       clk_in fsel0 fsel1 fsel2 fsel3 clk_out                                      vdd vss
+dcc            clk_in dsgn dm0 dm1 dm2 dm3 dm4 clk_out                                     vdd vss
 dqs_buf        clk_in clk_e clk_o                                                          vdd vss
 retimer        q_e q_o clk_e clk_o rd_en rdata0 rdata1 rdata2 rdata3 rclk                  vdd vss
 zq_replica     pd0 .. pd6 pu0 .. pu6 mode zq_pin cmp_in ref                                vdd vddq vss
 zq_cmp         cmp_in ref clk up                                                           vdd vss
 =============  ==========================================================================  =====================
 
-``sampler``, ``dqs_rx``, ``dly_coarse``, ``dly_fine``, ``dqs_buf`` and ``zq_cmp`` take a parameter ``mismatch=0``. With ``mismatch=1`` every transistor draws its own threshold offset (``delvtrand``, sigma 25 mV/sqrt(nfin x nf)) from the run's seed.
+``sampler``, ``dqs_rx``, ``dly_coarse``, ``dly_fine``, ``dcc``, ``dqs_buf`` and ``zq_cmp`` take a parameter ``mismatch=0``. With ``mismatch=1`` every transistor draws its own threshold offset (``delvtrand``, sigma 25 mV/sqrt(nfin x nf)) from the run's seed.
 
 Codes are binary with bit 0 the least significant. Every code, enable and select is a static
 CMOS level (0 or vdd) from the logic.
@@ -50,6 +51,14 @@ of each nibble (even, odd, even, odd) and the nibble is stable around the rising
 The strobe delay code is n = 16 x coarse + fine, so ``csel`` is the high nibble and ``fsel``
 the low nibble of n.
 
+``dcc`` sits between ``dly_fine`` and ``dqs_buf`` and trims the high time of the delayed
+strobe. Its code c runs from -31 to +31 in sign and magnitude: ``dsgn`` is 1 when c < 0 and
+``dm0`` to ``dm4`` hold |c|. A positive code lengthens the high time of ``clk_out``, so
+``clk_o`` rises later against ``clk_e`` plus one unit interval, and a negative code shortens
+it. Code 0 leaves the duty cycle within about 1 ps of its value at the input. Change the code
+only while no read is in flight, because a change while an edge passes through the cell moves
+that edge by part of a step.
+
 Devices, passives and wires
 ---------------------------
 
@@ -67,7 +76,7 @@ net                                                    length
 =====================================================  ========
 strobe spine, dqs_buf to the farthest sampler          120 um
 qclk phase, clock spine to ser4                        50 um
-pad to driver, odt and samplers                        25 um
+pad to driver and samplers                             25 um
 vref_dac to samplers                                   15 um
 retimer to the logic edge, each bit                    40 um
 =====================================================  ========

@@ -123,8 +123,8 @@ It makes two ngspice runs. The first ramps the inputs of two clocked and two idl
 samplers over whole clock periods and takes their input capacitance from the charge
 drawn. The samplers are placed on the pad as that capacitance, because their clock kick
 is periodic and belongs to their offset figures, not to a pulse response. The second
-run holds two copies of the pad network in one transient, both with ``lvstl_drv`` and
-``odt`` at the given codes, the sampler capacitance, 25 um of pad wire, 200 fF pads and
+run holds two copies of the pad network in one transient, both with ``lvstl_drv`` at the
+given codes (its pull-down legs terminate the read through ``odt_en``), the sampler capacitance, 25 um of pad wire, 200 fF pads and
 the coupled channel:
 
 * The read copy has the driver's output enable low and the termination on. The bench

@@ -14,7 +14,8 @@ module         function
 dq_ctrl_top    top level, reset synchroniser, code override, mission write window
 bringup        reset, supply-good wait, ZQ, read training, mission, with time-outs
 zq_loop        pull-down and pull-up code search, vote, confirmation, ZQ stop
-rd_train       strobe delay, per-bit VREF and read word alignment on the known bursts
+rd_train       strobe delay, per-bit VREF, duty-cycle trim and read word alignment on the
+               known bursts
 pass_run       longest unbroken passing run of a sweep and its middle code
 rd_gate        ``rd_en`` and ``odt_en`` around each read burst
 rd_fifo        read FIFO from ``rclk`` to ``qclk``, pointers held while ``rd_en`` is low
@@ -89,13 +90,17 @@ Read training
 -------------
 
 ``rd_train`` trains one byte strobe delay code (``n = 16·coarse + fine``, 0 to 255), a
-VREF code for each of the eight DQ bits (0 to 127 over 0.1 to 0.4 VDDQ) and the bit slip
-of the read words. It runs three sweeps:
+VREF code for each of the eight DQ bits (0 to 127 over 0.1 to 0.4 VDDQ), the trim code of
+the duty-cycle corrector (-31 to +31) and the bit slip of the read words. It runs these
+sweeps:
 
 1. A delay sweep over all 256 codes with every VREF at code 64, which is VDDQ/4. A code
    passes when all eight bits return their burst without an error.
 2. A VREF sweep over all 128 codes at that delay. Each bit keeps its own passing codes.
-3. A second delay sweep at the trained VREF codes, which sets the final delay.
+3. A second delay sweep at the trained VREF codes over the codes within 88 of the delay
+   found so far. It sets the delay and measures the timing of ``clk_o`` against ``clk_e``.
+4. Up to two more such sweeps, each after a move of the trim (see "Duty-cycle trim"). The
+   last delay sweep sets the final delay.
 
 Each sweep keeps the middle of the longest unbroken run of passing codes. A run cut by
 an end of the range counts at the length seen, the first of two equal runs is kept, and
@@ -108,7 +113,8 @@ codes, alternating up and down (80, 48, 96, 32, 112, 16, 127, 0), and the delay 
 is repeated at each step. When both ends have been tried, or when a later sweep finds no
 passing code for a bit, ``no_eye`` is set and training stops.
 
-A training read raises ``trn_req`` for one cycle with the codes already applied. The
+A training read raises ``trn_req`` for one cycle with the codes already applied and
+``trn_burst`` held for the whole read (0 for the training burst, 1 for the trim burst). The
 analog side returns three ``trn_valid`` cycles of ``trn_data``, whose bits ``16·b`` to
 ``16·b + 15`` hold one read word of DQ bit ``b``, bit 0 first in time. The read path
 delays the 32-bit burst by a slip of 0 to 15 bits in these 48 bits, and the idle bus
@@ -119,18 +125,23 @@ VREF code change, because the VREF DAC settles to half a step within 30 ns.
 Training bursts
 ~~~~~~~~~~~~~~~
 
-Every training read returns the same burst on each DQ bit, and the link model uses the
-same definition (``TRAINING_PATTERN``). In the hex value, bit 0 (first in time) is the
-least significant bit.
+A read returns one of two bursts on each DQ bit, the training burst or the trim burst, as
+``trn_burst`` asks. The trim burst is the training burst one bit earlier with a one after
+it. ``rd_train`` derives it from the training burst, and the link model uses the same
+definitions (``training_burst(bit, burst)``). In the hex value, bit 0 (first in time) is
+the least significant bit.
 
-======= =============== ==============================
-DQ bits burst           bits in time order
-======= =============== ==============================
-even    ``BFFF_FFFD``   1, 0, 28 ones, 0, 1
-odd     ``DFFF_FFFD``   1, 0, 27 ones, 0, 1, 1
-======= =============== ==============================
+======= ============== =============== ==============================
+DQ bits burst          word            bits in time order
+======= ============== =============== ==============================
+even    training       ``BFFF_FFFD``   1, 0, 28 ones, 0, 1
+odd     training       ``DFFF_FFFD``   1, 0, 27 ones, 0, 1, 1
+even    trim           ``DFFF_FFFE``   0, 28 ones, 0, 1, 1
+odd     trim           ``EFFF_FFFE``   0, 27 ones, 0, 1, 1, 1
+======= ============== =============== ==============================
 
-All three sweeps use these bursts, which are built for the VREF sweep. The read pulse has no negative cursor and a
+Every sweep uses the training bursts, which are built for the VREF sweep. The trim burst
+serves only the trim measurement. The read pulse has no negative cursor and a
 long positive tail, so the lowest one is a lone one after a run of zeros and the highest
 zero is a lone zero after a run of ones, followed by a one for the pre-cursor. The
 opening one follows the idle bus. The lone zero follows the longest run of ones that a
@@ -158,6 +169,58 @@ about 10 mV to the worst zero, so VREF still trains 1 to 3 codes low. The second
 sweep centres the time opening at the trained VREF, while the best point takes the
 widest vertical opening. At ss the two lie about 4 ps apart, which costs about 6 mV.
 
+Duty-cycle trim
+~~~~~~~~~~~~~~~
+
+The corrector sits ahead of the split into ``clk_e`` and ``clk_o``. A positive trim code
+lengthens the high time of its output, which moves ``clk_o`` later against ``clk_e``. The
+code goes to the analog side as ``dcc_sgn`` (1 for a negative code) and ``dcc_mag[4:0]``
+(its magnitude), and it is 0 after reset.
+
+The retimer's nibbles run even, odd, even, odd from the start of each read word, so the
+bits of a read word alternate between the ``clk_e`` and ``clk_o`` samplers, starting with
+``clk_e``. Burst bit j lands ``slip + j`` bits into the words. It is therefore decided by
+``clk_e`` when ``slip + j`` is even and by ``clk_o`` when it is odd, and an odd slip swaps
+the two sets.
+
+The trim is measured on each bit's two lone zeros, bit 30 (even DQ bits) or 29 (odd DQ
+bits) of the training burst and the bit before it in the trim burst. The two sit one bit
+apart in the words, so one is a ``clk_e`` decision and the other a ``clk_o`` decision at
+either slip, and both follow the same run of ones with the neighbours high. In each sweep
+that can still move the trim, every code is read with the training burst and then with the
+trim burst, without a second settling wait. Sixteen ``pass_run`` instances keep the longest
+passing run of each lone zero over the codes of the sweep. The sweep covers the codes
+within 88 of the delay trained so far, which keeps out the lone zero's next passing run two
+UI away on the same sampler. The byte's run is taken over the same codes, so the delay
+cannot move to a band that the lone zeros were not measured in. With ``clk_o`` late by d, each bit's ``clk_o`` run sits
+d/step codes below its ``clk_e`` run.
+
+At the end of each such sweep the logic takes S, the sum over the eight bits of each bit's
+``clk_e`` run middle less its ``clk_o`` run middle, each counted in half codes (start plus
+end). The trim moves by round(S · R / 512) steps against the sign of S, where R is the
+ratio of trim steps to a delay step in 1/32 (``TRIM`` register, 77 after reset, which is
+2.41). Halves round away from zero, and the result is clamped to -31 and +31. The first
+move is made whenever it is not zero, and a second one only when more than one trim step
+remains. The sweep after a second move reads the training burst alone, because no further
+move can follow. A trim that ends at -31 or +31 sets ``trim_limit``, and training still
+completes. When a lone zero has no passing code in a sweep that reads both bursts,
+``no_eye`` is set and training stops.
+
+Two earlier measurements were biased by the burst. Runs over all the ``clk_e`` bits of a
+burst against all its ``clk_o`` bits lay 4 to 9 codes apart with no timing error at all,
+because the two sets held different bits (see "Duty-cycle trim biased by the burst"). The
+lone zeros of the even DQ bits against those of the odd DQ bits left clk_o 0.5 to 2.6 ps
+early, because the two sets had different neighbours and different samplers (see
+"Duty-cycle trim left off by the burst and the samplers"). Each bit's own pair removes
+the neighbours' term and leaves the difference of its two samplers' offsets.
+
+The final delay is the middle of the byte's passing run in the last sweep. The mean of the
+eight lone-zero middles was tried instead. On the model files of the transistors, with a
+trim table of 0.55, 0.75 and 0.45 ps a code at tt, ss and ff, and on the synthetic models, with
+the nominal and the worst part at each corner, it lay 1 to 7 codes earlier and gave less
+margin in all 12 cases (for example 5.8 mV and 0.056 UI against 9.6 mV and 0.112 UI for the
+nominal part at ss, with VREF at ``best_point`` and the trim that cancels the odd timing).
+
 Word alignment
 ~~~~~~~~~~~~~~
 
@@ -175,14 +238,11 @@ high bit on the idle bus before the burst all end this way. ``no_eye`` with
 ``slip_found`` set means that a later sweep lost the eye.
 
 Each training command searches again. The slip goes to ``rx_gearbox`` for mission reads
-and reads back in ``CODES``. Note that the model's slip does not move with the delay
-code, while in the transistor lane a strobe delay one UI later moves every bit one place
-in the read words.
-
-The strobe's duty-cycle error, from the pads through ``dqs_rx``, the delay line and
-``dqs_buf`` to ``clk_e`` and ``clk_o``, cannot be removed by training, because one delay
-code serves both edges. The link model takes it at the worst delay code over the
-mismatch seeds.
+and reads back in ``CODES``. In the transistor lane a strobe delay one UI later moves every
+bit one place in the read words, so at a fixed slip only one UI band of delay codes passes.
+The link model ties each burst bit to its sampler by the slip's parity as the lane does,
+but its slip does not move with the delay code. A delay one UI away therefore fails in the
+model too, while one two UI away passes again.
 
 Read gate and FIFO
 ------------------
@@ -222,10 +282,13 @@ zq_clk              out   1      comparator clock, one cycle high
 zq_up               in    1      comparator output, held until the next ``zq_clk``
 vref_codes          out   56     VREF code of bit ``b`` in bits ``7·b`` to ``7·b + 6``
 delay_code          out   8      strobe delay code
+dcc_sgn             out   1      sign of the duty-cycle trim, 1 when negative
+dcc_mag             out   5      magnitude of the duty-cycle trim
 rd_en               out   1      strobe gate
 odt_en              out   1      termination enable
 oe                  out   1      driver enable for a write burst
 trn_req             out   1      training read request, one cycle
+trn_burst           out   1      burst of the read, 0 for the training burst, 1 for the trim burst
 trn_valid           in    1      a read word of a training burst is on ``trn_data``
 trn_data            in    128    16 received bits of each DQ bit, three words a burst
 wr_cmd, rd_cmd      in    1      mission write and read commands
@@ -242,7 +305,7 @@ Every register is 32 bits wide at a word address. Codes in the VREF registers si
 byte, bit ``b`` (or ``b - 4``) in byte ``b``.
 
 ======= =================== ==== =================================================================
-address name                 type contents
+address name                type contents
 ======= =================== ==== =================================================================
 0x00    CONTROL             rw   [0] ZQ command, [1] training command (both write 1, read 0),
                                  [2] mission enable (reset 1), [3] code override enable,
@@ -255,7 +318,7 @@ address name                 type contents
                                  [8] supply time-out, [9] ZQ time-out, [10] training time-out,
                                  [11] ZQ no crossing, [12] ZQ confirmation miss,
                                  [13] ZQ pause time-out, [14] no eye, [15] PRBS checker locked,
-                                 [16] read slip found
+                                 [16] read slip found, [17] trim at an end of its range
 0x18    CODES               ro   [6:0] ``pu_code``, [14:8] ``pd_code``, [23:16] ``delay_code``,
                                  [27:24] read slip
 0x1C    VREF_0              ro   applied VREF codes of bits 0 to 3
@@ -263,11 +326,16 @@ address name                 type contents
 0x24    PRBS_ERRORS         ro   errors counted by the checker
 0x28    PRBS_BITS           ro   bits counted by the checker
 0x2C    CYCLES              ro   cycles from reset release to the first mission
+0x30    TRIM                rw   [5:0] duty-cycle trim, two's complement (reset 0),
+                                 [15:8] trim steps a delay step in 1/32 (reset 77)
 ======= =================== ==== =================================================================
 
 The flags are held until reset, except the slip found, which clears when training starts.
 With the override enabled, the analog side and the read gearbox get the override values
-and the readback registers show them.
+and the readback registers show them. The trim is not overridden. A write to ``TRIM`` sets
+the ratio at once and the trim code only while training is off (-32 is taken as -31), and
+a read returns the trim in use. Training starts from the trim in use, so a retraining
+corrects what is left.
 
 Running the logic bench
 -----------------------
@@ -277,12 +345,16 @@ prints one line per case and ends with ``failures = N`` and ``tests = N``. A cas
 could not run counts as a failure, and the command exits non-zero when a simulation could
 not run. A case that fails and is listed in ``EXPECTED_MISSES`` with its reason is printed
 as a miss and not counted. Add ``--case NAME`` to run some cases alone. The bench needs
-cocotb 2.1 and Icarus Verilog 13, and it costs about 3 CPU minutes.
+cocotb 2.1 and Icarus Verilog 13, and it costs about 4 CPU minutes.
 
 The cocotb bench plays the analog side with the link model's ``Answers``: a comparator
 decision for each ``zq_clk`` and the three read words of ``training_stream`` for each
-``trn_req``, 8 cycles after the request. ``read_slip`` (0 by default) sets the slip. Each corner takes its model from ``dqslice/data/model_C.json`` when that file
-exists, and otherwise from ``dqslice.model.synthetic(C)``.
+``trn_req``, 8 cycles after the request, of the burst that ``trn_burst`` selects and at the
+trim that ``dcc_sgn`` and ``dcc_mag`` give. ``read_slip`` (0 by default) sets the slip and ``part_duty_ps`` (0 by default) the
+part's odd timing beyond the nominal. Each corner takes its model from
+``dqslice/data/model_C.json``, or from the folder given with ``--models``. A missing file,
+or one without the strobe's trim fields (``duty_code``, ``duty_dev_ps``, ``dcc_shift_ps``),
+makes every case of its corner fail as not run.
 
 ============== ====== ======================================================================
 case           corner checks
@@ -290,7 +362,8 @@ case           corner checks
 reset          none   no output is X or Z from three cycles into reset to 440 cycles after
 normal         all    mission with no flag and slip 0 found, ZQ codes within one code of the
                       model's crossing with the comparator offset, delay and each VREF within
-                      2 + 0.05·length codes of the middle of the longest passing run
+                      2 + 0.05·length codes of the middle of the longest passing run at the
+                      trained trim. The odd timing left is printed
 missing_rzq    tt     halt with ``zq_timeout`` and ``zq_no_crossing``, codes stay at 64/64
 zq_stop        tt     ZQ stop for 3000 cycles during the pu search: no comparator clock
                       and no code change in the pause, restart in pd mode at least 1 µs
@@ -304,19 +377,61 @@ between_bursts tt     ZQ rerun under back-to-back reads, the new pair lands with
                       ``odt_en`` and ``oe`` low
 loopback       tt     two mission bursts written and read back through the FIFO, no errors
 slip           all    read slip 3 (tt), 9 (ss) or 14 (ff): a normal bring-up that finds the
-                      slip, then training from one seed at that slip and at slip 0 ends on
-                      exactly the same codes
+                      slip, then training from one seed and one trim at that slip and at
+                      slip 1 or 0 (the same parity) ends on exactly the same codes
+duty           all    parts 0 and ±``duty_dev_ps`` (tt, ff), or 0, +12, -12 ps and
+                      ``duty_dev_ps`` (ss), each trained from trim 0: each normal, and the odd
+                      timing left within one trim step and a delay step over the ratio
 ============== ====== ======================================================================
 
-On the synthetic models a normal bring-up takes 13537 cycles (27.1 µs) at every corner and
-at every slip, about 0.9 µs of it in ZQ calibration. The delay sweeps cost about 18 cycles
-a code and the VREF sweep about 30, with the bench's read latency of 8 cycles. With the
-eye raised by 45 mV the outward VREF steps add 4620 cycles (9.2 µs).
+With the bench's read latency of 8 cycles, a delay code costs about 18 cycles with the
+training burst alone and 32 with both bursts, and a VREF code about 30. The first delay
+sweep and the VREF sweep take about 8500 cycles, ZQ calibration about 450, and each sweep
+that can move the trim up to 177 codes of 32 cycles. On the committed model files a normal
+bring-up took 18708 cycles (37.4 µs) at tt, 19915 cycles (39.8 µs) at ss and ff, and 23113
+cycles (46.2 µs) for the worst part at ss, which moved the trim twice. On a stand-in tt model
+with no move it took 13982 cycles (28.0 µs). With the eye raised by 45 mV the outward VREF
+steps add about 4620 cycles (9.2 µs).
 
-``tests/test_logicbench.py`` also runs ``rd_train`` alone in Icarus
-(``logic/tb/tb_rd_train_slip.sv``) on ideal bursts at each of the 16 slips, a burst a
-whole word late, a burst with a wrong bit, and a copy of ``rd_train`` that ignores the
-slip, which must fail.
+On the committed model files every duty case at ss and ff ends within its limit, with -0.35
+to +1.21 ps of odd timing left (``python3 -m dqslice.logicbench``, model figures).
+``duty_tt`` is a listed miss. At slip 0 the tt eye begins below delay code 0, so the lone
+zeros' passing runs are cut by code 0, and the nominal part and the part at +8.1 ps end at
++2.08 and +3.80 ps (see "Duty-cycle trim left off by the burst and the samplers"). The
+table gives the worst part (``duty_dev_ps``) of each corner trained by ``bringup`` on seed
+1, with its margins at its trained codes and the odd timing left, for the earlier
+measurement on the bursts of the even and odd DQ bits and for each bit's own lone zeros.
+Both train the same VREF codes, because the trim burst is read only after the VREF sweep.
+
+====== ========== ============================== ==============================
+corner worst part even and odd DQ bits            each bit's own lone zeros
+====== ========== ============================== ==============================
+tt     -8.1 ps    3.6 mV, 0.003 UI (-8.51 ps)    8.2 mV, 0.070 UI (+0.73 ps)
+ss     -13.3 ps   5.8 mV, 0.060 UI (-0.55 ps)    5.4 mV, 0.061 UI (+0.08 ps)
+ff     -5.5 ps    9.0 mV, 0.063 UI (-0.81 ps)    9.2 mV, 0.069 UI (-0.35 ps)
+====== ========== ============================== ==============================
+
+At trim 0 the same parts have -0.3, -10.2 and 0.6 mV. On the synthetic models every duty
+case ends within its limit, with -0.50 to +0.25 ps of odd timing left (``--models`` on
+files written by ``synthetic(C).to_json``).
+
+The blocks bench calls ``logicbench.bringup(model_file, folder, seed, part_duty_ps=p)`` for
+one normal bring-up. It returns the ZQ, delay and VREF codes, the slip, the trim
+(``dcc_code``), the cycle count and the flags. It trains the nominal part for the lane's
+codes, and with p set to the model's ``duty_dev_ps`` the worst part for the margin rows.
+
+The reset test is ``logic/tb/tb_top_reset.sv``, which also watches ``dcc_sgn`` and
+``dcc_mag``. ``tests/test_logicbench.py`` also runs ``rd_train`` alone in Icarus
+(``logic/tb/tb_rd_train_words.sv``) on ideal bursts of both kinds at each of the 16 slips,
+a burst a whole word late, a burst with a wrong bit, and a copy of ``rd_train`` that
+ignores the slip, which must fail. ``logic/tb/tb_rd_train_trim.sv`` answers with ideal
+bursts whose ``clk_o`` bits pass in a window moved by the odd timing less the trim.
+Training must end on the trim that cancels +5, -5, +12.5 and -12.5 ps at odd and even slips
+(1.83 ps a delay step, 0.75 ps a trim step), on -3 at a ratio of 1.0, at the ends of the
+range with the flag, and within 25000 cycles. A copy that swaps the two samplers must move
+the wrong way, and one that takes the trim burst's bit at the training burst's lone zero
+must find no odd timing. ``logic/tb/tb_rd_train_bursts.sv`` prints the burst words of
+``rd_train``, and the test holds them equal to the model's.
 
 ``tests/faults/zq_confirm_straddle.patch`` is a deliberate logic fault for the sign-off.
 It confirms the ZQ crossing at code and code+1, which straddle the level, and the bench
@@ -324,7 +439,8 @@ must fail with it applied (``patch -p1``). ``tests/test_logicbench.py`` applies 
 copy of the logic and checks that ``zq_noise`` fails on ``zq_confirm_miss``.
 
 The logic synthesises with ``yosys -p "read_slang FILES --top dq_ctrl_top; synth -top
-dq_ctrl_top"`` to 5761 generic cells, with no latch.
+dq_ctrl_top"`` to 10658 generic cells, with no latch. The trim measurement takes about
+4900 of them, most in the sixteen lone-zero runs and the sum of their middles.
 
 Data path
 ---------

@@ -53,14 +53,67 @@ no capacitance would give about 68.6 mV, below the 70 mV row. Bringing the pad t
 plan's capacitance adds about 1.9 mV to the peak-distortion eye and 0.1 to 0.2 dB of
 reach.
 
-Attempts
---------
+The termination's own curve is the other lever. A scratch DC sweep of the odt (schematic) at ss at
+pull-down code 100 gives 38.1 ohm at 20 mV on the pad, 38.6 ohm at 120 mV and 39.7 ohm at
+240 mV, so across the read swing it sits about 1.4 ohm under the 40 ohm that the ZQ loop
+sets at 0.25 V. That costs about 1 % of the swing.
+
+The lane's pad shows no sign of the samplers' kickback at the sampling instant. Around the
+clk_e edges of the ss lane run of the b3bd010 rehearsal, the pad voltage less a quadratic
+fit over +/-30 ps moves by at most 0.6 mV on average.
+
+Attempts on the eye
+-------------------
 
 The eye row was met at 76.3 mV until the channel was corrected to couple both neighbours
 along the whole trace, with more inductive than capacitive coupling so that far-end
 crosstalk reaches the pads. The CI rehearsal at 04e80bf then measured 66.7 mV at ss on the
-lane (schematic). No design change has been aimed at the eye since, because the analysis
-above leaves no lever in the IP that closes the gap.
+lane (schematic), and the rehearsal at b3bd010 66.0 mV.
+
+Three design changes were then aimed at the IP's load on the DQ pad. Each was built as a
+candidate cell and measured at ss with the pulse bench (schematic pulses at the ZQ codes of
+the corner) and the link model on the committed ss model file. These were scratch runs of
+the candidate cells, which are not kept in the project except where the table says so.
+The lane figure is the model's eye on the lane's own pattern scaled by the model's 3.6 %
+excess over the lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 26 24
+
+   * - attempt
+     - change
+     - figures at ss (model on schematic pulses)
+     - kept
+   * - 1
+     - A flatter pull-down leg: 140 of its 240 ohm in the fixed resistor, with 1-fin slvt
+       units. The termination spans 39.1 to 39.8 ohm over 20 to 260 mV (38.1 to 40.0 ohm
+       before), with codes 54, 101 and 34 at tt, ss and ff.
+     - Lane-pattern eye 69.19 mV (69.06 mV before). The main cursor gains 1.1 mV, but the
+       tail grows with it.
+     - No. The gain is 0.13 mV, and the off pull-down leaks 4.6 uA instead of 0.09 uA
+       (doc/failures/odt-linear-leg.rst).
+   * - 2
+     - The DQ driver terminates the read through its own pull-down legs, and the separate
+       odt block leaves the DQ pad, which sheds about 57 fF.
+     - Lane-pattern eye 69.64 mV, receiver bound 17.76 mV (17.28 mV before).
+     - Yes. The termination is the pull-down's own 40.15, 39.84 and 40.72 ohm at tt, ss
+       and ff.
+   * - 3
+     - A pull-up leg with 110 ohm fixed and 1-fin slvt units, which halves the pull-up
+       sources on the pad (driver charge 113 fF instead of 168 fF at ss).
+     - With attempt 2, lane-pattern eye 70.06 mV, receiver bound 17.96 mV; on the lane
+       about 67.0 to 67.6 mV.
+     - No. Less than two thirds of the leg is then the resistor, and the pull-up spans
+       35.1 to 43.7 ohm over 0.05 to 0.30 V at ss (37.6 to 41.4 ohm before).
+       (doc/failures/lvstl-pad-capacitance.rst)
+
+With no IP capacitance on the pad at all the model gives 71.09 mV on the lane's pattern,
+about 68.6 mV on the lane, so no change to the IP's load closes the row. The lane's own
+figure with attempt 2 in the design is in the README's results table.
+
+Attempts on the margins and reach
+---------------------------------
 
 Each attempt on the margin and reach rows is a design change aimed at them, with the
 figures that it gave.

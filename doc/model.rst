@@ -24,7 +24,8 @@ Pulses    ``dt_ps``, ``read_victim``, ``read_aggressors`` (two), ``read_zero_v``
 ZQ        ``vddq``, ``ref_v``, ``pd_node_v`` (128), ``pu_node_v(pd_code)`` (128 for each
           pd code), ``cmp_offset_mv_3sigma``, ``cmp_noise_mv_rms``,
           ``cmp_up_when_input_above_ref``
-Strobe    ``delay_ps`` (256), ``odd_ps`` (256), ``duty_error_ps_worst``, ``drift_ps``
+Strobe    ``delay_ps`` (256), ``odd_ps`` (256), ``duty_error_ps_worst``, ``drift_ps``,
+          ``duty_code``, ``duty_dev_ps``, ``dcc_shift_ps`` (63)
 Sampler   ``offset_e_mv`` (16), ``offset_o_mv`` (16), ``offset_diff_3sigma_mv``,
           ``aperture_ps``, ``noise_mv_rms``, ``vref_v`` (128)
 ========  ======================================================================================
@@ -37,6 +38,13 @@ same axis. The model resamples every pulse to 500 points a UI (0.25 ps) and take
 before its first sample and after its last, so a pulse must have settled to within 5 % of
 its peak by its end. A missing field, a wrong length, a value that is not finite, a pulse
 shorter than 4 UI or one that has not settled raises ``ModelError``.
+
+The three strobe fields of the duty-cycle corrector are measured with the trim at 0.
+``duty_code`` is the delay code of the worst nominal duty error. ``duty_dev_ps`` is, at that
+code, the ``odd_ps`` of the mismatch seed whose ``odd_ps`` is largest in size, less the
+nominal ``odd_ps`` there, so it is the signed spread of the worst part. ``dcc_shift_ps[c +
+31]`` is the change of ``odd_ps`` at trim code c against code 0 with nominal transistors.
+Its entry 31 must be 0 and it must rise with the code, or ``ModelError`` is raised.
 
 Peak-distortion eye
 -------------------
@@ -56,14 +64,20 @@ height at the best phase and the width at that phase's mid level.
 Sampling instants
 -----------------
 
-The strobe delay is common to the byte. At delay code n the clk_e sampler decides at
+The strobe delay is common to the byte. At delay code n and trim code c, a part whose odd
+timing lies p (``part_duty_ps``) from the nominal has its clk_e sampler decide at
 
     t_e = read_reference_ps + delay_ps[n] + aperture_ps
 
-and the clk_o sampler at t_e + 1 UI + odd_ps[n]. Each instant is moved by whole UIs to lie
-within half a UI of the centre of the victim's own window, because every bit sees the same
-strobe phase one UI later. The bit of the burst that each instant decides follows from the
-same rule, so a delay of more than one UI only swaps which sampler takes the even bits.
+and its clk_o sampler at
+
+    t_o = t_e + 1 UI + odd_ps[n] + p + dcc_shift_ps[c + 31]
+
+The odd timing error of the part is d = t_o - t_e - 1 UI (``duty_ps(n, c, p)``). p is 0
+for the nominal part and ``duty_dev_ps`` for the worst part. Each instant is moved by whole
+UIs to lie within half a UI of the centre of the victim's own window, because every bit
+sees the same strobe phase one UI later. ``ideal_trim(n, p)`` is the trim code that leaves
+the smallest abs(d), and ``trim_step_ps`` the mean step of ``dcc_shift_ps``.
 
 The eight bits share the pulse and the strobe. They differ in their VREF codes and their
 sampler offsets. Bit b takes the measured offsets of mismatch seed b + 1 (seeds 1 to 8), not
@@ -81,7 +95,7 @@ term                        value                                          kind 
 ==========================  =============================================  ========  ==============
 random jitter               1.5 ps rms                                     Gaussian  time
 deterministic jitter        5 ps dual Dirac, so 2.5 ps each side           bounded   time
-strobe duty-cycle error     half of abs(``duty_error_ps_worst``)           bounded   time
+strobe duty-cycle error     half of abs(d) at the trained point            bounded   time
 strobe drift over a burst   abs(``drift_ps``)                              bounded   time
 delay step                  half the larger step beside the trained code   bounded   time
 sampler noise               1 mV rms, or ``noise_mv_rms`` when larger      Gaussian  voltage
@@ -89,10 +103,12 @@ edge sampler difference     half of ``offset_diff_3sigma_mv``              bound
 VREF step                   half the largest step beside the bits' codes   bounded   voltage
 ==========================  =============================================  ========  ==============
 
-The duty-cycle error is halved because one delay code serves both edges, so training splits
-it between them. The nominal part of the error is also in ``odd_ps``, which places the clk_o
-instant, so the rule counts that part twice and is conservative by at most half of it. The
-drift is not halved because a mission burst need not match the training burst.
+The duty-cycle term is the odd timing error d that the trim leaves the part at its trained
+delay and trim codes. It is halved because one delay code serves both edges, so training
+splits it between them. d also places the clk_o instant, so the rule counts it twice and is
+conservative by at most half of it. ``duty_error_ps_worst`` is still read and written, but
+the budget no longer uses it. The drift is not halved because a mission burst need not
+match the training burst.
 
 The decision level of bit b is vref_v[code_b] plus the mean of its two samplers' offsets.
 The half-difference between them, which no VREF code can remove, is the budget's
@@ -116,8 +132,10 @@ the trained instant, the worse of above and below. The time margin is the horizo
 distance from the trained instant to the contour at the decision level, the worse of early
 and late. A point outside the contour gives a negative time margin, the distance to the
 nearest open point at that level, or -0.5 UI when there is none within a UI.
-``margins(vref_codes, delay_code)`` returns the worst of both over the eight bits and both
-edges, in mV and UI, with a per-bit and per-edge list.
+``margins(vref_codes, delay_code, dcc_code, part_duty_ps)`` returns the worst of both over
+the eight bits and both edges, in mV and UI, with a per-bit and per-edge list. The margin
+rows take the worst part (``part_duty_ps = duty_dev_ps``) at the codes that the logic
+trained for it, and the lane's codes come from the nominal part.
 
 Training answers
 ----------------
@@ -125,21 +143,25 @@ Training answers
 ``answers(seed)`` returns the object that the logic's cocotb bench calls. Every draw comes
 from one numpy generator seeded by the caller, so a run repeats exactly.
 
-=====================================  ==================================================================
-member                                 behaviour
-=====================================  ==================================================================
-``zq_decide(mode, code, pd_code)``     1 when the comparator's ``up`` output is high. In ``'pd'`` mode
-                                       the input is ``pd_node_v[code]``, in ``'pu'`` mode
-                                       ``pu_node_v(pd_code)[code]``. The input is compared with
-                                       ``ref_v`` plus the comparator's offset plus a noise draw.
-``zq_present``                         False puts the pd-mode input at VDDQ, as with no RZQ
-``training_read(vref_codes, delay)``   eight lists of 32 bits, aligned with ``TRAINING_PATTERN``
-``training_stream(vref_codes, delay)`` eight lists of 48 bits, the burst ``read_slip`` bits in, the
-                                       idle bus around it decided against VREF
-``read_slip``                          0 to 15, the word slip of the read path that training must find
-``eye_offset_ps``, ``vref_offset_mv``  move the eye later in time and up in voltage
-``corner``, ``ui_ps``                  corner name and 125 ps
-=====================================  ==================================================================
+========================================  ==================================================================
+member                                    behaviour
+========================================  ==================================================================
+``zq_decide(mode, code, pd_code)``        1 when the comparator's ``up`` output is high. In ``'pd'`` mode
+                                          the input is ``pd_node_v[code]``, in ``'pu'`` mode
+                                          ``pu_node_v(pd_code)[code]``. The input is compared with
+                                          ``ref_v`` plus the comparator's offset plus a noise draw.
+``zq_present``                            False puts the pd-mode input at VDDQ, as with no RZQ
+``training_read(vref, delay, trim,``      eight lists of 32 bits, aligned with ``TRAINING_PATTERN`` (burst
+``burst)``                                0) or ``TRIM_PATTERN`` (burst 1), at the logic's trim code (0
+                                          unless given)
+``training_stream(vref, delay, trim,``    eight lists of 48 bits, the burst ``read_slip`` bits in, the
+``burst)``                                idle bus around it decided against VREF
+``read_slip``                             0 to 15, the word slip of the read path that training must find
+``part_duty_ps``                          the part's odd timing beyond the nominal, 0.0 unless set
+``on_even_sampler()``                     for each burst bit, True when clk_e decides it
+``eye_offset_ps``, ``vref_offset_mv``     move the eye later in time and up in voltage
+``corner``, ``ui_ps``                     corner name and 125 ps
+========================================  ==================================================================
 
 The comparator's offset is drawn once for each answers object from a normal distribution
 whose sigma is a third of ``cmp_offset_mv_3sigma``. Each decision adds a draw of
@@ -151,11 +173,18 @@ its level.
 Bit b's training burst is ``training_burst(b)``: a lone one, ones up to a lone zero at bit
 30 (even bits) or 29 (odd bits), then ones, bit 0 first in time (``BFFF_FFFD`` and
 ``DFFF_FFFD``). The lone one after the idle bus and the lone zero after a long run of ones
-hold the worst cases of the pulse's long positive tail. For a training read, the model
+hold the worst cases of the pulse's long positive tail. Its trim burst,
+``training_burst(b, 1)``, is the same burst one bit earlier with a one after it
+(``DFFF_FFFE`` and ``EFFF_FFFE``), so its lone zero (``lone_zero(b, 1)``) lands on the
+other sampler with the same bits before it. For a training read, the model
 builds each bit's pad waveform by superposition with zeros before the pattern, and takes
-the patterns of bits b - 1 and b + 1 (modulo 8) as its two aggressors. Each bit of the
-burst is decided by the strobe edge nearest its window's centre, against the bit's VREF
-plus that sampler's offset plus a 1 mV rms noise draw.
+the patterns of bits b - 1 and b + 1 (modulo 8) as its two aggressors. The retimer's words
+alternate clk_e and clk_o bits from their first bit, so burst bit j is a clk_e decision
+when ``read_slip`` + j is even and a clk_o decision when it is odd. Each bit is decided at
+its sampler's edge nearest the bit's window centre, against the bit's VREF plus that
+sampler's offset plus a 1 mV rms noise draw. At a delay where that edge lies about a UI
+from the centre, the bit takes a neighbour's value, as the lane's words move by a bit, so
+the training reads pass in every other UI band of delay codes.
 
 Reach
 -----
@@ -173,10 +202,12 @@ pads, the termination and the driver interact with a longer trace, and it scales
 crosstalk pulses by the same ratio. The reach is therefore an estimate that is good near
 7 dB and grows less certain further from it.
 
-``best_point()`` is used only for reach. It takes the delay code in the middle of the run of
+``best_point(part_duty_ps)`` returns VREF codes, a delay code and a trim code. At each delay
+code it takes the trim from ``ideal_trim``, then the delay code in the middle of the run of
 codes with the widest vertical contour opening at both edges, and the VREF code nearest that
-opening's middle less each bit's offset. The logic's trained codes are the ones the margin
-rows use.
+opening's middle less each bit's offset. It is used for reach and the receiver bound. The
+logic's trained codes are the ones the margin rows use. ``receiver_bound()`` takes the best
+point with no sampler offsets, no odd timing error at any trim and no drift.
 
 Lane agreement
 --------------
@@ -215,7 +246,8 @@ logic bench until the per-corner files exist. Its pulse is a Gaussian edge (sigm
 0.008 UI, inverted. The delay table is linear from 0 ps to 298, 415 and 227 ps. The sampler
 offsets are drawn with sigma 2 mV from a fixed seed, and the ZQ nodes cross the comparison
 level just above the codes that the lane's plain search found (pd 57, 99 and 37, pu 48, 110
-and 27 at tt, ss and ff). The figures below are from ``python3 -m pytest -q tests/test_model.py`` and the
+and 27 at tt, ss and ff). The trim moves ``odd_ps`` by a straight line of 0.55, 0.75 and
+0.45 ps a code, ``duty_code`` is 128, and ``duty_dev_ps`` is -7.9, +12.5 and -5.2 ps. The figures below are from ``python3 -m pytest -q tests/test_model.py`` and the
 functions named, on these synthetic models only.
 
 =======================================  ===========  ===========  ===========
@@ -224,10 +256,14 @@ figure (synthetic model)                 tt           ss           ff
 peak-distortion eye                      80.7 mV      71.3 mV      90.4 mV
 eye width at mid level                   0.694 UI     0.677 UI     0.709 UI
 eye of the lane's 128-bit pattern        83.1 mV      73.7 mV      92.7 mV
-margin at ``best_point()``               26.6 mV      22.2 mV      31.4 mV
-time margin at ``best_point()``          0.187 UI     0.171 UI     0.201 UI
-reach                                    9.89 dB      9.66 dB      10.28 dB
-reach with 60 fF at the pad              10.02 dB     9.76 dB      10.37 dB
+margin at ``best_point()``               26.8 mV      22.5 mV      31.5 mV
+time margin at ``best_point()``          0.198 UI     0.173 UI     0.208 UI
+worst part at its best point, trimmed    26.6 mV      22.8 mV      31.6 mV
+                                         0.196 UI     0.177 UI     0.207 UI
+worst part at the same codes, trim 0     18.7 mV      2.7 mV       27.1 mV
+                                         0.112 UI     0.015 UI     0.162 UI
+reach                                    9.98 dB      9.69 dB      10.31 dB
+reach with 60 fF at the pad              10.06 dB     9.84 dB      10.42 dB
 =======================================  ===========  ===========  ===========
 
 Tests
@@ -237,4 +273,8 @@ Tests
 a pulse of known cursors and against every pattern of a short unipolar victim and two
 aggressors, the contour and both margins against hand-worked trapezoid eyes, the training
 pattern against ``prbs7_gen`` in Icarus, the answers, reach, the JSON round trip, and that
-garbled or missing inputs raise.
+garbled or missing inputs raise. The trim tests check the clk_o instant and the budget's
+duty term at trim codes of both signs, the trim that ``best_point`` picks for the worst part,
+that each bit's lone zeros of the training and trim bursts centre (odd timing)/(delay step)
+codes apart on clk_e and clk_o, the trim burst's bits, and that a missing, short, falling or
+offset ``dcc_shift_ps`` raises.

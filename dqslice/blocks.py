@@ -74,15 +74,15 @@ def characterise(header, cells, folder, log=print, model_only=False):
 
     # transistor tables at those codes, three runs side by side in their own folders
     with ThreadPoolExecutor(3) as pool:
-        strobe_job = pool.submit(steps.run, "strobe delay at every code and seeds",
-                                 strobe.characterise, header, cells, folder / "strobe", pd_code,
+        strobe_job = pool.submit(steps.run, "strobe delay at every code, duty trim and seeds",
+                                 strobe.run, header, cells, folder / "strobe", pd_code,
                                  toggle_cycles=lane.Timeline().toggle_cycles)
         sampler_job = pool.submit(steps.run, "samplers and VREF DAC", sampler.characterise,
                                   header, cells, folder / "sampler", pd_code)
         pulse_job = pool.submit(steps.run, "pulse responses", pulses.extract, header, cells,
                                 folder / "pulses", pu_code, pd_code)
-    strobe_tables, sampler_tables, pulse_set = (job.result() for job in
-                                                (strobe_job, sampler_job, pulse_job))
+    (strobe_tables, strobe_details), sampler_tables, pulse_set = (
+        job.result() for job in (strobe_job, sampler_job, pulse_job))
 
     # the model, and the whole bring-up on it
     link = model.LinkModel(pulse_set, zq_tables, strobe_tables, sampler_tables, params)
@@ -90,23 +90,32 @@ def characterise(header, cells, folder, log=print, model_only=False):
     link.to_json(model_path)
     if model_only:
         return Corner(figures, model_path, None, link)
+
+    # bring-up of the nominal part, whose codes the lane takes, and of the part with the
+    # worst strobe duty error of the mismatch seeds, which the margin rows judge
     bringup = steps.run("bring-up on the model", logicbench.bringup, model_path,
                         folder / "logic", LOGIC_SEED)
-    if (bringup.pu_code, bringup.pd_code) != (pu_code, pd_code):
-        raise RuntimeError(f"the bring-up found pu {bringup.pu_code}, pd {bringup.pd_code}, "
-                           f"against {pu_code}, {pd_code} from the ZQ loop alone")
-    # a raised flag is printed and the codes are used as they stand, so the rows show it
-    raised = sorted(name for name, value in bringup.flags.items() if value)
-    if raised:
-        log(f"blocks: the bring-up raised {', '.join(raised)}")
+    worst = steps.run("bring-up of the worst duty part", logicbench.bringup, model_path,
+                      folder / "logic_worst", LOGIC_SEED, part_duty_ps=strobe_tables.duty_dev_ps)
+    raised = []
+    for name, found in (("nominal", bringup), ("worst duty", worst)):
+        if (found.pu_code, found.pd_code) != (pu_code, pd_code):
+            raise RuntimeError(f"the {name} bring-up found pu {found.pu_code}, pd {found.pd_code}, "
+                               f"against {pu_code}, {pd_code} from the ZQ loop alone")
+        # a raised flag is printed and the codes are used as they stand, so the rows show it
+        flags = sorted(flag for flag, value in found.flags.items() if value)
+        if flags:
+            log(f"blocks: the {name} bring-up raised {', '.join(flags)}")
+        raised += flags
     figures["logic_flags_raised"] = len(raised)
-    codes = lane.Codes(pu_code, pd_code, bringup.vref_codes[LANE_BIT], bringup.delay_code)
+    codes = lane.Codes(pu_code, pd_code, bringup.vref_codes[LANE_BIT], bringup.delay_code,
+                       bringup.dcc_code)
 
     # impedance at the codes found, at exactly 0.25 V on the pad
     ohms = steps.run("impedance at the codes", impedance.measure, header, cells,
                      folder / "impedance", pu_code, pd_code)
     figures.update(pullup_ohm=ohms.pullup_ohm, pulldown_ohm=ohms.pulldown_ohm,
-                   odt_ohm=ohms.odt_ohm)
+                   odt_ohm=ohms.odt_ohm, dq_termination_ohm=ohms.dq_termination_ohm)
     figures.update(pu_code=pu_code, pd_code=pd_code,
                    pu_code_to_bottom=pu_code, pu_code_to_top=127 - pu_code,
                    pd_code_to_bottom=pd_code, pd_code_to_top=127 - pd_code,
@@ -118,17 +127,31 @@ def characterise(header, cells, folder, log=print, model_only=False):
                    strobe_duty_error_ps=strobe_tables.duty_error_ps_worst,
                    strobe_drift_ps=strobe_tables.drift_ps)
 
+    # duty trim: its steps, and the worst seed on transistors at the trim the logic found
+    shift = strobe_tables.dcc_shift_ps
+    figures.update(dcc_step_ps=max(abs(b - a) for a, b in zip(shift, shift[1:])),
+                   dcc_range_ps=min(abs(shift[0]), abs(shift[-1])),
+                   dcc_code=bringup.dcc_code, dcc_code_worst=worst.dcc_code,
+                   strobe_duty_dev_ps=strobe_tables.duty_dev_ps)
+    _, trimmed_odd_ps, _ = steps.run("worst duty seed at its trained trim", strobe.trimmed_duty,
+                                     header, cells, folder / "strobe_trimmed", pd_code,
+                                     worst.delay_code, worst.dcc_code, strobe_details["odd_seed"],
+                                     estimate=strobe_details["estimate"])
+    figures["strobe_duty_trimmed_ps"] = trimmed_odd_ps
+
     # samplers and VREF
     figures.update(sampler_offset_diff_mv_3sigma=sampler_tables.offset_diff_3sigma_mv,
                    sampler_aperture_ps=sampler_tables.aperture_ps,
                    vref_step_mv_max=sampler_tables.vref_step_mv_max)
 
-    # trained point on the model
-    margin_mv, margin_ui, _ = link.margins(bringup.vref_codes, bringup.delay_code)
+    # trained point of the worst duty part on the model, and the nominal part's codes
+    margin_mv, margin_ui, _ = link.margins(worst.vref_codes, worst.delay_code, worst.dcc_code,
+                                           strobe_tables.duty_dev_ps)
     figures.update(margin_mv=margin_mv, margin_ui=margin_ui,
                    reach_db=steps.run("reach", link.reach_db),
-                   training_us=bringup.training_us, training_cycles=bringup.cycles,
-                   delay_code=bringup.delay_code)
+                   training_us=worst.training_us, training_cycles=worst.cycles,
+                   training_us_nominal=bringup.training_us,
+                   delay_code=bringup.delay_code, delay_code_worst=worst.delay_code)
     for bit, code in enumerate(bringup.vref_codes):
         figures[f"vref_code_{bit}"] = code
 

@@ -36,6 +36,7 @@ BUDGETS = {
         ("pullup_ohm", 36.0, 44.0, "specification, impedance"),
         ("pulldown_ohm", 36.0, 44.0, "specification, impedance"),
         ("odt_ohm", 36.0, 44.0, "specification, impedance"),
+        ("dq_termination_ohm", 36.0, 44.0, "specification, impedance"),
         ("pu_code", 1, 126, "architecture, code inside its range"),
         ("pd_code", 1, 126, "architecture, code inside its range"),
         ("pullup_half_lsb_pct", None, 1.0, "architecture, impedance budget"),

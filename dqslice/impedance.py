@@ -12,6 +12,7 @@ from . import spice
 PAD_VOLT = 0.25
 CODES = 128
 PARENTS = ("lvstl_drv", "odt")
+FIGURES = ("pullup_ohm", "pulldown_ohm", "odt_ohm", "dq_termination_ohm")
 
 POINT_DECK = """driver and termination impedance
 .include header.spice
@@ -45,6 +46,7 @@ class Impedance:
     pullup_ohm: float
     pulldown_ohm: float
     odt_ohm: float
+    dq_termination_ohm: float
 
 
 def code_bits(code):
@@ -59,21 +61,29 @@ def wire_line(header):
 
 
 def point_deck(pu_codes, pd_codes, wire=""):
-    """Settled pull-up, pull-down and termination currents at the listed codes, pads at 0.25 V."""
+    """Settled pull-up, pull-down and termination currents at the listed codes, pads at 0.25 V.
+
+    The DQ termination is the driver with oe low and odt_en high, and the odt block is the
+    strobe pads' termination.
+    """
     lines, prints = [], []
+    off = " ".join(code_bits(0))
     for code in pu_codes:
-        lines.append(f"Xpu{code} vdd vdd {' '.join(code_bits(code))} {' '.join(code_bits(0))} "
-                     f"padu{code} vdd vddq 0 lvstl_drv")
+        bits = " ".join(code_bits(code))
+        lines.append(f"Xpu{code} vdd vdd 0 {bits} {off} padu{code} vdd vddq 0 lvstl_drv")
         lines.append(f"Vpu{code} padu{code} 0 {PAD_VOLT}")
         prints.append(f'meas tran current avg i(vpu{code}) from=550p to=600p\necho "zq_point pu {code} $&current"')
     for code in pd_codes:
-        lines.append(f"Xpd{code} 0 vdd {' '.join(code_bits(0))} {' '.join(code_bits(code))} "
-                     f"padd{code} vdd vddq 0 lvstl_drv")
+        bits = " ".join(code_bits(code))
+        lines.append(f"Xpd{code} 0 vdd 0 {off} {bits} padd{code} vdd vddq 0 lvstl_drv")
         lines.append(f"Vpd{code} padd{code} 0 {PAD_VOLT}")
-        lines.append(f"Xodt{code} vdd {' '.join(code_bits(code))} pado{code} vdd 0 odt")
+        lines.append(f"Xdqt{code} 0 0 vdd {off} {bits} padt{code} vdd vddq 0 lvstl_drv")
+        lines.append(f"Vdqt{code} padt{code} 0 {PAD_VOLT}")
+        lines.append(f"Xodt{code} vdd {bits} pado{code} vdd 0 odt")
         lines.append(f"Vodt{code} pado{code} 0 {PAD_VOLT}")
-        prints.append(f'meas tran current avg i(vpd{code}) from=550p to=600p\nlet current = -current\necho "zq_point pd {code} $&current"')
-        prints.append(f'meas tran current avg i(vodt{code}) from=550p to=600p\nlet current = -current\necho "zq_point odt {code} $&current"')
+        for kind, source in (("pd", "vpd"), ("dqt", "vdqt"), ("odt", "vodt")):
+            prints.append(f'meas tran current avg i({source}{code}) from=550p to=600p\n'
+                          f'let current = -current\necho "zq_point {kind} {code} $&current"')
     return POINT_DECK.format(wire=wire, instances="\n".join(lines), prints="\n".join(prints))
 
 
@@ -126,11 +136,12 @@ def measure(header, cells, folder, pu_code, pd_code):
     (folder / "cells.spice").write_text(with_parents(cells))
     _, log = spice.run(point_deck([pu_code], [pd_code], wire_line(header)), folder, name="impedance")
     points = parse_points(log)
-    missing = [key for key in (("pu", pu_code), ("pd", pd_code), ("odt", pd_code)) if key not in points]
+    wanted = [("pu", pu_code), ("pd", pd_code), ("odt", pd_code), ("dqt", pd_code)]
+    missing = [key for key in wanted if key not in points]
     if missing:
         raise ImpedanceError(f"impedance run printed no current for {missing}")
-    result = Impedance(pu_code, pd_code, points["pu", pu_code], points["pd", pd_code], points["odt", pd_code])
-    for name in ("pullup_ohm", "pulldown_ohm", "odt_ohm"):
+    result = Impedance(pu_code, pd_code, *(points[key] for key in wanted))
+    for name in FIGURES:
         if not math.isfinite(getattr(result, name)):
             raise ImpedanceError(f"{name} carries no current at pu {pu_code}, pd {pd_code}")
     return result
@@ -145,7 +156,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.folder or spice.ROOT / "build" / "impedance" / args.corner
     result = measure(spice.header_text(args.corner), spice.cells_text(), folder, args.pu, args.pd)
-    for name in ("pullup_ohm", "pulldown_ohm", "odt_ohm"):
+    for name in FIGURES:
         print(f"{name} = {getattr(result, name):.6g}")
     return 0
 

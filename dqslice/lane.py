@@ -22,7 +22,7 @@ WIRE_FF_PER_UM = 0.20
 SUPPLY_RAMP = 200.0
 SUPPLY_NODES = [
     ("tx", "vdd_tx", "vdd"), ("drv", "vdd_drv", "vdd"),
-    ("drvq", "vddq_drv", "vddq"), ("odt", "vdd_odt", "vdd"), ("odts", "vdd_odts", "vdd"),
+    ("drvq", "vddq_drv", "vddq"), ("odts", "vdd_odts", "vdd"),
     ("stb", "vdd_stb", "vdd"), ("rx", "vdd_rx", "vdd"), ("refd", "vdd_ref", "vdd"),
     ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"), ("zq", "vdd_zq", "vdd"),
     ("zqq", "vddq_zq", "vddq"),
@@ -114,6 +114,11 @@ class Codes:
     pd: int
     vref: int
     delay: int
+    dcc: int
+
+    def __post_init__(self):
+        if not -31 <= self.dcc <= 31:
+            raise ValueError(f"duty trim code {self.dcc} is not -31 to 31")
 
 
 def bits_of(value, width):
@@ -229,23 +234,23 @@ class Deck:
             self.level(f"d{bit}", f"d{bit}", times, levels, vdd)
         self.add("Xser d0 d1 d2 d3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 dout vdd_tx 0 ser4")
 
-        self.add("", "* driver, off after the write")
+        self.add("", "* driver, off after the write, then the read termination")
         self.level("oe", "oe", [0.0, t.oe_fall], [1 if self.options.write else 0, 0], vdd)
         self.code("pu", self.codes.pu, 7)
         self.code("pd", self.codes.pd, 7)
         pu = " ".join(f"pu{k}" for k in range(7))
         pd = " ".join(f"pd{k}" for k in range(7))
-        self.add(f"Xdrv dout oe {pu} {pd} dq_pad vdd_drv vddq_drv 0 lvstl_drv")
+        self.add("Vsense_dq dq_pad dq_drv 0",
+                 f"Xdrv dout oe odt_en {pu} {pd} dq_drv vdd_drv vddq_drv 0 lvstl_drv")
 
     def termination(self):
         vdd, t = self.p["vdd"], self.t
         pd = " ".join(f"pd{k}" for k in range(7))
-        self.add("", "* terminations, on for the read")
+        self.add("", "* terminations, on for the read, the DQ pad's in the driver")
         self.level("odt", "odt_en", [0.0, t.odt_rise], [0, 1], vdd)
-        for name, pad in (("dq", "dq_pad"), ("rdqs_t", "rdqs_t_pad"), ("rdqs_c", "rdqs_c_pad")):
-            supply = "vdd_odt" if name == "dq" else "vdd_odts"
+        for name, pad in (("rdqs_t", "rdqs_t_pad"), ("rdqs_c", "rdqs_c_pad")):
             self.add(f"Vsense_{name} {pad} {name}_odt 0",
-                     f"Xodt_{name} odt_en {pd} {name}_odt {supply} 0 odt")
+                     f"Xodt_{name} odt_en {pd} {name}_odt vdd_odts 0 odt")
 
     def receiver(self):
         self.add("", "* pad wiring and samplers")
@@ -270,11 +275,14 @@ class Deck:
         coarse, fine = divmod(self.codes.delay, 16)
         self.code("cs", coarse, 4)
         self.code("fs", fine, 4)
+        self.code("dsgn", int(self.codes.dcc < 0), 1)
+        self.code("dm", abs(self.codes.dcc), 5)
         self.add("Xcoarse dqs_clk cs0 cs1 cs2 cs3 dly_coarse vdd_stb 0 dly_coarse",
                  "Xfine dly_coarse fs0 fs1 fs2 fs3 dly_fine vdd_stb 0 dly_fine",
-                 "Xbuf dly_fine clk_e clk_o vdd_stb 0 dqs_buf",
+                 "Xdcc dly_fine dsgn0 dm0 dm1 dm2 dm3 dm4 dcc_out vdd_stb 0 dcc",
+                 "Xbuf dcc_out clk_e clk_o vdd_stb 0 dqs_buf",
                  *(f"Cw_{node} {node} 0 {{0.15f*cap_scale*wire_scale}}"
-                   for node in ("dqs_clk", "dly_coarse", "dly_fine")),
+                   for node in ("dqs_clk", "dly_coarse", "dly_fine", "dcc_out")),
                  wire("wspine_e", "clk_e", 120), wire("wspine_o", "clk_o", 120))
 
     def retimer(self):
@@ -392,7 +400,7 @@ def strobe_levels(t, complement=False):
 SUPPLIES = {
     # term: (source, supply parameter)
     "write": [("vtx", "vdd"), ("vdrv", "vdd"), ("vdrvq", "vddq")],
-    "dq_termination": [("vodt", "vdd")],
+    "dq_termination": [],
     "rdqs_termination": [("vodts", "vdd")],
     "strobe": [("vstb", "vdd")],
     "rest": [("vrx", "vdd"), ("vrefd", "vdd"), ("vrefq", "vddq"), ("vret", "vdd")],
@@ -453,7 +461,12 @@ def read_nibbles(waves, timeline, vdd, sample_after):
     return nibbles
 
 
-def energy_terms(waves, params, begin, end):
+def energy_terms(waves, params, begin, end, termination_on):
+    """Energy of each term over the window, from the supplies and the pad senses.
+
+    The DQ pad current flows through the driver, which takes it from vddq in the write,
+    so the DQ sense counts only from termination_on, when odt_en rises.
+    """
     time = waves["time"]
     terms = {}
     for term, sources in SUPPLIES.items():
@@ -462,8 +475,9 @@ def energy_terms(waves, params, begin, end):
             voltage = np.full(time.shape, params[supply])
             total += measure.supply_energy(time, voltage, -waves[f"i({name})"], begin, end)
         for name in SENSES.get(term, []):
+            start = max(begin, termination_on) if name == "dq" else begin
             total += measure.supply_energy(time, waves[f"v({PADS[name]})"],
-                                           waves[f"i(vsense_{name})"], begin, end)
+                                           waves[f"i(vsense_{name})"], start, end)
         terms[term] = total
     return terms
 
@@ -498,7 +512,8 @@ def run(header_text, cells_text, folder, codes, options=None, timeline=None, lin
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = header_params(header_text)
-    log(f"lane: codes pu {codes.pu}, pd {codes.pd}, vref {codes.vref}, delay {codes.delay}")
+    log(f"lane: codes pu {codes.pu}, pd {codes.pd}, vref {codes.vref}, delay {codes.delay}, "
+        f"duty trim {codes.dcc}")
 
     # write burst from the logic
     log("lane: PRBS7 words and nibbles from the logic")
@@ -570,7 +585,8 @@ def run(header_text, cells_text, folder, codes, options=None, timeline=None, lin
         figures["model_eye_error_pct"] = abs(model_mv - eye.height * 1e3) / (eye.height * 1e3) * 100
 
     # energy over both bursts
-    terms = energy_terms(waves, params, timeline.write_start * 1e-12, timeline.rd_en_fall * 1e-12)
+    terms = energy_terms(waves, params, timeline.write_start * 1e-12, timeline.rd_en_fall * 1e-12,
+                         timeline.odt_rise * 1e-12)
     bits = 2 * timeline.burst_bits
     for term, energy in terms.items():
         figures[f"energy_{term}_pj_per_bit"] = measure.pj_per_bit(energy, bits)
@@ -578,7 +594,7 @@ def run(header_text, cells_text, folder, codes, options=None, timeline=None, lin
 
     figures.update({f"code_{key}": value for key, value in
                     (("pu", codes.pu), ("pd", codes.pd), ("vref", codes.vref),
-                     ("delay", codes.delay))})
+                     ("delay", codes.delay), ("dcc", codes.dcc))})
     figures["simulated_bits"] = bits
     figures["cpu_s_per_bit"] = cpu / bits
     return figures
@@ -597,7 +613,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--words", type=int, default=BITS_PER_BURST // 16,
                         help="16-bit words in each burst")
-    parser.add_argument("--codes", help="pu,pd,vref,delay to skip the blocks bench while working")
+    parser.add_argument("--codes", help="pu,pd,vref,delay,dcc to skip the blocks bench while working")
     parser.add_argument("--divider-check", action="store_true",
                         help="run twice with the retimer divider forced into each state")
     args = parser.parse_args(argv)

@@ -20,20 +20,33 @@ TOP = "dq_ctrl_top"
 SOURCES = ["prbs7_gen.sv", "prbs7_chk.sv", "tx_gearbox.sv", "rx_gearbox.sv", "pass_run.sv",
            "zq_loop.sv", "rd_train.sv", "bringup.sv", "apb_regs.sv", "rd_gate.sv", "rd_fifo.sv",
            "dq_ctrl_top.sv"]
-RESET_BENCH = "tb/tb_reset.sv"
+RESET_BENCH = "tb/tb_top_reset.sv"
 WORD_CLOCK_NS = 2.0
+TRIM_FIELDS = ("duty_code", "duty_dev_ps", "dcc_shift_ps")
 
 
 class LogicBenchError(RuntimeError):
     pass
 
 
-def model_file(corner):
+def model_file(corner, data=None):
     """The corner's model file, made from the transistors by make model-data."""
-    path = DATA / f"model_{corner}.json"
+    path = Path(data or DATA).resolve() / f"model_{corner}.json"
     if not path.is_file():
         raise LogicBenchError(f"no model file {path}; make model-data writes it")
+    check_trim_tables(path)
     return str(path)
+
+
+def check_trim_tables(path):
+    """A model file from before the duty-cycle corrector cannot answer training reads."""
+    try:
+        strobe = json.loads(Path(path).read_text()).get("strobe", {})
+    except (json.JSONDecodeError, AttributeError) as error:
+        raise LogicBenchError(f"{path} is not a model file: {error}") from None
+    missing = [name for name in TRIM_FIELDS if name not in strobe]
+    if missing:
+        raise LogicBenchError(f"{path} has no {', '.join(missing)}; make model-data writes them")
 
 
 @dataclass
@@ -63,14 +76,18 @@ CASES = [
     Case("slip_tt", "slip", "tt", settings={"read_slip": 3}),
     Case("slip_ss", "slip", "ss", settings={"read_slip": 9}),
     Case("slip_ff", "slip", "ff", settings={"read_slip": 14}),
+    Case("duty_tt", "duty", "tt", settings={"parts": [0.0, "dev", "-dev"]}),
+    Case("duty_ss", "duty", "ss", settings={"parts": [0.0, 12.0, -12.0, "dev"]}),
+    Case("duty_ff", "duty", "ff", settings={"parts": [0.0, "dev", "-dev"]}),
 ]
 
 # Cases that fail now, each with its reason. They still run and are printed as misses.
 EXPECTED_MISSES = {
-    "phases_ss": "at ss the delay range holds two eyes one UI apart whose passing runs, in the "
-                 "check's own seeded reads, are 44 and 48 codes long, and when training is "
-                 "repeated at phase 0 the logic centres the shorter one (code 69, the first "
-                 "bring-up took 147), one code outside the case's tolerance of 3",
+    "duty_tt": "at slip 0 the tt eye begins below delay code 0 (the byte passes from code 0 to 66), "
+               "so every lone zero's passing run is cut by code 0 and the trim compares their later "
+               "edges alone: the nominal part ends at +2.08 ps and the part at +8.1 ps at +3.80 ps, "
+               "against limits of 1.10 and 1.07 ps (see \"Duty-cycle trim left off by the burst and "
+               "the samplers\")",
 }
 
 
@@ -94,6 +111,7 @@ class Bringup:
     flags: dict
     training_us: float
     slip: int = 0
+    dcc_code: int = 0
 
 
 def _runner():
@@ -175,9 +193,9 @@ def reset_test(folder, logic=LOGIC):
     """The Icarus reset test of the top, which fails on any unknown output."""
     folder = Path(folder).resolve() / "reset"
     folder.mkdir(parents=True, exist_ok=True)
-    program = folder / "tb_reset.vvp"
+    program = folder / "tb_top_reset.vvp"
     start = time.time()
-    command = ["iverilog", "-g2012", "-s", "tb_reset", "-o", str(program)]
+    command = ["iverilog", "-g2012", "-s", "tb_top_reset", "-o", str(program)]
     command += [str(Path(logic) / name) for name in SOURCES + [RESET_BENCH]]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0:
@@ -196,30 +214,35 @@ def reset_test(folder, logic=LOGIC):
     return Outcome("reset", True, True, seconds=seconds)
 
 
-def bringup(model_json_path, folder, seed, zq_only=False):
+def bringup(model_json_path, folder, seed, zq_only=False, part_duty_ps=0.0):
     """One normal bring-up of the logic on a model file: codes, cycles and flags.
 
     With zq_only the run stops when ZQ calibration hands over to read training, so the
-    codes are known before the transistor runs that need them.
+    codes are known before the transistor runs that need them. part_duty_ps is the part's
+    odd timing error beyond the nominal (the model's duty_dev_ps for the worst part).
     """
     if not Path(model_json_path).is_file():
         raise LogicBenchError(f"no model file {model_json_path}")
+    if not zq_only:
+        check_trim_tables(model_json_path)
     runner = build(Path(folder) / "logic")
-    case = Case("bringup", "zq_only" if zq_only else "normal", seed=seed)
+    case = Case("bringup", "zq_only" if zq_only else "normal", seed=seed,
+                settings={"part_duty_ps": float(part_duty_ps)})
     outcome = run_case(runner, case, Path(folder) / "logic", model=str(Path(model_json_path).resolve()))
     if not outcome.passed:
         raise LogicBenchError(f"bring-up on {model_json_path}: {outcome.message}")
     result = outcome.result
     return Bringup(result["pu_code"], result["pd_code"], result["vref_codes"], result["delay_code"],
                    result["cycles"], result["flags"], result["cycles"] * WORD_CLOCK_NS / 1000,
-                   result.get("slip", 0))
+                   result.get("slip", 0), result["trim_code"])
 
 
 def summary(result):
     if not result:
         return ""
     parts = [f"{result.get('state')}", f"pu/pd {result.get('pu_code')}/{result.get('pd_code')}",
-             f"delay {result.get('delay_code')}", f"VREF {result.get('vref_codes')}"]
+             f"delay {result.get('delay_code')}", f"trim {result.get('trim_code')}",
+             f"VREF {result.get('vref_codes')}"]
     if result.get("slip_found"):
         parts.append(f"slip {result['slip']}")
     if result.get("state") == "mission" and "training_us" in result:
@@ -256,6 +279,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     parser.add_argument("--case", action="append", help="run only these cases (and the reset test)")
+    parser.add_argument("--models", type=Path, default=DATA, help="folder of the model_C.json files")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
     cases = [case for case in CASES if not arguments.case or case.name in arguments.case]
@@ -271,7 +295,7 @@ def main(argv=None):
         runner = None
     for case in cases:
         try:
-            source = model_file(case.corner)
+            source = model_file(case.corner, arguments.models)
         except LogicBenchError as error:
             print(f"logic: case {case.name}: {error}", flush=True)
             outcomes.append(Outcome(case.name, False, False, str(error)))

@@ -31,6 +31,8 @@ BITS = 8
 TRAINING_BITS = 32
 TRAINING_LONE_ZERO = (30, 29)       # bit of the lone zero in even and odd DQ bits
 READ_SLIPS = 16
+DCC_CODES = 63                      # trim codes -31 to 31
+DCC_ZERO = 31                       # index of trim code 0 in dcc_shift_ps
 STREAM_BITS = TRAINING_BITS + 16    # three read words hold a burst at any slip
 SETTLED_TAIL = 0.05         # largest last sample of a pulse, as a share of its peak
 
@@ -77,6 +79,9 @@ class StrobeTables:
     drift_ps: float
     step_ps: float
     range_ps: float
+    duty_code: int              # delay code of the worst nominal duty error
+    duty_dev_ps: float          # worst seed's odd_ps less the nominal one there, trim at 0
+    dcc_shift_ps: list          # odd_ps change at trim codes -31 to 31 (index code + 31)
 
 
 @dataclass
@@ -121,6 +126,19 @@ def _number(value, name):
 def _code(value, count, name):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < count:
         raise ModelError(f"{name} {value!r} is not a code from 0 to {count - 1}")
+    return int(value)
+
+
+def _trim(value):
+    """Index into dcc_shift_ps of a trim code from -31 to 31."""
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or abs(value) > DCC_ZERO:
+        raise ModelError(f"trim code {value!r} is not from {-DCC_ZERO} to {DCC_ZERO}")
+    return int(value) + DCC_ZERO
+
+
+def _slip(value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < READ_SLIPS:
+        raise ModelError(f"read slip {value!r} is not 0 to {READ_SLIPS - 1}")
     return int(value)
 
 
@@ -331,19 +349,33 @@ def _closing(time, opening, instant, here, direction):
 
 # Training pattern
 
-def training_burst(bit):
-    """DQ bit's training burst, bit 0 first in time.
+def training_burst(bit, burst=0):
+    """DQ bit's training burst (burst 0) or trim burst (burst 1), bit 0 first in time.
 
-    A lone one opens the burst after the idle bus, which is the worst one because the pulse
-    has no negative cursor. Ones then run up to a lone zero followed by a one, which is the
-    worst zero the burst can hold. Odd bits place their lone zero one bit before even bits,
-    so that a victim's neighbours are high during its lone zero.
+    A lone one opens the training burst after the idle bus, which is the worst one because
+    the pulse has no negative cursor. Ones then run up to a lone zero followed by a one,
+    which is the worst zero the burst can hold. Odd bits place their lone zero one bit before
+    even bits, so that a victim's neighbours are high during its lone zero.
+
+    The trim burst is the training burst one bit earlier, with a one after it. Its lone zero
+    has the same bits around it for 29 UI before and lands on the bit's other sampler.
     """
     zero = TRAINING_LONE_ZERO[bit % 2]
-    return [1, 0] + [1] * (zero - 2) + [0] + [1] * (TRAINING_BITS - zero - 1)
+    bits = [1, 0] + [1] * (zero - 2) + [0] + [1] * (TRAINING_BITS - zero - 1)
+    if burst == 0:
+        return bits
+    if burst == 1:
+        return bits[1:] + [1]
+    raise ModelError(f"burst {burst!r} is not 0 (training) or 1 (trim)")
+
+
+def lone_zero(bit, burst=0):
+    """Position of the lone zero in a DQ bit's burst."""
+    return TRAINING_LONE_ZERO[bit % 2] - (1 if burst else 0)
 
 
 TRAINING_PATTERN = [training_burst(bit) for bit in range(BITS)]
+TRIM_PATTERN = [training_burst(bit, 1) for bit in range(BITS)]
 
 
 def waveform(victim, aggressors, zero_v, bits, aggressor_bits, aggressor_offsets_ui=(0, 0),
@@ -445,6 +477,13 @@ class LinkModel:
         self.odd_ps = _array(_get(strobe, "odd_ps"), "odd_ps", DELAY_CODES)
         self.duty_error_ps = _number(_get(strobe, "duty_error_ps_worst"), "duty_error_ps_worst")
         self.drift_ps = _number(_get(strobe, "drift_ps"), "drift_ps")
+        self.duty_code = _code(_get(strobe, "duty_code"), DELAY_CODES, "duty_code")
+        self.duty_dev_ps = _number(_get(strobe, "duty_dev_ps"), "duty_dev_ps")
+        self.dcc_shift_ps = _array(_get(strobe, "dcc_shift_ps"), "dcc_shift_ps", DCC_CODES)
+        if self.dcc_shift_ps[DCC_ZERO] != 0:
+            raise ModelError(f"dcc_shift_ps at trim code 0 is {self.dcc_shift_ps[DCC_ZERO]:g}, not 0")
+        if np.any(np.diff(self.dcc_shift_ps) <= 0):
+            raise ModelError("dcc_shift_ps does not rise with the trim code")
 
     def _sampler(self, sampler):
         self.offset_e_mv = _array(_get(sampler, "offset_e_mv"), "offset_e_mv", SEEDS)
@@ -463,19 +502,45 @@ class LinkModel:
 
     # sampling instants
 
-    def instants(self, delay_code):
+    def duty_ps(self, delay_code, dcc_code=0, part_duty_ps=0.0):
+        """Odd timing error of a part at a delay code and trim code, in ps."""
+        self._need_read()
+        code = _code(delay_code, DELAY_CODES, "delay code")
+        part = _number(part_duty_ps, "part_duty_ps")
+        return float(self.odd_ps[code] + part + self.dcc_shift_ps[_trim(dcc_code)])
+
+    def edges(self, delay_code, dcc_code=0, part_duty_ps=0.0):
+        """clk_e and clk_o sampling instants before folding, on the pulse's time axis.
+
+        even = read_reference_ps + delay_ps[n] + aperture_ps
+        odd  = even + UI + odd_ps[n] + part_duty_ps + dcc_shift_ps[c + 31]
+        """
+        code = _code(delay_code, DELAY_CODES, "delay code")
+        even = self.reference_ps + self.delay_ps[code] + self.aperture_ps
+        odd = even + UI_PS + self.duty_ps(code, dcc_code, part_duty_ps)
+        return even, odd
+
+    def instants(self, delay_code, dcc_code=0, part_duty_ps=0.0):
         """clk_e and clk_o sampling instants of the victim bit, on the pulse's time axis.
 
         Each is folded by whole UIs to lie within half a UI of the bit window's centre,
         because every bit sees the same strobe phase one UI on.
         """
         self._need_read()
-        code = _code(delay_code, DELAY_CODES, "delay code")
-        even = self.reference_ps + self.delay_ps[code] + self.aperture_ps
-        odd = even + UI_PS + self.odd_ps[code]
+        even, odd = self.edges(delay_code, dcc_code, part_duty_ps)
         centre = self.window_ps + UI_PS / 2
         fold = lambda instant: instant - UI_PS * round((instant - centre) / UI_PS)
         return fold(even), fold(odd)
+
+    def ideal_trim(self, delay_code, part_duty_ps=0.0):
+        """Trim code that leaves the smallest odd timing error at a delay code."""
+        residual = [abs(self.duty_ps(delay_code, code, part_duty_ps)) for code in range(-DCC_ZERO, DCC_ZERO + 1)]
+        return int(np.argmin(residual)) - DCC_ZERO
+
+    @property
+    def trim_step_ps(self):
+        """Mean step of the trim over its range."""
+        return float((self.dcc_shift_ps[-1] - self.dcc_shift_ps[0]) / (DCC_CODES - 1))
 
     def thresholds(self, vref_codes):
         """Decision level of each bit: its VREF and the mean of its two samplers' offsets.
@@ -507,12 +572,14 @@ class LinkModel:
         time, top, bottom = self.shape()
         return eye_figures(time, top, bottom)
 
-    def budget(self, vref_codes, delay_code):
+    def budget(self, vref_codes, delay_code, dcc_code=0, part_duty_ps=0.0):
+        """Budget at a trained point, with the part's odd timing error left after the trim."""
         self._need_read()
         codes = [_code(code, VREF_CODES, "VREF code") for code in vref_codes]
         delay = _code(delay_code, DELAY_CODES, "delay code")
         vref_step = max(step_beside(self.vref_v, code) for code in codes) * 1e3
-        return Budget(rj_ps_rms=RJ_PS_RMS, dj_ps=DJ_PS, duty_ps=self.duty_error_ps,
+        duty = self.duty_ps(delay, dcc_code, part_duty_ps)
+        return Budget(rj_ps_rms=RJ_PS_RMS, dj_ps=DJ_PS, duty_ps=duty,
                       drift_ps=self.drift_ps, delay_step_ps=step_beside(self.delay_ps, delay),
                       noise_mv_rms=max(NOISE_MV_RMS, self.sampler_noise_mv),
                       offset_diff_3sigma_mv=self.offset_diff_3sigma_mv, vref_step_mv=vref_step)
@@ -521,13 +588,17 @@ class LinkModel:
         time, top, bottom = self.shape()
         return contour(time, top, bottom, budget)
 
-    def margins(self, vref_codes, delay_code):
-        """Voltage (mV) and time (UI) margin at the trained point, worst bit and edge."""
+    def margins(self, vref_codes, delay_code, dcc_code=0, part_duty_ps=0.0):
+        """Voltage (mV) and time (UI) margin of a part at its trained point, worst bit and edge.
+
+        part_duty_ps is the part's odd timing error beyond the nominal odd_ps, and dcc_code
+        the trim it was trained to.
+        """
         levels = self.thresholds(vref_codes)
-        budget = self.budget(vref_codes, delay_code)
+        budget = self.budget(vref_codes, delay_code, dcc_code, part_duty_ps)
         shape = self.contour(budget)
         detail = []
-        for edge, instant in zip(("e", "o"), self.instants(delay_code)):
+        for edge, instant in zip(("e", "o"), self.instants(delay_code, dcc_code, part_duty_ps)):
             for bit, level in enumerate(levels):
                 detail.append(dict(bit=bit, edge=edge, instant_ps=float(instant), level_v=float(level),
                                    margin_mv=float(1e3 * voltage_margin(shape, instant, level)),
@@ -536,18 +607,24 @@ class LinkModel:
         margin_ui = min(item["margin_ui"] for item in detail)
         return margin_mv, margin_ui, detail
 
-    def best_point(self):
-        """VREF codes and delay code at the centre of the contour on the code grids.
+    def best_point(self, part_duty_ps=0.0):
+        """VREF codes, delay code and trim code at the centre of the contour on the code grids.
 
-        The delay code is the middle of the run of codes with the widest vertical opening
-        at both edges, and each bit's VREF code is the one nearest the middle of that
+        At each delay code the trim is the one that leaves the part the smallest odd timing
+        error. The delay code is the middle of the run of codes with the widest vertical
+        opening at both edges, and each bit's VREF code is the one nearest the middle of that
         opening less the bit's offset.
         """
-        budget = self.budget([VREF_CODES // 2] * BITS, DELAY_CODES // 2)
+        self._need_read()
+        part = _number(part_duty_ps, "part_duty_ps")
+        residual = np.abs(self.odd_ps[:, None] + part + self.dcc_shift_ps[None, :])
+        trims = np.argmin(residual, axis=1) - DCC_ZERO
+        middle_code = DELAY_CODES // 2
+        budget = self.budget([VREF_CODES // 2] * BITS, middle_code, int(trims[middle_code]), part)
         shape = self.contour(budget)
         opening, middle = [], []
         for code in range(DELAY_CODES):
-            even, odd = self.instants(code)
+            even, odd = self.instants(code, int(trims[code]), part)
             top = min(np.interp(even, shape.time_ps, shape.top_contour_v),
                       np.interp(odd, shape.time_ps, shape.top_contour_v))
             bottom = max(np.interp(even, shape.time_ps, shape.bottom_contour_v),
@@ -563,7 +640,7 @@ class LinkModel:
         common = (self.offset_e_mv[:BITS] + self.offset_o_mv[:BITS]) / 2e3
         targets = middle[delay_code] - common
         vref_codes = [int(np.argmin(np.abs(self.vref_v - target))) for target in targets]
-        return vref_codes, delay_code
+        return vref_codes, delay_code, int(trims[delay_code])
 
     def _copy(self):
         """A shallow copy whose fields can be replaced without touching this model."""
@@ -575,17 +652,19 @@ class LinkModel:
         """Margins at the best point with no sampler offset, duty-cycle error or drift.
 
         Jitter, noise and the code steps stay in, so this is what the pulses leave for a
-        receiver without mismatch. The samplers' offsets also leave the decision levels.
+        receiver without mismatch. The samplers' offsets also leave the decision levels, and
+        clk_o sits exactly one UI after clk_e at every trim code.
         """
         self._need_read()
         bound = self._copy()
         bound.offset_e_mv = np.zeros_like(self.offset_e_mv)
         bound.offset_o_mv = np.zeros_like(self.offset_o_mv)
         bound.offset_diff_3sigma_mv = 0.0
+        bound.odd_ps = np.zeros_like(self.odd_ps)
+        bound.dcc_shift_ps = np.zeros_like(self.dcc_shift_ps)
         bound.duty_error_ps = 0.0
         bound.drift_ps = 0.0
-        vref_codes, delay_code = bound.best_point()
-        margin_mv, margin_ui, _ = bound.margins(vref_codes, delay_code)
+        margin_mv, margin_ui, _ = bound.margins(*bound.best_point())
         return margin_mv, margin_ui
 
     # other channels
@@ -605,9 +684,10 @@ class LinkModel:
         return self.rescaled(loss_ratio(self.loss_db, loss_db))
 
     def margin_at_loss(self, loss_db):
+        """Margins of the worst duty part at its best point, the trace at loss_db."""
         model = self.at_loss(loss_db)
-        vref_codes, delay_code = model.best_point()
-        margin_mv, margin_ui, _ = model.margins(vref_codes, delay_code)
+        part = model.duty_dev_ps
+        margin_mv, margin_ui, _ = model.margins(*model.best_point(part), part)
         return margin_mv, margin_ui
 
     def reach_db(self, low_db=1.0, high_db=20.0, steps=12):
@@ -639,8 +719,7 @@ class LinkModel:
         plan = self.rescaled(pad_ratio(BENCH_PAD_FF + ip_ff, BENCH_PAD_FF + plan_ff))
         rows = {}
         for name, model in (("ip", self), ("plan", plan)):
-            vref_codes, delay_code = model.best_point()
-            margin_mv, margin_ui, _ = model.margins(vref_codes, delay_code)
+            margin_mv, margin_ui, _ = model.margins(*model.best_point())
             eye = model.pda_eye()
             rows[name] = dict(pad_ff=BENCH_PAD_FF + (ip_ff if name == "ip" else plan_ff),
                               eye_mv=eye.height * 1e3, eye_ui=eye.width_ui,
@@ -680,7 +759,9 @@ class LinkModel:
                         strobe=dict(delay_ps=self.delay_ps.tolist(), odd_ps=self.odd_ps.tolist(),
                                     duty_error_ps_worst=self.duty_error_ps, drift_ps=self.drift_ps,
                                     step_ps=float(np.max(np.abs(np.diff(self.delay_ps)))),
-                                    range_ps=float(self.delay_ps[-1] - self.delay_ps[0])),
+                                    range_ps=float(self.delay_ps[-1] - self.delay_ps[0]),
+                                    duty_code=self.duty_code, duty_dev_ps=self.duty_dev_ps,
+                                    dcc_shift_ps=self.dcc_shift_ps.tolist()),
                         sampler=dict(offset_e_mv=self.offset_e_mv.tolist(),
                                      offset_o_mv=self.offset_o_mv.tolist(),
                                      offset_diff_3sigma_mv=self.offset_diff_3sigma_mv,
@@ -837,7 +918,8 @@ class Answers:
 
     Every draw comes from one generator seeded by the caller. The ZQ comparator's offset is
     drawn once, from a normal with a third of the 3-sigma offset. read_slip is the read
-    path's latency beyond whole words, in bits (0 to 15).
+    path's latency beyond whole words, in bits (0 to 15). part_duty_ps is the part's odd
+    timing error beyond the nominal odd_ps (duty_dev_ps for the worst part).
     """
 
     def __init__(self, model, seed):
@@ -848,9 +930,10 @@ class Answers:
         self.eye_offset_ps = 0.0
         self.vref_offset_mv = 0.0
         self.read_slip = 0
+        self.part_duty_ps = 0.0
         self.rng = np.random.default_rng(seed)
         self.cmp_offset_v = self.rng.normal(0.0, model.cmp_offset_mv_3sigma / 3e3)
-        self._waves = None
+        self._waves = {}
 
     def zq_decide(self, mode, code, pd_code=None):
         """1 when the comparator's up output is high for this code."""
@@ -868,43 +951,53 @@ class Answers:
         above = node > model.zq_ref_v + self.cmp_offset_v + noise
         return int(above == model.cmp_up_when_input_above_ref)
 
-    def waves(self):
-        """Each bit's pad waveform for TRAINING_PATTERN, its neighbours as its aggressors."""
+    def waves(self, burst=0):
+        """Each bit's pad waveform for one burst, its neighbours' bursts as its aggressors."""
         model = self.model
         model._need_read()
-        if self._waves is None:
-            self._waves = []
+        if burst not in self._waves:
+            pattern = [training_burst(bit, burst) for bit in range(BITS)]
+            waves = []
             for bit in range(BITS):
-                neighbours = [TRAINING_PATTERN[(bit - 1) % BITS], TRAINING_PATTERN[(bit + 1) % BITS]]
-                self._waves.append(waveform(model.victim, model.aggressors, model.zero_v,
-                                            TRAINING_PATTERN[bit], neighbours))
-        return self._waves
+                neighbours = [pattern[(bit - 1) % BITS], pattern[(bit + 1) % BITS]]
+                waves.append(waveform(model.victim, model.aggressors, model.zero_v, pattern[bit], neighbours))
+            self._waves[burst] = waves
+        return self._waves[burst]
 
-    def training_read(self, vref_codes, delay_code):
-        """The eight samplers' bits for one training burst, aligned with TRAINING_PATTERN.
+    def on_even_sampler(self):
+        """True for each burst bit that the clk_e sampler decides.
 
-        Bit j of a burst is decided by the strobe edge nearest the centre of its window,
-        clk_e at even + 2 i UI or clk_o at odd + 2 i UI.
+        The retimer's nibbles run even, odd, even, odd from the start of each read word, so
+        burst bit j, which lands read_slip + j bits into the words, is an even sampler's when
+        read_slip + j is even.
+        """
+        return (_slip(self.read_slip) + np.arange(TRAINING_BITS)) % 2 == 0
+
+    def training_read(self, vref_codes, delay_code, dcc_code=0, burst=0):
+        """The eight samplers' bits for one burst, aligned with TRAINING_PATTERN (burst 0) or
+        TRIM_PATTERN (burst 1).
+
+        Bit j of the burst is decided by its own sampler (on_even_sampler) at that sampler's
+        strobe edge nearest the centre of the bit's window, clk_e at even + 2 i UI or clk_o
+        at odd + 2 i UI. At a delay code where that edge lies about a UI from the centre, the
+        bit takes its neighbour's value, as the lane's words move by a bit.
         """
         model = self.model
         model._need_read()
         codes = [_code(code, VREF_CODES, f"VREF code of bit {bit}") for bit, code in enumerate(vref_codes)]
         if len(codes) != BITS:
             raise ModelError(f"need {BITS} VREF codes, got {len(codes)}")
-        code = _code(delay_code, DELAY_CODES, "delay code")
-        even = model.reference_ps + model.delay_ps[code] + model.aperture_ps
-        odd = even + UI_PS + model.odd_ps[code]
+        even, odd = model.edges(delay_code, dcc_code, self.part_duty_ps)
 
-        # pick each bit's edge and instant
+        # each bit's sampler and instant
+        use_even = self.on_even_sampler()
         centres = model.window_ps + self.eye_offset_ps + (np.arange(TRAINING_BITS) + 0.5) * UI_PS
-        nearest = lambda first: first + 2 * UI_PS * np.round((centres - first) / (2 * UI_PS))
-        at_even, at_odd = nearest(even), nearest(odd)
-        use_even = np.abs(at_even - centres) <= np.abs(at_odd - centres)
-        instants = np.where(use_even, at_even, at_odd) - self.eye_offset_ps
+        first = np.where(use_even, even, odd)
+        instants = first + 2 * UI_PS * np.round((centres - first) / (2 * UI_PS)) - self.eye_offset_ps
 
         # decide against VREF, offset and noise
         received = []
-        for bit, (time, volts) in enumerate(self.waves()):
+        for bit, (time, volts) in enumerate(self.waves(burst)):
             offset = np.where(use_even, model.offset_e_mv[bit], model.offset_o_mv[bit]) * 1e-3
             noise = self.rng.normal(0.0, max(NOISE_MV_RMS, model.sampler_noise_mv) * 1e-3, TRAINING_BITS)
             level = model.vref_v[codes[bit]] + offset + noise
@@ -912,19 +1005,17 @@ class Answers:
             received.append([int(value) for value in sampled > level])
         return received
 
-    def training_stream(self, vref_codes, delay_code):
-        """Each bit's read words for one training burst, STREAM_BITS bits, bit 0 first.
+    def training_stream(self, vref_codes, delay_code, dcc_code=0, burst=0):
+        """Each bit's read words for one burst, STREAM_BITS bits, bit 0 first.
 
         The burst's decisions start read_slip bits in. The idle bus before and after the
         burst sits at zero_v and is decided against the bit's VREF without noise.
         """
-        slip = self.read_slip
-        if isinstance(slip, bool) or not isinstance(slip, (int, np.integer)) or not 0 <= slip < READ_SLIPS:
-            raise ModelError(f"read slip {slip!r} is not 0 to {READ_SLIPS - 1}")
-        burst = self.training_read(vref_codes, delay_code)
+        slip = _slip(self.read_slip)
+        received = self.training_read(vref_codes, delay_code, dcc_code, burst)
         model = self.model
         streams = []
-        for bit, bits in enumerate(burst):
+        for bit, bits in enumerate(received):
             idle = int(model.zero_v + self.vref_offset_mv * 1e-3 > model.vref_v[vref_codes[bit]])
             streams.append([idle] * slip + bits + [idle] * (STREAM_BITS - TRAINING_BITS - slip))
         return streams
@@ -939,6 +1030,13 @@ SYNTHETIC = {
     "ss": (0.475, 36.0, 415.0, 30.0, 1.0, 1.5, 3.0, 99, 110),
     "ff": (0.525, 32.0, 227.0, 20.0, 0.4, 1.0, 1.5, 37, 27),
 }
+SYNTHETIC_DCC = {
+    # corner: trim step ps, worst seed's odd timing less the nominal ps
+    "tt": (0.55, -7.9),
+    "ss": (0.75, 12.5),
+    "ff": (0.45, -5.2),
+}
+SYNTHETIC_DUTY_CODE = 128
 SYNTHETIC_DT_PS = 1.0
 SYNTHETIC_LAUNCH_PS = 200.0
 SYNTHETIC_FLIGHT_PS = 300.0
@@ -1006,16 +1104,22 @@ def synthetic(corner):
     VDDQ/4), the delay table is linear from 0 ps to the corner's range, VREF runs from
     0.1 to 0.4 VDDQ, the sampler offsets are drawn with sigma 2 mV from a fixed seed, and
     the ZQ tables cross the comparison level between codes near those the lane found
-    (pd/pu 57/48 at tt, 99/110 at ss, 37/27 at ff). It serves the logic bench until the
-    per-corner model files from the block benches exist.
+    (pd/pu 57/48 at tt, 99/110 at ss, 37/27 at ff). The trim moves odd_ps by a straight
+    line of 0.55, 0.75 and 0.45 ps a code, and the worst part's odd timing lies -7.9, +12.5
+    and -5.2 ps from the nominal. It serves the logic bench until the per-corner model files
+    from the block benches exist.
     """
     if corner not in SYNTHETIC:
         raise ModelError(f"no synthetic model for corner {corner!r}")
     vddq, sigma, span, aperture, odd, duty, drift, pd_cross, pu_cross = SYNTHETIC[corner]
     codes = np.arange(DELAY_CODES)
+    trim_step, duty_dev = SYNTHETIC_DCC[corner]
+    trims = np.arange(DCC_CODES) - DCC_ZERO
     strobe = StrobeTables(delay_ps=(span * codes / (DELAY_CODES - 1)).tolist(),
                           odd_ps=[odd] * DELAY_CODES, duty_error_ps_worst=duty, drift_ps=drift,
-                          step_ps=span / (DELAY_CODES - 1), range_ps=span)
+                          step_ps=span / (DELAY_CODES - 1), range_ps=span,
+                          duty_code=SYNTHETIC_DUTY_CODE, duty_dev_ps=duty_dev,
+                          dcc_shift_ps=(trim_step * trims).tolist())
     rng = np.random.default_rng(sorted(SYNTHETIC).index(corner) + 1)
     offset_e = rng.normal(0.0, 2.0, SEEDS)
     offset_o = rng.normal(0.0, 2.0, SEEDS)

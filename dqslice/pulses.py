@@ -200,14 +200,13 @@ class PulseDeck:
                 self.level(f"{prefix}{k}", f"{prefix}{k}", vdd if bit else 0.0)
 
     def pad(self, copy, enable_odt, sampler_farads, oe_node, dout_node):
-        """Driver, termination, sampler inputs, wire and pad of one copy."""
+        """Driver, which also terminates the read, sampler inputs, wire and pad of one copy."""
         pu = " ".join(f"pu{k}" for k in range(7))
         pd = " ".join(f"pd{k}" for k in range(7))
         vdd = self.p["vdd"]
         pad = f"{copy}_pad"
         self.level(f"{copy}_odt", f"{copy}_odt_en", vdd if enable_odt else 0.0)
-        self.add(f"X{copy}_drv {dout_node} {oe_node} {pu} {pd} {pad} vdd vddq 0 lvstl_drv",
-                 f"X{copy}_odt {copy}_odt_en {pd} {pad} vdd 0 odt",
+        self.add(f"X{copy}_drv {dout_node} {oe_node} {copy}_odt_en {pu} {pd} {pad} vdd vddq 0 lvstl_drv",
                  f"C{copy}_samplers {pad} 0 {sampler_farads:.6g}",
                  lane.wire(f"{copy}_wpad", pad, PAD_WIRE_UM))
 

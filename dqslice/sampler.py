@@ -19,7 +19,7 @@ SEEDS = tuple(range(1, 17))
 VREF_CODES = 128
 # A .noise run has no meaning for a clocked latch, so the budget figure is handed on.
 NOISE_BUDGET_MV = 1.0
-PARENTS = ("lvstl_drv", "odt")
+PARENTS = ("lvstl_drv",)
 
 # bench timing, ps
 CLOCK_FIRST_RISE = 300.0
@@ -259,14 +259,13 @@ def network(params, pd_code, vref_code, dram_source, clock_source, mismatch=0,
         lines.append(f"Rquiet_{node} {node} 0 {DRAM_OHM:g}")
 
     # the driver's codes do nothing with oe low, so both take the pull-down code
-    lines += ["", "* driver off, termination on"]
+    lines += ["", "* driver off, its termination on"]
     lines += (_code_sources("pd", pd_code, 7, vdd, ramped)
               + _code_sources("pu", pd_code, 7, vdd, ramped))
     lines += ["Vdout dout_src 0 0", "Rdout dout_src dout 50",
               "Voe oe_src 0 0", "Roe oe_src oe 50",
               f"Vodt odt_src 0 {_rail(vdd, ramped)}", "Rodt odt_src odt_en 50",
-              f"Xdrv dout oe {pu} {pd} dq_pad vdd vddq 0 lvstl_drv",
-              f"Xodt odt_en {pd} dq_pad vdd 0 odt",
+              f"Xdrv dout oe odt_en {pu} {pd} dq_pad vdd vddq 0 lvstl_drv",
               _wire("wpad", "dq_pad", 25)]
 
     lines += ["", "* read VREF"]

@@ -1,5 +1,6 @@
 """Strobe path characterisation"""
 
+import json
 import math
 import re
 import resource
@@ -16,6 +17,8 @@ UI_PS = 125.0
 PERIOD_PS = 250.0
 CODES = 256
 FINE_CODES = 16
+TRIM_LIMIT = 31
+TRIM_CODES = tuple(range(-TRIM_LIMIT, TRIM_LIMIT + 1))
 SEEDS = tuple(range(1, 17))
 
 # bench
@@ -42,6 +45,9 @@ COARSE_PERIODS = 3
 DRIFT_PERIODS = 12
 SETTLED_PERIODS = 4
 SEED_PERIODS = 4
+TRIM_PRIME_PERIODS = 3
+TRIM_PERIODS = 2
+TRIM_SETTLE_PERIODS = 8
 
 # select timing, ps
 SELECT_DELAY_PS = 42.0
@@ -52,7 +58,7 @@ DELAY_LIMIT_PS = 1100.0
 CHANNEL_LAG_PS = channel.LENGTH_MM * channel.DELAY_PS_PER_MM
 
 # strobe path instances and their cells
-BLOCKS = {"rx": "dqs_rx", "coarse": "dly_coarse", "fine": "dly_fine", "buf": "dqs_buf"}
+BLOCKS = {"rx": "dqs_rx", "coarse": "dly_coarse", "fine": "dly_fine", "dcc": "dcc", "buf": "dqs_buf"}
 
 # draws of the mismatch runs that may print alike
 PRINTED_TIES = 2
@@ -62,6 +68,8 @@ PADS = ("v(rdqs_t_pad)", "v(rdqs_c_pad)")
 CLOCKS = ("v(co)", "v(fi)", "v(clk_e)", "v(clk_o)")
 FINE_SELECTS = tuple(f"v(xfine.{name}{bit})" for name in ("s", "fselb") for bit in range(4))
 COARSE_SELECTS = tuple(f"v(xcoarse.{name}{bit})" for name in ("s", "a", "b") for bit in range(4))
+TRIM_SELECTS = {bank: tuple(f"v(xdcc.{bank}{bit})" for bit in range(5)) for bank in ("neg", "pos")}
+TRIM_NAMES = ("dsgn",) + tuple(f"dm{bit}" for bit in range(5))
 
 
 class StrobeError(RuntimeError):
@@ -95,6 +103,10 @@ class Edge:
     @property
     def odd_ps(self):
         return self.o_rise - self.e_rise - PERIOD_PS / 2
+
+    @property
+    def pad_duty_ps(self):
+        return self.pad_fall - self.pad_rise - PERIOD_PS / 2
 
     @property
     def launch_delay_ps(self):
@@ -202,6 +214,20 @@ def strobe_source(groups, stop, complement, high):
     return stimulus.pwl_levels(np.array(times), levels, DRAM_EDGE_PS, 0.0, high, stop)
 
 
+def trim_bits(code):
+    """dsgn and dm0 to dm4 of a trim code, sign and magnitude."""
+    if not -TRIM_LIMIT <= code <= TRIM_LIMIT:
+        raise ValueError(f"trim code {code} is outside -{TRIM_LIMIT} to {TRIM_LIMIT}")
+    return [int(code < 0)] + [(abs(code) >> bit) & 1 for bit in range(5)]
+
+
+def trim_source(trims, bit, stop, high):
+    """PWL of dsgn (bit 0) or dm0 to dm4 (bits 1 to 5) for a list of (time, trim code) changes."""
+    times = [time for time, _ in trims]
+    levels = [trim_bits(code)[bit] for _, code in trims]
+    return stimulus.pwl_levels(np.array(times), levels, LOGIC_EDGE_PS, 0.0, high, stop)
+
+
 def select_source(changes, bit, stop, high):
     """PWL of one select bit for a list of (time, code) changes, the first at time 0."""
     times, levels = [], []
@@ -222,11 +248,12 @@ def enable_source(enables, stop, high):
 # Netlist
 
 def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symbolic=False,
-               mismatch_blocks=BLOCKS):
+               mismatch_blocks=BLOCKS, trims=((0.0, 0),)):
     """Bench DRAM, channel copies, terminated pads and the strobe path with its loads.
 
     With symbolic set, the levels are written as the header's vdd and vddq, so that the
     lines serve a plain deck at any corner. Mismatch is switched on in mismatch_blocks only.
+    trims lists (time, trim code) changes, the first at time 0.
     """
     if not 0 <= pd_code < 128:
         raise ValueError(f"pd code {pd_code} is outside 0 to 127")
@@ -257,6 +284,16 @@ def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symb
     for bit, name in enumerate(names):
         lines += [stimulus.wrap(f"V{name} {name}_src 0 {select_pwls[bit]}"),
                   f"R{name} {name}_src {name} {LOGIC_OHM}"]
+    for bit, name in enumerate(TRIM_NAMES):
+        levels = {trim_bits(code)[bit] for _, code in trims}
+        if len(trims) == 1 or len(levels) == 1:
+            level = levels.pop()
+            source = f"V{name} {name}_src 0 {vdd if level else 0}"
+        elif symbolic:
+            source = stimulus.wrap(f"V{name} {name}_src 0 {symbolic_pwl(trim_source(trims, bit, stop, 1.0), 'vdd')}")
+        else:
+            source = stimulus.wrap(f"V{name} {name}_src 0 {trim_source(trims, bit, stop, values['vdd'])}")
+        lines += [source, f"R{name} {name}_src {name} {LOGIC_OHM}"]
 
     lines += ["", "* bench DRAM strobe pair through the channel copies",
               stimulus.wrap(f"Vdram_t dram_t_src 0 {dram_pwls[0]}"),
@@ -278,8 +315,9 @@ def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symb
               f"Xrx rdqs_t_pad rdqs_c_pad rd_en rx vdd vss dqs_rx mismatch={drawn['rx']}",
               f"Xcoarse rx cs0 cs1 cs2 cs3 co vdd vss dly_coarse mismatch={drawn['coarse']}",
               f"Xfine co fs0 fs1 fs2 fs3 fi vdd vss dly_fine mismatch={drawn['fine']}",
-              f"Xbuf fi clk_e clk_o vdd vss dqs_buf mismatch={drawn['buf']}"]
-    for node in ("rx", "co", "fi"):
+              f"Xdcc fi dsgn dm0 dm1 dm2 dm3 dm4 dcc_out vdd vss dcc mismatch={drawn['dcc']}",
+              f"Xbuf dcc_out clk_e clk_o vdd vss dqs_buf mismatch={drawn['buf']}"]
+    for node in ("rx", "co", "fi", "dcc_out"):
         lines.append(f"Cwire_{node} {node} vss {{0.15f*cap_scale*wire_scale}}")
 
     lines += ["", "* spine and the byte's sixteen sampler clock inputs"]
@@ -404,9 +442,9 @@ def edge_at(waves, half, code, launch, delay_guess):
 
 
 def _before(times, end, what):
-    found = times[(times <= end) & (times > end - PERIOD_PS / 2)]
+    found = times[(times <= end) & (times > end - PERIOD_PS)]
     if not len(found):
-        raise StrobeError(f"no {what} within half a period before {end:.1f} ps")
+        raise StrobeError(f"no {what} within a period before {end:.1f} ps")
     return float(found[-1])
 
 
@@ -673,44 +711,201 @@ def sweep_edges(waves, half, slots, groups, estimate):
     return Sweep(edges, drift, settle)
 
 
-def seed_duty(header, cells, folder, pd_code, code, estimate, seeds=SEEDS, max_step=2.0, wire_scale=1.0,
-              blocks=tuple(BLOCKS), log=print):
-    """Duty error of clk_e at one code, nominal and for each mismatch seed, one run each.
+# Trim sweep
+
+@dataclass
+class TrimSlot:
+    code: int
+    launches: list       # launches held at this trim code; the last is measured
+    switch: float        # time the trim sources start to move
+
+
+def trim_plan(delay_code, estimate, codes=TRIM_CODES):
+    """Two strobe periods a trim code, after the loads of both banks have been switched in.
+
+    The code changes as the first period's rising edge reaches the corrector, after the
+    previous code's falling edge has left it, and the second period is measured. A single
+    period a code left steps of up to 1.6 ps and a dip at ss where a load group was switched
+    in, because the load needs one whole period to settle. The run starts at the top code and
+    then the bottom one, so that no load is connected for the first time in a measured period.
+    """
+    codes = list(codes)
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError("trim codes must be given once each")
+    for code in codes:
+        trim_bits(code)
+    code_bits(delay_code)
+    fine_in = estimate.pad_lag + estimate.delay_at(delay_code) - estimate.buffer
+    launch = FIRST_LAUNCH_PS
+    slots = [TrimSlot(TRIM_LIMIT, [launch + PERIOD_PS * k for k in range(TRIM_PRIME_PERIODS)], 0.0)]
+    launch += PERIOD_PS * TRIM_PRIME_PERIODS
+    for index, code in enumerate(codes):
+        periods = TRIM_SETTLE_PERIODS if index == 0 else TRIM_PERIODS
+        slots.append(TrimSlot(code, [launch + PERIOD_PS * k for k in range(periods)],
+                              launch + fine_in - SELECT_DELAY_PS))
+        launch += PERIOD_PS * periods
+    stop = slots[-1].launches[-1] + UI_PS + fine_in + estimate.buffer + PERIOD_PS
+    return slots, stop
+
+
+def trim_sweep(header, cells, folder, pd_code, delay_code, estimate, codes=TRIM_CODES, max_step=2.0,
+               wire_scale=1.0, log=print):
+    """Timing of the nominal path at one delay code and every trim code, in one transient."""
+    values, folder = prepare(header, cells, folder, wire_scale)
+    slots, stop = trim_plan(delay_code, estimate, codes)
+    launches = [launch for slot in slots for launch in slot.launches]
+    groups = [Group(launches, None, launches[-1] + PERIOD_PS - DRAM_EDGE_PS / 2)]
+    trims = [(0.0 if index == 0 else slot.switch, slot.code) for index, slot in enumerate(slots)]
+    body = path_lines(values, pd_code, groups, idle_start(estimate), [(0.0, delay_code)], stop, trims=trims)
+    vectors = list(PADS + CLOCKS) + ["v(dcc_out)"] + list(TRIM_SELECTS["neg"] + TRIM_SELECTS["pos"])
+    log(f"strobe: trim sweep of {len(slots) - 1} codes at delay code {delay_code}, {stop / 1000:.1f} ns")
+    before = _cpu()
+    spice.run(deck_text("strobe path trim sweep", body, stop, max_step, vectors, "trim.dat"), folder, name="trim")
+    cpu = _cpu() - before
+    waves = read_waves(folder / "trim.dat", vectors)
+    half = values["vdd"] / 2
+    edges = {slot.code: edge_at(waves, half, delay_code, slot.launches[-1], estimate.delay_at(delay_code))
+             for slot in slots[1:]}
+    check_trim_selects(waves, half, edges)
+    return edges, cpu
+
+
+def check_trim_selects(waves, half, edges):
+    """Raise when a bank's enables moved while a measured edge it controls was in the corrector."""
+    time = waves["time"]
+    rises = crossings(time, waves["v(dcc_out)"], half, True)
+    falls = crossings(time, waves["v(dcc_out)"], half, False)
+    for bank, names in TRIM_SELECTS.items():
+        missing = [name for name in names if name not in waves]
+        if missing:
+            raise StrobeError(f"the trim sweep saved no {missing[0]}")
+        moves = np.sort(np.concatenate([crossings(time, waves[name], half, rising)
+                                        for name in names for rising in (True, False)]))
+        for code, edge in edges.items():
+            if bank == "neg":
+                start, outputs = edge.fi_rise, rises
+            else:
+                start, outputs = edge.fi_fall, falls
+            end = first_after(outputs, start, start + PERIOD_PS / 2, f"corrector output edge after {start:.1f} ps")
+            inside = moves[(moves > start - FINE_GUARD_PS) & (moves < end + FINE_GUARD_PS)]
+            if len(inside):
+                raise StrobeError(f"trim code {code}: a {bank} bank enable moved at {inside[0]:.1f} ps, "
+                                  f"while the measured edge was in the corrector from {start:.1f} to {end:.1f} ps")
+
+
+def trim_odd(edges):
+    """odd_ps of each trim code less the pads' own duty error in that period.
+
+    The pads still settle from idle in the first periods of a trim sweep, by about 0.2 ps at
+    the bottom code, and that is no part of the corrector's shift.
+    """
+    return {code: edge.odd_ps - edge.pad_duty_ps for code, edge in edges.items()}
+
+
+def trim_shift(odd_by_code):
+    """Change of odd_ps at every trim code against code 0, index code + 31."""
+    missing = [code for code in TRIM_CODES if code not in odd_by_code]
+    if missing:
+        raise StrobeError(f"trim codes {missing[:8]} were not measured")
+    if not all(math.isfinite(odd_by_code[code]) for code in TRIM_CODES):
+        raise StrobeError("a trim code's odd_ps is not finite")
+    return [odd_by_code[code] - odd_by_code[0] for code in TRIM_CODES]
+
+
+def trim_figures(shift):
+    """Largest step, the range each way and whether every step is positive."""
+    if len(shift) != len(TRIM_CODES):
+        raise ValueError(f"a trim table has {len(TRIM_CODES)} entries, not {len(shift)}")
+    if shift[TRIM_LIMIT] != 0.0:
+        raise ValueError("the trim table is not zero at code 0")
+    if not all(math.isfinite(value) for value in shift):
+        raise ValueError("a trim table entry is not finite")
+    steps = [high - low for low, high in zip(shift, shift[1:])]
+    largest = max(range(len(steps)), key=lambda index: (abs(steps[index]), -index))
+    return {"step_ps": abs(steps[largest]), "step_code": TRIM_CODES[largest],
+            "range_neg_ps": shift[0], "range_pos_ps": shift[-1],
+            "monotonic": all(step > 0 for step in steps)}
+
+
+# Mismatch runs
+
+def _seeded_edge(values, folder, pd_code, code, trim, seed, estimate, name, blocks, expected, max_step):
+    """One run of the path at a delay and trim code, nominal (seed None) or with a seed's offsets."""
+    launches = [FIRST_LAUNCH_PS + PERIOD_PS * k for k in range(SEED_PERIODS)]
+    stop = launches[-1] + UI_PS + estimate.pad_lag + estimate.delay_at(code) + PERIOD_PS / 2
+    vectors = list(PADS + CLOCKS)
+    body = path_lines(values, pd_code, [Group(launches)], idle_start(estimate), [(0.0, code)], stop,
+                      mismatch=0 if seed is None else 1, mismatch_blocks=blocks, trims=[(0.0, trim)])
+    (folder / f"header_{name}.spice").write_text(seeded_header((folder / "header.spice").read_text(), seed or 1))
+    before = _cpu()
+    _, text = spice.run(deck_text(f"strobe path mismatch {name}", body, stop, max_step, vectors, f"{name}.dat",
+                                  header=f"header_{name}.spice", report_mismatch=seed is not None),
+                        folder, name=name)
+    cpu = _cpu() - before
+    drawn = check_mismatch(mismatch_values(text), expected, blocks) if seed is not None else None
+    waves = read_waves(folder / f"{name}.dat", vectors)
+    edge = edge_at(waves, values["vdd"] / 2, code, launches[-1], estimate.delay_at(code))
+    return edge, drawn, cpu
+
+
+def trimmed_duty(header, cells, folder, pd_code, delay_code, dcc_code, seed, estimate=None, max_step=2.0,
+                 wire_scale=1.0, log=print):
+    """duty_ps, odd_ps and CPU seconds of a seeded path at one delay and trim code.
+
+    Without an estimate, a probe of codes 255 and 0 places the edges first, and its CPU time
+    is counted.
+    """
+    header, cells = _text(header), _text(cells)
+    folder = Path(folder)
+    trim_bits(dcc_code)
+    cpu = 0.0
+    if estimate is None:
+        edges, cpu = probe(header, cells, folder / "probe", pd_code, codes=(CODES - 1, 0), max_step=max_step,
+                           wire_scale=wire_scale, log=log)
+        estimate = estimate_from(edges)
+    values, run_folder = prepare(header, cells, folder / "trimmed", wire_scale)
+    name = f"{f'seed{seed}' if seed else 'nominal'}_code{delay_code}_trim{dcc_code}".replace("-", "m")
+    log(f"strobe: delay code {delay_code}, trim {dcc_code}, {'seed ' + str(seed) if seed else 'nominal'}")
+    expected = _path_transistors(cells)
+    edge, _, run_cpu = _seeded_edge(values, run_folder, pd_code, delay_code, dcc_code, seed, estimate, name,
+                                    tuple(BLOCKS), expected, max_step)
+    return edge.duty_ps, edge.odd_ps, cpu + run_cpu
+
+
+def seed_odd(header, cells, folder, pd_code, code, estimate, seeds=SEEDS, max_step=2.0, wire_scale=1.0,
+             blocks=tuple(BLOCKS), log=print):
+    """Edges of clk_e and clk_o at one code with the trim at 0, nominal and for each mismatch seed.
 
     Every transistor draws its offset in every run, and blocks picks those whose offsets are
     applied, so that one block's share of a seed's error can be run on its own.
     """
     values, folder = prepare(header, cells, folder, wire_scale)
-    launches = [FIRST_LAUNCH_PS + PERIOD_PS * k for k in range(SEED_PERIODS)]
-    groups = [Group(launches)]
-    stop = launches[-1] + UI_PS + estimate.pad_lag + estimate.delay_at(code) + PERIOD_PS / 2
-    vectors = list(PADS + CLOCKS)
-    half = values["vdd"] / 2
     expected = _path_transistors(cells, [BLOCKS[block] for block in blocks])
-    duty, cpu, draws = {}, 0.0, {}
+    edges, cpu, draws = {}, 0.0, {}
     for seed in (None,) + tuple(seeds):
-        mismatch = 0 if seed is None else 1
-        body = path_lines(values, pd_code, groups, idle_start(estimate), [(0.0, code)], stop, mismatch=mismatch,
-                          mismatch_blocks=blocks)
         name = "nominal" if seed is None else f"seed{seed}"
         log(f"strobe: code {code}, {name}")
-
-        (folder / f"header_{name}.spice").write_text(seeded_header((folder / "header.spice").read_text(), seed or 1))
-        before = _cpu()
-        _, text = spice.run(deck_text(f"strobe path mismatch {name}", body, stop, max_step, vectors,
-                                      f"{name}.dat", header=f"header_{name}.spice",
-                                      report_mismatch=seed is not None),
-                            folder, name=name)
-        cpu += _cpu() - before
-        if seed is not None:
-            drawn = check_mismatch(mismatch_values(text), expected, blocks)
+        edge, drawn, run_cpu = _seeded_edge(values, folder, pd_code, code, 0, seed, estimate, name, blocks,
+                                            expected, max_step)
+        cpu += run_cpu
+        if drawn is not None:
             fingerprint = tuple(drawn[:8])
             if fingerprint in draws:
                 raise StrobeError(f"seeds {draws[fingerprint]} and {seed} drew the same offsets")
             draws[fingerprint] = seed
-        waves = read_waves(folder / f"{name}.dat", vectors)
-        duty[seed] = edge_at(waves, half, code, launches[-1], estimate.delay_at(code)).duty_ps
-    return duty, cpu
+        edges[seed] = edge
+    return edges, cpu
+
+
+def worst_deviation(odd_by_seed):
+    """The seed whose |odd_ps| is largest, and its odd_ps less the nominal one (key None)."""
+    if None not in odd_by_seed:
+        raise ValueError("the nominal run is missing")
+    seeds = {key: value for key, value in odd_by_seed.items() if key is not None}
+    odd, seed = worst_signed(seeds)
+    if not math.isfinite(odd_by_seed[None]):
+        raise ValueError("the nominal odd_ps is not finite")
+    return odd - odd_by_seed[None], seed
 
 
 def seeded_header(header, seed):
@@ -808,19 +1003,33 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, max_step=2.0, wire_scal
     log(f"strobe: step {step:.2f} ps at code {step_code}, range {delay_range(delays):.1f} ps, "
         f"worst duty at code {duty_code}")
 
-    seeds, seed_cpu = seed_duty(header, cells, folder / "seeds", pd_code, duty_code, estimate,
-                                max_step=max_step, wire_scale=wire_scale, log=log)
+    trims, trim_cpu = trim_sweep(header, cells, folder / "trim", pd_code, duty_code, estimate, max_step=max_step,
+                                 wire_scale=wire_scale, log=log)
+    cpu += trim_cpu
+    shift = trim_shift(trim_odd(trims))
+    trim = trim_figures(shift)
+    log(f"strobe: trim step {trim['step_ps']:.2f} ps at code {trim['step_code']}, range {trim['range_neg_ps']:.1f} "
+        f"to {trim['range_pos_ps']:+.1f} ps, {'monotonic' if trim['monotonic'] else 'NOT monotonic'}, "
+        f"CPU {trim_cpu:.0f} s")
+
+    seeds, seed_cpu = seed_odd(header, cells, folder / "seeds", pd_code, duty_code, estimate,
+                               max_step=max_step, wire_scale=wire_scale, log=log)
     cpu += seed_cpu
-    worst, seed = worst_signed({key: duties[duty_code] + value - seeds[None]
-                                for key, value in seeds.items() if key is not None})
-    log(f"strobe: worst duty error {worst:.2f} ps (seed {seed}), CPU {cpu:.0f} s")
+    worst, seed = worst_signed({key: duties[duty_code] + edge.duty_ps - seeds[None].duty_ps
+                                for key, edge in seeds.items() if key is not None})
+    deviation, odd_seed = worst_deviation({key: edge.odd_ps for key, edge in seeds.items()})
+    log(f"strobe: worst duty error {worst:.2f} ps (seed {seed}), worst odd deviation {deviation:.2f} ps "
+        f"(seed {odd_seed}), CPU {cpu:.0f} s")
     tables = StrobeTables(
         delay_ps=result.table("delay_ps"), odd_ps=result.table("odd_ps"), duty_error_ps_worst=worst,
         drift_ps=drift([edge.launch_delay_ps for edge in result.drift_edges],
                        result.edges[CODES - 1].launch_delay_ps, toggle_cycles),
-        step_ps=step, range_ps=delay_range(delays))
+        step_ps=step, range_ps=delay_range(delays), duty_code=duty_code, duty_dev_ps=deviation,
+        dcc_shift_ps=shift)
     details = {"cpu_s": cpu, "step_code": step_code, "duty_code": duty_code, "duty_seed": seed,
-               "seed_duty_ps": seeds, "sweep": result, "probe": edges}
+               "odd_seed": odd_seed, "seed_duty_ps": {key: edge.duty_ps for key, edge in seeds.items()},
+               "seed_odd_ps": {key: edge.odd_ps for key, edge in seeds.items()}, "trim": trim,
+               "trim_cpu_s": trim_cpu, "sweep": result, "probe": edges, "estimate": estimate}
     return tables, details
 
 
@@ -841,7 +1050,6 @@ def _text(source):
 
 def main(argv=None):
     import argparse
-    import json
 
     parser = argparse.ArgumentParser(description="Characterise the strobe path at one corner.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
@@ -851,6 +1059,8 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--json", type=Path, help="write the tables and the drift curve here")
     parser.add_argument("--bench", type=Path, help="write the plain testbench deck here and stop")
+    parser.add_argument("--trim-at", type=int, metavar="CODE",
+                        help="run only the probe and the trim sweep at this delay code")
     args = parser.parse_args(argv)
     if args.bench:
         args.bench.write_text(bench_deck(args.pd_code))
@@ -860,6 +1070,8 @@ def main(argv=None):
     handed = spice.corner_from_env()
     header, cells = handed if handed else (spice.header_text(args.corner), spice.cells_text())
     folder = args.folder or spice.ROOT / "build" / "strobe" / args.corner
+    if args.trim_at is not None:
+        return trim_main(_text(header), _text(cells), folder, args)
     tables, details = run(header, cells, folder, args.pd_code, toggle_cycles=args.toggle_cycles,
                           wire_scale=args.wire_scale)
 
@@ -870,7 +1082,9 @@ def main(argv=None):
                "strobe_delay_code0_ps": tables.delay_ps[0], "strobe_delay_code255_ps": tables.delay_ps[-1],
                "strobe_duty_error_ps_worst": tables.duty_error_ps_worst, "strobe_duty_code": details["duty_code"],
                "strobe_duty_nominal_ps": sweep_result.edges[details["duty_code"]].duty_ps,
-               "strobe_drift_ps": tables.drift_ps, "strobe_cpu_s": details["cpu_s"]}
+               "strobe_drift_ps": tables.drift_ps, "strobe_cpu_s": details["cpu_s"],
+               "strobe_duty_dev_ps": tables.duty_dev_ps, "strobe_odd_seed": details["odd_seed"]}
+    figures.update(trim_printout(details["trim"], details["trim_cpu_s"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for cycles, value in enumerate(sweep_result.drift_ps()):
@@ -881,7 +1095,34 @@ def main(argv=None):
             "drift_curve_ps": sweep_result.drift_ps(),
             "duty_ps": sweep_result.table("duty_ps"),
             "seed_duty_ps": {str(key): value for key, value in details["seed_duty_ps"].items()},
+            "seed_odd_ps": {str(key): value for key, value in details["seed_odd_ps"].items()},
             "settle_launch_delay_ps": [edge.launch_delay_ps for edge in sweep_result.settle_edges]}, indent=1))
+    return 0
+
+
+def trim_printout(trim, cpu):
+    return {"dcc_step_ps": trim["step_ps"], "dcc_step_code": trim["step_code"],
+            "dcc_range_neg_ps": trim["range_neg_ps"], "dcc_range_pos_ps": trim["range_pos_ps"],
+            "dcc_monotonic": int(trim["monotonic"]), "dcc_cpu_s": cpu}
+
+
+def trim_main(header, cells, folder, args):
+    """Probe and trim sweep alone, with the shift table printed."""
+    edges, cpu = probe(header, cells, folder / "probe", args.pd_code, codes=(CODES - 1, 0),
+                       wire_scale=args.wire_scale)
+    estimate = estimate_from(edges)
+    trims, trim_cpu = trim_sweep(header, cells, folder / "trim", args.pd_code, args.trim_at, estimate,
+                                 wire_scale=args.wire_scale)
+    shift = trim_shift(trim_odd(trims))
+    figures = trim_printout(trim_figures(shift), trim_cpu)
+    figures.update(dcc_code0_duty_ps=trims[0].duty_ps, dcc_code0_odd_ps=trims[0].odd_ps,
+                   dcc_probe_cpu_s=cpu)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("dcc_shift_ps:", " ".join(f"{value:.3f}" for value in shift))
+    if args.json:
+        args.json.write_text(json.dumps({"corner": args.corner, "pd_code": args.pd_code, "delay_code": args.trim_at,
+                                         "dcc_shift_ps": shift, "figures": figures}, indent=1))
     return 0
 
 

@@ -21,7 +21,11 @@ module apb_regs (
     output logic [6:0]  override_pd,
     output logic [7:0]  override_delay,
     output logic [55:0] override_vref,
-    input  logic [16:0] status,
+    output logic        trim_load,
+    output logic [5:0]  trim_value,
+    output logic [7:0]  trim_ratio,
+    input  logic [5:0]  trim_code,
+    input  logic [17:0] status,
     input  logic [6:0]  pu_code,
     input  logic [6:0]  pd_code,
     input  logic [7:0]  delay_code,
@@ -44,6 +48,10 @@ module apb_regs (
     localparam logic [7:0] PRBS_ERRORS     = 8'h24;
     localparam logic [7:0] PRBS_BITS       = 8'h28;
     localparam logic [7:0] CYCLES          = 8'h2C;
+    localparam logic [7:0] TRIM            = 8'h30;
+
+    // Trim steps a delay step in 1/32, from 1.83 ps against 0.75 ps at ss and about the same at tt and ff
+    localparam logic [7:0] RATIO_RESET     = 8'd77;
 
     // Four 7-bit codes a word, one a byte
     function automatic logic [31:0] spread(input logic [27:0] codes);
@@ -69,16 +77,17 @@ module apb_regs (
             OVERRIDE_DELAY:  prdata = {24'd0, override_delay};
             OVERRIDE_VREF_0: prdata = override_vref_0;
             OVERRIDE_VREF_1: prdata = override_vref_1;
-            STATUS:          prdata = {15'd0, status};
+            STATUS:          prdata = {14'd0, status};
             CODES:           prdata = {4'd0, read_slip, delay_code, 1'b0, pd_code, 1'b0, pu_code};
             VREF_0:          prdata = vref_0;
             VREF_1:          prdata = vref_1;
             PRBS_ERRORS:     prdata = prbs_errors;
             PRBS_BITS:       prdata = prbs_bits;
             CYCLES:          prdata = cycles;
+            TRIM:            prdata = {16'd0, trim_ratio, 2'b00, trim_code};
             default:         prdata = 32'd0;
         endcase
-        known = (paddr <= CYCLES) && aligned;
+        known = (paddr <= TRIM) && aligned;
     end
 
     assign pready  = 1'b1;
@@ -86,7 +95,9 @@ module apb_regs (
 
     // Writes land in the access phase, the two start bits are one-cycle commands
     logic write;
-    assign write = psel && penable && pwrite;
+    assign write      = psel && penable && pwrite;
+    assign trim_load  = write && paddr == TRIM;
+    assign trim_value = pwdata[5:0];
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             zq_command      <= 1'b0;
@@ -98,6 +109,7 @@ module apb_regs (
             override_pd     <= 7'd64;
             override_delay  <= 8'd0;
             override_vref   <= {8{7'd64}};
+            trim_ratio      <= RATIO_RESET;
         end else begin
             zq_command    <= write && paddr == CONTROL && pwdata[0];
             train_command <= write && paddr == CONTROL && pwdata[1];
@@ -115,6 +127,7 @@ module apb_regs (
                     OVERRIDE_DELAY:  override_delay        <= pwdata[7:0];
                     OVERRIDE_VREF_0: override_vref[27:0]  <= gather(pwdata);
                     OVERRIDE_VREF_1: override_vref[55:28] <= gather(pwdata);
+                    TRIM:            trim_ratio            <= pwdata[15:8];
                     default: ;
                 endcase
             end

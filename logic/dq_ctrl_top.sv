@@ -28,10 +28,13 @@ module dq_ctrl_top (
 
     output logic [55:0]  vref_codes,
     output logic [7:0]   delay_code,
+    output logic         dcc_sgn,
+    output logic [4:0]   dcc_mag,
     output logic         rd_en,
     output logic         odt_en,
     output logic         oe,
     output logic         trn_req,
+    output logic         trn_burst,
     input  logic         trn_valid,
     input  logic [127:0] trn_data,
 
@@ -75,7 +78,11 @@ module dq_ctrl_top (
     logic [6:0]  override_pd;
     logic [7:0]  override_delay;
     logic [55:0] override_vref;
-    logic [16:0] status;
+    logic [17:0] status;
+    logic        trim_load;
+    logic [5:0]  trim_value;
+    logic [7:0]  trim_ratio;
+    logic [5:0]  trim_code;
     logic [31:0] prbs_errors;
     logic [31:0] prbs_bits;
     logic [31:0] cycles;
@@ -85,7 +92,8 @@ module dq_ctrl_top (
         .zq_command(zq_command), .train_command(train_command), .mission_enable(mission_enable),
         .override_enable(override_enable), .override_slip(override_slip), .override_pu(override_pu),
         .override_pd(override_pd), .override_delay(override_delay), .override_vref(override_vref),
-        .status(status), .pu_code(pu_code), .pd_code(pd_code), .delay_code(delay_code),
+        .trim_load(trim_load), .trim_value(trim_value), .trim_ratio(trim_ratio),
+        .trim_code(trim_code), .status(status), .pu_code(pu_code), .pd_code(pd_code), .delay_code(delay_code),
         .read_slip(read_slip), .vref_codes(vref_codes), .prbs_errors(prbs_errors),
         .prbs_bits(prbs_bits), .cycles(cycles));
 
@@ -121,10 +129,13 @@ module dq_ctrl_top (
     logic [3:0]  trained_slip;
     logic        slip_found;
     logic        no_eye;
+    logic        trim_limit;
     rd_train training (
         .clk(wclk), .rst_n(reset_n), .start(train_start), .abort(train_abort),
-        .trn_req(trn_req), .trn_valid(trn_valid), .trn_data(trn_data),
-        .vref_codes(trained_vref), .delay_code(trained_delay), .slip(trained_slip),
+        .trn_req(trn_req), .trn_burst(trn_burst), .trn_valid(trn_valid), .trn_data(trn_data),
+        .vref_codes(trained_vref), .delay_code(trained_delay), .trim_load(trim_load),
+        .trim_value(trim_value), .trim_ratio(trim_ratio), .trim_code(trim_code),
+        .trim_limit(trim_limit), .slip(trained_slip),
         .slip_found(slip_found), .busy(train_busy), .done(train_done), .fail(train_fail),
         .no_eye(no_eye));
 
@@ -134,6 +145,10 @@ module dq_ctrl_top (
     assign delay_code = override_enable ? override_delay : trained_delay;
     assign vref_codes = override_enable ? override_vref  : trained_vref;
     assign read_slip  = override_enable ? override_slip  : trained_slip;
+
+    // Trim to the corrector in sign and magnitude
+    assign dcc_sgn = trim_code[5];
+    assign dcc_mag = trim_code[5] ? 5'(-trim_code) : trim_code[4:0];
 
     // Mission commands
     logic mission_on;
@@ -194,7 +209,7 @@ module dq_ctrl_top (
     prbs7_chk check (.clk(wclk), .rst(reset), .valid(rx_valid), .word(rx_word),
                        .locked(prbs_locked), .err_count(prbs_errors), .bit_count(prbs_bits));
 
-    assign status = {slip_found, prbs_locked, no_eye, pause_timeout, confirm_miss, no_crossing, train_timeout,
+    assign status = {trim_limit, slip_found, prbs_locked, no_eye, pause_timeout, confirm_miss, no_crossing, train_timeout,
                      zq_timeout, supply_timeout, 1'b0, mission, train_ok, zq_ok, 1'b0, state_code};
 
 endmodule

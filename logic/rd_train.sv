@@ -5,17 +5,24 @@ module rd_train #(
     parameter int VREF_START   = 64,
     parameter int VREF_STEP    = 16,
     parameter int SETTLE_DELAY = 4,
-    parameter int SETTLE_VREF  = 16
+    parameter int SETTLE_VREF  = 16,
+    parameter int TRIM_WINDOW  = 88
 ) (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         start,
     input  logic         abort,
     output logic         trn_req,
+    output logic         trn_burst,
     input  logic         trn_valid,
     input  logic [127:0] trn_data,
     output logic [55:0]  vref_codes,
     output logic [7:0]   delay_code,
+    input  logic         trim_load,
+    input  logic [5:0]   trim_value,
+    input  logic [7:0]   trim_ratio,
+    output logic [5:0]   trim_code,
+    output logic         trim_limit,
     output logic [3:0]   slip,
     output logic         slip_found,
     output logic         busy,
@@ -25,13 +32,22 @@ module rd_train #(
 );
 
     typedef enum logic [2:0] {IDLE, SETTLE, REQUEST, PRIME, COLLECT, EVALUATE, FINISH} state_t;
-    typedef enum logic [1:0] {DELAY_FIRST, VREF_SWEEP, DELAY_SECOND} sweep_t;
+    typedef enum logic [1:0] {DELAY_FIRST, VREF_SWEEP, DELAY_SECOND, DELAY_TRIM} sweep_t;
     state_t state;
     sweep_t sweep;
 
     // Training bursts of even and odd DQ bits, bit 0 first in time
     localparam logic [31:0] EVEN_BURST = 32'hBFFF_FFFD;
     localparam logic [31:0] ODD_BURST  = 32'hDFFF_FFFD;
+
+    // Trim bursts, the training bursts one bit earlier with a one after them, so that each
+    // lone zero lands on the bit's other sampler with the same bits around it
+    localparam logic [31:0] EVEN_TRIM_BURST = {1'b1, EVEN_BURST[31:1]};
+    localparam logic [31:0] ODD_TRIM_BURST  = {1'b1, ODD_BURST[31:1]};
+
+    // Lone zero of even and odd DQ bits, as a bit of the burst's second word
+    localparam int EVEN_ZERO = 30 - 16;
+    localparam int ODD_ZERO  = 29 - 16;
 
     logic [7:0] sweep_code;
     logic [4:0] count;
@@ -45,6 +61,8 @@ module rd_train #(
     logic [6:0] trained_vref [8];
     logic [7:0] trained_delay;
     logic [7:0] mismatch;
+    logic [7:0] zero_miss;
+    logic [1:0] trim_moves;
     logic [1:0] word_count;
     logic [3:0] slip_try;
     logic       try_valid;
@@ -73,14 +91,21 @@ module rd_train #(
     assign slip_use    = slip_found ? slip : (word_count == 2'd1 ? slip_guess : slip_try);
     assign slip_usable = slip_found || (word_count == 2'd1 ? guess_valid : try_valid);
     logic [7:0] word_differs;
+    logic [7:0] zero_differs;
     for (genvar b = 0; b < 8; b++) begin : compare
         logic [31:0] window;
         logic [31:0] burst;
         logic [15:0] expected;
+        logic [15:0] errors;
         assign window   = {trn_data[16*b +: 16], last_word[b]};
-        assign burst    = (b % 2 == 0) ? EVEN_BURST : ODD_BURST;
+        int          zero;
+        assign burst    = (b % 2 == 0) ? (trn_burst ? EVEN_TRIM_BURST : EVEN_BURST)
+                                       : (trn_burst ? ODD_TRIM_BURST : ODD_BURST);
+        assign zero     = ((b % 2 == 0) ? EVEN_ZERO : ODD_ZERO) - (trn_burst ? 1 : 0);
         assign expected = (word_count == 2'd1) ? burst[15:0] : burst[31:16];
-        assign word_differs[b] = (window[slip_use +: 16] != expected) || !slip_usable;
+        assign errors   = window[slip_use +: 16] ^ expected;
+        assign word_differs[b] = (errors != 16'd0) || !slip_usable;
+        assign zero_differs[b] = (word_count == 2'd2 && errors[zero]) || !slip_usable;
     end
 
     // Longest passing run of the byte over delay, and of each bit over VREF
@@ -92,7 +117,8 @@ module rd_train #(
     logic [7:0] vref_best_length [8];
     logic [6:0] vref_centre [8];
     pass_run #(.WIDTH(8)) delay_run (.clk(clk), .rst_n(rst_n), .clear(run_clear),
-                                     .step(run_step && sweep != VREF_SWEEP), .pass(mismatch == 8'd0),
+                                     .step(run_step && sweep != VREF_SWEEP && !trn_burst),
+                                     .pass(mismatch == 8'd0),
                                      .code(sweep_code), .best_length(delay_best_length),
                                      .centre(delay_centre));
     for (genvar b = 0; b < 8; b++) begin : bit_run
@@ -107,6 +133,77 @@ module rd_train #(
         any_bit_blind = 1'b0;
         for (int b = 0; b < 8; b++) any_bit_blind |= (vref_best_length[b] == 8'd0);
     end
+
+    // Window of the trim sweeps around the delay trained so far. It keeps out the lone
+    // zero's next passing run, which lies two UI away on the same sampler.
+    logic       trim_sweep;
+    logic [7:0] window_first;
+    logic [7:0] window_last;
+    logic [7:0] next_first;
+    assign trim_sweep   = (sweep == DELAY_SECOND || sweep == DELAY_TRIM);
+    assign window_first = (trained_delay > TRIM_WINDOW) ? trained_delay - 8'(TRIM_WINDOW) : 8'd0;
+    assign window_last  = ({1'b0, trained_delay} + TRIM_WINDOW > 255) ? 8'd255 : trained_delay + 8'(TRIM_WINDOW);
+    assign next_first   = (delay_centre > TRIM_WINDOW) ? delay_centre - 8'(TRIM_WINDOW) : 8'd0;
+
+    // Longest passing run of each bit's lone zero over delay, in the training burst and in
+    // the trim burst
+    logic [8:0] zero_best_length [2][8];
+    logic [7:0] zero_centre [2][8];
+    for (genvar k = 0; k < 2; k++) begin : zero_burst
+        for (genvar b = 0; b < 8; b++) begin : zero_run
+            pass_run #(.WIDTH(8)) lone_zero_run (.clk(clk), .rst_n(rst_n), .clear(run_clear),
+                                                 .step(run_step && trim_sweep && trn_burst == k[0]),
+                                                 .pass(!zero_miss[b]), .code(sweep_code),
+                                                 .best_length(zero_best_length[k][b]),
+                                                 .centre(zero_centre[k][b]));
+        end
+    end
+
+    // Each lone zero of the trim burst is decided by the bit's other sampler. At an even slip
+    // the training burst's lone zero of an even DQ bit lands on clk_e, because the read words
+    // run even, odd, even, odd, and that of an odd DQ bit on clk_o. clk_o late against clk_e
+    // moves the clk_o centres down, so the sum is positive. Each centre is taken doubled,
+    // start plus end, to keep its half code.
+    logic               any_zero_blind;
+    logic               slip_odd;
+    logic [8:0]         zero_doubled [2][8];
+    logic signed [13:0] centre_sum;
+    assign slip_odd = slip[0];
+    for (genvar k = 0; k < 2; k++) begin : zero_double
+        for (genvar b = 0; b < 8; b++) begin : bit_double
+            assign zero_doubled[k][b] = {zero_centre[k][b], 1'b0} + {8'd0, ~zero_best_length[k][b][0]};
+        end
+    end
+    always_comb begin
+        logic signed [13:0] difference;
+        any_zero_blind = 1'b0;
+        centre_sum     = 14'sd0;
+        for (int b = 0; b < 8; b++) begin
+            any_zero_blind |= (zero_best_length[0][b] == 9'd0) || (zero_best_length[1][b] == 9'd0);
+            difference = $signed({5'd0, zero_doubled[0][b]}) - $signed({5'd0, zero_doubled[1][b]});
+            if ((b % 2 == 0) == !slip_odd) centre_sum += difference;
+            else                           centre_sum -= difference;
+        end
+    end
+
+    // Move the trim by the mean of the eight doubled differences times the ratio in 1/32,
+    // rounded half away from zero and against the sign of the difference
+    logic signed [22:0] trim_product;
+    logic [22:0]        product_size;
+    logic [13:0]        move_size;
+    logic signed [15:0] trim_target;
+    logic signed [5:0]  trim_next;
+    logic               move_any;
+    logic               move_large;
+    assign trim_product = centre_sum * $signed({1'b0, trim_ratio});
+    assign product_size = trim_product[22] ? -trim_product : trim_product;
+    assign move_size    = 14'((product_size + 23'd256) >> 9);
+    assign trim_target  = trim_product[22] ? $signed({{10{trim_code[5]}}, trim_code}) + $signed({2'b00, move_size})
+                                           : $signed({{10{trim_code[5]}}, trim_code}) - $signed({2'b00, move_size});
+    assign trim_next    = (trim_target > 16'sd31)  ? 6'sd31  :
+                          (trim_target < -16'sd31) ? -6'sd31 : trim_target[5:0];
+    assign move_any     = (move_size != 14'd0);
+    assign move_large   = (product_size > 23'd512);
 
     // Codes to the analog side
     assign busy       = (state != IDLE);
@@ -139,6 +236,10 @@ module rd_train #(
             down_end        <= 1'b0;
             go_up           <= 1'b1;
             trained_delay   <= 8'd0;
+            trim_code       <= 6'd0;
+            trim_limit      <= 1'b0;
+            trim_moves      <= 2'd0;
+            zero_miss       <= 8'd0;
             for (int b = 0; b < 8; b++) trained_vref[b] <= VREF_START;
             for (int b = 0; b < 8; b++) last_word[b] <= 16'd0;
             mismatch        <= 8'd0;
@@ -148,6 +249,7 @@ module rd_train #(
             slip            <= 4'd0;
             slip_found      <= 1'b0;
             trn_req         <= 1'b0;
+            trn_burst       <= 1'b0;
             run_clear       <= 1'b0;
             done            <= 1'b0;
             fail            <= 1'b0;
@@ -163,7 +265,9 @@ module rd_train #(
             end else begin
                 case (state)
                     IDLE: begin
+                        if (trim_load) trim_code <= (trim_value == 6'b100000) ? -6'sd31 : trim_value;
                         if (start) begin
+                            trim_moves  <= 2'd0;
                             sweep       <= DELAY_FIRST;
                             sweep_code  <= 8'd0;
                             vref_try    <= VREF_START;
@@ -173,6 +277,7 @@ module rd_train #(
                             down_end    <= 1'b0;
                             go_up       <= 1'b1;
                             slip_found  <= 1'b0;
+                            trn_burst   <= 1'b0;
                             run_clear   <= 1'b1;
                             settle_long <= 1'b1;
                             count       <= 5'd0;
@@ -188,6 +293,7 @@ module rd_train #(
                     REQUEST: begin
                         trn_req    <= 1'b1;
                         mismatch   <= 8'd0;
+                        zero_miss  <= 8'd0;
                         word_count <= 2'd0;
                         state      <= PRIME;
                     end
@@ -203,25 +309,35 @@ module rd_train #(
                                 slip_try  <= slip_use;
                                 try_valid <= slip_usable;
                             end
-                            if (word_count != 2'd0) mismatch <= mismatch | word_differs;
+                            if (word_count != 2'd0) begin
+                                mismatch  <= mismatch | word_differs;
+                                zero_miss <= zero_miss | zero_differs;
+                            end
                             if (word_count == 2'd2) state <= EVALUATE;
                         end
                     end
 
                     // Trackers take this code's result on the way out, and the first pass
-                    // fixes the slip
+                    // fixes the slip. A sweep that can still move the trim reads the trim
+                    // burst at the same codes next.
                     EVALUATE: begin
-                        if (!slip_found && mismatch == 8'd0) begin
+                        if (!slip_found && mismatch == 8'd0 && !trn_burst) begin
                             slip       <= slip_try;
                             slip_found <= 1'b1;
                         end
-                        state <= FINISH;
+                        if (trim_sweep && trim_moves != 2'd2 && !trn_burst) begin
+                            trn_burst <= 1'b1;
+                            state     <= REQUEST;
+                        end else begin
+                            trn_burst <= 1'b0;
+                            state     <= FINISH;
+                        end
                     end
 
                     FINISH: begin
                         count <= 5'd0;
                         state <= SETTLE;
-                        if (sweep_code != (sweep == VREF_SWEEP ? 8'd127 : 8'd255)) begin
+                        if (sweep_code != (sweep == VREF_SWEEP ? 8'd127 : trim_sweep ? window_last : 8'd255)) begin
                             sweep_code  <= sweep_code + 8'd1;
                             settle_long <= (sweep == VREF_SWEEP);
                         end else begin
@@ -256,18 +372,30 @@ module rd_train #(
                                         state  <= IDLE;
                                     end else begin
                                         for (int b = 0; b < 8; b++) trained_vref[b] <= vref_centre[b];
-                                        sweep <= DELAY_SECOND;
+                                        sweep      <= DELAY_SECOND;
+                                        sweep_code <= window_first;
                                     end
                                 end
+                                // Move the trim and sweep again, at most twice, the second time
+                                // only when more than a trim step is left
                                 default: begin
-                                    if (delay_best_length != 9'd0) begin
-                                        trained_delay <= delay_centre;
-                                        done          <= 1'b1;
-                                    end else begin
+                                    if (delay_best_length == 9'd0 || (any_zero_blind && trim_moves != 2'd2)) begin
                                         no_eye <= 1'b1;
                                         fail   <= 1'b1;
+                                        state  <= IDLE;
+                                    end else begin
+                                        trained_delay <= delay_centre;
+                                        if ((trim_moves == 2'd0 && move_any) || (trim_moves == 2'd1 && move_large)) begin
+                                            trim_code  <= trim_next;
+                                            trim_limit <= trim_limit || trim_next == 6'sd31 || trim_next == -6'sd31;
+                                            trim_moves <= trim_moves + 2'd1;
+                                            sweep      <= DELAY_TRIM;
+                                            sweep_code <= next_first;
+                                        end else begin
+                                            done  <= 1'b1;
+                                            state <= IDLE;
+                                        end
                                     end
-                                    state <= IDLE;
                                 end
                             endcase
                         end

@@ -84,10 +84,12 @@ def test_judge_passes_inside_and_misses_outside():
 
 
 def test_judge_holds_both_ends_of_a_window():
-    good = {"pullup_ohm": 40.0, "pulldown_ohm": 36.0, "odt_ohm": 44.0, "pu_code": 48, "pd_code": 57,
+    good = {"pullup_ohm": 40.0, "pulldown_ohm": 36.0, "odt_ohm": 44.0, "dq_termination_ohm": 39.0,
+            "pu_code": 48, "pd_code": 57,
             "pullup_half_lsb_pct": 0.4, "pulldown_half_lsb_pct": 0.5}
     assert all(v.passed for v in crossings.judge("lvstl_drv_dc", good))
-    for figure, value in [("pullup_ohm", 20.0), ("odt_ohm", 80.0), ("pd_code", 127), ("pu_code", 0)]:
+    for figure, value in [("pullup_ohm", 20.0), ("odt_ohm", 80.0), ("dq_termination_ohm", 35.0),
+                          ("pd_code", 127), ("pu_code", 0)]:
         verdicts = {v.figure: v.passed for v in crossings.judge("lvstl_drv_dc", {**good, figure: value})}
         assert not verdicts[figure]
         assert sum(not passed for passed in verdicts.values()) == 1

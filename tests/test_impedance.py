@@ -28,7 +28,39 @@ def test_known_ohms(tmp_path):
     result = run(CELLS, tmp_path, 77, 23)
     assert result.pullup_ohm == pytest.approx(40 * 76.6 / 77, rel=1e-3)
     assert result.pulldown_ohm == pytest.approx(40 * 23.4 / 23, rel=1e-3)
+    assert result.dq_termination_ohm == pytest.approx(40 * 23.4 / 23, rel=1e-3)
     assert result.odt_ohm == pytest.approx(40 * 23.4 * 1.05 / 23, rel=1e-3)
+
+
+def termination_cells(scale):
+    """Stand-ins whose termination through odt_en is weaker than the pull-down by scale."""
+    line = next(line for line in CELLS.splitlines() if line.startswith("Bterm "))
+    assert line.endswith("/ (40 * 23.4)")
+    return CELLS.replace(line, line[:-1] + f" * {scale})")
+
+
+# the DQ termination comes from the driver with odt_en high, not from its write pull-down
+@pytest.mark.parametrize("scale", [1.1, 0.9])
+def test_termination_is_its_own_instance(tmp_path, scale):
+    result = run(termination_cells(scale), tmp_path, 77, 23)
+    assert result.pulldown_ohm == pytest.approx(40 * 23.4 / 23, rel=1e-3)
+    assert result.dq_termination_ohm == pytest.approx(40 * 23.4 * scale / 23, rel=1e-3)
+    assert result.odt_ohm == pytest.approx(40 * 23.4 * 1.05 / 23, rel=1e-3)
+
+
+# a driver whose odt_en turns nothing on leaves the DQ pad unterminated, which must fail
+def test_termination_without_current(tmp_path):
+    line = next(line for line in CELLS.splitlines() if line.startswith("Bterm "))
+    with pytest.raises(impedance.ImpedanceError):
+        run(CELLS.replace(line, ""), tmp_path, 77, 23)
+
+
+# a driver without odt_en does not fit the deck
+def test_driver_without_odt_en(tmp_path):
+    line = next(line for line in CELLS.splitlines() if line.startswith("Bterm "))
+    cells = CELLS.replace(line, "").replace("lvstl_drv dout oe odt_en pu0", "lvstl_drv dout oe pu0", 1)
+    with pytest.raises((spice.SpiceError, impedance.ImpedanceError)):
+        run(cells, tmp_path, 77, 23)
 
 
 # swapped knees must give swapped figures
@@ -93,6 +125,7 @@ def test_real_parents(tmp_path):
     assert result.pullup_ohm == pytest.approx(40 * 61.3 / 61, rel=2e-3)
     assert result.pulldown_ohm == pytest.approx(40 * 33.6 / 34, rel=2e-3)
     assert result.odt_ohm == pytest.approx(result.pulldown_ohm, rel=2e-3)
+    assert result.dq_termination_ohm == pytest.approx(result.pulldown_ohm, rel=2e-3)
 
 
 # pull-up gates fed from the pull-down data must fail, not pass with some figure

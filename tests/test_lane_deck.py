@@ -18,7 +18,7 @@ def small_deck(corner="ss", wire_scale=2.0, state=None):
     timeline = lane.Timeline(lead_nibbles=1, burst_bits=16, tail_nibbles=1)
     nibbles = [0, 0x5, 0xA, 0x3, 0xC, 0]
     stim = lane.Stimulus(nibbles, [1, 0, 1, 1, 0, 0, 1, 0] * 16, [0, 1] * 64, [1, 0] * 64)
-    codes = lane.Codes(pu=37, pd=90, vref=64, delay=0x5A)
+    codes = lane.Codes(pu=37, pd=90, vref=64, delay=0x5A, dcc=-19)
     options = lane.Options(wire_scale=wire_scale, divider_state=state)
     return lane.Deck(params, timeline, stim, codes, options).text(lane.saved_vectors(), "x.dat")
 
@@ -49,6 +49,82 @@ def test_deck_uses_corner_codes_and_wire_scale():
     # delay code 0x5A: coarse 5, fine 10
     assert "Vcs0_src cs0_src 0 0.665" in deck and "Vcs1_src cs1_src 0 0\n" in deck
     assert "Vfs1_src fs1_src 0 0.665" in deck and "Vfs0_src fs0_src 0 0\n" in deck
+    # duty trim -19: sign set, magnitude 0b10011
+    assert "Vdsgn0_src dsgn0_src 0 0.665" in deck
+    assert "Vdm0_src dm0_src 0 0.665" in deck and "Vdm2_src dm2_src 0 0\n" in deck
+    assert "Vdm4_src dm4_src 0 0.665" in deck and "Vdm3_src dm3_src 0 0\n" in deck
+    assert "Xdcc dly_fine dsgn0 dm0 dm1 dm2 dm3 dm4 dcc_out vdd_stb 0 dcc" in deck
+    assert "Xbuf dcc_out clk_e clk_o vdd_stb 0 dqs_buf" in deck
+
+
+def test_trim_code_out_of_range_fails():
+    with pytest.raises(ValueError):
+        lane.Codes(pu=37, pd=90, vref=64, delay=0, dcc=32)
+    with pytest.raises(ValueError):
+        lane.Codes(pu=37, pd=90, vref=64, delay=0, dcc=-32)
+
+
+# the driver terminates the DQ pad through odt_en, and the odt block sits on the strobe pads only
+def test_driver_terminates_the_dq_pad():
+    deck = small_deck()
+    pu = " ".join(f"pu{k}" for k in range(7))
+    pd = " ".join(f"pd{k}" for k in range(7))
+    assert f"Xdrv dout oe odt_en {pu} {pd} dq_drv vdd_drv vddq_drv 0 lvstl_drv" in deck
+    assert "Vsense_dq dq_pad dq_drv 0" in deck
+    odt = [line.split() for line in deck.splitlines() if line.startswith("X") and line.endswith(" odt")]
+    assert [fields[1] for fields in odt] == ["odt_en", "odt_en"]
+    assert [fields[-4] for fields in odt] == ["rdqs_t_odt", "rdqs_c_odt"]
+    assert "Vsense_rdqs_t rdqs_t_pad rdqs_t_odt 0" in deck
+    assert "Vsense_rdqs_c rdqs_c_pad rdqs_c_odt 0" in deck
+    assert not re.search(r"^X\S+ .*\bdq_(pad|drv)\b.* odt$", deck, flags=re.MULTILINE)
+    assert "vdd_odt " not in deck
+
+
+def energy_waves(timeline, write_ma, read_ma, strobe_ma, pad_v=0.25, step_ps=1.0):
+    """Flat pad and strobe levels, the DQ pad current switching from the write to the read at odt_rise."""
+    time = np.arange(0, timeline.stop + step_ps, step_ps) * 1e-12
+    odt = time >= timeline.odt_rise * 1e-12
+    waves = {"time": time}
+    for name in lane.PADS.values():
+        waves[f"v({name})"] = np.full(time.shape, pad_v)
+    waves["i(vsense_dq)"] = np.where(odt, read_ma, write_ma) * 1e-3
+    for name in ("rdqs_t", "rdqs_c"):
+        waves[f"i(vsense_{name})"] = np.full(time.shape, strobe_ma * 1e-3)
+    for sources in lane.SUPPLIES.values():
+        for source, _ in sources:
+            waves[f"i({source})"] = np.zeros(time.shape)
+    return waves
+
+
+# known answer: the DQ term counts the pad's current from odt_rise only, the strobe pads' over the window
+def test_energy_dq_termination_starts_at_odt_rise():
+    timeline = lane.Timeline(lead_nibbles=1, burst_bits=16, tail_nibbles=1)
+    params = lane.header_params(spice.header_text("tt"))
+    begin, end, on = (timeline.write_start * 1e-12, timeline.rd_en_fall * 1e-12, timeline.odt_rise * 1e-12)
+    waves = energy_waves(timeline, write_ma=-3.0, read_ma=6.25, strobe_ma=2.0)
+    terms = lane.energy_terms(waves, params, begin, end, on)
+    print({term: f"{energy * 1e12:.4f} pJ" for term, energy in terms.items()})
+    assert terms["dq_termination"] == pytest.approx(0.25 * 6.25e-3 * (end - on), rel=1e-3)
+    assert terms["rdqs_termination"] == pytest.approx(2 * 0.25 * 2e-3 * (end - begin), rel=1e-3)
+    assert terms["write"] == 0 and terms["rest"] == 0
+
+    # the read current alone sets the term, whatever the write current before odt_rise
+    other = lane.energy_terms(energy_waves(timeline, 9.0, 6.25, 2.0), params, begin, end, on)
+    assert other["dq_termination"] == pytest.approx(terms["dq_termination"], rel=1e-3)
+    late = lane.energy_terms(waves, params, begin, end, on + 500e-12)
+    assert late["dq_termination"] == pytest.approx(0.25 * 6.25e-3 * (end - on - 500e-12), rel=1e-3)
+
+
+def test_energy_without_the_dq_sense_fails():
+    timeline = lane.Timeline(lead_nibbles=1, burst_bits=16, tail_nibbles=1)
+    params = lane.header_params(spice.header_text("tt"))
+    waves = energy_waves(timeline, -3.0, 6.25, 2.0)
+    del waves["i(vsense_dq)"]
+    with pytest.raises(KeyError):
+        lane.energy_terms(waves, params, 0.0, timeline.rd_en_fall * 1e-12, timeline.odt_rise * 1e-12)
+    waves = energy_waves(timeline, -3.0, 6.25, 2.0)
+    with pytest.raises(ValueError):
+        lane.energy_terms(waves, params, 0.0, timeline.rd_en_fall * 1e-12, timeline.stop * 2e-12)
 
 
 def test_deck_instantiates_only_project_transistor_blocks():

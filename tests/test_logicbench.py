@@ -45,6 +45,14 @@ def test_reset_test_catches_an_unreset_output(tmp_path):
     assert "UNKNOWN" in outcome.message
 
 
+def test_reset_test_catches_an_unreset_trim(tmp_path):
+    logic = patched_logic(tmp_path, "rd_train.sv", "            trim_code       <= 6'd0;\n", "")
+    outcome = logicbench.reset_test(tmp_path / "run", logic=logic)
+    print("reset test without the trim reset", outcome)
+    assert outcome.ran and not outcome.passed
+    assert "UNKNOWN" in outcome.message
+
+
 def test_reset_test_that_cannot_compile_did_not_run(tmp_path):
     logic = tmp_path / "logic"
     shutil.copytree(ROOT / "logic", logic)
@@ -101,11 +109,12 @@ def burst_word(bit):
 
 
 def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic"):
-    """rd_train in Icarus against ideal reads delayed by slip bits, optionally one bit flipped."""
-    program = tmp_path / "rd_train_slip.vvp"
+    """rd_train in Icarus against ideal reads of both bursts delayed by slip bits, optionally
+    with one bit flipped in each."""
+    program = tmp_path / "rd_train_words.vvp"
     if not program.is_file():
         subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic / "pass_run.sv"),
-                        str(logic / "rd_train.sv"), str(ROOT / "logic" / "tb" / "tb_rd_train_slip.sv")],
+                        str(logic / "rd_train.sv"), str(ROOT / "logic" / "tb" / "tb_rd_train_words.sv")],
                        check=True, capture_output=True)
     command = ["vvp", "-n", str(program), f"+even={burst_word(0):08x}", f"+odd={burst_word(1):08x}",
                f"+slip={slip}"]
@@ -154,6 +163,92 @@ def test_training_that_ignores_the_slip_fails(tmp_path):
 def test_slip_driver_rejects_a_bad_slip(tmp_path):
     with pytest.raises(RuntimeError):
         train_at_slip(tmp_path, 17)
+
+
+# Duty-cycle trim in read training
+
+def train_trim(tmp_path, odd_ps, slip=0, delay_step=1.83, trim_step=0.75, ratio=77, logic=ROOT / "logic"):
+    """rd_train in Icarus against reads whose clk_o eye sits odd_ps less the trim off the clk_e eye."""
+    program = tmp_path / "rd_train_trim.vvp"
+    if not program.is_file():
+        subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic / "pass_run.sv"),
+                        str(logic / "rd_train.sv"), str(ROOT / "logic" / "tb" / "tb_rd_train_trim.sv")],
+                       check=True, capture_output=True)
+    command = ["vvp", "-n", str(program), f"+even={burst_word(0):08x}", f"+odd={burst_word(1):08x}",
+               f"+slip={slip}", f"+odd_ps={odd_ps}", f"+delay_step={delay_step}",
+               f"+trim_step={trim_step}", f"+ratio={ratio}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    names = ("READS", "CYCLES", "PASSED", "SLIP", "DELAY", "TRIM", "LIMIT")
+    fields = dict(line.split() for line in result.stdout.splitlines() if line.split()[:1] in [[n] for n in names])
+    if result.returncode != 0 or "DONE" not in result.stdout or len(fields) != len(names):
+        raise RuntimeError(f"rd_train trim driver failed: {result.stdout}{result.stderr}")
+    return {name: int(value) for name, value in fields.items()}
+
+
+@pytest.mark.parametrize("odd_ps, slip, trim", [
+    (5.0, 0, -7), (-5.0, 0, 7), (5.0, 3, -7), (12.5, 6, -17), (-12.5, 9, 17), (0.0, 0, 0),
+])
+def test_trim_cancels_the_odd_timing_error(tmp_path, odd_ps, slip, trim):
+    found = train_trim(tmp_path, odd_ps, slip)
+    print(odd_ps, slip, found)
+    assert found["PASSED"] == 1 and found["SLIP"] == slip and found["LIMIT"] == 0
+    assert found["TRIM"] == trim
+    assert found["CYCLES"] < 25000
+
+
+def test_trim_scales_with_the_ratio(tmp_path):
+    """At ratio 1.0 the trim moves one step a delay step, so a 5 ps error takes 3 of 1.83 ps."""
+    found = train_trim(tmp_path, 5.0, trim_step=1.83, ratio=32)
+    print(found)
+    assert found["TRIM"] == -3
+
+
+def test_trim_at_the_end_of_its_range_sets_the_flag(tmp_path):
+    for odd_ps, end in ((-30.0, 31), (30.0, -31)):
+        found = train_trim(tmp_path, odd_ps)
+        print(odd_ps, found)
+        assert found["PASSED"] == 1 and found["TRIM"] == end and found["LIMIT"] == 1
+
+
+def test_trim_compares_each_lone_zero_with_its_own_burst(tmp_path):
+    """A copy that takes the trim burst's bit at the training burst's lone zero compares one
+    sampler with itself, so it finds no odd timing error and leaves the trim at 0."""
+    logic = patched_logic(tmp_path, "rd_train.sv", " - (trn_burst ? 1 : 0)", "")
+    found = train_trim(tmp_path, 5.0, logic=logic)
+    print("trim burst's zero misplaced", found)
+    assert found["PASSED"] == 1 and found["TRIM"] == 0
+
+
+def test_trim_with_the_parity_swapped_fails(tmp_path):
+    logic = patched_logic(tmp_path, "rd_train.sv", "if ((b % 2 == 0) == !slip_odd)", "if ((b % 2 == 0) == slip_odd)")
+    found = train_trim(tmp_path, 5.0, logic=logic)
+    print("parity swapped", found)
+    assert found["TRIM"] > 0
+
+
+def test_trim_driver_rejects_a_bad_slip(tmp_path):
+    with pytest.raises(RuntimeError):
+        train_trim(tmp_path, 0.0, slip=16)
+
+
+# Burst constants in the logic and the model
+
+def test_logic_bursts_match_the_model(tmp_path):
+    program = tmp_path / "rd_train_bursts.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "logic" / "pass_run.sv"),
+                    str(ROOT / "logic" / "rd_train.sv"), str(ROOT / "logic" / "tb" / "tb_rd_train_bursts.sv")],
+                   check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    lines = [line.split() for line in result.stdout.splitlines()]
+    words = {(int(burst), int(parity)): int(value, 16) for kind, burst, parity, value in
+             (line for line in lines if line[:1] == ["BURST"])}
+    zeros = {int(parity): int(value) for kind, burst, parity, value in (line for line in lines if line[:1] == ["ZERO"])}
+    assert "DONE" in result.stdout and len(words) == 4 and len(zeros) == 2
+    for bit in range(8):
+        for burst in (0, 1):
+            word = sum(value << k for k, value in enumerate(link.training_burst(bit, burst)))
+            assert word == words[burst, bit % 2], f"bit {bit} burst {burst}: {word:08x} against {words[burst, bit % 2]:08x}"
+        assert zeros[bit % 2] == link.lone_zero(bit, 0)
 
 
 # Reference checks of the cocotb cases
@@ -239,6 +334,26 @@ def test_bringup_on_a_model_file(tmp_path):
     assert 40 <= result.pu_code <= 56 and 49 <= result.pd_code <= 65
     assert result.training_us == pytest.approx(result.cycles * 2 / 1000)
     assert 1 < result.training_us < 100
+    assert abs(result.dcc_code) <= 3
+
+
+def test_bringup_of_the_worst_part_trims_against_its_error(tmp_path):
+    link_model = link.synthetic("ss")
+    path = link_model.to_json(tmp_path / "model_ss.json")
+    result = logicbench.bringup(path, tmp_path / "run", seed=1, part_duty_ps=link_model.duty_dev_ps)
+    print(result, "ideal", link_model.ideal_trim(result.delay_code, link_model.duty_dev_ps))
+    assert not any(result.flags.values())
+    assert result.dcc_code == pytest.approx(link_model.ideal_trim(result.delay_code, link_model.duty_dev_ps), abs=3)
+
+
+def test_model_file_without_trim_tables_fails(tmp_path):
+    data = json.loads(link.synthetic("tt").to_json(tmp_path / "model_tt.json").read_text())
+    del data["strobe"]["dcc_shift_ps"]
+    (tmp_path / "model_tt.json").write_text(json.dumps(data))
+    with pytest.raises(logicbench.LogicBenchError, match="dcc_shift_ps"):
+        logicbench.model_file("tt", tmp_path)
+    with pytest.raises(logicbench.LogicBenchError, match="dcc_shift_ps"):
+        logicbench.bringup(tmp_path / "model_tt.json", tmp_path / "run", seed=1)
 
 
 def test_bringup_without_a_model_file_raises(tmp_path):

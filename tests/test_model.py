@@ -38,10 +38,13 @@ def with_pulses(base, new_pulses):
                            synthetic_sampler(base), {"corner": "test"})
 
 
-def synthetic_strobe(link):
-    return model.StrobeTables(delay_ps=link.delay_ps.tolist(), odd_ps=link.odd_ps.tolist(),
-                              duty_error_ps_worst=link.duty_error_ps, drift_ps=link.drift_ps,
-                              step_ps=1.0, range_ps=float(link.delay_ps[-1]))
+def synthetic_strobe(link, **changes):
+    tables = model.StrobeTables(delay_ps=link.delay_ps.tolist(), odd_ps=link.odd_ps.tolist(),
+                                duty_error_ps_worst=link.duty_error_ps, drift_ps=link.drift_ps,
+                                step_ps=1.0, range_ps=float(link.delay_ps[-1]),
+                                duty_code=link.duty_code, duty_dev_ps=link.duty_dev_ps,
+                                dcc_shift_ps=link.dcc_shift_ps.tolist())
+    return replace(tables, **changes)
 
 
 def synthetic_sampler(link, **changes):
@@ -220,15 +223,15 @@ def test_budget_terms(tt):
     budget = tt.budget([64] * 8, 100)
     assert budget.delay_step_ps == pytest.approx(298.0 / 255)
     assert budget.vref_step_mv == pytest.approx(0.5 * 0.3 / 127 * 1e3)
-    assert budget.time_bounded_ps == pytest.approx(2.5 + 0.6 + 2.0 + 298.0 / 255 / 2)
+    assert budget.time_bounded_ps == pytest.approx(2.5 + 0.3 + 2.0 + 298.0 / 255 / 2)
     offset = tt.offset_diff_3sigma_mv
     assert budget.voltage_bounded_mv == pytest.approx(offset / 2 + 0.5 * 0.3 / 127 * 1e3 / 2)
-    assert budget.duty_ps == 1.2 and budget.drift_ps == 2.0
+    assert budget.duty_ps == pytest.approx(0.6) and budget.drift_ps == 2.0
     assert budget.rj_ps_rms == 1.5 and budget.dj_ps == 5.0 and budget.noise_mv_rms == 1.0
 
 
 def test_margins_worst_bit_both_orders(tt):
-    vref, delay = tt.best_point()
+    vref, delay, _ = tt.best_point()
     margin_mv, margin_ui, detail = tt.margins(vref, delay)
     print(f"synthetic tt at its best point: {margin_mv:.2f} mV, {margin_ui:.3f} UI")
     assert len(detail) == 16
@@ -252,7 +255,7 @@ def test_margins_reject_bad_codes(tt):
 
 
 def test_margin_drops_off_centre(tt):
-    vref, delay = tt.best_point()
+    vref, delay, _ = tt.best_point()
     _, centred, _ = tt.margins(vref, delay)
     _, early, _ = tt.margins(vref, delay - 15)
     _, late, _ = tt.margins(vref, delay + 15)
@@ -260,6 +263,13 @@ def test_margin_drops_off_centre(tt):
 
 
 # Training pattern and answers
+
+def slip_at(link, delay, slip=0):
+    """The slip of the same parity as `slip` whose even bits clk_e decides at a delay code."""
+    even, _ = link.edges(delay)
+    nearest = int(np.floor((even - link.window_ps) / UI))
+    return slip + (nearest - slip) % 2
+
 
 def quiet_answers(link, seed=1):
     answers = link.answers(seed)
@@ -317,19 +327,28 @@ def test_zq_noise_near_crossing_is_seeded():
 
 
 def test_training_read_at_best_point(tt):
-    vref, delay = tt.best_point()
+    vref, delay, _ = tt.best_point()
     answers = tt.answers(5)
+    answers.read_slip = slip_at(tt, delay)
     assert answers.training_read(vref, delay) == model.TRAINING_PATTERN
     assert answers.corner == "tt" and answers.ui_ps == 125
 
 
 def test_training_read_moves_with_the_eye(tt):
-    vref, delay = tt.best_point()
+    vref, delay, _ = tt.best_point()
     answers = tt.answers(5)
+    slip = slip_at(tt, delay)
+    answers.read_slip = slip
 
-    # one whole UI later the eye lines up again, half a UI later it does not
-    answers.eye_offset_ps = UI
+    # two UI later the eye lines up again, one UI later only at a slip one bit on, and half
+    # a UI later not at all
+    answers.eye_offset_ps = 2 * UI
     assert answers.training_read(vref, delay) == model.TRAINING_PATTERN
+    answers.eye_offset_ps = UI
+    assert answers.training_read(vref, delay) != model.TRAINING_PATTERN
+    answers.read_slip = slip + 1
+    assert answers.training_read(vref, delay) == model.TRAINING_PATTERN
+    answers.read_slip = slip
     answers.eye_offset_ps = UI / 2
     assert answers.training_read(vref, delay) != model.TRAINING_PATTERN
     answers.eye_offset_ps = 0.0
@@ -340,7 +359,7 @@ def test_training_read_moves_with_the_eye(tt):
 
 
 def test_training_read_is_seeded(tt):
-    vref, delay = tt.best_point()
+    vref, delay, _ = tt.best_point()
     reads = lambda seed, codes: [tt.answers(seed).training_read(codes, delay) for _ in range(2)]
     noisy = 0
     for step in range(0, 60, 2):
@@ -454,8 +473,11 @@ def test_pad_capacitance_study(tt):
 def test_json_round_trip(tt, tmp_path):
     path = tt.to_json(tmp_path / "model.json", generated_by="test")
     again = model.LinkModel.from_json(path)
-    vref, delay = tt.best_point()
-    assert again.best_point() == (vref, delay)
+    vref, delay, trim = tt.best_point()
+    assert again.best_point() == (vref, delay, trim)
+    for name in ("duty_code", "duty_dev_ps"):
+        assert getattr(again, name) == getattr(tt, name)
+    assert np.array_equal(again.dcc_shift_ps, tt.dcc_shift_ps)
     assert again.margins(vref, delay)[:2] == pytest.approx(tt.margins(vref, delay)[:2], abs=1e-9)
     assert again.answers(4).training_read(vref, delay) == tt.answers(4).training_read(vref, delay)
     zq_calls = lambda link: [link.answers(4).zq_decide("pu", code, 57) for code in range(40, 60)]
@@ -557,9 +579,10 @@ def test_training_bursts_match_rd_train():
 
 @pytest.mark.parametrize("slip", [0, 5, 15])
 def test_training_stream_places_the_burst_at_the_slip(tt, slip):
-    vref, delay = tt.best_point()
+    vref, delay, _ = tt.best_point()
     answers = tt.answers(5)
     answers.read_slip = slip
+    answers.eye_offset_ps = UI * (slip_at(tt, delay, slip) - slip)
     streams = answers.training_stream(vref, delay)
     for bit, stream in enumerate(streams):
         assert len(stream) == model.STREAM_BITS == 48
@@ -568,9 +591,10 @@ def test_training_stream_places_the_burst_at_the_slip(tt, slip):
 
 
 def test_training_stream_draws_like_a_training_read(tt):
-    vref, delay = tt.best_point()
+    vref, delay, _ = tt.best_point()
     shifted, aligned = tt.answers(8), tt.answers(8)
     shifted.read_slip = 9
+    aligned.read_slip = 1
     for step in range(0, 40, 4):
         codes = [code + step for code in vref]
         stream = shifted.training_stream(codes, delay)
@@ -578,7 +602,7 @@ def test_training_stream_draws_like_a_training_read(tt):
 
 
 def test_training_stream_idle_bus_follows_the_eye(tt):
-    vref, delay = tt.best_point()
+    vref, delay, _ = tt.best_point()
     answers = tt.answers(5)
     answers.read_slip = 3
     answers.vref_offset_mv = 200.0
@@ -600,17 +624,145 @@ def test_receiver_bound_drops_only_the_receiver_terms(tt):
     copy.offset_e_mv = copy.offset_e_mv + 6.0
     copy.offset_o_mv = copy.offset_o_mv - 6.0
     copy.offset_diff_3sigma_mv = 30.0
-    copy.duty_error_ps = -30.0
+    copy.odd_ps = copy.odd_ps - 30.0
     copy.drift_ps = 10.0
     worse = copy.margins(*copy.best_point())
     bound = copy.receiver_bound()
     clean = model.synthetic("tt")
     clean.offset_e_mv = np.zeros(model.SEEDS)
     clean.offset_o_mv = np.zeros(model.SEEDS)
+    clean.odd_ps = np.zeros(model.DELAY_CODES)
     clean.offset_diff_3sigma_mv = clean.duty_error_ps = clean.drift_ps = 0.0
     expected = clean.margins(*clean.best_point())[:2]
     print(f"with the receiver terms {worse[0]:.1f} mV, {worse[1]:.3f} UI; bound "
           f"{bound[0]:.1f} mV, {bound[1]:.3f} UI")
     assert bound == pytest.approx(expected)
     assert bound[0] > worse[0] + 10 and bound[1] > worse[1] + 0.1
-    assert copy.duty_error_ps == -30.0 and copy.offset_diff_3sigma_mv == 30.0
+    assert copy.odd_ps[0] == pytest.approx(0.6 - 30.0) and copy.offset_diff_3sigma_mv == 30.0
+
+
+# Duty-cycle trim
+
+def test_instants_follow_the_trim_and_the_part(tt):
+    code = 100
+    even, odd = tt.instants(code)
+    for trim, part in ((10, 0.0), (-10, 0.0), (0, 4.0), (7, -12.0)):
+        moved_even, moved_odd = tt.instants(code, trim, part)
+        assert moved_even == even
+        assert moved_odd - odd == pytest.approx(0.55 * trim + part, abs=1e-9)
+    assert tt.duty_ps(code, 10, 2.0) == pytest.approx(0.6 + 2.0 + 5.5)
+
+
+def test_budget_takes_the_residual_after_the_trim(tt):
+    assert tt.budget([64] * 8, 100, 0, 7.9).duty_ps == pytest.approx(0.6 + 7.9)
+    assert tt.budget([64] * 8, 100, -15, 7.9).duty_ps == pytest.approx(0.6 + 7.9 - 8.25)
+    assert tt.budget([64] * 8, 100, 15, 7.9).duty_ps == pytest.approx(0.6 + 7.9 + 8.25)
+    with pytest.raises(model.ModelError, match="trim code"):
+        tt.budget([64] * 8, 100, 32)
+    with pytest.raises(model.ModelError, match="trim code"):
+        tt.instants(100, -32)
+
+
+def test_ideal_trim_cancels_the_part_in_both_directions():
+    ss = model.synthetic("ss")
+    assert ss.trim_step_ps == pytest.approx(0.75)
+    assert ss.ideal_trim(60, 12.5) == -18             # (1.0 + 12.5) / 0.75 = 18.0
+    assert ss.ideal_trim(60, -12.5) == 15             # (1.0 - 12.5) / 0.75 = -15.3
+    assert ss.ideal_trim(60, 40.0) == -31             # past the end of the range
+
+
+def test_best_point_trims_the_worst_part():
+    ss = model.synthetic("ss")
+    part = ss.duty_dev_ps
+    vref, delay, trim = ss.best_point(part)
+    assert trim == ss.ideal_trim(delay, part)
+    trimmed = ss.margins(vref, delay, trim, part)[:2]
+    untrimmed = ss.margins(vref, delay, 0, part)[:2]
+    wrong_way = ss.margins(vref, delay, -trim, part)[:2]
+    print(f"worst part at ss: trim {trim} {trimmed}, trim 0 {untrimmed}, trim {-trim} {wrong_way}")
+    assert trimmed[1] > untrimmed[1] + 0.1 > wrong_way[1] + 0.1
+
+
+def lone_zero_differences(link, part, trim, slip=0):
+    """Each bit's middle of its clk_e lone zero's passing run over delay less that of its clk_o
+    lone zero, one from the training burst and one from the trim burst."""
+    answers = link.answers(1)
+    answers.part_duty_ps = part
+    answers.read_slip = slip
+    vref, _, _ = link.best_point()
+    use_even = answers.on_even_sampler()
+    middles = {True: [], False: []}
+    for burst in (0, 1):
+        reads = [answers.training_read(vref, code, trim, burst) for code in range(model.DELAY_CODES)]
+        for bit in range(model.BITS):
+            zero = model.lone_zero(bit, burst)
+            flags = [read[bit][zero] == 0 for read in reads]
+            runs, start = [], None
+            for code, good in enumerate(flags + [False]):
+                if good and start is None:
+                    start = code
+                elif not good and start is not None:
+                    runs.append((code - start, start))
+                    start = None
+            length, start = max(runs)
+            middles[bool(use_even[zero])].append((bit, start + (length - 1) / 2))
+    even, odd = dict(middles[True]), dict(middles[False])
+    assert sorted(even) == sorted(odd) == list(range(model.BITS))
+    return [even[bit] - odd[bit] for bit in range(model.BITS)]
+
+
+def test_trim_burst_moves_each_lone_zero_to_the_other_sampler():
+    for bit in range(model.BITS):
+        training, trim = model.training_burst(bit, 0), model.training_burst(bit, 1)
+        zero = model.lone_zero(bit, 1)
+        assert zero == model.lone_zero(bit, 0) - 1 and trim[zero] == 0 and sum(trim) == 30
+        assert trim[:zero + 2] == training[1:zero + 3]
+    assert [sum(b << k for k, b in enumerate(burst)) for burst in model.TRIM_PATTERN] == [0xDFFFFFFE, 0xEFFFFFFE] * 4
+    with pytest.raises(model.ModelError, match="burst 2"):
+        model.training_burst(0, 2)
+
+
+@pytest.mark.parametrize("slip", [0, 3])
+def test_each_bit_centres_its_clk_o_lone_zero_below_its_clk_e_one_by_the_odd_timing(tt, slip):
+    step = 298.0 / 255
+    for part, trim in ((0.0, 0), (15.0, 0), (15.0, 20), (-10.0, -8)):
+        differences = lone_zero_differences(tt, part, trim, slip)
+        expected = (0.6 + part + 0.55 * trim) / step
+        print(slip, part, trim, np.round(differences, 2), round(expected, 2))
+        assert np.mean(differences) == pytest.approx(expected, abs=0.5)
+        assert max(differences) - min(differences) <= 3.0
+
+
+def test_even_sampler_positions_follow_the_slip(tt):
+    answers = tt.answers(1)
+    assert list(answers.on_even_sampler()[:4]) == [True, False, True, False]
+    answers.read_slip = 3
+    assert list(answers.on_even_sampler()[:4]) == [False, True, False, True]
+    answers.read_slip = 16
+    with pytest.raises(model.ModelError, match="read slip"):
+        answers.on_even_sampler()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"dcc_shift_ps": None}, "dcc_shift_ps needs"),
+    ({"dcc_shift_ps": [0.5 * k for k in range(-31, 31)]}, "dcc_shift_ps has 62"),
+    ({"dcc_shift_ps": [0.5 * k + 0.1 for k in range(-31, 32)]}, "trim code 0"),
+    ({"dcc_shift_ps": [-0.5 * k for k in range(-31, 32)]}, "does not rise"),
+    ({"dcc_shift_ps": [0.5 * k for k in range(-31, 31)] + [float("nan")]}, "not finite"),
+    ({"duty_code": 256}, "duty_code"),
+    ({"duty_code": 12.0}, "duty_code"),
+    ({"duty_dev_ps": "large"}, "duty_dev_ps"),
+])
+def test_bad_trim_tables_raise(tt, change, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.LinkModel(tt.pulses, model.synthetic_zq(0.5, 57, 48), synthetic_strobe(tt, **change),
+                        synthetic_sampler(tt), {"corner": "test"})
+
+
+@pytest.mark.parametrize("name", ["dcc_shift_ps", "duty_code", "duty_dev_ps"])
+def test_model_file_without_a_trim_field_raises(tt, tmp_path, name):
+    data = json.loads(tt.to_json(tmp_path / "model.json").read_text())
+    del data["strobe"][name]
+    (tmp_path / "old.json").write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match=f"missing {name}"):
+        model.LinkModel.from_json(tmp_path / "old.json")

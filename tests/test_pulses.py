@@ -53,7 +53,10 @@ PAD = 200e-15 + 5e-15
 
 
 def read_network(coupled_load=LOAD):
-    """Read copy with the stand-ins: DRAM, victim pad and the aggressors' DRAM ends."""
+    """Read copy with the stand-ins: DRAM, victim pad and the aggressors' DRAM ends.
+
+    The pad carries the driver's 40 ohm and its termination's 40 ohm.
+    """
     nodes = ["dram", "pad", "ag1_d", "ag1_c", "ag2_d", "ag2_c"]
     resistors = [("dram", None, 40), ("dram", "pad", 10), ("pad", None, 40), ("pad", None, 40),
                  ("ag1_d", None, 40), ("ag1_d", "ag1_c", 10), ("ag1_c", None, 40),
@@ -83,6 +86,16 @@ def test_linear_load_is_the_stand_in_capacitance(linear_run):
               if line.startswith(("Cr_samplers", "Cw_samplers"))}
     assert values["Cr_samplers"] == pytest.approx(LOAD, rel=0.01)
     assert values["Cw_samplers"] == pytest.approx(LOAD, rel=0.01)
+
+
+# the driver terminates the DQ pads, and the odt block sits on the strobe pads only
+def test_linear_deck_terminates_through_the_driver(linear_run):
+    _, folder = linear_run
+    deck = (folder / "pulses.sp").read_text()
+    assert "Xr_drv r_dout r_oe r_odt_en pu0 " in deck and "Xw_drv w_dout w_oe w_odt_en pu0 " in deck
+    assert "Vs_r_odt r_odt_en_src 0 0.7" in deck and "Vs_w_odt w_odt_en_src 0 0\n" in deck
+    odt_pads = [line.split()[-4] for line in deck.splitlines() if line.startswith("X") and line.endswith(" odt")]
+    assert odt_pads == ["rdqs_t_pad", "rdqs_c_pad"]
 
 
 def test_linear_read_pulses_match_the_network(linear_run):
@@ -133,9 +146,10 @@ def test_linear_write_pulse_and_latency(linear_run):
     result, _ = linear_run
     time = np.arange(len(result.write_victim)) * result.dt_ps
 
-    # a 500 ps nibble at half of 0.7 V behind 40 ohm, leaving the stand-in serialiser at the launch
+    # a 500 ps nibble at half of 0.7 V behind 40 ohm, leaving the stand-in serialiser at the
+    # launch, with odt_en low so that the pad holds no termination
     nodes = ["pad", "dram", "ag1_d", "ag1_c", "ag2_d", "ag2_c"]
-    resistors = [("pad", None, 40), ("pad", "dram", 10), ("pad", None, 40), ("dram", None, 40),
+    resistors = [("pad", None, 40), ("pad", "dram", 10), ("dram", None, 40),
                  ("ag1_d", "ag1_c", 10), ("ag1_c", None, 40), ("ag1_d", None, 40),
                  ("ag2_d", "ag2_c", 10), ("ag2_c", None, 40), ("ag2_d", None, 40)]
     capacitors = [("pad", None, PAD + LOAD), ("dram", None, 200e-15),
@@ -158,6 +172,17 @@ def test_garbled_channel_raises(tmp_path):
     text = text.replace(".ends channel_single", "Rbroken c\n.ends channel_single")
     with pytest.raises(spice.SpiceError):
         pulses.extract(spice.header_text("tt"), cells, tmp_path, 40, 50, channel_text=text)
+
+
+# a driver without odt_en no longer fits the deck, which must fail
+def test_driver_without_odt_en_fails(tmp_path):
+    cells = (CASES / "pulses_linear_cells.sp").read_text()
+    old = cells.replace("lvstl_drv dout oe odt_en pu0", "lvstl_drv dout oe pu0", 1)
+    old = old.replace("B1 pad vss I=v(pad,vss)*v(odt_en,vss)/(0.7*40)\n", "", 1)
+    assert ".subckt lvstl_drv dout oe pu0 " in old and "B1 " not in old
+    text = (CASES / "pulses_linear_channel.sp").read_text()
+    with pytest.raises(spice.SpiceError):
+        pulses.extract(spice.header_text("tt"), old, tmp_path, 40, 50, channel_text=text)
 
 
 def test_missing_or_garbled_run_output_raises(linear_run, tmp_path):

@@ -243,7 +243,9 @@ def test_transient_deck_places_samplers_as_the_lane():
     assert "Xsample_o dq_pad vref clk_o q_o qb_o vdd 0 sampler mismatch=1" in deck
     assert "Xbuf clk_in clk_e clk_o vdd 0 dqs_buf" in deck
     assert deck.count("sampler_clock_load") == 14
-    assert "Xodt odt_en pd0 pd1 pd2 pd3 pd4 pd5 pd6 dq_pad vdd 0 odt" in deck
+    assert "Xdrv dout oe odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 dq_pad vdd vddq 0 lvstl_drv" in deck
+    assert "Vodt odt_src 0 0.7" in deck and "Voe oe_src 0 0\n" in deck
+    assert not [line for line in deck.splitlines() if line.startswith("X") and line.endswith(" odt")]
     nominal = sampler.transient_deck(PARAMS, 57, 58, timing, 0.47,
                                      saves=sampler.NOMINAL_VECTORS,
                                      ic_file="start0_nominal.spice")

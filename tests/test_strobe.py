@@ -7,9 +7,12 @@ import pytest
 from dqslice import spice, strobe
 
 # Stand-in path with a known answer. The receiver's output crosses half vdd exactly at the
-# pad crossing, and the coarse line is a 100 ps line, so the delay is 100 ps and clk_e keeps
-# the duty cycle of the pads. clk_o comes 5 ps later than the complement of clk_e, so odd_ps
-# runs 5 ps above duty_ps. Select nodes are dummies with the names that the sweep saves.
+# pad crossing, the coarse line and the corrector add up to 100 ps, so the delay is 100 ps
+# and clk_e keeps the duty cycle of the pads at trim 0. clk_o comes 5 ps later than the
+# complement of clk_e, so odd_ps runs 5 ps above duty_ps. Select nodes are dummies with the
+# names that the sweeps save. The corrector squares its input, filters it with a 10 ps time
+# constant and slices the result 2 mV lower per trim code, so every edge moves by a known
+# amount (see fake_trim_shift).
 FAKE_CELLS = """
 .subckt dqs_rx rdqs_t rdqs_c rd_en clk vdd vss mismatch=0
 Bcmp clk vss v = (v(rd_en) > 0.35) ? 0.35 * (1 + tanh((v(rdqs_t) - v(rdqs_c)) / 0.02)) : 0
@@ -17,7 +20,7 @@ Bcmp clk vss v = (v(rd_en) > 0.35) ? 0.35 * (1 + tanh((v(rdqs_t) - v(rdqs_c)) / 
 .subckt dly_coarse clk_in csel0 csel1 csel2 csel3 clk_out vdd vss mismatch=0
 Ecopy x vss clk_in vss 1
 Rsrc x y 50
-Tline y vss z vss z0=50 td=100p
+Tline y vss z vss z0=50 td=93.069p
 Rterm z vss 50
 Eout clk_out vss z vss 2
 Rs0 csel0 s0 1k
@@ -44,6 +47,23 @@ Rb1 fsel1 fselb1 1k
 Rb2 fsel2 fselb2 1k
 Rb3 fsel3 fselb3 1k
 .ends dly_fine
+.subckt dcc clk_in dsgn dm0 dm1 dm2 dm3 dm4 clk_out vdd vss mismatch=0
+Bsq sq vss v = 0.35 * (1 + tanh((v(clk_in) - 0.35) / 0.01))
+Rf sq f 1k
+Cf f vss 10f
+Bcode code vss v = (1 - 2 * (v(dsgn) > 0.35)) * ((v(dm0) > 0.35) + 2 * (v(dm1) > 0.35) + 4 * (v(dm2) > 0.35) + 8 * (v(dm3) > 0.35) + 16 * (v(dm4) > 0.35))
+Bout clk_out vss v = 0.35 * (1 + tanh((v(f) - 0.35 + 0.002 * v(code)) / 0.02))
+Rn0 dm0 neg0 1k
+Rn1 dm1 neg1 1k
+Rn2 dm2 neg2 1k
+Rn3 dm3 neg3 1k
+Rn4 dm4 neg4 1k
+Rp0 dm0 pos0 1k
+Rp1 dm1 pos1 1k
+Rp2 dm2 pos2 1k
+Rp3 dm3 pos3 1k
+Rp4 dm4 pos4 1k
+.ends dcc
 .subckt dqs_buf clk_in clk_e clk_o vdd vss mismatch=0
 Ee clk_e vss clk_in vss 1
 Einv inv vss vdd clk_in 1
@@ -62,6 +82,14 @@ Rterm pad vss 40
 FAKE_HEADER = ".param vdd=0.7\n.param vddq=0.5\n.param cap_scale=1.0\n"
 
 
+def fake_trim_shift(code, tau=10.0, half=0.35, slice_per_code=0.002):
+    """High time change of the stand-in corrector at a trim code: later fall less later rise."""
+    level = half - slice_per_code * code
+    rise = -tau * np.log(1 - level / (2 * half))
+    fall = -tau * np.log(level / (2 * half))
+    return float(fall - rise)
+
+
 def fake_edge(code=7, launch=1000.0, pad=270.0, delay=300.0, high=124.0, odd_late=0.0):
     rise = launch + pad
     return strobe.Edge(code, launch, rise, rise + 125.0, rise + delay - 80, rise + delay - 80 + high,
@@ -78,6 +106,9 @@ def test_edge_figures_known_answer():
     assert edge.duty_ps == pytest.approx(-3.0)
     assert edge.odd_ps == pytest.approx(1.5)
     assert edge.launch_delay_ps == pytest.approx(582.5)
+    assert edge.pad_duty_ps == pytest.approx(0.0)
+    assert strobe.trim_odd({4: edge, -4: fake_edge(pad=270.0, odd_late=1.5)}) == {4: pytest.approx(1.5),
+                                                                                     -4: pytest.approx(1.5)}
 
 
 def test_join_step_known_answer():
@@ -271,10 +302,10 @@ def test_path_lines_mismatch_on_one_block():
     args = ({"vdd": 0.7, "vddq": 0.5}, 57, groups, [(900.0, 1)], [(0.0, 0)], 3000.0)
     text = "\n".join(strobe.path_lines(*args, mismatch=1, mismatch_blocks=("rx",)))
     assert "dqs_rx mismatch=1" in text
-    for cell in ("dly_coarse", "dly_fine", "dqs_buf"):
+    for cell in ("dly_coarse", "dly_fine", "dcc", "dqs_buf"):
         assert f"{cell} mismatch=0" in text
     every = "\n".join(strobe.path_lines(*args, mismatch=1))
-    assert every.count("mismatch=1") == 4
+    assert every.count("mismatch=1") == 5
     with pytest.raises(ValueError, match="nokit"):
         strobe.path_lines(*args, mismatch=1, mismatch_blocks=("nokit",))
 
@@ -347,10 +378,11 @@ def test_seeded_header_has_one_seed():
 
 def test_path_transistor_count():
     print("mismatch: transistors of the strobe path in the cells")
-    cells = spice.cells_text(["dqs_rx", "dly_coarse", "dly_fine", "dqs_buf"])
-    assert strobe._path_transistors(cells) == 32 + 468 + 64 + 18
+    cells = spice.cells_text(["dqs_rx", "dly_coarse", "dly_fine", "dcc", "dqs_buf"])
+    assert strobe._path_transistors(cells) == 32 + 468 + 64 + 118 + 18
     assert strobe._path_transistors(cells, ["dqs_rx"]) == 32
     assert strobe._path_transistors(cells, ["dly_fine", "dqs_buf"]) == 64 + 18
+    assert strobe._path_transistors(cells, ["dcc"]) == 62 + 16 + 40
     with pytest.raises(strobe.StrobeError):
         strobe._path_transistors(spice.cells_text(["dqs_rx"]))
 
@@ -365,7 +397,7 @@ def test_cells_need_receiver(tmp_path):
 
 def test_probe_known_delay(tmp_path):
     print("probe: stand-in path with a known delay, in ngspice")
-    edges, _ = strobe.probe(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, codes=(255, 0))
+    edges, _ = strobe.probe(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, codes=(255, 0), max_step=0.5)
     for code, edge in edges.items():
         pad_duty = edge.pad_fall - edge.pad_rise - 125.0
         print(f"  code {code}: delay {edge.delay_ps:.2f} ps, duty {edge.duty_ps:.2f} ps, pad {pad_duty:.2f} ps")
@@ -379,7 +411,7 @@ def test_sweep_known_delay(tmp_path):
     print("sweep: stand-in path over a coarse change, in ngspice")
     estimate = strobe.Estimate(pad_lag=270.0, delay=(100.0, 100.0), fine=(0.0, 0.0), buffer=0.0)
     result = strobe.sweep(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, estimate, codes=[14, 15, 16, 17],
-                          settle_periods=6, drift_periods=6)
+                          settle_periods=6, drift_periods=6, max_step=0.5)
     assert sorted(result.edges) == [14, 15, 16, 17]
     for edge in result.edges.values():
         assert edge.delay_ps == pytest.approx(100.0, abs=0.3)
@@ -414,3 +446,171 @@ def test_committed_bench_matches_generator():
     print("bench: benches/dqs_path_tb.sp is the generator's output")
     committed = (spice.ROOT / "benches" / "dqs_path_tb.sp").read_text()
     assert committed == strobe.bench_deck(57)
+
+
+# Duty-cycle corrector trim
+
+def test_trim_bits_sign_and_magnitude():
+    print("trim: sign and magnitude bits, dm0 least significant")
+    assert strobe.trim_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert strobe.trim_bits(-5) == [1, 1, 0, 1, 0, 0]
+    assert strobe.trim_bits(5) == [0, 1, 0, 1, 0, 0]
+    assert strobe.trim_bits(31) == [0, 1, 1, 1, 1, 1]
+    assert strobe.trim_bits(-16) == [1, 0, 0, 0, 0, 1]
+    for code in (-32, 32):
+        with pytest.raises(ValueError):
+            strobe.trim_bits(code)
+
+
+def test_path_lines_corrector():
+    print("netlist: corrector between the fine line and the buffer, static or stepped trim")
+    groups = [strobe.Group([1400.0], 400.0)]
+    args = ({"vdd": 0.7, "vddq": 0.5}, 57, groups, [(900.0, 1)], [(0.0, 0)], 3000.0)
+    text = "\n".join(strobe.path_lines(*args))
+    assert "Xdcc fi dsgn dm0 dm1 dm2 dm3 dm4 dcc_out vdd vss dcc mismatch=0" in text
+    assert "Xbuf dcc_out clk_e clk_o vdd vss dqs_buf mismatch=0" in text
+    assert "Vdsgn dsgn_src 0 0" in text and "Rdm4 dm4_src dm4 50" in text
+    trimmed = "\n".join(strobe.path_lines(*args, trims=[(0.0, -5)]))
+    assert "Vdsgn dsgn_src 0 0.7" in trimmed
+    assert "Vdm0 dm0_src 0 0.7" in trimmed and "Vdm1 dm1_src 0 0" in trimmed and "Vdm2 dm2_src 0 0.7" in trimmed
+    stepped = "\n".join(strobe.path_lines(*args, trims=[(0.0, -1), (1500.0, 1)]))
+    assert "Vdsgn dsgn_src 0 PWL(" in stepped and "Vdm0 dm0_src 0 0.7" in stepped
+    symbolic = "\n".join(strobe.path_lines(*args, symbolic=True, trims=[(0.0, -1)]))
+    assert "Vdsgn dsgn_src 0 {vdd}" in symbolic
+    with pytest.raises(ValueError):
+        strobe.path_lines(*args, trims=[(0.0, 40)])
+
+
+def test_trim_plan_places_changes():
+    print("trim plan: primed at both ends, two periods a code, changes as the first edge arrives")
+    slots, stop = strobe.trim_plan(40, ESTIMATE)
+    assert [slot.code for slot in slots] == [31] + list(range(-31, 32))
+    assert [len(slot.launches) for slot in slots[:3]] == [strobe.TRIM_PRIME_PERIODS, strobe.TRIM_SETTLE_PERIODS, 2]
+    fine_in = 270 + ESTIMATE.delay_at(40) - 42
+    for previous, slot in zip(slots[1:], slots[2:]):
+        arrival = slot.switch + strobe.SELECT_DELAY_PS
+        assert arrival == pytest.approx(slot.launches[0] + fine_in)
+        assert arrival == pytest.approx(previous.launches[-1] + 125 + fine_in + 125)
+        assert slot.launches[-1] - slot.launches[0] == pytest.approx(250.0)
+    assert stop > slots[-1].launches[-1] + fine_in + 125
+    with pytest.raises(ValueError):
+        strobe.trim_plan(40, ESTIMATE, codes=[1, 1])
+    with pytest.raises(ValueError):
+        strobe.trim_plan(40, ESTIMATE, codes=[0, 32])
+
+
+def test_trim_shift_known_answer():
+    print("trim: shift against code 0, 63 entries, entry 31 exactly zero")
+    odd = {code: 2.5 + 0.7 * code for code in strobe.TRIM_CODES}
+    shift = strobe.trim_shift(odd)
+    assert len(shift) == 63 and shift[31] == 0.0
+    assert shift[0] == pytest.approx(-21.7) and shift[62] == pytest.approx(21.7)
+    assert shift[31 + 5] == pytest.approx(3.5) and shift[31 - 5] == pytest.approx(-3.5)
+    del odd[-7]
+    with pytest.raises(strobe.StrobeError, match="-7"):
+        strobe.trim_shift(odd)
+    with pytest.raises(strobe.StrobeError):
+        strobe.trim_shift({code: float("nan") if code == 3 else 0.0 for code in strobe.TRIM_CODES})
+
+
+def test_trim_figures_known_answer():
+    print("trim: step, range each way and monotonicity of a linear table")
+    shift = [0.7 * code for code in strobe.TRIM_CODES]
+    figures = strobe.trim_figures(shift)
+    assert figures["step_ps"] == pytest.approx(0.7)
+    assert figures["range_neg_ps"] == pytest.approx(-21.7) and figures["range_pos_ps"] == pytest.approx(21.7)
+    assert figures["monotonic"] is True
+
+
+def test_trim_figures_worst_step_either_order():
+    print("trim: the larger step wins wherever it sits, and a dip is caught")
+    low = [0.5 * code for code in strobe.TRIM_CODES]
+    low[31 - 10] -= 0.3
+    figures = strobe.trim_figures(low)
+    assert figures["step_ps"] == pytest.approx(0.8) and figures["step_code"] == -10
+    assert figures["monotonic"] is True
+    high = [0.5 * code for code in strobe.TRIM_CODES]
+    high[31 + 10] += 0.3
+    figures = strobe.trim_figures(high)
+    assert figures["step_ps"] == pytest.approx(0.8) and figures["step_code"] == 9
+    dip = [0.5 * code for code in strobe.TRIM_CODES]
+    dip[31 + 20] -= 0.8
+    assert strobe.trim_figures(dip)["monotonic"] is False
+    backwards = [-0.5 * code for code in strobe.TRIM_CODES]
+    assert strobe.trim_figures(backwards)["monotonic"] is False
+
+
+def test_trim_figures_garbled_table_fails():
+    print("trim: a short table, an offset at code 0 or a NaN")
+    with pytest.raises(ValueError):
+        strobe.trim_figures([0.7 * code for code in range(-31, 31)])
+    with pytest.raises(ValueError):
+        strobe.trim_figures([0.7 * code + 0.1 for code in strobe.TRIM_CODES])
+    with pytest.raises(ValueError):
+        strobe.trim_figures([float("nan") if code == 4 else 0.7 * code for code in strobe.TRIM_CODES])
+
+
+def test_worst_deviation_either_order():
+    print("mismatch: the seed of largest |odd_ps|, less the nominal")
+    assert strobe.worst_deviation({None: 2.0, 1: 9.0, 2: -6.0}) == (pytest.approx(7.0), 1)
+    assert strobe.worst_deviation({None: 2.0, 1: -6.0, 2: 9.0}) == (pytest.approx(7.0), 2)
+    assert strobe.worst_deviation({None: 2.0, 3: -8.5, 4: 8.0}) == (pytest.approx(-10.5), 3)
+    with pytest.raises(ValueError):
+        strobe.worst_deviation({1: 9.0, 2: -6.0})
+    with pytest.raises(ValueError):
+        strobe.worst_deviation({None: float("nan"), 1: 9.0})
+
+
+def trim_waves(select_move):
+    """One period at the corrector with its output 30 ps behind, and one enable moving at select_move."""
+    waves = waves_for(330.0, 121.0, 0.0)
+    time = waves["time"]
+    fi = waves["v(fi)"]
+    waves["v(dcc_out)"] = np.interp(time - 30.0, time, fi)
+    for name in strobe.TRIM_SELECTS["neg"] + strobe.TRIM_SELECTS["pos"]:
+        waves[name] = np.zeros_like(time)
+    return waves
+
+
+def test_check_trim_selects():
+    print("trim: a bank enable that moves while its edge is in the corrector")
+    waves = trim_waves(None)
+    edge = strobe.edge_at(waves, 0.35, 5, 1000.0, 330.0)
+    time = waves["time"]
+    strobe.check_trim_selects(waves, 0.35, {3: edge})
+    waves[strobe.TRIM_SELECTS["neg"][2]] = np.where(time > edge.fi_rise + 10.0, 0.7, 0.0)
+    with pytest.raises(strobe.StrobeError, match="neg bank"):
+        strobe.check_trim_selects(waves, 0.35, {3: edge})
+    waves[strobe.TRIM_SELECTS["neg"][2]] = np.where(time > edge.fi_fall, 0.7, 0.0)
+    strobe.check_trim_selects(waves, 0.35, {3: edge})
+    waves[strobe.TRIM_SELECTS["pos"][0]] = np.where(time > edge.fi_fall + 20.0, 0.7, 0.0)
+    with pytest.raises(strobe.StrobeError, match="pos bank"):
+        strobe.check_trim_selects(waves, 0.35, {3: edge})
+    del waves[strobe.TRIM_SELECTS["pos"][0]]
+    with pytest.raises(strobe.StrobeError, match="saved no"):
+        strobe.check_trim_selects(waves, 0.35, {3: edge})
+
+
+def test_trim_sweep_known_shift(tmp_path):
+    print("trim sweep: stand-in corrector with a known shift, in ngspice")
+    estimate = strobe.Estimate(pad_lag=270.0, delay=(100.0, 100.0), fine=(0.0, 0.0), buffer=0.0)
+    edges, _ = strobe.trim_sweep(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, 5, estimate, max_step=0.5)
+    shift = strobe.trim_shift(strobe.trim_odd(edges))
+    for code in (-31, -16, -1, 1, 16, 31):
+        print(f"  code {code}: shift {shift[code + 31]:.3f} ps, expected {fake_trim_shift(code):.3f} ps")
+        assert shift[code + 31] == pytest.approx(fake_trim_shift(code), abs=0.15)
+    assert edges[0].delay_ps == pytest.approx(100.0, abs=0.3)
+    figures = strobe.trim_figures(shift)
+    assert figures["monotonic"] and figures["range_neg_ps"] < 0 < figures["range_pos_ps"]
+
+
+def test_trimmed_duty_known_answer(tmp_path):
+    print("trimmed part: stand-in path at one delay and trim code, in ngspice")
+    estimate = strobe.Estimate(pad_lag=270.0, delay=(100.0, 100.0), fine=(0.0, 0.0), buffer=0.0)
+    duty0, odd0, _ = strobe.trimmed_duty(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, 9, 0, None, estimate, max_step=0.5)
+    duty, odd, _ = strobe.trimmed_duty(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, 9, -20, None, estimate, max_step=0.5)
+    print(f"  duty {duty0:.2f} -> {duty:.2f} ps, odd {odd0:.2f} -> {odd:.2f} ps")
+    assert odd - odd0 == pytest.approx(fake_trim_shift(-20), abs=0.15)
+    assert duty - duty0 == pytest.approx(fake_trim_shift(-20), abs=0.15)
+    with pytest.raises(ValueError):
+        strobe.trimmed_duty(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, 9, 33, None, estimate)

@@ -21,28 +21,70 @@ budget as measured.
 Duty-cycle corrector
 --------------------
 
-The fix to build is a duty-cycle corrector between dly_fine and dqs_buf, trimmed in read
+The fix is a duty-cycle corrector, ``dcc``, between dly_fine and dqs_buf, trimmed in read
 training. It is placed ahead of the split into clk_e and clk_o, so it corrects the
 receiver, the line at the trained code, dqs_buf's input stage and its own mismatch together.
-It is an inverter pair whose first inverter carries binary-weighted pull-up and pull-down
-legs, so a code skews the rising edge against the falling one. The code is a sign and five
-bits of magnitude, 63 settings in all.
 
-The step of a skewed leg follows the gate delay, which goes as the coarse step (26.1 ps at
-ss, 18.6 ps at tt, 14.2 ps at ff). A step of 0.8 ps at ss then gives these figures:
+The corrector is two NAND stages in series. Each NAND takes its input and a copy of it
+delayed by two inverters, and the first of those inverters drives five binary-weighted
+switched loads (1, 2, 4, 8 and 16 half-cells of the fine line). The first stage's output is
+low while both inputs are high, so its low time is the input's high time less the delay of
+the copy. The second stage's output is high while either input is low, so its high time is
+that low time plus the delay of its own copy. The negative load bank sits in the first stage
+and the positive bank in the second, and at code 0 both copies have the same fixed delay, so
+they cancel. A code switches in |c| units of one bank and none of the other, so the high time
+moves by one unit a code and does not turn back where the sign changes. Both banks act on the
+falling edge of their loaded node, so the unit is the same each way.
 
-======  ==========  ==========  ============================================
-corner  step        range       error to cover, from the mismatch runs
-======  ==========  ==========  ============================================
-ss      0.8 ps      +/-24.8 ps  -11.5 to +12.5 ps about a nominal of -2.2 to
-                                +2.3 ps, plus up to 12 ps from dly_coarse
-tt      0.57 ps     +/-17.7 ps  -7.3 to +5.9 ps about a nominal of -2.2 ps
-                                (code 240)
-ff      0.43 ps     +/-13.5 ps  not rerun, -7.8 to +7.0 ps about -2.7 ps
-                                with the first receiver
-======  ==========  ==========  ============================================
+The rising and the falling edge each pass one loaded inverter, one light inverter, one NAND
+pull-down stack and one NAND pull-up, in a different order. At code 0 the corrector moves the
+duty cycle by -0.6 ps at ss (from -4.5 ps at ``fi`` to -5.1 ps at ``dcc_out``). The load
+drivers have 8-fin pull-downs, which set the unit to about 0.7 ps at ss, and 16-fin pull-ups
+(see "Corrector's positive steps shrinking at ss"). The corrector has 118 transistors and
+adds 55 ps at ss to the strobe delay, which is now 363 ps at code 0 and 778 ps at code 255.
 
-The residual after the trim is half a step plus the training's resolution.
+The trim table comes from a sweep of all 63 codes on the nominal strobe path, in one
+transient at the worst nominal duty code, with two strobe periods a code (see "Trim code
+changed under a measured edge"). Schematic figures:
+
+======  ==========  ============  ===================  ==========  ===========
+corner  delay code  largest step  range                monotonic   sweep CPU
+======  ==========  ============  ===================  ==========  ===========
+ss      240         0.77 ps       -20.8 to +21.7 ps    yes         471 s
+tt      240         0.62 ps       -16.1 to +17.2 ps    yes         429 s
+ff      243         0.54 ps       -12.8 to +13.6 ps    yes         547 s
+======  ==========  ============  ===================  ==========  ===========
+
+The ss row is from ``python3 -m dqslice.strobe --corner ss --pd-code 100``. The tt and ff
+rows are from the probe and the trim sweep alone (``--trim-at`` with the corner's own
+termination code, 57 at tt and 36 at ff), at the delay code where the duty error was worst
+before the corrector was added.
+
+With the corrector in the path and its trim at 0, every transistor of the path including
+the corrector draws its own offset in the mismatch runs. At ss the worst nominal duty error
+is now at code 240 (-3.2 ps), and there seeds 1 to 16 give duty errors from -15.9 to
++8.5 ps and ``odd_ps`` from -16.6 to +8.4 ps, about nominal runs of -2.4 and -3.3 ps. The
+seeds spread 6.5 ps rms about the nominal. The worst is seed 11, whose ``odd_ps`` is 13.3 ps
+below the nominal one (``duty_dev_ps``) and whose duty error is -16.7 ps. The trim range
+covers it at ss with about 4 ps to spare.
+
+Seed 11 at code 240 was then run on transistors at three trim codes (``trimmed_duty``):
+
+=====  ==================  =================  ==========
+trim   odd_ps, predicted   odd_ps, measured   duty error
+=====  ==================  =================  ==========
++23    -0.73 ps            -1.58 ps           -0.86 ps
++24    -0.05 ps            -0.95 ps           -0.24 ps
++25    +0.69 ps            -0.30 ps           +0.43 ps
+=====  ==================  =================  ==========
+
+The prediction adds the nominal trim table to the seed's ``odd_ps`` at trim 0. It misses by
+about 0.9 ps, because the seed's own corrector steps (about 0.64 ps there) differ from the
+nominal ones. At its best code, +25, the worst part is left with -0.30 ps in ``odd_ps`` and
++0.43 ps of duty error, inside the 1.5 ps budget. Training sets the trim from the part's own
+eyes, so it is not bound by the table's miss, but the model's margin rows, which use the
+nominal table for the worst part, carry it. The mismatch runs and the trimmed part have been
+run at ss only.
 
 Read training sets the trim after the strobe delay search. The even bits are sampled on
 clk_e and the odd bits on clk_o, so the logic records the left and right failing codes of
@@ -52,8 +94,5 @@ the eight bits, moves the trim by the nearest number of trim steps the other way
 delay search once and places the strobe delay at the mean of the even and odd centres. One
 delay search resolves the difference only to about a delay step (1.8 ps at ss), so the mean
 over bits whose edges fall at different fractions of a step is what brings it near the
-budget. The error grows from tt to ss, so a part trained cold needs the periodic
-retraining that the delay code gets.
-
-The corrector has not been built or simulated. The figures above are a design to check
-against the 1.5 ps budget once it is.
+budget. The error grows from tt to ss, so a part trained cold needs the periodic retraining
+that the delay code gets.

@@ -1,14 +1,15 @@
 * Linear stand-ins for the pulse run's blocks, for a known-answer test of dqslice/pulses.py
 
-* termination, 40 ohm whatever its enable
+* strobe pad termination, 40 ohm whatever its enable
 .subckt odt en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vss
 R1 pad vss 40
 .ends odt
 
-* driver, 40 ohm behind half of dout
-.subckt lvstl_drv dout oe pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vddq vss
+* driver, 40 ohm behind half of dout, and 40 ohm to vss while odt_en is at the tt vdd of 0.7 V
+.subckt lvstl_drv dout oe odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vddq vss
 E1 x vss dout vss 0.5
 R1 x pad 40
+B1 pad vss I=v(pad,vss)*v(odt_en,vss)/(0.7*40)
 .ends lvstl_drv
 
 * serialiser, d0 passed on 560 ps later

@@ -15,10 +15,10 @@ STATE_NAMES = ["reset", "supply", "zq", "train", "mission", "halt"]
 READ_LATENCY = 8
 READ_WORDS = link.STREAM_BITS // 16
 COMPARATOR_DELAY_PS = 300
-CONTROL, STATUS, CODES, VREF_0, VREF_1, CYCLES = 0x00, 0x14, 0x18, 0x1C, 0x20, 0x2C
+CONTROL, STATUS, CODES, VREF_0, VREF_1, CYCLES, TRIM = 0x00, 0x14, 0x18, 0x1C, 0x20, 0x2C, 0x30
 SLIP_FOUND = 16
 FLAGS = {"supply_timeout": 8, "zq_timeout": 9, "train_timeout": 10, "zq_no_crossing": 11,
-         "zq_confirm_miss": 12, "zq_pause_timeout": 13, "no_eye": 14}
+         "zq_confirm_miss": 12, "zq_pause_timeout": 13, "no_eye": 14, "trim_limit": 17}
 ZQ_TIMEOUT = 2500
 QUIET_CYCLES = 500
 PAUSE_TIMEOUT = 10000
@@ -39,6 +39,7 @@ class AnalogSide:
         self.answers = answers
         self.decisions = {"pd": 0, "pu": 0}
         self.reads = 0
+        self.bursts = [0, 0]
         self.log = []
 
     async def comparator(self):
@@ -61,7 +62,9 @@ class AnalogSide:
             await RisingEdge(dut.trn_req)
             vref = vref_codes(dut)
             delay = int(dut.delay_code.value)
-            bits = self.answers.training_stream(vref, delay)
+            burst = int(dut.trn_burst.value)
+            bits = self.answers.training_stream(vref, delay, trim_code(dut), burst)
+            self.bursts[burst] += 1
             self.reads += 1
             await ClockCycles(dut.wclk, READ_LATENCY)
             for word in range(READ_WORDS):
@@ -78,6 +81,17 @@ class AnalogSide:
 def vref_codes(dut):
     packed = int(dut.vref_codes.value)
     return [(packed >> (7 * bit)) & 0x7F for bit in range(8)]
+
+
+def trim_code(dut):
+    """The corrector's trim from its sign and magnitude selects."""
+    magnitude = int(dut.dcc_mag.value)
+    return -magnitude if int(dut.dcc_sgn.value) else magnitude
+
+
+def signed6(value):
+    value &= 0x3F
+    return value - 64 if value & 0x20 else value
 
 
 async def apb_write(dut, address, data):
@@ -142,9 +156,13 @@ async def read_result(dut):
     low = await apb_read(dut, VREF_0)
     high = await apb_read(dut, VREF_1)
     cycles = await apb_read(dut, CYCLES)
+    trim = await apb_read(dut, TRIM)
     vref = [(low >> (8 * k)) & 0x7F for k in range(4)] + [(high >> (8 * k)) & 0x7F for k in range(4)]
+    if signed6(trim) != trim_code(dut):
+        raise AssertionError(f"trim register {signed6(trim)} against dcc_sgn/dcc_mag {trim_code(dut)}")
     return {"state": STATE_NAMES[status & 7], "pu_code": codes & 0x7F, "pd_code": (codes >> 8) & 0x7F,
             "delay_code": (codes >> 16) & 0xFF, "slip": (codes >> 24) & 0xF,
+            "trim_code": signed6(trim), "trim_ratio": (trim >> 8) & 0xFF,
             "slip_found": bool(status >> SLIP_FOUND & 1), "vref_codes": vref, "cycles": cycles,
             "flags": {name: bool(status >> bit & 1) for name, bit in FLAGS.items()}}
 
@@ -200,15 +218,17 @@ def check_training(model, answers, result, seed):
     probe = model.answers(seed + 1000)
     probe.eye_offset_ps = answers.eye_offset_ps
     probe.vref_offset_mv = answers.vref_offset_mv
+    probe.read_slip = answers.read_slip
+    probe.part_duty_ps = answers.part_duty_ps
     pattern = link.TRAINING_PATTERN
-    vref, delay = result["vref_codes"], result["delay_code"]
+    vref, delay, trim = result["vref_codes"], result["delay_code"], result["trim_code"]
     byte = []
     for code in range(256):
-        bits = probe.training_read(vref, code)
+        bits = probe.training_read(vref, code, trim)
         byte.append(all(bits[b] == pattern[b] for b in range(8)))
     delay_run = check_centred(byte, delay, "delay")
     bit_runs = []
-    columns = [probe.training_read([code] * 8, delay) for code in range(128)]
+    columns = [probe.training_read([code] * 8, delay, trim) for code in range(128)]
     for bit in range(8):
         passes = [columns[code][bit] == pattern[bit] for code in range(128)]
         bit_runs.append(check_centred(passes, vref[bit], f"VREF of bit {bit}"))
@@ -227,13 +247,37 @@ def check_zq(model, answers, result):
             raise AssertionError(f"{name} {result[name]} is at the end of its range")
 
 
+def trim_tolerance_ps(model, result):
+    """One trim step and a delay step over the ratio of the two that the logic uses."""
+    ratio = result["trim_ratio"] / 32
+    return model.trim_step_ps + link.step_beside(model.delay_ps, result["delay_code"]) / ratio
+
+
+def trim_text(model, result, part_duty_ps):
+    residual = model.duty_ps(result["delay_code"], result["trim_code"], part_duty_ps)
+    ideal = model.ideal_trim(result["delay_code"], part_duty_ps)
+    return (f"part {part_duty_ps:+.1f} ps: trim {result['trim_code']} (ideal {ideal}), residual "
+            f"{residual:+.2f} ps")
+
+
+def check_trim(model, result, part_duty_ps):
+    """The part's odd timing error left at the trained delay and trim."""
+    residual = model.duty_ps(result["delay_code"], result["trim_code"], part_duty_ps)
+    tolerance = trim_tolerance_ps(model, result)
+    text = f"{trim_text(model, result, part_duty_ps)}, limit {tolerance:.2f} ps"
+    if abs(residual) > tolerance:
+        raise AssertionError(text)
+    return text
+
+
 def raised(result, allowed=()):
     return [name for name, value in result["flags"].items() if value and name not in allowed]
 
 
-def margins_text(model, result):
+def margins_text(model, result, part_duty_ps=0.0):
     try:
-        margin_mv, margin_ui, _ = model.margins(result["vref_codes"], result["delay_code"])
+        margin_mv, margin_ui, _ = model.margins(result["vref_codes"], result["delay_code"],
+                                                result["trim_code"], part_duty_ps)
         return f"model margin {margin_mv:.1f} mV, {margin_ui:.3f} UI"
     except Exception as error:      # the margin is printed for information only
         return f"model margin not available ({error})"
@@ -259,8 +303,12 @@ async def checked_bringup(dut, case, model, answers, side):
     check_training(model, answers, result, case["seed"])
     result["training_us"] = result["cycles"] * 2 / 1000
     result["reads"] = side.reads
+    result["trim_reads"] = side.bursts[1]
+    if side.bursts[1] == 0:
+        raise AssertionError(f"training made {side.reads} reads and none of the trim burst")
     if not (answers.eye_offset_ps or answers.vref_offset_mv):
-        result["note"] = margins_text(model, result)
+        result["note"] = (f"{margins_text(model, result, answers.part_duty_ps)}, "
+                          f"{trim_text(model, result, answers.part_duty_ps)}")
     return result
 
 
@@ -503,29 +551,78 @@ async def retrain(dut, side, answers):
 async def case_slip(dut, case, model, answers):
     """The read path delays every burst by some bits, and training must find it.
 
-    The bring-up runs at the slip. Then training runs twice more from the same seed, at the
-    slip and at slip 0, and both must end on exactly the same codes.
+    The bring-up runs at the slip. Then training runs twice more from the same seed and the
+    same trim, at the slip and at the lowest slip of the same parity (0 or 1), and both must
+    end on exactly the same codes. A slip of the other parity hands the even bits to the
+    other sampler, which passes at other delay codes.
     """
     answers.read_slip = case["read_slip"]
     side = await start(dut, answers)
     result = await checked_bringup(dut, case, model, answers, side)
     codes = {}
-    for slip in (case["read_slip"], 0):
+    slips = (case["read_slip"], case["read_slip"] % 2)
+    for slip in slips:
+        await apb_write(dut, TRIM, result["trim_ratio"] << 8 | (result["trim_code"] & 0x3F))
         again = model.answers(case["seed"] + 500)
         again.read_slip = slip
         found = await retrain(dut, side, again)
         if found["state"] != "mission" or raised(found) or not found["slip_found"] or found["slip"] != slip:
             raise AssertionError(f"training at slip {slip} ended in {found['state']} with flags "
                                  f"{raised(found)}, slip {found['slip']} (found {found['slip_found']})")
-        codes[slip] = (found["delay_code"], found["vref_codes"])
-    if codes[case["read_slip"]] != codes[0]:
-        raise AssertionError(f"codes at slip {case['read_slip']} {codes[case['read_slip']]} differ from "
-                             f"those at slip 0 {codes[0]}")
-    result["note"] = f"slip {result['slip']} found, retrained codes equal at slips {case['read_slip']} and 0"
+        codes[slip] = (found["delay_code"], found["vref_codes"], found["trim_code"])
+    if codes[slips[0]] != codes[slips[1]]:
+        raise AssertionError(f"codes at slip {slips[0]} {codes[slips[0]]} differ from those at slip "
+                             f"{slips[1]} {codes[slips[1]]}")
+    result["note"] = f"slip {result['slip']} found, retrained codes equal at slips {slips[0]} and {slips[1]}"
     return result
 
 
-CASES = {"normal": case_normal, "slip": case_slip, "zq_only": case_zq_only, "missing_rzq": case_missing_rzq, "zq_stop": case_zq_stop,
+async def case_duty(dut, case, model, answers):
+    """Parts whose odd timing lies off the nominal, each trained from a trim of 0.
+
+    The first part comes up with the bring-up, and each further one is trained again after
+    the trim is written back to 0, as a new part would start. Each must end within one trim
+    step and a delay step over the ratio of the odd timing error that cancels.
+    """
+    parts = [model.duty_dev_ps if part == "dev" else -model.duty_dev_ps if part == "-dev" else float(part)
+             for part in case["parts"]]
+    answers.part_duty_ps = parts[0]
+    side = await start(dut, answers)
+    first = await checked_bringup(dut, case, model, answers, side)
+    found_parts = [(parts[0], first)]
+
+    # a written -32 is taken as -31 and reaches the selects
+    await apb_write(dut, TRIM, first["trim_ratio"] << 8 | 0x20)
+    written = await read_result(dut)
+    if written["trim_code"] != -31 or (int(dut.dcc_sgn.value), int(dut.dcc_mag.value)) != (1, 31):
+        raise AssertionError(f"trim write of -32 reads back {written['trim_code']}")
+    for number, part in enumerate(parts[1:], 1):
+        await apb_write(dut, TRIM, first["trim_ratio"] << 8)
+        again = model.answers(case["seed"] + 100 * number)
+        again.part_duty_ps = part
+        found = await retrain(dut, side, again)
+        if found["state"] != "mission" or raised(found):
+            raise AssertionError(f"part {part:+.1f} ps: training ended in {found['state']} with flags "
+                                 f"{raised(found)}")
+        check_training(model, again, found, case["seed"] + 100 * number)
+        found_parts.append((part, found))
+
+    # every part is judged before the case fails, so that all residuals are printed
+    notes, missed = [], False
+    for part, found in found_parts:
+        try:
+            notes.append(f"{check_trim(model, found, part)}, {margins_text(model, found, part)}")
+        except AssertionError as error:
+            notes.append(f"{error} MISSED, {margins_text(model, found, part)}")
+            missed = True
+    first["note"] = "; ".join(notes)
+    dut._log.info("trims: %s", first["note"])
+    if missed:
+        raise AssertionError(first["note"])
+    return first
+
+
+CASES = {"normal": case_normal, "duty": case_duty, "slip": case_slip, "zq_only": case_zq_only, "missing_rzq": case_missing_rzq, "zq_stop": case_zq_stop,
          "zq_stop_long": case_zq_stop_long, "vref_offset": case_vref_offset, "no_eye": case_no_eye,
          "phases": case_phases, "zq_noise": case_zq_noise, "between_bursts": case_between_bursts,
          "loopback": case_loopback}
@@ -536,5 +633,6 @@ async def run_case(dut):
     case = json.loads(os.environ["DQ_CASE"])
     model = load_model(case)
     answers = model.answers(case["seed"])
+    answers.part_duty_ps = float(case.get("part_duty_ps", 0.0))
     result = await CASES[case["kind"]](dut, case, model, answers)
     Path(case["result"]).write_text(json.dumps(result) + "\n")

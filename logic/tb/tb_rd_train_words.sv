@@ -1,7 +1,7 @@
-// Read-training slip driver
+// Read-training word alignment driver
 `timescale 1ns/1ps
 
-module tb_rd_train_slip;
+module tb_rd_train_words;
 
     localparam int READ_LATENCY = 8;
     localparam int CYCLE_LIMIT  = 60000;
@@ -10,10 +10,13 @@ module tb_rd_train_slip;
     logic         rst_n = 1'b0;
     logic         start = 1'b0;
     logic         trn_req;
+    logic         trn_burst;
     logic         trn_valid = 1'b0;
     logic [127:0] trn_data = '0;
     logic [55:0]  vref_codes;
     logic [7:0]   delay_code;
+    logic [5:0]   trim_code;
+    logic         trim_limit;
     logic [3:0]   slip;
     logic         slip_found, busy, done, fail, no_eye;
 
@@ -21,27 +24,31 @@ module tb_rd_train_slip;
     logic [31:0]  odd_burst;
     int           read_slip;
     int           flip;
-    logic [47:0]  stream [8];
+    logic [47:0]  stream [2][8];
     int           reads = 0;
+    int           burst;
     bit           ended = 1'b0;
     bit           passed = 1'b0;
 
     always #1.0 clk = ~clk;
 
     rd_train dut (.clk(clk), .rst_n(rst_n), .start(start), .abort(1'b0), .trn_req(trn_req),
-                  .trn_valid(trn_valid), .trn_data(trn_data), .vref_codes(vref_codes),
-                  .delay_code(delay_code), .slip(slip), .slip_found(slip_found), .busy(busy),
+                  .trn_burst(trn_burst), .trn_valid(trn_valid), .trn_data(trn_data),
+                  .vref_codes(vref_codes), .delay_code(delay_code), .trim_load(1'b0),
+                  .trim_value(6'd0), .trim_ratio(8'd77), .trim_code(trim_code),
+                  .trim_limit(trim_limit), .slip(slip), .slip_found(slip_found), .busy(busy),
                   .done(done), .fail(fail), .no_eye(no_eye));
 
-    // Answer each request with three read words of every bit's stream
+    // Answer each request with three read words of every bit's stream of the burst asked for
     always @(posedge clk) begin
         if (trn_req) begin
+            burst = trn_burst;
             reads++;
             repeat (READ_LATENCY) @(posedge clk);
             for (int word = 0; word < 3; word++) begin
                 #0.2;
                 trn_valid = 1'b1;
-                for (int b = 0; b < 8; b++) trn_data[16*b +: 16] = stream[b][16*word +: 16];
+                for (int b = 0; b < 8; b++) trn_data[16*b +: 16] = stream[burst][b][16*word +: 16];
                 @(posedge clk);
             end
             #0.2;
@@ -56,7 +63,8 @@ module tb_rd_train_slip;
         end
     end
 
-    // Burst placed read_slip bits into the stream with the idle bus low, one bit flipped on request
+    // Both bursts placed read_slip bits into the stream with the idle bus low, one bit flipped
+    // on request. The trim burst is the training burst one bit earlier with a one after it.
     initial begin
         if (!$value$plusargs("even=%h", even_burst)) $fatal(1, "no even burst");
         if (!$value$plusargs("odd=%h", odd_burst)) $fatal(1, "no odd burst");
@@ -64,8 +72,12 @@ module tb_rd_train_slip;
         if (!$value$plusargs("flip=%d", flip)) flip = -1;
         if (read_slip < 0 || read_slip > 16) $fatal(1, "slip %0d is not 0 to 16", read_slip);
         for (int b = 0; b < 8; b++) begin
-            stream[b] = {16'd0, (b % 2 == 0) ? even_burst : odd_burst} << read_slip;
-            if (flip >= 0) stream[b][flip] = ~stream[b][flip];
+            logic [31:0] burst;
+            burst        = (b % 2 == 0) ? even_burst : odd_burst;
+            stream[0][b] = {16'd0, burst} << read_slip;
+            stream[1][b] = {16'd0, 1'b1, burst[31:1]} << read_slip;
+            for (int k = 0; k < 2; k++)
+                if (flip >= 0) stream[k][b][flip] = ~stream[k][b][flip];
         end
 
         repeat (2) @(negedge clk);

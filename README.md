@@ -20,9 +20,9 @@ samplers, one on each strobe edge, against a per-bit read VREF.
  word logic 500 MHz            transistor lane (VDD 0.7 V, VDDQ 0.5 V)                 bench (nominal at every corner)
  PRBS7 gen -> gearbox 16:4 -> ser4 (2 GHz qclk0..3 via qclk_buf) -> lvstl_drv --+-- pad -> channel (RLGC, 2 aggressors) -> bench DRAM
                                                                                 |               40 ohm drv / 40 ohm term / 200 fF
- PRBS7 chk <- gearbox 4:16 <- retimer <- sampler x2 <---------------------------+ odt                      |
+ PRBS7 chk <- gearbox 4:16 <- retimer <- sampler x2 <---------------------------+ (driver terminates)      |
                                   ^        ^ vref_dac                           |                          |
-                 rd_en -----------+--------+-- dqs_buf <- dly_fine <- dly_coarse <- dqs_rx <- RDQS_t/c pads (odt each) <- 2 channel copies
+                 rd_en -----------+--------+-- dqs_buf <- dcc <- dly_fine <- dly_coarse <- dqs_rx <- RDQS_t/c pads (odt each) <- 2 channel copies
 ```
 
 ## Results
