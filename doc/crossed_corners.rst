@@ -276,6 +276,31 @@ reads -10.21 ps at ss, and the crossings stay within 1.5 ps of it. The settled e
 ss is within 2.3 ps. This is the locked corner's miss of the duty-cycle budget, not a
 miss of the crossings, and it stands in ``signoff/pending``.
 
+Rerun after the duty-cycle corrector and the driver termination
+---------------------------------------------------------------
+
+The duty-cycle corrector went into the strobe path, the DQ driver's pull-down legs took
+over the DQ termination, and the VREF output's copy of the pad lost the termination's
+capacitance. The four benches that hold these blocks were run again at every crossing with
+``python3 -m dqslice.crossings --bench lvstl_drv_dc,sampler_tb,vref_dac_tb,dqs_path_tb
+--revision d5c0c2b``. Every figure is from the schematic.
+
+================  ==========================================  ===========================  =========================================
+crossing          lvstl_drv_dc                                sampler_tb                   dqs_path_tb, trim at 0
+================  ==========================================  ===========================  =========================================
+ss_cold           codes 97 / 85, DQ termination 40.06 ohm     0 wrong, 64.0 ps             3.01 UI, duty -12.61 ps, miss
+ff_hot_low        36 / 48, 39.76 ohm                          0 wrong, 45.4 ps             2.25 UI, -11.47 ps, miss
+ss_fast_passives  55 / 73, 39.94 ohm                          0 wrong, 66.0 ps             3.24 UI, -11.40 ps, miss
+ff_slow_passives  55 / 51, 40.13 ohm                          0 wrong, 38.2 ps             1.87 UI, -11.23 ps, miss
+================  ==========================================  ===========================  =========================================
+
+Every impedance, sampler and VREF budget holds at every crossing. ``dqs_path_tb`` holds
+the corrector at code 0 and reads the fourth strobe period after a static preamble, as
+before, so its duty-cycle figure is the untrimmed path with its settling. It misses the
+1.5 ps budget by about as much as in the run above, which is the miss listed as
+``crossing_duty_cycle`` in ``signoff/pending``. The four benches took about 10 CPU
+minutes a crossing.
+
 Misses of the first runs
 ------------------------
 

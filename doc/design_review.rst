@@ -139,9 +139,14 @@ These cases were found by reading the plan and the specification.
      - Measure the duty-cycle error from the strobe pads to clk_e and clk_o through the
        delay line at the worst code over the mismatch seeds, and use it in the model.
      - The strobe runs of the blocks bench measure the duty-cycle error from the pads
-       through the delay line to clk_e and clk_o at the worst code over seeds 1 to 16,
-       and the model takes it into the time margin. The figure is far over its budget,
-       see ``signoff/pending``.
+       through the delay line to clk_e and clk_o at the worst code over seeds 1 to 16.
+       It is far over its budget, so a duty-cycle corrector (``dcc``) trimmed in read
+       training takes it out. The blocks bench measures the trim's steps
+       (``dcc_step_ps``, ``dcc_range_ps``), trains the worst seed's part on the model and
+       reruns that seed on transistors at its trained delay and trim
+       (``strobe_duty_trimmed_ps``), and the model's margins judge that part as trained.
+       The logic bench's ``duty_tt``, ``duty_ss`` and ``duty_ff`` cases train parts with
+       the measured spread; ``duty_tt`` is a listed miss, see ``signoff/pending``.
    * - S3
      - With 1 mV rms comparator noise and a 2.5 mV step, a code within 0.5 mV of the
        level fails its confirmation about 31 % of the time, so good parts are flagged.

@@ -147,8 +147,24 @@ figures that it gave.
      - Model, logic bring-up (seed 1) on the committed model files (``make model-data``
        at commit 0ea93f8).
 
-The next attempt on these rows is the duty-cycle corrector that the failure note on the
-strobe duty-cycle spread describes: a trim between the fine line and dqs_buf, set by read
-training from the even and odd bits' eye centres. It would remove most of the 14.8 ps
-duty-cycle error at ss, down to about half its 0.8 ps step. The margin row stays out of
-reach even then, because the bound itself is below it.
+   * - 3
+     - A duty-cycle corrector (``dcc``) between the fine line and dqs_buf, trimmed in read
+       training. Each bit's training burst is read again one bit earlier, so that its lone
+       zero falls on its other sampler, and the trim moves by the bits' mean difference of
+       the two lone zeros' run middles. The margin rows now judge the part with the worst
+       odd timing of seeds 1 to 16 (-13.3 ps at ss, trim at 0) as the logic trains it, and
+       the budget's duty term is that part's residual at its trained point. The DQ driver
+       also terminates the read (attempt 2 on the eye).
+     - Trained margin of the worst part 5.4 mV, 0.061 UI (the same part untrimmed
+       -10.2 mV), residual duty error +0.08 ps, reach 8.3 dB. At tt 8.2 mV, 0.070 UI,
+       8.4 dB and at ff 9.2 mV, 0.069 UI, 8.4 dB. At the contour's best point and trim the
+       worst part has 10.5 mV and 0.091 UI at ss, and the bound without receiver
+       mismatch is 17.8 mV and 0.146 UI.
+     - Model, logic bring-up (seed 1) on the committed model files (``make model-data``
+       at commit d5c0c2b); the README has the figures of the CI rehearsal.
+
+The trim leaves the duty-cycle error within a fraction of its 0.77 ps step at ss. What is
+left between the trained margin and the bound is the samplers' offset difference (12.9 mV
+at 3 sigma against 8.5 mV in the plan) and the distance between the trained point and the
+contour's best point. The margin row stays out of reach of any receiver, because the bound
+itself is below it. Reach needs the offset difference near zero as well.

@@ -86,13 +86,19 @@ eyes, so it is not bound by the table's miss, but the model's margin rows, which
 nominal table for the worst part, carry it. The mismatch runs and the trimmed part have been
 run at ss only.
 
-Read training sets the trim after the strobe delay search. The even bits are sampled on
-clk_e and the odd bits on clk_o, so the logic records the left and right failing codes of
-each bit's even and odd eyes separately. A clk_e high time that is d too long moves every odd
-eye centre d/step codes below the even one. The logic takes the mean of that difference over
-the eight bits, moves the trim by the nearest number of trim steps the other way, repeats the
-delay search once and places the strobe delay at the mean of the even and odd centres. One
-delay search resolves the difference only to about a delay step (1.8 ps at ss), so the mean
-over bits whose edges fall at different fractions of a step is what brings it near the
-budget. The error grows from tt to ss, so a part trained cold needs the periodic retraining
-that the delay code gets.
+Read training sets the trim after the strobe delay search, from each bit's two lone zeros,
+one decided by clk_e and one by clk_o (doc/logic.rst). On the committed model files the
+part with seed 11's spread is left within 0.1 ps at ss (logic bench, case ``duty_ss``).
+
+The blocks bench then runs seed 11 on transistors at the delay and trim that the logic
+trained on the model for that part. In the CI rehearsal at d5c0c2b at ss the logic chose
+delay code 110 and trim +21, and the transistors left ``odd_ps`` at +4.5 ps
+(``strobe_duty_trimmed_ps``). This is not a miss of the trim. The model gives the part seed
+11's deviation at code 240 (-13.3 ps) at every delay code, but the seed's deviation depends
+on the code, because the coarse line's mismatch moves with it. With the nominal trim table,
+the +4.5 ps left at code 110 means that the seed deviates by about 4.4 ps less there. A
+part trained on itself would take a smaller trim. For the model's part to be the part on
+transistors, the worst seed needs its deviation at every delay code (a seeded delay sweep),
+which has not been built. Until then the trimmed figure stays in ``signoff/pending``. The
+error grows from tt to ss, so a part trained cold needs the periodic retraining that the
+delay code gets.
