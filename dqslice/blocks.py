@@ -128,9 +128,9 @@ def characterise(header, cells, folder, log=print, model_only=False):
                    strobe_drift_ps=strobe_tables.drift_ps)
 
     # duty trim: its steps, and the worst seed on transistors at the trim the logic found
-    shift = strobe_tables.dcc_shift_ps
-    figures.update(dcc_step_ps=max(abs(b - a) for a, b in zip(shift, shift[1:])),
-                   dcc_range_ps=min(abs(shift[0]), abs(shift[-1])),
+    trim = strobe.trim_figures(strobe_tables.dcc_shift_ps)
+    figures.update(dcc_step_ps=trim["step_ps"],
+                   dcc_range_ps=min(abs(trim["range_neg_ps"]), abs(trim["range_pos_ps"])),
                    dcc_code=bringup.dcc_code, dcc_code_worst=worst.dcc_code,
                    strobe_duty_dev_ps=strobe_tables.duty_dev_ps)
     _, trimmed_odd_ps, _ = steps.run("worst duty seed at its trained trim", strobe.trimmed_duty,
