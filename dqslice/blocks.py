@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import impedance, lane, logicbench, model, pulses, sampler, spice, strobe, zq
+from . import common, impedance, logicbench, model, pulses, sampler, spice, strobe, zq
 
 UI_PS = 125.0
 DATA = spice.ROOT / "dqslice" / "data"
@@ -23,7 +23,7 @@ class Corner:
 
     figures: dict
     model_path: Path
-    codes: lane.Codes
+    codes: common.Codes
     link: object = field(repr=False)
 
 
@@ -56,7 +56,7 @@ def characterise(header, cells, folder, log=print, model_only=False):
     """Block tables, model, logic bring-up and block figures at the corner of header."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = lane.header_params(header)
+    params = common.header_params(header)
     steps = Steps(log)
     start = _cpu()
     figures = {}
@@ -76,7 +76,7 @@ def characterise(header, cells, folder, log=print, model_only=False):
     with ThreadPoolExecutor(3) as pool:
         strobe_job = pool.submit(steps.run, "strobe delay at every code, duty trim and seeds",
                                  strobe.run, header, cells, folder / "strobe", pd_code,
-                                 toggle_cycles=lane.Timeline().toggle_cycles)
+                                 toggle_cycles=common.Timeline().toggle_cycles)
         sampler_job = pool.submit(steps.run, "samplers and VREF DAC", sampler.characterise,
                                   header, cells, folder / "sampler", pd_code)
         pulse_job = pool.submit(steps.run, "pulse responses", pulses.extract, header, cells,
@@ -108,7 +108,7 @@ def characterise(header, cells, folder, log=print, model_only=False):
             log(f"blocks: the {name} bring-up raised {', '.join(flags)}")
         raised += flags
     figures["logic_flags_raised"] = len(raised)
-    codes = lane.Codes(pu_code, pd_code, bringup.vref_codes[LANE_BIT], bringup.delay_code,
+    codes = common.Codes(pu_code, pd_code, bringup.vref_codes[LANE_BIT], bringup.delay_code,
                        bringup.dcc_code)
 
     # impedance at the codes found, at exactly 0.25 V on the pad

@@ -9,7 +9,7 @@ import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import spice
+from . import spice, support
 
 # Each crossing starts from a locked corner and overrides a few of its values. The
 # locked corners pair slow transistors with hot, low supplies and slow passives, and
@@ -178,9 +178,8 @@ def run_bench(deck, cells, bench, name, folder, wire_scale=1.0):
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(cells)
 
-    # channel and code files that the deck includes; runbench imports this module
-    from . import runbench
-    runbench.write_support(deck, folder, name)
+    # channel and code files that the deck includes
+    support.write_support(deck, folder, name)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures, _ = spice.run(deck, folder, name=bench)

@@ -9,17 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, logic, measure, spice, stimulus
+from . import blocks, channel, logic, measure, spice, stimulus, zq
+from .common import (BITS_PER_BURST, DRAM_EDGE, PARENTS, QCLK_PERIOD, SER4_LATENCY,  # noqa: F401
+                   SOURCE_EDGE, STROBE_PERIOD, SUPPLY_RAMP, UI, WIRE_FF_PER_UM, Codes, Timeline,
+                   bits_of, header_params, wire)
 
-UI = 125.0
-QCLK_PERIOD = 500.0
-STROBE_PERIOD = 250.0
-BITS_PER_BURST = 128
-SOURCE_EDGE = stimulus.edge_full_ps(20.0)
-DRAM_EDGE = stimulus.edge_full_ps(25.0)
-WIRE_FF_PER_UM = 0.20
-
-SUPPLY_RAMP = 200.0
 SUPPLY_NODES = [
     ("tx", "vdd_tx", "vdd"), ("drv", "vdd_drv", "vdd"),
     ("drvq", "vddq_drv", "vddq"), ("odts", "vdd_odts", "vdd"),
@@ -27,107 +21,6 @@ SUPPLY_NODES = [
     ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"), ("zq", "vdd_zq", "vdd"),
     ("zqq", "vddq_zq", "vddq"),
 ]
-
-# blocks placed by the deck above the leaf cells
-PARENTS = ["lvstl_drv", "odt"]
-
-
-@dataclass
-class Timeline:
-    """Event times of one lane run, in ps."""
-
-    lead_nibbles: int = 4
-    burst_bits: int = BITS_PER_BURST
-    tail_nibbles: int = 2
-    nibble_launch: float = 250.0
-    turnaround: float = 1000.0
-    static_preamble: float = 1000.0
-    toggle_cycles: int = 4
-    postamble_cycles: int = 4
-    gate_hold: float = 1000.0
-    static_postamble: float = 1250.0
-    settle: float = 500.0
-
-    @property
-    def write_start(self):
-        return self.nibble_launch + self.lead_nibbles * QCLK_PERIOD
-
-    @property
-    def write_end(self):
-        return self.write_start + (self.burst_bits // 4 + self.tail_nibbles) * QCLK_PERIOD
-
-    @property
-    def oe_fall(self):
-        return self.write_end + 250.0
-
-    @property
-    def odt_rise(self):
-        return self.oe_fall + 250.0
-
-    @property
-    def preamble_start(self):
-        return self.write_end + self.turnaround
-
-    @property
-    def rd_en_rise(self):
-        return self.preamble_start + self.static_preamble / 2
-
-    @property
-    def toggle_start(self):
-        return self.preamble_start + self.static_preamble
-
-    @property
-    def read_start(self):
-        return self.toggle_start + self.toggle_cycles * STROBE_PERIOD
-
-    @property
-    def read_end(self):
-        return self.read_start + self.burst_bits * UI
-
-    @property
-    def rd_en_fall(self):
-        """Gate close: the delayed postamble must reach the retimer first.
-
-        gate_hold covers the longest strobe path delay, 739 ps at code 255 at ss, and one
-        strobe period, so rd_en never cuts the delayed strobe at any trained code.
-        """
-        return self.toggle_end + self.gate_hold
-
-    @property
-    def strobe_idle(self):
-        """End of the DRAM's static postamble, after which both strobe pads rest low."""
-        return self.toggle_end + self.static_postamble
-
-    @property
-    def toggle_end(self):
-        """Last strobe edge: the postamble toggles push the last nibble out of the retimer."""
-        return self.read_end + self.postamble_cycles * STROBE_PERIOD
-
-    @property
-    def stop(self):
-        return self.rd_en_fall + self.settle
-
-
-@dataclass
-class Codes:
-    pu: int
-    pd: int
-    vref: int
-    delay: int
-    dcc: int
-
-    def __post_init__(self):
-        if not -31 <= self.dcc <= 31:
-            raise ValueError(f"duty trim code {self.dcc} is not -31 to 31")
-
-
-def bits_of(value, width):
-    return [(value >> k) & 1 for k in range(width)]
-
-
-def wire(name, node, length_um):
-    return f"C{name} {node} 0 {{{WIRE_FF_PER_UM * length_um:.4g}f*cap_scale*wire_scale}}"
-
 
 def prbs7_bits(count, start_state=0x7F, skip=0):
     """Plain PRBS7 (x^7 + x^6 + 1) for the aggressors."""
@@ -138,24 +31,6 @@ def prbs7_bits(count, start_state=0x7F, skip=0):
         state = ((state << 1) | bit) & 0x7F
         out.append(bit)
     return out[skip:]
-
-
-
-def header_params(text):
-    """The .param values of a corner header."""
-    params = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if line.lower().startswith(".param"):
-            for item in line.split()[1:]:
-                key, _, value = item.partition("=")
-                params[key.lower()] = float(value)
-        elif line.lower().startswith(".temp"):
-            params["temp"] = float(line.split()[1])
-    for key in ("vdd", "vddq", "res_scale", "cap_scale"):
-        if key not in params:
-            raise ValueError(f"corner header has no {key}")
-    return params
 
 
 @dataclass
@@ -172,7 +47,7 @@ class Stimulus:
 class Options:
     wire_scale: float = 1.0
     divider_state: int | None = None   # force the retimer's divider through .ic
-    ser4_latency: float = 560.0        # nibble launch to first bit at dout
+    ser4_latency: float = SER4_LATENCY
     write_arrival: float = 980.0       # nibble launch to bit 0's DRAM sampling instant at tt, see write_check
     divider_nodes: tuple = ("xret.div_e", "xret.div_o")
     sample_after: float = 60.0         # rclk rising edge to the logic's capture, ps
@@ -292,8 +167,6 @@ class Deck:
             self.add(wire(f"w{node}", node, 40), f"Cflop_{node} {node} 0 2f")
 
     def calibration(self):
-        from . import zq
-
         # the ZQ replica and comparator at the codes in use, outside the energy terms
         self.add("", *zq.lane_lines(self.codes.pd, self.codes.pu))
 
@@ -617,8 +490,6 @@ def main(argv=None):
     parser.add_argument("--divider-check", action="store_true",
                         help="run twice with the retimer divider forced into each state")
     args = parser.parse_args(argv)
-    from . import blocks
-
     corner, header_text, cells_text, folder = blocks.corner_inputs(args.corner)
     folder = args.folder or folder or spice.ROOT / "build" / "lane" / corner
     print(f"lane: corner {corner}, wire_scale {args.wire_scale}, run in {folder}", flush=True)

@@ -9,16 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, lane, measure, spice, stimulus
+from . import channel, common, measure, spice, stimulus
 from .model import Pulses
 
-UI = lane.UI
-QCLK_PERIOD = lane.QCLK_PERIOD
-STROBE_PERIOD = lane.STROBE_PERIOD
-SOURCE_EDGE = lane.SOURCE_EDGE
-DRAM_EDGE = lane.DRAM_EDGE
-SUPPLY_RAMP = lane.SUPPLY_RAMP
-SER4_LATENCY = lane.Options().ser4_latency
+UI = common.UI
+QCLK_PERIOD = common.QCLK_PERIOD
+STROBE_PERIOD = common.STROBE_PERIOD
+SOURCE_EDGE = common.SOURCE_EDGE
+DRAM_EDGE = common.DRAM_EDGE
+SUPPLY_RAMP = common.SUPPLY_RAMP
+SER4_LATENCY = common.SER4_LATENCY
 DT_PS = 1.0
 MAX_STEP_PS = 1.0
 PAD_FF = 200.0
@@ -97,7 +97,7 @@ def load_deck(params, timing_start=600.0):
     lines += [f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.0f}p {vdd})",
               f"Vref ref_src 0 {vddq / 4:.6g}",
               "Rref ref_src ref 50",
-              lane.wire("wvref", "ref", VREF_WIRE_UM)]
+              common.wire("wvref", "ref", VREF_WIRE_UM)]
 
     # strobe clocks as the strobe buffer gives them, and a clock held low
     for name, first in (("e", STROBE_PERIOD / 2), ("o", STROBE_PERIOD)):
@@ -105,7 +105,7 @@ def load_deck(params, timing_start=600.0):
                                  t_stop_ps=stop)
         lines += [stimulus.wrap(f"Vclk_{name} clk_{name}_src 0 {pwl}"),
                   f"Rclk_{name} clk_{name}_src clk_{name} 50",
-                  lane.wire(f"wspine_{name}", f"clk_{name}", SPINE_UM)]
+                  common.wire(f"wspine_{name}", f"clk_{name}", SPINE_UM)]
     lines += ["Vclk_idle clk_idle 0 0"]
 
     # inputs ramped from the zero level to a one level, starting and ending at one clock phase
@@ -196,7 +196,7 @@ class PulseDeck:
         vdd = self.p["vdd"]
         self.add("", "* driver and termination codes")
         for prefix, value in (("pu", self.pu), ("pd", self.pd)):
-            for k, bit in enumerate(lane.bits_of(value, 7)):
+            for k, bit in enumerate(common.bits_of(value, 7)):
                 self.level(f"{prefix}{k}", f"{prefix}{k}", vdd if bit else 0.0)
 
     def pad(self, copy, enable_odt, sampler_farads, oe_node, dout_node):
@@ -208,7 +208,7 @@ class PulseDeck:
         self.level(f"{copy}_odt", f"{copy}_odt_en", vdd if enable_odt else 0.0)
         self.add(f"X{copy}_drv {dout_node} {oe_node} {copy}_odt_en {pu} {pd} {pad} vdd vddq 0 lvstl_drv",
                  f"C{copy}_samplers {pad} 0 {sampler_farads:.6g}",
-                 lane.wire(f"{copy}_wpad", pad, PAD_WIRE_UM))
+                 common.wire(f"{copy}_wpad", pad, PAD_WIRE_UM))
 
     def channel(self, copy):
         nodes = [f"{copy}_ag1_c", f"{copy}_pad", f"{copy}_ag2_c", f"{copy}_ag1_d",
@@ -245,7 +245,7 @@ class PulseDeck:
                      f"Cpad_rdqs_{name} rdqs_{name}_pad 0 {PAD_FF:g}f",
                      f"Cpad_rdqs_{name}_dram rdqs_{name}_dram 0 {PAD_FF:g}f",
                      f"Xodt_rdqs_{name} r_odt_en {pd} rdqs_{name}_pad vdd 0 odt",
-                     lane.wire(f"wrdqs_{name}", f"rdqs_{name}_pad", PAD_WIRE_UM))
+                     common.wire(f"wrdqs_{name}", f"rdqs_{name}_pad", PAD_WIRE_UM))
         self.add("Xrx rdqs_t_pad rdqs_c_pad r_rd_en dqs_clk vdd 0 dqs_rx",
                  "Cdqs_clk dqs_clk 0 {2f*cap_scale} $ first coarse stage's gates, "
                  "which the receiver isolates from the pads")
@@ -259,7 +259,7 @@ class PulseDeck:
             self.source(f"ck{k}", f"ck_in{k}", pwl, 50)
         self.add("Xqclk ck_in0 ck_in1 ck_in2 ck_in3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 vdd 0 qclk_buf")
         for k in range(4):
-            self.add(lane.wire(f"wck{k}", f"ck{k}", 50), lane.wire(f"wckb{k}", f"ckb{k}", 50))
+            self.add(common.wire(f"wck{k}", f"ck{k}", 50), common.wire(f"wckb{k}", f"ckb{k}", 50))
 
         self.add("", "* one isolated first bit from the gearbox")
         times = np.array([0.0, t.write_nibble, t.write_nibble + QCLK_PERIOD])
@@ -419,7 +419,7 @@ def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, chan
     timing = timing or Timing()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = lane.header_params(header_text)
+    params = common.header_params(header_text)
 
     log("pulses: sampler input load")
     before = _child_cpu()
@@ -457,7 +457,7 @@ def parents_text(cells_text):
     defined = {line.split()[1].lower() for line in cells_text.splitlines()
                if line.lower().startswith(".subckt") and len(line.split()) > 1}
     return "".join((spice.CIRCUITS / f"{name}.sp").read_text() + "\n"
-                   for name in lane.PARENTS if name not in defined)
+                   for name in common.PARENTS if name not in defined)
 
 
 def _child_cpu():

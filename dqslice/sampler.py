@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, lane, measure, spice, stimulus
+from . import channel, common, measure, spice, stimulus
 
 UI_PS = 125.0
 STROBE_PERIOD_PS = 250.0
@@ -664,7 +664,7 @@ class Bench:
     def __init__(self, header, cells, folder, pd_code, log=print):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.params = lane.header_params(header)
+        self.params = common.header_params(header)
         self.pd_code = pd_code
         self.log = log
         self.cpu = 0.0

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, spice
+from . import common, spice
 
 CODES = 128
 SEEDS = list(range(1, 17))
@@ -372,7 +372,7 @@ def lane_lines(pd_code, pu_code, prefix="zq"):
 def sweep(header, cells, folder, seeds=SEEDS, log=print):
     """Leg tables, the comparator offset over the seeds and a transistor check of the codes."""
     header, cells = read_text(header), read_text(cells)
-    params = lane.header_params(header)
+    params = common.header_params(header)
     if "zq_ref_ohm" not in params:
         raise ZqError("corner header sets no zq_ref_ohm")
     for name in ("zq_replica", "zq_cmp", "leg_pd", "leg_pu", "leg_gate"):

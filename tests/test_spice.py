@@ -33,50 +33,50 @@ def test_missing_ngspice_output_raises(tmp_path):
         spice.run("broken deck\nX1 a b nosuchcell\n.tran 1p 1n\n.end\n", tmp_path)
 
 
-def test_runbench_writes_the_channel_a_deck_includes(tmp_path):
-    from dqslice import runbench
+def test_support_writes_the_channel_a_deck_includes(tmp_path):
+    from dqslice import support
 
     deck = "bench\n.include header.spice\n.include cells.spice\n.INCLUDE 'channel.spice'\n.end\n"
-    runbench.write_support(deck, tmp_path, "tt")
+    support.write_support(deck, tmp_path, "tt")
     text = (tmp_path / "channel.spice").read_text()
     assert re.search(r"^\s*\.subckt\s+channel\b", text, re.MULTILINE | re.IGNORECASE)
     assert re.search(r"^\s*\.ends", text, re.MULTILINE | re.IGNORECASE)
 
 
-def test_runbench_writes_nothing_for_a_plain_deck(tmp_path):
-    from dqslice import runbench
+def test_support_writes_nothing_for_a_plain_deck(tmp_path):
+    from dqslice import support
 
-    runbench.write_support("bench\n.include header.spice\n.include cells.spice\n.end\n", tmp_path, "tt")
+    support.write_support("bench\n.include header.spice\n.include cells.spice\n.end\n", tmp_path, "tt")
     assert list(tmp_path.iterdir()) == []
 
 
-def test_runbench_refuses_an_include_it_cannot_write(tmp_path):
-    from dqslice import runbench
+def test_support_refuses_an_include_it_cannot_write(tmp_path):
+    from dqslice import support
 
     with pytest.raises(spice.SpiceError):
-        runbench.write_support("bench\n.include header.spice\n.include parents.spice\n.end\n", tmp_path, "tt")
+        support.write_support("bench\n.include header.spice\n.include parents.spice\n.end\n", tmp_path, "tt")
 
 
 @pytest.mark.parametrize("corner, code", [("tt", 57), ("ss", 100), ("ff", 36), ("ss_cold", 85),
                                          ("ss_fast_passives", 73)])
-def test_runbench_writes_the_corner_pull_down_code(tmp_path, corner, code):
-    from dqslice import runbench
+def test_support_writes_the_corner_pull_down_code(tmp_path, corner, code):
+    from dqslice import support
 
-    runbench.write_support("bench\n.include codes.spice\n.end\n", tmp_path, corner)
+    support.write_support("bench\n.include codes.spice\n.end\n", tmp_path, corner)
     assert re.search(rf"^\.param pd_code={code}$", (tmp_path / "codes.spice").read_text(), re.MULTILINE)
 
 
-def test_runbench_refuses_a_corner_without_a_code(tmp_path):
-    from dqslice import runbench
+def test_support_refuses_a_corner_without_a_code(tmp_path):
+    from dqslice import support
 
     with pytest.raises(spice.SpiceError):
-        runbench.write_support("bench\n.include codes.spice\n.end\n", tmp_path, "nokit")
+        support.write_support("bench\n.include codes.spice\n.end\n", tmp_path, "nokit")
 
 
 def test_sampler_bench_gets_the_lane_pad_network_files():
-    from dqslice import runbench
+    from dqslice import support
 
     deck = (spice.ROOT / "benches" / "sampler_tb.sp").read_text()
-    files = runbench.support_files(deck, "ss")
+    files = support.support_files(deck, "ss")
     assert sorted(files) == ["channel.spice", "codes.spice"]
     assert ".param pd_code=100" in files["codes.spice"]
