@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -478,11 +479,23 @@ def _child_cpu():
     return usage.children_user + usage.children_system
 
 
+def with_wire_scale(header, scale):
+    """The corner header with wire_scale set, so that every block run and the lane take it."""
+    if not scale > 0:
+        raise ValueError(f"wire scale {scale} is not positive")
+    if re.search(r"(?im)^\s*\.param\s+wire_scale\s*=", header):
+        raise ValueError("the corner header sets wire_scale already")
+    return header.rstrip("\n") + f"\n.param wire_scale={scale:g}\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the transistor lane at one corner.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()),
                         help="corner when not run by signoff")
-    parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--wire-scale", type=float, default=1.0,
+                        help="scale of every wire load, in the block runs and the lane alike")
+    parser.add_argument("--mismatch", action="store_true",
+                        help="run the blocks' mismatch draws and judge the margin rows, as the blocks bench does")
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--words", type=int, default=BITS_PER_BURST // 16,
                         help="16-bit words in each burst")
@@ -491,8 +504,9 @@ def main(argv=None):
                         help="run twice with the retimer divider forced into each state")
     args = parser.parse_args(argv)
     corner, header_text, cells_text, folder = blocks.corner_inputs(args.corner)
+    header_text = with_wire_scale(header_text, args.wire_scale)
     folder = args.folder or folder or spice.ROOT / "build" / "lane" / corner
-    print(f"lane: corner {corner}, wire_scale {args.wire_scale}, run in {folder}", flush=True)
+    print(f"lane: corner {corner}, wire_scale {args.wire_scale:g}, run in {folder}", flush=True)
 
     def log(text):
         print(text, flush=True)
@@ -503,7 +517,9 @@ def main(argv=None):
         if args.codes:
             codes = Codes(*(int(value) for value in args.codes.split(",")))
         else:
-            found = blocks.characterise(header_text, cells_text, folder / "blocks", log=log)
+            # the lane's transistors are nominal, so the nominal part's codes serve it
+            found = blocks.characterise(header_text, cells_text, folder / "blocks", log=log,
+                                        mismatch=args.mismatch)
             blocks.print_figures(found.figures)
             codes, link = found.codes, found.link
             aperture = found.link.aperture_ps

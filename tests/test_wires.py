@@ -1,0 +1,34 @@
+"""Doubled-wire bench inputs"""
+
+import tomllib
+
+import pytest
+
+from dqslice import lane, spice
+
+
+def test_wire_scale_lands_in_the_header_once():
+    header = lane.with_wire_scale(spice.header_text("ss"), 2)
+    assert header.count(".param wire_scale=2\n") == 1
+    assert header.startswith(spice.header_text("ss").rstrip("\n"))
+
+
+def test_a_header_that_sets_wire_scale_already_is_refused():
+    with pytest.raises(ValueError, match="already"):
+        lane.with_wire_scale(spice.header_text("tt", wire_scale=1), 2)
+
+
+@pytest.mark.parametrize("scale", [0, -1])
+def test_a_scale_that_is_not_positive_is_refused(scale):
+    with pytest.raises(ValueError, match="not positive"):
+        lane.with_wire_scale(spice.header_text("tt"), scale)
+
+
+def test_the_wires_bench_runs_the_lane_with_draws_at_twice_the_wire_load():
+    with open(spice.ROOT / "signoff" / "lane.toml", "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    command = benches["wires"]["command"].split()
+    assert command[:3] == ["python3", "-m", "dqslice.lane"]
+    assert command[command.index("--wire-scale") + 1] == "2"
+    assert "--mismatch" in command
+    assert "--mismatch" not in benches["lane"]["command"].split()
