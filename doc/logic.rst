@@ -43,7 +43,7 @@ state    code  leaves when               time-out (parameter, default)
 ======== ===== ========================= ====================================
 reset    0     16 cycles have passed     none, fixed wait (``RESET_CYCLES``)
 supply   1     ``supply_good`` is high   ``SUPPLY_TIMEOUT``, 25000 (50 µs)
-zq       2     ``zq_loop`` is done       ``ZQ_TIMEOUT``, 2500 (5 µs), held during a ZQ stop
+zq       2     ``zq_loop`` is done       ``ZQ_TIMEOUT``, 2500 (5 µs), restarted by a ZQ stop
 train    3     ``rd_train`` is done      ``TRAIN_TIMEOUT``, 50000 (100 µs)
 mission  4     a register command        none
 halt     5     a register command        none
@@ -51,7 +51,8 @@ halt     5     a register command        none
 
 In mission or halt, a ZQ command reruns calibration and a training command reruns
 training. A ZQ command from mission returns to mission with the training kept, and one
-from halt continues into training. The ``CYCLES`` register counts the cycles from reset
+from halt continues into training. A ZQ command also clears ``zq_timeout`` and the loop's
+three flags, so the status always describes the last calibration. The ``CYCLES`` register counts the cycles from reset
 release to the first entry to mission, and the training time is that count times 2 ns.
 
 ZQ calibration
@@ -77,10 +78,17 @@ search, until it succeeds or the ZQ time-out stops it. A missing RZQ therefore e
 both ``zq_no_crossing`` and ``zq_timeout``.
 
 ``vddq_changing`` (ZQ stop) is synchronised with two flops. While it is high, the loop
-drops its search, stops clocking the comparator, and holds the ZQ time-out. Once VDDQ has
-been quiet for 500 cycles (1 µs) the whole calibration restarts from the pd search. A
-pause longer than ``PAUSE_TIMEOUT`` (10000 cycles, 20 µs) sets ``zq_pause_timeout`` and
-ends the calibration.
+drops its search and stops clocking the comparator. Once VDDQ has been quiet for 500
+cycles (1 µs) the whole calibration restarts from the pd search. The bring-up holds its
+ZQ timer at zero while the loop is paused, so the 2500-cycle time-out restarts with the
+calibration and a pause late in a calibration cannot cut the restart short.
+
+The pause time-out counts every paused cycle since the ZQ command, including the quiet
+wait. When the pauses add up to ``PAUSE_TIMEOUT`` (10000 cycles, 20 µs), the loop sets
+``zq_pause_timeout`` and ends the calibration. One pause that never ends stops there, and
+so does a VDDQ that keeps changing before a calibration can finish. Each pause lasts at
+least 500 cycles, so at most 20 calibrations can be interrupted, and a ZQ command leaves
+``zq`` within 20 ZQ time-outs and the pause time-out, 60000 cycles (120 µs).
 
 The driver and termination keep the last confirmed pair (64/64 after reset). A new pair
 waits until no read or write burst is in progress and is then applied to ``pu_code`` and
@@ -330,7 +338,8 @@ address name                type contents
                                  [15:8] trim steps a delay step in 1/32 (reset 77)
 ======= =================== ==== =================================================================
 
-The flags are held until reset, except the slip found, which clears when training starts.
+The ZQ flags ([9] and [11] to [13]) clear when a ZQ command starts a calibration, and the
+slip found clears when training starts. The other flags are held until reset.
 With the override enabled, the analog side and the read gearbox get the override values
 and the readback registers show them. The trim is not overridden. A write to ``TRIM`` sets
 the ratio at once and the trim code only while training is off (-32 is taken as -31), and
@@ -345,7 +354,7 @@ prints one line per case and ends with ``failures = N`` and ``tests = N``. A cas
 could not run counts as a failure, and the command exits non-zero when a simulation could
 not run. A case that fails and is listed in ``EXPECTED_MISSES`` with its reason is printed
 as a miss and not counted. Add ``--case NAME`` to run some cases alone. The bench needs
-cocotb 2.1 and Icarus Verilog 13, and it costs about 4 CPU minutes.
+cocotb 2.1 and Icarus Verilog 13, and it costs about 15 CPU minutes.
 
 The cocotb bench plays the analog side with the link model's ``Answers``: a comparator
 decision for each ``zq_clk`` and the three read words of ``training_stream`` for each
@@ -369,6 +378,11 @@ zq_stop        tt     ZQ stop for 3000 cycles during the pu search: no comparato
                       and no code change in the pause, restart in pd mode at least 1 µs
                       after VDDQ settles, then a normal bring-up
 zq_stop_long   tt     ZQ stop that never ends: halt with ``zq_pause_timeout`` alone
+zq_stop_late   tt     six ZQ stops of 50 cycles, each after 40 pu decisions of its
+                      calibration, the last after more than 2068 running cycles: each
+                      checked as in ``zq_stop``, then normal
+zq_rerun       tt, ss missing RZQ (tt) or a ZQ stop that never ends (ss) halts with its
+                      flags, then the fault is removed and a ZQ command is written: normal
 vref_offset    tt     eye raised by 45 mV, so code 64 finds no pass, VREF follows the eye
 no_eye         tt     eye raised by 200 mV: halt with ``no_eye`` alone and no slip found
 phases         all    training repeated with the eye moved by eighths of a UI, each centred
@@ -432,6 +446,16 @@ range with the flag, and within 25000 cycles. A copy that swaps the two samplers
 the wrong way, and one that takes the trim burst's bit at the training burst's lone zero
 must find no odd timing. ``logic/tb/tb_rd_train_bursts.sv`` prints the burst words of
 ``rd_train``, and the test holds them equal to the model's.
+
+``tests/test_logic.py`` runs ``bringup`` and ``zq_loop`` alone in Icarus
+(``logic/tb/tb_zq_restart.sv``), with a comparator that crosses at pd code 57 and pu code
+49 and a training stand-in that ends after 10 cycles. Five ZQ stops late in the pu
+confirmation, the last after running cycle 2068, must end in mission on 49/57 with no
+flag. A missing RZQ and a ZQ stop that never ends must each halt with their flags, and a
+ZQ command afterwards must end in mission with every ZQ flag clear. A VDDQ that changes for
+50 cycles in every 900 must end on ``zq_pause_timeout`` alone after 15000 to 18000 cycles.
+Two copies of the logic must fail, one whose ZQ timer holds its count through a pause (it
+halts with ``zq_timeout``) and one that counts each pause alone (it never leaves ``zq``).
 
 ``tests/faults/zq_confirm_straddle.patch`` is a deliberate logic fault for the sign-off.
 It confirms the ZQ crossing at code and code+1, which straddle the level, and the bench

@@ -83,9 +83,9 @@ module bringup #(
                     end
                 end
 
-                // The ZQ time-out holds while the loop waits out a VDDQ change
+                // The loop restarts the whole calibration after a pause, so the ZQ
+                // time-out is held at zero while it waits and restarts with it
                 ZQ: begin
-                    if (zq_paused) timer <= timer;
                     if (zq_done) begin
                         zq_ok <= 1'b1;
                         timer <= 32'd0;
@@ -98,6 +98,8 @@ module bringup #(
                         end
                     end else if (zq_fail) begin
                         state <= HALT;
+                    end else if (zq_paused) begin
+                        timer <= 32'd0;
                     end else if (timer >= ZQ_TIMEOUT - 1) begin
                         zq_timeout <= 1'b1;
                         zq_abort   <= 1'b1;
@@ -122,10 +124,11 @@ module bringup #(
                 MISSION, HALT: begin
                     timer <= 32'd0;
                     if (zq_command) begin
-                        zq_start <= 1'b1;
-                        zq_ok    <= 1'b0;
-                        full_run <= (state == HALT);
-                        state    <= ZQ;
+                        zq_start   <= 1'b1;
+                        zq_ok      <= 1'b0;
+                        zq_timeout <= 1'b0;
+                        full_run   <= (state == HALT);
+                        state      <= ZQ;
                     end else if (train_command) begin
                         train_start <= 1'b1;
                         train_ok    <= 1'b0;

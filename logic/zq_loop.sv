@@ -106,18 +106,22 @@ module zq_loop #(
                 // Drop the search at once, its decisions belong to the old VDDQ
                 state       <= PAUSE;
                 zq_clk      <= 1'b0;
-                pause_count <= 16'd0;
                 quiet_count <= 16'd0;
             end else begin
                 case (state)
+                    // A new command clears the flags of the last calibration
                     IDLE: begin
                         if (start) begin
-                            zq_mode <= 1'b0;
-                            step    <= 4'd0;
-                            result  <= 7'd0;
-                            trial   <= 7'd64;
-                            count   <= 16'd0;
-                            state   <= SETTLE;
+                            no_crossing   <= 1'b0;
+                            confirm_miss  <= 1'b0;
+                            pause_timeout <= 1'b0;
+                            pause_count   <= 16'd0;
+                            zq_mode       <= 1'b0;
+                            step          <= 4'd0;
+                            result        <= 7'd0;
+                            trial         <= 7'd64;
+                            count         <= 16'd0;
+                            state         <= SETTLE;
                         end
                     end
 
@@ -199,6 +203,9 @@ module zq_loop #(
                         end
                     end
 
+                    // The pause time-out counts every paused cycle of the command, because
+                    // the bring-up restarts its ZQ time-out after each pause and a VDDQ that
+                    // keeps changing would otherwise hold the calibration for ever
                     PAUSE: begin
                         pause_count <= pause_count + 16'd1;
                         quiet_count <= vddq_moving ? 16'd0 : quiet_count + 16'd1;

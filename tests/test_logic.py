@@ -1,6 +1,8 @@
-"""Data-path logic in Icarus"""
+"""Data-path and ZQ logic in Icarus"""
 
 import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -161,3 +163,115 @@ def test_unfinished_run_raises(tmp_path, monkeypatch):
     broken_copy(tmp_path, monkeypatch, "tb/tb_read.sv", '$display("DONE");', "")
     with pytest.raises(logic.LogicError, match="vvp"):
         logic.read_check([1, 2, 3], 0)
+
+
+# ZQ pauses and reruns in the bring-up
+
+ZQ_SOURCES = ["bringup.sv", "zq_loop.sv", "tb/tb_zq_restart.sv"]
+ZQ_TIMEOUT = 2500
+CALIBRATION_CYCLES = 432
+GOOD_CODES = {"pu": 49, "pd": 57}
+ZQ_FLAGS = ("zq_timeout", "no_crossing", "confirm_miss", "pause_timeout")
+
+
+def zq_restart(folder, scenario, source=None, **plusargs):
+    """Run one scenario of tb_zq_restart. Returns the RESULT fields by label and the pause starts."""
+    source = Path(source or logic.LOGIC)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "tb_zq_restart.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "tb_zq_restart", "-o", str(program)]
+                              + [str(source / name) for name in ZQ_SOURCES], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {compiled.stderr}")
+    arguments = [f"+scenario={scenario}"] + [f"+{key}={value}" for key, value in plusargs.items()]
+    ran = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True, cwd=folder)
+    lines = ran.stdout.splitlines()
+    if ran.returncode != 0 or "DONE" not in lines or any(line.startswith("UNKNOWN") for line in lines):
+        raise RuntimeError(f"tb_zq_restart {scenario} did not finish: {ran.stdout[-500:]}{ran.stderr[-500:]}")
+    results, pauses, stuck = {}, [], []
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["RESULT"]:
+            results[words[1]] = {key: int(value) for key, value in (word.split("=") for word in words[2:])}
+        elif words[:1] == ["PAUSE"]:
+            pauses.append(int(words[-1]))
+        elif words[:1] == ["STUCK"]:
+            stuck.append(words[1])
+    print(f"{scenario}: {results}, pauses at {pauses}, stuck {stuck}")
+    return results, pauses, stuck
+
+
+def calibrated(result):
+    return (result["state"] == 4 and result["zq_ok"] == 1 and not any(result[flag] for flag in ZQ_FLAGS)
+            and (result["pu"], result["pd"]) == (GOOD_CODES["pu"], GOOD_CODES["pd"]))
+
+
+def test_zq_bench_plain_run(tmp_path):
+    results, _, stuck = zq_restart(tmp_path, "plain")
+    assert calibrated(results["plain"]) and not stuck
+    assert CALIBRATION_CYCLES < results["plain"]["cycles"] < CALIBRATION_CYCLES + 60
+
+
+def test_late_pause_restarts_the_zq_timeout(tmp_path):
+    results, pauses, stuck = zq_restart(tmp_path, "late", pauses=5)
+    assert len(pauses) == 5 and not stuck
+    assert pauses[-1] > ZQ_TIMEOUT - CALIBRATION_CYCLES
+    assert calibrated(results["late"])
+
+
+def test_zq_timeout_held_through_a_pause_fails_late(tmp_path):
+    source = tmp_path / "logic"
+    shutil.copytree(logic.LOGIC, source)
+    path = source / "bringup.sv"
+    text = path.read_text()
+    old = "                    end else if (zq_paused) begin\n                        timer <= 32'd0;\n"
+    assert old in text
+    path.write_text(text.replace(old, "                    end else if (zq_paused) begin\n                        timer <= timer;\n"))
+    results, _, _ = zq_restart(tmp_path / "run", "late", source=source, pauses=5)
+    assert results["late"]["state"] == 5 and results["late"]["zq_timeout"] == 1
+
+
+def test_zq_command_after_a_missing_rzq_clears_the_flags(tmp_path):
+    results, _, stuck = zq_restart(tmp_path, "missing_rzq")
+    failed = results["failed"]
+    assert not stuck
+    assert failed["state"] == 5 and failed["zq_timeout"] == 1 and failed["no_crossing"] == 1
+    assert (failed["pu"], failed["pd"]) == (64, 64)
+    assert ZQ_TIMEOUT < failed["cycles"] < ZQ_TIMEOUT + 60
+    assert calibrated(results["rerun"])
+
+
+def test_zq_command_after_a_pause_timeout_clears_the_flag(tmp_path):
+    results, _, stuck = zq_restart(tmp_path, "long_pause")
+    failed = results["failed"]
+    assert not stuck
+    assert failed["state"] == 5 and failed["pause_timeout"] == 1 and failed["zq_timeout"] == 0
+    assert 10000 < failed["cycles"] < 10000 + CALIBRATION_CYCLES
+    assert calibrated(results["rerun"])
+
+
+def test_repeated_pauses_end_on_the_pause_timeout(tmp_path):
+    # each pause holds about 552 cycles (50, the synchroniser and 500 quiet) of a 900-cycle period
+    results, _, stuck = zq_restart(tmp_path, "repeat", length=50, period=900)
+    result = results["repeat"]
+    assert not stuck
+    assert result["state"] == 5 and result["pause_timeout"] == 1 and result["zq_timeout"] == 0
+    assert 15000 < result["cycles"] < 18000
+
+
+def test_pause_timeout_per_pause_never_ends_repeated_pauses(tmp_path):
+    source = tmp_path / "logic"
+    shutil.copytree(logic.LOGIC, source)
+    path = source / "zq_loop.sv"
+    text = path.read_text()
+    old = "                quiet_count <= 16'd0;\n            end else begin\n"
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, "                quiet_count <= 16'd0;\n                pause_count <= 16'd0;\n"
+                                      "            end else begin\n"))
+    _, _, stuck = zq_restart(tmp_path / "run", "repeat", source=source, length=50, period=900)
+    assert stuck == ["repeat"]
+
+
+def test_zq_bench_rejects_an_unknown_scenario(tmp_path):
+    with pytest.raises(RuntimeError, match="did not finish"):
+        zq_restart(tmp_path, "unplanned")

@@ -405,3 +405,35 @@ def test_missing_model_file_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(logicbench, "DATA", tmp_path)
     with pytest.raises(logicbench.LogicBenchError, match="make model-data"):
         logicbench.model_file("tt")
+
+
+# ZQ pauses and reruns on the cocotb bench
+
+def test_late_pauses_fail_with_the_zq_timer_held(tmp_path):
+    copy = tmp_path / "copy"
+    for name in ("logic", "dqslice"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "tests" / "cocotb", copy / "tests" / "cocotb",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    source = copy / "logic" / "bringup.sv"
+    old = "                    end else if (zq_paused) begin\n                        timer <= 32'd0;\n"
+    text = source.read_text()
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, "                    end else if (zq_paused) begin\n"
+                                        "                        timer <= timer;\n"))
+    result = subprocess.run([sys.executable, "-m", "dqslice.logicbench", "--case", "zq_stop_late",
+                             "--folder", str(copy / "build")], cwd=copy, capture_output=True, text=True)
+    print(result.stdout[-1500:], result.stderr[-1500:])
+    assert "failures = 1" in result.stdout.splitlines()
+    assert "zq_stop_late   FAIL" in result.stdout and "zq_timeout" in result.stdout
+
+
+def test_zq_cases_are_listed():
+    cases_by_name = {case.name: case for case in logicbench.CASES}
+    late = cases_by_name["zq_stop_late"]
+    print(late)
+    assert late.kind in cases.CASES and late.corner == "tt"
+    assert late.settings["calibration_cycles"] == 18 * 24
+    for name, fault in (("zq_rerun_rzq", "missing_rzq"), ("zq_rerun_pause", "long_pause")):
+        assert cases_by_name[name].kind == "zq_rerun" and cases_by_name[name].settings["fault"] == fault
+    assert not {"zq_stop_late", "zq_rerun_rzq", "zq_rerun_pause"} & set(logicbench.EXPECTED_MISSES)

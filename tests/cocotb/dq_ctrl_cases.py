@@ -338,18 +338,14 @@ async def case_missing_rzq(dut, case, model, answers):
     return result
 
 
-async def case_zq_stop(dut, case, model, answers):
-    """VDDQ changes in the middle of the pull-up search for longer than the ZQ time-out."""
-    side = await start(dut, answers)
-    while not (int(dut.zq_mode.value) and side.decisions["pu"] >= 12):
-        await RisingEdge(dut.wclk)
+async def hold_vddq(dut, side, cycles):
+    """Hold vddq_changing high, then wait for the loop to restart. Returns the quiet cycles."""
     applied = (int(dut.pu_code.value), int(dut.pd_code.value))
-    pause_cycles = case.get("pause_cycles", ZQ_TIMEOUT + 500)
     # Allow the synchroniser and a comparison already in flight before counting
     dut.vddq_changing.value = 1
     await ClockCycles(dut.wclk, 4)
     before = dict(side.decisions)
-    await ClockCycles(dut.wclk, pause_cycles)
+    await ClockCycles(dut.wclk, cycles)
     if side.decisions != before:
         raise AssertionError("the comparator was clocked while VDDQ was changing")
     if (int(dut.pu_code.value), int(dut.pd_code.value)) != applied:
@@ -367,12 +363,79 @@ async def case_zq_stop(dut, case, model, answers):
         raise AssertionError("the loop restarted in pu mode, not from the pd search")
     if quiet < QUIET_CYCLES:
         raise AssertionError(f"the loop restarted {quiet} cycles after VDDQ settled, before 1 us")
+    return quiet
+
+
+async def case_zq_stop(dut, case, model, answers):
+    """VDDQ changes in the middle of the pull-up search for longer than the ZQ time-out."""
+    side = await start(dut, answers)
+    while not (int(dut.zq_mode.value) and side.decisions["pu"] >= 12):
+        await RisingEdge(dut.wclk)
+    quiet = await hold_vddq(dut, side, case.get("pause_cycles", ZQ_TIMEOUT + 500))
     await wait_state(dut, (MISSION, HALT))
     result = await read_result(dut)
     if result["state"] != "mission" or raised(result):
         raise AssertionError(f"after the pause bring-up ended in {result['state']} with flags {raised(result)}")
     check_zq(model, answers, result)
     result["note"] = f"restart {quiet} cycles after VDDQ settled"
+    return result
+
+
+async def case_zq_stop_late(dut, case, model, answers):
+    """VDDQ changes late in the pu confirmation again and again, until a pause begins after the
+    calibration has run for longer than the ZQ time-out less one whole calibration."""
+    side = await start(dut, answers)
+    running = {"cycles": 0}
+
+    async def count_running():
+        while True:
+            await RisingEdge(dut.wclk)
+            if int(dut.state_code.value) == ZQ and not int(dut.zq_paused.value):
+                running["cycles"] += 1
+
+    await wait_state(dut, (ZQ,), step=1)
+    counter = cocotb.start_soon(count_running())
+    starts = []
+    for _ in range(case["pauses"]):
+        pu_before = side.decisions["pu"]
+        while side.decisions["pu"] - pu_before < case["pu_decisions"]:
+            await RisingEdge(dut.wclk)
+            if int(dut.state_code.value) != ZQ:
+                raise AssertionError(f"ZQ ended in {STATE_NAMES[int(dut.state_code.value)]} before "
+                                     f"pause {len(starts) + 1}")
+        starts.append(running["cycles"])
+        await hold_vddq(dut, side, case["pause_cycles"])
+    counter.cancel()
+    if starts[-1] <= ZQ_TIMEOUT - case["calibration_cycles"]:
+        raise AssertionError(f"the last pause began at running cycle {starts[-1]}, not late enough")
+    result = await checked_bringup(dut, case, model, answers, side)
+    result["note"] = f"pauses began at running cycles {starts}"
+    return result
+
+
+async def case_zq_rerun(dut, case, model, answers):
+    """A calibration that fails, then a ZQ command once the fault is gone: no flag is left."""
+    side = await start(dut, answers)
+    if case["fault"] == "missing_rzq":
+        answers.zq_present = False
+        expected = ["zq_timeout", "zq_no_crossing"]
+    else:
+        while not (int(dut.zq_mode.value) and side.decisions["pu"] >= 12):
+            await RisingEdge(dut.wclk)
+        dut.vddq_changing.value = 1
+        expected = ["zq_pause_timeout"]
+    await wait_state(dut, (MISSION, HALT), limit=PAUSE_TIMEOUT + 2000)
+    failed = await read_result(dut)
+    if failed["state"] != "halt" or sorted(raised(failed)) != sorted(expected):
+        raise AssertionError(f"{case['fault']} ended in {failed['state']} with flags {raised(failed)}")
+
+    answers.zq_present = True
+    dut.vddq_changing.value = 0
+    await ClockCycles(dut.wclk, QUIET_CYCLES)
+    await apb_write(dut, CONTROL, 0b0101)
+    await ClockCycles(dut.wclk, 4)
+    result = await checked_bringup(dut, case, model, answers, side)
+    result["note"] = f"after {case['fault']} with flags {','.join(raised(failed))}"
     return result
 
 
@@ -623,6 +686,7 @@ async def case_duty(dut, case, model, answers):
 
 
 CASES = {"normal": case_normal, "duty": case_duty, "slip": case_slip, "zq_only": case_zq_only, "missing_rzq": case_missing_rzq, "zq_stop": case_zq_stop,
+         "zq_stop_late": case_zq_stop_late, "zq_rerun": case_zq_rerun,
          "zq_stop_long": case_zq_stop_long, "vref_offset": case_vref_offset, "no_eye": case_no_eye,
          "phases": case_phases, "zq_noise": case_zq_noise, "between_bursts": case_between_bursts,
          "loopback": case_loopback}
