@@ -52,8 +52,9 @@ halt     5     a register command        none
 In mission or halt, a ZQ command reruns calibration and a training command reruns
 training. A ZQ command from mission returns to mission with the training kept, and one
 from halt continues into training. A ZQ command also clears ``zq_timeout`` and the loop's
-three flags, so the status always describes the last calibration. The ``CYCLES`` register counts the cycles from reset
-release to the first entry to mission, and the training time is that count times 2 ns.
+three flags, so the status describes the last calibration. The ``CYCLES`` register counts
+the cycles from reset release to the first entry to mission, and the training time is
+that count times 2 ns.
 
 ZQ calibration
 --------------
@@ -456,6 +457,8 @@ ZQ command afterwards must end in mission with every ZQ flag clear. A VDDQ that 
 50 cycles in every 900 must end on ``zq_pause_timeout`` alone after 15000 to 18000 cycles.
 Two copies of the logic must fail, one whose ZQ timer holds its count through a pause (it
 halts with ``zq_timeout``) and one that counts each pause alone (it never leaves ``zq``).
+``tests/test_logicbench.py`` runs ``zq_stop_late`` on a copy whose ZQ timer holds its count,
+and the case must fail on ``zq_timeout``.
 
 ``tests/faults/zq_confirm_straddle.patch`` is a deliberate logic fault for the sign-off.
 It confirms the ZQ crossing at code and code+1, which straddle the level, and the bench
@@ -463,7 +466,7 @@ must fail with it applied (``patch -p1``). ``tests/test_logicbench.py`` applies 
 copy of the logic and checks that ``zq_noise`` fails on ``zq_confirm_miss``.
 
 The logic synthesises with ``yosys -p "read_slang FILES --top dq_ctrl_top; synth -top
-dq_ctrl_top"`` to 10658 generic cells, with no latch. The trim measurement takes about
+dq_ctrl_top"`` to 10646 generic cells, with no latch. The trim measurement takes about
 4900 of them, most in the sixteen lone-zero runs and the sum of their middles.
 
 Data path
