@@ -22,7 +22,8 @@ SOURCES = ["prbs7_gen.sv", "prbs7_chk.sv", "tx_gearbox.sv", "rx_gearbox.sv", "pa
            "dq_ctrl_top.sv"]
 RESET_BENCH = "tb/tb_top_reset.sv"
 WORD_CLOCK_NS = 2.0
-TRIM_FIELDS = ("duty_code", "duty_dev_ps", "dcc_shift_ps")
+TRIM_FIELDS = ("duty_code", "dcc_even_ps", "dcc_odd_ps", "part_codes", "part_odd_ps")
+OLD_TRIM_FIELDS = ("duty_dev_ps", "dcc_shift_ps")
 
 
 class LogicBenchError(RuntimeError):
@@ -39,14 +40,20 @@ def model_file(corner, data=None):
 
 
 def check_trim_tables(path):
-    """A model file from before the duty-cycle corrector cannot answer training reads."""
+    """A model file from before the trim shifts and the strobe part tables cannot answer
+    training reads."""
     try:
         strobe = json.loads(Path(path).read_text()).get("strobe", {})
     except (json.JSONDecodeError, AttributeError) as error:
         raise LogicBenchError(f"{path} is not a model file: {error}") from None
+    old = [name for name in OLD_TRIM_FIELDS if name in strobe]
+    if old:
+        raise LogicBenchError(f"{path} is in the old format ({', '.join(old)}); make model-data "
+                              f"writes it with {', '.join(TRIM_FIELDS)}")
     missing = [name for name in TRIM_FIELDS if name not in strobe]
     if missing:
         raise LogicBenchError(f"{path} has no {', '.join(missing)}; make model-data writes them")
+    return strobe
 
 
 @dataclass
@@ -76,9 +83,11 @@ CASES = [
     Case("slip_tt", "slip", "tt", settings={"read_slip": 3}),
     Case("slip_ss", "slip", "ss", settings={"read_slip": 9}),
     Case("slip_ff", "slip", "ff", settings={"read_slip": 14}),
-    Case("duty_tt", "duty", "tt", settings={"parts": [0.0, "dev", "-dev"]}),
-    Case("duty_ss", "duty", "ss", settings={"parts": [0.0, 12.0, -12.0, "dev"]}),
-    Case("duty_ff", "duty", "ff", settings={"parts": [0.0, "dev", "-dev"]}),
+    # duty cases: the nominal part, then the strobe parts 3 sigma above and below the mean of
+    # the model's mismatch draws, which the margin rows judge, each trained from trim 0
+    Case("duty_tt", "duty", "tt", settings={"parts": [0.0, 3.0, -3.0]}),
+    Case("duty_ss", "duty", "ss", settings={"parts": [0.0, 3.0, -3.0]}),
+    Case("duty_ff", "duty", "ff", settings={"parts": [0.0, 3.0, -3.0]}),
 ]
 
 # Cases that fail now, each with its reason. They still run and are printed as misses.
@@ -214,20 +223,28 @@ def reset_test(folder, logic=LOGIC):
     return Outcome("reset", True, True, seconds=seconds)
 
 
-def bringup(model_json_path, folder, seed, zq_only=False, part_duty_ps=0.0):
+def bringup(model_json_path, folder, seed, zq_only=False, part_sigma=0.0):
     """One normal bring-up of the logic on a model file: codes, cycles and flags.
 
     With zq_only the run stops when ZQ calibration hands over to read training, so the
-    codes are known before the transistor runs that need them. part_duty_ps is the part's
-    odd timing error beyond the nominal (the model's duty_dev_ps for the worst part).
+    codes are known before the transistor runs that need them. part_sigma names the strobe
+    part that is trained: 0 for the nominal part, +3 or -3 for the parts that the margin
+    rows judge (LinkModel.judged_parts). A judged part that runs the trim to the end of its
+    range comes up with trim_limit raised, and the flag is returned with the codes.
     """
     if not Path(model_json_path).is_file():
         raise LogicBenchError(f"no model file {model_json_path}")
+    part_sigma = float(part_sigma)
     if not zq_only:
-        check_trim_tables(model_json_path)
+        strobe = check_trim_tables(model_json_path)
+        if part_sigma and not strobe["part_codes"]:
+            raise LogicBenchError(f"{model_json_path} holds no strobe draws, so it has no part at "
+                                  f"{part_sigma:+g} sigma")
     runner = build(Path(folder) / "logic")
-    case = Case("bringup", "zq_only" if zq_only else "normal", seed=seed,
-                settings={"part_duty_ps": float(part_duty_ps)})
+    settings = {"part_sigma": part_sigma}
+    if part_sigma:
+        settings["allowed_flags"] = ["trim_limit"]
+    case = Case("bringup", "zq_only" if zq_only else "normal", seed=seed, settings=settings)
     outcome = run_case(runner, case, Path(folder) / "logic", model=str(Path(model_json_path).resolve()))
     if not outcome.passed:
         raise LogicBenchError(f"bring-up on {model_json_path}: {outcome.message}")

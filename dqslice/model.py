@@ -32,7 +32,9 @@ TRAINING_BITS = 32
 TRAINING_LONE_ZERO = (30, 29)       # bit of the lone zero in even and odd DQ bits
 READ_SLIPS = 16
 DCC_CODES = 63                      # trim codes -31 to 31
-DCC_ZERO = 31                       # index of trim code 0 in dcc_shift_ps
+DCC_ZERO = 31                       # index of trim code 0 in dcc_even_ps and dcc_odd_ps
+PART_SIGMA = 3.0                    # sigma multiple of the strobe parts that the margin rows judge
+OLD_STROBE_FIELDS = ("duty_dev_ps", "dcc_shift_ps")
 STREAM_BITS = TRAINING_BITS + 16    # three read words hold a burst at any slip
 SETTLED_TAIL = 0.05         # largest last sample of a pulse, as a share of its peak
 
@@ -80,8 +82,10 @@ class StrobeTables:
     step_ps: float
     range_ps: float
     duty_code: int              # delay code of the worst nominal duty error
-    duty_dev_ps: float          # worst seed's odd_ps less the nominal one there, trim at 0
-    dcc_shift_ps: list          # odd_ps change at trim codes -31 to 31 (index code + 31)
+    dcc_even_ps: list           # clk_e rise shift at trim codes -31 to 31 (index code + 31)
+    dcc_odd_ps: list            # clk_o rise shift at trim codes -31 to 31 (index code + 31)
+    part_codes: list            # delay codes of the mismatch draws, ascending
+    part_odd_ps: list           # [draw][part code] odd_ps less the nominal one there, trim at 0
 
 
 @dataclass
@@ -130,7 +134,7 @@ def _code(value, count, name):
 
 
 def _trim(value):
-    """Index into dcc_shift_ps of a trim code from -31 to 31."""
+    """Index into dcc_even_ps and dcc_odd_ps of a trim code from -31 to 31."""
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or abs(value) > DCC_ZERO:
         raise ModelError(f"trim code {value!r} is not from {-DCC_ZERO} to {DCC_ZERO}")
     return int(value) + DCC_ZERO
@@ -140,6 +144,23 @@ def _slip(value):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < READ_SLIPS:
         raise ModelError(f"read slip {value!r} is not 0 to {READ_SLIPS - 1}")
     return int(value)
+
+
+def _part_tables(codes, draws):
+    """Delay codes and [draw][code] odd timing deviations of the strobe's mismatch draws."""
+    if not isinstance(codes, (list, tuple, np.ndarray)) or not isinstance(draws, (list, tuple, np.ndarray)):
+        raise ModelError("part_codes and part_odd_ps must be lists")
+    codes = [_code(code, DELAY_CODES, "part code") for code in codes]
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise ModelError(f"part_codes {codes} do not rise")
+    if not codes:
+        if len(draws):
+            raise ModelError("part_odd_ps holds draws but part_codes is empty")
+        return np.zeros(0, dtype=int), np.zeros((0, 0))
+    if len(draws) < 2:
+        raise ModelError(f"part_odd_ps holds {len(draws)} draws, and a sigma needs at least 2")
+    table = [_array(draw, f"part_odd_ps[{k}]", len(codes)) for k, draw in enumerate(draws)]
+    return np.asarray(codes, dtype=int), np.vstack(table)
 
 
 def _get(source, name):
@@ -243,29 +264,33 @@ def bit_window_start(victim):
 
 @dataclass
 class Budget:
-    """Terms added to the peak-distortion eye at one trained point.
+    """Terms added to the peak-distortion eye at a trained point.
 
     Bounded terms add linearly, Gaussian terms in rss at Q. Time terms are in ps, voltage
-    terms in mV.
+    terms in mV. The duty-cycle error and the code steps are not terms, because the
+    margins are taken at the part's own instants and at the trained codes.
     """
 
     rj_ps_rms: float
     dj_ps: float
-    duty_ps: float
     drift_ps: float
-    delay_step_ps: float
     noise_mv_rms: float
     offset_diff_3sigma_mv: float
-    vref_step_mv: float
     q: float = Q_1E12
 
     @property
-    def time_bounded_ps(self):
-        return self.dj_ps / 2 + abs(self.duty_ps) / 2 + abs(self.drift_ps) + self.delay_step_ps / 2
+    def early_ps(self):
+        """How far before the trained instant the sampler can decide."""
+        return self.dj_ps / 2 + max(-self.drift_ps, 0.0)
+
+    @property
+    def late_ps(self):
+        """How far after the trained instant the sampler can decide."""
+        return self.dj_ps / 2 + max(self.drift_ps, 0.0)
 
     @property
     def voltage_bounded_mv(self):
-        return self.offset_diff_3sigma_mv / 2 + self.vref_step_mv / 2
+        return self.offset_diff_3sigma_mv / 2
 
 
 @dataclass
@@ -279,17 +304,25 @@ class Contour:
     bottom_contour_v: np.ndarray
 
 
+def window_filter(values, before, after, reducer):
+    """Minimum or maximum of values over the samples from `before` ahead to `after` behind."""
+    size = before + after + 1
+    return reducer(values, size, mode="nearest", origin=before - size // 2)
+
+
 def contour(time_ps, top, bottom, budget):
     """Eye boundaries less the budget.
 
-    The bounded time terms erode each boundary over +-T (a minimum or maximum filter), the
-    bounded voltage terms shift it by V, and the Gaussian terms shift it by
+    A sampler trained at t decides anywhere from t - early_ps to t + late_ps, so each
+    boundary at t is the worst of that span (a minimum or maximum filter). The bounded
+    voltage terms then shift it by V, and the Gaussian terms by
     Q sqrt(sigma_v^2 + (slope sigma_t)^2), so that random jitter costs voltage on the flanks.
     """
     step = time_ps[1] - time_ps[0]
-    width = 2 * int(round(budget.time_bounded_ps / step)) + 1
-    top_b = minimum_filter1d(top, width, mode="nearest")
-    bottom_b = maximum_filter1d(bottom, width, mode="nearest")
+    before = int(round(budget.early_ps / step))
+    after = int(round(budget.late_ps / step))
+    top_b = window_filter(top, before, after, minimum_filter1d)
+    bottom_b = window_filter(bottom, before, after, maximum_filter1d)
     sigma_v = budget.noise_mv_rms * 1e-3
     sigma_t = budget.rj_ps_rms
     voltage = budget.voltage_bounded_mv * 1e-3
@@ -473,21 +506,36 @@ class LinkModel:
         self.window_ps = bit_window_start(self.victim)
 
     def _strobe(self, strobe):
+        old = [name for name in OLD_STROBE_FIELDS if _has(strobe, name)]
+        if old:
+            raise ModelError(f"strobe tables in the old format ({', '.join(old)}), from before the part "
+                             f"tables and the two trim shifts; make model-data writes the new ones")
         self.delay_ps = _array(_get(strobe, "delay_ps"), "delay_ps", DELAY_CODES)
         self.odd_ps = _array(_get(strobe, "odd_ps"), "odd_ps", DELAY_CODES)
         self.duty_error_ps = _number(_get(strobe, "duty_error_ps_worst"), "duty_error_ps_worst")
         self.drift_ps = _number(_get(strobe, "drift_ps"), "drift_ps")
         self.duty_code = _code(_get(strobe, "duty_code"), DELAY_CODES, "duty_code")
-        self.duty_dev_ps = _number(_get(strobe, "duty_dev_ps"), "duty_dev_ps")
-        self.dcc_shift_ps = _array(_get(strobe, "dcc_shift_ps"), "dcc_shift_ps", DCC_CODES)
-        if self.dcc_shift_ps[DCC_ZERO] != 0:
-            raise ModelError(f"dcc_shift_ps at trim code 0 is {self.dcc_shift_ps[DCC_ZERO]:g}, not 0")
-        if np.any(np.diff(self.dcc_shift_ps) <= 0):
-            raise ModelError("dcc_shift_ps does not rise with the trim code")
+        self.dcc_even_ps = _array(_get(strobe, "dcc_even_ps"), "dcc_even_ps", DCC_CODES)
+        self.dcc_odd_ps = _array(_get(strobe, "dcc_odd_ps"), "dcc_odd_ps", DCC_CODES)
+        for name, table in (("dcc_even_ps", self.dcc_even_ps), ("dcc_odd_ps", self.dcc_odd_ps)):
+            if table[DCC_ZERO] != 0:
+                raise ModelError(f"{name} at trim code 0 is {table[DCC_ZERO]:g}, not 0")
+        if np.any(np.diff(self.trim_shift_ps) <= 0):
+            raise ModelError("dcc_odd_ps less dcc_even_ps does not rise with the trim code")
+        self.part_codes, self.part_odd_ps = _part_tables(_get(strobe, "part_codes"), _get(strobe, "part_odd_ps"))
+        if self.has_parts:
+            self.part_mean_ps = self.part_odd_ps.mean(axis=0)
+            self.part_sigma_ps = self.part_odd_ps.std(axis=0, ddof=1)
+        else:
+            self.part_mean_ps = self.part_sigma_ps = np.zeros(0)
 
     def _sampler(self, sampler):
-        self.offset_e_mv = _array(_get(sampler, "offset_e_mv"), "offset_e_mv", SEEDS)
-        self.offset_o_mv = _array(_get(sampler, "offset_o_mv"), "offset_o_mv", SEEDS)
+        self.offset_e_mv = _array(_get(sampler, "offset_e_mv"), "offset_e_mv", minimum=0)
+        self.offset_o_mv = _array(_get(sampler, "offset_o_mv"), "offset_o_mv", minimum=0)
+        sizes = {self.offset_e_mv.size, self.offset_o_mv.size}
+        if sizes not in ({0}, {SEEDS}):
+            raise ModelError(f"offset_e_mv and offset_o_mv hold {self.offset_e_mv.size} and "
+                             f"{self.offset_o_mv.size} draws, not {SEEDS} each or none")
         self.offset_diff_3sigma_mv = _number(_get(sampler, "offset_diff_3sigma_mv"),
                                              "offset_diff_3sigma_mv")
         self.aperture_ps = _number(_get(sampler, "aperture_ps"), "aperture_ps")
@@ -500,60 +548,118 @@ class LinkModel:
         if not self.has_read:
             raise ModelError("this model holds the ZQ tables only")
 
+    def bit_offsets_mv(self):
+        """clk_e and clk_o sampler offsets of each bit, zero for a model without draws.
+
+        Bit b takes the measured offsets of mismatch seed b + 1.
+        """
+        if self.offset_e_mv.size == 0:
+            return np.zeros(BITS), np.zeros(BITS)
+        return self.offset_e_mv[:BITS], self.offset_o_mv[:BITS]
+
+    # strobe parts
+
+    @property
+    def has_parts(self):
+        return self.part_codes.size > 0
+
+    def judged_parts(self):
+        """Sigma multiples of the strobe parts that the margin rows judge.
+
+        These are the parts of each sign at PART_SIGMA, or the nominal part alone when the
+        strobe tables hold no mismatch draws.
+        """
+        return (PART_SIGMA, -PART_SIGMA) if self.has_parts else (0.0,)
+
+    def part_dev_ps(self, delay_code, part_sigma=0.0):
+        """Odd timing of a strobe part less the nominal one at a delay code, trim at 0, in ps.
+
+        part_sigma 0 is the nominal part. Any other value is the part whose deviation lies
+        part_sigma sample sigmas from the draws' mean, interpolated in delay code between
+        the part codes and held flat outside them.
+        """
+        code = _code(delay_code, DELAY_CODES, "delay code")
+        return float(self._part_dev_table(part_sigma)[code])
+
+    def _part_dev_table(self, part_sigma):
+        sigma = _number(part_sigma, "part_sigma")
+        if sigma == 0:
+            return np.zeros(DELAY_CODES)
+        if not self.has_parts:
+            raise ModelError(f"no strobe draws, so there is no part at {sigma:+g} sigma, only the "
+                             f"nominal part (part_sigma 0)")
+        return np.interp(np.arange(DELAY_CODES), self.part_codes,
+                         self.part_mean_ps + sigma * self.part_sigma_ps)
+
     # sampling instants
 
-    def duty_ps(self, delay_code, dcc_code=0, part_duty_ps=0.0):
+    @property
+    def trim_shift_ps(self):
+        """Change of the odd timing at each trim code, against trim code 0."""
+        return self.dcc_odd_ps - self.dcc_even_ps
+
+    def duty_ps(self, delay_code, dcc_code=0, part_sigma=0.0):
         """Odd timing error of a part at a delay code and trim code, in ps."""
         self._need_read()
         code = _code(delay_code, DELAY_CODES, "delay code")
-        part = _number(part_duty_ps, "part_duty_ps")
-        return float(self.odd_ps[code] + part + self.dcc_shift_ps[_trim(dcc_code)])
+        dev = self.part_dev_ps(code, part_sigma)
+        return float(self.odd_ps[code] + dev + self.trim_shift_ps[_trim(dcc_code)])
 
-    def edges(self, delay_code, dcc_code=0, part_duty_ps=0.0):
+    def edges(self, delay_code, dcc_code=0, part_sigma=0.0):
         """clk_e and clk_o sampling instants before folding, on the pulse's time axis.
 
-        even = read_reference_ps + delay_ps[n] + aperture_ps
-        odd  = even + UI + odd_ps[n] + part_duty_ps + dcc_shift_ps[c + 31]
+        even = read_reference_ps + delay_ps[n] + aperture_ps + dcc_even_ps[c + 31]
+        odd  = even + UI + odd_ps[n] + dev(n) + (dcc_odd_ps - dcc_even_ps)[c + 31]
         """
         code = _code(delay_code, DELAY_CODES, "delay code")
-        even = self.reference_ps + self.delay_ps[code] + self.aperture_ps
-        odd = even + UI_PS + self.duty_ps(code, dcc_code, part_duty_ps)
-        return even, odd
+        trim = _trim(dcc_code)
+        even = self.reference_ps + self.delay_ps[code] + self.aperture_ps + self.dcc_even_ps[trim]
+        odd = even + UI_PS + self.duty_ps(code, dcc_code, part_sigma)
+        return float(even), float(odd)
 
-    def instants(self, delay_code, dcc_code=0, part_duty_ps=0.0):
+    def instants(self, delay_code, dcc_code=0, part_sigma=0.0):
         """clk_e and clk_o sampling instants of the victim bit, on the pulse's time axis.
 
         Each is folded by whole UIs to lie within half a UI of the bit window's centre,
         because every bit sees the same strobe phase one UI on.
         """
         self._need_read()
-        even, odd = self.edges(delay_code, dcc_code, part_duty_ps)
+        even, odd = self.edges(delay_code, dcc_code, part_sigma)
         centre = self.window_ps + UI_PS / 2
         fold = lambda instant: instant - UI_PS * round((instant - centre) / UI_PS)
         return fold(even), fold(odd)
 
-    def ideal_trim(self, delay_code, part_duty_ps=0.0):
+    def _ideal_trims(self, part_sigma):
+        """Trim code at every delay code that leaves the smallest odd timing error.
+
+        Ties go to the code nearest 0.
+        """
+        codes = np.arange(DCC_CODES) - DCC_ZERO
+        order = np.argsort(np.abs(codes), kind="stable")
+        dev = self._part_dev_table(part_sigma)
+        residual = np.abs((self.odd_ps + dev)[:, None] + self.trim_shift_ps[None, order])
+        return codes[order][np.argmin(residual, axis=1)]
+
+    def ideal_trim(self, delay_code, part_sigma=0.0):
         """Trim code that leaves the smallest odd timing error at a delay code."""
-        residual = [abs(self.duty_ps(delay_code, code, part_duty_ps)) for code in range(-DCC_ZERO, DCC_ZERO + 1)]
-        return int(np.argmin(residual)) - DCC_ZERO
+        self._need_read()
+        return int(self._ideal_trims(part_sigma)[_code(delay_code, DELAY_CODES, "delay code")])
 
     @property
     def trim_step_ps(self):
-        """Mean step of the trim over its range."""
-        return float((self.dcc_shift_ps[-1] - self.dcc_shift_ps[0]) / (DCC_CODES - 1))
+        """Mean step of the odd timing over the trim's range."""
+        shift = self.trim_shift_ps
+        return float((shift[-1] - shift[0]) / (DCC_CODES - 1))
 
     def thresholds(self, vref_codes):
-        """Decision level of each bit: its VREF and the mean of its two samplers' offsets.
-
-        Bit b takes the measured offsets of mismatch seed b + 1.
-        """
+        """Decision level of each bit: its VREF and the mean of its two samplers' offsets."""
         self._need_read()
         codes = list(vref_codes)
         if len(codes) != BITS:
             raise ModelError(f"need {BITS} VREF codes, got {len(codes)}")
         codes = [_code(code, VREF_CODES, f"VREF code of bit {bit}") for bit, code in enumerate(codes)]
-        common = (self.offset_e_mv[:BITS] + self.offset_o_mv[:BITS]) / 2e3
-        return self.vref_v[codes] + common
+        even, odd = self.bit_offsets_mv()
+        return self.vref_v[codes] + (even + odd) / 2e3
 
     # eye and margins
 
@@ -572,33 +678,28 @@ class LinkModel:
         time, top, bottom = self.shape()
         return eye_figures(time, top, bottom)
 
-    def budget(self, vref_codes, delay_code, dcc_code=0, part_duty_ps=0.0):
-        """Budget at a trained point, with the part's odd timing error left after the trim."""
+    def budget(self):
+        """Budget terms, the same at every trained point of a corner."""
         self._need_read()
-        codes = [_code(code, VREF_CODES, "VREF code") for code in vref_codes]
-        delay = _code(delay_code, DELAY_CODES, "delay code")
-        vref_step = max(step_beside(self.vref_v, code) for code in codes) * 1e3
-        duty = self.duty_ps(delay, dcc_code, part_duty_ps)
-        return Budget(rj_ps_rms=RJ_PS_RMS, dj_ps=DJ_PS, duty_ps=duty,
-                      drift_ps=self.drift_ps, delay_step_ps=step_beside(self.delay_ps, delay),
+        return Budget(rj_ps_rms=RJ_PS_RMS, dj_ps=DJ_PS, drift_ps=self.drift_ps,
                       noise_mv_rms=max(NOISE_MV_RMS, self.sampler_noise_mv),
-                      offset_diff_3sigma_mv=self.offset_diff_3sigma_mv, vref_step_mv=vref_step)
+                      offset_diff_3sigma_mv=self.offset_diff_3sigma_mv)
 
     def contour(self, budget):
         time, top, bottom = self.shape()
         return contour(time, top, bottom, budget)
 
-    def margins(self, vref_codes, delay_code, dcc_code=0, part_duty_ps=0.0):
+    def margins(self, vref_codes, delay_code, dcc_code=0, part_sigma=0.0):
         """Voltage (mV) and time (UI) margin of a part at its trained point, worst bit and edge.
 
-        part_duty_ps is the part's odd timing error beyond the nominal odd_ps, and dcc_code
-        the trim it was trained to.
+        part_sigma names the strobe part (0 for the nominal one) and dcc_code the trim it
+        was trained to.
         """
         levels = self.thresholds(vref_codes)
-        budget = self.budget(vref_codes, delay_code, dcc_code, part_duty_ps)
-        shape = self.contour(budget)
+        _code(delay_code, DELAY_CODES, "delay code")
+        shape = self.contour(self.budget())
         detail = []
-        for edge, instant in zip(("e", "o"), self.instants(delay_code, dcc_code, part_duty_ps)):
+        for edge, instant in zip(("e", "o"), self.instants(delay_code, dcc_code, part_sigma)):
             for bit, level in enumerate(levels):
                 detail.append(dict(bit=bit, edge=edge, instant_ps=float(instant), level_v=float(level),
                                    margin_mv=float(1e3 * voltage_margin(shape, instant, level)),
@@ -607,7 +708,25 @@ class LinkModel:
         margin_ui = min(item["margin_ui"] for item in detail)
         return margin_mv, margin_ui, detail
 
-    def best_point(self, part_duty_ps=0.0):
+    def judged_margins(self, points):
+        """Margins of the judged strobe parts at their own trained points, and the worst.
+
+        points maps each of judged_parts() to that part's (vref_codes, delay_code, dcc_code).
+        Returns (margin_mv, margin_ui, parts), the worst voltage and the worst time margin
+        over the parts, and parts mapping each part to its own (margin_mv, margin_ui).
+        """
+        missing = [part for part in self.judged_parts() if part not in points]
+        if missing:
+            raise ModelError(f"no trained point for the strobe parts at {missing} sigma")
+        parts = {}
+        for part in self.judged_parts():
+            vref_codes, delay_code, dcc_code = points[part]
+            parts[part] = self.margins(vref_codes, delay_code, dcc_code, part)[:2]
+        margin_mv = min(value[0] for value in parts.values())
+        margin_ui = min(value[1] for value in parts.values())
+        return margin_mv, margin_ui, parts
+
+    def best_point(self, part_sigma=0.0):
         """VREF codes, delay code and trim code at the centre of the contour on the code grids.
 
         At each delay code the trim is the one that leaves the part the smallest odd timing
@@ -616,15 +735,11 @@ class LinkModel:
         opening less the bit's offset.
         """
         self._need_read()
-        part = _number(part_duty_ps, "part_duty_ps")
-        residual = np.abs(self.odd_ps[:, None] + part + self.dcc_shift_ps[None, :])
-        trims = np.argmin(residual, axis=1) - DCC_ZERO
-        middle_code = DELAY_CODES // 2
-        budget = self.budget([VREF_CODES // 2] * BITS, middle_code, int(trims[middle_code]), part)
-        shape = self.contour(budget)
+        trims = self._ideal_trims(part_sigma)
+        shape = self.contour(self.budget())
         opening, middle = [], []
         for code in range(DELAY_CODES):
-            even, odd = self.instants(code, int(trims[code]), part)
+            even, odd = self.instants(code, int(trims[code]), part_sigma)
             top = min(np.interp(even, shape.time_ps, shape.top_contour_v),
                       np.interp(odd, shape.time_ps, shape.top_contour_v))
             bottom = max(np.interp(even, shape.time_ps, shape.bottom_contour_v),
@@ -637,10 +752,15 @@ class LinkModel:
         while last + 1 < DELAY_CODES and opening[last + 1] >= opening[best] - 1e-6:
             last += 1
         delay_code = (best + last) // 2
-        common = (self.offset_e_mv[:BITS] + self.offset_o_mv[:BITS]) / 2e3
-        targets = middle[delay_code] - common
+        even, odd = self.bit_offsets_mv()
+        targets = middle[delay_code] - (even + odd) / 2e3
         vref_codes = [int(np.argmin(np.abs(self.vref_v - target))) for target in targets]
         return vref_codes, delay_code, int(trims[delay_code])
+
+    def best_margins(self):
+        """Worst margins of the judged strobe parts, each at its own best point."""
+        parts = self.judged_parts()
+        return self.judged_margins({part: self.best_point(part) for part in parts})[:2]
 
     def _copy(self):
         """A shallow copy whose fields can be replaced without touching this model."""
@@ -651,9 +771,10 @@ class LinkModel:
     def receiver_bound(self):
         """Margins at the best point with no sampler offset, duty-cycle error or drift.
 
-        Jitter, noise and the code steps stay in, so this is what the pulses leave for a
-        receiver without mismatch. The samplers' offsets also leave the decision levels, and
-        clk_o sits exactly one UI after clk_e at every trim code.
+        Jitter, noise and the code grids stay in, so this is what the pulses leave for a
+        receiver without mismatch. The samplers' offsets also leave the decision levels, the
+        strobe has no mismatch draws, and clk_o sits exactly one UI after clk_e at every trim
+        code.
         """
         self._need_read()
         bound = self._copy()
@@ -661,7 +782,11 @@ class LinkModel:
         bound.offset_o_mv = np.zeros_like(self.offset_o_mv)
         bound.offset_diff_3sigma_mv = 0.0
         bound.odd_ps = np.zeros_like(self.odd_ps)
-        bound.dcc_shift_ps = np.zeros_like(self.dcc_shift_ps)
+        bound.dcc_even_ps = np.zeros_like(self.dcc_even_ps)
+        bound.dcc_odd_ps = np.zeros_like(self.dcc_odd_ps)
+        bound.part_codes = np.zeros(0, dtype=int)
+        bound.part_odd_ps = np.zeros((0, 0))
+        bound.part_mean_ps = bound.part_sigma_ps = np.zeros(0)
         bound.duty_error_ps = 0.0
         bound.drift_ps = 0.0
         margin_mv, margin_ui, _ = bound.margins(*bound.best_point())
@@ -684,11 +809,8 @@ class LinkModel:
         return self.rescaled(loss_ratio(self.loss_db, loss_db))
 
     def margin_at_loss(self, loss_db):
-        """Margins of the worst duty part at its best point, the trace at loss_db."""
-        model = self.at_loss(loss_db)
-        part = model.duty_dev_ps
-        margin_mv, margin_ui, _ = model.margins(*model.best_point(part), part)
-        return margin_mv, margin_ui
+        """Worst margins of the judged strobe parts at their best points, the trace at loss_db."""
+        return self.at_loss(loss_db).best_margins()
 
     def reach_db(self, low_db=1.0, high_db=20.0, steps=12):
         """Largest trace loss at 4 GHz with both margins positive, by bisection.
@@ -719,7 +841,7 @@ class LinkModel:
         plan = self.rescaled(pad_ratio(BENCH_PAD_FF + ip_ff, BENCH_PAD_FF + plan_ff))
         rows = {}
         for name, model in (("ip", self), ("plan", plan)):
-            margin_mv, margin_ui, _ = model.margins(*model.best_point())
+            margin_mv, margin_ui = model.best_margins()
             eye = model.pda_eye()
             rows[name] = dict(pad_ff=BENCH_PAD_FF + (ip_ff if name == "ip" else plan_ff),
                               eye_mv=eye.height * 1e3, eye_ui=eye.width_ui,
@@ -760,8 +882,10 @@ class LinkModel:
                                     duty_error_ps_worst=self.duty_error_ps, drift_ps=self.drift_ps,
                                     step_ps=float(np.max(np.abs(np.diff(self.delay_ps)))),
                                     range_ps=float(self.delay_ps[-1] - self.delay_ps[0]),
-                                    duty_code=self.duty_code, duty_dev_ps=self.duty_dev_ps,
-                                    dcc_shift_ps=self.dcc_shift_ps.tolist()),
+                                    duty_code=self.duty_code, dcc_even_ps=self.dcc_even_ps.tolist(),
+                                    dcc_odd_ps=self.dcc_odd_ps.tolist(),
+                                    part_codes=[int(code) for code in self.part_codes],
+                                    part_odd_ps=self.part_odd_ps.tolist()),
                         sampler=dict(offset_e_mv=self.offset_e_mv.tolist(),
                                      offset_o_mv=self.offset_o_mv.tolist(),
                                      offset_diff_3sigma_mv=self.offset_diff_3sigma_mv,
@@ -803,7 +927,10 @@ class LinkModel:
         pulses = data["pulses"]
         if not isinstance(pulses, dict):
             raise ModelError(f"{path}: pulses is not a table")
-        return cls(pulses, zq, data["strobe"], data["sampler"], data["corner_params"])
+        try:
+            return cls(pulses, zq, data["strobe"], data["sampler"], data["corner_params"])
+        except ModelError as error:
+            raise ModelError(f"{path}: {error}") from None
 
 
 PULSE_FIELDS = ("dt_ps", "read_victim", "read_aggressors", "read_zero_v", "read_reference_ps",
@@ -918,8 +1045,8 @@ class Answers:
 
     Every draw comes from one generator seeded by the caller. The ZQ comparator's offset is
     drawn once, from a normal with a third of the 3-sigma offset. read_slip is the read
-    path's latency beyond whole words, in bits (0 to 15). part_duty_ps is the part's odd
-    timing error beyond the nominal odd_ps (duty_dev_ps for the worst part).
+    path's latency beyond whole words, in bits (0 to 15). part_sigma names the strobe part
+    whose reads these are (0 for the nominal part, see LinkModel.part_dev_ps).
     """
 
     def __init__(self, model, seed):
@@ -930,7 +1057,7 @@ class Answers:
         self.eye_offset_ps = 0.0
         self.vref_offset_mv = 0.0
         self.read_slip = 0
-        self.part_duty_ps = 0.0
+        self.part_sigma = 0.0
         self.rng = np.random.default_rng(seed)
         self.cmp_offset_v = self.rng.normal(0.0, model.cmp_offset_mv_3sigma / 3e3)
         self._waves = {}
@@ -987,7 +1114,7 @@ class Answers:
         codes = [_code(code, VREF_CODES, f"VREF code of bit {bit}") for bit, code in enumerate(vref_codes)]
         if len(codes) != BITS:
             raise ModelError(f"need {BITS} VREF codes, got {len(codes)}")
-        even, odd = model.edges(delay_code, dcc_code, self.part_duty_ps)
+        even, odd = model.edges(delay_code, dcc_code, self.part_sigma)
 
         # each bit's sampler and instant
         use_even = self.on_even_sampler()
@@ -996,9 +1123,10 @@ class Answers:
         instants = first + 2 * UI_PS * np.round((centres - first) / (2 * UI_PS)) - self.eye_offset_ps
 
         # decide against VREF, offset and noise
+        offset_e, offset_o = model.bit_offsets_mv()
         received = []
         for bit, (time, volts) in enumerate(self.waves(burst)):
-            offset = np.where(use_even, model.offset_e_mv[bit], model.offset_o_mv[bit]) * 1e-3
+            offset = np.where(use_even, offset_e[bit], offset_o[bit]) * 1e-3
             noise = self.rng.normal(0.0, max(NOISE_MV_RMS, model.sampler_noise_mv) * 1e-3, TRAINING_BITS)
             level = model.vref_v[codes[bit]] + offset + noise
             sampled = np.interp(instants, time, volts) + self.vref_offset_mv * 1e-3
@@ -1031,11 +1159,13 @@ SYNTHETIC = {
     "ff": (0.525, 32.0, 227.0, 20.0, 0.4, 1.0, 1.5, 37, 27),
 }
 SYNTHETIC_DCC = {
-    # corner: trim step ps, worst seed's odd timing less the nominal ps
-    "tt": (0.55, -7.9),
-    "ss": (0.75, 12.5),
-    "ff": (0.45, -5.2),
+    # corner: trim step ps, draws' mean odd timing less the nominal ps, sigma at codes 0 and 255 ps
+    "tt": (0.55, -1.0, 2.5, 3.5),
+    "ss": (0.75, -2.6, 5.0, 6.2),
+    "ff": (0.45, -0.8, 1.8, 2.5),
 }
+SYNTHETIC_PART_CODES = (0, 64, 128, 192, 255)
+SYNTHETIC_PART_DRIFT_PS = 1.0       # sigma of each draw's own change from code 0 to 255
 SYNTHETIC_DUTY_CODE = 128
 SYNTHETIC_DT_PS = 1.0
 SYNTHETIC_LAUNCH_PS = 200.0
@@ -1097,6 +1227,20 @@ def synthetic_zq(vddq, pd_crossing, pu_crossing, rzq=240.0):
                     cmp_noise_mv_rms=0.3, cmp_up_when_input_above_ref=True)
 
 
+def synthetic_strobe_parts(mean_ps, low_sigma_ps, high_sigma_ps, seed):
+    """Mismatch draws of the strobe's odd timing at SYNTHETIC_PART_CODES, one row a draw."""
+    rng = np.random.default_rng(seed)
+    spread = rng.normal(0.0, 1.0, SEEDS)
+    change = rng.normal(0.0, SYNTHETIC_PART_DRIFT_PS, SEEDS)
+    share = np.asarray(SYNTHETIC_PART_CODES) / (DELAY_CODES - 1)
+    sigma = low_sigma_ps + (high_sigma_ps - low_sigma_ps) * share
+    raw = spread[:, None] * sigma[None, :] + change[:, None] * share[None, :]
+
+    # scale each code's draws to exactly the mean and sample sigma asked for
+    unit = (raw - raw.mean(axis=0)) / raw.std(axis=0, ddof=1)
+    return (mean_ps + unit * sigma[None, :]).tolist()
+
+
 def synthetic(corner):
     """A plausible model for a corner, SYNTHETIC: no block was simulated for it.
 
@@ -1105,22 +1249,28 @@ def synthetic(corner):
     0.1 to 0.4 VDDQ, the sampler offsets are drawn with sigma 2 mV from a fixed seed, and
     the ZQ tables cross the comparison level between codes near those the lane found
     (pd/pu 57/48 at tt, 99/110 at ss, 37/27 at ff). The trim moves odd_ps by a straight
-    line of 0.55, 0.75 and 0.45 ps a code, and the worst part's odd timing lies -7.9, +12.5
-    and -5.2 ps from the nominal. It serves the logic bench until the per-corner model files
-    from the block benches exist.
+    line of 0.55, 0.75 and 0.45 ps a code, a negative code moving clk_e and a positive one
+    clk_o. Sixteen strobe draws at delay codes 0, 64, 128, 192 and 255 lie -1.0, -2.6 and
+    -0.8 ps from the nominal odd timing on average, with a sample sigma that grows linearly
+    from 2.5, 5.0 and 1.8 ps at code 0 to 3.5, 6.2 and 2.5 ps at code 255. It serves the logic bench until
+    the per-corner model files from the block benches exist.
     """
     if corner not in SYNTHETIC:
         raise ModelError(f"no synthetic model for corner {corner!r}")
     vddq, sigma, span, aperture, odd, duty, drift, pd_cross, pu_cross = SYNTHETIC[corner]
     codes = np.arange(DELAY_CODES)
-    trim_step, duty_dev = SYNTHETIC_DCC[corner]
+    trim_step, part_mean, low_sigma, high_sigma = SYNTHETIC_DCC[corner]
     trims = np.arange(DCC_CODES) - DCC_ZERO
+    seed = sorted(SYNTHETIC).index(corner) + 1
     strobe = StrobeTables(delay_ps=(span * codes / (DELAY_CODES - 1)).tolist(),
                           odd_ps=[odd] * DELAY_CODES, duty_error_ps_worst=duty, drift_ps=drift,
                           step_ps=span / (DELAY_CODES - 1), range_ps=span,
-                          duty_code=SYNTHETIC_DUTY_CODE, duty_dev_ps=duty_dev,
-                          dcc_shift_ps=(trim_step * trims).tolist())
-    rng = np.random.default_rng(sorted(SYNTHETIC).index(corner) + 1)
+                          duty_code=SYNTHETIC_DUTY_CODE,
+                          dcc_even_ps=(trim_step * np.maximum(-trims, 0)).tolist(),
+                          dcc_odd_ps=(trim_step * np.maximum(trims, 0)).tolist(),
+                          part_codes=list(SYNTHETIC_PART_CODES),
+                          part_odd_ps=synthetic_strobe_parts(part_mean, low_sigma, high_sigma, 10 + seed))
+    rng = np.random.default_rng(seed)
     offset_e = rng.normal(0.0, 2.0, SEEDS)
     offset_o = rng.normal(0.0, 2.0, SEEDS)
     vref = vddq * (0.1 + 0.3 * np.arange(VREF_CODES) / (VREF_CODES - 1))

@@ -42,9 +42,16 @@ def synthetic_strobe(link, **changes):
     tables = model.StrobeTables(delay_ps=link.delay_ps.tolist(), odd_ps=link.odd_ps.tolist(),
                                 duty_error_ps_worst=link.duty_error_ps, drift_ps=link.drift_ps,
                                 step_ps=1.0, range_ps=float(link.delay_ps[-1]),
-                                duty_code=link.duty_code, duty_dev_ps=link.duty_dev_ps,
-                                dcc_shift_ps=link.dcc_shift_ps.tolist())
+                                duty_code=link.duty_code, dcc_even_ps=link.dcc_even_ps.tolist(),
+                                dcc_odd_ps=link.dcc_odd_ps.tolist(),
+                                part_codes=link.part_codes.tolist(), part_odd_ps=link.part_odd_ps.tolist())
     return replace(tables, **changes)
+
+
+def with_strobe(base, **changes):
+    """The synthetic model with some of its strobe tables replaced."""
+    return model.LinkModel(base.pulses, model.synthetic_zq(0.5, 57, 48), synthetic_strobe(base, **changes),
+                           synthetic_sampler(base), {"corner": "test"})
 
 
 def synthetic_sampler(link, **changes):
@@ -156,27 +163,71 @@ def trapezoid(time, left_edge, right_edge, height, slope):
     return height - slope * fall
 
 
+def budget(dj=0.0, drift=0.0, offset=0.0, rj=0.0, noise=0.0):
+    return model.Budget(rj_ps_rms=rj, dj_ps=dj, drift_ps=drift, noise_mv_rms=noise,
+                        offset_diff_3sigma_mv=offset)
+
+
+def level_crossings(shape, level):
+    """Times where the top contour falls to a level, before and after time 0."""
+    time, top = shape.time_ps, shape.top_contour_v
+    inside = np.flatnonzero(top > level)
+    first, last = inside[0], inside[-1]
+    left = np.interp(level, [top[first - 1], top[first]], [time[first - 1], time[first]])
+    right = np.interp(level, [top[last + 1], top[last]], [time[last + 1], time[last]])
+    return left, right
+
+
 def test_contour_bounded_terms():
     time = np.arange(-200.0, 200.0, 0.25)
     top = trapezoid(time, -50, 50, 0.1, 0.002)
     bottom = np.zeros_like(time)
-    budget = model.Budget(rj_ps_rms=0, dj_ps=4, duty_ps=2, drift_ps=1, delay_step_ps=4,
-                          noise_mv_rms=0, offset_diff_3sigma_mv=4, vref_step_mv=2)
-    assert budget.time_bounded_ps == pytest.approx(2 + 1 + 1 + 2)
-    assert budget.voltage_bounded_mv == pytest.approx(3)
-    shape = model.contour(time, top, bottom, budget)
-    assert model.voltage_margin(shape, 0.0, 0.05) == pytest.approx(0.047, abs=1e-9)
+    terms = budget(dj=4, drift=1, offset=4)
+    assert (terms.early_ps, terms.late_ps) == pytest.approx((2, 3))
+    assert terms.voltage_bounded_mv == pytest.approx(2)
+    shape = model.contour(time, top, bottom, terms)
+    assert model.voltage_margin(shape, 0.0, 0.05) == pytest.approx(0.048, abs=1e-9)
 
-    # top flank crosses 53 mV at |t| = 50 + 23.5, less 6 ps of erosion
-    assert model.time_margin(shape, 0.0, 0.05) == pytest.approx(67.5, abs=0.01)
+    # top flank crosses 52 mV at |t| = 50 + 24, less 2 ps early and 3 ps late
+    assert level_crossings(shape, 0.05) == pytest.approx((-72, 71), abs=0.01)
+    assert model.time_margin(shape, 0.0, 0.05) == pytest.approx(71, abs=0.01)
+
+
+@pytest.mark.parametrize("drift, left, right", [(4.0, -75, 71), (-4.0, -71, 75), (0.0, -75, 75)])
+def test_drift_erodes_the_side_it_moves_to(drift, left, right):
+    time = np.arange(-200.0, 200.0, 0.25)
+    shape = model.contour(time, trapezoid(time, -50, 50, 0.1, 0.002), np.zeros_like(time),
+                          budget(drift=drift))
+    print(f"drift {drift:+} ps: crossings {level_crossings(shape, 0.05)}")
+    assert level_crossings(shape, 0.05) == pytest.approx((left, right), abs=0.01)
+
+
+@pytest.mark.parametrize("change, moved_mv, moved_ps", [
+    (dict(offset=6.0), 3.0, 1.5),           # 3 mV on a flank of 2 mV/ps
+    (dict(dj=6.0), 0.0, 3.0),
+    (dict(drift=2.5), 0.0, 2.5),
+    (dict(drift=-2.5), 0.0, -1.0),          # from 1 ps late to 1.5 ps early
+])
+def test_budget_term_moves_the_margin_by_its_own_amount(change, moved_mv, moved_ps):
+    time = np.arange(-200.0, 200.0, 0.25)
+    top = trapezoid(time, -50, 50, 0.1, 0.002)
+    base = dict(dj=5.0, drift=1.0, offset=4.0, rj=1.5, noise=1.0)
+    before = model.contour(time, top, np.zeros_like(time), budget(**base))
+    base.update({name: base[name] + value for name, value in change.items()})
+    after = model.contour(time, top, np.zeros_like(time), budget(**base))
+
+    # instant 2 ps late, so the late side sets the time margin
+    drop_mv = 1e3 * (model.voltage_margin(before, 2.0, 0.05) - model.voltage_margin(after, 2.0, 0.05))
+    drop_ps = model.time_margin(before, 2.0, 0.05) - model.time_margin(after, 2.0, 0.05)
+    print(change, f"margin down {drop_mv:.3f} mV and {drop_ps:.3f} ps")
+    assert drop_mv == pytest.approx(moved_mv, abs=1e-6)
+    assert drop_ps == pytest.approx(moved_ps, abs=0.01)
 
 
 def test_contour_gaussian_terms_in_rss():
     time = np.arange(-200.0, 200.0, 0.25)
     top = trapezoid(time, -50, 50, 0.1, 0.002)
-    budget = model.Budget(rj_ps_rms=1.5, dj_ps=10, duty_ps=0, drift_ps=0, delay_step_ps=0,
-                          noise_mv_rms=1.0, offset_diff_3sigma_mv=0, vref_step_mv=6)
-    shape = model.contour(time, top, np.zeros_like(time), budget)
+    shape = model.contour(time, top, np.zeros_like(time), budget(dj=10, rj=1.5, noise=1.0, offset=6))
 
     # flat top: Q sigma_v; flank: Q sqrt(sigma_v^2 + (2 mV/ps x 1.5 ps)^2)
     assert model.voltage_margin(shape, 0.0, 0.05) == pytest.approx(0.05 - 0.003 - 7.03e-3, abs=1e-9)
@@ -189,23 +240,20 @@ def test_contour_gaussian_terms_in_rss():
 def test_time_margin_takes_the_worse_side(left, right, expected):
     time = np.arange(-200.0, 200.0, 0.25)
     top = trapezoid(time, left, right, 0.1, 0.002)
-    budget = model.Budget(0, 0, 0, 0, 0, 0, 0, 0)
-    shape = model.contour(time, top, np.zeros_like(time), budget)
+    shape = model.contour(time, top, np.zeros_like(time), budget())
     assert model.time_margin(shape, 0.0, 0.05) == pytest.approx(expected, abs=0.01)
 
 
 @pytest.mark.parametrize("level, expected", [(0.03, 0.03), (0.07, 0.03)])
 def test_voltage_margin_takes_the_worse_side(level, expected):
     time = np.arange(-200.0, 200.0, 0.25)
-    shape = model.contour(time, np.full_like(time, 0.1), np.zeros_like(time),
-                          model.Budget(0, 0, 0, 0, 0, 0, 0, 0))
+    shape = model.contour(time, np.full_like(time, 0.1), np.zeros_like(time), budget())
     assert model.voltage_margin(shape, 0.0, level) == pytest.approx(expected, abs=1e-12)
 
 
 def test_time_margin_outside_the_eye_is_negative():
     time = np.arange(-200.0, 200.0, 0.25)
-    shape = model.contour(time, trapezoid(time, -50, 50, 0.1, 0.002), np.zeros_like(time),
-                          model.Budget(0, 0, 0, 0, 0, 0, 0, 0))
+    shape = model.contour(time, trapezoid(time, -50, 50, 0.1, 0.002), np.zeros_like(time), budget())
     assert model.time_margin(shape, 100.0, 0.05) == pytest.approx(-(100 - 75), abs=0.3)
     assert model.time_margin(shape, 0.0, 0.2) == -UI / 2
 
@@ -220,14 +268,42 @@ def test_instants(tt):
 
 
 def test_budget_terms(tt):
-    budget = tt.budget([64] * 8, 100)
-    assert budget.delay_step_ps == pytest.approx(298.0 / 255)
-    assert budget.vref_step_mv == pytest.approx(0.5 * 0.3 / 127 * 1e3)
-    assert budget.time_bounded_ps == pytest.approx(2.5 + 0.3 + 2.0 + 298.0 / 255 / 2)
-    offset = tt.offset_diff_3sigma_mv
-    assert budget.voltage_bounded_mv == pytest.approx(offset / 2 + 0.5 * 0.3 / 127 * 1e3 / 2)
-    assert budget.duty_ps == pytest.approx(0.6) and budget.drift_ps == 2.0
-    assert budget.rj_ps_rms == 1.5 and budget.dj_ps == 5.0 and budget.noise_mv_rms == 1.0
+    terms = tt.budget()
+    assert (terms.early_ps, terms.late_ps) == pytest.approx((2.5, 2.5 + 2.0))
+    assert terms.voltage_bounded_mv == pytest.approx(tt.offset_diff_3sigma_mv / 2)
+    assert terms.drift_ps == 2.0
+    assert terms.rj_ps_rms == 1.5 and terms.dj_ps == 5.0 and terms.noise_mv_rms == 1.0
+
+
+def square_eye_model(base, drift_ps, odd_ps=0.0):
+    """The synthetic tables around a 200 mV pulse one UI long, so the eye is a square."""
+    strobe = synthetic_strobe(base, odd_ps=[odd_ps] * model.DELAY_CODES, drift_ps=drift_ps)
+    square = pulses(staircase([0.2], dt=0.25, tail_ui=30), dt=0.25)
+    return model.LinkModel(square, model.synthetic_zq(0.5, 57, 48), strobe, synthetic_sampler(base),
+                           {"corner": "test"})
+
+
+@pytest.mark.parametrize("drift_ps, odd_ps", [(2.0, 0.0), (-3.0, 0.0), (2.0, 9.0), (2.0, -9.0)])
+def test_margins_of_a_square_eye_count_each_term_once(tt, monkeypatch, drift_ps, odd_ps):
+    # without random jitter the eye's vertical edges stay within a grid step
+    monkeypatch.setattr(model, "RJ_PS_RMS", 0.0)
+    link = square_eye_model(tt, drift_ps, odd_ps)
+    window = link.window_ps
+    vref, delay = [64] * 8, 150
+    margin_mv, margin_ui, detail = link.margins(vref, delay)
+
+    # by hand: the eye is open from window to window + UI at every level from 0 to 200 mV
+    levels = link.thresholds(vref)
+    floor = link.offset_diff_3sigma_mv / 2e3 + model.Q_1E12 * 1e-3
+    expected_mv = 1e3 * min(min(0.2 - floor - level, level - floor) for level in levels)
+    early, late = 2.5 + max(-drift_ps, 0), 2.5 + max(drift_ps, 0)
+    instants = link.instants(delay)
+    expected_ps = min(min(instant - window - early, window + UI - instant - late) for instant in instants)
+    print(f"drift {drift_ps:+} ps, odd {odd_ps:+} ps: {margin_mv:.3f} mV against {expected_mv:.3f} mV, "
+          f"{margin_ui * UI:.2f} ps against {expected_ps:.2f} ps")
+    assert instants[1] - instants[0] == pytest.approx(odd_ps, abs=1e-9)
+    assert margin_mv == pytest.approx(expected_mv, abs=1e-6)
+    assert margin_ui * UI == pytest.approx(expected_ps, abs=0.26)
 
 
 def test_margins_worst_bit_both_orders(tt):
@@ -360,7 +436,13 @@ def test_training_read_moves_with_the_eye(tt):
 
 def test_training_read_is_seeded(tt):
     vref, delay, _ = tt.best_point()
-    reads = lambda seed, codes: [tt.answers(seed).training_read(codes, delay) for _ in range(2)]
+    slip = slip_at(tt, delay)
+
+    def reads(seed, codes):
+        answers = tt.answers(seed)
+        answers.read_slip = slip
+        return [answers.training_read(codes, delay) for _ in range(2)]
+
     noisy = 0
     for step in range(0, 60, 2):
         codes = [code + step for code in vref]
@@ -475,9 +557,10 @@ def test_json_round_trip(tt, tmp_path):
     again = model.LinkModel.from_json(path)
     vref, delay, trim = tt.best_point()
     assert again.best_point() == (vref, delay, trim)
-    for name in ("duty_code", "duty_dev_ps"):
-        assert getattr(again, name) == getattr(tt, name)
-    assert np.array_equal(again.dcc_shift_ps, tt.dcc_shift_ps)
+    assert again.duty_code == tt.duty_code
+    for name in ("dcc_even_ps", "dcc_odd_ps", "part_codes", "part_odd_ps"):
+        assert np.array_equal(getattr(again, name), getattr(tt, name))
+    assert again.best_point(-3.0) == tt.best_point(-3.0)
     assert again.margins(vref, delay)[:2] == pytest.approx(tt.margins(vref, delay)[:2], abs=1e-9)
     assert again.answers(4).training_read(vref, delay) == tt.answers(4).training_read(vref, delay)
     zq_calls = lambda link: [link.answers(4).zq_decide("pu", code, 57) for code in range(40, 60)]
@@ -643,51 +726,132 @@ def test_receiver_bound_drops_only_the_receiver_terms(tt):
 
 # Duty-cycle trim
 
-def test_instants_follow_the_trim_and_the_part(tt):
+def test_instants_follow_the_trim_on_each_clock(tt):
     code = 100
     even, odd = tt.instants(code)
-    for trim, part in ((10, 0.0), (-10, 0.0), (0, 4.0), (7, -12.0)):
-        moved_even, moved_odd = tt.instants(code, trim, part)
-        assert moved_even == even
-        assert moved_odd - odd == pytest.approx(0.55 * trim + part, abs=1e-9)
-    assert tt.duty_ps(code, 10, 2.0) == pytest.approx(0.6 + 2.0 + 5.5)
+    for trim, even_shift, odd_shift in ((10, 0.0, 5.5), (-10, 5.5, 0.0), (31, 0.0, 17.05), (-31, 17.05, 0.0)):
+        moved_even, moved_odd = tt.instants(code, trim)
+        assert moved_even - even == pytest.approx(even_shift, abs=1e-9)
+        assert moved_odd - odd == pytest.approx(odd_shift, abs=1e-9)
+        assert tt.duty_ps(code, trim) == pytest.approx(0.6 + 0.55 * trim)
 
 
-def test_budget_takes_the_residual_after_the_trim(tt):
-    assert tt.budget([64] * 8, 100, 0, 7.9).duty_ps == pytest.approx(0.6 + 7.9)
-    assert tt.budget([64] * 8, 100, -15, 7.9).duty_ps == pytest.approx(0.6 + 7.9 - 8.25)
-    assert tt.budget([64] * 8, 100, 15, 7.9).duty_ps == pytest.approx(0.6 + 7.9 + 8.25)
+def flat_parts(base, deviations, code=128):
+    """Strobe draws at one delay code, so that a part's deviation is the same at every code."""
+    return with_strobe(base, part_codes=[code], part_odd_ps=[[value] for value in deviations])
+
+
+def test_part_moves_the_clk_o_instant_alone(tt):
+    link = flat_parts(tt, [-4.0, 0.0, 4.0])        # mean 0, sample sigma 4 ps
+    code = 100
+    even, odd = link.instants(code)
+    for sigma, trim in ((3.0, 0), (-3.0, 0), (1.5, -10), (-3.0, 7)):
+        moved_even, moved_odd = link.instants(code, trim, sigma)
+        assert moved_even == link.instants(code, trim)[0]
+        assert moved_odd - moved_even - (odd - even) == pytest.approx(4.0 * sigma + 0.55 * trim, abs=1e-9)
+    assert link.duty_ps(code, 10, 3.0) == pytest.approx(0.6 + 12.0 + 5.5)
+
+
+def test_part_deviation_known_answers(tt):
+    # mean 1 and 3 ps, sample sigma 2 and 4 ps at codes 64 and 192
+    link = with_strobe(tt, part_codes=[64, 192], part_odd_ps=[[-1.0, -1.0], [1.0, 3.0], [3.0, 7.0]])
+    assert link.part_mean_ps == pytest.approx([1.0, 3.0])
+    assert link.part_sigma_ps == pytest.approx([2.0, 4.0])
+    cases = [(128, 3.0, 11.0), (128, -3.0, -7.0), (64, 3.0, 7.0), (192, -3.0, -9.0),
+             (0, 3.0, 7.0), (255, 3.0, 15.0), (96, 1.0, 4.0), (100, 0.0, 0.0)]
+    for code, sigma, expected in cases:
+        assert link.part_dev_ps(code, sigma) == pytest.approx(expected, abs=1e-9), (code, sigma)
+    assert link.judged_parts() == (3.0, -3.0)
+
+
+def test_synthetic_parts_hold_their_spread():
+    ss = model.synthetic("ss")
+    assert list(ss.part_codes) == [0, 64, 128, 192, 255] and ss.part_odd_ps.shape == (16, 5)
+    assert ss.part_mean_ps == pytest.approx([-2.6] * 5)
+    assert ss.part_sigma_ps == pytest.approx(5.0 + 1.2 * ss.part_codes / 255)
+    assert ss.part_dev_ps(255, -3.0) == pytest.approx(-2.6 - 18.6)
+
+
+def test_budget_holds_no_duty_or_code_step_term(tt):
+    terms = tt.budget()
+    for name in ("duty_ps", "delay_step_ps", "vref_step_mv"):
+        assert not hasattr(terms, name)
+
+    # the part's duty error costs only through its clk_o instant
+    link = flat_parts(tt, [-4.0, 0.0, 4.0])
+    vref, delay, trim = link.best_point(3.0)
+    detail = link.margins(vref, delay, trim, 3.0)[2]
+    nominal = link.margins(vref, delay, trim)[2]
+    for item, other in zip(detail, nominal):
+        if item["edge"] == "e":
+            assert item == other
+        else:
+            assert item["instant_ps"] - other["instant_ps"] == pytest.approx(12.0, abs=1e-9)
     with pytest.raises(model.ModelError, match="trim code"):
-        tt.budget([64] * 8, 100, 32)
+        tt.margins(vref, 100, 32)
     with pytest.raises(model.ModelError, match="trim code"):
         tt.instants(100, -32)
 
 
 def test_ideal_trim_cancels_the_part_in_both_directions():
-    ss = model.synthetic("ss")
+    ss = flat_parts(model.synthetic("ss"), [-12.5, -2.5, 7.5])       # mean -2.5, sigma 10
     assert ss.trim_step_ps == pytest.approx(0.75)
-    assert ss.ideal_trim(60, 12.5) == -18             # (1.0 + 12.5) / 0.75 = 18.0
-    assert ss.ideal_trim(60, -12.5) == 15             # (1.0 - 12.5) / 0.75 = -15.3
-    assert ss.ideal_trim(60, 40.0) == -31             # past the end of the range
+    assert ss.ideal_trim(60, 1.5) == -18              # (1.0 + 12.5) / 0.75 = 18.0
+    assert ss.ideal_trim(60, -1.0) == 15              # (1.0 - 12.5) / 0.75 = -15.3
+    assert ss.ideal_trim(60, 4.0) == -31              # past the end of the range
+    assert ss.ideal_trim(60) == -1
 
 
-def test_best_point_trims_the_worst_part():
+def test_ideal_trim_ties_go_to_code_zero(tt):
+    link = with_strobe(tt, odd_ps=[0.0] * model.DELAY_CODES)
+    link.dcc_even_ps = np.zeros(model.DCC_CODES)
+    link.dcc_odd_ps = np.zeros(model.DCC_CODES)
+    assert link.ideal_trim(100) == 0
+    assert link.best_point()[2] == 0
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_best_point_trims_each_judged_part(sign):
     ss = model.synthetic("ss")
-    part = ss.duty_dev_ps
+    part = sign * model.PART_SIGMA
     vref, delay, trim = ss.best_point(part)
     assert trim == ss.ideal_trim(delay, part)
+    assert -sign * trim > 10
     trimmed = ss.margins(vref, delay, trim, part)[:2]
     untrimmed = ss.margins(vref, delay, 0, part)[:2]
     wrong_way = ss.margins(vref, delay, -trim, part)[:2]
-    print(f"worst part at ss: trim {trim} {trimmed}, trim 0 {untrimmed}, trim {-trim} {wrong_way}")
-    assert trimmed[1] > untrimmed[1] + 0.1 > wrong_way[1] + 0.1
+    print(f"part {part:+} sigma at ss: trim {trim} {trimmed}, trim 0 {untrimmed}, trim {-trim} {wrong_way}")
+    assert abs(ss.duty_ps(delay, trim, part)) < ss.trim_step_ps
+    assert abs(ss.duty_ps(delay, -trim, part)) > abs(ss.duty_ps(delay, 0, part)) + 10
+    assert trimmed[1] > untrimmed[1] + 0.1 and untrimmed[1] >= wrong_way[1]
+
+
+def test_judged_margins_take_the_worst_part_in_either_order():
+    ss = model.synthetic("ss")
+    points = {part: ss.best_point(part) for part in ss.judged_parts()}
+    worst_mv, worst_ui, parts = ss.judged_margins(points)
+    assert set(parts) == {3.0, -3.0}
+    assert worst_mv == min(value[0] for value in parts.values())
+    assert worst_ui == min(value[1] for value in parts.values())
+
+    # an untrimmed part is the worst whichever sign it has
+    for bad in (3.0, -3.0):
+        moved = dict(points)
+        vref, delay, _ = points[bad]
+        moved[bad] = (vref, delay, 0)
+        low_mv, low_ui, moved_parts = ss.judged_margins(moved)
+        assert low_ui == moved_parts[bad][1] < worst_ui - 0.05
+        assert low_mv == min(value[0] for value in moved_parts.values())
+    with pytest.raises(model.ModelError, match="no trained point"):
+        ss.judged_margins({3.0: points[3.0]})
+    assert ss.best_margins() == pytest.approx((worst_mv, worst_ui))
 
 
 def lone_zero_differences(link, part, trim, slip=0):
     """Each bit's middle of its clk_e lone zero's passing run over delay less that of its clk_o
     lone zero, one from the training burst and one from the trim burst."""
     answers = link.answers(1)
-    answers.part_duty_ps = part
+    answers.part_sigma = part
     answers.read_slip = slip
     vref, _, _ = link.best_point()
     use_even = answers.on_even_sampler()
@@ -725,9 +889,10 @@ def test_trim_burst_moves_each_lone_zero_to_the_other_sampler():
 @pytest.mark.parametrize("slip", [0, 3])
 def test_each_bit_centres_its_clk_o_lone_zero_below_its_clk_e_one_by_the_odd_timing(tt, slip):
     step = 298.0 / 255
-    for part, trim in ((0.0, 0), (15.0, 0), (15.0, 20), (-10.0, -8)):
-        differences = lone_zero_differences(tt, part, trim, slip)
-        expected = (0.6 + part + 0.55 * trim) / step
+    link = flat_parts(tt, [-5.0, 0.0, 5.0])        # sigma 5 ps at every code
+    for part, trim in ((0.0, 0), (3.0, 0), (3.0, 20), (-2.0, -8)):
+        differences = lone_zero_differences(link, part, trim, slip)
+        expected = (0.6 + 5.0 * part + 0.55 * trim) / step
         print(slip, part, trim, np.round(differences, 2), round(expected, 2))
         assert np.mean(differences) == pytest.approx(expected, abs=0.5)
         assert max(differences) - min(differences) <= 3.0
@@ -743,15 +908,28 @@ def test_even_sampler_positions_follow_the_slip(tt):
         answers.on_even_sampler()
 
 
+TRIMS = range(-31, 32)
+
+
 @pytest.mark.parametrize("change, message", [
-    ({"dcc_shift_ps": None}, "dcc_shift_ps needs"),
-    ({"dcc_shift_ps": [0.5 * k for k in range(-31, 31)]}, "dcc_shift_ps has 62"),
-    ({"dcc_shift_ps": [0.5 * k + 0.1 for k in range(-31, 32)]}, "trim code 0"),
-    ({"dcc_shift_ps": [-0.5 * k for k in range(-31, 32)]}, "does not rise"),
-    ({"dcc_shift_ps": [0.5 * k for k in range(-31, 31)] + [float("nan")]}, "not finite"),
+    ({"dcc_odd_ps": None}, "dcc_odd_ps needs"),
+    ({"dcc_even_ps": [0.0] * 62}, "dcc_even_ps has 62"),
+    ({"dcc_odd_ps": [0.5 * k + 0.1 for k in TRIMS]}, "dcc_odd_ps at trim code 0"),
+    ({"dcc_even_ps": [0.1] * 63}, "dcc_even_ps at trim code 0"),
+    ({"dcc_odd_ps": [-0.5 * k for k in TRIMS], "dcc_even_ps": [0.0] * 63}, "does not rise"),
+    ({"dcc_even_ps": [0.6 * max(k, 0) for k in TRIMS]}, "does not rise"),
+    ({"dcc_odd_ps": [0.5 * k for k in range(-31, 31)] + [float("nan")]}, "not finite"),
     ({"duty_code": 256}, "duty_code"),
     ({"duty_code": 12.0}, "duty_code"),
-    ({"duty_dev_ps": "large"}, "duty_dev_ps"),
+    ({"part_codes": [0, 128], "part_odd_ps": [[1.0, 2.0], [3.0]]}, "part_odd_ps\\[1\\] has 1"),
+    ({"part_codes": [128, 64], "part_odd_ps": [[1.0, 2.0], [3.0, 4.0]]}, "do not rise"),
+    ({"part_codes": [64, 64], "part_odd_ps": [[1.0, 2.0], [3.0, 4.0]]}, "do not rise"),
+    ({"part_codes": [300], "part_odd_ps": [[1.0], [2.0]]}, "part code 300"),
+    ({"part_codes": [64], "part_odd_ps": [[1.0]]}, "at least 2"),
+    ({"part_codes": [], "part_odd_ps": [[1.0], [2.0]]}, "part_codes is empty"),
+    ({"part_codes": [64], "part_odd_ps": []}, "at least 2"),
+    ({"part_codes": [64], "part_odd_ps": [[1.0], ["x"]]}, "list of numbers"),
+    ({"part_codes": "garbled"}, "must be lists"),
 ])
 def test_bad_trim_tables_raise(tt, change, message):
     with pytest.raises(model.ModelError, match=message):
@@ -759,10 +937,64 @@ def test_bad_trim_tables_raise(tt, change, message):
                         synthetic_sampler(tt), {"corner": "test"})
 
 
-@pytest.mark.parametrize("name", ["dcc_shift_ps", "duty_code", "duty_dev_ps"])
+@pytest.mark.parametrize("name", ["dcc_even_ps", "dcc_odd_ps", "part_codes", "part_odd_ps", "duty_code"])
 def test_model_file_without_a_trim_field_raises(tt, tmp_path, name):
     data = json.loads(tt.to_json(tmp_path / "model.json").read_text())
     del data["strobe"][name]
     (tmp_path / "old.json").write_text(json.dumps(data))
     with pytest.raises(model.ModelError, match=f"missing {name}"):
         model.LinkModel.from_json(tmp_path / "old.json")
+
+
+def test_model_file_in_the_old_format_fails_plainly(tt, tmp_path):
+    data = json.loads(tt.to_json(tmp_path / "model.json").read_text())
+    strobe = data["strobe"]
+    for name in ("dcc_even_ps", "part_codes", "part_odd_ps"):
+        del strobe[name]
+    strobe["dcc_shift_ps"] = strobe.pop("dcc_odd_ps")
+    strobe["duty_dev_ps"] = -13.3
+    (tmp_path / "old.json").write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="old.json: strobe tables in the old format .duty_dev_ps, "
+                                               "dcc_shift_ps.*make model-data"):
+        model.LinkModel.from_json(tmp_path / "old.json")
+
+
+# Nominal-only model, as the lane bench builds it
+
+def nominal_only(base, tmp_path=None):
+    strobe = synthetic_strobe(base, part_codes=[], part_odd_ps=[])
+    sampler = synthetic_sampler(base, offset_e_mv=[], offset_o_mv=[], offset_diff_3sigma_mv=0.0)
+    zq = replace(model.synthetic_zq(0.5, 57, 48), cmp_offset_mv_3sigma=0.0)
+    return model.LinkModel(base.pulses, zq, strobe, sampler, {"corner": "nominal"})
+
+
+def test_nominal_only_model_loads_and_trains(tt, tmp_path):
+    link = nominal_only(tt)
+    assert link.judged_parts() == (0.0,) and not link.has_parts
+    vref, delay, trim = link.best_point()
+    margin_mv, margin_ui, _ = link.margins(vref, delay, trim)
+    assert link.best_margins() == pytest.approx((margin_mv, margin_ui))
+    assert link.judged_margins({0.0: (vref, delay, trim)})[:2] == pytest.approx((margin_mv, margin_ui))
+    print(f"nominal-only synthetic tt: {margin_mv:.2f} mV, {margin_ui:.3f} UI")
+    assert np.array_equal(link.thresholds(vref), link.vref_v[vref])
+
+    answers = link.answers(3)
+    assert answers.cmp_offset_v == 0.0
+    answers.read_slip = slip_at(link, delay)
+    assert answers.training_read(vref, delay, trim) == model.TRAINING_PATTERN
+    with pytest.raises(model.ModelError, match="only the nominal part"):
+        link.margins(vref, delay, trim, 3.0)
+    with pytest.raises(model.ModelError, match="only the nominal part"):
+        link.best_point(-3.0)
+
+    again = model.LinkModel.from_json(link.to_json(tmp_path / "nominal.json"))
+    assert again.best_point() == (vref, delay, trim) and again.offset_e_mv.size == 0
+    assert 0 < again.reach_db(low_db=5.0, high_db=13.0, steps=4) < 13.0
+
+
+@pytest.mark.parametrize("even, odd", [([1.0] * 8, [1.0] * 8), ([], [1.0] * 16), ([1.0] * 16, [])])
+def test_sampler_draws_are_all_or_none(tt, even, odd):
+    sampler = synthetic_sampler(tt, offset_e_mv=even, offset_o_mv=odd)
+    with pytest.raises(model.ModelError, match="not 16 each or none"):
+        model.LinkModel(tt.pulses, model.synthetic_zq(0.5, 57, 48), synthetic_strobe(tt), sampler,
+                        {"corner": "test"})

@@ -219,7 +219,7 @@ def check_training(model, answers, result, seed):
     probe.eye_offset_ps = answers.eye_offset_ps
     probe.vref_offset_mv = answers.vref_offset_mv
     probe.read_slip = answers.read_slip
-    probe.part_duty_ps = answers.part_duty_ps
+    probe.part_sigma = answers.part_sigma
     pattern = link.TRAINING_PATTERN
     vref, delay, trim = result["vref_codes"], result["delay_code"], result["trim_code"]
     byte = []
@@ -253,18 +253,19 @@ def trim_tolerance_ps(model, result):
     return model.trim_step_ps + link.step_beside(model.delay_ps, result["delay_code"]) / ratio
 
 
-def trim_text(model, result, part_duty_ps):
-    residual = model.duty_ps(result["delay_code"], result["trim_code"], part_duty_ps)
-    ideal = model.ideal_trim(result["delay_code"], part_duty_ps)
-    return (f"part {part_duty_ps:+.1f} ps: trim {result['trim_code']} (ideal {ideal}), residual "
-            f"{residual:+.2f} ps")
+def trim_text(model, result, part_sigma):
+    delay = result["delay_code"]
+    residual = model.duty_ps(delay, result["trim_code"], part_sigma)
+    ideal = model.ideal_trim(delay, part_sigma)
+    return (f"part {part_sigma:+g} sigma ({model.part_dev_ps(delay, part_sigma):+.1f} ps): trim "
+            f"{result['trim_code']} (ideal {ideal}), residual {residual:+.2f} ps")
 
 
-def check_trim(model, result, part_duty_ps):
+def check_trim(model, result, part_sigma):
     """The part's odd timing error left at the trained delay and trim."""
-    residual = model.duty_ps(result["delay_code"], result["trim_code"], part_duty_ps)
+    residual = model.duty_ps(result["delay_code"], result["trim_code"], part_sigma)
     tolerance = trim_tolerance_ps(model, result)
-    text = f"{trim_text(model, result, part_duty_ps)}, limit {tolerance:.2f} ps"
+    text = f"{trim_text(model, result, part_sigma)}, limit {tolerance:.2f} ps"
     if abs(residual) > tolerance:
         raise AssertionError(text)
     return text
@@ -274,10 +275,10 @@ def raised(result, allowed=()):
     return [name for name, value in result["flags"].items() if value and name not in allowed]
 
 
-def margins_text(model, result, part_duty_ps=0.0):
+def margins_text(model, result, part_sigma=0.0):
     try:
         margin_mv, margin_ui, _ = model.margins(result["vref_codes"], result["delay_code"],
-                                                result["trim_code"], part_duty_ps)
+                                                result["trim_code"], part_sigma)
         return f"model margin {margin_mv:.1f} mV, {margin_ui:.3f} UI"
     except Exception as error:      # the margin is printed for information only
         return f"model margin not available ({error})"
@@ -294,8 +295,9 @@ async def checked_bringup(dut, case, model, answers, side):
     await wait_state(dut, (MISSION, HALT))
     result = await read_result(dut)
     dut._log.info("result %s", result)
-    if result["state"] != "mission" or raised(result):
-        raise AssertionError(f"bring-up ended in {result['state']} with flags {raised(result)}")
+    allowed = case.get("allowed_flags", ())
+    if result["state"] != "mission" or raised(result, allowed):
+        raise AssertionError(f"bring-up ended in {result['state']} with flags {raised(result, allowed)}")
     if not result["slip_found"] or result["slip"] != answers.read_slip:
         raise AssertionError(f"slip {result['slip']} (found {result['slip_found']}) against the read "
                              f"path's {answers.read_slip}")
@@ -307,8 +309,8 @@ async def checked_bringup(dut, case, model, answers, side):
     if side.bursts[1] == 0:
         raise AssertionError(f"training made {side.reads} reads and none of the trim burst")
     if not (answers.eye_offset_ps or answers.vref_offset_mv):
-        result["note"] = (f"{margins_text(model, result, answers.part_duty_ps)}, "
-                          f"{trim_text(model, result, answers.part_duty_ps)}")
+        result["note"] = (f"{margins_text(model, result, answers.part_sigma)}, "
+                          f"{trim_text(model, result, answers.part_sigma)}")
     return result
 
 
@@ -578,15 +580,15 @@ async def case_slip(dut, case, model, answers):
 
 
 async def case_duty(dut, case, model, answers):
-    """Parts whose odd timing lies off the nominal, each trained from a trim of 0.
+    """Strobe parts given in sigmas of the model's mismatch draws, each trained from a trim of 0.
 
     The first part comes up with the bring-up, and each further one is trained again after
     the trim is written back to 0, as a new part would start. Each must end within one trim
-    step and a delay step over the ratio of the odd timing error that cancels.
+    step and a delay step over the ratio of the odd timing error that cancels, and with the
+    trim short of the end of its range.
     """
-    parts = [model.duty_dev_ps if part == "dev" else -model.duty_dev_ps if part == "-dev" else float(part)
-             for part in case["parts"]]
-    answers.part_duty_ps = parts[0]
+    parts = [float(part) for part in case["parts"]]
+    answers.part_sigma = parts[0]
     side = await start(dut, answers)
     first = await checked_bringup(dut, case, model, answers, side)
     found_parts = [(parts[0], first)]
@@ -599,21 +601,25 @@ async def case_duty(dut, case, model, answers):
     for number, part in enumerate(parts[1:], 1):
         await apb_write(dut, TRIM, first["trim_ratio"] << 8)
         again = model.answers(case["seed"] + 100 * number)
-        again.part_duty_ps = part
+        again.part_sigma = part
         found = await retrain(dut, side, again)
-        if found["state"] != "mission" or raised(found):
-            raise AssertionError(f"part {part:+.1f} ps: training ended in {found['state']} with flags "
+        if found["state"] != "mission" or raised(found, ("trim_limit",)):
+            raise AssertionError(f"part {part:+g} sigma: training ended in {found['state']} with flags "
                                  f"{raised(found)}")
         check_training(model, again, found, case["seed"] + 100 * number)
         found_parts.append((part, found))
 
-    # every part is judged before the case fails, so that all residuals are printed
+    # judge every part before the case fails, so that all residuals are printed
     notes, missed = [], False
     for part, found in found_parts:
+        limit = " with trim_limit raised" if found["flags"]["trim_limit"] else ""
         try:
-            notes.append(f"{check_trim(model, found, part)}, {margins_text(model, found, part)}")
+            text = check_trim(model, found, part)
+            if limit:
+                raise AssertionError(text)
+            notes.append(f"{text}, {margins_text(model, found, part)}")
         except AssertionError as error:
-            notes.append(f"{error} MISSED, {margins_text(model, found, part)}")
+            notes.append(f"{error}{limit} MISSED, {margins_text(model, found, part)}")
             missed = True
     first["note"] = "; ".join(notes)
     dut._log.info("trims: %s", first["note"])
@@ -633,6 +639,6 @@ async def run_case(dut):
     case = json.loads(os.environ["DQ_CASE"])
     model = load_model(case)
     answers = model.answers(case["seed"])
-    answers.part_duty_ps = float(case.get("part_duty_ps", 0.0))
+    answers.part_sigma = float(case.get("part_sigma", 0.0))
     result = await CASES[case["kind"]](dut, case, model, answers)
     Path(case["result"]).write_text(json.dumps(result) + "\n")
