@@ -94,9 +94,12 @@ CASES = [
 EXPECTED_MISSES = {
     "duty_tt": "at slip 0 the tt eye begins below delay code 0 (the byte passes from code 0 to 66), "
                "so every lone zero's passing run is cut by code 0 and the trim compares their later "
-               "edges alone: the nominal part ends at +2.08 ps and the part at +8.1 ps at +3.80 ps, "
-               "against limits of 1.10 and 1.07 ps (see \"Duty-cycle trim left off by the burst and "
+               "edges alone: the nominal part ends at +2.08 ps against a limit of 1.10 ps, and the "
+               "3-sigma parts are left further off (see \"Duty-cycle trim left off by the burst and "
                "the samplers\")",
+    "duty_ss": "the -3 sigma strobe part lies about 21 ps below the nominal odd timing at ss, beyond "
+               "the trim's 20.8 ps, so training ends at trim 31 with trim_limit raised and about 2 ps "
+               "of duty error left (see \"Duty trim short of the 3-sigma strobe part\")",
 }
 
 

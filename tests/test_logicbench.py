@@ -337,23 +337,59 @@ def test_bringup_on_a_model_file(tmp_path):
     assert abs(result.dcc_code) <= 3
 
 
-def test_bringup_of_the_worst_part_trims_against_its_error(tmp_path):
+@pytest.mark.parametrize("part", [3.0, -3.0])
+def test_bringup_of_a_judged_part_trims_against_its_error(tmp_path, part):
     link_model = link.synthetic("ss")
     path = link_model.to_json(tmp_path / "model_ss.json")
-    result = logicbench.bringup(path, tmp_path / "run", seed=1, part_duty_ps=link_model.duty_dev_ps)
-    print(result, "ideal", link_model.ideal_trim(result.delay_code, link_model.duty_dev_ps))
+    result = logicbench.bringup(path, tmp_path / "run", seed=1, part_sigma=part)
+    ideal = link_model.ideal_trim(result.delay_code, part)
+    print(result, "ideal", ideal)
     assert not any(result.flags.values())
-    assert result.dcc_code == pytest.approx(link_model.ideal_trim(result.delay_code, link_model.duty_dev_ps), abs=3)
+    assert -part * result.dcc_code > 10
+    assert result.dcc_code == pytest.approx(ideal, abs=3)
 
 
-def test_model_file_without_trim_tables_fails(tmp_path):
+def test_bringup_of_a_part_reports_the_trim_limit(tmp_path):
+    """A part beyond the trim's range comes up with trim_limit raised and the trim at its end."""
+    link_model = link.synthetic("ss")
+    data = json.loads(link_model.to_json(tmp_path / "model_ss.json").read_text())
+    data["strobe"]["part_odd_ps"] = [[value - 30.0 for value in draw] for draw in data["strobe"]["part_odd_ps"]]
+    (tmp_path / "model_ss.json").write_text(json.dumps(data))
+    result = logicbench.bringup(tmp_path / "model_ss.json", tmp_path / "run", seed=1, part_sigma=-3.0)
+    print(result)
+    assert result.flags["trim_limit"] and result.dcc_code == 31
+    assert [name for name, value in result.flags.items() if value] == ["trim_limit"]
+
+
+def test_bringup_of_a_part_needs_strobe_draws(tmp_path):
     data = json.loads(link.synthetic("tt").to_json(tmp_path / "model_tt.json").read_text())
-    del data["strobe"]["dcc_shift_ps"]
+    data["strobe"].update(part_codes=[], part_odd_ps=[])
     (tmp_path / "model_tt.json").write_text(json.dumps(data))
-    with pytest.raises(logicbench.LogicBenchError, match="dcc_shift_ps"):
+    with pytest.raises(logicbench.LogicBenchError, match="no strobe draws"):
+        logicbench.bringup(tmp_path / "model_tt.json", tmp_path / "run", seed=1, part_sigma=3.0)
+
+
+@pytest.mark.parametrize("name", logicbench.TRIM_FIELDS)
+def test_model_file_without_trim_tables_fails(tmp_path, name):
+    data = json.loads(link.synthetic("tt").to_json(tmp_path / "model_tt.json").read_text())
+    del data["strobe"][name]
+    (tmp_path / "model_tt.json").write_text(json.dumps(data))
+    with pytest.raises(logicbench.LogicBenchError, match=name):
         logicbench.model_file("tt", tmp_path)
-    with pytest.raises(logicbench.LogicBenchError, match="dcc_shift_ps"):
+    with pytest.raises(logicbench.LogicBenchError, match=name):
         logicbench.bringup(tmp_path / "model_tt.json", tmp_path / "run", seed=1)
+
+
+def test_model_file_in_the_old_format_fails_plainly(tmp_path):
+    data = json.loads(link.synthetic("tt").to_json(tmp_path / "model_tt.json").read_text())
+    strobe = data["strobe"]
+    strobe["dcc_shift_ps"] = strobe.pop("dcc_odd_ps")
+    strobe["duty_dev_ps"] = -8.1
+    for name in ("dcc_even_ps", "part_codes", "part_odd_ps"):
+        del strobe[name]
+    (tmp_path / "model_tt.json").write_text(json.dumps(data))
+    with pytest.raises(logicbench.LogicBenchError, match="old format .duty_dev_ps, dcc_shift_ps.; make model-data"):
+        logicbench.model_file("tt", tmp_path)
 
 
 def test_bringup_without_a_model_file_raises(tmp_path):
