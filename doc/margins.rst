@@ -1,48 +1,140 @@
 Read margin, reach and the eye at the slow corner
 ================================================
 
-The read margin is the link model's distance from the trained point to the 1e-12 contour
-of the peak-distortion eye, at the worst of the eight bits and both edges. Four rows of
-the specification depend on the read path's eye and on the receiver's mismatch: the eye
-at the slow-corner pad (70 mV), the trained margin at ss (20 mV and 0.15 UI) and the reach
-(9 dB). None of them is met yet, and each stands in ``signoff/pending``. This page
-separates what the channel leaves from what the receiver costs, and keeps the attempts
-made on these rows with their figures.
+The read margin is the link model's distance from a trained point to the 1e-12 contour of
+the peak-distortion eye, at the worst of the eight bits and both edges. Four rows of the
+specification depend on the read path's eye and on the receiver's mismatch: the eye at the
+slow-corner pad (70 mV), the trained margin at ss (20 mV and 0.15 UI) and the reach (9 dB).
+The specification's margin is the peak-distortion eye with the budget at 1e-12, and under
+that convention none of these rows is met. Each stands in ``signoff/pending``. The
+peak-distortion eye sums every cursor of the tail with both aggressors at their worst, which
+is far rarer than 1e-12, so a statistical eye would read higher. No statistical eye is
+printed here, and none is used for a row.
 
-Every figure below is a model figure unless it is marked as the lane's. The analysis was
-run on the models that the blocks bench built from the transistor runs of the CI
-rehearsal at commit 04e80bf (pulses, strobe, sampler and ZQ tables at tt, ss and ff), with
-the reach rescaling of ``doc/failures/model-reach-rescale.rst``.
+Every figure on this page is a model figure unless it is marked as the lane's. The model
+reads the pulses, strobe, sampler and ZQ tables that the blocks bench measured on the
+schematic at each corner.
+
+Judged strobe parts
+-------------------
+
+The strobe path's odd timing (clk_o less clk_e less one UI) differs from part to part. The
+strobe bench measures it for every mismatch draw at a few delay codes (``part_codes``), and
+the model takes the draws' mean and sample sigma at each of those codes. A part of sigma
+multiple k has an odd timing that lies mean + k sigma from the nominal, interpolated
+linearly in delay code between the part codes and held flat outside them.
+
+The margin rows judge the parts at +3 and -3 sigma, in the same way that the samplers'
+offsets are judged at 3 sigma. Each part is trained by the logic on the model from trim
+code 0 (``logicbench.bringup`` with ``part_sigma`` set, seed 1), and its margins are taken at
+its own trained VREF, delay and trim codes. The voltage and the time row each take the worse
+of the two parts. Reach takes, at each trace loss, the worse of the two parts at their own
+best points. A model without strobe draws (the lane bench's nominal-only run) has only the
+nominal part, which is then the judged one.
+
+Budget terms
+------------
+
+Each term is counted once:
+
+* Deterministic jitter erodes each side of the eye by half its 5 ps.
+* The strobe drift after the preamble erodes only the side that it moves the instant to.
+  A positive drift (a later clk_e at the first data edge) erodes the late side.
+* The odd timing error that the trim leaves a part is placed in that part's clk_o instant.
+  It is not eroded again.
+* The delay and VREF code steps are counted at the codes, because the margins are taken at
+  the trained codes. They are not added as half a step.
+* Random jitter (1.5 ps rms) and the sampler noise (1 mV rms, or the sampler's own figure
+  when larger) add in rss at Q = 7.03.
+* Half of the samplers' 3-sigma offset difference moves each boundary inward. The mean of a
+  bit's two offsets moves its decision level.
+
+.. generated table: budget
+
+===================================  ================  ================  ================
+term                                 tt                ss                ff
+===================================  ================  ================  ================
+random jitter (Gaussian)             1.5 ps rms        1.5 ps rms        1.5 ps rms
+deterministic jitter, each side      2.5 ps            2.5 ps            2.5 ps
+strobe drift after the preamble      1.64 ps late      1.97 ps late      1.66 ps late
+sampler noise (Gaussian)             1 mV rms          1 mV rms          1 mV rms
+half the 3-sigma offset difference   6.84 mV           6.44 mV           7.09 mV
+mismatch draws of the strobe         16 at code 242    16 at code 240    16 at code 242
+draws' mean odd timing less nominal  -2.6 ps           -2.6 ps           -2.6 ps
+draws' sigma of odd timing           6.2 ps            6.2 ps            6.2 ps
+duty trim, down and up               16.1 and 17.3 ps  20.8 and 21.7 ps  12.8 and 13.7 ps
+===================================  ================  ================  ================
+
+.. end of generated table
+
+Figures of the model files
+--------------------------
+
+.. generated table: sources
+
+Written by ``python3 -m dqslice.margin_tables`` from these model files:
+
+* tt: ``build/models/model_tt.json``, made by ``build/convert_models.py from dqslice/data/model_tt.json``
+* ss: ``build/models/model_ss.json``, made by ``build/convert_models.py from dqslice/data/model_ss.json``
+* ff: ``build/models/model_ff.json``, made by ``build/convert_models.py from dqslice/data/model_ff.json``
+
+.. end of generated table
+
+The tables on this page are generated, so rerun the command above after ``make model-data``.
+It runs the logic bring-up of the nominal part and of each judged part at every corner.
+
+.. generated table: parts
+
+======================================  ====================  =====================  =====================
+figure                                  tt                    ss                     ff
+======================================  ====================  =====================  =====================
+peak-distortion eye                     55.2 mV, 0.587 UI     52.3 mV, 0.587 UI      58.4 mV, 0.588 UI
+the same without crosstalk              62.6 mV               59.4 mV                66.2 mV
+nominal part: delay, trim               30, +8                110, +2                111, +7
+nominal part: residual duty error       +2.08 ps              +0.21 ps               -0.13 ps
+nominal part: margin                    9.2 mV, 0.082 UI      6.9 mV, 0.085 UI       10.7 mV, 0.090 UI
++3 sigma part: delay, trim              28, -17               110, -23               110, -31 (trim_limit)
++3 sigma part: odd timing less nominal  +16.0 ps              +16.0 ps               +16.0 ps
++3 sigma part: residual duty error      +5.63 ps              +0.09 ps               +0.27 ps
++3 sigma part: margin                   7.6 mV, 0.066 UI      6.6 mV, 0.085 UI       9.3 mV, 0.081 UI
+-3 sigma part: delay, trim              35, +31 (trim_limit)  111, +31 (trim_limit)  116, +31 (trim_limit)
+-3 sigma part: odd timing less nominal  -21.2 ps              -21.2 ps               -21.2 ps
+-3 sigma part: residual duty error      -6.60 ps              -0.32 ps               -10.95 ps
+-3 sigma part: margin                   7.7 mV, 0.059 UI      7.0 mV, 0.074 UI       8.0 mV, 0.074 UI
+margin rows (worst judged part)         7.6 mV, 0.059 UI      6.6 mV, 0.074 UI       8.0 mV, 0.074 UI
+======================================  ====================  =====================  =====================
+
+.. end of generated table
 
 What the channel leaves
 -----------------------
 
-The peak-distortion eye of the read pulse, with both neighbours' far-end crosstalk and
-the trace's tail to 20 ns, is 54.4 mV at tt, 51.7 mV at ss and 57.6 mV at ff, about
-0.58 UI wide. Without the crosstalk it would be 58.8 mV at ss. The plan assumed about
-75 mV.
+The bound below keeps the specification's jitter and noise, the code grids and the 1e-12
+contour. It is taken at the best point on the code grids rather than at trained codes. As
+built, it judges the +3 and -3 sigma strobe parts and takes the worse. The plan's receiver
+budget is an offset difference of 8.5 mV (3 sigma), a duty-cycle error of 1.5 ps that the
+trim does not remove, no drift and no strobe draws. With no receiver mismatch the samplers'
+offsets, the duty-cycle error and the drift are all zero (``receiver_bound``). This is what a
+receiver without mismatch could reach on these pulses.
 
-The bound below takes the samplers' offsets, the strobe duty-cycle error and the drift as
-zero, and keeps the specification's jitter and noise, the VREF and delay steps and the
-1e-12 contour. It is what a receiver without mismatch could reach on these pulses.
+.. generated table: bound
 
-=====================================================  ===============  ===============  ===============
-figure                                                 tt               ss               ff
-=====================================================  ===============  ===============  ===============
-margin at the best point, as built                     2.6 mV, 0.00 UI  -14.1 mV, closed 6.1 mV, 0.03 UI
-margin at the best point, plan's receiver budget       13.7 mV, 0.11 UI 11.9 mV, 0.09 UI
-margin at the best point, no receiver mismatch         18.7 mV, 0.14 UI 16.6 mV, 0.12 UI 20.4 mV, 0.14 UI
-reach, as built                                        7.3 dB           5.2 dB           7.7 dB
-reach, plan's receiver budget                          8.6 dB           8.5 dB
-reach, no receiver mismatch                            9.2 dB           9.1 dB           9.3 dB
-=====================================================  ===============  ===============  ===============
+================================================  =================  =================  =================
+figure                                            tt                 ss                 ff
+================================================  =================  =================  =================
+margin at the best point, as built                11.5 mV, 0.086 UI  11.7 mV, 0.105 UI  11.4 mV, 0.074 UI
+margin at the best point, plan's receiver budget  15.9 mV, 0.131 UI  14.1 mV, 0.128 UI  17.4 mV, 0.129 UI
+margin at the best point, no receiver mismatch    20.3 mV, 0.156 UI  18.5 mV, 0.154 UI  21.8 mV, 0.158 UI
+reach, as built                                   8.3 dB             8.4 dB             8.3 dB
+reach, plan's receiver budget                     8.8 dB             8.7 dB             8.9 dB
+reach, no receiver mismatch                       9.4 dB             9.3 dB             9.4 dB
+================================================  =================  =================  =================
 
-The plan's receiver budget is an offset difference of 8.5 mV (3 sigma), a duty-cycle
-error of 1.5 ps and no drift. At ss the margin row asks for 20 mV and 0.15 UI, which is
-more than the bound, so the row cannot be met by any receiver on this channel without
-equalisation. Reach needs a positive margin only, and the bound reaches 9 dB at every
-corner, but only with the offset difference, the duty-cycle error and the drift all near
-zero.
+.. end of generated table
+
+At ss the margin row asks for 20 mV and 0.15 UI. Where the bound stays below that, no
+receiver can meet the row on this channel without equalisation. Reach needs a positive
+margin only, so the offset difference and the judged parts' duty error decide it.
 
 The eye at the pad does not depend on the receiver. Its only levers in the IP are the
 termination, which must stay at 40 ohm, and the capacitance that the IP adds to the pad.
@@ -163,8 +255,7 @@ figures that it gave.
      - Model, logic bring-up (seed 1) on the committed model files (``make model-data``
        at commit d5c0c2b); the README has the figures of the CI rehearsal.
 
-The trim leaves the duty-cycle error within a fraction of its 0.77 ps step at ss. What is
-left between the trained margin and the bound is the samplers' offset difference (12.9 mV
-at 3 sigma against 8.5 mV in the plan) and the distance between the trained point and the
-contour's best point. The margin row stays out of reach of any receiver, because the bound
-itself is below it. Reach needs the offset difference near zero as well.
+The figures of attempt 3 judged the worst of sixteen draws, which is about a 1.7-sigma part,
+with the budget of that time (the duty error also eroded as half of it, the code steps also
+added as half a step, and the drift eroded on both sides). The margin rows now judge the
+3-sigma parts with each term counted once, and their figures are in the tables above.

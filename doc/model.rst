@@ -25,8 +25,9 @@ ZQ        ``vddq``, ``ref_v``, ``pd_node_v`` (128), ``pu_node_v(pd_code)`` (128 
           pd code), ``cmp_offset_mv_3sigma``, ``cmp_noise_mv_rms``,
           ``cmp_up_when_input_above_ref``
 Strobe    ``delay_ps`` (256), ``odd_ps`` (256), ``duty_error_ps_worst``, ``drift_ps``,
-          ``duty_code``, ``duty_dev_ps``, ``dcc_shift_ps`` (63)
-Sampler   ``offset_e_mv`` (16), ``offset_o_mv`` (16), ``offset_diff_3sigma_mv``,
+          ``duty_code``, ``dcc_even_ps`` (63), ``dcc_odd_ps`` (63), ``part_codes``,
+          ``part_odd_ps`` (a list for each draw)
+Sampler   ``offset_e_mv`` (16 or none), ``offset_o_mv`` (16 or none), ``offset_diff_3sigma_mv``,
           ``aperture_ps``, ``noise_mv_rms``, ``vref_v`` (128)
 ========  ======================================================================================
 
@@ -39,12 +40,18 @@ before its first sample and after its last, so a pulse must have settled to with
 its peak by its end. A missing field, a wrong length, a value that is not finite, a pulse
 shorter than 4 UI or one that has not settled raises ``ModelError``.
 
-The three strobe fields of the duty-cycle corrector are measured with the trim at 0.
-``duty_code`` is the delay code of the worst nominal duty error. ``duty_dev_ps`` is, at that
-code, the ``odd_ps`` of the mismatch seed whose ``odd_ps`` is largest in size, less the
-nominal ``odd_ps`` there, so it is the signed spread of the worst part. ``dcc_shift_ps[c +
-31]`` is the change of ``odd_ps`` at trim code c against code 0 with nominal transistors.
-Its entry 31 must be 0 and it must rise with the code, or ``ModelError`` is raised.
+``duty_code`` is the delay code of the worst nominal duty error. ``dcc_even_ps[c + 31]`` and
+``dcc_odd_ps[c + 31]`` are the shifts of the clk_e and the clk_o rise at trim code c against
+code 0 with nominal transistors. A negative code moves clk_e and a positive one clk_o. Both
+must be 0 at code 0, and ``dcc_odd_ps`` less ``dcc_even_ps`` must rise with the code.
+``part_codes`` are the delay codes, ascending, at which the strobe's mismatch draws were
+measured with the trim at 0. ``part_odd_ps[k][i]`` is draw k's ``odd_ps`` at
+``part_codes[i]`` less the nominal one there. Every draw has a value at every part code, and
+a sigma needs at least two draws. A model without mismatch draws (the lane bench's
+nominal-only run) has both lists empty, no sampler offsets, and it may have an
+``offset_diff_3sigma_mv`` and a comparator offset of 0. Anything else raises ``ModelError``.
+A model file in the old format, with ``duty_dev_ps`` or ``dcc_shift_ps`` in its strobe
+tables, raises ``ModelError`` that says so, and ``make model-data`` writes the new one.
 
 Peak-distortion eye
 -------------------
@@ -64,24 +71,28 @@ height at the best phase and the width at that phase's mid level.
 Sampling instants
 -----------------
 
-The strobe delay is common to the byte. At delay code n and trim code c, a part whose odd
-timing lies p (``part_duty_ps``) from the nominal has its clk_e sampler decide at
+The strobe delay is common to the byte. A strobe part is named by a sigma multiple s
+(``part_sigma``). At delay code n and trim code c, its clk_e sampler decides at
 
-    t_e = read_reference_ps + delay_ps[n] + aperture_ps
+    t_e = read_reference_ps + delay_ps[n] + aperture_ps + dcc_even_ps[c + 31]
 
 and its clk_o sampler at
 
-    t_o = t_e + 1 UI + odd_ps[n] + p + dcc_shift_ps[c + 31]
+    t_o = t_e + 1 UI + odd_ps[n] + (dcc_odd_ps - dcc_even_ps)[c + 31] + dev_s(n)
 
-The odd timing error of the part is d = t_o - t_e - 1 UI (``duty_ps(n, c, p)``). p is 0
-for the nominal part and ``duty_dev_ps`` for the worst part. Each instant is moved by whole
-UIs to lie within half a UI of the centre of the victim's own window, because every bit
-sees the same strobe phase one UI later. ``ideal_trim(n, p)`` is the trim code that leaves
-the smallest abs(d), and ``trim_step_ps`` the mean step of ``dcc_shift_ps``.
+The odd timing error of the part is d = t_o - t_e - 1 UI (``duty_ps(n, c, s)``). For the
+nominal part (s = 0) dev is 0. For any other s, dev_s(n) = mean(n) + s sigma(n), where mean
+and sigma are the mean and the sample sigma (ddof 1) of the draws at each part code,
+interpolated linearly in delay code between the part codes and held flat outside them
+(``part_dev_ps(n, s)``). ``judged_parts()`` returns +3 and -3, or 0 alone for a model
+without draws. Each instant is moved by whole UIs to lie within half a UI of the centre of
+the victim's own window, because every bit sees the same strobe phase one UI later.
+``ideal_trim(n, s)`` is the trim code that leaves the smallest abs(d), the one nearest 0 on
+a tie, and ``trim_step_ps`` is the mean step of ``dcc_odd_ps - dcc_even_ps``.
 
 The eight bits share the pulse and the strobe. They differ in their VREF codes and their
 sampler offsets. Bit b takes the measured offsets of mismatch seed b + 1 (seeds 1 to 8), not
-a fresh draw. An offset is input-referred: a sampler decides one when its input exceeds its
+a fresh draw, and a model without sampler draws takes them as 0. An offset is input-referred: a sampler decides one when its input exceeds its
 reference plus its offset.
 
 Budget
@@ -95,20 +106,18 @@ term                        value                                          kind 
 ==========================  =============================================  ========  ==============
 random jitter               1.5 ps rms                                     Gaussian  time
 deterministic jitter        5 ps dual Dirac, so 2.5 ps each side           bounded   time
-strobe duty-cycle error     half of abs(d) at the trained point            bounded   time
-strobe drift over a burst   abs(``drift_ps``)                              bounded   time
-delay step                  half the larger step beside the trained code   bounded   time
+strobe drift over a burst   ``drift_ps`` on the side it moves the instant  bounded   time
 sampler noise               1 mV rms, or ``noise_mv_rms`` when larger      Gaussian  voltage
 edge sampler difference     half of ``offset_diff_3sigma_mv``              bounded   voltage
-VREF step                   half the largest step beside the bits' codes   bounded   voltage
 ==========================  =============================================  ========  ==============
 
-The duty-cycle term is the odd timing error d that the trim leaves the part at its trained
-delay and trim codes. It is halved because one delay code serves both edges, so training
-splits it between them. d also places the clk_o instant, so the rule counts it twice and is
-conservative by at most half of it. ``duty_error_ps_worst`` is still read and written, but
-the budget no longer uses it. The drift is not halved because a mission burst need not
-match the training burst.
+The odd timing error d that the trim leaves a part is not a term. It is placed in the part's
+clk_o instant, so it costs margin once, at that edge. The delay and VREF code steps are not
+terms either, because the margins are taken at the trained codes. A positive drift (clk_e
+later at the first data edge than once settled) lets a sampler trained at t decide as late
+as t + drift, so it erodes the late side only, and a negative drift erodes the early side.
+The drift is not halved because a mission burst need not match the training burst.
+``duty_error_ps_worst`` is still read and written, but the budget does not use it.
 
 The decision level of bit b is vref_v[code_b] plus the mean of its two samplers' offsets.
 The half-difference between them, which no VREF code can remove, is the budget's
@@ -120,8 +129,10 @@ Contour and margins
 The 1e-12 contour is built from the worst-one boundary T(t) and the worst-zero boundary
 B(t) in three steps:
 
-1. Each boundary is eroded by the bounded time terms, T_b(t) = min of T over t ± T_bounded,
-   and B_b(t) = max of B over the same span.
+1. Each boundary is eroded by the bounded time terms, T_b(t) = min of T over t - early to
+   t + late, and B_b(t) = max of B over the same span. early is half the deterministic
+   jitter plus a negative drift's size, and late is half the deterministic jitter plus a
+   positive drift.
 2. Each is moved inward by the bounded voltage terms V_bounded.
 3. Each is moved inward by Q sqrt(sigma_v^2 + (s sigma_t)^2), where s is the boundary's
    slope (V/ps). On the flat top this is the noise alone, and on a flank random jitter
@@ -132,10 +143,14 @@ the trained instant, the worse of above and below. The time margin is the horizo
 distance from the trained instant to the contour at the decision level, the worse of early
 and late. A point outside the contour gives a negative time margin, the distance to the
 nearest open point at that level, or -0.5 UI when there is none within a UI.
-``margins(vref_codes, delay_code, dcc_code, part_duty_ps)`` returns the worst of both over
-the eight bits and both edges, in mV and UI, with a per-bit and per-edge list. The margin
-rows take the worst part (``part_duty_ps = duty_dev_ps``) at the codes that the logic
-trained for it, and the lane's codes come from the nominal part.
+``margins(vref_codes, delay_code, dcc_code, part_sigma)`` returns the worst of both over
+the eight bits and both edges, in mV and UI, with a per-bit and per-edge list.
+
+The margin rows judge the strobe parts of ``judged_parts()``, each at the codes that the
+logic trained for it. ``judged_margins(points)`` takes a dict from each judged part to its
+``(vref_codes, delay_code, dcc_code)`` and returns the worst voltage margin, the worst time
+margin, and each part's own pair. ``best_margins()`` does the same with each part at its
+``best_point``. The lane's codes come from the nominal part.
 
 Training answers
 ----------------
@@ -157,7 +172,7 @@ member                                    behaviour
 ``training_stream(vref, delay, trim,``    eight lists of 48 bits, the burst ``read_slip`` bits in, the
 ``burst)``                                idle bus around it decided against VREF
 ``read_slip``                             0 to 15, the word slip of the read path that training must find
-``part_duty_ps``                          the part's odd timing beyond the nominal, 0.0 unless set
+``part_sigma``                            the strobe part whose reads these are, 0.0 (nominal) unless set
 ``on_even_sampler()``                     for each burst bit, True when clk_e decides it
 ``eye_offset_ps``, ``vref_offset_mv``     move the eye later in time and up in voltage
 ``corner``, ``ui_ps``                     corner name and 125 ps
@@ -189,11 +204,13 @@ the training reads pass in every other UI band of delay codes.
 Reach
 -----
 
-``reach_db()`` finds the largest trace loss at 4 GHz with both margins positive. For each
+``reach_db()`` finds the largest trace loss at 4 GHz at which both margins of every judged
+part are positive. For each
 loss L the read pulses are multiplied in frequency by H_L(f) / H_7(f), the ratio of the
 bench trace's S21 at L to that at 7 dB, from ``channel.design`` and ``channel.ladder_s21``.
-The ratio is tapered to zero between 40 and 60 GHz. The delay code and each bit's VREF code
-are then re-centred on the code grids by ``best_point()``, and the margins are taken there.
+The ratio is tapered to zero between 16 and 24 GHz, below the ladder's cut-off. Each judged
+part's codes are then re-centred on the code grids by ``best_point(s)``, and the worse of the
+parts' margins is taken (``margin_at_loss``).
 The search bisects 12 times between 1 and 20 dB. It returns 20 dB when the margins hold
 there, and 0 dB when they fail at 1 dB.
 
@@ -202,12 +219,13 @@ pads, the termination and the driver interact with a longer trace, and it scales
 crosstalk pulses by the same ratio. The reach is therefore an estimate that is good near
 7 dB and grows less certain further from it.
 
-``best_point(part_duty_ps)`` returns VREF codes, a delay code and a trim code. At each delay
+``best_point(part_sigma)`` returns VREF codes, a delay code and a trim code. At each delay
 code it takes the trim from ``ideal_trim``, then the delay code in the middle of the run of
 codes with the widest vertical contour opening at both edges, and the VREF code nearest that
 opening's middle less each bit's offset. It is used for reach and the receiver bound. The
 logic's trained codes are the ones the margin rows use. ``receiver_bound()`` takes the best
-point with no sampler offsets, no odd timing error at any trim and no drift.
+point with no sampler offsets, no strobe draws, no odd timing error at any trim and no
+drift.
 
 Lane agreement
 --------------
@@ -246,9 +264,13 @@ logic bench until the per-corner files exist. Its pulse is a Gaussian edge (sigm
 0.008 UI, inverted. The delay table is linear from 0 ps to 298, 415 and 227 ps. The sampler
 offsets are drawn with sigma 2 mV from a fixed seed, and the ZQ nodes cross the comparison
 level just above the codes that the lane's plain search found (pd 57, 99 and 37, pu 48, 110
-and 27 at tt, ss and ff). The trim moves ``odd_ps`` by a straight line of 0.55, 0.75 and
-0.45 ps a code, ``duty_code`` is 128, and ``duty_dev_ps`` is -7.9, +12.5 and -5.2 ps. The figures below are from ``python3 -m pytest -q tests/test_model.py`` and the
-functions named, on these synthetic models only.
+and 27 at tt, ss and ff). The trim moves the odd timing by a straight line of 0.55, 0.75 and
+0.45 ps a code, a negative code moving clk_e and a positive one clk_o, and ``duty_code`` is
+128. Sixteen strobe draws at delay codes 0, 64, 128, 192 and 255 lie -1.0, -2.6 and -0.8 ps
+from the nominal odd timing on average, with a sample sigma that grows linearly from 2.5, 5.0
+and 1.8 ps at code 0 to 3.5, 6.2 and 2.5 ps at code 255. The figures below are from
+``python3 -m pytest -q tests/test_model.py`` and the functions named, on these synthetic
+models only.
 
 =======================================  ===========  ===========  ===========
 figure (synthetic model)                 tt           ss           ff
@@ -256,14 +278,18 @@ figure (synthetic model)                 tt           ss           ff
 peak-distortion eye                      80.7 mV      71.3 mV      90.4 mV
 eye width at mid level                   0.694 UI     0.677 UI     0.709 UI
 eye of the lane's 128-bit pattern        83.1 mV      73.7 mV      92.7 mV
-margin at ``best_point()``               26.8 mV      22.5 mV      31.5 mV
-time margin at ``best_point()``          0.198 UI     0.173 UI     0.208 UI
-worst part at its best point, trimmed    26.6 mV      22.8 mV      31.6 mV
-                                         0.196 UI     0.177 UI     0.207 UI
-worst part at the same codes, trim 0     18.7 mV      2.7 mV       27.1 mV
-                                         0.112 UI     0.015 UI     0.162 UI
-reach                                    9.98 dB      9.69 dB      10.31 dB
-reach with 60 fF at the pad              10.06 dB     9.84 dB      10.42 dB
+nominal part at ``best_point()``         28.3 mV      24.4 mV      32.8 mV
+                                         0.209 UI     0.199 UI     0.218 UI
++3 sigma part at its best point          27.9 mV      24.2 mV      32.7 mV
+                                         0.212 UI     0.201 UI     0.217 UI
++3 sigma part at the same codes, trim 0  22.2 mV      14.1 mV      29.8 mV
+                                         0.138 UI     0.088 UI     0.188 UI
+-3 sigma part at its best point          27.9 mV      24.4 mV      32.5 mV
+                                         0.212 UI     0.199 UI     0.222 UI
+-3 sigma part at the same codes, trim 0  22.5 mV      11.0 mV      28.9 mV
+                                         0.141 UI     0.066 UI     0.176 UI
+reach (worst judged part)                10.09 dB     9.85 dB      10.41 dB
+reach with 60 fF at the pad              10.19 dB     9.97 dB      10.53 dB
 =======================================  ===========  ===========  ===========
 
 Tests
@@ -273,8 +299,13 @@ Tests
 a pulse of known cursors and against every pattern of a short unipolar victim and two
 aggressors, the contour and both margins against hand-worked trapezoid eyes, the training
 pattern against ``prbs7_gen`` in Icarus, the answers, reach, the JSON round trip, and that
-garbled or missing inputs raise. The trim tests check the clk_o instant and the budget's
-duty term at trim codes of both signs, the trim that ``best_point`` picks for the worst part,
-that each bit's lone zeros of the training and trim bursts centre (odd timing)/(delay step)
-codes apart on clk_e and clk_o, the trim burst's bits, and that a missing, short, falling or
-offset ``dcc_shift_ps`` raises.
+garbled or missing inputs raise. The budget tests check the contour of a hand-made trapezoid eye for each term, that a term
+moved by a known amount moves the margin by that amount, that a drift of each sign erodes
+its own side, and the margins of a square eye against a hand count with each term once. The
+trim and part tests check both instants at trim codes of both signs, a part's deviation
+against hand-made draws (mean, sample sigma, interpolation and the flat ends), the trim that
+``best_point`` picks for each judged part, that the worst of the judged parts is taken in
+either order, that each bit's lone zeros of the training and trim bursts centre (odd
+timing)/(delay step) codes apart on clk_e and clk_o, and that a nominal-only model loads,
+trains and writes itself back. Missing, short, unordered or non-finite trim and part tables
+and a model file in the old format raise.

@@ -961,7 +961,7 @@ def test_model_file_in_the_old_format_fails_plainly(tt, tmp_path):
 
 # Nominal-only model, as the lane bench builds it
 
-def nominal_only(base, tmp_path=None):
+def nominal_only(base):
     strobe = synthetic_strobe(base, part_codes=[], part_odd_ps=[])
     sampler = synthetic_sampler(base, offset_e_mv=[], offset_o_mv=[], offset_diff_3sigma_mv=0.0)
     zq = replace(model.synthetic_zq(0.5, 57, 48), cmp_offset_mv_3sigma=0.0)
