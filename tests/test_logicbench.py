@@ -361,6 +361,18 @@ def test_bringup_of_a_part_reports_the_trim_limit(tmp_path):
     assert [name for name, value in result.flags.items() if value] == ["trim_limit"]
 
 
+def test_bringup_on_a_nominal_only_model_file(tmp_path):
+    """No sampler or strobe draws and no comparator offset, as the lane bench builds it."""
+    data = json.loads(link.synthetic("tt").to_json(tmp_path / "model_tt.json").read_text())
+    data["strobe"].update(part_codes=[], part_odd_ps=[])
+    data["sampler"].update(offset_e_mv=[], offset_o_mv=[], offset_diff_3sigma_mv=0.0)
+    data["zq"]["cmp_offset_mv_3sigma"] = 0.0
+    (tmp_path / "model_tt.json").write_text(json.dumps(data))
+    result = logicbench.bringup(tmp_path / "model_tt.json", tmp_path / "run", seed=1)
+    print(result)
+    assert not any(result.flags.values()) and abs(result.dcc_code) <= 3
+
+
 def test_bringup_of_a_part_needs_strobe_draws(tmp_path):
     data = json.loads(link.synthetic("tt").to_json(tmp_path / "model_tt.json").read_text())
     data["strobe"].update(part_codes=[], part_odd_ps=[])
