@@ -305,7 +305,8 @@ class Contour:
 
 
 def window_filter(values, before, after, reducer):
-    """Minimum or maximum of values over the samples from `before` ahead to `after` behind."""
+    """Minimum or maximum of values over each window from `before` samples earlier to `after`
+    samples later."""
     size = before + after + 1
     return reducer(values, size, mode="nearest", origin=before - size // 2)
 
