@@ -26,7 +26,8 @@ Findings on the plan
        capacitance matched to a coarse stage so that k stays within 0.85 to 1.15.
      - ``delay_step_ps`` of the blocks bench, from one transient that measures all 256
        codes through the strobe pads' channel copies at each corner (row
-       strobe_delay_step). The doubled-wire run is not built yet.
+       strobe_delay_step), and ``delay_step_ps`` of the wires bench, the same run with
+       every wire load doubled (stretch row wires_delay_step), at every corner.
    * - R2
      - The retimer's divide-by-two can start in either phase, which shifts every read
        nibble by two bits against the trained bit slip.
@@ -231,8 +232,8 @@ were repeated. These are faults of the built design and its benches.
      - The lane costs about 9 CPU s a simulated bit.
      - moderate
      - A cheaper lane with the same circuits, checked against the 2 ps deck.
-     - Not covered yet. Each lane run prints ``cpu_s_per_bit``, and the row stands in
-       ``signoff/pending``.
+     - Each lane and wires run prints ``cpu_s_per_bit``, and ``doc/cost_lane.rst`` keeps
+       the cheaper deck's check against the 2 ps deck at tt and ss (see also T5).
    * - L8
      - The sampler offset is above its 2.0 mV budget.
      - moderate
@@ -241,3 +242,140 @@ were repeated. These are faults of the built design and its benches.
        real figure (2.5 to 2.7 mV sigma, 12.5 to 13.4 mV for the even and odd samplers'
        difference) goes into the model, and the budget row stands in
        ``signoff/pending``.
+
+Findings on the trained slice
+-----------------------------
+
+The slice after the logic, model and corners work was read as a designer would read it,
+its CI was run once from a clean clone, and the model's peak-distortion code was given
+hand-built pulses with known answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The peak-distortion eye sums every cursor of a 20 ns tail with both aggressors at
+       their worst, a pattern far rarer than 1e-12, and the 1e-12 jitter and noise terms
+       come on top.
+     - moderate
+     - No change to the method: the specification's margin is the peak-distortion eye
+       with the budget at 1e-12.
+     - ``doc/margins.rst`` says that the margin rows are missed under that convention. No
+       statistical eye is printed. The margin and reach rows stand in
+       ``signoff/pending``.
+   * - T2
+     - A negative duty trim delays clk_e, but the model moved clk_o only, so a part that
+       needs a negative trim was trained to a point that the transistors miss.
+     - serious
+     - The trim sweep measures both sampler clocks, and the model takes an even and an odd
+       shift for each trim code.
+     - ``dcc_even_ps`` and ``dcc_odd_ps`` of the strobe runs in every model file, the
+       model's edge tests in ``tests/test_model.py``, and the transistor check of the
+       judged parts (T3).
+   * - T3
+     - The model gave a mismatched part one duty error at every delay code, while on
+       transistors it changes with the code: the trained worst seed was left at +8.0,
+       +4.5 and +1.9 ps at tt, ss and ff.
+     - serious
+     - The mismatch draws are run at several delay codes (``part_codes``), and a part's
+       odd timing follows the delay code between them.
+     - The blocks bench runs each judged part on transistors at the delay and trim that
+       the logic trained for it on the model (``strobe_part_trimmed_ps_pos`` and
+       ``_neg``), as the draw of largest deviation to that side with its offsets scaled
+       to the part. ``strobe_part_trim_margin_ps`` is a trim step and a delay step less
+       the worse of the two, and a goal of the sign-off configuration holds it at 0 or
+       more.
+   * - T4
+     - The bring-up's ZQ time-out was not restarted after a pause, so a pause late in
+       calibration flagged a good part, and the loop's flags were cleared only by reset.
+     - serious
+     - The ZQ time-out restarts with the calibration, the pause time-out counts every
+       paused cycle of one ZQ command, and a ZQ command clears the ZQ flags.
+     - Logic bench cases ``zq_stop_late``, ``zq_rerun_rzq`` and ``zq_rerun_pause``, and
+       the Icarus bench ``logic/tb/tb_zq_restart.sv`` in ``tests/test_logic.py``, which
+       also runs copies with the old timer that must fail.
+   * - T5
+     - CI took 109 of its 120 minutes and 503 CPU minutes, with no room for the
+       doubled-wire bench.
+     - serious
+     - Each block characterisation at most 15 CPU minutes a corner, each lane transient at
+       most 3 CPU s a bit, and the whole of CI at most 240 CPU minutes.
+     - ``blocks_cpu_s`` of every blocks, lane and wires run and ``cpu_s_per_bit`` of every
+       lane and wires run, and the CI times in the README. The cheaper runs were checked
+       against the earlier figures at tt and ss (``doc/cost_strobe.rst``,
+       ``doc/cost_blocks.rst``, ``doc/cost_lane.rst``).
+   * - T6
+     - The margin rows judged about a 2-sigma strobe part, and the trim could not reach a
+       3-sigma one at ss.
+     - serious
+     - The margin rows judge the strobe part 3 sigma to each side of the draws' mean, and
+       the strobe path's mismatch and the trim's range were changed so that the trim covers
+       it.
+     - ``margin_mv`` and ``margin_ui`` are the worse of the two judged parts, each at the
+       point the logic trains it to. The logic bench's ``duty_tt``, ``duty_ss`` and
+       ``duty_ff`` train both parts and the nominal one. The transistor check of T3.
+   * - T, lesser
+     - Lesser points: the time budget counted the duty error, the code steps and the drift
+       twice, a table of the margin analysis came from an earlier model, and the crossed
+       corners never moved the duty trim from code 0.
+     - minor
+     - Each term is counted once: the duty error only in the sampling instant, the delay
+       and VREF steps only at the codes, and drift on the side it moves. The margin tables
+       are generated. The crossed corners are unchanged.
+     - The budget tests in ``tests/test_model.py``. ``python3 -m dqslice.margin_tables``
+       writes the tables of ``doc/margins.rst`` from the model files.
+       ``crossing_duty_cycle`` stays in ``signoff/pending``.
+
+The read eye at the pad was also confirmed out of the IP's reach on this bench. The row
+carries its three recorded attempts as out of reach in the locked limits and stays printed
+as unmet.
+
+Findings on the read front end
+------------------------------
+
+The read front end (a CTLE in front of the samplers) was planned and its plan read by
+arithmetic and with Python on the model files. It is not built yet, so none of these is
+covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - A pseudo-differential stage with a static VREF side must swing the whole 225 mV
+       and falls into triode on every zero at ss.
+     - serious
+     - A source-degenerated differential pair with the pad and VREF on its gates, split
+       tails and Rs with Cs between the sources, headroom checked at ss and ss_cold.
+     - Not covered yet.
+   * - U2
+     - The planned current cannot buy gain, bandwidth and linearity together, and the
+       model's pulse superposition would hide compression.
+     - serious
+     - About 1.2 mA, compression judged on a PRBS at 4 GHz at ss, and the model's worst one
+       and zero checked against a transistor PRBS at the CTLE output.
+     - Not covered yet.
+   * - U3
+     - The complementary samplers kick back onto the same light CTLE outputs inside each
+       other's aperture.
+     - serious
+     - Isolate each sampler from the CTLE, characterise the CTLE with both samplers
+       clocked, and budget what is left.
+     - Not covered yet.
+   * - U4
+     - Boost and reach judged at the model's best point sit on the flank of a boosted eye.
+     - serious
+     - Judge the default boost, the candidates and the reach at the point that the logic
+       trains to, and print both.
+     - Not covered yet.

@@ -52,18 +52,23 @@ class Steps:
         return result
 
 
-def characterise(header, cells, folder, log=print, model_only=False):
-    """Block tables, model, logic bring-up and block figures at the corner of header."""
+def characterise(header, cells, folder, log=print, model_only=False, mismatch=True):
+    """Block tables, model, logic bring-up and block figures at the corner of header.
+
+    With mismatch off, no mismatch draws are run and only the nominal part is trained, which
+    is all that the lane's nominal transistors need. The margin rows take the draws.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = common.header_params(header)
     steps = Steps(log)
     start = _cpu()
     figures = {}
+    draws = {} if mismatch else {"seeds": ()}
 
     # ZQ tables, then the logic's ZQ loop alone for the codes the other runs need
-    zq_tables = steps.run("ZQ replica sweep and comparator seeds", zq.sweep, header, cells,
-                          folder / "zq")
+    zq_tables = steps.run("ZQ replica sweep" + (" and comparator seeds" if mismatch else ""), zq.sweep,
+                          header, cells, folder / "zq", **draws)
     zq_model = model.LinkModel.for_zq(zq_tables, params)
     zq_path = folder / "model_zq.json"
     zq_model.to_json(zq_path)
@@ -74,11 +79,12 @@ def characterise(header, cells, folder, log=print, model_only=False):
 
     # transistor tables at those codes, three runs side by side in their own folders
     with ThreadPoolExecutor(3) as pool:
-        strobe_job = pool.submit(steps.run, "strobe delay at every code, duty trim and seeds",
+        strobe_job = pool.submit(steps.run, "strobe delay at every code and duty trim"
+                                 + (", mismatch draws" if mismatch else ""),
                                  strobe.run, header, cells, folder / "strobe", pd_code,
-                                 toggle_cycles=common.Timeline().toggle_cycles)
+                                 toggle_cycles=common.Timeline().toggle_cycles, **draws)
         sampler_job = pool.submit(steps.run, "samplers and VREF DAC", sampler.characterise,
-                                  header, cells, folder / "sampler", pd_code)
+                                  header, cells, folder / "sampler", pd_code, **draws)
         pulse_job = pool.submit(steps.run, "pulse responses", pulses.extract, header, cells,
                                 folder / "pulses", pu_code, pd_code)
     (strobe_tables, strobe_details), sampler_tables, pulse_set = (
@@ -91,14 +97,18 @@ def characterise(header, cells, folder, log=print, model_only=False):
     if model_only:
         return Corner(figures, model_path, None, link)
 
-    # bring-up of the nominal part, whose codes the lane takes, and of the part with the
-    # worst strobe duty error of the mismatch seeds, which the margin rows judge
+    # bring-up of the nominal part, whose codes the lane takes, and of the strobe parts that
+    # the margin rows judge, 3 sigma of the mismatch draws to each side
     bringup = steps.run("bring-up on the model", logicbench.bringup, model_path,
                         folder / "logic", LOGIC_SEED)
-    worst = steps.run("bring-up of the worst duty part", logicbench.bringup, model_path,
-                      folder / "logic_worst", LOGIC_SEED, part_duty_ps=strobe_tables.duty_dev_ps)
-    raised = []
-    for name, found in (("nominal", bringup), ("worst duty", worst)):
+    parts = {}
+    if mismatch:
+        for part in link.judged_parts():
+            parts[part] = steps.run(f"bring-up of the {part:+g} sigma strobe part", logicbench.bringup,
+                                    model_path, folder / f"logic_part{part:+g}", LOGIC_SEED,
+                                    part_sigma=part)
+    part_flags = []
+    for name, found in [("nominal", bringup)] + [(f"{part:+g} sigma", found) for part, found in parts.items()]:
         if (found.pu_code, found.pd_code) != (pu_code, pd_code):
             raise RuntimeError(f"the {name} bring-up found pu {found.pu_code}, pd {found.pd_code}, "
                                f"against {pu_code}, {pd_code} from the ZQ loop alone")
@@ -106,10 +116,12 @@ def characterise(header, cells, folder, log=print, model_only=False):
         flags = sorted(flag for flag, value in found.flags.items() if value)
         if flags:
             log(f"blocks: the {name} bring-up raised {', '.join(flags)}")
-        raised += flags
-    figures["logic_flags_raised"] = len(raised)
+        if found is bringup:
+            figures["logic_flags_raised"] = len(flags)
+        else:
+            part_flags += flags
     codes = common.Codes(pu_code, pd_code, bringup.vref_codes[LANE_BIT], bringup.delay_code,
-                       bringup.dcc_code)
+                         bringup.dcc_code)
 
     # impedance at the codes found, at exactly 0.25 V on the pad
     ohms = steps.run("impedance at the codes", impedance.measure, header, cells,
@@ -118,54 +130,82 @@ def characterise(header, cells, folder, log=print, model_only=False):
                    odt_ohm=ohms.odt_ohm, dq_termination_ohm=ohms.dq_termination_ohm)
     figures.update(pu_code=pu_code, pd_code=pd_code,
                    pu_code_to_bottom=pu_code, pu_code_to_top=127 - pu_code,
-                   pd_code_to_bottom=pd_code, pd_code_to_top=127 - pd_code,
-                   zq_cmp_offset_mv_3sigma=zq_tables.cmp_offset_mv_3sigma)
+                   pd_code_to_bottom=pd_code, pd_code_to_top=127 - pd_code)
 
-    # strobe delay line
+    # strobe delay line and duty trim
+    trim = strobe.trim_figures(strobe_tables.dcc_even_ps, strobe_tables.dcc_odd_ps)
     figures.update(delay_step_ps=strobe_tables.step_ps, delay_range_ps=strobe_tables.range_ps,
                    delay_range_ui=strobe_tables.range_ps / UI_PS,
-                   strobe_duty_error_ps=strobe_tables.duty_error_ps_worst,
-                   strobe_drift_ps=strobe_tables.drift_ps)
-
-    # duty trim: its steps, and the worst seed on transistors at the trim the logic found
-    trim = strobe.trim_figures(strobe_tables.dcc_shift_ps)
-    figures.update(dcc_step_ps=trim["step_ps"],
+                   strobe_duty_error_ps_worst=strobe_tables.duty_error_ps_worst,
+                   strobe_drift_ps=strobe_tables.drift_ps,
+                   dcc_step_ps=trim["step_ps"],
                    dcc_range_ps=min(abs(trim["range_neg_ps"]), abs(trim["range_pos_ps"])),
-                   dcc_code=bringup.dcc_code, dcc_code_worst=worst.dcc_code,
-                   strobe_duty_dev_ps=strobe_tables.duty_dev_ps)
-    _, trimmed_odd_ps, _ = steps.run("worst duty seed at its trained trim", strobe.trimmed_duty,
-                                     header, cells, folder / "strobe_trimmed", pd_code,
-                                     worst.delay_code, worst.dcc_code, strobe_details["odd_seed"],
-                                     estimate=strobe_details["estimate"])
-    figures["strobe_duty_trimmed_ps"] = trimmed_odd_ps
-
-    # samplers and VREF
-    figures.update(sampler_offset_diff_mv_3sigma=sampler_tables.offset_diff_3sigma_mv,
+                   dcc_code=bringup.dcc_code, delay_code=bringup.delay_code,
+                   training_us_nominal=bringup.training_us, training_cycles=bringup.cycles,
+                   training_us=bringup.training_us,
                    sampler_aperture_ps=sampler_tables.aperture_ps,
                    vref_step_mv_max=sampler_tables.vref_step_mv_max)
-
-    # trained point of the worst duty part on the model, and the nominal part's codes
-    margin_mv, margin_ui, _ = link.margins(worst.vref_codes, worst.delay_code, worst.dcc_code,
-                                           strobe_tables.duty_dev_ps)
-    figures.update(margin_mv=margin_mv, margin_ui=margin_ui,
-                   reach_db=steps.run("reach", link.reach_db),
-                   training_us=worst.training_us, training_cycles=worst.cycles,
-                   training_us_nominal=bringup.training_us,
-                   delay_code=bringup.delay_code, delay_code_worst=worst.delay_code)
     for bit, code in enumerate(bringup.vref_codes):
         figures[f"vref_code_{bit}"] = code
-
-    # where the margin goes: the eye itself, the best point, and no receiver mismatch
-    eye = link.pda_eye()
-    best_mv, best_ui, _ = link.margins(*link.best_point())
-    bound_mv, bound_ui = link.receiver_bound()
-    figures.update(pda_eye_mv=eye.height * 1e3, pda_eye_ui=eye.width_ui,
-                   margin_best_mv=best_mv, margin_best_ui=best_ui,
-                   margin_bound_mv=bound_mv, margin_bound_ui=bound_ui)
+    if mismatch:
+        figures.update(zq_cmp_offset_mv_3sigma=zq_tables.cmp_offset_mv_3sigma,
+                       sampler_offset_diff_mv_3sigma=sampler_tables.offset_diff_3sigma_mv,
+                       part_flags_raised=len(part_flags))
+        figures.update(judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code,
+                              parts, trim, steps))
     for name, seconds in steps.seconds.items():
         log(f"blocks: {seconds:8.0f} s  {name}")
     figures["blocks_cpu_s"] = _cpu() - start
     return Corner(figures, model_path, codes, link)
+
+
+def judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code, parts, trim, steps):
+    """Margin, reach and training rows of the judged strobe parts, and their transistor check.
+
+    Each judged part is realised on transistors as the draw of largest deviation to its side,
+    every offset scaled to the part's deviation, and run at the delay and trim that the logic
+    trained for it on the model. Its odd timing left there must lie within a trim step and a
+    delay step.
+    """
+    figures = {}
+    points = {part: (found.vref_codes, found.delay_code, found.dcc_code) for part, found in parts.items()}
+    margin_mv, margin_ui, by_part = link.judged_margins(points)
+    figures.update(margin_mv=margin_mv, margin_ui=margin_ui,
+                   training_us=max(found.training_us for found in parts.values()))
+
+    # transistor runs of the judged parts beside the model's reach
+    with ThreadPoolExecutor(len(parts)) as pool:
+        jobs = {}
+        for part, found in parts.items():
+            seed, scale = strobe.part_draw(strobe_tables, 1 if part > 0 else -1, found.delay_code)
+            jobs[part] = pool.submit(steps.run, f"{part:+g} sigma strobe part at its trained trim",
+                                     strobe.scaled_draw, header, cells, folder / f"strobe_part{part:+g}",
+                                     pd_code, found.delay_code, found.dcc_code, seed, scale,
+                                     estimate=strobe_details["estimate"])
+        figures["reach_db"] = steps.run("reach", link.reach_db)
+        drawn = {part: job.result() for part, job in jobs.items()}
+
+    allowance = trim["step_ps"] + strobe_tables.step_ps
+    for part, found in parts.items():
+        name = "pos" if part > 0 else "neg"
+        figures.update({f"margin_mv_part_{name}": by_part[part][0], f"margin_ui_part_{name}": by_part[part][1],
+                        f"delay_code_part_{name}": found.delay_code, f"dcc_code_part_{name}": found.dcc_code,
+                        f"strobe_part_dev_ps_{name}": link.part_dev_ps(found.delay_code, part),
+                        f"strobe_part_model_ps_{name}": link.duty_ps(found.delay_code, found.dcc_code, part),
+                        f"strobe_part_trimmed_ps_{name}": drawn[part].odd_ps,
+                        f"strobe_part_scale_{name}": drawn[part].scale})
+    worst = max(abs(draw.odd_ps) for draw in drawn.values())
+    figures.update(strobe_part_trimmed_ps_worst=worst, strobe_part_allowance_ps=allowance,
+                   strobe_part_trim_margin_ps=allowance - worst)
+
+    # where the margin goes: the eye itself, the best point, and no receiver mismatch
+    eye = link.pda_eye()
+    best_mv, best_ui = link.best_margins()
+    bound_mv, bound_ui = link.receiver_bound()
+    figures.update(pda_eye_mv=eye.height * 1e3, pda_eye_ui=eye.width_ui,
+                   margin_best_mv=best_mv, margin_best_ui=best_ui,
+                   margin_bound_mv=bound_mv, margin_bound_ui=bound_ui)
+    return figures
 
 
 def corner_inputs(corner_name):
