@@ -5,14 +5,17 @@ ZQ comparator offset testbench, slow ramp through the replica
 .param pd_code=64
 .param far_guess=0
 .param noise_run=1
-.param ramp_mv=0.26
-.param cycles=8
+.param mismatch=1
+.param ramp_mv=0.35
+.param cycles=5
+.param lead=1
 .param period=4n
-.param max_step=10p
+.param max_step=100p
 .csparam vdd_cs={vdd}
 .csparam vddq_cs={vddq}
 .csparam period_cs={period}
 .csparam cycles_cs={cycles}
+.csparam lead_cs={lead}
 .csparam step_cs={max_step}
 .csparam far_guess_cs={far_guess}
 .csparam noise_cs={noise_run}
@@ -34,14 +37,14 @@ Vmode mode 0 0
 * Ramp the far end of RZQ, which moves the replica node by about half as much while its
 * source impedance stays that of the lane. The ramp is zero in the dc sweeps.
 Vbase far_base 0 {vddq} ac 1
-Vramp far far_base dc 0 pwl(0 {-2*ramp_mv*1m} {2*period} {-2*ramp_mv*1m} {period*(cycles+2)} {2*ramp_mv*1m})
+Vramp far far_base dc 0 pwl(0 {-2*ramp_mv*1m} {lead*period} {-2*ramp_mv*1m} {period*(cycles+lead)} {2*ramp_mv*1m})
 Rzq far zq_pin {zq_ref_ohm}
 
 * replica and comparator
 Xrep pd0 pd1 pd2 pd3 pd4 pd5 pd6 0 0 0 0 0 0 0 mode zq_pin cmp_in ref vdd vddq 0 zq_replica
 Ccmp cmp_in 0 {0.15f*cap_scale*wire_scale}
 Cref ref 0 {0.15f*cap_scale*wire_scale}
-Xcmp cmp_in ref clk up vdd 0 zq_cmp mismatch=1
+Xcmp cmp_in ref clk up vdd 0 zq_cmp mismatch={mismatch}
 Cup up 0 {(1f + 8f*wire_scale)*cap_scale}
 
 * 250 MHz clock through 50 ohm and a bench buffer
@@ -57,6 +60,7 @@ let half = 0.5*vdd_cs
 set hv = "$&half"
 set period = "$&period_cs"
 set cycles = "$&cycles_cs"
+set lead = "$&lead_cs"
 set max_step = "$&step_cs"
 set vddq = "$&vddq_cs"
 set far_guess = "$&far_guess_cs"
@@ -74,7 +78,7 @@ else
 end
 let lo = far_coarse - 3m
 let hi = far_coarse + 3m
-dc Vbase $&lo $&hi 0.2m
+dc Vbase $&lo $&hi 0.5m
 let pre = v(xcmp.a2) - v(xcmp.b2)
 let diff = v(cmp_in) - v(ref)
 meas dc far_cross when pre=0 cross=1
@@ -100,8 +104,8 @@ if $noise_run > 0
 end
 
 * slow ramp centred on the crossing
-let stop = $period*($cycles + 2.5)
-let t_meas = $period*1.9
+let stop = $period*($cycles + $lead + 0.5)
+let t_meas = $period*($lead - 0.1)
 let t_end = stop - $period/4
 set stop = "$&stop"
 set t_meas = "$&t_meas"

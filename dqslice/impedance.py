@@ -112,6 +112,91 @@ def parse_points(log):
     return result
 
 
+def subcircuits(text):
+    """Every .subckt of a netlist by lower-case name, as its list of lines."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = [line]
+            found[words[1].lower()] = current
+        elif current is not None:
+            current.append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    return found
+
+
+def multiplied(lines, count):
+    """A copy of a leaf subcircuit named NAME_mCOUNT whose every element carries m=COUNT.
+
+    ngspice passes m from an X line down to resistors and capacitors but not to the kit's
+    OSDI transistors, so the multiplier goes on each device line of the copy instead.
+    """
+    head = lines[0].split()
+    out = [" ".join([head[0], f"{head[1]}_m{count}"] + head[2:])]
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            out.append(line)
+            continue
+        if words[0][0].lower() not in "nrcl" or line.lstrip().startswith("+"):
+            raise ValueError(f"{head[1]} holds {words[0]}, which cannot take a multiplier")
+        body, mark, comment = line.partition(" $ ")
+        if re.search(r"(?i)\bm\s*=", body):
+            raise ValueError(f"{words[0]} in {head[1]} already sets m")
+        out.append(f"{body} m={count}" + (f" {mark.strip()} {comment}" if mark else ""))
+    return out
+
+
+def merged_legs(text, names=PARENTS):
+    """The netlist with each group of identical leg instances in the named subcircuits as one.
+
+    Instances with the same nodes and subcircuit are parallel copies. The first of a group
+    takes a copy of its subcircuit with every element multiplied by the group's size (see
+    multiplied), and the others are dropped. Instances that set a parameter are left alone.
+    The count of instances removed comes back with the text.
+    """
+    definitions = subcircuits(text)
+    lines, keep, extra, made = text.splitlines(), [], [], set()
+    inside, groups, removed = False, {}, 0
+
+    def close():
+        nonlocal removed
+        for members in groups.values():
+            if len(members) < 2:
+                continue
+            words = lines[members[0]].split()
+            leaf = words[-1].lower()
+            if leaf not in definitions:
+                raise ValueError(f"no definition of {leaf} for its {len(members)} parallel copies")
+            lines[members[0]] = " ".join(words[:-1] + [f"{leaf}_m{len(members)}"])
+            if (leaf, len(members)) not in made:
+                made.add((leaf, len(members)))
+                extra.extend(multiplied(definitions[leaf], len(members)))
+            keep.extend(members[1:])
+            removed += len(members) - 1
+        groups.clear()
+
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            close()
+            inside = len(words) > 1 and words[1].lower() in names
+        elif head == ".ends":
+            close()
+            inside = False
+        elif inside and head.startswith("x") and not any("=" in word for word in words):
+            groups.setdefault(tuple(word.lower() for word in words[1:]), []).append(index)
+    close()
+    dropped = set(keep)
+    body = [line for index, line in enumerate(lines) if index not in dropped]
+    return "\n".join(body + [""] + extra) + "\n", removed
+
+
 def with_parents(cells):
     """Add the driver and termination when only their leaf cells are handed over."""
     for name in PARENTS:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, common, measure, spice, stimulus
+from . import channel, common, impedance, measure, spice, stimulus
 from .model import Pulses
 
 UI = common.UI
@@ -20,7 +20,8 @@ DRAM_EDGE = common.DRAM_EDGE
 SUPPLY_RAMP = common.SUPPLY_RAMP
 SER4_LATENCY = common.SER4_LATENCY
 DT_PS = 1.0
-MAX_STEP_PS = 1.0
+MAX_STEP_PS = 2.0                 # pulse run, read and write copies
+LOAD_STEP_PS = 1.0
 PAD_FF = 200.0
 PAD_WIRE_UM = 25.0
 VREF_WIRE_UM = 15.0
@@ -121,7 +122,7 @@ def load_deck(params, timing_start=600.0):
                      "buffered twice from the latch so it never reaches the input")
 
     vectors = ["i(vin_run)", "i(vin_idle)"]
-    lines += [f".tran {MAX_STEP_PS:g}p {stop:.0f}p 0 {MAX_STEP_PS:g}p uic", ".control",
+    lines += [f".tran {LOAD_STEP_PS:g}p {stop:.0f}p 0 {LOAD_STEP_PS:g}p uic", ".control",
               "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata load.dat " + " ".join(vectors), "echo \"tran_done = 1\"", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors, (ramp_start * 1e-12, stop * 1e-12, high)
@@ -283,7 +284,7 @@ class PulseDeck:
     def text(self, data_file, vectors):
         p, t = self.p, self.t
         self.lines = ["pulse responses", ".include header.spice", ".include cells.spice",
-                      ".include parents.spice", ".include channel.spice", ".param wire_scale=1"]
+                      ".include channel.spice", ".param wire_scale=1"]
         self.add("", "* supplies ramped from 0 V, since the serialiser's latches have no operating point",
                  f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.0f}p {p['vdd']})",
                  f"Vddq vddq 0 PWL(0 0 {SUPPLY_RAMP:.0f}p {p['vddq']})")
@@ -426,13 +427,15 @@ def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, chan
     load = sampler_load(header_text, cells_text, folder / "load", params)
     log(f"pulses: sampler load {load.clocked * 1e15:.2f} fF clocked, {load.idle * 1e15:.2f} fF idle")
 
+    # the driver's and terminations' six legs of each bank run as one multiplied leg
+    netlist, merged = impedance.merged_legs(cells_text + parents_text(cells_text))
     (folder / "header.spice").write_text(header_text)
-    (folder / "cells.spice").write_text(cells_text)
-    (folder / "parents.spice").write_text(parents_text(cells_text))
+    (folder / "cells.spice").write_text(netlist)
     (folder / "channel.spice").write_text(channel_text or channel.netlist())
     (folder / "pulses.dat").unlink(missing_ok=True)
     deck = PulseDeck(params, pu_code, pd_code, load, timing).text("pulses.dat", VECTORS)
-    log(f"pulses: transient of {timing.stop / 1000:.2f} ns, read and write copies")
+    log(f"pulses: transient of {timing.stop / 1000:.2f} ns, read and write copies, "
+        f"{merged} parallel legs merged")
     figures, _ = spice.run(deck, folder, "pulses")
     if figures.get("tran_done") != 1:
         raise spice.SpiceError("pulse run did not finish")

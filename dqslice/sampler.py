@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, common, measure, spice, stimulus
+from . import channel, common, impedance, measure, spice, stimulus
 
 UI_PS = 125.0
 STROBE_PERIOD_PS = 250.0
@@ -20,6 +20,7 @@ VREF_CODES = 128
 # A .noise run has no meaning for a clocked latch, so the budget figure is handed on.
 NOISE_BUDGET_MV = 1.0
 PARENTS = ("lvstl_drv",)
+CLOCK_LOADS = 7                   # the other bits' sampler clocks on each phase
 
 # bench timing, ps
 CLOCK_FIRST_RISE = 300.0
@@ -29,6 +30,7 @@ DECISION_READ = 200.0             # q read after its clock crossing, before the 
 MAX_STEP = 2.0
 SUPPLY_RAMP = 200.0               # every supply and static control from 0 V, started with uic
 SEED_MAX_STEP = 4.0               # the seeds' ramps hold no fast edges
+RAMP_TAIL = 250.0                 # ps after the ramp, for the last decision to be read
 
 # offset ramps at the pad, around the expected threshold
 NOMINAL_RAMP_MV = 8.0
@@ -38,8 +40,9 @@ RAMP_RETRIES = 3
 
 # aperture vernier: data edges slide past the clock crossings
 VERNIER_SLIP = 3.5                # ps a strobe period
-VERNIER_CYCLES = 32
-VERNIER_FIRST = -25.0             # expected pad crossing less clock crossing at the first cycle
+VERNIER_CYCLES = 20
+VERNIER_FIRST = 10.0              # placed pad crossing less clock crossing at the first cycle
+VERNIER_RETRIES = 2
 
 
 class OutOfRange(ValueError):
@@ -71,6 +74,7 @@ class SamplerTables:
     noise_from_budget: bool = True
     vref_code: int = 0
     pad_high_v: float = 0.0
+    seeds: list = field(default_factory=list)         # none: the draws' figures are 0
 
 
 # Measurements on decisions
@@ -281,9 +285,8 @@ def network(params, pd_code, vref_code, dram_source, clock_source, mismatch=0,
               f"Vclk clk_src 0 {clock_source}", "Rclk clk_src clk_in 50",
               "Xbuf clk_in clk_e clk_o vdd 0 dqs_buf",
               _wire("wspine_e", "clk_e", 120), _wire("wspine_o", "clk_o", 120)]
-    for k in range(7):
-        for phase in ("e", "o"):
-            lines.append(f"Xclock_load_{phase}{k} clk_{phase} vdd 0 sampler_clock_load")
+    for phase in ("e", "o"):
+        lines.append(f"Xclock_load_{phase} clk_{phase} vdd 0 sampler_clock_load_m{CLOCK_LOADS}")
 
     if retimer_load_ff is not None:
         lines += ["", "* retimer inputs as measured at this corner",
@@ -304,7 +307,7 @@ def _head(title, seed=None):
     lines = [title, ".include header.spice"]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    return lines + [".include cells.spice", ".include parents.spice", ".include channel.spice"]
+    return lines + [".include cells.spice", ".include channel.spice"]
 
 
 def dc_deck(params, pd_code):
@@ -388,20 +391,22 @@ class Plan:
     ramp_high: float
     vernier_start: float = 0.0
     vernier_end: float = 0.0
+    vernier_first: float = VERNIER_FIRST
 
 
-def plan(centre_v, half_span_mv, vernier):
+def plan(centre_v, half_span_mv, vernier, vernier_first=VERNIER_FIRST):
     """Timing of one run: clock start, ramp at the pad, then the vernier if asked."""
     decisions = int(round(2 * half_span_mv / RAMP_STEP_MV)) + 1
     ramp_start = CLOCK_FIRST_RISE + 2 * STROBE_PERIOD_PS
     ramp_end = ramp_start + (decisions - 1) * STROBE_PERIOD_PS
-    stop = ramp_end + CHANNEL_DELAY_GUESS + 2 * STROBE_PERIOD_PS
+    stop = ramp_end + RAMP_TAIL
     result = Plan(stop, ramp_start, ramp_end, centre_v - half_span_mv * 1e-3,
                   centre_v + half_span_mv * 1e-3)
     if vernier:
         result.vernier_start = stop
         result.vernier_end = stop + VERNIER_CYCLES * STROBE_PERIOD_PS
-        result.stop = result.vernier_end + CHANNEL_DELAY_GUESS + 2 * STROBE_PERIOD_PS
+        result.vernier_first = vernier_first
+        result.stop = result.vernier_end + CHANNEL_DELAY_GUESS + RAMP_TAIL
     return result
 
 
@@ -418,7 +423,7 @@ def dram_pwl(timing, pad_per_source, vddq):
             (timing.vernier_start - CLOCK_FIRST_RISE) / STROBE_PERIOD_PS)
         ui = UI_PS + VERNIER_SLIP / 2
         edges = 2 * VERNIER_CYCLES + 2
-        first = first_crossing + VERNIER_FIRST - CHANNEL_DELAY_GUESS
+        first = first_crossing + timing.vernier_first - CHANNEL_DELAY_GUESS
         points.append((first - ui - DRAM_EDGE_PS / 2, high))
         points.append((first - ui + DRAM_EDGE_PS / 2, 0.0))
         level = 0.0
@@ -681,9 +686,16 @@ class Bench:
         parents = "".join((spice.CIRCUITS / f"{name}.sp").read_text() + "\n" for name in PARENTS
                           if not re.search(rf"^\s*\.subckt\s+{name}\b", cells,
                                            re.MULTILINE | re.IGNORECASE))
+
+        # run the driver's six legs of each bank and the clock loads of each phase as one
+        # multiplied instance, which carries the same currents and charges
+        netlist, merged = impedance.merged_legs(cells + "\n" + parents)
+        loads = impedance.subcircuits(netlist)["sampler_clock_load"]
+        netlist += "\n".join(impedance.multiplied(loads, CLOCK_LOADS)) + "\n"
+        self.log(f"sampler: {merged} driver legs and {2 * (CLOCK_LOADS - 1)} clock loads "
+                 "merged into multiplied instances")
         (self.folder / "header.spice").write_text(header)
-        (self.folder / "cells.spice").write_text(cells)
-        (self.folder / "parents.spice").write_text(parents or "* none\n")
+        (self.folder / "cells.spice").write_text(netlist)
         (self.folder / "channel.spice").write_text(channel.netlist())
 
     def run(self, deck, name):
@@ -734,6 +746,7 @@ class Bench:
         ic_file = files["nominal" if retimer_load_ff is None else "seed"]
         deck = transient_deck(self.params, self.pd_code, vref_code, timing, pad_per_source, seed,
                               retimer_load_ff, vectors, ic_file)
+        (self.folder / "samples.dat").unlink(missing_ok=True)
         log = self.run(deck, name)
         waves = measure.read_wrdata(self.folder / "samples.dat", vectors)
         (self.folder / "samples.dat").rename(self.folder / f"{name}.dat")
@@ -745,7 +758,7 @@ def _child_cpu():
     return usage.children_user + usage.children_system
 
 
-def characterise(header_text, cells_text, folder, pd_code, log=print):
+def characterise(header_text, cells_text, folder, pd_code, log=print, seeds=SEEDS):
     """Sampler offsets over the seeds, aperture and VREF levels at the corner of the header.
 
     A free operating point of the network fails at ff. The VREF levels come from a run
@@ -771,13 +784,24 @@ def characterise(header_text, cells_text, folder, pd_code, log=print):
 
     # nominal devices: systematic offset, aperture, clock to q and the retimer load
     log("sampler: nominal devices, ramp and vernier")
-    timing = plan(vref_v[code], NOMINAL_RAMP_MV, vernier=True)
-    waves, _ = bench.transient("nominal", code, timing, pad_per_source, vref_v[code])
-    vref_op = ramp_vref(waves, timing)
-    guess = {"e": 0.0, "o": 0.0}
-    first = ramp_thresholds(waves, timing, vdd, guess)
-    levels = {side: first[side] for side in "eo"}
-    aperture = vernier_apertures(waves, timing, vdd, levels)
+    vernier_first = VERNIER_FIRST
+    for attempt in range(VERNIER_RETRIES + 1):
+        timing = plan(vref_v[code], NOMINAL_RAMP_MV, vernier=True, vernier_first=vernier_first)
+        name = "nominal" + (f"_shift{attempt}" if attempt else "")
+        waves, _ = bench.transient(name, code, timing, pad_per_source, vref_v[code])
+        vref_op = ramp_vref(waves, timing)
+        guess = {"e": 0.0, "o": 0.0}
+        first = ramp_thresholds(waves, timing, vdd, guess)
+        levels = {side: first[side] for side in "eo"}
+        try:
+            aperture = vernier_apertures(waves, timing, vdd, levels)
+            break
+        except OutOfRange as miss:
+            if attempt == VERNIER_RETRIES:
+                raise
+            # the sweeps overlap by four cycles
+            vernier_first += miss.direction * (VERNIER_CYCLES - 4) * VERNIER_SLIP
+            log(f"sampler: no flip in the vernier, repeated from {vernier_first:+.1f} ps")
     systematic = ramp_thresholds(waves, timing, vdd, aperture)
     clk_q = clk_to_q(waves, vdd)
     load_ff = retimer_load(waves, vdd)
@@ -788,7 +812,8 @@ def characterise(header_text, cells_text, folder, pd_code, log=print):
     # each seed, its ramp centred on the nominal thresholds
     centre = 0.5 * (systematic["e"] + systematic["o"])
     offsets = {"e": [], "o": []}
-    for seed in SEEDS:
+    seeds = list(seeds)
+    for seed in seeds:
         found = {}
         shift = 0.0
         for attempt in range(RAMP_RETRIES + 1):
@@ -812,19 +837,22 @@ def characterise(header_text, cells_text, folder, pd_code, log=print):
         log(f"sampler: seed {seed} offset e {offsets['e'][-1]:+.2f} mV, "
             f"o {offsets['o'][-1]:+.2f} mV")
 
+    # with no seeds the draws' figures are 0 and the lists stay empty
+    drawn = bool(seeds)
     apertures = [aperture["e"], aperture["o"]]
     tables = SamplerTables(
         offset_e_mv=offsets["e"], offset_o_mv=offsets["o"],
-        offset_diff_3sigma_mv=diff_3sigma(offsets["e"], offsets["o"]),
+        offset_diff_3sigma_mv=diff_3sigma(offsets["e"], offsets["o"]) if drawn else 0.0,
         aperture_ps=float(np.mean(apertures)), noise_mv_rms=NOISE_BUDGET_MV,
         vref_v=[float(v) for v in vref_v], vref_step_mv_max=step_max * 1e3,
-        offset_sigma_mv=pooled_sigma(offsets["e"], offsets["o"]),
-        offset_mean_e_mv=float(np.mean(offsets["e"])), offset_mean_o_mv=float(np.mean(offsets["o"])),
+        offset_sigma_mv=pooled_sigma(offsets["e"], offsets["o"]) if drawn else 0.0,
+        offset_mean_e_mv=float(np.mean(offsets["e"])) if drawn else 0.0,
+        offset_mean_o_mv=float(np.mean(offsets["o"])) if drawn else 0.0,
         systematic_e_mv=float(1e3 * (systematic["e"] - vref_op)),
         systematic_o_mv=float(1e3 * (systematic["o"] - vref_op)),
         aperture_rise_ps=float(aperture["e"]), aperture_fall_ps=float(aperture["o"]),
         clk_to_q_ps=float(clk_q),
-        retimer_load_ff=load_ff, vref_code=code, pad_high_v=pad_high)
+        retimer_load_ff=load_ff, vref_code=code, pad_high_v=pad_high, seeds=seeds)
     log(f"sampler: offset sigma {tables.offset_sigma_mv:.2f} mV, 3 sigma of e - o "
-        f"{tables.offset_diff_3sigma_mv:.2f} mV, {bench.cpu:.0f} CPU s")
+        f"{tables.offset_diff_3sigma_mv:.2f} mV over {len(seeds)} seeds, {bench.cpu:.0f} CPU s")
     return tables

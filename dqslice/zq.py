@@ -14,13 +14,16 @@ from . import common, spice
 
 CODES = 128
 SEEDS = list(range(1, 17))
-SWEEP_POINTS = 100
+SWEEP_POINTS = 50
 BENCH = spice.ROOT / "benches" / "zq_cmp_tb.sp"
-MAX_STEP = "10p"
+MAX_STEP = "100p"
+GUIDE_GAP = 10e-12
+GUIDE_SPAN = 320e-12
+GUIDE_LEAD_GAP = 25e-12
 RETRY_STEP = "7p"
 CHECK_PERIOD = 4e-9
-CHECK_CYCLES = 3
-CHECK_SETTLE = 16e-9
+CHECK_CYCLES = 2
+CHECK_SETTLE = 12e-9
 CLOCK_EDGE = 20e-12
 UP_LOAD = "{(1f + 8f*wire_scale)*cap_scale}"
 CHECK = re.compile(r"^\s*zq_check\s+(pd|pu)\s+(\d+)\s+(\S+)\s*$", re.MULTILINE)
@@ -104,6 +107,7 @@ class ZqTables:
     pd_current: list = field(default_factory=list, repr=False)   # [code][point] into vss, A
     pu_current: list = field(default_factory=list, repr=False)   # [code][point] from vddq, A
     offsets_mv: list = field(default_factory=list)               # one a seed, from seed 1
+    seeds: list = field(default_factory=list)                    # none: offset figure set to 0
     report: dict = field(default_factory=dict)
 
     def pu_node_v(self, pd_code):
@@ -229,8 +233,8 @@ def parse_iv(pd_text, pu_text):
     return volts, pd_current, pu_current
 
 
-def bench_deck(pd_code, far_guess=0.0, noise=True, max_step=MAX_STEP):
-    """The comparator bench with its code, first guess, noise run and time step set.
+def bench_deck(pd_code, far_guess=0.0, noise=True, max_step=MAX_STEP, mismatch=True):
+    """The comparator bench with its code, first guess, noise run, time step and draws set.
 
     A run without noise takes KLU, which is faster here but breaks the noise analysis.
     """
@@ -240,10 +244,24 @@ def bench_deck(pd_code, far_guess=0.0, noise=True, max_step=MAX_STEP):
         if count != 1:
             raise ZqError("comparator bench has no single .option sparse line")
     for name, value in (("pd_code", pd_code), ("far_guess", f"{far_guess:.6g}"),
-                        ("noise_run", 1 if noise else 0), ("max_step", max_step)):
+                        ("noise_run", 1 if noise else 0), ("max_step", max_step),
+                        ("mismatch", 1 if mismatch else 0)):
         text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
         if count != 1:
             raise ZqError(f"comparator bench has no single .param {name}")
+    settings = {}
+    for name in ("period", "cycles", "lead"):
+        found = re.search(rf"(?m)^\.param {name}=(\S+)$", text)
+        if not found:
+            raise ZqError(f"comparator bench has no .param {name}")
+        settings[name] = float(found.group(1).replace("n", "e-9"))
+    period = settings["period"]
+    stop = period * (settings["cycles"] + settings["lead"] + 0.5)
+    text, count = re.subn(r"(?m)^\.control$", "\n".join(guide_lines(stop, settings["lead"] * period,
+                                                                     period) + ["", ".control"]),
+                          text, count=1)
+    if count != 1:
+        raise ZqError("comparator bench has no .control line")
     return text
 
 
@@ -284,6 +302,25 @@ def check_codes(pd_code, pu_code):
     return pd_list, pu_list
 
 
+def guide_lines(stop, lead_end, period=CHECK_PERIOD):
+    """A source that drives nothing and whose corners hold the time step short where it must be.
+
+    ngspice takes a short step after every breakpoint, so corners every GUIDE_GAP through
+    the GUIDE_SPAN after each rising clock edge keep the step at 1 to 4 ps through the latch
+    decision, and corners every GUIDE_LEAD_GAP keep it near 10 ps until lead_end, while the
+    step limit elsewhere is MAX_STEP. Longer steps at a decision, or in the first period
+    after the operating point, end in a time step too small.
+    """
+    lead = np.arange(GUIDE_LEAD_GAP, lead_end - 1e-15, GUIDE_LEAD_GAP)
+    windows = np.concatenate([rise + np.arange(0.0, GUIDE_SPAN - 1e-15, GUIDE_GAP)
+                              for rise in np.arange(period / 2, stop, period)])
+    windows = windows[(windows >= lead_end) & (windows < stop)]
+    corners = np.unique(np.round(np.concatenate([lead, windows]), 15))
+    points = " ".join(f"{corner:.6g} {index % 2}" for index, corner in enumerate(corners, start=1))
+    return ["* time step guides, which drive nothing", f"Vguide guide 0 pwl(0 0 {points})",
+            "Rguide guide 0 1k"]
+
+
 def check_deck(pd_codes, pu_codes, pd_hold, vdd, max_step=MAX_STEP):
     """Replica and comparator stepping through the codes, pd mode first, after settling from rest."""
     phases = [("pd", code, 0, 0) for code in pd_codes] + [("pu", pd_hold, code, 1) for code in pu_codes]
@@ -298,10 +335,12 @@ def check_deck(pd_codes, pu_codes, pd_hold, vdd, max_step=MAX_STEP):
         code = pd_value if kind == "pd" else pu_value
         at = CHECK_SETTLE + (index + 1) * slot - CHECK_PERIOD / 4
         prints.append(f"meas tran up_{index} find v(up) at={at:.6g}\necho \"zq_check {kind} {code} $&up_{index}\"")
-    return CHECK_DECK.format(codes="\n".join(sources), up_load=UP_LOAD,
+    stop = CHECK_SETTLE + len(phases) * slot
+    return CHECK_DECK.format(codes="\n".join(sources + guide_lines(stop, CHECK_SETTLE)),
+                             up_load=UP_LOAD,
                              half=CHECK_PERIOD / 2, edge=CLOCK_EDGE,
                              width=CHECK_PERIOD / 2 - CLOCK_EDGE, period=CHECK_PERIOD,
-                             stop=CHECK_SETTLE + len(phases) * slot, step=max_step, prints="\n".join(prints))
+                             stop=stop, step=max_step, prints="\n".join(prints))
 
 
 def pwl(levels, slot, high):
@@ -401,6 +440,7 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
     nodes = pd_nodes(volts, pd_current, vddq, zq_ref_ohm)
     ref_nominal = vddq / 2
     pd_code = nearest(nodes, ref_nominal, rising=False)
+    seeds = list(seeds)
     results, far_guess = [], 0.0
     for seed in seeds:
         figures = run_seed(pd_code, far_guess, not results, seed, folder, log)
@@ -412,20 +452,28 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
     draws = [(result["draw_in_mv"], result["draw_ref_mv"]) for result in results]
     if len(set(draws)) != len(draws) or any(a == b for a, b in draws):
         raise ZqError("mismatch draws repeat between seeds or devices")
-    first = results[0]
+    offsets = [result["offset_mv"] for result in results]
+    if seeds:
+        first = results[0]
+        offset_3sigma = offset_figure(offsets) if len(offsets) > 1 else math.nan
+    else:
+        # nominal devices alone give sense, noise and ref, and the offset figure is 0
+        first = parse_bench(run_seed(pd_code, 0.0, True, None, folder, log))
+        log(f"zq: nominal devices, offset {first['offset_mv']:+.3f} mV, no mismatch draws")
+        results = [first]
+        offset_3sigma = 0.0
     up_above = sense(first, vdd)
     if any(sense(result, vdd) != up_above for result in results):
         raise ZqError("comparator sense differs between seeds")
-    offsets = [result["offset_mv"] for result in results]
     ref_v = first["ref_v"]
 
     # pick the codes and print their distance from both ends of the range
     pd_code = nearest(nodes, ref_v, rising=False)
     tables = ZqTables(vddq=vddq, ref_v=ref_v, pd_node_v=nodes,
-                      cmp_offset_mv_3sigma=offset_figure(offsets) if len(offsets) > 1 else math.nan,
+                      cmp_offset_mv_3sigma=offset_3sigma,
                       cmp_noise_mv_rms=first["noise_mv_rms"], cmp_up_when_input_above_ref=up_above,
                       zq_ref_ohm=zq_ref_ohm, sweep_v=list(volts), pd_current=pd_current,
-                      pu_current=pu_current, offsets_mv=offsets)
+                      pu_current=pu_current, offsets_mv=offsets, seeds=seeds)
     pu_nodes = tables.pu_node_v(pd_code)
     pu_code = nearest(pu_nodes, ref_v, rising=True)
     log(f"zq: pd code {pd_code} ({pd_code} from 0, {CODES - 1 - pd_code} from {CODES - 1}), "
@@ -468,18 +516,23 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
 def run_seed(pd_code, far_guess, noise, seed, folder, log=print):
     """One seed of the comparator bench, repeated once on the slower path if it fails.
 
-    The repeat takes the coarse sweep, a finer step and the sparse solver with its
-    operating point and noise run, which covers a draw that moves the crossing outside the
-    fine sweep around the last seed's, a transient operating point that fails on the
-    balanced hold latch, and a time step too small at a latch decision.
+    Seed None runs the nominal devices. The repeat takes the coarse sweep, a finer step and
+    the sparse solver with its operating point and noise run, which covers a draw that moves
+    the crossing outside the fine sweep around the last seed's, a transient operating point
+    that fails on the balanced hold latch, and a time step too small at a latch decision.
     """
-    deck = seeded(bench_deck(pd_code, far_guess, noise), seed)
+    drawn = seed is not None
+    name = f"zq_cmp_seed{seed}" if drawn else "zq_cmp_nominal"
+
+    def deck(*args):
+        text = bench_deck(pd_code, *args, mismatch=drawn)
+        return seeded(text, seed) if drawn else text
+
     try:
-        figures, _ = spice.run(deck, folder, name=f"zq_cmp_seed{seed}")
+        figures, _ = spice.run(deck(far_guess, noise), folder, name=name)
     except spice.SpiceError as error:
-        log(f"zq: seed {seed} failed ({str(error)[:60]}), repeated on the slower path")
-        deck = seeded(bench_deck(pd_code, 0.0, True, RETRY_STEP), seed)
-        figures, _ = spice.run(deck, folder, name=f"zq_cmp_seed{seed}_repeat")
+        log(f"zq: {name[7:]} failed ({str(error)[:60]}), repeated on the slower path")
+        figures, _ = spice.run(deck(0.0, True, RETRY_STEP), folder, name=f"{name}_repeat")
     return figures
 
 
@@ -496,9 +549,10 @@ def figures(tables):
         "zq_pd_code_to_top": CODES - 1 - report["pd_code"], "zq_pu_code_to_top": CODES - 1 - report["pu_code"],
         "zq_pd_check_agrees": int(report["pd_agrees"]), "zq_pu_check_agrees": int(report["pu_agrees"]),
         "zq_ref_v": tables.ref_v,
-        "zq_cmp_offset_mv_mean": statistics.fmean(tables.offsets_mv),
+        "zq_cmp_offset_mv_mean": statistics.fmean(tables.offsets_mv) if tables.offsets_mv else 0.0,
         "zq_cmp_offset_mv_sigma": statistics.stdev(tables.offsets_mv) if len(tables.offsets_mv) > 1 else math.nan,
         "zq_cmp_offset_mv_3sigma": tables.cmp_offset_mv_3sigma,
+        "zq_cmp_offset_seeds": len(tables.seeds),
         "zq_cmp_noise_mv_rms": tables.cmp_noise_mv_rms,
         "zq_cmp_up_when_input_above_ref": int(tables.cmp_up_when_input_above_ref),
     }

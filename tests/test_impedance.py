@@ -136,3 +136,61 @@ def test_real_parents_swapped_data(tmp_path):
     assert swapped != parents
     with pytest.raises(impedance.ImpedanceError):
         run(leaves + swapped, tmp_path, 61, 34)
+
+
+# parallel legs as one multiplied instance
+
+LEGS = """.subckt leaf a b
+R1 a mid {10*res_scale}
+N1 mid g b b nmos_rvt nfin=2 $ a comment
+Cmid mid b 1f
+.ends leaf
+.subckt lvstl_drv a b g
+X1 a b leaf
+X2 a b leaf
+X3 b a leaf
+X4 a b leaf
+.ends lvstl_drv
+.subckt other a b
+X1 a b leaf
+X2 a b leaf
+.ends other
+"""
+
+
+def test_merged_legs_keep_only_true_copies():
+    text, removed = impedance.merged_legs(LEGS)
+    print(text)
+    assert removed == 2
+    lines = text.splitlines()
+    assert impedance.subcircuits(text)["lvstl_drv"][1:] == ["X1 a b leaf_m3", "X3 b a leaf",
+                                                            ".ends lvstl_drv"]
+    # the subcircuit not named is left alone
+    assert lines[lines.index(".subckt other a b") + 1:][:2] == ["X1 a b leaf", "X2 a b leaf"]
+    copy = impedance.subcircuits(text)["leaf_m3"]
+    assert copy[1] == "R1 a mid {10*res_scale} m=3"
+    assert copy[2] == "N1 mid g b b nmos_rvt nfin=2 m=3 $ a comment"
+    assert copy[3] == "Cmid mid b 1f m=3"
+
+
+def test_merged_legs_refuse_what_they_cannot_multiply():
+    with pytest.raises(ValueError):
+        impedance.merged_legs(LEGS.replace("Cmid mid b 1f", "Xinner mid b leaf2"))
+    with pytest.raises(ValueError):
+        impedance.merged_legs(LEGS.replace("Cmid mid b 1f", "Cmid mid b 1f m=2"))
+    with pytest.raises(ValueError):
+        impedance.merged_legs(LEGS[LEGS.index(".subckt lvstl_drv"):])
+
+
+# ngspice drops m on an X line for the kit's devices, so the multiplier sits on each device
+def test_merged_driver_gives_the_same_ohms(tmp_path):
+    cells = spice.cells_text()
+    merged, removed = impedance.merged_legs(cells)
+    assert removed == 15
+    plain = run(cells, tmp_path / "plain", 48, 57)
+    once = run(merged, tmp_path / "merged", 48, 57)
+    for name in impedance.FIGURES:
+        assert getattr(once, name) == pytest.approx(getattr(plain, name), rel=1e-6), name
+    ignored = merged.replace("leg_pd_m6\n", "leg_pd m=6\n").replace("leg_pu_m6\n", "leg_pu m=6\n")
+    wrong = run(ignored, tmp_path / "ignored", 48, 57)
+    assert wrong.pulldown_ohm > 2 * plain.pulldown_ohm

@@ -242,7 +242,11 @@ def test_transient_deck_places_samplers_as_the_lane():
     assert "Xsample_e dq_pad vref clk_e q_e qb_e vdd 0 sampler mismatch=1" in deck
     assert "Xsample_o dq_pad vref clk_o q_o qb_o vdd 0 sampler mismatch=1" in deck
     assert "Xbuf clk_in clk_e clk_o vdd 0 dqs_buf" in deck
-    assert deck.count("sampler_clock_load") == 14
+    # the byte's other seven clock loads of each phase as one instance of seven
+    assert sampler.CLOCK_LOADS == 7
+    assert "Xclock_load_e clk_e vdd 0 sampler_clock_load_m7" in deck
+    assert "Xclock_load_o clk_o vdd 0 sampler_clock_load_m7" in deck
+    assert deck.count("sampler_clock_load") == 2
     assert "Xdrv dout oe odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 dq_pad vdd vddq 0 lvstl_drv" in deck
     assert "Vodt odt_src 0 0.7" in deck and "Voe oe_src 0 0\n" in deck
     assert not [line for line in deck.splitlines() if line.startswith("X") and line.endswith(" odt")]
@@ -252,6 +256,27 @@ def test_transient_deck_places_samplers_as_the_lane():
     assert "mismatch=0" in nominal and "retimer" in nominal and "seed" not in nominal
     assert ".include start0_nominal.spice" in nominal and "Vdd vdd 0 0.7" in nominal
     assert " uic" not in nominal
+
+
+def test_plan_reads_every_decision_before_the_stop():
+    ramp = sampler.plan(VREF, 8.0, vernier=False)
+    assert ramp.ramp_end - ramp.ramp_start == 16 * sampler.STROBE_PERIOD_PS
+    assert ramp.stop == ramp.ramp_end + sampler.RAMP_TAIL
+    last = ramp.ramp_end - sampler.STROBE_PERIOD_PS / 2
+    assert last + sampler.DECISION_READ < ramp.stop
+    both = sampler.plan(VREF, 8.0, vernier=True, vernier_first=-5.0)
+    assert both.vernier_start == ramp.stop and both.vernier_first == -5.0
+    assert both.vernier_end - both.vernier_start == sampler.VERNIER_CYCLES * sampler.STROBE_PERIOD_PS
+    assert both.vernier_end + sampler.CHANNEL_DELAY_GUESS + sampler.DECISION_READ < both.stop
+
+
+def test_vernier_data_moves_with_its_first_delay():
+    early = sampler.dram_pwl(sampler.plan(VREF, 8.0, True, vernier_first=0.0), 0.47, 0.5)
+    late = sampler.dram_pwl(sampler.plan(VREF, 8.0, True, vernier_first=7.0), 0.47, 0.5)
+    times = [[float(word[:-1]) for word in text[4:-1].split()[0::2]] for text in (early, late)]
+    shifted = [b - a for a, b in zip(*times)]
+    assert shifted[3:-1] == pytest.approx([7.0] * len(shifted[3:-1]))
+    assert shifted[:3] == pytest.approx([0.0] * 3)
 
 
 def test_start_deck_settles_from_rest():

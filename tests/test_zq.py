@@ -182,10 +182,10 @@ def test_check_decisions():
 # the check deck settles, then steps the codes in order, pd mode first
 def test_check_deck_codes():
     deck = zq.check_deck([56, 57], [48, 49], 57, 0.7)
-    assert "Vpd0 pd0 0 pwl(0 0 2.8e-08 0 2.802e-08 0.7)" in deck
-    assert "Vpu0 pu0 0 pwl(0 0 5.2e-08 0 5.202e-08 0.7)" in deck
-    assert "Vmode mode 0 pwl(0 0 4e-08 0 4.002e-08 0.7)" in deck
-    assert "meas tran up_0 find v(up) at=2.7e-08" in deck
+    assert "Vpd0 pd0 0 pwl(0 0 2e-08 0 2.002e-08 0.7)" in deck
+    assert "Vpu0 pu0 0 pwl(0 0 3.6e-08 0 3.602e-08 0.7)" in deck
+    assert "Vmode mode 0 pwl(0 0 2.8e-08 0 2.802e-08 0.7)" in deck
+    assert "meas tran up_0 find v(up) at=1.9e-08" in deck
     assert deck.count("zq_check") == 4
 
 
@@ -240,7 +240,7 @@ def test_seed_repeat(tmp_path, monkeypatch):
 
     monkeypatch.setattr(zq.spice, "run", flaky)
     assert zq.run_seed(57, 0.51, False, 3, tmp_path, log=print) == {"offset_mv": 0.2}
-    assert ".param far_guess=0.51\n" in decks[0] and ".param max_step=10p\n" in decks[0]
+    assert ".param far_guess=0.51\n" in decks[0] and ".param max_step=100p\n" in decks[0]
     assert ".param far_guess=0\n" in decks[1] and ".param max_step=7p\n" in decks[1]
     assert ".option klu\n" in decks[0] and ".option sparse\n" in decks[1]
     assert all(deck.splitlines()[1] == ".option seed=3" for deck in decks)
@@ -251,3 +251,71 @@ def test_seed_repeat(tmp_path, monkeypatch):
     monkeypatch.setattr(zq.spice, "run", broken)
     with pytest.raises(spice.SpiceError):
         zq.run_seed(57, 0.51, False, 3, tmp_path, log=print)
+
+
+def fake_runs(decks):
+    """A stand-in for ngspice: linear legs, one comparator result a deck, and ideal checks."""
+    volts = np.linspace(0.0, VDDQ, 51)
+    pd_rows = [volts / (240.0 * 64.5 / max(code, 1)) for code in range(zq.CODES)]
+    pu_rows = [(VDDQ - volts) / (240.0 * 64.5 / max(code, 1)) for code in range(zq.CODES)]
+
+    def run(deck, folder, name="run"):
+        decks.append((name, deck))
+        if name == "zq_iv":
+            for kind, rows in (("pd", pd_rows), ("pu", pu_rows)):
+                (folder / f"zq_iv_{kind}.txt").write_text(iv_text(kind, rows, volts))
+            return {}, ""
+        if name.startswith("zq_cmp"):
+            seed = next((int(line.split("=")[1]) for line in deck.splitlines()
+                         if line.startswith(".option seed=")), 0)
+            drawn = "\n.param mismatch=1\n" in deck
+            return {"offset_mv": 0.1 * seed, "pre_offset_mv": 0.1 * seed, "preamp_gain": 50.0,
+                    "noise_mv_rms": 0.05, "up_start": 0.0, "up_end": 0.7, "ref_v": VDDQ / 2,
+                    "far_cross": 0.5, "draw_in_mv": seed * drawn, "draw_ref_mv": -seed * drawn}, ""
+        text = []
+        for line in deck.splitlines():
+            if line.startswith('echo "zq_check'):
+                kind, code = line.split()[2], int(line.split()[3])
+                high = code < 64 if kind == "pd" else code > 64
+                text.append(f"zq_check {kind} {code} {0.7 if high else 0.0}")
+        return {}, "\n".join(text)
+    return run
+
+
+# no seeds: nominal devices only, an offset figure of 0 and no draws
+def test_sweep_without_seeds(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(zq.spice, "run", fake_runs(decks))
+    tables = zq.sweep(spice.header_text("tt"), spice.cells_text(), tmp_path, seeds=(), log=print)
+    benches = [deck for name, deck in decks if name.startswith("zq_cmp")]
+    assert len(benches) == 1 and "\n.param mismatch=0\n" in benches[0]
+    assert ".option seed=" not in benches[0].split("\n", 2)[1]
+    assert tables.cmp_offset_mv_3sigma == 0.0 and tables.offsets_mv == [] and tables.seeds == []
+    figures = zq.figures(tables)
+    assert figures["zq_cmp_offset_seeds"] == 0 and figures["zq_cmp_offset_mv_mean"] == 0.0
+    assert 60 <= tables.report["pd_code"] <= 68
+
+
+# seeds: one deck each with its own draws, and the figure over them
+def test_sweep_with_seeds(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(zq.spice, "run", fake_runs(decks))
+    tables = zq.sweep(spice.header_text("tt"), spice.cells_text(), tmp_path, seeds=(2, 5), log=print)
+    benches = [deck for name, deck in decks if name.startswith("zq_cmp")]
+    assert [deck.splitlines()[1] for deck in benches] == [".option seed=2", ".option seed=5"]
+    assert all("\n.param mismatch=1\n" in deck for deck in benches)
+    assert tables.offsets_mv == pytest.approx([0.2, 0.5]) and tables.seeds == [2, 5]
+    assert tables.cmp_offset_mv_3sigma == pytest.approx(zq.offset_figure([0.2, 0.5]))
+
+
+# guides: one corner every GUIDE_LEAD_GAP in the lead, then every GUIDE_GAP after each rising edge
+def test_guides_hold_the_step_through_each_decision():
+    line = zq.guide_lines(14e-9, 4e-9, 4e-9)[1]
+    corners = np.array([float(word) for word in line[line.index("(") + 1:-1].split()[0::2]])
+    assert corners[0] == 0 and np.all(np.diff(corners) > 0)
+    lead = corners[(corners > 0) & (corners < 4e-9)]
+    assert np.diff(lead) == pytest.approx(np.full(lead.size - 1, zq.GUIDE_LEAD_GAP))
+    after = corners[corners >= 4e-9]
+    assert after[0] == pytest.approx(6e-9) and after[-1] == pytest.approx(10.31e-9)
+    assert after.size == 2 * round(zq.GUIDE_SPAN / zq.GUIDE_GAP)
+    assert "Vguide guide 0 pwl(" in zq.bench_deck(57) and "Vguide guide 0 pwl(" in zq.check_deck([56, 57], [48, 49], 57, 0.7)
