@@ -6,8 +6,8 @@ ZQ comparator offset testbench, slow ramp through the replica
 .param far_guess=0
 .param noise_run=1
 .param mismatch=1
-.param ramp_mv=0.35
-.param cycles=5
+.param ramp_mv=0.26
+.param cycles=8
 .param lead=1
 .param period=4n
 .param max_step=100p
