@@ -18,19 +18,24 @@ takes 85 to 90 % of the run, at about 14 us a device on this machine, and the ti
 follow the step limit. The cost of a run is therefore its device count times its
 iterations, and an iteration costs the same whether a device moves or not.
 
-============================  =========  ===========  ==========  ==========  ===========
-run (tt, before)              devices    step limit   time points iterations  CPU s
-============================  =========  ===========  ==========  ==========  ===========
-sampler mismatch seed, each   554        4 ps         1,656       5,857       47 to 51
-sampler nominal run           about 660  2 ps         13.6 ns     not taken   318
-ZQ comparator seed, each      144        10 ps        4,328       10,733      20 to 25
-ZQ code check                 144        10 ps        11,545      25,755      60
-ZQ leg sweep (.dc)            1,792      none         101 points  499         14
-pulse run, both copies        772        1 ps         6.3 ns      not taken   about 220
-============================  =========  ===========  ==========  ==========  ===========
+===================================  =========  ==============  ============  ==========  ==========
+run at tt                            devices    step limit      time points   iterations  CPU s
+===================================  =========  ==============  ============  ==========  ==========
+sampler mismatch seed, each, before  554        4 ps            1,656         5,857       47 to 51
+sampler mismatch seed, each, after   436        4 ps            1,495         5,278       32 to 37
+sampler nominal run, before          812        2 ps            over 13.6 ns  not taken   318
+sampler nominal run, after           694        2 ps            over 10.8 ns  not taken   202
+ZQ comparator seed, each, before     144        10 ps           4,328         10,733      20 to 25
+ZQ comparator seed, each, after      144        100 ps, guided  2,331         7,100       14
+ZQ code check, before                144        10 ps           11,545        25,755      60
+ZQ code check, after                 144        100 ps, guided  5,345         13,678      25
+ZQ leg sweep (.dc), before           1,792      none            101 points    499         14
+pulse run, both copies, before       772        1 ps            over 6.3 ns   not taken   about 220
+pulse run, both copies, after        562        2 ps            3,627         11,308      113 to 123
+===================================  =========  ==============  ============  ==========  ==========
 
-Two thirds of a sampler seed's devices are static through the run: the VREF DAC (232) and
-the driver with its termination on (186). The kit's devices are OSDI models, and ngspice
+Three quarters of a sampler seed's devices are static through the run: the VREF DAC (232)
+and the driver with its termination on (186). The kit's devices are OSDI models, and ngspice
 has no bypass for them, so a static device costs as much as a switching one.
 
 Several seeds as instances of one transient would save nothing here. Each instance needs
@@ -62,7 +67,8 @@ samplers and VREF             merged legs and clock loads. Each ramp stops 250 p
                               last step instead of 780 ps. The vernier runs 20 cycles from
                               a first delay of +10 ps (about -8 ps as measured at tt)
                               instead of 32 cycles from -25 ps, and is repeated from a
-                              shifted start if its flip falls outside.
+                              shifted start if its flip falls outside. The start run
+                              keeps its 20 ns.
 ZQ comparator seeds           step limit 100 ps, with a source that drives nothing and
                               whose breakpoints every 10 ps through the 320 ps after each
                               rising clock edge, and every 25 ps through the first period,
@@ -99,4 +105,61 @@ prints ``zq_cmp_offset_seeds = 0``.
 Runs
 ----
 
-RESULTS_PLACEHOLDER
+The runs below were made on this machine one block at a time, at most two ngspice runs side
+by side, while other work shared the eight cores (load average 8 to 10). The same deck's
+CPU time varied by 10 to 20 % between runs under that load (seed 3 of the samplers at tt:
+51, 57 and 60 s). The "before" runs are of d0f85d8, whose four blocks differ from d5c0c2b
+only in where they import their timing constants from, and the "after" runs are of the
+commit that adds this note. The sampler bench was not rerun before the change at ss, so
+its ss figures are held to the rehearsal's. The codes are those of the logic's ZQ loop on
+a model built from each run's ZQ tables (``logicbench.bringup`` with ``zq_only``), and the
+read eye is ``read_pda_eye_mv`` of ``pulses.summary``.
+
+=====================  =========  ========  =========  ========
+CPU s                  tt before  tt after  ss before  ss after
+=====================  =========  ========  =========  ========
+samplers and VREF      1,178      883       not rerun  779
+ZQ sweep and 16 seeds  388        268       392        252
+pulse responses        228        113       267        111
+impedance              2.7        3.1       3.5        3.2
+sum                    1,797      1,267                1,145
+=====================  =========  ========  =========  ========
+
+==============================================  ===================  ===================  ===================  ===================
+figure                                          tt before            tt after             ss before            ss after
+==============================================  ===================  ===================  ===================  ===================
+pull-up, pull-down, DQ termination (ohm)        40.13, 40.15, 40.15  40.13, 40.15, 40.15  39.97, 39.84, 39.84  39.97, 39.84, 39.84
+ZQ codes pu / pd, logic on the model            48 / 57              48 / 57              110 / 100            110 / 100
+ZQ comparator offset, mean + 3 sigma (mV)       1.160                1.160                1.109                1.109
+largest change of a seed's ZQ offset (mV)                            0.0003                                    0.0006
+sampler offset difference, mean + 3 sigma (mV)  13.68                13.78                12.9                 12.90
+sampler offset sigma, pooled (mV)               2.50                 2.50                                      2.81
+largest change of a seed's sampler offset (mV)                       0.06
+sampler aperture (ps)                           19.32                19.33                25.7                 25.67
+largest VREF step (mV)                          1.181                1.181                1.12                 1.122
+read eye, peak distortion with crosstalk (mV)   55.16                54.86                52.35                52.06
+write latency (ps)                              914.12               914.30               967.53               967.68
+==============================================  ===================  ===================  ===================  ===================
+
+Every figure stays within its tolerance: impedance within 0.2 ohm, the offsets of the same
+draws within 0.3 mV, the eye within 0.5 mV and the write latency within 1 ps. The sampler
+seeds keep their draws, and each seed's two offsets move by -0.05 mV (even) and +0.06 mV
+(odd) at tt, the same for every seed, which comes from the shorter stretch of pad that each
+ramp's line fit now sees. The 2 ps pulse run lowers the read eye by 0.30 mV at tt and 0.29
+mV at ss.
+
+With ``seeds=()`` at tt, ``sampler.characterise`` took 245 CPU s and ``zq.sweep`` 54
+CPU s. In that mode the code check has no offset band, so a code whose node lies within
+about 0.1 mV of the comparison level, such as pu 48 at tt (+0.07 mV), is reported against
+the tables. The codes themselves come from the tables and are the same.
+
+What is left
+------------
+
+The block runs now take about 1,150 to 1,270 CPU s a corner, against the 420 s that the
+targets add up to (samplers and VREF 200, pulses 130, ZQ 60, impedance 30). The pulse run and the
+impedance meet theirs. The samplers spend about 580 CPU s on the sixteen mismatch seeds
+and 200 on the nominal ramp and vernier, and every seed run carries the full pad network
+and VREF DAC through about 1,500 time points at 4 ps, which none of the levers above removes
+without moving the offsets. The ZQ seeds still cost about 10 CPU s each, a third of it the
+operating points and DC sweep, which start with gmin stepping in every seed.
