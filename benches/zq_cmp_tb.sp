@@ -10,6 +10,8 @@ ZQ comparator offset testbench, slow ramp through the replica
 .param cycles=8
 .param lead=1
 .param period=4n
+* A 100 ps step limit holds only with the step guides that zq.bench_deck adds before
+* .control, one breakpoint every 10 to 25 ps where the latch decides.
 .param max_step=100p
 .csparam vdd_cs={vdd}
 .csparam vddq_cs={vddq}

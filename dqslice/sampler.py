@@ -764,9 +764,13 @@ def characterise(header_text, cells_text, folder, pd_code, log=print, seeds=SEED
     A free operating point of the network fails at ff. The VREF levels come from a run
     from rest, and each ramp run holds every node but the channel and pads at the state of
     a second run from rest, which settles the network at the ramp's first level, while its
-    operating point is found. The nominal run holds the retimer itself and
-    measures its input load, and the sixteen mismatch runs put that load on q_e and q_o in
-    its place.
+    operating point is found. The nominal run holds the retimer itself and measures its
+    input load, and each mismatch run puts that load on q_e and q_o in its place.
+
+    Every seed is its own run with its own .option seed, on its own copy of the pad network
+    and VREF DAC, so seeds 1 to 16 draw the same values as in every earlier run. With no
+    seeds only the nominal devices run, the offset lists stay empty and the figures of the
+    draws are 0.
     """
     bench = Bench(header_text, cells_text, folder, pd_code, log)
     vdd = bench.params["vdd"]

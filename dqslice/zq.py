@@ -409,7 +409,13 @@ def lane_lines(pd_code, pu_code, prefix="zq"):
 
 
 def sweep(header, cells, folder, seeds=SEEDS, log=print):
-    """Leg tables, the comparator offset over the seeds and a transistor check of the codes."""
+    """Leg tables, the comparator offset over the seeds and a transistor check of the codes.
+
+    Each seed is its own deck with its own .option seed, so the draws are those of seeds 1
+    to 16. With no seeds the bench runs once with nominal devices for the comparison
+    level, sense and noise, cmp_offset_mv_3sigma is 0 and the empty seeds list says that
+    no draws stand behind it.
+    """
     header, cells = read_text(header), read_text(cells)
     params = common.header_params(header)
     if "zq_ref_ohm" not in params:
