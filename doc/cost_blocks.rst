@@ -5,9 +5,9 @@ At every corner the blocks bench characterises four blocks on transistors before
 the link model: the ZQ replica legs and comparator (``zq.sweep``), the samplers and the
 read VREF DAC on the lane's pad network (``sampler.characterise``), the pulse responses of
 the read and write paths (``pulses.extract``) and the driver and termination impedance at
-the found codes (``impedance.measure``). This note gives where their CPU time goes, what
-was changed to cut it, and the runs that check the figures against the CI rehearsal of
-d5c0c2b. Every figure here is from the schematic (transistor runs in ngspice).
+the found codes (``impedance.measure``). Their circuits and the figures they hand to the
+model are those of the CI rehearsal of d5c0c2b, and the runs below cost less CPU time for
+the same figures. Every figure here is from the schematic (transistor runs in ngspice).
 
 Where the time goes
 -------------------
@@ -93,8 +93,8 @@ too small).
 Nominal-only mode
 -----------------
 
-The lane bench trains a nominal part and needs no mismatch draws. With ``seeds=()``,
-``sampler.characterise`` runs the VREF table, the start run and the nominal ramp and
+The lane bench trains a nominal part and needs no mismatch draws. If you pass
+``seeds=()``, ``sampler.characterise`` runs the VREF table, the start run and the nominal ramp and
 vernier only. Its ``offset_e_mv`` and ``offset_o_mv`` lists are empty, and
 ``offset_diff_3sigma_mv``, ``offset_sigma_mv`` and both mean offsets are 0. ``zq.sweep``
 runs the comparator bench once with nominal devices (``mismatch=0``) for the comparison
@@ -109,8 +109,9 @@ The runs below were made on this machine one block at a time, at most two ngspic
 by side, while other work shared the eight cores (load average 8 to 10). The same deck's
 CPU time varied by 10 to 20 % between runs under that load (seed 3 of the samplers at tt:
 51, 57 and 60 s). The "before" runs are of d0f85d8, whose four blocks differ from d5c0c2b
-only in where they import their timing constants from, and the "after" runs are of the
-commit that adds this note. The sampler bench was not rerun before the change at ss, so
+only in where they import their timing constants from, and the "after" runs are of
+eff0b63, whose four blocks are those committed here (later commits change only comments
+and this note). The sampler bench was not rerun before the change at ss, so
 its ss figures are held to the rehearsal's. The codes are those of the logic's ZQ loop on
 a model built from each run's ZQ tables (``logicbench.bringup`` with ``zq_only``), and the
 read eye is ``read_pda_eye_mv`` of ``pulses.summary``.
