@@ -149,6 +149,16 @@ seeds keep their draws, and each seed's two offsets move by -0.05 mV (even) and 
 ramp's line fit now sees. The 2 ps pulse run lowers the read eye by 0.30 mV at tt and 0.29
 mV at ss.
 
+The same code was also run once at ff, where no run was made before the change, so its
+figures are held to the rehearsal's. The samplers took 995 CPU s, ZQ 311, the pulses 114
+and the impedance 4. ZQ seed 12 failed in its transient operating point there and was
+repeated on the slower path, as the note on the comparator time step describes for ff,
+which cost 40 CPU s of the 311. The figures were 41.29, 40.72 and 40.72 ohm, codes 26 and
+36 from the logic, a comparator offset of 1.138 mV, a sampler offset difference of 14.33
+mV, an aperture of 16.2 ps, a largest VREF step of 1.240 mV and a read eye of 58.13 mV,
+against 41.3, 40.7, 40.7 ohm, 26 and 36, 1.14, 14.2 mV, 16.2 ps and 1.24 mV in the
+rehearsal.
+
 With ``seeds=()`` at tt, ``sampler.characterise`` took 245 CPU s and ``zq.sweep`` 54
 CPU s. In that mode the code check has no offset band, so a code whose node lies within
 about 0.1 mV of the comparison level, such as pu 48 at tt (+0.07 mV), is reported against
