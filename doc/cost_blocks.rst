@@ -1,0 +1,176 @@
+Cost of the block characterisation
+==================================
+
+At every corner the blocks bench characterises four blocks on transistors before it builds
+the link model: the ZQ replica legs and comparator (``zq.sweep``), the samplers and the
+read VREF DAC on the lane's pad network (``sampler.characterise``), the pulse responses of
+the read and write paths (``pulses.extract``) and the driver and termination impedance at
+the found codes (``impedance.measure``). Their circuits and the figures they hand to the
+model are those of the CI rehearsal of d5c0c2b, and the runs below cost less CPU time for
+the same figures. Every figure here is from the schematic (transistor runs in ngspice).
+
+Where the time goes
+-------------------
+
+ngspice's ``rusage all`` after single runs at tt shows the same picture in every deck. The
+matrix load, which is the BSIM-CMG evaluation of every device at every Newton iteration,
+takes 85 to 90 % of the run, at about 14 us a device on this machine, and the time points
+follow the step limit. The cost of a run is therefore its device count times its
+iterations, and an iteration costs the same whether a device moves or not.
+
+===================================  =========  ==============  ============  ==========  ==========
+run at tt                            devices    step limit      time points   iterations  CPU s
+===================================  =========  ==============  ============  ==========  ==========
+sampler mismatch seed, each, before  554        4 ps            1,656         5,857       47 to 51
+sampler mismatch seed, each, after   436        4 ps            1,495         5,278       32 to 37
+sampler nominal run, before          812        2 ps            over 13.6 ns  not taken   318
+sampler nominal run, after           694        2 ps            over 10.8 ns  not taken   202
+ZQ comparator seed, each, before     144        10 ps           4,328         10,733      20 to 25
+ZQ comparator seed, each, after      144        100 ps, guided  2,331         7,100       14
+ZQ code check, before                144        10 ps           11,545        25,755      60
+ZQ code check, after                 144        100 ps, guided  5,345         13,678      25
+ZQ leg sweep (.dc), before           1,792      none            101 points    499         14
+pulse run, both copies, before       772        1 ps            over 6.3 ns   not taken   about 220
+pulse run, both copies, after        562        2 ps            3,627         11,308      113 to 123
+===================================  =========  ==============  ============  ==========  ==========
+
+Three quarters of a sampler seed's devices are static through the run: the VREF DAC (232)
+and the driver with its termination on (186). The kit's devices are OSDI models, and ngspice
+has no bypass for them, so a static device costs as much as a switching one.
+
+Several seeds as instances of one transient would save nothing here. Each instance needs
+its own pad network and VREF DAC, because the kickback of a sampler pair into its own pad
+and VREF sets its offset, so the device count grows with the seeds. The time points are
+shared, but so is the step limit. The per-run overhead that an instance would share is
+small: a sampler seed spends 4 of its 5,857 iterations in its operating point, and ngspice
+parses a deck in under 0.1 s. Each seed therefore keeps its own deck and its own
+``.option seed``, so that seeds 1 to 16 draw exactly the values that CI drew before.
+
+Changes
+-------
+
+Identical parallel legs run as one multiplied instance. The six pull-up and six pull-down
+legs of ``lvstl_drv``, the six legs of each ``odt`` and the seven clock loads on each
+sampler clock phase have the same nodes and carry no mismatch, so one instance of a copy of
+the leaf with every element multiplied (``leg_pd_m6``, ``leg_pu_m6``,
+``sampler_clock_load_m7``) carries the same currents and charges. ngspice does not pass
+``m`` from an ``X`` line to the kit's transistors, so the multiplier is placed on each
+element line of the copy (``impedance.merged_legs``, see the note on multipliers on
+subcircuits). This takes a sampler seed from 554 to 436 devices and the pulse run from 772
+to 562. The circuit files are unchanged, and the impedance deck gives the same ohms to
+1e-6 with and without the merge.
+
+============================  ===========================================================
+block                         change
+============================  ===========================================================
+samplers and VREF             merged legs and clock loads. Each ramp stops 250 ps after its
+                              last step instead of 780 ps. The vernier runs 20 cycles from
+                              a first delay of +10 ps (about -8 ps as measured at tt)
+                              instead of 32 cycles from -25 ps, and is repeated from a
+                              shifted start if its flip falls outside. The start run
+                              keeps its 20 ns.
+ZQ comparator seeds           step limit 100 ps, with a source that drives nothing and
+                              whose breakpoints every 10 ps through the 320 ps after each
+                              rising clock edge, and every 25 ps through the first period,
+                              keep the step short where the latch decides. One lead
+                              period instead of two, and the fine DC sweep in 0.5 mV steps
+                              instead of 0.2 mV.
+ZQ code check                 the same step guides, two clock cycles a code instead of
+                              three and 12 ns of settling instead of 16 ns
+ZQ leg sweep                  51 points instead of 101. Interpolated between them, the
+                              nodes of the tt tables move by at most 15 uV.
+pulse run                     merged legs, and a 2 ps step limit instead of 1 ps. The
+                              sampler load run keeps 1 ps.
+impedance                     unchanged, 3 CPU s
+============================  ===========================================================
+
+Levers that were tried and not kept are in ``doc/failures``: a 10 ns start run for the
+samplers (VREF left 0.18 mV low), an 8 ps step for the sampler seeds (offsets moved by up
+to 0.24 mV), a shorter or steeper ZQ ramp (a seed that never flips, and every offset read
+about 0.05 mV higher), and longer ZQ steps without guides in the first period (a time step
+too small).
+
+Nominal-only mode
+-----------------
+
+The lane bench trains a nominal part and needs no mismatch draws. If you pass
+``seeds=()``, ``sampler.characterise`` runs the VREF table, the start run and the nominal ramp and
+vernier only. Its ``offset_e_mv`` and ``offset_o_mv`` lists are empty, and
+``offset_diff_3sigma_mv``, ``offset_sigma_mv`` and both mean offsets are 0. ``zq.sweep``
+runs the comparator bench once with nominal devices (``mismatch=0``) for the comparison
+level, sense and noise. Its ``cmp_offset_mv_3sigma`` is then 0, ``offsets_mv`` is empty and
+``seeds`` is empty, which is the flag that the figure comes from no draws, and ``zq.figures``
+prints ``zq_cmp_offset_seeds = 0``.
+
+Runs
+----
+
+The runs below were made on this machine one block at a time, at most two ngspice runs side
+by side, while other work shared the eight cores (load average 8 to 10). The same deck's
+CPU time varied by 10 to 20 % between runs under that load (seed 3 of the samplers at tt:
+51, 57 and 60 s). The "before" runs are of d0f85d8, whose four blocks differ from d5c0c2b
+only in where they import their timing constants from, and the "after" runs are of
+eff0b63, whose four blocks are those committed here (later commits change only comments
+and this note). The sampler bench was not rerun before the change at ss, so
+its ss figures are held to the rehearsal's. The codes are those of the logic's ZQ loop on
+a model built from each run's ZQ tables (``logicbench.bringup`` with ``zq_only``), and the
+read eye is ``read_pda_eye_mv`` of ``pulses.summary``.
+
+=====================  =========  ========  =========  ========
+CPU s                  tt before  tt after  ss before  ss after
+=====================  =========  ========  =========  ========
+samplers and VREF      1,178      883       not rerun  779
+ZQ sweep and 16 seeds  388        268       392        252
+pulse responses        228        113       267        111
+impedance              2.7        3.1       3.5        3.2
+sum                    1,797      1,267                1,145
+=====================  =========  ========  =========  ========
+
+==============================================  ===================  ===================  ===================  ===================
+figure                                          tt before            tt after             ss before            ss after
+==============================================  ===================  ===================  ===================  ===================
+pull-up, pull-down, DQ termination (ohm)        40.13, 40.15, 40.15  40.13, 40.15, 40.15  39.97, 39.84, 39.84  39.97, 39.84, 39.84
+ZQ codes pu / pd, logic on the model            48 / 57              48 / 57              110 / 100            110 / 100
+ZQ comparator offset, mean + 3 sigma (mV)       1.160                1.160                1.109                1.109
+largest change of a seed's ZQ offset (mV)                            0.0003                                    0.0006
+sampler offset difference, mean + 3 sigma (mV)  13.68                13.78                12.9                 12.90
+sampler offset sigma, pooled (mV)               2.50                 2.50                                      2.81
+largest change of a seed's sampler offset (mV)                       0.06
+sampler aperture (ps)                           19.32                19.33                25.7                 25.67
+largest VREF step (mV)                          1.181                1.181                1.12                 1.122
+read eye, peak distortion with crosstalk (mV)   55.16                54.86                52.35                52.06
+write latency (ps)                              914.12               914.30               967.53               967.68
+==============================================  ===================  ===================  ===================  ===================
+
+Every figure stays within its tolerance: impedance within 0.2 ohm, the offsets of the same
+draws within 0.3 mV, the eye within 0.5 mV and the write latency within 1 ps. The sampler
+seeds keep their draws, and each seed's two offsets move by -0.05 mV (even) and +0.06 mV
+(odd) at tt, the same for every seed, which comes from the shorter stretch of pad that each
+ramp's line fit now sees. The 2 ps pulse run lowers the read eye by 0.30 mV at tt and 0.29
+mV at ss.
+
+The same code was also run once at ff, where no run was made before the change, so its
+figures are held to the rehearsal's. The samplers took 995 CPU s, ZQ 311, the pulses 114
+and the impedance 4. ZQ seed 12 failed in its transient operating point there and was
+repeated on the slower path, as the note on the comparator time step describes for ff,
+which cost 40 CPU s of the 311. The figures were 41.29, 40.72 and 40.72 ohm, codes 26 and
+36 from the logic, a comparator offset of 1.138 mV, a sampler offset difference of 14.33
+mV, an aperture of 16.2 ps, a largest VREF step of 1.240 mV and a read eye of 58.13 mV,
+against 41.3, 40.7, 40.7 ohm, 26 and 36, 1.14, 14.2 mV, 16.2 ps and 1.24 mV in the
+rehearsal.
+
+With ``seeds=()`` at tt, ``sampler.characterise`` took 245 CPU s and ``zq.sweep`` 54
+CPU s. In that mode the code check has no offset band, so a code whose node lies within
+about 0.1 mV of the comparison level, such as pu 48 at tt (+0.07 mV), is reported against
+the tables. The codes themselves come from the tables and are the same.
+
+What is left
+------------
+
+The block runs now take about 1,150 to 1,270 CPU s a corner, against the 420 s that the
+targets add up to (samplers and VREF 200, pulses 130, ZQ 60, impedance 30). The pulse run and the
+impedance meet theirs. The samplers spend about 580 CPU s on the sixteen mismatch seeds
+and 200 on the nominal ramp and vernier, and every seed run carries the full pad network
+and VREF DAC through about 1,500 time points at 4 ps, which none of the levers above removes
+without moving the offsets. The ZQ seeds still cost about 10 CPU s each, a third of it the
+operating points and DC sweep, which start with gmin stepping in every seed.
