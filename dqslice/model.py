@@ -80,8 +80,10 @@ class StrobeTables:
     step_ps: float
     range_ps: float
     duty_code: int              # delay code of the worst nominal duty error
-    duty_dev_ps: float          # worst seed's odd_ps less the nominal one there, trim at 0
-    dcc_shift_ps: list          # odd_ps change at trim codes -31 to 31 (index code + 31)
+    dcc_even_ps: list           # clk_e rise shift at trim codes -31 to 31 (index code + 31)
+    dcc_odd_ps: list            # clk_o rise shift at trim codes -31 to 31 (index code + 31)
+    part_codes: list            # delay codes of the mismatch draws, ascending
+    part_odd_ps: list           # [draw][part code] odd_ps less the nominal one there, trim at 0
 
 
 @dataclass

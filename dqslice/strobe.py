@@ -20,6 +20,11 @@ FINE_CODES = 16
 TRIM_LIMIT = 31
 TRIM_CODES = tuple(range(-TRIM_LIMIT, TRIM_LIMIT + 1))
 SEEDS = tuple(range(1, 17))
+PART_TAPS = (0, 64, 128, 192, 255)
+
+# time step limits, ps
+STEP_PS = 3.0
+PROBE_STEP_PS = 5.0
 
 # bench
 DRAM_OHM = 40
@@ -31,6 +36,8 @@ WIRE_FF_PER_UM = 0.20
 PAD_WIRE_UM = 25
 SPINE_UM = 120
 SAMPLERS_PER_CLOCK = 8
+LOAD_CELL = "sampler_clock_load"
+TERMINATION_CELL = "odt"
 
 # timeline, ps
 SUPPLY_RAMP_PS = 50.0
@@ -172,12 +179,105 @@ def prepare(header, cells, folder, wire_scale=1.0):
             cells += "\n" + (spice.CIRCUITS / f"{name}.sp").read_text()
     if not re.search(r"(?im)^\s*\.param\s+wire_scale\s*=", header):
         header += f".param wire_scale={wire_scale:g}\n"
+    cells += "\n" + merged_cells(cells)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(cells)
     (folder / "channel.spice").write_text(channel.netlist())
     return header_values(header), folder
+
+
+# Merged instances
+
+def subckt_lines(cells, name):
+    """Ports and element lines of a top-level subcircuit, comments and continuations folded."""
+    lines, folded = [], []
+    for line in cells.splitlines():
+        if line.startswith("+") and folded:
+            folded[-1] += " " + line[1:]
+        else:
+            folded.append(line)
+    ports, body, depth = None, [], 0
+    for line in folded:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if ports is not None:
+                raise StrobeError(f"{name} holds a subcircuit of its own, which cannot be merged")
+            if depth == 0 and words[1].lower() == name:
+                ports = words[2:]
+                continue
+            depth += 1
+        elif keyword == ".ends":
+            if ports is not None:
+                return ports, body
+            depth -= 1
+        elif ports is not None:
+            body.append(words)
+    raise StrobeError(f"the cells hold no {name}")
+
+
+def multiplied(cells, name, factor, made=None):
+    """Subcircuit text of `factor` copies of `name` in parallel, every element given m.
+
+    ngspice passes an m on an X line to its own resistors and capacitors but not to the
+    OSDI transistors inside, so each element line carries the factor itself.
+    """
+    made = {} if made is None else made
+    copy = f"{name}_x{factor}"
+    if copy in made:
+        return copy
+    ports, body = subckt_lines(cells, name.lower())
+    lines = [f".subckt {copy} " + " ".join(ports)]
+    for words in body:
+        kind = words[0][0].lower()
+        if any(word.lower().startswith("m=") for word in words):
+            raise StrobeError(f"{name}: {words[0]} already has a multiplier")
+        if kind in "nrc":
+            lines.append(" ".join(words) + f" m={factor}")
+        elif kind == "x":
+            nodes = [word for word in words if "=" not in word]
+            inner = multiplied(cells, nodes[-1], factor, made)
+            lines.append(" ".join(nodes[:-1] + [inner] + [word for word in words if "=" in word]))
+        else:
+            raise StrobeError(f"{name}: {words[0]} cannot be multiplied")
+    lines.append(f".ends {copy}")
+    made[copy] = "\n".join(lines)
+    return copy
+
+
+def merged(cells, name, made=None):
+    """Subcircuit text of `name` with identical parallel instances as one multiplied instance."""
+    made = {} if made is None else made
+    copy = f"{name}_merged"
+    ports, body = subckt_lines(cells, name.lower())
+    groups = {}
+    for words in body:
+        key = tuple(words[1:]) if words[0][0].lower() == "x" else (words[0],)
+        groups.setdefault(key, []).append(words)
+    lines = [f".subckt {copy} " + " ".join(ports)]
+    for key, group in groups.items():
+        words = group[0]
+        if len(group) == 1:
+            lines.append(" ".join(words))
+            continue
+        nodes = [word for word in words if "=" not in word]
+        inner = multiplied(cells, nodes[-1], len(group), made)
+        lines.append(" ".join(nodes[:-1] + [inner] + [word for word in words if "=" in word]))
+    lines.append(f".ends {copy}")
+    made[copy] = "\n".join(lines)
+    return copy
+
+
+def merged_cells(cells):
+    """The bench's eight clock loads a phase as one instance, and the terminations with merged legs."""
+    made = {}
+    multiplied(cells, LOAD_CELL, SAMPLERS_PER_CLOCK, made)
+    merged(cells, TERMINATION_CELL, made)
+    return "\n".join(made.values()) + "\n"
 
 
 # Stimulus
@@ -248,19 +348,22 @@ def enable_source(enables, stop, high):
 # Netlist
 
 def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symbolic=False,
-               mismatch_blocks=BLOCKS, trims=((0.0, 0),)):
+               mismatch_blocks=BLOCKS, trims=((0.0, 0),), merged=False):
     """Bench DRAM, channel copies, terminated pads and the strobe path with its loads.
 
     With symbolic set, the levels are written as the header's vdd and vddq, so that the
-    lines serve a plain deck at any corner. Mismatch is switched on in mismatch_blocks only.
-    trims lists (time, trim code) changes, the first at time 0.
+    lines serve a plain deck at any corner. Mismatch is switched on in mismatch_blocks only,
+    scaled by `mismatch`. trims lists (time, trim code) changes, the first at time 0. With
+    merged set, the clock loads and the termination legs are the multiplied copies that
+    prepare writes.
     """
     if not 0 <= pd_code < 128:
         raise ValueError(f"pd code {pd_code} is outside 0 to 127")
     unknown = set(mismatch_blocks) - set(BLOCKS)
     if unknown:
         raise ValueError(f"no strobe block named {sorted(unknown)}")
-    drawn = {block: mismatch if block in mismatch_blocks else 0 for block in BLOCKS}
+    drawn = {block: f"{mismatch:g}" if block in mismatch_blocks else 0 for block in BLOCKS}
+    termination = f"{TERMINATION_CELL}_merged" if merged else TERMINATION_CELL
     if symbolic:
         vdd, vddq = "{vdd}", "{vddq}"
         enable_pwl = symbolic_pwl(enable_source(enables, stop, 1.0), "vdd")
@@ -308,8 +411,8 @@ def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symb
     lines += ["", "* terminated pads",
               f"Cwire_t rdqs_t_pad 0 {{{WIRE_FF_PER_UM * PAD_WIRE_UM:g}f*cap_scale*wire_scale}}",
               f"Cwire_c rdqs_c_pad 0 {{{WIRE_FF_PER_UM * PAD_WIRE_UM:g}f*cap_scale*wire_scale}}",
-              f"Xodt_t odt_en {pd} rdqs_t_pad vdd vss odt",
-              f"Xodt_c odt_en {pd} rdqs_c_pad vdd vss odt"]
+              f"Xodt_t odt_en {pd} rdqs_t_pad vdd vss {termination}",
+              f"Xodt_c odt_en {pd} rdqs_c_pad vdd vss {termination}"]
 
     lines += ["", "* strobe path",
               f"Xrx rdqs_t_pad rdqs_c_pad rd_en rx vdd vss dqs_rx mismatch={drawn['rx']}",
@@ -323,7 +426,10 @@ def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symb
     lines += ["", "* spine and the byte's sixteen sampler clock inputs"]
     for phase in ("e", "o"):
         lines.append(f"Cspine_{phase} clk_{phase} vss {{{WIRE_FF_PER_UM * SPINE_UM:g}f*cap_scale*wire_scale}}")
-        lines += [f"Xload_{phase}{k} clk_{phase} vdd vss sampler_clock_load" for k in range(SAMPLERS_PER_CLOCK)]
+        if merged:
+            lines.append(f"Xload_{phase} clk_{phase} vdd vss {LOAD_CELL}_x{SAMPLERS_PER_CLOCK}")
+        else:
+            lines += [f"Xload_{phase}{k} clk_{phase} vdd vss {LOAD_CELL}" for k in range(SAMPLERS_PER_CLOCK)]
     return lines
 
 
@@ -540,7 +646,7 @@ def probe_plan(codes):
     return groups, changes, measured, enables, stop
 
 
-def probe(header, cells, folder, pd_code, codes=(0, CODES - 1), max_step=2.0, wire_scale=1.0, log=print):
+def probe(header, cells, folder, pd_code, codes=(0, CODES - 1), max_step=STEP_PS, wire_scale=1.0, log=print):
     """Timing at a few codes, each a few periods after its own static preamble.
 
     The pair rests in the static state while the code changes, so that no edge is in the
@@ -548,7 +654,7 @@ def probe(header, cells, folder, pd_code, codes=(0, CODES - 1), max_step=2.0, wi
     """
     groups, changes, measured, enables, stop = probe_plan(codes)
     values, folder = prepare(header, cells, folder, wire_scale)
-    body = path_lines(values, pd_code, groups, enables, changes, stop)
+    body = path_lines(values, pd_code, groups, enables, changes, stop, merged=True)
     vectors = list(PADS + CLOCKS)
     log(f"strobe: probe of codes {list(codes)}, {stop / 1000:.1f} ns")
     before = _cpu()
@@ -656,7 +762,7 @@ def idle_start(estimate):
 
 
 def sweep(header, cells, folder, pd_code, estimate, codes=None, settle_periods=SETTLE_PERIODS,
-          drift_periods=DRIFT_PERIODS, max_step=2.0, wire_scale=1.0, log=print):
+          drift_periods=DRIFT_PERIODS, max_step=STEP_PS, wire_scale=1.0, log=print):
     """Delay, duty and odd timing at every code in one transient of one path.
 
     The strobe starts from idle, where both pads are low, so that the pair carries no
@@ -667,7 +773,7 @@ def sweep(header, cells, folder, pd_code, estimate, codes=None, settle_periods=S
     codes = list(range(CODES)) if codes is None else list(codes)
     values, folder = prepare(header, cells, folder, wire_scale)
     slots, groups, enables, stop = sweep_plan(codes, estimate, settle_periods, drift_periods)
-    body = path_lines(values, pd_code, groups, enables, slot_changes(slots, estimate), stop)
+    body = path_lines(values, pd_code, groups, enables, slot_changes(slots, estimate), stop, merged=True)
     vectors = list(PADS + CLOCKS + FINE_SELECTS + COARSE_SELECTS)
     log(f"strobe: sweep of {len(codes)} codes, {stop / 1000:.1f} ns")
     before = _cpu()
@@ -748,7 +854,7 @@ def trim_plan(delay_code, estimate, codes=TRIM_CODES):
     return slots, stop
 
 
-def trim_sweep(header, cells, folder, pd_code, delay_code, estimate, codes=TRIM_CODES, max_step=2.0,
+def trim_sweep(header, cells, folder, pd_code, delay_code, estimate, codes=TRIM_CODES, max_step=STEP_PS,
                wire_scale=1.0, log=print):
     """Timing of the nominal path at one delay code and every trim code, in one transient."""
     values, folder = prepare(header, cells, folder, wire_scale)
@@ -756,7 +862,8 @@ def trim_sweep(header, cells, folder, pd_code, delay_code, estimate, codes=TRIM_
     launches = [launch for slot in slots for launch in slot.launches]
     groups = [Group(launches, None, launches[-1] + PERIOD_PS - DRAM_EDGE_PS / 2)]
     trims = [(0.0 if index == 0 else slot.switch, slot.code) for index, slot in enumerate(slots)]
-    body = path_lines(values, pd_code, groups, idle_start(estimate), [(0.0, delay_code)], stop, trims=trims)
+    body = path_lines(values, pd_code, groups, idle_start(estimate), [(0.0, delay_code)], stop, trims=trims,
+                      merged=True)
     vectors = list(PADS + CLOCKS) + ["v(dcc_out)"] + list(TRIM_SELECTS["neg"] + TRIM_SELECTS["pos"])
     log(f"strobe: trim sweep of {len(slots) - 1} codes at delay code {delay_code}, {stop / 1000:.1f} ns")
     before = _cpu()
@@ -812,14 +919,29 @@ def trim_shift(odd_by_code):
     return [odd_by_code[code] - odd_by_code[0] for code in TRIM_CODES]
 
 
-def trim_figures(shift):
-    """Largest step, the range each way and whether every step is positive."""
-    if len(shift) != len(TRIM_CODES):
-        raise ValueError(f"a trim table has {len(TRIM_CODES)} entries, not {len(shift)}")
-    if shift[TRIM_LIMIT] != 0.0:
-        raise ValueError("the trim table is not zero at code 0")
-    if not all(math.isfinite(value) for value in shift):
-        raise ValueError("a trim table entry is not finite")
+def trim_tables(edges):
+    """clk_e and clk_o rise shift at every trim code against code 0, index code + 31.
+
+    clk_e is timed from the pad's rising crossing and clk_o from its falling one, so that the
+    pads' settling from idle (see trim_odd) stays out of both tables.
+    """
+    even = trim_shift({code: edge.e_rise - edge.pad_rise for code, edge in edges.items()})
+    odd = trim_shift({code: edge.o_rise - edge.pad_fall for code, edge in edges.items()})
+    return even, odd
+
+
+def trim_figures(dcc_even_ps, dcc_odd_ps):
+    """Largest step of the odd timing change, its range each way and whether every step is positive."""
+    tables = []
+    for name, table in (("dcc_even_ps", dcc_even_ps), ("dcc_odd_ps", dcc_odd_ps)):
+        if len(table) != len(TRIM_CODES):
+            raise ValueError(f"{name} has {len(table)} entries, not {len(TRIM_CODES)}")
+        if table[TRIM_LIMIT] != 0.0:
+            raise ValueError(f"{name} is not zero at trim code 0")
+        if not all(math.isfinite(value) for value in table):
+            raise ValueError(f"a {name} entry is not finite")
+        tables.append(table)
+    shift = [odd - even for even, odd in zip(*tables)]
     steps = [high - low for low, high in zip(shift, shift[1:])]
     largest = max(range(len(steps)), key=lambda index: (abs(steps[index]), -index))
     return {"step_ps": abs(steps[largest]), "step_code": TRIM_CODES[largest],
@@ -829,13 +951,42 @@ def trim_figures(shift):
 
 # Mismatch runs
 
-def _seeded_edge(values, folder, pd_code, code, trim, seed, estimate, name, blocks, expected, max_step):
-    """One run of the path at a delay and trim code, nominal (seed None) or with a seed's offsets."""
-    launches = [FIRST_LAUNCH_PS + PERIOD_PS * k for k in range(SEED_PERIODS)]
-    stop = launches[-1] + UI_PS + estimate.pad_lag + estimate.delay_at(code) + PERIOD_PS / 2
-    vectors = list(PADS + CLOCKS)
-    body = path_lines(values, pd_code, [Group(launches)], idle_start(estimate), [(0.0, code)], stop,
-                      mismatch=0 if seed is None else 1, mismatch_blocks=blocks, trims=[(0.0, trim)])
+def part_codes(duty_code, taps=PART_TAPS):
+    """Delay codes of the mismatch runs: the taps, with the one nearest duty_code moved onto it."""
+    code_bits(duty_code)
+    codes = list(taps)
+    nearest = min(range(len(codes)), key=lambda index: (abs(codes[index] - duty_code), index))
+    codes[nearest] = duty_code
+    return sorted(set(codes))
+
+
+def part_plan(codes, estimate):
+    """Slots, rd_en changes and stop time of a run from idle through a few delay codes.
+
+    The first code is held for SEED_PERIODS from idle and measured in its last period. Each
+    later code is a coarse change, with two spare periods, as in the sweep.
+    """
+    codes = list(codes)
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError("part codes must be given once each")
+    for code in codes:
+        code_bits(code)
+    slots = sweep_slots(codes, estimate, FIRST_LAUNCH_PS, SEED_PERIODS)
+    stop = slots[-1].launches[-1] + UI_PS + estimate.pad_lag + estimate.delay_at(codes[-1]) + PERIOD_PS / 2
+    return slots, idle_start(estimate), stop
+
+
+def _part_run(values, folder, pd_code, codes, trim, seed, estimate, name, blocks, expected, max_step, scale=1.0):
+    """Edges of one run at a few delay codes and one trim code, nominal (seed None) or drawn.
+
+    The seed's offsets are scaled by `scale` in the blocks named.
+    """
+    slots, enables, stop = part_plan(codes, estimate)
+    launches = [launch for slot in slots for launch in slot.launches]
+    vectors = list(PADS + CLOCKS + FINE_SELECTS + COARSE_SELECTS)
+    body = path_lines(values, pd_code, [Group(launches)], enables, slot_changes(slots), stop,
+                      mismatch=0 if seed is None else scale, mismatch_blocks=blocks, trims=[(0.0, trim)],
+                      merged=True)
     (folder / f"header_{name}.spice").write_text(seeded_header((folder / "header.spice").read_text(), seed or 1))
     before = _cpu()
     _, text = spice.run(deck_text(f"strobe path mismatch {name}", body, stop, max_step, vectors, f"{name}.dat",
@@ -844,57 +995,125 @@ def _seeded_edge(values, folder, pd_code, code, trim, seed, estimate, name, bloc
     cpu = _cpu() - before
     drawn = check_mismatch(mismatch_values(text), expected, blocks) if seed is not None else None
     waves = read_waves(folder / f"{name}.dat", vectors)
-    edge = edge_at(waves, values["vdd"] / 2, code, launches[-1], estimate.delay_at(code))
-    return edge, drawn, cpu
+    half = values["vdd"] / 2
+    edges = {slot.code: edge_at(waves, half, slot.code, slot.launches[-1], estimate.delay_at(slot.code))
+             for slot in slots}
+    check_selects(waves, half, slots[1:], edges)
+    return edges, drawn, cpu
 
 
-def trimmed_duty(header, cells, folder, pd_code, delay_code, dcc_code, seed, estimate=None, max_step=2.0,
-                 wire_scale=1.0, log=print):
-    """duty_ps, odd_ps and CPU seconds of a seeded path at one delay and trim code.
+@dataclass
+class Draw:
+    """One drawn part on transistors at one delay and trim code."""
 
-    Without an estimate, a probe of codes 255 and 0 places the edges first, and its CPU time
-    is counted.
+    seed: int
+    scale: float
+    delay_code: int
+    dcc_code: int
+    duty_ps: float
+    odd_ps: float
+    cpu_s: float
+
+
+def scaled_draw(header, cells, folder, pd_code, delay_code, dcc_code, seed, scale=1.0, estimate=None,
+                max_step=STEP_PS, wire_scale=1.0, log=print):
+    """The draw of `seed` with every offset of the path scaled by `scale`, at one delay and trim code.
+
+    Seed None is the nominal path. Without an estimate, a probe of codes 255 and 0 places the
+    edges first, and its CPU time is counted.
     """
     header, cells = _text(header), _text(cells)
     folder = Path(folder)
     trim_bits(dcc_code)
+    code_bits(delay_code)
+    if not (math.isfinite(scale) and scale > 0):
+        raise ValueError(f"offset scale {scale} is not a positive number")
     cpu = 0.0
     if estimate is None:
-        edges, cpu = probe(header, cells, folder / "probe", pd_code, codes=(CODES - 1, 0), max_step=max_step,
+        edges, cpu = probe(header, cells, folder / "probe", pd_code, codes=(CODES - 1, 0), max_step=PROBE_STEP_PS,
                            wire_scale=wire_scale, log=log)
         estimate = estimate_from(edges)
-    values, run_folder = prepare(header, cells, folder / "trimmed", wire_scale)
-    name = f"{f'seed{seed}' if seed else 'nominal'}_code{delay_code}_trim{dcc_code}".replace("-", "m")
-    log(f"strobe: delay code {delay_code}, trim {dcc_code}, {'seed ' + str(seed) if seed else 'nominal'}")
+    values, run_folder = prepare(header, cells, folder / "drawn", wire_scale)
+    part = f"seed{seed}_scale{scale:g}" if seed else "nominal"
+    name = f"{part}_code{delay_code}_trim{dcc_code}".replace("-", "m").replace(".", "p")
+    log(f"strobe: delay code {delay_code}, trim {dcc_code}, {part}")
     expected = _path_transistors(cells)
-    edge, _, run_cpu = _seeded_edge(values, run_folder, pd_code, delay_code, dcc_code, seed, estimate, name,
-                                    tuple(BLOCKS), expected, max_step)
-    return edge.duty_ps, edge.odd_ps, cpu + run_cpu
+    edges, _, run_cpu = _part_run(values, run_folder, pd_code, [delay_code], dcc_code, seed, estimate, name,
+                                  tuple(BLOCKS), expected, max_step, scale)
+    edge = edges[delay_code]
+    return Draw(seed, scale if seed else 0.0, delay_code, dcc_code, edge.duty_ps, edge.odd_ps, cpu + run_cpu)
 
 
-def seed_odd(header, cells, folder, pd_code, code, estimate, seeds=SEEDS, max_step=2.0, wire_scale=1.0,
-             blocks=tuple(BLOCKS), log=print):
-    """Edges of clk_e and clk_o at one code with the trim at 0, nominal and for each mismatch seed.
+def trimmed_duty(header, cells, folder, pd_code, delay_code, dcc_code, seed, estimate=None, max_step=STEP_PS,
+                 wire_scale=1.0, log=print):
+    """duty_ps, odd_ps and CPU seconds of a seeded path at one delay and trim code."""
+    draw = scaled_draw(header, cells, folder, pd_code, delay_code, dcc_code, seed, 1.0, estimate, max_step,
+                       wire_scale, log)
+    return draw.duty_ps, draw.odd_ps, draw.cpu_s
 
-    Every transistor draws its offset in every run, and blocks picks those whose offsets are
-    applied, so that one block's share of a seed's error can be run on its own.
+
+def part_runs(header, cells, folder, pd_code, codes, estimate, seeds=SEEDS, max_step=STEP_PS, wire_scale=1.0,
+              blocks=tuple(BLOCKS), log=print):
+    """Edges of clk_e and clk_o at a few delay codes with the trim at 0, nominal and for each seed.
+
+    Each seed is its own run with its own .option seed, so that seed N draws exactly the
+    offsets it drew in the earlier runs at one code. Every transistor draws its offset in
+    every run, and blocks picks those whose offsets are applied.
     """
     values, folder = prepare(header, cells, folder, wire_scale)
     expected = _path_transistors(cells, [BLOCKS[block] for block in blocks])
-    edges, cpu, draws = {}, 0.0, {}
+    runs, cpu, draws = {}, 0.0, {}
     for seed in (None,) + tuple(seeds):
         name = "nominal" if seed is None else f"seed{seed}"
-        log(f"strobe: code {code}, {name}")
-        edge, drawn, run_cpu = _seeded_edge(values, folder, pd_code, code, 0, seed, estimate, name, blocks,
-                                            expected, max_step)
+        log(f"strobe: codes {list(codes)}, {name}")
+        edges, drawn, run_cpu = _part_run(values, folder, pd_code, codes, 0, seed, estimate, name, blocks,
+                                          expected, max_step)
         cpu += run_cpu
         if drawn is not None:
             fingerprint = tuple(drawn[:8])
             if fingerprint in draws:
                 raise StrobeError(f"seeds {draws[fingerprint]} and {seed} drew the same offsets")
             draws[fingerprint] = seed
-        edges[seed] = edge
-    return edges, cpu
+        runs[seed] = edges
+    return runs, cpu
+
+
+def part_table(runs, codes, seeds):
+    """odd_ps less the nominal one at each code, a row for each seed."""
+    if None not in runs:
+        raise StrobeError("the nominal part run is missing")
+    table = []
+    for seed in seeds:
+        if seed not in runs:
+            raise StrobeError(f"seed {seed} was not run")
+        row = [runs[seed][code].odd_ps - runs[None][code].odd_ps for code in codes]
+        if not all(math.isfinite(value) for value in row):
+            raise StrobeError(f"seed {seed}: an odd_ps is not finite")
+        table.append(row)
+    return table
+
+
+def part_draw(tables, sign, delay_code, seeds=SEEDS):
+    """(seed, scale) of the 3-sigma strobe part of `sign` at a delay code.
+
+    At the part code nearest delay_code, the draw of largest sign * deviation is scaled to
+    mean + sign * 3 * sigma of the draws (sample sigma).
+    """
+    if sign not in (-1, 1):
+        raise ValueError(f"sign {sign} is neither -1 nor 1")
+    code_bits(delay_code)
+    codes, table = list(tables.part_codes), np.asarray(tables.part_odd_ps, dtype=float)
+    if not codes:
+        raise ValueError("the tables hold no mismatch draws")
+    if table.shape != (len(seeds), len(codes)) or not np.all(np.isfinite(table)):
+        raise ValueError(f"part_odd_ps must be {len(seeds)} finite rows of {len(codes)} codes")
+    column = min(range(len(codes)), key=lambda index: (abs(codes[index] - delay_code), index))
+    values = table[:, column]
+    target = values.mean() + sign * 3 * values.std(ddof=1)
+    index = int(np.argmax(sign * values))
+    if sign * values[index] <= 0 or sign * target <= 0:
+        raise ValueError(f"no draw lies on the {'+' if sign > 0 else '-'} side at code {codes[column]}")
+    return seeds[index], float(target / values[index])
 
 
 def worst_deviation(odd_by_seed):
@@ -984,52 +1203,73 @@ def drift(launch_delays, settled, first_data):
     return launch_delays[first_data] - settled
 
 
-def run(header, cells, folder, pd_code, toggle_cycles=2, max_step=2.0, wire_scale=1.0, log=print):
-    """Strobe tables and the runs behind them."""
+def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=STEP_PS, wire_scale=1.0,
+        log=print):
+    """Strobe tables and the runs behind them.
+
+    With no seeds, only the nominal path is run, the part tables stay empty and
+    duty_error_ps_worst is the nominal path's own worst duty error.
+    """
     header, cells = _text(header), _text(cells)
     folder = Path(folder)
-    edges, cpu = probe(header, cells, folder / "probe", pd_code, codes=(CODES - 1, 0), max_step=max_step,
-                       wire_scale=wire_scale, log=log)
-    estimate = estimate_from(edges)
-    log(f"strobe: probe d(0) {estimate.delay[0]:.1f} ps, d(255) {estimate.delay[1]:.1f} ps")
+    seeds = tuple(seeds)
+    probed, cpu = probe(header, cells, folder / "probe", pd_code, codes=(CODES - 1, 0), max_step=PROBE_STEP_PS,
+                        wire_scale=wire_scale, log=log)
+    probe_cpu = cpu
+    estimate = estimate_from(probed)
+    log(f"strobe: probe d(0) {estimate.delay[0]:.1f} ps, d(255) {estimate.delay[1]:.1f} ps, CPU {cpu:.0f} s")
 
-    result = sweep(header, cells, folder / "sweep", pd_code, estimate, max_step=max_step,
-                   wire_scale=wire_scale, log=log)
+    # every code, then the drift after the lane's preamble
+    result = sweep(header, cells, folder / "sweep", pd_code, estimate, drift_periods=toggle_cycles + 2,
+                   max_step=max_step, wire_scale=wire_scale, log=log)
     cpu += result.cpu_s
     delays = dict(enumerate(result.table("delay_ps")))
     duties = dict(enumerate(result.table("duty_ps")))
     step, step_code = worst_step(delays)
-    _, duty_code = worst_signed(duties)
+    nominal_worst, duty_code = worst_signed(duties)
     log(f"strobe: step {step:.2f} ps at code {step_code}, range {delay_range(delays):.1f} ps, "
-        f"worst duty at code {duty_code}")
+        f"worst duty {nominal_worst:.2f} ps at code {duty_code}, CPU {result.cpu_s:.0f} s")
 
+    # trim sweep at the worst duty code
     trims, trim_cpu = trim_sweep(header, cells, folder / "trim", pd_code, duty_code, estimate, max_step=max_step,
                                  wire_scale=wire_scale, log=log)
     cpu += trim_cpu
-    shift = trim_shift(trim_odd(trims))
-    trim = trim_figures(shift)
+    dcc_even, dcc_odd = trim_tables(trims)
+    trim = trim_figures(dcc_even, dcc_odd)
     log(f"strobe: trim step {trim['step_ps']:.2f} ps at code {trim['step_code']}, range {trim['range_neg_ps']:.1f} "
         f"to {trim['range_pos_ps']:+.1f} ps, {'monotonic' if trim['monotonic'] else 'NOT monotonic'}, "
         f"CPU {trim_cpu:.0f} s")
+    nominal_cpu = cpu
 
-    seeds, seed_cpu = seed_odd(header, cells, folder / "seeds", pd_code, duty_code, estimate,
-                               max_step=max_step, wire_scale=wire_scale, log=log)
-    cpu += seed_cpu
-    worst, seed = worst_signed({key: duties[duty_code] + edge.duty_ps - seeds[None].duty_ps
-                                for key, edge in seeds.items() if key is not None})
-    deviation, odd_seed = worst_deviation({key: edge.odd_ps for key, edge in seeds.items()})
-    log(f"strobe: worst duty error {worst:.2f} ps (seed {seed}), worst odd deviation {deviation:.2f} ps "
-        f"(seed {odd_seed}), CPU {cpu:.0f} s")
+    # mismatch draws at the part codes
+    codes, table, runs, part_cpu = [], [], {}, 0.0
+    worst, seed, deviation, odd_seed = nominal_worst, None, 0.0, None
+    if seeds:
+        codes = part_codes(duty_code)
+        runs, part_cpu = part_runs(header, cells, folder / "seeds", pd_code, codes, estimate, seeds=seeds,
+                                   max_step=max_step, wire_scale=wire_scale, log=log)
+        cpu += part_cpu
+        table = part_table(runs, codes, seeds)
+        at_duty = {key: edges[duty_code] for key, edges in runs.items()}
+        worst, seed = worst_signed({key: duties[duty_code] + edge.duty_ps - at_duty[None].duty_ps
+                                    for key, edge in at_duty.items() if key is not None})
+        deviation, odd_seed = worst_deviation({key: edge.odd_ps for key, edge in at_duty.items()})
+        log(f"strobe: worst duty error {worst:.2f} ps (seed {seed}), worst odd deviation {deviation:.2f} ps "
+            f"(seed {odd_seed}) at code {duty_code}, CPU {part_cpu:.0f} s")
+    log(f"strobe: CPU {cpu:.0f} s, of which nominal path {nominal_cpu:.0f} s and mismatch draws {part_cpu:.0f} s")
+
     tables = StrobeTables(
         delay_ps=result.table("delay_ps"), odd_ps=result.table("odd_ps"), duty_error_ps_worst=worst,
         drift_ps=drift([edge.launch_delay_ps for edge in result.drift_edges],
                        result.edges[CODES - 1].launch_delay_ps, toggle_cycles),
-        step_ps=step, range_ps=delay_range(delays), duty_code=duty_code, duty_dev_ps=deviation,
-        dcc_shift_ps=shift)
-    details = {"cpu_s": cpu, "step_code": step_code, "duty_code": duty_code, "duty_seed": seed,
-               "odd_seed": odd_seed, "seed_duty_ps": {key: edge.duty_ps for key, edge in seeds.items()},
-               "seed_odd_ps": {key: edge.odd_ps for key, edge in seeds.items()}, "trim": trim,
-               "trim_cpu_s": trim_cpu, "sweep": result, "probe": edges, "estimate": estimate}
+        step_ps=step, range_ps=delay_range(delays), duty_code=duty_code,
+        dcc_even_ps=dcc_even, dcc_odd_ps=dcc_odd, part_codes=codes, part_odd_ps=table)
+    details = {"cpu_s": cpu, "nominal_cpu_s": nominal_cpu, "part_cpu_s": part_cpu, "probe_cpu_s": probe_cpu,
+               "sweep_cpu_s": result.cpu_s, "trim_cpu_s": trim_cpu, "step_code": step_code, "duty_code": duty_code,
+               "duty_seed": seed, "odd_seed": odd_seed, "odd_dev_ps": deviation, "seeds": seeds,
+               "part_duty_ps": {key: [edges[code].duty_ps for code in codes] for key, edges in runs.items()},
+               "part_odd_abs_ps": {key: [edges[code].odd_ps for code in codes] for key, edges in runs.items()},
+               "trim": trim, "sweep": result, "probe": probed, "estimate": estimate}
     return tables, details
 
 
@@ -1056,6 +1296,7 @@ def main(argv=None):
     parser.add_argument("--pd-code", type=int, required=True, help="termination code of both strobe pads")
     parser.add_argument("--toggle-cycles", type=int, default=2)
     parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--nominal", action="store_true", help="run the nominal path only, no mismatch draws")
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--json", type=Path, help="write the tables and the drift curve here")
     parser.add_argument("--bench", type=Path, help="write the plain testbench deck here and stop")
@@ -1073,7 +1314,7 @@ def main(argv=None):
     if args.trim_at is not None:
         return trim_main(_text(header), _text(cells), folder, args)
     tables, details = run(header, cells, folder, args.pd_code, toggle_cycles=args.toggle_cycles,
-                          wire_scale=args.wire_scale)
+                          seeds=() if args.nominal else SEEDS, wire_scale=args.wire_scale)
 
     # print the figures
     sweep_result = details["sweep"]
@@ -1083,7 +1324,15 @@ def main(argv=None):
                "strobe_duty_error_ps_worst": tables.duty_error_ps_worst, "strobe_duty_code": details["duty_code"],
                "strobe_duty_nominal_ps": sweep_result.edges[details["duty_code"]].duty_ps,
                "strobe_drift_ps": tables.drift_ps, "strobe_cpu_s": details["cpu_s"],
-               "strobe_duty_dev_ps": tables.duty_dev_ps, "strobe_odd_seed": details["odd_seed"]}
+               "strobe_nominal_cpu_s": details["nominal_cpu_s"], "strobe_part_cpu_s": details["part_cpu_s"],
+               "strobe_probe_cpu_s": details["probe_cpu_s"], "strobe_sweep_cpu_s": details["sweep_cpu_s"]}
+    if tables.part_codes:
+        figures.update(strobe_duty_dev_ps=details["odd_dev_ps"], strobe_odd_seed=details["odd_seed"],
+                       strobe_duty_seed=details["duty_seed"])
+        for index, code in enumerate(tables.part_codes):
+            column = np.array([row[index] for row in tables.part_odd_ps])
+            figures[f"strobe_part_mean_code{code}_ps"] = column.mean()
+            figures[f"strobe_part_sigma_code{code}_ps"] = column.std(ddof=1)
     figures.update(trim_printout(details["trim"], details["trim_cpu_s"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -1094,8 +1343,9 @@ def main(argv=None):
             "corner": args.corner, "pd_code": args.pd_code, "tables": tables.__dict__, "figures": figures,
             "drift_curve_ps": sweep_result.drift_ps(),
             "duty_ps": sweep_result.table("duty_ps"),
-            "seed_duty_ps": {str(key): value for key, value in details["seed_duty_ps"].items()},
-            "seed_odd_ps": {str(key): value for key, value in details["seed_odd_ps"].items()},
+            "seeds": list(details["seeds"]),
+            "part_duty_ps": {str(key): value for key, value in details["part_duty_ps"].items()},
+            "part_odd_abs_ps": {str(key): value for key, value in details["part_odd_abs_ps"].items()},
             "settle_launch_delay_ps": [edge.launch_delay_ps for edge in sweep_result.settle_edges]}, indent=1))
     return 0
 
@@ -1107,22 +1357,23 @@ def trim_printout(trim, cpu):
 
 
 def trim_main(header, cells, folder, args):
-    """Probe and trim sweep alone, with the shift table printed."""
+    """Probe and trim sweep alone, with both shift tables printed."""
     edges, cpu = probe(header, cells, folder / "probe", args.pd_code, codes=(CODES - 1, 0),
-                       wire_scale=args.wire_scale)
+                       max_step=PROBE_STEP_PS, wire_scale=args.wire_scale)
     estimate = estimate_from(edges)
     trims, trim_cpu = trim_sweep(header, cells, folder / "trim", args.pd_code, args.trim_at, estimate,
                                  wire_scale=args.wire_scale)
-    shift = trim_shift(trim_odd(trims))
-    figures = trim_printout(trim_figures(shift), trim_cpu)
+    even, odd = trim_tables(trims)
+    figures = trim_printout(trim_figures(even, odd), trim_cpu)
     figures.update(dcc_code0_duty_ps=trims[0].duty_ps, dcc_code0_odd_ps=trims[0].odd_ps,
                    dcc_probe_cpu_s=cpu)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print("dcc_shift_ps:", " ".join(f"{value:.3f}" for value in shift))
+    print("dcc_even_ps:", " ".join(f"{value:.3f}" for value in even))
+    print("dcc_odd_ps:", " ".join(f"{value:.3f}" for value in odd))
     if args.json:
         args.json.write_text(json.dumps({"corner": args.corner, "pd_code": args.pd_code, "delay_code": args.trim_at,
-                                         "dcc_shift_ps": shift, "figures": figures}, indent=1))
+                                         "dcc_even_ps": even, "dcc_odd_ps": odd, "figures": figures}, indent=1))
     return 0
 
 

@@ -90,6 +90,14 @@ def fake_trim_shift(code, tau=10.0, half=0.35, slice_per_code=0.002):
     return float(fall - rise)
 
 
+def fake_trim_edges(code, tau=10.0, half=0.35, slice_per_code=0.002):
+    """Rise and fall shift of the stand-in corrector's output at a trim code, against code 0."""
+    def crossing(level, rising):
+        return -tau * np.log(1 - level / (2 * half)) if rising else -tau * np.log(level / (2 * half))
+    level = half - slice_per_code * code
+    return (float(crossing(level, True) - crossing(half, True)), float(crossing(level, False) - crossing(half, False)))
+
+
 def fake_edge(code=7, launch=1000.0, pad=270.0, delay=300.0, high=124.0, odd_late=0.0):
     rise = launch + pad
     return strobe.Edge(code, launch, rise, rise + 125.0, rise + delay - 80, rise + delay - 80 + high,
@@ -513,10 +521,13 @@ def test_trim_shift_known_answer():
         strobe.trim_shift({code: float("nan") if code == 3 else 0.0 for code in strobe.TRIM_CODES})
 
 
+ZERO_TRIM = [0.0] * 63
+
+
 def test_trim_figures_known_answer():
     print("trim: step, range each way and monotonicity of a linear table")
     shift = [0.7 * code for code in strobe.TRIM_CODES]
-    figures = strobe.trim_figures(shift)
+    figures = strobe.trim_figures(ZERO_TRIM, shift)
     assert figures["step_ps"] == pytest.approx(0.7)
     assert figures["range_neg_ps"] == pytest.approx(-21.7) and figures["range_pos_ps"] == pytest.approx(21.7)
     assert figures["monotonic"] is True
@@ -526,28 +537,56 @@ def test_trim_figures_worst_step_either_order():
     print("trim: the larger step wins wherever it sits, and a dip is caught")
     low = [0.5 * code for code in strobe.TRIM_CODES]
     low[31 - 10] -= 0.3
-    figures = strobe.trim_figures(low)
+    figures = strobe.trim_figures(ZERO_TRIM, low)
     assert figures["step_ps"] == pytest.approx(0.8) and figures["step_code"] == -10
     assert figures["monotonic"] is True
     high = [0.5 * code for code in strobe.TRIM_CODES]
     high[31 + 10] += 0.3
-    figures = strobe.trim_figures(high)
+    figures = strobe.trim_figures(ZERO_TRIM, high)
     assert figures["step_ps"] == pytest.approx(0.8) and figures["step_code"] == 9
     dip = [0.5 * code for code in strobe.TRIM_CODES]
     dip[31 + 20] -= 0.8
-    assert strobe.trim_figures(dip)["monotonic"] is False
+    assert strobe.trim_figures(ZERO_TRIM, dip)["monotonic"] is False
     backwards = [-0.5 * code for code in strobe.TRIM_CODES]
-    assert strobe.trim_figures(backwards)["monotonic"] is False
+    assert strobe.trim_figures(ZERO_TRIM, backwards)["monotonic"] is False
 
 
 def test_trim_figures_garbled_table_fails():
     print("trim: a short table, an offset at code 0 or a NaN")
     with pytest.raises(ValueError):
-        strobe.trim_figures([0.7 * code for code in range(-31, 31)])
+        strobe.trim_figures(ZERO_TRIM, [0.7 * code for code in range(-31, 31)])
     with pytest.raises(ValueError):
-        strobe.trim_figures([0.7 * code + 0.1 for code in strobe.TRIM_CODES])
+        strobe.trim_figures(ZERO_TRIM, [0.7 * code + 0.1 for code in strobe.TRIM_CODES])
     with pytest.raises(ValueError):
-        strobe.trim_figures([float("nan") if code == 4 else 0.7 * code for code in strobe.TRIM_CODES])
+        strobe.trim_figures(ZERO_TRIM, [float("nan") if code == 4 else 0.7 * code for code in strobe.TRIM_CODES])
+    with pytest.raises(ValueError, match="dcc_even_ps"):
+        strobe.trim_figures(ZERO_TRIM[:-1], [0.7 * code for code in strobe.TRIM_CODES])
+
+
+def test_trim_figures_on_the_difference():
+    print("trim: figures come from clk_o less clk_e, both tables shifting")
+    even = [-0.2 * code for code in strobe.TRIM_CODES]
+    odd = [0.4 * code for code in strobe.TRIM_CODES]
+    figures = strobe.trim_figures(even, odd)
+    assert figures["step_ps"] == pytest.approx(0.6)
+    assert figures["range_neg_ps"] == pytest.approx(-18.6) and figures["range_pos_ps"] == pytest.approx(18.6)
+    assert figures["monotonic"] is True
+    assert strobe.trim_figures(odd, even)["monotonic"] is False
+
+
+def test_trim_tables_known_answer():
+    print("trim: clk_e from the pad rise and clk_o from the pad fall, against code 0")
+    edges = {code: fake_edge(pad=270.0, delay=300.0 + 0.25 * code, odd_late=0.5 * code) for code in strobe.TRIM_CODES}
+    edges[3] = fake_edge(pad=270.0, delay=300.75, odd_late=1.5)
+    edges[3].pad_fall += 0.4
+    edges[3].o_rise += 0.4
+    even, odd = strobe.trim_tables(edges)
+    assert even[31] == 0.0 and odd[31] == 0.0
+    assert even[31 + 10] == pytest.approx(2.5) and odd[31 + 10] == pytest.approx(7.5)
+    assert even[31 + 3] == pytest.approx(0.75) and odd[31 + 3] == pytest.approx(2.25)
+    del edges[-2]
+    with pytest.raises(strobe.StrobeError, match="-2"):
+        strobe.trim_tables(edges)
 
 
 def test_worst_deviation_either_order():
@@ -596,12 +635,20 @@ def test_trim_sweep_known_shift(tmp_path):
     estimate = strobe.Estimate(pad_lag=270.0, delay=(100.0, 100.0), fine=(0.0, 0.0), buffer=0.0)
     edges, _ = strobe.trim_sweep(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, 5, estimate, max_step=0.5)
     shift = strobe.trim_shift(strobe.trim_odd(edges))
+    even, odd = strobe.trim_tables(edges)
+    for code in (-31, -8, 8, 31):
+        rise, fall = fake_trim_edges(code)
+        print(f"  code {code}: clk_e {even[code + 31]:.3f} ps, clk_o {odd[code + 31]:.3f} ps, "
+              f"expected {rise:.3f} and {fall:.3f} ps")
+        assert even[code + 31] == pytest.approx(rise, abs=0.15)
+        assert odd[code + 31] == pytest.approx(fall, abs=0.15)
     for code in (-31, -16, -1, 1, 16, 31):
         print(f"  code {code}: shift {shift[code + 31]:.3f} ps, expected {fake_trim_shift(code):.3f} ps")
         assert shift[code + 31] == pytest.approx(fake_trim_shift(code), abs=0.15)
     assert edges[0].delay_ps == pytest.approx(100.0, abs=0.3)
-    figures = strobe.trim_figures(shift)
+    figures = strobe.trim_figures(even, odd)
     assert figures["monotonic"] and figures["range_neg_ps"] < 0 < figures["range_pos_ps"]
+    assert figures["range_pos_ps"] == pytest.approx(shift[-1], abs=0.05)
 
 
 def test_trimmed_duty_known_answer(tmp_path):
