@@ -52,6 +52,7 @@ COARSE_PERIODS = 3
 DRIFT_PERIODS = 12
 SETTLED_PERIODS = 4
 SEED_PERIODS = 4
+PART_PERIODS = 2
 TRIM_PRIME_PERIODS = 3
 TRIM_PERIODS = 2
 TRIM_SETTLE_PERIODS = 8
@@ -453,7 +454,7 @@ class Slot:
     switch: float        # time the selects start to move
 
 
-def sweep_slots(codes, estimate, first_launch, settle_periods):
+def sweep_slots(codes, estimate, first_launch, settle_periods, coarse_periods=COARSE_PERIODS):
     """One strobe period a code where only the fine code steps up, two elsewhere.
 
     A fine change is placed between the falling edge of the previous code leaving the fine
@@ -475,7 +476,7 @@ def sweep_slots(codes, estimate, first_launch, settle_periods):
             switch = (leaves + enters) / 2 - SELECT_DELAY_PS
             slots.append(Slot(code, [launch], switch))
         else:
-            slots.append(Slot(code, [last + PERIOD_PS * k for k in range(1, COARSE_PERIODS + 1)],
+            slots.append(Slot(code, [last + PERIOD_PS * k for k in range(1, coarse_periods + 1)],
                               leaves + FINE_GUARD_PS))
     return slots
 
@@ -964,14 +965,15 @@ def part_plan(codes, estimate):
     """Slots, rd_en changes and stop time of a run from idle through a few delay codes.
 
     The first code is held for SEED_PERIODS from idle and measured in its last period. Each
-    later code is a coarse change, with two spare periods, as in the sweep.
+    later code is a coarse change with one spare period, one fewer than in the sweep. At tt
+    the deviations of a seed moved by at most 0.05 ps against two spare periods.
     """
     codes = list(codes)
     if not codes or len(set(codes)) != len(codes):
         raise ValueError("part codes must be given once each")
     for code in codes:
         code_bits(code)
-    slots = sweep_slots(codes, estimate, FIRST_LAUNCH_PS, SEED_PERIODS)
+    slots = sweep_slots(codes, estimate, FIRST_LAUNCH_PS, SEED_PERIODS, PART_PERIODS)
     stop = slots[-1].launches[-1] + UI_PS + estimate.pad_lag + estimate.delay_at(codes[-1]) + PERIOD_PS / 2
     return slots, idle_start(estimate), stop
 

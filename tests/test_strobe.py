@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from dqslice import spice, strobe
+from dqslice import model, spice, strobe
 
 # Stand-in path with a known answer. The receiver's output crosses half vdd exactly at the
 # pad crossing, the coarse line and the corrector add up to 100 ps, so the delay is 100 ps
@@ -661,3 +661,168 @@ def test_trimmed_duty_known_answer(tmp_path):
     assert duty - duty0 == pytest.approx(fake_trim_shift(-20), abs=0.15)
     with pytest.raises(ValueError):
         strobe.trimmed_duty(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, 9, 33, None, estimate)
+
+
+# Merged instances
+
+LOADS = """
+.subckt leaf a b
+Nd a b b b nmos_lvt nfin=2 $ a transistor
+Cw a b {0.1f*cap_scale}
+.ends leaf
+.subckt pair a b
+X1 a b leaf
+X2 a b leaf
+X3 a b leaf
+Rs a b 1k
+X4 b a leaf
+.ends pair
+.subckt driven a
+Vsrc a 0 1
+.ends driven
+.subckt owned a
+Nd a a a a nmos_lvt nfin=1 m=2
+.ends owned
+"""
+
+
+def test_multiplied_gives_every_element_the_factor():
+    print("merge: every transistor, capacitor and resistor of a copy carries m")
+    made = {}
+    assert strobe.multiplied(LOADS, "leaf", 8, made) == "leaf_x8"
+    text = made["leaf_x8"]
+    assert text.splitlines()[0] == ".subckt leaf_x8 a b"
+    assert "Nd a b b b nmos_lvt nfin=2 m=8" in text and "Cw a b {0.1f*cap_scale} m=8" in text
+    assert "$" not in text
+    with pytest.raises(strobe.StrobeError, match="cannot be multiplied"):
+        strobe.multiplied(LOADS, "driven", 2)
+    with pytest.raises(strobe.StrobeError, match="already has"):
+        strobe.multiplied(LOADS, "owned", 2)
+    with pytest.raises(strobe.StrobeError, match="no nokit"):
+        strobe.multiplied(LOADS, "nokit", 2)
+
+
+def test_merged_joins_identical_instances_only():
+    print("merge: three legs on the same nodes become one, the reversed one stays")
+    made = {}
+    assert strobe.merged(LOADS, "pair", made) == "pair_merged"
+    lines = made["pair_merged"].splitlines()
+    assert "X1 a b leaf_x3" in lines and "X4 b a leaf" in lines and "Rs a b 1k" in lines
+    assert not any(line.startswith(("X2", "X3")) for line in lines)
+    assert "Nd a b b b nmos_lvt nfin=2 m=3" in made["leaf_x3"]
+
+
+def test_merged_cells_of_the_bench():
+    print("merge: the bench's clock loads and terminations from the real cells")
+    text = strobe.merged_cells(spice.cells_text())
+    assert ".subckt sampler_clock_load_x8 clk vdd vss" in text and ".subckt odt_merged" in text
+    load = text[text.index(".subckt sampler_clock_load_x8"):text.index(".ends sampler_clock_load_x8")]
+    assert load.count(" m=8") == 5
+    termination = text[text.index(".subckt odt_merged"):text.index(".ends odt_merged")]
+    assert termination.count("leg_pd_x6") == 1 and "leg_gate" in termination
+    groups = [strobe.Group([1400.0], 400.0)]
+    lines = "\n".join(strobe.path_lines({"vdd": 0.7, "vddq": 0.5}, 57, groups, [(900.0, 1)], [(0.0, 0)], 3000.0,
+                                       merged=True))
+    assert "Xload_e clk_e vdd vss sampler_clock_load_x8" in lines and lines.count("sampler_clock_load") == 2
+    assert "Xodt_t odt_en pd0 pd1 pd2 pd3 pd4 pd5 pd6 rdqs_t_pad vdd vss odt_merged" in lines
+
+
+# Part tables
+
+def test_part_codes_take_the_duty_code():
+    print("parts: every fourth coarse tap, the nearest moved onto the worst duty code")
+    assert strobe.part_codes(240) == [0, 64, 128, 192, 240]
+    assert strobe.part_codes(100) == [0, 64, 100, 192, 255]
+    assert strobe.part_codes(96) == [0, 96, 128, 192, 255]
+    assert strobe.part_codes(0) == [0, 64, 128, 192, 255]
+    with pytest.raises(ValueError):
+        strobe.part_codes(256)
+
+
+def test_part_plan_periods():
+    print("parts: four periods from idle, then two a code")
+    slots, enables, stop = strobe.part_plan([0, 64, 240], ESTIMATE)
+    assert [len(slot.launches) for slot in slots] == [4, 2, 2]
+    assert [slot.code for slot in slots] == [0, 64, 240]
+    assert stop == pytest.approx(slots[-1].launches[-1] + 125 + 270 + ESTIMATE.delay_at(240) + 125)
+    assert [code for _, code in strobe.slot_changes(slots)] == [0, 64, 240]
+    with pytest.raises(ValueError):
+        strobe.part_plan([0, 0], ESTIMATE)
+
+
+def test_part_table_known_answer():
+    print("parts: each seed's odd_ps less the nominal at every code")
+    runs = {None: {0: fake_edge(0, odd_late=1.0), 64: fake_edge(64, odd_late=2.0)},
+            1: {0: fake_edge(0, odd_late=3.5), 64: fake_edge(64, odd_late=-1.0)},
+            2: {0: fake_edge(0, odd_late=0.0), 64: fake_edge(64, odd_late=2.5)}}
+    assert strobe.part_table(runs, [0, 64], (1, 2)) == [[pytest.approx(2.5), pytest.approx(-3.0)],
+                                                         [pytest.approx(-1.0), pytest.approx(0.5)]]
+    with pytest.raises(strobe.StrobeError, match="seed 3"):
+        strobe.part_table(runs, [0, 64], (1, 3))
+    del runs[None]
+    with pytest.raises(strobe.StrobeError, match="nominal"):
+        strobe.part_table(runs, [0, 64], (1, 2))
+
+
+def part_tables(rows, codes=(0, 128)):
+    return model.StrobeTables([0.0] * 256, [0.0] * 256, 0.0, 0.0, 1.0, 300.0, 240, [0.0] * 63, [0.0] * 63,
+                              list(codes), rows)
+
+
+def test_part_draw_known_answer():
+    print("parts: the 3-sigma part is the largest draw of its side, scaled to mean + 3 sigma")
+    rows = [[1.0, 2.0], [-2.0, 4.0], [4.0, -6.0], [-3.0, 0.0]]
+    column = np.array([row[0] for row in rows])
+    high = column.mean() + 3 * column.std(ddof=1)
+    low = column.mean() - 3 * column.std(ddof=1)
+    seeds = (5, 6, 7, 8)
+    assert strobe.part_draw(part_tables(rows), 1, 10, seeds) == (7, pytest.approx(high / 4.0))
+    assert strobe.part_draw(part_tables(rows), -1, 10, seeds) == (8, pytest.approx(low / -3.0))
+    second = np.array([row[1] for row in rows])
+    assert strobe.part_draw(part_tables(rows), -1, 100, seeds) == (
+        7, pytest.approx((second.mean() - 3 * second.std(ddof=1)) / -6.0))
+    assert strobe.part_draw(part_tables(rows), 1, 10, seeds)[1] == pytest.approx(3 * 10 ** 0.5 / 4, abs=1e-6)
+
+
+def test_part_draw_either_order():
+    print("parts: the pick follows the draw, wherever it sits")
+    rows = [[-2.0], [5.0], [1.0]]
+    assert strobe.part_draw(part_tables(rows, (64,)), 1, 64, (1, 2, 3))[0] == 2
+    assert strobe.part_draw(part_tables(rows[::-1], (64,)), 1, 64, (1, 2, 3))[0] == 2
+    assert strobe.part_draw(part_tables(rows, (64,)), -1, 64, (1, 2, 3))[0] == 1
+    assert strobe.part_draw(part_tables(rows[::-1], (64,)), -1, 64, (1, 2, 3))[0] == 3
+
+
+def test_part_draw_garbled_tables_fail():
+    print("parts: no draws, a short row, a NaN or a bad sign")
+    with pytest.raises(ValueError, match="no mismatch"):
+        strobe.part_draw(part_tables([], ()), 1, 10, ())
+    with pytest.raises(ValueError):
+        strobe.part_draw(part_tables([[1.0, 2.0], [3.0]]), 1, 10, (1, 2))
+    with pytest.raises(ValueError):
+        strobe.part_draw(part_tables([[1.0, 2.0], [float("nan"), 1.0]]), 1, 10, (1, 2))
+    with pytest.raises(ValueError):
+        strobe.part_draw(part_tables([[1.0, 2.0], [-3.0, 1.0]]), 0, 10, (1, 2))
+    with pytest.raises(ValueError):
+        strobe.part_draw(part_tables([[1.0, 2.0], [-3.0, 1.0]]), 1, 10, (1, 2, 3))
+
+
+def test_scaled_draw_deck_scales_every_block(tmp_path):
+    print("parts: a scaled draw sets the scale on every block of the path")
+    groups = [strobe.Group([1400.0], 400.0)]
+    text = "\n".join(strobe.path_lines({"vdd": 0.7, "vddq": 0.5}, 57, groups, [(900.0, 1)], [(0.0, 0)], 3000.0,
+                                      mismatch=1.75))
+    assert text.count("mismatch=1.75") == 5
+    with pytest.raises(ValueError, match="scale"):
+        strobe.scaled_draw(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, 9, 0, 3, -1.0, ESTIMATE)
+
+
+def test_scaled_draw_nominal_known_answer(tmp_path):
+    print("parts: the nominal stand-in path at one delay and trim code, in ngspice")
+    estimate = strobe.Estimate(pad_lag=270.0, delay=(100.0, 100.0), fine=(0.0, 0.0), buffer=0.0)
+    draw = strobe.scaled_draw(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, 9, 12, None, 1.0, estimate, max_step=0.5)
+    base = strobe.scaled_draw(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, 9, 0, None, 1.0, estimate, max_step=0.5)
+    print(f"  odd {base.odd_ps:.2f} -> {draw.odd_ps:.2f} ps, duty {base.duty_ps:.2f} -> {draw.duty_ps:.2f} ps")
+    assert draw.odd_ps - draw.duty_ps == pytest.approx(5.0, abs=0.3)
+    assert draw.odd_ps - base.odd_ps == pytest.approx(fake_trim_shift(12), abs=0.15)
+    assert (draw.delay_code, draw.dcc_code, draw.seed) == (9, 12, None) and draw.cpu_s > 0
