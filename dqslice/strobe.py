@@ -193,7 +193,7 @@ def prepare(header, cells, folder, wire_scale=1.0):
 
 def subckt_lines(cells, name):
     """Ports and element lines of a top-level subcircuit, comments and continuations folded."""
-    lines, folded = [], []
+    folded = []
     for line in cells.splitlines():
         if line.startswith("+") and folded:
             folded[-1] += " " + line[1:]
@@ -221,7 +221,7 @@ def subckt_lines(cells, name):
     raise StrobeError(f"the cells hold no {name}")
 
 
-def multiplied(cells, name, factor, made=None):
+def multiplied_subckt(cells, name, factor, made=None):
     """Subcircuit text of `factor` copies of `name` in parallel, every element given m.
 
     ngspice passes an m on an X line to its own resistors and capacitors but not to the
@@ -241,7 +241,7 @@ def multiplied(cells, name, factor, made=None):
             lines.append(" ".join(words) + f" m={factor}")
         elif kind == "x":
             nodes = [word for word in words if "=" not in word]
-            inner = multiplied(cells, nodes[-1], factor, made)
+            inner = multiplied_subckt(cells, nodes[-1], factor, made)
             lines.append(" ".join(nodes[:-1] + [inner] + [word for word in words if "=" in word]))
         else:
             raise StrobeError(f"{name}: {words[0]} cannot be multiplied")
@@ -250,7 +250,7 @@ def multiplied(cells, name, factor, made=None):
     return copy
 
 
-def merged(cells, name, made=None):
+def merged_subckt(cells, name, made=None):
     """Subcircuit text of `name` with identical parallel instances as one multiplied instance."""
     made = {} if made is None else made
     copy = f"{name}_merged"
@@ -266,7 +266,7 @@ def merged(cells, name, made=None):
             lines.append(" ".join(words))
             continue
         nodes = [word for word in words if "=" not in word]
-        inner = multiplied(cells, nodes[-1], len(group), made)
+        inner = multiplied_subckt(cells, nodes[-1], len(group), made)
         lines.append(" ".join(nodes[:-1] + [inner] + [word for word in words if "=" in word]))
     lines.append(f".ends {copy}")
     made[copy] = "\n".join(lines)
@@ -276,8 +276,8 @@ def merged(cells, name, made=None):
 def merged_cells(cells):
     """The bench's eight clock loads a phase as one instance, and the terminations with merged legs."""
     made = {}
-    multiplied(cells, LOAD_CELL, SAMPLERS_PER_CLOCK, made)
-    merged(cells, TERMINATION_CELL, made)
+    multiplied_subckt(cells, LOAD_CELL, SAMPLERS_PER_CLOCK, made)
+    merged_subckt(cells, TERMINATION_CELL, made)
     return "\n".join(made.values()) + "\n"
 
 

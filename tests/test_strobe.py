@@ -689,23 +689,23 @@ Nd a a a a nmos_lvt nfin=1 m=2
 def test_multiplied_gives_every_element_the_factor():
     print("merge: every transistor, capacitor and resistor of a copy carries m")
     made = {}
-    assert strobe.multiplied(LOADS, "leaf", 8, made) == "leaf_x8"
+    assert strobe.multiplied_subckt(LOADS, "leaf", 8, made) == "leaf_x8"
     text = made["leaf_x8"]
     assert text.splitlines()[0] == ".subckt leaf_x8 a b"
     assert "Nd a b b b nmos_lvt nfin=2 m=8" in text and "Cw a b {0.1f*cap_scale} m=8" in text
     assert "$" not in text
     with pytest.raises(strobe.StrobeError, match="cannot be multiplied"):
-        strobe.multiplied(LOADS, "driven", 2)
+        strobe.multiplied_subckt(LOADS, "driven", 2)
     with pytest.raises(strobe.StrobeError, match="already has"):
-        strobe.multiplied(LOADS, "owned", 2)
+        strobe.multiplied_subckt(LOADS, "owned", 2)
     with pytest.raises(strobe.StrobeError, match="no nokit"):
-        strobe.multiplied(LOADS, "nokit", 2)
+        strobe.multiplied_subckt(LOADS, "nokit", 2)
 
 
 def test_merged_joins_identical_instances_only():
     print("merge: three legs on the same nodes become one, the reversed one stays")
     made = {}
-    assert strobe.merged(LOADS, "pair", made) == "pair_merged"
+    assert strobe.merged_subckt(LOADS, "pair", made) == "pair_merged"
     lines = made["pair_merged"].splitlines()
     assert "X1 a b leaf_x3" in lines and "X4 b a leaf" in lines and "Rs a b 1k" in lines
     assert not any(line.startswith(("X2", "X3")) for line in lines)

@@ -1,0 +1,104 @@
+Cost of the strobe characterisation
+===================================
+
+The strobe tables of a corner come from ``strobe.run`` in ``dqslice/strobe.py``. Every run
+drives the strobe pair from the bench DRAM through the two channel copies into the
+terminated pads, and ``dqs_buf`` drives the spine and the byte's sixteen sampler clock
+inputs. The runs are made one after another on one core:
+
+=============  =========  ================================================================
+run            simulated  what it measures
+=============  =========  ================================================================
+probe          5.9 ns     delay at codes 255 and 0, which places the select changes below
+sweep          79 ns      delay, duty and odd timing at all 256 codes, then the drift after
+                          the lane's static preamble
+trim sweep     35 ns      clk_e and clk_o at all 63 trim codes, at the worst duty code
+part runs      17 x 4.9   the nominal path and seeds 1 to 16 at the five part codes
+               ns
+=============  =========  ================================================================
+
+With ``seeds=()`` the part runs are left out. The lane bench uses that to train a nominal
+part.
+
+Where the CPU time goes
+-----------------------
+
+Each bench holds 932 BSIM-CMG transistors as the circuits stand: 700 in the strobe path
+(``dqs_rx`` 32, ``dly_coarse`` 468, ``dly_fine`` 64, ``dcc`` 118, ``dqs_buf`` 18), 64 in the
+sixteen clock loads and 168 in the two terminations. ngspice evaluates every transistor at
+every Newton iteration, and in a 3.95 ns window at tt and code 128 (2 ps step) 88 % of the
+91 s went to the matrix load. That window took 1,977 time points and 6,743 iterations, so a
+transistor evaluation costs about 14 µs. The solve itself took 1.5 s. The cost of a run
+therefore goes with transistors times iterations, and the iterations with the simulated
+time and the step limit.
+
+The CPU times below were taken on the shared 8-core machine with seven jobs running, as in
+CI. The same deck can take 30 % longer when the machine is busier, so the iteration counts,
+which do not depend on the load, are given beside them.
+
+Changes
+-------
+
+Merged instances
+    The eight clock loads of each phase are one instance of ``sampler_clock_load_x8``, and
+    each termination is ``odt_merged``, in which the six identical legs are one instance of
+    ``leg_pd_x6``. Both copies are generated from the cells of the run, with the factor on
+    every element line, because ngspice does not pass an ``m`` on an X line to the OSDI
+    transistors (see "Clock loads lighter with m on the instance"). A bench then holds 806
+    transistors. In the window at tt and code 0 the figures were equal to the last printed
+    digit and the iterations the same (4,775).
+
+Step limit
+    The sweep, the trim sweep and the part runs use a 3 ps step limit, and the probe 5 ps.
+    At tt the windows at codes 0 and 255 gave:
+
+    ==========  ==========  ==========  =============  ===========
+    step limit  iterations  d(0)        d(255) - d(0)  odd at 255
+    ==========  ==========  ==========  =============  ===========
+    2 ps        4,775       263.63 ps   298.80 ps      -3.15 ps
+    3 ps        3,488       264.39 ps   299.65 ps      -3.09 ps
+    4 ps        3,019       265.39 ps   300.75 ps      -3.09 ps
+    ==========  ==========  ==========  =============  ===========
+
+    The 4 ps limit moves the range by 2 ps and is not used. At 3 ps each measured edge
+    scatters by about 0.1 ps rms about the 2 ps result, so the largest delay step, which is
+    the largest of 255 differences, comes out about 0.15 ps higher (see Results). Cubic
+    interpolation of the crossings took off less than 0.01 ps of that scatter, so it comes
+    from the integration, not from the crossing search. Looser tolerances (``reltol=0.002``,
+    or ``abstol=1e-10`` with ``vntol=1e-5``) saved 1 to 3 % of the iterations and are not
+    used.
+
+Shorter runs
+    The sweep toggles for ``toggle_cycles + 2`` periods after the preamble instead of
+    twelve, because only the drift after ``toggle_cycles`` is used. The part runs keep one
+    spare period after each coarse change instead of two. With seed 11 at tt the deviations
+    at the five part codes moved by at most 0.05 ps against two spare periods.
+
+Mismatch draws as instances of one transient were weighed and not used. A run with
+sixteen bench copies costs sixteen times the transistors at about the same number of
+iterations, so it saves only the start of each run, and its instances would draw a new set
+of offsets. Each of seeds 1 to 16 is its own run with its own ``.option seed``, so that seed
+N draws the offsets it drew in every earlier run. Each run checks that every transistor of
+the path reports its own non-zero ``delvtrand`` and that no two seeds drew alike.
+
+Part tables
+-----------
+
+The part runs measure each draw at every fourth coarse tap (codes 0, 64, 128, 192 and 255),
+with the tap nearest the worst nominal duty code moved onto that code. At tt and ss that
+gives codes 0, 64, 128, 192 and 240 (242 at ss). Each run starts from idle at code 0, holds
+it for four periods and measures the last, then steps to each further code. ``part_odd_ps``
+holds each seed's ``odd_ps`` less the nominal run's at each code, with the trim at 0.
+``duty_error_ps_worst`` is the worst of the nominal sweep's duty error at the worst code plus
+each seed's duty change there.
+
+``part_draw(tables, sign, delay_code)`` picks the seed with the largest ``sign`` x deviation
+at the part code nearest ``delay_code`` and the factor that scales it to the mean plus
+``sign`` x 3 sigma of the sixteen draws there. ``scaled_draw`` runs that seed with every
+offset of the path multiplied by the factor (the cells' ``mismatch`` parameter) at a delay
+and trim code, and returns its ``duty_ps``, ``odd_ps`` and CPU time.
+
+Results
+-------
+
+RESULTS
