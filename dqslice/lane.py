@@ -2,7 +2,9 @@
 
 import argparse
 import json
+import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,6 +23,11 @@ SUPPLY_NODES = [
     ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"), ("zq", "vdd_zq", "vdd"),
     ("zqq", "vddq_zq", "vddq"),
 ]
+OTHER_SAMPLERS_PER_CLOCK = 7
+
+# bench clock as tanh of a sine, 20 to 80 % in 20 ps as SOURCE_EDGE
+CLOCK_SHARPNESS = 2 * math.log(2) / (2 * math.pi * 20.0 / QCLK_PERIOD)
+
 
 def prbs7_bits(count, start_state=0x7F, skip=0):
     """Plain PRBS7 (x^7 + x^6 + 1) for the aggressors."""
@@ -52,8 +59,10 @@ class Options:
     divider_nodes: tuple = ("xret.div_e", "xret.div_o")
     sample_after: float = 60.0         # rclk rising edge to the logic's capture, ps
     alignment: tuple | None = None     # (slip, word offset) to hold instead of searching
-    max_step: float = 2.0              # ps; ASAP7 devices fail to converge much above this
+    max_step: float = 4.0              # ps; longer steps are rejected more often than they save
     write: bool = True
+    smooth_clocks: bool = True         # quarter-rate phases without corners
+    pwl_breakpoints: bool = False      # a time point forced at every corner of the bench sources
 
 
 class Deck:
@@ -69,8 +78,14 @@ class Deck:
         self.lines.extend(lines)
 
     def source(self, name, node, pwl, ohms=50):
-        self.add(stimulus.wrap(f"Vs_{name} {node}_src 0 {pwl}"),
-                 f"Rs_{name} {node}_src {node} {ohms}")
+        # A PWL source makes every corner a breakpoint, after which ngspice restarts at a tenth
+        # of the step. The same points in a B-source set none.
+        if self.options.pwl_breakpoints:
+            self.add(stimulus.wrap(f"Vs_{name} {node}_src 0 {pwl}"))
+        else:
+            points = pwl[len("PWL("):-1].split()
+            self.add(stimulus.wrap(f"Bs_{name} {node}_src 0 V=pwl(time, {', '.join(points)})"))
+        self.add(f"Rs_{name} {node}_src {node} {ohms}")
 
     def level(self, name, node, times, levels, high):
         pwl = stimulus.pwl_levels(np.array(times, dtype=float), levels, SOURCE_EDGE, 0.0, high,
@@ -93,9 +108,14 @@ class Deck:
         vdd, t = self.p["vdd"], self.t
         self.add("", "* quarter-rate phases from the bench")
         for k in range(4):
-            pwl = stimulus.clock_pwl(QCLK_PERIOD / 2 + k * UI, QCLK_PERIOD, SOURCE_EDGE, 0.0, vdd,
-                                     t.stop)
-            self.source(f"ck{k}", f"ck_in{k}", pwl)
+            rise = QCLK_PERIOD / 2 + k * UI
+            if self.options.smooth_clocks:
+                self.add(f"Bs_ck{k} ck_in{k}_src 0 V={vdd / 2:g}*(1+tanh({CLOCK_SHARPNESS:.5f}"
+                         f"*sin(2*pi*(time-{rise:g}p)/{QCLK_PERIOD:g}p)))",
+                         f"Rs_ck{k} ck_in{k}_src ck_in{k} 50")
+            else:
+                pwl = stimulus.clock_pwl(rise, QCLK_PERIOD, SOURCE_EDGE, 0.0, vdd, t.stop)
+                self.source(f"ck{k}", f"ck_in{k}", pwl)
         self.add("Xqclk ck_in0 ck_in1 ck_in2 ck_in3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 "
                  "vdd_tx 0 qclk_buf")
         for k in range(4):
@@ -137,9 +157,9 @@ class Deck:
                  "Xsample_o dq_pad vref clk_o q_o qb_o vdd_rx 0 sampler")
 
         self.add("", "* clock inputs of the byte's other fourteen samplers")
-        for k in range(7):
-            for phase in ("e", "o"):
-                self.add(f"Xclock_load_{phase}{k} clk_{phase} vdd_stb 0 sampler_clock_load")
+        for phase in ("e", "o"):
+            self.add(f"Xclock_load_{phase} clk_{phase} vdd_stb 0 sampler_clock_load "
+                     f"copies={OTHER_SAMPLERS_PER_CLOCK}")
 
     def strobe(self):
         vdd, t = self.p["vdd"], self.t
@@ -218,6 +238,7 @@ class Deck:
                  ".control",
                  "save " + " ".join(saves),
                  "run",
+                 "rusage all",
                  "set wr_vecnames",
                  "set wr_singlescale",
                  f"wrdata {data_file} " + " ".join(saves),
@@ -407,8 +428,11 @@ def run(header_text, cells_text, folder, codes, options=None, timeline=None, lin
     deck = Deck(params, timeline, stim, codes, options).text(vectors, "lane.dat")
     log(f"lane: transient of {timeline.stop / 1000:.1f} ns")
     before = _child_cpu()
-    spice.run(deck, folder, name="lane")
+    _, spice_log = spice.run(deck, folder, name="lane")
     cpu = _child_cpu() - before
+    counts = transient_counts(spice_log)
+    log(f"lane: {counts['transient_timepoints']} time points, "
+        f"{counts['transient_rejected']} rejected, {counts['transient_iterations']} iterations")
     waves = measure.read_wrdata(folder / "lane.dat", vectors)
 
     # write: sampled at the DRAM pad
@@ -470,7 +494,24 @@ def run(header_text, cells_text, folder, codes, options=None, timeline=None, lin
                      ("delay", codes.delay), ("dcc", codes.dcc))})
     figures["simulated_bits"] = bits
     figures["cpu_s_per_bit"] = cpu / bits
+    figures.update(counts)
     return figures
+
+
+TRANSIENT_COUNTS = {"transient_timepoints": "Transient timepoints",
+                    "transient_rejected": "Rejected timepoints",
+                    "transient_iterations": "Transient iterations"}
+
+
+def transient_counts(log):
+    """Time points, rejected points and Newton iterations from the log's rusage listing."""
+    counts = {}
+    for key, label in TRANSIENT_COUNTS.items():
+        match = re.search(rf"^{label} = (\d+)\s*$", log, flags=re.MULTILINE)
+        if match is None:
+            raise measure.MeasureError(f"ngspice log gives no '{label}'")
+        counts[key] = int(match.group(1))
+    return counts
 
 
 def _child_cpu():

@@ -1,5 +1,6 @@
 """Lane deck, stimulus and code choice"""
 
+import math
 import re
 import tomllib
 
@@ -129,7 +130,7 @@ def test_energy_without_the_dq_sense_fails():
 
 def test_deck_instantiates_only_project_transistor_blocks():
     deck = small_deck()
-    used = set(re.findall(r"^X\S+ .* (\S+)$", deck, flags=re.MULTILINE))
+    used = set(re.findall(r"^X\S+ .*? ([^\s=]+)(?: \S+=\S+)*$", deck, flags=re.MULTILINE))
     defined = set(re.findall(r"^\.subckt (\S+)", spice.cells_text(), flags=re.MULTILINE))
     bench = {"channel", "channel_single"}
     assert used - bench <= defined
@@ -225,3 +226,145 @@ def test_bench_cell_lists_equal_the_library():
     for bench in benches:
         assert bench["cell"] == LEAVES, f"bench {bench['name']} lists other cells"
     assert all((spice.CIRCUITS / f"{name}.sp").is_file() for name in LEAVES)
+
+
+# the fourteen other sampler clock inputs stand as one load on each phase with seven copies
+def test_clock_loads_placed_once_a_phase_with_seven_copies():
+    deck = small_deck()
+    loads = [line.split() for line in deck.splitlines() if "sampler_clock_load" in line]
+    print(loads)
+    assert [fields[1] for fields in loads] == ["clk_e", "clk_o"]
+    assert all(fields[-2:] == ["sampler_clock_load", "copies=7"] for fields in loads)
+    assert not re.search(r"^X.* m=", deck, flags=re.MULTILINE)
+
+
+def clock_load_charge(tmp_path, placement):
+    """Charge that a rising clock puts into the given placement of seven loads, in C."""
+    deck = "\n".join([
+        "clock load copies", spice.header_text("tt"), spice.cells_text(["sampler_clock_load"]),
+        ".param wire_scale=1", "Vdd vdd 0 {vdd}", "Vck ck 0 PWL(0 0 10p 0 40p {vdd})", *placement,
+        ".control", "tran 0.5p 80p", "let charge = integ(i(vck))",
+        "print charge[length(charge)-1]", "print i(vdd)[length(charge)-1]", ".endc", ".end", ""])
+    _, log = spice.run(deck, tmp_path, name="loads")
+    values = re.findall(r"^(charge|i\(vdd\))\[.*\] = (\S+)", log, flags=re.MULTILINE)
+    if len(values) != 2:
+        pytest.fail(f"no charge in the log of {placement[0]}")
+    return [float(value) for _, value in values]
+
+
+# ngspice drops an X-line m on BSIM-CMG devices, so copies must give the current of seven loads
+def test_clock_load_copies_equal_seven_loads(tmp_path):
+    separate = clock_load_charge(tmp_path / "separate",
+                                 [f"X{k} ck vdd 0 sampler_clock_load" for k in range(7)])
+    merged = clock_load_charge(tmp_path / "merged", ["X1 ck vdd 0 sampler_clock_load copies=7"])
+    single = clock_load_charge(tmp_path / "single", ["X1 ck vdd 0 sampler_clock_load"])
+    print("charge and leakage, seven loads", separate, "copies=7", merged, "one", single)
+    assert merged[0] == pytest.approx(separate[0], rel=1e-6)
+    assert merged[1] == pytest.approx(separate[1], rel=1e-6)
+    assert single[0] == pytest.approx(separate[0] / 7, rel=1e-6)
+
+
+def test_step_limit_reaches_the_tran_line():
+    params = lane.header_params(spice.header_text("tt"))
+    timeline = lane.Timeline(lead_nibbles=1, burst_bits=16, tail_nibbles=1)
+    stim = lane.Stimulus([0, 0x5, 0xA, 0x3, 0xC, 0], [1, 0] * 64, [0, 1] * 64, [1, 0] * 64)
+    codes = lane.Codes(pu=48, pd=57, vref=56, delay=30, dcc=8)
+    for step in (2.0, lane.Options().max_step):
+        deck = lane.Deck(params, timeline, stim, codes, lane.Options(max_step=step)).text(
+            lane.saved_vectors(), "x.dat")
+        tran = [line.split() for line in deck.splitlines() if line.startswith(".tran")]
+        print(step, tran)
+        assert tran == [[".tran", f"{step:g}p", f"{timeline.stop:.0f}p", "0", f"{step:g}p", "uic"]]
+    assert lane.Options().max_step == STEP_LIMIT_PS
+
+
+STEP_LIMIT_PS = 4.0
+
+RUSAGE = """Total elapsed time (seconds) = 713.572
+Total iterations = 21535
+Transient iterations = 21535
+Circuit Equations = 1800
+Transient timepoints = 5886
+Accepted timepoints = 5768
+Rejected timepoints = 118
+Transient iterations for the last time point = 0
+"""
+
+
+def test_transient_counts_from_rusage():
+    counts = lane.transient_counts("ngspice log\n" + RUSAGE)
+    assert counts == {"transient_timepoints": 5886, "transient_rejected": 118,
+                      "transient_iterations": 21535}
+    with pytest.raises(ValueError):
+        lane.transient_counts(RUSAGE.replace("Rejected timepoints = 118\n", ""))
+    with pytest.raises(ValueError):
+        lane.transient_counts(RUSAGE.replace("Transient iterations = 21535", "Transient iterations = x"))
+
+
+def clock_levels(line, times_ps):
+    """Evaluate a bench clock's B-source expression at the given times."""
+    expression = line.split("V=", 1)[1]
+    expression = re.sub(r"(\d+(?:\.\d+)?)p\b", r"(\1e-12)", expression)
+    names = {"tanh": math.tanh, "sin": math.sin, "pi": math.pi}
+    return [eval(expression, {"__builtins__": {}}, dict(names, time=t * 1e-12)) for t in times_ps]
+
+
+# known answer: each phase crosses half vdd rising at its own edge, 20 and 80 % lie 20 ps apart
+def test_bench_clocks_have_the_source_edge_and_phase():
+    deck = small_deck(corner="tt")
+    clocks = [line for line in deck.splitlines() if line.startswith("Bs_ck")]
+    print("\n".join(clocks))
+    assert len(clocks) == 4 and "Vs_ck" not in deck
+    for k, line in enumerate(clocks):
+        rise = lane.QCLK_PERIOD / 2 + k * lane.UI
+        assert line.split()[1] == f"ck_in{k}_src"
+        middle, low, high, fall, top = clock_levels(line, [rise, rise - 10, rise + 10,
+                                                           rise + 250, rise + 125])
+        assert middle == pytest.approx(0.35, abs=1e-6) and fall == pytest.approx(0.35, abs=1e-6)
+        assert low == pytest.approx(0.2 * 0.7, abs=2e-3) and high == pytest.approx(0.8 * 0.7, abs=2e-3)
+        assert top > 0.999 * 0.7
+        # falling, not rising, half a period later
+        after = clock_levels(line, [rise + 260])[0]
+        assert after < 0.35
+    assert "Rs_ck0 ck_in0_src ck_in0 50" in deck
+
+
+def test_bench_clock_with_garbled_expression_fails():
+    with pytest.raises(IndexError):
+        clock_levels("Bs_ck0 ck_in0_src 0 0.35", [0.0])
+
+
+def source_points(deck, name):
+    """Time and level pairs of one bench source, from either form of the deck."""
+    text = deck.replace("\n+ ", " ")
+    line = next(line for line in text.splitlines()
+                if line.split()[:1] in ([f"Vs_{name}"], [f"Bs_{name}"]))
+    body = re.search(r"(?:PWL\(|pwl\(time, )(.*)\)$", line).group(1)
+    values = [float(value.rstrip("p")) for value in re.split(r"[ ,]+", body.strip())]
+    return list(zip(values[0::2], values[1::2]))
+
+
+# the bench sources keep their waveform whether or not their corners are breakpoints
+def test_bench_sources_without_breakpoints_keep_their_points():
+    params = lane.header_params(spice.header_text("tt"))
+    timeline = lane.Timeline(lead_nibbles=1, burst_bits=16, tail_nibbles=1)
+    stim = lane.Stimulus([0, 0x5, 0xA, 0x3, 0xC, 0], [1, 0, 1, 1, 0, 0, 1, 0] * 2, [0, 1] * 64,
+                         [1, 0] * 64)
+    codes = lane.Codes(pu=48, pd=57, vref=56, delay=30, dcc=8)
+    decks = {flag: lane.Deck(params, timeline, stim, codes, lane.Options(pwl_breakpoints=flag)).text(
+        lane.saved_vectors(), "x.dat") for flag in (True, False)}
+    assert not lane.Options().pwl_breakpoints
+    assert "Vs_dram dram_pad_src 0 PWL(" in decks[True] and "Vs_dram" not in decks[False]
+    assert "Bs_dram dram_pad_src 0 V=pwl(time, " in decks[False]
+    for name in ("dram", "rdqs_t", "rdqs_c", "ag1c", "ag2d", "d0", "oe", "odt", "rd_en"):
+        assert source_points(decks[False], name) == source_points(decks[True], name), name
+        assert f"Rs_{name} " in decks[False]
+
+    # known answer: DRAM bit 0 is a one centred on read_start + UI / 2, at vddq
+    points = source_points(decks[False], "dram")
+    edge = lane.DRAM_EDGE
+    print(points[:4])
+    assert points[1] == pytest.approx((timeline.read_start - edge / 2, 0.0), abs=1e-3)
+    assert points[2] == pytest.approx((timeline.read_start + edge / 2, params["vddq"]), abs=1e-3)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
