@@ -62,7 +62,6 @@ class Options:
     max_step: float = 4.0              # ps; longer steps are rejected more often than they save
     write: bool = True
     smooth_clocks: bool = True         # quarter-rate phases without corners
-    pwl_breakpoints: bool = False      # a time point forced at every corner of the bench sources
 
 
 class Deck:
@@ -78,14 +77,8 @@ class Deck:
         self.lines.extend(lines)
 
     def source(self, name, node, pwl, ohms=50):
-        # A PWL source makes every corner a breakpoint, after which ngspice restarts at a tenth
-        # of the step. The same points in a B-source set none.
-        if self.options.pwl_breakpoints:
-            self.add(stimulus.wrap(f"Vs_{name} {node}_src 0 {pwl}"))
-        else:
-            points = pwl[len("PWL("):-1].split()
-            self.add(stimulus.wrap(f"Bs_{name} {node}_src 0 V=pwl(time, {', '.join(points)})"))
-        self.add(f"Rs_{name} {node}_src {node} {ohms}")
+        self.add(stimulus.wrap(f"Vs_{name} {node}_src 0 {pwl}"),
+                 f"Rs_{name} {node}_src {node} {ohms}")
 
     def level(self, name, node, times, levels, high):
         pwl = stimulus.pwl_levels(np.array(times, dtype=float), levels, SOURCE_EDGE, 0.0, high,
@@ -109,6 +102,8 @@ class Deck:
         self.add("", "* quarter-rate phases from the bench")
         for k in range(4):
             rise = QCLK_PERIOD / 2 + k * UI
+            # Each PWL corner is a breakpoint, after which ngspice restarts at a tenth of the
+            # step, and the four clocks held half the corners of the deck.
             if self.options.smooth_clocks:
                 self.add(f"Bs_ck{k} ck_in{k}_src 0 V={vdd / 2:g}*(1+tanh({CLOCK_SHARPNESS:.5f}"
                          f"*sin(2*pi*(time-{rise:g}p)/{QCLK_PERIOD:g}p)))",

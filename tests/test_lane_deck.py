@@ -333,38 +333,3 @@ def test_bench_clock_with_garbled_expression_fails():
     with pytest.raises(IndexError):
         clock_levels("Bs_ck0 ck_in0_src 0 0.35", [0.0])
 
-
-def source_points(deck, name):
-    """Time and level pairs of one bench source, from either form of the deck."""
-    text = deck.replace("\n+ ", " ")
-    line = next(line for line in text.splitlines()
-                if line.split()[:1] in ([f"Vs_{name}"], [f"Bs_{name}"]))
-    body = re.search(r"(?:PWL\(|pwl\(time, )(.*)\)$", line).group(1)
-    values = [float(value.rstrip("p")) for value in re.split(r"[ ,]+", body.strip())]
-    return list(zip(values[0::2], values[1::2]))
-
-
-# the bench sources keep their waveform whether or not their corners are breakpoints
-def test_bench_sources_without_breakpoints_keep_their_points():
-    params = lane.header_params(spice.header_text("tt"))
-    timeline = lane.Timeline(lead_nibbles=1, burst_bits=16, tail_nibbles=1)
-    stim = lane.Stimulus([0, 0x5, 0xA, 0x3, 0xC, 0], [1, 0, 1, 1, 0, 0, 1, 0] * 2, [0, 1] * 64,
-                         [1, 0] * 64)
-    codes = lane.Codes(pu=48, pd=57, vref=56, delay=30, dcc=8)
-    decks = {flag: lane.Deck(params, timeline, stim, codes, lane.Options(pwl_breakpoints=flag)).text(
-        lane.saved_vectors(), "x.dat") for flag in (True, False)}
-    assert not lane.Options().pwl_breakpoints
-    assert "Vs_dram dram_pad_src 0 PWL(" in decks[True] and "Vs_dram" not in decks[False]
-    assert "Bs_dram dram_pad_src 0 V=pwl(time, " in decks[False]
-    for name in ("dram", "rdqs_t", "rdqs_c", "ag1c", "ag2d", "d0", "oe", "odt", "rd_en"):
-        assert source_points(decks[False], name) == source_points(decks[True], name), name
-        assert f"Rs_{name} " in decks[False]
-
-    # known answer: DRAM bit 0 is a one centred on read_start + UI / 2, at vddq
-    points = source_points(decks[False], "dram")
-    edge = lane.DRAM_EDGE
-    print(points[:4])
-    assert points[1] == pytest.approx((timeline.read_start - edge / 2, 0.0), abs=1e-3)
-    assert points[2] == pytest.approx((timeline.read_start + edge / 2, params["vddq"]), abs=1e-3)
-    times = [time for time, _ in points]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
