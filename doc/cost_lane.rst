@@ -1,0 +1,132 @@
+Cost of the lane transient
+==========================
+
+The lane transient (``python3 -m dqslice.lane``) sends one PRBS7 write burst from the
+serialiser through the driver, pad and channel into the bench DRAM, and one read burst back
+through the samplers, retimer and strobe path. With the default eight words each way it
+simulates 256 bits in 40.75 ns. Its cost goes with the number of BSIM-CMG devices times the
+number of Newton iterations, because ngspice evaluates every device on every iteration,
+whether it switches or not. In the 2 ps short run at tt below, 86 % of the analysis time was
+the matrix load.
+
+The lane prints ``cpu_s_per_bit`` (CPU time of the ngspice child over the simulated bits)
+and three counts from the ``rusage all`` listing at the end of ``lane.log``:
+``transient_timepoints``, ``transient_rejected`` and ``transient_iterations``. CPU time on
+this machine moves with the load of the other runs, so compare decks by iterations and
+devices as well as by CPU time.
+
+Devices
+-------
+
+The deck holds 1,954 devices, counted from the expanded netlist (``listing e``). The
+starting deck held 2,002. Most blocks switch in one burst only, but the static ones cost as
+much for each iteration as the busy ones.
+
+==================== ======= ===================================== ==========================
+block                devices write burst                           read burst
+==================== ======= ===================================== ==========================
+dly_coarse           468     static, strobe idle                   switching
+retimer              258     static, ``rd_en`` low                 switching
+vref_dac             232     static                                static
+lvstl_drv            186     switching                             static, terminating
+ser4                 168     switching                             clocked, data 0
+odt, two pads        168     static, off                           static, on
+dcc                  118     static                                switching
+zq_replica           111     static                                static
+dly_fine             64      static                                switching
+sampler, two         62      input only                            switching
+sampler_clock_load   8       static                                switching
+qclk_buf             32      switching                             switching
+dqs_rx               32      static                                switching
+zq_cmp and clock     33      clocked every 4 ns                    clocked every 4 ns
+dqs_buf              18      static                                switching
+==================== ======= ===================================== ==========================
+
+The activity column follows from which inputs of the block move in each burst. It was not
+measured device by device.
+
+Timeline
+--------
+
+Time points fall evenly over the run (about 300 a nanosecond at 4 ps), so each phase costs
+its own length. The phases at eight words are listed below.
+
+============================================= ========
+phase                                         length
+============================================= ========
+supply ramp and four lead nibbles             2.25 ns
+write burst                                   16 ns
+two tail nibbles, ``oe`` off                  1 ns
+turnaround                                    1 ns
+static preamble                               1 ns
+four toggling preamble cycles                 1 ns
+read burst                                    16 ns
+four postamble cycles                         1 ns
+gate hold to ``rd_en`` low                    1 ns
+settling                                      0.5 ns
+============================================= ========
+
+Only the lead and the settling time are not needed by a measurement or by the read gate
+timing. Cutting both to the minimum would save about 1.4 ns, or 3 %, so the timeline is
+unchanged.
+
+Deck settings
+-------------
+
+Three changes make the present deck. None of them changes a block.
+
+The step limit (``Options.max_step``) is 4 ps. Longer limits were tried at 6 and 8 ps and
+gave few fewer iterations, because more time points were rejected (see the failure note
+"Lane transient too slow").
+
+The bench drives the quarter-rate clocks ``ck_in0`` to ``ck_in3`` as tanh of a sine
+(``Options.smooth_clocks``), with the same period, the same rising instants and the same
+20 to 80 % time of 20 ps as the PWL clocks before. A PWL corner is a breakpoint, after which
+ngspice restarts at a tenth of the step, and the four clocks held half the corners of the
+deck. The clock is an ideal bench source in both forms and ends at ``qclk_buf``, whose
+outputs regenerate the edges. In a separate run of ``qclk_buf`` alone at tt with a 4 ps
+limit, ``ck0`` crossed mid-rail 0.39 ps later than with the PWL clock. The data, strobe,
+aggressor and control sources keep their PWL corners, because without breakpoints the pad
+eye at ss narrowed by 0.013 UI.
+
+The fourteen other sampler clock inputs are one ``sampler_clock_load`` with ``copies=7`` on
+each strobe phase. An ``m`` on the X line cannot be used, because ngspice drops it on the
+BSIM-CMG devices (failure note "Subcircuit multiplier dropped on BSIM-CMG devices"). The six
+legs of each bank in ``lvstl_drv`` and ``odt`` are still placed one by one. Placing them as
+one leg with six copies would remove 140 devices, about 7 % of the deck, but needs a
+``copies`` parameter in ``leg_pu`` and ``leg_pd``.
+
+Runs
+----
+
+Every run below is from the schematic, with the codes given by ``--codes`` (tt
+48,57,56,30,8, ss 110,100,54,110,2, ff 26,36,56,111,7) and without the blocks bench. Short
+runs send two words each way (64 simulated bits). The starting deck is commit d0f85d8 with
+``rusage all`` added to its control block. The 4 ps decks with the new clocks give the same
+netlist as commit 4f7bb15. Runs with ``--codes`` use the write arrival of tt (980 ps), so the
+short runs at ss miss 4 write bits at the fixed point in both decks, and their write eye
+height is compared instead of the margin.
+
+========================= ====== ====== ====== ========= ======= ====== ======= ========= =================
+deck                      corner step   points iterations CPU s a eye    eye     energy    write margin
+                                 (ps)                     bit     (mV)   (UI)    (pJ/bit)  (mV, early/late UI)
+========================= ====== ====== ====== ========= ======= ====== ======= ========= =================
+d0f85d8                   tt     2      9,915  35,415    15.6    96.41  0.770   0.5329    27.2, 0.213/0.322
+d0f85d8                   tt     4      5,886  21,535    9.36    96.24  0.767   0.5337    26.9, 0.210/0.327
+d0f85d8                   tt     8      5,257  19,905    9.42    95.99  0.763   0.5343    25.7, 0.226/0.324
+4f7bb15                   tt     4      5,156  19,164    9.20    96.05  0.766   0.5340    27.6, 0.216/0.339
+4f7bb15 at 6 ps           tt     6      4,637  18,390    8.66    95.94  0.762   0.5344    26.6, 0.222/0.342
+4f7bb15 at 8 ps           tt     8      4,415  17,659    8.36    95.88  0.763   0.5346    25.4, 0.244/0.340
+no source breakpoints     tt     4      4,477  16,964    7.80    95.95  0.762   0.5340    27.7, 0.217/0.339
+d0f85d8                   ss     2      9,899  30,931    15.0    91.14  0.762   0.4674    write eye 89.8 mV
+4f7bb15                   ss     4      5,111  18,159    8.64    90.74  0.759   0.4681    write eye 90.6 mV
+no source breakpoints     ss     4      4,457  16,268    7.77    90.59  0.749   0.4682    write eye 90.6 mV
+========================= ====== ====== ====== ========= ======= ====== ======= ========= =================
+
+Every short run above had no read error, and no write error at tt. Against the 2 ps deck
+at the same corner, the present deck moves the pad eye by -0.36 and -0.40 mV and by -0.004
+and -0.003 UI at tt and ss, and the energy by +0.20 and +0.15 %. At tt the write voltage
+margin moves by +0.45 mV and the early and late margins by +0.004 and +0.017 UI. It needs
+55 % and 59 % of the iterations at tt and ss, and 57 % to 59 % of the CPU time.
+
+FULLRUNS
