@@ -84,6 +84,11 @@ class SamplerLoad:
 
 # Sampler input load
 
+def wire_line(params):
+    """The corner's wire scale, nominal unless the header sets one."""
+    return f".param wire_scale={params.get('wire_scale', 1.0):g}"
+
+
 def load_deck(params, timing_start=600.0):
     """Two clocked and two idle samplers with their inputs ramped over whole clock periods."""
     vdd, vddq = params["vdd"], params["vddq"]
@@ -92,7 +97,7 @@ def load_deck(params, timing_start=600.0):
     stop = ramp_end + STROBE_PERIOD
     high = vddq / 2
     lines = ["sampler input load", ".include header.spice", ".include cells.spice",
-             ".param wire_scale=1"]
+             wire_line(params)]
 
     # supplies and the samplers' own reference level
     lines += [f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.0f}p {vdd})",
@@ -284,7 +289,7 @@ class PulseDeck:
     def text(self, data_file, vectors):
         p, t = self.p, self.t
         self.lines = ["pulse responses", ".include header.spice", ".include cells.spice",
-                      ".include channel.spice", ".param wire_scale=1"]
+                      ".include channel.spice", wire_line(p)]
         self.add("", "* supplies ramped from 0 V, since the serialiser's latches have no operating point",
                  f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.0f}p {p['vdd']})",
                  f"Vddq vddq 0 PWL(0 0 {SUPPLY_RAMP:.0f}p {p['vddq']})")

@@ -286,7 +286,7 @@ def network(params, pd_code, vref_code, dram_source, clock_source, mismatch=0,
               "Xbuf clk_in clk_e clk_o vdd 0 dqs_buf",
               _wire("wspine_e", "clk_e", 120), _wire("wspine_o", "clk_o", 120)]
     for phase in ("e", "o"):
-        lines.append(f"Xclock_load_{phase} clk_{phase} vdd 0 sampler_clock_load_m{CLOCK_LOADS}")
+        lines.append(f"Xclock_load_{phase} clk_{phase} vdd 0 sampler_clock_load copies={CLOCK_LOADS}")
 
     if retimer_load_ff is not None:
         lines += ["", "* retimer inputs as measured at this corner",
@@ -687,11 +687,9 @@ class Bench:
                           if not re.search(rf"^\s*\.subckt\s+{name}\b", cells,
                                            re.MULTILINE | re.IGNORECASE))
 
-        # run the driver's six legs of each bank and the clock loads of each phase as one
-        # multiplied instance, which carries the same currents and charges
+        # run the driver's six legs of each bank as one multiplied instance, which carries
+        # the same currents and charges, and the clock loads of each phase as one with copies
         netlist, merged = impedance.merged_legs(cells + "\n" + parents)
-        loads = impedance.subcircuits(netlist)["sampler_clock_load"]
-        netlist += "\n".join(impedance.multiplied(loads, CLOCK_LOADS)) + "\n"
         self.log(f"sampler: {merged} driver legs and {2 * (CLOCK_LOADS - 1)} clock loads "
                  "merged into multiplied instances")
         (self.folder / "header.spice").write_text(header)

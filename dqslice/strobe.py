@@ -4,6 +4,7 @@ import json
 import math
 import re
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,6 +21,7 @@ FINE_CODES = 16
 TRIM_LIMIT = 31
 TRIM_CODES = tuple(range(-TRIM_LIMIT, TRIM_LIMIT + 1))
 SEEDS = tuple(range(1, 17))
+PART_WORKERS = 4
 PART_TAPS = (0, 64, 128, 192, 255)
 
 # time step limits, ps
@@ -274,9 +276,8 @@ def merged_subckt(cells, name, made=None):
 
 
 def merged_cells(cells):
-    """The bench's eight clock loads a phase as one instance, and the terminations with merged legs."""
+    """The terminations with merged legs; the clock loads take their own copies parameter."""
     made = {}
-    multiplied_subckt(cells, LOAD_CELL, SAMPLERS_PER_CLOCK, made)
     merged_subckt(cells, TERMINATION_CELL, made)
     return "\n".join(made.values()) + "\n"
 
@@ -428,7 +429,7 @@ def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symb
     for phase in ("e", "o"):
         lines.append(f"Cspine_{phase} clk_{phase} vss {{{WIRE_FF_PER_UM * SPINE_UM:g}f*cap_scale*wire_scale}}")
         if merged:
-            lines.append(f"Xload_{phase} clk_{phase} vdd vss {LOAD_CELL}_x{SAMPLERS_PER_CLOCK}")
+            lines.append(f"Xload_{phase} clk_{phase} vdd vss {LOAD_CELL} copies={SAMPLERS_PER_CLOCK}")
         else:
             lines += [f"Xload_{phase}{k} clk_{phase} vdd vss {LOAD_CELL}" for k in range(SAMPLERS_PER_CLOCK)]
     return lines
@@ -1055,22 +1056,32 @@ def trimmed_duty(header, cells, folder, pd_code, delay_code, dcc_code, seed, est
 
 
 def part_runs(header, cells, folder, pd_code, codes, estimate, seeds=SEEDS, max_step=STEP_PS, wire_scale=1.0,
-              blocks=tuple(BLOCKS), log=print):
+              blocks=tuple(BLOCKS), workers=PART_WORKERS, log=print):
     """Edges of clk_e and clk_o at a few delay codes with the trim at 0, nominal and for each seed.
 
     Each seed is its own run with its own .option seed, so that seed N draws exactly the
     offsets it drew in the earlier runs at one code. Every transistor draws its offset in
-    every run, and blocks picks those whose offsets are applied.
+    every run, and blocks picks those whose offsets are applied. The runs go side by side on
+    `workers` threads, so the CPU time returned is that of every child process that ended
+    meanwhile.
     """
     values, folder = prepare(header, cells, folder, wire_scale)
     expected = _path_transistors(cells, [BLOCKS[block] for block in blocks])
-    runs, cpu, draws = {}, 0.0, {}
-    for seed in (None,) + tuple(seeds):
+
+    def one(seed):
         name = "nominal" if seed is None else f"seed{seed}"
         log(f"strobe: codes {list(codes)}, {name}")
-        edges, drawn, run_cpu = _part_run(values, folder, pd_code, codes, 0, seed, estimate, name, blocks,
-                                          expected, max_step)
-        cpu += run_cpu
+        return _part_run(values, folder, pd_code, codes, 0, seed, estimate, name, blocks, expected, max_step)
+
+    before = _cpu()
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        jobs = {seed: pool.submit(one, seed) for seed in (None,) + tuple(seeds)}
+        results = {seed: job.result() for seed, job in jobs.items()}
+    cpu = _cpu() - before
+
+    # every seed must draw its own offsets
+    runs, draws = {}, {}
+    for seed, (edges, drawn, _) in results.items():
         if drawn is not None:
             fingerprint = tuple(drawn[:8])
             if fingerprint in draws:

@@ -244,8 +244,8 @@ def test_transient_deck_places_samplers_as_the_lane():
     assert "Xbuf clk_in clk_e clk_o vdd 0 dqs_buf" in deck
     # the byte's other seven clock loads of each phase as one instance of seven
     assert sampler.CLOCK_LOADS == 7
-    assert "Xclock_load_e clk_e vdd 0 sampler_clock_load_m7" in deck
-    assert "Xclock_load_o clk_o vdd 0 sampler_clock_load_m7" in deck
+    assert "Xclock_load_e clk_e vdd 0 sampler_clock_load copies=7" in deck
+    assert "Xclock_load_o clk_o vdd 0 sampler_clock_load copies=7" in deck
     assert deck.count("sampler_clock_load") == 2
     assert "Xdrv dout oe odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 dq_pad vdd vddq 0 lvstl_drv" in deck
     assert "Vodt odt_src 0 0.7" in deck and "Voe oe_src 0 0\n" in deck

@@ -72,8 +72,8 @@ Tline p vss q vss z0=50 td=5p
 Rterm q vss 50
 Eo clk_o vss q vss 2
 .ends dqs_buf
-.subckt sampler_clock_load clk vdd vss
-Cclk clk vss 5f
+.subckt sampler_clock_load clk vdd vss copies=1
+Cclk clk vss 5f m={copies}
 .ends sampler_clock_load
 .subckt odt en pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vdd vss
 Rterm pad vss 40
@@ -713,17 +713,15 @@ def test_merged_joins_identical_instances_only():
 
 
 def test_merged_cells_of_the_bench():
-    print("merge: the bench's clock loads and terminations from the real cells")
+    print("merge: the terminations from the real cells, the clock loads by their copies parameter")
     text = strobe.merged_cells(spice.cells_text())
-    assert ".subckt sampler_clock_load_x8 clk vdd vss" in text and ".subckt odt_merged" in text
-    load = text[text.index(".subckt sampler_clock_load_x8"):text.index(".ends sampler_clock_load_x8")]
-    assert load.count(" m=8") == 5
+    assert "sampler_clock_load" not in text and ".subckt odt_merged" in text
     termination = text[text.index(".subckt odt_merged"):text.index(".ends odt_merged")]
     assert termination.count("leg_pd_x6") == 1 and "leg_gate" in termination
     groups = [strobe.Group([1400.0], 400.0)]
     lines = "\n".join(strobe.path_lines({"vdd": 0.7, "vddq": 0.5}, 57, groups, [(900.0, 1)], [(0.0, 0)], 3000.0,
                                        merged=True))
-    assert "Xload_e clk_e vdd vss sampler_clock_load_x8" in lines and lines.count("sampler_clock_load") == 2
+    assert "Xload_e clk_e vdd vss sampler_clock_load copies=8" in lines and lines.count("sampler_clock_load") == 2
     assert "Xodt_t odt_en pd0 pd1 pd2 pd3 pd4 pd5 pd6 rdqs_t_pad vdd vss odt_merged" in lines
 
 

@@ -32,3 +32,10 @@ def test_the_wires_bench_runs_the_lane_with_draws_at_twice_the_wire_load():
     assert command[command.index("--wire-scale") + 1] == "2"
     assert "--mismatch" in command
     assert "--mismatch" not in benches["lane"]["command"].split()
+
+
+def test_pulse_decks_take_the_header_wire_scale():
+    from dqslice import common, pulses
+    doubled = common.header_params(lane.with_wire_scale(spice.header_text("ss"), 2))
+    assert pulses.wire_line(doubled) == ".param wire_scale=2"
+    assert pulses.wire_line(common.header_params(spice.header_text("ss"))) == ".param wire_scale=1"
