@@ -5,7 +5,7 @@ CORNER ?= tt
 WORDS ?= 8
 STAMP := build/.setup
 
-.PHONY: setup lane blocks logic model-data test signoff lane-corners divider clean
+.PHONY: setup lane blocks wires logic model-data test signoff lane-corners divider clean
 
 $(STAMP): requirements.txt
 	@echo "setup: Python packages"
@@ -23,6 +23,9 @@ lane: $(STAMP)
 
 blocks: $(STAMP)
 	$(PYTHON) -m dqslice.blocks --corner $(CORNER)
+
+wires: $(STAMP)
+	$(PYTHON) -m dqslice.lane --corner $(CORNER) --wire-scale 2 --mismatch --folder build/wires/$(CORNER)
 
 logic: $(STAMP)
 	$(PYTHON) -m dqslice.logicbench

@@ -65,6 +65,9 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     start = _cpu()
     figures = {}
     draws = {} if mismatch else {"seeds": ()}
+    # a nominal-only run measures the strobe path at both ends of every coarse tap and every
+    # fourth trim code, which is enough to train the nominal part but not the step rows
+    sparse = {} if mismatch else {"sparse": True}
 
     # ZQ tables, then the logic's ZQ loop alone for the codes the other runs need
     zq_tables = steps.run("ZQ replica sweep" + (" and comparator seeds" if mismatch else ""), zq.sweep,
@@ -80,9 +83,9 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     # transistor tables at those codes, three runs side by side in their own folders
     with ThreadPoolExecutor(3) as pool:
         strobe_job = pool.submit(steps.run, "strobe delay at every code and duty trim"
-                                 + (", mismatch draws" if mismatch else ""),
+                                 + (", mismatch draws" if mismatch else ", sparse"),
                                  strobe.run, header, cells, folder / "strobe", pd_code,
-                                 toggle_cycles=common.Timeline().toggle_cycles, **draws)
+                                 toggle_cycles=common.Timeline().toggle_cycles, **draws, **sparse)
         sampler_job = pool.submit(steps.run, "samplers and VREF DAC", sampler.characterise,
                                   header, cells, folder / "sampler", pd_code, **draws)
         pulse_job = pool.submit(steps.run, "pulse responses", pulses.extract, header, cells,
@@ -134,11 +137,12 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
 
     # strobe delay line and duty trim
     trim = strobe.trim_figures(strobe_tables.dcc_even_ps, strobe_tables.dcc_odd_ps)
-    figures.update(delay_step_ps=strobe_tables.step_ps, delay_range_ps=strobe_tables.range_ps,
+    if mismatch:
+        figures.update(delay_step_ps=strobe_tables.step_ps, dcc_step_ps=trim["step_ps"])
+    figures.update(delay_range_ps=strobe_tables.range_ps,
                    delay_range_ui=strobe_tables.range_ps / UI_PS,
                    strobe_duty_error_ps_worst=strobe_tables.duty_error_ps_worst,
                    strobe_drift_ps=strobe_tables.drift_ps,
-                   dcc_step_ps=trim["step_ps"],
                    dcc_range_ps=min(abs(trim["range_neg_ps"]), abs(trim["range_pos_ps"])),
                    dcc_code=bringup.dcc_code, delay_code=bringup.delay_code,
                    training_us_nominal=bringup.training_us, training_cycles=bringup.cycles,

@@ -22,6 +22,10 @@ TRIM_LIMIT = 31
 TRIM_CODES = tuple(range(-TRIM_LIMIT, TRIM_LIMIT + 1))
 SEEDS = tuple(range(1, 17))
 PART_WORKERS = 4
+
+# codes of a sparse run: both ends of every coarse tap, and every fourth trim code with both ends
+SPARSE_CODES = tuple(code for tap in range(CODES // 16) for code in (16 * tap, 16 * tap + 15))
+SPARSE_TRIMS = tuple(sorted(set(range(-TRIM_LIMIT, TRIM_LIMIT + 1, 4)) | {0, TRIM_LIMIT}))
 PART_TAPS = (0, 64, 128, 192, 255)
 
 # time step limits, ps
@@ -137,7 +141,9 @@ class Sweep:
         settled = self.edges[self.drift_edges[0].code].launch_delay_ps
         return [edge.launch_delay_ps - settled for edge in self.drift_edges]
 
-    def table(self, name):
+    def table(self, name, sparse=False):
+        if sparse:
+            return filled({code: getattr(edge, name) for code, edge in self.edges.items()}, list(range(CODES)))
         missing = [code for code in range(CODES) if code not in self.edges]
         if missing:
             raise StrobeError(f"codes {missing[:8]} were not measured")
@@ -911,8 +917,15 @@ def trim_odd(edges):
     return {code: edge.odd_ps - edge.pad_duty_ps for code, edge in edges.items()}
 
 
-def trim_shift(odd_by_code):
-    """Change of odd_ps at every trim code against code 0, index code + 31."""
+def trim_shift(odd_by_code, sparse=False):
+    """Change of odd_ps at every trim code against code 0, index code + 31.
+
+    With sparse set, the codes between the measured ones are filled in linearly.
+    """
+    if sparse:
+        if 0 not in odd_by_code:
+            raise StrobeError("trim code 0 was not measured")
+        odd_by_code = dict(zip(TRIM_CODES, filled(odd_by_code, list(TRIM_CODES))))
     missing = [code for code in TRIM_CODES if code not in odd_by_code]
     if missing:
         raise StrobeError(f"trim codes {missing[:8]} were not measured")
@@ -921,14 +934,28 @@ def trim_shift(odd_by_code):
     return [odd_by_code[code] - odd_by_code[0] for code in TRIM_CODES]
 
 
-def trim_tables(edges):
+def filled(values_by_code, codes):
+    """Values at every one of `codes`, linear between the measured ones.
+
+    The first and last of `codes` must have been measured, so nothing is extrapolated.
+    """
+    measured = sorted(values_by_code)
+    if not measured or measured[0] != codes[0] or measured[-1] != codes[-1]:
+        raise StrobeError(f"the measured codes must include {codes[0]} and {codes[-1]}")
+    values = [values_by_code[code] for code in measured]
+    if not all(math.isfinite(value) for value in values):
+        raise StrobeError("a measured value is not finite")
+    return [float(value) for value in np.interp(codes, measured, values)]
+
+
+def trim_tables(edges, sparse=False):
     """clk_e and clk_o rise shift at every trim code against code 0, index code + 31.
 
     clk_e is timed from the pad's rising crossing and clk_o from its falling one, so that the
     pads' settling from idle (see trim_odd) stays out of both tables.
     """
-    even = trim_shift({code: edge.e_rise - edge.pad_rise for code, edge in edges.items()})
-    odd = trim_shift({code: edge.o_rise - edge.pad_fall for code, edge in edges.items()})
+    even = trim_shift({code: edge.e_rise - edge.pad_rise for code, edge in edges.items()}, sparse)
+    odd = trim_shift({code: edge.o_rise - edge.pad_fall for code, edge in edges.items()}, sparse)
     return even, odd
 
 
@@ -1217,11 +1244,13 @@ def drift(launch_delays, settled, first_data):
 
 
 def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=STEP_PS, wire_scale=1.0,
-        log=print):
+        sparse=False, log=print):
     """Strobe tables and the runs behind them.
 
     With no seeds, only the nominal path is run, the part tables stay empty and
-    duty_error_ps_worst is the nominal path's own worst duty error.
+    duty_error_ps_worst is the nominal path's own worst duty error. A sparse run measures
+    SPARSE_CODES and SPARSE_TRIMS and fills the tables in between, so its step_ps is the
+    largest step between measured neighbours (the coarse joins) and not the row's figure.
     """
     header, cells = _text(header), _text(cells)
     folder = Path(folder)
@@ -1233,21 +1262,22 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     log(f"strobe: probe d(0) {estimate.delay[0]:.1f} ps, d(255) {estimate.delay[1]:.1f} ps, CPU {cpu:.0f} s")
 
     # every code, then the drift after the lane's preamble
-    result = sweep(header, cells, folder / "sweep", pd_code, estimate, drift_periods=toggle_cycles + 2,
-                   max_step=max_step, wire_scale=wire_scale, log=log)
+    result = sweep(header, cells, folder / "sweep", pd_code, estimate, codes=SPARSE_CODES if sparse else None,
+                   drift_periods=toggle_cycles + 2, max_step=max_step, wire_scale=wire_scale, log=log)
     cpu += result.cpu_s
-    delays = dict(enumerate(result.table("delay_ps")))
-    duties = dict(enumerate(result.table("duty_ps")))
-    step, step_code = worst_step(delays)
+    delays = dict(enumerate(result.table("delay_ps", sparse)))
+    duties = {code: edge.duty_ps for code, edge in result.edges.items()}
+    step, step_code = worst_step({code: edge.delay_ps for code, edge in result.edges.items()})
     nominal_worst, duty_code = worst_signed(duties)
     log(f"strobe: step {step:.2f} ps at code {step_code}, range {delay_range(delays):.1f} ps, "
         f"worst duty {nominal_worst:.2f} ps at code {duty_code}, CPU {result.cpu_s:.0f} s")
 
     # trim sweep at the worst duty code
-    trims, trim_cpu = trim_sweep(header, cells, folder / "trim", pd_code, duty_code, estimate, max_step=max_step,
+    trims, trim_cpu = trim_sweep(header, cells, folder / "trim", pd_code, duty_code, estimate,
+                                 codes=SPARSE_TRIMS if sparse else TRIM_CODES, max_step=max_step,
                                  wire_scale=wire_scale, log=log)
     cpu += trim_cpu
-    dcc_even, dcc_odd = trim_tables(trims)
+    dcc_even, dcc_odd = trim_tables(trims, sparse)
     trim = trim_figures(dcc_even, dcc_odd)
     log(f"strobe: trim step {trim['step_ps']:.2f} ps at code {trim['step_code']}, range {trim['range_neg_ps']:.1f} "
         f"to {trim['range_pos_ps']:+.1f} ps, {'monotonic' if trim['monotonic'] else 'NOT monotonic'}, "
@@ -1272,7 +1302,8 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     log(f"strobe: CPU {cpu:.0f} s, of which nominal path {nominal_cpu:.0f} s and mismatch draws {part_cpu:.0f} s")
 
     tables = StrobeTables(
-        delay_ps=result.table("delay_ps"), odd_ps=result.table("odd_ps"), duty_error_ps_worst=worst,
+        delay_ps=result.table("delay_ps", sparse), odd_ps=result.table("odd_ps", sparse),
+        duty_error_ps_worst=worst,
         drift_ps=drift([edge.launch_delay_ps for edge in result.drift_edges],
                        result.edges[CODES - 1].launch_delay_ps, toggle_cycles),
         step_ps=step, range_ps=delay_range(delays), duty_code=duty_code,

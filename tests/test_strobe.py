@@ -824,3 +824,50 @@ def test_scaled_draw_nominal_known_answer(tmp_path):
     assert draw.odd_ps - draw.duty_ps == pytest.approx(5.0, abs=0.3)
     assert draw.odd_ps - base.odd_ps == pytest.approx(fake_trim_shift(12), abs=0.15)
     assert (draw.delay_code, draw.dcc_code, draw.seed) == (9, 12, None) and draw.cpu_s > 0
+
+
+# Sparse runs
+
+def test_filled_known_answer():
+    print("sparse: linear fill between measured codes")
+    values = strobe.filled({0: 10.0, 15: 25.0, 16: 40.0, 255: 279.0}, list(range(256)))
+    assert len(values) == 256
+    assert values[7] == pytest.approx(17.0) and values[15] == 25.0 and values[16] == 40.0
+    assert values[100] == pytest.approx(40.0 + (279.0 - 40.0) * 84 / 239)
+
+
+def test_filled_needs_both_ends_and_finite_values():
+    with pytest.raises(strobe.StrobeError, match="include 0 and 255"):
+        strobe.filled({1: 1.0, 255: 2.0}, list(range(256)))
+    with pytest.raises(strobe.StrobeError, match="include 0 and 255"):
+        strobe.filled({0: 1.0, 254: 2.0}, list(range(256)))
+    with pytest.raises(strobe.StrobeError, match="not finite"):
+        strobe.filled({0: 1.0, 128: float("nan"), 255: 2.0}, list(range(256)))
+
+
+def test_sparse_codes_hold_both_ends_of_every_tap():
+    assert len(strobe.SPARSE_CODES) == 32 and strobe.SPARSE_CODES[:4] == (0, 15, 16, 31)
+    assert strobe.SPARSE_CODES[-1] == 255
+    assert {-31, -3, 0, 1, 29, 31} <= set(strobe.SPARSE_TRIMS) and len(strobe.SPARSE_TRIMS) == 18
+
+
+def test_sparse_trim_shift_fills_the_codes_between():
+    print("sparse: trim shift from every fourth code")
+    odd = {code: 0.8 * code + 3.0 for code in strobe.SPARSE_TRIMS}
+    shift = strobe.trim_shift(odd, sparse=True)
+    assert len(shift) == 63 and shift[31] == 0.0
+    assert shift[0] == pytest.approx(-24.8) and shift[62] == pytest.approx(24.8)
+    assert shift[31 + 2] == pytest.approx(1.6)
+    with pytest.raises(strobe.StrobeError, match="trim code 0"):
+        strobe.trim_shift({code: value for code, value in odd.items() if code}, sparse=True)
+    with pytest.raises(strobe.StrobeError, match="were not measured"):
+        strobe.trim_shift(odd)
+
+
+def test_sweep_table_fills_a_sparse_sweep():
+    edges = {code: strobe.Edge(code, 0, 0, 0, 0, 0, 0, 0, 100.0 + code, 230.0 + code, 230.0 + code)
+             for code in (0, 15, 16, 255)}
+    result = strobe.Sweep(edges, [])
+    assert result.table("delay_ps", sparse=True)[8] == pytest.approx(108.0)
+    with pytest.raises(strobe.StrobeError, match="were not measured"):
+        result.table("delay_ps")

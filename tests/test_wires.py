@@ -1,5 +1,6 @@
 """Doubled-wire bench inputs"""
 
+import subprocess
 import tomllib
 
 import pytest
@@ -24,13 +25,18 @@ def test_a_scale_that_is_not_positive_is_refused(scale):
         lane.with_wire_scale(spice.header_text("tt"), scale)
 
 
-def test_the_wires_bench_runs_the_lane_with_draws_at_twice_the_wire_load():
-    with open(spice.ROOT / "signoff" / "lane.toml", "rb") as handle:
-        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
-    command = benches["wires"]["command"].split()
-    assert command[:3] == ["python3", "-m", "dqslice.lane"]
+def test_the_wires_target_runs_the_lane_with_draws_at_twice_the_wire_load():
+    made = subprocess.run(["make", "-n", "wires", "CORNER=ss"], cwd=spice.ROOT, capture_output=True,
+                          text=True, check=True).stdout.split()
+    command = made[made.index("dqslice.lane") - 2:]
+    assert command[command.index("--corner") + 1] == "ss"
     assert command[command.index("--wire-scale") + 1] == "2"
     assert "--mismatch" in command
+
+
+def test_the_lane_bench_trains_a_nominal_part():
+    with open(spice.ROOT / "signoff" / "lane.toml", "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
     assert "--mismatch" not in benches["lane"]["command"].split()
 
 
