@@ -6,16 +6,15 @@ drives the strobe pair from the bench DRAM through the two channel copies into t
 terminated pads, and ``dqs_buf`` drives the spine and the byte's sixteen sampler clock
 inputs. The runs are made one after another on one core:
 
-=============  =========  ================================================================
-run            simulated  what it measures
-=============  =========  ================================================================
-probe          5.9 ns     delay at codes 255 and 0, which places the select changes below
-sweep          79 ns      delay, duty and odd timing at all 256 codes, then the drift after
-                          the lane's static preamble
-trim sweep     35 ns      clk_e and clk_o at all 63 trim codes, at the worst duty code
-part runs      17 x 4.9   the nominal path and seeds 1 to 16 at the five part codes
-               ns
-=============  =========  ================================================================
+==========  ===========  ==============================================================
+run         simulated    what it measures
+==========  ===========  ==============================================================
+probe       5.9 ns       delay at codes 255 and 0, which places the select changes below
+sweep       79 ns        delay, duty and odd timing at all 256 codes, then the drift
+                         after the lane's static preamble
+trim sweep  35 ns        clk_e and clk_o at all 63 trim codes, at the worst duty code
+part runs   17 x 4.9 ns  the nominal path and seeds 1 to 16 at the five part codes
+==========  ===========  ==============================================================
 
 With ``seeds=()`` the part runs are left out. The lane bench uses that to train a nominal
 part.
@@ -101,4 +100,71 @@ and trim code, and returns its ``duty_ps``, ``odd_ps`` and CPU time.
 Results
 -------
 
-RESULTS
+All figures are from the schematic (transistor runs). The runs behind the "now" columns are
+``python3 -m dqslice.strobe --corner ss --pd-code 100 --toggle-cycles 4`` at 73d6708, and at
+tt the probe, sweep and trim sweep of the same command at 2c06374 (the same code for those
+runs) with the part runs and scaled draws made by the functions of 73d6708 on that probe.
+The d5c0c2b columns are the CI rehearsal at d5c0c2b.
+
+=======================================  ========  ==============  ========  ==============  =========
+figure                                   tt        tt now          ss        ss now          tolerance
+                                         d5c0c2b                   d5c0c2b
+=======================================  ========  ==============  ========  ==============  =========
+largest delay step                       1.37 ps   1.54 ps         1.84 ps   1.99 ps         0.2 ps
+delay range                              299 ps    299.8 ps        416 ps    416.3 ps        1 ps
+worst nominal duty code                  240       240             240       242
+worst seed's duty error, trim at 0       -11.9 ps  -11.94 ps (11)  -16.7 ps  -16.71 ps (11)  0.3 ps
+worst seed's odd timing less nominal     -8.1 ps   -8.15 ps (11)   -13.3 ps  -13.43 ps (11)  0.3 ps
+drift after four preamble cycles         1.6 ps    1.92 ps         2.0 ps    1.96 ps
+trim step                                0.68 ps   0.74 ps         0.77 ps   0.80 ps
+trim range, each way                     16.1 ps   -16.1, +17.3    20.8 ps   -20.8, +21.7
+=======================================  ========  ==============  ========  ==============  =========
+
+The delay step, the trim step and the tt drift moved up with the 3 ps step limit (see "Delay
+step larger at a 3 ps step limit"). The worst duty code at ss moved from 240 to 242, where
+the nominal duty error is within 0.03 ps of code 240's.
+
+The seeds keep their draws. Run the old way at d0f85d8 (2 ps, sixteen loads, code 240 alone,
+four periods from idle), seeds 6 and 11 at tt deviate by +8.18 and -8.07 ps, against +8.21
+and -8.15 ps in the part runs. Over the sixteen draws the sample sigma of the deviation is
+4.4, 4.9, 3.7, 5.7 and 4.2 ps at codes 0, 64, 128, 192 and 240 at tt, and 6.2, 7.3, 5.4,
+8.5 and 6.2 ps at codes 0, 64, 128, 192 and 242 at ss.
+
+The scaled draws at the worst duty code and trim 0 land within 0.2 ps of the 3-sigma
+target that ``part_draw`` scales them to:
+
+======  ====  ====  =====  ==========  ==============  =======
+corner  sign  seed  scale  target      on transistors  CPU
+======  ====  ====  =====  ==========  ==============  =======
+tt      +1    6     1.309  +10.74 ps   +10.80 ps       42 s
+tt      -1    11    1.758  -14.33 ps   -14.49 ps       43 s
+ss      +1    6     1.374  +15.99 ps   +16.10 ps       45 s
+ss      -1    11    1.583  -21.25 ps   -21.32 ps       43 s
+======  ====  ====  =====  ==========  ==============  =======
+
+CPU time
+--------
+
+=========================  =================  =================
+run                        tt                 ss
+=========================  =================  =================
+probe (5 ps)               61 s (5,057)       62 s (4,897)
+sweep                      1,456 s (119,292)  1,438 s (116,953)
+trim sweep                 668 s (53,594)     635 s (51,905)
+part runs, 17              1,266 s            1,314 s
+``run`` in all             3,451 s            3,449 s
+``run`` with ``seeds=()``  2,185 s            2,136 s
+two scaled draws           85 s               88 s
+=========================  =================  =================
+
+Newton iterations are in parentheses. A part run of five codes takes about 6,100
+iterations on 806 transistors, against 4,363 on 932 for a seed run of one code the old way,
+so the five part codes cost about 1.2 times the old single code. The CI rehearsal at
+d5c0c2b took about 3,600 s a corner for the old set of runs.
+
+The budget of 420 s a corner is not met, by a factor of about eight. The sweep alone takes
+about 1,450 s, because every one of the 256 codes needs a strobe period on transistors
+(64 ns at least) and a nanosecond of a bench costs about 18 s here. None of the levers above
+comes near a factor of eight. To reach the budget, fewer runs on transistors are needed,
+for example the 256-code sweep and the mismatch draws at one corner only, or a budget that
+holds the strobe runs.

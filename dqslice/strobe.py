@@ -1221,7 +1221,7 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     estimate = estimate_from(probed)
     log(f"strobe: probe d(0) {estimate.delay[0]:.1f} ps, d(255) {estimate.delay[1]:.1f} ps, CPU {cpu:.0f} s")
 
-    # every code, then the drift after the lane's preamble
+    # sweep every code, then replay the lane's preamble
     result = sweep(header, cells, folder / "sweep", pd_code, estimate, drift_periods=toggle_cycles + 2,
                    max_step=max_step, wire_scale=wire_scale, log=log)
     cpu += result.cpu_s
@@ -1232,7 +1232,7 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     log(f"strobe: step {step:.2f} ps at code {step_code}, range {delay_range(delays):.1f} ps, "
         f"worst duty {nominal_worst:.2f} ps at code {duty_code}, CPU {result.cpu_s:.0f} s")
 
-    # trim sweep at the worst duty code
+    # sweep the trim at the worst duty code
     trims, trim_cpu = trim_sweep(header, cells, folder / "trim", pd_code, duty_code, estimate, max_step=max_step,
                                  wire_scale=wire_scale, log=log)
     cpu += trim_cpu
@@ -1243,7 +1243,7 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
         f"CPU {trim_cpu:.0f} s")
     nominal_cpu = cpu
 
-    # mismatch draws at the part codes
+    # run the mismatch draws at the part codes
     codes, table, runs, part_cpu = [], [], {}, 0.0
     worst, seed, deviation, odd_seed = nominal_worst, None, 0.0, None
     if seeds:

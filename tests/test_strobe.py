@@ -826,3 +826,18 @@ def test_scaled_draw_nominal_known_answer(tmp_path):
     assert draw.odd_ps - draw.duty_ps == pytest.approx(5.0, abs=0.3)
     assert draw.odd_ps - base.odd_ps == pytest.approx(fake_trim_shift(12), abs=0.15)
     assert (draw.delay_code, draw.dcc_code, draw.seed) == (9, 12, None) and draw.cpu_s > 0
+
+
+def test_run_without_seeds_on_the_stand_in(tmp_path):
+    print("run: the nominal stand-in path alone, part tables empty, in ngspice")
+    tables, details = strobe.run(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, toggle_cycles=4, seeds=(), max_step=1.0)
+    assert tables.part_codes == [] and tables.part_odd_ps == []
+    assert details["part_cpu_s"] == 0.0 and details["cpu_s"] == pytest.approx(details["nominal_cpu_s"])
+    assert len(tables.delay_ps) == 256 and len(tables.dcc_even_ps) == 63 and len(tables.dcc_odd_ps) == 63
+    assert tables.delay_ps[0] == pytest.approx(100.0, abs=0.5) and abs(tables.range_ps) < 0.5
+    assert tables.duty_error_ps_worst == pytest.approx(details["sweep"].edges[tables.duty_code].duty_ps)
+    trim = strobe.trim_figures(tables.dcc_even_ps, tables.dcc_odd_ps)
+    print(f"  step {tables.step_ps:.2f} ps, duty {tables.duty_error_ps_worst:.2f} ps at code {tables.duty_code}, "
+          f"trim range {trim['range_neg_ps']:.2f} to {trim['range_pos_ps']:.2f} ps")
+    assert trim["range_pos_ps"] == pytest.approx(fake_trim_shift(31), abs=0.2)
+    assert trim["monotonic"]
