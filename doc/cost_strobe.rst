@@ -59,9 +59,10 @@ Step limit
     4 ps        3,019       265.39 ps   300.75 ps      -3.09 ps
     ==========  ==========  ==========  =============  ===========
 
-    The 4 ps limit moves the range by 2 ps and is not used. At 3 ps each measured edge
-    scatters by about 0.1 ps rms about the 2 ps result, so the largest delay step, which is
-    the largest of 255 differences, comes out about 0.15 ps higher (see Results). Cubic
+    The 4 ps limit moves the range by 2 ps and is not used. At 3 ps the step of one fine
+    code behind the sixteen coarse taps scatters by 0.11 ps rms at tt, so the largest delay
+    step, which is the largest of 255 differences, comes out about 0.15 ps higher (see
+    Results). Cubic
     interpolation of the crossings took off less than 0.01 ps of that scatter, so it comes
     from the integration, not from the crossing search. Looser tolerances (``reltol=0.002``,
     or ``abstol=1e-10`` with ``vntol=1e-5``) saved 1 to 3 % of the iterations and are not
@@ -103,8 +104,9 @@ Results
 All figures are from the schematic (transistor runs). The runs behind the "now" columns are
 ``python3 -m dqslice.strobe --corner ss --pd-code 100 --toggle-cycles 4`` at 73d6708, and at
 tt the probe, sweep and trim sweep of the same command at 2c06374 (the same code for those
-runs) with the part runs and scaled draws made by the functions of 73d6708 on that probe.
-The d5c0c2b columns are the CI rehearsal at d5c0c2b.
+runs) with the part runs made by the functions of 73d6708 on that probe. The scaled draws at
+both corners were made the same way. The d5c0c2b columns are the CI rehearsal at d5c0c2b.
+The ff corner has not been run with these changes.
 
 =======================================  ========  ==============  ========  ==============  =========
 figure                                   tt        tt now          ss        ss now          tolerance
@@ -124,9 +126,11 @@ The delay step, the trim step and the tt drift moved up with the 3 ps step limit
 step larger at a 3 ps step limit"). The worst duty code at ss moved from 240 to 242, where
 the nominal duty error is within 0.03 ps of code 240's.
 
-The seeds keep their draws. Run the old way at d0f85d8 (2 ps, sixteen loads, code 240 alone,
-four periods from idle), seeds 6 and 11 at tt deviate by +8.18 and -8.07 ps, against +8.21
-and -8.15 ps in the part runs. Over the sixteen draws the sample sigma of the deviation is
+The seeds keep their draws. When seeds 6 and 11 are run the old way at d0f85d8 (2 ps,
+sixteen loads, code 240 alone, four periods from idle), they deviate at tt by +8.18 and
+-8.07 ps, against +8.21 and -8.15 ps in the part runs. The odd timing row keeps its
+definition, the seed of largest ``|odd_ps|``, which is seed 11 although seed 6 deviates by
+slightly more the other way. Over the sixteen draws the sample sigma of the deviation is
 4.4, 4.9, 3.7, 5.7 and 4.2 ps at codes 0, 64, 128, 192 and 240 at tt, and 6.2, 7.3, 5.4,
 8.5 and 6.2 ps at codes 0, 64, 128, 192 and 242 at ss.
 
@@ -159,8 +163,9 @@ two scaled draws           85 s               88 s
 
 Newton iterations are in parentheses. A part run of five codes takes about 6,100
 iterations on 806 transistors, against 4,363 on 932 for a seed run of one code the old way,
-so the five part codes cost about 1.2 times the old single code. The CI rehearsal at
-d5c0c2b took about 3,600 s a corner for the old set of runs.
+so the five part codes cost about 1.2 times the old single code (63 s for such a seed run at
+tt on the same machine). The CI rehearsal at d5c0c2b took about 3,600 s a corner for the
+old set of runs.
 
 The budget of 420 s a corner is not met, by a factor of about eight. The sweep alone takes
 about 1,450 s, because every one of the 256 codes needs a strobe period on transistors
