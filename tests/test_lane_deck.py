@@ -239,16 +239,16 @@ def test_clock_loads_placed_once_a_phase_with_seven_copies():
 
 
 def clock_load_charge(tmp_path, placement):
-    """Charge that a rising clock puts into the given placement of seven loads, in C."""
+    """Charge that a rising clock puts into the given loads, and the vdd leakage after it."""
     deck = "\n".join([
         "clock load copies", spice.header_text("tt"), spice.cells_text(["sampler_clock_load"]),
         ".param wire_scale=1", "Vdd vdd 0 {vdd}", "Vck ck 0 PWL(0 0 10p 0 40p {vdd})", *placement,
         ".control", "tran 0.5p 80p", "let charge = integ(i(vck))",
-        "print charge[length(charge)-1]", "print i(vdd)[length(charge)-1]", ".endc", ".end", ""])
+        "print charge[length(charge)-1]", "alter vck dc=0.7", "op", "print i(vdd)", ".endc", ".end", ""])
     _, log = spice.run(deck, tmp_path, name="loads")
-    values = re.findall(r"^(charge|i\(vdd\))\[.*\] = (\S+)", log, flags=re.MULTILINE)
+    values = re.findall(r"^(charge\[.*\]|i\(vdd\)) = (\S+)", log, flags=re.MULTILINE)
     if len(values) != 2:
-        pytest.fail(f"no charge in the log of {placement[0]}")
+        pytest.fail(f"no charge or leakage in the log of {placement[0]}")
     return [float(value) for _, value in values]
 
 
@@ -260,8 +260,11 @@ def test_clock_load_copies_equal_seven_loads(tmp_path):
     single = clock_load_charge(tmp_path / "single", ["X1 ck vdd 0 sampler_clock_load"])
     print("charge and leakage, seven loads", separate, "copies=7", merged, "one", single)
     assert merged[0] == pytest.approx(separate[0], rel=1e-6)
-    assert merged[1] == pytest.approx(separate[1], rel=1e-6)
     assert single[0] == pytest.approx(separate[0] / 7, rel=1e-6)
+
+    # the operating point converges to reltol, so the leakage agrees to 0.1 %
+    assert merged[1] == pytest.approx(separate[1], rel=1e-3)
+    assert single[1] == pytest.approx(separate[1] / 7, rel=1e-3)
 
 
 def test_step_limit_reaches_the_tran_line():
