@@ -127,6 +127,35 @@ Every short run above had no read error, and no write error at tt. Against the 2
 at the same corner, the present deck moves the pad eye by -0.36 and -0.40 mV and by -0.004
 and -0.003 UI at tt and ss, and the energy by +0.20 and +0.15 %. At tt the write voltage
 margin moves by +0.45 mV and the early and late margins by +0.004 and +0.017 UI. It needs
-55 % and 59 % of the iterations at tt and ss, and 57 % to 59 % of the CPU time.
+54 % and 59 % of the iterations at tt and ss, and 57 % to 59 % of the CPU time.
 
-FULLRUNS
+Full runs send eight words each way (256 simulated bits) and ran beside the runs of other
+work on this machine, so their CPU times differ by up to a third for the same work (23.5 ms
+an iteration in the 2 ps run at tt, 30.5 ms in the 4 ps run). The tt runs are the command
+line with ``--codes``. The ss and ff runs call ``lane.run`` with the write arrival from the
+model files of the corner (1030.0 and 943.0 ps), as the lane does when the blocks bench
+runs first.
+
+====== ======= ====== ====== ========= ======= ====== ======= ========= =================== ======
+corner deck    step   points iterations CPU s a eye    eye     energy    write margin        errors
+               (ps)                     bit     (mV)   (UI)    (pJ/bit)  (mV, early/late UI) (w/r)
+====== ======= ====== ====== ========= ======= ====== ======= ========= =================== ======
+tt     d0f85d8 2      24,391 93,344    8.56    69.85  0.684   0.4470    27.2, 0.213/0.322   0/0
+tt     4f7bb15 4      12,640 49,897    5.95    68.64  0.686   0.4479    27.6, 0.216/0.339   0/0
+ss     4f7bb15 4      12,536 45,356    5.45    66.00  0.690   0.4005    25.7, 0.346/0.322   0/0
+ff     4f7bb15 4      12,960 59,462    6.25    74.20  0.685   0.5306    11.6, 0.315/0.366   0/0
+====== ======= ====== ====== ========= ======= ====== ======= ========= =================== ======
+
+At tt the full run needs 53 % of the iterations of the 2 ps deck, or 52 % of the device
+evaluations. The energy moves by +0.20 %, the eye width by +0.002 UI and the write margins
+by +0.45 mV and +0.004/+0.017 UI, but the eye height drops by 1.21 mV, more than the 0.36 mV
+of the short run and more than the 1 mV allowed. The eye of the full run is set by its worst
+pattern, which the two-word run does not hold. The ss and ff runs have no 2 ps run of the
+old deck beside them. Against the CI rehearsal of d5c0c2b at the same codes (66.3 mV,
+0.69 UI and 0.400 pJ at ss, 75.6 mV, 0.68 UI and 0.529 pJ at ff), they differ by -0.3 and
+-1.4 mV, +0.000 and +0.005 UI and +0.1 and +0.3 %.
+
+Scaled by the share of device evaluations in the tt full runs (52 %), the CI costs of 7.6,
+6.3 and 10.0 CPU s a bit would come to about 4.0, 3.3 and 5.2 s at tt, ss and ff, above the
+3 s wanted. No full run of
+the present deck has been made in CI.
