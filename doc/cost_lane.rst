@@ -103,25 +103,25 @@ Every run below is from the schematic, with the codes given by ``--codes`` (tt
 48,57,56,30,8, ss 110,100,54,110,2, ff 26,36,56,111,7) and without the blocks bench. Short
 runs send two words each way (64 simulated bits). The starting deck is commit d0f85d8 with
 ``rusage all`` added to its control block. The 4 ps decks with the new clocks give the same
-netlist as commit 4f7bb15. Runs with ``--codes`` use the write arrival of tt (980 ps), so the
+netlist as commit 4f7bb15, and the deck without source breakpoints is commit 68e98d4. Runs with ``--codes`` use the write arrival of tt (980 ps), so the
 short runs at ss miss 4 write bits at the fixed point in both decks, and their write eye
 height is compared instead of the margin.
 
-========================= ====== ====== ====== ========= ======= ====== ======= ========= =================
-deck                      corner step   points iterations CPU s a eye    eye     energy    write margin
-                                 (ps)                     bit     (mV)   (UI)    (pJ/bit)  (mV, early/late UI)
-========================= ====== ====== ====== ========= ======= ====== ======= ========= =================
-d0f85d8                   tt     2      9,915  35,415    15.6    96.41  0.770   0.5329    27.2, 0.213/0.322
-d0f85d8                   tt     4      5,886  21,535    9.36    96.24  0.767   0.5337    26.9, 0.210/0.327
-d0f85d8                   tt     8      5,257  19,905    9.42    95.99  0.763   0.5343    25.7, 0.226/0.324
-4f7bb15                   tt     4      5,156  19,164    9.20    96.05  0.766   0.5340    27.6, 0.216/0.339
-4f7bb15 at 6 ps           tt     6      4,637  18,390    8.66    95.94  0.762   0.5344    26.6, 0.222/0.342
-4f7bb15 at 8 ps           tt     8      4,415  17,659    8.36    95.88  0.763   0.5346    25.4, 0.244/0.340
-no source breakpoints     tt     4      4,477  16,964    7.80    95.95  0.762   0.5340    27.7, 0.217/0.339
-d0f85d8                   ss     2      9,899  30,931    15.0    91.14  0.762   0.4674    write eye 89.8 mV
-4f7bb15                   ss     4      5,111  18,159    8.64    90.74  0.759   0.4681    write eye 90.6 mV
-no source breakpoints     ss     4      4,457  16,268    7.77    90.59  0.749   0.4682    write eye 90.6 mV
-========================= ====== ====== ====== ========= ======= ====== ======= ========= =================
+===================== ====== ==== ====== ========== ======= ===== ===== ======== ===================
+deck                  corner step points iterations CPU s a eye   eye   energy   write margin
+                             (ps)                   bit     (mV)  (UI)  (pJ/bit) (mV, early/late UI)
+===================== ====== ==== ====== ========== ======= ===== ===== ======== ===================
+d0f85d8               tt     2    9,915  35,415     15.6    96.41 0.770 0.5329   27.2, 0.213/0.322
+d0f85d8               tt     4    5,886  21,535     9.36    96.24 0.767 0.5337   26.9, 0.210/0.327
+d0f85d8               tt     8    5,257  19,905     9.42    95.99 0.763 0.5343   25.7, 0.226/0.324
+4f7bb15               tt     4    5,156  19,164     9.20    96.05 0.766 0.5340   27.6, 0.216/0.339
+4f7bb15 at 6 ps       tt     6    4,637  18,390     8.66    95.94 0.762 0.5344   26.6, 0.222/0.342
+4f7bb15 at 8 ps       tt     8    4,415  17,659     8.36    95.88 0.763 0.5346   25.4, 0.244/0.340
+no source breakpoints tt     4    4,477  16,964     7.80    95.95 0.762 0.5340   27.7, 0.217/0.339
+d0f85d8               ss     2    9,899  30,931     15.0    91.14 0.762 0.4674   write eye 89.8 mV
+4f7bb15               ss     4    5,111  18,159     8.64    90.74 0.759 0.4681   write eye 90.6 mV
+no source breakpoints ss     4    4,457  16,268     7.77    90.59 0.749 0.4682   write eye 90.6 mV
+===================== ====== ==== ====== ========== ======= ===== ===== ======== ===================
 
 Every short run above had no read error, and no write error at tt. Against the 2 ps deck
 at the same corner, the present deck moves the pad eye by -0.36 and -0.40 mV and by -0.004
@@ -136,15 +136,15 @@ line with ``--codes``. The ss and ff runs call ``lane.run`` with the write arriv
 model files of the corner (1030.0 and 943.0 ps), as the lane does when the blocks bench
 runs first.
 
-====== ======= ====== ====== ========= ======= ====== ======= ========= =================== ======
-corner deck    step   points iterations CPU s a eye    eye     energy    write margin        errors
-               (ps)                     bit     (mV)   (UI)    (pJ/bit)  (mV, early/late UI) (w/r)
-====== ======= ====== ====== ========= ======= ====== ======= ========= =================== ======
-tt     d0f85d8 2      24,391 93,344    8.56    69.85  0.684   0.4470    27.2, 0.213/0.322   0/0
-tt     4f7bb15 4      12,640 49,897    5.95    68.64  0.686   0.4479    27.6, 0.216/0.339   0/0
-ss     4f7bb15 4      12,536 45,356    5.45    66.00  0.690   0.4005    25.7, 0.346/0.322   0/0
-ff     4f7bb15 4      12,960 59,462    6.25    74.20  0.685   0.5306    11.6, 0.315/0.366   0/0
-====== ======= ====== ====== ========= ======= ====== ======= ========= =================== ======
+====== ======= ==== ====== ========== ======= ===== ===== ======== =================== ======
+corner deck    step points iterations CPU s a eye   eye   energy   write margin        errors
+               (ps)                   bit     (mV)  (UI)  (pJ/bit) (mV, early/late UI) (w/r)
+====== ======= ==== ====== ========== ======= ===== ===== ======== =================== ======
+tt     d0f85d8 2    24,391 93,344     8.56    69.85 0.684 0.4470   27.2, 0.213/0.322   0/0
+tt     4f7bb15 4    12,640 49,897     5.95    68.64 0.686 0.4479   27.6, 0.216/0.339   0/0
+ss     4f7bb15 4    12,536 45,356     5.45    66.00 0.690 0.4005   25.7, 0.346/0.322   0/0
+ff     4f7bb15 4    12,960 59,462     6.25    74.20 0.685 0.5306   11.6, 0.315/0.366   0/0
+====== ======= ==== ====== ========== ======= ===== ===== ======== =================== ======
 
 At tt the full run needs 53 % of the iterations of the 2 ps deck, or 52 % of the device
 evaluations. The energy moves by +0.20 %, the eye width by +0.002 UI and the write margins
