@@ -59,6 +59,24 @@ it. Code 0 leaves the duty cycle within about 1 ps of its value at the input. Ch
 only while no read is in flight, because a change while an edge passes through the cell moves
 that edge by part of a step.
 
+The trim must reach the strobe part at three sigma of each sign, because the margin rows judge
+that part. Mismatch moves the path's odd timing mostly in ``dqs_rx`` (its mirror above all) and
+in ``dly_coarse``, which together carry about 36 of the 38 ps2 at ss and code 240 on the first
+sizing. ``dqs_rx`` is now twice that sizing, which halves its share for 0.58 mA more at tt
+while ``rd_en`` is high, and the corrector's unit is about a seventh larger. Schematic figures
+at delay code 240 (commit 9d8bd4f, ``python3 -m dqslice.strobe --trim-at 240`` with the corner's
+termination code):
+
+======  ============  ===================  ==========
+corner  largest step  range                monotonic
+======  ============  ===================  ==========
+ss      0.88 ps       -24.2 to +24.9 ps    yes
+tt      0.70 ps       -18.6 to +19.7 ps    yes
+ff      0.61 ps       -14.8 to +15.6 ps    yes
+======  ============  ===================  ==========
+
+The draws against these ranges are in "Strobe duty cycle spread by mismatch".
+
 Devices, passives and wires
 ---------------------------
 

@@ -39,13 +39,14 @@ falling edge of their loaded node, so the unit is the same each way.
 The rising and the falling edge each pass one loaded inverter, one light inverter, one NAND
 pull-down stack and one NAND pull-up, in a different order. At code 0 the corrector moves the
 duty cycle by -0.6 ps at ss (from -4.5 ps at ``fi`` to -5.1 ps at ``dcc_out``). The load
-drivers have 8-fin pull-downs, which set the unit to about 0.7 ps at ss, and 16-fin pull-ups
-(see "Corrector's positive steps shrinking at ss"). The corrector has 118 transistors and
+drivers first had 8-fin pull-downs, which set the unit to about 0.7 ps at ss, and they have
+16-fin pull-ups (see "Corrector's positive steps shrinking at ss"). The pull-downs are now
+7 fins (see "Trim range for a three-sigma part" below). The corrector has 118 transistors and
 adds 55 ps at ss to the strobe delay, which is now 363 ps at code 0 and 778 ps at code 255.
 
 The trim table comes from a sweep of all 63 codes on the nominal strobe path, in one
 transient at the worst nominal duty code, with two strobe periods a code (see "Trim code
-changed under a measured edge"). Schematic figures:
+changed under a measured edge"). Schematic figures of the first sizing:
 
 ======  ==========  ============  ===================  ==========  ===========
 corner  delay code  largest step  range                monotonic   sweep CPU
@@ -102,3 +103,89 @@ transistors, the worst seed needs its deviation at every delay code (a seeded de
 which has not been built. Until then the trimmed figure stays in ``signoff/pending``. The
 error grows from tt to ss, so a part trained cold needs the periodic retraining that the
 delay code gets.
+
+Trim range for a three-sigma part
+---------------------------------
+
+The margin rows judge the strobe part at three sigma of each sign, as they judge the samplers'
+offsets, so the trim must reach that part at every delay code and corner. A part's odd timing
+at trim 0 is taken as the nominal ``odd_ps`` plus the mean and plus or minus three times the
+sample sigma of the deviations of seeds 1 to 16. A part below zero needs the positive range
+and a part above zero the negative one, and each must have 2 ps to spare. With the first
+sizing, seeds 1 to 16 at ss and code 240 spread 6.2 ps rms about a mean 2.6 ps below the
+nominal -3.3 ps (the design review's rerun). The low part then lies at -24.5 ps, beyond the
++21.7 ps of the trim.
+
+You can run one block's offsets at a time with ``strobe.seed_odd(..., blocks=...)``. At ss
+and code 240, on the first sizing (commit d0f85d8), the shares of the deviation from the
+nominal were these:
+
+==========  =========  ========  ===========
+block       mean       sigma     CPU
+==========  =========  ========  ===========
+dqs_rx      -0.84 ps   4.60 ps   977 s
+dly_coarse  -1.56 ps   3.81 ps   977 s
+==========  =========  ========  ===========
+
+The receiver and the coarse line carry about 36 of the 38 ps2. The fine line, the corrector
+and dqs_buf were not run on their own. At ff and code 240 the whole path gave a nominal
+-3.72 ps and a mean of -1.19 ps with 3.17 ps sigma (1032 CPU s), so its low part at -14.4 ps
+also lay beyond the +13.6 ps of the trim at ff.
+
+Inside the receiver, a bench of dqs_rx alone behind the same pads (``rx``'s duty cycle less
+the pads', seeds 1 to 8, ss) split the receiver's spread into these parts: the mirror 3.05 ps,
+the input pair 1.49 ps, the squaring and cross-coupled inverters 0.96 ps, and the tail,
+enable, gate and output devices together 0.67 ps. The same bench gave 4.33 ps with every
+device drawn, against 4.60 ps in the path.
+
+Fix
+~~~
+
+Every device of dqs_rx is now twice its first size, except the two 1-fin devices that park
+``oa`` and ``ob`` and the 1-fin static enables of the output gates. The current density, and
+so every node voltage, is as before: at ss the tail sits at 0.546 V and the diode at
+0.231 V, at ss_cold at 0.590 V and 0.250 V, and with ``rd_en`` low ``clk`` sits at 22 uV.
+The receiver alone then spreads 3.03 ps instead of 4.33 ps at ss, with the same nominal duty
+cycle (+2.69 ps against +2.74 ps) and 2 ps less delay. A larger mirror (128 fins at the
+doubled current) gave 3.09 ps and moved the nominal duty cycle by +2.3 ps, so it was not
+taken, because the mirror's pole slows and its share does not fall with its offset.
+
+The load drivers of the corrector have 7-fin pull-downs instead of 8, which raises the unit
+by about a seventh at every corner. Both stages stay alike, so code 0 still cancels. With
+6-fin pull-downs the trim at ss reached -28.8 to +29.2 ps, but its largest step was 1.03 ps
+(commit 98e4c66), so it was not taken.
+
+Runs after the fix
+~~~~~~~~~~~~~~~~~~
+
+Schematic figures at commit 9d8bd4f. The draws are ``strobe.seed_odd`` with every block drawn
+and the trim at 0, the part columns are the nominal plus the mean less and plus three sample
+sigmas (ddof 1), and the spare is what the range of the needed sign leaves over the farther
+part. The trim ranges are those of the sweep at code 240 (the section "Timing" of "Blocks of
+the transistor lane").
+
+======  ==========  ========  ========  =======  =================  =================  ======  ==========
+corner  delay code  nominal   mean      sigma    parts              trim range         spare   draws' CPU
+======  ==========  ========  ========  =======  =================  =================  ======  ==========
+ss      240         -2.98 ps  -2.34 ps  5.50 ps  -21.8 to +11.2 ps  -24.2 to +24.9 ps  3.1 ps  1085 s
+ff      240         -3.56 ps  -1.12 ps  2.66 ps  -12.7 to +3.3 ps   -14.8 to +15.6 ps  2.9 ps  898 s
+======  ==========  ========  ========  =======  =================  =================  ======  ==========
+
+Before the fix the low part at ss and code 240 lay at -24.5 ps against +21.7 ps, and at ff at
+-14.4 ps against +13.6 ps. At ss the seeds' spread fell from 6.2 to 5.5 ps and at ff from 3.17
+to 2.66 ps. The worst seed at ss is still seed 11 (-13.0 ps from the nominal against
+-13.3 ps), because most of its deviation comes from the coarse line. Codes and corners missing from the table were not
+run after the fix.
+
+The strobe delay did not move beyond the receiver's 2 ps: a probe at code 0 and 255 gives
+362.4 and 776.8 ps at ss (414.4 ps, 3.32 UI of range, as before), 263.5 and 561.7 ps at tt
+(298.1 ps) and 202.5 and 429.3 ps at ff (226.8 ps). A probe of codes 0, 15, 16 and 255 gives
+a step of 0.37 ps from code 15 to 16 at tt and 0.26 ps at ss (ss at commit 98e4c66, whose
+delay line is the same), and a fine full scale of 1.05 coarse steps at tt and 1.06 at ss.
+The delay line is unchanged, so the step over all 256 codes stands as measured before.
+
+The doubled receiver draws 1.16 mA instead of 0.58 mA from vdd at tt while ``rd_en`` is high
+(0.79 against 0.40 mA at ss), about 0.006 pJ a bit more for the lane. With ``rd_en`` low it
+leaks 25 uA instead of 20 uA at tt (41 against 22 uA at ss). Each strobe pad sees 6.3 fF of
+receiver input instead of 3.2 fF while it is high and 14.0 fF instead of 7.0 fF while it is
+low (tt, 1 GHz), against the pad's 200 fF. The corrector's two load drivers lose one fin each.
