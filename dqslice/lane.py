@@ -59,7 +59,7 @@ class Options:
     divider_nodes: tuple = ("xret.div_e", "xret.div_o")
     sample_after: float = 60.0         # rclk rising edge to the logic's capture, ps
     alignment: tuple | None = None     # (slip, word offset) to hold instead of searching
-    max_step: float = 4.0              # ps; longer steps are rejected more often than they save
+    max_step: float = 3.0              # ps; 4 ps took 1.2 mV off the full run's pad eye at tt
     write: bool = True
     smooth_clocks: bool = True         # quarter-rate phases without corners
 

@@ -281,7 +281,7 @@ def test_step_limit_reaches_the_tran_line():
     assert lane.Options().max_step == STEP_LIMIT_PS
 
 
-STEP_LIMIT_PS = 4.0
+STEP_LIMIT_PS = 3.0
 
 RUSAGE = """Total elapsed time (seconds) = 713.572
 Total iterations = 21535
