@@ -67,13 +67,13 @@ while ``rd_en`` is high, and the corrector's unit is about a seventh larger. Sch
 at delay code 240 (commit 9d8bd4f, ``python3 -m dqslice.strobe --trim-at 240`` with the corner's
 termination code):
 
-======  ============  ===================  ==========
-corner  largest step  range                monotonic
-======  ============  ===================  ==========
-ss      0.88 ps       -24.2 to +24.9 ps    yes
-tt      0.70 ps       -18.6 to +19.7 ps    yes
-ff      0.61 ps       -14.8 to +15.6 ps    yes
-======  ============  ===================  ==========
+======  ============  ===================  ==========  =========
+corner  largest step  range                monotonic   sweep CPU
+======  ============  ===================  ==========  =========
+ss      0.88 ps       -24.2 to +24.9 ps    yes         903 s
+tt      0.70 ps       -18.6 to +19.7 ps    yes         1031 s
+ff      0.61 ps       -14.8 to +15.6 ps    yes         1057 s
+======  ============  ===================  ==========  =========
 
 The draws against these ranges are in "Strobe duty cycle spread by mismatch".
 

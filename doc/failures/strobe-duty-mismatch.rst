@@ -136,15 +136,16 @@ Inside the receiver, a bench of dqs_rx alone behind the same pads (``rx``'s duty
 the pads', seeds 1 to 8, ss) split the receiver's spread into these parts: the mirror 3.05 ps,
 the input pair 1.49 ps, the squaring and cross-coupled inverters 0.96 ps, and the tail,
 enable, gate and output devices together 0.67 ps. The same bench gave 4.33 ps with every
-device drawn, against 4.60 ps in the path.
+device drawn (seeds 1 to 16), against 4.60 ps in the path.
 
 Fix
 ~~~
 
 Every device of dqs_rx is now twice its first size, except the two 1-fin devices that park
 ``oa`` and ``ob`` and the 1-fin static enables of the output gates. The current density, and
-so every node voltage, is as before: at ss the tail sits at 0.546 V and the diode at
-0.231 V, at ss_cold at 0.590 V and 0.250 V, and with ``rd_en`` low ``clk`` sits at 22 uV.
+so every node voltage, is as before. With the pads static (operating point), one tail sits
+at 0.546 V and its diode at 0.231 V at ss, and at 0.590 V and 0.250 V at ss_cold, which
+leaves the input pair its headroom. With ``rd_en`` low ``clk`` sits at 22 uV.
 The receiver alone then spreads 3.03 ps instead of 4.33 ps at ss, with the same nominal duty
 cycle (+2.69 ps against +2.74 ps) and 2 ps less delay. A larger mirror (128 fins at the
 doubled current) gave 3.09 ps and moved the nominal duty cycle by +2.3 ps, so it was not
@@ -167,15 +168,22 @@ the transistor lane").
 ======  ==========  ========  ========  =======  =================  =================  ======  ==========
 corner  delay code  nominal   mean      sigma    parts              trim range         spare   draws' CPU
 ======  ==========  ========  ========  =======  =================  =================  ======  ==========
+tt      120         -2.25 ps  -1.19 ps  4.42 ps  -16.7 to +9.8 ps   -18.6 to +19.7 ps  3.0 ps  523 s
+tt      240         -3.67 ps  -1.59 ps  3.63 ps  -16.1 to +5.6 ps   -18.6 to +19.7 ps  3.6 ps  792 s
+ss      0           -0.02 ps  -0.50 ps  5.00 ps  -15.5 to +14.5 ps  -24.2 to +24.9 ps  9.4 ps  564 s
+ss      120         -0.69 ps  -1.75 ps  6.53 ps  -22.0 to +17.2 ps  -24.2 to +24.9 ps  2.9 ps  536 s
 ss      240         -2.98 ps  -2.34 ps  5.50 ps  -21.8 to +11.2 ps  -24.2 to +24.9 ps  3.1 ps  1085 s
+ff      0           -2.13 ps  -0.25 ps  2.68 ps  -10.4 to +5.7 ps   -14.8 to +15.6 ps  5.2 ps  530 s
 ff      240         -3.56 ps  -1.12 ps  2.66 ps  -12.7 to +3.3 ps   -14.8 to +15.6 ps  2.9 ps  898 s
 ======  ==========  ========  ========  =======  =================  =================  ======  ==========
 
 Before the fix the low part at ss and code 240 lay at -24.5 ps against +21.7 ps, and at ff at
 -14.4 ps against +13.6 ps. At ss the seeds' spread fell from 6.2 to 5.5 ps and at ff from 3.17
 to 2.66 ps. The worst seed at ss is still seed 11 (-13.0 ps from the nominal against
--13.3 ps), because most of its deviation comes from the coarse line. Codes and corners missing from the table were not
-run after the fix.
+-13.3 ps), because most of its deviation comes from the coarse line. The widest spread is at ss and code 120 (6.5 ps),
+where the low part keeps 2.9 ps. The trim was swept at code 240 only, and its range is
+taken to hold at the other codes, because the corrector sees the same fine line output at
+every code. Codes and corners missing from the table were not run after the fix.
 
 The strobe delay did not move beyond the receiver's 2 ps: a probe at code 0 and 255 gives
 362.4 and 776.8 ps at ss (414.4 ps, 3.32 UI of range, as before), 263.5 and 561.7 ps at tt
