@@ -32,7 +32,7 @@ low while both inputs are high, so its low time is the input's high time less th
 the copy. The second stage's output is high while either input is low, so its high time is
 that low time plus the delay of its own copy. The negative load bank sits in the first stage
 and the positive bank in the second, and at code 0 both copies have the same fixed delay, so
-they cancel. A code switches in |c| units of one bank and none of the other, so the high time
+they cancel. A code switches in abs(c) units of one bank and none of the other, so the high time
 moves by one unit a code and does not turn back where the sign changes. Both banks act on the
 falling edge of their loaded node, so the unit is the same each way.
 
