@@ -51,19 +51,19 @@ Each term is counted once:
 
 .. generated table: budget
 
-===================================  ================  ================  ================
-term                                 tt                ss                ff
-===================================  ================  ================  ================
-random jitter (Gaussian)             1.5 ps rms        1.5 ps rms        1.5 ps rms
-deterministic jitter, each side      2.5 ps            2.5 ps            2.5 ps
-strobe drift after the preamble      1.64 ps late      1.97 ps late      1.66 ps late
-sampler noise (Gaussian)             1 mV rms          1 mV rms          1 mV rms
-half the 3-sigma offset difference   6.84 mV           6.44 mV           7.09 mV
-mismatch draws of the strobe         16 at code 242    16 at code 240    16 at code 242
-draws' mean odd timing less nominal  -2.6 ps           -2.6 ps           -2.6 ps
-draws' sigma of odd timing           6.2 ps            6.2 ps            6.2 ps
-duty trim, down and up               16.1 and 17.3 ps  20.8 and 21.7 ps  12.8 and 13.7 ps
-===================================  ================  ================  ================
+===================================  ================================  ================================  ================================
+term                                 tt                                ss                                ff
+===================================  ================================  ================================  ================================
+random jitter (Gaussian)             1.5 ps rms                        1.5 ps rms                        1.5 ps rms
+deterministic jitter, each side      2.5 ps                            2.5 ps                            2.5 ps
+strobe drift after the preamble      1.57 ps late                      2.02 ps late                      1.67 ps late
+sampler noise (Gaussian)             1 mV rms                          1 mV rms                          1 mV rms
+half the 3-sigma offset difference   6.89 mV                           6.45 mV                           7.17 mV
+mismatch draws of the strobe         16 at codes 0, 64, 128, 192, 242  16 at codes 0, 64, 128, 192, 241  16 at codes 0, 64, 128, 192, 240
+draws' mean odd timing less nominal  -1.9 to -0.4 ps                   -2.8 to -0.5 ps                   -1.3 to -0.1 ps
+draws' sigma of odd timing           3.4 to 5.0 ps                     4.9 to 7.7 ps                     2.5 to 3.5 ps
+duty trim, down and up               18.6 and 19.9 ps                  24.3 and 25.0 ps                  14.7 and 15.6 ps
+===================================  ================================  ================================  ================================
 
 .. end of generated table
 
@@ -74,9 +74,9 @@ Figures of the model files
 
 Written by ``python3 -m dqslice.margin_tables`` from these model files:
 
-* tt: ``build/models/model_tt.json``, made by ``build/convert_models.py from dqslice/data/model_tt.json``
-* ss: ``build/models/model_ss.json``, made by ``build/convert_models.py from dqslice/data/model_ss.json``
-* ff: ``build/models/model_ff.json``, made by ``build/convert_models.py from dqslice/data/model_ff.json``
+* tt: ``dqslice/data/model_tt.json``, made by ``python3 -m dqslice.blocks --corner tt --model-only``
+* ss: ``dqslice/data/model_ss.json``, made by ``python3 -m dqslice.blocks --corner ss --model-only``
+* ff: ``dqslice/data/model_ff.json``, made by ``python3 -m dqslice.blocks --corner ff --model-only``
 
 .. end of generated table
 
@@ -85,24 +85,24 @@ It runs the logic bring-up of the nominal part and of each judged part at every 
 
 .. generated table: parts
 
-======================================  ====================  =====================  =====================
-figure                                  tt                    ss                     ff
-======================================  ====================  =====================  =====================
-peak-distortion eye                     55.2 mV, 0.587 UI     52.3 mV, 0.587 UI      58.4 mV, 0.588 UI
-the same without crosstalk              62.6 mV               59.4 mV                66.2 mV
-nominal part: delay, trim               30, +8                110, +2                111, +7
-nominal part: residual duty error       +2.08 ps              +0.21 ps               -0.13 ps
-nominal part: margin                    9.2 mV, 0.082 UI      6.9 mV, 0.085 UI       10.7 mV, 0.090 UI
-+3 sigma part: delay, trim              28, -17               110, -23               110, -31 (trim_limit)
-+3 sigma part: odd timing less nominal  +16.0 ps              +16.0 ps               +16.0 ps
-+3 sigma part: residual duty error      +5.63 ps              +0.09 ps               +0.27 ps
-+3 sigma part: margin                   7.6 mV, 0.066 UI      6.6 mV, 0.085 UI       9.3 mV, 0.081 UI
--3 sigma part: delay, trim              35, +31 (trim_limit)  111, +31 (trim_limit)  116, +31 (trim_limit)
--3 sigma part: odd timing less nominal  -21.2 ps              -21.2 ps               -21.2 ps
--3 sigma part: residual duty error      -6.60 ps              -0.32 ps               -10.95 ps
--3 sigma part: margin                   7.7 mV, 0.059 UI      7.0 mV, 0.074 UI       8.0 mV, 0.074 UI
-margin rows (worst judged part)         7.6 mV, 0.059 UI      6.6 mV, 0.074 UI       8.0 mV, 0.074 UI
-======================================  ====================  =====================  =====================
+======================================  =================  =====================  =================
+figure                                  tt                 ss                     ff
+======================================  =================  =====================  =================
+peak-distortion eye                     54.9 mV, 0.588 UI  52.1 mV, 0.588 UI      58.1 mV, 0.588 UI
+the same without crosstalk              62.4 mV            59.2 mV                66.0 mV
+nominal part: delay, trim               29, +8             110, +2                109, +6
+nominal part: residual duty error       +2.42 ps           +0.72 ps               -0.25 ps
+nominal part: margin                    9.2 mV, 0.086 UI   6.7 mV, 0.082 UI       10.1 mV, 0.081 UI
++3 sigma part: delay, trim              26, -11            100, -19               103, -12
++3 sigma part: odd timing less nominal  +10.9 ps           +14.8 ps               +7.2 ps
++3 sigma part: residual duty error      +2.75 ps           -1.31 ps               -1.42 ps
++3 sigma part: margin                   6.2 mV, 0.053 UI   4.9 mV, 0.063 UI       9.7 mV, 0.074 UI
+-3 sigma part: delay, trim              30, +26            110, +25 (trim_limit)  109, +24
+-3 sigma part: odd timing less nominal  -12.3 ps           -18.8 ps               -9.4 ps
+-3 sigma part: residual duty error      +2.00 ps           +0.40 ps               -0.57 ps
+-3 sigma part: margin                   8.7 mV, 0.077 UI   6.9 mV, 0.077 UI       10.3 mV, 0.082 UI
+margin rows (worst judged part)         6.2 mV, 0.053 UI   4.9 mV, 0.063 UI       9.7 mV, 0.074 UI
+======================================  =================  =====================  =================
 
 .. end of generated table
 
@@ -122,10 +122,10 @@ receiver without mismatch could reach on these pulses.
 ================================================  =================  =================  =================
 figure                                            tt                 ss                 ff
 ================================================  =================  =================  =================
-margin at the best point, as built                11.5 mV, 0.086 UI  11.7 mV, 0.105 UI  11.4 mV, 0.074 UI
-margin at the best point, plan's receiver budget  15.9 mV, 0.131 UI  14.1 mV, 0.128 UI  17.4 mV, 0.129 UI
-margin at the best point, no receiver mismatch    20.3 mV, 0.156 UI  18.5 mV, 0.154 UI  21.8 mV, 0.158 UI
-reach, as built                                   8.3 dB             8.4 dB             8.3 dB
+margin at the best point, as built                12.6 mV, 0.111 UI  11.6 mV, 0.106 UI  13.8 mV, 0.115 UI
+margin at the best point, plan's receiver budget  15.6 mV, 0.128 UI  14.0 mV, 0.128 UI  17.2 mV, 0.133 UI
+margin at the best point, no receiver mismatch    20.1 mV, 0.156 UI  18.5 mV, 0.150 UI  21.7 mV, 0.158 UI
+reach, as built                                   8.4 dB             8.4 dB             8.5 dB
 reach, plan's receiver budget                     8.8 dB             8.7 dB             8.9 dB
 reach, no receiver mismatch                       9.4 dB             9.3 dB             9.4 dB
 ================================================  =================  =================  =================

@@ -101,9 +101,10 @@ EXPECTED_MISSES = {
                "edges alone: the nominal part ends at +2.08 ps against a limit of 1.10 ps, and the "
                "3-sigma parts are left further off (see \"Duty-cycle trim left off by the burst and "
                "the samplers\")",
-    "duty_ss": "the -3 sigma strobe part lies about 21 ps below the nominal odd timing at ss, beyond "
-               "the trim's 20.8 ps, so training ends at trim 31 with trim_limit raised and about 2 ps "
-               "of duty error left (see \"Duty trim short of the 3-sigma strobe part\")",
+    "duty_ff": "the +3 sigma strobe part at ff is trained to trim -11 where the model's ideal is -9, "
+               "and keeps -1.00 ps of duty error against a limit of 0.96 ps, because the lone-zero "
+               "bursts that set the trim read about two codes of bias at ff (see \"Duty-cycle trim "
+               "left off by the burst and the samplers\")",
 }
 
 

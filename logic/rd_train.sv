@@ -387,7 +387,9 @@ module rd_train #(
                                         trained_delay <= delay_centre;
                                         if ((trim_moves == 2'd0 && move_any) || (trim_moves == 2'd1 && move_large)) begin
                                             trim_code  <= trim_next;
-                                            trim_limit <= trim_limit || trim_next == 6'sd31 || trim_next == -6'sd31;
+                                            // flag the trim left at an end of its range, not one
+                                            // that the second move brings back inside it
+                                            trim_limit <= trim_next == 6'sd31 || trim_next == -6'sd31;
                                             trim_moves <= trim_moves + 2'd1;
                                             sweep      <= DELAY_TRIM;
                                             sweep_code <= next_first;

@@ -22,3 +22,15 @@ files that ``make model-data`` writes from the new strobe characterisation.
 The fix lies in the strobe path and the corrector: a trim range that covers the 3-sigma
 part at ss, or less mismatch in the strobe receiver, whose offset puts about 0.7 ps of duty
 error on each mV.
+
+Fix
+---
+
+The strobe receiver was doubled and the corrector's unit raised by about a seventh (see "Strobe
+duty-cycle error over the mismatch seeds"). On the model files of ``make model-data`` at
+commit 996acd4 the trim spans -24.3 to +25.0 ps at ss, and in ``duty_ss`` the -3 sigma part
+(18.8 ps below the nominal at its trained code) ends at trim 25, the model's ideal, with
++0.40 ps left. It first still came up with ``trim_limit`` raised, because the logic kept the
+flag from its first trim move, which stopped at 31, although the second move brought the trim
+back to 25. The flag now says where the trained trim is (see "Trim limit flag kept after the
+second move"), and ``duty_ss`` passes.
