@@ -7,7 +7,7 @@ it when more than a trim step is left. The logic raised ``trim_limit`` whenever 
 an end of the range and kept it, so a part whose first move stopped at 31 and whose second
 move settled at 25 came up flagged although its trim was inside the range.
 
-On the model files of ``make model-data`` at commit 996acd4 this flagged the -3 sigma strobe
+On the model files of ``make model-data`` at commit 4d7896f this flagged the -3 sigma strobe
 parts at ss (trim 25) and at ff (trim 23) in the logic bench's ``duty_ss`` and ``duty_ff``
 cases. ``trim_limit`` now follows the last move, so it is raised only when the trained trim
 sits at -31 or +31, which is a part that the trim cannot reach. The test

@@ -28,7 +28,7 @@ Fix
 
 The strobe receiver was doubled and the corrector's unit raised by about a seventh (see "Strobe
 duty-cycle error over the mismatch seeds"). On the model files of ``make model-data`` at
-commit 996acd4 the trim spans -24.3 to +25.0 ps at ss, and in ``duty_ss`` the -3 sigma part
+commit 4d7896f the trim spans -24.3 to +25.0 ps at ss, and in ``duty_ss`` the -3 sigma part
 (18.8 ps below the nominal at its trained code) ends at trim 25, the model's ideal, with
 +0.40 ps left. It first still came up with ``trim_limit`` raised, because the logic kept the
 flag from its first trim move, which stopped at 31, although the second move brought the trim
