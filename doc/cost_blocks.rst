@@ -164,7 +164,7 @@ CPU s. In that mode the code check has no offset band, so a code whose node lies
 about 0.1 mV of the comparison level, such as pu 48 at tt (+0.07 mV), is reported against
 the tables. The logic's ZQ loop decides on the model with the comparator's offset, so a code
 that close to the level can move: on the nominal-only model of the lane bench at tt the loop
-found pu 47 and pd 57, against 48 and 57 with the draws (a lane run at 996acd4, 40.47 ohm
+found pu 47 and pd 57, against 48 and 57 with the draws (a lane run at 75d2f00, 40.47 ohm
 pull-up against 40.13 ohm).
 
 What is left
