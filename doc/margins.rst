@@ -85,24 +85,24 @@ It runs the logic bring-up of the nominal part and of each judged part at every 
 
 .. generated table: parts
 
-======================================  =================  =====================  =================
-figure                                  tt                 ss                     ff
-======================================  =================  =====================  =================
-peak-distortion eye                     54.9 mV, 0.588 UI  52.1 mV, 0.588 UI      58.1 mV, 0.588 UI
-the same without crosstalk              62.4 mV            59.2 mV                66.0 mV
-nominal part: delay, trim               29, +8             110, +2                109, +6
-nominal part: residual duty error       +2.42 ps           +0.72 ps               -0.25 ps
-nominal part: margin                    9.2 mV, 0.086 UI   6.7 mV, 0.082 UI       10.1 mV, 0.081 UI
-+3 sigma part: delay, trim              26, -11            100, -19               103, -12
-+3 sigma part: odd timing less nominal  +10.9 ps           +14.8 ps               +7.2 ps
-+3 sigma part: residual duty error      +2.75 ps           -1.31 ps               -1.42 ps
-+3 sigma part: margin                   6.2 mV, 0.053 UI   4.9 mV, 0.063 UI       9.7 mV, 0.074 UI
--3 sigma part: delay, trim              30, +26            110, +25 (trim_limit)  109, +24
--3 sigma part: odd timing less nominal  -12.3 ps           -18.8 ps               -9.4 ps
--3 sigma part: residual duty error      +2.00 ps           +0.40 ps               -0.57 ps
--3 sigma part: margin                   8.7 mV, 0.077 UI   6.9 mV, 0.077 UI       10.3 mV, 0.082 UI
-margin rows (worst judged part)         6.2 mV, 0.053 UI   4.9 mV, 0.063 UI       9.7 mV, 0.074 UI
-======================================  =================  =====================  =================
+======================================  =================  =================  =================
+figure                                  tt                 ss                 ff
+======================================  =================  =================  =================
+peak-distortion eye                     54.9 mV, 0.588 UI  52.1 mV, 0.588 UI  58.1 mV, 0.588 UI
+the same without crosstalk              62.4 mV            59.2 mV            66.0 mV
+nominal part: delay, trim               29, +8             110, +2            109, +6
+nominal part: residual duty error       +2.42 ps           +0.72 ps           -0.25 ps
+nominal part: margin                    9.2 mV, 0.086 UI   6.7 mV, 0.082 UI   10.1 mV, 0.081 UI
++3 sigma part: delay, trim              26, -11            100, -19           103, -12
++3 sigma part: odd timing less nominal  +10.9 ps           +14.8 ps           +7.2 ps
++3 sigma part: residual duty error      +2.75 ps           -1.31 ps           -1.42 ps
++3 sigma part: margin                   6.2 mV, 0.053 UI   4.9 mV, 0.063 UI   9.7 mV, 0.074 UI
+-3 sigma part: delay, trim              30, +26            110, +25           109, +24
+-3 sigma part: odd timing less nominal  -12.3 ps           -18.8 ps           -9.4 ps
+-3 sigma part: residual duty error      +2.00 ps           +0.40 ps           -0.57 ps
+-3 sigma part: margin                   8.7 mV, 0.077 UI   6.9 mV, 0.077 UI   10.3 mV, 0.082 UI
+margin rows (worst judged part)         6.2 mV, 0.053 UI   4.9 mV, 0.063 UI   9.7 mV, 0.074 UI
+======================================  =================  =================  =================
 
 .. end of generated table
 
