@@ -30,17 +30,10 @@ class TableError(RuntimeError):
 def plan_receiver(link):
     """The model with the plan's receiver: 8.5 mV offset difference, 1.5 ps of untrimmed duty
     error, no drift, no sampler offsets in the levels and no strobe draws."""
-    plan = link._copy()
+    plan = link.with_even_strobe(PLAN_DUTY_PS)
     plan.offset_e_mv = np.zeros(0)
     plan.offset_o_mv = np.zeros(0)
     plan.offset_diff_3sigma_mv = PLAN_OFFSET_DIFF_MV
-    plan.odd_ps = np.full(model.DELAY_CODES, PLAN_DUTY_PS)
-    plan.dcc_even_ps = np.zeros(model.DCC_CODES)
-    plan.dcc_odd_ps = np.zeros(model.DCC_CODES)
-    plan.part_codes = np.zeros(0, dtype=int)
-    plan.part_odd_ps = np.zeros((0, 0))
-    plan.part_mean_ps = plan.part_sigma_ps = np.zeros(0)
-    plan.drift_ps = 0.0
     return plan
 
 

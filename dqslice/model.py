@@ -778,20 +778,26 @@ class LinkModel:
         code.
         """
         self._need_read()
-        bound = self._copy()
+        bound = self.with_even_strobe(0.0)
         bound.offset_e_mv = np.zeros_like(self.offset_e_mv)
         bound.offset_o_mv = np.zeros_like(self.offset_o_mv)
         bound.offset_diff_3sigma_mv = 0.0
-        bound.odd_ps = np.zeros_like(self.odd_ps)
-        bound.dcc_even_ps = np.zeros_like(self.dcc_even_ps)
-        bound.dcc_odd_ps = np.zeros_like(self.dcc_odd_ps)
-        bound.part_codes = np.zeros(0, dtype=int)
-        bound.part_odd_ps = np.zeros((0, 0))
-        bound.part_mean_ps = bound.part_sigma_ps = np.zeros(0)
         bound.duty_error_ps = 0.0
-        bound.drift_ps = 0.0
         margin_mv, margin_ui, _ = bound.margins(*bound.best_point())
         return margin_mv, margin_ui
+
+    def with_even_strobe(self, odd_ps):
+        """A copy whose strobe has no mismatch draws, no drift, no trim shift and the given
+        odd timing at every delay code."""
+        even = self._copy()
+        even.odd_ps = np.full(DELAY_CODES, float(odd_ps))
+        even.dcc_even_ps = np.zeros(DCC_CODES)
+        even.dcc_odd_ps = np.zeros(DCC_CODES)
+        even.part_codes = np.zeros(0, dtype=int)
+        even.part_odd_ps = np.zeros((0, 0))
+        even.part_mean_ps = even.part_sigma_ps = np.zeros(0)
+        even.drift_ps = 0.0
+        return even
 
     # other channels
 
