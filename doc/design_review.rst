@@ -107,7 +107,9 @@ Findings on the plan
      - Restart calibration after the pause, keep the last confirmed pair, stop the ZQ
        time-out during a pause and give the pause its own time-out.
      - The logic bench's ``zq_stop`` case (VDDQ changes in the middle of the pull-up
-       search) and ``zq_stop_long`` (the pause never ends and its own time-out flags).
+       search), ``zq_stop_long`` (the pause never ends and its own time-out flags),
+       ``zq_stop_late`` (six pauses late in the calibration of a good part) and
+       ``zq_rerun_pause`` (a new ZQ command after a pause time-out), see also T4.
 
 Cases from a second reading
 ---------------------------
@@ -314,12 +316,15 @@ hand-built pulses with known answers.
      - The margin rows judged about a 2-sigma strobe part, and the trim could not reach a
        3-sigma one at ss.
      - serious
-     - The margin rows judge the strobe part 3 sigma to each side of the draws' mean, and
-       the strobe path's mismatch and the trim's range were changed so that the trim covers
-       it.
+     - The margin rows judge the strobe part 3 sigma to each side of the draws' mean. The
+       strobe receiver was doubled and the trim's unit raised, which takes the trim to
+       -24.3 to +25.0 ps at ss against a spread of 4.9 to 7.7 ps rms over the part codes.
      - ``margin_mv`` and ``margin_ui`` are the worse of the two judged parts, each at the
        point the logic trains it to. The logic bench's ``duty_tt``, ``duty_ss`` and
-       ``duty_ff`` train both parts and the nominal one. The transistor check of T3.
+       ``duty_ff`` train both parts and the nominal one, and the transistor check of T3
+       runs both parts. On the model files the trim covers the -3 sigma part at every part
+       code but 192, where it lies 0.5 ps (tt) and 3.4 ps (ss) beyond the range, see
+       ``budget_duty_cycle`` in ``signoff/pending``.
    * - T, lesser
      - Lesser points: the time budget counted the duty error, the code steps and the drift
        twice, a table of the margin analysis came from an earlier model, and the crossed
