@@ -157,5 +157,29 @@ old deck beside them. Against the CI rehearsal of d5c0c2b at the same codes (66.
 
 Scaled by the share of device evaluations in the tt full runs (52 %), the CI costs of 7.6,
 6.3 and 10.0 CPU s a bit would come to about 4.0, 3.3 and 5.2 s at tt, ss and ff, above the
-3 s wanted. No full run of
-the present deck has been made in CI.
+3 s wanted.
+
+Step limit of 3 ps
+------------------
+
+Because the 4 ps limit took more than 1 mV off the full run's eye at tt, the lane runs at a
+3 ps limit. The check below is a pair of full runs at tt on the same circuits and codes
+(commit 996acd4, with the doubled strobe receiver and the 7-fin trim unit; codes 47, 57, 54,
+31 and 3 from a lane bench run at tt; write arrival of tt), one at 2 ps and one at 3 ps,
+side by side with other work. A lane bench run at 75d2f00 at 4 ps with the same codes is
+given beside them.
+
+==== ====== ========== ======= ===== ===== ======== =================== ======
+step points iterations CPU s a eye   eye   energy   write margin        errors
+(ps)                   bit     (mV)  (UI)  (pJ/bit) (mV, early/late UI) (w/r)
+==== ====== ========== ======= ===== ===== ======== =================== ======
+2    22,490 88,923     5.66    69.76 0.685 0.4894   27.4, 0.214/0.332   0/0
+3    15,680 62,432     3.86    69.40 0.686 0.4897   27.3, 0.213/0.335   0/0
+4    12,696 50,656     3.33    68.85 0.691 0.4900   24.2, 0.186/0.362   0/0
+==== ====== ========== ======= ===== ===== ======== =================== ======
+
+At 3 ps the eye moves by -0.36 mV and +0.001 UI, the energy by +0.05 % and the write margin
+by -0.09 mV, within the tolerances, for 70 % of the iterations of the 2 ps deck. The 4 ps
+run's write margins differ more because it took its write arrival from the model. The CPU
+times a bit come from runs beside other work and are not those of CI, which the README
+gives.
