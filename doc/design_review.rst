@@ -291,8 +291,8 @@ hand-built pulses with known answers.
        the logic trained for it on the model (``strobe_part_trimmed_ps_pos`` and
        ``_neg``), as the draw of largest deviation to that side with its offsets scaled
        to the part. ``strobe_part_trim_margin_ps`` is a trim step and a delay step less
-       the worse of the two, and a goal of the sign-off configuration holds it at 0 or
-       more.
+       the worse of the two, and the project's own row strobe_part_check holds it at 0 or
+       more. It is missed at every corner, see ``signoff/pending``.
    * - T4
      - The bring-up's ZQ time-out was not restarted after a pause, so a pause late in
        calibration flagged a good part, and the loop's flags were cleared only by reset.

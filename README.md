@@ -32,97 +32,104 @@ edge, against a per-bit read VREF.
 Every figure below names where it comes from: the schematic (transistor-level ngspice runs
 of the blocks with junction estimates and wire loads, no extracted layout) or the model
 (the link model fitted to those runs at the same corner). They come from one rehearsal of
-CI on this machine (commit d5c0c2b, `signoff run signoff/lane.toml` in a fresh clone), whose
-benches are `blocks` and `lane` at tt, ss and ff and `logic` once. In that rehearsal the
-blocks bench ran past its 60-minute limit at tt and ff, so the block figures below are the
-ones that the lane bench printed, from the same code before its transient. The limit is
-now 90 minutes and the lane bench's 150, and a whole CI run of the commit with those limits
-has not been made yet.
+CI on this machine (commit ad4c5e0, `bash .ci/run` in a fresh clone with an empty HOME),
+whose benches are `blocks` and `lane` at tt, ss and ff and `logic` once. The last commits
+after it change the sign-off configuration's own strobe row, the docs and the pending list.
 
-The codes are the logic's. At each corner the blocks bench runs the ZQ replica sweep, the
-logic's ZQ loop on the model for the driver and termination codes, the strobe, sampler and
-pulse runs at those codes, builds the model, and then runs the logic's whole bring-up on
-it for the per-bit VREF codes and the byte's strobe delay code.
+The lane bench trains a nominal part, because the lane's transistors are nominal. Its
+blocks run without the mismatch draws and measure the strobe path at both ends of every
+coarse tap and every fourth trim code, which is enough to train it. The blocks bench runs
+every block with its sixteen mismatch draws, measures the strobe delay at all 256 codes, and
+judges the margin rows at the strobe part 3 sigma of the draws to each side of their mean.
+At each corner both benches run the ZQ replica sweep, the logic's ZQ loop on the model for
+the driver and termination codes, the strobe, sampler and pulse runs at those codes, build
+the model, and then run the logic's whole bring-up on it.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
 | PRBS7 errors, write and read, word to word | 0 | 0 | 0 | 0 | schematic, lane |
 | bits compared | 256 | 256 | 256 | at least 254 | schematic, lane |
-| read eye height at the receiver pad | 69.8 mV | 66.3 mV | 75.6 mV | at least 70 mV at ss | schematic, lane |
-| read eye width at the receiver pad | 0.68 UI | 0.69 UI | 0.68 UI | at least 0.5 UI at ss | schematic, lane |
-| model eye on the lane's pattern, and its error | 73.3 mV, 5.0 % | 69.6 mV, 5.0 % | 77.5 mV, 2.5 % | within 20 % | model against schematic |
-| trained sampling instant in the read bits, first and settled | 0.41, 0.39 UI | 0.42, 0.40 UI | 0.41, 0.40 UI | | schematic, lane |
-| write: errors, voltage margin, early and late margin at the fixed point | 0, 24.5 mV, 0.19 / 0.35 UI | 0, 25.1 mV, 0.34 / 0.30 UI | 0, 10.7 mV, 0.30 / 0.35 UI | | schematic, lane |
-| energy per bit, write and read | 0.447 pJ | 0.400 pJ | 0.529 pJ | at most 1.0 pJ at tt | schematic, lane |
-| CPU time per simulated bit | 7.6 s | 6.3 s | 10.0 s | | lane |
+| read eye height at the receiver pad | 69.4 mV | 66.2 mV | 75.9 mV | at least 70 mV at ss | schematic, lane |
+| read eye width at the receiver pad | 0.69 UI | 0.69 UI | 0.69 UI | at least 0.5 UI at ss | schematic, lane |
+| model eye on the lane's pattern, and its error | 73.2 mV, 5.5 % | 69.5 mV, 5.0 % | 77.4 mV, 1.9 % | within 20 % | model against schematic |
+| trained sampling instant in the read bits, first and settled | 0.42, 0.41 UI | 0.40, 0.37 UI | 0.41, 0.40 UI | | schematic, lane |
+| write: errors, voltage margin, early and late margin at the fixed point | 0, 24.7 mV, 0.19 / 0.36 UI | 0, 26.0 mV, 0.35 / 0.32 UI | 0, 11.8 mV, 0.32 / 0.36 UI | | schematic, lane |
+| energy per bit, write and read | 0.490 pJ | 0.430 pJ | 0.594 pJ | at most 1.0 pJ at tt | schematic, lane |
+| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim | 47, 57, 54, 31, +3 | 110, 100, 54, 109, +3 | 26, 36, 54, 109, +7 | | logic on the lane bench's model |
+| CPU time of the lane bench's characterisation | 12.4 min | 12.2 min | 12.8 min | 15 min | lane |
+| CPU time per simulated bit of the lane transient | 4.2 s | 3.7 s | 4.6 s | 3 s | lane |
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
-| pull-up / pull-down / DQ termination (driver) at 0.25 V | 40.1 / 40.2 / 40.2 ohm | 40.0 / 39.8 / 39.8 ohm | 41.3 / 40.7 / 40.7 ohm | 36 to 44 ohm | schematic, lane bench's blocks |
-| strobe pad termination at 0.25 V | 40.2 ohm | 39.8 ohm | 40.7 ohm | 36 to 44 ohm | schematic, lane bench's blocks |
+| pull-up / pull-down / DQ termination (driver) at 0.25 V | 40.1 / 40.2 / 40.2 ohm | 40.0 / 39.8 / 39.8 ohm | 41.3 / 40.7 / 40.7 ohm | 36 to 44 ohm | schematic, blocks |
+| strobe pad termination at 0.25 V | 40.2 ohm | 39.8 ohm | 40.7 ohm | 36 to 44 ohm | schematic, blocks |
 | pull-up / pull-down code (distance to the top) | 48 / 57 (79 / 70) | 110 / 100 (17 / 27) | 26 / 36 (101 / 91) | 0 to 127 | logic on the model |
-| ZQ comparator offset, mean + 3 sigma, seeds 1 to 16 | 1.16 mV | 1.11 mV | 1.14 mV | 1.5 mV (plan) | schematic, lane bench's blocks |
-| strobe delay step, all 256 codes | 1.37 ps | 1.84 ps | 1.15 ps | at most 6 ps | schematic, lane bench's blocks |
-| strobe delay range | 299 ps (2.39 UI) | 416 ps (3.32 UI) | 228 ps (1.82 UI) | at least 1.25 UI | schematic, lane bench's blocks |
-| strobe duty-cycle error, worst nominal code, seeds 1 to 16, trim at 0 | -11.9 ps | -16.7 ps | -8.9 ps | 1.5 ps (plan) | schematic, lane bench's blocks |
-| duty trim step, and range each way | 0.68 ps, 16.1 ps | 0.77 ps, 20.8 ps | 0.56 ps, 12.8 ps | | schematic, lane bench's blocks |
-| worst seed's odd timing less the nominal, trim at 0 | -8.1 ps | -13.3 ps | -5.5 ps | | schematic, lane bench's blocks |
-| worst seed on transistors at the delay and trim trained for it on the model | +8.0 ps | +4.5 ps | +1.9 ps | 1.5 ps (plan) | schematic at the logic's codes |
-| strobe drift after the four preamble cycles | 1.6 ps | 2.0 ps | 1.7 ps | | schematic, lane bench's blocks |
-| sampler offset, even less odd, mean + 3 sigma | 13.7 mV | 12.9 mV | 14.2 mV | 8.5 mV (plan) | schematic, lane bench's blocks |
-| sampler aperture after the clock crossing | 19.3 ps | 25.7 ps | 16.2 ps | | schematic, lane bench's blocks |
-| largest VREF step over 128 codes | 1.18 mV | 1.12 mV | 1.24 mV | 1.25 mV (plan) | schematic, lane bench's blocks |
-| trained VREF codes, bits 0 to 7 | 56 53 55 56 58 56 54 55 | 54 52 56 57 55 56 53 55 | 56 53 57 57 59 57 55 55 | | logic on the model |
-| trained strobe delay code and duty trim, nominal part | 30, +8 | 110, +2 | 111, +7 | | logic on the model |
-| trained strobe delay code and duty trim, worst duty part | 31, +20 | 110, +21 | 111, +19 | | logic on the model |
-| peak-distortion eye, with crosstalk | 55.2 mV, 0.59 UI | 52.4 mV, 0.59 UI | 58.4 mV, 0.59 UI | | model |
-| voltage margin of the worst duty part at its trained point, 1e-12 | 8.2 mV | 5.4 mV | 9.2 mV | at least 20 mV at ss | model |
-| time margin of the worst duty part at its trained point, 1e-12 | 0.070 UI | 0.061 UI | 0.069 UI | at least 0.15 UI at ss | model |
-| margins of the worst duty part at the contour's best point | 11.9 mV, 0.098 UI | 10.6 mV, 0.094 UI | 13.1 mV, 0.100 UI | | model |
-| margins with no receiver mismatch, at the best point | 19.6 mV, 0.149 UI | 17.8 mV, 0.146 UI | 21.1 mV, 0.152 UI | | model |
-| reach, trace loss at 4 GHz with positive margin | 8.4 dB | 8.3 dB | 8.4 dB | at least 9 dB | model |
-| training time of the worst duty part, ZQ and read training of the byte | 37.7 us | 46.2 us | 46.2 us | at most 100 us | logic on the model |
+| ZQ comparator offset, mean + 3 sigma, seeds 1 to 16 | 1.16 mV | 1.11 mV | 1.14 mV | 1.5 mV (plan) | schematic, blocks |
+| strobe delay step, all 256 codes | 1.57 ps | 1.90 ps | 1.38 ps | at most 6 ps | schematic, blocks |
+| strobe delay range | 300 ps (2.40 UI) | 416 ps (3.33 UI) | 228 ps (1.83 UI) | at least 1.25 UI | schematic, blocks |
+| strobe duty-cycle error, worst nominal code, seeds 1 to 16, trim at 0 | -12.0 ps | -16.1 ps | -8.9 ps | 1.5 ps (plan) | schematic, blocks |
+| duty trim step, and range each way | 0.85 ps, 18.6 ps | 0.93 ps, 24.3 ps | 0.67 ps, 14.7 ps | | schematic, blocks |
+| judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 sigma | +10.9 / -12.3 ps | +14.8 / -18.8 ps | +7.2 / -9.4 ps | | model |
+| judged parts on transistors at their trained delay and trim, +3 / -3 sigma | +1.7 / +6.2 ps | +1.6 / +3.2 ps | -0.0 / +2.1 ps | a trim and a delay step (2.4, 2.8, 2.1 ps) | schematic, blocks |
+| strobe drift after the four preamble cycles | 1.6 ps | 2.0 ps | 1.7 ps | | schematic, blocks |
+| sampler offset, even less odd, mean + 3 sigma | 13.8 mV | 12.9 mV | 14.3 mV | 8.5 mV (plan) | schematic, blocks |
+| sampler aperture after the clock crossing | 19.3 ps | 25.7 ps | 16.2 ps | | schematic, blocks |
+| largest VREF step over 128 codes | 1.18 mV | 1.12 mV | 1.24 mV | 1.25 mV (plan) | schematic, blocks |
+| trained VREF codes, bits 0 to 7, nominal part | 56 53 55 56 58 56 54 55 | 54 52 56 58 55 56 53 55 | 56 54 57 58 59 57 55 55 | | logic on the model |
+| trained delay code and trim: nominal, +3 sigma, -3 sigma part | 29 +8, 26 -11, 30 +26 | 110 +2, 100 -19, 110 +25 | 109 +6, 103 -12, 109 +24 | | logic on the model |
+| peak-distortion eye, with crosstalk | 54.9 mV, 0.59 UI | 52.1 mV, 0.59 UI | 58.1 mV, 0.59 UI | | model |
+| voltage margin of the worse judged part at its trained point, 1e-12 | 6.2 mV | 4.9 mV | 9.7 mV | at least 20 mV at ss | model |
+| time margin of the worse judged part at its trained point, 1e-12 | 0.053 UI | 0.063 UI | 0.074 UI | at least 0.15 UI at ss | model |
+| margins of the judged parts at their best points | 12.6 mV, 0.111 UI | 11.6 mV, 0.106 UI | 13.8 mV, 0.115 UI | | model |
+| margins with no receiver mismatch, at the best point | 20.1 mV, 0.156 UI | 18.5 mV, 0.150 UI | 21.7 mV, 0.158 UI | | model |
+| reach, trace loss at 4 GHz with positive margin | 8.5 dB | 8.4 dB | 8.5 dB | at least 9 dB | model |
+| training time of the slowest part, ZQ and read training of the byte | 37.7 us | 46.2 us | 46.2 us | at most 100 us | logic on the model |
+| CPU time of the blocks bench's characterisation | 47 min | 46 min | 49 min | 15 min | blocks |
 
 The margins are taken by peak-distortion analysis of the transistor pulse responses, with
 the trace's tail carried on to 20 ns, the far-end crosstalk of both neighbours, 1.5 ps rms
 random and 5 ps deterministic jitter, 1 mV rms sampler noise, half the samplers' offset
-difference, the strobe drift, half a VREF and a delay step, and the duty-cycle error that
-the trim leaves. They are estimates at 1e-12 and assume that noise and jitter, as
-`doc/model.rst` sets out. They judge the part with the worst odd timing of the strobe
-mismatch seeds, trained by the logic on the model with the duty-cycle corrector. The
-corrector took the trained margin at ss from -1.0 mV and -0.012 UI to 5.4 mV and 0.061 UI,
-and reach from 7.7 to 8.3 dB. Even with no receiver mismatch at all, the pulses leave
-17.8 mV and 0.146 UI at ss, below the margin row, because the peak-distortion eye is about
-52 mV against the plan's 75 mV. `doc/margins.rst` keeps that analysis and the three
-attempts made on each of these rows. The margin, reach and eye rows stand in
-`signoff/pending`.
+difference, and the strobe drift on the late side. The duty-cycle error left by the trim
+sits in the odd sampling instant, and the VREF and delay codes are taken where they fall,
+each term counted once. They are estimates at 1e-12 and assume that noise and jitter, as
+`doc/model.rst` sets out. The margin rows are missed under the specification's
+peak-distortion convention: even with no receiver mismatch the pulses leave 18.5 mV and
+0.150 UI at ss, because the peak-distortion eye is about 52 mV against the plan's 75 mV.
+`doc/margins.rst` keeps that analysis and the three attempts made on each of these rows,
+and the read equaliser of the architecture's section "Read front end" is the next step.
+The margin, reach and eye rows stand in `signoff/pending`.
 
-The transistor check of the trim is not yet a true one. The model gives the worst part its
-seed's odd timing at the worst nominal code at every delay code, but on transistors that
-seed's error changes with the code. At the delay and trim trained for it on the model, the
-seed is left at +8.0, +4.5 and +1.9 ps at tt, ss and ff (`doc/failures/strobe-duty-mismatch.rst`).
+The margin rows now judge the strobe part 3 sigma of the sixteen draws to each side of
+their mean, as the samplers' offsets are judged at 3 sigma, instead of the worst draw. The
+draws are run at five delay codes (every fourth coarse tap, one moved onto the worst duty
+code), so a part's odd timing follows the delay code, and the trim sweep measures both
+sampler clocks, so the model moves clk_e and clk_o with the trim. To let the trim reach
+those parts, the strobe receiver was doubled (its spread at ss fell from 6.2 to about
+5.5 ps rms at code 240) and the trim's unit raised by a seventh, which gives -24.3 to
++25.0 ps at ss. At delay code 192 the -3 sigma part still lies beyond the trim at tt and ss,
+away from the codes that training finds. The blocks bench runs each judged part on
+transistors at the codes trained for it, as the draw of largest deviation to its side with
+its offsets scaled to the part. It keeps more error than the project's own row allows at
+every corner (row strobe_part_check, `signoff/pending`).
 
-The lane is error-free at every corner. The DQ driver's pull-down legs now terminate the
-read, which takes about 57 fF off the pad. The read eye at ss went from 66.0 to 66.3 mV,
-still against 70 mV, and at ff from 72.7 to 75.6 mV. The model puts even an IP with no
-pad capacitance below the row (`doc/margins.rst`). The duty-cycle corrector adds to the
-strobe path's energy, and the energy at tt is 0.447 pJ a bit.
+The lane is error-free at every corner. The doubled strobe receiver raised the energy at tt
+from 0.447 to 0.490 pJ a bit.
 
 ![Eyes at tt](doc/plots/lane_eyes_tt.png)
 
 ![Eyes at ss](doc/plots/lane_eyes_ss.png)
 
-The logic bench runs twenty-one cases on the committed model files of the three corners
+The logic bench runs twenty-four cases on the committed model files of the three corners
 (`dqslice/data/`, written by `make model-data`): normal bring-up at tt, ss and ff,
-missing ZQ resistor, ZQ stop and a pause that never ends, eye off centre in VREF, no eye,
-the eye at eight strobe phases across a UI at each corner, comparator noise on the
-comparison level, a ZQ update between bursts, mission loopback, a read word slip of 3, 9
-and 14 bits at tt, ss and ff, parts with the measured strobe duty-cycle spread at tt, ss
-and ff, whose trim must leave them within a trim step and a delay step over the ratio,
-and the Icarus reset test. All pass except `duty_tt`, which is a listed miss: at tt the
-eye begins below delay code 0 at slip 0, so the lone-zero runs that set the trim are cut
-by code 0 and the nominal part keeps +2.08 ps of duty error against a limit of 1.10 ps
-(`signoff/pending`).
+missing ZQ resistor, ZQ stop, a pause that never ends and six pauses late in calibration,
+a new ZQ command after a missing resistor and after a pause time-out, eye off centre in
+VREF, no eye, the eye at eight strobe phases across a UI at each corner, comparator noise
+on the comparison level, a ZQ update between bursts, mission loopback, a read word slip of
+3, 9 and 14 bits at tt, ss and ff, the nominal and both judged strobe parts at tt, ss and
+ff, and the Icarus reset test. Two cases are listed misses. In `duty_tt` the tt eye begins
+below delay code 0, so the lone-zero runs that set the trim are cut and the nominal part
+keeps +2.42 ps against 1.19 ps. In `duty_ff` the +3 sigma part is trained two trim codes
+off the model's ideal and keeps -1.00 ps against 0.96 ps (`signoff/pending`).
 
 The channel is the project's own model of a 40 ohm trace with 7.0 dB of loss at 4 GHz,
 200 fF at each end and two neighbours coupled along the whole trace (`doc/channel.rst`).
@@ -130,15 +137,16 @@ No compliance with a standard is claimed.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-Not built yet: the lane with every wire load doubled, the logic's OpenROAD flow, and three
-of the four planted faults. Every such part, and every figure that is missed, is listed in
+Not built yet: the read equaliser, the logic's OpenROAD flow, and three of the four planted
+faults. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI, and no
+run of it is recorded yet. Every such part, and every figure that is missed, is listed in
 `signoff/pending` with its reason. The crossed corners (slow and cold, fast and hot at low
 supply, passives against transistors) were run outside CI, see `doc/crossed_corners.rst`.
 
 ## The lane run
 
-One lane run at a corner first runs the blocks bench for its codes, then simulates one
-transient of about 40.7 ns with every block of the data path as transistors, and the ZQ
+One lane run at a corner first characterises the blocks for its codes without the mismatch
+draws, trains a nominal part on the model, then simulates one transient of about 40.7 ns with every block of the data path as transistors, and the ZQ
 replica and comparator at the codes in use:
 
 1. A write burst of 8 words (128 bits of PRBS7) from the logic's generator and gearbox,
@@ -180,13 +188,26 @@ lane-corners` runs the lane at all three corners one after another, and `make di
 runs a short lane twice with the retimer's divider forced into each state through `.ic`.
 `python3 -m dqslice.lane --codes PU,PD,VREF,DELAY,TRIM` skips the blocks bench while you work.
 
-A blocks bench takes about 60 minutes of wall time with the rest of CI beside it (about
-62 CPU minutes at ss, three runs side by side), most of it the strobe sweep of all 256
-codes, the duty trim sweep of 63 codes, seventeen strobe mismatch runs and the sampler's
-sixteen seeds. A lane run adds about 27 to 43 minutes of one core. The rehearsal of CI at
-b3bd010 took 94 minutes of wall time on this 8-core machine. The rehearsal at d5c0c2b
-reached its fault run after about 110 minutes, with the blocks bench timed out at tt and ff
-(see Results), so CI is now over 110 minutes, near CI's 120 and far over its 30-minute aim.
+`make wires CORNER=ss` runs the lane with every wire load doubled, with the blocks' mismatch
+draws and margins, at one corner. It is not part of CI.
+
+The CI rehearsal at ad4c5e0 took 46.3 minutes of wall time and 251.5 CPU minutes on this
+8-core machine, with two other lane runs of about 35 CPU minutes each beside it. Its parts
+were `make test` (3 minutes), the sign-off's benches side by side (37 minutes) and the
+planted fault, which reruns the logic bench (7 minutes). The CPU time of each bench, from
+the figures that the benches print:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| blocks, characterisation with the mismatch draws | 47 min | 46 min | 49 min |
+| lane, characterisation without draws | 12.4 min | 12.2 min | 12.8 min |
+| lane, transient of 256 bits | 17.9 min | 15.8 min | 19.7 min |
+| logic, every case on the three model files (a run outside CI) | about 15 min, once | | |
+
+CI's aim is 30 minutes, and it must stay within 45 minutes here and 240 CPU minutes in all,
+so that it fits CI's 120 minutes on a 2-core machine. The rehearsal missed both, and the
+strobe path's characterisation with its draws is most of it (`signoff/pending`,
+`doc/cost_strobe.rst`).
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
