@@ -82,8 +82,8 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
 
     # transistor tables at those codes, three runs side by side in their own folders
     with ThreadPoolExecutor(3) as pool:
-        strobe_job = pool.submit(steps.run, "strobe delay at every code and duty trim"
-                                 + (", mismatch draws" if mismatch else ", sparse"),
+        strobe_job = pool.submit(steps.run, "strobe delay at every code, duty trim and mismatch draws"
+                                 if mismatch else "strobe delay and duty trim, sparse",
                                  strobe.run, header, cells, folder / "strobe", pd_code,
                                  toggle_cycles=common.Timeline().toggle_cycles, **draws, **sparse)
         sampler_job = pool.submit(steps.run, "samplers and VREF DAC", sampler.characterise,
