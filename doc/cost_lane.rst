@@ -66,7 +66,7 @@ gate hold to ``rd_en`` low                    1 ns
 settling                                      0.5 ns
 ============================================= ========
 
-Only the lead and the settling time are not needed by a measurement or by the read gate
+Only the leading nibbles and the settling time are not needed by a measurement or by the read gate
 timing. Cutting both to the minimum would save about 1.4 ns, or 3 %, so the timeline is
 unchanged.
 

@@ -11,5 +11,5 @@ cycles at 0.35 mV) read the offsets 0.02 to 0.13 mV higher than the eight-cycle 
 mV on average. With five cycles at 0.35 mV, seed 12 at ss did not flip either.
 
 Fix: the ramp keeps eight cycles at 0.26 mV, so it reads the same slope and range as
-before, and only the lead period and the step limit (see the note on step guides) were
+before, and only the leading period and the step limit (see the note on step guides) were
 cut.
