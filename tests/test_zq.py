@@ -308,7 +308,7 @@ def test_sweep_with_seeds(tmp_path, monkeypatch):
     assert tables.cmp_offset_mv_3sigma == pytest.approx(zq.offset_figure([0.2, 0.5]))
 
 
-# guides: one corner every GUIDE_LEAD_GAP in the lead, then every GUIDE_GAP after each rising edge
+# guides: one corner every GUIDE_LEAD_GAP in the leading period, then every GUIDE_GAP after each rising edge
 def test_guides_hold_the_step_through_each_decision():
     line = zq.guide_lines(14e-9, 4e-9, 4e-9)[1]
     corners = np.array([float(word) for word in line[line.index("(") + 1:-1].split()[0::2]])
