@@ -157,6 +157,7 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
                        part_flags_raised=len(part_flags))
         figures.update(judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code,
                               parts, trim, steps))
+        figures["training_us"] = max(figures["training_us"], bringup.training_us)
     for name, seconds in steps.seconds.items():
         log(f"blocks: {seconds:8.0f} s  {name}")
     figures["blocks_cpu_s"] = _cpu() - start
