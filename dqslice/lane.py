@@ -423,7 +423,7 @@ def run(header_text, cells_text, folder, codes, options=None, timeline=None, lin
     deck = Deck(params, timeline, stim, codes, options).text(vectors, "lane.dat")
     log(f"lane: transient of {timeline.stop / 1000:.1f} ns")
     before = _child_cpu()
-    _, spice_log = spice.run(deck, folder, name="lane")
+    _, spice_log = spice.run(deck, folder, name="lane", repeat_steps=spice.finer_steps(deck), log=log)
     cpu = _child_cpu() - before
     counts = transient_counts(spice_log)
     log(f"lane: {counts['transient_timepoints']} time points, "

@@ -150,14 +150,14 @@ def input_capacitance(time, current, start, stop, swing):
     return float(np.trapezoid(values, grid)) / swing
 
 
-def sampler_load(header_text, cells_text, folder, params):
+def sampler_load(header_text, cells_text, folder, params, log=print):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
     deck, vectors, (start, stop, swing) = load_deck(params)
     (folder / "load.dat").unlink(missing_ok=True)
-    figures, _ = spice.run(deck, folder, "load")
+    figures, _ = spice.run(deck, folder, "load", repeat_steps=spice.finer_steps(deck), log=log)
     if figures.get("tran_done") != 1:
         raise spice.SpiceError("sampler load run did not finish")
     waves = measure.read_wrdata(folder / "load.dat", vectors)
@@ -429,7 +429,7 @@ def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, chan
 
     log("pulses: sampler input load")
     before = _child_cpu()
-    load = sampler_load(header_text, cells_text, folder / "load", params)
+    load = sampler_load(header_text, cells_text, folder / "load", params, log=log)
     log(f"pulses: sampler load {load.clocked * 1e15:.2f} fF clocked, {load.idle * 1e15:.2f} fF idle")
 
     # the driver's and terminations' six legs of each bank run as one multiplied leg
@@ -441,7 +441,7 @@ def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, chan
     deck = PulseDeck(params, pu_code, pd_code, load, timing).text("pulses.dat", VECTORS)
     log(f"pulses: transient of {timing.stop / 1000:.2f} ns, read and write copies, "
         f"{merged} parallel legs merged")
-    figures, _ = spice.run(deck, folder, "pulses")
+    figures, _ = spice.run(deck, folder, "pulses", repeat_steps=spice.finer_steps(deck), log=log)
     if figures.get("tran_done") != 1:
         raise spice.SpiceError("pulse run did not finish")
     log(f"pulses: {_child_cpu() - before:.0f} CPU s in ngspice")

@@ -82,8 +82,79 @@ def check_log(text):
         raise SpiceError("ngspice: " + " | ".join(bad[:5]))
 
 
-def run(deck, folder, name="run", timeout=None):
-    """Run one deck in batch mode in its own folder and return its printed figures and log."""
+TRAN = re.compile(r"(?im)^[ \t]*\.tran[ \t]+(.*)$")
+
+
+def _picoseconds(token):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(fs?|ps?|ns?|s)?", token.strip(), re.IGNORECASE)
+    if not match:
+        raise SpiceError(f"cannot read the time {token!r} on the .tran line")
+    scale = {"f": 1e-3, "p": 1.0, "n": 1e3, "": 1e12, "s": 1e12}[(match.group(2) or "")[:1].lower()]
+    return float(match.group(1)) * scale
+
+
+def with_max_step(deck, step_ps):
+    """The deck with the step limit of its one .tran line set to step_ps (picoseconds).
+
+    The print step is cut to the limit where it is longer; the stop time, the start of
+    the kept window and uic are kept.
+    """
+    if not (step_ps > 0):
+        raise SpiceError(f"step limit {step_ps} is not positive")
+    lines = TRAN.findall(deck)
+    if len(lines) != 1:
+        raise SpiceError(f"a deck needs one .tran line to take a step limit, this one has {len(lines)}")
+    tokens = lines[0].split()
+    uic = [token for token in tokens if token.lower() == "uic"]
+    times = [token for token in tokens if token.lower() != "uic"]
+    if not 2 <= len(times) <= 4:
+        raise SpiceError(f"cannot read the .tran line {lines[0]!r}")
+    tstep, tstop = _picoseconds(times[0]), _picoseconds(times[1])
+    tstart = _picoseconds(times[2]) if len(times) > 2 else 0.0
+    fields = [f"{min(tstep, step_ps):g}p", f"{tstop:.6g}p", f"{tstart:.6g}p", f"{step_ps:g}p"] + uic
+    return TRAN.sub(lambda _: ".tran " + " ".join(fields), deck, count=1)
+
+
+def max_step_ps(deck):
+    """The step limit of the deck's one .tran line in picoseconds, None if it sets none."""
+    lines = TRAN.findall(deck)
+    if len(lines) != 1:
+        raise SpiceError(f"a deck needs one .tran line, this one has {len(lines)}")
+    times = [token for token in lines[0].split() if token.lower() != "uic"]
+    if not 2 <= len(times) <= 4:
+        raise SpiceError(f"cannot read the .tran line {lines[0]!r}")
+    return _picoseconds(times[3]) if len(times) == 4 else None
+
+
+def finer_steps(deck):
+    """Step limits for the repeats of a failed run: two thirds and one third of the deck's."""
+    step = max_step_ps(deck)
+    return () if step is None else (round(step * 2 / 3, 3), round(step / 3, 3))
+
+
+def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print):
+    """Run one deck in batch mode in its own folder and return its printed figures and log.
+
+    If the run fails and repeat_steps are given, the deck is run again at each of those
+    step limits in turn (picoseconds, finest last) until one passes; each repeat is logged
+    and keeps its own deck and log, named NAME_repeatN. A run whose repeats all fail raises.
+    """
+    try:
+        return _run_once(deck, folder, name, timeout)
+    except SpiceError as error:
+        failures = [str(error)]
+        for index, step in enumerate(repeat_steps, 1):
+            log(f"spice: {name} failed ({failures[-1][:120]}), repeated at a {step:g} ps step limit")
+            try:
+                return _run_once(with_max_step(deck, step), folder, f"{name}_repeat{index}", timeout)
+            except SpiceError as again:
+                failures.append(str(again))
+        if len(failures) == 1:
+            raise
+        raise SpiceError(" | then: ".join(failures)) from error
+
+
+def _run_once(deck, folder, name, timeout):
     folder = Path(folder)
     write_spiceinit(folder)
     path = folder / f"{name}.sp"

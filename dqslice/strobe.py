@@ -31,6 +31,14 @@ PART_TAPS = (0, 64, 128, 192, 255)
 # time step limits, ps
 STEP_PS = 3.0
 PROBE_STEP_PS = 5.0
+# finer limits for a run that fails, tried in turn (a solver failure, such as a time step
+# too small, can come on one host's arithmetic and not on another's)
+REPEAT_STEPS_PS = (3.0, 2.0, 1.0)
+
+
+def repeat_steps(max_step):
+    """The two next finer step limits for the repeats of a run at max_step."""
+    return tuple(step for step in REPEAT_STEPS_PS if step < max_step)[:2]
 
 # bench
 DRAM_OHM = 40
@@ -666,7 +674,8 @@ def probe(header, cells, folder, pd_code, codes=(0, CODES - 1), max_step=STEP_PS
     vectors = list(PADS + CLOCKS)
     log(f"strobe: probe of codes {list(codes)}, {stop / 1000:.1f} ns")
     before = _cpu()
-    spice.run(deck_text("strobe path probe", body, stop, max_step, vectors, "probe.dat"), folder, name="probe")
+    spice.run(deck_text("strobe path probe", body, stop, max_step, vectors, "probe.dat"), folder, name="probe",
+              repeat_steps=repeat_steps(max_step), log=log)
     cpu = _cpu() - before
     waves = read_waves(folder / "probe.dat", vectors)
     half = values["vdd"] / 2
@@ -785,7 +794,8 @@ def sweep(header, cells, folder, pd_code, estimate, codes=None, settle_periods=S
     vectors = list(PADS + CLOCKS + FINE_SELECTS + COARSE_SELECTS)
     log(f"strobe: sweep of {len(codes)} codes, {stop / 1000:.1f} ns")
     before = _cpu()
-    spice.run(deck_text("strobe path sweep", body, stop, max_step, vectors, "sweep.dat"), folder, name="sweep")
+    spice.run(deck_text("strobe path sweep", body, stop, max_step, vectors, "sweep.dat"), folder, name="sweep",
+              repeat_steps=repeat_steps(max_step), log=log)
     cpu = _cpu() - before
     result = sweep_edges(read_waves(folder / "sweep.dat", vectors), values["vdd"] / 2, slots, groups, estimate)
     result.cpu_s = cpu
@@ -875,7 +885,8 @@ def trim_sweep(header, cells, folder, pd_code, delay_code, estimate, codes=TRIM_
     vectors = list(PADS + CLOCKS) + ["v(dcc_out)"] + list(TRIM_SELECTS["neg"] + TRIM_SELECTS["pos"])
     log(f"strobe: trim sweep of {len(slots) - 1} codes at delay code {delay_code}, {stop / 1000:.1f} ns")
     before = _cpu()
-    spice.run(deck_text("strobe path trim sweep", body, stop, max_step, vectors, "trim.dat"), folder, name="trim")
+    spice.run(deck_text("strobe path trim sweep", body, stop, max_step, vectors, "trim.dat"), folder, name="trim",
+              repeat_steps=repeat_steps(max_step), log=log)
     cpu = _cpu() - before
     waves = read_waves(folder / "trim.dat", vectors)
     half = values["vdd"] / 2
@@ -1006,7 +1017,8 @@ def part_plan(codes, estimate):
     return slots, idle_start(estimate), stop
 
 
-def _part_run(values, folder, pd_code, codes, trim, seed, estimate, name, blocks, expected, max_step, scale=1.0):
+def _part_run(values, folder, pd_code, codes, trim, seed, estimate, name, blocks, expected, max_step, scale=1.0,
+              log=print):
     """Edges of one run at a few delay codes and one trim code, nominal (seed None) or drawn.
 
     The seed's offsets are scaled by `scale` in the blocks named.
@@ -1021,7 +1033,7 @@ def _part_run(values, folder, pd_code, codes, trim, seed, estimate, name, blocks
     before = _cpu()
     _, text = spice.run(deck_text(f"strobe path mismatch {name}", body, stop, max_step, vectors, f"{name}.dat",
                                   header=f"header_{name}.spice", report_mismatch=seed is not None),
-                        folder, name=name)
+                        folder, name=name, repeat_steps=repeat_steps(max_step), log=log)
     cpu = _cpu() - before
     drawn = check_mismatch(mismatch_values(text), expected, blocks) if seed is not None else None
     waves = read_waves(folder / f"{name}.dat", vectors)
@@ -1069,7 +1081,7 @@ def scaled_draw(header, cells, folder, pd_code, delay_code, dcc_code, seed, scal
     log(f"strobe: delay code {delay_code}, trim {dcc_code}, {part}")
     expected = _path_transistors(cells)
     edges, _, run_cpu = _part_run(values, run_folder, pd_code, [delay_code], dcc_code, seed, estimate, name,
-                                  tuple(BLOCKS), expected, max_step, scale)
+                                  tuple(BLOCKS), expected, max_step, scale, log=log)
     edge = edges[delay_code]
     return Draw(seed, scale if seed else 0.0, delay_code, dcc_code, edge.duty_ps, edge.odd_ps, cpu + run_cpu)
 
@@ -1098,7 +1110,8 @@ def part_runs(header, cells, folder, pd_code, codes, estimate, seeds=SEEDS, max_
     def one(seed):
         name = "nominal" if seed is None else f"seed{seed}"
         log(f"strobe: codes {list(codes)}, {name}")
-        return _part_run(values, folder, pd_code, codes, 0, seed, estimate, name, blocks, expected, max_step)
+        return _part_run(values, folder, pd_code, codes, 0, seed, estimate, name, blocks, expected, max_step,
+                         log=log)
 
     before = _cpu()
     with ThreadPoolExecutor(max(1, workers)) as pool:

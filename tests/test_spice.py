@@ -80,3 +80,79 @@ def test_sampler_bench_gets_the_lane_pad_network_files():
     files = support.support_files(deck, "ss")
     assert sorted(files) == ["channel.spice", "codes.spice"]
     assert ".param pd_code=100" in files["codes.spice"]
+
+
+# step limits of repeated runs
+
+DECK = "title\nR1 a 0 1k\n.tran 3p 4900p 0 3p uic\n.control\nrun\n.endc\n.end\n"
+
+
+def test_max_step_is_read_and_set():
+    assert spice.max_step_ps(DECK) == 3.0
+    finer = spice.with_max_step(DECK, 1.5)
+    assert ".tran 1.5p 4900p 0p 1.5p uic\n" in finer
+    assert spice.max_step_ps(finer) == 1.5
+    # a longer print step is cut, a shorter one kept, a kept window stays
+    assert ".tran 4p 20000p 12000p 4p uic" in spice.with_max_step("x\n.tran 50p 20n 12n uic\n", 4)
+    assert ".tran 0.5p 1000p 0p 2p" in spice.with_max_step("x\n.tran 0.5p 1000p\n", 2)
+
+
+def test_deck_without_limit_has_no_finer_steps():
+    assert spice.max_step_ps("x\n.tran 1p 20000p 0 uic\n") is None
+    assert spice.finer_steps("x\n.tran 1p 20000p 0 uic\n") == ()
+    assert spice.finer_steps(DECK) == (2.0, 1.0)
+    assert spice.finer_steps("x\n.tran 4p 1n 0 4p\n") == (2.667, 1.333)
+
+
+@pytest.mark.parametrize("deck", ["no analysis\n.end\n", DECK + ".tran 1p 1n\n", "x\n.tran 1p\n",
+                                  "x\n.tran 1q 1n 0 1p\n"])
+def test_garbled_tran_line_raises(deck):
+    with pytest.raises(spice.SpiceError):
+        spice.with_max_step(deck, 2.0)
+
+
+def test_nonpositive_limit_raises():
+    with pytest.raises(spice.SpiceError):
+        spice.with_max_step(DECK, 0)
+
+
+def _fake_runs(monkeypatch, failures):
+    """Replace ngspice with a stub that fails the first `failures` runs."""
+    calls = []
+
+    def once(deck, folder, name, timeout):
+        calls.append((name, spice.max_step_ps(deck)))
+        if len(calls) <= failures:
+            raise spice.SpiceError(f"ngspice exited 1 in {name}")
+        return {"done": 1.0}, "log"
+    monkeypatch.setattr(spice, "_run_once", once)
+    return calls
+
+
+def test_failed_run_is_repeated_at_a_finer_step(monkeypatch, tmp_path):
+    calls = _fake_runs(monkeypatch, 1)
+    said = []
+    figures, _ = spice.run(DECK, tmp_path, "seed4", repeat_steps=(2.0, 1.0), log=said.append)
+    assert figures == {"done": 1.0}
+    assert calls == [("seed4", 3.0), ("seed4_repeat1", 2.0)]
+    assert len(said) == 1 and "seed4 failed" in said[0] and "2 ps" in said[0]
+
+
+def test_repeats_that_all_fail_raise_every_failure(monkeypatch, tmp_path):
+    calls = _fake_runs(monkeypatch, 3)
+    with pytest.raises(spice.SpiceError, match="seed4_repeat2"):
+        spice.run(DECK, tmp_path, "seed4", repeat_steps=(2.0, 1.0), log=lambda _: None)
+    assert [step for _, step in calls] == [3.0, 2.0, 1.0]
+
+
+def test_run_without_repeats_fails_at_once(monkeypatch, tmp_path):
+    calls = _fake_runs(monkeypatch, 1)
+    with pytest.raises(spice.SpiceError, match="exited 1 in seed4$"):
+        spice.run(DECK, tmp_path, "seed4")
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("token, ps", [("3p", 3.0), ("3ps", 3.0), ("2n", 2000.0), ("1e-9", 1000.0),
+                                       ("500f", 0.5), ("0", 0.0)])
+def test_times_read_in_picoseconds(token, ps):
+    assert spice._picoseconds(token) == pytest.approx(ps)
