@@ -1,10 +1,12 @@
 """Logic bench: the control logic in cocotb and Icarus around the link model"""
 
 import argparse
+import copy
 import json
 import os
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
@@ -15,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "logic"
 CASES_DIR = ROOT / "tests" / "cocotb"
 DATA = ROOT / "dqslice" / "data"
+# cases run side by side; each is one Icarus process
+JOBS = 4
 CORNERS = ("tt", "ss", "ff")
 TOP = "dq_ctrl_top"
 SOURCES = ["prbs7_gen.sv", "prbs7_chk.sv", "tx_gearbox.sv", "rx_gearbox.sv", "pass_run.sv",
@@ -305,6 +309,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     parser.add_argument("--case", action="append", help="run only these cases (and the reset test)")
     parser.add_argument("--models", type=Path, default=DATA, help="folder of the model_C.json files")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="cases run side by side")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
     cases = [case for case in CASES if not arguments.case or case.name in arguments.case]
@@ -318,18 +323,21 @@ def main(argv=None):
     except LogicBenchError as error:
         print(f"logic: {error}", flush=True)
         runner = None
-    for case in cases:
+    def one(case):
         try:
             source = model_file(case.corner, arguments.models)
         except LogicBenchError as error:
             print(f"logic: case {case.name}: {error}", flush=True)
-            outcomes.append(Outcome(case.name, False, False, str(error)))
-            continue
+            return Outcome(case.name, False, False, str(error))
         print(f"logic: case {case.name} on {source}", flush=True)
         if runner is None:
-            outcomes.append(Outcome(case.name, False, False, "the top did not build"))
-        else:
-            outcomes.append(run_case(runner, case, folder, model=source))
+            return Outcome(case.name, False, False, "the top did not build")
+        # each case has its own copy of the built runner, which holds the settings of one test run
+        return run_case(copy.copy(runner), case, folder, model=source)
+
+    # the cases are independent simulations of the one build, run side by side
+    with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+        outcomes += list(pool.map(one, cases))
 
     failures, lines = tally(outcomes, EXPECTED_MISSES)
     for line in lines:

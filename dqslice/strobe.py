@@ -1285,26 +1285,30 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     log(f"strobe: step {step:.2f} ps at code {step_code}, range {delay_range(delays):.1f} ps, "
         f"worst duty {nominal_worst:.2f} ps at code {duty_code}, CPU {result.cpu_s:.0f} s")
 
-    # sweep the trim at the worst duty code
-    trims, trim_cpu = trim_sweep(header, cells, folder / "trim", pd_code, duty_code, estimate,
-                                 codes=SPARSE_TRIMS if sparse else TRIM_CODES, max_step=max_step,
-                                 wire_scale=wire_scale, log=log)
-    cpu += trim_cpu
+    # sweep the trim at the worst duty code and run the mismatch draws at the part codes,
+    # side by side: the draws need the sweep's duty code and not the trim
+    codes, table, runs, part_cpu = [], [], {}, 0.0
+    worst, seed, deviation, odd_seed = nominal_worst, None, 0.0, None
+    window = _cpu()
+    with ThreadPoolExecutor(1) as pool:
+        trim_job = pool.submit(trim_sweep, header, cells, folder / "trim", pd_code, duty_code, estimate,
+                               codes=SPARSE_TRIMS if sparse else TRIM_CODES, max_step=max_step,
+                               wire_scale=wire_scale, log=log)
+        if seeds:
+            codes = part_codes(duty_code)
+            runs, part_cpu = part_runs(header, cells, folder / "seeds", pd_code, codes, estimate, seeds=seeds,
+                                       max_step=max_step, wire_scale=wire_scale, log=log)
+        trims, trim_cpu = trim_job.result()
+    # the trim's and the draws' CPU windows overlap, so the bench counts the window once
+    window = _cpu() - window
+    cpu += window
     dcc_even, dcc_odd = trim_tables(trims, sparse)
     trim = trim_figures(dcc_even, dcc_odd)
     log(f"strobe: trim step {trim['step_ps']:.2f} ps at code {trim['step_code']}, range {trim['range_neg_ps']:.1f} "
         f"to {trim['range_pos_ps']:+.1f} ps, {'monotonic' if trim['monotonic'] else 'NOT monotonic'}, "
         f"CPU {trim_cpu:.0f} s")
-    nominal_cpu = cpu
-
-    # run the mismatch draws at the part codes
-    codes, table, runs, part_cpu = [], [], {}, 0.0
-    worst, seed, deviation, odd_seed = nominal_worst, None, 0.0, None
+    nominal_cpu = cpu - window + trim_cpu
     if seeds:
-        codes = part_codes(duty_code)
-        runs, part_cpu = part_runs(header, cells, folder / "seeds", pd_code, codes, estimate, seeds=seeds,
-                                   max_step=max_step, wire_scale=wire_scale, log=log)
-        cpu += part_cpu
         table = part_table(runs, codes, seeds)
         at_duty = {key: edges[duty_code] for key, edges in runs.items()}
         worst, seed = worst_signed({key: duties[duty_code] + edge.duty_ps - at_duty[None].duty_ps
