@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, channel, logic, measure, spice, stimulus, zq
+from . import blocks, channel, impedance, logic, measure, spice, stimulus
 from .common import (BITS_PER_BURST, DRAM_EDGE, PARENTS, QCLK_PERIOD, SER4_LATENCY,  # noqa: F401
                    SOURCE_EDGE, STROBE_PERIOD, SUPPLY_RAMP, UI, WIRE_FF_PER_UM, Codes, Timeline,
                    bits_of, header_params, wire)
@@ -20,8 +20,7 @@ SUPPLY_NODES = [
     ("tx", "vdd_tx", "vdd"), ("drv", "vdd_drv", "vdd"),
     ("drvq", "vddq_drv", "vddq"), ("odts", "vdd_odts", "vdd"),
     ("stb", "vdd_stb", "vdd"), ("rx", "vdd_rx", "vdd"), ("refd", "vdd_ref", "vdd"),
-    ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"), ("zq", "vdd_zq", "vdd"),
-    ("zqq", "vddq_zq", "vddq"),
+    ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"),
 ]
 OTHER_SAMPLERS_PER_CLOCK = 7
 
@@ -181,10 +180,6 @@ class Deck:
         for node in ("rdata0", "rdata1", "rdata2", "rdata3", "rclk"):
             self.add(wire(f"w{node}", node, 40), f"Cflop_{node} {node} 0 2f")
 
-    def calibration(self):
-        # the ZQ replica and comparator at the codes in use, outside the energy terms
-        self.add("", *zq.lane_lines(self.codes.pd, self.codes.pu))
-
     def bench(self):
         vddq, t = self.p["vddq"], self.t
         self.add("", "* channel, pads and bench DRAM, nominal at every corner")
@@ -249,7 +244,8 @@ class Deck:
         self.receiver()
         self.strobe()
         self.retimer()
-        self.calibration()
+        # the ZQ replica and comparator are not in the transient: they sit on supplies of
+        # their own, touch no net of the data path and are judged by the blocks bench
         self.bench()
         self.control(saves, data_file)
         return "\n".join(self.lines) + "\n"
@@ -416,8 +412,12 @@ def run(header_text, cells_text, folder, codes, options=None, timeline=None, lin
     # build and run the deck
     (folder / "sent_bits.txt").write_text(" ".join(str(bit) for bit in sent_bits) + "\n")
     (folder / "header.spice").write_text(header_text)
-    (folder / "cells.spice").write_text(cells_text)
-    (folder / "parents.spice").write_text(parents_text())
+    # the six identical legs of each bank of the driver and terminations run as one leg
+    # with every element multiplied, which carries the same currents and charges
+    merged, count = impedance.merged_legs(cells_text + "\n" + parents_text())
+    log(f"lane: {count} parallel legs merged")
+    (folder / "cells.spice").write_text(merged)
+    (folder / "parents.spice").write_text("* the parents are in cells.spice, with their parallel legs merged\n")
     (folder / "channel.spice").write_text(channel.netlist())
     vectors = saved_vectors()
     deck = Deck(params, timeline, stim, codes, options).text(vectors, "lane.dat")

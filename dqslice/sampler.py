@@ -698,7 +698,8 @@ class Bench:
 
     def run(self, deck, name):
         before = _child_cpu()
-        _, log = spice.run(deck, self.folder, name=name, repeat_steps=spice.finer_steps(deck), log=self.log)
+        _, log = spice.run(deck, self.folder, name=name, repeat_steps=spice.finer_steps(deck), log=self.log,
+                           cache=True)
         spent = _child_cpu() - before
         self.cpu += spent
         self.log(f"sampler: {name} took {spent:.0f} CPU s")

@@ -1,7 +1,10 @@
 """ngspice runs"""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -132,21 +135,145 @@ def finer_steps(deck):
     return () if step is None else (round(step * 2 / 3, 3), round(step / 3, 3))
 
 
-def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print):
+# Run cache. Two benches at one corner make some of the same runs (the samplers' nominal
+# runs, the strobe probe, the ZQ legs and, where the codes agree, the pulse responses).
+# A run asked with cache=True is keyed by everything that ngspice reads: the deck, every
+# file it includes (comment and blank lines left out), .spiceinit and the ngspice version.
+# The first bench to ask makes the run and stores its log and data files; the other waits
+# on the key's lock and takes them. A failed run is never stored. DQSLICE_RUN_CACHE names
+# the cache folder, or "off".
+CACHE_ENV = "DQSLICE_RUN_CACHE"
+CACHE_FORMAT = "1"
+INCLUDE = re.compile(r"(?im)^[ \t]*\.(?:include|inc|lib)[ \t]+[\"']?([^\s\"']+)")
+DATA_OUT = re.compile(r"(?im)^[ \t]*wrdata[ \t]+(\S+)")
+# control commands that write files the cache would not know of
+OTHER_OUT = re.compile(r"(?im)^[ \t]*(?:write|wrs2p|hardcopy|gnuplot|fprintf|shell)\b|>")
+_VERSION = []
+
+
+def cache_folder():
+    """The run cache folder, or None when it is off."""
+    setting = os.environ.get(CACHE_ENV, "")
+    if setting.lower() == "off":
+        return None
+    return Path(setting) if setting else ROOT / "build" / "run-cache"
+
+
+def _ngspice_version():
+    if not _VERSION:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if result.returncode != 0 or "ngspice" not in result.stdout.lower():
+            raise SpiceError("ngspice -v did not answer")
+        _VERSION.append(result.stdout.strip())
+    return _VERSION[0]
+
+
+def _osdi_digest():
+    if len(_VERSION) < 2:
+        _ngspice_version()
+        _VERSION.append(hashlib.sha256(OSDI.read_bytes()).hexdigest() if OSDI.is_file() else "no osdi")
+    return _VERSION[1]
+
+
+def _netlist_lines(text):
+    """The lines that ngspice reads from an included file: no comments, no blank lines."""
+    kept = []
+    for line in text.splitlines():
+        stripped = line.rstrip()
+        if stripped and not stripped.lstrip().startswith("*"):
+            kept.append(stripped)
+    return "\n".join(kept)
+
+
+def _control_part(deck):
+    """The deck's .control blocks, where its output commands stand."""
+    return "\n".join(re.findall(r"(?ims)^[ \t]*\.control\b(.*?)^[ \t]*\.endc\b", deck))
+
+
+def cache_key(deck, folder):
+    """Key of a run, or None if the deck writes files the cache cannot name."""
+    folder = Path(folder)
+    control = _control_part(deck)
+    if OTHER_OUT.search(control):
+        return None
+    digest = hashlib.sha256()
+    digest.update(f"format {CACHE_FORMAT}\n{_ngspice_version()}\n{_osdi_digest()}\n".encode())
+    digest.update(b"deck\n" + deck.encode())
+    spiceinit = folder / ".spiceinit"
+    digest.update(b"\nspiceinit\n" + (spiceinit.read_bytes() if spiceinit.is_file() else b""))
+    seen, queue = set(), [(deck, folder)]
+    while queue:
+        text, base = queue.pop()
+        for name in INCLUDE.findall(text):
+            path = Path(name) if Path(name).is_absolute() else base / name
+            if path in seen:
+                continue
+            seen.add(path)
+            if not path.is_file():
+                raise SpiceError(f"the deck includes {path}, which is missing")
+            content = path.read_text(errors="replace")
+            digest.update(f"\ninclude {name}\n".encode() + _netlist_lines(content).encode())
+            queue.append((content, path.parent))
+    return digest.hexdigest()
+
+
+def _outputs(deck):
+    return sorted(set(DATA_OUT.findall(_control_part(deck))))
+
+
+def _run_cached(deck, folder, name, timeout):
+    """_run_once through the run cache."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    root = cache_folder()
+    key = cache_key(deck, folder) if root is not None else None
+    if key is None:
+        return _run_once(deck, folder, name, timeout)
+    root.mkdir(parents=True, exist_ok=True)
+    entry = root / key
+    with open(root / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        outputs = _outputs(deck)
+        if (entry / "complete").is_file():
+            (folder / f"{name}.sp").write_text(deck)
+            for output in outputs:
+                shutil.copyfile(entry / output, folder / output)
+            log = (entry / "log").read_text()
+            (folder / f"{name}.log").write_text(log + f"\n* taken from the run cache, entry {key}\n")
+            check_log(log)
+            return parse_figures(log), log
+        figures, log = _run_once(deck, folder, name, timeout)
+        staging = root / f"{key}.part"
+        shutil.rmtree(staging, ignore_errors=True)
+        staging.mkdir()
+        for output in outputs:
+            if not (folder / output).is_file():
+                raise SpiceError(f"the run {name} wrote no {output}")
+            shutil.copyfile(folder / output, staging / output)
+        (staging / "log").write_text(log)
+        (staging / "complete").write_text(name + "\n")
+        shutil.rmtree(entry, ignore_errors=True)
+        staging.rename(entry)
+        return figures, log
+
+
+def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print, cache=False):
     """Run one deck in batch mode in its own folder and return its printed figures and log.
 
     If the run fails and repeat_steps are given, the deck is run again at each of those
     step limits in turn (picoseconds, finest last) until one passes; each repeat is logged
     and keeps its own deck and log, named NAME_repeatN. A run whose repeats all fail raises.
+    With cache, the run goes through the run cache (see cache_key).
     """
+    once = _run_cached if cache else _run_once
     try:
-        return _run_once(deck, folder, name, timeout)
+        return once(deck, folder, name, timeout)
     except SpiceError as error:
         failures = [str(error)]
         for index, step in enumerate(repeat_steps, 1):
             log(f"spice: {name} failed ({failures[-1][:120]}), repeated at a {step:g} ps step limit")
             try:
-                return _run_once(with_max_step(deck, step), folder, f"{name}_repeat{index}", timeout)
+                return once(with_max_step(deck, step), folder, f"{name}_repeat{index}", timeout)
             except SpiceError as again:
                 failures.append(str(again))
         if len(failures) == 1:

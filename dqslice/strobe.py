@@ -27,6 +27,10 @@ PART_WORKERS = 4
 SPARSE_CODES = tuple(code for tap in range(CODES // 16) for code in (16 * tap, 16 * tap + 15))
 SPARSE_TRIMS = tuple(sorted(set(range(-TRIM_LIMIT, TRIM_LIMIT + 1, 4)) | {0, TRIM_LIMIT}))
 PART_TAPS = (0, 64, 128, 192, 255)
+# transients side by side of the nominal delay sweep and of the trim sweep; each starts from
+# idle and settles at its first code, which costs about a tenth more than one transient
+SWEEP_CHUNKS = 4
+TRIM_CHUNKS = 2
 
 # time step limits, ps
 STEP_PS = 3.0
@@ -675,7 +679,7 @@ def probe(header, cells, folder, pd_code, codes=(0, CODES - 1), max_step=STEP_PS
     log(f"strobe: probe of codes {list(codes)}, {stop / 1000:.1f} ns")
     before = _cpu()
     spice.run(deck_text("strobe path probe", body, stop, max_step, vectors, "probe.dat"), folder, name="probe",
-              repeat_steps=repeat_steps(max_step), log=log)
+              repeat_steps=repeat_steps(max_step), log=log, cache=True)
     cpu = _cpu() - before
     waves = read_waves(folder / "probe.dat", vectors)
     half = values["vdd"] / 2
@@ -778,24 +782,58 @@ def idle_start(estimate):
     return [(FIRST_LAUNCH_PS + estimate.pad_lag - UI_PS, 1)]
 
 
-def sweep(header, cells, folder, pd_code, estimate, codes=None, settle_periods=SETTLE_PERIODS,
-          drift_periods=DRIFT_PERIODS, max_step=STEP_PS, wire_scale=1.0, log=print):
-    """Delay, duty and odd timing at every code in one transient of one path.
+def chunked(codes, chunks):
+    """codes cut into `chunks` runs of neighbouring codes, as even as the count allows."""
+    codes = list(codes)
+    if not (isinstance(chunks, int) and 1 <= chunks <= len(codes)):
+        raise ValueError(f"cannot cut {len(codes)} codes into {chunks} runs")
+    bounds = [round(len(codes) * k / chunks) for k in range(chunks + 1)]
+    return [codes[bounds[k]:bounds[k + 1]] for k in range(chunks)]
 
-    The strobe starts from idle, where both pads are low, so that the pair carries no
-    differential level into the sweep. At the end the pair returns to idle, rests in the
-    static preamble for its full length and toggles again at the last code, which shows how
-    far the first edges after the preamble land from the settled ones.
+
+def _side_by_side(function, jobs):
+    """function(*job) for every job on its own thread, results in order, and the CPU window."""
+    before = _cpu()
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        results = [future.result() for future in [pool.submit(function, *job) for job in jobs]]
+    return results, _cpu() - before
+
+
+def sweep(header, cells, folder, pd_code, estimate, codes=None, settle_periods=SETTLE_PERIODS,
+          drift_periods=DRIFT_PERIODS, max_step=STEP_PS, wire_scale=1.0, log=print, chunks=1):
+    """Delay, duty and odd timing at every code, in `chunks` transients of neighbouring codes.
+
+    Each transient starts from idle, where both pads are low, so that the pair carries no
+    differential level into the sweep, and settles at its first code. At the end of the last
+    one the pair returns to idle, rests in the static preamble for its full length and
+    toggles again at the last code, which shows how far the first edges after the preamble
+    land from the settled ones. The transients run side by side, each in its own folder.
     """
     codes = list(range(CODES)) if codes is None else list(codes)
+    parts = chunked(codes, chunks)
+    if chunks == 1:
+        return _sweep_run(header, cells, Path(folder), pd_code, estimate, codes, settle_periods, drift_periods,
+                          max_step, wire_scale, log)
+    jobs = [(header, cells, Path(folder) / f"part{index}", pd_code, estimate, part, settle_periods,
+             drift_periods if index == len(parts) - 1 else 0, max_step, wire_scale, log)
+            for index, part in enumerate(parts)]
+    results, cpu = _side_by_side(_sweep_run, jobs)
+    edges = {}
+    for result in results:
+        edges.update(result.edges)
+    return Sweep(edges, results[-1].drift_edges, results[0].settle_edges, cpu)
+
+
+def _sweep_run(header, cells, folder, pd_code, estimate, codes, settle_periods, drift_periods, max_step,
+               wire_scale, log):
     values, folder = prepare(header, cells, folder, wire_scale)
     slots, groups, enables, stop = sweep_plan(codes, estimate, settle_periods, drift_periods)
     body = path_lines(values, pd_code, groups, enables, slot_changes(slots, estimate), stop, merged=True)
     vectors = list(PADS + CLOCKS + FINE_SELECTS + COARSE_SELECTS)
-    log(f"strobe: sweep of {len(codes)} codes, {stop / 1000:.1f} ns")
+    log(f"strobe: sweep of {len(codes)} codes from {codes[0]}, {stop / 1000:.1f} ns")
     before = _cpu()
     spice.run(deck_text("strobe path sweep", body, stop, max_step, vectors, "sweep.dat"), folder, name="sweep",
-              repeat_steps=repeat_steps(max_step), log=log)
+              repeat_steps=repeat_steps(max_step), log=log, cache=True)
     cpu = _cpu() - before
     result = sweep_edges(read_waves(folder / "sweep.dat", vectors), values["vdd"] / 2, slots, groups, estimate)
     result.cpu_s = cpu
@@ -873,8 +911,26 @@ def trim_plan(delay_code, estimate, codes=TRIM_CODES):
 
 
 def trim_sweep(header, cells, folder, pd_code, delay_code, estimate, codes=TRIM_CODES, max_step=STEP_PS,
-               wire_scale=1.0, log=print):
-    """Timing of the nominal path at one delay code and every trim code, in one transient."""
+               wire_scale=1.0, log=print, chunks=1):
+    """Timing of the nominal path at one delay code and every trim code.
+
+    The codes go in `chunks` transients of neighbouring codes side by side, each primed at
+    the top code as trim_plan says and each in its own folder.
+    """
+    codes = list(codes)
+    if chunks == 1:
+        return _trim_run(header, cells, Path(folder), pd_code, delay_code, estimate, codes, max_step, wire_scale,
+                         log)
+    jobs = [(header, cells, Path(folder) / f"part{index}", pd_code, delay_code, estimate, part, max_step,
+             wire_scale, log) for index, part in enumerate(chunked(codes, chunks))]
+    results, cpu = _side_by_side(_trim_run, jobs)
+    edges = {}
+    for part_edges, _ in results:
+        edges.update(part_edges)
+    return edges, cpu
+
+
+def _trim_run(header, cells, folder, pd_code, delay_code, estimate, codes, max_step, wire_scale, log):
     values, folder = prepare(header, cells, folder, wire_scale)
     slots, stop = trim_plan(delay_code, estimate, codes)
     launches = [launch for slot in slots for launch in slot.launches]
@@ -883,10 +939,11 @@ def trim_sweep(header, cells, folder, pd_code, delay_code, estimate, codes=TRIM_
     body = path_lines(values, pd_code, groups, idle_start(estimate), [(0.0, delay_code)], stop, trims=trims,
                       merged=True)
     vectors = list(PADS + CLOCKS) + ["v(dcc_out)"] + list(TRIM_SELECTS["neg"] + TRIM_SELECTS["pos"])
-    log(f"strobe: trim sweep of {len(slots) - 1} codes at delay code {delay_code}, {stop / 1000:.1f} ns")
+    log(f"strobe: trim sweep of {len(slots) - 1} codes from {codes[0]} at delay code {delay_code}, "
+        f"{stop / 1000:.1f} ns")
     before = _cpu()
     spice.run(deck_text("strobe path trim sweep", body, stop, max_step, vectors, "trim.dat"), folder, name="trim",
-              repeat_steps=repeat_steps(max_step), log=log)
+              repeat_steps=repeat_steps(max_step), log=log, cache=True)
     cpu = _cpu() - before
     waves = read_waves(folder / "trim.dat", vectors)
     half = values["vdd"] / 2
@@ -1276,7 +1333,8 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
 
     # sweep every code, then replay the lane's preamble
     result = sweep(header, cells, folder / "sweep", pd_code, estimate, codes=SPARSE_CODES if sparse else None,
-                   drift_periods=toggle_cycles + 2, max_step=max_step, wire_scale=wire_scale, log=log)
+                   drift_periods=toggle_cycles + 2, max_step=max_step, wire_scale=wire_scale, log=log,
+                   chunks=1 if sparse else SWEEP_CHUNKS)
     cpu += result.cpu_s
     delays = dict(enumerate(result.table("delay_ps", sparse)))
     duties = {code: edge.duty_ps for code, edge in result.edges.items()}
@@ -1293,7 +1351,7 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     with ThreadPoolExecutor(1) as pool:
         trim_job = pool.submit(trim_sweep, header, cells, folder / "trim", pd_code, duty_code, estimate,
                                codes=SPARSE_TRIMS if sparse else TRIM_CODES, max_step=max_step,
-                               wire_scale=wire_scale, log=log)
+                               wire_scale=wire_scale, log=log, chunks=1 if sparse else TRIM_CHUNKS)
         if seeds:
             codes = part_codes(duty_code)
             runs, part_cpu = part_runs(header, cells, folder / "seeds", pd_code, codes, estimate, seeds=seeds,

@@ -135,7 +135,8 @@ def test_deck_instantiates_only_project_transistor_blocks():
     bench = {"channel", "channel_single"}
     assert used - bench <= defined
     assert set(lane.PARENTS) <= used and {"ser4", "sampler", "retimer", "dqs_rx"} <= used
-    assert {"zq_replica", "zq_cmp"} <= used
+    # the ZQ blocks are on supplies of their own and stay out of the transient
+    assert not {"zq_replica", "zq_cmp"} & used
 
 
 @pytest.mark.parametrize("name", LEAVES + lane.PARENTS)

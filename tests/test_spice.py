@@ -156,3 +156,79 @@ def test_run_without_repeats_fails_at_once(monkeypatch, tmp_path):
                                        ("500f", 0.5), ("0", 0.0)])
 def test_times_read_in_picoseconds(token, ps):
     assert spice._picoseconds(token) == pytest.approx(ps)
+
+
+# run cache
+
+CACHED_DECK = """divider
+.include parts.spice
+Vin in 0 pwl(0 0 100p 1)
+.tran 10p 200p 0 10p
+.control
+run
+wrdata out.dat v(mid)
+echo "done = 1"
+.endc
+.end
+"""
+PARTS = "* resistors\nR1 in mid 1k\n\nR2 mid 0 {r2}\n.param r2=3k\n"
+
+
+def _cache_setup(tmp_path, monkeypatch, parts=PARTS):
+    monkeypatch.setenv(spice.CACHE_ENV, str(tmp_path / "cache"))
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    (folder / "parts.spice").write_text(parts)
+    return folder
+
+
+def test_cache_key_ignores_comments_and_follows_the_netlist(tmp_path, monkeypatch):
+    folder = _cache_setup(tmp_path, monkeypatch)
+    spice.write_spiceinit(folder)
+    key = spice.cache_key(CACHED_DECK, folder)
+    (folder / "parts.spice").write_text("* the cells of bench lane\n" + PARTS + "\n\n")
+    assert spice.cache_key(CACHED_DECK, folder) == key
+    (folder / "parts.spice").write_text(PARTS.replace("3k", "3.1k"))
+    assert spice.cache_key(CACHED_DECK, folder) != key
+    (folder / "parts.spice").write_text(PARTS)
+    assert spice.cache_key(CACHED_DECK.replace("200p", "210p"), folder) != key
+
+
+def test_cache_key_refuses_unknown_outputs_and_missing_includes(tmp_path, monkeypatch):
+    folder = _cache_setup(tmp_path, monkeypatch)
+    spice.write_spiceinit(folder)
+    assert spice.cache_key(CACHED_DECK.replace("wrdata out.dat", "write out.raw"), folder) is None
+    (folder / "parts.spice").unlink()
+    with pytest.raises(spice.SpiceError):
+        spice.cache_key(CACHED_DECK, folder)
+
+
+def test_second_run_is_taken_from_the_cache(tmp_path, monkeypatch):
+    folder = _cache_setup(tmp_path, monkeypatch)
+    ran = []
+    real = spice._run_once
+    monkeypatch.setattr(spice, "_run_once", lambda *args: ran.append(args[2]) or real(*args))
+    figures, _ = spice.run(CACHED_DECK, folder, "first", cache=True)
+    assert figures == {"done": 1.0} and ran == ["first"]
+    data = (folder / "out.dat").read_text()
+    (folder / "out.dat").unlink()
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / "parts.spice").write_text("* another bench's copy\n" + PARTS)
+    figures, _ = spice.run(CACHED_DECK, other, "second", cache=True)
+    assert figures == {"done": 1.0} and ran == ["first"]
+    assert (other / "out.dat").read_text() == data
+    assert "run cache" in (other / "second.log").read_text()
+    # without cache=True, or with the cache off, ngspice runs again
+    spice.run(CACHED_DECK, other, "third")
+    monkeypatch.setenv(spice.CACHE_ENV, "off")
+    spice.run(CACHED_DECK, other, "fourth", cache=True)
+    assert ran == ["first", "third", "fourth"]
+
+
+def test_failed_run_is_not_stored(tmp_path, monkeypatch):
+    folder = _cache_setup(tmp_path, monkeypatch, parts="R1 in mid 1k\nX1 mid 0 nosuchcell\n")
+    for _ in range(2):
+        with pytest.raises(spice.SpiceError):
+            spice.run(CACHED_DECK, folder, "broken", cache=True)
+    assert not list((tmp_path / "cache").glob("*/complete"))

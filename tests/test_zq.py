@@ -202,7 +202,7 @@ def test_lane_lines():
 
 # a sweep whose leg tables were never written must fail
 def test_sweep_without_tables(tmp_path, monkeypatch):
-    monkeypatch.setattr(zq.spice, "run", lambda deck, folder, name="run": ({}, ""))
+    monkeypatch.setattr(zq.spice, "run", lambda deck, folder, name="run", **options: ({}, ""))
     with pytest.raises(zq.ZqError):
         zq.sweep(spice.header_text("tt"), spice.cells_text(), tmp_path)
     with pytest.raises(zq.ZqError):
@@ -259,7 +259,7 @@ def fake_runs(decks):
     pd_rows = [volts / (240.0 * 64.5 / max(code, 1)) for code in range(zq.CODES)]
     pu_rows = [(VDDQ - volts) / (240.0 * 64.5 / max(code, 1)) for code in range(zq.CODES)]
 
-    def run(deck, folder, name="run"):
+    def run(deck, folder, name="run", **options):
         decks.append((name, deck))
         if name == "zq_iv":
             for kind, rows in (("pd", pd_rows), ("pu", pu_rows)):
