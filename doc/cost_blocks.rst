@@ -177,3 +177,24 @@ and 200 on the nominal ramp and vernier, and every seed run carries the full pad
 and VREF DAC through about 1,500 time points at 4 ps, which none of the levers above removes
 without moving the offsets. The ZQ seeds still cost about 10 CPU s each, a third of it the
 operating points and DC sweep, which start with gmin stepping in every seed.
+
+Runs shared by the two benches
+------------------------------
+
+At each corner the blocks bench and the lane bench made several runs alike: the samplers'
+VREF, start and nominal runs, the strobe probe, the ZQ leg sweep and code check, and, where
+the two ZQ loops found the same codes, the pulse run. With the lane bench now measuring the
+strobe at every code (``doc/cost_strobe.rst``, "Sweeps side by side"), its sweep and trim
+sweep are also those of the blocks bench.
+
+``spice.run(..., cache=True)`` keys a run by everything ngspice reads: the deck, every file
+that it includes, followed through nested includes (comment and blank lines left out, so
+that the cell list's title line of each bench does not count), ``.spiceinit``, a digest of the
+OSDI model and the ngspice version. The first bench to ask for a key holds the key's lock,
+makes the run and stores its log and the data files that its ``wrdata`` lines name; the
+other bench waits on the lock and takes them. A failed run stores nothing, a deck that
+writes any file that the cache cannot name is run every time, and runs without
+``cache=True`` (the mismatch draws, the lane transient) are always made. The cache is
+``build/run-cache`` (``DQSLICE_RUN_CACHE`` names another folder, or ``off``), and the tests
+use a fresh one each session. A clean clone starts empty, so in CI every run is made once in
+that CI run. A log taken from the cache ends with a line that names its entry.

@@ -183,3 +183,36 @@ by -0.09 mV, within the tolerances, for 70 % of the iterations of the 2 ps deck.
 run's write margins differ more because it took its write arrival from the model. The CPU
 times a bit come from runs beside other work and are not those of CI, which the README
 gives.
+
+ZQ blocks left out, legs merged
+-------------------------------
+
+The lane transient no longer holds the ZQ replica and comparator. They sat on supplies of
+their own (``vdd_zq``, ``vddq_zq``), outside the energy terms, and touched no net of the data
+path, so they changed no figure of the lane and cost 144 devices and a 4 ns clock on every
+iteration. The blocks bench still characterises them at every corner. The six identical legs
+of each bank of the driver and of the two terminations now run as one leg with every
+element multiplied (``impedance.merged_legs``, as in the sampler and pulse runs), which
+removes 30 instances.
+
+Two short runs (two words each way) at tt with ``--codes 48,57,56,30,8``, side by side on a
+machine with a load of about 12 (commit cee78ec against the next commit):
+
+============================== ============ ============
+figure                         before       after
+============================== ============ ============
+time points, rejected          6,323, 11    6,258, 8
+Newton iterations              23,044       22,521
+CPU s a simulated bit          7.74         6.52
+pad eye, height and width      96.308 mV,   96.317 mV,
+                               0.7702 UI    0.7702 UI
+write margin, early/late       27.98 mV,    27.98 mV,
+                               0.2187/      0.2187/
+                               0.3361 UI    0.3360 UI
+energy                         0.59757 pJ   0.59757 pJ
+errors, write and read         0, 0         0, 0
+============================== ============ ============
+
+Every figure moves by less than 0.01 mV, 0.0001 UI and 0.001 %, and the CPU time a bit
+falls by 16 % (from the device count; the iterations fall by 2 %). Both are schematic
+figures.

@@ -173,3 +173,41 @@ about 1,450 s, because every one of the 256 codes needs a strobe period on trans
 comes near a factor of eight. To reach the budget, fewer runs on transistors are needed,
 for example the 256-code sweep and the mismatch draws at one corner only, or a budget that
 holds the strobe runs.
+
+Sweeps side by side
+-------------------
+
+The nominal sweep of all 256 codes now runs as four transients of 64 neighbouring codes,
+and the trim sweep as two of 32 and 31 codes, side by side on their own threads
+(``SWEEP_CHUNKS``, ``TRIM_CHUNKS``). Each transient starts from idle, settles eight periods
+at its first code as the single sweep did at code 0, and the last sweep part ends with the
+drift after the static preamble. Each trim part is primed at the top code, as ``trim_plan``
+says. The parts simulate 87.2 ns against 79.0 ns for the sweep and 39.3 ns against 35 ns
+for the trim (a tenth more CPU time), and take about a quarter and a half of the wall
+time. The mismatch draws now run beside the trim sweep, since they need only the sweep's
+worst duty code.
+
+Both benches now run the same nominal sweep and trim sweep at the same pull-down code (the
+lane bench no longer measures a sparse set of codes), so with the run cache (see
+``doc/cost_blocks.rst``) each corner makes them once.
+
+Check at tt: ``python3 -m dqslice.strobe --corner tt --pd-code 57 --toggle-cycles 4 --nominal``
+with the cache off, against the single sweep of the blocks bench in the CI rehearsal of
+0696633 (same circuits). Schematic figures:
+
+==================================  ===============  ===============
+figure                              one sweep        parts
+==================================  ===============  ===============
+largest delay step                  1.57 ps at 254   1.567 ps at 254
+delay range                         300.0 ps         299.9 ps
+worst nominal duty                  -3.58 ps at 242  -3.56 ps at 242
+drift after four preamble cycles    1.569 ps         1.578 ps
+trim step                           0.855 ps at 29   0.855 ps at 29
+delay table, largest difference                      0.31 ps (code 191), 0.07 ps rms
+odd timing table                                     0.38 ps (code 128), 0.08 ps rms
+trim tables (clk_e, clk_o shifts)                    -0.13 to -0.22 ps on every code
+==================================  ===============  ===============
+
+The trim tables are shifts against trim code 0, and every code of both parts moved by the
+same amount, so the difference is the scatter of the one reference point at code 0 in the
+3 ps integration (0.1 to 0.2 ps, see "Step limit"), not a step between the parts.
