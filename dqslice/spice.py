@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -62,9 +63,21 @@ def cells_text(names=None):
 
 
 def write_spiceinit(folder):
+    """The folder's .spiceinit, which loads the kit's OSDI devices.
+
+    Runs side by side in one folder each call this as they start, and ngspice reads the
+    file as it starts, so the file is replaced whole and only when it differs: rewriting it
+    in place let a run read it half written, load no devices and stop.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    path = folder / ".spiceinit"
+    text = f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n"
+    if path.is_file() and path.read_text() == text:
+        return
+    staging = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    staging.write_text(text)
+    os.replace(staging, path)
 
 
 def check_log(text):
@@ -79,7 +92,8 @@ def check_log(text):
         if lowered.startswith("warning"):
             continue
         if (lowered.startswith("error") or "aborted" in lowered or "interrupted" in lowered
-                or "timestep too small" in lowered or "failed" in lowered and "meas" in lowered):
+                or "timestep too small" in lowered or "failed" in lowered and "meas" in lowered
+                or "unknown model type" in lowered):
             bad.append(line.strip())
     if bad:
         raise SpiceError("ngspice: " + " | ".join(bad[:5]))

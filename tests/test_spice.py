@@ -232,3 +232,34 @@ def test_failed_run_is_not_stored(tmp_path, monkeypatch):
         with pytest.raises(spice.SpiceError):
             spice.run(CACHED_DECK, folder, "broken", cache=True)
     assert not list((tmp_path / "cache").glob("*/complete"))
+
+
+def test_unknown_device_model_voids_a_run():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("Circuit: probe\nUnknown model type bsimcmg_va - ignored\n")
+
+
+def test_spiceinit_is_never_seen_half_written(tmp_path):
+    import threading
+
+    spice.write_spiceinit(tmp_path)
+    whole = (tmp_path / ".spiceinit").read_text()
+    (tmp_path / ".spiceinit").write_text("stale\n")
+    seen, stop = set(), threading.Event()
+
+    def read():
+        while not stop.is_set():
+            seen.add((tmp_path / ".spiceinit").read_text())
+
+    reader = threading.Thread(target=read)
+    reader.start()
+    writers = [threading.Thread(target=spice.write_spiceinit, args=(tmp_path,)) for _ in range(8)]
+    for writer in writers:
+        writer.start()
+    for writer in writers:
+        writer.join()
+    stop.set()
+    reader.join()
+    assert seen <= {"stale\n", whole}
+    assert (tmp_path / ".spiceinit").read_text() == whole
+    assert not list(tmp_path.glob(".spiceinit.*"))

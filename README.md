@@ -37,13 +37,15 @@ whose benches are `blocks` and `lane` at tt, ss and ff and `logic` once. The las
 after it change the sign-off configuration's own strobe row, the docs and the pending list.
 
 The lane bench trains a nominal part, because the lane's transistors are nominal. Its
-blocks run without the mismatch draws and measure the strobe path at both ends of every
-coarse tap and every fourth trim code, which is enough to train it. The blocks bench runs
-every block with its sixteen mismatch draws, measures the strobe delay at all 256 codes, and
-judges the margin rows at the strobe part 3 sigma of the draws to each side of their mean.
+blocks run without the mismatch draws. The blocks bench runs every block with its sixteen
+mismatch draws and judges the margin rows at the strobe part 3 sigma of the draws to each
+side of their mean. Both measure the strobe delay at all 256 codes and the trim at all 63.
 At each corner both benches run the ZQ replica sweep, the logic's ZQ loop on the model for
 the driver and termination codes, the strobe, sampler and pulse runs at those codes, build
-the model, and then run the logic's whole bring-up on it.
+the model, and then run the logic's whole bring-up on it. The runs that the two benches
+make alike (the nominal strobe sweeps, the samplers' nominal runs, the ZQ legs and, where
+the codes agree, the pulses) are made once, by whichever bench asks first, through a run
+cache keyed by the deck and every netlist it reads (`doc/cost_blocks.rst`).
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
