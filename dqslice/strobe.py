@@ -914,20 +914,34 @@ def trim_sweep(header, cells, folder, pd_code, delay_code, estimate, codes=TRIM_
                wire_scale=1.0, log=print, chunks=1):
     """Timing of the nominal path at one delay code and every trim code.
 
-    The codes go in `chunks` transients of neighbouring codes side by side, each primed at
-    the top code as trim_plan says and each in its own folder.
+    With one chunk the edges come back as one dict by trim code. With more, the codes go in
+    transients of neighbouring codes side by side, each primed at the top code as trim_plan
+    says, each in its own folder and each measuring code 0 as well, and the edges come back
+    as a list of dicts, one a transient. trim_tables takes every shift against code 0 of
+    the same transient, because two transients differ by the integration's scatter at that
+    code (0.1 to 0.2 ps at a 3 ps step).
     """
     codes = list(codes)
     if chunks == 1:
         return _trim_run(header, cells, Path(folder), pd_code, delay_code, estimate, codes, max_step, wire_scale,
                          log)
     jobs = [(header, cells, Path(folder) / f"part{index}", pd_code, delay_code, estimate, part, max_step,
-             wire_scale, log) for index, part in enumerate(chunked(codes, chunks))]
+             wire_scale, log) for index, part in enumerate(trim_parts(codes, chunks))]
     results, cpu = _side_by_side(_trim_run, jobs)
-    edges = {}
-    for part_edges, _ in results:
-        edges.update(part_edges)
-    return edges, cpu
+    return [part_edges for part_edges, _ in results], cpu
+
+
+def trim_parts(codes, chunks):
+    """Trim codes cut into runs of neighbours, with code 0 added to each run that lacks it."""
+    codes = list(codes)
+    if 0 not in codes:
+        raise ValueError("the trim codes must hold code 0, against which every shift is taken")
+    parts = []
+    for part in chunked(codes, chunks):
+        if 0 not in part:
+            part = part + [0] if max(part) < 0 else [0] + part
+        parts.append(part)
+    return parts
 
 
 def _trim_run(header, cells, folder, pd_code, delay_code, estimate, codes, max_step, wire_scale, log):
@@ -1020,11 +1034,23 @@ def trim_tables(edges, sparse=False):
     """clk_e and clk_o rise shift at every trim code against code 0, index code + 31.
 
     clk_e is timed from the pad's rising crossing and clk_o from its falling one, so that the
-    pads' settling from idle (see trim_odd) stays out of both tables.
+    pads' settling from idle (see trim_odd) stays out of both tables. edges is one dict by
+    trim code, or a list of them from transients side by side, each of which holds code 0;
+    each code's shift is then taken against code 0 of its own transient.
     """
-    even = trim_shift({code: edge.e_rise - edge.pad_rise for code, edge in edges.items()}, sparse)
-    odd = trim_shift({code: edge.o_rise - edge.pad_fall for code, edge in edges.items()}, sparse)
-    return even, odd
+    parts = [edges] if isinstance(edges, dict) else list(edges)
+    if not parts or any(0 not in part for part in parts):
+        raise StrobeError("every trim transient must measure trim code 0")
+
+    def shifts(timing):
+        merged = {}
+        for part in parts:
+            values = {code: timing(edge) for code, edge in part.items()}
+            merged.update({code: value - values[0] for code, value in values.items()})
+        return trim_shift(merged, sparse)
+
+    return (shifts(lambda edge: edge.e_rise - edge.pad_rise),
+            shifts(lambda edge: edge.o_rise - edge.pad_fall))
 
 
 def trim_figures(dcc_even_ps, dcc_odd_ps):

@@ -589,6 +589,30 @@ def test_trim_tables_known_answer():
         strobe.trim_tables(edges)
 
 
+def test_trim_tables_of_parts_take_each_part_against_its_own_code_0():
+    print("trim: two transients, the second 0.3 ps late throughout, give the tables of one")
+    edges = {code: fake_edge(pad=270.0, delay=300.0 + 0.25 * code, odd_late=0.5 * code) for code in strobe.TRIM_CODES}
+    whole = strobe.trim_tables(edges)
+    low = {code: edge for code, edge in edges.items() if code <= 0}
+    high = {code: fake_edge(pad=270.0, delay=300.3 + 0.25 * code, odd_late=0.5 * code + 0.3)
+            for code in strobe.TRIM_CODES if code >= 0}
+    parts = strobe.trim_tables([low, high])
+    assert parts[0] == pytest.approx(whole[0]) and parts[1] == pytest.approx(whole[1])
+    # merged into one dict, the late part's codes would be off by the 0.3 ps
+    merged = strobe.trim_tables({**low, **{code: edge for code, edge in high.items() if code > 0}})
+    assert merged[0][31 + 5] == pytest.approx(whole[0][31 + 5] + 0.3)
+    with pytest.raises(strobe.StrobeError, match="code 0"):
+        strobe.trim_tables([low, {code: edge for code, edge in high.items() if code > 0}])
+
+
+def test_trim_parts_each_hold_code_0():
+    assert strobe.trim_parts(strobe.TRIM_CODES, 2) == [list(range(-31, 1)), list(range(0, 32))]
+    assert strobe.trim_parts([-8, -4, 0, 4, 8], 2) == [[-8, -4, 0], [0, 4, 8]]
+    assert strobe.trim_parts(strobe.TRIM_CODES, 1) == [list(strobe.TRIM_CODES)]
+    with pytest.raises(ValueError):
+        strobe.trim_parts([-2, -1, 1, 2], 2)
+
+
 def test_worst_deviation_either_order():
     print("mismatch: the seed of largest |odd_ps|, less the nominal")
     assert strobe.worst_deviation({None: 2.0, 1: 9.0, 2: -6.0}) == (pytest.approx(7.0), 1)
@@ -828,7 +852,9 @@ def test_scaled_draw_nominal_known_answer(tmp_path):
 
 def test_run_without_seeds_on_the_stand_in(tmp_path):
     print("run: the nominal stand-in path alone, part tables empty, in ngspice")
-    tables, details = strobe.run(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, toggle_cycles=4, seeds=(), max_step=1.0)
+    # the stand-in's trim moves clk_o by about 0.05 ps a code, so a 1 ps step limit scatters
+    # its steps to zero in one transient or another; at 0.5 ps every step rises
+    tables, details = strobe.run(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, toggle_cycles=4, seeds=(), max_step=0.5)
     assert tables.part_codes == [] and tables.part_odd_ps == []
     assert details["part_cpu_s"] == 0.0 and details["cpu_s"] == pytest.approx(details["nominal_cpu_s"])
     assert len(tables.delay_ps) == 256 and len(tables.dcc_even_ps) == 63 and len(tables.dcc_odd_ps) == 63
