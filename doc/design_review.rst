@@ -24,10 +24,12 @@ Findings on the plan
      - serious
      - Fine step at most 2 ps and coarse step at most 30 ps at ss, fine loads made of gate
        capacitance matched to a coarse stage so that k stays within 0.85 to 1.15.
-     - ``delay_step_ps`` of the blocks bench, from one transient that measures all 256
-       codes through the strobe pads' channel copies at each corner (row
-       strobe_delay_step), and ``delay_step_ps`` of the wires bench, the same run with
-       every wire load doubled (stretch row wires_delay_step), at every corner.
+     - ``delay_step_ps`` of the blocks bench, from four transients side by side that
+       together measure all 256 codes through the strobe pads' channel copies at each
+       corner (row strobe_delay_step), and ``delay_step_ps`` of the doubled-wire run, the
+       same runs with every wire load doubled (stretch row wires_delay_step). The
+       doubled-wire run is the make target ``make wires`` and not in CI; its results are in
+       ``doc/wires.rst``.
    * - R2
      - The retimer's divide-by-two can start in either phase, which shifts every read
        nibble by two bits against the trained bit slip.
