@@ -808,19 +808,28 @@ def sweep(header, cells, folder, pd_code, estimate, codes=None, settle_periods=S
     one the pair returns to idle, rests in the static preamble for its full length and
     toggles again at the last code, which shows how far the first edges after the preamble
     land from the settled ones. The transients run side by side, each in its own folder.
+
+    Each transient but the first also runs the code before its own, and each but the last
+    the code after them, and those two are not kept: so every kept code comes after and
+    goes before the same code changes as in one transient, and the start from idle settles
+    on a code that another transient measures. Without them the codes at the joins moved by
+    up to 0.3 ps against one transient.
     """
     codes = list(range(CODES)) if codes is None else list(codes)
     parts = chunked(codes, chunks)
     if chunks == 1:
         return _sweep_run(header, cells, Path(folder), pd_code, estimate, codes, settle_periods, drift_periods,
                           max_step, wire_scale, log)
-    jobs = [(header, cells, Path(folder) / f"part{index}", pd_code, estimate, part, settle_periods,
-             drift_periods if index == len(parts) - 1 else 0, max_step, wire_scale, log)
-            for index, part in enumerate(parts)]
+    jobs = []
+    for index, part in enumerate(parts):
+        lead_in = parts[index - 1][-1:] if index > 0 else []
+        lead_out = parts[index + 1][:1] if index < len(parts) - 1 else []
+        jobs.append((header, cells, Path(folder) / f"part{index}", pd_code, estimate, lead_in + part + lead_out,
+                     settle_periods, drift_periods if index == len(parts) - 1 else 0, max_step, wire_scale, log))
     results, cpu = _side_by_side(_sweep_run, jobs)
     edges = {}
-    for result in results:
-        edges.update(result.edges)
+    for part, result in zip(parts, results):
+        edges.update({code: result.edges[code] for code in part})
     return Sweep(edges, results[-1].drift_edges, results[0].settle_edges, cpu)
 
 

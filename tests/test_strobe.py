@@ -925,3 +925,25 @@ def test_sparse_run_on_the_stand_in(tmp_path):
     for code in (-31, -16, 16, 31):
         print(f"  trim {code}: shift {shift[code + 31]:.3f} ps, stand-in {fake_trim_shift(code):.3f} ps")
         assert shift[code + 31] == pytest.approx(fake_trim_shift(code), abs=0.3)
+
+
+def test_sweep_parts_lead_in_and_out_with_their_neighbours(monkeypatch):
+    print("sweep: each part runs its neighbours' joining codes and keeps only its own")
+    ran = []
+
+    def fake_run(header, cells, folder, pd_code, estimate, codes, settle, drift, max_step, wire_scale, log):
+        ran.append((list(codes), drift))
+        # each transient reads its codes 0.5 ps later than the one before
+        late = 0.5 * len(ran)
+        return strobe.Sweep({code: fake_edge(pad=270.0, delay=300.0 + code + late) for code in codes},
+                            ["drift"] if drift else [], ["settle"])
+
+    monkeypatch.setattr(strobe, "_sweep_run", fake_run)
+    monkeypatch.setattr(strobe, "_side_by_side", lambda function, jobs: ([function(*job) for job in jobs], 1.0))
+    result = strobe.sweep("", "", "/nonexistent", 64, None, codes=list(range(12)), chunks=3, drift_periods=6)
+    assert ran == [([0, 1, 2, 3, 4], 0), ([3, 4, 5, 6, 7, 8], 0), ([7, 8, 9, 10, 11], 6)]
+    assert sorted(result.edges) == list(range(12))
+    # the joining codes come from their own part, not from the neighbour that led in or out
+    assert result.edges[3].delay_ps == pytest.approx(303.5) and result.edges[4].delay_ps == pytest.approx(305.0)
+    assert result.edges[7].delay_ps == pytest.approx(308.0) and result.edges[8].delay_ps == pytest.approx(309.5)
+    assert result.drift_edges == ["drift"] and result.settle_edges == ["settle"]
