@@ -696,10 +696,10 @@ class Bench:
         (self.folder / "cells.spice").write_text(netlist)
         (self.folder / "channel.spice").write_text(channel.netlist())
 
-    def run(self, deck, name):
+    def run(self, deck, name, nice=0):
         before = _child_cpu()
         _, log = spice.run(deck, self.folder, name=name, repeat_steps=spice.finer_steps(deck), log=self.log,
-                           cache=True)
+                           cache=True, nice=nice)
         spent = _child_cpu() - before
         self.cpu += spent
         self.log(f"sampler: {name} took {spent:.0f} CPU s")
@@ -746,7 +746,7 @@ class Bench:
         deck = transient_deck(self.params, self.pd_code, vref_code, timing, pad_per_source, seed,
                               retimer_load_ff, vectors, ic_file)
         (self.folder / "samples.dat").unlink(missing_ok=True)
-        log = self.run(deck, name)
+        log = self.run(deck, name, nice=0 if seed is None else spice.DRAW_NICE)
         waves = measure.read_wrdata(self.folder / "samples.dat", vectors)
         (self.folder / "samples.dat").rename(self.folder / f"{name}.dat")
         return waves, log

@@ -235,14 +235,14 @@ def _outputs(deck):
     return sorted(set(DATA_OUT.findall(_control_part(deck))))
 
 
-def _run_cached(deck, folder, name, timeout):
+def _run_cached(deck, folder, name, timeout, nice=0):
     """_run_once through the run cache."""
     folder = Path(folder)
     write_spiceinit(folder)
     root = cache_folder()
     key = cache_key(deck, folder) if root is not None else None
     if key is None:
-        return _run_once(deck, folder, name, timeout)
+        return _run_once(deck, folder, name, timeout, nice)
     root.mkdir(parents=True, exist_ok=True)
     entry = root / key
     with open(root / f"{key}.lock", "w") as lock:
@@ -256,7 +256,7 @@ def _run_cached(deck, folder, name, timeout):
             (folder / f"{name}.log").write_text(log + f"\n* taken from the run cache, entry {key}\n")
             check_log(log)
             return parse_figures(log), log
-        figures, log = _run_once(deck, folder, name, timeout)
+        figures, log = _run_once(deck, folder, name, timeout, nice)
         staging = root / f"{key}.part"
         shutil.rmtree(staging, ignore_errors=True)
         staging.mkdir()
@@ -271,23 +271,31 @@ def _run_cached(deck, folder, name, timeout):
         return figures, log
 
 
-def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print, cache=False):
+# niceness of the runs that only the mismatch draws need: the shared nominal runs and the
+# lane transient, which the lane bench waits on, go first when the cores are all busy
+DRAW_NICE = 10
+
+
+def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print, cache=False, nice=0):
     """Run one deck in batch mode in its own folder and return its printed figures and log.
 
     If the run fails and repeat_steps are given, the deck is run again at each of those
     step limits in turn (picoseconds, finest last) until one passes; each repeat is logged
     and keeps its own deck and log, named NAME_repeatN. A run whose repeats all fail raises.
-    With cache, the run goes through the run cache (see cache_key).
+    With cache, the run goes through the run cache (see cache_key). With nice, ngspice runs at
+    that niceness.
     """
-    once = _run_cached if cache else _run_once
+    def once(text, run_name):
+        return (_run_cached if cache else _run_once)(text, folder, run_name, timeout, nice)
+
     try:
-        return once(deck, folder, name, timeout)
+        return once(deck, name)
     except SpiceError as error:
         failures = [str(error)]
         for index, step in enumerate(repeat_steps, 1):
             log(f"spice: {name} failed ({failures[-1][:120]}), repeated at a {step:g} ps step limit")
             try:
-                return once(with_max_step(deck, step), folder, f"{name}_repeat{index}", timeout)
+                return once(with_max_step(deck, step), f"{name}_repeat{index}")
             except SpiceError as again:
                 failures.append(str(again))
         if len(failures) == 1:
@@ -295,12 +303,13 @@ def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print, cach
         raise SpiceError(" | then: ".join(failures)) from error
 
 
-def _run_once(deck, folder, name, timeout):
+def _run_once(deck, folder, name, timeout, nice=0):
     folder = Path(folder)
     write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+    command = (["nice", "-n", str(int(nice))] if nice else []) + ["ngspice", "-b", path.name]
+    result = subprocess.run(command, cwd=folder,
                             capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)

@@ -1125,7 +1125,7 @@ def _part_run(values, folder, pd_code, codes, trim, seed, estimate, name, blocks
     before = _cpu()
     _, text = spice.run(deck_text(f"strobe path mismatch {name}", body, stop, max_step, vectors, f"{name}.dat",
                                   header=f"header_{name}.spice", report_mismatch=seed is not None),
-                        folder, name=name, repeat_steps=repeat_steps(max_step), log=log)
+                        folder, name=name, repeat_steps=repeat_steps(max_step), log=log, nice=spice.DRAW_NICE)
     cpu = _cpu() - before
     drawn = check_mismatch(mismatch_values(text), expected, blocks) if seed is not None else None
     waves = read_waves(folder / f"{name}.dat", vectors)

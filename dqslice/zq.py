@@ -536,10 +536,11 @@ def run_seed(pd_code, far_guess, noise, seed, folder, log=print):
         return seeded(text, seed) if drawn else text
 
     try:
-        figures, _ = spice.run(deck(far_guess, noise), folder, name=name)
+        figures, _ = spice.run(deck(far_guess, noise), folder, name=name, nice=spice.DRAW_NICE if drawn else 0)
     except spice.SpiceError as error:
         log(f"zq: {name[7:]} failed ({str(error)[:60]}), repeated on the slower path")
-        figures, _ = spice.run(deck(0.0, True, RETRY_STEP), folder, name=f"{name}_repeat")
+        figures, _ = spice.run(deck(0.0, True, RETRY_STEP), folder, name=f"{name}_repeat",
+                               nice=spice.DRAW_NICE if drawn else 0)
     return figures
 
 

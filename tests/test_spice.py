@@ -120,7 +120,7 @@ def _fake_runs(monkeypatch, failures):
     """Replace ngspice with a stub that fails the first `failures` runs."""
     calls = []
 
-    def once(deck, folder, name, timeout):
+    def once(deck, folder, name, timeout, nice=0):
         calls.append((name, spice.max_step_ps(deck)))
         if len(calls) <= failures:
             raise spice.SpiceError(f"ngspice exited 1 in {name}")
@@ -263,3 +263,16 @@ def test_spiceinit_is_never_seen_half_written(tmp_path):
     assert seen <= {"stale\n", whole}
     assert (tmp_path / ".spiceinit").read_text() == whole
     assert not list(tmp_path.glob(".spiceinit.*"))
+
+
+def test_draw_runs_start_ngspice_niced(tmp_path, monkeypatch):
+    commands = []
+
+    class Done:
+        returncode, stdout, stderr = 0, "done = 1\n", ""
+
+    monkeypatch.setattr(spice.subprocess, "run", lambda command, **options: commands.append(command) or Done())
+    spice.run(DECK, tmp_path, "nominal")
+    spice.run(DECK, tmp_path, "seed3", nice=spice.DRAW_NICE)
+    assert commands[0] == ["ngspice", "-b", "nominal.sp"]
+    assert commands[1] == ["nice", "-n", "10", "ngspice", "-b", "seed3.sp"]

@@ -232,7 +232,7 @@ def test_leg_sweep_tt(tmp_path):
 def test_seed_repeat(tmp_path, monkeypatch):
     decks = []
 
-    def flaky(deck, folder, name="run"):
+    def flaky(deck, folder, name="run", **options):
         decks.append(deck)
         if len(decks) == 1:
             raise spice.SpiceError("time step too small")
@@ -245,7 +245,7 @@ def test_seed_repeat(tmp_path, monkeypatch):
     assert ".option klu\n" in decks[0] and ".option sparse\n" in decks[1]
     assert all(deck.splitlines()[1] == ".option seed=3" for deck in decks)
 
-    def broken(deck, folder, name="run"):
+    def broken(deck, folder, name="run", **options):
         raise spice.SpiceError("time step too small")
 
     monkeypatch.setattr(zq.spice, "run", broken)
