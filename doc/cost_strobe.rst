@@ -178,36 +178,53 @@ Sweeps side by side
 -------------------
 
 The nominal sweep of all 256 codes now runs as four transients of 64 neighbouring codes,
-and the trim sweep as two of 32 and 31 codes, side by side on their own threads
-(``SWEEP_CHUNKS``, ``TRIM_CHUNKS``). Each transient starts from idle, settles eight periods
-at its first code as the single sweep did at code 0, and the last sweep part ends with the
-drift after the static preamble. Each trim part is primed at the top code, as ``trim_plan``
-says. The parts simulate 87.2 ns against 79.0 ns for the sweep and 39.3 ns against 35 ns
-for the trim (a tenth more CPU time), and take about a quarter and a half of the wall
-time. The mismatch draws now run beside the trim sweep, since they need only the sweep's
-worst duty code.
+and the trim sweep as two, side by side on their own threads (``SWEEP_CHUNKS``,
+``TRIM_CHUNKS``). Each transient starts from idle and settles eight periods at its first
+code as the single sweep did at code 0, and the last sweep part ends with the drift after
+the static preamble. Each sweep part but the first also runs the code before its own, and
+each but the last the code after them, and those joining codes are kept only from their own
+part, so that every kept code has the code changes of one transient on both sides. The two
+trim parts are -31 to 0 and 0 to 31, each primed at the top code as ``trim_plan`` says, and
+each code's shift is taken against code 0 of its own part. The parts simulate about 90 ns
+against 79 ns for the sweep and about 40 ns against 35 ns for the trim (a tenth to a sixth
+more CPU time), and take about a quarter and a half of the wall time. The mismatch draws
+now run beside the trim sweep, since they need only the sweep's worst duty code.
 
 Both benches now run the same nominal sweep and trim sweep at the same pull-down code (the
 lane bench no longer measures a sparse set of codes), so with the run cache (see
 ``doc/cost_blocks.rst``) each corner makes them once.
 
-Check at tt: ``python3 -m dqslice.strobe --corner tt --pd-code 57 --toggle-cycles 4 --nominal``
-with the cache off, against the single sweep of the blocks bench in the CI rehearsal of
-0696633 (same circuits). Schematic figures:
+Checks: ``python3 -m dqslice.strobe --corner C --pd-code P --toggle-cycles 4 --nominal``
+with the cache off, against the single sweeps of the blocks bench in the CI rehearsal of
+0696633 (same circuits). "Parts" is the first form (commit 3c624e8: no joining codes, the trim
+parts -31 to 0 and 1 to 31 merged against one code 0), "joined" the present one (commit
+4845926 for the sweep, and the trim sweep alone with ``strobe.trim_sweep(..., chunks=2)`` at
+0c1714f). Schematic figures:
 
-==================================  ===============  ===============
-figure                              one sweep        parts
-==================================  ===============  ===============
-largest delay step                  1.57 ps at 254   1.567 ps at 254
-delay range                         300.0 ps         299.9 ps
-worst nominal duty                  -3.58 ps at 242  -3.56 ps at 242
-drift after four preamble cycles    1.569 ps         1.578 ps
-trim step                           0.855 ps at 29   0.855 ps at 29
-delay table, largest difference                      0.31 ps (code 191), 0.07 ps rms
-odd timing table                                     0.38 ps (code 128), 0.08 ps rms
-trim tables (clk_e, clk_o shifts)                    -0.13 to -0.22 ps on every code
-==================================  ===============  ===============
+==================================  ===============  ===============  ===============
+figure at tt                        one sweep        parts            joined
+==================================  ===============  ===============  ===============
+largest delay step                  1.57 ps at 254   1.567 ps at 254  1.567 ps at 254
+delay range                         300.0 ps         299.9 ps         299.9 ps
+worst nominal duty                  -3.58 ps at 242  -3.56 ps at 242  -3.56 ps at 242
+drift after four preamble cycles    1.569 ps         1.578 ps         1.577 ps
+trim step                           0.855 ps at 29   0.855 ps at 29   0.855 ps at 29
+delay table, largest difference                      0.31 ps (191),   0.25 ps (128),
+                                                     0.07 ps rms      0.06 ps rms
+odd timing table                                     0.38 ps (128),   0.30 ps (128),
+                                                     0.08 ps rms      0.06 ps rms
+trim tables, largest difference                      0.25 ps,         0.20 ps,
+                                                     0.21 ps rms      0.14 ps rms
+==================================  ===============  ===============  ===============
 
-The trim tables are shifts against trim code 0, and every code of both parts moved by the
-same amount, so the difference is the scatter of the one reference point at code 0 in the
-3 ps integration (0.1 to 0.2 ps, see "Step limit"), not a step between the parts.
+At ss the parts gave a largest step of 1.92 ps at code 126 against 1.90 ps at 188, a range
+of 416.2 ps against 416.2, the worst duty at code 241 (-2.93 against -2.96 ps), a drift of
+2.02 against 2.02 ps and a trim step of 0.934 against 0.934 ps (range -24.2 to +25.0 ps).
+
+Without the joining codes, the last codes of a part read up to 0.3 ps high, because no
+code change followed them, and the first codes of the next part up to 0.3 ps low. With
+them the last codes agree to 0.02 ps, and the first codes after a join still read 0.10 to
+0.25 ps low for a few codes: the strobe path settles from idle with a tail that eight
+periods do not end (the drift after the static preamble shows the same tail). In the trim
+sweep each part is taken against its own code 0, because one reading of code 0 scatters by
+0.1 to 0.2 ps in the 3 ps integration and moved every shift of the other part with it.

@@ -140,8 +140,8 @@ No compliance with a standard is claimed.
 ![Channel loss](doc/plots/channel_loss.png)
 
 Not built yet: the read equaliser, the logic's OpenROAD flow, and three of the four planted
-faults. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI, and no
-run of it is recorded yet. Every such part, and every figure that is missed, is listed in
+faults. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
+runs at the three corners are in `doc/wires.rst`. Every such part, and every figure that is missed, is listed in
 `signoff/pending` with its reason. The crossed corners (slow and cold, fast and hot at low
 supply, passives against transistors) were run outside CI, see `doc/crossed_corners.rst`.
 
@@ -191,7 +191,9 @@ runs a short lane twice with the retimer's divider forced into each state throug
 `python3 -m dqslice.lane --codes PU,PD,VREF,DELAY,TRIM` skips the blocks bench while you work.
 
 `make wires CORNER=ss` runs the lane with every wire load doubled, with the blocks' mismatch
-draws and margins, at one corner. It is not part of CI.
+draws and margins, at one corner. It is not part of CI, which has no room for it; the runs
+made at tt, ss and ff, and how the eye, the delay step and range, the margins and the energy
+move, are in `doc/wires.rst`.
 
 The CI rehearsal at ad4c5e0 took 46.3 minutes of wall time and 251.5 CPU minutes on this
 8-core machine, with two other lane runs of about 35 CPU minutes each beside it. Its parts
