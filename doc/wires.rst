@@ -39,9 +39,9 @@ wires_margin_time are not measured.
 ======================================  ===============  ===============  ===============
 figure                                  tt, 1 / 2        ss, 1 / 2        ff, 1 / 2
 ======================================  ===============  ===============  ===============
-PRBS7 errors in 256 bits                0 / 0            0 / SS_ERR       0 / 0
-read eye at the pad (mV)                69.4 / 70.0      66.2 / SS_EYE    75.9 / 75.9
-read eye width (UI)                     0.686 / 0.687    0.689 / SS_EYW   0.686 / 0.686
+PRBS7 errors in 256 bits                0 / 0            0 / 128       0 / 0
+read eye at the pad (mV)                69.4 / 70.0      66.2 / 65.8    75.9 / 75.9
+read eye width (UI)                     0.686 / 0.687    0.689 / 0.689   0.686 / 0.686
 largest delay step (ps)                 1.57 / 3.36      1.90 / 5.08      1.38 / 2.15
 delay range (ps)                        300.0 / 338.4    416.2 / 477.5    228.3 / 253.3
 delay range (UI)                        2.40 / 2.71      3.33 / 3.82      1.83 / 2.03
@@ -52,10 +52,10 @@ model margin, worse judged part (UI)    0.053 / 0.053    0.063 / none     0.074 
 reach (dB)                              8.45 / 8.52      8.38 / none      8.52 / 8.41
 judged parts on transistors, trim       -3.74 / -3.03    -0.34 / none     -0.02 / -0.21
 margin against a step (ps)
-energy (pJ a bit)                       0.490 / 0.515    0.430 / SS_EN    0.594 / 0.613
-strobe path's share (pJ a bit)          0.211 / 0.223    0.175 / SS_ENS   0.285 / 0.290
-lane delay code                         31 / 201         109 / SS_DC      109 / 85
-training time (us)                      37.7 / 41.0      46.2 / SS_TR     46.2 / 46.1
+energy (pJ a bit)                       0.490 / 0.515    0.430 / 0.450    0.594 / 0.613
+strobe path's share (pJ a bit)          0.211 / 0.223    0.175 / 0.185   0.285 / 0.290
+lane delay code                         31 / 201         109 / 78      109 / 85
+training time (us)                      37.7 / 41.0      46.2 / 38.9     46.2 / 46.1
 ======================================  ===============  ===============  ===============
 
 What moves
@@ -75,8 +75,18 @@ the model's eye barely move (the pad network's wires are a few fF against 200 fF
 margins move by about 2 mV either way, and reach by 0.1 dB. The energy rises by 3 to 5 %,
 most of it in the write path and the strobe path, whose wires switch every bit.
 
-Rows at wire_scale 2 (stretch rows, which gate nothing): wires_prbs is met at every corner
-run, wires_delay_step (at most 6 ps) and wires_delay_range (at least 1.25 UI) are met at
-every corner, wires_eye_height (at least 70 mV at ss) is SS_EYE_VERDICT, wires_eye_width
+The read path fails at ss. In the run without the draws every one of the 128 read bits was
+wrong (the 128 write bits were right): ``rclk`` never toggled during the read. The
+retimer's divider copy ``div_o`` samples ``div_e`` (through two inverters) on ``clk_o``,
+whose master is open only while ``clk_e`` is high, so the path from a ``clk_e`` edge through
+``div_e`` into that master has half a strobe period, 125 ps. At ss with the wires doubled the
+master's node reached only about 0.41 V before ``clk_o`` rose, and ``div_o`` stayed low
+(``benches/retimer_tb.sp`` at ss with ``--wire-scale 2`` fails the same way, and passes at
+tt and ff with doubled wires and at ss without). See
+``doc/failures/retimer-divider-copy-half-cycle.rst``.
+
+Rows at wire_scale 2 (stretch rows, which gate nothing): wires_prbs is met at tt and ff and
+missed at ss (128 read errors), wires_delay_step (at most 6 ps) and wires_delay_range (at least 1.25 UI) are met at
+every corner, wires_eye_height (at least 70 mV at ss) is missed (65.8 mV, as at wire_scale 1), wires_eye_width
 (at least 0.5 UI at ss) is met, and the two margin rows at ss were not measured (see above;
 at tt and ff the model margins are 7.9 and 8.0 mV, against 20 mV).
