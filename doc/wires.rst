@@ -69,7 +69,7 @@ the wires row's 6 ps at every corner (5.08 ps at ss). The range grows by 13 to 1
 line still spans 2.0 UI or more. The trim step grows by a fifth to a half and its range with
 it, which helps the trim reach the judged parts.
 
-At tt the logic trained the lane's delay to code 201 instead of 31, two UI further along
+At tt the logic trained the lane's delay to code 201 instead of 31, about 226 ps (1.8 UI) further along
 the line, with the read slip at 8 bits instead of 10; the sampling instant stayed at 0.39
 against 0.41 UI into the bit. The pad eye and
 the model's eye barely move (the pad network's wires are a few fF against 200 fF pads), the
