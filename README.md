@@ -32,9 +32,9 @@ edge, against a per-bit read VREF.
 Every figure below names where it comes from: the schematic (transistor-level ngspice runs
 of the blocks with junction estimates and wire loads, no extracted layout) or the model
 (the link model fitted to those runs at the same corner). They come from one rehearsal of
-CI on this machine (commit ad4c5e0, `bash .ci/run` in a fresh clone with an empty HOME),
-whose benches are `blocks` and `lane` at tt, ss and ff and `logic` once. The last commits
-after it change the sign-off configuration's own strobe row, the docs and the pending list.
+CI on this machine (commit 3463995, `bash .ci/run` in a fresh clone with an empty HOME),
+whose benches are `blocks` and `lane` at tt, ss and ff and `logic` once. The commits after
+it change only the docs and the pending list.
 
 The lane bench trains a nominal part, because the lane's transistors are nominal. Its
 blocks run without the mismatch draws. The blocks bench runs every block with its sixteen
@@ -51,15 +51,15 @@ cache keyed by the deck and every netlist it reads (`doc/cost_blocks.rst`).
 |---|---|---|---|---|---|
 | PRBS7 errors, write and read, word to word | 0 | 0 | 0 | 0 | schematic, lane |
 | bits compared | 256 | 256 | 256 | at least 254 | schematic, lane |
-| read eye height at the receiver pad | 69.4 mV | 66.2 mV | 75.9 mV | at least 70 mV at ss | schematic, lane |
+| read eye height at the receiver pad | 69.4 mV | 66.2 mV | 75.6 mV | at least 70 mV at ss | schematic, lane |
 | read eye width at the receiver pad | 0.69 UI | 0.69 UI | 0.69 UI | at least 0.5 UI at ss | schematic, lane |
-| model eye on the lane's pattern, and its error | 73.2 mV, 5.5 % | 69.5 mV, 5.0 % | 77.4 mV, 1.9 % | within 20 % | model against schematic |
-| trained sampling instant in the read bits, first and settled | 0.42, 0.41 UI | 0.40, 0.37 UI | 0.41, 0.40 UI | | schematic, lane |
+| model eye on the lane's pattern, and its error | 73.2 mV, 5.6 % | 69.5 mV, 5.0 % | 77.4 mV, 2.4 % | within 20 % | model against schematic |
+| trained sampling instant in the read bits, first and settled | 0.41, 0.40 UI | 0.40, 0.37 UI | 0.42, 0.40 UI | | schematic, lane |
 | write: errors, voltage margin, early and late margin at the fixed point | 0, 24.7 mV, 0.19 / 0.36 UI | 0, 26.0 mV, 0.35 / 0.32 UI | 0, 11.8 mV, 0.32 / 0.36 UI | | schematic, lane |
 | energy per bit, write and read | 0.490 pJ | 0.430 pJ | 0.594 pJ | at most 1.0 pJ at tt | schematic, lane |
-| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim | 47, 57, 54, 31, +3 | 110, 100, 54, 109, +3 | 26, 36, 54, 109, +7 | | logic on the lane bench's model |
-| CPU time of the lane bench's characterisation | 12.4 min | 12.2 min | 12.8 min | 15 min | lane |
-| CPU time per simulated bit of the lane transient | 4.2 s | 3.7 s | 4.6 s | 3 s | lane |
+| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim | 47, 57, 54, 31, +4 | 110, 100, 54, 109, +3 | 26, 36, 54, 110, +6 | | logic on the lane bench's model |
+| CPU time of the lane bench's characterisation, with the runs it shares | 34.6 min | 33.9 min | 36.1 min | 15 min | lane |
+| CPU time per simulated bit of the lane transient | 4.4 s | 4.0 s | 4.8 s | 3 s | lane |
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -67,26 +67,26 @@ cache keyed by the deck and every netlist it reads (`doc/cost_blocks.rst`).
 | strobe pad termination at 0.25 V | 40.2 ohm | 39.8 ohm | 40.7 ohm | 36 to 44 ohm | schematic, blocks |
 | pull-up / pull-down code (distance to the top) | 48 / 57 (79 / 70) | 110 / 100 (17 / 27) | 26 / 36 (101 / 91) | 0 to 127 | logic on the model |
 | ZQ comparator offset, mean + 3 sigma, seeds 1 to 16 | 1.16 mV | 1.11 mV | 1.14 mV | 1.5 mV (plan) | schematic, blocks |
-| strobe delay step, all 256 codes | 1.57 ps | 1.90 ps | 1.38 ps | at most 6 ps | schematic, blocks |
+| strobe delay step, all 256 codes | 1.57 ps | 1.90 ps | 1.28 ps | at most 6 ps | schematic, blocks |
 | strobe delay range | 300 ps (2.40 UI) | 416 ps (3.33 UI) | 228 ps (1.83 UI) | at least 1.25 UI | schematic, blocks |
 | strobe duty-cycle error, worst nominal code, seeds 1 to 16, trim at 0 | -12.0 ps | -16.1 ps | -8.9 ps | 1.5 ps (plan) | schematic, blocks |
-| duty trim step, and range each way | 0.85 ps, 18.6 ps | 0.93 ps, 24.3 ps | 0.67 ps, 14.7 ps | | schematic, blocks |
+| duty trim step, and range each way | 0.86 ps, 18.6 ps | 0.93 ps, 24.2 ps | 0.75 ps, 14.7 ps | | schematic, blocks |
 | judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 sigma | +10.9 / -12.3 ps | +14.8 / -18.8 ps | +7.2 / -9.4 ps | | model |
-| judged parts on transistors at their trained delay and trim, +3 / -3 sigma | +1.7 / +6.2 ps | +1.6 / +3.2 ps | -0.0 / +2.1 ps | a trim and a delay step (2.4, 2.8, 2.1 ps) | schematic, blocks |
+| judged parts on transistors at their trained delay and trim, +3 / -3 sigma | +1.7 / +6.2 ps | +1.6 / +3.2 ps | -0.0 / +1.6 ps | a trim and a delay step (2.4, 2.8, 2.0 ps) | schematic, blocks |
 | strobe drift after the four preamble cycles | 1.6 ps | 2.0 ps | 1.7 ps | | schematic, blocks |
 | sampler offset, even less odd, mean + 3 sigma | 13.8 mV | 12.9 mV | 14.3 mV | 8.5 mV (plan) | schematic, blocks |
 | sampler aperture after the clock crossing | 19.3 ps | 25.7 ps | 16.2 ps | | schematic, blocks |
 | largest VREF step over 128 codes | 1.18 mV | 1.12 mV | 1.24 mV | 1.25 mV (plan) | schematic, blocks |
 | trained VREF codes, bits 0 to 7, nominal part | 56 53 55 56 58 56 54 55 | 54 52 56 58 55 56 53 55 | 56 54 57 58 59 57 55 55 | | logic on the model |
-| trained delay code and trim: nominal, +3 sigma, -3 sigma part | 29 +8, 26 -11, 30 +26 | 110 +2, 100 -19, 110 +25 | 109 +6, 103 -12, 109 +24 | | logic on the model |
+| trained delay code and trim: nominal, +3 sigma, -3 sigma part | 29 +8, 26 -11, 30 +26 | 110 +2, 100 -19, 110 +25 | 110 +5, 103 -12, 109 +23 | | logic on the model |
 | peak-distortion eye, with crosstalk | 54.9 mV, 0.59 UI | 52.1 mV, 0.59 UI | 58.1 mV, 0.59 UI | | model |
-| voltage margin of the worse judged part at its trained point, 1e-12 | 6.2 mV | 4.9 mV | 9.7 mV | at least 20 mV at ss | model |
-| time margin of the worse judged part at its trained point, 1e-12 | 0.053 UI | 0.063 UI | 0.074 UI | at least 0.15 UI at ss | model |
-| margins of the judged parts at their best points | 12.6 mV, 0.111 UI | 11.6 mV, 0.106 UI | 13.8 mV, 0.115 UI | | model |
+| voltage margin of the worse judged part at its trained point, 1e-12 | 6.4 mV | 4.8 mV | 9.5 mV | at least 20 mV at ss | model |
+| time margin of the worse judged part at its trained point, 1e-12 | 0.055 UI | 0.062 UI | 0.070 UI | at least 0.15 UI at ss | model |
+| margins of the judged parts at their best points | 12.6 mV, 0.110 UI | 11.7 mV, 0.107 UI | 13.8 mV, 0.113 UI | | model |
 | margins with no receiver mismatch, at the best point | 20.1 mV, 0.156 UI | 18.5 mV, 0.150 UI | 21.7 mV, 0.158 UI | | model |
 | reach, trace loss at 4 GHz with positive margin | 8.5 dB | 8.4 dB | 8.5 dB | at least 9 dB | model |
 | training time of the slowest part, ZQ and read training of the byte | 37.7 us | 46.2 us | 46.2 us | at most 100 us | logic on the model |
-| CPU time of the blocks bench's characterisation | 47 min | 46 min | 49 min | 15 min | blocks |
+| CPU time of the blocks bench's characterisation, without the runs the lane bench made first | 28.7 min | 28.3 min | 30.2 min | 15 min | blocks |
 
 The margins are taken by peak-distortion analysis of the transistor pulse responses, with
 the trace's tail carried on to 20 ns, the far-end crosstalk of both neighbours, 1.5 ps rms
@@ -195,23 +195,30 @@ draws and margins, at one corner. It is not part of CI, which has no room for it
 made at tt, ss and ff, and how the eye, the delay step and range, the margins and the energy
 move, are in `doc/wires.rst`.
 
-The CI rehearsal at ad4c5e0 took 46.3 minutes of wall time and 251.5 CPU minutes on this
-8-core machine, with two other lane runs of about 35 CPU minutes each beside it. Its parts
-were `make test` (3 minutes), the sign-off's benches side by side (37 minutes) and the
-planted fault, which reruns the logic bench (7 minutes). The CPU time of each bench, from
-the figures that the benches print:
+The CI rehearsal at 3463995 took 43.6 minutes of wall time and 273.1 CPU minutes on this
+8-core machine, with nothing else running: `make test` 3.5 minutes, the sign-off's benches
+side by side 37.7 minutes, and the planted fault, which reruns the logic bench, 2.4 minutes.
+It ended SIGNOFF OPEN. The rehearsal before it, at f90b744 (the same benches without the
+joining codes of the strobe sweep parts and with the draws at normal priority), took 47.7
+minutes and 249.8 CPU minutes with two other runs beside it for part of the time. The same
+work costs 10 to 15 % more CPU time in one run than in another on this machine (the lane
+transient at 4.4 against 3.8 CPU s a bit at tt), so the CPU figures carry that spread. The
+CPU time of each bench in the rehearsal at 3463995, from the figures that the benches print:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| blocks, characterisation with the mismatch draws | 47 min | 46 min | 49 min |
-| lane, characterisation without draws | 12.4 min | 12.2 min | 12.8 min |
-| lane, transient of 256 bits | 17.9 min | 15.8 min | 19.7 min |
-| logic, every case on the three model files (a run outside CI) | about 15 min, once | | |
+| blocks, characterisation with the mismatch draws, less the runs the lane bench made first | 28.7 min | 28.3 min | 30.2 min |
+| lane, characterisation without draws, with the runs it shares with the blocks bench | 34.6 min | 33.9 min | 36.1 min |
+| lane, transient of 256 bits | 18.8 min | 17.0 min | 20.4 min |
+| logic, every case on the three model files, four side by side | 11.2 min, once | | |
 
-CI's aim is 30 minutes, and it must stay within 45 minutes here and 240 CPU minutes in all,
-so that it fits CI's 120 minutes on a 2-core machine. The rehearsal missed both, and the
-strobe path's characterisation with its draws is most of it (`signoff/pending`,
-`doc/cost_strobe.rst`).
+The two benches of a corner share the runs they make alike through a run cache, and the
+runs that only the mismatch draws need start at niceness 10, so the lane bench's nominal
+runs and transient go first (`doc/cost_blocks.rst`). CI's aim is 30 minutes, and it must
+stay within 45 minutes here and 240 CPU minutes in all, so that it fits CI's 120 minutes on
+a 2-core machine. The wall time is met and the CPU time is not, and a characterisation of a
+corner still costs 62 to 66 CPU minutes in all against 15 (`signoff/pending`,
+`doc/cost_strobe.rst`). The doubled-wire run is not in CI for that reason.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
