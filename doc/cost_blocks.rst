@@ -198,3 +198,40 @@ writes any file that the cache cannot name is run every time, and runs without
 ``build/run-cache`` (``DQSLICE_RUN_CACHE`` names another folder, or ``off``), and the tests
 use a fresh one each session. A clean clone starts empty, so in CI every run is made once in
 that CI run. A log taken from the cache ends with a line that names its entry.
+
+Attempts on the CPU budgets
+---------------------------
+
+The budgets are 15 CPU minutes for a block characterisation at a corner, 3 CPU s a
+simulated bit for the lane transient and 240 CPU minutes for the whole of CI. Three
+attempts are recorded, each checked against the figures before it:
+
+1. Merged legs and clock loads, step limits and shorter runs (commit eff0b63, this note's
+   first sections, and ``doc/cost_strobe.rst``): the blocks bench from about 60 to about
+   48 CPU minutes a corner.
+2. A nominal-only characterisation in the lane bench and the mismatch draws side by side
+   (CI rehearsal at ad4c5e0): lane characterisation 12.2 to 12.8 CPU minutes, blocks bench
+   46 to 49, CI 46.3 minutes and 251.5 CPU minutes, and 47.5 and 273.7 at 0696633.
+3. The runs that the two benches make alike made once through the run cache, the strobe
+   sweeps in parts side by side with their joining codes, the draws at niceness 10, the
+   lane transient without the ZQ blocks and with merged legs (CI rehearsal at 3463995):
+
+   =====================================================  =========  =========  =========
+   CPU time (schematic runs, CI rehearsal at 3463995)     tt         ss         ff
+   =====================================================  =========  =========  =========
+   blocks bench, less the runs the lane bench made first  1,722 s    1,696 s    1,814 s
+   lane bench's characterisation, with the shared runs    2,077 s    2,034 s    2,164 s
+   both                                                   63 min     62 min     66 min
+   lane transient, CPU s a simulated bit                  4.41       3.99       4.77
+   =====================================================  =========  =========  =========
+
+   CI took 43.6 minutes of wall time, which meets 45, and 273.1 CPU minutes. The rehearsal
+   at f90b744 (the same runs at normal priority and without the joining codes) took 47.7
+   minutes and 249.8 CPU minutes with other runs beside it, with the lane transient at
+   3.83, 3.55 and 4.27 CPU s a bit: the same work moved by 10 to 15 % in CPU time between
+   the two.
+
+The block characterisation and the CPU total stay missed. Per corner, the strobe path's
+nominal sweeps (about 1,500 CPU s in parts) and its seventeen mismatch runs (about 1,300)
+are most of it, because each of the 256 codes needs a strobe period on about 800
+transistors, and each transistor evaluation costs about 14 us whether it switches or not.
