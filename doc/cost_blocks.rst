@@ -207,8 +207,9 @@ simulated bit for the lane transient and 240 CPU minutes for the whole of CI. Th
 attempts are recorded, each checked against the figures before it:
 
 1. Merged legs and clock loads, step limits and shorter runs (commit eff0b63, this note's
-   first sections, and ``doc/cost_strobe.rst``): the blocks bench from about 60 to about
-   48 CPU minutes a corner.
+   first sections, and ``doc/cost_strobe.rst``): the samplers, ZQ, pulse and impedance
+   runs from 1,797 to 1,267 CPU s at tt, and the strobe runs as ``doc/cost_strobe.rst``
+   gives them.
 2. A nominal-only characterisation in the lane bench and the mismatch draws side by side
    (CI rehearsal at ad4c5e0): lane characterisation 12.2 to 12.8 CPU minutes, blocks bench
    46 to 49, CI 46.3 minutes and 251.5 CPU minutes, and 47.5 and 273.7 at 0696633.
