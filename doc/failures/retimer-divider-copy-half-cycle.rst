@@ -19,10 +19,24 @@ doubled wires, read every 62.5 ps: about 85 ps after the ``clk_e`` edge ``div_e_
 and ``m`` never passes about 0.41 V (VDD 0.665 V), so the master keeps its old state and
 ``div_o`` stays low.
 
-Fix, not yet made. The path needs a full period or a faster half: take ``div_o``'s input
-from ``div_e`` itself rather than through two inverters, and give the copy flop's pass gate
-and the divider's slave more drive, then check ``retimer_tb`` at every corner and wire
-scale. The retimer is also part of the samplers' bench (it loads the samplers' outputs), so
-the change needs the blocks bench and the model files rerun; it was found at the end of the
-work that made the doubled-wire runs and is left for the next change. The row wires_prbs
-at ss stays missed until then (``signoff/pending``).
+Fix, not yet made. Two candidates were run on copies of the cells in ``retimer_tb``
+(schematic, 1 ps step), with the circuit file left as it is:
+
+==============================================  ============  ===========  ===========  ===========
+wire_scale at ss                                1             1.5          2            2.5 / 3
+==============================================  ============  ===========  ===========  ===========
+as drawn                                        pass          pass         no ``rclk``
+``div_o`` takes ``div_e`` itself (d)            pass          not run      pass         4 bit errors / no ``rclk``
+two-fin master pass gate in the flop (p)        pass          not run      no ``rclk``
+both (dp)                                       pass          not run      4 bit errors
+==============================================  ============  ===========  ===========  ===========
+
+Candidate d gives the same setup and hold of the nibble to ``rclk`` as drawn at tt and ff
+(199.1 / 298.6 and 212.3 / 286.2 ps) and moves them by about 5 ps at ss (179.8 / 316.6
+against 184.5 / 311.9 ps). It moves the failure from between 1.5 and 2 times the wire loads
+to between 2 and 2.5, where another half-period path of the retimer (its capture flops on
+``div_e_b``, ``div_e_ck`` and ``div_o``) fails first. That is too little margin to call a
+fix, so the retimer's half-period paths need a closer look, with a check of
+``retimer_tb`` at every corner and wire scale. The retimer also loads the samplers' outputs
+in the samplers' bench, so a change needs the blocks bench and the model files rerun. The
+row wires_prbs at ss stays missed until then (``signoff/pending``).
