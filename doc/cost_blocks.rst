@@ -236,3 +236,28 @@ The block characterisation and the CPU total stay missed. Per corner, the strobe
 nominal sweeps (about 1,500 CPU s in parts) and its seventeen mismatch runs (about 1,300)
 are most of it, because each of the 256 codes needs a strobe period on about 800
 transistors, and each transistor evaluation costs about 14 us whether it switches or not.
+
+The third attempt's figures against the CI rehearsal of 0696633 (the same circuits; blocks
+and lane benches at each corner, schematic except the margin, which is the model's):
+
+==============================  ====================  ====================  ====================
+figure, 0696633 / 3463995       tt                    ss                    ff
+==============================  ====================  ====================  ====================
+pull-up (ohm)                   40.13 / 40.13         39.97 / 39.97         41.29 / 41.29
+largest delay step (ps)         1.566 / 1.567         1.903 / 1.903         1.383 / 1.279
+delay range (ps)                299.97 / 299.95       416.18 / 416.17       228.31 / 228.30
+trim step (ps)                  0.855 / 0.855         0.934 / 0.934         0.667 / 0.749
+drift after the preamble (ps)   1.569 / 1.577         2.016 / 2.022         1.671 / 1.673
+lane errors in 256 bits         0 / 0                 0 / 0                 0 / 0
+pad eye (mV)                    69.40 / 69.36         66.25 / 66.25         75.91 / 75.56
+pad eye width (UI)              0.6859 / 0.6858       0.6887 / 0.6887       0.6855 / 0.6855
+energy (pJ a bit)               0.4897 / 0.4897       0.4300 / 0.4300       0.5939 / 0.5938
+lane delay code and trim        31 +3 / 31 +4         109 +3 / 109 +3       109 +7 / 110 +6
+model margin, worse part (mV)   6.23 / 6.43           4.88 / 4.84           9.71 / 9.53
+==============================  ====================  ====================  ====================
+
+Every figure is within the tolerances of the change (impedance 0.2 ohm, delay step 0.2 ps,
+range 1 ps, lane errors equal, pad eye 1 mV and 0.01 UI). The trim step at ff moved by
+0.08 ps, because each trim part is now taken against its own code 0, and the lane's codes
+at tt and ff moved by one trim or delay code with the model, which moves the ff pad eye by
+0.35 mV.
