@@ -124,8 +124,10 @@ async def apb_read(dut, address):
 
 async def start(dut, answers, supply_good=True):
     """Clocks, idle inputs and reset, with the analog side running."""
-    Clock(dut.wclk, 2000, unit="ps").start()
-    Clock(dut.qclk, 500, unit="ps").start()
+    # the clocks toggle in the simulator's GPI layer rather than in Python: all 24 logic bench
+    # cases print the same results either way, at about 60 % of the CPU time
+    Clock(dut.wclk, 2000, unit="ps", impl="gpi").start()
+    Clock(dut.qclk, 500, unit="ps", impl="gpi").start()
     for name in ("rclk", "rst_n", "supply_good", "vddq_changing", "psel", "penable", "pwrite",
                  "paddr", "pwdata", "zq_up", "trn_valid", "trn_data", "wr_cmd", "rd_cmd", "rx_nibble"):
         getattr(dut, name).value = 0
