@@ -226,7 +226,11 @@ attempts are recorded, each checked against the figures before it:
    lane transient, CPU s a simulated bit                  4.41       3.99       4.77
    =====================================================  =========  =========  =========
 
-   CI took 43.6 minutes of wall time, which meets 45, and 273.1 CPU minutes. The rehearsal
+   CI took 43.6 minutes of wall time, which meets 45, and 273.1 CPU minutes. With the logic
+   bench's clocks then moved into the simulator (280 against 463 CPU s for the bench), the
+   rehearsal at b9cc2e4 gave the same figures and iteration counts, took 42.3 minutes and
+   276.9 CPU minutes, and its blocks and lane characterisations cost 1,801, 1,781 and
+   1,888 s and 2,285, 2,225 and 2,361 s: about 7 % more for the same runs. The rehearsal
    at f90b744 (the same runs at normal priority and without the joining codes) took 47.7
    minutes and 249.8 CPU minutes with other runs beside it, with the lane transient at
    3.83, 3.55 and 4.27 CPU s a bit: the same work moved by 10 to 15 % in CPU time between

@@ -32,7 +32,7 @@ edge, against a per-bit read VREF.
 Every figure below names where it comes from: the schematic (transistor-level ngspice runs
 of the blocks with junction estimates and wire loads, no extracted layout) or the model
 (the link model fitted to those runs at the same corner). They come from one rehearsal of
-CI on this machine (commit 3463995, `bash .ci/run` in a fresh clone with an empty HOME),
+CI on this machine (commit b9cc2e4, `bash .ci/run` in a fresh clone with an empty HOME),
 whose benches are `blocks` and `lane` at tt, ss and ff and `logic` once. The commits after
 it change only the docs and the pending list.
 
@@ -58,8 +58,8 @@ cache keyed by the deck and every netlist it reads (`doc/cost_blocks.rst`).
 | write: errors, voltage margin, early and late margin at the fixed point | 0, 24.7 mV, 0.19 / 0.36 UI | 0, 26.0 mV, 0.35 / 0.32 UI | 0, 11.8 mV, 0.32 / 0.36 UI | | schematic, lane |
 | energy per bit, write and read | 0.490 pJ | 0.430 pJ | 0.594 pJ | at most 1.0 pJ at tt | schematic, lane |
 | lane codes: pull-up, pull-down, VREF of bit 0, delay, trim | 47, 57, 54, 31, +4 | 110, 100, 54, 109, +3 | 26, 36, 54, 110, +6 | | logic on the lane bench's model |
-| CPU time of the lane bench's characterisation, with the runs it shares | 34.6 min | 33.9 min | 36.1 min | 15 min | lane |
-| CPU time per simulated bit of the lane transient | 4.4 s | 4.0 s | 4.8 s | 3 s | lane |
+| CPU time of the lane bench's characterisation, with the runs it shares | 38.1 min | 37.1 min | 39.4 min | 15 min | lane |
+| CPU time per simulated bit of the lane transient | 4.4 s | 4.1 s | 4.9 s | 3 s | lane |
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ cache keyed by the deck and every netlist it reads (`doc/cost_blocks.rst`).
 | margins with no receiver mismatch, at the best point | 20.1 mV, 0.156 UI | 18.5 mV, 0.150 UI | 21.7 mV, 0.158 UI | | model |
 | reach, trace loss at 4 GHz with positive margin | 8.5 dB | 8.4 dB | 8.5 dB | at least 9 dB | model |
 | training time of the slowest part, ZQ and read training of the byte | 37.7 us | 46.2 us | 46.2 us | at most 100 us | logic on the model |
-| CPU time of the blocks bench's characterisation, without the runs the lane bench made first | 28.7 min | 28.3 min | 30.2 min | 15 min | blocks |
+| CPU time of the blocks bench's characterisation, without the runs the lane bench made first | 30.0 min | 29.7 min | 31.5 min | 15 min | blocks |
 
 The margins are taken by peak-distortion analysis of the transistor pulse responses, with
 the trace's tail carried on to 20 ns, the far-end crosstalk of both neighbours, 1.5 ps rms
@@ -195,29 +195,29 @@ draws and margins, at one corner. It is not part of CI, which has no room for it
 made at tt, ss and ff, and how the eye, the delay step and range, the margins and the energy
 move, are in `doc/wires.rst`.
 
-The CI rehearsal at 3463995 took 43.6 minutes of wall time and 273.1 CPU minutes on this
-8-core machine, with nothing else running: `make test` 3.5 minutes, the sign-off's benches
-side by side 37.7 minutes, and the planted fault, which reruns the logic bench, 2.4 minutes.
-It ended SIGNOFF OPEN. The rehearsal before it, at f90b744 (the same benches without the
-joining codes of the strobe sweep parts and with the draws at normal priority), took 47.7
-minutes and 249.8 CPU minutes with two other runs beside it for part of the time. The same
-work costs 10 to 15 % more CPU time in one run than in another on this machine (the lane
-transient at 4.4 against 3.8 CPU s a bit at tt), so the CPU figures carry that spread. The
-CPU time of each bench in the rehearsal at 3463995, from the figures that the benches print:
+The CI rehearsal at b9cc2e4 took 42.3 minutes of wall time and 276.9 CPU minutes on this
+8-core machine, with nothing else running: `make test` 2.6 minutes, the sign-off's benches
+side by side 38.3 minutes, and the planted fault, which reruns the logic bench, 1.3 minutes.
+It ended SIGNOFF OPEN. The rehearsal before it, at 3463995 (the logic bench's clocks driven
+from Python), took 43.6 minutes and 273.1 CPU minutes, and the one at f90b744 47.7 minutes
+and 249.8 CPU minutes with other runs beside it for part of the time. The same ngspice runs
+(the same iteration counts) cost up to 15 % more CPU time in one rehearsal than in another
+on this machine, so the CPU figures carry that spread. The CPU time of each bench in the
+rehearsal at b9cc2e4, from the figures that the benches print:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| blocks, characterisation with the mismatch draws, less the runs the lane bench made first | 28.7 min | 28.3 min | 30.2 min |
-| lane, characterisation without draws, with the runs it shares with the blocks bench | 34.6 min | 33.9 min | 36.1 min |
-| lane, transient of 256 bits | 18.8 min | 17.0 min | 20.4 min |
-| logic, every case on the three model files, four side by side | 11.2 min, once | | |
+| blocks, characterisation with the mismatch draws, less the runs the lane bench made first | 30.0 min | 29.7 min | 31.5 min |
+| lane, characterisation without draws, with the runs it shares with the blocks bench | 38.1 min | 37.1 min | 39.4 min |
+| lane, transient of 256 bits | 18.8 min | 17.5 min | 20.8 min |
+| logic, every case on the three model files, four side by side | 5.4 min, once | | |
 
 The two benches of a corner share the runs they make alike through a run cache, and the
 runs that only the mismatch draws need start at niceness 10, so the lane bench's nominal
 runs and transient go first (`doc/cost_blocks.rst`). CI's aim is 30 minutes, and it must
 stay within 45 minutes here and 240 CPU minutes in all, so that it fits CI's 120 minutes on
 a 2-core machine. The wall time is met and the CPU time is not, and a characterisation of a
-corner still costs 62 to 66 CPU minutes in all against 15 (`signoff/pending`,
+corner still costs 67 to 71 CPU minutes in all against 15 (`signoff/pending`,
 `doc/cost_strobe.rst`). The doubled-wire run is not in CI for that reason.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
