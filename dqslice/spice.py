@@ -1,6 +1,7 @@
 """ngspice runs"""
 
 import fcntl
+import functools
 import hashlib
 import os
 import re
@@ -110,6 +111,18 @@ def _picoseconds(token):
     return float(match.group(1)) * scale
 
 
+def _tran_times(deck):
+    """The time fields of the deck's one .tran line, and its uic flag if it has one."""
+    lines = TRAN.findall(deck)
+    if len(lines) != 1:
+        raise SpiceError(f"a deck needs one .tran line, this one has {len(lines)}")
+    tokens = lines[0].split()
+    times = [token for token in tokens if token.lower() != "uic"]
+    if not 2 <= len(times) <= 4:
+        raise SpiceError(f"cannot read the .tran line {lines[0]!r}")
+    return times, [token for token in tokens if token.lower() == "uic"]
+
+
 def with_max_step(deck, step_ps):
     """The deck with the step limit of its one .tran line set to step_ps (picoseconds).
 
@@ -118,14 +131,7 @@ def with_max_step(deck, step_ps):
     """
     if not (step_ps > 0):
         raise SpiceError(f"step limit {step_ps} is not positive")
-    lines = TRAN.findall(deck)
-    if len(lines) != 1:
-        raise SpiceError(f"a deck needs one .tran line to take a step limit, this one has {len(lines)}")
-    tokens = lines[0].split()
-    uic = [token for token in tokens if token.lower() == "uic"]
-    times = [token for token in tokens if token.lower() != "uic"]
-    if not 2 <= len(times) <= 4:
-        raise SpiceError(f"cannot read the .tran line {lines[0]!r}")
+    times, uic = _tran_times(deck)
     tstep, tstop = _picoseconds(times[0]), _picoseconds(times[1])
     tstart = _picoseconds(times[2]) if len(times) > 2 else 0.0
     fields = [f"{min(tstep, step_ps):g}p", f"{tstop:.6g}p", f"{tstart:.6g}p", f"{step_ps:g}p"] + uic
@@ -134,12 +140,7 @@ def with_max_step(deck, step_ps):
 
 def max_step_ps(deck):
     """The step limit of the deck's one .tran line in picoseconds, None if it sets none."""
-    lines = TRAN.findall(deck)
-    if len(lines) != 1:
-        raise SpiceError(f"a deck needs one .tran line, this one has {len(lines)}")
-    times = [token for token in lines[0].split() if token.lower() != "uic"]
-    if not 2 <= len(times) <= 4:
-        raise SpiceError(f"cannot read the .tran line {lines[0]!r}")
+    times, _ = _tran_times(deck)
     return _picoseconds(times[3]) if len(times) == 4 else None
 
 
@@ -162,7 +163,6 @@ INCLUDE = re.compile(r"(?im)^[ \t]*\.(?:include|inc|lib)[ \t]+[\"']?([^\s\"']+)"
 DATA_OUT = re.compile(r"(?im)^[ \t]*wrdata[ \t]+(\S+)")
 # control commands that write files the cache would not know of
 OTHER_OUT = re.compile(r"(?im)^[ \t]*(?:write|wrs2p|hardcopy|gnuplot|fprintf|shell)\b|>")
-_VERSION = []
 
 
 def cache_folder():
@@ -173,20 +173,17 @@ def cache_folder():
     return Path(setting) if setting else ROOT / "build" / "run-cache"
 
 
+@functools.cache
 def _ngspice_version():
-    if not _VERSION:
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        if result.returncode != 0 or "ngspice" not in result.stdout.lower():
-            raise SpiceError("ngspice -v did not answer")
-        _VERSION.append(result.stdout.strip())
-    return _VERSION[0]
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if result.returncode != 0 or "ngspice" not in result.stdout.lower():
+        raise SpiceError("ngspice -v did not answer")
+    return result.stdout.strip()
 
 
+@functools.cache
 def _osdi_digest():
-    if len(_VERSION) < 2:
-        _ngspice_version()
-        _VERSION.append(hashlib.sha256(OSDI.read_bytes()).hexdigest() if OSDI.is_file() else "no osdi")
-    return _VERSION[1]
+    return hashlib.sha256(OSDI.read_bytes()).hexdigest() if OSDI.is_file() else "no osdi"
 
 
 def _netlist_lines(text):
