@@ -265,3 +265,7 @@ range 1 ps, lane errors equal, pad eye 1 mV and 0.01 UI). The trim step at ff mo
 0.08 ps, because each trim part is now taken against its own code 0, and the lane's codes
 at tt and ff moved by one trim or delay code with the model, which moves the ff pad eye by
 0.35 mV.
+
+The last CI run, of f464b8c (a refactor of the ``.tran`` parsing in ``dqslice/spice.py``
+after b9cc2e4), took 41.3 minutes of wall time and 270.6 CPU minutes and ended SIGNOFF
+OPEN, so the CPU total stays missed after the three attempts above.
