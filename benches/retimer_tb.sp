@@ -134,8 +134,8 @@ let nibbles = length(expected)/4
 
 * sample every nibble at rclk rising and find the data edges around it
 * Scratch measurements go to /dev/null to keep the figures clean.
-* The first rclk rise after rd_en carries no data, so nibble n is taken
-* on rise n+2.
+* The first two rclk rises after rd_en carry no data, so nibble n is taken
+* on rise n+3.
 let setup = 1
 let hold = 1
 foreach start low high
@@ -143,7 +143,7 @@ foreach start low high
   let checked = 0
   let n = 0
   while n < nibbles
-    let edge = n + 2
+    let edge = n + 3
     meas tran t_edge when v({$start}_rclk)=$&vmid rise=$&edge td=1n > /dev/null
     let t_before = t_edge - 480p
     let t_after = t_edge + 480p

@@ -87,10 +87,13 @@ Cskp skp vss {0.15f*cap_scale*wire_scale}
 Cskn skn vss {0.15f*cap_scale*wire_scale}
 .ends retimer_dffr
 
-* The divider state is div_e (toggles on clk_e) with its copy div_o (on
-* clk_o). A deck can start it either way with .ic v(X.div_e)=0 or {vdd},
-* and v(X.div_o) likewise, on a .tran with uic because the operating point
-* fails with .ic here. rd_en low clears both to 0 at any clock level.
+* Each strobe phase has its own divider, div_e on clk_e and div_o on clk_o,
+* and rd_en low clears both at any clock level. rd_en rises in the static
+* preamble (clk_e low, clk_o high), so div_e toggles first and div_o a
+* quarter period later, with no path between the two dividers. A deck can
+* start them either way with .ic v(X.div_e)=0 or {vdd}, and v(X.div_o)
+* likewise, on a .tran with uic because the operating point fails with .ic
+* here.
 .subckt retimer q_e q_o clk_e clk_o rd_en rdata0 rdata1 rdata2 rdata3 rclk vdd vss
 
 * invert rd_en for the clear
@@ -99,32 +102,37 @@ Nrst_p rst rd_en vdd vdd pmos_rvt nfin=1 adej=1e-15 asej=1e-15 pdej=1.3e-7 psej=
 
 * divide clk_e by two
 Xdiv_e div_e_b clk_e rd_en rst div_e vdd vss retimer_dffr
-Ndeb_n div_e_b div_e vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ toggle input, odd clock and buffer
-Ndeb_p div_e_b div_e vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ toggle input, odd clock and buffer
-Ndec_n div_e_ck div_e_b vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ odd clock and div_o input
-Ndec_p div_e_ck div_e_b vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ odd clock and div_o input
+Ndeb_n div_e_b div_e vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ toggle input, one flop clock and a buffer
+Ndeb_p div_e_b div_e vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ toggle input, one flop clock and a buffer
+Ndec_n div_e_ck div_e_b vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ two flop clocks and the rclk buffer
+Ndec_p div_e_ck div_e_b vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ two flop clocks and the rclk buffer
+Ndel_n div_e_l div_e vss vss nmos_rvt nfin=3 adej=3e-15 asej=3e-15 pdej=3.9e-7 psej=3.9e-7 $ four launch flop clocks
+Ndel_p div_e_l div_e vdd vdd pmos_rvt nfin=3 adej=3e-15 asej=3e-15 pdej=3.9e-7 psej=3.9e-7 $ four launch flop clocks
 
-* copy the divider a quarter period later on clk_o
-Xdiv_o div_e_ck clk_o rd_en rst div_o vdd vss retimer_dffr
-Ndob_n div_o_b div_o vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ two flop clocks and two buffers
-Ndob_p div_o_b div_o vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ two flop clocks and two buffers
-Ndoc_n div_o_ck div_o_b vss vss nmos_rvt nfin=3 adej=3e-15 asej=3e-15 pdej=3.9e-7 psej=3.9e-7 $ five flop clocks
-Ndoc_p div_o_ck div_o_b vdd vdd pmos_rvt nfin=3 adej=3e-15 asej=3e-15 pdej=3.9e-7 psej=3.9e-7 $ five flop clocks
+* divide clk_o by two
+Xdiv_o div_o_b clk_o rd_en rst div_o vdd vss retimer_dffr
+Ndob_n div_o_b div_o vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ toggle input, two flop clocks and a buffer
+Ndob_p div_o_b div_o vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ toggle input, two flop clocks and a buffer
+Ndoc_n div_o_ck div_o_b vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ matches div_e_ck, so both samplers are captured alike
+Ndoc_p div_o_ck div_o_b vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ matches div_e_ck, so both samplers are captured alike
 
-* capture the even sampler, bits 0 and 2
+* capture the even sampler, bits 0 and 2, on the odd divider
 Xe0 q_e div_o_ck e0 vdd vss retimer_dff
 Xe2 q_e div_o_b e2 vdd vss retimer_dff
 Xe0d e0 div_o_b e0d vdd vss retimer_dff
 
-* capture the odd sampler, bits 1 and 3
+* capture the odd sampler, bits 1 and 3, on the even divider
 Xo1 q_o div_e_b o1 vdd vss retimer_dff
 Xo3 q_o div_e_ck o3 vdd vss retimer_dff
+Xo1d o1 div_e_ck o1d vdd vss retimer_dff
 
-* launch the nibble together on div_o rising
-Xr0 e0d div_o_ck r0 vdd vss retimer_dff
-Xr1 o1 div_o_ck r1 vdd vss retimer_dff
-Xr2 e2 div_o_ck r2 vdd vss retimer_dff
-Xr3 o3 div_o_ck r3 vdd vss retimer_dff
+* launch the nibble together on div_e falling
+* Each launch input then settles at least a strobe period before the edge and
+* holds half a period after it.
+Xr0 e0d div_e_l r0 vdd vss retimer_dff
+Xr1 o1d div_e_l r1 vdd vss retimer_dff
+Xr2 e2 div_e_l r2 vdd vss retimer_dff
+Xr3 o3 div_e_l r3 vdd vss retimer_dff
 
 * drive the nibble to the logic edge
 Nb0_n r0b r0 vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ taper into the output stage
@@ -144,12 +152,12 @@ Nb3_p r3b r3 vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e
 Nd3_n rdata3 r3b vss vss nmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ 10 fF of wire and flop in about 20 ps
 Nd3_p rdata3 r3b vdd vdd pmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ 10 fF of wire and flop in about 20 ps
 
-* drive rclk, the inverse of div_o
-* rclk rises half a period after the nibble changes. Its first rise after
-* rd_en carries no data, and the nibble that starts with the first clk_e
-* bit is presented at the second rise.
-Nck_n rclk_b div_o_b vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ taper into the output stage
-Nck_p rclk_b div_o_b vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ taper into the output stage
+* drive rclk, in phase with div_e
+* rclk rises half a period after the nibble changes. It rises first on the
+* first clk_e edge after rd_en, and the nibble that starts with that edge's bit
+* is presented at the third rise.
+Nck_n rclk_b div_e_ck vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ taper into the output stage
+Nck_p rclk_b div_e_ck vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 $ taper into the output stage
 Nckd_n rclk rclk_b vss vss nmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ same drive as the data, so the edges track
 Nckd_p rclk rclk_b vdd vdd pmos_rvt nfin=6 adej=6e-15 asej=6e-15 pdej=7.8e-7 psej=7.8e-7 $ same drive as the data, so the edges track
 
@@ -158,6 +166,7 @@ Crst rst vss {0.15f*cap_scale*wire_scale}
 Cdiv_e div_e vss {0.15f*cap_scale*wire_scale}
 Cdiv_e_b div_e_b vss {0.15f*cap_scale*wire_scale}
 Cdiv_e_ck div_e_ck vss {0.15f*cap_scale*wire_scale}
+Cdiv_e_l div_e_l vss {0.15f*cap_scale*wire_scale}
 Cdiv_o div_o vss {0.15f*cap_scale*wire_scale}
 Cdiv_o_b div_o_b vss {0.15f*cap_scale*wire_scale}
 Cdiv_o_ck div_o_ck vss {0.15f*cap_scale*wire_scale}
@@ -166,6 +175,7 @@ Ce2 e2 vss {0.15f*cap_scale*wire_scale}
 Ce0d e0d vss {0.15f*cap_scale*wire_scale}
 Co1 o1 vss {0.15f*cap_scale*wire_scale}
 Co3 o3 vss {0.15f*cap_scale*wire_scale}
+Co1d o1d vss {0.15f*cap_scale*wire_scale}
 Cr0 r0 vss {0.15f*cap_scale*wire_scale}
 Cr1 r1 vss {0.15f*cap_scale*wire_scale}
 Cr2 r2 vss {0.15f*cap_scale*wire_scale}

@@ -46,7 +46,8 @@ The read strobe runs at 4 GHz, edge-aligned with the read data. ``sampler`` deci
 rising edge of its ``clk``, and so does ``zq_cmp``, which holds ``up`` until its next decision. The even sampler takes ``clk_e`` and the odd sampler ``clk_o``,
 and ``clk_o`` is the complement of ``clk_e``. The retimer's ``rdata0`` is the first bit in time
 of each nibble (even, odd, even, odd) and the nibble is stable around the rising edge of
-``rclk``, which is the delayed strobe divided by two. ``rd_en`` low holds the divider in reset.
+``rclk``, which is the delayed strobe divided by two. Each sampler clock has its own divider,
+and ``rd_en`` low holds both in reset.
 
 The strobe delay code is n = 16 x coarse + fine, so ``csel`` is the high nibble and ``fsel``
 the low nibble of n.

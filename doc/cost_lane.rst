@@ -22,6 +22,9 @@ The deck holds 1,954 devices, counted from the expanded netlist (``listing e``).
 starting deck held 2,002. Most blocks switch in one burst only, but the static ones cost as
 much for each iteration as the busy ones.
 
+The retimer has since grown to 280 devices, with a divider for each strobe phase
+(``doc/failures/retimer-divider-copy-half-cycle.rst``).
+
 ==================== ======= ===================================== ==========================
 block                devices write burst                           read burst
 ==================== ======= ===================================== ==========================

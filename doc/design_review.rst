@@ -38,7 +38,9 @@ Findings on the plan
        reset while rd_en is low.
      - ``make divider``: a short lane run (two words each way) with the divider forced
        into each state through ``.ic`` and the first run's bit slip held for the second.
-       Both gave zero errors at tt (schematic, run with the earlier dqs_buf sizing). The
+       Both gave zero errors at tt (schematic, run with the earlier dqs_buf sizing), and
+       zero read errors at ss with the retimer's two dividers
+       (``doc/failures/retimer-divider-copy-half-cycle.rst``). The
        retimer testbench (``benches/retimer_tb.sp``) gave zero errors from both initial
        states at tt, ss and ff. Read training finds the bit slip on its known bursts
        (logic bench cases ``slip_tt``, ``slip_ss`` and ``slip_ff``, and the Icarus runs
