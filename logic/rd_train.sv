@@ -31,7 +31,8 @@ module rd_train #(
     output logic         no_eye
 );
 
-    typedef enum logic [2:0] {IDLE, SETTLE, REQUEST, PRIME, COLLECT, EVALUATE, FINISH} state_t;
+    typedef enum logic [3:0] {IDLE, SETTLE, REQUEST, PRIME, COLLECT, EVALUATE, FINISH,
+                              TRIM_SUM, TRIM_SCALE, TRIM_MOVE} state_t;
     typedef enum logic [1:0] {DELAY_FIRST, VREF_SWEEP, DELAY_SECOND, DELAY_TRIM} sweep_t;
     state_t state;
     sweep_t sweep;
@@ -167,6 +168,8 @@ module rd_train #(
     logic               any_zero_blind;
     logic               slip_odd;
     logic [8:0]         zero_doubled [2][8];
+    logic [2:0]         sum_bit;
+    logic signed [13:0] difference;
     logic signed [13:0] centre_sum;
     assign slip_odd = slip[0];
     for (genvar k = 0; k < 2; k++) begin : zero_double
@@ -175,19 +178,18 @@ module rd_train #(
         end
     end
     always_comb begin
-        logic signed [13:0] difference;
         any_zero_blind = 1'b0;
-        centre_sum     = 14'sd0;
-        for (int b = 0; b < 8; b++) begin
+        for (int b = 0; b < 8; b++)
             any_zero_blind |= (zero_best_length[0][b] == 9'd0) || (zero_best_length[1][b] == 9'd0);
-            difference = $signed({5'd0, zero_doubled[0][b]}) - $signed({5'd0, zero_doubled[1][b]});
-            if ((b % 2 == 0) == !slip_odd) centre_sum += difference;
-            else                           centre_sum -= difference;
-        end
     end
 
+    // Sum the differences one bit a cycle in TRIM_SUM, to keep the adder off the sweep's path
+    assign sum_bit    = count[2:0];
+    assign difference = $signed({5'd0, zero_doubled[0][sum_bit]}) - $signed({5'd0, zero_doubled[1][sum_bit]});
+
     // Move the trim by the mean of the eight doubled differences times the ratio in 1/32,
-    // rounded half away from zero and against the sign of the difference
+    // rounded half away from zero and against the sign of the difference. The product is
+    // registered in TRIM_SCALE and the move is taken from it in TRIM_MOVE.
     logic signed [22:0] trim_product;
     logic [22:0]        product_size;
     logic [13:0]        move_size;
@@ -195,7 +197,6 @@ module rd_train #(
     logic signed [5:0]  trim_next;
     logic               move_any;
     logic               move_large;
-    assign trim_product = centre_sum * $signed({1'b0, trim_ratio});
     assign product_size = trim_product[22] ? -trim_product : trim_product;
     assign move_size    = 14'((product_size + 23'd256) >> 9);
     assign trim_target  = trim_product[22] ? $signed({{10{trim_code[5]}}, trim_code}) + $signed({2'b00, move_size})
@@ -239,6 +240,8 @@ module rd_train #(
             trim_code       <= 6'd0;
             trim_limit      <= 1'b0;
             trim_moves      <= 2'd0;
+            centre_sum      <= 14'sd0;
+            trim_product    <= 23'sd0;
             zero_miss       <= 8'd0;
             for (int b = 0; b < 8; b++) trained_vref[b] <= VREF_START;
             for (int b = 0; b < 8; b++) last_word[b] <= 16'd0;
@@ -340,6 +343,10 @@ module rd_train #(
                         if (sweep_code != (sweep == VREF_SWEEP ? 8'd127 : trim_sweep ? window_last : 8'd255)) begin
                             sweep_code  <= sweep_code + 8'd1;
                             settle_long <= (sweep == VREF_SWEEP);
+                        end else if (trim_sweep) begin
+                            // the trackers hold until TRIM_MOVE has taken the trim from them
+                            centre_sum <= 14'sd0;
+                            state      <= TRIM_SUM;
                         end else begin
                             sweep_code  <= 8'd0;
                             run_clear   <= 1'b1;
@@ -376,30 +383,49 @@ module rd_train #(
                                         sweep_code <= window_first;
                                     end
                                 end
-                                // Move the trim and sweep again, at most twice, the second time
-                                // only when more than a trim step is left
-                                default: begin
-                                    if (delay_best_length == 9'd0 || (any_zero_blind && trim_moves != 2'd2)) begin
-                                        no_eye <= 1'b1;
-                                        fail   <= 1'b1;
-                                        state  <= IDLE;
-                                    end else begin
-                                        trained_delay <= delay_centre;
-                                        if ((trim_moves == 2'd0 && move_any) || (trim_moves == 2'd1 && move_large)) begin
-                                            trim_code  <= trim_next;
-                                            // flag the trim left at an end of its range, not one
-                                            // that the second move brings back inside it
-                                            trim_limit <= trim_next == 6'sd31 || trim_next == -6'sd31;
-                                            trim_moves <= trim_moves + 2'd1;
-                                            sweep      <= DELAY_TRIM;
-                                            sweep_code <= next_first;
-                                        end else begin
-                                            done  <= 1'b1;
-                                            state <= IDLE;
-                                        end
-                                    end
-                                end
+                                default: ;
                             endcase
+                        end
+                    end
+
+                    TRIM_SUM: begin
+                        count <= count + 5'd1;
+                        if (sum_bit[0] == slip_odd) centre_sum <= centre_sum + difference;
+                        else                        centre_sum <= centre_sum - difference;
+                        if (sum_bit == 3'd7) state <= TRIM_SCALE;
+                    end
+
+                    TRIM_SCALE: begin
+                        trim_product <= centre_sum * $signed({1'b0, trim_ratio});
+                        state        <= TRIM_MOVE;
+                    end
+
+                    // Move the trim and sweep again, at most twice, the second time only when
+                    // more than a trim step is left
+                    TRIM_MOVE: begin
+                        count       <= 5'd0;
+                        state       <= SETTLE;
+                        sweep_code  <= 8'd0;
+                        run_clear   <= 1'b1;
+                        settle_long <= 1'b1;
+                        if (delay_best_length == 9'd0 || (any_zero_blind && trim_moves != 2'd2)) begin
+                            no_eye <= 1'b1;
+                            fail   <= 1'b1;
+                            state  <= IDLE;
+                        end else begin
+                            trained_delay <= delay_centre;
+                            if ((trim_moves == 2'd0 && move_any) || (trim_moves == 2'd1 && move_large)) begin
+                                trim_code  <= trim_next;
+                                // flag the trim left at an end of its range, not one
+                                // that the second move brings back inside it
+                                trim_limit <= trim_next == 6'sd31 || trim_next == -6'sd31;
+                                trim_moves <= trim_moves + 2'd1;
+                                sweep      <= DELAY_TRIM;
+                                sweep_code <= next_first;
+                            end else begin
+                                done  <= 1'b1;
+                                state <= IDLE;
+                            end
                         end
                     end
 

@@ -220,7 +220,7 @@ def test_trim_compares_each_lone_zero_with_its_own_burst(tmp_path):
 
 
 def test_trim_with_the_parity_swapped_fails(tmp_path):
-    logic = patched_logic(tmp_path, "rd_train.sv", "if ((b % 2 == 0) == !slip_odd)", "if ((b % 2 == 0) == slip_odd)")
+    logic = patched_logic(tmp_path, "rd_train.sv", "if (sum_bit[0] == slip_odd)", "if (sum_bit[0] != slip_odd)")
     found = train_trim(tmp_path, 5.0, logic=logic)
     print("parity swapped", found)
     assert found["TRIM"] > 0
