@@ -181,23 +181,10 @@ operating points and DC sweep, which start with gmin stepping in every seed.
 Runs shared by the two benches
 ------------------------------
 
-At each corner the blocks bench and the lane bench made several runs alike: the samplers'
-VREF, start and nominal runs, the strobe probe, the ZQ leg sweep and code check, and, where
-the two ZQ loops found the same codes, the pulse run. With the lane bench now measuring the
-strobe at every code (``doc/cost_strobe.rst``, "Sweeps side by side"), its sweep and trim
-sweep are also those of the blocks bench.
-
-``spice.run(..., cache=True)`` keys a run by everything ngspice reads: the deck, every file
-that it includes, followed through nested includes (comment and blank lines left out, so
-that the cell list's title line of each bench does not count), ``.spiceinit``, a digest of the
-OSDI model and the ngspice version. The first bench to ask for a key holds the key's lock,
-makes the run and stores its log and the data files that its ``wrdata`` lines name; the
-other bench waits on the lock and takes them. A failed run stores nothing, a deck that
-writes any file that the cache cannot name is run every time, and runs without
-``cache=True`` (the mismatch draws, the lane transient) are always made. The cache is
-``build/run-cache`` (``DQSLICE_RUN_CACHE`` names another folder, or ``off``), and the tests
-use a fresh one each session. A clean clone starts empty, so in CI every run is made once in
-that CI run. A log taken from the cache ends with a line that names its entry.
+For a time the blocks bench and the lane bench of a corner shared the runs they made alike
+through a run cache. That broke the rule that benches share no results and write no cache,
+and the cache was removed (``doc/failures/run-cache-between-benches.rst``). Every bench
+makes its own runs, and the lane bench measures the strobe at a sparse set of codes again.
 
 Attempts on the CPU budgets
 ---------------------------
@@ -213,7 +200,8 @@ attempts are recorded, each checked against the figures before it:
 2. A nominal-only characterisation in the lane bench and the mismatch draws side by side
    (CI rehearsal at ad4c5e0): lane characterisation 12.2 to 12.8 CPU minutes, blocks bench
    46 to 49, CI 46.3 minutes and 251.5 CPU minutes, and 47.5 and 273.7 at 0696633.
-3. The runs that the two benches make alike made once through the run cache, the strobe
+3. The runs that the two benches make alike made once through a run cache (since removed,
+   see above), the strobe
    sweeps in parts side by side with their joining codes, the draws at niceness 10, the
    lane transient without the ZQ blocks and with merged legs (CI rehearsal at 3463995):
 

@@ -190,12 +190,12 @@ against 79 ns for the sweep and about 40 ns against 35 ns for the trim (a tenth 
 more CPU time), and take about a quarter and a half of the wall time. The mismatch draws
 now run beside the trim sweep, since they need only the sweep's worst duty code.
 
-Both benches now run the same nominal sweep and trim sweep at the same pull-down code (the
-lane bench no longer measures a sparse set of codes), so with the run cache (see
-``doc/cost_blocks.rst``) each corner makes them once.
+For a time both benches ran the same nominal sweep and trim sweep and shared them through a
+run cache. The cache was removed, because benches share no results, and the lane bench
+measures a sparse set of codes again (``doc/failures/run-cache-between-benches.rst``).
 
 Checks: ``python3 -m dqslice.strobe --corner C --pd-code P --toggle-cycles 4 --nominal``
-with the cache off, against the single sweeps of the blocks bench in the CI rehearsal of
+with the cache then in place switched off, against the single sweeps of the blocks bench in the CI rehearsal of
 0696633 (same circuits). "Parts" is the first form (commit 3c624e8: no joining codes, the trim
 parts -31 to 0 and 1 to 31 merged against one code 0), "joined" the present one (commit
 4845926 for the sweep, and the trim sweep alone with ``strobe.trim_sweep(..., chunks=2)`` at

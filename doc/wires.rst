@@ -20,7 +20,7 @@ Runs
 All figures are from the schematic, except the margins and reach, which are the model's
 (fitted to those schematic runs). The wire_scale 2 runs are ``make wires`` at commit cee78ec,
 side by side on this machine. Later commits changed how the runs are made (the strobe sweeps
-in parts, the run cache, the lane transient without the ZQ blocks and with merged legs) and
+in parts, the run cache since removed, the lane transient without the ZQ blocks and with merged legs) and
 not the circuits; at wire_scale 1 those changes moved the figures by the amounts that
 ``doc/cost_strobe.rst`` and ``doc/cost_lane.rst`` give, and the wire_scale 2 runs were not
 repeated with them. The wire_scale 1 columns are the benches of the CI rehearsal of 0696633
@@ -31,15 +31,23 @@ model: the logic trained it into a passing run of 40 delay codes where the longe
 44 (delay code 69, slip 0, trim -15), and the bring-up check allows 3 codes
 (``check_centred`` in ``tests/cocotb/dq_ctrl_cases.py``). Its strobe and sampler runs had
 finished, so its delay figures are given. The ss lane figures come from a second run without
-the draws (``python3 -m dqslice.lane --corner ss --wire-scale 2`` at commit 0c1714f, with the
-strobe sweeps in parts), which trains the nominal part as the lane bench does. So at ss
-there are no margin rows at wire_scale 2, and the stretch rows wires_margin_voltage and
-wires_margin_time are not measured.
+the draws (``python3 -m dqslice.lane --corner ss --wire-scale 2``), which trains the nominal
+part as the lane bench does. So at ss there are no margin rows at wire_scale 2, and the
+stretch rows wires_margin_voltage and wires_margin_time are not measured.
+
+The ss runs were made twice. The first pair (``make wires`` at cee78ec, the run without the
+draws at 0c1714f) read every bit wrong because of the retimer (below). The retimer was then
+given a divider for each strobe phase, and the pair was run again (``make wires`` at
+56f83e0, the run without the draws at b90ff24, the same circuits). ``make wires`` stopped at
+the same bring-up check with the same codes, and the run without the draws was error-free.
+The ss column at wire_scale 2 is from that second pair.
+The tt and ff columns were not run again with the new retimer, whose own bench passes at tt
+and ff up to wire_scale 3 (``doc/failures/retimer-divider-copy-half-cycle.rst``).
 
 ======================================  ===============  ===============  ===============
 figure                                  tt, 1 / 2        ss, 1 / 2        ff, 1 / 2
 ======================================  ===============  ===============  ===============
-PRBS7 errors in 256 bits                0 / 0            0 / 128       0 / 0
+PRBS7 errors in 256 bits                0 / 0            0 / 0         0 / 0
 read eye at the pad (mV)                69.4 / 70.0      66.2 / 65.8    75.9 / 75.9
 read eye width (UI)                     0.686 / 0.687    0.689 / 0.689   0.686 / 0.686
 largest delay step (ps)                 1.57 / 3.36      1.90 / 5.08      1.38 / 2.15
@@ -52,7 +60,7 @@ model margin, worse judged part (UI)    0.053 / 0.053    0.063 / none     0.074 
 reach (dB)                              8.45 / 8.52      8.38 / none      8.52 / 8.41
 judged parts on transistors, trim       -3.74 / -3.03    -0.34 / none     -0.02 / -0.21
 margin against a step (ps)
-energy (pJ a bit)                       0.490 / 0.515    0.430 / 0.450    0.594 / 0.613
+energy (pJ a bit)                       0.490 / 0.515    0.430 / 0.454    0.594 / 0.613
 strobe path's share (pJ a bit)          0.211 / 0.223    0.175 / 0.185   0.285 / 0.290
 lane delay code                         31 / 201         109 / 78      109 / 85
 training time (us)                      37.7 / 41.0      46.2 / 38.9     46.2 / 46.1
@@ -76,18 +84,18 @@ the model's eye barely move (the pad network's wires are a few fF against 200 fF
 margins move by about 2 mV either way, and reach by 0.1 dB. The energy rises by 3 to 5 %,
 most of it in the write path and the strobe path, whose wires switch every bit.
 
-The read path fails at ss. In the run without the draws every one of the 128 read bits was
-wrong (the 128 write bits were right): ``rclk`` never toggled during the read. The
-retimer's divider copy ``div_o`` samples ``div_e`` (through two inverters) on ``clk_o``,
-whose master is open only while ``clk_e`` is high, so the path from a ``clk_e`` edge through
-``div_e`` into that master has half a strobe period, 125 ps. At ss with the wires doubled the
-master's node reached only about 0.41 V before ``clk_o`` rose, and ``div_o`` stayed low
-(``benches/retimer_tb.sp`` at ss with ``--wire-scale 2`` fails the same way, and passes at
-tt and ff with doubled wires and at ss without). See
+The read path failed at ss with the first retimer. In the run without the draws every one
+of the 128 read bits was wrong (the 128 write bits were right), because ``rclk`` never
+toggled during the read. The retimer's divider copy ``div_o`` sampled ``div_e`` on ``clk_o``
+with half a strobe period (125 ps) for the path, and at ss with the wires doubled it missed.
+Each strobe phase now has its own divider, and the nibble is launched where every input has
+settled a strobe period before, so no path of the retimer has half a period. The run of the
+new retimer at ss and wire_scale 2 was error-free, with the same eye, codes and training
+time, 0.004 pJ more energy a bit, and 3.1 CPU s a simulated bit on a quiet machine. See
 ``doc/failures/retimer-divider-copy-half-cycle.rst``.
 
-Rows at wire_scale 2 (stretch rows, which gate nothing): wires_prbs is met at tt and ff and
-missed at ss (128 read errors), wires_delay_step (at most 6 ps) and wires_delay_range (at least 1.25 UI) are met at
+Rows at wire_scale 2 (stretch rows, which gate nothing): wires_prbs is met at every corner,
+wires_delay_step (at most 6 ps) and wires_delay_range (at least 1.25 UI) are met at
 every corner, wires_eye_height (at least 70 mV at ss) is missed (65.8 mV, as at wire_scale 1), wires_eye_width
 (at least 0.5 UI at ss) is met, and the two margin rows at ss were not measured (see above;
 at tt and ff the model margins are 7.9 and 8.0 mV, against 20 mV).

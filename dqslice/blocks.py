@@ -65,6 +65,9 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     start = _cpu()
     figures = {}
     draws = {} if mismatch else {"seeds": ()}
+    # a nominal-only run measures the strobe path at both ends of every coarse tap and every
+    # fourth trim code, which is enough to train the nominal part but not the step rows
+    sparse = {} if mismatch else {"sparse": True}
 
     # ZQ tables, then the logic's ZQ loop alone for the codes the other runs need
     zq_tables = steps.run("ZQ replica sweep" + (" and comparator seeds" if mismatch else ""), zq.sweep,
@@ -80,9 +83,9 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     # transistor tables at those codes, three runs side by side in their own folders
     with ThreadPoolExecutor(3) as pool:
         strobe_job = pool.submit(steps.run, "strobe delay at every code, duty trim and mismatch draws"
-                                 if mismatch else "strobe delay at every code and duty trim",
+                                 if mismatch else "strobe delay and duty trim, sparse",
                                  strobe.run, header, cells, folder / "strobe", pd_code,
-                                 toggle_cycles=common.Timeline().toggle_cycles, **draws)
+                                 toggle_cycles=common.Timeline().toggle_cycles, **draws, **sparse)
         sampler_job = pool.submit(steps.run, "samplers and VREF DAC", sampler.characterise,
                                   header, cells, folder / "sampler", pd_code, **draws)
         pulse_job = pool.submit(steps.run, "pulse responses", pulses.extract, header, cells,

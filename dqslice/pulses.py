@@ -157,7 +157,7 @@ def sampler_load(header_text, cells_text, folder, params, log=print):
     (folder / "cells.spice").write_text(cells_text)
     deck, vectors, (start, stop, swing) = load_deck(params)
     (folder / "load.dat").unlink(missing_ok=True)
-    figures, _ = spice.run(deck, folder, "load", repeat_steps=spice.finer_steps(deck), log=log, cache=True)
+    figures, _ = spice.run(deck, folder, "load", repeat_steps=spice.finer_steps(deck), log=log)
     if figures.get("tran_done") != 1:
         raise spice.SpiceError("sampler load run did not finish")
     waves = measure.read_wrdata(folder / "load.dat", vectors)
@@ -441,8 +441,7 @@ def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, chan
     deck = PulseDeck(params, pu_code, pd_code, load, timing).text("pulses.dat", VECTORS)
     log(f"pulses: transient of {timing.stop / 1000:.2f} ns, read and write copies, "
         f"{merged} parallel legs merged")
-    figures, _ = spice.run(deck, folder, "pulses", repeat_steps=spice.finer_steps(deck), log=log,
-                             cache=True)
+    figures, _ = spice.run(deck, folder, "pulses", repeat_steps=spice.finer_steps(deck), log=log)
     if figures.get("tran_done") != 1:
         raise spice.SpiceError("pulse run did not finish")
     log(f"pulses: {_child_cpu() - before:.0f} CPU s in ngspice")

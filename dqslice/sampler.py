@@ -699,7 +699,7 @@ class Bench:
     def run(self, deck, name, nice=0):
         before = _child_cpu()
         _, log = spice.run(deck, self.folder, name=name, repeat_steps=spice.finer_steps(deck), log=self.log,
-                           cache=True, nice=nice)
+                           nice=nice)
         spent = _child_cpu() - before
         self.cpu += spent
         self.log(f"sampler: {name} took {spent:.0f} CPU s")

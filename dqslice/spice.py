@@ -1,11 +1,7 @@
 """ngspice runs"""
 
-import fcntl
-import functools
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import threading
 import tomllib
@@ -150,140 +146,21 @@ def finer_steps(deck):
     return () if step is None else (round(step * 2 / 3, 3), round(step / 3, 3))
 
 
-# Run cache. Two benches at one corner make some of the same runs (the samplers' nominal
-# runs, the strobe probe, the ZQ legs and, where the codes agree, the pulse responses).
-# A run asked with cache=True is keyed by everything that ngspice reads: the deck, every
-# file it includes (comment and blank lines left out), .spiceinit and the ngspice version.
-# The first bench to ask makes the run and stores its log and data files; the other waits
-# on the key's lock and takes them. A failed run is never stored. DQSLICE_RUN_CACHE names
-# the cache folder, or "off".
-CACHE_ENV = "DQSLICE_RUN_CACHE"
-CACHE_FORMAT = "1"
-INCLUDE = re.compile(r"(?im)^[ \t]*\.(?:include|inc|lib)[ \t]+[\"']?([^\s\"']+)")
-DATA_OUT = re.compile(r"(?im)^[ \t]*wrdata[ \t]+(\S+)")
-# control commands that write files the cache would not know of
-OTHER_OUT = re.compile(r"(?im)^[ \t]*(?:write|wrs2p|hardcopy|gnuplot|fprintf|shell)\b|>")
-
-
-def cache_folder():
-    """The run cache folder, or None when it is off."""
-    setting = os.environ.get(CACHE_ENV, "")
-    if setting.lower() == "off":
-        return None
-    return Path(setting) if setting else ROOT / "build" / "run-cache"
-
-
-@functools.cache
-def _ngspice_version():
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if result.returncode != 0 or "ngspice" not in result.stdout.lower():
-        raise SpiceError("ngspice -v did not answer")
-    return result.stdout.strip()
-
-
-@functools.cache
-def _osdi_digest():
-    return hashlib.sha256(OSDI.read_bytes()).hexdigest() if OSDI.is_file() else "no osdi"
-
-
-def _netlist_lines(text):
-    """The lines that ngspice reads from an included file: no comments, no blank lines."""
-    kept = []
-    for line in text.splitlines():
-        stripped = line.rstrip()
-        if stripped and not stripped.lstrip().startswith("*"):
-            kept.append(stripped)
-    return "\n".join(kept)
-
-
-def _control_part(deck):
-    """The deck's .control blocks, where its output commands stand."""
-    return "\n".join(re.findall(r"(?ims)^[ \t]*\.control\b(.*?)^[ \t]*\.endc\b", deck))
-
-
-def cache_key(deck, folder):
-    """Key of a run, or None if the deck writes files the cache cannot name."""
-    folder = Path(folder)
-    control = _control_part(deck)
-    if OTHER_OUT.search(control):
-        return None
-    digest = hashlib.sha256()
-    digest.update(f"format {CACHE_FORMAT}\n{_ngspice_version()}\n{_osdi_digest()}\n".encode())
-    digest.update(b"deck\n" + deck.encode())
-    spiceinit = folder / ".spiceinit"
-    digest.update(b"\nspiceinit\n" + (spiceinit.read_bytes() if spiceinit.is_file() else b""))
-    seen, queue = set(), [(deck, folder)]
-    while queue:
-        text, base = queue.pop()
-        for name in INCLUDE.findall(text):
-            path = Path(name) if Path(name).is_absolute() else base / name
-            if path in seen:
-                continue
-            seen.add(path)
-            if not path.is_file():
-                raise SpiceError(f"the deck includes {path}, which is missing")
-            content = path.read_text(errors="replace")
-            digest.update(f"\ninclude {name}\n".encode() + _netlist_lines(content).encode())
-            queue.append((content, path.parent))
-    return digest.hexdigest()
-
-
-def _outputs(deck):
-    return sorted(set(DATA_OUT.findall(_control_part(deck))))
-
-
-def _run_cached(deck, folder, name, timeout, nice=0):
-    """_run_once through the run cache."""
-    folder = Path(folder)
-    write_spiceinit(folder)
-    root = cache_folder()
-    key = cache_key(deck, folder) if root is not None else None
-    if key is None:
-        return _run_once(deck, folder, name, timeout, nice)
-    root.mkdir(parents=True, exist_ok=True)
-    entry = root / key
-    with open(root / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        outputs = _outputs(deck)
-        if (entry / "complete").is_file():
-            (folder / f"{name}.sp").write_text(deck)
-            for output in outputs:
-                shutil.copyfile(entry / output, folder / output)
-            log = (entry / "log").read_text()
-            (folder / f"{name}.log").write_text(log + f"\n* taken from the run cache, entry {key}\n")
-            check_log(log)
-            return parse_figures(log), log
-        figures, log = _run_once(deck, folder, name, timeout, nice)
-        staging = root / f"{key}.part"
-        shutil.rmtree(staging, ignore_errors=True)
-        staging.mkdir()
-        for output in outputs:
-            if not (folder / output).is_file():
-                raise SpiceError(f"the run {name} wrote no {output}")
-            shutil.copyfile(folder / output, staging / output)
-        (staging / "log").write_text(log)
-        (staging / "complete").write_text(name + "\n")
-        shutil.rmtree(entry, ignore_errors=True)
-        staging.rename(entry)
-        return figures, log
-
-
-# niceness of the runs that only the mismatch draws need: the shared nominal runs and the
-# lane transient, which the lane bench waits on, go first when the cores are all busy
+# niceness of the runs that only the mismatch draws need, so that the nominal runs that the
+# rest of a bench waits on go first when the cores are all busy
 DRAW_NICE = 10
 
 
-def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print, cache=False, nice=0):
+def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print, nice=0):
     """Run one deck in batch mode in its own folder and return its printed figures and log.
 
     If the run fails and repeat_steps are given, the deck is run again at each of those
     step limits in turn (picoseconds, finest last) until one passes; each repeat is logged
     and keeps its own deck and log, named NAME_repeatN. A run whose repeats all fail raises.
-    With cache, the run goes through the run cache (see cache_key). With nice, ngspice runs at
-    that niceness.
+    With nice, ngspice runs at that niceness.
     """
     def once(text, run_name):
-        return (_run_cached if cache else _run_once)(text, folder, run_name, timeout, nice)
+        return _run_once(text, folder, run_name, timeout, nice)
 
     try:
         return once(deck, name)

@@ -679,7 +679,7 @@ def probe(header, cells, folder, pd_code, codes=(0, CODES - 1), max_step=STEP_PS
     log(f"strobe: probe of codes {list(codes)}, {stop / 1000:.1f} ns")
     before = _cpu()
     spice.run(deck_text("strobe path probe", body, stop, max_step, vectors, "probe.dat"), folder, name="probe",
-              repeat_steps=repeat_steps(max_step), log=log, cache=True)
+              repeat_steps=repeat_steps(max_step), log=log)
     cpu = _cpu() - before
     waves = read_waves(folder / "probe.dat", vectors)
     half = values["vdd"] / 2
@@ -842,7 +842,7 @@ def _sweep_run(header, cells, folder, pd_code, estimate, codes, settle_periods, 
     log(f"strobe: sweep of {len(codes)} codes from {codes[0]}, {stop / 1000:.1f} ns")
     before = _cpu()
     spice.run(deck_text("strobe path sweep", body, stop, max_step, vectors, "sweep.dat"), folder, name="sweep",
-              repeat_steps=repeat_steps(max_step), log=log, cache=True)
+              repeat_steps=repeat_steps(max_step), log=log)
     cpu = _cpu() - before
     result = sweep_edges(read_waves(folder / "sweep.dat", vectors), values["vdd"] / 2, slots, groups, estimate)
     result.cpu_s = cpu
@@ -966,7 +966,7 @@ def _trim_run(header, cells, folder, pd_code, delay_code, estimate, codes, max_s
         f"{stop / 1000:.1f} ns")
     before = _cpu()
     spice.run(deck_text("strobe path trim sweep", body, stop, max_step, vectors, "trim.dat"), folder, name="trim",
-              repeat_steps=repeat_steps(max_step), log=log, cache=True)
+              repeat_steps=repeat_steps(max_step), log=log)
     cpu = _cpu() - before
     waves = read_waves(folder / "trim.dat", vectors)
     half = values["vdd"] / 2

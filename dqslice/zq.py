@@ -433,7 +433,7 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
     log(f"zq: sweeping {CODES} pull-down and {CODES} pull-up legs")
     for kind in ("pd", "pu"):
         (folder / f"zq_iv_{kind}.txt").unlink(missing_ok=True)
-    spice.run(iv_deck(), folder, name="zq_iv", cache=True)
+    spice.run(iv_deck(), folder, name="zq_iv")
     try:
         texts = [(folder / f"zq_iv_{kind}.txt").read_text() for kind in ("pd", "pu")]
     except FileNotFoundError as error:
@@ -489,8 +489,7 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
     pd_list, pu_list = check_codes(bracket_or(nodes, ref_v, False, pd_code),
                                    bracket_or(pu_nodes, ref_v, True, pu_code))
     try:
-        _, text = spice.run(check_deck(pd_list, pu_list, pd_code, vdd), folder, name="zq_check",
-                            cache=True)
+        _, text = spice.run(check_deck(pd_list, pu_list, pd_code, vdd), folder, name="zq_check")
     except spice.SpiceError as error:
         log(f"zq: check run failed ({str(error)[:60]}), repeated with a finer step")
         _, text = spice.run(check_deck(pd_list, pu_list, pd_code, vdd, RETRY_STEP), folder,

@@ -37,15 +37,13 @@ whose benches are `blocks` and `lane` at tt, ss and ff and `logic` once. The com
 it change only the docs and the pending list.
 
 The lane bench trains a nominal part, because the lane's transistors are nominal. Its
-blocks run without the mismatch draws. The blocks bench runs every block with its sixteen
-mismatch draws and judges the margin rows at the strobe part 3 sigma of the draws to each
-side of their mean. Both measure the strobe delay at all 256 codes and the trim at all 63.
-At each corner both benches run the ZQ replica sweep, the logic's ZQ loop on the model for
-the driver and termination codes, the strobe, sampler and pulse runs at those codes, build
-the model, and then run the logic's whole bring-up on it. The runs that the two benches
-make alike (the nominal strobe sweeps, the samplers' nominal runs, the ZQ legs and, where
-the codes agree, the pulses) are made once, by whichever bench asks first, through a run
-cache keyed by the deck and every netlist it reads (`doc/cost_blocks.rst`).
+blocks run without the mismatch draws and measure the strobe at both ends of every coarse
+tap and every fourth trim code. The blocks bench runs every block with its sixteen mismatch
+draws, measures the strobe delay at all 256 codes and the trim at all 63, and judges the
+margin rows at the strobe part 3 sigma of the draws to each side of their mean. At each
+corner both benches run the ZQ replica sweep, the logic's ZQ loop on the model for the
+driver and termination codes, the strobe, sampler and pulse runs at those codes, build the
+model, and then run the logic's whole bring-up on it. Each bench makes every run it uses.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -187,7 +185,7 @@ commands set up everything else and run the work:
 Other targets: `make blocks` runs the blocks bench alone, `make logic` the logic bench,
 `make model-data` writes the per-corner model files for the logic bench, `make
 lane-corners` runs the lane at all three corners one after another, and `make divider`
-runs a short lane twice with the retimer's divider forced into each state through `.ic`.
+runs a short lane twice with the retimer's dividers forced into each state through `.ic`.
 `python3 -m dqslice.lane --codes PU,PD,VREF,DELAY,TRIM` skips the blocks bench while you work.
 
 `make wires CORNER=ss` runs the lane with every wire load doubled, with the blocks' mismatch
@@ -212,13 +210,12 @@ rehearsal at b9cc2e4, from the figures that the benches print:
 | lane, transient of 256 bits | 18.8 min | 17.5 min | 20.8 min |
 | logic, every case on the three model files, four side by side | 5.4 min, once | | |
 
-The two benches of a corner share the runs they make alike through a run cache, and the
-runs that only the mismatch draws need start at niceness 10, so the lane bench's nominal
-runs and transient go first (`doc/cost_blocks.rst`). CI's aim is 30 minutes, and it must
-stay within 45 minutes here and 240 CPU minutes in all, so that it fits CI's 120 minutes on
-a 2-core machine. The wall time is met and the CPU time is not, and a characterisation of a
-corner still costs 67 to 71 CPU minutes in all against 15 (`signoff/pending`,
-`doc/cost_strobe.rst`). The doubled-wire run is not in CI for that reason.
+The runs that only the mismatch draws need start at niceness 10, so each bench's nominal
+runs go first. CI's aim is 30 minutes, and it must stay within 45 minutes here and 240 CPU
+minutes in all, so that it fits CI's 120 minutes on a 2-core machine. The CPU time is
+missed, and a characterisation of a corner costs far more than 15 CPU minutes
+(`signoff/pending`, `doc/cost_strobe.rst`). The doubled-wire run is not in CI for that
+reason.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
