@@ -5,7 +5,7 @@ CORNER ?= tt
 WORDS ?= 8
 STAMP := build/.setup
 
-.PHONY: setup lane blocks wires logic model-data test signoff lane-corners divider clean
+.PHONY: setup lane blocks wires logic flow flow-plot model-data test signoff lane-corners divider clean
 
 $(STAMP): requirements.txt
 	@echo "setup: Python packages"
@@ -29,6 +29,12 @@ wires: $(STAMP)
 
 logic: $(STAMP)
 	$(PYTHON) -m dqslice.logicbench
+
+flow: $(STAMP)
+	$(PYTHON) -m dqslice.flow --folder build/flow
+
+flow-plot: $(STAMP)
+	$(PYTHON) flow/plot_layout.py --folder build/flow --output doc/plots/flow_layout.png
 
 model-data: $(STAMP)
 	for corner in tt ss ff; do $(PYTHON) -m dqslice.blocks --corner $$corner --model-only || exit 1; done

@@ -213,7 +213,10 @@ move is made whenever it is not zero, and a second one only when more than one t
 remains. The sweep after a second move reads the training burst alone, because no further
 move can follow. A trim that ends at -31 or +31 sets ``trim_limit``, and training still
 completes. When a lone zero has no passing code in a sweep that reads both bursts,
-``no_eye`` is set and training stops.
+``no_eye`` is set and training stops. The sum, the product with R and the move take three states
+after the sweep (``TRIM_SUM`` adds one bit a cycle, ``TRIM_SCALE`` registers the product,
+``TRIM_MOVE`` decides), so that no path of the word clock holds the whole sum and product,
+and each trim sweep ends 10 cycles later (``doc/flow.rst``).
 
 Two earlier measurements were biased by the burst. Runs over all the ``clk_e`` bits of a
 burst against all its ``clk_o`` bits lay 4 to 9 codes apart with no timing error at all,
@@ -477,4 +480,5 @@ write nibbles come from ``prbs7_gen`` and ``tx_gearbox``, and the read nibbles, 
 the retimer at each rising edge of ``rclk``, go back through ``rx_gearbox`` and
 ``prbs7_chk``. In ``dq_ctrl_top`` the same modules serve the mission path of the one
 transistor lane. A mission write command opens ``oe`` for 8 words and 3 more cycles while
-the gearbox empties, and the checker's counts are read over APB.
+the gearbox empties, and the checker's counts are read over APB. The checker adds a word's
+errors to its count one cycle after the word.
