@@ -256,4 +256,26 @@ at tt and ff moved by one trim or delay code with the model, which moves the ff 
 
 The last CI run, of f464b8c (a refactor of the ``.tran`` parsing in ``dqslice/spice.py``
 after b9cc2e4), took 41.3 minutes of wall time and 270.6 CPU minutes and ended SIGNOFF
-OPEN, so the CPU total stays missed after the three attempts above.
+OPEN.
+
+The run cache of the third attempt was then removed, because benches share no results
+(``doc/failures/run-cache-between-benches.rst``), and the lane bench measures the strobe at
+a sparse set of codes again. The CI run of 25f447e (which also has the retimer with a
+divider for each strobe phase and the logic's trim arithmetic over three states) took 38.3
+minutes of wall time and about 268 CPU minutes, read from the machine's CPU counters over
+the run, and ended SIGNOFF OPEN with 608 tests passed:
+
+=====================================================  =========  =========  =========
+CPU time (schematic runs, CI run of 25f447e)           tt         ss         ff
+=====================================================  =========  =========  =========
+blocks bench's characterisation, with the draws        3,286 s    3,220 s    3,429 s
+lane bench's characterisation, sparse strobe codes     814 s      793 s      845 s
+lane transient, CPU s a simulated bit                  3.94       3.57       4.20
+=====================================================  =========  =========  =========
+
+Every blocks figure equals that of b9cc2e4 within 0.001 mV and 0.002 ps, except the
+training time, which is 20 to 30 cycles (0.06 us) longer. The lane's figures are those of
+0696633, with the lane's trim at tt and ff one code off those of b9cc2e4 (+3 and +7 against
++4 and +6) and its ff delay code 109 against 110, so the ff pad eye is 75.91 mV against
+75.56. The lane bench's characterisation meets its 15 CPU minutes. The blocks bench's and
+the CPU total stay missed after the three attempts above.

@@ -20,8 +20,8 @@ with ``sparse``), and it prints no delay or trim step from it. The blocks bench 
 every code and every trim code, as before.
 
 The CI rehearsal before the cache (ad4c5e0, with the sparse lane characterisation) took
-46.3 minutes and 251.5 CPU minutes, and the ones with it 41.3 to 43.6 minutes and 270.6 to
-276.9 CPU minutes. Later changes that stay (the strobe sweeps in parts, the lane transient
-without the ZQ blocks and with merged legs, the logic bench's clocks in the simulator)
-shortened the wall time since ad4c5e0; the cost of the removal is recorded in
-``signoff/pending`` from the next CI run.
+46.3 minutes and 251.5 CPU minutes, and the runs with it 41.3 to 43.6 minutes and 270.6 to
+276.9 CPU minutes. The first CI run without it (25f447e) took 38.3 minutes and about 268
+CPU minutes: the blocks bench's characterisation rose to 54 to 57 CPU minutes a corner, and
+the lane bench's fell to 13 to 14, because its sparse strobe sweep is cheaper than its
+share of the full one was. Every blocks figure stayed the same (``doc/cost_blocks.rst``).

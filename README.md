@@ -31,8 +31,8 @@ edge, against a per-bit read VREF.
 
 Every figure below names where it comes from: the schematic (transistor-level ngspice runs
 of the blocks with junction estimates and wire loads, no extracted layout) or the model
-(the link model fitted to those runs at the same corner). They come from one rehearsal of
-CI on this machine (commit b9cc2e4, `bash .ci/run` in a fresh clone with an empty HOME),
+(the link model fitted to those runs at the same corner). They come from the last run of
+CI on this machine (commit 25f447e, `bash .ci/run` in a fresh clone with an empty HOME),
 whose benches are `blocks` and `lane` at tt, ss and ff and `logic` once. The commits after
 it change only the docs and the pending list.
 
@@ -49,15 +49,15 @@ model, and then run the logic's whole bring-up on it. Each bench makes every run
 |---|---|---|---|---|---|
 | PRBS7 errors, write and read, word to word | 0 | 0 | 0 | 0 | schematic, lane |
 | bits compared | 256 | 256 | 256 | at least 254 | schematic, lane |
-| read eye height at the receiver pad | 69.4 mV | 66.2 mV | 75.6 mV | at least 70 mV at ss | schematic, lane |
+| read eye height at the receiver pad | 69.4 mV | 66.2 mV | 75.9 mV | at least 70 mV at ss | schematic, lane |
 | read eye width at the receiver pad | 0.69 UI | 0.69 UI | 0.69 UI | at least 0.5 UI at ss | schematic, lane |
-| model eye on the lane's pattern, and its error | 73.2 mV, 5.6 % | 69.5 mV, 5.0 % | 77.4 mV, 2.4 % | within 20 % | model against schematic |
+| model eye on the lane's pattern, and its error | 73.2 mV, 5.5 % | 69.5 mV, 5.0 % | 77.4 mV, 1.9 % | within 20 % | model against schematic |
 | trained sampling instant in the read bits, first and settled | 0.41, 0.40 UI | 0.40, 0.37 UI | 0.42, 0.40 UI | | schematic, lane |
 | write: errors, voltage margin, early and late margin at the fixed point | 0, 24.7 mV, 0.19 / 0.36 UI | 0, 26.0 mV, 0.35 / 0.32 UI | 0, 11.8 mV, 0.32 / 0.36 UI | | schematic, lane |
 | energy per bit, write and read | 0.490 pJ | 0.430 pJ | 0.594 pJ | at most 1.0 pJ at tt | schematic, lane |
-| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim | 47, 57, 54, 31, +4 | 110, 100, 54, 109, +3 | 26, 36, 54, 110, +6 | | logic on the lane bench's model |
-| CPU time of the lane bench's characterisation, with the runs it shares | 38.1 min | 37.1 min | 39.4 min | 15 min | lane |
-| CPU time per simulated bit of the lane transient | 4.4 s | 4.1 s | 4.9 s | 3 s | lane |
+| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim | 47, 57, 54, 31, +3 | 110, 100, 54, 109, +3 | 26, 36, 54, 109, +7 | | logic on the lane bench's model |
+| CPU time of the lane bench's characterisation, sparse strobe codes | 13.6 min | 13.2 min | 14.1 min | 15 min | lane |
+| CPU time per simulated bit of the lane transient | 3.9 s | 3.6 s | 4.2 s | 3 s | lane |
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -83,8 +83,8 @@ model, and then run the logic's whole bring-up on it. Each bench makes every run
 | margins of the judged parts at their best points | 12.6 mV, 0.110 UI | 11.7 mV, 0.107 UI | 13.8 mV, 0.113 UI | | model |
 | margins with no receiver mismatch, at the best point | 20.1 mV, 0.156 UI | 18.5 mV, 0.150 UI | 21.7 mV, 0.158 UI | | model |
 | reach, trace loss at 4 GHz with positive margin | 8.5 dB | 8.4 dB | 8.5 dB | at least 9 dB | model |
-| training time of the slowest part, ZQ and read training of the byte | 37.7 us | 46.2 us | 46.2 us | at most 100 us | logic on the model |
-| CPU time of the blocks bench's characterisation, without the runs the lane bench made first | 30.0 min | 29.7 min | 31.5 min | 15 min | blocks |
+| training time of the slowest part, ZQ and read training of the byte | 37.8 us | 46.3 us | 46.3 us | at most 100 us | logic on the model |
+| CPU time of the blocks bench's characterisation | 54.8 min | 53.7 min | 57.1 min | 15 min | blocks |
 
 The margins are taken by peak-distortion analysis of the transistor pulse responses, with
 the trace's tail carried on to 20 ns, the far-end crosstalk of both neighbours, 1.5 ps rms
@@ -210,29 +210,29 @@ draws and margins, at one corner. It is not part of CI, which has no room for it
 made at tt, ss and ff, and how the eye, the delay step and range, the margins and the energy
 move, are in `doc/wires.rst`.
 
-The CI rehearsal at b9cc2e4 took 42.3 minutes of wall time and 276.9 CPU minutes on this
-8-core machine, with nothing else running: `make test` 2.6 minutes, the sign-off's benches
-side by side 38.3 minutes, and the planted fault, which reruns the logic bench, 1.3 minutes.
-It ended SIGNOFF OPEN. The rehearsal before it, at 3463995 (the logic bench's clocks driven
-from Python), took 43.6 minutes and 273.1 CPU minutes, and the one at f90b744 47.7 minutes
-and 249.8 CPU minutes with other runs beside it for part of the time. The same ngspice runs
-(the same iteration counts) cost up to 15 % more CPU time in one rehearsal than in another
-on this machine, so the CPU figures carry that spread. The CPU time of each bench in the
-rehearsal at b9cc2e4, from the figures that the benches print:
+The last CI run, of 25f447e, took 38.3 minutes of wall time and about 268 CPU minutes on this
+8-core machine, with nothing else running (read from the machine's CPU counters over the
+run): `make test` 2.3 minutes, the sign-off's benches side by side 35.1 minutes, and the
+planted fault, which reruns the logic bench, 0.9 minutes. It ended SIGNOFF OPEN. The runs
+before it shared runs between the two benches of a corner through a cache, which benches
+must not do (`doc/failures/run-cache-between-benches.rst`); they took 41.3 to 43.6 minutes
+and 270.6 to 276.9 CPU minutes. The same ngspice runs cost up to 15 % more CPU time in one
+run of CI than in another on this machine, so the CPU figures carry that spread. The CPU
+time of each bench in the run of 25f447e, from the figures that the benches print:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| blocks, characterisation with the mismatch draws, less the runs the lane bench made first | 30.0 min | 29.7 min | 31.5 min |
-| lane, characterisation without draws, with the runs it shares with the blocks bench | 38.1 min | 37.1 min | 39.4 min |
-| lane, transient of 256 bits | 18.8 min | 17.5 min | 20.8 min |
-| logic, every case on the three model files, four side by side | 5.4 min, once | | |
+| blocks, characterisation with the mismatch draws | 54.8 min | 53.7 min | 57.1 min |
+| lane, characterisation without draws, sparse strobe codes | 13.6 min | 13.2 min | 14.1 min |
+| lane, transient of 256 bits | 16.8 min | 15.2 min | 17.9 min |
 
 The runs that only the mismatch draws need start at niceness 10, so each bench's nominal
 runs go first. CI's aim is 30 minutes, and it must stay within 45 minutes here and 240 CPU
-minutes in all, so that it fits CI's 120 minutes on a 2-core machine. The CPU time is
-missed, and a characterisation of a corner costs far more than 15 CPU minutes
-(`signoff/pending`, `doc/cost_strobe.rst`). The doubled-wire run is not in CI for that
-reason.
+minutes in all, so that it fits CI's 120 minutes on a 2-core machine. The wall time is
+met and the CPU time is not. The lane bench's characterisation meets its 15 CPU minutes,
+and the blocks bench's, with its sixteen mismatch draws, costs 54 to 57
+(`signoff/pending`, `doc/cost_strobe.rst`). The doubled-wire run and the logic's OpenROAD
+flow are not in CI for that reason.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
