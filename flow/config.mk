@@ -10,6 +10,7 @@ export DESIGN_NICKNAME  = dq_ctrl
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES    = $(sort $(wildcard $(FLOW_DIR)/../logic/*.sv))
 export SDC_FILE         = $(FLOW_DIR)/dq_ctrl_top.sdc
+# the flow unsets SDC_FILE before the post-tree script, which reads the file by this name
 export DQ_CTRL_SDC      = $(FLOW_DIR)/dq_ctrl_top.sdc
 
 # synthesise at the slow corner, then time and repair at both
