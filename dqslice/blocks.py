@@ -52,11 +52,13 @@ class Steps:
         return result
 
 
-def characterise(header, cells, folder, log=print, model_only=False, mismatch=True):
+def characterise(header, cells, folder, log=print, model_only=False, mismatch=True, full_sweep=False):
     """Block tables, model, logic bring-up and block figures at the corner of header.
 
     With mismatch off, no mismatch draws are run and only the nominal part is trained, which
-    is all that the lane's nominal transistors need. The margin rows take the draws.
+    is all that the lane's nominal transistors need. The margin rows take the draws. Without
+    the draws the strobe path is measured at sparse codes, unless full_sweep asks for the
+    delay at every code (the delay step row) beside the sparse trim sweep.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -67,7 +69,12 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     draws = {} if mismatch else {"seeds": ()}
     # a nominal-only run measures the strobe path at both ends of every coarse tap and every
     # fourth trim code, which is enough to train the nominal part but not the step rows
-    sparse = {} if mismatch else {"sparse": True}
+    if mismatch:
+        sparse = {}
+    elif full_sweep:
+        sparse = {"sparse": False, "sparse_trim": True}
+    else:
+        sparse = {"sparse": True}
 
     # ZQ tables, then the logic's ZQ loop alone for the codes the other runs need
     zq_tables = steps.run("ZQ replica sweep" + (" and comparator seeds" if mismatch else ""), zq.sweep,
@@ -83,7 +90,8 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     # transistor tables at those codes, three runs side by side in their own folders
     with ThreadPoolExecutor(3) as pool:
         strobe_job = pool.submit(steps.run, "strobe delay at every code, duty trim and mismatch draws"
-                                 if mismatch else "strobe delay and duty trim, sparse",
+                                 if mismatch else "strobe delay at every code, sparse duty trim"
+                                 if full_sweep else "strobe delay and duty trim, sparse",
                                  strobe.run, header, cells, folder / "strobe", pd_code,
                                  toggle_cycles=common.Timeline().toggle_cycles, **draws, **sparse)
         sampler_job = pool.submit(steps.run, "samplers and VREF DAC", sampler.characterise,
@@ -137,8 +145,10 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
 
     # strobe delay line and duty trim
     trim = strobe.trim_figures(strobe_tables.dcc_even_ps, strobe_tables.dcc_odd_ps)
+    if mismatch or full_sweep:
+        figures["delay_step_ps"] = strobe_tables.step_ps
     if mismatch:
-        figures.update(delay_step_ps=strobe_tables.step_ps, dcc_step_ps=trim["step_ps"])
+        figures["dcc_step_ps"] = trim["step_ps"]
     figures.update(delay_range_ps=strobe_tables.range_ps,
                    delay_range_ui=strobe_tables.range_ps / UI_PS,
                    strobe_duty_error_ps_worst=strobe_tables.duty_error_ps_worst,

@@ -534,6 +534,8 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--words", type=int, default=BITS_PER_BURST // 16,
                         help="16-bit words in each burst")
+    parser.add_argument("--full-sweep", action="store_true",
+                        help="without --mismatch, measure the strobe delay at every code (the delay step row)")
     parser.add_argument("--codes", help="pu,pd,vref,delay,dcc to skip the blocks bench while working")
     parser.add_argument("--divider-check", action="store_true",
                         help="run twice with the retimer divider forced into each state")
@@ -554,7 +556,7 @@ def main(argv=None):
         else:
             # the lane's transistors are nominal, so the nominal part's codes serve it
             found = blocks.characterise(header_text, cells_text, folder / "blocks", log=log,
-                                        mismatch=args.mismatch)
+                                        mismatch=args.mismatch, full_sweep=args.full_sweep)
             blocks.print_figures(found.figures)
             codes, link = found.codes, found.link
             aperture = found.link.aperture_ps

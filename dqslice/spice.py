@@ -1,10 +1,13 @@
 """ngspice runs"""
 
+import fcntl
 import os
 import re
 import subprocess
 import threading
+import time
 import tomllib
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -177,14 +180,65 @@ def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print, nice
         raise SpiceError(" | then: ".join(failures)) from error
 
 
+# Every ngspice run of the project on this machine takes one of a fixed number of slots, one
+# a core, so that the benches that the sign-off runs side by side never hold more transistor
+# runs than there are cores: runs time-sliced on a shared core took about a sixth more CPU
+# time for the same work (16 copies of one strobe run on the 8 cores, against 8). The slots
+# order the runs and share nothing between them. A run at a niceness, which only the mismatch
+# draws need, looks for a free slot ten times less often, so that the nominal runs that a
+# bench waits on mostly go first.
+SLOT_DIR = ROOT / "build" / "ngspice-slots"
+SLOTS_VARIABLE = "DQSLICE_SPICE_SLOTS"
+SLOT_POLL_S = 0.05
+PATIENT_POLLS = 10
+
+
+def slot_count():
+    """Slots for ngspice runs: DQSLICE_SPICE_SLOTS when set, else one a core."""
+    text = os.environ.get(SLOTS_VARIABLE)
+    if text is None:
+        return os.cpu_count() or 1
+    try:
+        count = int(text)
+    except ValueError:
+        raise SpiceError(f"{SLOTS_VARIABLE}={text!r} is not a whole number") from None
+    if count < 1:
+        raise SpiceError(f"{SLOTS_VARIABLE}={text!r} gives no slot")
+    return count
+
+
+@contextmanager
+def run_slot(folder=None, patient=False):
+    """Hold one of the slot files under an exclusive lock for the length of a run."""
+    folder = Path(folder or SLOT_DIR)
+    folder.mkdir(parents=True, exist_ok=True)
+    names = [folder / f"slot{index}" for index in range(slot_count())]
+    while True:
+        for path in names:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield path
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S * (PATIENT_POLLS if patient else 1))
+
+
 def _run_once(deck, folder, name, timeout, nice=0):
     folder = Path(folder)
     write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     command = (["nice", "-n", str(int(nice))] if nice else []) + ["ngspice", "-b", path.name]
-    result = subprocess.run(command, cwd=folder,
-                            capture_output=True, text=True, timeout=timeout)
+    with run_slot(patient=bool(nice)):
+        result = subprocess.run(command, cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:

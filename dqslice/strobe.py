@@ -28,7 +28,9 @@ SPARSE_CODES = tuple(code for tap in range(CODES // 16) for code in (16 * tap, 1
 SPARSE_TRIMS = tuple(sorted(set(range(-TRIM_LIMIT, TRIM_LIMIT + 1, 4)) | {0, TRIM_LIMIT}))
 PART_TAPS = (0, 64, 128, 192, 255)
 # transients side by side of the nominal delay sweep and of the trim sweep; each starts from
-# idle and settles at its first code, which costs about a tenth more than one transient
+# idle and settles at its first code, which costs about a tenth more iterations than one
+# transient, but not more CPU time here: at tt the four parts took 136,765 iterations in 552 s
+# of analysis and the one transient 119,668 iterations in 560 s
 SWEEP_CHUNKS = 4
 TRIM_CHUNKS = 2
 
@@ -1349,14 +1351,17 @@ def drift(launch_delays, settled, first_data):
 
 
 def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=STEP_PS, wire_scale=1.0,
-        sparse=False, log=print):
+        sparse=False, sparse_trim=None, log=print):
     """Strobe tables and the runs behind them.
 
     With no seeds, only the nominal path is run, the part tables stay empty and
     duty_error_ps_worst is the nominal path's own worst duty error. A sparse run measures
     SPARSE_CODES and SPARSE_TRIMS and fills the tables in between, so its step_ps is the
     largest step between measured neighbours (the coarse joins) and not the row's figure.
+    sparse_trim, when given, sets the trim sweep apart from the delay sweep: a full delay
+    sweep with a sparse trim gives the delay step row and trains a nominal part.
     """
+    sparse_trim = sparse if sparse_trim is None else sparse_trim
     header, cells = _text(header), _text(cells)
     folder = Path(folder)
     seeds = tuple(seeds)
@@ -1385,8 +1390,8 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     window = _cpu()
     with ThreadPoolExecutor(1) as pool:
         trim_job = pool.submit(trim_sweep, header, cells, folder / "trim", pd_code, duty_code, estimate,
-                               codes=SPARSE_TRIMS if sparse else TRIM_CODES, max_step=max_step,
-                               wire_scale=wire_scale, log=log, chunks=1 if sparse else TRIM_CHUNKS)
+                               codes=SPARSE_TRIMS if sparse_trim else TRIM_CODES, max_step=max_step,
+                               wire_scale=wire_scale, log=log, chunks=1 if sparse_trim else TRIM_CHUNKS)
         if seeds:
             codes = part_codes(duty_code)
             runs, part_cpu = part_runs(header, cells, folder / "seeds", pd_code, codes, estimate, seeds=seeds,
@@ -1395,7 +1400,7 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     # the trim's and the draws' CPU windows overlap, so the bench counts the window once
     window = _cpu() - window
     cpu += window
-    dcc_even, dcc_odd = trim_tables(trims, sparse)
+    dcc_even, dcc_odd = trim_tables(trims, sparse_trim)
     trim = trim_figures(dcc_even, dcc_odd)
     log(f"strobe: trim step {trim['step_ps']:.2f} ps at code {trim['step_code']}, range {trim['range_neg_ps']:.1f} "
         f"to {trim['range_pos_ps']:+.1f} ps, {'monotonic' if trim['monotonic'] else 'NOT monotonic'}, "

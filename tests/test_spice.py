@@ -1,6 +1,8 @@
 """ngspice log checks"""
 
+import os
 import re
+import threading
 
 import pytest
 
@@ -200,3 +202,58 @@ def test_draw_runs_start_ngspice_niced(tmp_path, monkeypatch):
     spice.run(DECK, tmp_path, "seed3", nice=spice.DRAW_NICE)
     assert commands[0] == ["ngspice", "-b", "nominal.sp"]
     assert commands[1] == ["nice", "-n", "10", "ngspice", "-b", "seed3.sp"]
+
+
+# Slots for ngspice runs
+
+def test_slot_count_from_the_variable(monkeypatch):
+    monkeypatch.setenv(spice.SLOTS_VARIABLE, "3")
+    assert spice.slot_count() == 3
+    monkeypatch.delenv(spice.SLOTS_VARIABLE)
+    assert spice.slot_count() == (os.cpu_count() or 1)
+
+
+@pytest.mark.parametrize("text", ["", "two", "1.5", "0", "-2"])
+def test_slot_count_refuses_a_garbled_or_empty_count(monkeypatch, text):
+    monkeypatch.setenv(spice.SLOTS_VARIABLE, text)
+    with pytest.raises(spice.SpiceError, match=spice.SLOTS_VARIABLE):
+        spice.slot_count()
+
+
+def test_one_slot_holds_runs_one_at_a_time(monkeypatch, tmp_path):
+    print("slots: with one slot a second run waits until the first lets go")
+    monkeypatch.setenv(spice.SLOTS_VARIABLE, "1")
+    order = []
+    first_in = threading.Event()
+    release = threading.Event()
+
+    def first():
+        with spice.run_slot(tmp_path):
+            order.append("first in")
+            first_in.set()
+            release.wait(timeout=30)
+            order.append("first out")
+
+    def second():
+        first_in.wait(timeout=30)
+        with spice.run_slot(tmp_path):
+            order.append("second in")
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    first_in.wait(timeout=30)
+    # the second thread polls for the slot while the first holds it
+    for _ in range(20):
+        spice.time.sleep(spice.SLOT_POLL_S)
+    assert order == ["first in"]
+    release.set()
+    for thread in threads:
+        thread.join(timeout=30)
+    assert order == ["first in", "first out", "second in"]
+
+
+def test_two_slots_hold_two_runs_at_once(monkeypatch, tmp_path):
+    monkeypatch.setenv(spice.SLOTS_VARIABLE, "2")
+    with spice.run_slot(tmp_path) as one, spice.run_slot(tmp_path) as two:
+        assert one != two and {one.name, two.name} == {"slot0", "slot1"}

@@ -927,6 +927,25 @@ def test_sparse_run_on_the_stand_in(tmp_path):
         assert shift[code + 31] == pytest.approx(fake_trim_shift(code), abs=0.3)
 
 
+def test_full_sweep_with_sparse_trim_on_the_stand_in(tmp_path):
+    print("run: every delay code with the sparse trim sweep, as the doubled-wire bench runs it, in ngspice")
+    tables, details = strobe.run(FAKE_HEADER, FAKE_CELLS, tmp_path, 64, toggle_cycles=4, seeds=(), max_step=1.0,
+                                 sparse=False, sparse_trim=True)
+    assert sorted(details["sweep"].edges) == list(range(256))
+    assert len(tables.dcc_odd_ps) == 63
+    # the stand-in's delay does not move with the code, so its steps are the integration's scatter;
+    # the step row's figure is the largest of the 255 measured steps, not one between taps
+    measured = {code: edge.delay_ps for code, edge in details["sweep"].edges.items()}
+    assert tables.step_ps == pytest.approx(strobe.worst_step(measured)[0])
+    assert tables.delay_ps == pytest.approx([measured[code] for code in range(256)])
+    shift = [odd - even for even, odd in zip(tables.dcc_even_ps, tables.dcc_odd_ps)]
+    for code in (-31, -16, 16, 31):
+        assert shift[code + 31] == pytest.approx(fake_trim_shift(code), abs=0.3)
+    trim_decks = sorted(path.name for path in (tmp_path / "trim").rglob("*.sp"))
+    print(f"  trim decks: {trim_decks}")
+    assert len(trim_decks) == 1
+
+
 def test_sweep_parts_lead_in_and_out_with_their_neighbours(monkeypatch):
     print("sweep: each part runs its neighbours' joining codes and keeps only its own")
     ran = []
