@@ -5,7 +5,7 @@ CORNER ?= tt
 WORDS ?= 8
 STAMP := build/.setup
 
-.PHONY: setup lane blocks wires logic flow flow-plot model-data test signoff lane-corners divider clean
+.PHONY: setup lane blocks wires wires-nominal logic flow flow-plot model-data test signoff lane-corners divider clean
 
 $(STAMP): requirements.txt
 	@echo "setup: Python packages"
@@ -26,6 +26,10 @@ blocks: $(STAMP)
 
 wires: $(STAMP)
 	$(PYTHON) -m dqslice.lane --corner $(CORNER) --wire-scale 2 --mismatch --folder build/wires/$(CORNER)
+
+# the nominal part only, with the strobe delay at every code: every wires row but the margins
+wires-nominal: $(STAMP)
+	$(PYTHON) -m dqslice.lane --corner $(CORNER) --wire-scale 2 --full-sweep --folder build/wires-nominal/$(CORNER)
 
 logic: $(STAMP)
 	$(PYTHON) -m dqslice.logicbench

@@ -279,3 +279,58 @@ training time, which is 20 to 30 cycles (0.06 us) longer. The lane's figures are
 +4 and +6) and its ff delay code 109 against 110, so the ff pad eye is 75.91 mV against
 75.56. The lane bench's characterisation meets its 15 CPU minutes. The blocks bench's and
 the CPU total stay missed after the three attempts above.
+
+Another machine, and a slot a core
+----------------------------------
+
+The runs below were made on the machine of this note's last CI runs, which is not the one of
+the runs above, and whose speed moves from hour to hour. The probe of the strobe path at tt
+(806 transistors, 5,076 iterations) took 22 s of analysis in a blocks bench at 14:30 with
+nothing else running, 23.3 CPU s alone an hour later, and 31.1 CPU s alone two hours after
+that, against 61 s in ``doc/cost_strobe.rst``. The blocks bench at tt took 1,760 CPU s
+against 3,286 s in the CI run of 25f447e (``signoff sim signoff/lane.toml blocks --corner
+tt`` at 9344851, the same code, nothing else running), with that CI run's figures: delay
+step 1.57 ps at code 254, range 299.9 ps, sampler offset difference 13.78 mV, strobe part
+check -3.74 ps.
+
+Runs that share the machine cost more. Copies of that probe deck, each on its own ngspice,
+took 23.3 CPU s alone, 21.1 to 26.5 s four at once, 23.2 to 26.1 s eight at once and 25.5 to
+28.4 s sixteen at once on the eight cores; two hours later 31.1 s alone, 24.7 to 31.1 s four
+at once, 26.9 to 40.2 s six at once and 27.6 to 38.4 s eight at once. The sign-off starts
+its benches side by side and each bench starts its own runs side by side, so CI held up to
+about twenty ngspice runs on the eight cores. Every ngspice run of the project now takes one
+of a fixed number of slots first (``spice.run_slot``): one a core, a lock on one of the files
+in ``build/ngspice-slots``, held for the length of the run. A run at a niceness, which only
+the mismatch draws need, looks for a free slot ten times less often, so the nominal runs
+that a bench waits on mostly go first. The slots order the runs and share nothing between
+them; ``DQSLICE_SPICE_SLOTS`` sets another count. With them, CI holds eight ngspice runs,
+each at about 99 % of a core.
+
+The delay sweep in one transient instead of four parts was tried again at tt (same tree, one
+other bench running): it took 119,668 iterations against 136,765 for the four parts, but 560
+s of analysis against 552 s, and the bench 1,838 CPU s against 1,760. Its figures were those
+of the single sweep above (step 1.57 ps at 254, range 300.0 ps, worst duty -3.58 ps at 242),
+so the four parts stay.
+
+CPU time of the benches, schematic runs (single benches at tt with ``signoff sim``, at
+9344851 for blocks and lane and at the tree of f5bef76 for the nominal wires form, with at
+most one other bench running; and the CI run of f5bef76, which ran the wires bench in the
+sign-off):
+
+==========================================  ==========  ============================
+bench                                       alone, tt   CI run of f5bef76, tt/ss/ff
+==========================================  ==========  ============================
+blocks bench's characterisation (s)         1,760       2,385 / 2,285 / 2,398
+lane bench's characterisation (s)           457         650 / 611 / 673
+lane transient (CPU s a simulated bit)      2.45        3.27 / 3.03 / 3.85
+wires, nominal form, characterisation (s)   835         1,211 / 1,430 / 1,053
+wires transient (CPU s a simulated bit)     2.61        3.12 / 2.77 / 3.07
+==========================================  ==========  ============================
+
+In CI each run took 35 to 50 % more CPU time than in the single runs: the sweep parts of the
+blocks bench at tt took 193 to 214 s of analysis against 131 to 148 s, for the same
+iterations. The single runs were made at another hour, so these runs do not tell how much of
+that is the load and how much the machine's own speed. That CI
+run took 49.9 minutes of wall time and 302.5 CPU minutes (read from the machine's CPU
+counters over the run), with the three wires benches about 100 CPU minutes of it, so the
+wires bench was taken out of the sign-off again (``doc/wires.rst``).

@@ -28,8 +28,9 @@ Findings on the plan
        together measure all 256 codes through the strobe pads' channel copies at each
        corner (row strobe_delay_step), and ``delay_step_ps`` of the doubled-wire run, the
        same runs with every wire load doubled (stretch row wires_delay_step). The
-       doubled-wire run is the make target ``make wires`` and not in CI; its results are in
-       ``doc/wires.rst``.
+       doubled-wire runs are the make targets ``make wires`` and ``make wires-nominal``
+       and not in CI; the nominal form ran in the sign-off of the CI run of f5bef76 (5.15
+       ps at ss), and its results are in ``doc/wires.rst``.
    * - R2
      - The retimer's divide-by-two can start in either phase, which shifts every read
        nibble by two bits against the trained bit slip.

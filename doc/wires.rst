@@ -9,10 +9,48 @@ sixteen mismatch draws, the model, the logic's bring-up of the nominal part and 
 judged strobe parts, the block figures and margin rows, then the lane transient of 256 bits
 on the nominal part's codes, all at wire_scale 2.
 
-It is a make target and not in CI: at each corner it costs about as much again as the
+That run is a make target and not in CI: at each corner it costs about as much again as the
 blocks bench and the lane bench together (``blocks_cpu_s`` 3,284, 3,366 and about 3,100 CPU
-s at tt, ff and ss, and the transient 17 to 19 CPU minutes), and CI has no room for that at
-three corners (``signoff/pending``, row budget_ci_time).
+s at tt, ff and ss on the machine of those runs, and the transient 17 to 19 CPU minutes).
+
+The nominal form, tried in the sign-off
+---------------------------------------
+
+A cheaper form runs the nominal part only: ``make wires-nominal CORNER=...``, which is
+``python3 -m dqslice.lane --wire-scale 2 --full-sweep``. Like the lane bench it
+characterises the blocks without the mismatch draws and trains the nominal part on that
+model, then runs the lane transient of 256 bits at its codes, all at wire_scale 2. Unlike
+the lane bench it measures the strobe delay at all 256 codes (the same four transients as
+the blocks bench), so that it prints the delay step row, and keeps the sparse trim sweep of
+every fourth code. It prints the ZQ codes and the impedance at them, the delay step and
+range, the lane's errors, eye and energy, and no margins: the margin rows judge the 3-sigma
+strobe parts, which need the draws.
+
+It ran as the command bench ``wires`` of the sign-off in the CI run of f5bef76 (a fresh
+clone beside the shared folder, empty HOME). That CI run took 49.9 minutes of wall time and
+302.5 CPU minutes, against 45 and 240, with the three wires benches about 100 CPU minutes of
+it (``doc/cost_blocks.rst``), so the bench was taken out of the sign-off again and the
+wires rows stay open (``signoff/pending``, row wires_run). Its figures (schematic):
+
+==========================================  ===========  ===========  ===========
+figure, CI run of f5bef76, wire_scale 2     tt           ss           ff
+==========================================  ===========  ===========  ===========
+PRBS7 errors in 256 bits                    0            0            0
+read eye at the pad (mV)                    70.70        65.84        74.97
+read eye width (UI)                         0.687        0.689        0.685
+largest delay step (ps)                     3.43         5.15         2.16
+delay range (UI)                            2.71         3.82         2.03
+lane delay code, duty trim                  200, +5      78, +3       87, +4
+energy (pJ a bit)                           0.515        0.454        0.613
+block characterisation (CPU s)              1,211        1,430        1,053
+lane transient (CPU s a simulated bit)      3.12         2.77         3.07
+==========================================  ===========  ===========  ===========
+
+So the stretch rows wires_prbs, wires_delay_step, wires_delay_range and wires_eye_width are
+met, wires_eye_height is missed at ss (65.84 mV against 70 mV), and the two margin rows
+printed no figure. The delay step and range agree with ``make wires`` (3.36, 5.08 and 2.15
+ps; 2.71, 3.82 and 2.03 UI, whose strobe sweep ran as one transient then), and the codes
+and eye at ss with its lane run (code 78, 65.8 mV).
 
 Runs
 ----

@@ -223,7 +223,7 @@ def test_sampling_instants_need_edges():
 # every block bench is handed the whole leaf list, and every leaf is a circuit
 def test_bench_cell_lists_equal_the_library():
     benches = [bench for bench in CONFIG["bench"] if "cell" in bench]
-    assert {bench["name"] for bench in benches} >= {"blocks", "lane", "wires"}
+    assert {bench["name"] for bench in benches} >= {"blocks", "lane"}
     for bench in benches:
         assert bench["cell"] == LEAVES, f"bench {bench['name']} lists other cells"
     assert all((spice.CIRCUITS / f"{name}.sp").is_file() for name in LEAVES)

@@ -206,9 +206,12 @@ runs a short lane twice with the retimer's dividers forced into each state throu
 `python3 -m dqslice.lane --codes PU,PD,VREF,DELAY,TRIM` skips the blocks bench while you work.
 
 `make wires CORNER=ss` runs the lane with every wire load doubled, with the blocks' mismatch
-draws and margins, at one corner. It is not part of CI, which has no room for it; the runs
-made at tt, ss and ff, and how the eye, the delay step and range, the margins and the energy
-move, are in `doc/wires.rst`.
+draws and margins, at one corner, and `make wires-nominal CORNER=ss` the cheaper form that
+trains the nominal part only and measures the strobe delay at every code. Neither is part of
+CI, which has no room for them: the nominal form ran as a bench of the sign-off in the CI run
+of f5bef76, which then took 49.9 minutes and 302.5 CPU minutes. The runs made at tt, ss and
+ff, and how the eye, the delay step and range, the margins and the energy move, are in
+`doc/wires.rst`.
 
 The last CI run, of 25f447e, took 38.3 minutes of wall time and about 268 CPU minutes on this
 8-core machine, with nothing else running (read from the machine's CPU counters over the
