@@ -334,3 +334,21 @@ that is the load and how much the machine's own speed. That CI
 run took 49.9 minutes of wall time and 302.5 CPU minutes (read from the machine's CPU
 counters over the run), with the three wires benches about 100 CPU minutes of it, so the
 wires bench was taken out of the sign-off again (``doc/wires.rst``).
+
+The CI run of 3866209, without the wires bench and with nothing else running, took 23.2
+minutes of wall time and 156.8 CPU minutes, which meets both 45 and 240, and ended SIGNOFF
+OPEN with 617 tests passed and the planted fault caught. Its figures are those of the CI run
+of 25f447e (the same circuits, code and draws), and its CPU times:
+
+=====================================================  =========  =========  =========
+CPU time (schematic runs, CI run of 3866209)           tt         ss         ff
+=====================================================  =========  =========  =========
+blocks bench's characterisation, with the draws        1,931 s    1,785 s    1,969 s
+lane bench's characterisation, sparse strobe codes     433 s      427 s      477 s
+lane transient, CPU s a simulated bit                  2.50       2.31       2.67
+=====================================================  =========  =========  =========
+
+The lane transient and the lane bench's characterisation meet their budgets there, and the
+blocks bench's characterisation stays missed at about twice its 15 CPU minutes. The same
+benches cost 35 to 50 % more in the CI run of f5bef76 an hour earlier, so these budgets are
+met on this machine at the speed it had in that run, not at every hour.

@@ -314,9 +314,11 @@ hand-built pulses with known answers.
      - Each block characterisation at most 15 CPU minutes a corner, each lane transient at
        most 3 CPU s a bit, and the whole of CI at most 240 CPU minutes.
      - ``blocks_cpu_s`` of every blocks, lane and wires run and ``cpu_s_per_bit`` of every
-       lane and wires run, and the CI times in the README. The cheaper runs were checked
-       against the earlier figures at tt and ss (``doc/cost_strobe.rst``,
-       ``doc/cost_blocks.rst``, ``doc/cost_lane.rst``).
+       lane and wires run, and the CI times in the README: the CI run of 3866209 took 23.2
+       minutes and 156.8 CPU minutes, with the lane transient at 2.31 to 2.67 CPU s a bit,
+       and the blocks bench's characterisation, at 30 to 33 CPU minutes, stays open in
+       ``signoff/pending``. The cheaper runs were checked against the earlier figures at tt
+       and ss (``doc/cost_strobe.rst``, ``doc/cost_blocks.rst``, ``doc/cost_lane.rst``).
    * - T6
      - The margin rows judged about a 2-sigma strobe part, and the trim could not reach a
        3-sigma one at ss.
@@ -388,4 +390,7 @@ covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
      - serious
      - Judge the default boost, the candidates and the reach at the point that the logic
        trains to, and print both.
-     - Not covered yet.
+     - Partly: ``python3 -m dqslice.ctle_study`` judges candidate transfers on the model
+       files at the trained point and prints the best point beside it
+       (``doc/ctle_study.rst``, ``tests/test_ctle_study.py``). The circuit, its default
+       boost and its reach on transistor pulses are not built yet.

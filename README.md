@@ -204,6 +204,8 @@ Other targets: `make blocks` runs the blocks bench alone, `make logic` the logic
 lane-corners` runs the lane at all three corners one after another, and `make divider`
 runs a short lane twice with the retimer's dividers forced into each state through `.ic`.
 `python3 -m dqslice.lane --codes PU,PD,VREF,DELAY,TRIM` skips the blocks bench while you work.
+`python3 -m dqslice.ctle_study` judges read equaliser transfers on the model files at the point
+that the logic trains to (`doc/ctle_study.rst`); it is a study on the model, not a bench.
 
 `make wires CORNER=ss` runs the lane with every wire load doubled, with the blocks' mismatch
 draws and margins, at one corner, and `make wires-nominal CORNER=ss` the cheaper form that
@@ -213,29 +215,31 @@ of f5bef76, which then took 49.9 minutes and 302.5 CPU minutes. The runs made at
 ff, and how the eye, the delay step and range, the margins and the energy move, are in
 `doc/wires.rst`.
 
-The last CI run, of 25f447e, took 38.3 minutes of wall time and about 268 CPU minutes on this
+The last CI run, of 3866209, took 23.2 minutes of wall time and 156.8 CPU minutes on this
 8-core machine, with nothing else running (read from the machine's CPU counters over the
-run): `make test` 2.3 minutes, the sign-off's benches side by side 35.1 minutes, and the
-planted fault, which reruns the logic bench, 0.9 minutes. It ended SIGNOFF OPEN. The runs
-before it shared runs between the two benches of a corner through a cache, which benches
-must not do (`doc/failures/run-cache-between-benches.rst`); they took 41.3 to 43.6 minutes
-and 270.6 to 276.9 CPU minutes. The same ngspice runs cost up to 15 % more CPU time in one
-run of CI than in another on this machine, so the CPU figures carry that spread. The CPU
-time of each bench in the run of 25f447e, from the figures that the benches print:
+run), and ended SIGNOFF OPEN with 617 tests passed and the planted fault caught. Every
+ngspice run takes one of a slot a core (`doc/cost_blocks.rst`), so the sign-off's benches
+side by side hold eight runs at a time. This machine's speed moves from hour to hour: the CI
+run before it, of f5bef76, which also ran the doubled-wire bench, took 49.9 minutes and
+302.5 CPU minutes, and each of its runs 35 to 50 % more CPU time than the same run in the
+last one. The CPU time of each bench, from the figures that the benches print (schematic
+runs):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| blocks, characterisation with the mismatch draws | 54.8 min | 53.7 min | 57.1 min |
-| lane, characterisation without draws, sparse strobe codes | 13.6 min | 13.2 min | 14.1 min |
-| lane, transient of 256 bits | 16.8 min | 15.2 min | 17.9 min |
+| blocks, characterisation with the mismatch draws | 32.2 min | 29.8 min | 32.8 min |
+| lane, characterisation without draws, sparse strobe codes | 7.2 min | 7.1 min | 8.0 min |
+| lane, transient of 256 bits, CPU s a simulated bit | 2.50 | 2.31 | 2.67 |
+| wires, nominal form, characterisation (CI run of f5bef76) | 20.2 min | 23.8 min | 17.6 min |
+| wires, transient of 256 bits, CPU s a simulated bit (CI run of f5bef76) | 3.12 | 2.77 | 3.07 |
 
-The runs that only the mismatch draws need start at niceness 10, so each bench's nominal
-runs go first. CI's aim is 30 minutes, and it must stay within 45 minutes here and 240 CPU
-minutes in all, so that it fits CI's 120 minutes on a 2-core machine. The wall time is
-met and the CPU time is not. The lane bench's characterisation meets its 15 CPU minutes,
-and the blocks bench's, with its sixteen mismatch draws, costs 54 to 57
-(`signoff/pending`, `doc/cost_strobe.rst`). The doubled-wire run and the logic's OpenROAD
-flow are not in CI for that reason.
+CI's aim is 30 minutes, and it must stay within 45 minutes here and 240 CPU minutes in all,
+so that it fits CI's 120 minutes on a 2-core machine: both are met. Each characterisation
+must stay within 15 CPU minutes and each transient within 3 CPU s a simulated bit. The lane
+bench's characterisation and transient meet theirs; the blocks bench's characterisation,
+with its sixteen mismatch draws, costs 30 to 33 (`signoff/pending`, `doc/cost_strobe.rst`).
+The doubled-wire bench and the logic's OpenROAD flow are not in CI, because with them CI
+would not stay within its CPU minutes.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -253,7 +257,7 @@ The Python packages are numpy, scipy, scikit-rf, cocotb, pytest and matplotlib, 
 | `circuits/` | one hand-written SPICE subcircuit a block, with ports in `doc/blocks.rst` |
 | `benches/` | plain ngspice testbenches of the blocks |
 | `logic/` | SystemVerilog of the data path and the control, described in `doc/logic.rst` |
-| `dqslice/` | lane and blocks scripts, channel generator, block characterisation, link model, logic bench, flow bench, measurements and plots |
+| `dqslice/` | lane and blocks scripts, channel generator, block characterisation, link model, logic bench, flow bench, read equaliser study, measurements and plots |
 | `flow/` | the logic's OpenROAD flow: its configuration, constraints, post-tree and timing scripts, and the layout plot |
 | `dqslice/data/` | the per-corner model files of the logic bench, generated by `make model-data` (each names its command in `generated_by`) |
 | `tests/` | the tests, the cocotb cases and the planted faults |
