@@ -825,18 +825,7 @@ class LinkModel:
         Returns high_db when the margins hold even there, and 0 when they fail at low_db.
         """
         self._need_read()
-        passes = lambda loss: min(self.margin_at_loss(loss)) > 0
-        if passes(high_db):
-            return float(high_db)
-        if not passes(low_db):
-            return 0.0
-        for _ in range(steps):
-            middle = (low_db + high_db) / 2
-            if passes(middle):
-                low_db = middle
-            else:
-                high_db = middle
-        return float(low_db)
+        return last_passing(lambda loss: min(self.margin_at_loss(loss)) > 0, low_db, high_db, steps)
 
     def pad_capacitance_study(self, ip_ff=270.0, plan_ff=60.0, reach=True):
         """Eye, margins and reach with the IP's pad capacitance against the plan's.
@@ -1004,19 +993,42 @@ def eye_figures(time, top, bottom):
 
 # Spectral rescaling
 
+def last_passing(passes, low, high, steps):
+    """The largest value that passes, by bisection between low and high in steps halvings.
+
+    Returns high when it passes, and 0 when low fails.
+    """
+    if passes(high):
+        return float(high)
+    if not passes(low):
+        return 0.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return float(low)
+
+
 def rescale(pulse, ratio):
     """Pulse times a transfer ratio in frequency, tapered to zero over RESCALE_CUTOFF_HZ."""
-    count = 1 << int(math.ceil(math.log2(4 * pulse.values.size)))
-    step = pulse.step_ps * 1e-12
-    frequency = np.fft.rfftfreq(count, step)
+    return Pulse(pulse.start_ps, scaled_in_frequency(pulse.values, pulse.step_ps, ratio))
+
+
+def scaled_in_frequency(values, step_ps, ratio):
+    """Samples every step_ps times a transfer ratio(f in Hz), tapered to zero over
+    RESCALE_CUTOFF_HZ, on the same points."""
+    values = np.asarray(values, dtype=float)
+    count = 1 << int(math.ceil(math.log2(4 * values.size)))
+    frequency = np.fft.rfftfreq(count, step_ps * 1e-12)
     low, high = RESCALE_CUTOFF_HZ
     taper = np.clip((high - frequency) / (high - low), 0, 1)
     taper = 0.5 - 0.5 * np.cos(np.pi * taper)
     band = frequency < high
     factor = np.zeros(frequency.size, dtype=complex)
     factor[band] = np.asarray(ratio(frequency[band]), dtype=complex) * taper[band]
-    values = np.fft.irfft(np.fft.rfft(pulse.values, count) * factor, count)
-    return Pulse(pulse.start_ps, values[:pulse.values.size])
+    return np.fft.irfft(np.fft.rfft(values, count) * factor, count)[:values.size]
 
 
 def loss_ratio(from_db, to_db):

@@ -998,3 +998,9 @@ def test_sampler_draws_are_all_or_none(tt, even, odd):
     with pytest.raises(model.ModelError, match="not 16 each or none"):
         model.LinkModel(tt.pulses, model.synthetic_zq(0.5, 57, 48), synthetic_strobe(tt), sampler,
                         {"corner": "test"})
+
+
+def test_last_passing_bisects_to_the_edge_and_keeps_the_ends():
+    assert 9.3 - 11.0 / 2 ** 7 <= model.last_passing(lambda x: x <= 9.3, 5.0, 16.0, 7) <= 9.3
+    assert model.last_passing(lambda x: x <= 20.0, 5.0, 16.0, 7) == 16.0
+    assert model.last_passing(lambda x: x <= 4.0, 5.0, 16.0, 7) == 0.0
