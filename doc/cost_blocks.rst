@@ -352,3 +352,9 @@ The lane transient and the lane bench's characterisation meet their budgets ther
 blocks bench's characterisation stays missed at about twice its 15 CPU minutes. The same
 benches cost 35 to 50 % more in the CI run of f5bef76 an hour earlier, so these budgets are
 met on this machine at the speed it had in that run, not at every hour.
+
+The CI run of f794a43 (the same benches, with a study on the model added beside them) took
+24.6 minutes and 173.5 CPU minutes and ended SIGNOFF OPEN with 626 tests passed, with the
+blocks bench's characterisation at 2,014, 1,926 and 2,100 CPU s, the lane bench's at 577,
+545 and 602 CPU s and the lane transient at 2.69, 2.45 and 3.09 CPU s a simulated bit at
+tt, ss and ff: about a tenth more than in the run of 3866209 for the same iterations.

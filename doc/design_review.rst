@@ -314,10 +314,10 @@ hand-built pulses with known answers.
      - Each block characterisation at most 15 CPU minutes a corner, each lane transient at
        most 3 CPU s a bit, and the whole of CI at most 240 CPU minutes.
      - ``blocks_cpu_s`` of every blocks, lane and wires run and ``cpu_s_per_bit`` of every
-       lane and wires run, and the CI times in the README: the CI run of 3866209 took 23.2
-       minutes and 156.8 CPU minutes, with the lane transient at 2.31 to 2.67 CPU s a bit,
-       and the blocks bench's characterisation, at 30 to 33 CPU minutes, stays open in
-       ``signoff/pending``. The cheaper runs were checked against the earlier figures at tt
+       lane and wires run, and the CI times in the README: the CI run of f794a43 took 24.6
+       minutes and 173.5 CPU minutes, with the lane transient at 2.45 to 3.09 CPU s a bit,
+       and the lane transient at ff and the blocks bench's characterisation, at 32 to 35
+       CPU minutes, stay open in ``signoff/pending``. The cheaper runs were checked against the earlier figures at tt
        and ss (``doc/cost_strobe.rst``, ``doc/cost_blocks.rst``, ``doc/cost_lane.rst``).
    * - T6
      - The margin rows judged about a 2-sigma strobe part, and the trim could not reach a
