@@ -228,3 +228,15 @@ them the last codes agree to 0.02 ps, and the first codes after a join still rea
 periods do not end (the drift after the static preamble shows the same tail). In the trim
 sweep each part is taken against its own code 0, because one reading of code 0 scatters by
 0.1 to 0.2 ps in the 3 ps integration and moved every shift of the other part with it.
+
+Part runs at a longer step
+--------------------------
+
+The part tables hold each draw's odd timing less the nominal run's at the same code, so an
+error of the integration common to all runs would cancel. The seventeen part runs at tt
+were made again at 3 ps and at 5 ps (``strobe.part_runs`` on the header, cells and codes
+of the blocks bench of the CI run of f794a43, pd code 57, codes 0, 64, 128, 192 and 242; an
+experiment, not a product change). At 5 ps a run took 5,148 iterations against 6,092 and the
+seventeen took 350 CPU s against 424, but the deviations moved by up to 1.25 ps (0.46 ps
+rms) and the mean at code 64 by 0.43 ps, against the 0.3 ps that a change may move an offset
+of the same draws. So the errors do not cancel, and the part runs keep 3 ps. Schematic runs.
