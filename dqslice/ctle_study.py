@@ -92,10 +92,7 @@ def equalised(data, candidate):
     pulses, sampler = data.get("pulses"), data.get("sampler")
     if not isinstance(pulses, dict) or not isinstance(sampler, dict):
         raise StudyError("the model file has no read pulses or sampler tables")
-    step = float(pulses["dt_ps"])
-    pulses["read_victim"] = model.scaled_in_frequency(pulses["read_victim"], step, candidate.ratio).tolist()
-    pulses["read_aggressors"] = [model.scaled_in_frequency(values, step, candidate.ratio).tolist()
-                                 for values in pulses["read_aggressors"]]
+    _filter_read_pulses(pulses, candidate.ratio)
     for name in ("offset_e_mv", "offset_o_mv"):
         sampler[name] = [value / candidate.gain for value in sampler[name]]
     sampler["offset_diff_3sigma_mv"] = sampler["offset_diff_3sigma_mv"] / candidate.gain
@@ -104,16 +101,20 @@ def equalised(data, candidate):
     return data
 
 
+def _filter_read_pulses(pulses, ratio):
+    """The read victim and both aggressors of a model file's pulses, in place, times ratio(f)."""
+    step = float(pulses["dt_ps"])
+    pulses["read_victim"] = model.scaled_in_frequency(pulses["read_victim"], step, ratio).tolist()
+    pulses["read_aggressors"] = [model.scaled_in_frequency(values, step, ratio).tolist()
+                                 for values in pulses["read_aggressors"]]
+
+
 def at_loss(data, loss_db):
     """A model file's tables with the read pulses taken through the trace at loss_db."""
     data = json.loads(json.dumps(data))
     pulses = data["pulses"]
     taken = float(data["corner_params"].get("loss_db", model.CHANNEL_LOSS_DB))
-    ratio = model.loss_ratio(taken, loss_db)
-    step = float(pulses["dt_ps"])
-    pulses["read_victim"] = model.scaled_in_frequency(pulses["read_victim"], step, ratio).tolist()
-    pulses["read_aggressors"] = [model.scaled_in_frequency(values, step, ratio).tolist()
-                                 for values in pulses["read_aggressors"]]
+    _filter_read_pulses(pulses, model.loss_ratio(taken, loss_db))
     data["corner_params"]["loss_db"] = float(loss_db)
     return data
 
@@ -175,12 +176,13 @@ def study(corner, chosen, folder, reach=False, log=print):
         where = Path(folder) / corner / candidate.name.replace(" ", "_")
         row = dict(corner=corner, candidate=candidate.name, gain=candidate.gain,
                    boost_db=candidate.boost_db())
+        with_candidate = equalised(data, candidate)
         try:
-            row.update(trained(equalised(data, candidate), where))
+            row.update(trained(with_candidate, where))
         except StudyError as error:
             row["failed"] = str(error)
         if reach and "failed" not in row:
-            row["reach_db"] = trained_reach(equalised(data, candidate), where / "reach")
+            row["reach_db"] = trained_reach(with_candidate, where / "reach")
         log(format_row(row))
         rows.append(row)
     return rows

@@ -182,9 +182,10 @@ def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print, nice
 
 # Every ngspice run of the project on this machine takes one of a fixed number of slots, one
 # a core, so that the benches that the sign-off runs side by side never hold more transistor
-# runs than there are cores: runs time-sliced on a shared core took about a sixth more CPU
-# time for the same work (16 copies of one strobe run on the 8 cores, against 8). The slots
-# order the runs and share nothing between them. A run at a niceness, which only the mismatch
+# runs than there are cores: sixteen copies of one strobe run on the 8 cores took 25.5 to
+# 28.4 CPU s each, against 23.2 to 26.1 s for eight and 23.3 s alone, in one hour's runs
+# (doc/cost_blocks.rst; the machine's own speed moved more than that between hours). The
+# slots order the runs and share nothing between them. A run at a niceness, which only the mismatch
 # draws need, looks for a free slot ten times less often, so that the nominal runs that a
 # bench waits on mostly go first.
 SLOT_DIR = ROOT / "build" / "ngspice-slots"
