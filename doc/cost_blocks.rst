@@ -358,3 +358,9 @@ The CI run of f794a43 (the same benches, with a study on the model added beside 
 blocks bench's characterisation at 2,014, 1,926 and 2,100 CPU s, the lane bench's at 577,
 545 and 602 CPU s and the lane transient at 2.69, 2.45 and 3.09 CPU s a simulated bit at
 tt, ss and ff: about a tenth more than in the run of 3866209 for the same iterations.
+
+The CI run of b538425 (the same benches) took 21.8 minutes and 144.3 CPU minutes and ended
+SIGNOFF OPEN with 626 tests passed and the planted fault caught, with the blocks bench's
+characterisation at 1,697, 1,675 and 1,754 CPU s (28.3, 27.9 and 29.2 minutes, still
+missing 15), the lane bench's at 433, 422 and 441 CPU s and the lane transient at 2.31, 2.13
+and 2.57 CPU s a simulated bit at tt, ss and ff.

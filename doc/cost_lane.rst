@@ -226,7 +226,8 @@ On the machine of the later CI runs
 The same lane transient (15,504 time points and 60,787 iterations at tt) cost 2.50, 2.31
 and 2.67 CPU s a simulated bit at tt, ss and ff in the CI run of 3866209, which meets the
 3 CPU s of the budget at every corner, 3.27, 3.03 and 3.85 in the CI run of f5bef76 an
-hour earlier on the same machine, and 2.69, 2.45 and 3.09 in the CI run of f794a43 an hour
-later, with the same iterations. Alone at tt it took 2.45. The CPU time of a run moves with
+hour earlier on the same machine, 2.69, 2.45 and 3.09 in the CI run of f794a43 an hour
+later, and 2.31, 2.13 and 2.57 in that of b538425 half an hour after that, with the same
+iterations. Alone at tt it took 2.45. The CPU time of a run moves with
 the machine's speed, so the budget is met at some hours and missed at ff at others
 (``doc/cost_blocks.rst``, ``signoff/pending``). Schematic runs.

@@ -314,10 +314,11 @@ hand-built pulses with known answers.
      - Each block characterisation at most 15 CPU minutes a corner, each lane transient at
        most 3 CPU s a bit, and the whole of CI at most 240 CPU minutes.
      - ``blocks_cpu_s`` of every blocks, lane and wires run and ``cpu_s_per_bit`` of every
-       lane and wires run, and the CI times in the README: the CI run of f794a43 took 24.6
-       minutes and 173.5 CPU minutes, with the lane transient at 2.45 to 3.09 CPU s a bit,
-       and the lane transient at ff and the blocks bench's characterisation, at 32 to 35
-       CPU minutes, stay open in ``signoff/pending``. The cheaper runs were checked against the earlier figures at tt
+       lane and wires run, and the CI times in the README: the CI run of b538425 took 21.8
+       minutes and 144.3 CPU minutes, with the lane transient at 2.13 to 2.57 CPU s a bit
+       (3.09 at ff in the run of f794a43), and the lane transient's budget and the blocks
+       bench's characterisation, at 28 to 29 CPU minutes, stay open in
+       ``signoff/pending``. The cheaper runs were checked against the earlier figures at tt
        and ss (``doc/cost_strobe.rst``, ``doc/cost_blocks.rst``, ``doc/cost_lane.rst``).
    * - T6
      - The margin rows judged about a 2-sigma strobe part, and the trim could not reach a

@@ -215,30 +215,32 @@ of f5bef76, which then took 49.9 minutes and 302.5 CPU minutes. The runs made at
 ff, and how the eye, the delay step and range, the margins and the energy move, are in
 `doc/wires.rst`.
 
-The last CI run, of f794a43, took 24.6 minutes of wall time and 173.5 CPU minutes on this
+The last CI run, of b538425, took 21.8 minutes of wall time and 144.3 CPU minutes on this
 8-core machine, with nothing else running (read from the machine's CPU counters over the
 run), and ended SIGNOFF OPEN with 626 tests passed and the planted fault caught. Every
 ngspice run takes one of a slot a core (`doc/cost_blocks.rst`), so the sign-off's benches
 side by side hold eight runs at a time. This machine's speed moves from hour to hour: the CI
-run of 3866209 (the same benches) took 23.2 minutes and 156.8 CPU minutes, and that of
+runs of f794a43 and 3866209 (the same benches) took 24.6 and 23.2 minutes and 173.5 and
+156.8 CPU minutes, and that of
 f5bef76, which also ran the doubled-wire bench, 49.9 minutes and 302.5 CPU minutes, with
 each run 35 to 50 % more CPU time than the same run in the CI run of 3866209. The CPU time
 of each bench, from the figures that the benches print (schematic runs):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| blocks, characterisation with the mismatch draws | 33.6 min | 32.1 min | 35.0 min |
-| lane, characterisation without draws, sparse strobe codes | 9.6 min | 9.1 min | 10.0 min |
-| lane, transient of 256 bits, CPU s a simulated bit | 2.69 | 2.45 | 3.09 |
+| blocks, characterisation with the mismatch draws | 28.3 min | 27.9 min | 29.2 min |
+| lane, characterisation without draws, sparse strobe codes | 7.2 min | 7.0 min | 7.3 min |
+| lane, transient of 256 bits, CPU s a simulated bit | 2.31 | 2.13 | 2.57 |
 | wires, nominal form, characterisation (CI run of f5bef76) | 20.2 min | 23.8 min | 17.6 min |
 | wires, transient of 256 bits, CPU s a simulated bit (CI run of f5bef76) | 3.12 | 2.77 | 3.07 |
 
 CI's aim is 30 minutes, and it must stay within 45 minutes here and 240 CPU minutes in all,
 so that it fits CI's 120 minutes on a 2-core machine: both are met. Each characterisation
 must stay within 15 CPU minutes and each transient within 3 CPU s a simulated bit. The lane
-bench's characterisation meets its budget; its transient meets it at tt and ss and missed it
-at ff in this run (2.67 in the run of 3866209); the blocks bench's characterisation, with its
-sixteen mismatch draws, costs 32 to 35 (`signoff/pending`, `doc/cost_strobe.rst`). The
+bench's characterisation meets its budget; its transient meets it in this run, but took
+3.09 CPU s a bit at ff in the run of f794a43, so it stays in `signoff/pending`; the blocks
+bench's characterisation, with its sixteen mismatch draws, costs 28 to 29
+(`signoff/pending`, `doc/cost_strobe.rst`). The
 doubled-wire bench and the logic's OpenROAD flow are not in CI, because with them CI would
 not stay within its CPU minutes.
 
