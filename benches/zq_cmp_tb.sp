@@ -10,8 +10,10 @@ ZQ comparator offset testbench, slow ramp through the replica
 .param cycles=8
 .param lead=1
 .param period=4n
-* A 100 ps step limit holds only with the step guides that zq.bench_deck adds before
-* .control, one breakpoint every 10 to 25 ps where the latch decides.
+* The 100 ps step limit holds only with the step guides before .control, which keep a
+* breakpoint every 10 to 25 ps where the latch decides. Without them the run stops with a
+* time step too small, at tt with 100 ps and at ff with 10 ps. Rewrite them with
+* python3 -m dqslice.zq --guides after a change of period, cycles or lead.
 .param max_step=100p
 .csparam vdd_cs={vdd}
 .csparam vddq_cs={vddq}
@@ -56,6 +58,61 @@ Nb1p ck_mid ck_in vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej
 Nb1n ck_mid ck_in 0 0 nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7
 Nb2p clk ck_mid vdd vdd pmos_rvt nfin=4 nf=2 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7
 Nb2n clk ck_mid 0 0 nmos_rvt nfin=4 nf=2 adej=8e-15 asej=8e-15 pdej=10.4e-7 psej=10.4e-7
+
+* time step guides, which drive nothing
+Vguide guide 0 pwl(0 0 2.5e-11 1 5e-11 0 7.5e-11 1 1e-10 0 1.25e-10 1 1.5e-10 0 1.75e-10 1
++ 2e-10 0 2.25e-10 1 2.5e-10 0 2.75e-10 1 3e-10 0 3.25e-10 1 3.5e-10 0 3.75e-10 1
++ 4e-10 0 4.25e-10 1 4.5e-10 0 4.75e-10 1 5e-10 0 5.25e-10 1 5.5e-10 0 5.75e-10 1
++ 6e-10 0 6.25e-10 1 6.5e-10 0 6.75e-10 1 7e-10 0 7.25e-10 1 7.5e-10 0 7.75e-10 1
++ 8e-10 0 8.25e-10 1 8.5e-10 0 8.75e-10 1 9e-10 0 9.25e-10 1 9.5e-10 0 9.75e-10 1
++ 1e-09 0 1.025e-09 1 1.05e-09 0 1.075e-09 1 1.1e-09 0 1.125e-09 1 1.15e-09 0 1.175e-09 1
++ 1.2e-09 0 1.225e-09 1 1.25e-09 0 1.275e-09 1 1.3e-09 0 1.325e-09 1 1.35e-09 0 1.375e-09 1
++ 1.4e-09 0 1.425e-09 1 1.45e-09 0 1.475e-09 1 1.5e-09 0 1.525e-09 1 1.55e-09 0 1.575e-09 1
++ 1.6e-09 0 1.625e-09 1 1.65e-09 0 1.675e-09 1 1.7e-09 0 1.725e-09 1 1.75e-09 0 1.775e-09 1
++ 1.8e-09 0 1.825e-09 1 1.85e-09 0 1.875e-09 1 1.9e-09 0 1.925e-09 1 1.95e-09 0 1.975e-09 1
++ 2e-09 0 2.025e-09 1 2.05e-09 0 2.075e-09 1 2.1e-09 0 2.125e-09 1 2.15e-09 0 2.175e-09 1
++ 2.2e-09 0 2.225e-09 1 2.25e-09 0 2.275e-09 1 2.3e-09 0 2.325e-09 1 2.35e-09 0 2.375e-09 1
++ 2.4e-09 0 2.425e-09 1 2.45e-09 0 2.475e-09 1 2.5e-09 0 2.525e-09 1 2.55e-09 0 2.575e-09 1
++ 2.6e-09 0 2.625e-09 1 2.65e-09 0 2.675e-09 1 2.7e-09 0 2.725e-09 1 2.75e-09 0 2.775e-09 1
++ 2.8e-09 0 2.825e-09 1 2.85e-09 0 2.875e-09 1 2.9e-09 0 2.925e-09 1 2.95e-09 0 2.975e-09 1
++ 3e-09 0 3.025e-09 1 3.05e-09 0 3.075e-09 1 3.1e-09 0 3.125e-09 1 3.15e-09 0 3.175e-09 1
++ 3.2e-09 0 3.225e-09 1 3.25e-09 0 3.275e-09 1 3.3e-09 0 3.325e-09 1 3.35e-09 0 3.375e-09 1
++ 3.4e-09 0 3.425e-09 1 3.45e-09 0 3.475e-09 1 3.5e-09 0 3.525e-09 1 3.55e-09 0 3.575e-09 1
++ 3.6e-09 0 3.625e-09 1 3.65e-09 0 3.675e-09 1 3.7e-09 0 3.725e-09 1 3.75e-09 0 3.775e-09 1
++ 3.8e-09 0 3.825e-09 1 3.85e-09 0 3.875e-09 1 3.9e-09 0 3.925e-09 1 3.95e-09 0 3.975e-09 1
++ 6e-09 0 6.01e-09 1 6.02e-09 0 6.03e-09 1 6.04e-09 0 6.05e-09 1 6.06e-09 0 6.07e-09 1
++ 6.08e-09 0 6.09e-09 1 6.1e-09 0 6.11e-09 1 6.12e-09 0 6.13e-09 1 6.14e-09 0 6.15e-09 1
++ 6.16e-09 0 6.17e-09 1 6.18e-09 0 6.19e-09 1 6.2e-09 0 6.21e-09 1 6.22e-09 0 6.23e-09 1
++ 6.24e-09 0 6.25e-09 1 6.26e-09 0 6.27e-09 1 6.28e-09 0 6.29e-09 1 6.3e-09 0 6.31e-09 1
++ 1e-08 0 1.001e-08 1 1.002e-08 0 1.003e-08 1 1.004e-08 0 1.005e-08 1 1.006e-08 0 1.007e-08 1
++ 1.008e-08 0 1.009e-08 1 1.01e-08 0 1.011e-08 1 1.012e-08 0 1.013e-08 1 1.014e-08 0 1.015e-08 1
++ 1.016e-08 0 1.017e-08 1 1.018e-08 0 1.019e-08 1 1.02e-08 0 1.021e-08 1 1.022e-08 0 1.023e-08 1
++ 1.024e-08 0 1.025e-08 1 1.026e-08 0 1.027e-08 1 1.028e-08 0 1.029e-08 1 1.03e-08 0 1.031e-08 1
++ 1.4e-08 0 1.401e-08 1 1.402e-08 0 1.403e-08 1 1.404e-08 0 1.405e-08 1 1.406e-08 0 1.407e-08 1
++ 1.408e-08 0 1.409e-08 1 1.41e-08 0 1.411e-08 1 1.412e-08 0 1.413e-08 1 1.414e-08 0 1.415e-08 1
++ 1.416e-08 0 1.417e-08 1 1.418e-08 0 1.419e-08 1 1.42e-08 0 1.421e-08 1 1.422e-08 0 1.423e-08 1
++ 1.424e-08 0 1.425e-08 1 1.426e-08 0 1.427e-08 1 1.428e-08 0 1.429e-08 1 1.43e-08 0 1.431e-08 1
++ 1.8e-08 0 1.801e-08 1 1.802e-08 0 1.803e-08 1 1.804e-08 0 1.805e-08 1 1.806e-08 0 1.807e-08 1
++ 1.808e-08 0 1.809e-08 1 1.81e-08 0 1.811e-08 1 1.812e-08 0 1.813e-08 1 1.814e-08 0 1.815e-08 1
++ 1.816e-08 0 1.817e-08 1 1.818e-08 0 1.819e-08 1 1.82e-08 0 1.821e-08 1 1.822e-08 0 1.823e-08 1
++ 1.824e-08 0 1.825e-08 1 1.826e-08 0 1.827e-08 1 1.828e-08 0 1.829e-08 1 1.83e-08 0 1.831e-08 1
++ 2.2e-08 0 2.201e-08 1 2.202e-08 0 2.203e-08 1 2.204e-08 0 2.205e-08 1 2.206e-08 0 2.207e-08 1
++ 2.208e-08 0 2.209e-08 1 2.21e-08 0 2.211e-08 1 2.212e-08 0 2.213e-08 1 2.214e-08 0 2.215e-08 1
++ 2.216e-08 0 2.217e-08 1 2.218e-08 0 2.219e-08 1 2.22e-08 0 2.221e-08 1 2.222e-08 0 2.223e-08 1
++ 2.224e-08 0 2.225e-08 1 2.226e-08 0 2.227e-08 1 2.228e-08 0 2.229e-08 1 2.23e-08 0 2.231e-08 1
++ 2.6e-08 0 2.601e-08 1 2.602e-08 0 2.603e-08 1 2.604e-08 0 2.605e-08 1 2.606e-08 0 2.607e-08 1
++ 2.608e-08 0 2.609e-08 1 2.61e-08 0 2.611e-08 1 2.612e-08 0 2.613e-08 1 2.614e-08 0 2.615e-08 1
++ 2.616e-08 0 2.617e-08 1 2.618e-08 0 2.619e-08 1 2.62e-08 0 2.621e-08 1 2.622e-08 0 2.623e-08 1
++ 2.624e-08 0 2.625e-08 1 2.626e-08 0 2.627e-08 1 2.628e-08 0 2.629e-08 1 2.63e-08 0 2.631e-08 1
++ 3e-08 0 3.001e-08 1 3.002e-08 0 3.003e-08 1 3.004e-08 0 3.005e-08 1 3.006e-08 0 3.007e-08 1
++ 3.008e-08 0 3.009e-08 1 3.01e-08 0 3.011e-08 1 3.012e-08 0 3.013e-08 1 3.014e-08 0 3.015e-08 1
++ 3.016e-08 0 3.017e-08 1 3.018e-08 0 3.019e-08 1 3.02e-08 0 3.021e-08 1 3.022e-08 0 3.023e-08 1
++ 3.024e-08 0 3.025e-08 1 3.026e-08 0 3.027e-08 1 3.028e-08 0 3.029e-08 1 3.03e-08 0 3.031e-08 1
++ 3.4e-08 0 3.401e-08 1 3.402e-08 0 3.403e-08 1 3.404e-08 0 3.405e-08 1 3.406e-08 0 3.407e-08 1
++ 3.408e-08 0 3.409e-08 1 3.41e-08 0 3.411e-08 1 3.412e-08 0 3.413e-08 1 3.414e-08 0 3.415e-08 1
++ 3.416e-08 0 3.417e-08 1 3.418e-08 0 3.419e-08 1 3.42e-08 0 3.421e-08 1 3.422e-08 0 3.423e-08 1
++ 3.424e-08 0 3.425e-08 1 3.426e-08 0 3.427e-08 1 3.428e-08 0 3.429e-08 1 3.43e-08 0 3.431e-08 1)
+Rguide guide 0 1k
 
 .control
 let half = 0.5*vdd_cs

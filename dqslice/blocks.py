@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -27,17 +28,12 @@ class Corner:
     link: object = field(repr=False)
 
 
-def _cpu():
-    usage = os.times()
-    return usage.user + usage.system + usage.children_user + usage.children_system
+# characterisers by the run folder below the bench's own, whose ngspice CPU time is printed
+CPU_GROUPS = ("zq", "strobe", "sampler", "pulses", "impedance", "strobe_parts")
 
 
 class Steps:
-    """Progress and wall seconds of each step, printed as they finish.
-
-    Steps can run side by side, so the bench's CPU seconds are counted once, for the
-    whole bench, from the children's times.
-    """
+    """Progress and wall seconds of each step, printed as they finish."""
 
     def __init__(self, log):
         self.log = log
@@ -59,12 +55,15 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     is all that the lane's nominal transistors need. The margin rows take the draws. Without
     the draws the strobe path is measured at sparse codes, unless full_sweep asks for the
     delay at every code (the delay step row) beside the sparse trim sweep.
+
+    blocks_cpu_s is the CPU time of the whole process when characterise returns, so it must
+    be the first work of its process. The CPU time of each characteriser is the sum of its
+    own ngspice runs.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = common.header_params(header)
     steps = Steps(log)
-    start = _cpu()
     figures = {}
     draws = {} if mismatch else {"seeds": ()}
     # a nominal-only run measures the strobe path at both ends of every coarse tap and every
@@ -170,8 +169,33 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
         figures["training_us"] = max(figures["training_us"], bringup.training_us)
     for name, seconds in steps.seconds.items():
         log(f"blocks: {seconds:8.0f} s  {name}")
-    figures["blocks_cpu_s"] = _cpu() - start
+    figures.update(cpu_figures(folder))
     return Corner(figures, model_path, codes, link)
+
+
+def cpu_figures(folder):
+    """The process's CPU seconds, and the own CPU seconds of the ngspice runs of each characteriser.
+
+    The process total is read once, at the end, with no other thread left running, so it
+    counts no run of another bench. A run belongs to the characteriser whose folder it lies
+    in, and the judged strobe parts' folders go together.
+    """
+    others = [thread.name for thread in threading.enumerate() if thread is not threading.current_thread()]
+    if others:
+        raise RuntimeError(f"threads {', '.join(others)} still run, so the process's CPU time is not the bench's")
+    figures = {"blocks_cpu_s": spice.process_cpu_s()}
+    top = Path(folder).resolve()
+    spent = dict.fromkeys(CPU_GROUPS, 0.0)
+    total = 0.0
+    for path, _, cpu in spice.booked_runs(top):
+        total += cpu
+        first = path.relative_to(top).parts[0] if path != top else ""
+        group = "strobe_parts" if first.startswith("strobe_part") else first
+        if group in spent:
+            spent[group] += cpu
+    figures.update({f"blocks_{group}_cpu_s": cpu for group, cpu in spent.items()})
+    figures["blocks_spice_cpu_s"] = total
+    return figures
 
 
 def judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code, parts, trim, steps):

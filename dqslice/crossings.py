@@ -3,7 +3,6 @@
 import argparse
 import hashlib
 import json
-import resource
 import subprocess
 import sys
 from dataclasses import asdict, dataclass
@@ -171,7 +170,10 @@ def sources(bench, revision=None):
 
 
 def run_bench(deck, cells, bench, name, folder, wire_scale=1.0):
-    """Run one bench deck at a crossing or a locked corner, return figures and CPU seconds."""
+    """Run one bench deck at a crossing or a locked corner, return figures and the run's own CPU seconds.
+
+    A failed run raises SpiceError, whose cpu_s holds the CPU seconds it took.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = header_text(name, wire_scale) if name in CROSSINGS else spice.header_text(name, wire_scale)
@@ -181,11 +183,8 @@ def run_bench(deck, cells, bench, name, folder, wire_scale=1.0):
     # channel and code files that the deck includes
     support.write_support(deck, folder, name)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures, _ = spice.run(deck, folder, name=bench)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    return figures, cpu
+    result = spice.run(deck, folder, name=bench)
+    return result.figures, result.cpu_s
 
 
 def main(argv=None):
@@ -219,16 +218,15 @@ def main(argv=None):
         for name in names:
             folder = spice.ROOT / "build" / "cross" / bench / name
             print(f"{bench} at {name}, run in {folder}", flush=True)
-            start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
             # A run that fails counts as a miss, and the next run still goes ahead.
+            cpu = 0.0
             try:
                 figures, cpu = run_bench(*texts[bench], bench, name, folder)
                 verdicts = judge(bench, figures) if bench in BUDGETS else []
                 error = None
             except (spice.SpiceError, CrossingError) as failure:
-                end = resource.getrusage(resource.RUSAGE_CHILDREN)
-                cpu = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
+                cpu = getattr(failure, "cpu_s", cpu)
                 figures, verdicts, error = {}, [], str(failure)
                 print(f"  FAILED: {error}")
                 misses += 1

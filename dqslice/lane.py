@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -422,10 +421,10 @@ def run(header_text, cells_text, folder, codes, options=None, timeline=None, lin
     vectors = saved_vectors()
     deck = Deck(params, timeline, stim, codes, options).text(vectors, "lane.dat")
     log(f"lane: transient of {timeline.stop / 1000:.1f} ns")
-    before = _child_cpu()
-    _, spice_log = spice.run(deck, folder, name="lane", repeat_steps=spice.finer_steps(deck), log=log)
-    cpu = _child_cpu() - before
-    counts = transient_counts(spice_log)
+    result = spice.run(deck, folder, name="lane", repeat_steps=spice.finer_steps(deck), log=log)
+    cpu = result.cpu_s
+    log(f"lane: transient took {cpu:.1f} CPU s")
+    counts = transient_counts(result.log)
     log(f"lane: {counts['transient_timepoints']} time points, "
         f"{counts['transient_rejected']} rejected, {counts['transient_iterations']} iterations")
     waves = measure.read_wrdata(folder / "lane.dat", vectors)
@@ -507,11 +506,6 @@ def transient_counts(log):
             raise measure.MeasureError(f"ngspice log gives no '{label}'")
         counts[key] = int(match.group(1))
     return counts
-
-
-def _child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 def with_wire_scale(header, scale):

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -80,6 +79,7 @@ class SamplerLoad:
 
     clocked: float
     idle: float
+    cpu_s: float = 0.0
 
 
 # Sampler input load
@@ -157,16 +157,17 @@ def sampler_load(header_text, cells_text, folder, params, log=print):
     (folder / "cells.spice").write_text(cells_text)
     deck, vectors, (start, stop, swing) = load_deck(params)
     (folder / "load.dat").unlink(missing_ok=True)
-    figures, _ = spice.run(deck, folder, "load", repeat_steps=spice.finer_steps(deck), log=log)
-    if figures.get("tran_done") != 1:
+    result = spice.run(deck, folder, "load", repeat_steps=spice.finer_steps(deck), log=log)
+    if result.figures.get("tran_done") != 1:
         raise spice.SpiceError("sampler load run did not finish")
+    log(f"pulses: sampler load run took {result.cpu_s:.1f} CPU s")
     waves = measure.read_wrdata(folder / "load.dat", vectors)
     clocked = input_capacitance(waves["time"], waves["i(vin_run)"], start, stop, swing)
     idle = input_capacitance(waves["time"], waves["i(vin_idle)"], start, stop, swing)
     for name, value in (("clocked", clocked), ("idle", idle)):
         if not 1e-15 < value < 200e-15:
             raise measure.MeasureError(f"{name} sampler load {value * 1e15:.2f} fF is implausible")
-    return SamplerLoad(clocked, idle)
+    return SamplerLoad(clocked, idle, result.cpu_s)
 
 
 # Pulse deck
@@ -428,7 +429,6 @@ def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, chan
     params = common.header_params(header_text)
 
     log("pulses: sampler input load")
-    before = _child_cpu()
     load = sampler_load(header_text, cells_text, folder / "load", params, log=log)
     log(f"pulses: sampler load {load.clocked * 1e15:.2f} fF clocked, {load.idle * 1e15:.2f} fF idle")
 
@@ -441,10 +441,10 @@ def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, chan
     deck = PulseDeck(params, pu_code, pd_code, load, timing).text("pulses.dat", VECTORS)
     log(f"pulses: transient of {timing.stop / 1000:.2f} ns, read and write copies, "
         f"{merged} parallel legs merged")
-    figures, _ = spice.run(deck, folder, "pulses", repeat_steps=spice.finer_steps(deck), log=log)
-    if figures.get("tran_done") != 1:
+    result = spice.run(deck, folder, "pulses", repeat_steps=spice.finer_steps(deck), log=log)
+    if result.figures.get("tran_done") != 1:
         raise spice.SpiceError("pulse run did not finish")
-    log(f"pulses: {_child_cpu() - before:.0f} CPU s in ngspice")
+    log(f"pulses: pulse run took {result.cpu_s:.1f} CPU s, the two runs {load.cpu_s + result.cpu_s:.1f} CPU s")
     found = read_run(folder, timing)
 
     # carry both victims on past the window with the channel's tail
@@ -466,11 +466,6 @@ def parents_text(cells_text):
                if line.lower().startswith(".subckt") and len(line.split()) > 1}
     return "".join((spice.CIRCUITS / f"{name}.sp").read_text() + "\n"
                    for name in common.PARENTS if name not in defined)
-
-
-def _child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 # Figures

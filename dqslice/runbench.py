@@ -7,7 +7,6 @@ from pathlib import Path
 from . import crossings, spice
 
 
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a bench deck at one corner.")
     parser.add_argument("deck", type=Path)
@@ -24,8 +23,12 @@ def main(argv=None):
     folder = args.folder or spice.ROOT / "build" / "bench" / args.deck.stem / name
     cells = spice.cells_text(args.cells.split(",") if args.cells else None)
     print(f"{args.deck.name} at {name}, run in {folder}", flush=True)
-    figures, cpu = crossings.run_bench(args.deck.read_text(), cells, args.deck.stem, name, folder,
-                                       args.wire_scale)
+    try:
+        figures, cpu = crossings.run_bench(args.deck.read_text(), cells, args.deck.stem, name, folder,
+                                           args.wire_scale)
+    except spice.SpiceError as error:
+        print(f"{args.deck.name} at {name} failed after {error.cpu_s:.1f} CPU s: {error}", flush=True)
+        return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"ngspice CPU time {cpu:.1f} s")

@@ -1,6 +1,5 @@
 """Samplers and read VREF on the lane's pad network"""
 
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -75,6 +74,7 @@ class SamplerTables:
     vref_code: int = 0
     pad_high_v: float = 0.0
     seeds: list = field(default_factory=list)         # none: the draws' figures are 0
+    cpu_s: float = 0.0                    # the runs' own CPU time, summed
 
 
 # Measurements on decisions
@@ -697,13 +697,11 @@ class Bench:
         (self.folder / "channel.spice").write_text(channel.netlist())
 
     def run(self, deck, name, nice=0):
-        before = _child_cpu()
-        _, log = spice.run(deck, self.folder, name=name, repeat_steps=spice.finer_steps(deck), log=self.log,
+        result = spice.run(deck, self.folder, name=name, repeat_steps=spice.finer_steps(deck), log=self.log,
                            nice=nice)
-        spent = _child_cpu() - before
-        self.cpu += spent
-        self.log(f"sampler: {name} took {spent:.0f} CPU s")
-        return log
+        self.cpu += result.cpu_s
+        self.log(f"sampler: {name} took {result.cpu_s:.1f} CPU s")
+        return result.log
 
     def vref_table(self):
         self.log("sampler: VREF taps and pad level")
@@ -750,11 +748,6 @@ class Bench:
         waves = measure.read_wrdata(self.folder / "samples.dat", vectors)
         (self.folder / "samples.dat").rename(self.folder / f"{name}.dat")
         return waves, log
-
-
-def _child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 def characterise(header_text, cells_text, folder, pd_code, log=print, seeds=SEEDS):
@@ -855,7 +848,7 @@ def characterise(header_text, cells_text, folder, pd_code, log=print, seeds=SEED
         systematic_o_mv=float(1e3 * (systematic["o"] - vref_op)),
         aperture_rise_ps=float(aperture["e"]), aperture_fall_ps=float(aperture["o"]),
         clk_to_q_ps=float(clk_q),
-        retimer_load_ff=load_ff, vref_code=code, pad_high_v=pad_high, seeds=seeds)
+        retimer_load_ff=load_ff, vref_code=code, pad_high_v=pad_high, seeds=seeds, cpu_s=bench.cpu)
     log(f"sampler: offset sigma {tables.offset_sigma_mv:.2f} mV, 3 sigma of e - o "
         f"{tables.offset_diff_3sigma_mv:.2f} mV over {len(seeds)} seeds, {bench.cpu:.0f} CPU s")
     return tables

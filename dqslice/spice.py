@@ -3,7 +3,9 @@
 import fcntl
 import os
 import re
+import resource
 import subprocess
+import tempfile
 import threading
 import time
 import tomllib
@@ -24,7 +26,29 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b")
 
 
 class SpiceError(RuntimeError):
-    pass
+    """A failed run. cpu_s holds the CPU seconds that its attempts took."""
+
+    cpu_s = 0.0
+
+
+class Result(tuple):
+    """Figures and log of one run, which unpack as (figures, log), with its own CPU seconds.
+
+    cpu_s counts every attempt of the run, failed ones and repeats included.
+    """
+
+    def __new__(cls, figures, log, cpu_s):
+        result = super().__new__(cls, (figures, log))
+        result.cpu_s = cpu_s
+        return result
+
+    @property
+    def figures(self):
+        return self[0]
+
+    @property
+    def log(self):
+        return self[1]
 
 
 def corners():
@@ -155,12 +179,13 @@ DRAW_NICE = 10
 
 
 def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print, nice=0):
-    """Run one deck in batch mode in its own folder and return its printed figures and log.
+    """Run one deck in batch mode in its own folder and return its Result.
 
     If the run fails and repeat_steps are given, the deck is run again at each of those
     step limits in turn (picoseconds, finest last) until one passes; each repeat is logged
     and keeps its own deck and log, named NAME_repeatN. A run whose repeats all fail raises.
-    With nice, ngspice runs at that niceness.
+    With nice, ngspice runs at that niceness. The Result's cpu_s, or the error's, is the
+    sum of the attempts' own CPU times.
     """
     def once(text, run_name):
         return _run_once(text, folder, run_name, timeout, nice)
@@ -169,15 +194,21 @@ def run(deck, folder, name="run", timeout=None, repeat_steps=(), log=print, nice
         return once(deck, name)
     except SpiceError as error:
         failures = [str(error)]
+        spent = error.cpu_s
         for index, step in enumerate(repeat_steps, 1):
             log(f"spice: {name} failed ({failures[-1][:120]}), repeated at a {step:g} ps step limit")
             try:
-                return once(with_max_step(deck, step), f"{name}_repeat{index}")
+                result = once(with_max_step(deck, step), f"{name}_repeat{index}")
             except SpiceError as again:
                 failures.append(str(again))
+                spent += again.cpu_s
+                continue
+            return Result(result.figures, result.log, spent + result.cpu_s)
         if len(failures) == 1:
             raise
-        raise SpiceError(" | then: ".join(failures)) from error
+        combined = SpiceError(" | then: ".join(failures))
+        combined.cpu_s = spent
+        raise combined from error
 
 
 # Every ngspice run of the project on this machine takes one of a fixed number of slots, one
@@ -238,14 +269,90 @@ def _run_once(deck, folder, name, timeout, nice=0):
     path.write_text(deck)
     command = (["nice", "-n", str(int(nice))] if nice else []) + ["ngspice", "-b", path.name]
     with run_slot(patient=bool(nice)):
-        result = subprocess.run(command, cwd=folder,
-                                capture_output=True, text=True, timeout=timeout)
-    log = result.stdout + result.stderr
+        code, log, cpu = run_command(command, folder, timeout)
+    _book(folder, name, cpu)
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited {result.returncode}, see {folder / (name + '.log')}")
-    check_log(log)
-    return parse_figures(log), log
+    try:
+        if code != 0:
+            raise SpiceError(f"ngspice exited {code}, see {folder / (name + '.log')}")
+        check_log(log)
+    except SpiceError as error:
+        error.cpu_s = cpu
+        raise
+    return Result(parse_figures(log), log, cpu)
+
+
+# CPU time of runs
+
+REAP_POLL_S = 0.05
+
+
+def run_command(command, folder, timeout=None):
+    """Run a command to its end: exit code, stdout then stderr, and its own CPU seconds.
+
+    The process is reaped by os.wait4 on its own pid, whose rusage counts that process and
+    the children it waited for. A difference of RUSAGE_CHILDREN across the run would also
+    count every other run that ended meanwhile in another thread. A killed process gives a
+    negative code, as in subprocess. A time-out kills it and raises TimeoutExpired.
+    """
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
+        usage = _reap(process, timeout)
+        out.seek(0)
+        err.seek(0)
+        text = out.read().decode(errors="replace") + err.read().decode(errors="replace")
+    return process.returncode, text, usage.ru_utime + usage.ru_stime
+
+
+def _reap(process, timeout):
+    # Popen.wait would reap the process and drop its rusage, so it is never called here
+    deadline = None if timeout is None else time.monotonic() + timeout
+    try:
+        while True:
+            pid, status, usage = os.wait4(process.pid, 0 if deadline is None else os.WNOHANG)
+            if pid:
+                process.returncode = os.waitstatus_to_exitcode(status)
+                return usage
+            if time.monotonic() > deadline:
+                raise subprocess.TimeoutExpired(process.args, timeout)
+            time.sleep(REAP_POLL_S)
+    except BaseException:
+        if process.returncode is None:
+            process.kill()
+            _, status, _ = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        raise
+
+
+_booked = []
+_booked_lock = threading.Lock()
+
+
+def _book(folder, name, cpu):
+    with _booked_lock:
+        _booked.append((Path(folder).resolve(), name, cpu))
+
+
+def booked_runs(folder):
+    """(folder, name, CPU seconds) of every run of this process in folder or below it."""
+    top = Path(folder).resolve()
+    with _booked_lock:
+        return [entry for entry in _booked if entry[0] == top or top in entry[0].parents]
+
+
+def booked_cpu_s(folder):
+    """Sum of the own CPU seconds of this process's runs in folder or below it."""
+    return sum(cpu for _, _, cpu in booked_runs(folder))
+
+
+def process_cpu_s():
+    """CPU seconds of this process and of every child it has reaped, since it started.
+
+    This is a total for the end of a process. A difference of it across a window counts
+    the runs that other threads end in that window.
+    """
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def parse_figures(text):

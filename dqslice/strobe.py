@@ -3,7 +3,6 @@
 import json
 import math
 import re
-import resource
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -640,11 +639,6 @@ def check_mismatch(values, expected, blocks=tuple(BLOCKS)):
 
 # Runs
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def probe_plan(codes):
     """Groups, code changes and measured launches of a probe, with its stop time."""
     codes = list(codes)
@@ -679,10 +673,8 @@ def probe(header, cells, folder, pd_code, codes=(0, CODES - 1), max_step=STEP_PS
     body = path_lines(values, pd_code, groups, enables, changes, stop, merged=True)
     vectors = list(PADS + CLOCKS)
     log(f"strobe: probe of codes {list(codes)}, {stop / 1000:.1f} ns")
-    before = _cpu()
-    spice.run(deck_text("strobe path probe", body, stop, max_step, vectors, "probe.dat"), folder, name="probe",
-              repeat_steps=repeat_steps(max_step), log=log)
-    cpu = _cpu() - before
+    cpu = spice.run(deck_text("strobe path probe", body, stop, max_step, vectors, "probe.dat"), folder,
+                    name="probe", repeat_steps=repeat_steps(max_step), log=log).cpu_s
     waves = read_waves(folder / "probe.dat", vectors)
     half = values["vdd"] / 2
     edges = {code: edge_at(waves, half, code, launch, _delay_from_count(waves, half, launch))
@@ -794,11 +786,9 @@ def chunked(codes, chunks):
 
 
 def _side_by_side(function, jobs):
-    """function(*job) for every job on its own thread, results in order, and the CPU window."""
-    before = _cpu()
+    """function(*job) for every job on its own thread, results in order."""
     with ThreadPoolExecutor(len(jobs)) as pool:
-        results = [future.result() for future in [pool.submit(function, *job) for job in jobs]]
-    return results, _cpu() - before
+        return [future.result() for future in [pool.submit(function, *job) for job in jobs]]
 
 
 def sweep(header, cells, folder, pd_code, estimate, codes=None, settle_periods=SETTLE_PERIODS,
@@ -828,11 +818,11 @@ def sweep(header, cells, folder, pd_code, estimate, codes=None, settle_periods=S
         lead_out = parts[index + 1][:1] if index < len(parts) - 1 else []
         jobs.append((header, cells, Path(folder) / f"part{index}", pd_code, estimate, lead_in + part + lead_out,
                      settle_periods, drift_periods if index == len(parts) - 1 else 0, max_step, wire_scale, log))
-    results, cpu = _side_by_side(_sweep_run, jobs)
+    results = _side_by_side(_sweep_run, jobs)
     edges = {}
     for part, result in zip(parts, results):
         edges.update({code: result.edges[code] for code in part})
-    return Sweep(edges, results[-1].drift_edges, results[0].settle_edges, cpu)
+    return Sweep(edges, results[-1].drift_edges, results[0].settle_edges, sum(result.cpu_s for result in results))
 
 
 def _sweep_run(header, cells, folder, pd_code, estimate, codes, settle_periods, drift_periods, max_step,
@@ -842,10 +832,8 @@ def _sweep_run(header, cells, folder, pd_code, estimate, codes, settle_periods, 
     body = path_lines(values, pd_code, groups, enables, slot_changes(slots, estimate), stop, merged=True)
     vectors = list(PADS + CLOCKS + FINE_SELECTS + COARSE_SELECTS)
     log(f"strobe: sweep of {len(codes)} codes from {codes[0]}, {stop / 1000:.1f} ns")
-    before = _cpu()
-    spice.run(deck_text("strobe path sweep", body, stop, max_step, vectors, "sweep.dat"), folder, name="sweep",
-              repeat_steps=repeat_steps(max_step), log=log)
-    cpu = _cpu() - before
+    cpu = spice.run(deck_text("strobe path sweep", body, stop, max_step, vectors, "sweep.dat"), folder,
+                    name="sweep", repeat_steps=repeat_steps(max_step), log=log).cpu_s
     result = sweep_edges(read_waves(folder / "sweep.dat", vectors), values["vdd"] / 2, slots, groups, estimate)
     result.cpu_s = cpu
     return result
@@ -938,8 +926,8 @@ def trim_sweep(header, cells, folder, pd_code, delay_code, estimate, codes=TRIM_
                          log)
     jobs = [(header, cells, Path(folder) / f"part{index}", pd_code, delay_code, estimate, part, max_step,
              wire_scale, log) for index, part in enumerate(trim_parts(codes, chunks))]
-    results, cpu = _side_by_side(_trim_run, jobs)
-    return [part_edges for part_edges, _ in results], cpu
+    results = _side_by_side(_trim_run, jobs)
+    return [part_edges for part_edges, _ in results], sum(cpu for _, cpu in results)
 
 
 def trim_parts(codes, chunks):
@@ -966,10 +954,8 @@ def _trim_run(header, cells, folder, pd_code, delay_code, estimate, codes, max_s
     vectors = list(PADS + CLOCKS) + ["v(dcc_out)"] + list(TRIM_SELECTS["neg"] + TRIM_SELECTS["pos"])
     log(f"strobe: trim sweep of {len(slots) - 1} codes from {codes[0]} at delay code {delay_code}, "
         f"{stop / 1000:.1f} ns")
-    before = _cpu()
-    spice.run(deck_text("strobe path trim sweep", body, stop, max_step, vectors, "trim.dat"), folder, name="trim",
-              repeat_steps=repeat_steps(max_step), log=log)
-    cpu = _cpu() - before
+    cpu = spice.run(deck_text("strobe path trim sweep", body, stop, max_step, vectors, "trim.dat"), folder,
+                    name="trim", repeat_steps=repeat_steps(max_step), log=log).cpu_s
     waves = read_waves(folder / "trim.dat", vectors)
     half = values["vdd"] / 2
     edges = {slot.code: edge_at(waves, half, delay_code, slot.launches[-1], estimate.delay_at(delay_code))
@@ -1124,11 +1110,10 @@ def _part_run(values, folder, pd_code, codes, trim, seed, estimate, name, blocks
                       mismatch=0 if seed is None else scale, mismatch_blocks=blocks, trims=[(0.0, trim)],
                       merged=True)
     (folder / f"header_{name}.spice").write_text(seeded_header((folder / "header.spice").read_text(), seed or 1))
-    before = _cpu()
-    _, text = spice.run(deck_text(f"strobe path mismatch {name}", body, stop, max_step, vectors, f"{name}.dat",
-                                  header=f"header_{name}.spice", report_mismatch=seed is not None),
-                        folder, name=name, repeat_steps=repeat_steps(max_step), log=log, nice=spice.DRAW_NICE)
-    cpu = _cpu() - before
+    result = spice.run(deck_text(f"strobe path mismatch {name}", body, stop, max_step, vectors, f"{name}.dat",
+                                 header=f"header_{name}.spice", report_mismatch=seed is not None),
+                       folder, name=name, repeat_steps=repeat_steps(max_step), log=log, nice=spice.DRAW_NICE)
+    text, cpu = result.log, result.cpu_s
     drawn = check_mismatch(mismatch_values(text), expected, blocks) if seed is not None else None
     waves = read_waves(folder / f"{name}.dat", vectors)
     half = values["vdd"] / 2
@@ -1195,8 +1180,7 @@ def part_runs(header, cells, folder, pd_code, codes, estimate, seeds=SEEDS, max_
     Each seed is its own run with its own .option seed, so that seed N draws exactly the
     offsets it drew in the earlier runs at one code. Every transistor draws its offset in
     every run, and blocks picks those whose offsets are applied. The runs go side by side on
-    `workers` threads, so the CPU time returned is that of every child process that ended
-    meanwhile.
+    `workers` threads, and the CPU time returned is the sum of the runs' own.
     """
     values, folder = prepare(header, cells, folder, wire_scale)
     expected = _path_transistors(cells, [BLOCKS[block] for block in blocks])
@@ -1207,11 +1191,13 @@ def part_runs(header, cells, folder, pd_code, codes, estimate, seeds=SEEDS, max_
         return _part_run(values, folder, pd_code, codes, 0, seed, estimate, name, blocks, expected, max_step,
                          log=log)
 
-    before = _cpu()
     with ThreadPoolExecutor(max(1, workers)) as pool:
         jobs = {seed: pool.submit(one, seed) for seed in (None,) + tuple(seeds)}
         results = {seed: job.result() for seed, job in jobs.items()}
-    cpu = _cpu() - before
+    for seed, (_, _, run_cpu) in results.items():
+        log(f"strobe: {'nominal' if seed is None else f'seed {seed}'} at codes {list(codes)} took "
+            f"{run_cpu:.1f} CPU s")
+    cpu = sum(run_cpu for _, _, run_cpu in results.values())
 
     # every seed must draw its own offsets
     runs, draws = {}, {}
@@ -1387,7 +1373,6 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     # side by side: the draws need the sweep's duty code and not the trim
     codes, table, runs, part_cpu = [], [], {}, 0.0
     worst, seed, deviation, odd_seed = nominal_worst, None, 0.0, None
-    window = _cpu()
     with ThreadPoolExecutor(1) as pool:
         trim_job = pool.submit(trim_sweep, header, cells, folder / "trim", pd_code, duty_code, estimate,
                                codes=SPARSE_TRIMS if sparse_trim else TRIM_CODES, max_step=max_step,
@@ -1397,15 +1382,13 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
             runs, part_cpu = part_runs(header, cells, folder / "seeds", pd_code, codes, estimate, seeds=seeds,
                                        max_step=max_step, wire_scale=wire_scale, log=log)
         trims, trim_cpu = trim_job.result()
-    # the trim's and the draws' CPU windows overlap, so the bench counts the window once
-    window = _cpu() - window
-    cpu += window
+    nominal_cpu = cpu + trim_cpu
+    cpu = nominal_cpu + part_cpu
     dcc_even, dcc_odd = trim_tables(trims, sparse_trim)
     trim = trim_figures(dcc_even, dcc_odd)
     log(f"strobe: trim step {trim['step_ps']:.2f} ps at code {trim['step_code']}, range {trim['range_neg_ps']:.1f} "
         f"to {trim['range_pos_ps']:+.1f} ps, {'monotonic' if trim['monotonic'] else 'NOT monotonic'}, "
         f"CPU {trim_cpu:.0f} s")
-    nominal_cpu = cpu - window + trim_cpu
     if seeds:
         table = part_table(runs, codes, seeds)
         at_duty = {key: edges[duty_code] for key, edges in runs.items()}

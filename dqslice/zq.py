@@ -20,6 +20,8 @@ MAX_STEP = "100p"
 GUIDE_GAP = 10e-12
 GUIDE_SPAN = 320e-12
 GUIDE_LEAD_GAP = 25e-12
+GUIDE_PAIRS_A_LINE = 8
+GUIDE_BLOCK = re.compile(r"(?m)^\* time step guides, which drive nothing\n(?:.*\n)*?Rguide guide 0 1k\n")
 RETRY_STEP = "7p"
 CHECK_PERIOD = 4e-9
 CHECK_CYCLES = 2
@@ -109,6 +111,7 @@ class ZqTables:
     offsets_mv: list = field(default_factory=list)               # one a seed, from seed 1
     seeds: list = field(default_factory=list)                    # none: offset figure set to 0
     report: dict = field(default_factory=dict)
+    cpu_s: float = 0.0                # the runs' own CPU time, summed
 
     def pu_node_v(self, pd_code):
         """Comparator input in pu mode at every pu code, against the replica pull-down at pd_code."""
@@ -249,6 +252,14 @@ def bench_deck(pd_code, far_guess=0.0, noise=True, max_step=MAX_STEP, mismatch=T
         text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
         if count != 1:
             raise ZqError(f"comparator bench has no single .param {name}")
+    if with_guides(text) != text:
+        raise ZqError(f"the step guides of {BENCH.name} do not match its period, cycles and lead; "
+                      "rewrite them with python3 -m dqslice.zq --guides")
+    return text
+
+
+def bench_guides(text):
+    """Guide lines for the comparator bench's own period, cycles and lead."""
     settings = {}
     for name in ("period", "cycles", "lead"):
         found = re.search(rf"(?m)^\.param {name}=(\S+)$", text)
@@ -257,9 +268,15 @@ def bench_deck(pd_code, far_guess=0.0, noise=True, max_step=MAX_STEP, mismatch=T
         settings[name] = float(found.group(1).replace("n", "e-9"))
     period = settings["period"]
     stop = period * (settings["cycles"] + settings["lead"] + 0.5)
-    text, count = re.subn(r"(?m)^\.control$", "\n".join(guide_lines(stop, settings["lead"] * period,
-                                                                     period) + ["", ".control"]),
-                          text, count=1)
+    return guide_lines(stop, settings["lead"] * period, period)
+
+
+def with_guides(text):
+    """The comparator bench with its step guides, placed before .control, set for its own timing."""
+    block = "\n".join(bench_guides(text)) + "\n"
+    if GUIDE_BLOCK.search(text):
+        return GUIDE_BLOCK.sub(lambda _: block, text, count=1)
+    text, count = re.subn(r"(?m)^\.control$", lambda _: block + "\n.control", text, count=1)
     if count != 1:
         raise ZqError("comparator bench has no .control line")
     return text
@@ -316,9 +333,12 @@ def guide_lines(stop, lead_end, period=CHECK_PERIOD):
                               for rise in np.arange(period / 2, stop, period)])
     windows = windows[(windows >= lead_end) & (windows < stop)]
     corners = np.unique(np.round(np.concatenate([lead, windows]), 15))
-    points = " ".join(f"{corner:.6g} {index % 2}" for index, corner in enumerate(corners, start=1))
-    return ["* time step guides, which drive nothing", f"Vguide guide 0 pwl(0 0 {points})",
-            "Rguide guide 0 1k"]
+    pairs = ["0 0"] + [f"{corner:.6g} {index % 2}" for index, corner in enumerate(corners, start=1)]
+    rows = [" ".join(pairs[start:start + GUIDE_PAIRS_A_LINE]) for start in range(0, len(pairs), GUIDE_PAIRS_A_LINE)]
+    lines = [f"+ {row}" for row in rows]
+    lines[0] = f"Vguide guide 0 pwl({rows[0]}"
+    lines[-1] += ")"
+    return ["* time step guides, which drive nothing"] + lines + ["Rguide guide 0 1k"]
 
 
 def check_deck(pd_codes, pu_codes, pd_hold, vdd, max_step=MAX_STEP):
@@ -433,7 +453,8 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
     log(f"zq: sweeping {CODES} pull-down and {CODES} pull-up legs")
     for kind in ("pd", "pu"):
         (folder / f"zq_iv_{kind}.txt").unlink(missing_ok=True)
-    spice.run(iv_deck(), folder, name="zq_iv")
+    spent = spice.run(iv_deck(), folder, name="zq_iv").cpu_s
+    log(f"zq: leg sweep took {spent:.1f} CPU s")
     try:
         texts = [(folder / f"zq_iv_{kind}.txt").read_text() for kind in ("pd", "pu")]
     except FileNotFoundError as error:
@@ -449,12 +470,13 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
     seeds = list(seeds)
     results, far_guess = [], 0.0
     for seed in seeds:
-        figures = run_seed(pd_code, far_guess, not results, seed, folder, log)
+        figures, cpu = run_seed(pd_code, far_guess, not results, seed, folder, log)
+        spent += cpu
         result = parse_bench(figures)
         results.append(result)
         far_guess = result["far_cross"]
         log(f"zq: seed {seed} offset {result['offset_mv']:+.3f} mV "
-            f"(preamp alone {result['pre_offset_mv']:+.3f} mV)")
+            f"(preamp alone {result['pre_offset_mv']:+.3f} mV), {cpu:.1f} CPU s")
     draws = [(result["draw_in_mv"], result["draw_ref_mv"]) for result in results]
     if len(set(draws)) != len(draws) or any(a == b for a, b in draws):
         raise ZqError("mismatch draws repeat between seeds or devices")
@@ -464,8 +486,10 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
         offset_3sigma = offset_figure(offsets) if len(offsets) > 1 else math.nan
     else:
         # nominal devices alone give sense, noise and ref, and the offset figure is 0
-        first = parse_bench(run_seed(pd_code, 0.0, True, None, folder, log))
-        log(f"zq: nominal devices, offset {first['offset_mv']:+.3f} mV, no mismatch draws")
+        figures, cpu = run_seed(pd_code, 0.0, True, None, folder, log)
+        spent += cpu
+        first = parse_bench(figures)
+        log(f"zq: nominal devices, offset {first['offset_mv']:+.3f} mV, no mismatch draws, {cpu:.1f} CPU s")
         results = [first]
         offset_3sigma = 0.0
     up_above = sense(first, vdd)
@@ -489,12 +513,16 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
     pd_list, pu_list = check_codes(bracket_or(nodes, ref_v, False, pd_code),
                                    bracket_or(pu_nodes, ref_v, True, pu_code))
     try:
-        _, text = spice.run(check_deck(pd_list, pu_list, pd_code, vdd), folder, name="zq_check")
+        checked = spice.run(check_deck(pd_list, pu_list, pd_code, vdd), folder, name="zq_check")
     except spice.SpiceError as error:
         log(f"zq: check run failed ({str(error)[:60]}), repeated with a finer step")
-        _, text = spice.run(check_deck(pd_list, pu_list, pd_code, vdd, RETRY_STEP), folder,
+        spent += error.cpu_s
+        checked = spice.run(check_deck(pd_list, pu_list, pd_code, vdd, RETRY_STEP), folder,
                             name="zq_check_repeat")
-    decisions = parse_check(text, pd_list, pu_list, vdd)
+    spent += checked.cpu_s
+    tables.cpu_s = spent
+    log(f"zq: code check took {checked.cpu_s:.1f} CPU s, the ZQ runs {spent:.1f} CPU s in all")
+    decisions = parse_check(checked.log, pd_list, pu_list, vdd)
     report = {"pd_code": pd_code, "pu_code": pu_code}
     band = tables.cmp_offset_mv_3sigma
     for kind, codes, table in (("pd", pd_list, nodes), ("pu", pu_list, pu_nodes)):
@@ -520,12 +548,13 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
 
 
 def run_seed(pd_code, far_guess, noise, seed, folder, log=print):
-    """One seed of the comparator bench, repeated once on the slower path if it fails.
+    """Figures and own CPU seconds of one seed of the comparator bench.
 
-    Seed None runs the nominal devices. The repeat takes the coarse sweep, a finer step and
-    the sparse solver with its operating point and noise run, which covers a draw that moves
-    the crossing outside the fine sweep around the last seed's, a transient operating point
-    that fails on the balanced hold latch, and a time step too small at a latch decision.
+    A failed run is repeated once on the slower path, and its CPU time is counted too. Seed
+    None runs the nominal devices. The repeat takes the coarse sweep, a finer step and the
+    sparse solver with its operating point and noise run, which covers a draw that moves the
+    crossing outside the fine sweep around the last seed's, a transient operating point that
+    fails on the balanced hold latch, and a time step too small at a latch decision.
     """
     drawn = seed is not None
     name = f"zq_cmp_seed{seed}" if drawn else "zq_cmp_nominal"
@@ -535,12 +564,14 @@ def run_seed(pd_code, far_guess, noise, seed, folder, log=print):
         return seeded(text, seed) if drawn else text
 
     try:
-        figures, _ = spice.run(deck(far_guess, noise), folder, name=name, nice=spice.DRAW_NICE if drawn else 0)
+        result = spice.run(deck(far_guess, noise), folder, name=name, nice=spice.DRAW_NICE if drawn else 0)
+        return result.figures, result.cpu_s
     except spice.SpiceError as error:
         log(f"zq: {name[7:]} failed ({str(error)[:60]}), repeated on the slower path")
-        figures, _ = spice.run(deck(0.0, True, RETRY_STEP), folder, name=f"{name}_repeat",
-                               nice=spice.DRAW_NICE if drawn else 0)
-    return figures
+        failed = error.cpu_s
+    result = spice.run(deck(0.0, True, RETRY_STEP), folder, name=f"{name}_repeat",
+                       nice=spice.DRAW_NICE if drawn else 0)
+    return result.figures, failed + result.cpu_s
 
 
 def bracket_or(nodes, ref_v, rising, fallback):
@@ -562,6 +593,7 @@ def figures(tables):
         "zq_cmp_offset_seeds": len(tables.seeds),
         "zq_cmp_noise_mv_rms": tables.cmp_noise_mv_rms,
         "zq_cmp_up_when_input_above_ref": int(tables.cmp_up_when_input_above_ref),
+        "zq_cpu_s": tables.cpu_s,
     }
     return out
 
@@ -571,7 +603,13 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds, from 1")
+    parser.add_argument("--guides", action="store_true",
+                        help=f"rewrite the step guides of {BENCH.name} for its timing and stop")
     args = parser.parse_args(argv)
+    if args.guides:
+        BENCH.write_text(with_guides(BENCH.read_text()))
+        print(f"zq: wrote the step guides of {BENCH}")
+        return 0
 
     # take the corner from signoff when it hands one over
     handed = spice.corner_from_env()

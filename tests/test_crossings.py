@@ -137,7 +137,9 @@ def test_failed_run_is_a_miss_and_the_next_run_goes_ahead(tmp_path, monkeypatch)
     def fake_run(deck, cells, bench, name, folder, wire_scale=1.0):
         calls.append(name)
         if name == "ss_cold":
-            raise spice.SpiceError("ngspice exited 1")
+            error = spice.SpiceError("ngspice exited 1")
+            error.cpu_s = 3.5
+            raise error
         return {"decisions_wrong": 0, "clk_to_q_5mv_ps": 50.0}, 1.0
 
     monkeypatch.setattr(crossings, "run_bench", fake_run)
@@ -147,6 +149,8 @@ def test_failed_run_is_a_miss_and_the_next_run_goes_ahead(tmp_path, monkeypatch)
     assert calls == ["ss_cold", "ff_hot_low"]
     rows = json.loads(results.read_text())
     assert [row["error"] is None for row in rows] == [False, True]
+    # the failed run keeps the CPU time it took
+    assert [row["cpu_s"] for row in rows] == [3.5, 1.0]
     assert all(verdict["passed"] for verdict in rows[1]["verdicts"])
 
 

@@ -1,8 +1,13 @@
 """ngspice log checks"""
 
+import ast
 import os
 import re
+import resource
+import signal
+import sys
 import threading
+import time
 
 import pytest
 
@@ -125,8 +130,10 @@ def _fake_runs(monkeypatch, failures):
     def once(deck, folder, name, timeout, nice=0):
         calls.append((name, spice.max_step_ps(deck)))
         if len(calls) <= failures:
-            raise spice.SpiceError(f"ngspice exited 1 in {name}")
-        return {"done": 1.0}, "log"
+            error = spice.SpiceError(f"ngspice exited 1 in {name}")
+            error.cpu_s = 10.0 ** len(calls)
+            raise error
+        return spice.Result({"done": 1.0}, "log", 10.0 ** len(calls))
     monkeypatch.setattr(spice, "_run_once", once)
     return calls
 
@@ -134,24 +141,28 @@ def _fake_runs(monkeypatch, failures):
 def test_failed_run_is_repeated_at_a_finer_step(monkeypatch, tmp_path):
     calls = _fake_runs(monkeypatch, 1)
     said = []
-    figures, _ = spice.run(DECK, tmp_path, "seed4", repeat_steps=(2.0, 1.0), log=said.append)
+    result = spice.run(DECK, tmp_path, "seed4", repeat_steps=(2.0, 1.0), log=said.append)
+    figures, _ = result
     assert figures == {"done": 1.0}
+    # the failed run's CPU time counts with the repeat's
+    assert result.cpu_s == pytest.approx(110.0)
     assert calls == [("seed4", 3.0), ("seed4_repeat1", 2.0)]
     assert len(said) == 1 and "seed4 failed" in said[0] and "2 ps" in said[0]
 
 
 def test_repeats_that_all_fail_raise_every_failure(monkeypatch, tmp_path):
     calls = _fake_runs(monkeypatch, 3)
-    with pytest.raises(spice.SpiceError, match="seed4_repeat2"):
+    with pytest.raises(spice.SpiceError, match="seed4_repeat2") as caught:
         spice.run(DECK, tmp_path, "seed4", repeat_steps=(2.0, 1.0), log=lambda _: None)
     assert [step for _, step in calls] == [3.0, 2.0, 1.0]
+    assert caught.value.cpu_s == pytest.approx(1110.0)
 
 
 def test_run_without_repeats_fails_at_once(monkeypatch, tmp_path):
     calls = _fake_runs(monkeypatch, 1)
-    with pytest.raises(spice.SpiceError, match="exited 1 in seed4$"):
+    with pytest.raises(spice.SpiceError, match="exited 1 in seed4$") as caught:
         spice.run(DECK, tmp_path, "seed4")
-    assert len(calls) == 1
+    assert len(calls) == 1 and caught.value.cpu_s == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("token, ps", [("3p", 3.0), ("3ps", 3.0), ("2n", 2000.0), ("1e-9", 1000.0),
@@ -194,11 +205,12 @@ def test_spiceinit_is_never_seen_half_written(tmp_path):
 def test_draw_runs_start_ngspice_niced(tmp_path, monkeypatch):
     commands = []
 
-    class Done:
-        returncode, stdout, stderr = 0, "done = 1\n", ""
+    def done(command, folder, timeout=None):
+        commands.append(command)
+        return 0, "done = 1\n", 0.5
 
-    monkeypatch.setattr(spice.subprocess, "run", lambda command, **options: commands.append(command) or Done())
-    spice.run(DECK, tmp_path, "nominal")
+    monkeypatch.setattr(spice, "run_command", done)
+    assert spice.run(DECK, tmp_path, "nominal").cpu_s == 0.5
     spice.run(DECK, tmp_path, "seed3", nice=spice.DRAW_NICE)
     assert commands[0] == ["ngspice", "-b", "nominal.sp"]
     assert commands[1] == ["nice", "-n", "10", "ngspice", "-b", "seed3.sp"]
@@ -257,3 +269,134 @@ def test_two_slots_hold_two_runs_at_once(monkeypatch, tmp_path):
     monkeypatch.setenv(spice.SLOTS_VARIABLE, "2")
     with spice.run_slot(tmp_path) as one, spice.run_slot(tmp_path) as two:
         assert one != two and {one.name, two.name} == {"slot0", "slot1"}
+
+
+# Own CPU time of each run
+
+# a child that burns CPU by a count of loop passes, not by seconds, and reports when it ends
+BURN = "import sys\ntotal = 0\nfor index in range(int(sys.argv[1])):\n    total += index\n"
+UNIT = 4_000_000
+
+
+def _burn(units, tmp_path, ended, name):
+    code, _, cpu = spice.run_command([sys.executable, "-c", BURN, str(units * UNIT)], tmp_path)
+    ended.append(name)
+    return code, cpu
+
+
+def test_run_cpu_is_its_own_against_a_run_ending_beside_it(tmp_path):
+    print("cpu: a child of two units against one of one unit that ends beside it in another thread")
+    ended, found = [], {}
+
+    def long_run():
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        found["long"] = _burn(2, tmp_path, ended, "long")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        found["window"] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+    def short_run():
+        found["short"] = _burn(1, tmp_path, ended, "short")
+
+    # time the unit alone, then start the short run inside the long one
+    _, alone = _burn(1, tmp_path, [], "alone")
+    long_thread = threading.Thread(target=long_run)
+    long_thread.start()
+    time.sleep(min(0.1, alone / 4))
+    short_thread = threading.Thread(target=short_run)
+    short_thread.start()
+    for thread in (long_thread, short_thread):
+        thread.join(timeout=120)
+    (long_code, long_cpu), (short_code, short_cpu) = found["long"], found["short"]
+    print(f"  alone {alone:.2f} s, long {long_cpu:.2f} s, short {short_cpu:.2f} s, "
+          f"children's window over the long run {found['window']:.2f} s, ended {ended}")
+    assert long_code == 0 and short_code == 0
+    assert ended == ["short", "long"]
+    assert alone > 0.05
+    assert long_cpu == pytest.approx(2 * alone, rel=0.25)
+    assert short_cpu == pytest.approx(alone, rel=0.25)
+    # the old window held both children, and so would have printed three units
+    assert found["window"] == pytest.approx(long_cpu + short_cpu, rel=0.05)
+
+
+def test_killed_run_gives_its_signal_and_its_cpu(tmp_path):
+    print("cpu: a child that burns a unit and then kills itself")
+    script = BURN + "import os, signal\nos.kill(os.getpid(), signal.SIGKILL)\n"
+    code, _, cpu = spice.run_command([sys.executable, "-c", script, str(UNIT)], tmp_path)
+    print(f"  exit {code}, {cpu:.2f} CPU s")
+    assert code == -signal.SIGKILL and cpu > 0.05
+
+
+def test_killed_ngspice_fails_the_run_with_its_cpu(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_command", lambda command, folder, timeout=None: (-9, "Circuit: x\n", 1.5))
+    with pytest.raises(spice.SpiceError, match="exited -9") as caught:
+        spice.run(DECK, tmp_path, "killed")
+    assert caught.value.cpu_s == 1.5
+    assert spice.booked_runs(tmp_path) == [(tmp_path.resolve(), "killed", 1.5)]
+
+
+def test_output_of_a_run_is_stdout_then_stderr(tmp_path):
+    script = "import sys\nprint('figure = 1')\nprint('note', file=sys.stderr)\n"
+    code, text, _ = spice.run_command([sys.executable, "-c", script], tmp_path)
+    assert code == 0 and text == "figure = 1\nnote\n"
+
+
+def test_time_out_kills_the_run(tmp_path):
+    with pytest.raises(spice.subprocess.TimeoutExpired):
+        spice.run_command([sys.executable, "-c", "import time\ntime.sleep(30)"], tmp_path, timeout=0.3)
+
+
+def test_ngspice_run_books_its_own_cpu(tmp_path):
+    print("cpu: a real ngspice run returns and books its own CPU time")
+    result = spice.run("cpu\nR1 a 0 1k\nV1 a 0 1\n.tran 1p 10n\n.control\nrun\n.endc\n.end\n", tmp_path, "small")
+    booked = spice.booked_runs(tmp_path)
+    print(f"  {result.cpu_s:.3f} CPU s")
+    assert result.cpu_s > 0 and booked == [(tmp_path.resolve(), "small", result.cpu_s)]
+    assert spice.booked_cpu_s(tmp_path.parent) >= result.cpu_s
+
+
+CPU_READERS = re.compile(r"RUSAGE_CHILDREN|RUSAGE_BOTH|children_user|children_system|os\.times\(|process_cpu_s\(")
+
+
+def cpu_window_faults(text):
+    """Places where a module's source could take CPU time as a difference of process totals.
+
+    A module may read a total on one line, at the end of main or in a function called once;
+    a second line, or a reading helper called twice, can take a difference across a window.
+    """
+    tree = ast.parse(text)
+    lines = [number for number, line in enumerate(text.splitlines(), 1) if CPU_READERS.search(line)]
+    faults = [f"totals read at lines {lines}"] if len(lines) > 1 else []
+    for number in lines:
+        functions = [node for node in ast.walk(tree) if isinstance(node, ast.FunctionDef)
+                     and node.lineno <= number <= node.end_lineno]
+        if not functions:
+            continue
+        name = max(functions, key=lambda node: node.lineno).name
+        calls = sum(1 for node in ast.walk(tree) if isinstance(node, ast.Call)
+                    and ast.unparse(node.func).split(".")[-1] == name)
+        if name != "main" and calls > 1:
+            faults.append(f"{name} reads a total at line {number} and is called at {calls} places")
+    return faults
+
+
+def test_no_module_takes_cpu_time_across_a_window():
+    print("cpu: outside spice.py a module reads a process's CPU total once at most")
+    for path in sorted((spice.ROOT / "dqslice").glob("*.py")):
+        if path.name != "spice.py":
+            faults = cpu_window_faults(path.read_text())
+            print(f"  {path.name}: {'; '.join(faults) or 'no window'}")
+            assert not faults, path.name
+
+
+@pytest.mark.parametrize("text", [
+    "import os\n\ndef _cpu():\n    return os.times().children_user\n\n"
+    "def run():\n    before = _cpu()\n    go()\n    return _cpu() - before\n",
+    "import resource\n\ndef run():\n    before = resource.getrusage(resource.RUSAGE_CHILDREN)\n    go()\n"
+    "    after = resource.getrusage(resource.RUSAGE_CHILDREN)\n",
+])
+def test_window_check_catches_a_difference(text):
+    assert cpu_window_faults(text)
+
+
+def test_window_check_passes_one_total_at_the_end():
+    assert cpu_window_faults("from . import spice\n\ndef main():\n    go()\n    print(spice.process_cpu_s())\n") == []

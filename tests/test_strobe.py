@@ -955,10 +955,10 @@ def test_sweep_parts_lead_in_and_out_with_their_neighbours(monkeypatch):
         # each transient reads its codes 0.5 ps later than the one before
         late = 0.5 * len(ran)
         return strobe.Sweep({code: fake_edge(pad=270.0, delay=300.0 + code + late) for code in codes},
-                            ["drift"] if drift else [], ["settle"])
+                            ["drift"] if drift else [], ["settle"], cpu_s=10.0 ** len(ran))
 
     monkeypatch.setattr(strobe, "_sweep_run", fake_run)
-    monkeypatch.setattr(strobe, "_side_by_side", lambda function, jobs: ([function(*job) for job in jobs], 1.0))
+    monkeypatch.setattr(strobe, "_side_by_side", lambda function, jobs: [function(*job) for job in jobs])
     result = strobe.sweep("", "", "/nonexistent", 64, None, codes=list(range(12)), chunks=3, drift_periods=6)
     assert ran == [([0, 1, 2, 3, 4], 0), ([3, 4, 5, 6, 7, 8], 0), ([7, 8, 9, 10, 11], 6)]
     assert sorted(result.edges) == list(range(12))
@@ -966,3 +966,5 @@ def test_sweep_parts_lead_in_and_out_with_their_neighbours(monkeypatch):
     assert result.edges[3].delay_ps == pytest.approx(303.5) and result.edges[4].delay_ps == pytest.approx(305.0)
     assert result.edges[7].delay_ps == pytest.approx(308.0) and result.edges[8].delay_ps == pytest.approx(309.5)
     assert result.drift_edges == ["drift"] and result.settle_edges == ["settle"]
+    # the parts' own CPU times are summed once each
+    assert result.cpu_s == pytest.approx(1110.0)

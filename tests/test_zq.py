@@ -202,7 +202,7 @@ def test_lane_lines():
 
 # a sweep whose leg tables were never written must fail
 def test_sweep_without_tables(tmp_path, monkeypatch):
-    monkeypatch.setattr(zq.spice, "run", lambda deck, folder, name="run", **options: ({}, ""))
+    monkeypatch.setattr(zq.spice, "run", lambda deck, folder, name="run", **options: spice.Result({}, "", 1.0))
     with pytest.raises(zq.ZqError):
         zq.sweep(spice.header_text("tt"), spice.cells_text(), tmp_path)
     with pytest.raises(zq.ZqError):
@@ -235,11 +235,14 @@ def test_seed_repeat(tmp_path, monkeypatch):
     def flaky(deck, folder, name="run", **options):
         decks.append(deck)
         if len(decks) == 1:
-            raise spice.SpiceError("time step too small")
-        return {"offset_mv": 0.2}, ""
+            error = spice.SpiceError("time step too small")
+            error.cpu_s = 4.0
+            raise error
+        return spice.Result({"offset_mv": 0.2}, "", 3.0)
 
     monkeypatch.setattr(zq.spice, "run", flaky)
-    assert zq.run_seed(57, 0.51, False, 3, tmp_path, log=print) == {"offset_mv": 0.2}
+    # the failed run's CPU time counts beside the repeat's
+    assert zq.run_seed(57, 0.51, False, 3, tmp_path, log=print) == ({"offset_mv": 0.2}, 7.0)
     assert ".param far_guess=0.51\n" in decks[0] and ".param max_step=100p\n" in decks[0]
     assert ".param far_guess=0\n" in decks[1] and ".param max_step=7p\n" in decks[1]
     assert ".option klu\n" in decks[0] and ".option sparse\n" in decks[1]
@@ -264,21 +267,22 @@ def fake_runs(decks):
         if name == "zq_iv":
             for kind, rows in (("pd", pd_rows), ("pu", pu_rows)):
                 (folder / f"zq_iv_{kind}.txt").write_text(iv_text(kind, rows, volts))
-            return {}, ""
+            return spice.Result({}, "", 100.0)
         if name.startswith("zq_cmp"):
             seed = next((int(line.split("=")[1]) for line in deck.splitlines()
                          if line.startswith(".option seed=")), 0)
             drawn = "\n.param mismatch=1\n" in deck
-            return {"offset_mv": 0.1 * seed, "pre_offset_mv": 0.1 * seed, "preamp_gain": 50.0,
-                    "noise_mv_rms": 0.05, "up_start": 0.0, "up_end": 0.7, "ref_v": VDDQ / 2,
-                    "far_cross": 0.5, "draw_in_mv": seed * drawn, "draw_ref_mv": -seed * drawn}, ""
+            return spice.Result({"offset_mv": 0.1 * seed, "pre_offset_mv": 0.1 * seed, "preamp_gain": 50.0,
+                                 "noise_mv_rms": 0.05, "up_start": 0.0, "up_end": 0.7, "ref_v": VDDQ / 2,
+                                 "far_cross": 0.5, "draw_in_mv": seed * drawn, "draw_ref_mv": -seed * drawn},
+                                "", 10.0 + seed)
         text = []
         for line in deck.splitlines():
             if line.startswith('echo "zq_check'):
                 kind, code = line.split()[2], int(line.split()[3])
                 high = code < 64 if kind == "pd" else code > 64
                 text.append(f"zq_check {kind} {code} {0.7 if high else 0.0}")
-        return {}, "\n".join(text)
+        return spice.Result({}, "\n".join(text), 1000.0)
     return run
 
 
@@ -294,6 +298,7 @@ def test_sweep_without_seeds(tmp_path, monkeypatch):
     figures = zq.figures(tables)
     assert figures["zq_cmp_offset_seeds"] == 0 and figures["zq_cmp_offset_mv_mean"] == 0.0
     assert 60 <= tables.report["pd_code"] <= 68
+    assert tables.cpu_s == pytest.approx(1110.0) and figures["zq_cpu_s"] == pytest.approx(1110.0)
 
 
 # seeds: one deck each with its own draws, and the figure over them
@@ -306,12 +311,19 @@ def test_sweep_with_seeds(tmp_path, monkeypatch):
     assert all("\n.param mismatch=1\n" in deck for deck in benches)
     assert tables.offsets_mv == pytest.approx([0.2, 0.5]) and tables.seeds == [2, 5]
     assert tables.cmp_offset_mv_3sigma == pytest.approx(zq.offset_figure([0.2, 0.5]))
+    # leg sweep, seeds 2 and 5 and the code check, each counted once
+    assert tables.cpu_s == pytest.approx(100.0 + 12.0 + 15.0 + 1000.0)
 
 
 # guides: one corner every GUIDE_LEAD_GAP in the leading period, then every GUIDE_GAP after each rising edge
+def guide_corners(lines):
+    text = " ".join(line.removeprefix("+ ") for line in lines if line.startswith(("Vguide", "+ ")))
+    assert text.startswith("Vguide guide 0 pwl(") and text.endswith(")")
+    return np.array([float(word) for word in text[text.index("(") + 1:-1].split()[0::2]])
+
+
 def test_guides_hold_the_step_through_each_decision():
-    line = zq.guide_lines(14e-9, 4e-9, 4e-9)[1]
-    corners = np.array([float(word) for word in line[line.index("(") + 1:-1].split()[0::2]])
+    corners = guide_corners(zq.guide_lines(14e-9, 4e-9, 4e-9))
     assert corners[0] == 0 and np.all(np.diff(corners) > 0)
     lead = corners[(corners > 0) & (corners < 4e-9)]
     assert np.diff(lead) == pytest.approx(np.full(lead.size - 1, zq.GUIDE_LEAD_GAP))
@@ -319,3 +331,37 @@ def test_guides_hold_the_step_through_each_decision():
     assert after[0] == pytest.approx(6e-9) and after[-1] == pytest.approx(10.31e-9)
     assert after.size == 2 * round(zq.GUIDE_SPAN / zq.GUIDE_GAP)
     assert "Vguide guide 0 pwl(" in zq.bench_deck(57) and "Vguide guide 0 pwl(" in zq.check_deck([56, 57], [48, 49], 57, 0.7)
+
+
+# the plain bench runs as written: its 100 ps limit comes with its own guides
+def test_plain_bench_carries_its_guides():
+    print("bench: benches/zq_cmp_tb.sp holds the step guides for its own period, cycles and lead")
+    text = zq.BENCH.read_text()
+    assert "\n.param max_step=100p\n" in text
+    assert zq.with_guides(text) == text
+    lines = text.splitlines()
+    corners = guide_corners(lines)
+    period, lead, cycles = 4e-9, 1, 8
+    print(f"  {corners.size} corners up to {corners[-1] * 1e9:.2f} ns")
+    assert np.diff(corners[(corners > 0) & (corners < lead * period)]) == pytest.approx(zq.GUIDE_LEAD_GAP)
+    rises = np.arange(period / 2, period * (cycles + lead + 0.5), period)
+    after = corners[corners >= lead * period]
+    assert after.size == (rises >= lead * period).sum() * round(zq.GUIDE_SPAN / zq.GUIDE_GAP)
+    assert lines.index("Rguide guide 0 1k") < lines.index(".control")
+
+
+def test_bench_with_stale_guides_raises(tmp_path, monkeypatch):
+    committed = zq.BENCH.read_text()
+    stale = tmp_path / "bench.sp"
+    stale.write_text(committed.replace(".param cycles=8\n", ".param cycles=9\n"))
+    monkeypatch.setattr(zq, "BENCH", stale)
+    with pytest.raises(zq.ZqError, match="guides"):
+        zq.bench_deck(57)
+    bare = tmp_path / "bare.sp"
+    bare.write_text(zq.GUIDE_BLOCK.sub("", committed))
+    monkeypatch.setattr(zq, "BENCH", bare)
+    with pytest.raises(zq.ZqError, match="guides"):
+        zq.bench_deck(57)
+    # rewriting puts them back for the bench's own timing
+    assert np.array_equal(guide_corners(zq.with_guides(bare.read_text()).splitlines()),
+                          guide_corners(committed.splitlines()))
