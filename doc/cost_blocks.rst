@@ -364,3 +364,32 @@ SIGNOFF OPEN with 626 tests passed and the planted fault caught, with the blocks
 characterisation at 1,697, 1,675 and 1,754 CPU s (28.3, 27.9 and 29.2 minutes, still
 missing 15), the lane bench's at 433, 422 and 441 CPU s and the lane transient at 2.31, 2.13
 and 2.57 CPU s a simulated bit at tt, ss and ff.
+
+How the CPU time is counted
+---------------------------
+
+Every ngspice run is reaped by ``os.wait4`` on its own process, so its CPU time holds no
+other run, and ``spice.run`` returns it with the figures, failed attempts and repeats
+included. Each characteriser sums its own runs. When the characterisation ends and no other
+thread is left, the blocks bench prints ``blocks_cpu_s``, the CPU time of its process and
+of every child it reaped, and beside it the sums of the own runs in each characteriser's
+folder:
+
+===============================  ===============================================
+figure                           runs
+===============================  ===============================================
+``blocks_zq_cpu_s``              ZQ leg sweep, comparator seeds and code check
+``blocks_strobe_cpu_s``          strobe probe, delay and trim sweeps, part runs
+``blocks_sampler_cpu_s``         samplers and VREF DAC
+``blocks_pulses_cpu_s``          sampler load and pulse responses
+``blocks_impedance_cpu_s``       impedance at the found codes
+``blocks_strobe_parts_cpu_s``    the two judged strobe parts at their trims
+``blocks_spice_cpu_s``           every ngspice run of the bench
+===============================  ===============================================
+
+``blocks_cpu_s``                 less ``blocks_spice_cpu_s`` is the Python process and the logic bench's
+simulator. Before 46956ac the characterisers took a run's time as the change of the
+children's time across it, which in the blocks bench counted the runs that other steps
+ended meanwhile (``doc/failures/run-cpu-across-windows.rst``). ``blocks_cpu_s`` and the
+lane's ``cpu_s_per_bit`` were taken across windows in which only their own runs ended, so
+the figures above stand.

@@ -9,11 +9,12 @@ number of Newton iterations, because ngspice evaluates every device on every ite
 whether it switches or not. In the 2 ps short run at tt below, 86 % of the analysis time was
 the matrix load.
 
-The lane prints ``cpu_s_per_bit`` (CPU time of the ngspice child over the simulated bits)
-and three counts from the ``rusage all`` listing at the end of ``lane.log``:
-``transient_timepoints``, ``transient_rejected`` and ``transient_iterations``. CPU time on
-this machine moves with the load of the other runs, so compare decks by iterations and
-devices as well as by CPU time.
+The lane prints ``cpu_s_per_bit`` (the CPU time of its own ngspice process, with any
+repeat at a finer step added, over the simulated bits) and three counts from the
+``rusage all`` listing at the end of ``lane.log``: ``transient_timepoints``,
+``transient_rejected`` and ``transient_iterations``. CPU time on this machine moves with
+the load of the other runs, so compare decks by iterations and devices as well as by CPU
+time.
 
 Devices
 -------

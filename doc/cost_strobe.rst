@@ -35,6 +35,14 @@ The CPU times below were taken on the shared 8-core machine with seven jobs runn
 CI. The same deck can take 30 % longer when the machine is busier, so the iteration counts,
 which do not depend on the load, are given beside them.
 
+``strobe.run`` sums the own CPU time of each ngspice run (``Result.cpu_s``), and its
+``cpu_s`` is the probe, sweep, trim and part runs added once. Before 46956ac a run's time
+was the change of the children's time across it, so the trim sweep's and the draws' times,
+taken while both ran side by side, each held runs of the other, and in the blocks bench the
+strobe's held runs of the samplers and pulses too
+(``doc/failures/run-cpu-across-windows.rst``). Times of runs made one after another, as
+in the table below, are not affected.
+
 Changes
 -------
 

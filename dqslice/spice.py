@@ -305,7 +305,7 @@ def run_command(command, folder, timeout=None):
 
 
 def _reap(process, timeout):
-    # Popen.wait would reap the process and drop its rusage, so it is never called here
+    # never call Popen.wait here, which reaps the process and drops its rusage
     deadline = None if timeout is None else time.monotonic() + timeout
     try:
         while True:
