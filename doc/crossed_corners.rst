@@ -72,6 +72,13 @@ at codes held from a locked corner is given further down.
 ``zq_cmp_tb`` draws one seed, so its offset is a single draw against a 3-sigma limit. It
 shows that the comparator resolves at the crossing, not that the offset budget holds.
 
+The deck as first committed set a 100 ps step limit that held only with the step guides
+that the blocks bench inserted, so run as written it stopped at 22.1 ns with a time step too
+small on ``zq_pin``. The guides now stand in the deck itself. Run as written at commit
+46956ac it gave offsets of 0.344, 0.318, 0.358 and 0.304 mV at ss_cold, ff_hot_low,
+ss_fast_passives and ff_slow_passives (schematic), each run 5.4 to 6.4 CPU s of its own
+process. The table below keeps the earlier runs.
+
 Results
 -------
 
