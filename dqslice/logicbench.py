@@ -85,6 +85,7 @@ CASES = [
     Case("phases_tt", "phases", "tt", settings={"phases": 8}),
     Case("phases_ss", "phases", "ss", settings={"phases": 8}),
     Case("phases_ff", "phases", "ff", settings={"phases": 8}),
+    Case("early_eye_tt", "early_eye", "tt", settings={"eye_offset_ps": -40.0}),
     Case("zq_noise", "zq_noise", "ss", settings={"repeats": 10}),
     Case("between_bursts", "between_bursts", "tt", settings={"pd_shift_mv": 5.0, "cycles": 1500}),
     Case("loopback", "loopback", "tt", settings={"bursts": 2}),
@@ -100,13 +101,14 @@ CASES = [
 
 # Cases that fail now, each with its reason. They still run and are printed as misses.
 EXPECTED_MISSES = {
-    "duty_tt": "at slip 0 the tt eye begins below delay code 0 (the byte passes from code 0 to 66), "
-               "so every lone zero's passing run is cut by code 0 and the trim compares their later "
-               "edges alone: the nominal part ends at +2.08 ps against a limit of 1.10 ps, and the "
-               "3-sigma parts are left further off (see \"Duty-cycle trim left off by the burst and "
-               "the samplers\")",
-    "duty_ff": "the +3 sigma strobe part at ff is trained to trim -11 where the model's ideal is -9, "
-               "and keeps -1.00 ps of duty error against a limit of 0.96 ps, because the lone-zero "
+    "duty_tt": "at slip 0 the tt eye begins below delay code 0 at the trained VREF (the byte passes "
+               "from code 0 to about 61), and the trim window holds no bounded run, so the logic takes the "
+               "lone zeros' runs cut by code 0 and the trim compares their later edges alone: the "
+               "nominal part ends at +2.09 ps against a limit of 1.17 ps, and the 3-sigma parts at "
+               "+2.13 and +2.65 ps (see \"Duty-cycle trim left off by the burst and the samplers\" and "
+               "\"Training centred in a run cut by delay code 0\")",
+    "duty_ff": "the +3 sigma strobe part at ff is trained to trim -12 where the model's ideal is -9, "
+               "and keeps -1.42 ps of duty error against a limit of 0.96 ps, because the lone-zero "
                "bursts that set the trim read about two codes of bias at ff (see \"Duty-cycle trim "
                "left off by the burst and the samplers\")",
 }

@@ -1,62 +1,100 @@
-// Longest passing run of a code sweep
+// Best passing run of a code sweep
 `timescale 1ns/1ps
 
 module pass_run #(
-    parameter int WIDTH = 8
+    parameter int WIDTH     = 8,
+    parameter int TAG_WIDTH = 1
 ) (
-    input  logic             clk,
-    input  logic             rst_n,
-    input  logic             clear,
-    input  logic             step,
-    input  logic             pass,
-    input  logic [WIDTH-1:0] code,
-    output logic [WIDTH:0]   best_length,
-    output logic [WIDTH-1:0] centre
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 clear,
+    input  logic                 step,
+    input  logic                 pass,
+    input  logic                 last,
+    input  logic [WIDTH-1:0]     code,
+    input  logic [TAG_WIDTH-1:0] tag,
+    output logic [WIDTH-1:0]     best_start,
+    output logic [WIDTH:0]       best_length,
+    output logic                 best_cut,
+    output logic [TAG_WIDTH-1:0] best_tag
 );
 
-    logic             in_run;
-    logic [WIDTH-1:0] run_start;
-    logic [WIDTH:0]   run_length;
-    logic [WIDTH-1:0] best_start;
+    logic                 first;
+    logic                 in_run;
+    logic                 run_cut;
+    logic [WIDTH-1:0]     run_start;
+    logic [WIDTH:0]       run_length;
+    logic [TAG_WIDTH-1:0] run_tag;
 
     // Extend or open the run at this code
-    logic [WIDTH-1:0] next_start;
-    logic [WIDTH:0]   next_length;
+    logic [WIDTH-1:0]     next_start;
+    logic [WIDTH:0]       next_length;
+    logic [TAG_WIDTH-1:0] next_tag;
     assign next_start  = in_run ? run_start : code;
     assign next_length = in_run ? run_length + 1'b1 : {{WIDTH{1'b0}}, 1'b1};
+    assign next_tag    = in_run ? run_tag : tag;
 
-    // A run cut by either end of the range counts at the length seen, and the first
-    // of two equal runs is kept
+    // A run is judged when a failing code closes it, or at the last code if it is still open
+    logic                 closing;
+    logic                 candidate_cut;
+    logic [WIDTH-1:0]     candidate_start;
+    logic [WIDTH:0]       candidate_length;
+    logic [TAG_WIDTH-1:0] candidate_tag;
+    assign closing          = !pass && in_run;
+    assign candidate_cut    = closing ? run_cut : 1'b1;
+    assign candidate_start  = closing ? run_start : next_start;
+    assign candidate_length = closing ? run_length : next_length;
+    assign candidate_tag    = closing ? run_tag : next_tag;
+
+    // A run cut by either end of the sweep counts half its length against a run with both
+    // edges seen, so a bounded run wins unless it is shorter than half the cut one. Noise at
+    // the far edge of a cut run often passes one code alone, and that must not win.
+    logic [WIDTH+1:0] candidate_score;
+    logic [WIDTH+1:0] best_score;
+    logic             better;
+    assign candidate_score = candidate_cut ? {1'b0, candidate_length} : {candidate_length, 1'b0};
+    assign best_score      = best_cut ? {1'b0, best_length} : {best_length, 1'b0};
+    assign better          = (candidate_score > best_score)
+                          || (candidate_score == best_score && best_cut && !candidate_cut);
+
+    // The first of two equal runs is kept
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            first       <= 1'b1;
             in_run      <= 1'b0;
+            run_cut     <= 1'b0;
             run_start   <= '0;
             run_length  <= '0;
+            run_tag     <= '0;
             best_start  <= '0;
             best_length <= '0;
+            best_cut    <= 1'b0;
+            best_tag    <= '0;
         end else if (clear) begin
+            first       <= 1'b1;
             in_run      <= 1'b0;
             run_length  <= '0;
-            best_length <= '0;
             best_start  <= '0;
+            best_length <= '0;
+            best_cut    <= 1'b0;
         end else if (step) begin
+            first <= 1'b0;
             if (pass) begin
                 in_run     <= 1'b1;
+                run_cut    <= in_run ? run_cut : first;
                 run_start  <= next_start;
                 run_length <= next_length;
-                if (next_length > best_length) begin
-                    best_start  <= next_start;
-                    best_length <= next_length;
-                end
+                run_tag    <= next_tag;
             end else begin
                 in_run <= 1'b0;
             end
+            if ((closing || (pass && last)) && better) begin
+                best_start  <= candidate_start;
+                best_length <= candidate_length;
+                best_cut    <= candidate_cut;
+                best_tag    <= candidate_tag;
+            end
         end
     end
-
-    // Middle code of the best run, the lower one of two middles
-    logic [WIDTH:0] half;
-    assign half   = (best_length - 1'b1) >> 1;
-    assign centre = best_start + half[WIDTH-1:0];
 
 endmodule

@@ -31,8 +31,8 @@ module rd_train #(
     output logic         no_eye
 );
 
-    typedef enum logic [3:0] {IDLE, SETTLE, REQUEST, PRIME, COLLECT, EVALUATE, FINISH,
-                              TRIM_SUM, TRIM_SCALE, TRIM_MOVE} state_t;
+    typedef enum logic [3:0] {IDLE, SETTLE, REQUEST, PRIME, COLLECT, EVALUATE, GATHER,
+                              TRIM_SCALE, TRIM_MOVE} state_t;
     typedef enum logic [1:0] {DELAY_FIRST, VREF_SWEEP, DELAY_SECOND, DELAY_TRIM} sweep_t;
     state_t state;
     sweep_t sweep;
@@ -109,94 +109,106 @@ module rd_train #(
         assign zero_differs[b] = (word_count == 2'd2 && errors[zero]) || !slip_usable;
     end
 
-    // Longest passing run of the byte over delay, and of each bit over VREF
+    // Best passing run of the byte over delay, with the slip of its reads
     logic       run_clear;
+    logic       pass_clear;
     logic       run_step;
-    assign run_step = (state == EVALUATE);
+    logic       sweep_end;
+    logic [7:0] delay_best_start;
     logic [8:0] delay_best_length;
-    logic [7:0] delay_centre;
-    logic [7:0] vref_best_length [8];
-    logic [6:0] vref_centre [8];
-    pass_run #(.WIDTH(8)) delay_run (.clk(clk), .rst_n(rst_n), .clear(run_clear),
-                                     .step(run_step && sweep != VREF_SWEEP && !trn_burst),
-                                     .pass(mismatch == 8'd0),
-                                     .code(sweep_code), .best_length(delay_best_length),
-                                     .centre(delay_centre));
+    logic [3:0] delay_best_slip;
+    assign run_step = (state == EVALUATE);
+    pass_run #(.WIDTH(8), .TAG_WIDTH(4)) delay_run (
+        .clk(clk), .rst_n(rst_n), .clear(run_clear), .step(run_step && sweep != VREF_SWEEP && !trn_burst),
+        .pass(mismatch == 8'd0), .last(sweep_end), .code(sweep_code), .tag(slip_try),
+        .best_start(delay_best_start), .best_length(delay_best_length), .best_cut(),
+        .best_tag(delay_best_slip));
+
+    // Best passing run of each bit, over VREF in the VREF sweep and of its lone zero over
+    // delay in the trim sweeps. A trim sweep reads the window twice, first with the training
+    // burst and then with the trim burst, and the runs start again for the second pass.
+    logic [7:0] bit_best_start [8];
+    logic [8:0] bit_best_length [8];
     for (genvar b = 0; b < 8; b++) begin : bit_run
-        pass_run #(.WIDTH(7)) vref_run (.clk(clk), .rst_n(rst_n), .clear(run_clear),
-                                        .step(run_step && sweep == VREF_SWEEP), .pass(!mismatch[b]),
-                                        .code(sweep_code[6:0]), .best_length(vref_best_length[b]),
-                                        .centre(vref_centre[b]));
+        pass_run #(.WIDTH(8), .TAG_WIDTH(1)) tracker (
+            .clk(clk), .rst_n(rst_n), .clear(run_clear || pass_clear),
+            .step(run_step && sweep != DELAY_FIRST),
+            .pass(sweep == VREF_SWEEP ? !mismatch[b] : !zero_miss[b]), .last(sweep_end),
+            .code(sweep_code), .tag(1'b0), .best_start(bit_best_start[b]),
+            .best_length(bit_best_length[b]), .best_cut(), .best_tag());
     end
 
     logic any_bit_blind;
     always_comb begin
         any_bit_blind = 1'b0;
-        for (int b = 0; b < 8; b++) any_bit_blind |= (vref_best_length[b] == 8'd0);
+        for (int b = 0; b < 8; b++) any_bit_blind |= (bit_best_length[b] == 9'd0);
     end
 
     // Window of the trim sweeps around the delay trained so far. It keeps out the lone
     // zero's next passing run, which lies two UI away on the same sampler.
     logic       trim_sweep;
+    logic       two_pass;
     logic [7:0] window_first;
     logic [7:0] window_last;
-    logic [7:0] next_first;
     assign trim_sweep   = (sweep == DELAY_SECOND || sweep == DELAY_TRIM);
+    assign two_pass     = trim_sweep && trim_moves != 2'd2;
     assign window_first = (trained_delay > TRIM_WINDOW) ? trained_delay - 8'(TRIM_WINDOW) : 8'd0;
     assign window_last  = ({1'b0, trained_delay} + TRIM_WINDOW > 255) ? 8'd255 : trained_delay + 8'(TRIM_WINDOW);
-    assign next_first   = (delay_centre > TRIM_WINDOW) ? delay_centre - 8'(TRIM_WINDOW) : 8'd0;
 
-    // Longest passing run of each bit's lone zero over delay, in the training burst and in
-    // the trim burst
-    logic [8:0] zero_best_length [2][8];
-    logic [7:0] zero_centre [2][8];
-    for (genvar k = 0; k < 2; k++) begin : zero_burst
-        for (genvar b = 0; b < 8; b++) begin : zero_run
-            pass_run #(.WIDTH(8)) lone_zero_run (.clk(clk), .rst_n(rst_n), .clear(run_clear),
-                                                 .step(run_step && trim_sweep && trn_burst == k[0]),
-                                                 .pass(!zero_miss[b]), .code(sweep_code),
-                                                 .best_length(zero_best_length[k][b]),
-                                                 .centre(zero_centre[k][b]));
-        end
+    // Last code of the sweep, registered because the code is held for a whole read before
+    // the trackers take it
+    logic [7:0] last_code;
+    assign last_code = (sweep == VREF_SWEEP) ? 8'd127 : trim_sweep ? window_last : 8'd255;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) sweep_end <= 1'b0;
+        else        sweep_end <= (sweep_code == last_code);
     end
+
+    // Read the runs one a cycle through one adder: index 0 to 7 are the bits' runs and 8 the
+    // byte's. A bit's lone-zero centre is taken doubled, start plus end, to keep its half code,
+    // and any other centre is the lower middle code.
+    logic [3:0] gather_index;
+    logic [3:0] gather_first;
+    logic [3:0] gather_last;
+    logic [7:0] gather_start;
+    logic [8:0] gather_length;
+    logic [8:0] gather_span;
+    logic       gather_double;
+    logic [8:0] centre_value;
+    assign gather_index  = count[3:0];
+    assign gather_first  = (sweep == DELAY_FIRST || (trim_sweep && !two_pass)) ? 4'd8 : 4'd0;
+    assign gather_last   = (sweep == VREF_SWEEP || (two_pass && !trn_burst)) ? 4'd7 : 4'd8;
+    assign gather_start  = gather_index[3] ? delay_best_start : bit_best_start[gather_index[2:0]];
+    assign gather_length = gather_index[3] ? delay_best_length : bit_best_length[gather_index[2:0]];
+    assign gather_span   = gather_length - 9'd1;
+    assign gather_double = trim_sweep && !gather_index[3];
+    assign centre_value  = gather_double ? {gather_start, 1'b0} + gather_span
+                                         : {1'b0, gather_start} + {1'b0, gather_span[8:1]};
 
     // Each lone zero of the trim burst is decided by the bit's other sampler. At an even slip
     // the training burst's lone zero of an even DQ bit lands on clk_e, because the read words
     // run even, odd, even, odd, and that of an odd DQ bit on clk_o. clk_o late against clk_e
-    // moves the clk_o centres down, so the sum is positive. Each centre is taken doubled,
-    // start plus end, to keep its half code.
-    logic               any_zero_blind;
+    // moves the clk_o centres down, so the sum of clk_e less clk_o centres is positive.
+    logic               zero_blind;
     logic               slip_odd;
-    logic [8:0]         zero_doubled [2][8];
-    logic [2:0]         sum_bit;
-    logic signed [13:0] difference;
+    logic               add_centre;
     logic signed [13:0] centre_sum;
-    assign slip_odd = slip[0];
-    for (genvar k = 0; k < 2; k++) begin : zero_double
-        for (genvar b = 0; b < 8; b++) begin : bit_double
-            assign zero_doubled[k][b] = {zero_centre[k][b], 1'b0} + {8'd0, ~zero_best_length[k][b][0]};
-        end
-    end
-    always_comb begin
-        any_zero_blind = 1'b0;
-        for (int b = 0; b < 8; b++)
-            any_zero_blind |= (zero_best_length[0][b] == 9'd0) || (zero_best_length[1][b] == 9'd0);
-    end
-
-    // Sum the differences one bit a cycle in TRIM_SUM, to keep the adder off the sweep's path
-    assign sum_bit    = count[2:0];
-    assign difference = $signed({5'd0, zero_doubled[0][sum_bit]}) - $signed({5'd0, zero_doubled[1][sum_bit]});
+    assign slip_odd   = slip[0];
+    assign add_centre = (gather_index[0] == slip_odd) ^ trn_burst;
 
     // Move the trim by the mean of the eight doubled differences times the ratio in 1/32,
     // rounded half away from zero and against the sign of the difference. The product is
-    // registered in TRIM_SCALE and the move is taken from it in TRIM_MOVE.
+    // taken by shift and add, a ratio bit a cycle from the top, in TRIM_SCALE, and the move
+    // is taken from it in TRIM_MOVE.
     logic signed [22:0] trim_product;
+    logic signed [22:0] product_term;
     logic [22:0]        product_size;
     logic [13:0]        move_size;
     logic signed [15:0] trim_target;
     logic signed [5:0]  trim_next;
     logic               move_any;
     logic               move_large;
+    assign product_term = trim_ratio[~count[2:0]] ? 23'(centre_sum) : 23'sd0;
     assign product_size = trim_product[22] ? -trim_product : trim_product;
     assign move_size    = 14'((product_size + 23'd256) >> 9);
     assign trim_target  = trim_product[22] ? $signed({{10{trim_code[5]}}, trim_code}) + $signed({2'b00, move_size})
@@ -242,6 +254,7 @@ module rd_train #(
             trim_moves      <= 2'd0;
             centre_sum      <= 14'sd0;
             trim_product    <= 23'sd0;
+            zero_blind      <= 1'b0;
             zero_miss       <= 8'd0;
             for (int b = 0; b < 8; b++) trained_vref[b] <= VREF_START;
             for (int b = 0; b < 8; b++) last_word[b] <= 16'd0;
@@ -254,6 +267,7 @@ module rd_train #(
             trn_req         <= 1'b0;
             trn_burst       <= 1'b0;
             run_clear       <= 1'b0;
+            pass_clear      <= 1'b0;
             done            <= 1'b0;
             fail            <= 1'b0;
             no_eye          <= 1'b0;
@@ -262,6 +276,7 @@ module rd_train #(
             fail            <= 1'b0;
             trn_req         <= 1'b0;
             run_clear       <= 1'b0;
+            pass_clear      <= 1'b0;
 
             if (abort) begin
                 state <= IDLE;
@@ -320,84 +335,106 @@ module rd_train #(
                         end
                     end
 
-                    // Trackers take this code's result on the way out, and the first pass
-                    // fixes the slip. A sweep that can still move the trim reads the trim
-                    // burst at the same codes next.
+                    // The trackers take this code's result on the way out
                     EVALUATE: begin
-                        if (!slip_found && mismatch == 8'd0 && !trn_burst) begin
-                            slip       <= slip_try;
-                            slip_found <= 1'b1;
-                        end
-                        if (trim_sweep && trim_moves != 2'd2 && !trn_burst) begin
-                            trn_burst <= 1'b1;
-                            state     <= REQUEST;
-                        end else begin
-                            trn_burst <= 1'b0;
-                            state     <= FINISH;
-                        end
-                    end
-
-                    FINISH: begin
                         count <= 5'd0;
                         state <= SETTLE;
-                        if (sweep_code != (sweep == VREF_SWEEP ? 8'd127 : trim_sweep ? window_last : 8'd255)) begin
+                        if (!sweep_end) begin
                             sweep_code  <= sweep_code + 8'd1;
                             settle_long <= (sweep == VREF_SWEEP);
-                        end else if (trim_sweep) begin
-                            // the trackers hold until TRIM_MOVE has taken the trim from them
-                            centre_sum <= 14'sd0;
-                            state      <= TRIM_SUM;
                         end else begin
-                            sweep_code  <= 8'd0;
-                            run_clear   <= 1'b1;
-                            settle_long <= 1'b1;
-                            case (sweep)
-                                DELAY_FIRST: begin
-                                    if (delay_best_length != 9'd0) begin
-                                        trained_delay <= delay_centre;
-                                        sweep         <= VREF_SWEEP;
-                                    end else if (try_up) begin
-                                        vref_try <= next_up[6:0];
-                                        vref_up  <= next_up;
-                                        up_end   <= (next_up == 8'd127);
-                                        go_up    <= 1'b0;
-                                    end else if (!down_end) begin
-                                        vref_try  <= next_down[6:0];
-                                        vref_down <= next_down;
-                                        down_end  <= (next_down == 8'd0);
-                                        go_up     <= 1'b1;
-                                    end else begin
-                                        no_eye <= 1'b1;
-                                        fail   <= 1'b1;
-                                        state  <= IDLE;
-                                    end
-                                end
-                                VREF_SWEEP: begin
-                                    if (any_bit_blind) begin
-                                        no_eye <= 1'b1;
-                                        fail   <= 1'b1;
-                                        state  <= IDLE;
-                                    end else begin
-                                        for (int b = 0; b < 8; b++) trained_vref[b] <= vref_centre[b];
-                                        sweep      <= DELAY_SECOND;
-                                        sweep_code <= window_first;
-                                    end
-                                end
-                                default: ;
-                            endcase
+                            count <= {1'b0, gather_first};
+                            state <= GATHER;
                         end
                     end
 
-                    TRIM_SUM: begin
+                    GATHER: begin
                         count <= count + 5'd1;
-                        if (sum_bit[0] == slip_odd) centre_sum <= centre_sum + difference;
-                        else                        centre_sum <= centre_sum - difference;
-                        if (sum_bit == 3'd7) state <= TRIM_SCALE;
+                        case (sweep)
+                            // Take the slip of the run taken. Until then every read is compared
+                            // at its own guessed slip, so that a run cut by code 0 cannot lock
+                            // out the next band at the next slip.
+                            DELAY_FIRST: begin
+                                count       <= 5'd0;
+                                state       <= SETTLE;
+                                sweep_code  <= 8'd0;
+                                run_clear   <= 1'b1;
+                                settle_long <= 1'b1;
+                                if (delay_best_length != 9'd0) begin
+                                    trained_delay <= centre_value[7:0];
+                                    slip          <= delay_best_slip;
+                                    slip_found    <= 1'b1;
+                                    sweep         <= VREF_SWEEP;
+                                end else if (try_up) begin
+                                    vref_try <= next_up[6:0];
+                                    vref_up  <= next_up;
+                                    up_end   <= (next_up == 8'd127);
+                                    go_up    <= 1'b0;
+                                end else if (!down_end) begin
+                                    vref_try  <= next_down[6:0];
+                                    vref_down <= next_down;
+                                    down_end  <= (next_down == 8'd0);
+                                    go_up     <= 1'b1;
+                                end else begin
+                                    no_eye <= 1'b1;
+                                    fail   <= 1'b1;
+                                    state  <= IDLE;
+                                end
+                            end
+
+                            VREF_SWEEP: begin
+                                if (any_bit_blind) begin
+                                    no_eye <= 1'b1;
+                                    fail   <= 1'b1;
+                                    state  <= IDLE;
+                                end else begin
+                                    trained_vref[gather_index[2:0]] <= centre_value[6:0];
+                                    if (gather_index == gather_last) begin
+                                        count       <= 5'd0;
+                                        state       <= SETTLE;
+                                        sweep       <= DELAY_SECOND;
+                                        sweep_code  <= window_first;
+                                        run_clear   <= 1'b1;
+                                        settle_long <= 1'b1;
+                                        centre_sum  <= 14'sd0;
+                                        zero_blind  <= 1'b0;
+                                    end
+                                end
+                            end
+
+                            // After the training burst's pass the window is read again with the
+                            // trim burst, and after that the trim is scaled and moved
+                            default: begin
+                                if (gather_double) begin
+                                    centre_sum <= add_centre ? centre_sum + $signed({5'd0, centre_value})
+                                                             : centre_sum - $signed({5'd0, centre_value});
+                                    zero_blind <= zero_blind || gather_length == 9'd0;
+                                end else if (delay_best_length != 9'd0) begin
+                                    trained_delay <= centre_value[7:0];
+                                end
+                                if (gather_index == gather_last) begin
+                                    count <= 5'd0;
+                                    if (two_pass && !trn_burst) begin
+                                        trn_burst   <= 1'b1;
+                                        pass_clear  <= 1'b1;
+                                        sweep_code  <= window_first;
+                                        settle_long <= 1'b0;
+                                        state       <= SETTLE;
+                                    end else begin
+                                        trn_burst    <= 1'b0;
+                                        trim_product <= 23'sd0;
+                                        state        <= TRIM_MOVE;
+                                        if (two_pass) state <= TRIM_SCALE;
+                                    end
+                                end
+                            end
+                        endcase
                     end
 
                     TRIM_SCALE: begin
-                        trim_product <= centre_sum * $signed({1'b0, trim_ratio});
-                        state        <= TRIM_MOVE;
+                        count        <= count + 5'd1;
+                        trim_product <= (trim_product <<< 1) + product_term;
+                        if (count[2:0] == 3'd7) state <= TRIM_MOVE;
                     end
 
                     // Move the trim and sweep again, at most twice, the second time only when
@@ -405,27 +442,25 @@ module rd_train #(
                     TRIM_MOVE: begin
                         count       <= 5'd0;
                         state       <= SETTLE;
-                        sweep_code  <= 8'd0;
+                        sweep_code  <= window_first;
                         run_clear   <= 1'b1;
                         settle_long <= 1'b1;
-                        if (delay_best_length == 9'd0 || (any_zero_blind && trim_moves != 2'd2)) begin
+                        if (delay_best_length == 9'd0 || (zero_blind && trim_moves != 2'd2)) begin
                             no_eye <= 1'b1;
                             fail   <= 1'b1;
                             state  <= IDLE;
+                        end else if ((trim_moves == 2'd0 && move_any) || (trim_moves == 2'd1 && move_large)) begin
+                            trim_code  <= trim_next;
+                            // flag the trim left at an end of its range, not one
+                            // that the second move brings back inside it
+                            trim_limit <= trim_next == 6'sd31 || trim_next == -6'sd31;
+                            trim_moves <= trim_moves + 2'd1;
+                            centre_sum <= 14'sd0;
+                            zero_blind <= 1'b0;
+                            sweep      <= DELAY_TRIM;
                         end else begin
-                            trained_delay <= delay_centre;
-                            if ((trim_moves == 2'd0 && move_any) || (trim_moves == 2'd1 && move_large)) begin
-                                trim_code  <= trim_next;
-                                // flag the trim left at an end of its range, not one
-                                // that the second move brings back inside it
-                                trim_limit <= trim_next == 6'sd31 || trim_next == -6'sd31;
-                                trim_moves <= trim_moves + 2'd1;
-                                sweep      <= DELAY_TRIM;
-                                sweep_code <= next_first;
-                            end else begin
-                                done  <= 1'b1;
-                                state <= IDLE;
-                            end
+                            done  <= 1'b1;
+                            state <= IDLE;
                         end
                     end
 

@@ -165,6 +165,75 @@ def test_unfinished_run_raises(tmp_path, monkeypatch):
         logic.read_check([1, 2, 3], 0)
 
 
+# Best passing run of a sweep
+
+def pass_run(tmp_path, passes, first=0):
+    """pass_run in Icarus over one sweep. Returns start, length, cut and the tag of the run taken."""
+    program = tmp_path / "pass_run.vvp"
+    if not program.is_file():
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic.LOGIC / "pass_run.sv"),
+                                   str(logic.LOGIC / "tb" / "tb_pass_run.sv")], capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise RuntimeError(f"iverilog failed: {compiled.stderr}")
+    result = subprocess.run(["vvp", "-n", str(program), f"+passes={passes}", f"+first={first}"],
+                            capture_output=True, text=True)
+    names = ("START", "LENGTH", "CUT", "TAG")
+    fields = {words[0]: int(words[1]) for words in (line.split() for line in result.stdout.splitlines())
+              if len(words) == 2 and words[0] in names}
+    if result.returncode != 0 or "DONE" not in result.stdout or len(fields) != len(names):
+        raise RuntimeError(f"pass_run driver failed: {result.stdout}{result.stderr}")
+    print(f"{passes} from {first}: {fields}")
+    return fields["START"], fields["LENGTH"], fields["CUT"], fields["TAG"]
+
+
+@pytest.mark.parametrize("passes, start, length, cut", [
+    ("..###..#####..", 7, 5, 0),            # the longer second run
+    ("..#####..###..", 2, 5, 0),            # the longer first run
+    ("..###...###..", 2, 3, 0),             # the first of two equal runs
+    (".###.###......", 1, 3, 0),            # and again closer together
+    ("#######...####..", 10, 4, 0),         # a bounded run over a longer one cut by the first code
+    ("..####...#######", 2, 4, 0),          # and over one still open at the last
+    ("######..###..###.", 8, 3, 0),         # the first of two equal bounded runs beside a cut one
+    ("########..####..", 10, 4, 0),         # a bounded run half as long as the cut one
+    ("#########..####..", 0, 9, 1),         # one under half is noise at the cut run's edge
+    ("##########.#....", 0, 10, 1),
+    ("......#######..#", 6, 7, 0),
+    ("#####........", 0, 5, 1),             # a cut run alone
+    ("......######", 6, 6, 1),
+    ("####....########", 8, 8, 1),          # the longer of two cut runs
+    ("########....####", 0, 8, 1),
+    ("######", 0, 6, 1),
+    ("..##..", 2, 2, 0),
+    ("#.", 0, 1, 1),
+])
+def test_pass_run_takes_bounded_runs_first(tmp_path, passes, start, length, cut):
+    found = pass_run(tmp_path, passes)
+    assert found[:3] == (start, length, cut)
+    assert found[3] == start % 16
+
+
+def test_pass_run_cut_is_judged_from_the_first_code_of_the_sweep(tmp_path):
+    """A trim sweep starts inside the range, and a run that opens at its first code is cut."""
+    assert pass_run(tmp_path, "####....###...", first=40)[:3] == (48, 3, 0)
+    assert pass_run(tmp_path, ".####....###...", first=40)[:3] == (41, 4, 0)
+    assert pass_run(tmp_path, "......#####", first=245)[:3] == (251, 5, 1)
+
+
+def test_pass_run_without_a_pass_is_empty(tmp_path):
+    """The sweep before the clear left a run behind, and the clear drops it."""
+    assert pass_run(tmp_path, "......")[1] == 0
+
+
+def test_pass_run_over_the_whole_range(tmp_path):
+    assert pass_run(tmp_path, "#" * 256)[:3] == (0, 256, 1)
+
+
+@pytest.mark.parametrize("passes, first", [("..#x#..", 0), ("", 0), ("###", 254)])
+def test_pass_run_driver_rejects_a_bad_sweep(tmp_path, passes, first):
+    with pytest.raises(RuntimeError):
+        pass_run(tmp_path, passes, first)
+
+
 # ZQ pauses and reruns in the bring-up
 
 ZQ_SOURCES = ["bringup.sv", "zq_loop.sv", "tb/tb_zq_restart.sv"]

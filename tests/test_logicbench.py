@@ -62,55 +62,16 @@ def test_reset_test_that_cannot_compile_did_not_run(tmp_path):
     assert not outcome.ran and not outcome.passed
 
 
-# Longest passing run in the logic
-
-def pass_run(tmp_path, passes):
-    program = tmp_path / "pass_run.vvp"
-    if not program.is_file():
-        subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "logic" / "pass_run.sv"),
-                        str(ROOT / "logic" / "tb" / "tb_pass_run.sv")], check=True)
-    result = subprocess.run(["vvp", "-n", str(program), f"+passes={passes}"], capture_output=True, text=True)
-    fields = dict(line.split() for line in result.stdout.splitlines() if line.split()[:1] in (["LENGTH"], ["CENTRE"]))
-    if result.returncode != 0 or "DONE" not in result.stdout or len(fields) != 2:
-        raise RuntimeError(f"pass_run driver failed: {result.stdout}{result.stderr}")
-    return int(fields["LENGTH"]), int(fields["CENTRE"])
-
-
-@pytest.mark.parametrize("passes, length, centre", [
-    ("..###..#####..", 5, 9),               # the longer second run wins
-    ("..#####..###..", 5, 4),               # the longer first run wins
-    ("######.....###", 6, 2),               # a run cut by the start of the range still counts
-    ("...####....#######", 7, 14),          # and one cut by the end
-    ("..###...###..", 3, 3),                # the first of two equal runs
-    ("..##..", 2, 2),                       # the lower of two middles
-    ("......", 0, None),
-])
-def test_pass_run_centres_on_the_longest_run(tmp_path, passes, length, centre):
-    found = pass_run(tmp_path, passes)
-    print(passes, found)
-    assert found[0] == length
-    if centre is not None:
-        assert found[1] == centre
-
-
-def test_pass_run_over_the_whole_range(tmp_path):
-    assert pass_run(tmp_path, "#" * 256) == (256, 127)
-
-
-def test_pass_run_driver_rejects_a_garbled_string(tmp_path):
-    with pytest.raises(RuntimeError):
-        pass_run(tmp_path, "..#x#..")
-
-
 # Word alignment in read training
 
 def burst_word(bit):
     return sum(value << k for k, value in enumerate(link.TRAINING_PATTERN[bit]))
 
 
-def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic"):
+def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic", bands=()):
     """rd_train in Icarus against ideal reads of both bursts delayed by slip bits, optionally
-    with one bit flipped in each."""
+    with one bit flipped in each. bands, up to three (first, last, slip), limit the reads that
+    pass to those delay codes, each band at its own slip."""
     program = tmp_path / "rd_train_words.vvp"
     if not program.is_file():
         subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic / "pass_run.sv"),
@@ -120,12 +81,19 @@ def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic"):
                f"+slip={slip}"]
     if flip is not None:
         command.append(f"+flip={flip}")
+    if bands:
+        command.append(f"+bands={len(bands)}")
+    for number, (first, last, band_slip) in enumerate(bands):
+        command += [f"+first{number}={first}", f"+last{number}={last}", f"+slip{number}={band_slip}"]
     result = subprocess.run(command, capture_output=True, text=True)
-    fields = dict(line.split() for line in result.stdout.splitlines()
-                  if line.split()[:1] in (["READS"], ["PASSED"], ["NO_EYE"], ["FOUND"], ["SLIP"], ["DELAY"]))
-    if result.returncode != 0 or "DONE" not in result.stdout or len(fields) != 6:
+    names = ("READS", "PASSED", "NO_EYE", "FOUND", "SLIP", "DELAY", "TRIM")
+    lines = [line.split() for line in result.stdout.splitlines()]
+    fields = {words[0]: int(words[1]) for words in lines if len(words) == 2 and words[0] in names}
+    vref = [[int(code) for code in words[1:]] for words in lines if words[:1] == ["VREF"]]
+    if result.returncode != 0 or "DONE" not in result.stdout or len(fields) != len(names) \
+            or len(vref) != 1 or len(vref[0]) != 8:
         raise RuntimeError(f"rd_train slip driver failed: {result.stdout}{result.stderr}")
-    return {name: int(value) for name, value in fields.items()}
+    return dict(fields, VREF=vref[0])
 
 
 def test_training_finds_every_slip(tmp_path):
@@ -134,6 +102,42 @@ def test_training_finds_every_slip(tmp_path):
         print("slip", slip, found)
         assert found["PASSED"] == 1 and found["FOUND"] == 1 and found["NO_EYE"] == 0
         assert found["SLIP"] == slip and found["DELAY"] == 127
+        assert found["VREF"] == [63] * 8 and found["TRIM"] == 0
+
+
+@pytest.mark.parametrize("bands, slip, delay", [
+    # a band cut by code 0 does not fix its slip, and the next band at the next slip is taken
+    (((0, 60, 2), (110, 175, 3)), 3, 142),
+    (((0, 60, 5), (110, 175, 4)), 4, 142),
+    (((0, 50, 2), (100, 160, 3), (210, 255, 4)), 3, 130),
+    (((0, 80, 2), (140, 199, 3)), 3, 169),
+    # with no bounded band the longer cut one is taken, with its own slip
+    (((0, 70, 2), (190, 255, 3)), 2, 35),
+    (((0, 60, 2), (190, 255, 3)), 3, 222),
+    (((0, 60, 7),), 7, 30),
+    (((130, 255, 6),), 6, 192),
+])
+def test_training_centres_between_two_failing_edges(tmp_path, bands, slip, delay):
+    found = train_at_slip(tmp_path, 0, bands=bands)
+    print(bands, found)
+    assert found["PASSED"] == 1 and found["FOUND"] == 1 and found["NO_EYE"] == 0
+    assert (found["SLIP"], found["DELAY"], found["TRIM"]) == (slip, delay, 0)
+
+
+def test_training_that_counts_a_cut_run_at_its_length_fails(tmp_path):
+    """A copy that takes the longest run, cut or not, centres in the band cut by code 0."""
+    logic = patched_logic(tmp_path, "pass_run.sv",
+                          "(candidate_score > best_score)\n                          || (candidate_score == best_score && best_cut && !candidate_cut);",
+                          "candidate_length > best_length;")
+    found = train_at_slip(tmp_path, 0, logic=logic, bands=((0, 80, 2), (140, 199, 3)))
+    print("cut run at its length", found)
+    assert (found["SLIP"], found["DELAY"]) == (2, 40)
+
+
+def test_slip_driver_rejects_a_bad_band(tmp_path):
+    for bands in (((60, 0, 2),), ((0, 60, 16),), ((0, 256, 1),)):
+        with pytest.raises(RuntimeError):
+            train_at_slip(tmp_path, 0, bands=bands)
 
 
 def test_training_with_no_matching_slip_flags_no_eye(tmp_path):
@@ -220,7 +224,7 @@ def test_trim_compares_each_lone_zero_with_its_own_burst(tmp_path):
 
 
 def test_trim_with_the_parity_swapped_fails(tmp_path):
-    logic = patched_logic(tmp_path, "rd_train.sv", "if (sum_bit[0] == slip_odd)", "if (sum_bit[0] != slip_odd)")
+    logic = patched_logic(tmp_path, "rd_train.sv", "(gather_index[0] == slip_odd)", "(gather_index[0] != slip_odd)")
     found = train_trim(tmp_path, 5.0, logic=logic)
     print("parity swapped", found)
     assert found["TRIM"] > 0
@@ -268,6 +272,26 @@ def test_check_centred_takes_the_longest_run_in_either_order():
     assert cases.check_centred(long_first, 4, "delay") == (1, 7)
     with pytest.raises(AssertionError, match="longest"):
         cases.check_centred(long_first, 11, "delay")
+
+
+def test_check_centred_takes_a_bounded_run_over_a_longer_cut_one():
+    cut_first = [1] * 10 + [0] * 3 + [1] * 6 + [0] * 3
+    assert cases.check_centred(cut_first, 15, "delay") == (13, 6)
+    with pytest.raises(AssertionError, match="cut by an end"):
+        cases.check_centred(cut_first, 5, "delay")
+    cut_last = cut_first[::-1]
+    assert cases.check_centred(cut_last, 5, "delay") == (3, 6)
+    with pytest.raises(AssertionError, match="cut by an end"):
+        cases.check_centred(cut_last, 16, "delay")
+
+
+def test_check_centred_keeps_a_cut_run_over_a_short_bounded_one():
+    passes = [1] * 20 + [0] + [1] + [0] * 5
+    assert cases.check_centred(passes, 10, "delay") == (0, 20)
+    with pytest.raises(AssertionError, match="longest is 20"):
+        cases.check_centred(passes, 21, "delay")
+    alone = [0] * 5 + [1] * 20
+    assert cases.check_centred(alone, 14, "delay") == (5, 20)
 
 
 def test_check_centred_rejects_an_edge_code_and_a_closed_eye():

@@ -24,9 +24,11 @@ module tb_rd_train_words;
     logic [31:0]  odd_burst;
     int           read_slip;
     int           flip;
-    logic [47:0]  stream [2][8];
+    int           bands;
+    int           band_first [3];
+    int           band_last [3];
+    int           band_slip [3];
     int           reads = 0;
-    int           burst;
     bit           ended = 1'b0;
     bit           passed = 1'b0;
 
@@ -39,16 +41,36 @@ module tb_rd_train_words;
                   .trim_limit(trim_limit), .slip(slip), .slip_found(slip_found), .busy(busy),
                   .done(done), .fail(fail), .no_eye(no_eye));
 
+    // Both bursts placed at the slip of the delay band in use with the idle bus low, one bit
+    // flipped on request. Outside every band the bus reads low. The trim burst is the
+    // training burst one bit earlier with a one after it.
+    function automatic logic [47:0] stream_of(int bit_index, int code, bit trim_burst);
+        logic [47:0] stream;
+        logic [31:0] burst;
+        int          slip_here;
+        slip_here = -1;
+        if (bands == 0) slip_here = read_slip;
+        for (int k = 0; k < bands; k++)
+            if (code >= band_first[k] && code <= band_last[k]) slip_here = band_slip[k];
+        if (slip_here < 0) return 48'd0;
+        burst  = (bit_index % 2 == 0) ? even_burst : odd_burst;
+        if (trim_burst) burst = {1'b1, burst[31:1]};
+        stream = {16'd0, burst} << slip_here;
+        if (flip >= 0) stream[flip] = ~stream[flip];
+        return stream;
+    endfunction
+
     // Answer each request with three read words of every bit's stream of the burst asked for
     always @(posedge clk) begin
         if (trn_req) begin
-            burst = trn_burst;
+            logic [47:0] streams [8];
             reads++;
+            for (int b = 0; b < 8; b++) streams[b] = stream_of(b, delay_code, trn_burst);
             repeat (READ_LATENCY) @(posedge clk);
             for (int word = 0; word < 3; word++) begin
                 #0.2;
                 trn_valid = 1'b1;
-                for (int b = 0; b < 8; b++) trn_data[16*b +: 16] = stream[burst][b][16*word +: 16];
+                for (int b = 0; b < 8; b++) trn_data[16*b +: 16] = streams[b][16*word +: 16];
                 @(posedge clk);
             end
             #0.2;
@@ -63,21 +85,32 @@ module tb_rd_train_words;
         end
     end
 
-    // Both bursts placed read_slip bits into the stream with the idle bus low, one bit flipped
-    // on request. The trim burst is the training burst one bit earlier with a one after it.
+    // Read the bursts, and the slip of every delay code or up to three bands of delay codes
+    // with a slip each
     initial begin
         if (!$value$plusargs("even=%h", even_burst)) $fatal(1, "no even burst");
         if (!$value$plusargs("odd=%h", odd_burst)) $fatal(1, "no odd burst");
         if (!$value$plusargs("slip=%d", read_slip)) $fatal(1, "no slip");
         if (!$value$plusargs("flip=%d", flip)) flip = -1;
+        if (!$value$plusargs("bands=%d", bands)) bands = 0;
         if (read_slip < 0 || read_slip > 16) $fatal(1, "slip %0d is not 0 to 16", read_slip);
-        for (int b = 0; b < 8; b++) begin
-            logic [31:0] burst;
-            burst        = (b % 2 == 0) ? even_burst : odd_burst;
-            stream[0][b] = {16'd0, burst} << read_slip;
-            stream[1][b] = {16'd0, 1'b1, burst[31:1]} << read_slip;
-            for (int k = 0; k < 2; k++)
-                if (flip >= 0) stream[k][b][flip] = ~stream[k][b][flip];
+        if (bands < 0 || bands > 3) $fatal(1, "%0d bands, not 0 to 3", bands);
+        for (int k = 0; k < bands; k++) begin
+            string name;
+            int    value;
+            name = $sformatf("first%0d=%%d", k);
+            if (!$value$plusargs(name, value)) $fatal(1, "band %0d has no first code", k);
+            band_first[k] = value;
+            name = $sformatf("last%0d=%%d", k);
+            if (!$value$plusargs(name, value)) $fatal(1, "band %0d has no last code", k);
+            band_last[k] = value;
+            name = $sformatf("slip%0d=%%d", k);
+            if (!$value$plusargs(name, value)) $fatal(1, "band %0d has no slip", k);
+            band_slip[k] = value;
+            if (band_first[k] < 0 || band_last[k] > 255 || band_first[k] > band_last[k]
+                || band_slip[k] < 0 || band_slip[k] > 15)
+                $fatal(1, "band %0d: codes %0d to %0d at slip %0d", k, band_first[k], band_last[k],
+                       band_slip[k]);
         end
 
         repeat (2) @(negedge clk);
@@ -95,6 +128,10 @@ module tb_rd_train_words;
         $display("FOUND %0d", slip_found);
         $display("SLIP %0d", slip);
         $display("DELAY %0d", delay_code);
+        $display("TRIM %0d", $signed(trim_code));
+        $write("VREF");
+        for (int b = 0; b < 8; b++) $write(" %0d", vref_codes[7*b +: 7]);
+        $display("");
         $display("DONE");
         $finish;
     end

@@ -197,16 +197,27 @@ def runs(passes):
 
 
 def check_centred(passes, code, what):
-    """The code sits in the middle of a run as long as the longest one, to a code or two."""
+    """The code sits in the middle of the run that training should take, to a code or two.
+
+    A run cut by either end of the range counts half its length against a bounded one, so a
+    bounded run is taken unless it is shorter than half the longest cut run. The code must lie
+    in a run of the kind taken, as long as the longest of that kind less 3 codes.
+    """
     found = runs(passes)
     if not found:
         raise AssertionError(f"{what}: the model passes at no code")
-    longest = max(length for _, length in found)
+    cut = [(start, length) for start, length in found if start == 0 or start + length == len(passes)]
+    longest_cut = max((length for _, length in cut), default=0)
+    bounded = [run for run in found if run not in cut and 2 * run[1] >= longest_cut]
+    longest = max(length for _, length in bounded or found)
     home = [(start, length) for start, length in found if start <= code < start + length]
     if not home:
         raise AssertionError(f"{what}: code {code} fails on the model (runs {found})")
     start, length = home[0]
     middle = start + (length - 1) / 2
+    if bounded and home[0] in cut:
+        raise AssertionError(f"{what}: code {code} is in the run {start}..{start + length - 1} cut by an "
+                             f"end of the range, where {bounded} are bounded")
     if length < longest - 3:
         raise AssertionError(f"{what}: code {code} is in a run of {length}, the longest is {longest}")
     if abs(code - middle) > 2 + 0.05 * length:
@@ -216,7 +227,8 @@ def check_centred(passes, code, what):
 
 
 def check_training(model, answers, result, seed):
-    """Delay centred at the trained VREFs, and each bit's VREF centred at the trained delay."""
+    """Delay centred at the trained VREFs, and each bit's VREF centred at the trained delay.
+    Returns the byte's run and each bit's, and the byte's passes over the delay codes."""
     probe = model.answers(seed + 1000)
     probe.eye_offset_ps = answers.eye_offset_ps
     probe.vref_offset_mv = answers.vref_offset_mv
@@ -234,7 +246,7 @@ def check_training(model, answers, result, seed):
     for bit in range(8):
         passes = [columns[code][bit] == pattern[bit] for code in range(128)]
         bit_runs.append(check_centred(passes, vref[bit], f"VREF of bit {bit}"))
-    return delay_run, bit_runs
+    return delay_run, bit_runs, byte
 
 
 def check_zq(model, answers, result):
@@ -478,6 +490,23 @@ async def case_no_eye(dut, case, model, answers):
     return result
 
 
+async def case_early_eye(dut, case, model, answers):
+    """The eye moved early, so that the band at slip 0 begins below delay code 0. The delay must
+    be centred in the next band, which is bounded."""
+    answers.eye_offset_ps = case["eye_offset_ps"]
+    side = await start(dut, answers)
+    result = await checked_bringup(dut, case, model, answers, side)
+    (first, length), _, byte = check_training(model, answers, result, case["seed"])
+    if not byte[0]:
+        raise AssertionError(f"the byte fails at delay code 0 (runs {runs(byte)}), so the eye does not "
+                             f"begin below it")
+    if first == 0 or first + length == len(byte):
+        raise AssertionError(f"delay {result['delay_code']} is in the run {first}..{first + length - 1}, "
+                             f"cut by an end of the range")
+    result["note"] = f"byte passes at {runs(byte)} (start, length), delay in {first}..{first + length - 1}"
+    return result
+
+
 async def case_phases(dut, case, model, answers):
     """Training repeated with the eye moved by steps of an eighth of a UI."""
     await start(dut, answers)
@@ -696,7 +725,8 @@ async def case_duty(dut, case, model, answers):
 CASES = {"normal": case_normal, "duty": case_duty, "slip": case_slip, "zq_only": case_zq_only, "missing_rzq": case_missing_rzq, "zq_stop": case_zq_stop,
          "zq_stop_late": case_zq_stop_late, "zq_rerun": case_zq_rerun,
          "zq_stop_long": case_zq_stop_long, "vref_offset": case_vref_offset, "no_eye": case_no_eye,
-         "phases": case_phases, "zq_noise": case_zq_noise, "between_bursts": case_between_bursts,
+         "phases": case_phases, "early_eye": case_early_eye, "zq_noise": case_zq_noise,
+         "between_bursts": case_between_bursts,
          "loopback": case_loopback}
 
 
