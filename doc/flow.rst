@@ -63,13 +63,20 @@ Changes to the logic for timing
 
 The first run missed setup by 1.9 ns at the slow corner on the word clock, in one path:
 read training's trim move, which summed eight doubled centre differences, multiplied by the
-ratio, rounded and limited the result in one cycle (about 3.9 ns). The sum now takes one
-bit a cycle in a state of its own (``TRIM_SUM``), the product is registered
-(``TRIM_SCALE``), and the move is taken from the register (``TRIM_MOVE``). Training takes
-10 cycles more for each trim sweep and finds the same codes in every case of the logic
-bench. The PRBS checker's error count, a 16-bit count of ones added to a 32-bit total in
-the cycle of its word, missed by up to 0.5 ns. It now counts the word's misses the cycle
-after (a registered miss word and an adder tree), so its count lags the word by a cycle.
+ratio, rounded and limited the result in one cycle (about 3.9 ns). Read training now takes
+the sum, the product and the move in states of their own. ``GATHER`` reads one run tracker
+a cycle through one 9-bit adder and adds the doubled middle into the 14-bit sum,
+``TRIM_SCALE`` takes the product by shift and add over 8 cycles, and ``TRIM_MOVE`` takes
+the move from the registered product. The trackers hold no centre adder. The last code of
+each sweep is compared a cycle ahead and registered, because the trackers take it in the
+same cycle as their own comparison. ``GATHER``'s path holds a decrement, a 9-bit and a
+14-bit addition, and ``TRIM_SCALE``'s one 23-bit addition. ``TRIM_MOVE`` is as it was in the
+run below (commit b90ff24, before the trackers were shared). The flow has not yet been run
+on the shared trackers (commit 75a1a95).
+
+The PRBS checker's error count, a 16-bit count of ones added to a 32-bit total in the cycle
+of its word, missed by up to 0.5 ns. It now counts the word's misses the cycle after (a
+registered miss word and an adder tree), so its count lags the word by a cycle.
 
 Results
 -------

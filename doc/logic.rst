@@ -16,7 +16,7 @@ bringup        reset, supply-good wait, ZQ, read training, mission, with time-ou
 zq_loop        pull-down and pull-up code search, vote, confirmation, ZQ stop
 rd_train       strobe delay, per-bit VREF, duty-cycle trim and read word alignment on the
                known bursts
-pass_run       longest unbroken passing run of a sweep and its middle code
+pass_run       best unbroken passing run of a sweep, its start, length and tag
 rd_gate        ``rd_en`` and ``odt_en`` around each read burst
 rd_fifo        read FIFO from ``rclk`` to ``qclk``, pointers held while ``rd_en`` is low
 apb_regs       control, override, status and readback registers
@@ -111,11 +111,19 @@ sweeps:
 4. Up to two more such sweeps, each after a move of the trim (see "Duty-cycle trim"). The
    last delay sweep sets the final delay.
 
-Each sweep keeps the middle of the longest unbroken run of passing codes. A run cut by
-an end of the range counts at the length seen, the first of two equal runs is kept, and
-of two middle codes the lower one is used. The longest run is used instead of a fixed
-fraction of a UI because the delay range holds more than one UI (up to two failing bands
-at ff), and the logic does not know how many codes make a UI.
+Each sweep centres on the middle of its best unbroken run of passing codes, and of two
+middle codes the lower one is used. A run is bounded when a failing code was seen at both
+of its ends. A run that opens at the sweep's first code, or is still open at its last, is
+cut, and its middle is not the eye's. The best run is chosen by length, with a cut run
+counted at half its length, so a bounded run is taken unless it is shorter than half the
+longest cut run. Noise at the far edge of a cut run often passes a lone code or two beyond
+a failing one, and such a fragment must not be taken for an eye. Of two runs that count
+alike the first is kept, and when both kinds count alike the bounded one is kept. A cut run
+is therefore taken only when the sweep holds no bounded run of comparable length. The
+sweep's first code is 0 for the first delay sweep and the VREF sweep, and the window's
+first code for the later delay sweeps. The longest run is used instead of a fixed fraction
+of a UI because the delay range holds more than one UI (up to two failing bands at ff),
+and the logic does not know how many codes make a UI.
 
 When the first delay sweep finds no passing code, VREF steps outward from code 64 by 16
 codes, alternating up and down (80, 48, 96, 32, 112, 16, 127, 0), and the delay sweep
@@ -195,28 +203,36 @@ the two sets.
 The trim is measured on each bit's two lone zeros, bit 30 (even DQ bits) or 29 (odd DQ
 bits) of the training burst and the bit before it in the trim burst. The two sit one bit
 apart in the words, so one is a ``clk_e`` decision and the other a ``clk_o`` decision at
-either slip, and both follow the same run of ones with the neighbours high. In each sweep
-that can still move the trim, every code is read with the training burst and then with the
-trim burst, without a second settling wait. Sixteen ``pass_run`` instances keep the longest
-passing run of each lone zero over the codes of the sweep. The sweep covers the codes
-within 88 of the delay trained so far, which keeps out the lone zero's next passing run two
-UI away on the same sampler. The byte's run is taken over the same codes, so the delay
-cannot move to a band that the lone zeros were not measured in. With ``clk_o`` late by d, each bit's ``clk_o`` run sits
-d/step codes below its ``clk_e`` run.
+either slip, and both follow the same run of ones with the neighbours high. Each sweep
+that can still move the trim reads its codes twice, first all of them with the training
+burst and then all of them with the trim burst. The sweep covers the codes within 88 of the
+delay trained so far, which keeps out the lone zero's next passing run two UI away on the
+same sampler. The byte's run is taken over the same codes in the first pass, so the delay
+cannot move to a band that the lone zeros were not measured in. With ``clk_o`` late by d,
+each bit's ``clk_o`` run sits d/step codes below its ``clk_e`` run.
 
-At the end of each such sweep the logic takes S, the sum over the eight bits of each bit's
-``clk_e`` run middle less its ``clk_o`` run middle, each counted in half codes (start plus
-end). The trim moves by round(S · R / 512) steps against the sign of S, where R is the
-ratio of trim steps to a delay step in 1/32 (``TRIM`` register, 77 after reset, which is
+Nine ``pass_run`` trackers serve every sweep. One keeps the byte's run over delay. The
+other eight keep each bit's run over VREF in the VREF sweep, and each bit's lone-zero run in
+each pass of a trim sweep, starting again for the second pass. A tracker holds the start,
+length and kind of its best run and no adder. After each pass the logic reads the trackers
+one a cycle through one adder (state ``GATHER``), as the lower middle code (start plus half
+the length less one) or, for a lone zero, as the doubled middle (start plus end), which keeps
+its half code.
+
+At the end of each such sweep the logic has S, the sum over the eight bits of each bit's
+``clk_e`` run middle less its ``clk_o`` run middle, each counted in half codes. It adds the
+first pass's middles into S with their signs as it reads them, and the second pass's with
+the opposite signs. The trim moves by round(S · R / 512) steps against the sign of S,
+where R is the ratio of trim steps to a delay step in 1/32 (``TRIM`` register, 77 after reset, which is
 2.41). Halves round away from zero, and the result is clamped to -31 and +31. The first
 move is made whenever it is not zero, and a second one only when more than one trim step
 remains. The sweep after a second move reads the training burst alone, because no further
 move can follow. A trim that ends at -31 or +31 sets ``trim_limit``, and training still
 completes. When a lone zero has no passing code in a sweep that reads both bursts,
-``no_eye`` is set and training stops. The sum, the product with R and the move take three states
-after the sweep (``TRIM_SUM`` adds one bit a cycle, ``TRIM_SCALE`` registers the product,
-``TRIM_MOVE`` decides), so that no path of the word clock holds the whole sum and product,
-and each trim sweep ends 10 cycles later (``doc/flow.rst``).
+``no_eye`` is set and training stops. The product S · R is taken by shift and add, one bit
+of R a cycle from the top, in ``TRIM_SCALE`` (8 cycles), and ``TRIM_MOVE`` takes the move
+from the registered product, so that no path of the word clock holds the whole sum and
+product (``doc/flow.rst``).
 
 Two earlier measurements were biased by the burst. Runs over all the ``clk_e`` bits of a
 burst against all its ``clk_o`` bits lay 4 to 9 codes apart with no timing error at all,
@@ -236,13 +252,18 @@ nominal part at ss, with VREF at ``best_point`` and the trim that cancels the od
 Word alignment
 ~~~~~~~~~~~~~~
 
-The slip is found in the first delay sweep. Until it is found, each read is compared at
-a guessed slip. Every burst opens with a one after the idle bus, so the position of the
-first one in bit 0's first word is the slip. The first read in which all eight bits match
-at the guessed slip fixes it and sets ``slip_found``, and every later read of the
-training is compared at that slip. A burst that matches at one slip matches at no other,
-so the sweeps pass and fail exactly as with a known slip, and the trained codes do not
-depend on it.
+The slip is found in the first delay sweep. In that sweep each read is compared at its own
+guessed slip. Every burst opens with a one after the idle bus, so the position of the first
+one in bit 0's first word is the slip. A burst that matches at one slip matches at no
+other. Each run of the byte carries the slip of the read that opened it, and at the end of
+the sweep the slip of the run taken is fixed and ``slip_found`` is set. Every later read
+of the training is compared at that slip.
+
+The slip is not fixed at the first passing read, because the band that passes first may be
+cut by code 0. In the transistor lane the next band, one UI later in delay, passes at the
+next slip, and a slip fixed at code 0 would make it fail. With the slip held open, every
+band of the first sweep passes at its own slip and the bounded one is taken. When the sweep
+holds no bounded band, the cut band is taken with its own slip.
 
 When no read ever matches, ``slip_found`` stays low and the first sweep ends with
 ``no_eye`` after the outward VREF steps. A closed eye, a slip of 16 bits or more and a
@@ -358,7 +379,7 @@ prints one line per case and ends with ``failures = N`` and ``tests = N``. A cas
 could not run counts as a failure, and the command exits non-zero when a simulation could
 not run. A case that fails and is listed in ``EXPECTED_MISSES`` with its reason is printed
 as a miss and not counted. Add ``--case NAME`` to run some cases alone. The bench needs
-cocotb 2.1 and Icarus Verilog 13, and it costs about 15 CPU minutes.
+cocotb 2.1 and Icarus Verilog 13, and it printed a CPU time of 163 s at commit 75a1a95.
 
 The cocotb bench plays the analog side with the link model's ``Answers``: a comparator
 decision for each ``zq_clk`` and the three read words of ``training_stream`` for each
@@ -375,8 +396,9 @@ case           corner checks
 reset          none   no output is X or Z from three cycles into reset to 440 cycles after
 normal         all    mission with no flag and slip 0 found, ZQ codes within one code of the
                       model's crossing with the comparator offset, delay and each VREF within
-                      2 + 0.05·length codes of the middle of the longest passing run at the
-                      trained trim. The odd timing left is printed
+                      2 + 0.05·length codes of the middle of a run within 3 codes of the
+                      longest at the trained trim, bounded unless no bounded run is half as
+                      long as the longest cut one. The odd timing left is printed
 missing_rzq    tt     halt with ``zq_timeout`` and ``zq_no_crossing``, codes stay at 64/64
 zq_stop        tt     ZQ stop for 3000 cycles during the pu search: no comparator clock
                       and no code change in the pause, restart in pd mode at least 1 µs
@@ -390,6 +412,8 @@ zq_rerun       tt, ss missing RZQ (tt) or a ZQ stop that never ends (ss) halts w
 vref_offset    tt     eye raised by 45 mV, so code 64 finds no pass, VREF follows the eye
 no_eye         tt     eye raised by 200 mV: halt with ``no_eye`` alone and no slip found
 phases         all    training repeated with the eye moved by eighths of a UI, each centred
+early_eye      tt     eye 40 ps early, so the band at slip 0 begins below delay code 0: normal,
+                      the byte passes at code 0, and the delay is centred in a bounded run
 zq_noise       ss     a pd code lies on the level, ten ZQ reruns without a flag
 between_bursts tt     ZQ rerun under back-to-back reads, the new pair lands with ``rd_en``,
                       ``odt_en`` and ``oe`` low
@@ -402,21 +426,29 @@ duty           all    parts 0 and ±``duty_dev_ps`` (tt, ff), or 0, +12, -12 ps 
                       timing left within one trim step and a delay step over the ratio
 ============== ====== ======================================================================
 
-With the bench's read latency of 8 cycles, a delay code costs about 18 cycles with the
-training burst alone and 32 with both bursts, and a VREF code about 30. The first delay
-sweep and the VREF sweep take about 8500 cycles, ZQ calibration about 450, and each sweep
-that can move the trim up to 177 codes of 32 cycles. On the committed model files a normal
-bring-up took 18708 cycles (37.4 µs) at tt, 19915 cycles (39.8 µs) at ss and ff, and 23113
-cycles (46.2 µs) for the worst part at ss, which moved the trim twice. On a stand-in tt model
-with no move it took 13982 cycles (28.0 µs). With the eye raised by 45 mV the outward VREF
-steps add about 4620 cycles (9.2 µs).
+With the bench's read latency of 8 cycles, a delay code costs 18 cycles and a VREF code
+30. The first delay sweep and the VREF sweep take about 8400 cycles and ZQ calibration
+about 450. A sweep that can move the trim reads up to 177 codes twice, 36 cycles a code,
+and the sweep after a second move reads them once. The logic bench at commit 75a1a95
+(model figures, seed 1) brought the slice up in 18985 cycles (38.0 µs) at tt, where the trim
+moved once, and in 23677 cycles (47.4 µs) at ss and ff, where it moved twice, which is the
+longest path after an eye found at VREF code 64. The case with the most cycles took 30936
+(61.9 µs), ``zq_rerun_pause`` at ss, whose count includes a 20 µs ZQ stop. Each outward
+VREF step repeats the first delay sweep, about 4600 cycles (9.2 µs). An eye found only at
+the last of the nine VREF codes would take about 61000 cycles of training, past the
+50000-cycle time-out.
 
-On the committed model files every duty case at ss and ff ends within its limit, with -0.35
-to +1.21 ps of odd timing left (``python3 -m dqslice.logicbench``, model figures).
-``duty_tt`` is a listed miss. At slip 0 the tt eye begins below delay code 0, so the lone
-zeros' passing runs are cut by code 0, and the nominal part and the part at +8.1 ps end at
-+2.08 and +3.80 ps (see "Duty-cycle trim left off by the burst and the samplers"). The
-table gives the worst part (``duty_dev_ps``) of each corner trained by ``bringup`` on seed
+In the same run every duty case at ss ends within its limit, with -0.66 to +1.24 ps of odd
+timing left. ``duty_tt`` and ``duty_ff`` are listed misses. At tt the eye at the trained
+VREF begins below delay code 0 at slip 0 (the byte passes from code 0 to about 61) and the
+trim window holds no bounded run, so the lone zeros' runs cut by code 0 are taken and every
+part ends 2.09 to 2.65 ps off (see "Duty-cycle trim left off by the burst and the samplers"
+and "Training centred in a run cut by delay code 0"). At ff the +3 sigma part ends at -1.42
+ps against a limit of 0.96 ps. Over seeds 2 to 6 the same cases at commit 75a1a95 and at
+the commit before it (3e4fd09), whose trim sweeps read both bursts at each code, left the
+same spread of odd timing, with each part's mean within 0.4 ps. Both missed every part at
+tt, the +3 sigma part at ff in 5 and 4 of the 5 seeds, and the -3 sigma part at ff in one.
+The table gives the worst part (``duty_dev_ps``) of each corner trained by ``bringup`` on seed
 1, with its margins at its trained codes and the odd timing left, for the earlier
 measurement on the bursts of the even and odd DQ bits and for each bit's own lone zeros.
 Both train the same VREF codes, because the trim burst is read only after the VREF sweep.
@@ -441,17 +473,28 @@ codes, and with p set to the model's ``duty_dev_ps`` the worst part for the marg
 The reset test is ``logic/tb/tb_top_reset.sv``, which also watches ``dcc_sgn`` and
 ``dcc_mag``. ``tests/test_logicbench.py`` also runs ``rd_train`` alone in Icarus
 (``logic/tb/tb_rd_train_words.sv``) on ideal bursts of both kinds at each of the 16 slips,
-a burst a whole word late, a burst with a wrong bit, and a copy of ``rd_train`` that
-ignores the slip, which must fail. ``logic/tb/tb_rd_train_trim.sv`` answers with ideal
-bursts whose ``clk_o`` bits pass in a window moved by the odd timing less the trim.
-Training must end on the trim that cancels +5, -5, +12.5 and -12.5 ps at odd and even slips
-(1.83 ps a delay step, 0.75 ps a trim step), on -3 at a ratio of 1.0, at the ends of the
-range with the flag, and within 25000 cycles. A copy that swaps the two samplers must move
-the wrong way, and one that takes the trim burst's bit at the training burst's lone zero
-must find no odd timing. ``logic/tb/tb_rd_train_bursts.sv`` prints the burst words of
-``rd_train``, and the test holds them equal to the model's.
+where the delay must train to 127 and every VREF to 63, a burst a whole word late, a burst
+with a wrong bit, and a copy of ``rd_train`` that ignores the slip, which must fail. The
+same driver passes reads only in up to three bands of delay codes, each at a slip of its
+own. A band cut by code 0 followed by a bounded band at the next slip (or the one before)
+must train in the bounded band at its slip, also when the cut band is longer. With no
+bounded band the longer cut band must be taken with its own slip. A copy of ``pass_run``
+that counts a cut run at its length must train in the cut band.
+``logic/tb/tb_rd_train_trim.sv`` answers with ideal bursts whose ``clk_o`` bits pass in a
+window moved by the odd timing less the trim. Training must end on the trim that cancels
++5, -5, +12.5 and -12.5 ps at odd and even slips (1.83 ps a delay step, 0.75 ps a trim
+step), on -3 at a ratio of 1.0, at the ends of the range with the flag, and within 25000
+cycles. A copy that swaps the two samplers must move the wrong way, and one that takes the
+trim burst's bit at the training burst's lone zero must find no odd timing.
+``logic/tb/tb_rd_train_bursts.sv`` prints the burst words of ``rd_train``, and the test
+holds them equal to the model's.
 
-``tests/test_logic.py`` runs ``bringup`` and ``zq_loop`` alone in Icarus
+``tests/test_logic.py`` runs ``pass_run`` alone (``logic/tb/tb_pass_run.sv``) on strings of
+passing and failing codes, after a sweep that the clear must drop. The run taken must be
+the bounded one over a longer cut one at either end, the first of two equal runs, a cut run
+over a bounded one shorter than half of it and not over one of exactly half, the longer of
+two cut runs, and a cut run alone. A run that opens at the first code of a sweep that starts
+at code 40 is cut. It also runs ``bringup`` and ``zq_loop`` alone in Icarus
 (``logic/tb/tb_zq_restart.sv``), with a comparator that crosses at pd code 57 and pu code
 49 and a training stand-in that ends after 10 cycles. Five ZQ stops late in the pu
 confirmation, the last after running cycle 2068, must end in mission on 49/57 with no
@@ -469,8 +512,12 @@ must fail with it applied (``patch -p1``). ``tests/test_logicbench.py`` applies 
 copy of the logic and checks that ``zq_noise`` fails on ``zq_confirm_miss``.
 
 The logic synthesises with ``yosys -p "read_slang FILES --top dq_ctrl_top; synth -top
-dq_ctrl_top"`` to 10646 generic cells, with no latch. The trim measurement takes about
-4900 of them, most in the sixteen lone-zero runs and the sum of their middles.
+dq_ctrl_top"`` to 7575 generic cells, with no latch, and read training with its trackers to
+4962 (``read_slang --keep-hierarchy``, each tracker about 210). The flow's synthesis for
+ASAP7 (``make synth`` of ``$FLOW_HOME`` with ``flow/config.mk``) gives 10166 cells, 1220 of
+them registers, and with ``SYNTH_HIERARCHICAL=1`` read training keeps 6730 of 10285. These
+are the counts at commit 75a1a95. Before the trackers were shared (commit 3e4fd09) the same
+counts were 10525 and 7907 generic cells, and 13258 and 9866 of 13469 in the flow.
 
 Data path
 ---------
