@@ -5,7 +5,7 @@ CORNER ?= tt
 WORDS ?= 8
 STAMP := build/.setup
 
-.PHONY: setup lane blocks wires wires-nominal logic flow flow-plot model-data test signoff lane-corners divider clean
+.PHONY: setup lane blocks wires wires-nominal logic flow flow-plot flow-finish-clean model-data test signoff lane-corners divider clean
 
 $(STAMP): requirements.txt
 	@echo "setup: Python packages"
@@ -35,7 +35,11 @@ logic: $(STAMP)
 	$(PYTHON) -m dqslice.logicbench
 
 flow: $(STAMP)
-	$(PYTHON) -m dqslice.flow --folder build/flow
+	$(PYTHON) -m dqslice.flow
+
+# drop the flow's finishing steps, so that its next run redoes them and the timing only
+flow-finish-clean:
+	$(MAKE) -C "$$FLOW_HOME" DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow clean_finish
 
 flow-plot: $(STAMP)
 	$(PYTHON) flow/plot_layout.py --folder build/flow --output doc/plots/flow_layout.png

@@ -31,3 +31,6 @@ export SETUP_SLACK_MARGIN = 10
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL     = $(FLOW_DIR)/post_cts.tcl
 export SKIP_LAST_GASP   = 1
+
+# the detailed router's seed, the only one in the flow
+export OR_SEED          = 1
