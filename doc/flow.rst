@@ -6,19 +6,58 @@ The control logic (``logic/*.sv``, top ``dq_ctrl_top``, without the testbenches 
 ``$FLOW_HOME``, driven by ``flow/config.mk``. Synthesis uses the slang front end built into
 Yosys (``SYNTH_HDL_FRONTEND = slang``) at the slow corner (``CORNER = WC``), and the flow
 times and repairs the design at the slow and the fast corner together
-(``CORNERS = slow fast`` with the WC and BC Liberty lists). After the clock tree is built the
-constraints are read again with the tree in place (``flow/post_cts.tcl``) and the timing is
-repaired, and the flow's own post-tree repair is off (``SKIP_CTS_REPAIR_TIMING = 1``). The
-flow's ``make lvs`` fails as installed on this machine, so it is not called.
+(``CORNERS = slow fast`` with the WC and BC Liberty lists). Every cell keeps a free site on
+each side in placement (``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`` and
+``CELL_PAD_IN_SITES_DETAIL_PLACEMENT`` of 1), and the detailed router's seed is fixed
+(``OR_SEED = 1``). After the clock tree is built the constraints are read again with the
+tree in place (``flow/post_cts.tcl``) and the timing is repaired, and the flow's own
+post-tree repair is off (``SKIP_CTS_REPAIR_TIMING = 1``). The flow's ``make lvs`` fails as
+installed on this machine, so it is not called.
 
-``make flow`` (``python3 -m dqslice.flow``) runs the flow in ``build/flow``, then times the
-routed design with ``flow/timing.tcl``: the final database, the parasitics that OpenRCX
-extracted from it, the committed constraints and propagated clocks, at each corner. It
-prints the worst setup and hold slack over both corners (``setup_slack_ns``,
-``hold_slack_ns``), each corner's own (``setup_slack_slow_ns`` and so on), and the detailed
-router's violation count after its last iteration (``route_violations``), and it fails when
-the flow fails or a figure is missing. ``make flow-plot`` draws the routed layout from the
-flow's final GDS (``flow/plot_layout.py``, KLayout with the platform's layer colours).
+The flow bench
+--------------
+
+The flow is the bench ``flow`` of ``signoff/lane.toml``, which runs ``python3 -m
+dqslice.flow`` once, with no corner of its own, because the flow times its own slow and
+fast corners. ``make flow`` runs the same command. The bench runs the flow at three threads
+in ``build/flow``, then times the routed design with ``flow/timing.tcl``: the final
+database, the parasitics that OpenRCX extracted from it, the committed constraints and
+propagated clocks, at each corner. It prints these figures:
+
+=========================  =============================================================
+figure                     meaning
+=========================  =============================================================
+``setup_slack_ns``         worst setup slack over both corners (row setup_slack)
+``hold_slack_ns``          worst hold slack over both corners (row hold_slack)
+``route_violations``       detailed router's violations after its last iteration (row route_violations)
+``setup_slack_slow_ns``    each check's worst slack at each corner, and so on for fast and hold
+``flow_cpu_s``             CPU seconds of every process that the bench started
+=========================  =============================================================
+
+The bench is one process that waits for each of its make calls, so its children's CPU time
+at the end (``RUSAGE_CHILDREN``) is the flow's own. It also prints the wall and CPU time of
+each flow step that ran, from the time line that the flow writes at the end of each step's
+log. It fails when the flow fails, when a figure or a time line is missing or garbled, or
+when no path was timed. ``make flow-plot`` draws the routed layout from the flow's final
+GDS (``flow/plot_layout.py``, KLayout with the platform's layer colours).
+
+The work folder stays in ``build/flow`` inside the project, and not in the sign-off's own
+folder, because a planted fault's copy of the project must find the routed layout there.
+Before each run the bench takes a SHA-256 digest of the files that the flow reads from the
+project up to the routed layout (``flow/config.mk``, ``flow/post_cts.tcl``, the SDC and
+``logic/*.sv``) and compares it with the one stored in ``build/flow/inputs.sha256``:
+
+* With no folder, as in a clean clone and in CI, the whole flow runs.
+* With another digest, or none, the folder is removed and the whole flow runs. A change to
+  ``flow/config.mk`` or ``flow/post_cts.tcl`` therefore starts again, which ORFS's make
+  alone would not do.
+* With the same digest the folder is kept, and ORFS's make remakes only the steps that it
+  finds stale by file times. After a checkout that touches the logic or the SDC that is
+  still the whole flow. When nothing is stale only the timing step runs, the figures are
+  those of the layout already in the folder, and ``flow_cpu_s`` counts only this run.
+
+``flow/timing.tcl`` runs every time, so a change to it needs no new layout. A change to the
+tools in ``$FLOW_HOME`` is not seen, so remove ``build/flow`` after one (``make clean``).
 
 Constraints
 -----------
@@ -70,9 +109,8 @@ a cycle through one 9-bit adder and adds the doubled middle into the 14-bit sum,
 the move from the registered product. The trackers hold no centre adder. The last code of
 each sweep is compared a cycle ahead and registered, because the trackers take it in the
 same cycle as their own comparison. ``GATHER``'s path holds a decrement, a 9-bit and a
-14-bit addition, and ``TRIM_SCALE``'s one 23-bit addition. ``TRIM_MOVE`` is as it was in the
-run below (commit b90ff24, before the trackers were shared). The flow has not yet been run
-on the shared trackers (commit 75a1a95).
+14-bit addition, and ``TRIM_SCALE``'s one 23-bit addition. ``TRIM_MOVE`` is as it was before
+the trackers were shared (commit b90ff24).
 
 The PRBS checker's error count, a 16-bit count of ones added to a 32-bit total in the cycle
 of its word, missed by up to 0.5 ns. It now counts the word's misses the cycle after (a
@@ -81,34 +119,100 @@ registered miss word and an adder tree), so its count lags the word by a cycle.
 Results
 -------
 
-One run of the flow on the logic of commit b90ff24, with the constraints and scripts as
-committed with this page: the make call that ``make flow`` makes, at two threads beside
-other runs on this machine, then ``python3 -m dqslice.flow`` on its folder, which found the
-flow up to date and ran the timing step. Figures are from the routed layout, timed by
-OpenSTA at each corner with the parasitics that OpenRCX extracted:
+One run of the flow bench at commit a41e8e7, the logic of commit 75a1a95 with the shared
+run trackers, at three threads beside other runs on this machine. It ran through
+``signoff run --only spec,faults`` on a configuration that held only this bench and its
+fault beside the locked limits, from an empty ``build/flow``. Later commits changed only the
+fault and the documents. Figures are from the routed layout, timed by OpenSTA at each
+corner with the parasitics that OpenRCX extracted:
 
 =====================================  ============  ============  =========================
 figure                                 slow          fast          limit
 =====================================  ============  ============  =========================
-worst setup slack                      +41.0 ps      +119.7 ps     at least 0 (setup_slack)
-worst hold slack                       +38.0 ps      +7.1 ps       at least 0 (hold_slack)
+worst setup slack                      +24.4 ps      +120.0 ps     at least 0 (setup_slack)
+worst hold slack                       +38.7 ps      +9.1 ps       at least 0 (hold_slack)
 detailed router's violations           0                           0 (route_violations)
 =====================================  ============  ============  =========================
 
-The worst setup path runs from the word clock's toggle in the transmit gearbox into the
-quarter-rate shift register, a path of one ``qclk`` period. The two clocks' trees are built
-apart, and the word clock reaches its registers about 130 ps later than ``qclk`` at the slow
-corner, which that path pays. The synthesised logic has 13,258 cells (1,718 registers),
-7,900 of them in read training and its 25 pass-run trackers. The die is 66 um square at 45 %
-core utilisation. ``doc/plots/flow_layout.png`` (drawn by ``flow/plot_layout.py`` from the
-same run's GDS, metals M2 to M6 only) shows the routed block.
+The worst setup path runs from the reset synchroniser, on the word clock, through a buffer
+and an inverter into the synchronous clear of the receive gearbox's window register, a path
+of one ``qclk`` period. The two clocks' trees are built apart, and the word clock reaches
+its registers about 117 ps later than ``qclk`` at the slow corner, which that path pays.
+The worst hold path runs from the training data input ``trn_data[13]`` into read training's
+``lead_word`` at the fast corner. The synthesised logic has 10,166 cells (1,220
+registers), and the flow adds 369 hold buffers after the tree is built, for 234 endpoints.
+The die is 58.1 um square at 45 % core utilisation. ``doc/plots/flow_layout.png`` (drawn
+by ``flow/plot_layout.py`` from the same run's GDS, metals M2 to M6 only) shows the routed
+block.
 
-The run took 54 minutes of wall time and 99.5 CPU minutes. The detailed router took 70 CPU
-minutes of it over five iterations (3,605 violations after the first, none after the
-fifth), and its pin access, which the global router runs too, about 13 minutes. A run at
-30 % utilisation needed as long for the router's first iteration and was stopped. The flow
-is therefore a make target and not a bench of the sign-off: CI already misses its CPU
-budget (``signoff/pending``), and a bench of 100 CPU minutes, with the layout fault that
-would run it again after the other benches, does not fit in 240 CPU minutes or in 45
-minutes of wall time. The rows setup_slack, hold_slack and route_violations and the layout
-fault stay in ``signoff/pending`` until it does.
+The bench took 14.1 minutes of wall time and 33.1 CPU minutes (``flow_cpu_s`` 1,985 s),
+which fits the flow's 40 CPU minutes in the CI ledger. The detailed router took 26.5 CPU
+minutes over five iterations (2,847 violations after the first, 303 after the second, none
+after the fifth). The first two iterations route every net and cost about 9.2 CPU minutes
+each.
+
+=========================  ==========  ==========
+steps                      wall (s)    CPU (s)
+=========================  ==========  ==========
+synthesis                  25          26
+floorplan                  27          31
+placement                  83          120
+clock tree                 30          47
+global route               40          78
+detailed route             560         1,591
+fill and final report      46          56
+timing step and make       30          36
+=========================  ==========  ==========
+
+Cost of the flow
+----------------
+
+Each run below is the whole flow at three threads on this machine, from an empty folder.
+The first three are on the logic of commit 3e4fd09, before the run trackers were shared.
+
+===============================================  =========  ==========  ==========  ============
+run                                              cells      route CPU   total CPU   router start
+===============================================  =========  ==========  ==========  ============
+configuration of commit 3e4fd09, seed fixed      13,258     41.8 min    52.6 min    3,605
+a free site each side of every cell              13,258     33.3 min    41.1 min    3,539
+that, and global routing adjustments on M2, M3   13,258     32.2 min    40.0 min    3,059
+a free site each side, shared trackers           10,166     26.5 min    33.1 min    2,847
+===============================================  =========  ==========  ==========  ============
+
+The route CPU holds the global and the detailed router, and the router start is the
+detailed router's violation count after its first iteration. The first run gave the same
+figures as the run recorded before at commit b90ff24 (+41.0 ps setup at the slow corner and
++7.1 ps hold at the fast one), which took 99.5 CPU minutes at two threads beside more runs.
+The free site cut pin access, which the global and the detailed router each run, from about
+3.5 CPU minutes to 18 s each. No cell abuts another any more, and pin access then works on
+14,743 groups of cells instead of 10,067, most likely each cell alone instead of rows of
+abutting cells. With it
+setup at the slow corner was +39.1 ps and hold at the fast one +7.1 ps. The global routing
+adjustments (0.50 on M2 and 0.35 on M3 instead of the platform's 0.25) moved wire off M2
+and took a sixth off the router's first count, but saved only a CPU minute, within what
+runs on this loaded machine vary, so they are not used. ``ABC_AREA = 1`` gave 14,119 cells
+against 13,258, so it is not used either.
+
+The layout fault
+----------------
+
+``tests/faults/hold_eco_after_route.patch`` is the deliberate layout fault for the
+sign-off (``[[fault]]`` in ``signoff/lane.toml``). It adds a post-route ECO, run through the
+flow's ``PRE_FINAL_REPORT_TCL`` hook after ``6_1_fill.odb`` is loaded. The ECO times the
+routed layout with placement wire estimates, takes the worst fast-corner hold path that
+passes a chain of hold buffers, reads its slack of about 10 ps as spare, removes the chain
+and joins its nets without routing them again. The fault's ``build`` is ``make
+flow-finish-clean``, which calls the flow's ``clean_finish`` on ``build/flow``, so that the
+bench in the copy remakes only the fill, the final report, the GDS and the timing. The
+copy keeps every result that make looks at on the way (``needs``), because past 3 GB of
+build the sign-off leaves out large files that a run does not read.
+
+At commit c563686, on the layout above, the ECO removed two hold buffers before
+``training.override_vref[11]``, and the hold_slack row failed with -14.1 ps at the fast
+corner (-8.7 ps at the slow one), with setup and the router's count as before. The bench in
+the copy took 72.7 CPU s, and the fault 73 s of wall time in the sign-off. With a 3.2 GB
+file added to ``build`` for a try, the sign-off left four files of over 1 MB out of the
+copy (that file and three report pictures), and the rerun still remade only the finishing
+steps. A first form of the ECO that removed one hold buffer missed hold by only 0.7 ps
+(``doc/failures/flow-hold-eco-margin.rst``).
+

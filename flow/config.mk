@@ -25,8 +25,8 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.60
 
-# Keep a free site each side of every cell. Pin access then sees few distinct neighbour
-# patterns and takes seconds rather than minutes, and the router starts with fewer violations.
+# Keep a free site each side of every cell. No cell then abuts another, and the routers'
+# pin access takes seconds rather than minutes.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
