@@ -122,8 +122,10 @@ Results
 One run of the flow bench at commit a41e8e7, the logic of commit 75a1a95 with the shared
 run trackers, at three threads beside other runs on this machine. It ran through
 ``signoff run --only spec,faults`` on a configuration that held only this bench and its
-fault beside the locked limits, from an empty ``build/flow``. Later commits changed only the
-fault and the documents. Figures are from the routed layout, timed by OpenSTA at each
+fault beside the locked limits, from an empty ``build/flow``. The same run at commit 35e2641,
+where only a comment in ``flow/config.mk``, the fault and the documents had changed, found
+another digest in ``build/flow``, started again and gave the same figures in 14.2 minutes
+and 33.4 CPU minutes. Figures are from the routed layout, timed by OpenSTA at each
 corner with the parasitics that OpenRCX extracted:
 
 =====================================  ============  ============  =========================
@@ -210,7 +212,8 @@ build the sign-off leaves out large files that a run does not read.
 At commit c563686, on the layout above, the ECO removed two hold buffers before
 ``training.override_vref[11]``, and the hold_slack row failed with -14.1 ps at the fast
 corner (-8.7 ps at the slow one), with setup and the router's count as before. The bench in
-the copy took 72.7 CPU s, and the fault 73 s of wall time in the sign-off. With a 3.2 GB
+the copy took 72.7 CPU s, and the fault 73 s of wall time in the sign-off. At commit 35e2641
+the fault failed the row with the same -14.1 ps, in 68.8 CPU s and 55 s. With a 3.2 GB
 file added to ``build`` for a try, the sign-off left four files of over 1 MB out of the
 copy (that file and three report pictures), and the rerun still remade only the finishing
 steps. A first form of the ECO that removed one hold buffer missed hold by only 0.7 ps
