@@ -25,9 +25,17 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.60
 
+# Keep a free site each side of every cell. No cell then abuts another, and the routers'
+# pin access takes seconds rather than minutes.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # repair hold with some room, and re-read the constraints once the tree is built
 export HOLD_SLACK_MARGIN = 10
 export SETUP_SLACK_MARGIN = 10
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL     = $(FLOW_DIR)/post_cts.tcl
 export SKIP_LAST_GASP   = 1
+
+# the detailed router's seed, the only one in the flow
+export OR_SEED          = 1
