@@ -395,3 +395,125 @@ covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
        files at the trained point and prints the best point beside it
        (``doc/ctle_study.rst``, ``tests/test_ctle_study.py``). The circuit, its default
        boost and its reach on transistor pulses are not built yet.
+
+Findings on the cheaper slice and the equaliser study
+-----------------------------------------------------
+
+The slice after the cheaper runs and the equaliser study was read as a designer would read
+it, with its CI run once from a clean clone and the equaliser study given transfers that
+resistor-loaded pairs can have. The read equaliser is not built yet, so its findings are
+not covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A PMOS pair with resistor loads to VSS cannot have the planned DC gain of 2: its
+       loads hold only about 0.12 V, so its peak gain is about 1.2 to 1.8 whatever the
+       current.
+     - serious
+     - DC gain judged from the load voltage and gm/Id, with the samplers' offset difference
+       and noise referred to the pad through the measured gain (corrected by V11 to V13).
+     - Not covered yet.
+   * - V2
+     - The equaliser study gives ss the typical transfer, with a second pole at 16 GHz and
+       the noise fixed at 1 mV whatever the gain.
+     - serious
+     - Each corner's candidate takes that corner's passive spread and gm, the second pole
+       sits at 10 GHz, and the noise follows the gain.
+     - Not covered yet.
+   * - V3
+     - The reach row is judged at the model's best point.
+     - serious
+     - Retrain the judged parts at each loss, as the study does, and print the best-point
+       reach beside it.
+     - Not covered yet.
+   * - V4
+     - Training centres a part in a passing run cut by delay code 0, and the slip is fixed
+       at the first passing code.
+     - serious
+     - Centre between two failing edges: a run cut by either end of a sweep is kept apart
+       and taken only when no bounded run exists, and the next band at the next slip is not
+       locked out.
+     - ``logic/pass_run.sv`` keeps bounded and cut runs apart, and the first delay sweep
+       fixes the slip of the run it takes (``doc/logic.rst``,
+       ``doc/failures/logic-cut-run-centre.rst``). The fix departs from the finding in one
+       point: a cut run counts half its length against a bounded one instead of losing to
+       any bounded run, because on the model's reads one or two passing codes past a cut
+       run's failing edge showed in 2 of 5 seeds at tt and would have been taken for the
+       eye. ``logic/tb/tb_pass_run.sv`` (in ``tests/test_logic.py``) holds a cut run
+       longer than a bounded one at each end, equal runs in both orders and a sweep with
+       only a cut run; ``tests/test_logicbench.py`` trains ``rd_train`` on ideal bands;
+       logic bench case ``early_eye_tt`` puts the tt eye below code 0 and checks that the
+       delay is centred in the bounded run. Case ``duty_tt`` still misses and is listed,
+       because on the model the trim window at tt holds no bounded run.
+   * - V5
+     - The 3-sigma strobe part rests on one sixteen-draw sigma at the nearest of five part
+       codes.
+     - serious
+     - Estimate the sigma from all the draws at once or from more draws near the trained
+       codes, judge the part at the 90 % upper confidence bound, and give the trim the range
+       for it.
+     - Not covered yet.
+   * - V6
+     - Per-run CPU figures count other runs that end beside them in other threads.
+     - moderate
+     - Each ngspice run's own CPU time, summed once.
+     - ``dqslice/spice.py`` reaps every ngspice run with ``os.wait4`` on its own process,
+       and each characteriser sums those times (``blocks_*_cpu_s``);
+       ``tests/test_spice.py`` holds a known answer with a second child ending beside the
+       first, and a test that no characteriser differences the children's totals
+       (``doc/failures/run-cpu-across-windows.rst``).
+   * - V7
+     - The plain ZQ comparator bench aborts at 22.1 ns when run as written.
+     - moderate
+     - Put the step guides in the deck, or a 10 ps limit in the plain deck.
+     - ``benches/zq_cmp_tb.sp`` carries its own step guides, which ``dqslice.zq`` checks
+       against the deck's timing; run as written at tt, ss, ff and the four crossings at
+       commit 46956ac (``doc/crossed_corners.rst``). A plain 10 ps limit failed at ff.
+   * - V8
+     - The README's results table is not one run of the current code.
+     - moderate
+     - The table comes from one CI run of the commit that carries it, named.
+     - RESULTS_RUN
+   * - V9
+     - The logic costs 100 CPU minutes in the flow, with 7,900 of its 13,000 cells in read
+       training, most of them trackers that idle through half the sweeps.
+     - serious
+     - Share the trackers, a serial trim product and one centre adder, levers for the
+       router, and the layout fault planted after routing so that its rerun repeats only the
+       last steps.
+     - FLOW_RUN
+   * - V10
+     - The locked out-of-reach record of the pad-eye row names text, not records.
+     - moderate
+     - Three attempt records, one a file, named by the lock.
+     - ``doc/attempts/eye_height_1.rst`` to ``eye_height_3.rst``, named by the locked
+       limits; the row stands in ``signoff/pending`` as out of reach with its figure.
+   * - V11
+     - One equaliser stage leaves the time margin on its row.
+     - serious
+     - Two stages in cascade, with a DC gain of at least 0.8 at ss.
+     - Not covered yet.
+   * - V12
+     - The noise cap cannot hold at a DC gain of 0.6.
+     - serious
+     - Noise at the pad of sqrt(n_ctle² + (1 mV/G)²) at most 1.6 mV rms, with n_ctle from
+       .noise and the measured gain.
+     - Not covered yet.
+   * - V13
+     - Bleed sinks at 0.12 V are in triode and compress the gain.
+     - serious
+     - No bleed sinks; more gain comes from a second stage.
+     - Not covered yet.
+   * - V14
+     - The CI ledger undercounted the faults and the lane.
+     - moderate
+     - Build the ledger from measured runs with each fault priced as the sign-off reruns it.
+     - LEDGER
