@@ -273,49 +273,73 @@ def test_two_slots_hold_two_runs_at_once(monkeypatch, tmp_path):
 
 # Own CPU time of each run
 
-# a child that burns CPU by a count of loop passes, not by seconds, and reports when it ends
+# a child that burns CPU by a count of loop passes, not by seconds
 BURN = "import sys\ntotal = 0\nfor index in range(int(sys.argv[1])):\n    total += index\n"
 UNIT = 4_000_000
 
 
-def _burn(units, tmp_path, ended, name):
-    code, _, cpu = spice.run_command([sys.executable, "-c", BURN, str(units * UNIT)], tmp_path)
-    ended.append(name)
-    return code, cpu
+# Each child prints its own CPU time as its last act, which the run's figure must match
+# within the interpreter's exit. CPU time for the same loop varies by up to a factor of 2
+# from run to run on this machine's shared cores, so a count of loop passes alone is no
+# known answer.
+SELF_CPU = """import resource
+usage = resource.getrusage(resource.RUSAGE_SELF)
+print("self_cpu", usage.ru_utime + usage.ru_stime)
+"""
+EXIT_CPU_S = 0.05
+
+# a child that burns a unit, says so, waits for a word from the test, then ends
+BURN_AND_WAIT = BURN + """import os, time
+open(sys.argv[2], "w").close()
+for poll in range(6000):
+    if os.path.exists(sys.argv[3]):
+        break
+    time.sleep(0.01)
+else:
+    sys.exit(3)
+""" + SELF_CPU
+
+
+def _self_cpu(text):
+    lines = [line.split() for line in text.splitlines() if line.startswith("self_cpu ")]
+    assert len(lines) == 1, f"no self_cpu line in {text!r}"
+    return float(lines[0][1])
 
 
 def test_run_cpu_is_its_own_against_a_run_ending_beside_it(tmp_path):
-    print("cpu: a child of two units against one of one unit that ends beside it in another thread")
-    ended, found = [], {}
+    print("cpu: a child that burns a unit and waits, while another burns a unit and ends")
+    burned, release = tmp_path / "burned", tmp_path / "release"
+    found = {}
 
     def long_run():
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        found["long"] = _burn(2, tmp_path, ended, "long")
+        found["long"] = spice.run_command([sys.executable, "-c", BURN_AND_WAIT, str(UNIT), str(burned),
+                                           str(release)], tmp_path)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         found["window"] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
 
-    def short_run():
-        found["short"] = _burn(1, tmp_path, ended, "short")
-
-    # time the unit alone, then start the short run inside the long one
-    _, alone = _burn(1, tmp_path, [], "alone")
+    # the short run ends inside the long one's window
     long_thread = threading.Thread(target=long_run)
     long_thread.start()
-    time.sleep(min(0.1, alone / 4))
-    short_thread = threading.Thread(target=short_run)
-    short_thread.start()
-    for thread in (long_thread, short_thread):
-        thread.join(timeout=120)
-    (long_code, long_cpu), (short_code, short_cpu) = found["long"], found["short"]
-    print(f"  alone {alone:.2f} s, long {long_cpu:.2f} s, short {short_cpu:.2f} s, "
-          f"children's window over the long run {found['window']:.2f} s, ended {ended}")
+    for poll in range(6000):
+        if burned.exists():
+            break
+        time.sleep(0.01)
+    assert burned.exists(), "the long run never burned its unit"
+    short_code, short_text, short_cpu = spice.run_command([sys.executable, "-c", BURN + SELF_CPU, str(UNIT)],
+                                                          tmp_path)
+    release.touch()
+    long_thread.join(timeout=120)
+    long_code, long_text, long_cpu = found["long"]
+    long_self, short_self = _self_cpu(long_text), _self_cpu(short_text)
+    print(f"  long {long_cpu:.3f} s (its own count {long_self:.3f}), short {short_cpu:.3f} s "
+          f"(its own count {short_self:.3f}), children's window over the long run {found['window']:.3f} s")
     assert long_code == 0 and short_code == 0
-    assert ended == ["short", "long"]
-    assert alone > 0.05
-    assert long_cpu == pytest.approx(2 * alone, rel=0.25)
-    assert short_cpu == pytest.approx(alone, rel=0.25)
-    # the old window held both children, and so would have printed three units
-    assert found["window"] == pytest.approx(long_cpu + short_cpu, rel=0.05)
+    assert short_self > 4 * EXIT_CPU_S
+    assert long_self <= long_cpu <= long_self + EXIT_CPU_S
+    assert short_self <= short_cpu <= short_self + EXIT_CPU_S
+    # the old window held both children
+    assert found["window"] == pytest.approx(long_cpu + short_cpu, abs=0.01)
 
 
 def test_killed_run_gives_its_signal_and_its_cpu(tmp_path):
