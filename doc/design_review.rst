@@ -136,10 +136,12 @@ These cases were found by reading the plan and the specification.
        to the logic.
      - serious
      - Centre on the middle of the longest unbroken passing run, even where a range end
-       cuts it, and sweep strobe phases across a full UI at every corner.
+       cuts it, and sweep strobe phases across a full UI at every corner. The part of this
+       fix that centres in a cut run was wrong and is replaced by V4's.
      - ``rd_train`` centres each sweep with ``pass_run``. The logic bench's ``phases_*``
        cases put the eye at eight strobe phases across a whole UI at tt, ss and ff, and
-       ``logic/tb/tb_pass_run.sv`` holds runs cut by either range end.
+       ``logic/tb/tb_pass_run.sv`` holds runs cut by either range end and bounded runs
+       beside them (V4).
    * - S2
      - Both strobe edges pass through the delay line, whose mismatch adds a duty-cycle
        error of about 5 ps at 3 sigma that one delay code cannot train out.
@@ -481,7 +483,9 @@ not covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
      - The README's results table is not one run of the current code.
      - moderate
      - The table comes from one CI run of the commit that carries it, named.
-     - RESULTS_RUN
+     - The README's results tables come from the CI run of 9e669bf, named there, and the
+       commits after it change only the README, the docs and the pending list. Each bench's
+       CPU minutes in the same run stand beside the architecture's ledger.
    * - V9
      - The logic costs 100 CPU minutes in the flow, with 7,900 of its 13,000 cells in read
        training, most of them trackers that idle through half the sweeps.
@@ -489,7 +493,18 @@ not covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
      - Share the trackers, a serial trim product and one centre adder, levers for the
        router, and the layout fault planted after routing so that its rerun repeats only the
        last steps.
-     - FLOW_RUN
+     - Read training shares its trackers (25 to 9), reads the centres through one adder and
+       takes the trim product by shift and add: 10,166 cells against 13,258 in the flow's
+       synthesis, read training 6,730 against 9,866 in a hierarchical synthesis, at commit
+       75a1a95, with the training time under 100 us in every logic-bench case. A free
+       placement site on each side of every cell cut the router's pin access from about 3.5
+       CPU minutes to 18 s; ABC_AREA gave more cells and is not used (``doc/flow.rst``).
+       The flow is the sign-off bench ``flow`` (rows setup_slack, hold_slack and
+       route_violations: +24.4 ps, +9.1 ps and 0 in the CI run of 9e669bf, 36.6 CPU
+       minutes at three threads), and the layout fault
+       ``tests/faults/hold_eco_after_route.patch``, a post-route change through the hook
+       before the final report, fails hold_slack by 14.1 ps in a rerun of the finishing
+       steps of 1.6 CPU minutes.
    * - V10
      - The locked out-of-reach record of the pad-eye row names text, not records.
      - moderate
@@ -516,4 +531,7 @@ not covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
      - The CI ledger undercounted the faults and the lane.
      - moderate
      - Build the ledger from measured runs with each fault priced as the sign-off reruns it.
-     - LEDGER
+     - Partly: the README gives each bench's and each fault's CPU minutes from the CI run of
+       9e669bf against the ledger, with each fault priced as the sign-off reran it. The
+       circuit faults and the read equaliser, which the ledger also prices, are not built
+       yet.

@@ -166,6 +166,12 @@ fill and final report      46          56
 timing step and make       30          36
 =========================  ==========  ==========
 
+In the CI run of commit 9e669bf the bench ran beside the blocks and lane benches, whose
+ngspice runs hold a core each, and gave the same slack and violations in 19.5 minutes of wall time and
+36.6 CPU minutes (``flow_cpu_s`` 2,194 s), 29.6 of them in the detailed router. The layout
+fault's rerun in the same CI run took 63 s and 1.6 CPU minutes (``flow_cpu_s`` 98.8 s) and
+read a hold slack of -14.1 ps at the fast corner and -8.7 ps at the slow corner.
+
 Cost of the flow
 ----------------
 

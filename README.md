@@ -31,10 +31,11 @@ edge, against a per-bit read VREF.
 
 Every figure below names where it comes from: the schematic (transistor-level ngspice runs
 of the blocks with junction estimates and wire loads, no extracted layout) or the model
-(the link model fitted to those runs at the same corner). They come from the last run of
-CI on this machine (commit 25f447e, `bash .ci/run` in a fresh clone with an empty HOME),
-whose benches are `blocks` and `lane` at tt, ss and ff and `logic` once. The commits after
-it change only the docs and the pending list.
+(the link model fitted to those runs at the same corner), or the layout (the logic's
+routed block, timed with extracted parasitics). They come from one run of CI on this
+machine, of commit 9e669bf (`bash .ci/run` in a fresh clone beside the shared folder, with
+an empty HOME), whose benches are `blocks` and `lane` at tt, ss and ff and `logic` and
+`flow` once. The commits after it change only the README, the docs and the pending list.
 
 The lane bench trains a nominal part, because the lane's transistors are nominal. Its
 blocks run without the mismatch draws and measure the strobe at both ends of every coarse
@@ -49,15 +50,15 @@ model, and then run the logic's whole bring-up on it. Each bench makes every run
 |---|---|---|---|---|---|
 | PRBS7 errors, write and read, word to word | 0 | 0 | 0 | 0 | schematic, lane |
 | bits compared | 256 | 256 | 256 | at least 254 | schematic, lane |
-| read eye height at the receiver pad | 69.4 mV | 66.2 mV | 75.9 mV | at least 70 mV at ss | schematic, lane |
+| read eye height at the receiver pad | 69.3 mV | 66.2 mV | 75.8 mV | at least 70 mV at ss | schematic, lane |
 | read eye width at the receiver pad | 0.69 UI | 0.69 UI | 0.69 UI | at least 0.5 UI at ss | schematic, lane |
-| model eye on the lane's pattern, and its error | 73.2 mV, 5.5 % | 69.5 mV, 5.0 % | 77.4 mV, 1.9 % | within 20 % | model against schematic |
-| trained sampling instant in the read bits, first and settled | 0.41, 0.40 UI | 0.40, 0.37 UI | 0.42, 0.40 UI | | schematic, lane |
-| write: errors, voltage margin, early and late margin at the fixed point | 0, 24.7 mV, 0.19 / 0.36 UI | 0, 26.0 mV, 0.35 / 0.32 UI | 0, 11.8 mV, 0.32 / 0.36 UI | | schematic, lane |
+| model eye on the lane's pattern, and its error | 73.2 mV, 5.6 % | 69.5 mV, 5.0 % | 77.4 mV, 2.0 % | within 20 % | model against schematic |
+| trained sampling instant in the read bits, first and settled | 0.41, 0.39 UI | 0.41, 0.38 UI | 0.41, 0.40 UI | | schematic, lane |
+| write: errors, voltage margin, early and late margin at the fixed point | 0, 24.6 mV, 0.19 / 0.36 UI | 0, 26.0 mV, 0.35 / 0.32 UI | 0, 11.8 mV, 0.32 / 0.36 UI | | schematic, lane |
 | energy per bit, write and read | 0.490 pJ | 0.430 pJ | 0.594 pJ | at most 1.0 pJ at tt | schematic, lane |
-| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim | 47, 57, 54, 31, +3 | 110, 100, 54, 109, +3 | 26, 36, 54, 109, +7 | | logic on the lane bench's model |
-| CPU time of the lane bench's characterisation, sparse strobe codes | 13.6 min | 13.2 min | 14.1 min | 15 min | lane |
-| CPU time per simulated bit of the lane transient | 3.9 s | 3.6 s | 4.2 s | 3 s | lane |
+| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim | 47, 57, 54, 31, +5 | 110, 100, 54, 110, +1 | 26, 36, 54, 109, +6 | | logic on the lane bench's model |
+| CPU time of the lane bench's characterisation, sparse strobe codes | 8.5 min | 8.6 min | 8.8 min | 15 min | lane |
+| CPU time per simulated bit of the lane transient | 2.47 s | 2.24 s | 2.67 s | 3 s | lane |
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -70,21 +71,29 @@ model, and then run the logic's whole bring-up on it. Each bench makes every run
 | strobe duty-cycle error, worst nominal code, seeds 1 to 16, trim at 0 | -12.0 ps | -16.1 ps | -8.9 ps | 1.5 ps (plan) | schematic, blocks |
 | duty trim step, and range each way | 0.86 ps, 18.6 ps | 0.93 ps, 24.2 ps | 0.75 ps, 14.7 ps | | schematic, blocks |
 | judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 sigma | +10.9 / -12.3 ps | +14.8 / -18.8 ps | +7.2 / -9.4 ps | | model |
-| judged parts on transistors at their trained delay and trim, +3 / -3 sigma | +1.7 / +6.2 ps | +1.6 / +3.2 ps | -0.0 / +1.6 ps | a trim and a delay step (2.4, 2.8, 2.0 ps) | schematic, blocks |
+| judged parts on transistors at their trained delay and trim, +3 / -3 sigma | +1.7 / +6.8 ps | +2.4 / +2.1 ps | +0.4 / +1.2 ps | a trim and a delay step (2.4, 2.8, 2.0 ps) | schematic, blocks |
 | strobe drift after the four preamble cycles | 1.6 ps | 2.0 ps | 1.7 ps | | schematic, blocks |
 | sampler offset, even less odd, mean + 3 sigma | 13.8 mV | 12.9 mV | 14.3 mV | 8.5 mV (plan) | schematic, blocks |
 | sampler aperture after the clock crossing | 19.3 ps | 25.7 ps | 16.2 ps | | schematic, blocks |
 | largest VREF step over 128 codes | 1.18 mV | 1.12 mV | 1.24 mV | 1.25 mV (plan) | schematic, blocks |
 | trained VREF codes, bits 0 to 7, nominal part | 56 53 55 56 58 56 54 55 | 54 52 56 58 55 56 53 55 | 56 54 57 58 59 57 55 55 | | logic on the model |
-| trained delay code and trim: nominal, +3 sigma, -3 sigma part | 29 +8, 26 -11, 30 +26 | 110 +2, 100 -19, 110 +25 | 110 +5, 103 -12, 109 +23 | | logic on the model |
+| trained delay code and trim: nominal, +3 sigma, -3 sigma part | 30 +7, 26 -11, 30 +27 | 110 +0, 100 -18, 111 +24 | 109 +7, 103 -11, 110 +22 | | logic on the model |
 | peak-distortion eye, with crosstalk | 54.9 mV, 0.59 UI | 52.1 mV, 0.59 UI | 58.1 mV, 0.59 UI | | model |
 | voltage margin of the worse judged part at its trained point, 1e-12 | 6.4 mV | 4.8 mV | 9.5 mV | at least 20 mV at ss | model |
-| time margin of the worse judged part at its trained point, 1e-12 | 0.055 UI | 0.062 UI | 0.070 UI | at least 0.15 UI at ss | model |
+| time margin of the worse judged part at its trained point, 1e-12 | 0.055 UI | 0.061 UI | 0.070 UI | at least 0.15 UI at ss | model |
 | margins of the judged parts at their best points | 12.6 mV, 0.110 UI | 11.7 mV, 0.107 UI | 13.8 mV, 0.113 UI | | model |
 | margins with no receiver mismatch, at the best point | 20.1 mV, 0.156 UI | 18.5 mV, 0.150 UI | 21.7 mV, 0.158 UI | | model |
-| reach, trace loss at 4 GHz with positive margin | 8.5 dB | 8.4 dB | 8.5 dB | at least 9 dB | model |
-| training time of the slowest part, ZQ and read training of the byte | 37.8 us | 46.3 us | 46.3 us | at most 100 us | logic on the model |
-| CPU time of the blocks bench's characterisation | 54.8 min | 53.7 min | 57.1 min | 15 min | blocks |
+| reach, trace loss at 4 GHz with positive margin | 8.45 dB | 8.38 dB | 8.52 dB | at least 9 dB | model |
+| training time of the slowest part, ZQ and read training of the byte | 38.3 us | 47.4 us | 47.4 us | at most 100 us | logic on the model |
+| CPU time of the blocks bench's characterisation | 32.5 min | 30.3 min | 32.3 min | 15 min | blocks |
+
+| figure | value | limit | from |
+|---|---|---|---|
+| worst setup slack, slow and fast corner | +24.4 ps, +120.0 ps | at least 0 | layout, flow |
+| worst hold slack, slow and fast corner | +38.7 ps, +9.1 ps | at least 0 | layout, flow |
+| detailed router's violations | 0 | 0 | layout, flow |
+| CPU time of the flow | 36.6 min | 40 min (plan) | flow |
+| logic bench: failures, tests, listed misses | 0, 25, 2 | 0, at least 4 | logic on the model |
 
 The margins are taken by peak-distortion analysis of the transistor pulse responses, with
 the trace's tail carried on to 20 ns, the far-end crosstalk of both neighbours, 1.5 ps rms
@@ -109,8 +118,10 @@ those parts, the strobe receiver was doubled (its spread at ss fell from 6.2 to 
 +25.0 ps at ss. At delay code 192 the -3 sigma part still lies beyond the trim at tt and ss,
 away from the codes that training finds. The blocks bench runs each judged part on
 transistors at the codes trained for it, as the draw of largest deviation to its side with
-its offsets scaled to the part. It keeps more error than the project's own row allows at
-every corner (row strobe_part_check, `signoff/pending`).
+its offsets scaled to the part. The worse part keeps +2.4 ps at ss and +1.2 ps at ff,
+within the project's own row (a trim step and a delay step), but +6.8 ps at tt against
+2.4 ps, where the trim is left off by the cut eye of logic case `duty_tt` (row
+strobe_part_check, `signoff/pending`).
 
 The lane is error-free at every corner. The doubled strobe receiver raised the energy at tt
 from 0.447 to 0.490 pJ a bit.
@@ -123,13 +134,32 @@ The logic bench runs twenty-four cases on the committed model files of the three
 (`dqslice/data/`, written by `make model-data`): normal bring-up at tt, ss and ff,
 missing ZQ resistor, ZQ stop, a pause that never ends and six pauses late in calibration,
 a new ZQ command after a missing resistor and after a pause time-out, eye off centre in
-VREF, no eye, the eye at eight strobe phases across a UI at each corner, comparator noise
+VREF, no eye, the eye at eight strobe phases across a UI at each corner, the tt eye 40 ps
+early so that the byte passes at delay code 0 and again a band later, comparator noise
 on the comparison level, a ZQ update between bursts, mission loopback, a read word slip of
 3, 9 and 14 bits at tt, ss and ff, the nominal and both judged strobe parts at tt, ss and
 ff, and the Icarus reset test. Two cases are listed misses. In `duty_tt` the tt eye begins
-below delay code 0, so the lone-zero runs that set the trim are cut and the nominal part
-keeps +2.42 ps against 1.19 ps. In `duty_ff` the +3 sigma part is trained two trim codes
-off the model's ideal and keeps -1.00 ps against 0.96 ps (`signoff/pending`).
+below delay code 0 at the trained VREF and the trim window holds no run with both edges,
+so the lone-zero runs that set the trim are cut and the nominal part keeps +2.09 ps against
+1.17 ps. In `duty_ff` the +3 sigma part is trained three trim codes off the model's ideal
+and keeps -1.42 ps against 0.96 ps (`signoff/pending`).
+
+Read training shares its run trackers: one for the byte over delay and eight that serve
+the VREF sweep and, in two passes over the window, the training and trim bursts of each
+trim sweep, with one centre adder read a tracker a cycle and a shift-and-add trim product
+(`doc/logic.rst`). A run cut by an end of its sweep counts half its length against a run
+with both edges seen, and the first delay sweep fixes the slip of the run it takes. Against
+the logic before this change (commit 3e4fd09, the same model files), every case finds the
+same ZQ codes, VREF codes and slip. The delay moved by one code in `normal_tt`,
+`zq_rerun_rzq`, `between_bursts`, `loopback` and `slip_ss` and by one or two codes in some
+steps of the phase cases, and the trim by one or two codes in most trained cases (for
+example 8 to 7 in `normal_tt`, 2 to 0 in `normal_ss`, 6 to 7 in `normal_ff`). They moved
+because each trim sweep now reads its window twice, once a burst, so the model's seeded
+noise falls on other reads; a copy with the old run rule and the shared trackers printed the
+same lines, and on ideal reads the trim bench gives the same codes as before. Over seeds 2
+to 6 each duty part's mean trim error moved by at most 0.4 ps. The slowest bring-up takes
+23,677 cycles (47.4 us) at ss and ff, and the slowest case 61.9 us (`zq_rerun_pause`,
+with a 20 us ZQ pause), under 100 us.
 
 The channel is the project's own model of a 40 ohm trace with 7.0 dB of loss at 4 GHz,
 200 fF at each end and two neighbours coupled along the whole trace (`doc/channel.rst`).
@@ -137,8 +167,7 @@ No compliance with a standard is claimed.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-Not built yet: the read equaliser and three of the four planted faults. The logic's
-OpenROAD flow is a make target and not in CI (see below). The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
+Not built yet: the read equaliser and the two planted faults in circuits. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
 runs at the three corners are in `doc/wires.rst`. Every such part, and every figure that is missed, is listed in
 `signoff/pending` with its reason. The crossed corners (slow and cold, fast and hot at low
 supply, passives against transistors) were run outside CI, see `doc/crossed_corners.rst`.
@@ -174,24 +203,29 @@ left out.
 
 ## The logic's layout
 
-`make flow` takes the control logic (`logic/*.sv`, testbenches left out) through the kit's
-stock OpenROAD flow for asap7 with `flow/config.mk` and `flow/dq_ctrl_top.sdc`: synthesis
-with Yosys's built-in slang front end at the slow corner, timing repair at the slow and fast
-corners with a 5 % derate, and a timing step of its own on the routed layout with the
-parasitics that OpenRCX extracts (`dqslice/flow.py`, `flow/timing.tcl`). The flow's `make
-lvs` fails as installed and is not called. Its constraints, figures and cost are in
-`doc/flow.rst`. On the logic of b90ff24 it met setup by 41.0 ps (slow corner) and hold by
-7.1 ps (fast corner) with no router violations, in 54 minutes and 99.5 CPU minutes at two
-threads (layout, not schematic). That is too much for CI as it stands, so the flow is not a
-bench of the sign-off yet and its rows and the layout fault stay in `signoff/pending`.
-`make flow-plot` draws the routed block from the flow's GDS:
+The control logic (`logic/*.sv`, testbenches left out) goes through the kit's stock
+OpenROAD flow for asap7 with `flow/config.mk` and `flow/dq_ctrl_top.sdc`: synthesis with
+Yosys's built-in slang front end at the slow corner, timing repair at the slow and fast
+corners with a 5 % derate, a free placement site on each side of every cell, and a timing
+step of its own on the routed layout with the parasitics that OpenRCX extracts
+(`dqslice/flow.py`, `flow/timing.tcl`). It is the bench `flow` of the sign-off, and `make
+flow` runs it alone, at three threads in `build/flow`. The flow's `make lvs` fails as
+installed and is not called. In the CI run of 9e669bf it met setup by 24.4 ps (slow
+corner) and hold by 9.1 ps (fast corner) with no router violations, in 19.5 minutes and
+36.6 CPU minutes (layout). The logic synthesises to 10,166 cells (1,220 registers). The
+planted layout fault (`tests/faults/hold_eco_after_route.patch`) is a post-route change
+through the flow's pre-final-report hook that removes a chain of hold buffers and leaves
+the wires as routed; it fails hold_slack by 14.1 ps and reruns only the finishing steps and
+the timing, in 1.6 CPU minutes. Constraints, figures, costs and how a rerun in a used
+folder behaves are in `doc/flow.rst`. `make flow-plot` draws the routed block from the
+flow's GDS:
 
 ![Routed logic](doc/plots/flow_layout.png)
 
 ## Using it
 
-You need the machine's ngspice 45, Icarus Verilog, Yosys, the ASAP7 models under
-`$PDK_ROOT`, and the `signoff` command, which the project needs for its sign-off. Two
+You need the machine's ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scripts
+under `$FLOW_HOME`, the ASAP7 models under `$PDK_ROOT`, and the `signoff` command, which the project needs for its sign-off. Two
 commands set up everything else and run the work:
 
 | command | what it does |
@@ -200,7 +234,7 @@ commands set up everything else and run the work:
 | `make test` | installs the Python packages and runs the tests |
 
 Other targets: `make blocks` runs the blocks bench alone, `make logic` the logic bench,
-`make model-data` writes the per-corner model files for the logic bench, `make
+`make flow` the logic's OpenROAD flow, `make model-data` writes the per-corner model files for the logic bench, `make
 lane-corners` runs the lane at all three corners one after another, and `make divider`
 runs a short lane twice with the retimer's dividers forced into each state through `.ic`.
 `python3 -m dqslice.lane --codes PU,PD,VREF,DELAY,TRIM` skips the blocks bench while you work.
@@ -215,34 +249,38 @@ of f5bef76, which then took 49.9 minutes and 302.5 CPU minutes. The runs made at
 ff, and how the eye, the delay step and range, the margins and the energy move, are in
 `doc/wires.rst`.
 
-The last CI run, of b538425, took 21.8 minutes of wall time and 144.3 CPU minutes on this
-8-core machine, with nothing else running (read from the machine's CPU counters over the
-run), and ended SIGNOFF OPEN with 626 tests passed and the planted fault caught. Every
-ngspice run takes one of a slot a core (`doc/cost_blocks.rst`), so the sign-off's benches
-side by side hold eight runs at a time. This machine's speed moves from hour to hour: the CI
-runs of f794a43 and 3866209 (the same benches) took 24.6 and 23.2 minutes and 173.5 and
-156.8 CPU minutes, and that of
-f5bef76, which also ran the doubled-wire bench, 49.9 minutes and 302.5 CPU minutes, with
-each run 35 to 50 % more CPU time than the same run in the CI run of 3866209. The CPU time
-of each bench, from the figures that the benches print (schematic runs):
+The CI run of 9e669bf took 29.0 minutes of wall time and 198.7 CPU minutes on this 8-core
+machine, with nothing else running (`/usr/bin/time` over `bash .ci/run`, which counts the
+whole process tree), and ended SIGNOFF OPEN with 676 tests passed, 17 of 22 rows met and
+both planted faults caught. Every ngspice run takes one of a slot a core
+(`doc/cost_blocks.rst`), so the sign-off's benches side by side hold eight runs at a time,
+and the flow runs beside them at three threads. Each ngspice run's CPU time is its own,
+read from its process by `os.wait4`; a characterisation's figure is the CPU time of the
+bench's process and every child it reaped, read once at its end (`blocks_cpu_s`). The CPU
+time of each bench in that run, from the figures that the benches print, against the
+ledger of the architecture's section "Budgets":
 
-| bench | tt | ss | ff |
-|---|---|---|---|
-| blocks, characterisation with the mismatch draws | 28.3 min | 27.9 min | 29.2 min |
-| lane, characterisation without draws, sparse strobe codes | 7.2 min | 7.0 min | 7.3 min |
-| lane, transient of 256 bits, CPU s a simulated bit | 2.31 | 2.13 | 2.57 |
-| wires, nominal form, characterisation (CI run of f5bef76) | 20.2 min | 23.8 min | 17.6 min |
-| wires, transient of 256 bits, CPU s a simulated bit (CI run of f5bef76) | 3.12 | 2.77 | 3.07 |
+| bench | tt | ss | ff | ledger |
+|---|---|---|---|---|
+| blocks, characterisation with the mismatch draws | 32.5 min | 30.3 min | 32.3 min | 22 a corner with the read equaliser |
+| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 23.6 min | 22.5 min | 23.2 min | |
+| of which the samplers' runs (`blocks_sampler_cpu_s`) | 5.5 min | 4.7 min | 5.4 min | |
+| lane, characterisation without draws, sparse strobe codes | 8.5 min | 8.6 min | 8.8 min | 7 a corner |
+| lane, transient of 256 bits | 10.5 min (2.47 s a bit) | 9.5 min (2.24 s a bit) | 11.4 min (2.67 s a bit) | 3 s a bit |
+| lane, both | 19.1 min | 18.1 min | 20.2 min | 20 a corner |
+| flow, at three threads | 36.6 min | | | 40 |
+| logic | 2.3 min | | | 10 with its fault |
+| planted faults: logic, layout | 2.8 min, 1.6 min | | | 10 (logic and its bench), 5 |
 
-CI's aim is 30 minutes, and it must stay within 45 minutes here and 240 CPU minutes in all,
-so that it fits CI's 120 minutes on a 2-core machine: both are met. Each characterisation
-must stay within 15 CPU minutes and each transient within 3 CPU s a simulated bit. The lane
-bench's characterisation meets its budget; its transient meets it in this run, but took
-3.09 CPU s a bit at ff in the run of f794a43, so it stays in `signoff/pending`; the blocks
-bench's characterisation, with its sixteen mismatch draws, costs 28 to 29
-(`signoff/pending`, `doc/cost_strobe.rst`). The
-doubled-wire bench and the logic's OpenROAD flow are not in CI, because with them CI would
-not stay within its CPU minutes.
+The benches' figures add up to 195.9 CPU minutes; the other 2.8 are `make test` and the
+sign-off itself. CI's aim is 30 minutes, and it must stay within 45 minutes here and 240
+CPU minutes in all, so that it fits CI's 120 minutes on a 2-core machine: all three are
+met in this run. The blocks bench's characterisation misses both its own 15 CPU minutes
+and the ledger's 22 a corner, and the lane bench's comes to 20.2 minutes at ff against 20
+(`signoff/pending`, `doc/cost_strobe.rst`). The lane transient meets 3 CPU s a bit in this
+run, but took 3.09 at ff in the run of f794a43, as this machine's speed moves from hour to
+hour by up to 40 %, so it stays in `signoff/pending` too. The doubled-wire rerun is not in
+CI, which has no room for it.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
