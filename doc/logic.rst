@@ -283,7 +283,9 @@ Read gate and FIFO
 A read command (a training read or a mission ``rd_cmd``) starts ``rd_gate``. ``rd_en``
 rises 6 cycles later, inside the static preamble, and stays high for one preamble
 cycle, the burst (2 cycles for a training burst, 8 for a mission burst) and 2 postamble
-cycles. ``odt_en`` is high one cycle either side of ``rd_en``. While ``rd_en`` is low
+cycles. ``odt_en`` is high one cycle either side of ``rd_en``, and ``ctle_en`` of
+``dq_ctrl_top`` follows ``odt_en``, so the read equaliser is on from the turnaround and its
+outputs settle in the static preamble. While ``rd_en`` is low
 the retimer's divider is held in reset and ``rclk`` is stopped, so ``rd_en`` clears the
 FIFO's write pointer directly. The read side runs on ``qclk``, which shares its source
 with ``wclk``, and passes nibbles to ``rx_gearbox`` and ``prbs7_chk``.
@@ -319,6 +321,8 @@ dcc_sgn             out   1      sign of the duty-cycle trim, 1 when negative
 dcc_mag             out   5      magnitude of the duty-cycle trim
 rd_en               out   1      strobe gate
 odt_en              out   1      termination enable
+ctle_en             out   1      read equaliser enable, high with ``odt_en`` for a read
+ctle_boost          out   2      read equaliser boost code, from the ``BOOST`` register
 oe                  out   1      driver enable for a write burst
 trn_req             out   1      training read request, one cycle
 trn_burst           out   1      burst of the read, 0 for the training burst, 1 for the trim burst
@@ -361,6 +365,7 @@ address name                type contents
 0x2C    CYCLES              ro   cycles from reset release to the first mission
 0x30    TRIM                rw   [5:0] duty-cycle trim, two's complement (reset 0),
                                  [15:8] trim steps a delay step in 1/32 (reset 77)
+0x34    BOOST               rw   [1:0] read equaliser boost code (reset 2)
 ======= =================== ==== =================================================================
 
 The ZQ flags ([9] and [11] to [13]) clear when a ZQ command starts a calibration, and the
@@ -370,6 +375,10 @@ and the readback registers show them. The trim is not overridden. A write to ``T
 the ratio at once and the trim code only while training is off (-32 is taken as -31), and
 a read returns the trim in use. Training starts from the trim in use, so a retraining
 corrects what is left.
+
+``BOOST`` drives ``ctle_boost`` directly. Its reset code 2 is the one set for the bench
+channel (``BOOST_DEFAULT`` in ``apb_regs``). Training does not sweep it, and neither training
+nor ZQ calibration writes it, so only you change it.
 
 Running the logic bench
 -----------------------
@@ -417,7 +426,9 @@ early_eye      tt     eye 40 ps early, so the band at slip 0 begins below delay 
 zq_noise       ss     a pd code lies on the level, ten ZQ reruns without a flag
 between_bursts tt     ZQ rerun under back-to-back reads, the new pair lands with ``rd_en``,
                       ``odt_en`` and ``oe`` low
-loopback       tt     two mission bursts written and read back through the FIFO, no errors
+loopback       tt     two mission bursts written and read back through the FIFO, no errors,
+                      and one ``ctle_en`` window a read that rises before ``rd_en``, falls
+                      after it, equals ``odt_en`` and is never high with ``oe``
 slip           all    read slip 3 (tt), 9 (ss) or 14 (ff): a normal bring-up that finds the
                       slip, then training from one seed and one trim at that slip and at
                       slip 1 or 0 (the same parity) ends on exactly the same codes
@@ -470,8 +481,20 @@ one normal bring-up. It returns the ZQ, delay and VREF codes, the slip, the trim
 (``dcc_code``), the cycle count and the flags. It trains the nominal part for the lane's
 codes, and with p set to the model's ``duty_dev_ps`` the worst part for the margin rows.
 
-The reset test is ``logic/tb/tb_top_reset.sv``, which also watches ``dcc_sgn`` and
-``dcc_mag``. ``tests/test_logicbench.py`` also runs ``rd_train`` alone in Icarus
+The reset test is ``logic/tb/tb_top_reset.sv``, which also watches ``dcc_sgn``,
+``dcc_mag``, ``ctle_en`` and ``ctle_boost``, and a copy without the ``BOOST`` reset must fail
+it.
+
+``tests/test_logicbench.py`` runs the ``registers`` case of ``tests/cocotb/dq_ctrl_cases.py``
+at tt. ``BOOST`` must read 2 after reset and after the bring-up, then 3, 0, 2 and 1 after
+each write of that code with bits [31:2] set, with ``ctle_boost`` equal to the value read,
+bits [31:2] read as 0 and no ``pslverr``. Address 0x38 must raise ``pslverr``. The last
+code must stay through a retraining and a ZQ rerun. Copies of ``apb_regs`` with another
+reset code, a lost write, a wrong readback, ``BOOST`` decoded as unknown, or a retraining
+that restores the reset code must each fail the case, and a copy whose ``ctle_en`` follows
+``rd_en`` must fail ``loopback``.
+
+``tests/test_logicbench.py`` also runs ``rd_train`` alone in Icarus
 (``logic/tb/tb_rd_train_words.sv``) on ideal bursts of both kinds at each of the 16 slips,
 where the delay must train to 127 and every VREF to 63, a burst a whole word late, a burst
 with a wrong bit, and a copy of ``rd_train`` that ignores the slip, which must fail. The

@@ -24,6 +24,7 @@ module apb_regs (
     output logic        trim_load,
     output logic [5:0]  trim_value,
     output logic [7:0]  trim_ratio,
+    output logic [1:0]  ctle_boost,
     input  logic [5:0]  trim_code,
     input  logic [17:0] status,
     input  logic [6:0]  pu_code,
@@ -49,9 +50,13 @@ module apb_regs (
     localparam logic [7:0] PRBS_BITS       = 8'h28;
     localparam logic [7:0] CYCLES          = 8'h2C;
     localparam logic [7:0] TRIM            = 8'h30;
+    localparam logic [7:0] BOOST           = 8'h34;
 
     // Trim steps a delay step in 1/32, from 1.83 ps against 0.75 ps at ss and about the same at tt and ff
     localparam logic [7:0] RATIO_RESET     = 8'd77;
+
+    // Equaliser boost code set for the bench channel
+    localparam logic [1:0] BOOST_DEFAULT   = 2'd2;
 
     // Four 7-bit codes a word, one a byte
     function automatic logic [31:0] spread(input logic [27:0] codes);
@@ -85,9 +90,10 @@ module apb_regs (
             PRBS_BITS:       prdata = prbs_bits;
             CYCLES:          prdata = cycles;
             TRIM:            prdata = {16'd0, trim_ratio, 2'b00, trim_code};
+            BOOST:           prdata = {30'd0, ctle_boost};
             default:         prdata = 32'd0;
         endcase
-        known = (paddr <= TRIM) && aligned;
+        known = (paddr <= BOOST) && aligned;
     end
 
     assign pready  = 1'b1;
@@ -110,6 +116,7 @@ module apb_regs (
             override_delay  <= 8'd0;
             override_vref   <= {8{7'd64}};
             trim_ratio      <= RATIO_RESET;
+            ctle_boost      <= BOOST_DEFAULT;
         end else begin
             zq_command    <= write && paddr == CONTROL && pwdata[0];
             train_command <= write && paddr == CONTROL && pwdata[1];
@@ -128,6 +135,7 @@ module apb_regs (
                     OVERRIDE_VREF_0: override_vref[27:0]  <= gather(pwdata);
                     OVERRIDE_VREF_1: override_vref[55:28] <= gather(pwdata);
                     TRIM:            trim_ratio            <= pwdata[15:8];
+                    BOOST:           ctle_boost            <= pwdata[1:0];
                     default: ;
                 endcase
             end

@@ -32,6 +32,8 @@ module dq_ctrl_top (
     output logic [4:0]   dcc_mag,
     output logic         rd_en,
     output logic         odt_en,
+    output logic         ctle_en,
+    output logic [1:0]   ctle_boost,
     output logic         oe,
     output logic         trn_req,
     output logic         trn_burst,
@@ -92,7 +94,7 @@ module dq_ctrl_top (
         .zq_command(zq_command), .train_command(train_command), .mission_enable(mission_enable),
         .override_enable(override_enable), .override_slip(override_slip), .override_pu(override_pu),
         .override_pd(override_pd), .override_delay(override_delay), .override_vref(override_vref),
-        .trim_load(trim_load), .trim_value(trim_value), .trim_ratio(trim_ratio),
+        .trim_load(trim_load), .trim_value(trim_value), .trim_ratio(trim_ratio), .ctle_boost(ctle_boost),
         .trim_code(trim_code), .status(status), .pu_code(pu_code), .pd_code(pd_code), .delay_code(delay_code),
         .read_slip(read_slip), .vref_codes(vref_codes), .prbs_errors(prbs_errors),
         .prbs_bits(prbs_bits), .cycles(cycles));
@@ -165,6 +167,10 @@ module dq_ctrl_top (
     rd_gate gate (
         .clk(wclk), .rst_n(reset_n), .read(trn_req || read_mission),
         .burst_cycles(trn_req ? 5'd2 : 5'd8), .rd_en(rd_en), .odt_en(odt_en), .busy(gate_busy));
+
+    // Enable the equaliser with the read termination, a cycle either side of rd_en, so that its
+    // outputs settle before the strobe is gated on
+    assign ctle_en = odt_en;
 
     // Write window, generator on for the burst and the driver on until the gearbox empties
     logic [4:0] write_count;

@@ -62,6 +62,14 @@ def test_reset_test_that_cannot_compile_did_not_run(tmp_path):
     assert not outcome.ran and not outcome.passed
 
 
+def test_reset_test_catches_an_unreset_boost(tmp_path):
+    logic = patched_logic(tmp_path, "apb_regs.sv", "            ctle_boost      <= BOOST_DEFAULT;\n", "")
+    outcome = logicbench.reset_test(tmp_path / "run", logic=logic)
+    print("reset test without the boost reset", outcome)
+    assert outcome.ran and not outcome.passed
+    assert "UNKNOWN" in outcome.message and "boost xx" in outcome.message
+
+
 # Word alignment in read training
 
 def burst_word(bit):
@@ -509,3 +517,103 @@ def test_zq_cases_are_listed():
     for name, fault in (("zq_rerun_rzq", "missing_rzq"), ("zq_rerun_pause", "long_pause")):
         assert cases_by_name[name].kind == "zq_rerun" and cases_by_name[name].settings["fault"] == fault
     assert not {"zq_stop_late", "zq_rerun_rzq", "zq_rerun_pause"} & set(logicbench.EXPECTED_MISSES)
+
+
+# Equaliser boost register and enable
+
+def ctle_samples(gates, enables, length=40, writes=()):
+    """(rd_en, odt_en, ctle_en, oe) a cycle, each window given as (first, last) cycles."""
+    def level(windows, cycle):
+        return int(any(first <= cycle <= last for first, last in windows))
+    return [(level(gates, cycle), level(enables, cycle), level(enables, cycle), level(writes, cycle))
+            for cycle in range(length)]
+
+
+def test_ctle_enable_check_known_answer():
+    samples = ctle_samples([(6, 16)], [(5, 17)])
+    assert cases.check_ctle_enable(samples, 1) == [(5, 13, 6, 11)]
+    two = ctle_samples([(6, 16), (26, 36)], [(5, 17), (25, 37)], writes=[(19, 23)])
+    assert cases.check_ctle_enable(two, 2) == [(5, 13, 6, 11), (25, 13, 26, 11)]
+
+
+@pytest.mark.parametrize("enables, message", [
+    ([(6, 17)], "not before rd_en"),        # rises with rd_en
+    ([(7, 17)], "not before rd_en"),        # rises after it
+    ([(5, 16)], "not after rd_en"),         # falls with rd_en
+    ([(5, 15)], "not after rd_en"),         # falls before it
+    ([], "0 ctle_en windows"),
+])
+def test_ctle_enable_check_catches_a_wrong_edge(enables, message):
+    with pytest.raises(AssertionError, match=message):
+        cases.check_ctle_enable(ctle_samples([(6, 16)], enables), 1)
+
+
+def test_ctle_enable_check_catches_a_split_from_odt_and_a_write():
+    apart = [(gate, odt, 1 if cycle == 20 else enable, oe)
+             for cycle, (gate, odt, enable, oe) in enumerate(ctle_samples([(6, 16)], [(5, 17)]))]
+    with pytest.raises(AssertionError, match="2 ctle_en windows"):
+        cases.check_ctle_enable(apart, 1)
+    shifted = [(gate, odt, enable, oe) for (gate, odt, _, oe), (_, _, enable, _) in
+               zip(ctle_samples([(6, 16)], [(5, 17)]), ctle_samples([(6, 16)], [(4, 18)]))]
+    with pytest.raises(AssertionError, match="differs from odt_en at cycles .4, 18."):
+        cases.check_ctle_enable(shifted, 1)
+    with pytest.raises(AssertionError, match="during a write at cycles .17."):
+        cases.check_ctle_enable(ctle_samples([(6, 16)], [(5, 17)], writes=[(17, 20)]), 1)
+
+
+def test_ctle_enable_check_rejects_garbled_samples():
+    samples = ctle_samples([(6, 16)], [(5, 17)])
+    with pytest.raises(AssertionError, match="1 rd_en and 1 ctle_en windows"):
+        cases.check_ctle_enable(samples, 2)
+    with pytest.raises(AssertionError, match="still open"):
+        cases.check_ctle_enable(samples[:12], 1)
+    for bad in ((0, 0, 2, 0), (0, 0, 0), (0, "x", 0, 0)):
+        with pytest.raises(ValueError):
+            cases.check_ctle_enable(samples[:3] + [bad] + samples[3:], 1)
+
+
+REGISTERS = logicbench.Case("registers", "registers", "tt")
+LOOPBACK = logicbench.Case("loopback", "loopback", "tt", settings={"bursts": 2})
+
+
+def run_on_logic(folder, logic, monkeypatch, *chosen):
+    """cocotb cases on one build of a logic folder, with the committed tt model."""
+    monkeypatch.setattr(logicbench, "LOGIC", Path(logic))
+    runner = logicbench.build(folder)
+    outcomes = {case.name: logicbench.run_case(runner, case, folder) for case in chosen}
+    for outcome in outcomes.values():
+        print(outcome.name, outcome.passed, outcome.message, (outcome.result or {}).get("note"))
+    return outcomes
+
+
+def test_boost_register_and_enable_on_the_logic(tmp_path, monkeypatch):
+    outcomes = run_on_logic(tmp_path, ROOT / "logic", monkeypatch, REGISTERS, LOOPBACK)
+    assert all(outcome.passed for outcome in outcomes.values())
+    assert "BOOST reset 2, written [3, 0, 2, 1]" in outcomes["registers"].result["note"]
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("apb_regs.sv", "BOOST_DEFAULT   = 2'd2", "BOOST_DEFAULT   = 2'd1", "after reset reads 0x1"),
+    ("apb_regs.sv", "            BOOST:           ctle_boost            <= pwdata[1:0];\n", "",
+     "after a write of 3 reads 0x2"),
+    ("apb_regs.sv", "            BOOST:           prdata = {30'd0, ctle_boost};",
+     "            BOOST:           prdata = {28'd0, ctle_boost, ctle_boost};", "after reset reads 0xa"),
+    ("apb_regs.sv", "        known = (paddr <= BOOST) && aligned;", "        known = (paddr <= TRIM) && aligned;",
+     "pslverr 1"),
+    ("apb_regs.sv", "            train_command <= write && paddr == CONTROL && pwdata[1];\n",
+     "            train_command <= write && paddr == CONTROL && pwdata[1];\n"
+     "            if (write && paddr == CONTROL && pwdata[1]) ctle_boost <= BOOST_DEFAULT;\n",
+     "after a retraining reads 0x2"),
+])
+def test_boost_register_case_catches_a_broken_register(tmp_path, monkeypatch, name, old, new, message):
+    logic = patched_logic(tmp_path, name, old, new)
+    outcome = run_on_logic(tmp_path / "run", logic, monkeypatch, REGISTERS)["registers"]
+    assert outcome.ran and not outcome.passed
+    assert message in outcome.message
+
+
+def test_loopback_catches_an_enable_that_follows_rd_en(tmp_path, monkeypatch):
+    logic = patched_logic(tmp_path, "dq_ctrl_top.sv", "    assign ctle_en = odt_en;", "    assign ctle_en = rd_en;")
+    outcome = run_on_logic(tmp_path / "run", logic, monkeypatch, LOOPBACK)["loopback"]
+    assert outcome.ran and not outcome.passed
+    assert "not before rd_en" in outcome.message

@@ -16,6 +16,8 @@ READ_LATENCY = 8
 READ_WORDS = link.STREAM_BITS // 16
 COMPARATOR_DELAY_PS = 300
 CONTROL, STATUS, CODES, VREF_0, VREF_1, CYCLES, TRIM = 0x00, 0x14, 0x18, 0x1C, 0x20, 0x2C, 0x30
+BOOST = 0x34
+BOOST_DEFAULT = 2
 SLIP_FOUND = 16
 FLAGS = {"supply_timeout": 8, "zq_timeout": 9, "train_timeout": 10, "zq_no_crossing": 11,
          "zq_confirm_miss": 12, "zq_pause_timeout": 13, "no_eye": 14, "trim_limit": 17}
@@ -120,6 +122,24 @@ async def apb_read(dut, address):
     dut.psel.value = 0
     dut.penable.value = 0
     return value
+
+
+async def apb_access(dut, address, data=None):
+    """One read, or one write when data is given. Returns prdata and pslverr of the access phase."""
+    dut.psel.value = 1
+    dut.penable.value = 0
+    dut.pwrite.value = 0 if data is None else 1
+    dut.paddr.value = address
+    dut.pwdata.value = 0 if data is None else data
+    await RisingEdge(dut.wclk)
+    dut.penable.value = 1
+    await Timer(1, unit="ps")
+    value, error = int(dut.prdata.value), int(dut.pslverr.value)
+    await RisingEdge(dut.wclk)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    return value, error
 
 
 async def start(dut, answers, supply_good=True):
@@ -296,6 +316,35 @@ def margins_text(model, result, part_sigma=0.0):
         return f"model margin {margin_mv:.1f} mV, {margin_ui:.3f} UI"
     except Exception as error:      # the margin is printed for information only
         return f"model margin not available ({error})"
+
+
+def check_ctle_enable(samples, reads):
+    """The equaliser's enable against the read gate, from (rd_en, odt_en, ctle_en, oe) taken on
+    each word clock edge. Every read must open one ctle_en window that rises before rd_en and
+    falls after it, equal to odt_en throughout and never during a write."""
+    for number, sample in enumerate(samples):
+        if len(sample) != 4 or any(value not in (0, 1) for value in sample):
+            raise ValueError(f"sample {number} is {sample!r}, not four levels")
+    rd_en, odt_en, ctle_en, oe = ([sample[k] for sample in samples] for k in range(4))
+    if rd_en[-1] or ctle_en[-1]:
+        raise AssertionError("a read window is still open at the last sample")
+    gates, enables = runs(rd_en), runs(ctle_en)
+    if len(gates) != reads or len(enables) != reads:
+        raise AssertionError(f"{reads} reads gave {len(gates)} rd_en and {len(enables)} ctle_en windows")
+    for (gate, gate_length), (enable, enable_length) in zip(gates, enables):
+        if not enable < gate:
+            raise AssertionError(f"ctle_en rises at cycle {enable}, not before rd_en at {gate}")
+        if not enable + enable_length > gate + gate_length:
+            raise AssertionError(f"ctle_en falls at cycle {enable + enable_length}, not after rd_en "
+                                 f"at {gate + gate_length}")
+    apart = [cycle for cycle in range(len(samples)) if ctle_en[cycle] != odt_en[cycle]]
+    if apart:
+        raise AssertionError(f"ctle_en differs from odt_en at cycles {apart[:4]}")
+    writing = [cycle for cycle in range(len(samples)) if ctle_en[cycle] and oe[cycle]]
+    if writing:
+        raise AssertionError(f"ctle_en is high during a write at cycles {writing[:4]}")
+    return [(enable, enable_length, gate, gate_length) for (gate, gate_length), (enable, enable_length)
+            in zip(gates, enables)]
 
 
 # Cases
@@ -611,7 +660,15 @@ async def case_loopback(dut, case, model, answers):
             await Timer(250, unit="ps")
             dut.rclk.value = 0
 
+    samples = []
+
+    async def enables():
+        while True:
+            await RisingEdge(dut.wclk)
+            samples.append(tuple(int(signal.value) for signal in (dut.rd_en, dut.odt_en, dut.ctle_en, dut.oe)))
+
     watcher = cocotb.start_soon(capture())
+    sampler = cocotb.start_soon(enables())
     for burst in range(case["bursts"]):
         dut.wr_cmd.value = 1
         await RisingEdge(dut.wclk)
@@ -627,10 +684,13 @@ async def case_loopback(dut, case, model, answers):
         await ClockCycles(dut.wclk, 30)
         reader.cancel()
     watcher.cancel()
+    sampler.cancel()
     errors = await apb_read(dut, 0x24)
     bits = await apb_read(dut, 0x28)
     result = await read_result(dut)
-    result["note"] = f"{bits} bits checked, {errors} errors"
+    windows = check_ctle_enable(samples, case["bursts"])
+    result["note"] = (f"{bits} bits checked, {errors} errors, ctle_en and rd_en windows "
+                      f"(start, cycles, start, cycles) {windows}")
     if errors != 0 or bits < 16 * 7 * case["bursts"]:
         raise AssertionError(f"loopback checked {bits} bits with {errors} errors")
     return result
@@ -722,12 +782,54 @@ async def case_duty(dut, case, model, answers):
     return first
 
 
+async def check_boost(dut, expected, when):
+    value, error = await apb_access(dut, BOOST)
+    pin = int(dut.ctle_boost.value)
+    if (value, error, pin) != (expected, 0, expected):
+        raise AssertionError(f"BOOST {when} reads {value:#x} (pslverr {error}) with ctle_boost {pin}, "
+                             f"not {expected}")
+
+
+async def case_registers(dut, case, model, answers):
+    """The equaliser's boost register from reset, through writes with the upper bits set, the
+    bring-up, a retraining and a ZQ rerun, which must all leave it alone."""
+    codes = case.get("codes", [3, 0, 2, 1])
+    if codes[-1] == BOOST_DEFAULT:
+        raise ValueError(f"the last code written, {codes[-1]}, must differ from the default")
+    side = await start(dut, answers)
+    await check_boost(dut, BOOST_DEFAULT, "after reset")
+    _, error = await apb_access(dut, BOOST + 4)
+    if not error:
+        raise AssertionError(f"address {BOOST + 4:#x} past BOOST reads without pslverr")
+    await wait_state(dut, (MISSION, HALT))
+    await check_boost(dut, BOOST_DEFAULT, "after the bring-up")
+
+    for code in codes:
+        _, error = await apb_access(dut, BOOST, 0xFFFF_FFFC | code)
+        if error:
+            raise AssertionError(f"write of {code} to BOOST raised pslverr")
+        await check_boost(dut, code, f"after a write of {code}")
+
+    kept = codes[-1]
+    found = await retrain(dut, side, model.answers(case["seed"] + 700))
+    if found["state"] != "mission" or raised(found):
+        raise AssertionError(f"retraining ended in {found['state']} with flags {raised(found)}")
+    await check_boost(dut, kept, "after a retraining")
+    await apb_write(dut, CONTROL, 0b0101)
+    await ClockCycles(dut.wclk, 4)
+    await wait_state(dut, (MISSION, HALT))
+    await check_boost(dut, kept, "after a ZQ rerun")
+    result = await read_result(dut)
+    result["note"] = f"BOOST reset {BOOST_DEFAULT}, written {codes}, {kept} kept through training and ZQ"
+    return result
+
+
 CASES = {"normal": case_normal, "duty": case_duty, "slip": case_slip, "zq_only": case_zq_only, "missing_rzq": case_missing_rzq, "zq_stop": case_zq_stop,
          "zq_stop_late": case_zq_stop_late, "zq_rerun": case_zq_rerun,
          "zq_stop_long": case_zq_stop_long, "vref_offset": case_vref_offset, "no_eye": case_no_eye,
          "phases": case_phases, "early_eye": case_early_eye, "zq_noise": case_zq_noise,
          "between_bursts": case_between_bursts,
-         "loopback": case_loopback}
+         "loopback": case_loopback, "registers": case_registers}
 
 
 @cocotb.test()
