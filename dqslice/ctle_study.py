@@ -30,17 +30,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import logicbench, model, spice
+from . import model, spice, training
+from .training import at_loss, trained, trained_reach
 
 # the plan's cap on the equaliser's and the samplers' noise together, referred to the pad
 NOISE_CAP_MV_RMS = 1.0
 BOOST_HZ = 4e9
-LOGIC_SEED = 1
 DATA = Path(__file__).resolve().parent / "data"
-# reach search: trained margins at each trace loss, by bisection between these losses
-REACH_LOW_DB = 5.0
-REACH_HIGH_DB = 16.0
-REACH_STEPS = 7
 
 
 class StudyError(RuntimeError):
@@ -92,77 +88,13 @@ def equalised(data, candidate):
     pulses, sampler = data.get("pulses"), data.get("sampler")
     if not isinstance(pulses, dict) or not isinstance(sampler, dict):
         raise StudyError("the model file has no read pulses or sampler tables")
-    _filter_read_pulses(pulses, candidate.ratio)
+    training.filter_read_pulses(pulses, candidate.ratio)
     for name in ("offset_e_mv", "offset_o_mv"):
         sampler[name] = [value / candidate.gain for value in sampler[name]]
     sampler["offset_diff_3sigma_mv"] = sampler["offset_diff_3sigma_mv"] / candidate.gain
     if candidate is not FLAT:
         sampler["noise_mv_rms"] = NOISE_CAP_MV_RMS
     return data
-
-
-def _filter_read_pulses(pulses, ratio):
-    """The read victim and both aggressors of a model file's pulses, in place, times ratio(f)."""
-    step = float(pulses["dt_ps"])
-    pulses["read_victim"] = model.scaled_in_frequency(pulses["read_victim"], step, ratio).tolist()
-    pulses["read_aggressors"] = [model.scaled_in_frequency(values, step, ratio).tolist()
-                                 for values in pulses["read_aggressors"]]
-
-
-def at_loss(data, loss_db):
-    """A model file's tables with the read pulses taken through the trace at loss_db."""
-    data = json.loads(json.dumps(data))
-    pulses = data["pulses"]
-    taken = float(data["corner_params"].get("loss_db", model.CHANNEL_LOSS_DB))
-    _filter_read_pulses(pulses, model.loss_ratio(taken, loss_db))
-    data["corner_params"]["loss_db"] = float(loss_db)
-    return data
-
-
-def trained(data, folder):
-    """Margins of the judged strobe parts where the logic trains them, and at the best point.
-
-    Returns a dict with the worst trained margins, each part's trained codes and margins,
-    the best-point margins and the peak-distortion eye, or raises StudyError when the logic
-    does not bring a part up.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "model.json"
-    path.write_text(json.dumps(data) + "\n")
-    link = model.LinkModel.from_json(path)
-    points, codes = {}, {}
-    for part in link.judged_parts():
-        try:
-            found = logicbench.bringup(path, folder / f"part{part:+g}", LOGIC_SEED, part_sigma=part)
-        except logicbench.LogicBenchError as error:
-            raise StudyError(f"part {part:+g}: {error}") from None
-        points[part] = (found.vref_codes, found.delay_code, found.dcc_code)
-        codes[part] = dict(delay=found.delay_code, trim=found.dcc_code, vref=list(found.vref_codes),
-                           flags=sorted(flag for flag, value in found.flags.items() if value))
-    margin_mv, margin_ui, parts = link.judged_margins(points)
-    best_mv, best_ui = link.best_margins()
-    eye = link.pda_eye()
-    return dict(margin_mv=margin_mv, margin_ui=margin_ui, best_mv=best_mv, best_ui=best_ui,
-                eye_mv=eye.height * 1e3, eye_ui=eye.width_ui,
-                parts={f"{part:+g}": dict(codes[part], margin_mv=value[0], margin_ui=value[1])
-                       for part, value in parts.items()})
-
-
-def trained_reach(data, folder, low_db=REACH_LOW_DB, high_db=REACH_HIGH_DB, steps=REACH_STEPS):
-    """Largest trace loss with both trained margins positive, by bisection on the loss.
-
-    A loss at which the logic does not bring a part up counts as a failure. Returns high_db
-    when even that loss passes, and 0 when low_db fails.
-    """
-    def passes(loss):
-        try:
-            result = trained(at_loss(data, loss), Path(folder) / f"loss{loss:.3f}")
-        except StudyError:
-            return False
-        return min(result["margin_mv"], result["margin_ui"]) > 0
-
-    return model.last_passing(passes, low_db, high_db, steps)
 
 
 def study(corner, chosen, folder, reach=False, log=print):
@@ -179,10 +111,10 @@ def study(corner, chosen, folder, reach=False, log=print):
         with_candidate = equalised(data, candidate)
         try:
             row.update(trained(with_candidate, where))
-        except StudyError as error:
+        except training.BringupError as error:
             row["failed"] = str(error)
         if reach and "failed" not in row:
-            row["reach_db"] = trained_reach(with_candidate, where / "reach")
+            row["reach_db"] = trained_reach(with_candidate, where / "reach").reach_db
         log(format_row(row))
         rows.append(row)
     return rows
@@ -218,7 +150,7 @@ def main(argv=None):
     try:
         for corner in args.corners.split(","):
             rows += study(corner.strip(), grid, args.folder, reach=args.reach)
-    except (StudyError, model.ModelError) as error:
+    except (StudyError, training.TrainingError, model.ModelError) as error:
         print(f"ctle_study: failed: {error}", flush=True)
         return 1
     if args.json:

@@ -72,21 +72,6 @@ def test_more_loss_lowers_the_pulse():
     assert more["corner_params"]["loss_db"] == model.CHANNEL_LOSS_DB + 3
 
 
-def test_trained_reach_bisects_to_the_edge(monkeypatch):
-    def fake(data, folder):
-        loss = data["corner_params"]["loss_db"]
-        if loss > 11.0:
-            raise ctle_study.StudyError("no eye")
-        return {"margin_mv": 9.3 - loss, "margin_ui": 0.1}
-
-    monkeypatch.setattr(ctle_study, "trained", fake)
-    monkeypatch.setattr(ctle_study, "at_loss", lambda data, loss: {"corner_params": {"loss_db": loss}})
-    reach = ctle_study.trained_reach({}, "/nonexistent", low_db=5.0, high_db=16.0, steps=7)
-    assert 9.3 - 11.0 / 2 ** 7 <= reach <= 9.3
-    assert ctle_study.trained_reach({}, "/nonexistent", low_db=9.5, high_db=16.0) == 0.0
-    assert ctle_study.trained_reach({}, "/nonexistent", low_db=1.0, high_db=9.0) == 9.0
-
-
 def test_candidate_names_are_unique():
     names = [candidate.name for candidate in ctle_study.candidates()]
     assert len(names) == len(set(names)) and names[0] == "none"
