@@ -72,6 +72,8 @@ def device_figures(text):
 
 def run_device(corner, folder, log=print):
     """The DC run of pmos_lvt at a corner, printed, as a Device for each fin count."""
+    if corner not in spice.corners():
+        raise StudyError(f"no corner {corner}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(spice.header_text(corner))
