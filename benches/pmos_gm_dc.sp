@@ -75,6 +75,12 @@ echo "op_gm_id_fins250 = $&op_gm_id_250"
 echo "op_gds_id_fins100 = $&op_gds_id_100"
 echo "op_gds_id_fins150 = $&op_gds_id_150"
 echo "op_gds_id_fins250 = $&op_gds_id_250"
+let cgg_100 = @na100[cgg]*1e15
+let cgg_150 = @na150[cgg]*1e15
+let cgg_250 = @na250[cgg]*1e15
+echo "cgg_ff_fins100 = $&cgg_100"
+echo "cgg_ff_fins150 = $&cgg_150"
+echo "cgg_ff_fins250 = $&cgg_250"
 
 * sweep the drain about its working level
 dc Vdrain 0.09 0.15 0.5m

@@ -42,6 +42,7 @@ class StudyError(RuntimeError):
 class Device:
     gm_id: float
     gds_id: float
+    gate_ff: float = None
 
     def peak_gain(self, load_v=LOAD_V):
         """Peak gain gm RL of a pair with resistor loads to VSS that hold load_v."""
@@ -54,11 +55,11 @@ def device_figures(text):
     figures = spice.parse_figures(text)
     devices = {}
     for fins in FINS:
-        names = [f"{kind}_fins{fins}" for kind in ("gm_id", "gds_id", "op_gm_id", "op_gds_id", "id_ma")]
+        names = [f"{kind}_fins{fins}" for kind in ("gm_id", "gds_id", "op_gm_id", "op_gds_id", "id_ma", "cgg_ff")]
         missing = [name for name in names if name not in figures]
         if missing:
             raise StudyError(f"the DC run printed no {', '.join(missing)}")
-        gm_id, gds_id, op_gm_id, op_gds_id, current = (figures[name] for name in names)
+        gm_id, gds_id, op_gm_id, op_gds_id, current, gate_ff = (figures[name] for name in names)
         if abs(current - BIAS_MA) > 0.01 * BIAS_MA:
             raise StudyError(f"{fins} fins carry {current:.4g} mA at the found gate, not {BIAS_MA} mA")
         if not 3 <= gm_id <= 40 or not 0.05 <= gds_id <= 5:
@@ -66,7 +67,7 @@ def device_figures(text):
         for swept, own, name in ((gm_id, op_gm_id, "gm/Id"), (gds_id, op_gds_id, "gds/Id")):
             if abs(swept - own) > 0.02 * abs(own):
                 raise StudyError(f"{fins} fins: swept {name} {swept:.4g} against {own:.4g} at the operating point")
-        devices[fins] = Device(gm_id, gds_id)
+        devices[fins] = Device(gm_id, gds_id, gate_ff)
     return devices
 
 
@@ -84,7 +85,8 @@ def run_device(corner, folder, log=print):
     devices = device_figures(result.log)
     for fins, device in devices.items():
         log(f"{corner:<3} pmos_lvt {fins:3d} fins at {BIAS_MA} mA: gm/Id {device.gm_id:6.2f} V^-1, "
-            f"gds/Id {device.gds_id:5.3f} V^-1, peak gain {device.peak_gain():.3f} at {LOAD_V} V")
+            f"gds/Id {device.gds_id:5.3f} V^-1, peak gain {device.peak_gain():.3f} at {LOAD_V} V, "
+            f"Cgg {device.gate_ff:.2f} fF")
     return devices
 
 

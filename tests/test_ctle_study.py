@@ -17,7 +17,7 @@ def device_log(values=None, drop=None):
     for fins, gm_id, gds_id in ((100, 7.306, 0.7429), (150, 9.303, 0.6232), (250, 11.94, 0.5449)):
         figures.update({f"gm_id_fins{fins}": gm_id, f"op_gm_id_fins{fins}": gm_id,
                         f"gds_id_fins{fins}": gds_id, f"op_gds_id_fins{fins}": gds_id,
-                        f"id_ma_fins{fins}": 0.6})
+                        f"id_ma_fins{fins}": 0.6, f"cgg_ff_fins{fins}": fins * 0.038})
     figures.update(values or {})
     figures.pop(drop, None)
     return "Note: DC run\n" + "".join(f"{name} = {value}\n" for name, value in figures.items())
@@ -47,9 +47,11 @@ def test_peak_gain_known_answer():
 
 def test_device_figures_read_and_checked():
     devices = ctle_study.device_figures(device_log())
-    assert devices[250] == ctle_study.Device(11.94, 0.5449)
+    assert devices[250] == ctle_study.Device(11.94, 0.5449, 9.5)
     assert devices[100].gm_id == pytest.approx(7.306)
 
+    with pytest.raises(ctle_study.StudyError, match="printed no cgg_ff_fins100"):
+        ctle_study.device_figures(device_log(drop="cgg_ff_fins100"))
     with pytest.raises(ctle_study.StudyError, match="printed no gds_id_fins150"):
         ctle_study.device_figures(device_log(drop="gds_id_fins150"))
     with pytest.raises(ctle_study.StudyError, match="operating point"):
@@ -73,6 +75,9 @@ def test_dc_run_at_ss(tmp_path):
     assert gm == sorted(gm) and gm[0] < gm[-1]
     assert 10 <= devices[ctle_study.STUDY_FINS].gm_id <= 15
     assert 1.15 <= devices[ctle_study.STUDY_FINS].peak_gain() <= 1.6
+    # gate capacitance goes with the fin count, and the study's device stays under 15 fF
+    assert devices[250].gate_ff / devices[100].gate_ff == pytest.approx(2.5, rel=0.15)
+    assert devices[ctle_study.STUDY_FINS].gate_ff < 15
 
 
 def test_dc_run_of_an_unknown_corner_fails(tmp_path):
