@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, spice, training
-from .training import at_loss, trained, trained_reach
+from .training import trained, trained_reach
 
 DATA = Path(__file__).resolve().parent / "data"
 DECK = spice.ROOT / "benches" / "pmos_gm_dc.sp"
