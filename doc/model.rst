@@ -10,7 +10,7 @@ estimate.
 Inputs
 ------
 
-You build a model with ``LinkModel(pulses, zq, strobe, sampler, corner_params)``. Each table
+You build a model with ``LinkModel(pulses, zq, strobe, sampler, corner_params, ctle)``. Each table
 can be the dataclass of the same name in ``dqslice/model.py``, a bench's own dataclass with
 the same fields, or a plain dict. ``corner_params`` holds the corner header's parameters and
 may name the ``corner`` and the ``loss_db`` at which the pulses were taken (7 dB unless
@@ -29,7 +29,20 @@ Strobe    ``delay_ps`` (256), ``odd_ps`` (256), ``duty_error_ps_worst``, ``drift
           ``part_odd_ps`` (a list for each draw)
 Sampler   ``offset_e_mv`` (16 or none), ``offset_o_mv`` (16 or none), ``offset_diff_3sigma_mv``,
           ``aperture_ps``, ``noise_mv_rms``, ``vref_v`` (128)
+CTLE      ``dc_gain``, ``noise_pad_mv_rms``, ``kick_mv``, ``boost_code``; none for a flat
+          receiver
 ========  ======================================================================================
+
+With the read equaliser (``rx_ctle``) in front of the samplers, the blocks bench takes the read
+pulses at its differential output, on transistors, and divides them by its DC gain measured
+from a VREF step (``pulses.referred``), so that every voltage of the model stays a pad
+voltage and a margin is in VREF volts. ``read_zero_v`` is then the pad's zero level. The
+samplers' offsets are measured at the pad through the equaliser, so they already hold its
+offset and are divided by its gain. Its own terms in the budget are the Gaussian noise at the
+pad, ``noise_pad_mv_rms`` = sqrt(n_ctle² + (1 mV/G)²) with n_ctle from ``.noise``, which
+replaces the samplers' 1 mV, and ``kick_mv``, the samplers' kick left at each other's
+aperture, which adds to the bounded voltage terms. The samplers' aperture is measured at the
+equaliser's output, where the pulses are taken.
 
 Each pulse is a list of pad voltages every ``dt_ps``, taken less the all-zero level, with its
 own launch at time zero. The aggressor pulses are the crosstalk at the victim pad for a one-UI
@@ -107,8 +120,10 @@ term                        value                                          kind 
 random jitter               1.5 ps rms                                     Gaussian  time
 deterministic jitter        5 ps dual Dirac, so 2.5 ps each side           bounded   time
 strobe drift over a burst   ``drift_ps`` on the side it moves the instant  bounded   time
-sampler noise               1 mV rms, or ``noise_mv_rms`` when larger      Gaussian  voltage
+receiver noise at the pad   ``noise_pad_mv_rms`` with an equaliser, else   Gaussian  voltage
+                            1 mV rms or ``noise_mv_rms`` when larger
 edge sampler difference     half of ``offset_diff_3sigma_mv``              bounded   voltage
+samplers' kick              ``kick_mv`` of the equaliser table, else 0     bounded   voltage
 ==========================  =============================================  ========  ==============
 
 The odd timing error d that the trim leaves a part is not a term. It is placed in the part's
@@ -212,7 +227,16 @@ The ratio is tapered to zero between 16 and 24 GHz, below the ladder's cut-off. 
 part's codes are then re-centred on the code grids by ``best_point(s)``, and the worse of the
 parts' margins is taken (``margin_at_loss``).
 The search bisects 12 times between 1 and 20 dB. It returns 20 dB when the margins hold
-there, and 0 dB when they fail at 1 dB.
+there, and 0 dB when they fail at 1 dB. This is the best-point reach, which the blocks bench
+prints as ``reach_best_point_db``.
+
+The reach row itself is judged where the logic trains (``training.trained_reach``). At each
+loss the logic brings both judged parts up again on the rescaled model, and the loss passes
+when both parts' margins at their own trained codes are positive. A loss at which a bring-up
+fails its own checks fails. The search bisects 7 times between 5 and 16 dB after both ends,
+and the blocks bench prints the result as ``reach_db`` with the losses tried. The trained
+point lies below the best point on a boosted eye, which puts the widest vertical opening on
+its flank, so the two reaches differ.
 
 Note that the ratio is that of the bare trace between 40 ohm ports. It leaves out how the
 pads, the termination and the driver interact with a longer trace, and it scales the
@@ -222,8 +246,8 @@ crosstalk pulses by the same ratio. The reach is therefore an estimate that is g
 ``best_point(part_sigma)`` returns VREF codes, a delay code and a trim code. At each delay
 code it takes the trim from ``ideal_trim``, then the delay code in the middle of the run of
 codes with the widest vertical contour opening at both edges, and the VREF code nearest that
-opening's middle less each bit's offset. It is used for reach and the receiver bound. The
-logic's trained codes are the ones the margin rows use. ``receiver_bound()`` takes the best
+opening's middle less each bit's offset. It is used for the best-point reach and the
+receiver bound. The logic's trained codes are the ones the margin and reach rows use. ``receiver_bound()`` takes the best
 point with no sampler offsets, no strobe draws, no odd timing error at any trim and no
 drift.
 
@@ -234,7 +258,10 @@ Lane agreement
 model's waveform of the lane's own read pattern and aggressor streams by superposition and
 folds it as the lane folds its transistor waveform (``measure.fold_eye``, height at the best
 phase). Aggressor bits start at the victim's bit 0 unless an offset in UI is given, as in
-the lane's read burst. The agreement row compares this height with the lane's.
+the lane's read burst. With an equaliser the model's height is multiplied by its DC gain and
+compared with the transistor eye of the equaliser's differential output, where the samplers
+decide, so the agreement row is taken there. The lane still prints the pad eye, which the
+pad-eye rows judge.
 
 Pad capacitance
 ---------------

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import common, impedance, logicbench, model, pulses, sampler, spice, strobe, zq
+from . import common, ctle, impedance, logicbench, model, pulses, sampler, spice, strobe, training, zq
 
 UI_PS = 125.0
 DATA = spice.ROOT / "dqslice" / "data"
@@ -29,7 +29,7 @@ class Corner:
 
 
 # characterisers by the run folder below the bench's own, whose ngspice CPU time is printed
-CPU_GROUPS = ("zq", "strobe", "sampler", "pulses", "impedance", "strobe_parts")
+CPU_GROUPS = ("zq", "strobe", "sampler", "ctle", "pulses", "impedance", "strobe_parts")
 
 
 class Steps:
@@ -93,15 +93,20 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
                                  if full_sweep else "strobe delay and duty trim, sparse",
                                  strobe.run, header, cells, folder / "strobe", pd_code,
                                  toggle_cycles=common.Timeline().toggle_cycles, **draws, **sparse)
-        sampler_job = pool.submit(steps.run, "samplers and VREF DAC", sampler.characterise,
-                                  header, cells, folder / "sampler", pd_code, **draws)
+        sampler_job = pool.submit(steps.run, "equaliser, samplers and VREF DAC", receiver,
+                                  header, cells, folder, pd_code, log, **draws)
         pulse_job = pool.submit(steps.run, "pulse responses", pulses.extract, header, cells,
                                 folder / "pulses", pu_code, pd_code)
-    (strobe_tables, strobe_details), sampler_tables, pulse_set = (
+    (strobe_tables, strobe_details), (sampler_tables, ctle_tables), pulse_set = (
         job.result() for job in (strobe_job, sampler_job, pulse_job))
 
-    # the model, and the whole bring-up on it
-    link = model.LinkModel(pulse_set, zq_tables, strobe_tables, sampler_tables, params)
+    # the model, its read pulses referred to the pad by the equaliser's DC gain, and the
+    # whole bring-up on it
+    pulse_set = pulses.referred(pulse_set, ctle_tables.dc_gain)
+    link = model.LinkModel(pulse_set, zq_tables, strobe_tables, sampler_tables, params,
+                           ctle=dict(dc_gain=ctle_tables.dc_gain, noise_pad_mv_rms=ctle_tables.noise_pad_mv_rms,
+                                     kick_mv=ctle_tables.kick_mv, boost_code=common.BOOST_DEFAULT))
+    figures.update({f"ctle_{name}": value for name, value in ctle_tables.figures().items()})
     model_path = folder / "model.json"
     link.to_json(model_path)
     if model_only:
@@ -173,6 +178,14 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     return Corner(figures, model_path, codes, link)
 
 
+def receiver(header, cells, folder, pd_code, log=print, seeds=sampler.SEEDS):
+    """The samplers behind the equaliser, then the equaliser itself at their VREF code."""
+    sampler_tables = sampler.characterise(header, cells, folder / "sampler", pd_code, log=log, seeds=seeds)
+    ctle_tables = ctle.characterise(header, cells, folder / "ctle", sampler_tables.vref_v,
+                                    sampler_tables.vref_code, seeds=seeds, log=log)
+    return sampler_tables, ctle_tables
+
+
 def cpu_figures(folder):
     """The process's CPU seconds, and the own CPU seconds of the ngspice runs of each characteriser.
 
@@ -221,7 +234,10 @@ def judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code, 
                                      strobe.scaled_draw, header, cells, folder / f"strobe_part{part:+g}",
                                      pd_code, found.delay_code, found.dcc_code, seed, scale,
                                      estimate=strobe_details["estimate"])
-        figures["reach_db"] = steps.run("reach", link.reach_db)
+        reach = steps.run("reach where the logic trains, at each loss", training.trained_reach,
+                          folder / "model.json", folder / "reach", parallel=True, log=steps.log)
+        figures.update(reach_db=reach.reach_db, reach_steps=len(reach.steps),
+                       reach_best_point_db=steps.run("reach at the best point", link.reach_db))
         drawn = {part: job.result() for part, job in jobs.items()}
 
     allowance = trim["step_ps"] + strobe_tables.step_ps

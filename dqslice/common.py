@@ -18,6 +18,11 @@ SER4_LATENCY = 560.0    # nibble launch to first bit at dout
 # blocks placed by the deck above the leaf cells
 PARENTS = ["lvstl_drv", "odt"]
 
+# read equaliser: the boost register's reset value (BOOST_DEFAULT in logic/apb_regs.sv), and
+# its outputs' run to the two samplers beside it
+BOOST_DEFAULT = 2
+CTLE_OUT_UM = 5.0
+
 
 @dataclass
 class Timeline:
@@ -102,10 +107,13 @@ class Codes:
     vref: int
     delay: int
     dcc: int
+    boost: int = BOOST_DEFAULT
 
     def __post_init__(self):
         if not -31 <= self.dcc <= 31:
             raise ValueError(f"duty trim code {self.dcc} is not -31 to 31")
+        if self.boost not in range(4):
+            raise ValueError(f"boost code {self.boost} is not 0 to 3")
 
 
 def bits_of(value, width):
@@ -114,6 +122,18 @@ def bits_of(value, width):
 
 def wire(name, node, length_um):
     return f"C{name} {node} 0 {{{WIRE_FF_PER_UM * length_um:.4g}f*cap_scale*wire_scale}}"
+
+
+def ctle_lines(prefix, pad, vref, out_p, out_n, enable, vdd_node="vdd", boost=BOOST_DEFAULT,
+               mismatch=None):
+    """Read equaliser at the pad with its boost code and enable, and its two output wires.
+
+    The boost bits and the enable are nodes named after the prefix, left to the caller.
+    """
+    extra = "" if mismatch is None else f" mismatch={mismatch}"
+    return [f"X{prefix}ctle {pad} {vref} {prefix}boost0 {prefix}boost1 {enable} {out_p} {out_n} "
+            f"{vdd_node} 0 rx_ctle{extra}",
+            wire(f"{prefix}wctle_p", out_p, CTLE_OUT_UM), wire(f"{prefix}wctle_n", out_n, CTLE_OUT_UM)]
 
 
 def header_params(text):

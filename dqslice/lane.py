@@ -13,13 +13,13 @@ import numpy as np
 from . import blocks, channel, impedance, logic, measure, spice, stimulus
 from .common import (BITS_PER_BURST, DRAM_EDGE, PARENTS, QCLK_PERIOD, SER4_LATENCY,  # noqa: F401
                    SOURCE_EDGE, STROBE_PERIOD, SUPPLY_RAMP, UI, WIRE_FF_PER_UM, Codes, Timeline,
-                   bits_of, header_params, wire)
+                   bits_of, ctle_lines, header_params, wire)
 
 SUPPLY_NODES = [
     ("tx", "vdd_tx", "vdd"), ("drv", "vdd_drv", "vdd"),
     ("drvq", "vddq_drv", "vddq"), ("odts", "vdd_odts", "vdd"),
     ("stb", "vdd_stb", "vdd"), ("rx", "vdd_rx", "vdd"), ("refd", "vdd_ref", "vdd"),
-    ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"),
+    ("refq", "vddq_ref", "vddq"), ("ret", "vdd_ret", "vdd"), ("eq", "vdd_eq", "vdd"),
 ]
 OTHER_SAMPLERS_PER_CLOCK = 7
 
@@ -141,13 +141,17 @@ class Deck:
                      f"Xodt_{name} odt_en {pd} {name}_odt vdd_odts 0 odt")
 
     def receiver(self):
-        self.add("", "* pad wiring and samplers")
+        self.add("", "* pad wiring, equaliser and samplers")
         self.add(wire("wpad", "dq_pad", 25), wire("wvref", "vref", 15))
         self.code("vc", self.codes.vref, 7)
         vc = " ".join(f"vc{k}" for k in range(7))
-        self.add(f"Xvref {vc} vref vdd_ref vddq_ref 0 vref_dac",
-                 "Xsample_e dq_pad vref clk_e q_e qb_e vdd_rx 0 sampler",
-                 "Xsample_o dq_pad vref clk_o q_o qb_o vdd_rx 0 sampler")
+        self.add(f"Xvref {vc} vref vdd_ref vddq_ref 0 vref_dac")
+
+        # the equaliser is enabled with the read termination, so it settles in the preamble
+        self.code("eq_boost", self.codes.boost, 2)
+        self.add(*ctle_lines("eq_", "dq_pad", "vref", "outp", "outn", "odt_en", vdd_node="vdd_eq"))
+        self.add("Xsample_e outp outn clk_e q_e qb_e vdd_rx 0 sampler",
+                 "Xsample_o outp outn clk_o q_o qb_o vdd_rx 0 sampler")
 
         self.add("", "* clock inputs of the byte's other fourteen samplers")
         for phase in ("e", "o"):
@@ -287,6 +291,7 @@ SUPPLIES = {
     "dq_termination": [],
     "rdqs_termination": [("vodts", "vdd")],
     "strobe": [("vstb", "vdd")],
+    "equaliser": [("veq", "vdd")],
     "rest": [("vrx", "vdd"), ("vrefd", "vdd"), ("vrefq", "vddq"), ("vret", "vdd")],
 }
 SENSES = {"dq_termination": ["dq"], "rdqs_termination": ["rdqs_t", "rdqs_c"]}
@@ -294,7 +299,7 @@ PADS = {"dq": "dq_pad", "rdqs_t": "rdqs_t_pad", "rdqs_c": "rdqs_c_pad"}
 
 
 def saved_vectors():
-    vectors = ["v(dq_pad)", "v(dram_pad)", "v(rclk)", "v(clk_e)", "v(rdqs_t_pad)",
+    vectors = ["v(dq_pad)", "v(outp)", "v(outn)", "v(dram_pad)", "v(rclk)", "v(clk_e)", "v(rdqs_t_pad)",
                "v(rdqs_c_pad)"] + [f"v(rdata{k})" for k in range(4)]
     vectors += [f"i({name})" for sources in SUPPLIES.values() for name, _ in sources]
     vectors += [f"i(vsense_{name})" for names in SENSES.values() for name in names]
@@ -464,16 +469,26 @@ def run(header_text, cells_text, folder, codes, options=None, timeline=None, lin
     figures["eye_width_ui"] = eye.width_ui
     figures["eye_phase_ui"] = eye.phase_ui
 
-    # trained sampling instant in the pad eye, and its drift over the burst
-    if aperture_ps is not None:
-        figures.update(sampling_instants(waves, timeline, params["vdd"], read_start, aperture_ps))
+    # read eye at the equaliser's output, where the samplers decide
+    output = waves["v(outp)"] - waves["v(outn)"]
+    output_start = measure.find_start(waves["time"], output, sent_bits, timeline.read_start * 1e-12,
+                                      (timeline.read_start + 1000) * 1e-12)
+    output_eye = measure.fold_eye(waves["time"], output, output_start, sent_bits)
+    figures["ctle_eye_height_mv"] = output_eye.height * 1e3
+    figures["ctle_eye_width_ui"] = output_eye.width_ui
+    figures["ctle_delay_ps"] = (output_start - read_start) * 1e12
 
-    # the model's eye on the same pattern and aggressor phases
+    # trained sampling instant in the output eye, and its drift over the burst
+    if aperture_ps is not None:
+        figures.update(sampling_instants(waves, timeline, params["vdd"], output_start, aperture_ps))
+
+    # the model's eye on the same pattern and aggressor phases, at the equaliser's output
     if link is not None:
-        model_mv = link.lane_eye_mv(sent_bits, stim.aggressor1[:timeline.burst_bits],
-                                    stim.aggressor2[:timeline.burst_bits])
+        gain = link.ctle["dc_gain"] if link.ctle is not None else 1.0
+        model_mv = gain * link.lane_eye_mv(sent_bits, stim.aggressor1[:timeline.burst_bits],
+                                           stim.aggressor2[:timeline.burst_bits])
         figures["model_eye_height_mv"] = model_mv
-        figures["model_eye_error_pct"] = abs(model_mv - eye.height * 1e3) / (eye.height * 1e3) * 100
+        figures["model_eye_error_pct"] = abs(model_mv - output_eye.height * 1e3) / (output_eye.height * 1e3) * 100
 
     # energy over both bursts
     terms = energy_terms(waves, params, timeline.write_start * 1e-12, timeline.rd_en_fall * 1e-12,
@@ -485,7 +500,7 @@ def run(header_text, cells_text, folder, codes, options=None, timeline=None, lin
 
     figures.update({f"code_{key}": value for key, value in
                     (("pu", codes.pu), ("pd", codes.pd), ("vref", codes.vref),
-                     ("delay", codes.delay), ("dcc", codes.dcc))})
+                     ("delay", codes.delay), ("dcc", codes.dcc), ("boost", codes.boost))})
     figures["simulated_bits"] = bits
     figures["cpu_s_per_bit"] = cpu / bits
     figures.update(counts)

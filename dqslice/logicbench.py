@@ -89,6 +89,7 @@ CASES = [
     Case("zq_noise", "zq_noise", "ss", settings={"repeats": 10}),
     Case("between_bursts", "between_bursts", "tt", settings={"pd_shift_mv": 5.0, "cycles": 1500}),
     Case("loopback", "loopback", "tt", settings={"bursts": 2}),
+    Case("registers", "registers", "tt"),
     Case("slip_tt", "slip", "tt", settings={"read_slip": 3}),
     Case("slip_ss", "slip", "ss", settings={"read_slip": 9}),
     Case("slip_ff", "slip", "ff", settings={"read_slip": 14}),

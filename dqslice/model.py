@@ -57,6 +57,11 @@ class Pulses:
     write_zero_v: float
     write_reference_ps: float
     write_latency_ps: float
+    # the pad's own read pulses, beside those at the equaliser's output, and the gain by which
+    # the latter were divided to refer them to the pad
+    read_pad_victim: list = None
+    read_pad_aggressors: list = None
+    read_gain: float = 1.0
 
 
 @dataclass
@@ -276,6 +281,7 @@ class Budget:
     drift_ps: float
     noise_mv_rms: float
     offset_diff_3sigma_mv: float
+    kick_mv: float = 0.0
     q: float = Q_1E12
 
     @property
@@ -290,7 +296,7 @@ class Budget:
 
     @property
     def voltage_bounded_mv(self):
-        return self.offset_diff_3sigma_mv / 2
+        return self.offset_diff_3sigma_mv / 2 + self.kick_mv
 
 
 @dataclass
@@ -443,7 +449,7 @@ def waveform(victim, aggressors, zero_v, bits, aggressor_bits, aggressor_offsets
 class LinkModel:
     """Read-path link model at one corner, from the block tables."""
 
-    def __init__(self, pulses, zq, strobe, sampler, corner_params):
+    def __init__(self, pulses, zq, strobe, sampler, corner_params, ctle=None):
         self.corner_params = dict(corner_params)
         self.corner = str(self.corner_params.get("corner", "signoff"))
         self.loss_db = _number(self.corner_params.get("loss_db", CHANNEL_LOSS_DB), "loss_db")
@@ -455,6 +461,7 @@ class LinkModel:
             self._pulses(pulses)
             self._strobe(strobe)
             self._sampler(sampler)
+            self._ctle(ctle)
             self._shape = None
 
     @classmethod
@@ -544,6 +551,34 @@ class LinkModel:
         self.vref_v = _array(_get(sampler, "vref_v"), "vref_v", VREF_CODES)
         if np.any(np.diff(self.vref_v) <= 0):
             raise ModelError("vref_v does not rise with its code")
+
+    def _ctle(self, ctle):
+        """The read equaliser's figures, or a flat receiver when there is none.
+
+        With an equaliser the read pulses were taken at its output and referred to the pad
+        by its measured DC gain, and the samplers' offsets were measured at the pad through
+        it, so only the noise and the kick left at the samplers' inputs are its own terms.
+        """
+        self.ctle = None
+        if ctle is None:
+            return
+        self.ctle = {name: _number(_get(ctle, name), name) for name in CTLE_FIELDS}
+        if self.ctle["dc_gain"] <= 0:
+            raise ModelError(f"ctle dc_gain {self.ctle['dc_gain']:g} is not positive")
+        for name in ("noise_pad_mv_rms", "kick_mv"):
+            if self.ctle[name] < 0:
+                raise ModelError(f"ctle {name} {self.ctle[name]:g} is negative")
+
+    @property
+    def receiver_noise_mv(self):
+        """Gaussian noise of the receiver at the pad, mV rms."""
+        if self.ctle is not None:
+            return self.ctle["noise_pad_mv_rms"]
+        return max(NOISE_MV_RMS, self.sampler_noise_mv)
+
+    @property
+    def kick_mv(self):
+        return 0.0 if self.ctle is None else self.ctle["kick_mv"]
 
     def _need_read(self):
         if not self.has_read:
@@ -683,8 +718,8 @@ class LinkModel:
         """Budget terms, the same at every trained point of a corner."""
         self._need_read()
         return Budget(rj_ps_rms=RJ_PS_RMS, dj_ps=DJ_PS, drift_ps=self.drift_ps,
-                      noise_mv_rms=max(NOISE_MV_RMS, self.sampler_noise_mv),
-                      offset_diff_3sigma_mv=self.offset_diff_3sigma_mv)
+                      noise_mv_rms=self.receiver_noise_mv,
+                      offset_diff_3sigma_mv=self.offset_diff_3sigma_mv, kick_mv=self.kick_mv)
 
     def contour(self, budget):
         time, top, bottom = self.shape()
@@ -889,6 +924,8 @@ class LinkModel:
                                      noise_mv_rms=self.sampler_noise_mv,
                                      vref_v=self.vref_v.tolist(),
                                      vref_step_mv_max=float(np.max(np.diff(self.vref_v)) * 1e3)))
+            if self.ctle is not None:
+                data["ctle"] = dict(self.ctle)
         if generated_by:
             data["generated_by"] = generated_by
         Path(path).write_text(json.dumps(data) + "\n")
@@ -924,10 +961,14 @@ class LinkModel:
         if not isinstance(pulses, dict):
             raise ModelError(f"{path}: pulses is not a table")
         try:
-            return cls(pulses, zq, data["strobe"], data["sampler"], data["corner_params"])
+            return cls(pulses, zq, data["strobe"], data["sampler"], data["corner_params"], data.get("ctle"))
         except ModelError as error:
             raise ModelError(f"{path}: {error}") from None
 
+
+# the read equaliser's DC gain, its noise with the samplers' referred to the pad, and the
+# samplers' kick left at each other's aperture, referred to the pad
+CTLE_FIELDS = ("dc_gain", "noise_pad_mv_rms", "kick_mv", "boost_code")
 
 PULSE_FIELDS = ("dt_ps", "read_victim", "read_aggressors", "read_zero_v", "read_reference_ps",
                 "write_victim", "write_aggressors", "write_zero_v", "write_reference_ps",
@@ -1146,7 +1187,7 @@ class Answers:
         received = []
         for bit, (time, volts) in enumerate(self.waves(burst)):
             offset = np.where(use_even, offset_e[bit], offset_o[bit]) * 1e-3
-            noise = self.rng.normal(0.0, max(NOISE_MV_RMS, model.sampler_noise_mv) * 1e-3, TRAINING_BITS)
+            noise = self.rng.normal(0.0, model.receiver_noise_mv * 1e-3, TRAINING_BITS)
             level = model.vref_v[codes[bit]] + offset + noise
             sampled = np.interp(instants, time, volts) + self.vref_offset_mv * 1e-3
             received.append([int(value) for value in sampled > level])

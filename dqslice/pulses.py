@@ -3,7 +3,7 @@
 import argparse
 import json
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -175,7 +175,10 @@ def sampler_load(header_text, cells_text, folder, params, log=print):
 class PulseDeck:
     """Read and write copies of the pad network in one transient, sharing only supplies."""
 
-    def __init__(self, params, pu_code, pd_code, load, timing):
+    def __init__(self, params, pu_code, pd_code, load, timing, boost=common.BOOST_DEFAULT):
+        if boost not in range(4):
+            raise ValueError(f"boost code {boost!r} is not 0 to 3")
+        self.boost = boost
         for name, code in (("pu", pu_code), ("pd", pd_code)):
             if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 127:
                 raise ValueError(f"{name} code {code!r} is not an integer from 0 to 127")
@@ -207,15 +210,29 @@ class PulseDeck:
                 self.level(f"{prefix}{k}", f"{prefix}{k}", vdd if bit else 0.0)
 
     def pad(self, copy, enable_odt, sampler_farads, oe_node, dout_node):
-        """Driver, which also terminates the read, sampler inputs, wire and pad of one copy."""
+        """Driver, which also terminates the read, equaliser, wire and pad of one copy.
+
+        The equaliser runs only in the read copy. Its outputs carry the two samplers as
+        their input load, since clocked samplers would put their kick on the pulses.
+        """
         pu = " ".join(f"pu{k}" for k in range(7))
         pd = " ".join(f"pd{k}" for k in range(7))
         vdd = self.p["vdd"]
         pad = f"{copy}_pad"
         self.level(f"{copy}_odt", f"{copy}_odt_en", vdd if enable_odt else 0.0)
         self.add(f"X{copy}_drv {dout_node} {oe_node} {copy}_odt_en {pu} {pd} {pad} vdd vddq 0 lvstl_drv",
-                 f"C{copy}_samplers {pad} 0 {sampler_farads:.6g}",
                  common.wire(f"{copy}_wpad", pad, PAD_WIRE_UM))
+
+        # equaliser with VREF at a quarter of VDDQ, decoupled as the DAC's output is
+        self.level(f"{copy}_vref", f"{copy}_vref", self.p["vddq"] / 4)
+        self.add(common.wire(f"{copy}_wvref", f"{copy}_vref", VREF_WIRE_UM))
+        for k, bit in enumerate(common.bits_of(self.boost, 2)):
+            self.level(f"{copy}_boost{k}", f"{copy}_boost{k}", vdd if bit and enable_odt else 0.0)
+        self.level(f"{copy}_ctle_en", f"{copy}_ctle_en", vdd if enable_odt else 0.0)
+        self.add(*common.ctle_lines(f"{copy}_", pad, f"{copy}_vref", f"{copy}_outp", f"{copy}_outn",
+                                    f"{copy}_ctle_en"))
+        for node in ("outp", "outn"):
+            self.add(f"C{copy}_samplers_{node} {copy}_{node} 0 {sampler_farads:.6g}")
 
     def channel(self, copy):
         nodes = [f"{copy}_ag1_c", f"{copy}_pad", f"{copy}_ag2_c", f"{copy}_ag1_d",
@@ -303,7 +320,7 @@ class PulseDeck:
         return "\n".join(self.lines) + "\n"
 
 
-VECTORS = ["v(r_pad)", "v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(w_dram)"]
+VECTORS = ["v(r_pad)", "v(r_outp)", "v(r_outn)", "v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(w_dram)"]
 
 
 def strobe_levels(first, last, complement=False):
@@ -385,35 +402,58 @@ def pulses_from_waves(waves, timing):
 
     The all-zero level is the still stretch before the victim, where both aggressors'
     crosstalk has died away. The stretch before each aggressor must lie within QUIET_V of it.
+    The read pulses are the equaliser's differential output, not yet referred to the pad,
+    with the pad's zero level as theirs; the pad's own pulses are kept beside them.
     """
     time = np.asarray(waves["time"], dtype=float) * 1e12
     t = timing
+    differential = np.asarray(waves["v(r_outp)"], dtype=float) - np.asarray(waves["v(r_outn)"], dtype=float)
     pulses = {}
-    for side, node in (("read", "v(r_pad)"), ("write", "v(w_dram)")):
-        voltage = np.asarray(waves[node], dtype=float)
+    for side, voltage in (("read", differential), ("read_pad", waves["v(r_pad)"]), ("write", waves["v(w_dram)"])):
+        voltage = np.asarray(voltage, dtype=float)
+        name = {"read": "equaliser output", "read_pad": "read pad", "write": "write pad"}[side]
         # every source edge starts half an edge before its launch
-        zero = quiet_level(time, voltage, t.victim_launch - DRAM_EDGE, name=f"{side} pad")
+        zero = quiet_level(time, voltage, t.victim_launch - DRAM_EDGE, name=name)
         for launch in t.aggressor_launch:
-            lead = quiet_level(time, voltage, launch - DRAM_EDGE, name=f"{side} pad")
+            lead = quiet_level(time, voltage, launch - DRAM_EDGE, name=name)
             if abs(lead - zero) > QUIET_V:
-                raise measure.MeasureError(f"{side} pad sits {1e3 * (lead - zero):.2f} mV off its zero "
+                raise measure.MeasureError(f"{name} sits {1e3 * (lead - zero):.2f} mV off its zero "
                                            f"level before the aggressor at {launch:g} ps")
         victim = window(time, voltage, t.victim_launch, t.victim_window, zero)
         if victim.max() < MIN_PULSE_V:
-            raise measure.MeasureError(f"{side} victim peaks at {1e3 * victim.max():.2f} mV, "
+            raise measure.MeasureError(f"{name} victim peaks at {1e3 * victim.max():.2f} mV, "
                                        "so its bit never arrived")
         pulses[side] = (victim, [window(time, voltage, launch, t.aggressor_window, zero).tolist()
                                  for launch in t.aggressor_launch], zero)
 
+    # the strobe leaves the DRAM edge-aligned with the data at the pad
     reference = strobe_reference(time, waves["v(rdqs_t_pad)"], waves["v(rdqs_c_pad)"],
-                                 t.victim_launch, bit_start(pulses["read"][0]))
+                                 t.victim_launch, bit_start(pulses["read_pad"][0]))
     write_reference = bit_start(pulses["write"][0])
     return Pulses(dt_ps=DT_PS, read_victim=pulses["read"][0].tolist(),
-                  read_aggressors=pulses["read"][1], read_zero_v=pulses["read"][2],
+                  read_aggressors=pulses["read"][1], read_zero_v=pulses["read_pad"][2],
                   read_reference_ps=reference, write_victim=pulses["write"][0].tolist(),
                   write_aggressors=pulses["write"][1], write_zero_v=pulses["write"][2],
                   write_reference_ps=write_reference,
-                  write_latency_ps=SER4_LATENCY + write_reference)
+                  write_latency_ps=SER4_LATENCY + write_reference,
+                  read_pad_victim=pulses["read_pad"][0].tolist(),
+                  read_pad_aggressors=pulses["read_pad"][1], read_gain=1.0)
+
+
+def referred(pulses, gain):
+    """A copy whose read pulses at the equaliser's output are divided by its DC gain.
+
+    The model's voltages are then pad volts, so a margin is in VREF volts and the pad's
+    zero level stays the read zero.
+    """
+    if not np.isfinite(gain) or gain <= 0:
+        raise measure.MeasureError(f"equaliser DC gain {gain!r} is not a positive number")
+    if pulses.read_gain != 1.0:
+        raise measure.MeasureError("the read pulses are already referred to the pad")
+    scale = 1.0 / gain
+    return replace(pulses, read_victim=(np.asarray(pulses.read_victim) * scale).tolist(),
+                   read_aggressors=[(np.asarray(values) * scale).tolist() for values in pulses.read_aggressors],
+                   read_gain=float(gain))
 
 
 def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, channel_text=None,
@@ -451,6 +491,7 @@ def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, chan
     if not carry_tail:
         return found
     found.read_victim = with_tail(found.read_victim, found.dt_ps).tolist()
+    found.read_pad_victim = with_tail(found.read_pad_victim, found.dt_ps).tolist()
     found.write_victim = with_tail(found.write_victim, found.dt_ps).tolist()
     return found
 
@@ -555,11 +596,15 @@ def pda_eye(victim, aggressors=(), dt_ps=DT_PS):
 def summary(pulses):
     figures = {}
     samples = int(round(UI / pulses.dt_ps))
-    for side in ("read", "write"):
-        victim = np.asarray(getattr(pulses, f"{side}_victim"))
+    for side in ("read", "read_pad", "write"):
+        victim = getattr(pulses, f"{side}_victim")
+        if victim is None:
+            continue
+        victim = np.asarray(victim)
         aggressors = getattr(pulses, f"{side}_aggressors")
         peak = int(np.argmax(victim))
-        figures[f"{side}_zero_mv"] = 1e3 * getattr(pulses, f"{side}_zero_v")
+        if side != "read_pad":
+            figures[f"{side}_zero_mv"] = 1e3 * getattr(pulses, f"{side}_zero_v")
         figures[f"{side}_main_cursor_mv"] = 1e3 * victim[peak]
         figures[f"{side}_main_cursor_ps"] = peak * pulses.dt_ps
         for cursor in (-1, 1, 2, 3):
@@ -574,6 +619,7 @@ def summary(pulses):
         figures[f"{side}_pda_eye_alone_mv"] = 1e3 * eye
         eye, _ = pda_eye(victim, aggressors, pulses.dt_ps)
         figures[f"{side}_pda_eye_mv"] = 1e3 * eye
+    figures["read_gain"] = pulses.read_gain
     figures["read_reference_ps"] = pulses.read_reference_ps
     figures["write_reference_ps"] = pulses.write_reference_ps
     figures["write_latency_ps"] = pulses.write_latency_ps

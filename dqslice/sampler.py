@@ -69,6 +69,7 @@ class SamplerTables:
     aperture_rise_ps: float = 0.0         # even sampler, rising data edge
     aperture_fall_ps: float = 0.0         # odd sampler, falling data edge
     clk_to_q_ps: float = 0.0
+    ctle_delay_ps: float = 0.0            # pad to equaliser output, from the two verniers
     retimer_load_ff: float = 0.0
     noise_from_budget: bool = True
     vref_code: int = 0
@@ -277,9 +278,14 @@ def network(params, pd_code, vref_code, dram_source, clock_source, mismatch=0,
         lines += _code_sources("vc", vref_code, 7, vdd, ramped)
     lines += [f"Xvref {vc} vref vdd vddq 0 vref_dac", _wire("wvref", "vref", 15)]
 
+    lines += ["", "* equaliser at its default boost, on through the read"]
+    lines += _code_sources("eq_boost", common.BOOST_DEFAULT, 2, vdd, ramped)
+    lines += [f"Vctle_en ctle_en_src 0 {_rail(vdd, ramped)}", "Rctle_en ctle_en_src ctle_en 50"]
+    lines += common.ctle_lines("eq_", "dq_pad", "vref", "outp", "outn", "ctle_en", mismatch=mismatch)
+
     lines += ["", "* samplers as the lane places them",
-              f"Xsample_e dq_pad vref clk_e q_e qb_e vdd 0 sampler mismatch={mismatch}",
-              f"Xsample_o dq_pad vref clk_o q_o qb_o vdd 0 sampler mismatch={mismatch}"]
+              f"Xsample_e outp outn clk_e q_e qb_e vdd 0 sampler mismatch={mismatch}",
+              f"Xsample_o outp outn clk_o q_o qb_o vdd 0 sampler mismatch={mismatch}"]
 
     lines += ["", "* strobe buffer, spine and the byte's other fourteen sampler clocks",
               f"Vclk clk_src 0 {clock_source}", "Rclk clk_src clk_in 50",
@@ -531,7 +537,7 @@ def transient_deck(params, pd_code, vref_code, timing, pad_per_source, seed=None
 
 
 MISMATCH_PROBES = ("nin", "nref", "nlpi", "nlpr")
-NOMINAL_VECTORS = ["v(dq_pad)", "v(vref)", "v(clk_e)", "v(clk_o)", "v(q_e)", "v(q_o)",
+NOMINAL_VECTORS = ["v(dq_pad)", "v(vref)", "v(outp)", "v(outn)", "v(clk_e)", "v(clk_o)", "v(q_e)", "v(q_o)",
                    "i(vsense_e)", "i(vsense_o)"]
 SEED_VECTORS = ["v(dq_pad)", "v(vref)", "v(clk_e)", "v(clk_o)", "v(q_e)", "v(q_o)"]
 PROBE = re.compile(r"^\s*@n\.xsample_([eo])\.(\w+)\[delvtrand\]\s*=\s*(\S+)", re.MULTILINE)
@@ -577,6 +583,27 @@ def ramp_vref(waves, timing):
 
 def ramp_thresholds(waves, timing, vdd, aperture_ps):
     return {side: ramp_thresholds_one(waves, timing, vdd, aperture_ps, side) for side in "eo"}
+
+
+def output_levels(waves, timing, levels):
+    """Equaliser output at each sampler's pad threshold, from a line fitted over the ramp."""
+    time = np.asarray(waves["time"]) * 1e12
+    inside = (time > timing.ramp_start) & (time < timing.ramp_end)
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasureError("too few points on the ramp to fit the equaliser output")
+    pad = np.asarray(waves["v(dq_pad)"])[inside]
+    output = (np.asarray(waves["v(outp)"]) - np.asarray(waves["v(outn)"]))[inside]
+    slope, offset = np.polyfit(pad, output, 1)
+    if slope <= 0:
+        raise measure.MeasureError(f"the equaliser output falls with the pad ({slope:.3g} V/V on the ramp)")
+    return {side: float(offset + slope * level) for side, level in levels.items()}
+
+
+def at_output(waves):
+    """The waves with the equaliser's differential output in place of the pad."""
+    moved = dict(waves)
+    moved["v(dq_pad)"] = np.asarray(waves["v(outp)"]) - np.asarray(waves["v(outn)"])
+    return moved
 
 
 def vernier_apertures(waves, timing, vdd, levels):
@@ -799,11 +826,17 @@ def characterise(header_text, cells_text, folder, pd_code, log=print, seeds=SEED
             vernier_first += miss.direction * (VERNIER_CYCLES - 4) * VERNIER_SLIP
             log(f"sampler: no flip in the vernier, repeated from {vernier_first:+.1f} ps")
     systematic = ramp_thresholds(waves, timing, vdd, aperture)
+
+    # the model's pulses are taken at the equaliser's output, so its aperture is too
+    aperture_out = vernier_apertures(at_output(waves), timing, vdd, output_levels(waves, timing, systematic))
+    ctle_delay = float(np.mean([aperture_out[side] - aperture[side] for side in "eo"]))
     clk_q = clk_to_q(waves, vdd)
     load_ff = retimer_load(waves, vdd)
     log(f"sampler: systematic offset e {1e3 * (systematic['e'] - vref_op):+.2f} mV, "
-        f"o {1e3 * (systematic['o'] - vref_op):+.2f} mV, aperture rise {aperture['e']:.1f} ps, "
-        f"fall {aperture['o']:.1f} ps, clk to q {clk_q:.1f} ps, retimer load {load_ff:.2f} fF")
+        f"o {1e3 * (systematic['o'] - vref_op):+.2f} mV, aperture at the equaliser output rise "
+        f"{aperture_out['e']:.1f} ps, fall {aperture_out['o']:.1f} ps (at the pad {aperture['e']:.1f} and "
+        f"{aperture['o']:.1f} ps, so the equaliser delays by {ctle_delay:.1f} ps), clk to q {clk_q:.1f} ps, "
+        f"retimer load {load_ff:.2f} fF")
 
     # each seed, its ramp centred on the nominal thresholds
     centre = 0.5 * (systematic["e"] + systematic["o"])
@@ -835,7 +868,7 @@ def characterise(header_text, cells_text, folder, pd_code, log=print, seeds=SEED
 
     # with no seeds the draws' figures are 0 and the lists stay empty
     drawn = bool(seeds)
-    apertures = [aperture["e"], aperture["o"]]
+    apertures = [aperture_out["e"], aperture_out["o"]]
     tables = SamplerTables(
         offset_e_mv=offsets["e"], offset_o_mv=offsets["o"],
         offset_diff_3sigma_mv=diff_3sigma(offsets["e"], offsets["o"]) if drawn else 0.0,
@@ -846,7 +879,8 @@ def characterise(header_text, cells_text, folder, pd_code, log=print, seeds=SEED
         offset_mean_o_mv=float(np.mean(offsets["o"])) if drawn else 0.0,
         systematic_e_mv=float(1e3 * (systematic["e"] - vref_op)),
         systematic_o_mv=float(1e3 * (systematic["o"] - vref_op)),
-        aperture_rise_ps=float(aperture["e"]), aperture_fall_ps=float(aperture["o"]),
+        aperture_rise_ps=float(aperture_out["e"]), aperture_fall_ps=float(aperture_out["o"]),
+        ctle_delay_ps=ctle_delay,
         clk_to_q_ps=float(clk_q),
         retimer_load_ff=load_ff, vref_code=code, pad_high_v=pad_high, seeds=seeds, cpu_s=bench.cpu)
     log(f"sampler: offset sigma {tables.offset_sigma_mv:.2f} mV, 3 sigma of e - o "

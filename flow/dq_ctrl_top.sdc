@@ -36,7 +36,7 @@ set_output_delay {*}$at_wclk -min 0 $bus_outputs
 
 # codes and enables to the analog blocks, settled within a fifth of the word clock
 set analog_outputs [get_ports {pu_code[*] pd_code[*] zq_pu_code[*] zq_pd_code[*] zq_mode zq_clk
-    vref_codes[*] delay_code[*] dcc_sgn dcc_mag[*] rd_en odt_en oe}]
+    vref_codes[*] delay_code[*] dcc_sgn dcc_mag[*] rd_en odt_en oe ctle_en ctle_boost[*]}]
 set_output_delay {*}$at_wclk -max 400 $analog_outputs
 set_output_delay {*}$at_wclk -min 0 $analog_outputs
 

@@ -3,11 +3,12 @@
 import math
 import re
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from dqslice import lane, spice, stimulus
+from dqslice import common, lane, spice, stimulus
 
 with open(spice.ROOT / "signoff" / "lane.toml", "rb") as handle:
     CONFIG = tomllib.load(handle)
@@ -337,3 +338,38 @@ def test_bench_clock_with_garbled_expression_fails():
     with pytest.raises(IndexError):
         clock_levels("Bs_ck0 ck_in0_src 0 0.35", [0.0])
 
+
+
+# the equaliser sits between the pad and both samplers, on its own supply, on with the read termination
+def test_deck_places_the_equaliser_before_the_samplers():
+    deck = small_deck()
+    assert "Xeq_ctle dq_pad vref eq_boost0 eq_boost1 odt_en outp outn vdd_eq 0 rx_ctle" in deck
+    assert "Xsample_e outp outn clk_e q_e qb_e vdd_rx 0 sampler" in deck
+    assert "Xsample_o outp outn clk_o q_o qb_o vdd_rx 0 sampler" in deck
+    assert not re.search(r"^Xsample_\S+ dq_pad ", deck, flags=re.MULTILINE)
+    assert "Veq vdd_eq 0 " in deck
+    # the default boost is code 2, boost1 high and boost0 low
+    assert lane.Codes(1, 2, 3, 4, 0).boost == 2 == common.BOOST_DEFAULT
+    assert re.search(r"^Veq_boost0_src eq_boost0_src 0 0$", deck, flags=re.MULTILINE)
+    assert re.search(r"^Veq_boost1_src eq_boost1_src 0 0\.665$", deck, flags=re.MULTILINE)
+    with pytest.raises(ValueError):
+        lane.Codes(1, 2, 3, 4, 0, boost=4)
+
+
+# the boost register's reset value in the logic is the lane's default code
+def test_boost_default_matches_the_logic():
+    text = (Path(__file__).parent.parent / "logic" / "apb_regs.sv").read_text()
+    found = re.search(r"BOOST_DEFAULT\s*=\s*2'd(\d)", text)
+    assert found and int(found.group(1)) == common.BOOST_DEFAULT
+
+
+# known answer: the equaliser's supply is its own energy term
+def test_energy_equaliser_term():
+    timeline = lane.Timeline(lead_nibbles=1, burst_bits=16, tail_nibbles=1)
+    params = lane.header_params(spice.header_text("tt"))
+    begin, end, on = (timeline.write_start * 1e-12, timeline.rd_en_fall * 1e-12, timeline.odt_rise * 1e-12)
+    waves = energy_waves(timeline, write_ma=-3.0, read_ma=6.25, strobe_ma=2.0)
+    waves["i(veq)"] = np.where(waves["time"] >= on, -2.2e-3, 0.0)
+    terms = lane.energy_terms(waves, params, begin, end, on)
+    assert terms["equaliser"] == pytest.approx(0.7 * 2.2e-3 * (end - on), rel=1e-3)
+    assert terms["rest"] == 0

@@ -275,6 +275,51 @@ def test_budget_terms(tt):
     assert terms.rj_ps_rms == 1.5 and terms.dj_ps == 5.0 and terms.noise_mv_rms == 1.0
 
 
+def with_ctle(base, **values):
+    table = dict(dc_gain=0.85, noise_pad_mv_rms=1.45, kick_mv=0.7, boost_code=2)
+    table.update(values)
+    return model.LinkModel(base.pulses, model.synthetic_zq(0.5, 57, 48), synthetic_strobe(base),
+                           synthetic_sampler(base), {"corner": "test"}, table)
+
+
+def test_equaliser_terms_enter_the_budget(tt, tmp_path):
+    equalised = with_ctle(tt)
+    terms = equalised.budget()
+    assert terms.noise_mv_rms == 1.45
+    assert terms.kick_mv == 0.7
+    assert terms.voltage_bounded_mv == pytest.approx(tt.offset_diff_3sigma_mv / 2 + 0.7)
+
+    # a quieter equaliser than the samplers' own 1 mV is taken as measured
+    assert with_ctle(tt, noise_pad_mv_rms=0.8).budget().noise_mv_rms == 0.8
+
+    # the kick and the noise cost margin
+    level = tt.pda_eye()
+    assert level.height > 0
+    flat = tt.margins(*tt.best_point())
+    noisy = with_ctle(tt, noise_pad_mv_rms=2.0, kick_mv=2.0)
+    point = noisy.best_point()
+    assert noisy.margins(*point)[0] < tt.margins(*point)[0] - 2.0
+    assert flat[0] > 0
+
+    # the table goes through the model file
+    path = equalised.to_json(tmp_path / "model.json")
+    again = model.LinkModel.from_json(path)
+    assert again.ctle == equalised.ctle
+    data = json.loads(path.read_text())
+    assert data["ctle"]["dc_gain"] == 0.85
+
+
+def test_equaliser_table_must_be_whole_and_sane(tt):
+    for bad in (dict(dc_gain=0.0), dict(dc_gain=-0.85), dict(noise_pad_mv_rms=-1.0), dict(kick_mv=-0.1),
+                dict(dc_gain=float("nan"))):
+        with pytest.raises(model.ModelError):
+            with_ctle(tt, **bad)
+    table = dict(dc_gain=0.85, noise_pad_mv_rms=1.45, kick_mv=0.7)
+    with pytest.raises(model.ModelError):
+        model.LinkModel(tt.pulses, model.synthetic_zq(0.5, 57, 48), synthetic_strobe(tt),
+                        synthetic_sampler(tt), {"corner": "test"}, table)
+
+
 def square_eye_model(base, drift_ps, odd_ps=0.0):
     """The synthetic tables around a 200 mV pulse one UI long, so the eye is a square."""
     strobe = synthetic_strobe(base, odd_ps=[odd_ps] * model.DELAY_CODES, drift_ps=drift_ps)

@@ -84,8 +84,15 @@ def test_linear_load_is_the_stand_in_capacitance(linear_run):
     deck = (folder / "pulses.sp").read_text()
     values = {line.split()[0]: float(line.split()[3]) for line in deck.splitlines()
               if line.startswith(("Cr_samplers", "Cw_samplers"))}
-    assert values["Cr_samplers"] == pytest.approx(LOAD, rel=0.01)
-    assert values["Cw_samplers"] == pytest.approx(LOAD, rel=0.01)
+    assert sorted(values) == ["Cr_samplers_outn", "Cr_samplers_outp", "Cw_samplers_outn", "Cw_samplers_outp"]
+    for value in values.values():
+        assert value == pytest.approx(LOAD, rel=0.01)
+
+    # the equaliser sits at each pad, on through the read and off through the write
+    assert "Xr_ctle r_pad r_vref r_boost0 r_boost1 r_ctle_en r_outp r_outn vdd 0 rx_ctle" in deck
+    assert "Xw_ctle w_pad w_vref w_boost0 w_boost1 w_ctle_en w_outp w_outn vdd 0 rx_ctle" in deck
+    assert "Vs_r_ctle_en r_ctle_en_src 0 0.7" in deck and "Vs_w_ctle_en w_ctle_en_src 0 0\n" in deck
+    assert "Vs_r_boost0 r_boost0_src 0 0\n" in deck and "Vs_r_boost1 r_boost1_src 0 0.7" in deck
 
 
 # the driver terminates the DQ pads, and the odt block sits on the strobe pads only
@@ -106,24 +113,30 @@ def test_linear_read_pulses_match_the_network(linear_run):
     # victim from the DRAM, 50 % points at the launch and one UI on
     transfer = node_voltages(nodes, resistors, capacitors, ("dram", 40), FREQUENCY)["pad"]
     expected = trapezoid_response(transfer, FREQUENCY, 0.5, 0, UI * 1e-12, EDGE * 1e-12, time)
-    error = np.max(np.abs(np.array(result.read_victim) - expected))
-    print(f"  read victim peak {1e3 * max(result.read_victim):.2f} mV, worst error {1e6 * error:.1f} uV")
+    error = np.max(np.abs(np.array(result.read_pad_victim) - expected))
+    print(f"  read victim peak {1e3 * max(result.read_pad_victim):.2f} mV, worst error {1e6 * error:.1f} uV")
     assert error < 0.01 * expected.max()
     assert abs(result.read_zero_v) < 1e-6
+
+    # the stand-in equaliser doubles pad less VREF, and its output is not yet referred
+    assert result.read_gain == 1.0
+    output = np.array(result.read_victim)
+    assert np.max(np.abs(output - 2 * expected)) < 0.02 * expected.max()
 
     # each aggressor through its own coupling, 20 fF and 10 fF
     time = np.arange(len(result.read_aggressors[0])) * result.dt_ps
     for index, node in ((0, "ag1_d"), (1, "ag2_d")):
         transfer = node_voltages(nodes, resistors, capacitors, (node, 40), FREQUENCY)["pad"]
         expected = trapezoid_response(transfer, FREQUENCY, 0.5, 0, UI * 1e-12, EDGE * 1e-12, time)
-        measured = np.array(result.read_aggressors[index])
+        measured = np.array(result.read_pad_aggressors[index])
+        assert np.allclose(np.array(result.read_aggressors[index]), 2 * measured, atol=1e-5)
         print(f"  aggressor {index + 1} peak {1e3 * measured.max():.3f} mV, "
               f"expected {1e3 * expected.max():.3f} mV")
 
         # the stand-in channel has no delay, so the next event's edge shows in the last 21 ps
         early = time < time[-1] - EDGE
         assert np.max(np.abs(measured - expected)[early]) < 0.02 * expected.max()
-    first, second = (np.array(pulse)[time < time[-1] - EDGE] for pulse in result.read_aggressors)
+    first, second = (np.array(pulse)[time < time[-1] - EDGE] for pulse in result.read_pad_aggressors)
     assert first.max() > 1.5 * second.max()
 
 
@@ -260,7 +273,10 @@ def waves_for(timing, victim_mv=150.0, aggressor_mv=(-8.0, -4.0)):
         read = read + trapezoid(time, launch + 280, 40, size * 1e-3)
         write = write + trapezoid(time, launch + 280, 40, size * 1e-3)
     true = sum(trapezoid(time, timing.victim_launch + 250 * k + 270, 125, 0.2) for k in range(-3, 3))
+    # the equaliser's outputs at a gain of 1.6, 20 ps behind the pad, about a low common mode
+    late = np.interp(time - 20, time, read)
     return {"time": time * 1e-12, "v(r_pad)": read + 0.002, "v(w_dram)": write,
+            "v(r_outp)": 0.12 + 0.8 * (late - 0.1), "v(r_outn)": 0.12 - 0.8 * (late - 0.1),
             "v(rdqs_t_pad)": true, "v(rdqs_c_pad)": 0.2 - true}
 
 
@@ -268,17 +284,41 @@ def test_pulses_from_made_up_waves():
     timing = pulses.Timing()
     result = pulses.pulses_from_waves(waves_for(timing), timing)
     assert result.read_zero_v == pytest.approx(0.002)
-    assert max(result.read_victim) == pytest.approx(0.150, abs=1e-6)
-    assert pulses.bit_start(result.read_victim) == pytest.approx(300, abs=0.5)
-    assert min(result.read_aggressors[0]) == pytest.approx(-0.008, abs=1e-6)
-    assert min(result.read_aggressors[1]) == pytest.approx(-0.004, abs=1e-6)
+    assert max(result.read_pad_victim) == pytest.approx(0.150, abs=1e-6)
+    assert pulses.bit_start(result.read_pad_victim) == pytest.approx(300, abs=0.5)
+    assert min(result.read_pad_aggressors[0]) == pytest.approx(-0.008, abs=1e-6)
+    assert min(result.read_pad_aggressors[1]) == pytest.approx(-0.004, abs=1e-6)
+
+    # the read pulses are the output's, later by 20 ps and 1.6 times the pad's
+    assert max(result.read_victim) == pytest.approx(0.240, abs=1e-5)
+    assert pulses.bit_start(result.read_victim) == pytest.approx(320, abs=0.5)
+    assert min(result.read_aggressors[0]) == pytest.approx(-0.0128, abs=1e-5)
+
+    # the strobe reference comes from the pad, where the strobe is edge-aligned with the data
     assert result.read_reference_ps == pytest.approx(270, abs=0.01)
     assert result.write_reference_ps == pytest.approx(350, abs=0.5)
     assert result.write_latency_ps == pytest.approx(350 + pulses.SER4_LATENCY, abs=0.5)
 
     # check that the aggressors keep their order
     swapped = pulses.pulses_from_waves(waves_for(timing, aggressor_mv=(-4.0, -8.0)), timing)
-    assert min(swapped.read_aggressors[0]) == pytest.approx(-0.004, abs=1e-6)
+    assert min(swapped.read_pad_aggressors[0]) == pytest.approx(-0.004, abs=1e-6)
+    assert min(swapped.read_aggressors[0]) == pytest.approx(-0.0064, abs=1e-5)
+
+
+def test_pulses_referred_to_the_pad():
+    timing = pulses.Timing()
+    raw = pulses.pulses_from_waves(waves_for(timing), timing)
+    pad = pulses.referred(raw, 1.6)
+    assert pad.read_gain == 1.6
+    assert max(pad.read_victim) == pytest.approx(0.150, abs=1e-5)
+    assert min(pad.read_aggressors[1]) == pytest.approx(-0.004, abs=1e-5)
+    assert pad.read_zero_v == raw.read_zero_v and pad.write_victim == raw.write_victim
+    assert raw.read_gain == 1.0
+    for gain in (0.0, -1.6, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            pulses.referred(raw, gain)
+    with pytest.raises(measure.MeasureError):
+        pulses.referred(pad, 1.6)
 
 
 def test_pulses_from_bad_waves_raise():
@@ -292,6 +332,14 @@ def test_pulses_from_bad_waves_raise():
         pulses.pulses_from_waves(waves, timing)
     waves = waves_for(timing)
     waves["v(r_pad)"] = waves["v(r_pad)"] + 1e-6 * np.sin(waves["time"] * 1e12 / 10) * 1000
+    with pytest.raises(measure.MeasureError):
+        pulses.pulses_from_waves(waves, timing)
+    waves = waves_for(timing)
+    del waves["v(r_outn)"]
+    with pytest.raises(KeyError):
+        pulses.pulses_from_waves(waves, timing)
+    waves = waves_for(timing)
+    waves["v(r_outp)"] = waves["v(r_outp)"] + 1e-6 * np.sin(waves["time"] * 1e12 / 10) * 1000
     with pytest.raises(measure.MeasureError):
         pulses.pulses_from_waves(waves, timing)
 

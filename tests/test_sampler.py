@@ -239,8 +239,10 @@ def test_transient_deck_places_samplers_as_the_lane():
     deck = sampler.transient_deck(PARAMS, 57, 58, timing, 0.47, seed=5,
                                   saves=sampler.SEED_VECTORS, retimer_load_ff=1.4)
     assert ".option seed=5" in deck
-    assert "Xsample_e dq_pad vref clk_e q_e qb_e vdd 0 sampler mismatch=1" in deck
-    assert "Xsample_o dq_pad vref clk_o q_o qb_o vdd 0 sampler mismatch=1" in deck
+    assert "Xeq_ctle dq_pad vref eq_boost0 eq_boost1 ctle_en outp outn vdd 0 rx_ctle mismatch=1" in deck
+    assert "Veq_boost0 eq_boost0_src 0 0\n" in deck and "Veq_boost1 eq_boost1_src 0 0.7" in deck
+    assert "Xsample_e outp outn clk_e q_e qb_e vdd 0 sampler mismatch=1" in deck
+    assert "Xsample_o outp outn clk_o q_o qb_o vdd 0 sampler mismatch=1" in deck
     assert "Xbuf clk_in clk_e clk_o vdd 0 dqs_buf" in deck
     # the byte's other seven clock loads of each phase as one instance of seven
     assert sampler.CLOCK_LOADS == 7

@@ -46,3 +46,13 @@ C2 rdqs_c vss 5f
 R1 rd_en vss 1k
 R2 clk vss 1k
 .ends dqs_rx
+
+* read equaliser, 20 fF at the pad and a flat gain of 2 from pad less vref to its outputs
+.subckt rx_ctle pad vref boost0 boost1 en outp outn vdd vss mismatch=0
+C1 pad vss 20f
+E1 outp vss pad vref 1
+E2 outn vss vref pad 1
+R1 boost0 vss 1k
+R2 boost1 vss 1k
+R3 en vss 1k
+.ends rx_ctle
