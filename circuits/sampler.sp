@@ -7,10 +7,16 @@
 Nckp clkb clk vdd vdd pmos_lvt nfin=4 nf=10 adej=40e-15 asej=40e-15 pdej=52e-7 psej=52e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(40)} $ starts the reset soon after the falling edge
 Nckn clkb clk vss vss nmos_lvt nfin=4 nf=12 adej=48e-15 asej=48e-15 pdej=62.4e-7 psej=62.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(48)} $ turns the tail on about 15 ps after clk at ss
 
+* isolate the inputs from the equaliser outputs
+* Both samplers share the equaliser's outputs and run on complementary clocks, so one's reset kick
+* lands in the other's aperture. Each gate therefore sits behind its own resistor.
+Rin in in_gate {150*res_scale}
+Rref ref ref_gate {150*res_scale}
+
 * tail and input pair
 Ntail tail clkb vdd vdd pmos_lvt nfin=4 nf=44 adej=176e-15 asej=176e-15 pdej=228.8e-7 psej=228.8e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(176)} $ scaled with the input pair
-Nin drain_in in tail vdd pmos_lvt nfin=4 nf=96 adej=384e-15 asej=384e-15 pdej=499.2e-7 psej=499.2e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(384)} $ 384 fins, offset against pad capacitance
-Nref drain_ref ref tail vdd pmos_lvt nfin=4 nf=96 adej=384e-15 asej=384e-15 pdej=499.2e-7 psej=499.2e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(384)} $ matches Nin
+Nin drain_in in_gate tail vdd pmos_lvt nfin=4 nf=96 adej=384e-15 asej=384e-15 pdej=499.2e-7 psej=499.2e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(384)} $ 384 fins, offset against pad capacitance
+Nref drain_ref ref_gate tail vdd pmos_lvt nfin=4 nf=96 adej=384e-15 asej=384e-15 pdej=499.2e-7 psej=499.2e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(384)} $ matches Nin
 
 * cross-coupled latch
 Nlpi out_in out_ref drain_in vdd pmos_lvt nfin=4 nf=32 adej=128e-15 asej=128e-15 pdej=166.4e-7 psej=166.4e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(128)} $ 128 fins, its shift reaches the input at about half and carries the largest share of offset
@@ -63,4 +69,6 @@ Cw9 out_ind vss {0.15f*cap_scale*wire_scale}
 Cw10 out_refd vss {0.15f*cap_scale*wire_scale}
 Cw11 q vss {0.15f*cap_scale*wire_scale}
 Cw12 qb vss {0.15f*cap_scale*wire_scale}
+Cw13 in_gate vss {0.15f*cap_scale*wire_scale}
+Cw14 ref_gate vss {0.15f*cap_scale*wire_scale}
 .ends sampler
