@@ -108,8 +108,8 @@ setplot previous
 wrdata rx_ctle_noise.dat onoise_spectrum
 setplot next
 let noise_out_mv = 1e3 * onoise_total
-let noise_pad_mv = noise_out_mv / $gain_dc_text
+let noise_ctle_pad_mv = noise_out_mv / $gain_dc_text
 echo "noise_out_mv_rms = $&noise_out_mv"
-echo "noise_pad_mv_rms = $&noise_pad_mv"
+echo "noise_ctle_pad_mv_rms = $&noise_ctle_pad_mv"
 .endc
 .end
