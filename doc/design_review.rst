@@ -355,8 +355,10 @@ Findings on the read front end
 ------------------------------
 
 The read front end (a CTLE in front of the samplers) was planned and its plan read by
-arithmetic and with Python on the model files. It is not built yet, so none of these is
-covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
+arithmetic and with Python on the model files. The equaliser is now built
+(``circuits/rx_ctle.sp``, ``doc/ctle.rst``) and characterised at every corner by the
+blocks and lane benches (``dqslice/ctle.py``); the figures below are from the schematic at
+commit 3c8e184 unless a CI run is named.
 
 .. list-table::
    :header-rows: 1
@@ -373,38 +375,65 @@ covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
      - serious
      - A source-degenerated differential pair with the pad and VREF on its gates, split
        tails and Rs with Cs between the sources, headroom checked at ss and ss_cold.
-     - Not covered yet.
+     - ``circuits/rx_ctle.sp`` is two source-degenerated differential pairs with split
+       tails, the pad and VREF on the first pair's gates. ``ctle.characterise`` reports the
+       smallest V_sd less vdssat of the input devices with the pad at 0 V and of the tails
+       with the pad at a one (``ctle_headroom_input_mv``, ``ctle_headroom_tail_mv``, in
+       the blocks bench at tt, ss and ff): 21.5 and 50.8 mV at ss, 106.2 and 56.8 mV at
+       ss with -10 C (``python3 -m dqslice.ctle --corner ss_cold``). On every PRBS edge
+       the input devices still leave saturation for a moment
+       (``ctle_headroom_transient_mv``, about -90 mV at ss); the compression row below
+       judges what that costs.
    * - U2
      - The planned current cannot buy gain, bandwidth and linearity together, and the
        model's pulse superposition would hide compression.
      - serious
      - About 1.2 mA, compression judged on a PRBS at 4 GHz at ss, and the model's worst one
        and zero checked against a transistor PRBS at the CTLE output.
-     - Not covered yet.
+     - 1.48 mA at ss for both stages (2.28 mA at ff, under 2.4 mA). ``ctle_compression_db``
+       fits a 64-bit 0/225 mV PRBS7 transient at 8 Gb/s to the same at an eighth of the
+       swing, at every sampler aperture: 0.93 dB at ss, and 1.29, 1.36 and 1.74 dB at tt,
+       ff and ss with -10 C, where the gain and boost are higher (the budget is judged at
+       ss). The lane compares the model's eye with the transistor eye at the equaliser's
+       output on the lane's own PRBS (row model_agreement), which is where compression
+       that the pulse superposition hides would show.
    * - U3
      - The complementary samplers kick back onto the same light CTLE outputs inside each
        other's aperture.
      - serious
      - Isolate each sampler from the CTLE, characterise the CTLE with both samplers
        clocked, and budget what is left.
-     - Not covered yet.
+     - Each sampler has 150 ohm in front of each input gate (``circuits/sampler.sp``). The
+       equaliser is characterised with both samplers on complementary clocks through the
+       strobe buffer, and ``ctle_kick_mv`` (the data-dependent change at the apertures,
+       pad-referred) is 1.2 mV at ss and 2.2 to 2.4 mV at tt and ff; it enters the model's
+       budget as a bounded voltage term (``model.Budget.kick_mv``,
+       ``tests/test_model.py::test_equaliser_terms_enter_the_budget``). The samplers'
+       offsets are measured at the pad through the clocked equaliser, so the static part
+       of the kick is in them. Larger resistors cut the kick a little and raised the
+       noise (``doc/ctle.rst``).
    * - U4
      - Boost and reach judged at the model's best point sit on the flank of a boosted eye.
      - serious
      - Judge the default boost, the candidates and the reach at the point that the logic
        trains to, and print both.
-     - Partly: ``python3 -m dqslice.ctle_study`` judges candidate transfers on the model
-       files at the trained point and prints the best point beside it
-       (``doc/ctle_study.rst``, ``tests/test_ctle_study.py``). The circuit, its default
-       boost and its reach on transistor pulses are not built yet.
+     - ``python3 -m dqslice.ctle_study`` judges candidate transfers on the model files at
+       the trained point and prints the best point beside it (``doc/ctle_study.rst``,
+       ``tests/test_ctle_study.py``). On transistors the blocks bench judges the margin rows
+       at the trained points of both judged parts and prints the best point beside them
+       (``margin_best_mv``, ``margin_best_ui``), and its reach row retrains at every loss
+       (``dqslice/training.py``, ``reach_db``) with the best-point reach beside it
+       (``reach_best_point_db``). The default boost (code 2, ``BOOST`` register) was chosen
+       for the bench channel from the study and the circuit's transfer; the other codes
+       are not judged at the trained point on transistor pulses.
 
 Findings on the cheaper slice and the equaliser study
 -----------------------------------------------------
 
 The slice after the cheaper runs and the equaliser study was read as a designer would read
 it, with its CI run once from a clean clone and the equaliser study given transfers that
-resistor-loaded pairs can have. The read equaliser is not built yet, so its findings are
-not covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
+resistor-loaded pairs can have. The read equaliser has since been built, and its
+findings are covered as each row says.
 
 .. list-table::
    :header-rows: 1
@@ -422,20 +451,31 @@ not covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
      - serious
      - DC gain judged from the load voltage and gm/Id, with the samplers' offset difference
        and noise referred to the pad through the measured gain (corrected by V11 to V13).
-     - Not covered yet.
+     - The study takes each stage's peak gain from a DC run of pmos_lvt at each corner
+       (``benches/pmos_gm_dc.sp``, gm/Id 11.9 and gds/Id 0.55 V⁻¹ at ss) and its DC gain
+       as that times fz/fp1 (``doc/ctle_study.rst``). On transistors the DC gain is
+       measured from a VREF step (``ctle_dc_gain``: 0.868 at ss, 1.127 at tt, 1.290 at ff)
+       and refers the read pulses (``pulses.referred``), the samplers' offsets, which are
+       measured through the equaliser, and the noise to the pad.
    * - V2
      - The equaliser study gives ss the typical transfer, with a second pole at 16 GHz and
        the noise fixed at 1 mV whatever the gain.
      - serious
      - Each corner's candidate takes that corner's passive spread and gm, the second pole
        sits at 10 GHz, and the noise follows the gain.
-     - Not covered yet.
+     - ``dqslice/ctle_study.py`` gives each corner its own gm/Id and passive spread, the
+       load pole at 10 GHz at ss, and noise that follows the gain
+       (``tests/test_ctle_study.py``, ``doc/ctle_study.rst``). The blocks bench takes the
+       transistor pulses at each corner, so each corner has its own transfer.
    * - V3
      - The reach row is judged at the model's best point.
      - serious
      - Retrain the judged parts at each loss, as the study does, and print the best-point
        reach beside it.
-     - Not covered yet.
+     - The reach row is ``training.trained_reach``: at each loss the logic brings both
+       judged parts up again and the loss passes when both keep positive margins at their
+       own trained codes (``tests/test_training.py``). The blocks bench prints it as
+       ``reach_db`` and the best-point reach as ``reach_best_point_db``.
    * - V4
      - Training centres a part in a passing run cut by delay code 0, and the slip is fixed
        at the first passing code.
@@ -515,18 +555,28 @@ not covered, and the block stands in ``signoff/pending`` as ``rx_ctle``.
      - One equaliser stage leaves the time margin on its row.
      - serious
      - Two stages in cascade, with a DC gain of at least 0.8 at ss.
-     - Not covered yet.
+     - The study judges one and two realisable stages at the trained point
+       (``doc/ctle_study.rst``), and ``circuits/rx_ctle.sp`` is two stages with a DC gain of
+       0.868 at ss. The study also found that two realisable stages with G of at least 0.8
+       give at most about 4.4 dB at 4 GHz with the zero at 1.2 to 1.5 GHz; the circuit's
+       two stages give 5.7 dB at ss at the default code with a DC gain of 0.868. Its second
+       stage has an rvt pair with its loads near 0.14 V, outside the study's stage model of
+       0.12 V loads (``doc/ctle.rst``); the difference was not analysed further.
    * - V12
      - The noise cap cannot hold at a DC gain of 0.6.
      - serious
      - Noise at the pad of sqrt(n_ctle² + (1 mV/G)²) at most 1.6 mV rms, with n_ctle from
        .noise and the measured gain.
-     - Not covered yet.
+     - ``ctle_noise_pad_mv_rms`` is that figure, with n_ctle from ``.noise`` (no KLU) at
+       the samplers' gates integrated to 40 GHz, and it is the model's Gaussian voltage
+       term (``model.LinkModel.receiver_noise_mv``). It misses the cap at ss with 1.71 mV
+       (1.30 at tt, 1.11 at ff) and stands in ``signoff/pending`` as a budget row.
    * - V13
      - Bleed sinks at 0.12 V are in triode and compress the gain.
      - serious
      - No bleed sinks; more gain comes from a second stage.
-     - Not covered yet.
+     - ``circuits/rx_ctle.sp`` has resistor loads alone, and its second stage supplies the
+       gain; compression on the PRBS is judged by ``ctle_compression_db`` as under U2.
    * - V14
      - The CI ledger undercounted the faults and the lane.
      - moderate

@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import common, ctle, impedance, logicbench, model, pulses, sampler, spice, strobe, training, zq
 
 UI_PS = 125.0
@@ -86,19 +88,20 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     pu_code, pd_code = found.pu_code, found.pd_code
     log(f"blocks: ZQ codes pu {pu_code}, pd {pd_code}")
 
-    # transistor tables at those codes, three runs side by side in their own folders
-    with ThreadPoolExecutor(3) as pool:
+    # transistor tables at those codes, four runs side by side in their own folders
+    with ThreadPoolExecutor(4) as pool:
         strobe_job = pool.submit(steps.run, "strobe delay at every code, duty trim and mismatch draws"
                                  if mismatch else "strobe delay at every code, sparse duty trim"
                                  if full_sweep else "strobe delay and duty trim, sparse",
                                  strobe.run, header, cells, folder / "strobe", pd_code,
                                  toggle_cycles=common.Timeline().toggle_cycles, **draws, **sparse)
-        sampler_job = pool.submit(steps.run, "equaliser, samplers and VREF DAC", receiver,
-                                  header, cells, folder, pd_code, log, **draws)
+        sampler_job = pool.submit(steps.run, "samplers and VREF DAC behind the equaliser", sampler.characterise,
+                                  header, cells, folder / "sampler", pd_code, log=log, **draws)
+        ctle_job = pool.submit(steps.run, "equaliser", equaliser, header, cells, folder / "ctle", log, **draws)
         pulse_job = pool.submit(steps.run, "pulse responses", pulses.extract, header, cells,
                                 folder / "pulses", pu_code, pd_code)
-    (strobe_tables, strobe_details), (sampler_tables, ctle_tables), pulse_set = (
-        job.result() for job in (strobe_job, sampler_job, pulse_job))
+    (strobe_tables, strobe_details), sampler_tables, ctle_tables, pulse_set = (
+        job.result() for job in (strobe_job, sampler_job, ctle_job, pulse_job))
 
     # the model, its read pulses referred to the pad by the equaliser's DC gain, and the
     # whole bring-up on it
@@ -178,12 +181,15 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     return Corner(figures, model_path, codes, link)
 
 
-def receiver(header, cells, folder, pd_code, log=print, seeds=sampler.SEEDS):
-    """The samplers behind the equaliser, then the equaliser itself at their VREF code."""
-    sampler_tables = sampler.characterise(header, cells, folder / "sampler", pd_code, log=log, seeds=seeds)
-    ctle_tables = ctle.characterise(header, cells, folder / "ctle", sampler_tables.vref_v,
-                                    sampler_tables.vref_code, seeds=seeds, log=log)
-    return sampler_tables, ctle_tables
+def equaliser(header, cells, folder, log=print, seeds=sampler.SEEDS):
+    """The equaliser at the VREF code nearest a quarter of VDDQ, from the DAC's own taps.
+
+    It runs beside the samplers rather than after them, so it reads the taps itself.
+    """
+    folder = Path(folder)
+    vref_v, _ = ctle.vref_table(header, cells, folder / "vref", log)
+    code = int(np.argmin(np.abs(vref_v - common.header_params(header)["vddq"] / 4)))
+    return ctle.characterise(header, cells, folder, vref_v, code, seeds=seeds, log=log)
 
 
 def cpu_figures(folder):
