@@ -18,6 +18,7 @@ leg_pu         g0 g1 g2 g3 g4 g5 g6 pad                                         
 leg_pd         g0 g1 g2 g3 g4 g5 g6 pad                                                    vss
 lvstl_drv      dout oe odt_en pu0 .. pu6 pd0 .. pd6 pad                                    vdd vddq vss
 odt            en pd0 .. pd6 pad                                                           vdd vss
+rx_ctle        pad vref boost0 boost1 en outp outn                                         vdd vss
 sampler        in ref clk q qb                                                             vdd vss
 vref_dac       code0 .. code6 vref                                                         vdd vddq vss
 dqs_rx         rdqs_t rdqs_c rd_en clk                                                     vdd vss
@@ -30,7 +31,7 @@ zq_replica     pd0 .. pd6 pu0 .. pu6 mode zq_pin cmp_in ref                     
 zq_cmp         cmp_in ref clk up                                                           vdd vss
 =============  ==========================================================================  =====================
 
-``sampler``, ``dqs_rx``, ``dly_coarse``, ``dly_fine``, ``dcc``, ``dqs_buf`` and ``zq_cmp`` take a parameter ``mismatch=0``. With ``mismatch=1`` every transistor draws its own threshold offset (``delvtrand``, sigma 25 mV/sqrt(nfin x nf)) from the run's seed.
+``rx_ctle``, ``sampler``, ``dqs_rx``, ``dly_coarse``, ``dly_fine``, ``dcc``, ``dqs_buf`` and ``zq_cmp`` take a parameter ``mismatch=0``. With ``mismatch=1`` every transistor draws its own threshold offset (``delvtrand``, sigma 25 mV/sqrt(nfin x nf)) from the run's seed.
 
 Codes are binary with bit 0 the least significant. Every code, enable and select is a static
 CMOS level (0 or vdd) from the logic.
@@ -41,6 +42,13 @@ Timing
 The unit interval is 125 ps (8 Gb/s). The four quarter-rate phases ``ck_in0`` to ``ck_in3``
 run at 2 GHz with 50 % duty, ``ck_inK`` rising 125 ps x K after ``ck_in0``. The serialiser sends
 ``d0`` first and ``d3`` last in each 500 ps nibble.
+
+The read equaliser ``rx_ctle`` takes the DQ pad and the read VREF, and both samplers take its
+``outp`` and ``outn`` as ``in`` and ``ref``. ``outp`` less ``outn`` rises with the pad less
+VREF. Its boost code is ``boost1`` x 2 + ``boost0`` (the ``BOOST`` register, 2 after reset),
+and ``en`` is the read termination's enable, so it is on from the read turnaround and its
+outputs settle within the static preamble; with ``en`` low it draws under 1 uA and both
+outputs sit at VSS (``doc/ctle.rst``).
 
 The read strobe runs at 4 GHz, edge-aligned with the read data. ``sampler`` decides on the
 rising edge of its ``clk``, and so does ``zq_cmp``, which holds ``up`` until its next decision. The even sampler takes ``clk_e`` and the odd sampler ``clk_o``,

@@ -582,6 +582,6 @@ findings are covered as each row says.
      - moderate
      - Build the ledger from measured runs with each fault priced as the sign-off reruns it.
      - Partly: the README gives each bench's and each fault's CPU minutes from the CI run of
-       9e669bf against the ledger, with each fault priced as the sign-off reran it. The
-       circuit faults and the read equaliser, which the ledger also prices, are not built
-       yet.
+       7ca7577 against the ledger, with each fault priced as the sign-off reran it, the read
+       equaliser's runs among them (blocks 35.5 to 38.3 CPU minutes a corner against the
+       ledger's 22). The circuit faults, which the ledger also prices, are not built yet.

@@ -5,8 +5,12 @@ The read margin is the link model's distance from a trained point to the 1e-12 c
 the peak-distortion eye, at the worst of the eight bits and both edges. Four rows of the
 specification depend on the read path's eye and on the receiver's mismatch: the eye at the
 slow-corner pad (70 mV), the trained margin at ss (20 mV and 0.15 UI) and the reach (9 dB).
-The specification's margin is the peak-distortion eye with the budget at 1e-12, and under
-that convention none of these rows is met. Each stands in ``signoff/pending``. The
+The specification's margin is the peak-distortion eye with the budget at 1e-12. Under that
+convention the flat receiver met none of these rows. With the read equaliser in front of the
+samplers (``doc/ctle.rst``) the margin and reach rows are met (section "With the read
+equaliser" below); the pad eye is not, and stands in ``signoff/pending`` as out of reach.
+Most of this page is the analysis of the flat receiver, kept because it is why the
+equaliser was built. The
 peak-distortion eye sums every cursor of the tail with both aggressors at their worst, which
 is far rarer than 1e-12, so a statistical eye would read higher. No statistical eye is
 printed here, and none is used for a row.
@@ -259,3 +263,35 @@ The figures of attempt 3 judged the worst of sixteen draws, which is about a 1.7
 with the budget of that time (the duty error also eroded as half of it, the code steps also
 added as half a step, and the drift eroded on both sides). The margin rows now judge the
 3-sigma parts with each term counted once, and their figures are in the tables above.
+
+With the read equaliser
+-----------------------
+
+The read equaliser (``circuits/rx_ctle.sp``, ``doc/ctle.rst``) sits between the pad and the
+two samplers. The blocks bench takes the read pulses at its differential output on
+transistors and refers them to the pad by its DC gain, so the margins below are in VREF
+volts at the pad. The samplers' offsets are measured at the pad through the equaliser, and
+its noise (1.71 mV rms at ss with the samplers') and the samplers' kick left at each
+other's aperture (1.2 mV at ss) are budget terms (``doc/model.rst``). The figures are from
+the CI run of 7ca7577 (model, on the schematic's pulses).
+
+=======================================================  ==================  ==================  ==================
+figure                                                   tt                  ss                  ff
+=======================================================  ==================  ==================  ==================
+equaliser DC gain, boost at 4 GHz (default code 2)       1.127, 6.00 dB      0.868, 5.73 dB      1.290, 5.15 dB
+peak-distortion eye, referred to the pad                 141.3 mV, 0.80 UI   137.7 mV, 0.79 UI   138.2 mV, 0.82 UI
+margin rows, worse judged part at its trained point      27.1 mV, 0.123 UI   29.7 mV, 0.177 UI   34.6 mV, 0.197 UI
+judged parts at their best points                        54.2 mV, 0.163 UI   48.4 mV, 0.171 UI   52.6 mV, 0.139 UI
+no receiver mismatch, best point                         58.9 mV, 0.172 UI   55.0 mV, 0.192 UI   57.9 mV, 0.157 UI
+reach, trained at each loss                              12.91 dB            12.99 dB            12.73 dB
+reach at the best point                                  14.56 dB            14.36 dB            13.77 dB
+=======================================================  ==================  ==================  ==================
+
+At ss the margin rows (20 mV and 0.15 UI) are met with 9.7 mV and 0.027 UI to spare, and the
+reach row (9 dB) and its stretch (10 dB) at every corner. The boosted eye is about 2.6
+times the flat receiver's 52.1 mV at ss, and even with no receiver mismatch it would keep
+55 mV, so the equaliser is what carried these rows; the one-tap DFE that the plan holds in
+reserve is not needed for them. The time margin at tt (0.123 UI, the +3 sigma part) lies
+below 0.15 UI, which the specification judges at ss only; its cause was not analysed. At
+every corner the trained point keeps less voltage margin than the best point, which takes
+the widest vertical opening by construction.

@@ -16,14 +16,15 @@ pads each carry a termination of six pull-down legs. The read strobe is a 4 GHz
 differential pair, edge-aligned with the data. The controller delays it by a coarse buffer
 chain and a switched-load fine line, trims its duty cycle with a corrector that read
 training sets, and samples DQ with two PMOS-input StrongARM samplers, one on each strobe
-edge, against a per-bit read VREF.
+edge. The samplers sit behind a read equaliser, two source-degenerated PMOS pairs in
+cascade (a CTLE with a 2-bit boost code), which compares the pad with a per-bit read VREF.
 
 ```
  word logic 500 MHz            transistor lane (VDD 0.7 V, VDDQ 0.5 V)                 bench (nominal at every corner)
  PRBS7 gen -> gearbox 16:4 -> ser4 (2 GHz qclk0..3 via qclk_buf) -> lvstl_drv --+-- pad -> channel (RLGC, 2 aggressors) -> bench DRAM
                                                                                 |               40 ohm drv / 40 ohm term / 200 fF
- PRBS7 chk <- gearbox 4:16 <- retimer <- sampler x2 <---------------------------+ (driver terminates)      |
-                                  ^        ^ vref_dac                           |                          |
+ PRBS7 chk <- gearbox 4:16 <- retimer <- sampler x2 <- rx_ctle <---------------+ (driver terminates)      |
+                                  ^        ^            ^ vref_dac              |                          |
                  rd_en -----------+--------+-- dqs_buf <- dcc <- dly_fine <- dly_coarse <- dqs_rx <- RDQS_t/c pads (odt each) <- 2 channel copies
 ```
 
@@ -33,7 +34,7 @@ Every figure below names where it comes from: the schematic (transistor-level ng
 of the blocks with junction estimates and wire loads, no extracted layout) or the model
 (the link model fitted to those runs at the same corner), or the layout (the logic's
 routed block, timed with extracted parasitics). They come from one run of CI on this
-machine, of commit 9e669bf (`bash .ci/run` in a fresh clone beside the shared folder, with
+machine, of commit 7ca7577 (`bash .ci/run` in a fresh clone beside the shared folder, with
 an empty HOME), whose benches are `blocks` and `lane` at tt, ss and ff and `logic` and
 `flow` once. The commits after it change only the README, the docs and the pending list.
 
@@ -43,22 +44,25 @@ tap and every fourth trim code. The blocks bench runs every block with its sixte
 draws, measures the strobe delay at all 256 codes and the trim at all 63, and judges the
 margin rows at the strobe part 3 sigma of the draws to each side of their mean. At each
 corner both benches run the ZQ replica sweep, the logic's ZQ loop on the model for the
-driver and termination codes, the strobe, sampler and pulse runs at those codes, build the
-model, and then run the logic's whole bring-up on it. Each bench makes every run it uses.
+driver and termination codes, the strobe, sampler, equaliser and pulse runs at those codes,
+build the model, and then run the logic's whole bring-up on it. Each bench makes every run
+it uses.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
 | PRBS7 errors, write and read, word to word | 0 | 0 | 0 | 0 | schematic, lane |
 | bits compared | 256 | 256 | 256 | at least 254 | schematic, lane |
-| read eye height at the receiver pad | 69.3 mV | 66.2 mV | 75.8 mV | at least 70 mV at ss | schematic, lane |
-| read eye width at the receiver pad | 0.69 UI | 0.69 UI | 0.69 UI | at least 0.5 UI at ss | schematic, lane |
-| model eye on the lane's pattern, and its error | 73.2 mV, 5.6 % | 69.5 mV, 5.0 % | 77.4 mV, 2.0 % | within 20 % | model against schematic |
-| trained sampling instant in the read bits, first and settled | 0.41, 0.39 UI | 0.41, 0.38 UI | 0.41, 0.40 UI | | schematic, lane |
-| write: errors, voltage margin, early and late margin at the fixed point | 0, 24.6 mV, 0.19 / 0.36 UI | 0, 26.0 mV, 0.35 / 0.32 UI | 0, 11.8 mV, 0.32 / 0.36 UI | | schematic, lane |
-| energy per bit, write and read | 0.490 pJ | 0.430 pJ | 0.594 pJ | at most 1.0 pJ at tt | schematic, lane |
-| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim | 47, 57, 54, 31, +5 | 110, 100, 54, 110, +1 | 26, 36, 54, 109, +6 | | logic on the lane bench's model |
-| CPU time of the lane bench's characterisation, sparse strobe codes | 8.5 min | 8.6 min | 8.8 min | 15 min | lane |
-| CPU time per simulated bit of the lane transient | 2.47 s | 2.24 s | 2.67 s | 3 s | lane |
+| read eye height at the receiver pad | 71.2 mV | 67.7 mV | 75.0 mV | at least 70 mV at ss | schematic, lane |
+| read eye width at the receiver pad | 0.68 UI | 0.68 UI | 0.68 UI | at least 0.5 UI at ss | schematic, lane |
+| read eye at the equaliser's differential output, height and width | 194.4 mV, 0.83 UI | 147.5 mV, 0.84 UI | 211.5 mV, 0.80 UI | | schematic, lane |
+| model eye at the equaliser's output on the lane's pattern, and its error | 184.4 mV, 5.2 % | 136.5 mV, 7.5 % | 206.6 mV, 2.3 % | within 20 % | model against schematic |
+| trained sampling instant in the bits at the equaliser's output, first and settled | 0.34, 0.32 UI | 0.32, 0.29 UI | 0.37, 0.36 UI | | schematic, lane |
+| write: errors, voltage margin, early and late margin at the fixed point | 0, 24.7 mV, 0.19 / 0.36 UI | 0, 26.2 mV, 0.35 / 0.32 UI | 0, 12.1 mV, 0.33 / 0.36 UI | | schematic, lane |
+| energy per bit, write and read | 0.585 pJ | 0.508 pJ | 0.726 pJ | at most 1.0 pJ at tt | schematic, lane |
+| of which the read equaliser | 0.097 pJ | 0.078 pJ | 0.133 pJ | about 0.1 pJ (plan) | schematic, lane |
+| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim, boost | 47, 57, 55, 36, +5, 2 | 110, 100, 55, 115, +2, 2 | 26, 36, 54, 109, +6, 2 | | logic on the lane bench's model |
+| CPU time of the lane bench's characterisation, sparse strobe codes | 9.8 min | 8.9 min | 9.8 min | 15 min | lane |
+| CPU time per simulated bit of the lane transient | 2.63 s | 2.22 s | 2.77 s | 3 s | lane |
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -70,43 +74,65 @@ model, and then run the logic's whole bring-up on it. Each bench makes every run
 | strobe delay range | 300 ps (2.40 UI) | 416 ps (3.33 UI) | 228 ps (1.83 UI) | at least 1.25 UI | schematic, blocks |
 | strobe duty-cycle error, worst nominal code, seeds 1 to 16, trim at 0 | -12.0 ps | -16.1 ps | -8.9 ps | 1.5 ps (plan) | schematic, blocks |
 | duty trim step, and range each way | 0.86 ps, 18.6 ps | 0.93 ps, 24.2 ps | 0.75 ps, 14.7 ps | | schematic, blocks |
-| judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 sigma | +10.9 / -12.3 ps | +14.8 / -18.8 ps | +7.2 / -9.4 ps | | model |
-| judged parts on transistors at their trained delay and trim, +3 / -3 sigma | +1.7 / +6.8 ps | +2.4 / +2.1 ps | +0.4 / +1.2 ps | a trim and a delay step (2.4, 2.8, 2.0 ps) | schematic, blocks |
+| judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 sigma | +11.1 / -12.6 ps | +14.3 / -18.7 ps | +7.2 / -9.4 ps | | model |
+| judged parts on transistors at their trained delay and trim, +3 / -3 sigma | +5.5 / -2.3 ps | +2.4 / +1.9 ps | -0.6 / +1.8 ps | a trim and a delay step (2.4, 2.8, 2.0 ps) | schematic, blocks |
 | strobe drift after the four preamble cycles | 1.6 ps | 2.0 ps | 1.7 ps | | schematic, blocks |
-| sampler offset, even less odd, mean + 3 sigma | 13.8 mV | 12.9 mV | 14.3 mV | 8.5 mV (plan) | schematic, blocks |
-| sampler aperture after the clock crossing | 19.3 ps | 25.7 ps | 16.2 ps | | schematic, blocks |
+| sampler offset, even less odd, mean + 3 sigma, at the pad through the equaliser | 8.8 mV | 12.9 mV | 7.7 mV | 8.5 mV (plan) | schematic, blocks |
+| sampler aperture after the clock crossing, at the equaliser's output | 17.8 ps | 24.5 ps | 14.2 ps | | schematic, blocks |
 | largest VREF step over 128 codes | 1.18 mV | 1.12 mV | 1.24 mV | 1.25 mV (plan) | schematic, blocks |
-| trained VREF codes, bits 0 to 7, nominal part | 56 53 55 56 58 56 54 55 | 54 52 56 58 55 56 53 55 | 56 54 57 58 59 57 55 55 | | logic on the model |
-| trained delay code and trim: nominal, +3 sigma, -3 sigma part | 30 +7, 26 -11, 30 +27 | 110 +0, 100 -18, 111 +24 | 109 +7, 103 -11, 110 +22 | | logic on the model |
-| peak-distortion eye, with crosstalk | 54.9 mV, 0.59 UI | 52.1 mV, 0.59 UI | 58.1 mV, 0.59 UI | | model |
-| voltage margin of the worse judged part at its trained point, 1e-12 | 6.4 mV | 4.8 mV | 9.5 mV | at least 20 mV at ss | model |
-| time margin of the worse judged part at its trained point, 1e-12 | 0.055 UI | 0.061 UI | 0.070 UI | at least 0.15 UI at ss | model |
-| margins of the judged parts at their best points | 12.6 mV, 0.110 UI | 11.7 mV, 0.107 UI | 13.8 mV, 0.113 UI | | model |
-| margins with no receiver mismatch, at the best point | 20.1 mV, 0.156 UI | 18.5 mV, 0.150 UI | 21.7 mV, 0.158 UI | | model |
-| reach, trace loss at 4 GHz with positive margin | 8.45 dB | 8.38 dB | 8.52 dB | at least 9 dB | model |
-| training time of the slowest part, ZQ and read training of the byte | 38.3 us | 47.4 us | 47.4 us | at most 100 us | logic on the model |
-| CPU time of the blocks bench's characterisation | 32.5 min | 30.3 min | 32.3 min | 15 min | blocks |
+| trained VREF codes, bits 0 to 7, nominal part | 58 57 57 54 55 50 53 54 | 57 57 57 54 54 49 53 55 | 57 57 57 54 54 51 53 53 | | logic on the model |
+| trained delay code and trim: nominal, +3 sigma, -3 sigma part | 37 +4, 33 -13, 37 +22 | 115 +2, 106 -19, 113 +28 | 110 +5, 103 -13, 111 +23 | | logic on the model |
+| peak-distortion eye at the equaliser's output, referred to the pad, with crosstalk | 141.3 mV, 0.80 UI | 137.7 mV, 0.79 UI | 138.2 mV, 0.82 UI | | model |
+| voltage margin of the worse judged part at its trained point, 1e-12 | 27.1 mV | 29.7 mV | 34.6 mV | at least 20 mV at ss | model |
+| time margin of the worse judged part at its trained point, 1e-12 | 0.123 UI | 0.177 UI | 0.197 UI | at least 0.15 UI at ss | model |
+| margins of the judged parts at their best points | 54.2 mV, 0.163 UI | 48.4 mV, 0.171 UI | 52.6 mV, 0.139 UI | | model |
+| margins with no receiver mismatch, at the best point | 58.9 mV, 0.172 UI | 55.0 mV, 0.192 UI | 57.9 mV, 0.157 UI | | model |
+| reach, trace loss at 4 GHz with positive margin, trained at each loss | 12.91 dB | 12.99 dB | 12.73 dB | at least 9 dB, stretch 10 dB | model, logic on the model |
+| reach at the best point | 14.56 dB | 14.36 dB | 13.77 dB | | model |
+| training time of the slowest part, ZQ and read training of the byte | 39.0 us | 47.4 us | 47.4 us | at most 100 us | logic on the model |
+| CPU time of the blocks bench's characterisation | 35.5 min | 35.8 min | 38.3 min | 15 min | blocks |
+
+The read equaliser at its default boost code 2, in the blocks bench of the same run, with
+both samplers on their complementary clocks as its load (`doc/ctle.rst` has how each figure
+is measured):
+
+| figure | tt | ss | ff | budget (plan) | from |
+|---|---|---|---|---|---|
+| DC gain, pad less VREF to the differential output, from a VREF step at code 64 | 1.127 | 0.868 | 1.290 | at least 0.8 at ss | schematic, blocks |
+| boost at 4 GHz over DC | 6.00 dB | 5.73 dB | 5.15 dB | 4 to 6 dB at ss | schematic, blocks |
+| zero of each stage, fitted | 1.86, 1.88 GHz | 1.42, 1.43 GHz | 2.57, 2.57 GHz | 1.2 to 2.0 GHz at ss | schematic, blocks |
+| first pole, lower stage | 2.88 GHz | 2.07 GHz | 4.05 GHz | | schematic, blocks |
+| compression on a 0/225 mV PRBS7 at 8 Gb/s | 1.29 dB | 0.93 dB | 1.36 dB | under 1 dB at ss | schematic, blocks |
+| noise at the pad, equaliser alone and with the samplers' 1 mV | 0.95, 1.30 mV | 1.26, 1.71 mV | 0.80, 1.11 mV | 1.6 mV rms | schematic, blocks |
+| offset, mean + 3 sigma of seeds 1 to 16, at the pad | 14.9 mV | 14.9 mV | 15.3 mV | 15 mV | schematic, blocks |
+| input capacitance at the pad | 5.2 fF | 5.1 fF | 5.4 fF | 15 fF | schematic, blocks |
+| current, on and with en low | 1.76 mA, 0.04 uA | 1.48 mA, 0.82 uA | 2.28 mA, 0.02 uA | 2.4 mA, 1 uA | schematic, blocks |
+| headroom: input devices at a zero, tails at a one | 70.0, 78.7 mV | 21.5, 50.8 mV | 87.2, 102.7 mV | positive | schematic, blocks |
+| samplers' kick left at each other's aperture, at the pad | 2.25 mV | 1.22 mV | 2.39 mV | in the budget | schematic, blocks |
+| settling after en rises | 750 ps | 1000 ps | 750 ps | within the 1 ns static preamble | schematic, blocks |
 
 | figure | value | limit | from |
 |---|---|---|---|
-| worst setup slack, slow and fast corner | +24.4 ps, +120.0 ps | at least 0 | layout, flow |
-| worst hold slack, slow and fast corner | +38.7 ps, +9.1 ps | at least 0 | layout, flow |
+| worst setup slack, slow and fast corner | +35.4 ps, +119.5 ps | at least 0 | layout, flow |
+| worst hold slack, slow and fast corner | +37.6 ps, +9.6 ps | at least 0 | layout, flow |
 | detailed router's violations | 0 | 0 | layout, flow |
-| CPU time of the flow | 36.6 min | 40 min (plan) | flow |
-| logic bench: failures, tests, listed misses | 0, 25, 2 | 0, at least 4 | logic on the model |
+| CPU time of the flow | 35.2 min | 40 min (plan) | flow |
+| logic bench: failures, tests, listed misses | 0, 26, 2 | 0, at least 4 | logic on the model |
 
-The margins are taken by peak-distortion analysis of the transistor pulse responses, with
-the trace's tail carried on to 20 ns, the far-end crosstalk of both neighbours, 1.5 ps rms
-random and 5 ps deterministic jitter, 1 mV rms sampler noise, half the samplers' offset
-difference, and the strobe drift on the late side. The duty-cycle error left by the trim
-sits in the odd sampling instant, and the VREF and delay codes are taken where they fall,
-each term counted once. They are estimates at 1e-12 and assume that noise and jitter, as
-`doc/model.rst` sets out. The margin rows are missed under the specification's
-peak-distortion convention: even with no receiver mismatch the pulses leave 18.5 mV and
-0.150 UI at ss, because the peak-distortion eye is about 52 mV against the plan's 75 mV.
-`doc/margins.rst` keeps that analysis and the three attempts made on each of these rows,
-and the read equaliser of the architecture's section "Read front end" is the next step.
-The margin, reach and eye rows stand in `signoff/pending`.
+The margins are taken by peak-distortion analysis of the transistor pulse responses at the
+read equaliser's differential output, referred to the pad by its DC gain from a VREF step,
+with the trace's tail carried on to 20 ns, the far-end crosstalk of both neighbours, 1.5 ps
+rms random and 5 ps deterministic jitter, the equaliser's and the samplers' noise at the
+pad, half the samplers' offset difference measured at the pad through the equaliser, the
+samplers' kick left at each other's aperture, and the strobe drift on the late side. The
+duty-cycle error left by the trim sits in the odd sampling instant, and the VREF and delay
+codes are taken where they fall, each term counted once. They are estimates at 1e-12 and
+assume that noise and jitter, as `doc/model.rst` sets out. With the equaliser the margin
+rows are met at ss at the points that the logic trains to, and the reach row, which trains
+the logic again at every loss, is met at every corner and beyond the stretch row's 10 dB.
+Without it the pulses left 18.5 mV and 0.150 UI at ss even with no receiver mismatch, because
+the pad's peak-distortion eye is about 52 mV; `doc/margins.rst` keeps that analysis and the
+three attempts made before the equaliser.
 
 The margin rows now judge the strobe part 3 sigma of the sixteen draws to each side of
 their mean, as the samplers' offsets are judged at 3 sigma, instead of the worst draw. The
@@ -118,25 +144,29 @@ those parts, the strobe receiver was doubled (its spread at ss fell from 6.2 to 
 +25.0 ps at ss. At delay code 192 the -3 sigma part still lies beyond the trim at tt and ss,
 away from the codes that training finds. The blocks bench runs each judged part on
 transistors at the codes trained for it, as the draw of largest deviation to its side with
-its offsets scaled to the part. The worse part keeps +2.4 ps at ss and +1.2 ps at ff,
-within the project's own row (a trim step and a delay step), but +6.8 ps at tt against
+its offsets scaled to the part. The worse part keeps +2.4 ps at ss and +1.8 ps at ff,
+within the project's own row (a trim step and a delay step), but +5.5 ps at tt against
 2.4 ps, where the trim is left off by the cut eye of logic case `duty_tt` (row
 strobe_part_check, `signoff/pending`).
 
 The lane is error-free at every corner. The doubled strobe receiver raised the energy at tt
-from 0.447 to 0.490 pJ a bit.
+from 0.447 to 0.490 pJ a bit, and the read equaliser, which is on from the read turnaround
+to the end of the read, adds about 0.1 pJ a bit.
 
 ![Eyes at tt](doc/plots/lane_eyes_tt.png)
 
 ![Eyes at ss](doc/plots/lane_eyes_ss.png)
 
-The logic bench runs twenty-four cases on the committed model files of the three corners
-(`dqslice/data/`, written by `make model-data`): normal bring-up at tt, ss and ff,
+The logic bench runs twenty-five cases on the committed model files of the three corners
+(`dqslice/data/`, written by `make model-data` before the read equaliser was built, so their
+read pulses are the pad's; the blocks and lane benches build their own models with the
+equaliser at every run): normal bring-up at tt, ss and ff,
 missing ZQ resistor, ZQ stop, a pause that never ends and six pauses late in calibration,
 a new ZQ command after a missing resistor and after a pause time-out, eye off centre in
 VREF, no eye, the eye at eight strobe phases across a UI at each corner, the tt eye 40 ps
 early so that the byte passes at delay code 0 and again a band later, comparator noise
-on the comparison level, a ZQ update between bursts, mission loopback, a read word slip of
+on the comparison level, a ZQ update between bursts, mission loopback with the equaliser's
+enable checked against the read window, the boost register, a read word slip of
 3, 9 and 14 bits at tt, ss and ff, the nominal and both judged strobe parts at tt, ss and
 ff, and the Icarus reset test. Two cases are listed misses. In `duty_tt` the tt eye begins
 below delay code 0 at the trained VREF and the trim window holds no run with both edges,
@@ -167,7 +197,7 @@ No compliance with a standard is claimed.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-Not built yet: the read equaliser and the two planted faults in circuits. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
+Not built yet: the two planted faults in circuits. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
 runs at the three corners are in `doc/wires.rst`. Every such part, and every figure that is missed, is listed in
 `signoff/pending` with its reason. The crossed corners (slow and cold, fast and hot at low
 supply, passives against transistors) were run outside CI, see `doc/crossed_corners.rst`.
@@ -194,11 +224,13 @@ their own, are left out):
 
 The retimer's nibbles are taken at each rising edge of `rclk` and go through the logic's
 read gearbox and checker, word for word. The read eye is the 128-bit waveform at the
-receiver pad folded on the UI. The lane also prints where `clk_e` plus the sampler's
-aperture falls in the read bits, first and settled, and the model's eye on the same
-pattern and aggressor phases against the pad eye. The energy counts every supply of the
-IP and the energy dissipated in its three terminations, over both bursts, and is divided
-by 256 bits. The strobe path is charged in full to the one lane, and the ZQ blocks are
+receiver pad folded on the UI, and the equaliser's eye is its differential output folded the
+same way, where the samplers decide. The lane also prints where `clk_e` plus the sampler's
+aperture falls in the bits at the equaliser's output, first and settled, and the model's
+eye on the same pattern and aggressor phases against the equaliser's eye. The equaliser is
+enabled with the read termination and runs at the default boost code of the `BOOST`
+register. The energy counts every supply of the IP and the energy dissipated in its three
+terminations, over both bursts, and is divided by 256 bits. The strobe path is charged in full to the one lane, and the ZQ blocks are
 left out.
 
 ## The logic's layout
@@ -210,13 +242,14 @@ corners with a 5 % derate, a free placement site on each side of every cell, and
 step of its own on the routed layout with the parasitics that OpenRCX extracts
 (`dqslice/flow.py`, `flow/timing.tcl`). It is the bench `flow` of the sign-off, and `make
 flow` runs it alone, at three threads in `build/flow`. The flow's `make lvs` fails as
-installed and is not called. In the CI run of 9e669bf it met setup by 24.4 ps (slow
-corner) and hold by 9.1 ps (fast corner) with no router violations, in 19.5 minutes and
-36.6 CPU minutes (layout). The logic synthesises to 10,166 cells (1,220 registers). The
+installed and is not called. In the CI run of 7ca7577 it met setup by 35.4 ps (slow
+corner) and hold by 9.6 ps (fast corner) with no router violations, in 17.7 minutes of the
+flow's own steps and 35.2 CPU minutes (layout). The logic, with the equaliser's boost
+register, synthesises to 10,150 cells (1,222 registers). The
 planted layout fault (`tests/faults/hold_eco_after_route.patch`) is a post-route change
 through the flow's pre-final-report hook that removes a chain of hold buffers and leaves
-the wires as routed; it fails hold_slack by 14.1 ps and reruns only the finishing steps and
-the timing, in 1.6 CPU minutes. Constraints, figures, costs and how a rerun in a used
+the wires as routed; it fails hold_slack by 9.9 ps and reruns only the finishing steps and
+the timing, in 1.4 CPU minutes. Constraints, figures, costs and how a rerun in a used
 folder behaves are in `doc/flow.rst`. `make flow-plot` draws the routed block from the
 flow's GDS:
 
@@ -238,8 +271,13 @@ Other targets: `make blocks` runs the blocks bench alone, `make logic` the logic
 lane-corners` runs the lane at all three corners one after another, and `make divider`
 runs a short lane twice with the retimer's dividers forced into each state through `.ic`.
 `python3 -m dqslice.lane --codes PU,PD,VREF,DELAY,TRIM` skips the blocks bench while you work.
+`python3 -m dqslice.ctle --corner ss` characterises the read equaliser alone at a corner
+(also `ss_cold`, the ss header at -10 C), with its VREF from the DAC's taps, and
+`python3 -m dqslice.runbench benches/rx_ctle_tb.sp --corner ss` runs its plain testbench.
 `python3 -m dqslice.ctle_study` judges read equaliser transfers on the model files at the point
 that the logic trains to (`doc/ctle_study.rst`); it is a study on the model, not a bench.
+The boost is the `BOOST` register at 0x34 (bits 1:0, reset 2, the bench channel's code),
+which training does not change.
 
 `make wires CORNER=ss` runs the lane with every wire load doubled, with the blocks' mismatch
 draws and margins, at one corner, and `make wires-nominal CORNER=ss` the cheaper form that
@@ -249,9 +287,9 @@ of f5bef76, which then took 49.9 minutes and 302.5 CPU minutes. The runs made at
 ff, and how the eye, the delay step and range, the margins and the energy move, are in
 `doc/wires.rst`.
 
-The CI run of 9e669bf took 29.0 minutes of wall time and 198.7 CPU minutes on this 8-core
+The CI run of 7ca7577 took 33.5 minutes of wall time and 216.2 CPU minutes on this 8-core
 machine, with nothing else running (`/usr/bin/time` over `bash .ci/run`, which counts the
-whole process tree), and ended SIGNOFF OPEN with 676 tests passed, 17 of 22 rows met and
+whole process tree), and ended SIGNOFF OPEN with 746 tests passed, 20 of 22 rows met and
 both planted faults caught. Every ngspice run takes one of a slot a core
 (`doc/cost_blocks.rst`), so the sign-off's benches side by side hold eight runs at a time,
 and the flow runs beside them at three threads. Each ngspice run's CPU time is its own,
@@ -262,25 +300,31 @@ ledger of the architecture's section "Budgets":
 
 | bench | tt | ss | ff | ledger |
 |---|---|---|---|---|
-| blocks, characterisation with the mismatch draws | 32.5 min | 30.3 min | 32.3 min | 22 a corner with the read equaliser |
-| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 23.6 min | 22.5 min | 23.2 min | |
-| of which the samplers' runs (`blocks_sampler_cpu_s`) | 5.5 min | 4.7 min | 5.4 min | |
-| lane, characterisation without draws, sparse strobe codes | 8.5 min | 8.6 min | 8.8 min | 7 a corner |
-| lane, transient of 256 bits | 10.5 min (2.47 s a bit) | 9.5 min (2.24 s a bit) | 11.4 min (2.67 s a bit) | 3 s a bit |
-| lane, both | 19.1 min | 18.1 min | 20.2 min | 20 a corner |
-| flow, at three threads | 36.6 min | | | 40 |
-| logic | 2.3 min | | | 10 with its fault |
-| planted faults: logic, layout | 2.8 min, 1.6 min | | | 10 (logic and its bench), 5 |
+| blocks, characterisation with the mismatch draws | 35.5 min | 35.8 min | 38.3 min | 22 a corner with the read equaliser |
+| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 22.9 min | 23.7 min | 24.7 min | |
+| of which the samplers' runs behind the equaliser (`blocks_sampler_cpu_s`) | 6.3 min | 6.2 min | 7.1 min | |
+| of which the equaliser's own runs (`blocks_ctle_cpu_s`) | 1.9 min | 1.6 min | 2.1 min | |
+| lane, characterisation without draws, sparse strobe codes | 9.8 min | 8.9 min | 9.8 min | 7 a corner |
+| lane, transient of 256 bits | 11.2 min (2.63 s a bit) | 9.5 min (2.22 s a bit) | 11.8 min (2.77 s a bit) | 3 s a bit |
+| lane, both | 21.0 min | 18.4 min | 21.6 min | 20 a corner |
+| flow, at three threads | 35.2 min | | | 40 |
+| logic | 2.5 min | | | 10 with its fault |
+| planted faults: logic, layout | 2.2 min, 1.4 min | | | 10 (logic and its bench), 5 |
 
-The benches' figures add up to 195.9 CPU minutes; the other 2.8 are `make test` and the
+The benches' figures add up to 212.0 CPU minutes; the other 4.2 are `make test` and the
 sign-off itself. CI's aim is 30 minutes, and it must stay within 45 minutes here and 240
-CPU minutes in all, so that it fits CI's 120 minutes on a 2-core machine: all three are
-met in this run. The blocks bench's characterisation misses both its own 15 CPU minutes
-and the ledger's 22 a corner, and the lane bench's comes to 20.2 minutes at ff against 20
-(`signoff/pending`, `doc/cost_strobe.rst`). The lane transient meets 3 CPU s a bit in this
-run, but took 3.09 at ff in the run of f794a43, as this machine's speed moves from hour to
-hour by up to 40 %, so it stays in `signoff/pending` too. The doubled-wire rerun is not in
-CI, which has no room for it.
+CPU minutes in all, so that it fits CI's 120 minutes on a 2-core machine: the last two are
+met in this run, and the aim is missed by 3.5 minutes. The run before it, of 75df067 (the
+same circuits, with the equaliser characterised after the samplers instead of beside them),
+took 39.2 minutes and 254.8 CPU minutes, because the same strobe runs cost 20 to 25 % more
+CPU time at that hour, so CI's CPU minutes stand in `signoff/pending` as a budget row. The
+blocks bench's characterisation misses both its own 15 CPU minutes and the ledger's 22 a
+corner, most of it in the strobe path's sweeps and draws, and the lane bench's comes to
+21.0 and 21.6 minutes at tt and ff against 20 (`signoff/pending`, `doc/cost_strobe.rst`).
+The read equaliser added about 3 CPU minutes a corner to the blocks bench (its own runs and
+the samplers' runs through it, against the run of 9e669bf) and a few per cent to the lane
+transient. The doubled-wire rerun
+is not in CI, which has no room for it.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -303,4 +347,4 @@ The Python packages are numpy, scipy, scikit-rf, cocotb, pytest and matplotlib, 
 | `dqslice/data/` | the per-corner model files of the logic bench, generated by `make model-data` (each names its command in `generated_by`) |
 | `tests/` | the tests, the cocotb cases and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | block conventions, channel, model, logic, margins and attempts (tables written by `python3 -m dqslice.margin_tables`), design review table, crossed corners, cost of the block runs and the lane, notes on design failures, plots |
+| `doc/` | block conventions, channel, read equaliser and its study, model, logic, margins and attempts (tables written by `python3 -m dqslice.margin_tables`), design review table, crossed corners, cost of the block runs and the lane, notes on design failures, plots |
