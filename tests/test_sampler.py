@@ -339,3 +339,72 @@ def test_bench_drops_the_header_seed(tmp_path):
     sampler.Bench(header, cells, tmp_path, 57, log=lambda text: None)
     written = (tmp_path / "header.spice").read_text()
     assert "seed" not in written and "wire_scale=1" in written
+
+
+# The equaliser's output: its level at a pad threshold, and the aperture taken there
+
+def with_output(waves, gain=0.87, delay_ps=0.0, common=0.13):
+    """The waves with outp and outn of an equaliser of this gain and delay about VREF."""
+    time = waves["time"]
+    late = np.interp(time - delay_ps * 1e-12, time, waves["v(dq_pad)"])
+    waves = dict(waves)
+    waves["v(outp)"] = common + gain * (late - VREF) / 2
+    waves["v(outn)"] = common - gain * (late - VREF) / 2
+    return waves
+
+
+def test_output_levels_at_each_pad_threshold():
+    waves, timing = synthetic_ramp(-2.2e-3, 3.1e-3)
+    found = sampler.output_levels(with_output(waves), timing, {"e": VREF - 2.2e-3, "o": VREF + 3.1e-3})
+    assert 1e3 * found["e"] == pytest.approx(0.87 * -2.2, abs=0.01)
+    assert 1e3 * found["o"] == pytest.approx(0.87 * 3.1, abs=0.01)
+
+    # swapped outputs fall with the pad, and a run that stops before the ramp has no line
+    swapped = with_output(waves, gain=-0.87)
+    with pytest.raises(measure.MeasureError):
+        sampler.output_levels(swapped, timing, {"e": VREF})
+    short = {name: values[waves["time"] < timing.ramp_start * 1e-12] for name, values in with_output(waves).items()}
+    with pytest.raises(measure.MeasureError):
+        sampler.output_levels(short, timing, {"e": VREF})
+
+
+def synthetic_vernier(delay_ps, aperture_ps, gain=0.87):
+    """A vernier run whose samplers decide the equaliser output at clock + aperture."""
+    timing = sampler.plan(VREF, 8.0, vernier=True)
+    time = np.arange(0.0, timing.stop, 0.5) * 1e-12
+    period, edge = sampler.STROBE_PERIOD_PS, 20.0
+    phase = (time * 1e12 - sampler.CLOCK_FIRST_RISE) % period
+    clk_e = np.convolve(np.where(phase < period / 2, VDD, 0.0), np.ones(20) / 20, mode="same")
+
+    # 1010 data whose rising edges start 30 ps before a clk_e crossing and slip later
+    first = sampler.CLOCK_FIRST_RISE + period * np.ceil(
+        (timing.vernier_start + 140.0 - sampler.CLOCK_FIRST_RISE) / period) - 30.0
+    ui = sampler.UI_PS + sampler.VERNIER_SLIP / 2
+    pad = np.zeros(time.size)
+    for k in range(2 * sampler.VERNIER_CYCLES + 2):
+        ramp = np.clip((time * 1e12 - (first + k * ui - edge / 2)) / edge, 0.0, 1.0)
+        pad += (0.2 if k % 2 == 0 else -0.2) * ramp
+    waves = with_output({"time": time, "v(dq_pad)": pad, "v(clk_e)": clk_e, "v(clk_o)": VDD - clk_e},
+                        gain, delay_ps)
+    output = waves["v(outp)"] - waves["v(outn)"]
+    for side in "eo":
+        q = np.zeros(time.size)
+        for crossing in sampler.clock_crossings(waves, f"v(clk_{side})", VDD):
+            decided = np.interp(crossing + aperture_ps * 1e-12, time, output) > 0
+            q[time >= crossing + 50e-12] = VDD if decided else 0.0
+        waves[f"v(q_{side})"] = q
+    return waves, timing
+
+
+# known answer: the output's aperture is the pad's plus the equaliser's delay, not less
+def test_aperture_at_the_output_is_the_pad_aperture_plus_the_delay():
+    waves, timing = synthetic_vernier(delay_ps=12.0, aperture_ps=8.0)
+    pad = sampler.vernier_apertures(waves, timing, VDD, {"e": VREF, "o": VREF})
+    output = sampler.vernier_apertures(sampler.at_output(waves), timing, VDD, {"e": 0.0, "o": 0.0})
+    print(f"  aperture at the pad {pad}, at the output {output}")
+    for side in "eo":
+        assert output[side] == pytest.approx(8.0, abs=2.0)
+        assert pad[side] == pytest.approx(8.0 - 12.0, abs=2.0)
+    assert sampler.at_output(waves)["v(q_e)"] is waves["v(q_e)"]
+    with pytest.raises(KeyError):
+        sampler.at_output({name: values for name, values in waves.items() if name != "v(outn)"})
