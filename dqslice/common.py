@@ -124,8 +124,7 @@ def wire(name, node, length_um):
     return f"C{name} {node} 0 {{{WIRE_FF_PER_UM * length_um:.4g}f*cap_scale*wire_scale}}"
 
 
-def ctle_lines(prefix, pad, vref, out_p, out_n, enable, vdd_node="vdd", boost=BOOST_DEFAULT,
-               mismatch=None):
+def ctle_lines(prefix, pad, vref, out_p, out_n, enable, vdd_node="vdd", mismatch=None):
     """Read equaliser at the pad with its boost code and enable, and its two output wires.
 
     The boost bits and the enable are nodes named after the prefix, left to the caller.

@@ -36,9 +36,10 @@ of the blocks with junction estimates and wire loads, no extracted layout) or th
 routed block, timed with extracted parasitics). They come from one run of CI on this
 machine, of commit 7ca7577 (`bash .ci/run` in a fresh clone beside the shared folder, with
 an empty HOME), whose benches are `blocks` and `lane` at tt, ss and ff and `logic` and
-`flow` once. The commits after it change only the README, the docs, the pending list and
+`flow` once. The commits after it change only the README, the docs, the pending list,
 `tests/test_sampler.py`, which gained two tests of the sampler characteriser's measurements
-at the equaliser's output.
+at the equaliser's output, and `dqslice/common.py`, whose `ctle_lines` lost an unused
+argument.
 
 The lane bench trains a nominal part, because the lane's transistors are nominal. Its
 blocks run without the mismatch draws and measure the strobe at both ends of every coarse
