@@ -320,7 +320,8 @@ CPU minutes in all, so that it fits CI's 120 minutes on a 2-core machine: the la
 met in this run, and the aim is missed by 3.5 minutes. The run before it, of 75df067 (the
 same circuits, with the equaliser characterised after the samplers instead of beside them),
 took 39.2 minutes and 254.8 CPU minutes, because the same strobe runs cost 20 to 25 % more
-CPU time at that hour, so CI's CPU minutes stand in `signoff/pending` as a budget row. The
+CPU time at that hour, and the run of e9352c2 (the same code) took 36.0 minutes and 249.8
+CPU minutes, so CI's CPU minutes stand in `signoff/pending` as a budget row. The
 blocks bench's characterisation misses both its own 15 CPU minutes and the ledger's 22 a
 corner, most of it in the strobe path's sweeps and draws, and the lane bench's comes to
 21.0 and 21.6 minutes at tt and ff against 20 (`signoff/pending`, `doc/cost_strobe.rst`).
