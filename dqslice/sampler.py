@@ -1,6 +1,8 @@
 """Samplers and read VREF on the lane's pad network"""
 
 import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +17,7 @@ DRAM_EDGE_PS = stimulus.edge_full_ps(25.0)
 DRAM_OHM = 40.0
 WIRE_FF_PER_UM = 0.20
 SEEDS = tuple(range(1, 17))
+SEED_WORKERS = 4
 VREF_CODES = 128
 # A .noise run has no meaning for a clocked latch, so the budget figure is handed on.
 NOISE_BUDGET_MV = 1.0
@@ -442,25 +445,25 @@ def dram_pwl(timing, pad_per_source, vddq):
     return "PWL(" + " ".join(f"{t:.3f}p {v:.6g}" for t, v in points) + ")"
 
 
-def start_deck(params, pd_code, vref_code, source_v, vref_start):
+START_WINDOW = 20000.0            # ps from rest, clocks stopped
+START_KEPT = 1000.0
+START_RAW = "start.raw"
+START_REUSE = 2e-3                # V at the DRAM source, about 1 mV at the pad
+
+
+def start_deck(params, pd_code, vref_code, source_v, vref_start, raw_file=START_RAW):
     """The ramp network at rest, clocks low and the DRAM at source_v, settled from 0 V.
 
-    Only the last START_KEPT is stored, and its last point gives the ramp runs the node
-    voltages that hold their operating point.
+    Only the last START_KEPT is stored, in raw_file, and its last point gives the ramp runs
+    the node voltages that hold their operating point.
     """
     lines = _head("samplers on the lane pad network, start point")
     lines += network(params, pd_code, vref_code, f"{source_v:.6g}", "0", ramped=True)
     lines += ["", "* VREF decoupling at its DC level",
               f".ic v(xvref.vref_hold)={vref_start:.6g} v(vref)={vref_start:.6g}",
               "", f".tran {START_KEPT / 4:g}p {START_WINDOW:g}p {START_WINDOW - START_KEPT:g}p uic",
-              ".control", "run", "set filetype=ascii", f"write {START_RAW}", ".endc", ".end"]
+              ".control", "run", "set filetype=ascii", f"write {raw_file}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-START_WINDOW = 20000.0            # ps from rest, clocks stopped
-START_KEPT = 1000.0
-START_RAW = "start.raw"
-START_REUSE = 2e-3                # V at the DRAM source, about 1 mV at the pad
 
 
 def start_values(text):
@@ -512,7 +515,7 @@ RETIMER_NODE = re.compile(r"^(xret\.|q_[eo]_ret|rdata|rclk|rd_en|rd_src|wr)", re
 
 
 def transient_deck(params, pd_code, vref_code, timing, pad_per_source, seed=None,
-                   retimer_load_ff=None, saves=None, ic_file=None):
+                   retimer_load_ff=None, saves=None, ic_file=None, data_file="samples.dat"):
     """One ramp run, its operating point held by ic_file from a settled start point."""
     vdd = params["vdd"]
     clock = stimulus.clock_pwl(CLOCK_FIRST_RISE, STROBE_PERIOD_PS, SOURCE_EDGE_PS, 0.0, vdd,
@@ -527,7 +530,7 @@ def transient_deck(params, pd_code, vref_code, timing, pad_per_source, seed=None
     step = MAX_STEP if seed is None else SEED_MAX_STEP
     lines += ["", f".tran {step:g}p {timing.stop:.0f}p 0 {step:g}p", ".control",
               "save " + " ".join(saves), "run",
-              "set wr_vecnames", "set wr_singlescale", "wrdata samples.dat " + " ".join(saves)]
+              "set wr_vecnames", "set wr_singlescale", f"wrdata {data_file} " + " ".join(saves)]
     if seed:
         # show that every device draws its own threshold shift
         lines.append("print " + " ".join(f"@n.xsample_{side}.{device}[delvtrand]"
@@ -701,6 +704,8 @@ class Bench:
         self.log = log
         self.cpu = 0.0
         self.starts = []
+        self.cpu_lock = threading.Lock()
+        self.start_lock = threading.Lock()
 
         # drop the header's seed so that each mismatch run sets its own
         header = re.sub(r"^\s*\.options?\s+seed\s*=\s*\S+\s*$", "", header,
@@ -726,7 +731,8 @@ class Bench:
     def run(self, deck, name, nice=0):
         result = spice.run(deck, self.folder, name=name, repeat_steps=spice.finer_steps(deck), log=self.log,
                            nice=nice)
-        self.cpu += result.cpu_s
+        with self.cpu_lock:
+            self.cpu += result.cpu_s
         self.log(f"sampler: {name} took {result.cpu_s:.1f} CPU s")
         return result.log
 
@@ -739,42 +745,90 @@ class Bench:
         return vref_levels(tap_v, points), pad_high, pad_half
 
     def start_point(self, vref_code, source_v, vref_start):
-        """Settle the network from rest at one DRAM level; files for the ramp runs to start from.
+        """Settle the network from rest at one DRAM level; ic texts for the ramp runs to start from.
 
-        A level already settled is used again, and one within START_REUSE of it too.
+        A level already settled is used again, and one within START_REUSE of it too. Seeds
+        on other threads wait while a level is settled, so that each level runs once.
         """
-        for (level, files) in self.starts:
-            if abs(level - source_v) <= START_REUSE:
-                return files
-        name = f"start{len(self.starts)}"
-        self.run(start_deck(self.params, self.pd_code, vref_code, source_v, vref_start), name)
-        path = self.folder / START_RAW
-        if not path.is_file():
-            raise measure.MeasureError(f"no start point written to {path}")
-        values = start_values(path.read_text())
-        path.rename(self.folder / f"{name}.raw")
-        self.log(f"sampler: {name} pad {1e3 * values['dq_pad']:.2f} mV, "
-                 f"VREF {1e3 * values['vref']:.2f} mV")
-        files = {}
-        for keep, kind in ((True, "nominal"), (False, "seed")):
-            ic_file = f"{name}_{kind}.spice"
-            (self.folder / ic_file).write_text(ic_text(values, keep_retimer=keep))
-            files[kind] = ic_file
-        self.starts.append((source_v, files))
-        return files
+        with self.start_lock:
+            for (level, texts) in self.starts:
+                if abs(level - source_v) <= START_REUSE:
+                    return texts
+            name = f"start{len(self.starts)}"
+            raw_file = f"{name}.raw"
+            (self.folder / raw_file).unlink(missing_ok=True)
+            self.run(start_deck(self.params, self.pd_code, vref_code, source_v, vref_start, raw_file), name)
+            path = self.folder / raw_file
+            if not path.is_file():
+                raise measure.MeasureError(f"no start point written to {path}")
+            values = start_values(path.read_text())
+            self.log(f"sampler: {name} pad {1e3 * values['dq_pad']:.2f} mV, "
+                     f"VREF {1e3 * values['vref']:.2f} mV")
+            texts = {kind: ic_text(values, keep_retimer=keep) for keep, kind in ((True, "nominal"), (False, "seed"))}
+            self.starts.append((source_v, texts))
+            return texts
 
     def transient(self, name, vref_code, timing, pad_per_source, vref_start, seed=None,
                   retimer_load_ff=None):
+        """One ramp run with its own deck, ic file and data file, all named after the run."""
         vectors = NOMINAL_VECTORS if retimer_load_ff is None else SEED_VECTORS
-        files = self.start_point(vref_code, timing.ramp_low / pad_per_source, vref_start)
-        ic_file = files["nominal" if retimer_load_ff is None else "seed"]
+        texts = self.start_point(vref_code, timing.ramp_low / pad_per_source, vref_start)
+        ic_file, data_file = f"{name}_ic.spice", f"{name}.dat"
+        (self.folder / ic_file).write_text(texts["nominal" if retimer_load_ff is None else "seed"])
         deck = transient_deck(self.params, self.pd_code, vref_code, timing, pad_per_source, seed,
-                              retimer_load_ff, vectors, ic_file)
-        (self.folder / "samples.dat").unlink(missing_ok=True)
+                              retimer_load_ff, vectors, ic_file, data_file)
+        (self.folder / data_file).unlink(missing_ok=True)
         log = self.run(deck, name, nice=0 if seed is None else spice.DRAW_NICE)
-        waves = measure.read_wrdata(self.folder / "samples.dat", vectors)
-        (self.folder / "samples.dat").rename(self.folder / f"{name}.dat")
+        waves = measure.read_wrdata(self.folder / data_file, vectors)
         return waves, log
+
+
+def seed_offsets(bench, seeds, code, centre, pad_per_source, vref_start, aperture, load_ff,
+                 workers=SEED_WORKERS):
+    """Offsets of both samplers at every seed in mV, in the order of seeds.
+
+    The seeds run side by side on `workers` threads. Each seed's ramp is centred on the
+    nominal thresholds and is moved by half its span each way until both samplers switch
+    on it. The start point of the first ramp is settled before the seeds fan out.
+    """
+    seeds = list(seeds)
+    vdd = bench.params["vdd"]
+    if seeds:
+        bench.start_point(code, plan(centre, SEED_RAMP_MV, vernier=False).ramp_low / pad_per_source,
+                          vref_start)
+
+    def one(seed):
+        found = {}
+        shift = 0.0
+        for attempt in range(RAMP_RETRIES + 1):
+            timing = plan(centre + shift, SEED_RAMP_MV, vernier=False)
+            name = f"seed{seed}" + (f"_shift{attempt}" if attempt else "")
+            waves, seed_log = bench.transient(name, code, timing, pad_per_source, vref_start,
+                                              seed, load_ff)
+            parse_probes(seed_log)
+            try:
+                for side in "eo":
+                    if side not in found:
+                        found[side] = ramp_thresholds_one(waves, timing, vdd, aperture, side)
+                break
+            except OutOfRange as miss:
+                if attempt == RAMP_RETRIES:
+                    raise
+                # move by half the span, so that the ramps overlap
+                shift += miss.direction * SEED_RAMP_MV * 1e-3
+        offsets = {side: float(1e3 * (found[side] - ramp_vref(waves, timing))) for side in "eo"}
+        bench.log(f"sampler: seed {seed} offset e {offsets['e']:+.2f} mV, o {offsets['o']:+.2f} mV")
+        return offsets
+
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        jobs = [pool.submit(one, seed) for seed in seeds]
+        try:
+            results = [job.result() for job in jobs]
+        except BaseException:
+            for job in jobs:
+                job.cancel()
+            raise
+    return {side: [result[side] for result in results] for side in "eo"}
 
 
 def characterise(header_text, cells_text, folder, pd_code, log=print, seeds=SEEDS):
@@ -840,31 +894,8 @@ def characterise(header_text, cells_text, folder, pd_code, log=print, seeds=SEED
 
     # each seed, its ramp centred on the nominal thresholds
     centre = 0.5 * (systematic["e"] + systematic["o"])
-    offsets = {"e": [], "o": []}
     seeds = list(seeds)
-    for seed in seeds:
-        found = {}
-        shift = 0.0
-        for attempt in range(RAMP_RETRIES + 1):
-            timing = plan(centre + shift, SEED_RAMP_MV, vernier=False)
-            name = f"seed{seed}" + (f"_shift{attempt}" if attempt else "")
-            waves, seed_log = bench.transient(name, code, timing, pad_per_source, vref_v[code],
-                                              seed, load_ff)
-            parse_probes(seed_log)
-            try:
-                for side in "eo":
-                    if side not in found:
-                        found[side] = ramp_thresholds_one(waves, timing, vdd, aperture, side)
-                break
-            except OutOfRange as miss:
-                if attempt == RAMP_RETRIES:
-                    raise
-                # move by half the span, so that the ramps overlap
-                shift += miss.direction * SEED_RAMP_MV * 1e-3
-        for side in "eo":
-            offsets[side].append(float(1e3 * (found[side] - ramp_vref(waves, timing))))
-        log(f"sampler: seed {seed} offset e {offsets['e'][-1]:+.2f} mV, "
-            f"o {offsets['o'][-1]:+.2f} mV")
+    offsets = seed_offsets(bench, seeds, code, centre, pad_per_source, vref_v[code], aperture, load_ff)
 
     # with no seeds the draws' figures are 0 and the lists stay empty
     drawn = bool(seeds)

@@ -5,6 +5,7 @@ import math
 import re
 import statistics
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from . import common, spice
 
 CODES = 128
 SEEDS = list(range(1, 17))
+SEED_WORKERS = 4
 SWEEP_POINTS = 50
 BENCH = spice.ROOT / "benches" / "zq_cmp_tb.sp"
 MAX_STEP = "100p"
@@ -468,15 +470,9 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
     ref_nominal = vddq / 2
     pd_code = nearest(nodes, ref_nominal, rising=False)
     seeds = list(seeds)
-    results, far_guess = [], 0.0
-    for seed in seeds:
-        figures, cpu = run_seed(pd_code, far_guess, not results, seed, folder, log)
-        spent += cpu
-        result = parse_bench(figures)
-        results.append(result)
-        far_guess = result["far_cross"]
-        log(f"zq: seed {seed} offset {result['offset_mv']:+.3f} mV "
-            f"(preamp alone {result['pre_offset_mv']:+.3f} mV), {cpu:.1f} CPU s")
+    found = seed_results(pd_code, seeds, folder, log)
+    spent += sum(cpu for _, cpu in found)
+    results = [result for result, _ in found]
     draws = [(result["draw_in_mv"], result["draw_ref_mv"]) for result in results]
     if len(set(draws)) != len(draws) or any(a == b for a, b in draws):
         raise ZqError("mismatch draws repeat between seeds or devices")
@@ -547,13 +543,44 @@ def sweep(header, cells, folder, seeds=SEEDS, log=print):
     return tables
 
 
+def seed_results(pd_code, seeds, folder, log=print, workers=SEED_WORKERS):
+    """Bench figures and own CPU seconds of every seed, in the order of seeds.
+
+    The first seed runs alone with the coarse sweep and the noise run, and the others then
+    run side by side on `workers` threads, each starting its fine sweep at the first seed's
+    crossing. A seed whose run fails after its repeat fails the whole sweep.
+    """
+    seeds = list(seeds)
+    if not seeds:
+        return []
+
+    def one(seed, far_guess, noise):
+        figures, cpu = run_seed(pd_code, far_guess, noise, seed, folder, log)
+        result = parse_bench(figures)
+        log(f"zq: seed {seed} offset {result['offset_mv']:+.3f} mV "
+            f"(preamp alone {result['pre_offset_mv']:+.3f} mV), {cpu:.1f} CPU s")
+        return result, cpu
+
+    first = one(seeds[0], 0.0, True)
+    far_guess = first[0]["far_cross"]
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        jobs = [pool.submit(one, seed, far_guess, False) for seed in seeds[1:]]
+        try:
+            rest = [job.result() for job in jobs]
+        except BaseException:
+            for job in jobs:
+                job.cancel()
+            raise
+    return [first] + rest
+
+
 def run_seed(pd_code, far_guess, noise, seed, folder, log=print):
     """Figures and own CPU seconds of one seed of the comparator bench.
 
     A failed run is repeated once on the slower path, and its CPU time is counted too. Seed
     None runs the nominal devices. The repeat takes the coarse sweep, a finer step and the
     sparse solver with its operating point and noise run, which covers a draw that moves the
-    crossing outside the fine sweep around the last seed's, a transient operating point that
+    crossing outside the fine sweep around the first seed's, a transient operating point that
     fails on the balanced hold latch, and a time step too small at a latch decision.
     """
     drawn = seed is not None

@@ -1,9 +1,14 @@
 """Sampler offset, aperture and VREF measurements"""
 
+import re
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
-from dqslice import measure, sampler
+from dqslice import measure, sampler, spice
 from dqslice.sampler import OutOfRange
 
 VDD = 0.7
@@ -111,9 +116,9 @@ def test_vref_step_finds_the_largest_and_a_fall():
 
 # Synthetic runs: clocks, a pad ramp and an ideal decision
 
-def synthetic_ramp(offset_e, offset_o, aperture_ps=20.0):
+def synthetic_ramp(offset_e, offset_o, aperture_ps=20.0, timing=None):
     """Waves of a run whose samplers decide pad > vref + offset at clock + aperture."""
-    timing = sampler.plan(VREF, 8.0, vernier=False)
+    timing = timing or sampler.plan(VREF, 8.0, vernier=False)
     time = np.arange(0.0, timing.stop, 0.5) * 1e-12
     slope = (timing.ramp_high - timing.ramp_low) / ((timing.ramp_end - timing.ramp_start) * 1e-12)
     pad = np.clip(timing.ramp_low + slope * (time - timing.ramp_start * 1e-12),
@@ -408,3 +413,118 @@ def test_aperture_at_the_output_is_the_pad_aperture_plus_the_delay():
     assert sampler.at_output(waves)["v(q_e)"] is waves["v(q_e)"]
     with pytest.raises(KeyError):
         sampler.at_output({name: values for name, values in waves.items() if name != "v(outn)"})
+
+
+# Seeds side by side
+
+# offsets in mV of each synthetic seed; seed 3 lies outside the first ramp and needs a shift
+SEED_OFFSETS = {1: (-2.2, 3.1), 2: (4.0, -1.5), 3: (-12.5, -11.0), 4: (0.6, 5.4), 5: (-5.3, 2.0)}
+
+
+class FakeBench:
+    """A bench whose runs are synthetic ramps, the later seeds ending first."""
+
+    def __init__(self, fail_seed=None):
+        self.params = PARAMS
+        self.runs = []
+        self.starts = []
+        self.lock = threading.Lock()
+        self.fail_seed = fail_seed
+
+    def log(self, text):
+        print(text)
+
+    def start_point(self, code, source_v, vref_start):
+        self.starts.append(source_v)
+
+    def transient(self, name, code, timing, pad_per_source, vref_start, seed, load_ff):
+        time.sleep(0.02 * (6 - seed))
+        with self.lock:
+            self.runs.append(name)
+        if seed == self.fail_seed:
+            raise spice.SpiceError(f"ngspice exited 1, see {name}.log")
+        offset_e, offset_o = SEED_OFFSETS[seed]
+        waves, _ = synthetic_ramp(offset_e * 1e-3, offset_o * 1e-3, timing=timing)
+        return waves, probe_log(np.linspace(-2e-3, 2e-3, 8) + seed * 1e-5)
+
+
+def test_seed_offsets_come_in_seed_order():
+    bench = FakeBench()
+    seeds = [1, 2, 3, 4, 5]
+    found = sampler.seed_offsets(bench, seeds, 58, VREF, 0.47, VREF, {"e": 20.0, "o": 20.0}, 1.4)
+    print("seed offsets", found)
+    assert found["e"] == pytest.approx([SEED_OFFSETS[seed][0] for seed in seeds], abs=0.5)
+    assert found["o"] == pytest.approx([SEED_OFFSETS[seed][1] for seed in seeds], abs=0.5)
+    # the later seeds ended first, so the order is the seeds' and not the runs'
+    assert bench.runs.index("seed5") < bench.runs.index("seed1")
+    # seed 3 kept its own shift, below the first ramp
+    assert "seed3_shift1" in bench.runs and not any("shift" in name for name in bench.runs if "seed3" not in name)
+    # the first ramp's start was asked for once, before any seed ran
+    assert bench.starts == [pytest.approx(sampler.plan(VREF, sampler.SEED_RAMP_MV, False).ramp_low / 0.47)]
+
+
+def test_a_failing_seed_fails_the_offsets():
+    bench = FakeBench(fail_seed=2)
+    before = threading.active_count()
+    with pytest.raises(spice.SpiceError, match="seed2.log"):
+        sampler.seed_offsets(bench, [1, 2, 3, 4, 5], 58, VREF, 0.47, VREF, {"e": 20.0, "o": 20.0}, 1.4)
+    # no seed is left running once the error is raised
+    assert threading.active_count() == before
+
+
+def fake_spice(decks):
+    """A stand-in for ngspice that writes the files its deck names, marked with the deck's seed."""
+    names = (["time", "v(dq_pad)", "v(vref)"] + [f"v(xvref.tap{k})" for k in range(60)])
+
+    def run(deck, folder, name="run", **options):
+        seed = re.search(r"(?m)^\.option seed=(\d+)$", deck)
+        mark = int(seed.group(1)) if seed else 0
+        decks.append((name, deck))
+        raw = re.search(r"(?m)^write (\S+)$", deck)
+        if raw:
+            rows = [[0.0] * len(names), [1e-9, 0.11, 0.118] + [0.05] * 60]
+            (folder / raw.group(1)).write_text(raw_text(names, rows))
+            return spice.Result({}, "", 1.0)
+        data = re.search(r"(?m)^wrdata (\S+) (.*)$", deck)
+        vectors = data.group(2).split()
+        time.sleep(0.01 * (20 - mark))
+        rows = [" ".join(["time"] + vectors)]
+        rows += [" ".join(f"{value:.6g}" for value in [t * 1e-12] + [mark] * len(vectors)) for t in (0, 1, 2)]
+        (folder / data.group(1)).write_text("\n".join(rows) + "\n")
+        return spice.Result({}, probe_log(np.linspace(-2e-3, 2e-3, 8)), 2.0 + mark)
+    return run
+
+
+def test_each_seed_runs_in_its_own_files(tmp_path, monkeypatch):
+    cells = "".join(f".subckt {name} a\n.ends\n" for name in
+                    ("sampler", "sampler_clock_load", "vref_dac", "dqs_buf", "retimer",
+                     "lvstl_drv", "odt"))
+    header = ".param vdd=0.7\n.param vddq=0.5\n.param res_scale=1\n.param cap_scale=1\n"
+    decks = []
+    monkeypatch.setattr(sampler.spice, "run", fake_spice(decks))
+    bench = sampler.Bench(header, cells, tmp_path, 57, log=lambda text: None)
+    timing = sampler.plan(VREF, sampler.SEED_RAMP_MV, vernier=False)
+    seeds = list(range(1, 9))
+
+    def one(seed):
+        return bench.transient(f"seed{seed}", 58, timing, 0.47, VREF, seed, 1.4)
+
+    with ThreadPoolExecutor(4) as pool:
+        results = list(pool.map(one, seeds))
+
+    # every seed reads back its own data, which its run marked with its seed
+    assert [int(waves["v(q_e)"][0]) for waves, _ in results] == seeds
+    runs = [(name, deck) for name, deck in decks if name.startswith("seed")]
+    starts = [(name, deck) for name, deck in decks if name.startswith("start")]
+    assert sorted(name for name, _ in runs) == sorted(f"seed{seed}" for seed in seeds)
+    assert [name for name, _ in starts] == ["start0"]
+    # no two runs share a data file or an ic file, and the start writes its own raw file
+    data = [re.search(r"(?m)^wrdata (\S+)", deck).group(1) for _, deck in runs]
+    ic = [re.search(r"(?m)^\.include (\S+_ic\.spice)$", deck).group(1) for _, deck in runs]
+    assert len(set(data)) == len(seeds) and len(set(ic)) == len(seeds)
+    assert set(data) == {f"seed{seed}.dat" for seed in seeds}
+    assert "write start0.raw" in starts[0][1] and "samples.dat" not in "".join(deck for _, deck in decks)
+    assert all((tmp_path / name).is_file() for name in ic)
+    # each seed keeps its own .option seed, and its CPU time is counted once
+    assert sorted(int(re.search(r"(?m)^\.option seed=(\d+)$", deck).group(1)) for _, deck in runs) == seeds
+    assert bench.cpu == pytest.approx(1.0 + sum(2.0 + seed for seed in seeds))

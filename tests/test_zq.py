@@ -1,6 +1,8 @@
 """ZQ replica tables and comparator offset"""
 
 import statistics
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -256,8 +258,12 @@ def test_seed_repeat(tmp_path, monkeypatch):
         zq.run_seed(57, 0.51, False, 3, tmp_path, log=print)
 
 
-def fake_runs(decks):
-    """A stand-in for ngspice: linear legs, one comparator result a deck, and ideal checks."""
+def fake_runs(decks, fail_seed=None, ended=None):
+    """A stand-in for ngspice: linear legs, one comparator result a deck, and ideal checks.
+
+    The later seeds take less time, their names go in ended as they end, and fail_seed
+    fails every time.
+    """
     volts = np.linspace(0.0, VDDQ, 51)
     pd_rows = [volts / (240.0 * 64.5 / max(code, 1)) for code in range(zq.CODES)]
     pu_rows = [(VDDQ - volts) / (240.0 * 64.5 / max(code, 1)) for code in range(zq.CODES)]
@@ -272,6 +278,11 @@ def fake_runs(decks):
             seed = next((int(line.split("=")[1]) for line in deck.splitlines()
                          if line.startswith(".option seed=")), 0)
             drawn = "\n.param mismatch=1\n" in deck
+            time.sleep(0.03 * max(0, 20 - seed))
+            if ended is not None:
+                ended.append(name)
+            if seed == fail_seed:
+                raise spice.SpiceError(f"ngspice exited 1, see {name}.log")
             return spice.Result({"offset_mv": 0.1 * seed, "pre_offset_mv": 0.1 * seed, "preamp_gain": 50.0,
                                  "noise_mv_rms": 0.05, "up_start": 0.0, "up_end": 0.7, "ref_v": VDDQ / 2,
                                  "far_cross": 0.5, "draw_in_mv": seed * drawn, "draw_ref_mv": -seed * drawn},
@@ -365,3 +376,32 @@ def test_bench_with_stale_guides_raises(tmp_path, monkeypatch):
     # rewriting puts them back for the bench's own timing
     assert np.array_equal(guide_corners(zq.with_guides(bare.read_text()).splitlines()),
                           guide_corners(committed.splitlines()))
+
+
+# seeds side by side: the first alone with the noise run, the rest from its crossing, in seed order
+def test_seeds_side_by_side_keep_their_order(tmp_path, monkeypatch):
+    decks, ended = [], []
+    monkeypatch.setattr(zq.spice, "run", fake_runs(decks, ended=ended))
+    before = threading.active_count()
+    seeds = [1, 2, 3, 4, 5, 6, 7]
+    tables = zq.sweep(spice.header_text("tt"), spice.cells_text(), tmp_path, seeds=seeds, log=print)
+    benches = [(name, deck) for name, deck in decks if name.startswith("zq_cmp")]
+    assert tables.offsets_mv == pytest.approx([0.1 * seed for seed in seeds])
+    names = [name for name, _ in benches]
+    assert names[0] == "zq_cmp_seed1" and sorted(names) == sorted(f"zq_cmp_seed{seed}" for seed in seeds)
+    # seed 5 ended before seed 2, which started first
+    assert ended.index("zq_cmp_seed5") < ended.index("zq_cmp_seed2")
+    first, rest = benches[0][1], [deck for _, deck in benches[1:]]
+    assert ".param noise_run=1\n" in first and ".param far_guess=0\n" in first
+    assert all(".param noise_run=0\n" in deck and ".param far_guess=0.5\n" in deck for deck in rest)
+    assert tables.cpu_s == pytest.approx(100.0 + sum(10.0 + seed for seed in seeds) + 1000.0)
+    assert threading.active_count() == before
+
+
+# a seed that fails on both paths fails the sweep
+def test_a_failing_seed_fails_the_sweep(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(zq.spice, "run", fake_runs(decks, fail_seed=4))
+    with pytest.raises(spice.SpiceError, match="zq_cmp_seed4_repeat.log"):
+        zq.sweep(spice.header_text("tt"), spice.cells_text(), tmp_path, seeds=range(1, 8), log=print)
+    assert not any(name == "zq_check" for name, _ in decks)
