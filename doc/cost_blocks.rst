@@ -90,6 +90,52 @@ to 0.24 mV), a shorter or steeper ZQ ramp (a seed that never flips, and every of
 about 0.05 mV higher), and longer ZQ steps without guides in the first period (a time step
 too small).
 
+Seeds side by side
+------------------
+
+The sixteen sampler seeds and the sixteen ZQ comparator seeds run side by side, four at a
+time (``sampler.SEED_WORKERS`` and ``zq.SEED_WORKERS``), and the offset lists stay in seed
+order. Each sampler seed run has its own deck, ic file and data file, named after the run
+(``seed5.sp``, ``seed5_ic.spice`` and ``seed5.dat``, or ``seed5_shift1`` and so on for a
+shifted ramp), and each start run writes its own raw file (``start1.raw``). The start
+points are settled one at a time under a lock, and the start of the first seed ramp is
+settled before the seeds fan out. The name of a start run follows the order in which the
+seeds ask for it, so ``start1`` can hold another level from one run to the next. Its log
+line gives the pad level. A shifted ramp lies 8 mV from the next one at the pad, so each
+level is settled once whatever the order.
+
+The first ZQ seed runs alone with the coarse DC sweep and the noise run. The other fifteen
+then run side by side, each with its fine sweep centred on the first seed's crossing,
+where before each was centred on the crossing of the seed before it.
+
+A seed that fails after its repeats fails the whole characterisation, and no seed is left
+running when the error is raised.
+
+The runs below were made at tt with pd code 57 through ``sampler.characterise`` and
+``zq.sweep``, before at 7ba39a1 and after at b31b9e4. The seed phase runs from the end of
+the nominal ramp (samplers) or of the leg sweep (ZQ) to the last seed's offset. Its CPU
+time is the sum of the own CPU times of the runs in it, start runs and shifted ramps
+included. The before runs went one seed at a time, samplers and ZQ side by side. The after
+runs had three ngspice slots (``DQSLICE_SPICE_SLOTS=3``) for their four threads and ran
+one after another. Other work shared the machine throughout (load average 4 to 5 on the
+eight cores).
+
+=======================  ========  ========  ========  ========
+seed phase at tt         wall s    CPU s     wall s    CPU s
+                         before    before    after     after
+=======================  ========  ========  ========  ========
+samplers, 16 seeds       274       273       99        251
+ZQ comparator, 16 seeds  91        91        35        85
+=======================  ========  ========  ========  ========
+
+Every figure came out the same. The sampler offsets of all sixteen seeds agreed to the
+last digit of a double, and with them the offset difference (8.771 mV at mean plus
+3 sigma), the pooled sigma (5.221 mV) and the aperture (17.77 ps). The sampler seeds made
+the same three start runs and the same five shifted ramps (seeds 1, 2, 6, 10 and 12), and
+the offsets equal those that the CI run of e9352c2 printed at tt. The ZQ offsets agreed to the six
+digits that the bench prints (1.16004 mV at mean plus 3 sigma, seed 1 +0.330 mV to
+seed 16 -0.280 mV), and the codes stayed pd 57 and pu 48. These are schematic figures.
+
 Nominal-only mode
 -----------------
 

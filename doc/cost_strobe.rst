@@ -237,6 +237,19 @@ periods do not end (the drift after the static preamble shows the same tail). In
 sweep each part is taken against its own code 0, because one reading of code 0 scatters by
 0.1 to 0.2 ps in the 3 ps integration and moved every shift of the other part with it.
 
+The trim sweep in four transients (-31 to -16, -15 to 0, 1 to 15 and 16 to 31, each with
+code 0 added) was tried against the two at tt, with the probe and ``strobe.trim_sweep`` at
+pd code 57 and delay code 242 on the tree of 7ba39a1, ``chunks=2`` and ``chunks=4``. The
+trim step was 0.855 ps at code 29 in both forms, the range -18.63 to +19.80 ps against
+-18.63 to +19.81 ps, and both were monotonic. ``dcc_even_ps`` moved by at most 0.084 ps
+(code 16), but ``dcc_odd_ps`` moved by 0.25 ps at code 14, 0.15 ps at 15 and 0.22 ps at
+-16, the codes at the new joins, and by at most 0.04 ps elsewhere. That is more than the
+0.1 to 0.2 ps by which one reading scatters in the integration, so the trim sweep stays in
+two transients (``TRIM_CHUNKS``). The two transients took 143 and 146 CPU s (289 s), and the
+four 81, 80, 73 and 73 CPU s (307 s), so four would take about half the wall time for 6 %
+more CPU time. Joining codes at the trim joins, as in the delay sweep, were not tried.
+These are schematic figures.
+
 Part runs at a longer step
 --------------------------
 
