@@ -82,7 +82,7 @@ Npose4 pos4 posb4 vss vss nmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej
 Nposf4 pos4 posb4 vdd vdd pmos_rvt nfin=2 adej=2e-15 asej=2e-15 pdej=2.6e-7 psej=2.6e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(2)} $ static, up to sixteen switch gates
 
 * Shorten the high time by the delay of the negative bank
-N1an lag1b clk_in vss vss nmos_lvt nfin=5 adej=5e-15 asej=5e-15 pdej=6.5e-7 psej=6.5e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(5)} $ sets the trim unit, about 1.1 ps a load cell at ss, so 31 codes reach a 3-sigma strobe part at its upper-bound sigma
+N1an lag1b clk_in vss vss nmos_lvt nfin=5 adej=5e-15 asej=5e-15 pdej=6.5e-7 psej=6.5e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(5)} $ sets the trim unit, about 1.14 ps a load cell at ss, so 31 codes reach the 3-sigma part at the sigma's upper bound (7 fins gave +24.8 ps, 6 fins +29.2 ps)
 N1ap lag1b clk_in vdd vdd pmos_lvt nfin=16 adej=16e-15 asej=16e-15 pdej=20.8e-7 psej=20.8e-7 delvtrand={mismatch*agauss(0,0.025,1)/sqrt(16)} $ restores lag1b fully within the input's low time with every load switched in
 Xneg0 lag1b neg0 negb0 vdd vss dcc_load cells=1 mismatch={mismatch}
 Xneg1 lag1b neg1 negb1 vdd vss dcc_load cells=2 mismatch={mismatch}

@@ -40,9 +40,10 @@ The rising and the falling edge each pass one loaded inverter, one light inverte
 pull-down stack and one NAND pull-up, in a different order. At code 0 the corrector moves the
 duty cycle by -0.6 ps at ss (from -4.5 ps at ``fi`` to -5.1 ps at ``dcc_out``). The load
 drivers first had 8-fin pull-downs, which set the unit to about 0.7 ps at ss, and they have
-16-fin pull-ups (see "Corrector's positive steps shrinking at ss"). The pull-downs are now
-7 fins (see "Trim range for a three-sigma part" below). The corrector has 118 transistors and
-adds 55 ps at ss to the strobe delay, which is now 363 ps at code 0 and 778 ps at code 255.
+16-fin pull-ups (see "Corrector's positive steps shrinking at ss"). The pull-downs were then
+cut to 7 fins and are now 5 fins (see "Trim range for a three-sigma part" below). The corrector
+has 118 transistors and adds 62 ps at ss to the strobe delay, which is now 367.0 ps at code 0
+and 783.2 ps at code 255 (schematic, commit 487f32d).
 
 The trim table comes from a sweep of all 63 codes on the nominal strobe path, in one
 transient at the worst nominal duty code, with two strobe periods a code (see "Trim code
@@ -197,3 +198,35 @@ The doubled receiver draws 1.16 mA instead of 0.58 mA from vdd at tt while ``rd_
 leaks 25 uA instead of 20 uA at tt (41 against 22 uA at ss). Each strobe pad sees 6.3 fF of
 receiver input instead of 3.2 fF while it is high and 14.0 fF instead of 7.0 fF while it is
 low (tt, 1 GHz), against the pad's 200 fF. The corrector's two load drivers lose one fin each.
+
+Range for the sigma's upper bound
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The margin rows now judge the part at three times the 90 % upper confidence bound of the
+sigma, pooled over the five part codes (the pooled sample sigma times 1.325). The 7-fin trim
+did not cover that part, so both load drivers now have 5-fin pull-downs. The sizings tried,
+the trim at tt and ff, and the corrector's delay and current are in "Duty trim short of the
+part at the sigma's upper bound".
+
+A full strobe run at ss on the 5-fin sizing (commit 487f32d, schematic,
+``python3 -m dqslice.strobe --corner ss --pd-code 100 --toggle-cycles 4``, 1277 CPU s, of which
+465 s for the draws) gave these draws with the trim at 0. The parts are the sweep's nominal
+``odd_ps`` plus the mean less and plus three times the bound.
+
+==========  ========  ========  =======  =================
+delay code  nominal   mean      sigma    parts
+==========  ========  ========  =======  =================
+0           -0.42 ps  -0.34 ps  4.98 ps  -25.3 to +23.8 ps
+64          -1.40 ps  -1.35 ps  6.49 ps  -27.3 to +21.8 ps
+128         -2.12 ps  -2.64 ps  5.40 ps  -29.3 to +19.8 ps
+192         -2.81 ps  -2.02 ps  7.87 ps  -29.4 to +19.8 ps
+241         -3.85 ps  -2.23 ps  5.75 ps  -30.7 to +18.5 ps
+==========  ========  ========  =======  =================
+
+The pooled sigma is 6.18 ps and its bound 8.19 ps. The same run's trim spans -35.5 to
++35.0 ps, monotonic, with a largest step of 1.31 ps (code -29 to -28). The low part at code
+241 keeps 4.3 ps of the positive range, and the high part at code 0 keeps 11.7 ps of the
+negative range, so the trim covers both parts at every part code with the 2 ps spare. The
+worst seed is still seed 11 (-13.8 ps from the nominal at code 241). The delay line gave a
+largest step of 1.94 ps (code 136) and a range of 416.2 ps (3.33 UI). The draws at tt and ff
+were not run on the 5-fin sizing.
