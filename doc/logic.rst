@@ -223,8 +223,8 @@ At the end of each such sweep the logic has S, the sum over the eight bits of ea
 ``clk_e`` run middle less its ``clk_o`` run middle, each counted in half codes. It adds the
 first pass's middles into S with their signs as it reads them, and the second pass's with
 the opposite signs. The trim moves by round(S · R / 512) steps against the sign of S,
-where R is the ratio of trim steps to a delay step in 1/32 (``TRIM`` register, 77 after reset, which is
-2.41). Halves round away from zero, and the result is clamped to -31 and +31. The first
+where R is the ratio of trim steps to a delay step in 1/32 (``TRIM`` register, 43 after reset, which is
+1.34: the strobe sweeps of the resized corrector give 1.34, 1.43 and 1.28 at tt, ss and ff). Halves round away from zero, and the result is clamped to -31 and +31. The first
 move is made whenever it is not zero, and a second one only when more than one trim step
 remains. The sweep after a second move reads the training burst alone, because no further
 move can follow. A trim that ends at -31 or +31 sets ``trim_limit``, and training still
@@ -364,7 +364,7 @@ address name                type contents
 0x28    PRBS_BITS           ro   bits counted by the checker
 0x2C    CYCLES              ro   cycles from reset release to the first mission
 0x30    TRIM                rw   [5:0] duty-cycle trim, two's complement (reset 0),
-                                 [15:8] trim steps a delay step in 1/32 (reset 77)
+                                 [15:8] trim steps a delay step in 1/32 (reset 43)
 0x34    BOOST               rw   [1:0] read equaliser boost code (reset 2)
 ======= =================== ==== =================================================================
 

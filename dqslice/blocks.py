@@ -171,6 +171,8 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     if mismatch:
         figures.update(zq_cmp_offset_mv_3sigma=zq_tables.cmp_offset_mv_3sigma,
                        sampler_offset_diff_mv_3sigma=sampler_tables.offset_diff_3sigma_mv,
+                       strobe_part_sigma_pooled_ps=link.part_sigma_pooled_ps,
+                       strobe_part_sigma_bound_ps=link.part_sigma_bound_ps,
                        part_flags_raised=len(part_flags))
         figures.update(judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code,
                               parts, trim, steps))
@@ -217,13 +219,59 @@ def cpu_figures(folder):
     return figures
 
 
+@dataclass
+class RealisedPart:
+    """A judged strobe part on transistors at its trained delay code."""
+
+    seed: int
+    first_scale: float
+    first_dev_ps: float
+    scale: float
+    target_ps: float
+    dev_ps: float           # at trim 0, less the nominal path at the same code
+    trimmed: strobe.Draw    # at the trained trim
+
+
+def realised_part(header, cells, folder, pd_code, link, strobe_tables, part, found, estimate, log=print):
+    """The judged part at its trained delay code, a draw scaled onto the model's deviation there.
+
+    The draw of largest deviation to the part's side is first run at its first scale
+    (strobe.part_draw) beside the nominal path, both at trim 0. Their difference sets the
+    scale that moves the draw onto the model's deviation at that code, and the draw is run
+    again at that scale, at trim 0 and at the trained trim.
+    """
+    folder = Path(folder)
+    code = found.delay_code
+
+    def run(name, seed, scale, trim):
+        return strobe.scaled_draw(header, cells, folder / name, pd_code, code, trim, seed, scale,
+                                  estimate=estimate, log=log)
+
+    seed, first_scale = strobe.part_draw(strobe_tables, 1 if part > 0 else -1, code)
+    target = link.part_dev_ps(code, part)
+    with ThreadPoolExecutor(2) as pool:
+        nominal_job = pool.submit(run, "nominal", None, 1.0, 0)
+        first_job = pool.submit(run, "first", seed, first_scale, 0)
+        nominal, first = nominal_job.result(), first_job.result()
+    first_dev = first.odd_ps - nominal.odd_ps
+    scale = strobe.rescaled(first_scale, target, first_dev)
+    with ThreadPoolExecutor(2) as pool:
+        zero_job = pool.submit(run, "scaled", seed, scale, 0)
+        trimmed_job = pool.submit(run, "trimmed", seed, scale, found.dcc_code)
+        at_zero, trimmed = zero_job.result(), trimmed_job.result()
+    log(f"blocks: {part:+g} sigma strobe part, seed {seed} at code {code}: {first_dev:+.2f} ps at scale "
+        f"{first_scale:.3f}, {at_zero.odd_ps - nominal.odd_ps:+.2f} ps at scale {scale:.3f} against the "
+        f"model's {target:+.2f} ps, {trimmed.odd_ps:+.2f} ps left at trim {found.dcc_code}")
+    return RealisedPart(seed, first_scale, first_dev, scale, target, at_zero.odd_ps - nominal.odd_ps, trimmed)
+
+
 def judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code, parts, trim, steps):
     """Margin, reach and training rows of the judged strobe parts, and their transistor check.
 
-    Each judged part is realised on transistors as the draw of largest deviation to its side,
-    every offset scaled to the part's deviation, and run at the delay and trim that the logic
-    trained for it on the model. Its odd timing left there must lie within a trim step and a
-    delay step.
+    Each judged part is realised on transistors at the delay code that the logic trained for
+    it on the model, as a draw scaled onto the model's deviation there (realised_part), and
+    run at the trim that the logic trained. Its odd timing left there must lie within a trim
+    step and a delay step.
     """
     figures = {}
     points = {part: (found.vref_codes, found.delay_code, found.dcc_code) for part, found in parts.items()}
@@ -233,13 +281,10 @@ def judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code, 
 
     # transistor runs of the judged parts beside the model's reach
     with ThreadPoolExecutor(len(parts)) as pool:
-        jobs = {}
-        for part, found in parts.items():
-            seed, scale = strobe.part_draw(strobe_tables, 1 if part > 0 else -1, found.delay_code)
-            jobs[part] = pool.submit(steps.run, f"{part:+g} sigma strobe part at its trained trim",
-                                     strobe.scaled_draw, header, cells, folder / f"strobe_part{part:+g}",
-                                     pd_code, found.delay_code, found.dcc_code, seed, scale,
-                                     estimate=strobe_details["estimate"])
+        jobs = {part: pool.submit(steps.run, f"{part:+g} sigma strobe part at its trained codes", realised_part,
+                                  header, cells, folder / f"strobe_part{part:+g}", pd_code, link, strobe_tables,
+                                  part, found, strobe_details["estimate"], steps.log)
+                for part, found in parts.items()}
         reach = steps.run("reach where the logic trains, at each loss", training.trained_reach,
                           folder / "model.json", folder / "reach", parallel=True, log=steps.log)
         figures.update(reach_db=reach.reach_db, reach_steps=len(reach.steps),
@@ -249,13 +294,17 @@ def judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code, 
     allowance = trim["step_ps"] + strobe_tables.step_ps
     for part, found in parts.items():
         name = "pos" if part > 0 else "neg"
+        realised = drawn[part]
         figures.update({f"margin_mv_part_{name}": by_part[part][0], f"margin_ui_part_{name}": by_part[part][1],
                         f"delay_code_part_{name}": found.delay_code, f"dcc_code_part_{name}": found.dcc_code,
-                        f"strobe_part_dev_ps_{name}": link.part_dev_ps(found.delay_code, part),
+                        f"strobe_part_dev_ps_{name}": realised.target_ps,
+                        f"strobe_part_realised_dev_ps_{name}": realised.dev_ps,
+                        f"strobe_part_first_dev_ps_{name}": realised.first_dev_ps,
                         f"strobe_part_model_ps_{name}": link.duty_ps(found.delay_code, found.dcc_code, part),
-                        f"strobe_part_trimmed_ps_{name}": drawn[part].odd_ps,
-                        f"strobe_part_scale_{name}": drawn[part].scale})
-    worst = max(abs(draw.odd_ps) for draw in drawn.values())
+                        f"strobe_part_trimmed_ps_{name}": realised.trimmed.odd_ps,
+                        f"strobe_part_seed_{name}": realised.seed,
+                        f"strobe_part_scale_{name}": realised.scale})
+    worst = max(abs(realised.trimmed.odd_ps) for realised in drawn.values())
     figures.update(strobe_part_trimmed_ps_worst=worst, strobe_part_allowance_ps=allowance,
                    strobe_part_trim_margin_ps=allowance - worst)
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.ndimage import maximum_filter1d, minimum_filter1d
 from scipy.special import ndtr
+from scipy.stats import chi2
 
 from . import measure
 
@@ -34,6 +35,7 @@ READ_SLIPS = 16
 DCC_CODES = 63                      # trim codes -31 to 31
 DCC_ZERO = 31                       # index of trim code 0 in dcc_even_ps and dcc_odd_ps
 PART_SIGMA = 3.0                    # sigma multiple of the strobe parts that the margin rows judge
+PART_CONFIDENCE = 0.90              # one-sided confidence of the bound on the strobe draws' sigma
 OLD_STROBE_FIELDS = ("duty_dev_ps", "dcc_shift_ps")
 STREAM_BITS = TRAINING_BITS + 16    # three read words hold a burst at any slip
 SETTLED_TAIL = 0.05         # largest last sample of a pulse, as a share of its peak
@@ -166,6 +168,24 @@ def _part_tables(codes, draws):
         raise ModelError(f"part_odd_ps holds {len(draws)} draws, and a sigma needs at least 2")
     table = [_array(draw, f"part_odd_ps[{k}]", len(codes)) for k, draw in enumerate(draws)]
     return np.asarray(codes, dtype=int), np.vstack(table)
+
+
+def part_sigma_bound(draws, confidence=PART_CONFIDENCE):
+    """Pooled sample sigma of the strobe draws, and its upper confidence bound, in ps.
+
+    draws holds a row a draw and a column a part code. The pooled variance is the mean of
+    the codes' sample variances (ddof 1). The columns are the same seeds at other codes, so
+    they are not independent draws, and the bound takes the degrees of freedom of a single
+    code, draws less one: sigma * sqrt(dof / chi2.ppf(1 - confidence, dof)).
+    """
+    table = np.asarray(draws, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] < 1 or not np.all(np.isfinite(table)):
+        raise ModelError("the strobe draws must be two or more finite rows of one or more codes")
+    if not 0.5 <= confidence < 1:
+        raise ModelError(f"confidence {confidence!r} is not from 0.5 to below 1")
+    dof = table.shape[0] - 1
+    pooled = float(np.sqrt(np.mean(table.var(axis=0, ddof=1))))
+    return pooled, pooled * float(np.sqrt(dof / chi2.ppf(1 - confidence, dof)))
 
 
 def _get(source, name):
@@ -534,8 +554,10 @@ class LinkModel:
         if self.has_parts:
             self.part_mean_ps = self.part_odd_ps.mean(axis=0)
             self.part_sigma_ps = self.part_odd_ps.std(axis=0, ddof=1)
+            self.part_sigma_pooled_ps, self.part_sigma_bound_ps = part_sigma_bound(self.part_odd_ps)
         else:
             self.part_mean_ps = self.part_sigma_ps = np.zeros(0)
+            self.part_sigma_pooled_ps = self.part_sigma_bound_ps = 0.0
 
     def _sampler(self, sampler):
         self.offset_e_mv = _array(_get(sampler, "offset_e_mv"), "offset_e_mv", minimum=0)
@@ -602,8 +624,8 @@ class LinkModel:
     def judged_parts(self):
         """Sigma multiples of the strobe parts that the margin rows judge.
 
-        These are the parts of each sign at PART_SIGMA, or the nominal part alone when the
-        strobe tables hold no mismatch draws.
+        These are the parts of each sign at PART_SIGMA times the upper bound of the draws'
+        sigma, or the nominal part alone when the strobe tables hold no mismatch draws.
         """
         return (PART_SIGMA, -PART_SIGMA) if self.has_parts else (0.0,)
 
@@ -611,8 +633,9 @@ class LinkModel:
         """Odd timing of a strobe part less the nominal one at a delay code, trim at 0, in ps.
 
         part_sigma 0 is the nominal part. Any other value is the part whose deviation lies
-        part_sigma sample sigmas from the draws' mean, interpolated in delay code between
-        the part codes and held flat outside them.
+        part_sigma times the bound on the draws' sigma (part_sigma_bound) from their mean at
+        the code. The mean is interpolated in delay code between the part codes and held
+        flat outside them, and the bound is one figure for every code.
         """
         code = _code(delay_code, DELAY_CODES, "delay code")
         return float(self._part_dev_table(part_sigma)[code])
@@ -624,8 +647,7 @@ class LinkModel:
         if not self.has_parts:
             raise ModelError(f"no strobe draws, so there is no part at {sigma:+g} sigma, only the "
                              f"nominal part (part_sigma 0)")
-        return np.interp(np.arange(DELAY_CODES), self.part_codes,
-                         self.part_mean_ps + sigma * self.part_sigma_ps)
+        return np.interp(np.arange(DELAY_CODES), self.part_codes, self.part_mean_ps) + sigma * self.part_sigma_bound_ps
 
     # sampling instants
 
@@ -831,6 +853,7 @@ class LinkModel:
         even.part_codes = np.zeros(0, dtype=int)
         even.part_odd_ps = np.zeros((0, 0))
         even.part_mean_ps = even.part_sigma_ps = np.zeros(0)
+        even.part_sigma_pooled_ps = even.part_sigma_bound_ps = 0.0
         even.drift_ps = 0.0
         return even
 
@@ -1220,9 +1243,9 @@ SYNTHETIC = {
 }
 SYNTHETIC_DCC = {
     # corner: trim step ps, draws' mean odd timing less the nominal ps, sigma at codes 0 and 255 ps
-    "tt": (0.55, -1.0, 2.5, 3.5),
-    "ss": (0.75, -2.6, 5.0, 6.2),
-    "ff": (0.45, -0.8, 1.8, 2.5),
+    "tt": (0.88, -1.0, 2.5, 3.5),
+    "ss": (1.14, -2.6, 5.0, 6.2),
+    "ff": (0.70, -0.8, 1.8, 2.5),
 }
 SYNTHETIC_PART_CODES = (0, 64, 128, 192, 255)
 SYNTHETIC_PART_DRIFT_PS = 1.0       # sigma of each draw's own change from code 0 to 255
@@ -1309,7 +1332,7 @@ def synthetic(corner):
     0.1 to 0.4 VDDQ, the sampler offsets are drawn with sigma 2 mV from a fixed seed, and
     the ZQ tables cross the comparison level between codes near those the lane found
     (pd/pu 57/48 at tt, 99/110 at ss, 37/27 at ff). The trim moves odd_ps by a straight
-    line of 0.55, 0.75 and 0.45 ps a code, a negative code moving clk_e and a positive one
+    line of 0.88, 1.14 and 0.70 ps a code, a negative code moving clk_e and a positive one
     clk_o. Sixteen strobe draws at delay codes 0, 64, 128, 192 and 255 lie -1.0, -2.6 and
     -0.8 ps from the nominal odd timing on average, with a sample sigma that grows linearly
     from 2.5, 5.0 and 1.8 ps at code 0 to 3.5, 6.2 and 2.5 ps at code 255. It serves the logic bench until

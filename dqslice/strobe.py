@@ -11,7 +11,7 @@ import numpy as np
 
 from . import channel, spice, stimulus
 from .measure import MeasureError, read_wrdata
-from .model import StrobeTables
+from .model import PART_SIGMA, StrobeTables, part_sigma_bound
 
 UI_PS = 125.0
 PERIOD_PS = 250.0
@@ -26,6 +26,10 @@ PART_WORKERS = 4
 SPARSE_CODES = tuple(code for tap in range(CODES // 16) for code in (16 * tap, 16 * tap + 15))
 SPARSE_TRIMS = tuple(sorted(set(range(-TRIM_LIMIT, TRIM_LIMIT + 1, 4)) | {0, TRIM_LIMIT}))
 PART_TAPS = (0, 64, 128, 192, 255)
+# The nominal path's duty error is worst at the first codes of the top coarse tap (240, 241 and
+# 242 at tt, ss and ff in every sweep recorded), so the trim sweep and the top part code are
+# set there beforehand, and both run beside the delay sweep instead of after it.
+DUTY_CODE = 240
 # transients side by side of the nominal delay sweep and of the trim sweep; each starts from
 # idle and settles at its first code, which costs about a tenth more iterations than one
 # transient, but not more CPU time here: at tt the four parts took 136,765 iterations in 552 s
@@ -1230,7 +1234,8 @@ def part_draw(tables, sign, delay_code, seeds=SEEDS):
     """(seed, scale) of the 3-sigma strobe part of `sign` at a delay code.
 
     At the part code nearest delay_code, the draw of largest sign * deviation is scaled to
-    mean + sign * 3 * sigma of the draws (sample sigma).
+    the draws' mean there plus sign * 3 times the upper bound of their pooled sigma, the
+    part that the model's margin rows judge (model.part_sigma_bound).
     """
     if sign not in (-1, 1):
         raise ValueError(f"sign {sign} is neither -1 nor 1")
@@ -1242,11 +1247,28 @@ def part_draw(tables, sign, delay_code, seeds=SEEDS):
         raise ValueError(f"part_odd_ps must be {len(seeds)} finite rows of {len(codes)} codes")
     column = min(range(len(codes)), key=lambda index: (abs(codes[index] - delay_code), index))
     values = table[:, column]
-    target = values.mean() + sign * 3 * values.std(ddof=1)
+    target = values.mean() + sign * PART_SIGMA * part_sigma_bound(table)[1]
     index = int(np.argmax(sign * values))
     if sign * values[index] <= 0 or sign * target <= 0:
         raise ValueError(f"no draw lies on the {'+' if sign > 0 else '-'} side at code {codes[column]}")
     return seeds[index], float(target / values[index])
+
+
+def rescaled(scale, target_ps, deviation_ps):
+    """Offset scale that moves a draw measured at `deviation_ps` with `scale` onto `target_ps`.
+
+    The odd timing deviation goes nearly linearly with the scale of every offset, so the
+    draw is scaled by the ratio. A deviation of the other sign than the target, or none,
+    cannot be scaled onto it and raises.
+    """
+    for name, value in (("scale", scale), ("target", target_ps), ("deviation", deviation_ps)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} {value!r} is not finite")
+    if scale <= 0:
+        raise ValueError(f"offset scale {scale} is not positive")
+    if target_ps * deviation_ps <= 0:
+        raise ValueError(f"a draw that deviates by {deviation_ps:+.2f} ps cannot be scaled to {target_ps:+.2f} ps")
+    return scale * target_ps / deviation_ps
 
 
 def worst_deviation(odd_by_seed):
@@ -1357,10 +1379,23 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     estimate = estimate_from(probed)
     log(f"strobe: probe d(0) {estimate.delay[0]:.1f} ps, d(255) {estimate.delay[1]:.1f} ps, CPU {cpu:.0f} s")
 
-    # sweep every code, then replay the lane's preamble
-    result = sweep(header, cells, folder / "sweep", pd_code, estimate, codes=SPARSE_CODES if sparse else None,
-                   drift_periods=toggle_cycles + 2, max_step=max_step, wire_scale=wire_scale, log=log,
-                   chunks=1 if sparse else SWEEP_CHUNKS)
+    # sweep every code and replay the lane's preamble, beside the trim sweep and the mismatch
+    # draws at the codes of the top coarse tap
+    codes, table, runs, part_cpu = [], [], {}, 0.0
+    with ThreadPoolExecutor(2) as pool:
+        sweep_job = pool.submit(sweep, header, cells, folder / "sweep", pd_code, estimate,
+                                codes=SPARSE_CODES if sparse else None, drift_periods=toggle_cycles + 2,
+                                max_step=max_step, wire_scale=wire_scale, log=log,
+                                chunks=1 if sparse else SWEEP_CHUNKS)
+        trim_job = pool.submit(trim_sweep, header, cells, folder / "trim", pd_code, DUTY_CODE, estimate,
+                               codes=SPARSE_TRIMS if sparse_trim else TRIM_CODES, max_step=max_step,
+                               wire_scale=wire_scale, log=log, chunks=1 if sparse_trim else TRIM_CHUNKS)
+        if seeds:
+            codes = part_codes(DUTY_CODE)
+            runs, part_cpu = part_runs(header, cells, folder / "seeds", pd_code, codes, estimate, seeds=seeds,
+                                       max_step=max_step, wire_scale=wire_scale, log=log)
+        result = sweep_job.result()
+        trims, trim_cpu = trim_job.result()
     cpu += result.cpu_s
     delays = dict(enumerate(result.table("delay_ps", sparse)))
     duties = {code: edge.duty_ps for code, edge in result.edges.items()}
@@ -1368,35 +1403,25 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     nominal_worst, duty_code = worst_signed(duties)
     log(f"strobe: step {step:.2f} ps at code {step_code}, range {delay_range(delays):.1f} ps, "
         f"worst duty {nominal_worst:.2f} ps at code {duty_code}, CPU {result.cpu_s:.0f} s")
-
-    # sweep the trim at the worst duty code and run the mismatch draws at the part codes,
-    # side by side: the draws need the sweep's duty code and not the trim
-    codes, table, runs, part_cpu = [], [], {}, 0.0
-    worst, seed, deviation, odd_seed = nominal_worst, None, 0.0, None
-    with ThreadPoolExecutor(1) as pool:
-        trim_job = pool.submit(trim_sweep, header, cells, folder / "trim", pd_code, duty_code, estimate,
-                               codes=SPARSE_TRIMS if sparse_trim else TRIM_CODES, max_step=max_step,
-                               wire_scale=wire_scale, log=log, chunks=1 if sparse_trim else TRIM_CHUNKS)
-        if seeds:
-            codes = part_codes(duty_code)
-            runs, part_cpu = part_runs(header, cells, folder / "seeds", pd_code, codes, estimate, seeds=seeds,
-                                       max_step=max_step, wire_scale=wire_scale, log=log)
-        trims, trim_cpu = trim_job.result()
     nominal_cpu = cpu + trim_cpu
     cpu = nominal_cpu + part_cpu
     dcc_even, dcc_odd = trim_tables(trims, sparse_trim)
     trim = trim_figures(dcc_even, dcc_odd)
     log(f"strobe: trim step {trim['step_ps']:.2f} ps at code {trim['step_code']}, range {trim['range_neg_ps']:.1f} "
-        f"to {trim['range_pos_ps']:+.1f} ps, {'monotonic' if trim['monotonic'] else 'NOT monotonic'}, "
-        f"CPU {trim_cpu:.0f} s")
+        f"to {trim['range_pos_ps']:+.1f} ps at delay code {DUTY_CODE}, "
+        f"{'monotonic' if trim['monotonic'] else 'NOT monotonic'}, CPU {trim_cpu:.0f} s")
+
+    # the draws' duty change at the part code nearest the worst nominal one
+    worst, seed, deviation, odd_seed, part_code = nominal_worst, None, 0.0, None, None
     if seeds:
         table = part_table(runs, codes, seeds)
-        at_duty = {key: edges[duty_code] for key, edges in runs.items()}
+        part_code = min(codes, key=lambda code: (abs(code - duty_code), code))
+        at_duty = {key: edges[part_code] for key, edges in runs.items()}
         worst, seed = worst_signed({key: duties[duty_code] + edge.duty_ps - at_duty[None].duty_ps
                                     for key, edge in at_duty.items() if key is not None})
         deviation, odd_seed = worst_deviation({key: edge.odd_ps for key, edge in at_duty.items()})
-        log(f"strobe: worst duty error {worst:.2f} ps (seed {seed}), worst odd deviation {deviation:.2f} ps "
-            f"(seed {odd_seed}) at code {duty_code}, CPU {part_cpu:.0f} s")
+        log(f"strobe: worst duty error {worst:.2f} ps (seed {seed}) at code {duty_code}, worst odd deviation "
+            f"{deviation:.2f} ps (seed {odd_seed}) at part code {part_code}, CPU {part_cpu:.0f} s")
     log(f"strobe: CPU {cpu:.0f} s, of which nominal path {nominal_cpu:.0f} s and mismatch draws {part_cpu:.0f} s")
 
     tables = StrobeTables(
@@ -1409,6 +1434,7 @@ def run(header, cells, folder, pd_code, toggle_cycles=2, seeds=SEEDS, max_step=S
     details = {"cpu_s": cpu, "nominal_cpu_s": nominal_cpu, "part_cpu_s": part_cpu, "probe_cpu_s": probe_cpu,
                "sweep_cpu_s": result.cpu_s, "trim_cpu_s": trim_cpu, "step_code": step_code, "duty_code": duty_code,
                "duty_seed": seed, "odd_seed": odd_seed, "odd_dev_ps": deviation, "seeds": seeds,
+               "part_code": part_code,
                "part_duty_ps": {key: [edges[code].duty_ps for code in codes] for key, edges in runs.items()},
                "part_odd_abs_ps": {key: [edges[code].odd_ps for code in codes] for key, edges in runs.items()},
                "trim": trim, "sweep": result, "probe": probed, "estimate": estimate}
@@ -1475,6 +1501,8 @@ def main(argv=None):
             column = np.array([row[index] for row in tables.part_odd_ps])
             figures[f"strobe_part_mean_code{code}_ps"] = column.mean()
             figures[f"strobe_part_sigma_code{code}_ps"] = column.std(ddof=1)
+        pooled, bound = part_sigma_bound(tables.part_odd_ps)
+        figures.update(strobe_part_sigma_pooled_ps=pooled, strobe_part_sigma_bound_ps=bound)
     figures.update(trim_printout(details["trim"], details["trim_cpu_s"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

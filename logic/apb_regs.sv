@@ -52,8 +52,8 @@ module apb_regs (
     localparam logic [7:0] TRIM            = 8'h30;
     localparam logic [7:0] BOOST           = 8'h34;
 
-    // Trim steps a delay step in 1/32, from 1.83 ps against 0.75 ps at ss and about the same at tt and ff
-    localparam logic [7:0] RATIO_RESET     = 8'd77;
+    // Trim steps a delay step in 1/32, 1.63 ps against 1.14 ps at ss and about the same at tt and ff
+    localparam logic [7:0] RATIO_RESET     = 8'd43;
 
     // Equaliser boost code set for the bench channel
     localparam logic [1:0] BOOST_DEFAULT   = 2'd2;

@@ -1,6 +1,7 @@
 """Link model tests"""
 
 import itertools
+import math
 import json
 from dataclasses import replace
 from pathlib import Path
@@ -774,11 +775,16 @@ def test_receiver_bound_drops_only_the_receiver_terms(tt):
 def test_instants_follow_the_trim_on_each_clock(tt):
     code = 100
     even, odd = tt.instants(code)
-    for trim, even_shift, odd_shift in ((10, 0.0, 5.5), (-10, 5.5, 0.0), (31, 0.0, 17.05), (-31, 17.05, 0.0)):
+    # the synthetic tt trim moves one clock by 0.88 ps a code
+    for trim, even_shift, odd_shift in ((10, 0.0, 8.8), (-10, 8.8, 0.0), (31, 0.0, 27.28), (-31, 27.28, 0.0)):
         moved_even, moved_odd = tt.instants(code, trim)
         assert moved_even - even == pytest.approx(even_shift, abs=1e-9)
         assert moved_odd - odd == pytest.approx(odd_shift, abs=1e-9)
-        assert tt.duty_ps(code, trim) == pytest.approx(0.6 + 0.55 * trim)
+        assert tt.duty_ps(code, trim) == pytest.approx(0.6 + 0.88 * trim)
+
+
+# bound on the sigma of three draws at 90 %: sqrt(2 / chi2.ppf(0.1, 2)), where chi2.ppf(0.1, 2) = -2 ln 0.9
+BOUND_OF_THREE = (2 / (-2 * math.log(0.9))) ** 0.5
 
 
 def flat_parts(base, deviations, code=128):
@@ -786,24 +792,60 @@ def flat_parts(base, deviations, code=128):
     return with_strobe(base, part_codes=[code], part_odd_ps=[[value] for value in deviations])
 
 
+def bounded_parts(base, mean, bound):
+    """Three strobe draws at one code whose sigma bound is `bound`."""
+    sigma = bound / BOUND_OF_THREE
+    return flat_parts(base, [mean - sigma, mean, mean + sigma])
+
+
+def test_part_sigma_bound_known_answers():
+    print("parts: pooled sigma and its 90 % bound")
+    pooled, bound = model.part_sigma_bound([[-4.0], [0.0], [4.0]])
+    assert pooled == pytest.approx(4.0) and bound == pytest.approx(4.0 * 3.0808, rel=1e-4)
+
+    # sixteen draws: chi2.ppf(0.1, 15) = 8.5468, so the bound is 1.3248 sigma
+    unit = np.array([-1.0, 1.0] * 8)
+    unit = unit / unit.std(ddof=1)
+    table = np.column_stack([2.0 * unit + 5.0, 6.0 * unit - 1.0])
+    pooled, bound = model.part_sigma_bound(table)
+    assert pooled == pytest.approx(20 ** 0.5)
+    assert bound / pooled == pytest.approx(1.3248, abs=1e-4)
+    assert model.part_sigma_bound(table[:, ::-1]) == pytest.approx((pooled, bound))
+    assert model.part_sigma_bound(table, confidence=0.5)[1] < bound
+
+
+def test_part_sigma_bound_garbled_draws_fail():
+    print("parts: one draw, a flat list, a NaN or no codes")
+    for draws in ([[1.0, 2.0]], [1.0, 2.0, 3.0], [[1.0], [float("nan")]], [[], []]):
+        with pytest.raises(model.ModelError, match="two or more finite rows"):
+            model.part_sigma_bound(draws)
+    with pytest.raises(model.ModelError, match="confidence"):
+        model.part_sigma_bound([[1.0], [2.0]], confidence=1.0)
+
+
 def test_part_moves_the_clk_o_instant_alone(tt):
-    link = flat_parts(tt, [-4.0, 0.0, 4.0])        # mean 0, sample sigma 4 ps
+    link = bounded_parts(tt, 0.0, 4.0)
     code = 100
     even, odd = link.instants(code)
     for sigma, trim in ((3.0, 0), (-3.0, 0), (1.5, -10), (-3.0, 7)):
         moved_even, moved_odd = link.instants(code, trim, sigma)
         assert moved_even == link.instants(code, trim)[0]
-        assert moved_odd - moved_even - (odd - even) == pytest.approx(4.0 * sigma + 0.55 * trim, abs=1e-9)
-    assert link.duty_ps(code, 10, 3.0) == pytest.approx(0.6 + 12.0 + 5.5)
+        assert moved_odd - moved_even - (odd - even) == pytest.approx(4.0 * sigma + 0.88 * trim, abs=1e-9)
+    assert link.duty_ps(code, 10, 3.0) == pytest.approx(0.6 + 12.0 + 8.8)
 
 
 def test_part_deviation_known_answers(tt):
-    # mean 1 and 3 ps, sample sigma 2 and 4 ps at codes 64 and 192
+    # mean 1 and 3 ps, sample sigma 2 and 4 ps at codes 64 and 192, so the pooled sigma is
+    # sqrt(10) ps and its bound sqrt(10) * 3.0808 = 9.742 ps at every code
     link = with_strobe(tt, part_codes=[64, 192], part_odd_ps=[[-1.0, -1.0], [1.0, 3.0], [3.0, 7.0]])
     assert link.part_mean_ps == pytest.approx([1.0, 3.0])
     assert link.part_sigma_ps == pytest.approx([2.0, 4.0])
-    cases = [(128, 3.0, 11.0), (128, -3.0, -7.0), (64, 3.0, 7.0), (192, -3.0, -9.0),
-             (0, 3.0, 7.0), (255, 3.0, 15.0), (96, 1.0, 4.0), (100, 0.0, 0.0)]
+    assert link.part_sigma_pooled_ps == pytest.approx(10 ** 0.5)
+    bound = 10 ** 0.5 * BOUND_OF_THREE
+    assert link.part_sigma_bound_ps == pytest.approx(bound) and bound == pytest.approx(9.742, abs=1e-3)
+    cases = [(128, 3.0, 2.0 + 3 * bound), (128, -3.0, 2.0 - 3 * bound), (64, 3.0, 1.0 + 3 * bound),
+             (192, -3.0, 3.0 - 3 * bound), (0, 3.0, 1.0 + 3 * bound), (255, 3.0, 3.0 + 3 * bound),
+             (96, 1.0, 1.5 + bound), (100, 0.0, 0.0)]
     for code, sigma, expected in cases:
         assert link.part_dev_ps(code, sigma) == pytest.approx(expected, abs=1e-9), (code, sigma)
     assert link.judged_parts() == (3.0, -3.0)
@@ -814,7 +856,9 @@ def test_synthetic_parts_hold_their_spread():
     assert list(ss.part_codes) == [0, 64, 128, 192, 255] and ss.part_odd_ps.shape == (16, 5)
     assert ss.part_mean_ps == pytest.approx([-2.6] * 5)
     assert ss.part_sigma_ps == pytest.approx(5.0 + 1.2 * ss.part_codes / 255)
-    assert ss.part_dev_ps(255, -3.0) == pytest.approx(-2.6 - 18.6)
+    pooled = np.sqrt(np.mean((5.0 + 1.2 * ss.part_codes / 255) ** 2))
+    assert ss.part_sigma_pooled_ps == pytest.approx(pooled)
+    assert ss.part_dev_ps(255, -3.0) == pytest.approx(-2.6 - 3 * 1.3248 * pooled, abs=1e-3)
 
 
 def test_budget_holds_no_duty_or_code_step_term(tt):
@@ -823,7 +867,7 @@ def test_budget_holds_no_duty_or_code_step_term(tt):
         assert not hasattr(terms, name)
 
     # the part's duty error costs only through its clk_o instant
-    link = flat_parts(tt, [-4.0, 0.0, 4.0])
+    link = bounded_parts(tt, 0.0, 4.0)
     vref, delay, trim = link.best_point(3.0)
     detail = link.margins(vref, delay, trim, 3.0)[2]
     nominal = link.margins(vref, delay, trim)[2]
@@ -839,10 +883,10 @@ def test_budget_holds_no_duty_or_code_step_term(tt):
 
 
 def test_ideal_trim_cancels_the_part_in_both_directions():
-    ss = flat_parts(model.synthetic("ss"), [-12.5, -2.5, 7.5])       # mean -2.5, sigma 10
-    assert ss.trim_step_ps == pytest.approx(0.75)
-    assert ss.ideal_trim(60, 1.5) == -18              # (1.0 + 12.5) / 0.75 = 18.0
-    assert ss.ideal_trim(60, -1.0) == 15              # (1.0 - 12.5) / 0.75 = -15.3
+    ss = bounded_parts(model.synthetic("ss"), -2.2, 10.0)
+    assert ss.trim_step_ps == pytest.approx(1.14)
+    assert ss.ideal_trim(60, 1.5) == -12              # (1.0 - 2.2 + 15) / 1.14 = 12.1
+    assert ss.ideal_trim(60, -1.0) == 10              # (1.0 - 2.2 - 10) / 1.14 = -9.8
     assert ss.ideal_trim(60, 4.0) == -31              # past the end of the range
     assert ss.ideal_trim(60) == -1
 
@@ -934,10 +978,10 @@ def test_trim_burst_moves_each_lone_zero_to_the_other_sampler():
 @pytest.mark.parametrize("slip", [0, 3])
 def test_each_bit_centres_its_clk_o_lone_zero_below_its_clk_e_one_by_the_odd_timing(tt, slip):
     step = 298.0 / 255
-    link = flat_parts(tt, [-5.0, 0.0, 5.0])        # sigma 5 ps at every code
+    link = bounded_parts(tt, 0.0, 5.0)             # bound of 5 ps at every code
     for part, trim in ((0.0, 0), (3.0, 0), (3.0, 20), (-2.0, -8)):
         differences = lone_zero_differences(link, part, trim, slip)
-        expected = (0.6 + 5.0 * part + 0.55 * trim) / step
+        expected = (0.6 + 5.0 * part + 0.88 * trim) / step
         print(slip, part, trim, np.round(differences, 2), round(expected, 2))
         assert np.mean(differences) == pytest.approx(expected, abs=0.5)
         assert max(differences) - min(differences) <= 3.0

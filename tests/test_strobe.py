@@ -792,18 +792,32 @@ def part_tables(rows, codes=(0, 128)):
 
 
 def test_part_draw_known_answer():
-    print("parts: the 3-sigma part is the largest draw of its side, scaled to mean + 3 sigma")
+    print("parts: the 3-sigma part is the largest draw of its side, scaled to mean + 3 sigma bound")
     rows = [[1.0, 2.0], [-2.0, 4.0], [4.0, -6.0], [-3.0, 0.0]]
-    column = np.array([row[0] for row in rows])
-    high = column.mean() + 3 * column.std(ddof=1)
-    low = column.mean() - 3 * column.std(ddof=1)
+
+    # variances 10 and 56/3, pooled sqrt(43/3); four draws bound it at sqrt(3 / chi2.ppf(0.1, 3))
+    bound = (43 / 3) ** 0.5 * (3 / 0.584375) ** 0.5
+    assert bound == pytest.approx(8.578, abs=1e-3)
     seeds = (5, 6, 7, 8)
-    assert strobe.part_draw(part_tables(rows), 1, 10, seeds) == (7, pytest.approx(high / 4.0))
-    assert strobe.part_draw(part_tables(rows), -1, 10, seeds) == (8, pytest.approx(low / -3.0))
-    second = np.array([row[1] for row in rows])
-    assert strobe.part_draw(part_tables(rows), -1, 100, seeds) == (
-        7, pytest.approx((second.mean() - 3 * second.std(ddof=1)) / -6.0))
-    assert strobe.part_draw(part_tables(rows), 1, 10, seeds)[1] == pytest.approx(3 * 10 ** 0.5 / 4, abs=1e-6)
+    assert strobe.part_draw(part_tables(rows), 1, 10, seeds) == (7, pytest.approx(3 * bound / 4.0, rel=1e-4))
+    assert strobe.part_draw(part_tables(rows), -1, 10, seeds) == (8, pytest.approx(-3 * bound / -3.0, rel=1e-4))
+    assert strobe.part_draw(part_tables(rows), -1, 100, seeds) == (7, pytest.approx(-3 * bound / -6.0, rel=1e-4))
+    assert strobe.part_draw(part_tables(rows), 1, 10, seeds)[1] == pytest.approx(6.434, abs=1e-3)
+
+    # a mean off zero moves the target by the mean at the nearest code
+    shifted = [[value + 2.0 for value in row] for row in rows]
+    assert strobe.part_draw(part_tables(shifted), 1, 10, seeds) == (7, pytest.approx((2 + 3 * bound) / 6.0, rel=1e-4))
+
+
+def test_rescaled_known_answers():
+    print("parts: a draw scaled onto the model's deviation at its trained code")
+    assert strobe.rescaled(2.0, -24.0, -16.0) == pytest.approx(3.0)
+    assert strobe.rescaled(2.0, 12.0, 16.0) == pytest.approx(1.5)
+    assert strobe.rescaled(1.0, 5.0, 10.0) != strobe.rescaled(1.0, 10.0, 5.0)
+    for args in ((2.0, 12.0, -16.0), (2.0, -12.0, 16.0), (2.0, 12.0, 0.0), (0.0, 12.0, 16.0),
+                 (2.0, float("nan"), 16.0)):
+        with pytest.raises(ValueError):
+            strobe.rescaled(*args)
 
 
 def test_part_draw_either_order():
