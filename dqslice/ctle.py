@@ -1,6 +1,7 @@
 """Read equaliser on the lane's pad network"""
 
 import argparse
+import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -177,6 +178,18 @@ def boost_db(frequency, transfer, at_hz=NYQUIST_HZ):
     if low <= 0:
         raise CtleError("boost: no gain at the lowest frequency")
     return float(20 * np.log10(gain_at(frequency, transfer, at_hz) / low))
+
+
+def boost_rise_db(boost_by_code):
+    """Smallest rise of the boost from one code to the next, dB, from a mapping of code to boost.
+
+    Every code of BOOST_CODES must be present, so a code that was not measured raises
+    rather than leaving its step out. A boost that falls with the code gives a negative rise.
+    """
+    if set(boost_by_code) != set(BOOST_CODES):
+        raise CtleError(f"boost rise: codes {sorted(boost_by_code)} where {list(BOOST_CODES)} were measured")
+    (values,) = _finite("boost rise", [boost_by_code[code] for code in BOOST_CODES])
+    return float(np.min(np.diff(values.astype(float))))
 
 
 def model_gain(frequency, gain, zero, pole1, pole2):
@@ -550,7 +563,7 @@ def step_deck(params, vref_v, pad_code, code):
     return "\n".join(lines) + "\n"
 
 
-def ac_deck(params, vref_v, vref_code):
+def ac_deck(params, vref_v, vref_code, noise=True):
     """.ac at every boost code and .noise at the default one, with the samplers' clocks at rest.
 
     The strobe buffer leaves one sampler in reset and the other decided, as each is half
@@ -575,6 +588,9 @@ def ac_deck(params, vref_v, vref_code):
                   "let i_re = real(i(vsense_a))", "let i_im = imag(i(vsense_a))",
                   "let pad_re = real(v(pad_a))", "let pad_im = imag(v(pad_a))",
                   f"wrdata ac_code{code}.dat " + " ".join(AC_VECTORS)]
+    if not noise:
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
+
     # noise where the even sampler's input pair sees it, behind its isolation resistors
     lines += ["* noise at the default code, the pad network's resistors left quiet",
               f"alter vboost0_src dc = {vdd * (DEFAULT_BOOST & 1):g}",
@@ -737,6 +753,15 @@ def prepared_header(header):
     return header
 
 
+CELLS = ("rx_ctle", "sampler", "sampler_clock_load", "vref_dac", "dqs_buf")
+
+
+def check_cells(cells):
+    for name in CELLS:
+        if not re.search(rf"^\s*\.subckt\s+{name}\b", cells, re.MULTILINE | re.IGNORECASE):
+            raise CtleError(f"the cells hold no {name}")
+
+
 class Bench:
     """Files and runs of one corner in one folder."""
 
@@ -747,9 +772,7 @@ class Bench:
         self.log = log
         self.cpu = 0.0
         header = prepared_header(header)
-        for name in ("rx_ctle", "sampler", "sampler_clock_load", "vref_dac", "dqs_buf"):
-            if not re.search(rf"^\s*\.subckt\s+{name}\b", cells, re.MULTILINE | re.IGNORECASE):
-                raise CtleError(f"the cells hold no {name}")
+        check_cells(cells)
         self.devices = device_nodes(cells)
         (self.folder / "header.spice").write_text(header)
         (self.folder / "cells.spice").write_text(cells)
@@ -772,6 +795,29 @@ def static_results(bench, vref_v, vref_code):
     log("ctle: static runs")
     figures = static_figures(bench.run(dc_deck(bench.params, vref_v, vref_code, devices), "dc"), devices)
     bench.run(ac_deck(bench.params, vref_v, vref_code), "ac")
+    gain = stepped_gain(bench, vref_v, vref_code)
+    input_margin, tail_margin, any_margin = headroom(figures, devices)
+    by_code, transfers = code_transfers(bench)
+    default = transfers[DEFAULT_BOOST]
+    frequency = default["time"]
+    stage_poles = by_code["high"][BOOST_CODES.index(DEFAULT_BOOST)]
+    cin = input_capacitance(frequency, default["i_re"] + 1j * default["i_im"],
+                            default["pad_re"] + 1j * default["pad_im"])
+    noise = bench.waves("noise.dat", ["onoise_spectrum"])
+    noise_ctle = 1e3 * integrated_noise(noise["time"], noise["onoise_spectrum"]) / gain
+    log(f"ctle: DC gain {gain:.3f}, output common mode {figures['output_cm_v']:.4f} V, "
+        f"{figures['current_ma']:.3f} mA, {figures['current_off_ua']:.3f} uA with en low, "
+        f"input {1e15 * cin:.2f} fF, noise {noise_ctle:.3f} mV rms at the pad, "
+        f"headroom {1e3 * input_margin:.1f} mV (inputs), {1e3 * tail_margin:.1f} mV (tails)")
+    return {"dc_gain": gain, "by_code": by_code, "stage_poles": stage_poles, "cin_ff": 1e15 * cin,
+            "noise_ctle_mv_rms": noise_ctle, "input_margin_v": input_margin, "tail_margin_v": tail_margin,
+            "any_margin_v": any_margin,
+            "output_cm_v": figures["output_cm_v"], "current_ma": figures["current_ma"],
+            "current_off_ua": figures["current_off_ua"]}
+
+
+def stepped_gain(bench, vref_v, vref_code):
+    """DC gain from separate operating points at the VREF code and VREF_STEP_CODES each side."""
     low, high = vref_code - VREF_STEP_CODES, vref_code + VREF_STEP_CODES
     if low < 0 or high >= VREF_CODES:
         raise CtleError(f"VREF code {vref_code} too near the end of the range")
@@ -781,8 +827,12 @@ def static_results(bench, vref_v, vref_code):
         if "diff_v" not in found or "vref_v" not in found:
             raise CtleError(f"VREF code {code} printed no output")
         steps.append((found["vref_v"], found["diff_v"]))
-    gain = dc_gain(*zip(*steps))
-    input_margin, tail_margin, any_margin = headroom(figures, devices)
+    return dc_gain(*zip(*steps))
+
+
+def code_transfers(bench):
+    """Gains, boost and each stage's fit at every boost code, from the files of the .ac run."""
+    log = bench.log
     by_code = {"dc": [], "nyquist": [], "boost": [], "zero": [], "pole": [], "high": []}
     transfers = {}
     for code in BOOST_CODES:
@@ -804,22 +854,7 @@ def static_results(bench, vref_v, vref_code):
             f"{fits[0][1] / 1e9:.2f} GHz, poles {fits[0][2] / 1e9:.2f} and {fits[0][3] / 1e9:.2f} GHz; "
             f"stage 2 gain {fits[1][0]:.3f}, zero {fits[1][1] / 1e9:.2f} GHz, poles "
             f"{fits[1][2] / 1e9:.2f} and {fits[1][3] / 1e9:.2f} GHz")
-    default = transfers[DEFAULT_BOOST]
-    frequency = default["time"]
-    stage_poles = by_code["high"][BOOST_CODES.index(DEFAULT_BOOST)]
-    cin = input_capacitance(frequency, default["i_re"] + 1j * default["i_im"],
-                            default["pad_re"] + 1j * default["pad_im"])
-    noise = bench.waves("noise.dat", ["onoise_spectrum"])
-    noise_ctle = 1e3 * integrated_noise(noise["time"], noise["onoise_spectrum"]) / gain
-    log(f"ctle: DC gain {gain:.3f}, output common mode {figures['output_cm_v']:.4f} V, "
-        f"{figures['current_ma']:.3f} mA, {figures['current_off_ua']:.3f} uA with en low, "
-        f"input {1e15 * cin:.2f} fF, noise {noise_ctle:.3f} mV rms at the pad, "
-        f"headroom {1e3 * input_margin:.1f} mV (inputs), {1e3 * tail_margin:.1f} mV (tails)")
-    return {"dc_gain": gain, "by_code": by_code, "stage_poles": stage_poles, "cin_ff": 1e15 * cin,
-            "noise_ctle_mv_rms": noise_ctle, "input_margin_v": input_margin, "tail_margin_v": tail_margin,
-            "any_margin_v": any_margin,
-            "output_cm_v": figures["output_cm_v"], "current_ma": figures["current_ma"],
-            "current_off_ua": figures["current_off_ua"]}
+    return by_code, transfers
 
 
 def characterise(header_text, cells_text, folder, vref_v, vref_code, seeds=SEEDS, log=print):
@@ -928,6 +963,27 @@ def transient_figures(waves, params, timing, gain, vref, devices):
             "settle_ps": 1e12 * settle, "headroom_mv": 1e3 * margin, "decisions_wrong": wrong}
 
 
+# Rows of the short equaliser bench
+
+def transfer_rows(header, cells, folder, vref_v, vref_code, log=print):
+    """DC gain from the VREF steps and the .ac at every boost code, with no noise, offsets or transient."""
+    vref_v = np.asarray(vref_v, float)
+    if vref_v.shape != (VREF_CODES,) or not np.all(np.isfinite(vref_v)):
+        raise CtleError(f"need {VREF_CODES} finite VREF levels")
+    bench = Bench(header, cells, folder, log)
+    bench.run(ac_deck(bench.params, vref_v, vref_code, noise=False), "ac")
+    gain = stepped_gain(bench, vref_v, vref_code)
+    by_code, _ = code_transfers(bench)
+    default = BOOST_CODES.index(DEFAULT_BOOST)
+    rows = {"ctle_dc_gain": gain, "ctle_boost_db": by_code["boost"][default],
+            "ctle_boost_rise_db": boost_rise_db(dict(zip(BOOST_CODES, by_code["boost"]))),
+            "ctle_zero_ghz": min(by_code["zero"][default]), "ctle_zero_ghz_high": max(by_code["zero"][default])}
+    for code, boost in zip(BOOST_CODES, by_code["boost"]):
+        rows[f"ctle_boost_db_code{code}"] = boost
+    rows["ctle_vref_code"] = vref_code
+    return rows, bench.cpu
+
+
 # VREF levels for a run from the command line
 
 def vref_table(header, cells, folder, log=print):
@@ -964,13 +1020,46 @@ def corner_header(corner):
     return text
 
 
+def rows_main(args):
+    """The short bench: header and cells from signoff when it hands them over, else the corner's."""
+    handed = spice.corner_from_env()
+    if handed:
+        folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", ".")) / "equaliser"
+        corner = os.environ.get("SIGNOFF_CORNER", "signoff")
+    else:
+        corner = args.corner
+        folder = args.folder or spice.ROOT / "build" / "ctle_rows" / corner
+    print(f"ctle: rows at corner {corner}, run in {folder}", flush=True)
+    try:
+        if handed:
+            header, cells = handed[0].read_text(), handed[1].read_text()
+        else:
+            header, cells = corner_header(corner), spice.cells_text()
+        check_cells(cells)
+        vref_v, vref_cpu = vref_table(header, cells, Path(folder) / "vref", lambda text: print(text, flush=True))
+        params = common.header_params(header)
+        code = args.vref_code if args.vref_code is not None else int(np.argmin(np.abs(vref_v - params["vddq"] / 4)))
+        rows, cpu = transfer_rows(header, cells, folder, vref_v, code, log=lambda text: print(text, flush=True))
+    except (spice.SpiceError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"ctle: failed: {error}", flush=True)
+        return 1
+    rows["ctle_rows_spice_cpu_s"] = cpu + vref_cpu
+    for key, value in rows.items():
+        print(f"{key} = {value:.6g}", flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Read equaliser figures at one corner.")
     parser.add_argument("--corner", default="ss", choices=sorted(spice.corners()) + sorted(HEADERS))
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--vref-code", type=int, help="VREF code, else the code nearest VDDQ/4")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds from 1")
+    parser.add_argument("--rows", action="store_true",
+                        help="DC gain and boost by code only, at signoff's corner when it runs the bench")
     args = parser.parse_args(argv)
+    if args.rows:
+        return rows_main(args)
     folder = args.folder or spice.ROOT / "build" / "ctle" / args.corner
     header, cells = corner_header(args.corner), spice.cells_text()
 

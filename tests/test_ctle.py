@@ -42,6 +42,25 @@ def test_boost_of_a_known_transfer():
     assert ctle.boost_db(F, 1 / h) == pytest.approx(-expected, abs=0.01)
 
 
+def test_boost_rise_is_the_smallest_step():
+    boosts = {0: 3.80, 1: 5.00, 2: 5.73, 3: 6.17}
+    assert ctle.boost_rise_db(boosts) == pytest.approx(0.44, abs=1e-9)
+    assert ctle.boost_rise_db({0: 1.0, 1: 3.0, 2: 5.0, 3: 6.0}) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_boost_rise_goes_negative_for_swapped_bits():
+    swapped = {0: 3.80, 1: 5.73, 2: 5.00, 3: 6.17}
+    assert ctle.boost_rise_db(swapped) == pytest.approx(-0.73, abs=1e-9)
+    assert ctle.boost_rise_db({0: 6.17, 1: 5.73, 2: 5.00, 3: 3.80}) == pytest.approx(-1.20, abs=1e-9)
+
+
+@pytest.mark.parametrize("boosts", [{0: 3.8, 1: 5.0, 3: 6.2}, {0: 3.8, 1: 5.0, 2: 5.7, 3: 6.2, 4: 6.5},
+                                    {0: 3.8, 1: 5.0, 2: np.nan, 3: 6.2}, {}])
+def test_boost_rise_refuses_a_missing_or_garbled_code(boosts):
+    with pytest.raises(ctle.CtleError):
+        ctle.boost_rise_db(boosts)
+
+
 def test_gain_at_reads_between_points_and_refuses_outside():
     h = transfer()
     assert ctle.gain_at(F, h, 1e7) == pytest.approx(0.9, rel=1e-3)
@@ -293,3 +312,34 @@ def test_characterise_refuses_bad_vref_input(tmp_path):
         ctle.characterise(spice.header_text("tt"), spice.cells_text(), tmp_path, VREF, 200)
     with pytest.raises(ctle.CtleError):
         ctle.characterise(spice.header_text("tt"), spice.cells_text(["sampler"]), tmp_path, VREF, 64)
+
+
+def test_row_decks_leave_the_noise_out():
+    deck = ctle.ac_deck(PARAMS, VREF, 64, noise=False)
+    assert "\nnoise " not in deck and "noise.dat" not in deck
+    assert all(f"wrdata ac_code{code}.dat" in deck for code in ctle.BOOST_CODES)
+    assert deck.rstrip().endswith(".endc\n.end")
+    assert "\nnoise v(xsample_e_a.in_gate" in ctle.ac_deck(PARAMS, VREF, 64)
+
+
+def test_rows_refuse_bad_vref_input(tmp_path):
+    with pytest.raises(ctle.CtleError):
+        ctle.transfer_rows(spice.header_text("tt"), spice.cells_text(), tmp_path, VREF[:100], 50)
+    with pytest.raises(ctle.CtleError):
+        ctle.transfer_rows(spice.header_text("tt"), spice.cells_text(["sampler"]), tmp_path, VREF, 64)
+
+
+def test_rows_fail_on_missing_or_garbled_inputs(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header_text("ss"))
+    cells = tmp_path / "cells.spice"
+    cells.write_text(spice.cells_text(["rx_ctle", "sampler"]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    assert ctle.main(["--rows"]) == 1
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert ctle.main(["--rows"]) == 1
+    out = capsys.readouterr().out
+    assert "failed" in out and "the cells hold no sampler_clock_load" in out
+    assert " = " not in out
