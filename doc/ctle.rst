@@ -141,6 +141,52 @@ settle_ps             en is high at the operating point, low for 1 ns and then r
 One corner cost 96 to 128 CPU s in the runs below: the transient 63 to 70 s, the static
 runs 7 to 15 s and the sixteen seeds 19 to 41 s.
 
+Short bench
+-----------
+
+``python3 -m dqslice.ctle --rows`` measures only what the boost code and the DC gain need:
+the VREF DAC's taps at one operating point, the five VREF step operating points of
+``dc_gain`` and the .ac at the four boost codes, each stage fitted as above. It runs no
+noise, offset or transient deck, so a corner costs about 6 to 13 CPU s of ngspice. When
+signoff runs it, the bench reads ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and works in
+``$SIGNOFF_DIR/equaliser``. Otherwise ``--corner`` names the corner and ``--folder`` the
+run folder. A failed run, a missing cell or a figure that cannot be measured prints
+``ctle: failed`` and no figures, and the exit code is 1.
+
+=========================  ==========================================================
+figure                     meaning
+=========================  ==========================================================
+ctle_dc_gain               DC gain from the VREF steps, as ``dc_gain``
+ctle_boost_db              boost at 4 GHz at the default code 2
+ctle_boost_rise_db         smallest rise of the 4 GHz boost from one code to the next,
+                           negative when the boost falls with the code
+ctle_zero_ghz, _high       lower and higher stage zero at the default code
+ctle_boost_db_code0 to 3   boost at 4 GHz at each code
+ctle_rows_spice_cpu_s      ngspice CPU seconds of the run
+=========================  ==========================================================
+
+Schematic figures of the short bench on commit c0f09d1, run with signoff's variables set
+by hand to the corner's header and every cell of ``circuits/``:
+
+=========================  =======  =======  =======
+figure                     tt       ss       ff
+=========================  =======  =======  =======
+ctle_dc_gain               1.127    0.868    1.290
+ctle_boost_db              6.00     5.73     5.15
+ctle_boost_rise_db         0.74     0.45     0.99
+ctle_zero_ghz              1.86     1.42     2.57
+ngspice CPU s              13.3     6.2      10.4
+process CPU s              15.2     7.9      12.1
+=========================  =======  =======  =======
+
+The planted faults in ``tests/faults`` change a copy of ``circuits/rx_ctle.sp``. At ss on
+the same commit, ``ctle_boost_bits_swapped.patch`` (each boost bit on the other bit's
+capacitors) gives a boost of 3.80, 5.73, 5.00 and 6.17 dB at codes 0 to 3, so
+``ctle_boost_rise_db`` is -0.72 dB while the default code still gives 5.00 dB and the DC
+gain is unchanged. ``ctle_degeneration_digits.patch`` (Rdegen2 entered as 711 ohm) gives a
+DC gain of 0.441 and 11.90 dB of boost at the default code, with the lower zero at
+0.40 GHz.
+
 Results
 -------
 
