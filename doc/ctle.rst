@@ -185,7 +185,10 @@ capacitors) gives a boost of 3.80, 5.73, 5.00 and 6.17 dB at codes 0 to 3, so
 ``ctle_boost_rise_db`` is -0.72 dB while the default code still gives 5.00 dB and the DC
 gain is unchanged. ``ctle_degeneration_digits.patch`` (Rdegen2 entered as 711 ohm) gives a
 DC gain of 0.441 and 11.90 dB of boost at the default code, with the lower zero at
-0.40 GHz.
+0.40 GHz. The whole blocks bench at ss on commit c0f09d1 with that patch runs to its end
+and gives trained margins of 10.9 mV and 0.099 UI (model), against 29.7 mV and 0.177 UI
+without it in the CI run of 7ca7577. The samplers' offset difference at the pad grows from
+12.9 to 24.7 mV, the pad noise from 1.71 to 3.37 mV rms, and the pulses are over-equalised.
 
 Results
 -------
