@@ -92,19 +92,32 @@ the path reports its own non-zero ``delvtrand`` and that no two seeds drew alike
 Part tables
 -----------
 
-The part runs measure each draw at every fourth coarse tap (codes 0, 64, 128, 192 and 255),
-with the tap nearest the worst nominal duty code moved onto that code. At tt and ss that
-gives codes 0, 64, 128, 192 and 240 (242 at ss). Each run starts from idle at code 0, holds
-it for four periods and measures the last, then steps to each further code. ``part_odd_ps``
+The part runs measure each draw at codes 0, 64, 128, 192 and 240. Code 240, the first code
+of the top coarse tap, stands for the worst nominal duty code, which was 240, 241 or 242 at
+tt, ss and ff in every sweep recorded. The trim sweep is made at code 240 too. Because
+neither waits for the delay sweep to find its worst duty code, the trim sweep and the part
+runs start with the delay sweep, which takes the trim sweep off the strobe's longest chain
+of runs (probe, delay sweep, trim sweep). Each part run starts from idle at code 0, holds it
+for four periods and measures the last, then steps to each further code. ``part_odd_ps``
 holds each seed's ``odd_ps`` less the nominal run's at each code, with the trim at 0.
-``duty_error_ps_worst`` is the worst of the nominal sweep's duty error at the worst code plus
-each seed's duty change there.
+``duty_error_ps_worst`` is the worst of the nominal sweep's duty error at its worst code
+plus each seed's duty change at the part code nearest it.
 
 ``part_draw(tables, sign, delay_code)`` picks the seed with the largest ``sign`` x deviation
-at the part code nearest ``delay_code`` and the factor that scales it to the mean plus
-``sign`` x 3 sigma of the sixteen draws there. ``scaled_draw`` runs that seed with every
-offset of the path multiplied by the factor (the cells' ``mismatch`` parameter) at a delay
-and trim code, and returns its ``duty_ps``, ``odd_ps`` and CPU time.
+at the part code nearest ``delay_code`` and the factor that scales it to the draws' mean
+there plus ``sign`` x 3 times the bound on their pooled sigma (``model.part_sigma_bound``,
+see the margins note). ``scaled_draw`` runs that seed with every offset of the path
+multiplied by the factor (the cells' ``mismatch`` parameter) at a delay and trim code, and
+returns its ``duty_ps``, ``odd_ps`` and CPU time.
+
+The blocks bench realises each judged part at the delay code that the logic trained for it
+(``blocks.realised_part``). It runs the picked seed at its first factor beside the nominal
+path, both at that code and trim 0, scales the factor by the model's deviation at that code
+over the measured one (``strobe.rescaled``), and runs the seed again at that factor, at
+trim 0 and at the trained trim. The part on transistors then has the model's deviation at
+its own code rather than at the nearest part code. At tt, on the model file of the CI run of
+e9352c2 with the bound, the +3 sigma part (seed 6, code 30) deviated by +14.66 ps at the
+first factor 2.231 and by +15.43 ps at 2.336 against the model's +15.35 ps (schematic).
 
 Results
 -------

@@ -6,9 +6,14 @@ source-degenerated PMOS pairs in cascade between the DQ pad and the two samplers
 is designed as a circuit, transfers that such stages can have are judged on the link model
 at the point that the logic trains to, with the best point beside it (U4), at each corner's
 own passive spread and device gain (V1, V2, V11, V12). Every margin, eye and reach figure
-here comes from the model, on the committed model files of ``make model-data``
-(``dqslice/data``). Only the device figures come from ngspice (a DC run of single
-``pmos_lvt`` devices). No figure comes from a circuit of rx_ctle.
+here comes from the model, on the model files of ``make model-data`` (``dqslice/data``) of
+the flat receiver, as they were committed before b121677. Only the device figures come from
+ngspice (a DC run of single ``pmos_lvt`` devices). No figure comes from a circuit of rx_ctle.
+
+The model files committed since b121677 hold read pulses and sampler offsets taken through
+the transistor equaliser, and ``ctle_study.equalised`` refuses them, because a transfer
+applied to them would equalise twice. The study's figures below therefore cannot be rerun
+on the committed files as they stand.
 
 Stage model
 -----------

@@ -502,7 +502,18 @@ findings are covered as each row says.
      - Estimate the sigma from all the draws at once or from more draws near the trained
        codes, judge the part at the 90 % upper confidence bound, and give the trim the range
        for it.
-     - Not covered yet.
+     - The model pools the sixteen draws' variance over the five part codes and judges each
+       part at 3 times the bound sigma · sqrt(15 / chi2(0.10, 15)), 1.325 times the pooled
+       sigma, at every code (``model.part_sigma_bound``, ``tests/test_model.py`` with known
+       answers for three and sixteen draws and garbled inputs; ``doc/margins.rst``). At ss
+       the pooled sigma is 6.18 ps and its bound 8.19 ps (strobe run at 487f32d, schematic).
+       The corrector's load drivers have 5-fin pull-downs, so the trim reaches -35.4 to
+       +35.1 ps at ss, -26.5 to +28.0 ps at tt and -21.3 to +22.1 ps at ff, at least 4.3 ps
+       beyond the bound part at every code (``doc/failures/dcc-trim-range-bound.rst``), and the
+       trim ratio resets to 43 for it. The blocks bench realises each judged part at its
+       trained delay code as a draw scaled onto the model's deviation there
+       (``blocks.realised_part``); its figures are those of rows margin_voltage, margin_time
+       and strobe_part_check in CI.
    * - V6
      - Per-run CPU figures count other runs that end beside them in other threads.
      - moderate
@@ -581,7 +592,15 @@ findings are covered as each row says.
      - The CI ledger undercounted the faults and the lane.
      - moderate
      - Build the ledger from measured runs with each fault priced as the sign-off reruns it.
-     - Partly: the README gives each bench's and each fault's CPU minutes from the CI run of
-       7ca7577 against the ledger, with each fault priced as the sign-off reran it, the read
-       equaliser's runs among them (blocks 35.5 to 38.3 CPU minutes a corner against the
-       ledger's 22). The circuit faults, which the ledger also prices, are not built yet.
+     - The README gives each bench's and each fault's CPU minutes from one CI run against the
+       ledger, with each fault priced as the sign-off reruns it. The circuit fault that moves a
+       model row, ``tests/faults/ctle_degeneration_digits.patch`` (the equaliser's stage 2
+       degeneration resistor entered as 711 ohm instead of 171), reruns the blocks bench at ss
+       and fails margin_voltage (10.9 mV and 0.099 UI at ss in a run of the patched blocks
+       bench at c0f09d1). The other, ``tests/faults/ctle_boost_bits_swapped.patch`` (the
+       boost bits on each other's capacitors), fails row ctle_boost_rise of the short bench
+       ``equaliser`` (``python3 -m dqslice.ctle --rows``, about 8 CPU s at ss): -0.72 dB
+       against 0.2 dB. The sampler and ZQ comparator seeds run four at a time, and the trim
+       sweep and the part draws start beside the delay sweep, so that the blocks bench's
+       rerun alone is short; the blocks bench itself stays above the ledger's 22 CPU minutes a
+       corner and stands in ``signoff/pending`` (budget_block_cpu).

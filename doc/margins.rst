@@ -23,13 +23,23 @@ Judged strobe parts
 -------------------
 
 The strobe path's odd timing (clk_o less clk_e less one UI) differs from part to part. The
-strobe bench measures it for every mismatch draw at a few delay codes (``part_codes``), and
-the model takes the draws' mean and sample sigma at each of those codes. A part of sigma
-multiple k has an odd timing that lies mean + k sigma from the nominal, interpolated
-linearly in delay code between the part codes and held flat outside them.
+strobe bench measures it for every mismatch draw at five delay codes (``part_codes``: 0, 64,
+128, 192 and 240). The model takes the draws' mean at each of those codes, interpolated
+linearly in delay code between them and held flat outside them, and one sigma for every code.
+That sigma is the pooled sample sigma of the draws (the root of the mean of the five codes'
+sample variances) raised to its 90 % upper confidence bound. The five codes hold the same
+sixteen seeds, so they are not independent, and the bound takes the 15 degrees of freedom of
+one code: sigma · sqrt(15 / chi2(0.10, 15)), 1.325 times the pooled sigma
+(``model.part_sigma_bound``). A part of sigma multiple k has an odd timing that lies
+mean + k times that bound from the nominal.
 
-The margin rows judge the parts at +3 and -3 sigma, in the same way that the samplers'
-offsets are judged at 3 sigma. Each part is trained by the logic on the model from trim
+A sigma from sixteen draws at one code is uncertain by about 18 % at one sigma, and the five
+codes' sigmas scatter by as much (for example 4.98, 6.49, 5.40, 7.87 and 5.75 ps at ss in the
+strobe run at 487f32d, schematic), so a part set by the nearest code's own sigma moved with
+that scatter. The pooled sigma is 6.18 ps there and its bound 8.19 ps, above each code's own.
+
+The margin rows judge the parts at +3 and -3 times the bound, in the same way that the
+samplers' offsets are judged at 3 sigma. Each part is trained by the logic on the model from trim
 code 0 (``logicbench.bringup`` with ``part_sigma`` set, seed 1), and its margins are taken at
 its own trained VREF, delay and trim codes. The voltage and the time row each take the worse
 of the two parts. Reach takes, at each trace loss, the worse of the two parts at their own
@@ -60,13 +70,13 @@ term                                 tt                                ss       
 ===================================  ================================  ================================  ================================
 random jitter (Gaussian)             1.5 ps rms                        1.5 ps rms                        1.5 ps rms
 deterministic jitter, each side      2.5 ps                            2.5 ps                            2.5 ps
-strobe drift after the preamble      1.57 ps late                      2.02 ps late                      1.67 ps late
-sampler noise (Gaussian)             1 mV rms                          1 mV rms                          1 mV rms
-half the 3-sigma offset difference   6.89 mV                           6.45 mV                           7.17 mV
-mismatch draws of the strobe         16 at codes 0, 64, 128, 192, 242  16 at codes 0, 64, 128, 192, 241  16 at codes 0, 64, 128, 192, 240
-draws' mean odd timing less nominal  -1.9 to -0.4 ps                   -2.8 to -0.5 ps                   -1.3 to -0.1 ps
-draws' sigma of odd timing           3.4 to 5.0 ps                     4.9 to 7.7 ps                     2.5 to 3.5 ps
-duty trim, down and up               18.6 and 19.9 ps                  24.3 and 25.0 ps                  14.7 and 15.6 ps
+strobe drift after the preamble      1.74 ps late                      2.02 ps late                      1.71 ps late
+sampler noise (Gaussian)             1.29862 mV rms                    1.70964 mV rms                    1.11489 mV rms
+half the 3-sigma offset difference   4.39 mV                           6.44 mV                           3.83 mV
+mismatch draws of the strobe         16 at codes 0, 64, 128, 192, 240  16 at codes 0, 64, 128, 192, 240  16 at codes 0, 64, 128, 192, 240
+draws' mean odd timing less nominal  -1.7 to -0.3 ps                   -2.6 to -0.3 ps                   -1.2 to -0.2 ps
+draws' sigma of odd timing           3.5 to 5.2 ps                     5.0 to 7.9 ps                     2.6 to 3.6 ps
+duty trim, down and up               26.7 and 27.7 ps                  35.5 and 35.0 ps                  21.2 and 22.1 ps
 ===================================  ================================  ================================  ================================
 
 .. end of generated table
@@ -89,24 +99,24 @@ It runs the logic bring-up of the nominal part and of each judged part at every 
 
 .. generated table: parts
 
-======================================  =================  =================  =================
-figure                                  tt                 ss                 ff
-======================================  =================  =================  =================
-peak-distortion eye                     54.9 mV, 0.588 UI  52.1 mV, 0.588 UI  58.1 mV, 0.588 UI
-the same without crosstalk              62.4 mV            59.2 mV            66.0 mV
-nominal part: delay, trim               29, +8             110, +2            109, +6
-nominal part: residual duty error       +2.42 ps           +0.72 ps           -0.25 ps
-nominal part: margin                    9.2 mV, 0.086 UI   6.7 mV, 0.082 UI   10.1 mV, 0.081 UI
-+3 sigma part: delay, trim              26, -11            100, -19           103, -12
-+3 sigma part: odd timing less nominal  +10.9 ps           +14.8 ps           +7.2 ps
-+3 sigma part: residual duty error      +2.75 ps           -1.31 ps           -1.42 ps
-+3 sigma part: margin                   6.2 mV, 0.053 UI   4.9 mV, 0.063 UI   9.7 mV, 0.074 UI
--3 sigma part: delay, trim              30, +26            110, +25           109, +24
--3 sigma part: odd timing less nominal  -12.3 ps           -18.8 ps           -9.4 ps
--3 sigma part: residual duty error      +2.00 ps           +0.40 ps           -0.57 ps
--3 sigma part: margin                   8.7 mV, 0.077 UI   6.9 mV, 0.077 UI   10.3 mV, 0.082 UI
-margin rows (worst judged part)         6.2 mV, 0.053 UI   4.9 mV, 0.063 UI   9.7 mV, 0.074 UI
-======================================  =================  =================  =================
+======================================  ==================  ==================  ==================
+figure                                  tt                  ss                  ff
+======================================  ==================  ==================  ==================
+peak-distortion eye                     141.3 mV, 0.795 UI  137.7 mV, 0.791 UI  138.2 mV, 0.816 UI
+the same without crosstalk              147.6 mV            144.5 mV            142.8 mV
+nominal part: delay, trim               36, +1              112, +1             106, +5
+nominal part: residual duty error       -1.71 ps            -1.06 ps            +0.24 ps
+nominal part: margin                    28.8 mV, 0.136 UI   30.8 mV, 0.193 UI   34.0 mV, 0.208 UI
++3 sigma part: delay, trim              29, -12             97, -20             97, -12
++3 sigma part: odd timing less nominal  +15.9 ps            +22.6 ps            +11.0 ps
++3 sigma part: residual duty error      +3.96 ps            -1.38 ps            -0.04 ps
++3 sigma part: margin                   19.7 mV, 0.077 UI   30.9 mV, 0.194 UI   35.3 mV, 0.214 UI
+-3 sigma part: delay, trim              36, +18             111, +25            107, +22
+-3 sigma part: odd timing less nominal  -17.0 ps            -26.9 ps            -13.0 ps
+-3 sigma part: residual duty error      -3.84 ps            +0.80 ps            -0.61 ps
+-3 sigma part: margin                   27.8 mV, 0.128 UI   29.5 mV, 0.175 UI   34.9 mV, 0.203 UI
+margin rows (worst judged part)         19.7 mV, 0.077 UI   29.5 mV, 0.175 UI   34.9 mV, 0.203 UI
+======================================  ==================  ==================  ==================
 
 .. end of generated table
 
@@ -126,12 +136,12 @@ receiver without mismatch could reach on these pulses.
 ================================================  =================  =================  =================
 figure                                            tt                 ss                 ff
 ================================================  =================  =================  =================
-margin at the best point, as built                12.6 mV, 0.111 UI  11.6 mV, 0.106 UI  13.8 mV, 0.115 UI
-margin at the best point, plan's receiver budget  15.6 mV, 0.128 UI  14.0 mV, 0.128 UI  17.2 mV, 0.133 UI
-margin at the best point, no receiver mismatch    20.1 mV, 0.156 UI  18.5 mV, 0.150 UI  21.7 mV, 0.158 UI
-reach, as built                                   8.4 dB             8.4 dB             8.5 dB
-reach, plan's receiver budget                     8.8 dB             8.7 dB             8.9 dB
-reach, no receiver mismatch                       9.4 dB             9.3 dB             9.4 dB
+margin at the best point, as built                54.2 mV, 0.162 UI  48.4 mV, 0.173 UI  52.6 mV, 0.136 UI
+margin at the best point, plan's receiver budget  54.6 mV, 0.165 UI  50.7 mV, 0.184 UI  52.7 mV, 0.147 UI
+margin at the best point, no receiver mismatch    58.9 mV, 0.172 UI  55.0 mV, 0.194 UI  58.1 mV, 0.157 UI
+reach, as built                                   14.6 dB            14.4 dB            13.8 dB
+reach, plan's receiver budget                     14.6 dB            14.7 dB            13.7 dB
+reach, no receiver mismatch                       15.2 dB            15.3 dB            14.3 dB
 ================================================  =================  =================  =================
 
 .. end of generated table

@@ -17,6 +17,13 @@ from . import common, ctle, impedance, logicbench, model, pulses, sampler, spice
 UI_PS = 125.0
 DATA = spice.ROOT / "dqslice" / "data"
 LOGIC_SEED = 1
+PART_TRIES = 3          # draws tried for a judged strobe part at its trained delay code
+# The judged part's offsets are scaled in every block but the duty-cycle corrector, whose own
+# drawn offsets stay as they are. The receiver and the coarse line carry about 36 of the 38 ps²
+# of the odd timing's spread, so a part at 3 sigma gets there through them, and offsets scaled
+# 2.5 to 3 times in the corrector would move its trim steps away from the nominal table by
+# more than a whole step over the trim's range.
+PART_UNSCALED = ("dcc",)
 LANE_BIT = 0
 
 
@@ -118,14 +125,15 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     # bring-up of the nominal part, whose codes the lane takes, and of the strobe parts that
     # the margin rows judge, 3 sigma of the mismatch draws to each side
     bringup = steps.run("bring-up on the model", logicbench.bringup, model_path,
-                        folder / "logic", LOGIC_SEED)
+                        folder / "logic", LOGIC_SEED, report_checks=True)
     parts = {}
     if mismatch:
         for part in link.judged_parts():
             parts[part] = steps.run(f"bring-up of the {part:+g} sigma strobe part", logicbench.bringup,
                                     model_path, folder / f"logic_part{part:+g}", LOGIC_SEED,
-                                    part_sigma=part)
+                                    part_sigma=part, report_checks=True)
     part_flags = []
+    check_failures = 0
     for name, found in [("nominal", bringup)] + [(f"{part:+g} sigma", found) for part, found in parts.items()]:
         if (found.pu_code, found.pd_code) != (pu_code, pd_code):
             raise RuntimeError(f"the {name} bring-up found pu {found.pu_code}, pd {found.pd_code}, "
@@ -134,10 +142,14 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
         flags = sorted(flag for flag, value in found.flags.items() if value)
         if flags:
             log(f"blocks: the {name} bring-up raised {', '.join(flags)}")
+        for failure in found.check_failures:
+            log(f"blocks: the {name} bring-up's codes miss a check of the logic bench: {failure}")
+        check_failures += len(found.check_failures)
         if found is bringup:
             figures["logic_flags_raised"] = len(flags)
         else:
             part_flags += flags
+    figures["training_check_failures"] = check_failures
     codes = common.Codes(pu_code, pd_code, bringup.vref_codes[LANE_BIT], bringup.delay_code,
                          bringup.dcc_code)
 
@@ -245,15 +257,25 @@ def realised_part(header, cells, folder, pd_code, link, strobe_tables, part, fou
 
     def run(name, seed, scale, trim):
         return strobe.scaled_draw(header, cells, folder / name, pd_code, code, trim, seed, scale,
-                                  estimate=estimate, log=log)
+                                  estimate=estimate, log=log, unscaled=PART_UNSCALED if seed else ())
 
-    seed, first_scale = strobe.part_draw(strobe_tables, 1 if part > 0 else -1, code)
     target = link.part_dev_ps(code, part)
-    with ThreadPoolExecutor(2) as pool:
-        nominal_job = pool.submit(run, "nominal", None, 1.0, 0)
-        first_job = pool.submit(run, "first", seed, first_scale, 0)
-        nominal, first = nominal_job.result(), first_job.result()
-    first_dev = first.odd_ps - nominal.odd_ps
+    draws = strobe.part_draws(strobe_tables, 1 if part > 0 else -1, code)[:PART_TRIES]
+
+    # the nominal path beside the first draw; a draw that deviates the other way at this code
+    # gives way to the next
+    nominal, first_dev = None, 0.0
+    for tried, (seed, first_scale) in enumerate(draws):
+        with ThreadPoolExecutor(2) as pool:
+            nominal_job = pool.submit(run, "nominal", None, 1.0, 0) if nominal is None else None
+            first_job = pool.submit(run, f"first{tried}", seed, first_scale, 0)
+            nominal = nominal_job.result() if nominal_job else nominal
+            first = first_job.result()
+        first_dev = first.odd_ps - nominal.odd_ps
+        if first_dev * target > 0:
+            break
+        log(f"blocks: {part:+g} sigma strobe part, seed {seed} deviates by {first_dev:+.2f} ps at code {code}, "
+            f"against the model's {target:+.2f} ps")
     scale = strobe.rescaled(first_scale, target, first_dev)
     with ThreadPoolExecutor(2) as pool:
         zero_job = pool.submit(run, "scaled", seed, scale, 0)

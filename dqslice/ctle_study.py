@@ -253,6 +253,9 @@ def equalised(data, transfer):
     pulses, sampler = data.get("pulses"), data.get("sampler")
     if not isinstance(pulses, dict) or not isinstance(sampler, dict):
         raise StudyError("the model file has no read pulses or sampler tables")
+    if data.get("ctle"):
+        raise StudyError("the model file's read pulses and sampler offsets are already taken through the "
+                         "read equaliser, and the study needs those of the flat receiver")
     if transfer is FLAT:
         return data
     training.filter_read_pulses(pulses, transfer.ratio)

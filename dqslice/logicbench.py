@@ -102,16 +102,15 @@ CASES = [
 
 # Cases that fail now, each with its reason. They still run and are printed as misses.
 EXPECTED_MISSES = {
-    "duty_tt": "at slip 0 the tt eye begins below delay code 0 at the trained VREF (the byte passes "
-               "from code 0 to about 61), and the trim window holds no bounded run, so the logic takes the "
-               "lone zeros' runs cut by code 0 and the trim compares their later edges alone: the "
-               "nominal part ends at +2.09 ps against a limit of 1.17 ps, and the 3-sigma parts at "
-               "+2.13 and +2.65 ps (see \"Duty-cycle trim left off by the burst and the samplers\" and "
-               "\"Training centred in a run cut by delay code 0\")",
-    "duty_ff": "the +3 sigma strobe part at ff is trained to trim -12 where the model's ideal is -9, "
-               "and keeps -1.42 ps of duty error against a limit of 0.96 ps, because the lone-zero "
-               "bursts that set the trim read about two codes of bias at ff (see \"Duty-cycle trim "
-               "left off by the burst and the samplers\")",
+    "duty_tt": "at slip 0 on the tt model file the +3 sigma part's byte passes, at its trained VREF, in "
+               "a run of 59 delay codes cut by code 0 and in a longer run of 66 codes, also cut by an end "
+               "of the delay range, and the logic centres it at code 29 in the shorter one, so the case "
+               "stops at that part's delay check (see \"Training centred in a run cut by delay code 0\" "
+               "and \"Duty-cycle trim left off by the burst and the samplers\")",
+    "vref_offset": "with the read equaliser the tt eye referred to the pad is 141 mV high at a level of "
+                   "103 mV, against 55 mV at 119 mV on the pad alone, so an eye moved up by 45 mV still "
+                   "holds the VDDQ/4 code 64 and reaches above the top of the VREF range (0.2 V at tt); "
+                   "the VREF codes end at 63 to 66, where the case wants them above 80",
 }
 
 
@@ -136,6 +135,7 @@ class Bringup:
     training_us: float
     slip: int = 0
     dcc_code: int = 0
+    check_failures: list = field(default_factory=list)
 
 
 def _runner():
@@ -238,14 +238,17 @@ def reset_test(folder, logic=LOGIC):
     return Outcome("reset", True, True, seconds=seconds)
 
 
-def bringup(model_json_path, folder, seed, zq_only=False, part_sigma=0.0):
+def bringup(model_json_path, folder, seed, zq_only=False, part_sigma=0.0, report_checks=False):
     """One normal bring-up of the logic on a model file: codes, cycles and flags.
 
     With zq_only the run stops when ZQ calibration hands over to read training, so the
     codes are known before the transistor runs that need them. part_sigma names the strobe
     part that is trained: 0 for the nominal part, +3 or -3 for the parts that the margin
     rows judge (LinkModel.judged_parts). A judged part that runs the trim to the end of its
-    range comes up with trim_limit raised, and the flag is returned with the codes.
+    range comes up with trim_limit raised, and the flag is returned with the codes. With
+    report_checks, a bring-up that ends in mission mode returns its codes even where the logic
+    bench's checks of the codes on the model fail (ZQ codes at the crossing, delay and VREF
+    centred in the runs that training should take), with each failure in check_failures.
     """
     if not Path(model_json_path).is_file():
         raise LogicBenchError(f"no model file {model_json_path}")
@@ -259,6 +262,8 @@ def bringup(model_json_path, folder, seed, zq_only=False, part_sigma=0.0):
     settings = {"part_sigma": part_sigma}
     if part_sigma:
         settings["allowed_flags"] = ["trim_limit"]
+    if report_checks:
+        settings["report_checks"] = True
     case = Case("bringup", "zq_only" if zq_only else "normal", seed=seed, settings=settings)
     outcome = run_case(runner, case, Path(folder) / "logic", model=str(Path(model_json_path).resolve()))
     if not outcome.passed:
@@ -266,7 +271,7 @@ def bringup(model_json_path, folder, seed, zq_only=False, part_sigma=0.0):
     result = outcome.result
     return Bringup(result["pu_code"], result["pd_code"], result["vref_codes"], result["delay_code"],
                    result["cycles"], result["flags"], result["cycles"] * WORD_CLOCK_NS / 1000,
-                   result.get("slip", 0), result["trim_code"])
+                   result.get("slip", 0), result["trim_code"], list(result.get("check_failures", [])))
 
 
 def summary(result):

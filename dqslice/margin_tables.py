@@ -63,10 +63,12 @@ def trained(path, link, folder, log):
     points = {}
     for part in dict.fromkeys((0.0,) + link.judged_parts()):
         log(f"margin_tables: bring-up of the {part_name(part)} on {path}")
-        found = logicbench.bringup(path, Path(folder) / f"{part:+g}", SEED, part_sigma=part)
+        found = logicbench.bringup(path, Path(folder) / f"{part:+g}", SEED, part_sigma=part, report_checks=True)
         flags = [name for name, value in found.flags.items() if value]
+        for failure in found.check_failures:
+            log(f"margin_tables: the {part_name(part)} misses a check of the logic bench: {failure}")
         points[part] = dict(vref_codes=found.vref_codes, delay_code=found.delay_code,
-                            dcc_code=found.dcc_code, flags=flags)
+                            dcc_code=found.dcc_code, flags=flags, check_failures=found.check_failures)
     return points
 
 

@@ -378,7 +378,7 @@ def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symb
 
     With symbolic set, the levels are written as the header's vdd and vddq, so that the
     lines serve a plain deck at any corner. Mismatch is switched on in mismatch_blocks only,
-    scaled by `mismatch`. trims lists (time, trim code) changes, the first at time 0. With
+    scaled by `mismatch`, or by mismatch[block] when it is a dict. trims lists (time, trim code) changes, the first at time 0. With
     merged set, the clock loads and the termination legs are the multiplied copies that
     prepare writes.
     """
@@ -387,7 +387,10 @@ def path_lines(values, pd_code, groups, enables, changes, stop, mismatch=0, symb
     unknown = set(mismatch_blocks) - set(BLOCKS)
     if unknown:
         raise ValueError(f"no strobe block named {sorted(unknown)}")
-    drawn = {block: f"{mismatch:g}" if block in mismatch_blocks else 0 for block in BLOCKS}
+    factors = mismatch if isinstance(mismatch, dict) else dict.fromkeys(BLOCKS, mismatch)
+    if set(factors) != set(BLOCKS):
+        raise ValueError(f"offset scales for {sorted(factors)}, not for every block of {sorted(BLOCKS)}")
+    drawn = {block: f"{factors[block]:g}" if block in mismatch_blocks else 0 for block in BLOCKS}
     termination = f"{TERMINATION_CELL}_merged" if merged else TERMINATION_CELL
     if symbolic:
         vdd, vddq = "{vdd}", "{vddq}"
@@ -1141,8 +1144,10 @@ class Draw:
 
 
 def scaled_draw(header, cells, folder, pd_code, delay_code, dcc_code, seed, scale=1.0, estimate=None,
-                max_step=STEP_PS, wire_scale=1.0, log=print):
+                max_step=STEP_PS, wire_scale=1.0, log=print, unscaled=()):
     """The draw of `seed` with every offset of the path scaled by `scale`, at one delay and trim code.
+
+    The blocks named in unscaled keep their drawn offsets as they are.
 
     Seed None is the nominal path. Without an estimate, a probe of codes 255 and 0 places the
     edges first, and its CPU time is counted.
@@ -1163,8 +1168,12 @@ def scaled_draw(header, cells, folder, pd_code, delay_code, dcc_code, seed, scal
     name = f"{part}_code{delay_code}_trim{dcc_code}".replace("-", "m").replace(".", "p")
     log(f"strobe: delay code {delay_code}, trim {dcc_code}, {part}")
     expected = _path_transistors(cells)
+    unknown = set(unscaled) - set(BLOCKS)
+    if unknown:
+        raise ValueError(f"no strobe block named {sorted(unknown)}")
+    factors = {block: 1.0 if block in unscaled else scale for block in BLOCKS}
     edges, _, run_cpu = _part_run(values, run_folder, pd_code, [delay_code], dcc_code, seed, estimate, name,
-                                  tuple(BLOCKS), expected, max_step, scale, log=log)
+                                  tuple(BLOCKS), expected, max_step, factors, log=log)
     edge = edges[delay_code]
     return Draw(seed, scale if seed else 0.0, delay_code, dcc_code, edge.duty_ps, edge.odd_ps, cpu + run_cpu)
 
@@ -1237,6 +1246,14 @@ def part_draw(tables, sign, delay_code, seeds=SEEDS):
     the draws' mean there plus sign * 3 times the upper bound of their pooled sigma, the
     part that the model's margin rows judge (model.part_sigma_bound).
     """
+    return part_draws(tables, sign, delay_code, seeds)[0]
+
+
+def part_draws(tables, sign, delay_code, seeds=SEEDS):
+    """Every (seed, scale) that part_draw could take, the draw of largest deviation first.
+
+    Only draws that lie on the part's side at the part code nearest delay_code are listed.
+    """
     if sign not in (-1, 1):
         raise ValueError(f"sign {sign} is neither -1 nor 1")
     code_bits(delay_code)
@@ -1248,10 +1265,10 @@ def part_draw(tables, sign, delay_code, seeds=SEEDS):
     column = min(range(len(codes)), key=lambda index: (abs(codes[index] - delay_code), index))
     values = table[:, column]
     target = values.mean() + sign * PART_SIGMA * part_sigma_bound(table)[1]
-    index = int(np.argmax(sign * values))
-    if sign * values[index] <= 0 or sign * target <= 0:
+    order = [int(index) for index in np.argsort(-sign * values, kind="stable") if sign * values[index] > 0]
+    if not order or sign * target <= 0:
         raise ValueError(f"no draw lies on the {'+' if sign > 0 else '-'} side at code {codes[column]}")
-    return seeds[index], float(target / values[index])
+    return [(seeds[index], float(target / values[index])) for index in order]
 
 
 def rescaled(scale, target_ps, deviation_ps):

@@ -187,9 +187,9 @@ def test_candidates_are_few_and_unique():
     assert ctle_study.PLAN in grid
 
 
-def test_flat_candidate_leaves_the_committed_model_as_it_was(tmp_path):
-    print("study: the flat receiver through the study's steps keeps the ss model's eye")
-    data = json.loads((ctle_study.DATA / "model_ss.json").read_text())
+def test_flat_candidate_leaves_a_flat_model_as_it_was(tmp_path):
+    print("study: the flat receiver through the study's steps keeps a flat ss model's eye")
+    data = json.loads(model.synthetic("ss").to_json(tmp_path / "flat.json").read_text())
     before = tmp_path / "before.json"
     after = tmp_path / "after.json"
     before.write_text(json.dumps(data))
@@ -201,3 +201,11 @@ def test_flat_candidate_leaves_the_committed_model_as_it_was(tmp_path):
     plan = ctle_study.PLAN.at(SS, SS)
     after.write_text(json.dumps(ctle_study.equalised(data, plan)))
     assert model.LinkModel.from_json(after).pda_eye().height > 1.5 * eye_before.height
+
+
+def test_study_refuses_a_model_behind_the_equaliser():
+    print("study: the committed model files hold the equaliser's pulses and are refused")
+    data = json.loads((ctle_study.DATA / "model_ss.json").read_text())
+    assert data.get("ctle")
+    with pytest.raises(ctle_study.StudyError, match="already taken through"):
+        ctle_study.equalised(data, ctle_study.PLAN.at(SS, SS))

@@ -393,6 +393,24 @@ def test_bringup_of_a_part_reports_the_trim_limit(tmp_path):
     assert [name for name, value in result.flags.items() if value] == ["trim_limit"]
 
 
+def test_bringup_reports_the_checks_that_its_codes_miss(tmp_path):
+    """On the committed tt model file the logic centres the +3 sigma part's delay in a cut run of
+    59 codes where one of 66 exists (as in listed case duty_tt): the blocks bench's form returns
+    the codes with the miss, and the plain form raises."""
+    path = logicbench.DATA / "model_tt.json"
+    result = logicbench.bringup(path, tmp_path / "reported", seed=1, part_sigma=3.0, report_checks=True)
+    print(result)
+    assert any(failure.startswith("delay: code") for failure in result.check_failures)
+    assert not any(result.flags.values())
+    with pytest.raises(logicbench.LogicBenchError, match="delay: code"):
+        logicbench.bringup(path, tmp_path / "raised", seed=1, part_sigma=3.0)
+
+    # a file that meets every check reports none
+    clean = logicbench.bringup(link.synthetic("tt").to_json(tmp_path / "model_syn.json"), tmp_path / "clean",
+                               seed=1, report_checks=True)
+    assert clean.check_failures == []
+
+
 def test_bringup_on_a_nominal_only_model_file(tmp_path):
     """No sampler or strobe draws and no comparator offset, as the lane bench builds it."""
     data = json.loads(link.synthetic("tt").to_json(tmp_path / "model_tt.json").read_text())

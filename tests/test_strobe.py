@@ -809,6 +809,33 @@ def test_part_draw_known_answer():
     assert strobe.part_draw(part_tables(shifted), 1, 10, seeds) == (7, pytest.approx((2 + 3 * bound) / 6.0, rel=1e-4))
 
 
+def test_part_draws_take_the_part_side_largest_first():
+    print("parts: the draws a part can take, in order")
+    rows = [[1.0], [-2.0], [4.0], [-3.0], [2.5]]
+    seeds = (1, 2, 3, 4, 5)
+    high = strobe.part_draws(part_tables(rows, (64,)), 1, 64, seeds)
+    low = strobe.part_draws(part_tables(rows, (64,)), -1, 64, seeds)
+    assert [seed for seed, _ in high] == [3, 5, 1] and [seed for seed, _ in low] == [4, 2]
+    assert high[0] == strobe.part_draw(part_tables(rows, (64,)), 1, 64, seeds)
+    assert high[1][1] == pytest.approx(high[0][1] * 4.0 / 2.5)
+    reversed_high = strobe.part_draws(part_tables(rows[::-1], (64,)), 1, 64, seeds[::-1])
+    assert [seed for seed, _ in reversed_high] == [3, 5, 1]
+
+
+def test_path_offsets_scaled_by_block():
+    print("parts: a scale for each block, the corrector's own draw kept")
+    groups = [strobe.Group([1400.0], 400.0)]
+    scales = {"rx": 2.5, "coarse": 2.5, "fine": 2.5, "dcc": 1.0, "buf": 2.5}
+    lines = strobe.path_lines({"vdd": 0.7, "vddq": 0.5}, 57, groups, [(900.0, 1)], [(0.0, 0)], 3000.0,
+                              mismatch=scales, merged=True)
+    instances = {line.split()[0]: line.split()[-1] for line in lines if "mismatch=" in line}
+    assert instances == {"Xrx": "mismatch=2.5", "Xcoarse": "mismatch=2.5", "Xfine": "mismatch=2.5",
+                         "Xdcc": "mismatch=1", "Xbuf": "mismatch=2.5"}
+    with pytest.raises(ValueError, match="every block"):
+        strobe.path_lines({"vdd": 0.7, "vddq": 0.5}, 57, groups, [(900.0, 1)], [(0.0, 0)], 3000.0,
+                          mismatch={"rx": 2.5}, merged=True)
+
+
 def test_rescaled_known_answers():
     print("parts: a draw scaled onto the model's deviation at its trained code")
     assert strobe.rescaled(2.0, -24.0, -16.0) == pytest.approx(3.0)

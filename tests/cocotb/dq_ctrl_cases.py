@@ -364,8 +364,18 @@ async def checked_bringup(dut, case, model, answers, side):
     if not result["slip_found"] or result["slip"] != answers.read_slip:
         raise AssertionError(f"slip {result['slip']} (found {result['slip_found']}) against the read "
                              f"path's {answers.read_slip}")
-    check_zq(model, answers, result)
-    check_training(model, answers, result, case["seed"])
+    checks = (lambda: check_zq(model, answers, result), lambda: check_training(model, answers, result, case["seed"]))
+    if case.get("report_checks"):
+        # the blocks bench takes the codes whatever the checks find, and reports what they find
+        result["check_failures"] = []
+        for check in checks:
+            try:
+                check()
+            except AssertionError as error:
+                result["check_failures"].append(str(error))
+    else:
+        for check in checks:
+            check()
     result["training_us"] = result["cycles"] * 2 / 1000
     result["reads"] = side.reads
     result["trim_reads"] = side.bursts[1]
