@@ -115,9 +115,29 @@ The blocks bench realises each judged part at the delay code that the logic trai
 path, both at that code and trim 0, scales the factor by the model's deviation at that code
 over the measured one (``strobe.rescaled``), and runs the seed again at that factor, at
 trim 0 and at the trained trim. The part on transistors then has the model's deviation at
-its own code rather than at the nearest part code. At tt, on the model file of the CI run of
-e9352c2 with the bound, the +3 sigma part (seed 6, code 30) deviated by +14.66 ps at the
-first factor 2.231 and by +15.43 ps at 2.336 against the model's +15.35 ps (schematic).
+its own code rather than at the nearest part code. A draw that deviates the other way at that
+code gives way to the next one of its side, up to three.
+
+The factor scales every block of the path but the duty-cycle corrector, whose own drawn
+offsets are kept (``unscaled`` of ``scaled_draw``). With the corrector scaled too, the -3 sigma
+part at ss (seed 11, code 111, factor 2.73) kept -3.29 ps at its trained trim +25 where the
+model left +0.80 ps, because the corrector's scaled offsets moved its trim steps off the
+nominal table by about 4 ps over 25 codes. With the corrector's own draw it kept -2.35 ps.
+The receiver and the coarse line carry about 36 of the 38 ps² of the spread (see the duty
+note), so a part at 3 sigma gets there through them.
+
+Runs on the model files of b121677 (schematic, the corrector's offsets kept as drawn):
+
+======  ====  ====  ====  =====  =================  ==============  ==================  ============
+corner  part  seed  code  trim   first factor, dev  factor, dev     model's deviation   left at trim
+======  ====  ====  ====  =====  =================  ==============  ==================  ============
+ss      +3    6     97    -20    3.088, +24.99 ps   2.788, +22.59   +22.56 ps           -0.01 ps
+ss      -3    11    111   +25    2.709, -21.97 ps   3.314, -26.70   -26.87 ps           -2.35 ps
+tt      +3    6     29    -12    2.260, +13.96 ps   2.567, +15.69   +15.85 ps           +4.71 ps
+======  ====  ====  ====  =====  =================  ==============  ==================  ============
+
+At tt the model itself leaves +3.96 ps at the trained trim, because the logic trains that
+part's delay in a run cut by code 0 (logic case ``duty_tt``).
 
 Results
 -------
