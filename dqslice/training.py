@@ -29,6 +29,7 @@ class LossStep:
     margin_mv: float = None
     margin_ui: float = None
     failure: str = ""
+    check_failures: list = field(default_factory=list)
 
 
 @dataclass
@@ -79,8 +80,10 @@ def at_loss(data, loss_db):
 
 
 def _bringups(path, folder, parts, parallel):
+    # the margins are taken at the codes the logic trains to, so a check of the logic bench that
+    # those codes miss is reported with them rather than failing the loss
     def one(part):
-        return logicbench.bringup(path, folder / f"part{part:+g}", LOGIC_SEED, part_sigma=part)
+        return logicbench.bringup(path, folder / f"part{part:+g}", LOGIC_SEED, part_sigma=part, report_checks=True)
 
     if not parallel or len(parts) < 2:
         return {part: one(part) for part in parts}
@@ -129,6 +132,7 @@ def trained(data, folder, parallel=False):
                 eye_mv=eye.height * 1e3, eye_ui=eye.width_ui,
                 parts={f"{part:+g}": dict(delay=run.delay_code, trim=run.dcc_code, vref=list(run.vref_codes),
                                           flags=sorted(flag for flag, value in run.flags.items() if value),
+                                          check_failures=list(run.check_failures),
                                           margin_mv=parts[part][0], margin_ui=parts[part][1])
                        for part, run in found.items()})
 
@@ -153,7 +157,9 @@ def trained_reach(data, folder, low_db=REACH_LOW_DB, high_db=REACH_HIGH_DB, step
             tried.append(LossStep(float(loss), False, failure=str(error)))
         else:
             ok = min(result["margin_mv"], result["margin_ui"]) > 0
-            tried.append(LossStep(float(loss), ok, result["margin_mv"], result["margin_ui"]))
+            misses = [f"{part} sigma part: {failure}" for part, found in result["parts"].items()
+                      for failure in found.get("check_failures", [])]
+            tried.append(LossStep(float(loss), ok, result["margin_mv"], result["margin_ui"], check_failures=misses))
         if log:
             log(format_step(tried[-1]))
         return tried[-1].passed
@@ -165,4 +171,7 @@ def format_step(step):
     if step.failure:
         return f"  loss {step.loss_db:6.3f} dB  bring-up failed: {step.failure}"
     verdict = "pass" if step.passed else "fail"
-    return f"  loss {step.loss_db:6.3f} dB  {step.margin_mv:6.2f} mV {step.margin_ui:6.3f} UI  {verdict}"
+    text = f"  loss {step.loss_db:6.3f} dB  {step.margin_mv:6.2f} mV {step.margin_ui:6.3f} UI  {verdict}"
+    for miss in step.check_failures:
+        text += f"\n      codes miss a check of the logic bench: {miss}"
+    return text

@@ -12,11 +12,13 @@ MODEL_SS = training.Path(logicbench.DATA) / "model_ss.json"
 
 def best_point_bringup(calls):
     """A stand-in for the logic that trains each part to the model's own best point."""
-    def bringup(path, folder, seed, zq_only=False, part_sigma=0.0):
+    def bringup(path, folder, seed, zq_only=False, part_sigma=0.0, report_checks=False):
         calls.append((part_sigma, threading.current_thread().name, seed))
+        assert report_checks
         link = model.LinkModel.from_json(path)
         vref, delay, trim = link.best_point(part_sigma)
-        return logicbench.Bringup(40, 50, vref, delay, 1000, {"trim_limit": False}, 2.0, 0, trim)
+        misses = ["delay: code 1 is in a run of 5, the longest is 9"] if part_sigma > 0 else []
+        return logicbench.Bringup(40, 50, vref, delay, 1000, {"trim_limit": False}, 2.0, 0, trim, misses)
     return bringup
 
 
@@ -25,7 +27,7 @@ def test_reach_bisects_to_a_known_edge(monkeypatch):
 
     def fake(data, folder, parallel=False):
         loss = data["corner_params"]["loss_db"]
-        return {"margin_mv": 9.3 - loss, "margin_ui": 0.1}
+        return {"margin_mv": 9.3 - loss, "margin_ui": 0.1, "parts": {}}
 
     monkeypatch.setattr(training, "trained", fake)
     monkeypatch.setattr(training, "at_loss", lambda data, loss: {"corner_params": {"loss_db": loss}})
@@ -44,7 +46,7 @@ def test_reach_bisects_to_a_known_edge(monkeypatch):
 def test_time_margin_alone_sets_the_reach(monkeypatch):
     def fake(data, folder, parallel=False):
         loss = data["corner_params"]["loss_db"]
-        return {"margin_mv": 5.0, "margin_ui": (12.0 - loss) / 100}
+        return {"margin_mv": 5.0, "margin_ui": (12.0 - loss) / 100, "parts": {}}
 
     monkeypatch.setattr(training, "trained", fake)
     monkeypatch.setattr(training, "at_loss", lambda data, loss: {"corner_params": {"loss_db": loss}})
@@ -59,7 +61,7 @@ def test_failed_bringup_counts_as_a_failed_loss(monkeypatch):
         loss = data["corner_params"]["loss_db"]
         if loss > 8.0:
             raise training.BringupError("no bounded run")
-        return {"margin_mv": 20.0, "margin_ui": 0.2}
+        return {"margin_mv": 20.0, "margin_ui": 0.2, "parts": {}}
 
     monkeypatch.setattr(training, "trained", fake)
     monkeypatch.setattr(training, "at_loss", lambda data, loss: {"corner_params": {"loss_db": loss}})
@@ -97,6 +99,10 @@ def test_trained_at_the_best_point_gives_the_best_margins(monkeypatch, tmp_path,
     assert result["margin_ui"] == min(part["margin_ui"] for part in result["parts"].values())
     threads = {thread for _, thread, _ in calls}
     assert (len(threads) == 2) == parallel
+
+    # a check that the trained codes miss is carried with them, and the margins still count
+    assert result["parts"]["+3"]["check_failures"] == ["delay: code 1 is in a run of 5, the longest is 9"]
+    assert result["parts"]["-3"]["check_failures"] == []
 
 
 def test_more_loss_lowers_the_pulse():
