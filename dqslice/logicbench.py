@@ -238,7 +238,7 @@ def reset_test(folder, logic=LOGIC):
     return Outcome("reset", True, True, seconds=seconds)
 
 
-def bringup(model_json_path, folder, seed, zq_only=False, part_sigma=0.0, report_checks=False):
+def bringup(model_json_path, folder, seed, zq_only=False, part_sigma=0.0, report_checks=False, trace=None):
     """One normal bring-up of the logic on a model file: codes, cycles and flags.
 
     With zq_only the run stops when ZQ calibration hands over to read training, so the
@@ -249,6 +249,8 @@ def bringup(model_json_path, folder, seed, zq_only=False, part_sigma=0.0, report
     report_checks, a bring-up that ends in mission mode returns its codes even where the logic
     bench's checks of the codes on the model fail (ZQ codes at the crossing, delay and VREF
     centred in the runs that training should take), with each failure in check_failures.
+    With a trace path, every training read is written there as JSON: its VREF, delay and trim
+    codes, its burst, and whether each bit's burst came back whole.
     """
     if not Path(model_json_path).is_file():
         raise LogicBenchError(f"no model file {model_json_path}")
@@ -264,6 +266,8 @@ def bringup(model_json_path, folder, seed, zq_only=False, part_sigma=0.0, report
         settings["allowed_flags"] = ["trim_limit"]
     if report_checks:
         settings["report_checks"] = True
+    if trace:
+        settings["trace"] = str(Path(trace).resolve())
     case = Case("bringup", "zq_only" if zq_only else "normal", seed=seed, settings=settings)
     outcome = run_case(runner, case, Path(folder) / "logic", model=str(Path(model_json_path).resolve()))
     if not outcome.passed:

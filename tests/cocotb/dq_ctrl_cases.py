@@ -43,6 +43,7 @@ class AnalogSide:
         self.reads = 0
         self.bursts = [0, 0]
         self.log = []
+        self.trace = getattr(answers, "trace", None)
 
     async def comparator(self):
         dut = self.dut
@@ -66,6 +67,8 @@ class AnalogSide:
             delay = int(dut.delay_code.value)
             burst = int(dut.trn_burst.value)
             bits = self.answers.training_stream(vref, delay, trim_code(dut), burst)
+            if self.trace is not None:
+                self.trace.append(read_record(self.answers, bits, vref, delay, trim_code(dut), burst))
             self.bursts[burst] += 1
             self.reads += 1
             await ClockCycles(dut.wclk, READ_LATENCY)
@@ -842,11 +845,23 @@ CASES = {"normal": case_normal, "duty": case_duty, "slip": case_slip, "zq_only":
          "loopback": case_loopback, "registers": case_registers}
 
 
+def read_record(answers, streams, vref, delay, trim, burst):
+    """One training read for the trace: its codes, and whether each bit's burst came back whole."""
+    pattern = link.TRAINING_PATTERN if burst == 0 else link.TRIM_PATTERN
+    slip = answers.read_slip
+    passes = [list(streams[bit][slip:slip + link.TRAINING_BITS]) == list(pattern[bit]) for bit in range(8)]
+    return {"vref_codes": list(vref), "delay_code": delay, "trim_code": trim, "burst": burst, "passes": passes}
+
+
 @cocotb.test()
 async def run_case(dut):
     case = json.loads(os.environ["DQ_CASE"])
     model = load_model(case)
     answers = model.answers(case["seed"])
     answers.part_sigma = float(case.get("part_sigma", 0.0))
+    if case.get("trace"):
+        answers.trace = []
     result = await CASES[case["kind"]](dut, case, model, answers)
     Path(case["result"]).write_text(json.dumps(result) + "\n")
+    if case.get("trace"):
+        Path(case["trace"]).write_text(json.dumps(answers.trace) + "\n")
