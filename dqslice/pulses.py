@@ -457,11 +457,12 @@ def referred(pulses, gain):
 
 
 def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, channel_text=None,
-            log=print, carry_tail=True):
+            log=print, carry_tail=True, boost=common.BOOST_DEFAULT):
     """Read and write pulse responses on transistors at the corner of header_text.
 
     carry_tail extends both victims with the trace's own tail, which suits the project's
-    channel only, so a stand-in channel in a test leaves it off.
+    channel only, so a stand-in channel in a test leaves it off. boost is the read
+    equaliser's boost code.
     """
     timing = timing or Timing()
     folder = Path(folder)
@@ -478,7 +479,7 @@ def extract(header_text, cells_text, folder, pu_code, pd_code, timing=None, chan
     (folder / "cells.spice").write_text(netlist)
     (folder / "channel.spice").write_text(channel_text or channel.netlist())
     (folder / "pulses.dat").unlink(missing_ok=True)
-    deck = PulseDeck(params, pu_code, pd_code, load, timing).text("pulses.dat", VECTORS)
+    deck = PulseDeck(params, pu_code, pd_code, load, timing, boost).text("pulses.dat", VECTORS)
     log(f"pulses: transient of {timing.stop / 1000:.2f} ns, read and write copies, "
         f"{merged} parallel legs merged")
     result = spice.run(deck, folder, "pulses", repeat_steps=spice.finer_steps(deck), log=log)
