@@ -68,23 +68,25 @@ it. Code 0 leaves the duty cycle within about 1 ps of its value at the input. Ch
 only while no read is in flight, because a change while an edge passes through the cell moves
 that edge by part of a step.
 
-The trim must reach the strobe part at three sigma of each sign, because the margin rows judge
-that part. Mismatch moves the path's odd timing mostly in ``dqs_rx`` (its mirror above all) and
-in ``dly_coarse``, which together carry about 36 of the 38 ps2 at ss and code 240 on the first
-sizing. ``dqs_rx`` is now twice that sizing, which halves its share for 0.58 mA more at tt
-while ``rd_en`` is high, and the corrector's unit is about a seventh larger. Schematic figures
-at delay code 240 (commit 9d8bd4f, ``python3 -m dqslice.strobe --trim-at 240`` with the corner's
-termination code):
+The trim must reach the strobe part at three times the 90 % upper bound of the draws' pooled
+sigma, on each side, because the margin rows judge that part (see the margins note). Mismatch
+moves the path's odd timing mostly in ``dqs_rx`` (its mirror above all) and in ``dly_coarse``,
+which together carry about 36 of the 38 ps2 at ss and code 240 on the first sizing. ``dqs_rx``
+is twice that sizing, which halves its share for 0.58 mA more at tt while ``rd_en`` is high,
+and the corrector's load drivers have 5-fin pull-downs, which set its unit to about 1.14 ps at
+ss. Schematic figures at the worst duty code (commit 487f32d, ``python3 -m dqslice.strobe
+--trim-at`` with the corner's termination code):
 
-======  ============  ===================  ==========  =========
-corner  largest step  range                monotonic   sweep CPU
-======  ============  ===================  ==========  =========
-ss      0.88 ps       -24.2 to +24.9 ps    yes         903 s
-tt      0.70 ps       -18.6 to +19.7 ps    yes         1031 s
-ff      0.61 ps       -14.8 to +15.6 ps    yes         1057 s
-======  ============  ===================  ==========  =========
+======  ==========  ============  ===================  ==========  =========
+corner  delay code  largest step  range                monotonic   sweep CPU
+======  ==========  ============  ===================  ==========  =========
+ss      241         1.31 ps       -35.4 to +35.1 ps    yes         249 s
+tt      242         1.09 ps       -26.5 to +28.0 ps    yes         264 s
+ff      240         0.93 ps       -21.3 to +22.1 ps    yes         250 s
+======  ==========  ============  ===================  ==========  =========
 
-The draws against these ranges are in "Strobe duty cycle spread by mismatch".
+The draws against these ranges are in "Strobe duty cycle spread by mismatch" and "Duty trim short
+of the part at the sigma's upper bound".
 
 Devices, passives and wires
 ---------------------------
