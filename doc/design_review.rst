@@ -512,8 +512,10 @@ findings are covered as each row says.
        beyond the bound part at every code (``doc/failures/dcc-trim-range-bound.rst``), and the
        trim ratio resets to 43 for it. The blocks bench realises each judged part at its
        trained delay code as a draw scaled onto the model's deviation there
-       (``blocks.realised_part``); its figures are those of rows margin_voltage, margin_time
-       and strobe_part_check in CI.
+       (``blocks.realised_part``). In the CI run of 0f92d22 the margin rows keep 29.5 mV and
+       0.175 UI at ss with those parts, and strobe_part_check is met at ss and ff (+0.90 and
+       +1.49 ps) and missed at tt (-2.09 ps), where the logic trains the +3 part in a delay
+       run cut by code 0 (``signoff/pending``).
    * - V6
      - Per-run CPU figures count other runs that end beside them in other threads.
      - moderate
@@ -596,8 +598,8 @@ findings are covered as each row says.
        ledger, with each fault priced as the sign-off reruns it. The circuit fault that moves a
        model row, ``tests/faults/ctle_degeneration_digits.patch`` (the equaliser's stage 2
        degeneration resistor entered as 711 ohm instead of 171), reruns the blocks bench at ss
-       and fails margin_voltage (10.9 mV and 0.099 UI at ss in a run of the patched blocks
-       bench at c0f09d1). The other, ``tests/faults/ctle_boost_bits_swapped.patch`` (the
+       and fails margin_voltage (10.1 mV and 0.089 UI at ss in the CI run of 0f92d22, 38.2
+       CPU minutes). The other, ``tests/faults/ctle_boost_bits_swapped.patch`` (the
        boost bits on each other's capacitors), fails row ctle_boost_rise of the short bench
        ``equaliser`` (``python3 -m dqslice.ctle --rows``, about 8 CPU s at ss): -0.72 dB
        against 0.2 dB. The sampler and ZQ comparator seeds run four at a time, and the trim

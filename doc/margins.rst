@@ -76,6 +76,7 @@ half the 3-sigma offset difference   4.39 mV                           6.44 mV  
 mismatch draws of the strobe         16 at codes 0, 64, 128, 192, 240  16 at codes 0, 64, 128, 192, 240  16 at codes 0, 64, 128, 192, 240
 draws' mean odd timing less nominal  -1.7 to -0.3 ps                   -2.6 to -0.3 ps                   -1.2 to -0.2 ps
 draws' sigma of odd timing           3.5 to 5.2 ps                     5.0 to 7.9 ps                     2.6 to 3.6 ps
+pooled sigma, and its 90 % bound     4.13 and 5.47 ps                  6.18 and 8.19 ps                  3.00 and 3.98 ps
 duty trim, down and up               26.7 and 27.7 ps                  35.5 and 35.0 ps                  21.2 and 22.1 ps
 ===================================  ================================  ================================  ================================
 

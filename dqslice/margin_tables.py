@@ -122,6 +122,8 @@ def budget_table(links):
             ("mismatch draws of the strobe", draws_text),
             ("draws' mean odd timing less nominal", lambda link: spread(link.part_mean_ps)),
             ("draws' sigma of odd timing", lambda link: spread(link.part_sigma_ps)),
+            ("pooled sigma, and its 90 % bound", lambda link: f"{link.part_sigma_pooled_ps:.2f} and "
+                                                           f"{link.part_sigma_bound_ps:.2f} ps"),
             ("duty trim, down and up", lambda link: f"{-link.trim_shift_ps[0]:.1f} and "
                                                  f"{link.trim_shift_ps[-1]:.1f} ps")):
         rows.append([label] + [text(links[corner]) for corner in CORNERS])

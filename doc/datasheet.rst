@@ -1,0 +1,250 @@
+x8 DQ data slice datasheet
+==========================
+
+The slice is the controller side of one LPDDR5-style byte at 8 Gb/s a pin: eight DQ lanes and
+the read strobe pair, with the logic that calibrates the driver, trains the read path and
+runs the byte in mission mode. It is a pre-layout design on the ASAP7 predictive FinFET
+models, with a 0.7 V core supply (VDD) and a 0.5 V I/O supply (VDDQ). One DQ lane and the
+read strobe path are transistor circuits, simulated in ngspice through pads and a channel
+model. The other seven bits exist in the link model, which is fitted to the transistors at
+each corner. The logic is synthesisable SystemVerilog, routed through the kit's OpenROAD
+flow.
+
+Every figure in this datasheet names the run behind it and says whether it comes from the
+schematic (transistor runs of the circuits with junction estimates and wire loads, no
+extracted layout), from the model (the link model fitted to those runs at the same corner),
+or from the layout (the routed logic, timed with extracted parasitics). Unless a table says
+otherwise, its figures come from the CI run of commit 0f92d22 (a fresh clone, ``bash
+.ci/run``, whose sign-off benches are ``blocks``, ``lane`` and ``equaliser`` at their corners
+and ``logic`` and ``flow`` once). The corners are tt (0.70 V, 0.50 V VDDQ, 25 C), ss (0.665 V,
+0.475 V, 105 C, passives 1.2 and 1.1 times) and ff (0.735 V, 0.525 V, -10 C, passives 0.8 and
+0.9 times). No compliance with a standard is claimed.
+
+Block diagram
+-------------
+
+::
+
+   word logic 500 MHz        transistor lane (VDD 0.7 V, VDDQ 0.5 V)                    channel and DRAM
+   PRBS7, training, APB  ->  gearbox 16:4 -> ser4 (2 GHz qclk0..3) -> lvstl_drv --+-- DQ pad -> trace (7 dB at 4 GHz)
+                                                                                  |
+   PRBS7 check  <- gearbox 4:16 <- retimer <- sampler x2 <- rx_ctle <-------------+  (the driver terminates the read)
+                                    ^          ^            ^ vref_dac (per bit)
+                     rd_en ---------+----------+-- dqs_buf <- dcc <- dly_fine <- dly_coarse <- dqs_rx <- RDQS_t/c pads
+   ZQ loop  -> zq_replica + zq_cmp  (against an external 240 ohm RZQ)
+
+Writes leave the word logic as 16-bit words, are serialised four to one twice and driven by
+an LVSTL driver of six 240 ohm pull-up and six pull-down legs with 7-bit codes. Reads arrive
+with a 4 GHz edge-aligned strobe. The strobe is received, delayed by a coarse buffer chain and
+a switched-load fine line (256 codes), trimmed in duty cycle and split into ``clk_e`` and
+``clk_o``. Each DQ lane has a two-stage read equaliser (CTLE) with a 2-bit boost code,
+followed by two StrongARM samplers, one on each strobe edge, and a retimer into the word
+clock. The equaliser compares the pad with the lane's own read VREF, a 7-bit DAC from 0.1 to
+0.4 VDDQ. The block ports and their timing are in ``doc/blocks.rst``.
+
+Pins and supplies
+-----------------
+
+================  =====  ==================================================================
+pin               kind   function
+================  =====  ==================================================================
+DQ0 to DQ7        I/O    data pads, LVSTL to VDDQ, 40 ohm driver and 40 ohm read termination
+RDQS_t, RDQS_c    in     read strobe pair, each terminated by 40 ohm to VSS during a read
+ZQ                I/O    external 240 ohm 1 % reference to VSS
+VDD               power  0.7 V core: logic, serialiser, receivers, strobe path
+VDDQ              power  0.5 V I/O: driver pull-ups, VREF DACs, ZQ replica
+VDD_EQ            power  0.7 V for the read equalisers, on their own supply
+VSS               ground
+wclk, qclk        in     500 MHz word clock, 2 GHz nibble clock (four phases in ``qclk_buf``)
+APB               in/out 8-bit address, 32-bit data register port (``psel`` ... ``pslverr``)
+supply_good       in     supplies are up; bring-up starts when it rises
+vddq_changing     in     stops ZQ calibration while VDDQ moves
+wr_cmd, rd_cmd    in     mission write and read commands
+================  =====  ==================================================================
+
+The logic's own ports, one a signal, are in ``doc/logic.rst`` (section "Ports").
+
+Registers
+---------
+
+Every register is 32 bits wide at a word address. The bit fields are in ``doc/logic.rst``
+(section "Registers").
+
+=======  ===============  ====  ==================================================================
+address  name             type  use
+=======  ===============  ====  ==================================================================
+0x00     CONTROL          rw    ZQ and training commands, mission enable, code override
+0x04     OVERRIDE_ZQ      rw    pull-up and pull-down codes used while overridden
+0x08     OVERRIDE_DELAY   rw    strobe delay code used while overridden
+0x0C     OVERRIDE_VREF_0  rw    VREF codes of bits 0 to 3 used while overridden
+0x10     OVERRIDE_VREF_1  rw    VREF codes of bits 4 to 7 used while overridden
+0x14     STATUS           ro    state, done and time-out flags, checker lock, slip found, trim limit
+0x18     CODES            ro    driver codes, strobe delay code and read slip in use
+0x1C     VREF_0           ro    VREF codes of bits 0 to 3 in use
+0x20     VREF_1           ro    VREF codes of bits 4 to 7 in use
+0x24     PRBS_ERRORS      ro    errors counted by the PRBS7 checker
+0x28     PRBS_BITS        ro    bits counted by the checker
+0x2C     CYCLES           ro    word-clock cycles from reset release to the first mission
+0x30     TRIM             rw    duty-cycle trim (-31 to +31) and the ratio of trim to delay steps (43)
+0x34     BOOST            rw    read equaliser boost code (0 to 3, reset 2)
+=======  ===============  ====  ==================================================================
+
+Bring-up and training
+---------------------
+
+After ``supply_good`` rises, the sequencer runs ZQ calibration and then read training, and
+enters mission mode. ZQ calibration searches the replica's pull-down code against RZQ and
+then the pull-up code against the calibrated pull-down, each by a binary search confirmed at
+the code below, and hands both codes to the driver and the terminations. Read training then
+makes four kinds of sweep on the eight bits at once:
+
+1. A delay sweep over all 256 strobe codes at a VREF near VDDQ/4, which finds the byte's
+   passing run and the read word slip.
+2. A VREF sweep of each bit over its 128 codes at that delay, which centres each bit's VREF.
+3. Up to two delay sweeps within 88 codes of the delay found so far, each read with the
+   training burst and the trim burst. Each bit's two lone zeros, one on ``clk_e`` and one on
+   ``clk_o``, give the odd timing, and the duty-cycle trim moves by the ratio in ``TRIM``.
+4. A last delay sweep that centres the delay in the byte's run.
+
+The boost code is a register field set for the channel and is not swept. A missing RZQ, a
+comparator that never crosses, a pause of ZQ that never ends and a read with no eye each
+stop the bring-up with a flag in ``STATUS`` (``doc/logic.rst``).
+
+Training time on the model, from reset release to mission, the slowest of the nominal and
+the two judged strobe parts (logic on the model, CI run of 0f92d22):
+
+======================  ========  ========  ========  =========
+figure                  tt        ss        ff        limit
+======================  ========  ========  ========  =========
+ZQ and read training    38.7 us   47.4 us   47.4 us   100 us
+======================  ========  ========  ========  =========
+
+The training trace below is the logic's search on the ss model file: each read's delay code
+and each bit's VREF code, marked by whether the burst came back whole.
+
+.. image:: plots/training_trace_ss.png
+
+Link budget
+-----------
+
+The margins are the model's, at 1e-12, at the points that the logic trains to on the model.
+The model takes the read pulse responses of the transistor driver and bench DRAM through the
+channel at the equaliser's differential output, referred to the pad by the equaliser's DC
+gain, with the far-end crosstalk of both neighbours, and adds the budget below. Voltages are
+referred to the pad, so a voltage margin is in VREF volts. The margin rows judge the strobe
+part whose odd timing lies 3 times the 90 % upper bound of the mismatch draws' pooled sigma to
+each side of their mean (``doc/margins.rst``).
+
+===================================  ==================  ==================  ==================
+term (model, CI run of 0f92d22)      tt                  ss                  ff
+===================================  ==================  ==================  ==================
+peak-distortion eye at the output    141.3 mV, 0.80 UI   137.7 mV, 0.79 UI   138.2 mV, 0.82 UI
+random jitter                        1.5 ps rms          1.5 ps rms          1.5 ps rms
+deterministic jitter, each side      2.5 ps              2.5 ps              2.5 ps
+strobe drift after the preamble      1.74 ps late        2.02 ps late        1.71 ps late
+noise at the pad, equaliser and      1.30 mV rms         1.71 mV rms         1.11 mV rms
+samplers
+half the samplers' 3-sigma offset    4.39 mV             6.44 mV             3.83 mV
+difference
+samplers' kick at each other's       2.25 mV             1.22 mV             2.39 mV
+aperture
+strobe draws' pooled sigma, bound    4.13, 5.47 ps       6.18, 8.19 ps       3.00, 3.98 ps
+judged parts' odd timing less the    +15.9 / -17.0 ps    +22.6 / -26.9 ps    +11.0 / -13.0 ps
+nominal, +3 / -3
+duty error the trim leaves them      +3.96 / -3.84 ps    -1.38 / +0.80 ps    -0.04 / -0.61 ps
+margin, worse judged part            19.7 mV, 0.077 UI   29.5 mV, 0.175 UI   34.9 mV, 0.203 UI
+margin, nominal part                 28.8 mV, 0.136 UI   30.8 mV, 0.193 UI   34.0 mV, 0.208 UI
+limit                                                    20 mV, 0.15 UI
+===================================  ==================  ==================  ==================
+
+The margin rows are specified at ss and are met there. At tt the +3 sigma part is trained to
+delay code 29 in a passing run cut by code 0, and the trim left it +3.96 ps (listed in
+``signoff/pending`` as row training_checks and logic case ``duty_tt``). The contour plot shows
+the ss eye, its 1e-12 contour and the trained points of the three parts.
+
+.. image:: plots/margin_contour_ss.png
+
+Channel loss
+------------
+
+The bench channel is the project's own model of a 40 ohm trace, 7.0 dB of loss at 4 GHz, with
+200 fF at each end and two neighbours coupled along the whole trace (``doc/channel.rst``).
+
+.. image:: plots/channel_loss.png
+
+Reach is the largest trace loss at 4 GHz at which both margins stay positive, with the logic
+trained again on the model at each loss. At the default boost code (model, CI run of
+0f92d22):
+
+======================================  ========  ========  ========  ===================
+figure                                  tt        ss        ff        limit
+======================================  ========  ========  ========  ===================
+reach where the logic trains            REACH_TT  12.22 dB  12.82 dB  9 dB, stretch 10 dB
+reach at the best point                 14.55 dB  14.36 dB  13.76 dB
+======================================  ========  ========  ========  ===================
+
+BOOST_TABLE
+
+Energy per bit
+--------------
+
+Energy of the driver, terminations, receiver, equaliser, strobe path and clock buffers over a
+write burst and a read burst of 128 bits each, divided by the 256 bits, on the lane's
+transistors (schematic, lane bench, CI run of 0f92d22):
+
+==========================================  ==========  ==========  ==========
+term                                        tt          ss          ff
+==========================================  ==========  ==========  ==========
+write driver                                0.120 pJ    0.115 pJ    0.129 pJ
+DQ termination                              0.028 pJ    0.025 pJ    0.031 pJ
+RDQS terminations                           0.062 pJ    0.056 pJ    0.068 pJ
+strobe path and clock buffers               0.210 pJ    0.174 pJ    0.285 pJ
+read equaliser                              0.097 pJ    0.078 pJ    0.133 pJ
+the rest (serialiser, samplers, retimer)    0.067 pJ    0.058 pJ    0.080 pJ
+total                                       0.585 pJ    0.506 pJ    0.727 pJ
+limit                                       1.0 pJ
+==========================================  ==========  ==========  ==========
+
+The strobe path is charged in full to the one lane.
+
+Lane on transistors
+-------------------
+
+The lane carries PRBS7 write and read bursts word to word through pads and channel on
+transistors at each corner, with the codes that the logic found on the model (schematic,
+lane bench, CI run of 0f92d22). The transient proves no low error rate: it compares 256 bits.
+
+==========================================  ==================  ==================  ==================
+figure                                      tt                  ss                  ff
+==========================================  ==================  ==================  ==================
+PRBS7 errors in 256 bits                    0                   0                   0
+read eye at the pad                         71.2 mV, 0.68 UI    67.7 mV, 0.68 UI    75.0 mV, 0.68 UI
+read eye at the equaliser's output          194.4 mV, 0.83 UI   147.8 mV, 0.84 UI   211.5 mV, 0.80 UI
+model eye against the lane's                5.2 %               7.7 %               2.3 %
+driver and termination at 0.25 V            40.1, 40.2, 40.2    40.0, 39.8, 39.8    41.3, 40.7, 40.7
+(pull-up, pull-down, ODT, ohm)
+strobe delay step, range                    1.54 ps, 2.40 UI    1.94 ps, 3.33 UI    1.33 ps, 1.83 UI
+==========================================  ==================  ==================  ==================
+
+.. image:: plots/lane_eyes_ss.png
+
+The pad eye at ss is 67.7 mV against the specification's 70 mV, and that row is out of reach
+after three recorded attempts (``doc/attempts/eye_height_1.rst`` to ``eye_height_3.rst``). The
+channel couples both neighbours along the whole trace, and an IP that added no capacitance at
+all to the 200 fF pad would give about 68.6 mV on the lane (``doc/margins.rst``). The IP adds
+about 181 fF at tt, most of it the driver with its own termination, against the plan's 60 fF.
+The samplers decide behind the equaliser, whose eye at ss is 147.8 mV, and the margin rows
+are met there.
+
+Every wire load doubled
+-----------------------
+
+WIRES_TABLE
+
+Limits not met
+--------------
+
+Every figure that misses its limit or the plan's budget stands in ``signoff/pending`` with its
+reason. Of the specification's rows, only the pad eye at ss misses. The project's own rows
+that miss are the judged strobe parts on transistors at tt and the trained codes' checks at
+tt, both from the +3 sigma part trained in a run cut by delay code 0.

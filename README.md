@@ -34,18 +34,18 @@ Every figure below names where it comes from: the schematic (transistor-level ng
 of the blocks with junction estimates and wire loads, no extracted layout) or the model
 (the link model fitted to those runs at the same corner), or the layout (the logic's
 routed block, timed with extracted parasitics). They come from one run of CI on this
-machine, of commit 7ca7577 (`bash .ci/run` in a fresh clone beside the shared folder, with
-an empty HOME), whose benches are `blocks` and `lane` at tt, ss and ff and `logic` and
-`flow` once. The commits after it change only the README, the docs, the pending list,
-`tests/test_sampler.py`, which gained two tests of the sampler characteriser's measurements
-at the equaliser's output, and `dqslice/common.py`, whose `ctle_lines` lost an unused
-argument.
+machine, of commit 0f92d22 (`bash .ci/run` in a fresh clone beside the shared folder, with
+an empty HOME), whose benches are `blocks` and `lane` at tt, ss and ff, `equaliser` at ss
+and `logic` and `flow` once. The commits after it change only the README, the docs, the
+pending list and `dqslice/margin_tables.py`, which writes the tables of `doc/margins.rst`
+and gained a row for the strobe draws' pooled sigma.
 
 The lane bench trains a nominal part, because the lane's transistors are nominal. Its
 blocks run without the mismatch draws and measure the strobe at both ends of every coarse
 tap and every fourth trim code. The blocks bench runs every block with its sixteen mismatch
 draws, measures the strobe delay at all 256 codes and the trim at all 63, and judges the
-margin rows at the strobe part 3 sigma of the draws to each side of their mean. At each
+margin rows at the strobe part 3 times the 90 % upper bound of the draws' pooled sigma to
+each side of their mean. At each
 corner both benches run the ZQ replica sweep, the logic's ZQ loop on the model for the
 driver and termination codes, the strobe, sampler, equaliser and pulse runs at those codes,
 build the model, and then run the logic's whole bring-up on it. Each bench makes every run
@@ -57,15 +57,15 @@ it uses.
 | bits compared | 256 | 256 | 256 | at least 254 | schematic, lane |
 | read eye height at the receiver pad | 71.2 mV | 67.7 mV | 75.0 mV | at least 70 mV at ss | schematic, lane |
 | read eye width at the receiver pad | 0.68 UI | 0.68 UI | 0.68 UI | at least 0.5 UI at ss | schematic, lane |
-| read eye at the equaliser's differential output, height and width | 194.4 mV, 0.83 UI | 147.5 mV, 0.84 UI | 211.5 mV, 0.80 UI | | schematic, lane |
-| model eye at the equaliser's output on the lane's pattern, and its error | 184.4 mV, 5.2 % | 136.5 mV, 7.5 % | 206.6 mV, 2.3 % | within 20 % | model against schematic |
-| trained sampling instant in the bits at the equaliser's output, first and settled | 0.34, 0.32 UI | 0.32, 0.29 UI | 0.37, 0.36 UI | | schematic, lane |
+| read eye at the equaliser's differential output, height and width | 194.4 mV, 0.83 UI | 147.8 mV, 0.84 UI | 211.5 mV, 0.80 UI | | schematic, lane |
+| model eye at the equaliser's output on the lane's pattern, and its error | 184.4 mV, 5.2 % | 136.5 mV, 7.7 % | 206.6 mV, 2.3 % | within 20 % | model against schematic |
+| trained sampling instant in the bits at the equaliser's output, first and settled | 0.62, 0.61 UI | 0.32, 0.29 UI | 0.37, 0.36 UI | | schematic, lane |
 | write: errors, voltage margin, early and late margin at the fixed point | 0, 24.7 mV, 0.19 / 0.36 UI | 0, 26.2 mV, 0.35 / 0.32 UI | 0, 12.1 mV, 0.33 / 0.36 UI | | schematic, lane |
-| energy per bit, write and read | 0.585 pJ | 0.508 pJ | 0.726 pJ | at most 1.0 pJ at tt | schematic, lane |
+| energy per bit, write and read | 0.585 pJ | 0.506 pJ | 0.727 pJ | at most 1.0 pJ at tt | schematic, lane |
 | of which the read equaliser | 0.097 pJ | 0.078 pJ | 0.133 pJ | about 0.1 pJ (plan) | schematic, lane |
-| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim, boost | 47, 57, 55, 36, +5, 2 | 110, 100, 55, 115, +2, 2 | 26, 36, 54, 109, +6, 2 | | logic on the lane bench's model |
-| CPU time of the lane bench's characterisation, sparse strobe codes | 9.8 min | 8.9 min | 9.8 min | 15 min | lane |
-| CPU time per simulated bit of the lane transient | 2.63 s | 2.22 s | 2.77 s | 3 s | lane |
+| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim, boost | 47, 57, 55, 35, +2, 2 | 110, 100, 55, 111, +1, 2 | 26, 36, 54, 106, +4, 2 | | logic on the lane bench's model |
+| CPU time of the lane bench's characterisation, sparse strobe codes | 9.1 min | 8.5 min | 9.3 min | 15 min | lane |
+| CPU time per simulated bit of the lane transient | 2.37 s | 2.13 s | 2.59 s | 3 s | lane |
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -73,27 +73,30 @@ it uses.
 | strobe pad termination at 0.25 V | 40.2 ohm | 39.8 ohm | 40.7 ohm | 36 to 44 ohm | schematic, blocks |
 | pull-up / pull-down code (distance to the top) | 48 / 57 (79 / 70) | 110 / 100 (17 / 27) | 26 / 36 (101 / 91) | 0 to 127 | logic on the model |
 | ZQ comparator offset, mean + 3 sigma, seeds 1 to 16 | 1.16 mV | 1.11 mV | 1.14 mV | 1.5 mV (plan) | schematic, blocks |
-| strobe delay step, all 256 codes | 1.57 ps | 1.90 ps | 1.28 ps | at most 6 ps | schematic, blocks |
+| strobe delay step, all 256 codes | 1.54 ps | 1.94 ps | 1.33 ps | at most 6 ps | schematic, blocks |
 | strobe delay range | 300 ps (2.40 UI) | 416 ps (3.33 UI) | 228 ps (1.83 UI) | at least 1.25 UI | schematic, blocks |
-| strobe duty-cycle error, worst nominal code, seeds 1 to 16, trim at 0 | -12.0 ps | -16.1 ps | -8.9 ps | 1.5 ps (plan) | schematic, blocks |
-| duty trim step, and range each way | 0.86 ps, 18.6 ps | 0.93 ps, 24.2 ps | 0.75 ps, 14.7 ps | | schematic, blocks |
-| judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 sigma | +11.1 / -12.6 ps | +14.3 / -18.7 ps | +7.2 / -9.4 ps | | model |
-| judged parts on transistors at their trained delay and trim, +3 / -3 sigma | +5.5 / -2.3 ps | +2.4 / +1.9 ps | -0.6 / +1.8 ps | a trim and a delay step (2.4, 2.8, 2.0 ps) | schematic, blocks |
-| strobe drift after the four preamble cycles | 1.6 ps | 2.0 ps | 1.7 ps | | schematic, blocks |
+| strobe duty-cycle error, worst nominal code, seeds 1 to 16, trim at 0 | -12.4 ps | -16.9 ps | -9.2 ps | 1.5 ps (plan) | schematic, blocks |
+| duty trim step, and range each way | 1.09 ps, 26.7 ps | 1.31 ps, 35.0 ps | 0.86 ps, 21.2 ps | | schematic, blocks |
+| strobe draws' pooled sigma of odd timing, and its 90 % upper bound | 4.13, 5.47 ps | 6.18, 8.19 ps | 3.00, 3.98 ps | | schematic, blocks |
+| judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 times the bound | +15.9 / -17.0 ps | +22.6 / -26.9 ps | +11.0 / -13.0 ps | | model |
+| the same of the parts realised on transistors at those codes, trim at 0 | +15.7 / -12.2 ps | +22.6 / -26.7 ps | +10.8 / -13.3 ps | | schematic, blocks |
+| judged parts on transistors at their trained delay and trim, +3 / -3 | +4.71 / +1.00 ps | -0.01 / -2.35 ps | +0.70 / -0.15 ps | a trim and a delay step (2.62, 3.24, 2.18 ps) | schematic, blocks |
+| strobe drift after the four preamble cycles | 1.7 ps | 2.0 ps | 1.7 ps | | schematic, blocks |
 | sampler offset, even less odd, mean + 3 sigma, at the pad through the equaliser | 8.8 mV | 12.9 mV | 7.7 mV | 8.5 mV (plan) | schematic, blocks |
 | sampler aperture after the clock crossing, at the equaliser's output | 17.8 ps | 24.5 ps | 14.2 ps | | schematic, blocks |
 | largest VREF step over 128 codes | 1.18 mV | 1.12 mV | 1.24 mV | 1.25 mV (plan) | schematic, blocks |
-| trained VREF codes, bits 0 to 7, nominal part | 58 57 57 54 55 50 53 54 | 57 57 57 54 54 49 53 55 | 57 57 57 54 54 51 53 53 | | logic on the model |
-| trained delay code and trim: nominal, +3 sigma, -3 sigma part | 37 +4, 33 -13, 37 +22 | 115 +2, 106 -19, 113 +28 | 110 +5, 103 -13, 111 +23 | | logic on the model |
+| trained VREF codes, bits 0 to 7, nominal part | 58 57 57 54 55 50 53 54 | 57 57 57 54 54 49 53 55 | 57 57 57 54 54 52 53 53 | | logic on the model |
+| trained delay code and trim: nominal, +3, -3 part | 36 +1, 29 -12, 36 +18 | 112 +1, 97 -20, 111 +25 | 106 +5, 97 -12, 107 +22 | | logic on the model |
 | peak-distortion eye at the equaliser's output, referred to the pad, with crosstalk | 141.3 mV, 0.80 UI | 137.7 mV, 0.79 UI | 138.2 mV, 0.82 UI | | model |
-| voltage margin of the worse judged part at its trained point, 1e-12 | 27.1 mV | 29.7 mV | 34.6 mV | at least 20 mV at ss | model |
-| time margin of the worse judged part at its trained point, 1e-12 | 0.123 UI | 0.177 UI | 0.197 UI | at least 0.15 UI at ss | model |
-| margins of the judged parts at their best points | 54.2 mV, 0.163 UI | 48.4 mV, 0.171 UI | 52.6 mV, 0.139 UI | | model |
-| margins with no receiver mismatch, at the best point | 58.9 mV, 0.172 UI | 55.0 mV, 0.192 UI | 57.9 mV, 0.157 UI | | model |
-| reach, trace loss at 4 GHz with positive margin, trained at each loss | 12.91 dB | 12.99 dB | 12.73 dB | at least 9 dB, stretch 10 dB | model, logic on the model |
-| reach at the best point | 14.56 dB | 14.36 dB | 13.77 dB | | model |
-| training time of the slowest part, ZQ and read training of the byte | 39.0 us | 47.4 us | 47.4 us | at most 100 us | logic on the model |
-| CPU time of the blocks bench's characterisation | 35.5 min | 35.8 min | 38.3 min | 15 min | blocks |
+| voltage margin of the worse judged part at its trained point, 1e-12 | 19.7 mV | 29.5 mV | 34.9 mV | at least 20 mV at ss | model |
+| time margin of the worse judged part at its trained point, 1e-12 | 0.077 UI | 0.175 UI | 0.203 UI | at least 0.15 UI at ss | model |
+| margins of the judged parts at their best points | 54.2 mV, 0.162 UI | 48.4 mV, 0.173 UI | 52.6 mV, 0.136 UI | | model |
+| margins with no receiver mismatch, at the best point | 58.9 mV, 0.172 UI | 55.0 mV, 0.194 UI | 58.1 mV, 0.157 UI | | model |
+| reach, trace loss at 4 GHz with positive margin, trained at each loss | 12.39 dB | 13.08 dB | 12.82 dB | at least 9 dB, stretch 10 dB | model, logic on the model |
+| reach at the best point | 14.55 dB | 14.36 dB | 13.76 dB | | model |
+| training time of the slowest part, ZQ and read training of the byte | 38.7 us | 47.4 us | 47.4 us | at most 100 us | logic on the model |
+| checks of the logic bench that the trained codes miss, nominal and judged parts | 1 | 0 | 0 | 0 (own row) | logic on the model |
+| CPU time of the blocks bench's characterisation | 35.4 min | 35.1 min | 37.5 min | 15 min | blocks |
 
 The read equaliser at its default boost code 2, in the blocks bench of the same run, with
 both samplers on their complementary clocks as its load (`doc/ctle.rst` has how each figure
@@ -116,10 +119,10 @@ is measured):
 
 | figure | value | limit | from |
 |---|---|---|---|
-| worst setup slack, slow and fast corner | +35.4 ps, +119.5 ps | at least 0 | layout, flow |
-| worst hold slack, slow and fast corner | +37.6 ps, +9.6 ps | at least 0 | layout, flow |
+| worst setup slack, slow and fast corner | +31.3 ps, +120.2 ps | at least 0 | layout, flow |
+| worst hold slack, slow and fast corner | +34.6 ps, +6.9 ps | at least 0 | layout, flow |
 | detailed router's violations | 0 | 0 | layout, flow |
-| CPU time of the flow | 35.2 min | 40 min (plan) | flow |
+| CPU time of the flow | 32.5 min | 40 min (plan) | flow |
 | logic bench: failures, tests, listed misses | 0, 26, 2 | 0, at least 4 | logic on the model |
 
 The margins are taken by peak-distortion analysis of the transistor pulse responses at the
@@ -137,20 +140,24 @@ Without it the pulses left 18.5 mV and 0.150 UI at ss even with no receiver mism
 the pad's peak-distortion eye is about 52 mV; `doc/margins.rst` keeps that analysis and the
 three attempts made before the equaliser.
 
-The margin rows now judge the strobe part 3 sigma of the sixteen draws to each side of
-their mean, as the samplers' offsets are judged at 3 sigma, instead of the worst draw. The
-draws are run at five delay codes (every fourth coarse tap, one moved onto the worst duty
-code), so a part's odd timing follows the delay code, and the trim sweep measures both
-sampler clocks, so the model moves clk_e and clk_o with the trim. To let the trim reach
-those parts, the strobe receiver was doubled (its spread at ss fell from 6.2 to about
-5.5 ps rms at code 240) and the trim's unit raised by a seventh, which gives -24.3 to
-+25.0 ps at ss. At delay code 192 the -3 sigma part still lies beyond the trim at tt and ss,
-away from the codes that training finds. The blocks bench runs each judged part on
-transistors at the codes trained for it, as the draw of largest deviation to its side with
-its offsets scaled to the part. The worse part keeps +2.4 ps at ss and +1.8 ps at ff,
-within the project's own row (a trim step and a delay step), but +5.5 ps at tt against
-2.4 ps, where the trim is left off by the cut eye of logic case `duty_tt` (row
-strobe_part_check, `signoff/pending`).
+The margin rows judge the strobe part whose odd timing lies 3 times the 90 % upper bound of
+the draws' sigma to each side of their mean, as the samplers' offsets are judged at 3 sigma.
+The draws are run at delay codes 0, 64, 128, 192 and 240, and their variance is pooled over
+the five codes, because a sigma from sixteen draws at one code is uncertain by about 18 % and
+the codes' own sigmas scatter by as much. The codes hold the same seeds, so the bound takes
+the 15 degrees of freedom of one code, 1.325 times the pooled sigma (`doc/margins.rst`). For
+those parts the duty-cycle corrector's load drivers were weakened from 7 to 5 fins, so the
+trim reaches -35.5 to +35.0 ps at ss and covers the parts at every delay code with at least
+4.4 ps to spare at every corner (`doc/failures/dcc-trim-range-bound.rst`); its step grew to
+1.31 ps at ss, and the trim ratio register resets to 43 for it. The blocks bench realises
+each judged part on transistors at the delay code that the logic trained for it, as a draw
+whose offsets, the corrector's aside, are scaled onto the model's deviation at that code, and
+runs it at the trained trim. At ss and ff the parts land within 0.3 ps of the model's
+deviation and keep at most 2.35 ps, within a trim and a delay step. At tt the -3 part's draw
+reached -12.2 ps against the model's -17.0 ps (its deviation stopped growing with the scale),
+and the +3 part keeps +4.71 ps against 2.62 ps, because the logic trains it in a delay run cut
+by code 0 and the model itself leaves it +3.96 ps (rows strobe_part_check and training_checks,
+`signoff/pending`).
 
 The lane is error-free at every corner. The doubled strobe receiver raised the energy at tt
 from 0.447 to 0.490 pJ a bit, and the read equaliser, which is on from the read turnaround
@@ -161,9 +168,8 @@ to the end of the read, adds about 0.1 pJ a bit.
 ![Eyes at ss](doc/plots/lane_eyes_ss.png)
 
 The logic bench runs twenty-five cases on the committed model files of the three corners
-(`dqslice/data/`, written by `make model-data` before the read equaliser was built, so their
-read pulses are the pad's; the blocks and lane benches build their own models with the
-equaliser at every run): normal bring-up at tt, ss and ff,
+(`dqslice/data/`, written by `make model-data` at 77fc48d, with the resized corrector and the
+read equaliser's pulses and offsets): normal bring-up at tt, ss and ff,
 missing ZQ resistor, ZQ stop, a pause that never ends and six pauses late in calibration,
 a new ZQ command after a missing resistor and after a pause time-out, eye off centre in
 VREF, no eye, the eye at eight strobe phases across a UI at each corner, the tt eye 40 ps
@@ -171,11 +177,12 @@ early so that the byte passes at delay code 0 and again a band later, comparator
 on the comparison level, a ZQ update between bursts, mission loopback with the equaliser's
 enable checked against the read window, the boost register, a read word slip of
 3, 9 and 14 bits at tt, ss and ff, the nominal and both judged strobe parts at tt, ss and
-ff, and the Icarus reset test. Two cases are listed misses. In `duty_tt` the tt eye begins
-below delay code 0 at the trained VREF and the trim window holds no run with both edges,
-so the lone-zero runs that set the trim are cut and the nominal part keeps +2.09 ps against
-1.17 ps. In `duty_ff` the +3 sigma part is trained three trim codes off the model's ideal
-and keeps -1.42 ps against 0.96 ps (`signoff/pending`).
+ff, and the Icarus reset test. Two cases are listed misses. In `duty_tt` the +3 part's byte
+passes at tt in a run of 59 delay codes cut by code 0 and in a longer one of 66 cut by code
+255, and the logic centres it in the shorter one, because the sweeps that move the trim look
+only within 88 codes of the delay found first. In `vref_offset` the equaliser's eye referred
+to the pad is 141 mV high at tt against 55 mV on the pad, so an eye moved up by 45 mV still
+holds the VDDQ/4 code and the VREF codes need not step outward (`signoff/pending`).
 
 Read training shares its run trackers: one for the byte over delay and eight that serve
 the VREF sweep and, in two passes over the window, the training and trim bursts of each
@@ -200,7 +207,14 @@ No compliance with a standard is claimed.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-Not built yet: the two planted faults in circuits. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
+Four planted faults come with the parts that they test, each a patch applied to a copy:
+the read equaliser's stage 2 degeneration resistor entered as 711 ohm instead of 171 takes
+the trained margins at ss to 10.1 mV and 0.089 UI (row margin_voltage, the blocks bench
+rerun at ss, 38.2 CPU minutes), its boost bits wired to each other's capacitors take the
+boost's smallest rise between codes to -0.72 dB at ss (row ctle_boost_rise of the short
+bench `equaliser`, 6 CPU seconds of ngspice), the ZQ loop confirming its crossing at the
+code above fails the logic bench, and a post-route change that removes hold buffers fails
+hold_slack by 14.1 ps. All four were caught in the CI run of 0f92d22. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
 runs at the three corners are in `doc/wires.rst`. Every such part, and every figure that is missed, is listed in
 `signoff/pending` with its reason. The crossed corners (slow and cold, fast and hot at low
 supply, passives against transistors) were run outside CI, see `doc/crossed_corners.rst`.
@@ -245,14 +259,14 @@ corners with a 5 % derate, a free placement site on each side of every cell, and
 step of its own on the routed layout with the parasitics that OpenRCX extracts
 (`dqslice/flow.py`, `flow/timing.tcl`). It is the bench `flow` of the sign-off, and `make
 flow` runs it alone, at three threads in `build/flow`. The flow's `make lvs` fails as
-installed and is not called. In the CI run of 7ca7577 it met setup by 35.4 ps (slow
-corner) and hold by 9.6 ps (fast corner) with no router violations, in 17.7 minutes of the
-flow's own steps and 35.2 CPU minutes (layout). The logic, with the equaliser's boost
-register, synthesises to 10,150 cells (1,222 registers). The
+installed and is not called. In the CI run of 0f92d22 it met setup by 31.3 ps (slow
+corner) and hold by 6.9 ps (fast corner) with no router violations, in 32.5 CPU minutes
+(layout). The logic, with the equaliser's boost register, synthesised to 10,150 cells
+(1,222 registers) at 7ca7577; the cell count of later runs was not read. The
 planted layout fault (`tests/faults/hold_eco_after_route.patch`) is a post-route change
 through the flow's pre-final-report hook that removes a chain of hold buffers and leaves
-the wires as routed; it fails hold_slack by 9.9 ps and reruns only the finishing steps and
-the timing, in 1.4 CPU minutes. Constraints, figures, costs and how a rerun in a used
+the wires as routed; it fails hold_slack by 14.1 ps and reruns only the finishing steps and
+the timing, in 1.1 CPU minutes (CI run of 0f92d22). Constraints, figures, costs and how a rerun in a used
 folder behaves are in `doc/flow.rst`. `make flow-plot` draws the routed block from the
 flow's GDS:
 
@@ -276,9 +290,16 @@ runs a short lane twice with the retimer's dividers forced into each state throu
 `python3 -m dqslice.lane --codes PU,PD,VREF,DELAY,TRIM` skips the blocks bench while you work.
 `python3 -m dqslice.ctle --corner ss` characterises the read equaliser alone at a corner
 (also `ss_cold`, the ss header at -10 C), with its VREF from the DAC's taps, and
-`python3 -m dqslice.runbench benches/rx_ctle_tb.sp --corner ss` runs its plain testbench.
-`python3 -m dqslice.ctle_study` judges read equaliser transfers on the model files at the point
-that the logic trains to (`doc/ctle_study.rst`); it is a study on the model, not a bench.
+`python3 -m dqslice.runbench benches/rx_ctle_tb.sp --corner ss` runs its plain testbench, and
+`python3 -m dqslice.ctle --rows --corner ss` the short bench `equaliser` (DC gain and the
+boost at every code). `python3 -m dqslice.ctle_study` judged read equaliser transfers on the
+flat receiver's model files at the point that the logic trains to (`doc/ctle_study.rst`); it
+refuses the model files committed since, whose pulses are taken through the equaliser.
+`python3 -m dqslice.boost_reach` takes the read pulses on transistors at every boost code and
+gives the reach at each on the model files, `python3 -m dqslice.plots --trace ss OUT.png`
+plots the logic's training reads on a model file, and `python3 -m dqslice.plots --contour ss
+OUT.png` the model's eye, its 1e-12 contour and the trained points. The datasheet is
+`doc/datasheet.rst`.
 The boost is the `BOOST` register at 0x34 (bits 1:0, reset 2, the bench channel's code),
 which training does not change.
 
@@ -290,45 +311,47 @@ of f5bef76, which then took 49.9 minutes and 302.5 CPU minutes. The runs made at
 ff, and how the eye, the delay step and range, the margins and the energy move, are in
 `doc/wires.rst`.
 
-The CI run of 7ca7577 took 33.5 minutes of wall time and 216.2 CPU minutes on this 8-core
+The CI run of 0f92d22 took 36.2 minutes of wall time and 248.1 CPU minutes on this 8-core
 machine, with nothing else running (`/usr/bin/time` over `bash .ci/run`, which counts the
-whole process tree), and ended SIGNOFF OPEN with 746 tests passed, 20 of 22 rows met and
-both planted faults caught. Every ngspice run takes one of a slot a core
+whole process tree), and ended SIGNOFF OPEN with 775 tests passed, 23 of 26 rows met and
+all four planted faults caught. Every ngspice run takes one of a slot a core
 (`doc/cost_blocks.rst`), so the sign-off's benches side by side hold eight runs at a time,
-and the flow runs beside them at three threads. Each ngspice run's CPU time is its own,
-read from its process by `os.wait4`; a characterisation's figure is the CPU time of the
-bench's process and every child it reaped, read once at its end (`blocks_cpu_s`). The CPU
-time of each bench in that run, from the figures that the benches print, against the
-ledger of the architecture's section "Budgets":
+and the flow runs beside them at three threads. The sign-off runs its faults after the
+benches, so the rerun of the blocks bench at ss for the equaliser fault adds its own wall
+time (the four faults took 7.2 minutes). To keep that short, the sampler and ZQ comparator
+seeds run four at a time and the trim sweep and the part draws start beside the strobe's
+delay sweep. Each ngspice run's CPU time is its own, read from its process by `os.wait4`; a
+characterisation's figure is the CPU time of the bench's process and every child it reaped,
+read once at its end (`blocks_cpu_s`). The CPU time of each bench in that run, from the
+figures that the benches print, against the ledger of the architecture's section "Budgets":
 
 | bench | tt | ss | ff | ledger |
 |---|---|---|---|---|
-| blocks, characterisation with the mismatch draws | 35.5 min | 35.8 min | 38.3 min | 22 a corner with the read equaliser |
-| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 22.9 min | 23.7 min | 24.7 min | |
-| of which the samplers' runs behind the equaliser (`blocks_sampler_cpu_s`) | 6.3 min | 6.2 min | 7.1 min | |
-| of which the equaliser's own runs (`blocks_ctle_cpu_s`) | 1.9 min | 1.6 min | 2.1 min | |
-| lane, characterisation without draws, sparse strobe codes | 9.8 min | 8.9 min | 9.8 min | 7 a corner |
-| lane, transient of 256 bits | 11.2 min (2.63 s a bit) | 9.5 min (2.22 s a bit) | 11.8 min (2.77 s a bit) | 3 s a bit |
-| lane, both | 21.0 min | 18.4 min | 21.6 min | 20 a corner |
-| flow, at three threads | 35.2 min | | | 40 |
-| logic | 2.5 min | | | 10 with its fault |
-| planted faults: logic, layout | 2.2 min, 1.4 min | | | 10 (logic and its bench), 5 |
+| blocks, characterisation with the mismatch draws | 35.4 min | 35.1 min | 37.5 min | 22 a corner with the read equaliser |
+| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 21.2 min | 20.9 min | 21.8 min | |
+| of which the samplers' runs behind the equaliser (`blocks_sampler_cpu_s`) | 5.9 min | 5.7 min | 6.0 min | |
+| of which the equaliser's own runs (`blocks_ctle_cpu_s`) | 1.8 min | 1.4 min | 1.9 min | |
+| lane, characterisation without draws, sparse strobe codes | 9.1 min | 8.5 min | 9.3 min | 7 a corner |
+| lane, transient of 256 bits | 10.1 min (2.37 s a bit) | 9.1 min (2.13 s a bit) | 11.1 min (2.59 s a bit) | 3 s a bit |
+| lane, both | 19.2 min | 17.6 min | 20.4 min | 20 a corner |
+| equaliser, DC gain and boost codes | | 0.1 min | | |
+| flow, at three threads | 32.5 min | | | 40 |
+| logic | 3.1 min | | | 10 with its fault |
+| planted faults: equaliser degeneration (blocks at ss), boost bits (equaliser at ss) | | 38.2 min, 0.1 min | | 22, 10 |
+| planted faults: logic, layout | 2.9 min, 1.1 min | | | (in the logic's 10), 5 |
 
-The benches' figures add up to 212.0 CPU minutes; the other 4.2 are `make test` and the
-sign-off itself. CI's aim is 30 minutes, and it must stay within 45 minutes here and 240
-CPU minutes in all, so that it fits CI's 120 minutes on a 2-core machine: the last two are
-met in this run, and the aim is missed by 3.5 minutes. The run before it, of 75df067 (the
-same circuits, with the equaliser characterised after the samplers instead of beside them),
-took 39.2 minutes and 254.8 CPU minutes, because the same strobe runs cost 20 to 25 % more
-CPU time at that hour, and the run of e9352c2 (the same code) took 36.0 minutes and 249.8
-CPU minutes, so CI's CPU minutes stand in `signoff/pending` as a budget row. The
-blocks bench's characterisation misses both its own 15 CPU minutes and the ledger's 22 a
-corner, most of it in the strobe path's sweeps and draws, and the lane bench's comes to
-21.0 and 21.6 minutes at tt and ff against 20 (`signoff/pending`, `doc/cost_strobe.rst`).
-The read equaliser added about 3 CPU minutes a corner to the blocks bench (its own runs and
-the samplers' runs through it, against the run of 9e669bf) and a few per cent to the lane
-transient. The doubled-wire rerun
-is not in CI, which has no room for it.
+The benches' and faults' figures add up to about 243 CPU minutes; the rest is `make test`
+(3.6 minutes of wall time) and the sign-off itself. CI's aim is 30 minutes, and it must stay
+within 45 minutes here and 240 CPU minutes in all, so that it fits CI's 120 minutes on a
+2-core machine: the wall time is met and the aim is missed by 6.2 minutes, and the CPU
+minutes are 8.1 over, so they stand in `signoff/pending` as a budget row. The run before it,
+of 37a3aa1 (the same circuits and benches, with the reach failing every loss at tt),
+took 34.5 minutes and 240.5 CPU minutes. The blocks bench's characterisation misses both its
+own 15 CPU minutes and the ledger's 22 a corner, most of it in the strobe path's sweeps and
+draws, and its rerun for the model-row fault costs as much again at ss (38.2 against the
+ledger's 22). The lane bench meets the ledger's 20 a corner at tt and ss and misses it by 0.4
+at ff (`signoff/pending`, `doc/cost_strobe.rst`). The doubled-wire rerun is not in CI, which
+has no room for it.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
