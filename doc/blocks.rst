@@ -62,7 +62,7 @@ the low nibble of n.
 
 ``dcc`` sits between ``dly_fine`` and ``dqs_buf`` and trims the high time of the delayed
 strobe. Its code c runs from -31 to +31 in sign and magnitude: ``dsgn`` is 1 when c < 0 and
-``dm0`` to ``dm4`` hold |c|. A positive code lengthens the high time of ``clk_out``, so
+``dm0`` to ``dm4`` hold the magnitude of c. A positive code lengthens the high time of ``clk_out``, so
 ``clk_o`` rises later against ``clk_e`` plus one unit interval, and a negative code shortens
 it. Code 0 leaves the duty cycle within about 1 ps of its value at the input. Change the code
 only while no read is in flight, because a change while an edge passes through the cell moves

@@ -45,22 +45,22 @@ clock. The equaliser compares the pad with the lane's own read VREF, a 7-bit DAC
 Pins and supplies
 -----------------
 
-================  =====  ==================================================================
-pin               kind   function
-================  =====  ==================================================================
-DQ0 to DQ7        I/O    data pads, LVSTL to VDDQ, 40 ohm driver and 40 ohm read termination
-RDQS_t, RDQS_c    in     read strobe pair, each terminated by 40 ohm to VSS during a read
-ZQ                I/O    external 240 ohm 1 % reference to VSS
-VDD               power  0.7 V core: logic, serialiser, receivers, strobe path
-VDDQ              power  0.5 V I/O: driver pull-ups, VREF DACs, ZQ replica
-VDD_EQ            power  0.7 V for the read equalisers, on their own supply
+================  ======  ==================================================================
+pin               kind    function
+================  ======  ==================================================================
+DQ0 to DQ7        I/O     data pads, LVSTL to VDDQ, 40 ohm driver and 40 ohm read termination
+RDQS_t, RDQS_c    in      read strobe pair, each terminated by 40 ohm to VSS during a read
+ZQ                I/O     external 240 ohm 1 % reference to VSS
+VDD               power   0.7 V core: logic, serialiser, receivers, strobe path
+VDDQ              power   0.5 V I/O: driver pull-ups, VREF DACs, ZQ replica
+VDD_EQ            power   0.7 V for the read equalisers, on their own supply
 VSS               ground
-wclk, qclk        in     500 MHz word clock, 2 GHz nibble clock (four phases in ``qclk_buf``)
-APB               in/out 8-bit address, 32-bit data register port (``psel`` ... ``pslverr``)
-supply_good       in     supplies are up; bring-up starts when it rises
-vddq_changing     in     stops ZQ calibration while VDDQ moves
-wr_cmd, rd_cmd    in     mission write and read commands
-================  =====  ==================================================================
+wclk, qclk        in      500 MHz word clock, 2 GHz nibble clock (four phases in ``qclk_buf``)
+APB               in/out  8-bit address, 32-bit data register port (``psel`` ... ``pslverr``)
+supply_good       in      supplies are up; bring-up starts when it rises
+vddq_changing     in      stops ZQ calibration while VDDQ moves
+wr_cmd, rd_cmd    in      mission write and read commands
+================  ======  ==================================================================
 
 The logic's own ports, one a signal, are in ``doc/logic.rst`` (section "Ports").
 
@@ -96,15 +96,16 @@ After ``supply_good`` rises, the sequencer runs ZQ calibration and then read tra
 enters mission mode. ZQ calibration searches the replica's pull-down code against RZQ and
 then the pull-up code against the calibrated pull-down, each by a binary search confirmed at
 the code below, and hands both codes to the driver and the terminations. Read training then
-makes four kinds of sweep on the eight bits at once:
+makes three kinds of sweep on the eight bits at once:
 
 1. A delay sweep over all 256 strobe codes at a VREF near VDDQ/4, which finds the byte's
    passing run and the read word slip.
 2. A VREF sweep of each bit over its 128 codes at that delay, which centres each bit's VREF.
-3. Up to two delay sweeps within 88 codes of the delay found so far, each read with the
-   training burst and the trim burst. Each bit's two lone zeros, one on ``clk_e`` and one on
-   ``clk_o``, give the odd timing, and the duty-cycle trim moves by the ratio in ``TRIM``.
-4. A last delay sweep that centres the delay in the byte's run.
+3. Up to three delay sweeps within 88 codes of the delay found so far. A sweep that can
+   still move the trim is read with the training burst and the trim burst. Each bit's two
+   lone zeros, one on ``clk_e`` and one on ``clk_o``, give the odd timing, and the
+   duty-cycle trim moves by it times the ratio in ``TRIM``, at most twice. The delay ends in
+   the middle of the byte's passing run in the last sweep.
 
 The boost code is a register field set for the channel and is not swept. A missing RZQ, a
 comparator that never crosses, a pause of ZQ that never ends and a read with no eye each
@@ -179,11 +180,29 @@ trained again on the model at each loss. At the default boost code (model, CI ru
 ======================================  ========  ========  ========  ===================
 figure                                  tt        ss        ff        limit
 ======================================  ========  ========  ========  ===================
-reach where the logic trains            REACH_TT  12.22 dB  12.82 dB  9 dB, stretch 10 dB
+reach where the logic trains            12.39 dB  13.08 dB  12.82 dB  9 dB, stretch 10 dB
 reach at the best point                 14.55 dB  14.36 dB  13.76 dB
 ======================================  ========  ========  ========  ===================
 
-BOOST_TABLE
+At every boost code, with the read pulses taken on transistors at that code through the
+bench channel and every other table of the corner's model file as measured at code 2 (the
+equaliser's noise, offset and kick among them), the reach and the peak-distortion eye are
+(model on schematic pulses, ``python3 -m dqslice.boost_reach`` at 825efa3 on the model files
+of b121677):
+
+==========  ============================  ============================  ============================
+boost code  tt: eye, reach, best point    ss: eye, reach, best point    ff: eye, reach, best point
+==========  ============================  ============================  ============================
+0           119.5 mV, 10.16, 11.79 dB     121.8 mV, 10.41, 11.77 dB     102.8 mV, 10.33, 11.26 dB
+1           132.7 mV, 11.10, 13.32 dB     133.4 mV, 12.13, 13.24 dB     130.6 mV, 11.62, 12.54 dB
+2 (reset)   141.3 mV, 12.39, 14.55 dB     137.7 mV, 13.08, 14.36 dB     138.2 mV, 12.82, 13.76 dB
+3           144.7 mV, 13.42, 15.73 dB     141.8 mV, 13.85, 15.20 dB     147.5 mV, 13.77, 14.73 dB
+==========  ============================  ============================  ============================
+
+At code 2 the figures equal those of the CI run, whose model files hold the same runs. The
+reach keeps the 9 dB row at every code and corner. Code 3 reaches furthest at each corner,
+but its noise was not measured, so the model takes code 2's noise for it and its reach is
+an estimate that leaves out the higher noise of more boost.
 
 Energy per bit
 --------------
@@ -239,7 +258,26 @@ are met there.
 Every wire load doubled
 -----------------------
 
-WIRES_TABLE
+On ASAP7 nothing analog is drawn, so the lane rerun with every wire load doubled stands in
+for layout (``make wires`` at 825efa3 at each corner, schematic and model, against the CI run
+of 0f92d22; the whole table and what moves are in ``doc/wires.rst``):
+
+=====================================  ==================  ==================  ==================
+figure, wire_scale 1 / 2               tt                  ss                  ff
+=====================================  ==================  ==================  ==================
+PRBS7 errors in 256 bits               0 / 0               0 / 0               0 / 0
+read eye at the pad (mV)               71.2 / 71.1         67.7 / 67.7         75.0 / 74.9
+eye at the equaliser's output (mV)     194.4 / 194.3       147.8 / 146.5       211.5 / 211.1
+largest delay step (ps)                1.54 / 3.52         1.94 / 5.08         1.33 / 2.08
+delay range (UI)                       2.40 / 2.71         3.33 / 3.82         1.83 / 2.03
+margin, worse judged part, model (mV)  19.7 / 32.5         29.5 / 27.2         34.9 / 35.0
+margin, worse judged part, model (UI)  0.077 / 0.173       0.175 / 0.146       0.203 / 0.209
+energy (pJ a bit)                      0.585 / 0.611       0.506 / 0.528       0.727 / 0.744
+=====================================  ==================  ==================  ==================
+
+The delay line moves most: its largest step grows 2.6 times at ss, to 5.08 ps against the
+6 ps row. At ss the time margin falls to 0.146 UI, below the 0.15 UI that the stretch row
+wires_margin_time asks, and the voltage margin stays above 20 mV.
 
 Limits not met
 --------------

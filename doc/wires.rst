@@ -52,8 +52,67 @@ printed no figure. The delay step and range agree with ``make wires`` (3.36, 5.0
 ps; 2.71, 3.82 and 2.03 UI, whose strobe sweep ran as one transient then), and the codes
 and eye at ss with its lane run (code 78, 65.8 mV).
 
-Runs
-----
+Runs on the finished circuits
+-----------------------------
+
+``make wires CORNER=tt``, ``ss`` and ``ff`` at commit 825efa3, the three side by side on this
+machine beside other runs, with the read equaliser, the resized duty-cycle corrector and the
+strobe parts at the bound on the draws' sigma. The wire_scale 1 columns are the blocks and
+lane benches of the CI run of 0f92d22, whose circuits are the same. Figures are from the
+schematic, except the margins, the reach and the training time, which are the model's fitted
+to those runs.
+
+===========================================  ==================  ==================  ==================
+figure                                       tt, 1 / 2           ss, 1 / 2           ff, 1 / 2
+===========================================  ==================  ==================  ==================
+PRBS7 errors in 256 bits                     0 / 0               0 / 0               0 / 0
+read eye at the pad (mV)                     71.2 / 71.1         67.7 / 67.7         75.0 / 74.9
+read eye width at the pad (UI)               0.680 / 0.680       0.682 / 0.681       0.681 / 0.682
+eye at the equaliser's output (mV)           194.4 / 194.3       147.8 / 146.5       211.5 / 211.1
+model eye against the lane's (%)             5.2 / 5.1           7.7 / 6.8           2.3 / 2.1
+largest delay step (ps)                      1.54 / 3.52         1.94 / 5.08         1.33 / 2.08
+delay range (ps)                             299.9 / 338.4       416.2 / 477.5       228.3 / 253.3
+delay range (UI)                             2.40 / 2.71         3.33 / 3.82         1.83 / 2.03
+trim step (ps)                               1.09 / 1.39         1.31 / 2.12         0.86 / 1.10
+worst seed's duty error, trim 0 (ps)         -12.4 / -14.0       -16.9 / -20.6       -9.2 / -9.2
+model margin, worse judged part (mV)         19.7 / 32.5         29.5 / 27.2         34.9 / 35.0
+model margin, worse judged part (UI)         0.077 / 0.173       0.175 / 0.146       0.203 / 0.209
+reach, trained at each loss (dB)             12.39 / 12.22       13.08 / 12.39       12.82 / 12.73
+judged parts on transistors, a trim and a    -2.09 / +4.58       +0.90 / +5.54       +1.49 / +1.94
+delay step less their odd timing (ps)
+checks of the logic bench that the trained   1 / 0               0 / 1               0 / 0
+codes miss
+energy (pJ a bit)                            0.585 / 0.611       0.506 / 0.528       0.727 / 0.744
+strobe path's share (pJ a bit)               0.210 / 0.222       0.174 / 0.182       0.285 / 0.288
+lane delay code                              35 / 199            111 / 80            106 / 82
+training time (us)                           38.7 / 42.7         47.4 / 40.2         47.4 / 46.7
+blocks characterisation (CPU s)              2,123 / 2,641       2,103 / 2,707       2,251 / 2,583
+lane transient (CPU s a simulated bit)       2.37 / 2.37         2.13 / 2.12         2.59 / 2.52
+===========================================  ==================  ==================  ==================
+
+The strobe delay line moves most. Its largest step grows by 2.3, 2.6 and 1.6 times at tt, ss
+and ff, to 5.08 ps at ss, within the 6 ps of the wires row, and its range by 11 to 15 %. The
+trim step grows by a quarter to three fifths with the corrector's loaded nodes, and the trim
+reaches the judged parts, which keep at most 1.7 ps on transistors at ss. The pad eye, the
+equaliser's eye and the lane's errors barely move, because the pad network's wires are a few
+fF against 200 fF pads. The energy rises by 2 to 5 %. The model's margins at ss fall to
+27.2 mV and 0.146 UI for the +3 sigma part (delay 204, trim -15), against 29.5 mV and
+0.175 UI at wire_scale 1, so the stretch row wires_margin_time (0.15 UI) is missed by
+0.004 UI, and wires_margin_voltage is met. At ss the nominal part's codes miss one of the
+logic bench's checks (delay code 80 in a run of 51 where one of 55 passes), at tt none do.
+At tt and ss the lane's delay moved by a whole band (35 to 199 and 111 to 80), as the
+training takes the other band of its slip when the wires shift the eye along the line.
+
+Rows at wire_scale 2 (stretch rows, which gate nothing): wires_prbs, wires_delay_step,
+wires_delay_range, wires_eye_width and wires_margin_voltage are met at every corner where
+they are judged, wires_eye_height is missed at ss (67.7 mV against 70 mV, as at wire_scale 1)
+and wires_margin_time is missed at ss (0.146 UI against 0.15 UI).
+
+Earlier runs
+------------
+
+The runs below are of earlier circuits, kept for the record.
+
 
 All figures are from the schematic, except the margins and reach, which are the model's
 (fitted to those schematic runs). The wire_scale 2 runs are ``make wires`` at commit cee78ec,
@@ -85,9 +144,9 @@ and ff up to wire_scale 3 (``doc/failures/retimer-divider-copy-half-cycle.rst``)
 ======================================  ===============  ===============  ===============
 figure                                  tt, 1 / 2        ss, 1 / 2        ff, 1 / 2
 ======================================  ===============  ===============  ===============
-PRBS7 errors in 256 bits                0 / 0            0 / 0         0 / 0
-read eye at the pad (mV)                69.4 / 70.0      66.2 / 65.8    75.9 / 75.9
-read eye width (UI)                     0.686 / 0.687    0.689 / 0.689   0.686 / 0.686
+PRBS7 errors in 256 bits                0 / 0            0 / 0            0 / 0
+read eye at the pad (mV)                69.4 / 70.0      66.2 / 65.8      75.9 / 75.9
+read eye width (UI)                     0.686 / 0.687    0.689 / 0.689    0.686 / 0.686
 largest delay step (ps)                 1.57 / 3.36      1.90 / 5.08      1.38 / 2.15
 delay range (ps)                        300.0 / 338.4    416.2 / 477.5    228.3 / 253.3
 delay range (UI)                        2.40 / 2.71      3.33 / 3.82      1.83 / 2.03
@@ -97,11 +156,11 @@ model margin, worse judged part (mV)    6.2 / 7.9        4.9 / none       9.7 / 
 model margin, worse judged part (UI)    0.053 / 0.053    0.063 / none     0.074 / 0.052
 reach (dB)                              8.45 / 8.52      8.38 / none      8.52 / 8.41
 judged parts on transistors, trim       -3.74 / -3.03    -0.34 / none     -0.02 / -0.21
-margin against a step (ps)
+  margin against a step (ps)
 energy (pJ a bit)                       0.490 / 0.515    0.430 / 0.454    0.594 / 0.613
-strobe path's share (pJ a bit)          0.211 / 0.223    0.175 / 0.185   0.285 / 0.290
-lane delay code                         31 / 201         109 / 78      109 / 85
-training time (us)                      37.7 / 41.0      46.2 / 38.9     46.2 / 46.1
+strobe path's share (pJ a bit)          0.211 / 0.223    0.175 / 0.185    0.285 / 0.290
+lane delay code                         31 / 201         109 / 78         109 / 85
+training time (us)                      37.7 / 41.0      46.2 / 38.9      46.2 / 46.1
 ======================================  ===============  ===============  ===============
 
 What moves
