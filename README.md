@@ -357,6 +357,18 @@ has no room for it.
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints after the sign-off.
 
+The release bars were tried in the clone of the CI run of 0f92d22 after it, with `signoff
+run signoff/lane.toml --release`, which lets nothing stand open. It ended SIGNOFF FAIL, with
+23 of 26 rows and all four faults passed. It failed on three rows: the pad eye at ss
+(67.7 mV against 70 mV, out of reach after three recorded attempts), and the project's own
+rows training_checks and strobe_part_check at tt, both from the +3 sigma strobe part that
+the logic trains in a delay run cut by code 0 (`signoff/pending`). The slice is therefore
+not ready for release.
+
+On a fresh clone of df0da74 with an empty HOME, `make lane` set up the Python packages and
+ran the blocks and the lane at tt (0 errors in 256 bits, 71.2 mV at the pad, 0.585 pJ a bit),
+and `make test` passed its 775 tests. Nothing was missing from the README's steps.
+
 The Python packages are numpy, scipy, scikit-rf, cocotb, pytest and matplotlib, pinned in
 `requirements.txt`. A block testbench runs at one corner with
 `python3 -m dqslice.runbench benches/NAME.sp --corner tt`, or at a crossed corner with
