@@ -247,10 +247,11 @@ class RealisedPart:
 def realised_part(header, cells, folder, pd_code, link, strobe_tables, part, found, estimate, log=print):
     """The judged part at its trained delay code, a draw scaled onto the model's deviation there.
 
-    The draw of largest deviation to the part's side is first run at its first scale
-    (strobe.part_draw) beside the nominal path, both at trim 0. Their difference sets the
-    scale that moves the draw onto the model's deviation at that code, and the draw is run
-    again at that scale, at trim 0 and at the trained trim.
+    The draw of largest deviation to the part's side (strobe.part_draws, the next one where a
+    draw deviates the other way at this code) is first run at its first scale beside the
+    nominal path, both at trim 0. Their difference sets the scale that moves the draw onto the
+    model's deviation at that code, and the draw is run again at that scale, at trim 0 and at
+    the trained trim.
     """
     folder = Path(folder)
     code = found.delay_code
