@@ -32,8 +32,8 @@ module rd_train #(
 );
 
     typedef enum logic [3:0] {IDLE, SETTLE, REQUEST, PRIME, COLLECT, EVALUATE, GATHER,
-                              TRIM_SCALE, TRIM_MOVE} state_t;
-    typedef enum logic [1:0] {DELAY_FIRST, VREF_SWEEP, DELAY_SECOND, DELAY_TRIM} sweep_t;
+                              WINDOW, TRIM_SCALE, TRIM_MOVE} state_t;
+    typedef enum logic [2:0] {DELAY_FIRST, VREF_SWEEP, DELAY_SECOND, DELAY_TRIM, DELAY_WIDE} sweep_t;
     state_t state;
     sweep_t sweep;
 
@@ -64,6 +64,7 @@ module rd_train #(
     logic [7:0] mismatch;
     logic [7:0] zero_miss;
     logic [1:0] trim_moves;
+    logic       wide_done;
     logic [1:0] word_count;
     logic [3:0] slip_try;
     logic       try_valid;
@@ -132,7 +133,7 @@ module rd_train #(
     for (genvar b = 0; b < 8; b++) begin : bit_run
         pass_run #(.WIDTH(8), .TAG_WIDTH(1)) tracker (
             .clk(clk), .rst_n(rst_n), .clear(run_clear || pass_clear),
-            .step(run_step && sweep != DELAY_FIRST),
+            .step(run_step && sweep != DELAY_FIRST && sweep != DELAY_WIDE),
             .pass(sweep == VREF_SWEEP ? !mismatch[b] : !zero_miss[b]), .last(sweep_end),
             .code(sweep_code), .tag(1'b0), .best_start(bit_best_start[b]),
             .best_length(bit_best_length[b]), .best_cut(), .best_tag());
@@ -155,6 +156,13 @@ module rd_train #(
     assign window_first = (trained_delay > TRIM_WINDOW) ? trained_delay - 8'(TRIM_WINDOW) : 8'd0;
     assign window_last  = ({1'b0, trained_delay} + TRIM_WINDOW > 255) ? 8'd255 : trained_delay + 8'(TRIM_WINDOW);
 
+    // A window that reaches an end of the delay range can hold a band cut there while a
+    // longer one, cut by the other end, lies outside it. Once the trim is set, such a byte is
+    // swept once more over every code, and a run centred outside the window moves the delay
+    // and the trim is measured again around it.
+    logic window_at_end;
+    assign window_at_end = (window_first == 8'd0) || (window_last == 8'd255);
+
     // Last code of the sweep, registered because the code is held for a whole read before
     // the trackers take it
     logic [7:0] last_code;
@@ -176,7 +184,7 @@ module rd_train #(
     logic       gather_double;
     logic [8:0] centre_value;
     assign gather_index  = count[3:0];
-    assign gather_first  = (sweep == DELAY_FIRST || (trim_sweep && !two_pass)) ? 4'd8 : 4'd0;
+    assign gather_first  = (sweep == DELAY_FIRST || sweep == DELAY_WIDE || (trim_sweep && !two_pass)) ? 4'd8 : 4'd0;
     assign gather_last   = (sweep == VREF_SWEEP || (two_pass && !trn_burst)) ? 4'd7 : 4'd8;
     assign gather_start  = gather_index[3] ? delay_best_start : bit_best_start[gather_index[2:0]];
     assign gather_length = gather_index[3] ? delay_best_length : bit_best_length[gather_index[2:0]];
@@ -184,6 +192,10 @@ module rd_train #(
     assign gather_double = trim_sweep && !gather_index[3];
     assign centre_value  = gather_double ? {gather_start, 1'b0} + gather_span
                                          : {1'b0, gather_start} + {1'b0, gather_span[8:1]};
+
+    // Byte's run of the wide sweep against the window
+    logic wide_outside;
+    assign wide_outside  = (centre_value[7:0] < window_first) || (centre_value[7:0] > window_last);
 
     // Each lone zero of the trim burst is decided by the bit's other sampler. At an even slip
     // the training burst's lone zero of an even DQ bit lands on clk_e, because the read words
@@ -252,6 +264,7 @@ module rd_train #(
             trim_code       <= 6'd0;
             trim_limit      <= 1'b0;
             trim_moves      <= 2'd0;
+            wide_done       <= 1'b0;
             centre_sum      <= 14'sd0;
             trim_product    <= 23'sd0;
             zero_blind      <= 1'b0;
@@ -286,6 +299,7 @@ module rd_train #(
                         if (trim_load) trim_code <= (trim_value == 6'b100000) ? -6'sd31 : trim_value;
                         if (start) begin
                             trim_moves  <= 2'd0;
+                            wide_done   <= 1'b0;
                             sweep       <= DELAY_FIRST;
                             sweep_code  <= 8'd0;
                             vref_try    <= VREF_START;
@@ -402,6 +416,27 @@ module rd_train #(
                                 end
                             end
 
+                            // Keep the delay of the window unless the byte's run lies outside
+                            // it. A moved delay gets one more trim sweep, which moves the trim
+                            // only by more than a step, as a second move does.
+                            DELAY_WIDE: begin
+                                count <= 5'd0;
+                                state <= IDLE;
+                                if (delay_best_length == 9'd0) begin
+                                    no_eye <= 1'b1;
+                                    fail   <= 1'b1;
+                                end else if (wide_outside) begin
+                                    trained_delay <= centre_value[7:0];
+                                    trim_moves    <= 2'd1;
+                                    centre_sum    <= 14'sd0;
+                                    zero_blind    <= 1'b0;
+                                    sweep         <= DELAY_SECOND;
+                                    state         <= WINDOW;
+                                end else begin
+                                    done <= 1'b1;
+                                end
+                            end
+
                             // After the training burst's pass the window is read again with the
                             // trim burst, and after that the trim is scaled and moved
                             default: begin
@@ -431,6 +466,14 @@ module rd_train #(
                         endcase
                     end
 
+                    WINDOW: begin
+                        count       <= 5'd0;
+                        state       <= SETTLE;
+                        sweep_code  <= window_first;
+                        run_clear   <= 1'b1;
+                        settle_long <= 1'b1;
+                    end
+
                     TRIM_SCALE: begin
                         count        <= count + 5'd1;
                         trim_product <= (trim_product <<< 1) + product_term;
@@ -458,6 +501,10 @@ module rd_train #(
                             centre_sum <= 14'sd0;
                             zero_blind <= 1'b0;
                             sweep      <= DELAY_TRIM;
+                        end else if (window_at_end && !wide_done) begin
+                            wide_done  <= 1'b1;
+                            sweep      <= DELAY_WIDE;
+                            sweep_code <= 8'd0;
                         end else begin
                             done  <= 1'b1;
                             state <= IDLE;

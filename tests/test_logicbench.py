@@ -76,10 +76,11 @@ def burst_word(bit):
     return sum(value << k for k, value in enumerate(link.TRAINING_PATTERN[bit]))
 
 
-def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic", bands=()):
+def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic", bands=(), moved=()):
     """rd_train in Icarus against ideal reads of both bursts delayed by slip bits, optionally
     with one bit flipped in each. bands, up to three (first, last, slip), limit the reads that
-    pass to those delay codes, each band at its own slip."""
+    pass to those delay codes, each band at its own slip. moved, in the same form, replaces
+    the bands for a bit whose VREF is off code 64."""
     program = tmp_path / "rd_train_words.vvp"
     if not program.is_file():
         subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic / "pass_run.sv"),
@@ -93,6 +94,11 @@ def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic", bands=()):
         command.append(f"+bands={len(bands)}")
     for number, (first, last, band_slip) in enumerate(bands):
         command += [f"+first{number}={first}", f"+last{number}={last}", f"+slip{number}={band_slip}"]
+    if moved:
+        command.append(f"+moved={len(moved)}")
+    for number, (first, last, band_slip) in enumerate(moved):
+        command += [f"+moved_first{number}={first}", f"+moved_last{number}={last}",
+                    f"+moved_slip{number}={band_slip}"]
     result = subprocess.run(command, capture_output=True, text=True)
     names = ("READS", "PASSED", "NO_EYE", "FOUND", "SLIP", "DELAY", "TRIM")
     lines = [line.split() for line in result.stdout.splitlines()]
@@ -142,10 +148,42 @@ def test_training_that_counts_a_cut_run_at_its_length_fails(tmp_path):
     assert (found["SLIP"], found["DELAY"]) == (2, 40)
 
 
+@pytest.mark.parametrize("bands, moved, delay, reads", [
+    # the band at VREF 64 is bounded, and at the trained VREF it is cut by one end of the range
+    # while a longer band is cut by the other end
+    (((3, 70, 0),), ((0, 58, 0), (190, 255, 0)), 222, 1134),
+    (((185, 252, 0),), ((0, 65, 0), (197, 255, 0)), 32, 1134),
+    # a bounded band outside the window is taken over the cut one in it
+    (((3, 70, 0),), ((0, 58, 0), (190, 248, 0)), 219, 1140),
+    # the longer band at the trained VREF is the one found, and the delay stays in the window
+    (((3, 70, 0),), ((0, 66, 0), (197, 255, 0)), 33, 890),
+    (((185, 252, 0),), ((0, 57, 0), (189, 255, 0)), 222, 892),
+    # a window inside the range is not swept again
+    (((100, 160, 0),), ((90, 170, 0),), 130, 738),
+])
+def test_training_takes_the_longer_cut_band_at_the_trained_vref(tmp_path, bands, moved, delay, reads):
+    found = train_at_slip(tmp_path, 0, bands=bands, moved=moved)
+    print(bands, moved, found)
+    assert found["PASSED"] == 1 and found["SLIP"] == 0 and found["VREF"] == [63] * 8
+    assert (found["DELAY"], found["TRIM"], found["READS"]) == (delay, 0, reads)
+
+
+def test_training_without_the_wide_sweep_keeps_the_shorter_band(tmp_path):
+    logic = patched_logic(tmp_path, "rd_train.sv", "(window_at_end && !wide_done)", "(1'b0)")
+    found = train_at_slip(tmp_path, 0, logic=logic, bands=((3, 70, 0),), moved=((0, 58, 0), (190, 255, 0)))
+    print("no wide sweep", found)
+    assert found["PASSED"] == 1 and (found["DELAY"], found["READS"]) == (29, 634)
+
+
 def test_slip_driver_rejects_a_bad_band(tmp_path):
     for bands in (((60, 0, 2),), ((0, 60, 16),), ((0, 256, 1),)):
         with pytest.raises(RuntimeError):
             train_at_slip(tmp_path, 0, bands=bands)
+    for moved in (((60, 0, 2),), ((0, 60, 16),), ((0, 256, 1),)):
+        with pytest.raises(RuntimeError):
+            train_at_slip(tmp_path, 0, bands=((0, 60, 0),), moved=moved)
+    with pytest.raises(RuntimeError):
+        train_at_slip(tmp_path, 0, moved=((0, 60, 0),))
 
 
 def test_training_with_no_matching_slip_flags_no_eye(tmp_path):

@@ -28,6 +28,10 @@ module tb_rd_train_words;
     int           band_first [3];
     int           band_last [3];
     int           band_slip [3];
+    int           moved_bands;
+    int           moved_first [3];
+    int           moved_last [3];
+    int           moved_slip [3];
     int           reads = 0;
     bit           ended = 1'b0;
     bit           passed = 1'b0;
@@ -42,16 +46,22 @@ module tb_rd_train_words;
                   .done(done), .fail(fail), .no_eye(no_eye));
 
     // Both bursts placed at the slip of the delay band in use with the idle bus low, one bit
-    // flipped on request. Outside every band the bus reads low. The trim burst is the
-    // training burst one bit earlier with a one after it.
-    function automatic logic [47:0] stream_of(int bit_index, int code, bit trim_burst);
+    // flipped on request. Outside every band the bus reads low. A bit whose VREF is off code
+    // 64 reads the moved bands where they are given. The trim burst is the training burst one
+    // bit earlier with a one after it.
+    function automatic logic [47:0] stream_of(int bit_index, int code, int vref, bit trim_burst);
         logic [47:0] stream;
         logic [31:0] burst;
         int          slip_here;
         slip_here = -1;
         if (bands == 0) slip_here = read_slip;
-        for (int k = 0; k < bands; k++)
-            if (code >= band_first[k] && code <= band_last[k]) slip_here = band_slip[k];
+        if (vref != 64 && moved_bands > 0) begin
+            for (int k = 0; k < moved_bands; k++)
+                if (code >= moved_first[k] && code <= moved_last[k]) slip_here = moved_slip[k];
+        end else begin
+            for (int k = 0; k < bands; k++)
+                if (code >= band_first[k] && code <= band_last[k]) slip_here = band_slip[k];
+        end
         if (slip_here < 0) return 48'd0;
         burst  = (bit_index % 2 == 0) ? even_burst : odd_burst;
         if (trim_burst) burst = {1'b1, burst[31:1]};
@@ -65,7 +75,8 @@ module tb_rd_train_words;
         if (trn_req) begin
             logic [47:0] streams [8];
             reads++;
-            for (int b = 0; b < 8; b++) streams[b] = stream_of(b, delay_code, trn_burst);
+            for (int b = 0; b < 8; b++)
+                streams[b] = stream_of(b, delay_code, vref_codes[7*b +: 7], trn_burst);
             repeat (READ_LATENCY) @(posedge clk);
             for (int word = 0; word < 3; word++) begin
                 #0.2;
@@ -86,7 +97,7 @@ module tb_rd_train_words;
     end
 
     // Read the bursts, and the slip of every delay code or up to three bands of delay codes
-    // with a slip each
+    // with a slip each, with up to three moved bands off VREF code 64
     initial begin
         if (!$value$plusargs("even=%h", even_burst)) $fatal(1, "no even burst");
         if (!$value$plusargs("odd=%h", odd_burst)) $fatal(1, "no odd burst");
@@ -94,7 +105,10 @@ module tb_rd_train_words;
         if (!$value$plusargs("flip=%d", flip)) flip = -1;
         if (!$value$plusargs("bands=%d", bands)) bands = 0;
         if (read_slip < 0 || read_slip > 16) $fatal(1, "slip %0d is not 0 to 16", read_slip);
+        if (!$value$plusargs("moved=%d", moved_bands)) moved_bands = 0;
         if (bands < 0 || bands > 3) $fatal(1, "%0d bands, not 0 to 3", bands);
+        if (moved_bands < 0 || moved_bands > 3) $fatal(1, "%0d moved bands, not 0 to 3", moved_bands);
+        if (moved_bands > 0 && bands == 0) $fatal(1, "moved bands without bands");
         for (int k = 0; k < bands; k++) begin
             string name;
             int    value;
@@ -111,6 +125,23 @@ module tb_rd_train_words;
                 || band_slip[k] < 0 || band_slip[k] > 15)
                 $fatal(1, "band %0d: codes %0d to %0d at slip %0d", k, band_first[k], band_last[k],
                        band_slip[k]);
+        end
+        for (int k = 0; k < moved_bands; k++) begin
+            string name;
+            int    value;
+            name = $sformatf("moved_first%0d=%%d", k);
+            if (!$value$plusargs(name, value)) $fatal(1, "moved band %0d has no first code", k);
+            moved_first[k] = value;
+            name = $sformatf("moved_last%0d=%%d", k);
+            if (!$value$plusargs(name, value)) $fatal(1, "moved band %0d has no last code", k);
+            moved_last[k] = value;
+            name = $sformatf("moved_slip%0d=%%d", k);
+            if (!$value$plusargs(name, value)) $fatal(1, "moved band %0d has no slip", k);
+            moved_slip[k] = value;
+            if (moved_first[k] < 0 || moved_last[k] > 255 || moved_first[k] > moved_last[k]
+                || moved_slip[k] < 0 || moved_slip[k] > 15)
+                $fatal(1, "moved band %0d: codes %0d to %0d at slip %0d", k, moved_first[k],
+                       moved_last[k], moved_slip[k]);
         end
 
         repeat (2) @(negedge clk);
