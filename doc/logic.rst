@@ -110,6 +110,8 @@ sweeps:
    found so far. It sets the delay and measures the timing of ``clk_o`` against ``clk_e``.
 4. Up to two more such sweeps, each after a move of the trim (see "Duty-cycle trim"). The
    last delay sweep sets the final delay.
+5. When the window reaches code 0 or code 255, a last sweep of the byte over all 256 codes
+   at the trained VREF codes and trim (see "Bands cut at both ends of the range").
 
 Each sweep centres on the middle of its best unbroken run of passing codes, and of two
 middle codes the lower one is used. A run is bounded when a failing code was seen at both
@@ -124,6 +126,24 @@ sweep's first code is 0 for the first delay sweep and the VREF sweep, and the wi
 first code for the later delay sweeps. The longest run is used instead of a fixed fraction
 of a UI because the delay range holds more than one UI (up to two failing bands at ff),
 and the logic does not know how many codes make a UI.
+
+Bands cut at both ends of the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay range holds 2.4 UI, so one eye can show as two bands, one cut by code 0 and one
+cut by code 255. Which of the two is longer can change between VREF code 64 and the trained
+VREF codes, and with the trim. The first sweep picks its band at VREF code 64 and trim 0,
+and the later sweeps see only their window. When that window reaches an end of the range,
+the byte is swept once more over all 256 codes after the last trim move. If the middle of
+the best run lies inside the window, the delay of the window is kept. If it lies outside,
+the delay moves there and one more trim sweep reads the window around it, which moves the
+trim only by more than one step, as a second move does. A sweep after that move sets the
+delay. The run is chosen by the same rule as in every sweep, so a bounded band outside the
+window is also taken over a cut band inside it.
+
+A window clear of both ends cannot hold a cut band, and such a byte is not swept again. In
+the normal cases on the model files the window reaches code 0 at tt and neither end at ss
+and ff (delay codes near 36, 112 and 106).
 
 When the first delay sweep finds no passing code, VREF steps outward from code 64 by 16
 codes, alternating up and down (80, 48, 96, 32, 112, 16, 127, 0), and the delay sweep
@@ -449,7 +469,15 @@ VREF step repeats the first delay sweep, about 4600 cycles (9.2 µs). An eye fou
 the last of the nine VREF codes would take about 61000 cycles of training, past the
 50000-cycle time-out.
 
-In the same run every duty case at ss ends within its limit, with -0.66 to +1.24 ps of odd
+The sweep over all codes after the trim costs about 4600 cycles (9.2 µs), and a move of the
+delay that it finds adds one more trim sweep of the new window. In the logic bench at commit
+b09021d (model figures, seed 1) every tt case whose window reaches code 0 took about 4365
+cycles more than before (``normal_tt`` 21449 cycles, 42.9 µs, against 17084), the ss and ff
+cases took the same counts, and the case with the most cycles was still ``zq_rerun_pause``
+at 30936. ``bringup`` of the +3 sigma part at tt on seed 1 moved the delay and took 27180
+cycles (54.4 µs).
+
+In the run at commit 75a1a95 every duty case at ss ends within its limit, with -0.66 to +1.24 ps of odd
 timing left. ``duty_tt`` and ``duty_ff`` are listed misses. At tt the eye at the trained
 VREF begins below delay code 0 at slip 0 (the byte passes from code 0 to about 61) and the
 trim window holds no bounded run, so the lone zeros' runs cut by code 0 are taken and every
@@ -459,6 +487,15 @@ ps against a limit of 0.96 ps. Over seeds 2 to 6 the same cases at commit 75a1a9
 the commit before it (3e4fd09), whose trim sweeps read both bursts at each code, left the
 same spread of odd timing, with each part's mean within 0.4 ps. Both missed every part at
 tt, the +3 sigma part at ff in 5 and 4 of the 5 seeds, and the -3 sigma part at ff in one.
+
+At commit b09021d the +3 sigma part at tt (seed 1) passes its delay check. Its first sweeps
+train delay code 29 and trim -12 in the band cut by code 0, where the byte passes in a run
+of 59 codes, and the last sweep finds the run of 66 codes cut by code 255 and moves the
+delay to 222. The trim sweep there leaves the trim at -12 (ideal -14), so the move it
+measured was one step or less. ``duty_tt`` still misses, now on the odd timing left:
++2.03 ps for the +3 sigma part against a limit of 1.93 ps and -3.84 ps for the -3 sigma part
+(trim 18, ideal 22) against 1.84 ps. ``duty_ss`` and ``duty_ff`` pass with the same codes
+as before.
 The table gives the worst part (``duty_dev_ps``) of each corner trained by ``bringup`` on seed
 1, with its margins at its trained codes and the odd timing left, for the earlier
 measurement on the bursts of the even and odd DQ bits and for each bit's own lone zeros.
@@ -503,6 +540,14 @@ own. A band cut by code 0 followed by a bounded band at the next slip (or the on
 must train in the bounded band at its slip, also when the cut band is longer. With no
 bounded band the longer cut band must be taken with its own slip. A copy of ``pass_run``
 that counts a cut run at its length must train in the cut band.
+Moved bands replace the bands for a bit whose VREF is off code 64, so a band can be
+bounded at VREF code 64 and cut at the trained VREF. A band from code 3 to 70 that becomes
+codes 0 to 58 and 190 to 255 must train to code 222, and a band from code 185 to 252 that
+becomes codes 0 to 65 and 197 to 255 must train to code 32, each in 1134 reads. When the
+longer cut band lies in the window the delay must stay there in 890 or 892 reads, a bounded
+band outside the window must be taken, and a band clear of both ends must train in 738
+reads, as without the last sweep. A copy without the last sweep must train the first case
+to code 29.
 ``logic/tb/tb_rd_train_trim.sv`` answers with ideal bursts whose ``clk_o`` bits pass in a
 window moved by the odd timing less the trim. Training must end on the trim that cancels
 +5, -5, +12.5 and -12.5 ps at odd and even slips (1.83 ps a delay step, 0.75 ps a trim

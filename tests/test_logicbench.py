@@ -432,16 +432,16 @@ def test_bringup_of_a_part_reports_the_trim_limit(tmp_path):
 
 
 def test_bringup_reports_the_checks_that_its_codes_miss(tmp_path):
-    """On the committed tt model file the logic centres the +3 sigma part's delay in a cut run of
-    59 codes where one of 66 exists (as in listed case duty_tt): the blocks bench's form returns
-    the codes with the miss, and the plain form raises."""
+    """On the committed tt model file the +3 sigma part's byte passes in a run of 59 codes cut
+    by code 0 and one of 66 cut by code 255 at its trained codes. The last sweep over every
+    code takes the longer one, so both forms return the codes with no miss."""
     path = logicbench.DATA / "model_tt.json"
     result = logicbench.bringup(path, tmp_path / "reported", seed=1, part_sigma=3.0, report_checks=True)
     print(result)
-    assert any(failure.startswith("delay: code") for failure in result.check_failures)
+    assert result.check_failures == [] and result.delay_code == 222
     assert not any(result.flags.values())
-    with pytest.raises(logicbench.LogicBenchError, match="delay: code"):
-        logicbench.bringup(path, tmp_path / "raised", seed=1, part_sigma=3.0)
+    plain = logicbench.bringup(path, tmp_path / "plain", seed=1, part_sigma=3.0)
+    assert (plain.delay_code, plain.dcc_code) == (result.delay_code, result.dcc_code)
 
     # a file that meets every check reports none
     clean = logicbench.bringup(link.synthetic("tt").to_json(tmp_path / "model_syn.json"), tmp_path / "clean",
