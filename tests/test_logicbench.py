@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from dqslice import lane, logicbench, spice
+from dqslice import lane, logicbench, spice, training
 from dqslice import model as link
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -447,6 +447,20 @@ def test_bringup_reports_the_checks_that_its_codes_miss(tmp_path):
     clean = logicbench.bringup(link.synthetic("tt").to_json(tmp_path / "model_syn.json"), tmp_path / "clean",
                                seed=1, report_checks=True)
     assert clean.check_failures == []
+
+
+def test_bringup_reports_a_vref_code_off_the_middle_of_its_run(tmp_path):
+    """A known failing input: the committed tt model file's read pulses taken through 16 dB
+    at 4 GHz, where the +3 sigma part's bit 1 trains VREF code 39 in a run of codes 30 to 55.
+    The reporting form returns the codes with that miss, and the plain form fails on it."""
+    path = tmp_path / "model_tt_16db.json"
+    path.write_text(json.dumps(training.at_loss(logicbench.DATA / "model_tt.json", 16.0)))
+    result = logicbench.bringup(path, tmp_path / "reported", seed=1, part_sigma=3.0, report_checks=True)
+    print(result)
+    assert result.check_failures == ["VREF of bit 1: code 39 is -3.5 from the middle of its run 30..55"]
+    assert result.vref_codes[1] == 39
+    with pytest.raises(logicbench.LogicBenchError, match="VREF of bit 1"):
+        logicbench.bringup(path, tmp_path / "plain", seed=1, part_sigma=3.0)
 
 
 def test_bringup_on_a_nominal_only_model_file(tmp_path):

@@ -52,15 +52,30 @@ Figures
    every module, ``synth -top dq_ctrl_top``) gives 7660 generic cells with no latch.
 
    The test of ``bringup(..., report_checks=True)`` used this part's delay miss as its known
-   failing input. It now holds the part's new codes, so the reporting of a miss and the
-   plain form's error have no failing input left in the tests.
+   failing input. It now holds the part's new codes, and a new test takes its failing input
+   from the same model file with the read pulses taken through 16 dB at 4 GHz, where the +3
+   sigma part's VREF code of bit 1 lies 3.5 codes off the middle of its run: the reporting
+   form returns that miss and the plain form fails on it.
 
 Kept
-   Not yet. The change is committed as b09021d and 13e096e beside the main line and is not
-   merged into it, because the OpenROAD flow and the blocks and lane benches have not run
-   with it. On the model it removes the delay check's failure for the +3 sigma part at tt
-   and leaves every other case's result. With it, the listed reason of ``duty_tt`` would no
-   longer describe that case's failure, and the trim at tt is still measured on lone-zero
-   runs cut by an end of the range. In the transistor lane a band two UI away passes at a
-   slip two bits away, so the sweep over every code, which compares at the slip found, sees
-   only the band of that slip there.
+   Yes, merged at 3050b88. On that commit, with nothing else changed:
+
+   - ``python3 -m dqslice.blocks --corner tt`` (schematic runs, the model fitted to them):
+     ``training_check_failures`` 0 against 1 on 12e4cd5. The +3 sigma part trained to
+     delay code 222 and trim -12; realised on transistors there (seed 6 at scale 2.176,
+     +15.11 ps against the model's +15.08 ps) it keeps +2.39 ps of odd timing at its trim,
+     against +4.71 ps at delay 29 before, so ``strobe_part_trim_margin_ps`` is +0.24 ps
+     against -2.09 ps. The -3 sigma part stays at delay 36 and trim 18 (+1.00 ps). The
+     bench's CPU time was 2060 s. The reach's bring-ups at each loss still print checks that
+     their codes miss (VREF codes off the middle of their runs); the reach takes those codes
+     as trained and does not count them.
+   - ``python3 -m dqslice.logicbench --jobs 2``: 24 cases pass, ``duty_tt`` and
+     ``vref_offset`` are listed misses; ``duty_tt`` now misses on the odd timing left (see
+     above), and its listed reason says so.
+   - ``python3 -m dqslice.flow`` (OpenROAD, three threads): setup slack +23.2 ps, hold slack
+     +10.8 ps, no router violations, 2039 CPU s.
+
+   The trim at tt is still measured on lone-zero runs that the ends of the range can cut
+   (``doc/failures/logic-duty-trim-residual.rst``). In the transistor lane a band two UI
+   away passes at a slip two bits away, so the sweep over every code, which compares at the
+   slip found, sees only the band of that slip there.
