@@ -231,6 +231,32 @@ against 79 ns for the sweep and about 40 ns against 35 ns for the trim (a tenth 
 more CPU time), and take about a quarter and a half of the wall time. The mismatch draws
 now run beside the trim sweep, since they need only the sweep's worst duty code.
 
+Two parts and one trim transient
+--------------------------------
+
+To bring CI nearer its 240 CPU minutes, the delay sweep now runs in two parts of about 128
+codes (``SWEEP_CHUNKS = 2``) and the trim sweep in one transient (``TRIM_CHUNKS = 1``), which
+runs beside the two parts in about their wall time. On the tree of 3050b88 at tt (pd code
+57, ``strobe.probe`` and ``strobe.sweep`` alone, beside other runs on this machine) the sweep
+took 493 CPU s in two parts (256 s of wall time) against 548 CPU s in four (151 s). The
+largest step was 1.537 ps at code 139 in both, the range 299.88 against 299.87 ps and the
+worst nominal duty -3.72 against -3.70 ps at code 242; the delays differ by at most 0.17 ps
+(code 195, 0.04 ps rms), the odd timing and duty by at most 0.24 ps (code 64, at a join of
+the four parts, 0.05 ps rms), and the drift after four preamble cycles by 0.004 ps. A
+blocks bench at ss on that tree with both changes (schematic, with eight other runs beside
+it) gave a largest step of 1.94 ps at code 136, a range of 416.2 ps, a trim step of 1.31 ps and
+a trim range of -35.5 to +35.1 ps, and kept a margin of 29.5 mV and 0.174 UI, against a
+trim step of 1.31 ps, a trim range of about 35.4 ps each way and 29.5 mV and 0.175 UI in the
+CI run of 0f92d22.
+
+The lane bench's sparse sweep measures both ends of each coarse tap, so half of its code
+changes step the fine code alone from 0 to 15 within a tap. Such a step now takes one period,
+as a fine step of one code does, where it took three (``sweep_slots``). On the same tree its
+sparse sweep took 158 against 223 CPU s at tt and 155 against 216 at ss. Against the full
+sweeps of the blocks benches at the same corners its 32 delays differ by at most 0.22 ps at
+tt and 0.14 ps at ss (0.26 and 0.15 ps with three periods) and its odd timing by at most
+0.22 and 0.29 ps (0.21 and 0.30 ps).
+
 For a time both benches ran the same nominal sweep and trim sweep and shared them through a
 run cache. The cache was removed, because benches share no results, and the lane bench
 measures a sparse set of codes again (``doc/failures/run-cache-between-benches.rst``).

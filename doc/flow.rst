@@ -201,6 +201,16 @@ and took a sixth off the router's first count, but saved only a CPU minute, with
 runs on this loaded machine vary, so they are not used. ``ABC_AREA = 1`` gave 14,119 cells
 against 13,258, so it is not used either.
 
+Two more spreads were tried on the logic of commit 3050b88 (with read training's last sweep
+over every delay code), each a whole flow at three threads beside other runs, against the
+committed configuration on the same logic (2,039 CPU s, 1,680 of them in the detailed
+router, +23.2 ps setup and +10.8 ps hold): 35 % core utilisation with a placement density of
+0.50 took 2,040 CPU s (+26.6 ps, +7.2 ps), and 35 % with two free sites each side of every
+cell 1,925 CPU s (+36.5 ps, +6.6 ps). The detailed router's first iteration took 9.8 and 9.7
+CPU minutes against 9.2, with 2,715 and 2,545 violations after it against 2,736, so its
+cost is not set by the room between cells. Neither is used: the larger die saves at most
+6 % of the flow's CPU time.
+
 The layout fault
 ----------------
 

@@ -30,12 +30,13 @@ PART_TAPS = (0, 64, 128, 192, 255)
 # 242 at tt, ss and ff in every sweep recorded), so the trim sweep and the top part code are
 # set there beforehand, and both run beside the delay sweep instead of after it.
 DUTY_CODE = 240
-# transients side by side of the nominal delay sweep and of the trim sweep; each starts from
-# idle and settles at its first code, which costs about a tenth more iterations than one
-# transient, but not more CPU time here: at tt the four parts took 136,765 iterations in 552 s
-# of analysis and the one transient 119,668 iterations in 560 s
-SWEEP_CHUNKS = 4
-TRIM_CHUNKS = 2
+# transients side by side of the nominal delay sweep, and of the trim sweep: each starts from
+# idle and settles at its first code, so fewer parts cost less CPU time and more wall time; at
+# tt the delay sweep took 493 CPU s in two parts (256 s of wall time) against 548 s in four
+# (151 s), with every delay within 0.17 ps, and the trim sweep in one transient runs beside
+# the two parts in about the same wall time
+SWEEP_CHUNKS = 2
+TRIM_CHUNKS = 1
 
 # time step limits, ps
 STEP_PS = 3.0
@@ -482,7 +483,7 @@ class Slot:
 
 
 def sweep_slots(codes, estimate, first_launch, settle_periods, coarse_periods=COARSE_PERIODS):
-    """One strobe period a code where only the fine code steps up, two elsewhere.
+    """One strobe period a code where only the fine code steps up, coarse_periods elsewhere.
 
     A fine change is placed between the falling edge of the previous code leaving the fine
     line and the rising edge of the next code entering it, because either edge would
@@ -498,7 +499,9 @@ def sweep_slots(codes, estimate, first_launch, settle_periods, coarse_periods=CO
         leaves = last + UI_PS + estimate.pad_lag + estimate.delay_at(previous.code) - estimate.buffer
         launch = last + PERIOD_PS
         enters = launch + estimate.pad_lag + estimate.delay_at(code) - estimate.buffer - estimate.fine_at(code)
-        fine_only = code == previous.code + 1 and code % FINE_CODES != 0
+        # the fine code alone steps up, by one code in a full sweep and from the first code of
+        # a coarse tap to its last in a sparse one
+        fine_only = code > previous.code and code // FINE_CODES == previous.code // FINE_CODES
         if fine_only and enters - leaves > 4 * FINE_GUARD_PS + SELECT_SPREAD_PS:
             switch = (leaves + enters) / 2 - SELECT_DELAY_PS
             slots.append(Slot(code, [launch], switch))

@@ -9,9 +9,12 @@ from pathlib import Path
 from . import logicbench, model
 
 LOGIC_SEED = 1
-REACH_LOW_DB = 5.0
+# The bisection starts below the reach row's 9 dB and halves 8 dB five times, to 0.25 dB, in
+# seven trainings of both judged parts (about 14 CPU s each); the row's figure is the last
+# loss that passed, so it lies at most 0.25 dB below the edge.
+REACH_LOW_DB = 8.0
 REACH_HIGH_DB = 16.0
-REACH_STEPS = 7
+REACH_STEPS = 5
 
 
 class TrainingError(RuntimeError):

@@ -244,9 +244,9 @@ ESTIMATE = strobe.Estimate(pad_lag=270.0, delay=(230.0, 530.0), fine=(28.0, 46.0
 
 
 def test_sweep_slots_periods():
-    print("slots: one period for a fine step, two for a coarse change")
-    slots = strobe.sweep_slots([0, 1, 15, 16, 17], ESTIMATE, 1400.0, 4)
-    assert [len(slot.launches) for slot in slots] == [4, 1, 3, 3, 1]
+    print("slots: one period where the fine code alone steps up, three for a coarse change or a step down")
+    slots = strobe.sweep_slots([0, 1, 15, 16, 17, 20, 18], ESTIMATE, 1400.0, 4)
+    assert [len(slot.launches) for slot in slots] == [4, 1, 1, 3, 1, 1, 3]
     assert slots[1].launches == [1400.0 + 4 * 250.0]
 
 
