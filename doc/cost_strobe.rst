@@ -218,9 +218,9 @@ holds the strobe runs.
 Sweeps side by side
 -------------------
 
-The nominal sweep of all 256 codes now runs as four transients of 64 neighbouring codes,
-and the trim sweep as two, side by side on their own threads (``SWEEP_CHUNKS``,
-``TRIM_CHUNKS``). Each transient starts from idle and settles eight periods at its first
+Up to 3050b88 the nominal sweep of all 256 codes ran as four transients of 64 neighbouring
+codes, and the trim sweep as two, side by side on their own threads (``SWEEP_CHUNKS``,
+``TRIM_CHUNKS``; two and one since, see the next section). Each transient starts from idle and settles eight periods at its first
 code as the single sweep did at code 0, and the last sweep part ends with the drift after
 the static preamble. Each sweep part but the first also runs the code before its own, and
 each but the last the code after them, and those joining codes are kept only from their own

@@ -14,7 +14,7 @@ Every figure in this datasheet names the run behind it and says whether it comes
 schematic (transistor runs of the circuits with junction estimates and wire loads, no
 extracted layout), from the model (the link model fitted to those runs at the same corner),
 or from the layout (the routed logic, timed with extracted parasitics). Unless a table says
-otherwise, its figures come from the CI run of commit 0f92d22 (a fresh clone, ``bash
+otherwise, its figures come from the CI run of commit 4167624 (a fresh clone, ``bash
 .ci/run``, whose sign-off benches are ``blocks``, ``lane`` and ``equaliser`` at their corners
 and ``logic`` and ``flow`` once). The corners are tt (0.70 V, 0.50 V VDDQ, 25 C), ss (0.665 V,
 0.475 V, 105 C, passives 1.2 and 1.1 times) and ff (0.735 V, 0.525 V, -10 C, passives 0.8 and
@@ -96,7 +96,7 @@ After ``supply_good`` rises, the sequencer runs ZQ calibration and then read tra
 enters mission mode. ZQ calibration searches the replica's pull-down code against RZQ and
 then the pull-up code against the calibrated pull-down, each by a binary search confirmed at
 the code below, and hands both codes to the driver and the terminations. Read training then
-makes three kinds of sweep on the eight bits at once:
+makes four kinds of sweep on the eight bits at once:
 
 1. A delay sweep over all 256 strobe codes at a VREF near VDDQ/4, which finds the byte's
    passing run and the read word slip.
@@ -106,18 +106,22 @@ makes three kinds of sweep on the eight bits at once:
    lone zeros, one on ``clk_e`` and one on ``clk_o``, give the odd timing, and the
    duty-cycle trim moves by it times the ratio in ``TRIM``, at most twice. The delay ends in
    the middle of the byte's passing run in the last sweep.
+4. When those sweeps' window reaches code 0 or code 255, one more delay sweep over all 256
+   codes at the trained VREF codes and trim. If the middle of the byte's best run lies
+   outside the window, the delay moves there and one more trim sweep of the new window
+   follows; a band cut by one end of the range then gives way to a longer one at the other.
 
 The boost code is a register field set for the channel and is not swept. A missing RZQ, a
 comparator that never crosses, a pause of ZQ that never ends and a read with no eye each
 stop the bring-up with a flag in ``STATUS`` (``doc/logic.rst``).
 
 Training time on the model, from reset release to mission, the slowest of the nominal and
-the two judged strobe parts (logic on the model, CI run of 0f92d22):
+the two judged strobe parts (logic on the model, CI run of 4167624):
 
 ======================  ========  ========  ========  =========
 figure                  tt        ss        ff        limit
 ======================  ========  ========  ========  =========
-ZQ and read training    38.7 us   47.4 us   47.4 us   100 us
+ZQ and read training    58.5 us   47.4 us   47.4 us   100 us
 ======================  ========  ========  ========  =========
 
 The training trace below is the logic's search on the ss model file: each read's delay code
@@ -137,12 +141,12 @@ part whose odd timing lies 3 times the 90 % upper bound of the mismatch draws' p
 each side of their mean (``doc/margins.rst``).
 
 ===================================  ==================  ==================  ==================
-term (model, CI run of 0f92d22)      tt                  ss                  ff
+term (model, CI run of 4167624)      tt                  ss                  ff
 ===================================  ==================  ==================  ==================
 peak-distortion eye at the output    141.3 mV, 0.80 UI   137.7 mV, 0.79 UI   138.2 mV, 0.82 UI
 random jitter                        1.5 ps rms          1.5 ps rms          1.5 ps rms
 deterministic jitter, each side      2.5 ps              2.5 ps              2.5 ps
-strobe drift after the preamble      1.74 ps late        2.02 ps late        1.71 ps late
+strobe drift after the preamble      1.74 ps late        2.02 ps late        1.70 ps late
 noise at the pad, equaliser and      1.30 mV rms         1.71 mV rms         1.11 mV rms
 samplers
 half the samplers' 3-sigma offset    4.39 mV             6.44 mV             3.83 mV
@@ -150,17 +154,19 @@ difference
 samplers' kick at each other's       2.25 mV             1.22 mV             2.39 mV
 aperture
 strobe draws' pooled sigma, bound    4.13, 5.47 ps       6.18, 8.19 ps       3.00, 3.98 ps
-judged parts' odd timing less the    +15.9 / -17.0 ps    +22.6 / -26.9 ps    +11.0 / -13.0 ps
+judged parts' odd timing less the    +15.1 / -17.0 ps    +22.6 / -26.9 ps    +11.0 / -13.0 ps
 nominal, +3 / -3
-duty error the trim leaves them      +3.96 / -3.84 ps    -1.38 / +0.80 ps    -0.04 / -0.61 ps
-margin, worse judged part            19.7 mV, 0.077 UI   29.5 mV, 0.175 UI   34.9 mV, 0.203 UI
-margin, nominal part                 28.8 mV, 0.136 UI   30.8 mV, 0.193 UI   34.0 mV, 0.208 UI
+duty error the trim leaves them      +1.97 / -3.82 ps    -1.35 / +0.89 ps    -0.04 / -0.81 ps
+margin, worse judged part            27.9 mV, 0.129 UI   29.5 mV, 0.174 UI   34.9 mV, 0.203 UI
+margin, nominal part                 28.8 mV, 0.136 UI   29.9 mV, 0.180 UI   34.0 mV, 0.208 UI
 limit                                                    20 mV, 0.15 UI
 ===================================  ==================  ==================  ==================
 
-The margin rows are specified at ss and are met there. At tt the +3 sigma part is trained to
-delay code 29 in a passing run cut by code 0, and the trim left it +3.96 ps (listed in
-``signoff/pending`` as row training_checks and logic case ``duty_tt``). The contour plot shows
+The margin rows are specified at ss and are met there. At tt the +3 sigma part's byte passes
+in a run of 59 delay codes cut by code 0 and one of 66 cut by code 255; read training's last
+sweep over every delay code trains it to code 222 in the longer run, where the trim leaves
+it +1.97 ps on the model. The -3 sigma part at tt keeps -3.82 ps on the model, four trim codes
+short of the ideal (logic case ``duty_tt``, listed in ``signoff/pending``). The contour plot shows
 the ss eye, its 1e-12 contour and the trained points of the three parts.
 
 .. image:: plots/margin_contour_ss.png
@@ -174,13 +180,13 @@ The bench channel is the project's own model of a 40 ohm trace, 7.0 dB of loss a
 .. image:: plots/channel_loss.png
 
 Reach is the largest trace loss at 4 GHz at which both margins stay positive, with the logic
-trained again on the model at each loss. At the default boost code (model, CI run of
-0f92d22):
+trained again on the model at each loss, bisected to 0.25 dB from 8 dB. At the default boost
+code (model, CI run of 4167624):
 
 ======================================  ========  ========  ========  ===================
 figure                                  tt        ss        ff        limit
 ======================================  ========  ========  ========  ===================
-reach where the logic trains            12.39 dB  13.08 dB  12.82 dB  9 dB, stretch 10 dB
+reach where the logic trains            12.50 dB  13.00 dB  12.75 dB  9 dB, stretch 10 dB
 reach at the best point                 14.55 dB  14.36 dB  13.76 dB
 ======================================  ========  ========  ========  ===================
 
@@ -209,7 +215,7 @@ Energy per bit
 
 Energy of the driver, terminations, receiver, equaliser, strobe path and clock buffers over a
 write burst and a read burst of 128 bits each, divided by the 256 bits, on the lane's
-transistors (schematic, lane bench, CI run of 0f92d22):
+transistors (schematic, lane bench, CI run of 4167624):
 
 ==========================================  ==========  ==========  ==========
 term                                        tt          ss          ff
@@ -231,7 +237,7 @@ Lane on transistors
 
 The lane carries PRBS7 write and read bursts word to word through pads and channel on
 transistors at each corner, with the codes that the logic found on the model (schematic,
-lane bench, CI run of 0f92d22). The transient proves no low error rate: it compares 256 bits.
+lane bench, CI run of 4167624). The transient proves no low error rate: it compares 256 bits.
 
 ==========================================  ==================  ==================  ==================
 figure                                      tt                  ss                  ff
@@ -242,7 +248,7 @@ read eye at the equaliser's output          194.4 mV, 0.83 UI   147.8 mV, 0.84 U
 model eye against the lane's                5.2 %               7.7 %               2.3 %
 driver and termination at 0.25 V            40.1, 40.2, 40.2    40.0, 39.8, 39.8    41.3, 40.7, 40.7
 (pull-up, pull-down, ODT, ohm)
-strobe delay step, range                    1.54 ps, 2.40 UI    1.94 ps, 3.33 UI    1.33 ps, 1.83 UI
+strobe delay step, range                    1.54 ps, 2.40 UI    1.94 ps, 3.33 UI    1.38 ps, 1.83 UI
 ==========================================  ==================  ==================  ==================
 
 .. image:: plots/lane_eyes_ss.png
@@ -283,6 +289,6 @@ Limits not met
 --------------
 
 Every figure that misses its limit or the plan's budget stands in ``signoff/pending`` with its
-reason. Of the specification's rows, only the pad eye at ss misses. The project's own rows
-that miss are the judged strobe parts on transistors at tt and the trained codes' checks at
-tt, both from the +3 sigma part trained in a run cut by delay code 0.
+reason. Of the specification's rows, only the pad eye at ss misses. The project's own rows,
+the judged strobe parts on transistors at their trained codes and the trained codes' checks,
+are met at every corner in the CI run of 4167624.

@@ -24,7 +24,7 @@ Findings on the plan
      - serious
      - Fine step at most 2 ps and coarse step at most 30 ps at ss, fine loads made of gate
        capacitance matched to a coarse stage so that k stays within 0.85 to 1.15.
-     - ``delay_step_ps`` of the blocks bench, from four transients side by side that
+     - ``delay_step_ps`` of the blocks bench, from two transients side by side that
        together measure all 256 codes through the strobe pads' channel copies at each
        corner (row strobe_delay_step), and ``delay_step_ps`` of the doubled-wire run, the
        same runs with every wire load doubled (stretch row wires_delay_step). The
@@ -493,8 +493,12 @@ findings are covered as each row says.
        longer than a bounded one at each end, equal runs in both orders and a sweep with
        only a cut run; ``tests/test_logicbench.py`` trains ``rd_train`` on ideal bands;
        logic bench case ``early_eye_tt`` puts the tt eye below code 0 and checks that the
-       delay is centred in the bounded run. Case ``duty_tt`` still misses and is listed,
-       because on the model the trim window at tt holds no bounded run.
+       delay is centred in the bounded run. When the trim window reaches an end of the
+       range, read training sweeps every delay code once more after the trim and moves the
+       delay to a longer run outside the window (``doc/attempts/training_checks_1.rst``), so
+       the +3 sigma part at tt trains to code 222 and its codes meet the row training_checks.
+       Case ``duty_tt`` still misses and is listed, on the trim that the parts at tt are left
+       with (``signoff/pending``).
    * - V5
      - The 3-sigma strobe part rests on one sixteen-draw sigma at the nearest of five part
        codes.
@@ -512,10 +516,10 @@ findings are covered as each row says.
        beyond the bound part at every code (``doc/failures/dcc-trim-range-bound.rst``), and the
        trim ratio resets to 43 for it. The blocks bench realises each judged part at its
        trained delay code as a draw scaled onto the model's deviation there
-       (``blocks.realised_part``). In the CI run of 0f92d22 the margin rows keep 29.5 mV and
-       0.175 UI at ss with those parts, and strobe_part_check is met at ss and ff (+0.90 and
-       +1.49 ps) and missed at tt (-2.09 ps), where the logic trains the +3 part in a delay
-       run cut by code 0 (``signoff/pending``).
+       (``blocks.realised_part``). In the CI run of 4167624 the margin rows keep 29.5 mV and
+       0.174 UI at ss with those parts, and strobe_part_check is met at tt, ss and ff (+0.24,
+       +0.90 and +1.61 ps); at 0f92d22 it missed at tt (-2.09 ps), where the logic then
+       trained the +3 part in a delay run cut by code 0.
    * - V6
      - Per-run CPU figures count other runs that end beside them in other threads.
      - moderate
@@ -598,11 +602,12 @@ findings are covered as each row says.
        ledger, with each fault priced as the sign-off reruns it. The circuit fault that moves a
        model row, ``tests/faults/ctle_degeneration_digits.patch`` (the equaliser's stage 2
        degeneration resistor entered as 711 ohm instead of 171), reruns the blocks bench at ss
-       and fails margin_voltage (10.1 mV and 0.089 UI at ss in the CI run of 0f92d22, 38.2
+       and fails margin_voltage (9.9 mV and 0.088 UI at ss in the CI run of 4167624, 36.1
        CPU minutes). The other, ``tests/faults/ctle_boost_bits_swapped.patch`` (the
        boost bits on each other's capacitors), fails row ctle_boost_rise of the short bench
        ``equaliser`` (``python3 -m dqslice.ctle --rows``, about 8 CPU s at ss): -0.72 dB
        against 0.2 dB. The sampler and ZQ comparator seeds run four at a time, and the trim
        sweep and the part draws start beside the delay sweep, so that the blocks bench's
        rerun alone is short; the blocks bench itself stays above the ledger's 22 CPU minutes a
-       corner and stands in ``signoff/pending`` (budget_block_cpu).
+       corner and stands in ``signoff/pending`` (budget_block_cpu), as does CI's total of
+       254.6 CPU minutes in that run against 240 (budget_ci_cpu).

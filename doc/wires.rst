@@ -20,7 +20,7 @@ A cheaper form runs the nominal part only: ``make wires-nominal CORNER=...``, wh
 ``python3 -m dqslice.lane --wire-scale 2 --full-sweep``. Like the lane bench it
 characterises the blocks without the mismatch draws and trains the nominal part on that
 model, then runs the lane transient of 256 bits at its codes, all at wire_scale 2. Unlike
-the lane bench it measures the strobe delay at all 256 codes (the same four transients as
+the lane bench it measures the strobe delay at all 256 codes (the same transients side by side as
 the blocks bench), so that it prints the delay step row, and keeps the sparse trim sweep of
 every fourth code. It prints the ZQ codes and the impedance at them, the delay step and
 range, the lane's errors, eye and energy, and no margins: the margin rows judge the 3-sigma

@@ -44,3 +44,9 @@ delay at code 208 in a run from 174 to 242. With the model's fixed slip the band
 about 210 codes apart and are 65 to 70 codes wide, so a cut band longer than a bounded one
 cannot fit in the 256 codes, and the tests of ``rd_train`` on ideal bands show that choice
 instead (``tests/test_logicbench.py``).
+
+Later, the +3 sigma part at tt was found trained at delay code 29 in a run of 59 codes cut by
+code 0, where a run of 66 codes cut by code 255 lay outside the trim window. Read training now
+sweeps every delay code once more after the trim when the window reaches an end of the range,
+and moves the delay to the longer run (``doc/attempts/training_checks_1.rst``, kept at
+3050b88); on the tt model file that part trains to code 222.

@@ -34,11 +34,10 @@ Every figure below names where it comes from: the schematic (transistor-level ng
 of the blocks with junction estimates and wire loads, no extracted layout) or the model
 (the link model fitted to those runs at the same corner), or the layout (the logic's
 routed block, timed with extracted parasitics). They come from one run of CI on this
-machine, of commit 0f92d22 (`bash .ci/run` in a fresh clone beside the shared folder, with
+machine, of commit 4167624 (`bash .ci/run` in a fresh clone beside the shared folder, with
 an empty HOME), whose benches are `blocks` and `lane` at tt, ss and ff, `equaliser` at ss
-and `logic` and `flow` once. The commits after it change only the README, the docs, the
-pending list and `dqslice/margin_tables.py`, which writes the tables of `doc/margins.rst`
-and gained a row for the strobe draws' pooled sigma.
+and `logic` and `flow` once. The commits after it change only the README, the docs and the
+pending list.
 
 The lane bench trains a nominal part, because the lane's transistors are nominal. Its
 blocks run without the mismatch draws and measure the strobe at both ends of every coarse
@@ -63,9 +62,9 @@ it uses.
 | write: errors, voltage margin, early and late margin at the fixed point | 0, 24.7 mV, 0.19 / 0.36 UI | 0, 26.2 mV, 0.35 / 0.32 UI | 0, 12.1 mV, 0.33 / 0.36 UI | | schematic, lane |
 | energy per bit, write and read | 0.585 pJ | 0.506 pJ | 0.727 pJ | at most 1.0 pJ at tt | schematic, lane |
 | of which the read equaliser | 0.097 pJ | 0.078 pJ | 0.133 pJ | about 0.1 pJ (plan) | schematic, lane |
-| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim, boost | 47, 57, 55, 35, +2, 2 | 110, 100, 55, 111, +1, 2 | 26, 36, 54, 106, +4, 2 | | logic on the lane bench's model |
-| CPU time of the lane bench's characterisation, sparse strobe codes | 9.1 min | 8.5 min | 9.3 min | 15 min | lane |
-| CPU time per simulated bit of the lane transient | 2.37 s | 2.13 s | 2.59 s | 3 s | lane |
+| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim, boost | 47, 57, 55, 35, +2, 2 | 110, 100, 55, 111, +1, 2 | 26, 36, 54, 105, +5, 2 | | logic on the lane bench's model |
+| CPU time of the lane bench's characterisation, sparse strobe codes | 8.4 min | 8.1 min | 8.5 min | 15 min | lane |
+| CPU time per simulated bit of the lane transient | 2.53 s | 2.34 s | 2.71 s | 3 s | lane |
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -73,30 +72,30 @@ it uses.
 | strobe pad termination at 0.25 V | 40.2 ohm | 39.8 ohm | 40.7 ohm | 36 to 44 ohm | schematic, blocks |
 | pull-up / pull-down code (distance to the top) | 48 / 57 (79 / 70) | 110 / 100 (17 / 27) | 26 / 36 (101 / 91) | 0 to 127 | logic on the model |
 | ZQ comparator offset, mean + 3 sigma, seeds 1 to 16 | 1.16 mV | 1.11 mV | 1.14 mV | 1.5 mV (plan) | schematic, blocks |
-| strobe delay step, all 256 codes | 1.54 ps | 1.94 ps | 1.33 ps | at most 6 ps | schematic, blocks |
+| strobe delay step, all 256 codes | 1.54 ps | 1.94 ps | 1.38 ps | at most 6 ps | schematic, blocks |
 | strobe delay range | 300 ps (2.40 UI) | 416 ps (3.33 UI) | 228 ps (1.83 UI) | at least 1.25 UI | schematic, blocks |
 | strobe duty-cycle error, worst nominal code, seeds 1 to 16, trim at 0 | -12.4 ps | -16.9 ps | -9.2 ps | 1.5 ps (plan) | schematic, blocks |
-| duty trim step, and range each way | 1.09 ps, 26.7 ps | 1.31 ps, 35.0 ps | 0.86 ps, 21.2 ps | | schematic, blocks |
+| duty trim step, and range each way | 1.09 ps, 26.7 ps | 1.31 ps, 35.1 ps | 0.93 ps, 21.3 ps | | schematic, blocks |
 | strobe draws' pooled sigma of odd timing, and its 90 % upper bound | 4.13, 5.47 ps | 6.18, 8.19 ps | 3.00, 3.98 ps | | schematic, blocks |
-| judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 times the bound | +15.9 / -17.0 ps | +22.6 / -26.9 ps | +11.0 / -13.0 ps | | model |
-| the same of the parts realised on transistors at those codes, trim at 0 | +15.7 / -12.2 ps | +22.6 / -26.7 ps | +10.8 / -13.3 ps | | schematic, blocks |
-| judged parts on transistors at their trained delay and trim, +3 / -3 | +4.71 / +1.00 ps | -0.01 / -2.35 ps | +0.70 / -0.15 ps | a trim and a delay step (2.62, 3.24, 2.18 ps) | schematic, blocks |
+| judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 times the bound | +15.1 / -17.0 ps | +22.6 / -26.9 ps | +11.0 / -13.0 ps | | model |
+| the same of the parts realised on transistors at those codes, trim at 0 | +15.1 / -12.2 ps | +22.6 / -26.7 ps | +10.8 / -13.3 ps | | schematic, blocks |
+| judged parts on transistors at their trained delay and trim, +3 / -3 | +2.39 / +1.00 ps | -0.01 / -2.35 ps | +0.70 / -0.15 ps | a trim and a delay step (2.62, 3.24, 2.31 ps) | schematic, blocks |
 | strobe drift after the four preamble cycles | 1.7 ps | 2.0 ps | 1.7 ps | | schematic, blocks |
 | sampler offset, even less odd, mean + 3 sigma, at the pad through the equaliser | 8.8 mV | 12.9 mV | 7.7 mV | 8.5 mV (plan) | schematic, blocks |
 | sampler aperture after the clock crossing, at the equaliser's output | 17.8 ps | 24.5 ps | 14.2 ps | | schematic, blocks |
 | largest VREF step over 128 codes | 1.18 mV | 1.12 mV | 1.24 mV | 1.25 mV (plan) | schematic, blocks |
 | trained VREF codes, bits 0 to 7, nominal part | 58 57 57 54 55 50 53 54 | 57 57 57 54 54 49 53 55 | 57 57 57 54 54 52 53 53 | | logic on the model |
-| trained delay code and trim: nominal, +3, -3 part | 36 +1, 29 -12, 36 +18 | 112 +1, 97 -20, 111 +25 | 106 +5, 97 -12, 107 +22 | | logic on the model |
+| trained delay code and trim: nominal, +3, -3 part | 36 +1, 222 -12, 36 +18 | 111 +2, 97 -20, 111 +25 | 106 +5, 97 -12, 107 +22 | | logic on the model |
 | peak-distortion eye at the equaliser's output, referred to the pad, with crosstalk | 141.3 mV, 0.80 UI | 137.7 mV, 0.79 UI | 138.2 mV, 0.82 UI | | model |
-| voltage margin of the worse judged part at its trained point, 1e-12 | 19.7 mV | 29.5 mV | 34.9 mV | at least 20 mV at ss | model |
-| time margin of the worse judged part at its trained point, 1e-12 | 0.077 UI | 0.175 UI | 0.203 UI | at least 0.15 UI at ss | model |
-| margins of the judged parts at their best points | 54.2 mV, 0.162 UI | 48.4 mV, 0.173 UI | 52.6 mV, 0.136 UI | | model |
-| margins with no receiver mismatch, at the best point | 58.9 mV, 0.172 UI | 55.0 mV, 0.194 UI | 58.1 mV, 0.157 UI | | model |
-| reach, trace loss at 4 GHz with positive margin, trained at each loss | 12.39 dB | 13.08 dB | 12.82 dB | at least 9 dB, stretch 10 dB | model, logic on the model |
+| voltage margin of the worse judged part at its trained point, 1e-12 | 27.9 mV | 29.5 mV | 34.9 mV | at least 20 mV at ss | model |
+| time margin of the worse judged part at its trained point, 1e-12 | 0.129 UI | 0.174 UI | 0.203 UI | at least 0.15 UI at ss | model |
+| margins of the judged parts at their best points | 54.2 mV, 0.163 UI | 48.4 mV, 0.175 UI | 52.9 mV, 0.140 UI | | model |
+| margins with no receiver mismatch, at the best point | 58.9 mV, 0.172 UI | 55.0 mV, 0.194 UI | 58.0 mV, 0.157 UI | | model |
+| reach, trace loss at 4 GHz with positive margin, trained at each loss | 12.50 dB | 13.00 dB | 12.75 dB | at least 9 dB, stretch 10 dB | model, logic on the model |
 | reach at the best point | 14.55 dB | 14.36 dB | 13.76 dB | | model |
-| training time of the slowest part, ZQ and read training of the byte | 38.7 us | 47.4 us | 47.4 us | at most 100 us | logic on the model |
-| checks of the logic bench that the trained codes miss, nominal and judged parts | 1 | 0 | 0 | 0 (own row) | logic on the model |
-| CPU time of the blocks bench's characterisation | 35.4 min | 35.1 min | 37.5 min | 15 min | blocks |
+| training time of the slowest part, ZQ and read training of the byte | 58.5 us | 47.4 us | 47.4 us | at most 100 us | logic on the model |
+| checks of the logic bench that the trained codes miss, nominal and judged parts | 0 | 0 | 0 | 0 (own row) | logic on the model |
+| CPU time of the blocks bench's characterisation | 35.0 min | 36.3 min | 38.2 min | 15 min | blocks |
 
 The read equaliser at its default boost code 2, in the blocks bench of the same run, with
 both samplers on their complementary clocks as its load (`doc/ctle.rst` has how each figure
@@ -119,10 +118,10 @@ is measured):
 
 | figure | value | limit | from |
 |---|---|---|---|
-| worst setup slack, slow and fast corner | +31.3 ps, +120.2 ps | at least 0 | layout, flow |
-| worst hold slack, slow and fast corner | +34.6 ps, +6.9 ps | at least 0 | layout, flow |
+| worst setup slack, slow and fast corner | +23.2 ps, +119.9 ps | at least 0 | layout, flow |
+| worst hold slack, slow and fast corner | +40.5 ps, +10.8 ps | at least 0 | layout, flow |
 | detailed router's violations | 0 | 0 | layout, flow |
-| CPU time of the flow | 32.5 min | 40 min (plan) | flow |
+| CPU time of the flow | 37.8 min | 40 min (plan) | flow |
 | logic bench: failures, tests, listed misses | 0, 26, 2 | 0, at least 4 | logic on the model |
 
 The margins are taken by peak-distortion analysis of the transistor pulse responses at the
@@ -153,11 +152,14 @@ trim reaches -35.5 to +35.0 ps at ss and covers the parts at every delay code wi
 each judged part on transistors at the delay code that the logic trained for it, as a draw
 whose offsets, the corrector's aside, are scaled onto the model's deviation at that code, and
 runs it at the trained trim. At ss and ff the parts land within 0.3 ps of the model's
-deviation and keep at most 2.35 ps, within a trim and a delay step. At tt the -3 part's draw
-reached -12.2 ps against the model's -17.0 ps (its deviation stopped growing with the scale),
-and the +3 part keeps +4.71 ps against 2.62 ps, because the logic trains it in a delay run cut
-by code 0 and the model itself leaves it +3.96 ps (rows strobe_part_check and training_checks,
-`signoff/pending`).
+deviation and keep at most 2.35 ps, within a trim and a delay step. At tt the +3 part lands
+within 0.1 ps of the model's deviation at delay code 222 and keeps +2.39 ps against 2.62 ps,
+and the -3 part's draw reached -12.2 ps against the model's -17.0 ps (its deviation stopped
+growing with the scale) and keeps +1.00 ps, so the project's own row strobe_part_check is met
+at every corner, by 0.24 ps at tt (CI run of 4167624, schematic). Before read training's last
+sweep over every delay code, the logic trained the +3 part at tt in a delay run cut by code 0,
+where it kept +4.71 ps, and its codes missed the logic bench's delay check (row
+training_checks, `doc/attempts/training_checks_1.rst`).
 
 The lane is error-free at every corner. The doubled strobe receiver raised the energy at tt
 from 0.447 to 0.490 pJ a bit, and the read equaliser, which is on from the read turnaround
@@ -177,10 +179,10 @@ early so that the byte passes at delay code 0 and again a band later, comparator
 on the comparison level, a ZQ update between bursts, mission loopback with the equaliser's
 enable checked against the read window, the boost register, a read word slip of
 3, 9 and 14 bits at tt, ss and ff, the nominal and both judged strobe parts at tt, ss and
-ff, and the Icarus reset test. Two cases are listed misses. In `duty_tt` the +3 part's byte
-passes at tt in a run of 59 delay codes cut by code 0 and in a longer one of 66 cut by code
-255, and the logic centres it in the shorter one, because the sweeps that move the trim look
-only within 88 codes of the delay found first. In `vref_offset` the equaliser's eye referred
+ff, and the Icarus reset test. Two cases are listed misses. In `duty_tt` the trims of the
++3 and -3 parts end two and four codes short of the ideal at tt, with +2.03 and -3.84 ps of
+odd timing left against the case's limits of 1.93 and 1.84 ps, at delay codes 222 and 36,
+whose trim windows reach an end of the delay range. In `vref_offset` the equaliser's eye referred
 to the pad is 141 mV high at tt against 55 mV on the pad, so an eye moved up by 45 mV still
 holds the VDDQ/4 code and the VREF codes need not step outward (`signoff/pending`).
 
@@ -197,9 +199,14 @@ example 8 to 7 in `normal_tt`, 2 to 0 in `normal_ss`, 6 to 7 in `normal_ff`). Th
 because each trim sweep now reads its window twice, once a burst, so the model's seeded
 noise falls on other reads; a copy with the old run rule and the shared trackers printed the
 same lines, and on ideal reads the trim bench gives the same codes as before. Over seeds 2
-to 6 each duty part's mean trim error moved by at most 0.4 ps. The slowest bring-up takes
-23,677 cycles (47.4 us) at ss and ff, and the slowest case 61.9 us (`zq_rerun_pause`,
-with a 20 us ZQ pause), under 100 us.
+to 6 each duty part's mean trim error moved by at most 0.4 ps. When the window of the trim
+sweeps reaches code 0 or code 255, read training sweeps the byte once more over every delay
+code after the trim and moves the delay where the best run lies outside the window
+(`doc/logic.rst`, section "Bands cut at both ends of the range"). At tt the +3 part, whose
+byte passes in a run of 59 codes cut by code 0 and one of 66 cut by code 255, then trains to
+code 222 in the longer run, and its bring-up takes 58.5 us, the slowest of the judged parts
+in the CI run of 4167624 (47.4 us at ss and ff); the slowest case of the logic bench is
+61.9 us (`zq_rerun_pause`, with a 20 us ZQ pause), under 100 us.
 
 The channel is the project's own model of a 40 ohm trace with 7.0 dB of loss at 4 GHz,
 200 fF at each end and two neighbours coupled along the whole trace (`doc/channel.rst`).
@@ -209,12 +216,12 @@ No compliance with a standard is claimed.
 
 Four planted faults come with the parts that they test, each a patch applied to a copy:
 the read equaliser's stage 2 degeneration resistor entered as 711 ohm instead of 171 takes
-the trained margins at ss to 10.1 mV and 0.089 UI (row margin_voltage, the blocks bench
-rerun at ss, 38.2 CPU minutes), its boost bits wired to each other's capacitors take the
+the trained margins at ss to 9.9 mV and 0.088 UI (row margin_voltage, the blocks bench
+rerun at ss, 36.1 CPU minutes), its boost bits wired to each other's capacitors take the
 boost's smallest rise between codes to -0.72 dB at ss (row ctle_boost_rise of the short
 bench `equaliser`, 6 CPU seconds of ngspice), the ZQ loop confirming its crossing at the
 code above fails the logic bench, and a post-route change that removes hold buffers fails
-hold_slack by 14.1 ps. All four were caught in the CI run of 0f92d22. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
+hold_slack by 10.7 ps. All four were caught in the CI run of 4167624. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
 runs at the three corners are in `doc/wires.rst`. Every such part, and every figure that is missed, is listed in
 `signoff/pending` with its reason. The crossed corners (slow and cold, fast and hot at low
 supply, passives against transistors) were run outside CI, see `doc/crossed_corners.rst`.
@@ -259,14 +266,14 @@ corners with a 5 % derate, a free placement site on each side of every cell, and
 step of its own on the routed layout with the parasitics that OpenRCX extracts
 (`dqslice/flow.py`, `flow/timing.tcl`). It is the bench `flow` of the sign-off, and `make
 flow` runs it alone, at three threads in `build/flow`. The flow's `make lvs` fails as
-installed and is not called. In the CI run of 0f92d22 it met setup by 31.3 ps (slow
-corner) and hold by 6.9 ps (fast corner) with no router violations, in 32.5 CPU minutes
+installed and is not called. In the CI run of 4167624 it met setup by 23.2 ps (slow
+corner) and hold by 10.8 ps (fast corner) with no router violations, in 37.8 CPU minutes
 (layout). The logic, with the equaliser's boost register, synthesised to 10,150 cells
 (1,222 registers) at 7ca7577; the cell count of later runs was not read. The
 planted layout fault (`tests/faults/hold_eco_after_route.patch`) is a post-route change
 through the flow's pre-final-report hook that removes a chain of hold buffers and leaves
-the wires as routed; it fails hold_slack by 14.1 ps and reruns only the finishing steps and
-the timing, in 1.1 CPU minutes (CI run of 0f92d22). Constraints, figures, costs and how a rerun in a used
+the wires as routed; it fails hold_slack by 10.7 ps and reruns only the finishing steps and
+the timing, in 1.2 CPU minutes (CI run of 4167624). Constraints, figures, costs and how a rerun in a used
 folder behaves are in `doc/flow.rst`. `make flow-plot` draws the routed block from the
 flow's GDS:
 
@@ -311,14 +318,14 @@ of f5bef76, which then took 49.9 minutes and 302.5 CPU minutes. The runs made at
 ff, and how the eye, the delay step and range, the margins and the energy move, are in
 `doc/wires.rst`.
 
-The CI run of 0f92d22 took 36.2 minutes of wall time and 248.1 CPU minutes on this 8-core
+The CI run of 4167624 took 38.8 minutes of wall time and 254.6 CPU minutes on this 8-core
 machine, with nothing else running (`/usr/bin/time` over `bash .ci/run`, which counts the
-whole process tree), and ended SIGNOFF OPEN with 775 tests passed, 23 of 26 rows met and
+whole process tree), and ended SIGNOFF OPEN with 783 tests passed, 25 of 26 rows met and
 all four planted faults caught. Every ngspice run takes one of a slot a core
 (`doc/cost_blocks.rst`), so the sign-off's benches side by side hold eight runs at a time,
 and the flow runs beside them at three threads. The sign-off runs its faults after the
 benches, so the rerun of the blocks bench at ss for the equaliser fault adds its own wall
-time (the four faults took 7.2 minutes). To keep that short, the sampler and ZQ comparator
+time (the four faults took 6.9 minutes). To keep that short, the sampler and ZQ comparator
 seeds run four at a time and the trim sweep and the part draws start beside the strobe's
 delay sweep. Each ngspice run's CPU time is its own, read from its process by `os.wait4`; a
 characterisation's figure is the CPU time of the bench's process and every child it reaped,
@@ -327,31 +334,38 @@ figures that the benches print, against the ledger of the architecture's section
 
 | bench | tt | ss | ff | ledger |
 |---|---|---|---|---|
-| blocks, characterisation with the mismatch draws | 35.4 min | 35.1 min | 37.5 min | 22 a corner with the read equaliser |
-| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 21.2 min | 20.9 min | 21.8 min | |
-| of which the samplers' runs behind the equaliser (`blocks_sampler_cpu_s`) | 5.9 min | 5.7 min | 6.0 min | |
-| of which the equaliser's own runs (`blocks_ctle_cpu_s`) | 1.8 min | 1.4 min | 1.9 min | |
-| lane, characterisation without draws, sparse strobe codes | 9.1 min | 8.5 min | 9.3 min | 7 a corner |
-| lane, transient of 256 bits | 10.1 min (2.37 s a bit) | 9.1 min (2.13 s a bit) | 11.1 min (2.59 s a bit) | 3 s a bit |
-| lane, both | 19.2 min | 17.6 min | 20.4 min | 20 a corner |
+| blocks, characterisation with the mismatch draws | 35.0 min | 36.3 min | 38.2 min | 22 a corner with the read equaliser |
+| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 20.7 min | 22.3 min | 22.9 min | |
+| of which the samplers' runs behind the equaliser (`blocks_sampler_cpu_s`) | 6.2 min | 6.4 min | 6.6 min | |
+| of which the equaliser's own runs (`blocks_ctle_cpu_s`) | 2.0 min | 1.5 min | 2.0 min | |
+| lane, characterisation without draws, sparse strobe codes | 8.4 min | 8.1 min | 8.5 min | 7 a corner |
+| lane, transient of 256 bits | 10.8 min (2.53 s a bit) | 10.0 min (2.34 s a bit) | 11.6 min (2.71 s a bit) | 3 s a bit |
+| lane, both | 19.2 min | 18.1 min | 20.1 min | 20 a corner |
 | equaliser, DC gain and boost codes | | 0.1 min | | |
-| flow, at three threads | 32.5 min | | | 40 |
-| logic | 3.1 min | | | 10 with its fault |
-| planted faults: equaliser degeneration (blocks at ss), boost bits (equaliser at ss) | | 38.2 min, 0.1 min | | 22, 10 |
-| planted faults: logic, layout | 2.9 min, 1.1 min | | | (in the logic's 10), 5 |
+| flow, at three threads | 37.8 min | | | 40 |
+| logic | 3.5 min | | | 10 with its fault |
+| planted faults: equaliser degeneration (blocks at ss), boost bits (equaliser at ss) | | 36.1 min, 0.1 min | | 22, 10 |
+| planted faults: logic, layout | 3.4 min, 1.2 min | | | (in the logic's 10), 5 |
 
-The benches' and faults' figures add up to about 243 CPU minutes; the rest is `make test`
-(3.6 minutes of wall time) and the sign-off itself. CI's aim is 30 minutes, and it must stay
+The benches' and faults' figures add up to about 249 CPU minutes; the rest is `make test`
+(4.0 minutes of wall time) and the sign-off itself. CI's aim is 30 minutes, and it must stay
 within 45 minutes here and 240 CPU minutes in all, so that it fits CI's 120 minutes on a
-2-core machine: the wall time is met and the aim is missed by 6.2 minutes, and the CPU
-minutes are 8.1 over, so they stand in `signoff/pending` as a budget row. The run before it,
-of 37a3aa1 (the same circuits and benches, with the reach failing every loss at tt),
-took 34.5 minutes and 240.5 CPU minutes. The blocks bench's characterisation misses both its
-own 15 CPU minutes and the ledger's 22 a corner, most of it in the strobe path's sweeps and
-draws, and its rerun for the model-row fault costs as much again at ss (38.2 against the
-ledger's 22). The lane bench meets the ledger's 20 a corner at tt and ss and misses it by 0.4
-at ff (`signoff/pending`, `doc/cost_strobe.rst`). The doubled-wire rerun is not in CI, which
-has no room for it.
+2-core machine: the wall time is met and the aim is missed by 8.8 minutes, and the CPU
+minutes are 14.6 over, so they stand in `signoff/pending` as a budget row. The runs of
+0f92d22 and 37a3aa1, with the same circuits and benches as each other, took 248.1 and 240.5
+CPU minutes, and the lane transient, the same work in this run as in 0f92d22, took 7 % more
+CPU time a bit here (2.53 against 2.37 s at tt), so the same work varies by several per cent
+between runs; a strobe draw took about 13 % more CPU time in CI, with every core busy, than
+alone (`signoff/pending`). Since 0f92d22 the
+strobe's delay sweep runs in two parts and its trim sweep in one, the lane bench's sparse
+sweep steps the fine code within a tap in one period, and the reach is bisected in seven
+trainings rather than nine, about 10 CPU minutes of work in all (`doc/cost_strobe.rst`);
+read training's last sweep over every delay code added about 1.5 CPU minutes to the flow.
+The blocks bench's characterisation misses both its own 15 CPU minutes and the ledger's 22 a
+corner, most of it in the strobe path's sweeps and draws, and its rerun for the model-row
+fault costs as much again at ss (36.1 against the ledger's 22). The lane bench meets the
+ledger's 20 a corner at tt and ss and misses it by 0.1 at ff (`signoff/pending`). The
+doubled-wire rerun is not in CI, which has no room for it.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
