@@ -371,13 +371,14 @@ doubled-wire rerun is not in CI, which has no room for it.
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints after the sign-off.
 
-The release bars were tried in the clone of the CI run of 0f92d22 after it, with `signoff
-run signoff/lane.toml --release`, which lets nothing stand open. It ended SIGNOFF FAIL, with
-23 of 26 rows and all four faults passed. It failed on three rows: the pad eye at ss
-(67.7 mV against 70 mV, out of reach after three recorded attempts), and the project's own
-rows training_checks and strobe_part_check at tt, both from the +3 sigma strobe part that
-the logic trains in a delay run cut by code 0 (`signoff/pending`). The slice is therefore
-not ready for release.
+The release bars were tried in the clone of the CI run of 4167624 after it, with `signoff
+run signoff/lane.toml --release` (27.0 minutes). It ended SIGNOFF OPEN, not signed off, with
+25 of 26 rows and all four faults passed: the one item left open is the pad eye at ss
+(67.7 mV against 70 mV), which `signoff/pending` lists as out of reach after three recorded
+attempts. Only SIGNOFF PASS is signed off, so the slice is not ready for release. The same
+try in the clone of the CI run of 0f92d22 had ended SIGNOFF FAIL, on that row and on the
+project's own rows training_checks and strobe_part_check at tt, which the last delay sweep
+of read training has since met.
 
 On a fresh clone of df0da74 with an empty HOME, `make lane` set up the Python packages and
 ran the blocks and the lane at tt (0 errors in 256 bits, 71.2 mV at the pad, 0.585 pJ a bit),
