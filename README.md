@@ -356,7 +356,11 @@ minutes are 14.6 over, so they stand in `signoff/pending` as a budget row. The r
 CPU minutes, and the lane transient, the same work in this run as in 0f92d22, took 7 % more
 CPU time a bit here (2.53 against 2.37 s at tt), so the same work varies by several per cent
 between runs; a strobe draw took about 13 % more CPU time in CI, with every core busy, than
-alone (`signoff/pending`). Since 0f92d22 the
+alone (`signoff/pending`). A second CI run, of 87ab023 (the same code, only this README
+changed), ended SIGNOFF OPEN with the same rows met but took 47.1 minutes and 319.1 CPU
+minutes, over the 45-minute limit too, while this host ran slower: the same strobe part-draw
+deck alone took 35.9 CPU s just after it against 24.8 s two hours before. Both of CI's time
+figures therefore move with the host by tens of per cent, and neither has margin here. Since 0f92d22 the
 strobe's delay sweep runs in two parts and its trim sweep in one, the lane bench's sparse
 sweep steps the fine code within a tap in one period, and the reach is bisected in seven
 trainings rather than nine, about 10 CPU minutes of work in all (`doc/cost_strobe.rst`);
