@@ -96,6 +96,20 @@ module tb_rd_train_words;
         end
     end
 
+    // One band's first and last codes and slip from the plusargs prefix+first<k>, prefix+last<k>
+    // and prefix+slip<k>, each of which must be given and within the range
+    task automatic read_band(input string prefix, input string label, input int k,
+                             output int first, output int last, output int slip);
+        if (!$value$plusargs($sformatf("%sfirst%0d=%%d", prefix, k), first))
+            $fatal(1, "%s %0d has no first code", label, k);
+        if (!$value$plusargs($sformatf("%slast%0d=%%d", prefix, k), last))
+            $fatal(1, "%s %0d has no last code", label, k);
+        if (!$value$plusargs($sformatf("%sslip%0d=%%d", prefix, k), slip))
+            $fatal(1, "%s %0d has no slip", label, k);
+        if (first < 0 || last > 255 || first > last || slip < 0 || slip > 15)
+            $fatal(1, "%s %0d: codes %0d to %0d at slip %0d", label, k, first, last, slip);
+    endtask
+
     // Read the bursts, and the slip of every delay code or up to three bands of delay codes
     // with a slip each, with up to three moved bands off VREF code 64
     initial begin
@@ -109,40 +123,10 @@ module tb_rd_train_words;
         if (bands < 0 || bands > 3) $fatal(1, "%0d bands, not 0 to 3", bands);
         if (moved_bands < 0 || moved_bands > 3) $fatal(1, "%0d moved bands, not 0 to 3", moved_bands);
         if (moved_bands > 0 && bands == 0) $fatal(1, "moved bands without bands");
-        for (int k = 0; k < bands; k++) begin
-            string name;
-            int    value;
-            name = $sformatf("first%0d=%%d", k);
-            if (!$value$plusargs(name, value)) $fatal(1, "band %0d has no first code", k);
-            band_first[k] = value;
-            name = $sformatf("last%0d=%%d", k);
-            if (!$value$plusargs(name, value)) $fatal(1, "band %0d has no last code", k);
-            band_last[k] = value;
-            name = $sformatf("slip%0d=%%d", k);
-            if (!$value$plusargs(name, value)) $fatal(1, "band %0d has no slip", k);
-            band_slip[k] = value;
-            if (band_first[k] < 0 || band_last[k] > 255 || band_first[k] > band_last[k]
-                || band_slip[k] < 0 || band_slip[k] > 15)
-                $fatal(1, "band %0d: codes %0d to %0d at slip %0d", k, band_first[k], band_last[k],
-                       band_slip[k]);
-        end
-        for (int k = 0; k < moved_bands; k++) begin
-            string name;
-            int    value;
-            name = $sformatf("moved_first%0d=%%d", k);
-            if (!$value$plusargs(name, value)) $fatal(1, "moved band %0d has no first code", k);
-            moved_first[k] = value;
-            name = $sformatf("moved_last%0d=%%d", k);
-            if (!$value$plusargs(name, value)) $fatal(1, "moved band %0d has no last code", k);
-            moved_last[k] = value;
-            name = $sformatf("moved_slip%0d=%%d", k);
-            if (!$value$plusargs(name, value)) $fatal(1, "moved band %0d has no slip", k);
-            moved_slip[k] = value;
-            if (moved_first[k] < 0 || moved_last[k] > 255 || moved_first[k] > moved_last[k]
-                || moved_slip[k] < 0 || moved_slip[k] > 15)
-                $fatal(1, "moved band %0d: codes %0d to %0d at slip %0d", k, moved_first[k],
-                       moved_last[k], moved_slip[k]);
-        end
+        for (int k = 0; k < bands; k++)
+            read_band("", "band", k, band_first[k], band_last[k], band_slip[k]);
+        for (int k = 0; k < moved_bands; k++)
+            read_band("moved_", "moved band", k, moved_first[k], moved_last[k], moved_slip[k]);
 
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
