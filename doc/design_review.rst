@@ -610,4 +610,6 @@ findings are covered as each row says.
        sweep and the part draws start beside the delay sweep, so that the blocks bench's
        rerun alone is short; the blocks bench itself stays above the ledger's 22 CPU minutes a
        corner and stands in ``signoff/pending`` (budget_block_cpu), as does CI's total of
-       254.6 CPU minutes in that run against 240 (budget_ci_cpu).
+       254.6 CPU minutes in that run against 240 (budget_ci_cpu); in the CI run of e623fb0,
+       with the same circuits, the fault failed margin_voltage at 9.9 mV again, its rerun
+       took 38.5 CPU minutes and CI's total was 267.1.

@@ -36,8 +36,9 @@ of the blocks with junction estimates and wire loads, no extracted layout) or th
 routed block, timed with extracted parasitics). They come from one run of CI on this
 machine, of commit 4167624 (`bash .ci/run` in a fresh clone beside the shared folder, with
 an empty HOME), whose benches are `blocks` and `lane` at tt, ss and ff, `equaliser` at ss
-and `logic` and `flow` once. The commits after it change only the README, the docs and the
-pending list.
+and `logic` and `flow` once. The commits after it change only the README, the docs, the
+pending list and one logic testbench, and the CI run of e623fb0 gave the same figure for
+every row; the CPU times below are from that later run.
 
 The lane bench trains a nominal part, because the lane's transistors are nominal. Its
 blocks run without the mismatch draws and measure the strobe at both ends of every coarse
@@ -63,8 +64,8 @@ it uses.
 | energy per bit, write and read | 0.585 pJ | 0.506 pJ | 0.727 pJ | at most 1.0 pJ at tt | schematic, lane |
 | of which the read equaliser | 0.097 pJ | 0.078 pJ | 0.133 pJ | about 0.1 pJ (plan) | schematic, lane |
 | lane codes: pull-up, pull-down, VREF of bit 0, delay, trim, boost | 47, 57, 55, 35, +2, 2 | 110, 100, 55, 111, +1, 2 | 26, 36, 54, 105, +5, 2 | | logic on the lane bench's model |
-| CPU time of the lane bench's characterisation, sparse strobe codes | 8.4 min | 8.1 min | 8.5 min | 15 min | lane |
-| CPU time per simulated bit of the lane transient | 2.53 s | 2.34 s | 2.71 s | 3 s | lane |
+| CPU time of the lane bench's characterisation, sparse strobe codes | 9.5 min | 9.3 min | 9.8 min | 15 min | lane |
+| CPU time per simulated bit of the lane transient | 2.68 s | 2.49 s | 2.96 s | 3 s | lane |
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -95,7 +96,7 @@ it uses.
 | reach at the best point | 14.55 dB | 14.36 dB | 13.76 dB | | model |
 | training time of the slowest part, ZQ and read training of the byte | 58.5 us | 47.4 us | 47.4 us | at most 100 us | logic on the model |
 | checks of the logic bench that the trained codes miss, nominal and judged parts | 0 | 0 | 0 | 0 (own row) | logic on the model |
-| CPU time of the blocks bench's characterisation | 35.0 min | 36.3 min | 38.2 min | 15 min | blocks |
+| CPU time of the blocks bench's characterisation | 37.1 min | 36.8 min | 39.8 min | 15 min | blocks |
 
 The read equaliser at its default boost code 2, in the blocks bench of the same run, with
 both samplers on their complementary clocks as its load (`doc/ctle.rst` has how each figure
@@ -318,14 +319,15 @@ of f5bef76, which then took 49.9 minutes and 302.5 CPU minutes. The runs made at
 ff, and how the eye, the delay step and range, the margins and the energy move, are in
 `doc/wires.rst`.
 
-The CI run of 4167624 took 38.8 minutes of wall time and 254.6 CPU minutes on this 8-core
+The CI run of e623fb0 took 40.4 minutes of wall time and 267.1 CPU minutes on this 8-core
 machine, with nothing else running (`/usr/bin/time` over `bash .ci/run`, which counts the
 whole process tree), and ended SIGNOFF OPEN with 783 tests passed, 25 of 26 rows met and
-all four planted faults caught. Every ngspice run takes one of a slot a core
+all four planted faults caught; every row's figure is the same as in the CI run of 4167624,
+whose circuits and benches it shares. Every ngspice run takes one of a slot a core
 (`doc/cost_blocks.rst`), so the sign-off's benches side by side hold eight runs at a time,
 and the flow runs beside them at three threads. The sign-off runs its faults after the
 benches, so the rerun of the blocks bench at ss for the equaliser fault adds its own wall
-time (the four faults took 6.9 minutes). To keep that short, the sampler and ZQ comparator
+time (the four faults took 7.4 minutes). To keep that short, the sampler and ZQ comparator
 seeds run four at a time and the trim sweep and the part draws start beside the strobe's
 delay sweep. Each ngspice run's CPU time is its own, read from its process by `os.wait4`; a
 characterisation's figure is the CPU time of the bench's process and every child it reaped,
@@ -334,42 +336,44 @@ figures that the benches print, against the ledger of the architecture's section
 
 | bench | tt | ss | ff | ledger |
 |---|---|---|---|---|
-| blocks, characterisation with the mismatch draws | 35.0 min | 36.3 min | 38.2 min | 22 a corner with the read equaliser |
-| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 20.7 min | 22.3 min | 22.9 min | |
-| of which the samplers' runs behind the equaliser (`blocks_sampler_cpu_s`) | 6.2 min | 6.4 min | 6.6 min | |
-| of which the equaliser's own runs (`blocks_ctle_cpu_s`) | 2.0 min | 1.5 min | 2.0 min | |
-| lane, characterisation without draws, sparse strobe codes | 8.4 min | 8.1 min | 8.5 min | 7 a corner |
-| lane, transient of 256 bits | 10.8 min (2.53 s a bit) | 10.0 min (2.34 s a bit) | 11.6 min (2.71 s a bit) | 3 s a bit |
-| lane, both | 19.2 min | 18.1 min | 20.1 min | 20 a corner |
+| blocks, characterisation with the mismatch draws | 37.1 min | 36.8 min | 39.8 min | 22 a corner with the read equaliser |
+| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 21.9 min | 22.2 min | 23.3 min | |
+| of which the samplers' runs behind the equaliser (`blocks_sampler_cpu_s`) | 6.3 min | 6.2 min | 6.8 min | |
+| of which the equaliser's own runs (`blocks_ctle_cpu_s`) | 1.9 min | 1.5 min | 2.3 min | |
+| lane, characterisation without draws, sparse strobe codes | 9.5 min | 9.3 min | 9.8 min | 7 a corner |
+| lane, transient of 256 bits | 11.4 min (2.68 s a bit) | 10.6 min (2.49 s a bit) | 12.6 min (2.96 s a bit) | 3 s a bit |
+| lane, both | 20.9 min | 20.0 min | 22.5 min | 20 a corner |
 | equaliser, DC gain and boost codes | | 0.1 min | | |
-| flow, at three threads | 37.8 min | | | 40 |
-| logic | 3.5 min | | | 10 with its fault |
-| planted faults: equaliser degeneration (blocks at ss), boost bits (equaliser at ss) | | 36.1 min, 0.1 min | | 22, 10 |
-| planted faults: logic, layout | 3.4 min, 1.2 min | | | (in the logic's 10), 5 |
+| flow, at three threads | 36.1 min | | | 40 |
+| logic | 3.7 min | | | 10 with its fault |
+| planted faults: equaliser degeneration (blocks at ss), boost bits (equaliser at ss) | | 38.5 min, 0.1 min | | 22, 10 |
+| planted faults: logic, layout | 3.5 min, 1.2 min | | | (in the logic's 10), 5 |
 
-The benches' and faults' figures add up to about 249 CPU minutes; the rest is `make test`
-(4.0 minutes of wall time) and the sign-off itself. CI's aim is 30 minutes, and it must stay
+The benches' and faults' figures add up to about 260 CPU minutes; the rest is `make test`
+(its tests took 5.0 minutes of wall time) and the sign-off itself. CI's aim is 30 minutes, and it must stay
 within 45 minutes here and 240 CPU minutes in all, so that it fits CI's 120 minutes on a
-2-core machine: the wall time is met and the aim is missed by 8.8 minutes, and the CPU
-minutes are 14.6 over, so they stand in `signoff/pending` as a budget row. The runs of
-0f92d22 and 37a3aa1, with the same circuits and benches as each other, took 248.1 and 240.5
-CPU minutes, and the lane transient, the same work in this run as in 0f92d22, took 7 % more
-CPU time a bit here (2.53 against 2.37 s at tt), so the same work varies by several per cent
-between runs; a strobe draw took about 13 % more CPU time in CI, with every core busy, than
-alone (`signoff/pending`). A second CI run, of 87ab023 (the same code, only this README
-changed), ended SIGNOFF OPEN with the same rows met but took 47.1 minutes and 319.1 CPU
-minutes, over the 45-minute limit too, while this host ran slower: the same strobe part-draw
-deck alone took 35.9 CPU s just after it against 24.8 s two hours before. Both of CI's time
-figures therefore move with the host by tens of per cent, and neither has margin here. Since 0f92d22 the
+2-core machine: the wall time is met and the aim is missed by 10.4 minutes, and the CPU
+minutes are 27.1 over, so they stand in `signoff/pending` as a budget row. The same circuits
+and benches took 38.8 minutes and 254.6 CPU minutes in the CI run of 4167624, and 47.1
+minutes and 319.1 CPU minutes in that of 87ab023 (only the README changed between them),
+while the host ran slower: the same strobe part-draw deck alone took 35.9 CPU s just after
+it against 24.8 s two hours before. In the run of e623fb0 the host reported 2445 MHz, the
+tests of `make test` took 5.0 minutes against 7.9 in an unfinished run of the same commit the day before,
+and the benches took 5 to 10 % more CPU time than in the run of 4167624 (blocks at tt 37.1
+against 35.0 minutes, the lane transient at tt 2.68 against 2.53 s a bit). Both of CI's time
+figures therefore move with the host by tens of per cent, and neither has margin here. The
+runs of 0f92d22 and 37a3aa1, with the same circuits and benches as each other, took 248.1
+and 240.5 CPU minutes. Since 0f92d22 the
 strobe's delay sweep runs in two parts and its trim sweep in one, the lane bench's sparse
 sweep steps the fine code within a tap in one period, and the reach is bisected in seven
 trainings rather than nine, about 10 CPU minutes of work in all (`doc/cost_strobe.rst`);
 read training's last sweep over every delay code added about 1.5 CPU minutes to the flow.
 The blocks bench's characterisation misses both its own 15 CPU minutes and the ledger's 22 a
 corner, most of it in the strobe path's sweeps and draws, and its rerun for the model-row
-fault costs as much again at ss (36.1 against the ledger's 22). The lane bench meets the
-ledger's 20 a corner at tt and ss and misses it by 0.1 at ff (`signoff/pending`). The
-doubled-wire rerun is not in CI, which has no room for it.
+fault costs as much again at ss (38.5 against the ledger's 22). The lane bench misses the
+ledger's 20 a corner by 0.9 at tt and 2.5 at ff and meets it at ss, and its transient meets
+3 CPU s a bit at every corner (`signoff/pending`). The doubled-wire rerun is not in CI,
+which has no room for it.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
