@@ -350,30 +350,30 @@ figures that the benches print, against the ledger of the architecture's section
 | planted faults: logic, layout | 3.5 min, 1.2 min | | | (in the logic's 10), 5 |
 
 The benches' and faults' figures add up to about 260 CPU minutes; the rest is `make test`
-(its tests took 5.0 minutes of wall time) and the sign-off itself. CI's aim is 30 minutes, and it must stay
-within 45 minutes here and 240 CPU minutes in all, so that it fits CI's 120 minutes on a
-2-core machine: the wall time is met and the aim is missed by 10.4 minutes, and the CPU
-minutes are 27.1 over, so they stand in `signoff/pending` as a budget row. The same circuits
-and benches took 38.8 minutes and 254.6 CPU minutes in the CI run of 4167624, and 47.1
-minutes and 319.1 CPU minutes in that of 87ab023 (only the README changed between them),
-while the host ran slower: the same strobe part-draw deck alone took 35.9 CPU s just after
-it against 24.8 s two hours before. In the run of e623fb0 the host reported 2445 MHz, the
-tests of `make test` took 5.0 minutes against 7.9 in an unfinished run of the same commit the day before,
-and the benches took 5 to 10 % more CPU time than in the run of 4167624 (blocks at tt 37.1
-against 35.0 minutes, the lane transient at tt 2.68 against 2.53 s a bit). Both of CI's time
-figures therefore move with the host by tens of per cent, and neither has margin here. The
-runs of 0f92d22 and 37a3aa1, with the same circuits and benches as each other, took 248.1
-and 240.5 CPU minutes. Since 0f92d22 the
-strobe's delay sweep runs in two parts and its trim sweep in one, the lane bench's sparse
-sweep steps the fine code within a tap in one period, and the reach is bisected in seven
-trainings rather than nine, about 10 CPU minutes of work in all (`doc/cost_strobe.rst`);
-read training's last sweep over every delay code added about 1.5 CPU minutes to the flow.
-The blocks bench's characterisation misses both its own 15 CPU minutes and the ledger's 22 a
-corner, most of it in the strobe path's sweeps and draws, and its rerun for the model-row
-fault costs as much again at ss (38.5 against the ledger's 22). The lane bench misses the
-ledger's 20 a corner by 0.9 at tt and 2.5 at ff and meets it at ss, and its transient meets
-3 CPU s a bit at every corner (`signoff/pending`). The doubled-wire rerun is not in CI,
-which has no room for it.
+(its tests took 5.0 minutes of wall time) and the sign-off itself. CI's aim is 30 minutes,
+and it must stay within 45 minutes here and 240 CPU minutes in all, so that it fits CI's 120
+minutes on a 2-core machine: the wall time is met and the aim is missed by 10.4 minutes, and
+the CPU minutes are 27.1 over, so they stand in `signoff/pending` as a budget row. The same
+circuits and benches took 38.8 minutes and 254.6 CPU minutes in the CI run of 4167624, and
+47.1 minutes and 319.1 CPU minutes in that of 87ab023 (only the README changed between
+them), the latter while the host ran slower: the same strobe part-draw deck alone took 35.9
+CPU s just after it against 24.8 s two hours before. In the run of e623fb0 the host reported
+2445 MHz, the tests of `make test` took 5.0 minutes against 7.9 in an earlier, unfinished
+run of the same commit, and the benches took 5 to 10 % more CPU time than in the run of
+4167624 (blocks at tt 37.1 against 35.0 minutes, the lane transient at tt 2.68 against 2.53
+s a bit). Both of CI's time figures therefore move with the host by tens of per cent, and
+neither has margin here. The runs of 0f92d22 and 37a3aa1, with the same circuits and benches
+as each other, took 248.1 and 240.5 CPU minutes. Since 0f92d22 the strobe's delay sweep runs
+in two parts and its trim sweep in one, the lane bench's sparse sweep steps the fine code
+within a tap in one period, and the reach is bisected in seven trainings rather than nine,
+about 10 CPU minutes of work in all (`doc/cost_strobe.rst`); read training's last sweep over
+every delay code added about 1.5 CPU minutes to the flow. The blocks bench's
+characterisation misses both its own 15 CPU minutes and the ledger's 22 a corner, most of it
+in the strobe path's sweeps and draws, and its rerun for the model-row fault costs as much
+again at ss (38.5 against the ledger's 22). The lane bench misses the ledger's 20 a corner
+by 0.9 at tt and 2.5 at ff and meets it at ss, and its transient meets 3 CPU s a bit at
+every corner (`signoff/pending`). The doubled-wire rerun is not in CI, which has no room for
+it.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
