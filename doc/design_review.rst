@@ -612,4 +612,5 @@ findings are covered as each row says.
        corner and stands in ``signoff/pending`` (budget_block_cpu), as does CI's total of
        254.6 CPU minutes in that run against 240 (budget_ci_cpu); in the CI run of e623fb0,
        with the same circuits, the fault failed margin_voltage at 9.9 mV again, its rerun
-       took 38.5 CPU minutes and CI's total was 267.1.
+       took 38.5 CPU minutes and CI's total was 267.1 (48.2 and 290.1 in the CI run of
+       709d7dc, the same code but the README).

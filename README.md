@@ -372,7 +372,11 @@ characterisation misses both its own 15 CPU minutes and the ledger's 22 a corner
 in the strobe path's sweeps and draws, and its rerun for the model-row fault costs as much
 again at ss (38.5 against the ledger's 22). The lane bench misses the ledger's 20 a corner
 by 0.9 at tt and 2.5 at ff and meets it at ss, and its transient meets 3 CPU s a bit at
-every corner (`signoff/pending`). The doubled-wire rerun is not in CI, which has no room for
+every corner in that run (`signoff/pending`). A further CI run, of 709d7dc (only this README
+changed), took 42.4 minutes and 290.1 CPU minutes, with 783 tests passed, the same 25 of 26
+rows met and all four faults caught: the blocks bench took 40.4, 41.1 and 47.4 CPU minutes
+at tt, ss and ff and 48.2 for the fault's rerun at ss, and the lane transient 2.70, 2.45 and
+3.10 CPU s a bit, over 3 at ff. The doubled-wire rerun is not in CI, which has no room for
 it.
 
 `make signoff` runs `signoff run signoff/lane.toml`. Only a last line of SIGNOFF PASS is
