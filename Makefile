@@ -54,7 +54,7 @@ divider: $(STAMP)
 	$(PYTHON) -m dqslice.lane --corner $(CORNER) --words 2 --divider-check --folder build/divider/$(CORNER)
 
 test: $(STAMP)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 signoff: $(STAMP)
 	signoff run signoff/lane.toml

@@ -396,7 +396,7 @@ On a fresh clone of df0da74 with an empty HOME, `make lane` set up the Python pa
 ran the blocks and the lane at tt (0 errors in 256 bits, 71.2 mV at the pad, 0.585 pJ a bit),
 and `make test` passed its 775 tests. Nothing was missing from the README's steps.
 
-The Python packages are numpy, scipy, scikit-rf, cocotb, pytest and matplotlib, pinned in
+The Python packages are numpy, scipy, scikit-rf, cocotb, pytest, pytest-xdist and matplotlib, pinned in
 `requirements.txt`. A block testbench runs at one corner with
 `python3 -m dqslice.runbench benches/NAME.sp --corner tt`, or at a crossed corner with
 `--crossing NAME`.
