@@ -198,6 +198,158 @@ def _get(source, name):
     return getattr(source, name)
 
 
+# Drift tables
+
+DRIFT_FIELDS = ("temp_c", "vdd", "delay_ps", "odd_ps", "ctle_delay_ps", "termination_ohm")
+SAME_POINT = 1e-6           # C or V within which two conditions stand at the same point
+
+
+@dataclass
+class DriftCondition:
+    temp_c: float
+    vdd: float
+    delay_ps: np.ndarray        # strobe path delay at each table code
+    odd_ps: np.ndarray          # odd timing at each table code
+    ctle_delay_ps: float        # equaliser group delay at 2 GHz
+    termination_ohm: float
+
+    def figures(self, table_codes, codes):
+        """Rows of delay, odd timing, equaliser delay and termination at the given codes."""
+        count = np.size(codes)
+        return np.vstack([at_code(table_codes, self.delay_ps, codes),
+                          at_code(table_codes, self.odd_ps, codes),
+                          np.full(count, self.ctle_delay_ps),
+                          np.full(count, self.termination_ohm)])
+
+
+@dataclass
+class DriftTable:
+    """Strobe path, equaliser and termination figures at the corner's own point, which is
+    conditions[0], and at points with the temperature or VDD moved."""
+
+    codes: np.ndarray
+    conditions: list
+    generated_by: str = None
+
+    @property
+    def own(self):
+        return self.conditions[0]
+
+    def along_temperature(self):
+        return [item for item in self.conditions if same_point(item.vdd, self.own.vdd)]
+
+    def along_supply(self):
+        return [item for item in self.conditions if same_point(item.temp_c, self.own.temp_c)]
+
+    def change(self, codes, temp_c, vdd):
+        """Rows of the figures less the own point's at (temp_c, vdd), at the given codes."""
+        own = self.own.figures(self.codes, codes)
+        moves = lambda items, axis: [(getattr(item, axis), item.figures(self.codes, codes) - own)
+                                     for item in items]
+        heat = piecewise(moves(self.along_temperature(), "temp_c"), temp_c)
+        supply = self.along_supply()
+        if len(supply) < 2:
+            if not same_point(vdd, self.own.vdd):
+                raise ModelError(f"the drift table holds no condition with VDD moved at "
+                                 f"{self.own.temp_c:g} C, so it cannot give VDD {vdd:g} V")
+            return heat
+        return heat + piecewise(moves(supply, "vdd"), vdd)
+
+    def to_dict(self):
+        conditions = [dict(temp_c=item.temp_c, vdd=item.vdd, delay_ps=item.delay_ps.tolist(),
+                           odd_ps=item.odd_ps.tolist(), ctle_delay_ps=item.ctle_delay_ps,
+                           termination_ohm=item.termination_ohm) for item in self.conditions]
+        data = dict(codes=[int(code) for code in self.codes], conditions=conditions)
+        if self.generated_by:
+            data["generated_by"] = self.generated_by
+        return data
+
+
+def same_point(first, second):
+    return abs(first - second) <= SAME_POINT
+
+
+def at_code(table_codes, values, code):
+    """y(n) = y_k + (y_k+1 - y_k) (n - n_k) / (n_k+1 - n_k), with n_k <= n <= n_k+1 the
+    table codes around n."""
+    return np.interp(code, table_codes, values)
+
+
+def piecewise(points, x):
+    """y(x) = y0 (x1 - x) / (x1 - x0) + y1 (x - x0) / (x1 - x0) through the points (x_k, y_k),
+    on the segment that holds x or, beyond the outer points, the nearest one. y may be an
+    array, and y(x_k) is exactly y_k."""
+    points = sorted(points, key=lambda point: point[0])
+    abscissae = [point[0] for point in points]
+    k = int(np.clip(np.searchsorted(abscissae, x), 1, len(points) - 1))
+    (x0, y0), (x1, y1) = points[k - 1], points[k]
+    return y0 * ((x1 - x) / (x1 - x0)) + y1 * ((x - x0) / (x1 - x0))
+
+
+def termination_divider(ohm):
+    """Share of the driven swing across the pad's termination, R / (R + line)."""
+    return ohm / (ohm + LINE_OHM)
+
+
+def drift_table(drift, corner_params):
+    """The parsed and checked drift table of a model file."""
+    codes = _get(drift, "codes")
+    if not isinstance(codes, (list, tuple, np.ndarray)) or len(codes) < 2:
+        raise ModelError("drift codes must be a list of at least two delay codes")
+    codes = [_code(code, DELAY_CODES, "drift code") for code in codes]
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise ModelError(f"drift codes {codes} do not rise")
+
+    # every code is moved, and the table is not extrapolated in code
+    if codes[0] != 0 or codes[-1] != DELAY_CODES - 1:
+        raise ModelError(f"drift codes {codes} do not run from 0 to {DELAY_CODES - 1}")
+
+    conditions = _get(drift, "conditions")
+    if not isinstance(conditions, (list, tuple)) or not conditions:
+        raise ModelError("the drift table has no conditions, so not even conditions[0], the corner's own point")
+    parsed = [drift_condition(item, len(codes), f"drift conditions[{k}]") for k, item in enumerate(conditions)]
+    own = parsed[0]
+    for key, value in (("temp", own.temp_c), ("vdd", own.vdd)):
+        header = _number(corner_params[key], key) if key in corner_params else value
+        if not same_point(header, value):
+            raise ModelError(f"drift conditions[0] has {key} {value:g}, not the corner's own {header:g}")
+
+    # each other condition moves the temperature or VDD alone, to a point of its own
+    for k, item in enumerate(parsed[1:], 1):
+        hot, supplied = not same_point(item.temp_c, own.temp_c), not same_point(item.vdd, own.vdd)
+        if hot == supplied:
+            moved = "both the temperature and VDD" if hot else "neither the temperature nor VDD"
+            raise ModelError(f"drift conditions[{k}] moves {moved} from conditions[0]")
+        for earlier in parsed[:k]:
+            if same_point(item.temp_c, earlier.temp_c) and same_point(item.vdd, earlier.vdd):
+                raise ModelError(f"drift conditions[{k}] repeats the point {item.temp_c:g} C, {item.vdd:g} V")
+    generated_by = _get(drift, "generated_by") if _has(drift, "generated_by") else None
+    if generated_by is not None and not isinstance(generated_by, str):
+        raise ModelError("drift generated_by is not text")
+    table = DriftTable(np.asarray(codes, dtype=int), parsed, generated_by)
+    if len(table.along_temperature()) < 2:
+        raise ModelError("the drift table has no condition that moves the temperature")
+    return table
+
+
+def drift_condition(item, count, name):
+    for field in DRIFT_FIELDS:
+        if not _has(item, field):
+            raise ModelError(f"{name} has no {field}")
+    condition = DriftCondition(
+        temp_c=_number(_get(item, "temp_c"), f"{name} temp_c"),
+        vdd=_number(_get(item, "vdd"), f"{name} vdd"),
+        delay_ps=_array(_get(item, "delay_ps"), f"{name} delay_ps", count),
+        odd_ps=_array(_get(item, "odd_ps"), f"{name} odd_ps", count),
+        ctle_delay_ps=_number(_get(item, "ctle_delay_ps"), f"{name} ctle_delay_ps"),
+        termination_ohm=_number(_get(item, "termination_ohm"), f"{name} termination_ohm"))
+    if condition.termination_ohm <= 0:
+        raise ModelError(f"{name} termination_ohm {condition.termination_ohm:g} is not positive")
+    if condition.vdd <= 0:
+        raise ModelError(f"{name} vdd {condition.vdd:g} is not positive")
+    return condition
+
+
 # Pulses on the fine grid
 
 @dataclass
@@ -469,10 +621,13 @@ def waveform(victim, aggressors, zero_v, bits, aggressor_bits, aggressor_offsets
 class LinkModel:
     """Read-path link model at one corner, from the block tables."""
 
-    def __init__(self, pulses, zq, strobe, sampler, corner_params, ctle=None):
+    def __init__(self, pulses, zq, strobe, sampler, corner_params, ctle=None, drift=None):
         self.corner_params = dict(corner_params)
         self.corner = str(self.corner_params.get("corner", "signoff"))
         self.loss_db = _number(self.corner_params.get("loss_db", CHANNEL_LOSS_DB), "loss_db")
+        self.drift = None if drift is None else drift_table(drift, self.corner_params)
+        self._base = None
+        self._condition = None
         self._zq(zq)
         self.has_read = pulses is not None
         if self.has_read:
@@ -857,6 +1012,82 @@ class LinkModel:
         even.drift_ps = 0.0
         return even
 
+    # drift after training
+
+    @property
+    def base(self):
+        """The model as its tables were taken, before any move."""
+        return self if self._base is None else self._base
+
+    @property
+    def condition(self):
+        """(temp_c, vdd, zq_rerun) of the point the model stands at, None without a drift table."""
+        if self._condition is not None:
+            return self._condition
+        if self.drift is None:
+            return None
+        return (self.drift.own.temp_c, self.drift.own.vdd, False)
+
+    def _need_drift(self):
+        if self.drift is None:
+            raise ModelError("this model has no drift table, so it cannot be moved in temperature or VDD")
+        return self.drift
+
+    def _point(self, temp_c, vdd):
+        own = self._need_drift().own
+        temp_c = own.temp_c if temp_c is None else _number(temp_c, "temp_c")
+        vdd = own.vdd if vdd is None else _number(vdd, "vdd")
+        return temp_c, vdd
+
+    def drift_at(self, delay_code, temp_c, vdd=None):
+        """(d_delay_ps, d_odd_ps, d_ctle_ps, termination_ohm) at a delay code and (temp_c, vdd).
+
+        The changes are against the drift table's own point, and vdd None is the corner's
+        own VDD.
+        """
+        table = self._need_drift()
+        code = _code(delay_code, DELAY_CODES, "delay code")
+        temp_c, vdd = self._point(_number(temp_c, "temp_c"), vdd)
+        delay, odd, ctle, termination = table.change([code], temp_c, vdd)[:, 0]
+        return float(delay), float(odd), float(ctle), float(table.own.termination_ohm + termination)
+
+    def moved(self, temp_c, vdd=None, zq_rerun=False):
+        """The model at another temperature and VDD, its codes and trims as trained.
+
+        At every code delay_ps gains d_delay - d_ctle, because the data's own path through
+        the equaliser slows too, and odd_ps gains d_odd. The read pulses and the all-zero
+        level scale with the termination divider, R / (R + 40) against R0 / (R0 + 40),
+        unless zq_rerun brings the termination back to R0. A moved model is moved again
+        from its base, not from where it stands.
+        """
+        base = self.base
+        base._need_read()
+        table = base._need_drift()
+        temp_c, vdd = base._point(_number(temp_c, "temp_c"), vdd)
+        if not isinstance(zq_rerun, (bool, np.bool_)):
+            raise ModelError(f"zq_rerun {zq_rerun!r} is not true or false")
+        delay, odd, ctle, termination = table.change(np.arange(DELAY_CODES), temp_c, vdd)
+        ohm = table.own.termination_ohm + float(termination[0])
+        if ohm <= 0:
+            raise ModelError(f"the termination at {temp_c:g} C, {vdd:g} V extrapolates to {ohm:.3g} ohm")
+        gain = 1.0 if zq_rerun else termination_divider(ohm) / termination_divider(table.own.termination_ohm)
+
+        # move the strobe and scale the read pulses
+        moved = base._copy()
+        moved.delay_ps = base.delay_ps + delay - ctle
+        moved.odd_ps = base.odd_ps + odd
+        moved.victim = Pulse(base.victim.start_ps, gain * base.victim.values)
+        moved.aggressors = [Pulse(pulse.start_ps, gain * pulse.values) for pulse in base.aggressors]
+        moved.zero_v = gain * base.zero_v
+        moved._shape = None
+        moved._base = base
+        moved._condition = (temp_c, vdd, bool(zq_rerun))
+        return moved
+
+    def drift_margins(self, points, temp_c, vdd=None, zq_rerun=True):
+        """judged_margins of the trained points on the model moved to (temp_c, vdd)."""
+        return self.moved(temp_c, vdd, zq_rerun).judged_margins(points)
+
     # other channels
 
     def rescaled(self, ratio):
@@ -929,6 +1160,8 @@ class LinkModel:
     # files
 
     def to_json(self, path, generated_by=None):
+        if self._base is not None:
+            raise ModelError("a moved model is not written to a file; write its base and move that")
         data = {"corner_params": self.corner_params, "zq": self._zq_dict()}
         if self.has_read:
             data.update(pulses=_plain(self.pulses, PULSE_FIELDS),
@@ -949,6 +1182,8 @@ class LinkModel:
                                      vref_step_mv_max=float(np.max(np.diff(self.vref_v)) * 1e3)))
             if self.ctle is not None:
                 data["ctle"] = dict(self.ctle)
+        if self.drift is not None:
+            data["drift"] = self.drift.to_dict()
         if generated_by:
             data["generated_by"] = generated_by
         Path(path).write_text(json.dumps(data) + "\n")
@@ -976,6 +1211,8 @@ class LinkModel:
         if not isinstance(zq, dict):
             raise ModelError(f"{path}: zq is not a table")
         if "pulses" not in data:
+            if data.get("drift") is not None:
+                raise ModelError(f"{path}: a drift table without read tables")
             return cls.for_zq(zq, data["corner_params"])
         for key in ("strobe", "sampler"):
             if not isinstance(data.get(key), dict):
@@ -984,7 +1221,8 @@ class LinkModel:
         if not isinstance(pulses, dict):
             raise ModelError(f"{path}: pulses is not a table")
         try:
-            return cls(pulses, zq, data["strobe"], data["sampler"], data["corner_params"], data.get("ctle"))
+            return cls(pulses, zq, data["strobe"], data["sampler"], data["corner_params"], data.get("ctle"),
+                       data.get("drift"))
         except ModelError as error:
             raise ModelError(f"{path}: {error}") from None
 
@@ -1134,6 +1372,7 @@ class Answers:
 
     def __init__(self, model, seed):
         self.model = model
+        self.base_model = model
         self.corner = model.corner
         self.ui_ps = UI_PS
         self.zq_present = True
@@ -1144,6 +1383,21 @@ class Answers:
         self.rng = np.random.default_rng(seed)
         self.cmp_offset_v = self.rng.normal(0.0, model.cmp_offset_mv_3sigma / 3e3)
         self._waves = {}
+
+    def move(self, temp_c=None, vdd=None, zq_rerun=False):
+        """Answer from the trained-on model moved to (temp_c, vdd), None being the corner's own.
+
+        The read slip, the part, the offsets and the generator carry over, and every move
+        starts again from base_model.
+        """
+        temp_c, vdd = self.base_model._point(temp_c, vdd)
+        self.model = self.base_model.moved(temp_c, vdd, zq_rerun)
+        self._waves = {}
+
+    @property
+    def condition(self):
+        """(temp_c, vdd, zq_rerun) of the model the answers come from."""
+        return self.model.condition
 
     def zq_decide(self, mode, code, pd_code=None):
         """1 when the comparator's up output is high for this code."""
@@ -1257,6 +1511,24 @@ SYNTHETIC_TAIL = (0.25, 120.0)      # share of the step in the slow tail, its ti
 SYNTHETIC_ECHO = (0.2, 240.0)       # reflection, share of the pulse and its delay ps
 SYNTHETIC_XTALK = (0.012, 0.008)    # far-end crosstalk, share of UI times dV/dt
 
+# drift at tt; ss and ff scale the strobe figures by their delay range against tt's
+SYNTHETIC_CONDITIONS = {
+    "tt": ((25.0, 0.700), (-10.0, 0.700), (105.0, 0.700), (25.0, 0.665), (25.0, 0.735)),
+    "ss": ((105.0, 0.665), (-10.0, 0.665), (105.0, 0.735)),
+    "ff": ((-10.0, 0.735), (105.0, 0.735), (-10.0, 0.665)),
+}
+SYNTHETIC_DRIFT_CODES = (0, 64, 128, 192, 255)
+SYNTHETIC_REFERENCE = (25.0, 0.700)     # C, V from which the moves below are counted
+SYNTHETIC_INSERTION_PS = 268.0          # strobe path delay at code 0
+SYNTHETIC_HEAT_RANGE_C = (-10.0, 105.0)
+SYNTHETIC_HEAT_PS_PER_C = (0.24, 0.47)  # mean over the range, at codes 0 and 255
+SYNTHETIC_COLD_SHARE = 0.36             # share of that move that lies below 25 C
+SYNTHETIC_SUPPLY_PS_PER_MV = (-0.4, -1.0)   # at codes 0 and 255
+SYNTHETIC_ODD_PS_PER_C = 0.016
+SYNTHETIC_CTLE_PS = 11.3                # equaliser group delay at 25 C
+SYNTHETIC_CTLE_PS_PER_C = 0.02
+SYNTHETIC_TERMINATION = ((-10.0, 39.1), (25.0, 40.1), (105.0, 42.5))    # C, ohm
+
 
 def step_response(time_ps, final_v, sigma_ps, share, tau_ps):
     """Gaussian edge with a share of the step arriving through an exponential tail."""
@@ -1324,6 +1596,36 @@ def synthetic_strobe_parts(mean_ps, low_sigma_ps, high_sigma_ps, seed):
     return (mean_ps + unit * sigma[None, :]).tolist()
 
 
+def synthetic_drift(corner):
+    """Drift table of a synthetic corner at SYNTHETIC_CONDITIONS.
+
+    At tt the strobe delay moves from 25 C along straight lines to -10 and 105 C, in all
+    0.24 ps/C at code 0 to 0.47 ps/C at code 255 over the range, 36 % of it below 25 C so
+    that the path slows faster a degree when cold. It falls by 0.4 to 1.0 ps for each mV
+    of VDD above 0.700 V. ss and ff multiply these and the odd timing's move by their
+    delay range against tt's. The equaliser and the termination are tt's at every corner.
+    """
+    scale = SYNTHETIC[corner][2] / SYNTHETIC["tt"][2]
+    share = np.asarray(SYNTHETIC_DRIFT_CODES) / (DELAY_CODES - 1)
+    reference_c, reference_v = SYNTHETIC_REFERENCE
+    cold_c, hot_c = SYNTHETIC_HEAT_RANGE_C
+    whole = np.interp(share, (0, 1), SYNTHETIC_HEAT_PS_PER_C) * (hot_c - cold_c)
+    heat = [(cold_c, -SYNTHETIC_COLD_SHARE * whole), (reference_c, 0 * whole),
+            (hot_c, (1 - SYNTHETIC_COLD_SHARE) * whole)]
+    supply_rate = np.interp(share, (0, 1), SYNTHETIC_SUPPLY_PS_PER_MV)
+
+    conditions = []
+    for temp_c, vdd in SYNTHETIC_CONDITIONS[corner]:
+        moved = piecewise(heat, temp_c) + supply_rate * (vdd - reference_v) * 1e3
+        delay = scale * (SYNTHETIC_INSERTION_PS + moved) + SYNTHETIC[corner][2] * share
+        odd = SYNTHETIC[corner][4] + scale * SYNTHETIC_ODD_PS_PER_C * (temp_c - reference_c)
+        conditions.append(dict(
+            temp_c=temp_c, vdd=vdd, delay_ps=delay.tolist(), odd_ps=[odd] * share.size,
+            ctle_delay_ps=SYNTHETIC_CTLE_PS + SYNTHETIC_CTLE_PS_PER_C * (temp_c - reference_c),
+            termination_ohm=float(piecewise(SYNTHETIC_TERMINATION, temp_c))))
+    return dict(codes=list(SYNTHETIC_DRIFT_CODES), conditions=conditions)
+
+
 def synthetic(corner):
     """A plausible model for a corner, SYNTHETIC: no block was simulated for it.
 
@@ -1335,8 +1637,9 @@ def synthetic(corner):
     line of 0.88, 1.14 and 0.70 ps a code, a negative code moving clk_e and a positive one
     clk_o. Sixteen strobe draws at delay codes 0, 64, 128, 192 and 255 lie -1.0, -2.6 and
     -0.8 ps from the nominal odd timing on average, with a sample sigma that grows linearly
-    from 2.5, 5.0 and 1.8 ps at code 0 to 3.5, 6.2 and 2.5 ps at code 255. It serves the logic bench until
-    the per-corner model files from the block benches exist.
+    from 2.5, 5.0 and 1.8 ps at code 0 to 3.5, 6.2 and 2.5 ps at code 255. The drift table
+    is synthetic_drift's, at the corner's own temperature and VDD. It serves the logic bench
+    until the per-corner model files from the block benches exist.
     """
     if corner not in SYNTHETIC:
         raise ModelError(f"no synthetic model for corner {corner!r}")
@@ -1362,5 +1665,7 @@ def synthetic(corner):
                             aperture_ps=aperture, noise_mv_rms=NOISE_MV_RMS, vref_v=vref.tolist(),
                             vref_step_mv_max=float(np.max(np.diff(vref)) * 1e3))
     zq = synthetic_zq(vddq, pd_cross, pu_cross)
+    temp_c, vdd = SYNTHETIC_CONDITIONS[corner][0]
     return LinkModel(synthetic_pulses(vddq, sigma), zq, strobe, sampler,
-                     {"corner": corner, "vddq": vddq, "synthetic": True})
+                     {"corner": corner, "temp": temp_c, "vdd": vdd, "vddq": vddq, "synthetic": True},
+                     drift=synthetic_drift(corner))
