@@ -563,19 +563,22 @@ def step_deck(params, vref_v, pad_code, code):
     return "\n".join(lines) + "\n"
 
 
-def ac_deck(params, vref_v, vref_code, noise=True):
-    """.ac at every boost code and .noise at the default one, with the samplers' clocks at rest.
+def ac_deck(params, vref_v, vref_code, noise=True, boost_codes=BOOST_CODES):
+    """.ac at each of boost_codes and .noise at the default code, with the samplers' clocks at rest.
 
     The strobe buffer leaves one sampler in reset and the other decided, as each is half
     the time. The pad sits AC_OFFSET_V above VREF so that the decided latch has a side.
     """
+    unknown = [code for code in boost_codes if code not in BOOST_CODES]
+    if unknown or not boost_codes:
+        raise CtleError(f"boost codes {list(boost_codes)} are not a choice of {list(BOOST_CODES)}")
     vdd = params["vdd"]
     pad_v = vref_v[vref_code] + AC_OFFSET_V
     lines = _head("read equaliser, AC and noise")
     lines += network(params, ["a"], [f"dc {2 * pad_v:.6g} ac 1"], static_vref(vref_code, vdd), "0",
                      f"{vdd:g}", DEFAULT_BOOST, noiseless_pad=True)
     lines += ["", ".control", "set wr_vecnames"]
-    for code in BOOST_CODES:
+    for code in boost_codes:
         lines += [f"* boost code {code}",
                   f"alter vboost0_src dc = {vdd * (code & 1):g}",
                   f"alter vboost1_src dc = {vdd * (code >> 1):g}",
