@@ -19,8 +19,9 @@ LOGIC_SEED = 1
 GROUP_DELAY_HZ = 2e9
 GROUP_DELAY_POINTS = 5
 TARGET_OHM = 40.0
-# The probes run at the sweep's step limit rather than the placement probe's 5 ps: at tt the
-# 5 ps limit moved the delay at code 0 by 2.0 ps and its odd timing by 0.6 ps.
+# The probes run at the sweep's step limit rather than the placement probe's 5 ps. At tt the
+# 5 ps limit moved the delays by 2.0 to 4.9 ps (codes 0 to 255) and the odd timing by up to
+# 0.6 ps, though their moves from 25 to 105 C by at most 0.21 ps, for 28 % less CPU time.
 PROBE_STEP_PS = strobe.STEP_PS
 DATA = spice.ROOT / "dqslice" / "data"
 
