@@ -183,12 +183,16 @@ member                                    behaviour
 ``zq_present``                            False puts the pd-mode input at VDDQ, as with no RZQ
 ``training_read(vref, delay, trim,``      eight lists of 32 bits, aligned with ``TRAINING_PATTERN`` (burst
 ``burst)``                                0) or ``TRIM_PATTERN`` (burst 1), at the logic's trim code (0
-                                          unless given)
-``training_stream(vref, delay, trim,``    eight lists of 48 bits, the burst ``read_slip`` bits in, the
-``burst)``                                idle bus around it decided against VREF
-``read_slip``                             0 to 15, the word slip of the read path that training must find
+                                          unless given), read at the delay code's own slip
+``training_stream(vref, delay, trim,``    eight lists of 48 bits, the burst ``slip_at(delay, trim)`` bits
+``burst)``                                in, the idle bus around it decided on the waveform
+``slip_at(delay, trim)``                  the slip at which a delay code's band is read, which can lie
+                                          outside 0 to 15
+``read_slip``                             0 to 15, the slip of the band that holds delay code 255 (nominal
+                                          strobe, trim 0, eye in place)
 ``part_sigma``                            the strobe part whose reads these are, 0.0 (nominal) unless set
-``on_even_sampler()``                     for each burst bit, True when clk_e decides it
+``on_even_sampler(delay, trim)``          for each burst bit, True when clk_e decides it, at ``read_slip``
+                                          or at the slip of the delay code given
 ``eye_offset_ps``, ``vref_offset_mv``     move the eye later in time and up in voltage
 ``corner``, ``ui_ps``                     corner name and 125 ps
 ========================================  ==================================================================
@@ -208,13 +212,13 @@ hold the worst cases of the pulse's long positive tail. Its trim burst,
 (``DFFF_FFFE`` and ``EFFF_FFFE``), so its lone zero (``lone_zero(b, 1)``) lands on the
 other sampler with the same bits before it. For a training read, the model
 builds each bit's pad waveform by superposition with zeros before the pattern, and takes
-the patterns of bits b - 1 and b + 1 (modulo 8) as its two aggressors. The retimer's words
-alternate clk_e and clk_o bits from their first bit, so burst bit j is a clk_e decision
-when ``read_slip`` + j is even and a clk_o decision when it is odd. Each bit is decided at
-its sampler's edge nearest the bit's window centre, against the bit's VREF plus that
-sampler's offset plus a 1 mV rms noise draw. At a delay where that edge lies about a UI
-from the centre, the bit takes a neighbour's value, as the lane's words move by a bit, so
-the training reads pass in every other UI band of delay codes.
+the patterns of bits b - 1 and b + 1 (modulo 8) as its two aggressors. The strobe's edges fill the
+read words in turn from the first edge after the static preamble, clk_e edges at even
+positions and clk_o edges at odd ones, and each edge decides the bit whose window it falls
+in, against the bit's VREF plus that sampler's offset plus a 1 mV rms noise draw. A strobe
+k UI later therefore decides bits k places on, and the burst is read k bits earlier, as in
+the lane. Every band of delay codes passes, each at its own slip, and bands one UI apart
+are read one bit apart. A burst read at slip s puts bit j on clk_e when s + j is even.
 
 Reach
 -----

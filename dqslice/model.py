@@ -1128,8 +1128,10 @@ class Answers:
 
     Every draw comes from one generator seeded by the caller. The ZQ comparator's offset is
     drawn once, from a normal with a third of the 3-sigma offset. read_slip is the read
-    path's latency beyond whole words, in bits (0 to 15). part_sigma names the strobe part
-    whose reads these are (0 for the nominal part, see LinkModel.part_dev_ps).
+    path's latency beyond whole words, in bits (0 to 15). It is the slip at which the band of
+    delay codes that holds code 255 is read, on the nominal strobe at trim 0 with the eye in
+    place, and a band n UI lower in delay is read n bits later (slip_at). part_sigma names
+    the strobe part whose reads these are (0 for the nominal part, see LinkModel.part_dev_ps).
     """
 
     def __init__(self, model, seed):
@@ -1144,6 +1146,8 @@ class Answers:
         self.rng = np.random.default_rng(seed)
         self.cmp_offset_v = self.rng.normal(0.0, model.cmp_offset_mv_3sigma / 3e3)
         self._waves = {}
+        # held from here on, so that a moved strobe reads its bands at other slips
+        self.edge_reference = self._even_ui(DELAY_CODES - 1, 0) if model.has_read else None
 
     def zq_decide(self, mode, code, pd_code=None):
         """1 when the comparator's up output is high for this code."""
@@ -1174,62 +1178,79 @@ class Answers:
             self._waves[burst] = waves
         return self._waves[burst]
 
-    def on_even_sampler(self):
+    def _even_ui(self, delay_code, dcc_code):
+        """Whole UIs from the start of bit 0's window to the clk_e edge, with the eye in place."""
+        even, _ = self.model.edges(delay_code, dcc_code, self.part_sigma)
+        return math.floor((even - self.model.window_ps - self.eye_offset_ps) / UI_PS)
+
+    def slip_at(self, delay_code, dcc_code=0):
+        """Slip at which the burst is read at a delay code and trim, which may lie outside 0 to 15.
+
+        The strobe's edges fill the read words in turn from the first edge after the static
+        preamble, and each edge decides the bit whose window it falls in. A strobe k UI later
+        therefore decides bits k places on, and the burst is read k bits earlier.
+        """
+        self.model._need_read()
+        return _slip(self.read_slip) + self.edge_reference - self._even_ui(delay_code, dcc_code)
+
+    def on_even_sampler(self, delay_code=None, dcc_code=0):
         """True for each burst bit that the clk_e sampler decides.
 
         The retimer's nibbles run even, odd, even, odd from the start of each read word, so
-        burst bit j, which lands read_slip + j bits into the words, is an even sampler's when
-        read_slip + j is even.
+        burst bit j, which lands slip + j bits into the words, is an even sampler's when
+        slip + j is even. The slip is read_slip, or that of a delay code when one is given.
         """
-        return (_slip(self.read_slip) + np.arange(TRAINING_BITS)) % 2 == 0
+        slip = _slip(self.read_slip) if delay_code is None else self.slip_at(delay_code, dcc_code)
+        return (slip + np.arange(TRAINING_BITS)) % 2 == 0
 
-    def training_read(self, vref_codes, delay_code, dcc_code=0, burst=0):
-        """The eight samplers' bits for one burst, aligned with TRAINING_PATTERN (burst 0) or
-        TRIM_PATTERN (burst 1).
+    def _decide(self, vref_codes, delay_code, dcc_code, burst, positions):
+        """Each bit's decisions at read-word positions, against VREF, offset and noise.
 
-        Bit j of the burst is decided by its own sampler (on_even_sampler) at that sampler's
-        strobe edge nearest the centre of the bit's window, clk_e at even + 2 i UI or clk_o
-        at odd + 2 i UI. At a delay code where that edge lies about a UI from the centre, the
-        bit takes its neighbour's value, as the lane's words move by a bit.
+        Position p is decided by the clk_e sampler when p is even and by clk_o when it is odd,
+        at the edge (p - slip) UI after the one in bit 0's window.
         """
         model = self.model
         model._need_read()
         codes = [_code(code, VREF_CODES, f"VREF code of bit {bit}") for bit, code in enumerate(vref_codes)]
         if len(codes) != BITS:
             raise ModelError(f"need {BITS} VREF codes, got {len(codes)}")
+        positions = np.asarray(positions)
         even, odd = model.edges(delay_code, dcc_code, self.part_sigma)
+        back = UI_PS * self._even_ui(delay_code, dcc_code)
+        on_even = positions % 2 == 0
+        ahead = (positions - self.slip_at(delay_code, dcc_code)) * UI_PS
+        instants = np.where(on_even, even - back, odd - UI_PS - back) + ahead - self.eye_offset_ps
 
-        # each bit's sampler and instant
-        use_even = self.on_even_sampler()
-        centres = model.window_ps + self.eye_offset_ps + (np.arange(TRAINING_BITS) + 0.5) * UI_PS
-        first = np.where(use_even, even, odd)
-        instants = first + 2 * UI_PS * np.round((centres - first) / (2 * UI_PS)) - self.eye_offset_ps
-
-        # decide against VREF, offset and noise
         offset_e, offset_o = model.bit_offsets_mv()
         received = []
         for bit, (time, volts) in enumerate(self.waves(burst)):
-            offset = np.where(use_even, offset_e[bit], offset_o[bit]) * 1e-3
-            noise = self.rng.normal(0.0, model.receiver_noise_mv * 1e-3, TRAINING_BITS)
+            offset = np.where(on_even, offset_e[bit], offset_o[bit]) * 1e-3
+            noise = self.rng.normal(0.0, model.receiver_noise_mv * 1e-3, positions.size)
             level = model.vref_v[codes[bit]] + offset + noise
             sampled = np.interp(instants, time, volts) + self.vref_offset_mv * 1e-3
             received.append([int(value) for value in sampled > level])
         return received
 
+    def training_read(self, vref_codes, delay_code, dcc_code=0, burst=0):
+        """The eight samplers' bits for one burst, aligned with TRAINING_PATTERN (burst 0) or
+        TRIM_PATTERN (burst 1).
+
+        The bits are those read at the delay code's own slip (slip_at), so every band of
+        delay codes returns the burst, each at its own slip.
+        """
+        self.model._need_read()
+        slip = self.slip_at(delay_code, dcc_code)
+        return self._decide(vref_codes, delay_code, dcc_code, burst, slip + np.arange(TRAINING_BITS))
+
     def training_stream(self, vref_codes, delay_code, dcc_code=0, burst=0):
         """Each bit's read words for one burst, STREAM_BITS bits, bit 0 first.
 
-        The burst's decisions start read_slip bits in. The idle bus before and after the
-        burst sits at zero_v and is decided against the bit's VREF without noise.
+        Every position is decided on the waveform, the idle bus before and after the burst
+        too. The burst starts slip_at(delay_code, dcc_code) bits in, and bits that fall
+        outside the words are lost.
         """
-        slip = _slip(self.read_slip)
-        received = self.training_read(vref_codes, delay_code, dcc_code, burst)
-        model = self.model
-        streams = []
-        for bit, bits in enumerate(received):
-            idle = int(model.zero_v + self.vref_offset_mv * 1e-3 > model.vref_v[vref_codes[bit]])
-            streams.append([idle] * slip + bits + [idle] * (STREAM_BITS - TRAINING_BITS - slip))
-        return streams
+        _slip(self.read_slip)
+        return self._decide(vref_codes, delay_code, dcc_code, burst, np.arange(STREAM_BITS))
 
 
 # Synthetic model

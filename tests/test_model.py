@@ -386,11 +386,22 @@ def test_margin_drops_off_centre(tt):
 
 # Training pattern and answers
 
-def slip_at(link, delay, slip=0):
-    """The slip of the same parity as `slip` whose even bits clk_e decides at a delay code."""
-    even, _ = link.edges(delay)
-    nearest = int(np.floor((even - link.window_ps) / UI))
-    return slip + (nearest - slip) % 2
+def at_slip(link, delay, slip, seed=5):
+    """Answers whose band at a delay code is read at the given slip, with the eye moved
+    early by whole UIs where read_slip alone cannot reach it."""
+    answers = link.answers(seed)
+    lift = slip - answers.slip_at(delay)
+    answers.read_slip = max(lift, 0)
+    answers.eye_offset_ps = UI * min(lift, 0)
+    assert answers.slip_at(delay) == slip
+    return answers
+
+
+class Quiet:
+    """A generator that draws no noise."""
+
+    def normal(self, mean, sigma, size=None):
+        return np.zeros(size) + mean if size is not None else mean
 
 
 def quiet_answers(link, seed=1):
@@ -451,26 +462,69 @@ def test_zq_noise_near_crossing_is_seeded():
 def test_training_read_at_best_point(tt):
     vref, delay, _ = tt.best_point()
     answers = tt.answers(5)
-    answers.read_slip = slip_at(tt, delay)
     assert answers.training_read(vref, delay) == model.TRAINING_PATTERN
     assert answers.corner == "tt" and answers.ui_ps == 125
 
 
+def read_at(answers, vref, delay, slip):
+    """True when every bit's burst lies in the read words at the slip."""
+    streams = answers.training_stream(vref, delay)
+    return all(streams[bit][slip:slip + 32] == model.TRAINING_PATTERN[bit] for bit in range(model.BITS))
+
+
+def band_slips(answers, vref, delay, codes):
+    """The slips at which a delay code and the codes one UI later and earlier read the burst."""
+    found = []
+    for code in (delay, delay + codes, delay - codes):
+        found.append([slip for slip in range(model.READ_SLIPS) if read_at(answers, vref, code, slip)])
+    return found
+
+
+def test_band_one_ui_away_is_read_at_the_next_slip():
+    """The synthetic ss strobe spans 415 ps over 255 codes, so one UI is 77 codes. A strobe
+    one UI later decides the bit after, so the burst is read one bit earlier."""
+    ss = model.synthetic("ss")
+    codes = round(UI / (415.0 / 255))
+    vref, delay, _ = ss.best_point()
+    answers = at_slip(ss, delay, 6)
+    found = band_slips(answers, vref, delay, codes)
+    print(f"slips at code {delay} and {codes} codes later and earlier: {found}")
+    assert found == [[6], [5], [7]]
+    assert (answers.slip_at(delay + codes), answers.slip_at(delay - codes)) == (5, 7)
+
+    # half a UI away no slip reads the burst
+    assert not any(read_at(answers, vref, delay + codes // 2, slip) for slip in range(model.READ_SLIPS))
+
+
+class SwappedAnswers(model.Answers):
+    """Answers whose stream moves the wrong way with the strobe."""
+
+    def slip_at(self, delay_code, dcc_code=0):
+        return 2 * self.read_slip - super().slip_at(delay_code, dcc_code)
+
+
+def test_band_slip_with_the_sign_swapped_fails():
+    ss = model.synthetic("ss")
+    codes = round(UI / (415.0 / 255))
+    vref, delay, _ = ss.best_point()
+    answers = SwappedAnswers(ss, 5)
+    answers.read_slip = 8
+    slip = answers.slip_at(delay)
+    found = band_slips(answers, vref, delay, codes)
+    print(f"sign swapped: slip {slip} at code {delay}, found {found}")
+    assert slip in found[0] and found != [[slip], [slip - 1], [slip + 1]]
+
+
 def test_training_read_moves_with_the_eye(tt):
     vref, delay, _ = tt.best_point()
-    answers = tt.answers(5)
-    slip = slip_at(tt, delay)
-    answers.read_slip = slip
+    answers = at_slip(tt, delay, 4)
 
-    # two UI later the eye lines up again, one UI later only at a slip one bit on, and half
-    # a UI later not at all
-    answers.eye_offset_ps = 2 * UI
-    assert answers.training_read(vref, delay) == model.TRAINING_PATTERN
-    answers.eye_offset_ps = UI
-    assert answers.training_read(vref, delay) != model.TRAINING_PATTERN
-    answers.read_slip = slip + 1
-    assert answers.training_read(vref, delay) == model.TRAINING_PATTERN
-    answers.read_slip = slip
+    # an eye one or two UI later is read one or two bits later, and half a UI later not at all
+    for late, slip in ((UI, 5), (2 * UI, 6)):
+        answers.eye_offset_ps = late
+        assert answers.slip_at(delay) == slip
+        assert answers.training_read(vref, delay) == model.TRAINING_PATTERN
+        assert read_at(answers, vref, delay, slip) and not read_at(answers, vref, delay, 4)
     answers.eye_offset_ps = UI / 2
     assert answers.training_read(vref, delay) != model.TRAINING_PATTERN
     answers.eye_offset_ps = 0.0
@@ -482,11 +536,9 @@ def test_training_read_moves_with_the_eye(tt):
 
 def test_training_read_is_seeded(tt):
     vref, delay, _ = tt.best_point()
-    slip = slip_at(tt, delay)
 
     def reads(seed, codes):
         answers = tt.answers(seed)
-        answers.read_slip = slip
         return [answers.training_read(codes, delay) for _ in range(2)]
 
     noisy = 0
@@ -709,9 +761,7 @@ def test_training_bursts_match_rd_train():
 @pytest.mark.parametrize("slip", [0, 5, 15])
 def test_training_stream_places_the_burst_at_the_slip(tt, slip):
     vref, delay, _ = tt.best_point()
-    answers = tt.answers(5)
-    answers.read_slip = slip
-    answers.eye_offset_ps = UI * (slip_at(tt, delay, slip) - slip)
+    answers = at_slip(tt, delay, slip)
     streams = answers.training_stream(vref, delay)
     for bit, stream in enumerate(streams):
         assert len(stream) == model.STREAM_BITS == 48
@@ -719,11 +769,25 @@ def test_training_stream_places_the_burst_at_the_slip(tt, slip):
         assert stream[:slip] == [0] * slip and stream[slip + 32:] == [0] * (16 - slip)
 
 
+def test_training_stream_holds_the_burst_at_its_band_slip(tt):
+    """On the synthetic tt model codes 85 and 192 lie one UI apart. With code 192 read at slip
+    15, code 85 is read at slip 16, which the words still hold. With code 85 read at slip 0,
+    code 192 is read at slip -1, and the burst's first bit is lost."""
+    vref, _, _ = tt.best_point()
+    late = at_slip(tt, 192, 15)
+    assert late.slip_at(85) == 16
+    for bit, stream in enumerate(late.training_stream(vref, 85)):
+        assert stream[:16] == [0] * 16 and stream[16:] == model.TRAINING_PATTERN[bit]
+    early = at_slip(tt, 85, 0)
+    assert early.slip_at(192) == -1
+    for bit, stream in enumerate(early.training_stream(vref, 192)):
+        assert stream[:31] == model.TRAINING_PATTERN[bit][1:] and stream[31:] == [0] * 17
+
+
 def test_training_stream_draws_like_a_training_read(tt):
     vref, delay, _ = tt.best_point()
-    shifted, aligned = tt.answers(8), tt.answers(8)
-    shifted.read_slip = 9
-    aligned.read_slip = 1
+    shifted, aligned = at_slip(tt, delay, 9, seed=8), at_slip(tt, delay, 1, seed=8)
+    shifted.rng = aligned.rng = Quiet()
     for step in range(0, 40, 4):
         codes = [code + step for code in vref]
         stream = shifted.training_stream(codes, delay)
@@ -938,18 +1002,19 @@ def test_judged_margins_take_the_worst_part_in_either_order():
 
 def lone_zero_differences(link, part, trim, slip=0):
     """Each bit's middle of its clk_e lone zero's passing run over delay less that of its clk_o
-    lone zero, one from the training burst and one from the trim burst."""
-    answers = link.answers(1)
+    lone zero, one from the training burst and one from the trim burst, read at the slip of
+    the best point's band as the logic reads them."""
+    vref, delay, _ = link.best_point()
+    answers = at_slip(link, delay, slip, seed=1)
     answers.part_sigma = part
-    answers.read_slip = slip
-    vref, _, _ = link.best_point()
-    use_even = answers.on_even_sampler()
+    use_even = answers.on_even_sampler(delay, trim)
     middles = {True: [], False: []}
     for burst in (0, 1):
-        reads = [answers.training_read(vref, code, trim, burst) for code in range(model.DELAY_CODES)]
+        reads = [answers._decide(vref, code, trim, burst, np.arange(model.STREAM_BITS))
+                 for code in range(model.DELAY_CODES)]
         for bit in range(model.BITS):
             zero = model.lone_zero(bit, burst)
-            flags = [read[bit][zero] == 0 for read in reads]
+            flags = [read[bit][slip + zero] == 0 for read in reads]
             runs, start = [], None
             for code, good in enumerate(flags + [False]):
                 if good and start is None:
@@ -992,6 +1057,8 @@ def test_even_sampler_positions_follow_the_slip(tt):
     assert list(answers.on_even_sampler()[:4]) == [True, False, True, False]
     answers.read_slip = 3
     assert list(answers.on_even_sampler()[:4]) == [False, True, False, True]
+    slip = answers.slip_at(20)
+    assert list(answers.on_even_sampler(20)[:2]) == [slip % 2 == 0, slip % 2 == 1]
     answers.read_slip = 16
     with pytest.raises(model.ModelError, match="read slip"):
         answers.on_even_sampler()
@@ -1069,7 +1136,6 @@ def test_nominal_only_model_loads_and_trains(tt, tmp_path):
 
     answers = link.answers(3)
     assert answers.cmp_offset_v == 0.0
-    answers.read_slip = slip_at(link, delay)
     assert answers.training_read(vref, delay, trim) == model.TRAINING_PATTERN
     with pytest.raises(model.ModelError, match="only the nominal part"):
         link.margins(vref, delay, trim, 3.0)
