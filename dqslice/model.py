@@ -1207,7 +1207,9 @@ class Answers:
         """Each bit's decisions at read-word positions, against VREF, offset and noise.
 
         Position p is decided by the clk_e sampler when p is even and by clk_o when it is odd,
-        at the edge (p - slip) UI after the one in bit 0's window.
+        at the edge (p - slip) UI after the one in bit 0's window. Each read draws a noise value
+        for every burst bit, in the burst's order, and one for every position of the words, so
+        that a burst bit meets the same noise at any slip and in a read or a stream.
         """
         model = self.model
         model._need_read()
@@ -1218,14 +1220,17 @@ class Answers:
         even, odd = model.edges(delay_code, dcc_code, self.part_sigma)
         back = UI_PS * self._even_ui(delay_code, dcc_code)
         on_even = positions % 2 == 0
-        ahead = (positions - self.slip_at(delay_code, dcc_code)) * UI_PS
-        instants = np.where(on_even, even - back, odd - UI_PS - back) + ahead - self.eye_offset_ps
+        ahead = positions - self.slip_at(delay_code, dcc_code)
+        instants = np.where(on_even, even - back, odd - UI_PS - back) + ahead * UI_PS - self.eye_offset_ps
+        in_burst = (ahead >= 0) & (ahead < TRAINING_BITS)
+        draw = np.where(in_burst, np.clip(ahead, 0, TRAINING_BITS - 1),
+                        TRAINING_BITS + np.clip(positions, 0, STREAM_BITS - 1))
 
         offset_e, offset_o = model.bit_offsets_mv()
         received = []
         for bit, (time, volts) in enumerate(self.waves(burst)):
             offset = np.where(on_even, offset_e[bit], offset_o[bit]) * 1e-3
-            noise = self.rng.normal(0.0, model.receiver_noise_mv * 1e-3, positions.size)
+            noise = self.rng.normal(0.0, model.receiver_noise_mv * 1e-3, TRAINING_BITS + STREAM_BITS)[draw]
             level = model.vref_v[codes[bit]] + offset + noise
             sampled = np.interp(instants, time, volts) + self.vref_offset_mv * 1e-3
             received.append([int(value) for value in sampled > level])

@@ -397,13 +397,6 @@ def at_slip(link, delay, slip, seed=5):
     return answers
 
 
-class Quiet:
-    """A generator that draws no noise."""
-
-    def normal(self, mean, sigma, size=None):
-        return np.zeros(size) + mean if size is not None else mean
-
-
 def quiet_answers(link, seed=1):
     answers = link.answers(seed)
     answers.cmp_offset_v = 0.0
@@ -787,7 +780,6 @@ def test_training_stream_holds_the_burst_at_its_band_slip(tt):
 def test_training_stream_draws_like_a_training_read(tt):
     vref, delay, _ = tt.best_point()
     shifted, aligned = at_slip(tt, delay, 9, seed=8), at_slip(tt, delay, 1, seed=8)
-    shifted.rng = aligned.rng = Quiet()
     for step in range(0, 40, 4):
         codes = [code + step for code in vref]
         stream = shifted.training_stream(codes, delay)
