@@ -102,11 +102,6 @@ CASES = [
 
 # Cases that fail now, each with its reason. They still run and are printed as misses.
 EXPECTED_MISSES = {
-    "duty_tt": "on the tt model file the trims of the +3 and -3 sigma parts end two and four codes "
-               "short of the ideal, with +2.03 ps and -3.84 ps of odd timing left against limits of 1.93 "
-               "and 1.84 ps, at delay codes 222 and 36, whose trim windows reach an end of the delay "
-               "range, so that the lone zeros' runs of the trim sweeps can be cut there (see \"Duty-cycle "
-               "trim left off by the burst and the samplers\" and \"Bands cut at both ends of the range\")",
     "vref_offset": "with the read equaliser the tt eye referred to the pad is 141 mV high at a level of "
                    "103 mV, against 55 mV at 119 mV on the pad alone, so an eye moved up by 45 mV still "
                    "holds the VDDQ/4 code 64 and reaches above the top of the VREF range (0.2 V at tt); "

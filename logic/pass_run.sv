@@ -9,6 +9,7 @@ module pass_run #(
     input  logic                 rst_n,
     input  logic                 clear,
     input  logic                 step,
+    input  logic                 regroup,
     input  logic                 pass,
     input  logic                 last,
     input  logic [WIDTH-1:0]     code,
@@ -55,7 +56,8 @@ module pass_run #(
     assign candidate_score = candidate_cut ? {1'b0, candidate_length} : {candidate_length, 1'b0};
     assign best_score      = best_cut ? {1'b0, best_length} : {best_length, 1'b0};
     assign better          = (candidate_score > best_score)
-                          || (candidate_score == best_score && best_cut && !candidate_cut);
+                          || (candidate_score == best_score && best_cut && !candidate_cut)
+                          || regroup;
 
     // The first of two equal runs is kept
     always_ff @(posedge clk or negedge rst_n) begin
@@ -87,6 +89,12 @@ module pass_run #(
                 run_tag    <= next_tag;
             end else begin
                 in_run <= 1'b0;
+            end
+            // A regroup step drops the best run, so that the runs from this code on are
+            // judged apart from those before it
+            if (regroup) begin
+                best_length <= '0;
+                best_cut    <= 1'b0;
             end
             if ((closing || (pass && last)) && better) begin
                 best_start  <= candidate_start;

@@ -76,11 +76,11 @@ def burst_word(bit):
     return sum(value << k for k, value in enumerate(link.TRAINING_PATTERN[bit]))
 
 
-def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic", bands=(), moved=()):
+def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic", bands=(), moved=(), room=None):
     """rd_train in Icarus against ideal reads of both bursts delayed by slip bits, optionally
     with one bit flipped in each. bands, up to three (first, last, slip), limit the reads that
     pass to those delay codes, each band at its own slip. moved, in the same form, replaces
-    the bands for a bit whose VREF is off code 64."""
+    the bands for a bit whose VREF is off code 64. room is band_room, 34 unless given."""
     program = tmp_path / "rd_train_words.vvp"
     if not program.is_file():
         subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic / "pass_run.sv"),
@@ -90,6 +90,8 @@ def train_at_slip(tmp_path, slip, flip=None, logic=ROOT / "logic", bands=(), mov
                f"+slip={slip}"]
     if flip is not None:
         command.append(f"+flip={flip}")
+    if room is not None:
+        command.append(f"+room={room}")
     if bands:
         command.append(f"+bands={len(bands)}")
     for number, (first, last, band_slip) in enumerate(bands):
@@ -125,9 +127,10 @@ def test_training_finds_every_slip(tmp_path):
     (((0, 60, 5), (110, 175, 4)), 4, 142),
     (((0, 50, 2), (100, 160, 3), (210, 255, 4)), 3, 130),
     (((0, 80, 2), (140, 199, 3)), 3, 169),
-    # with no bounded band the longer cut one is taken, with its own slip
+    # with no band of 34 codes' room the one with the most room is taken, with its own slip,
+    # and of two alike the lower
     (((0, 70, 2), (190, 255, 3)), 2, 35),
-    (((0, 60, 2), (190, 255, 3)), 3, 222),
+    (((0, 60, 2), (190, 255, 3)), 2, 30),
     (((0, 60, 7),), 7, 30),
     (((130, 255, 6),), 6, 192),
 ])
@@ -138,14 +141,47 @@ def test_training_centres_between_two_failing_edges(tmp_path, bands, slip, delay
     assert (found["SLIP"], found["DELAY"], found["TRIM"]) == (slip, delay, 0)
 
 
+@pytest.mark.parametrize("bands, room, slip, delay", [
+    # the lowest band with room is taken, also over a longer one above it
+    (((40, 100, 5), (140, 220, 4)), 34, 5, 70),
+    (((40, 100, 5), (140, 200, 4)), 34, 5, 70),
+    # a band short of room gives way to the next one that has it
+    (((20, 80, 5), (120, 180, 4)), 34, 4, 150),
+    (((20, 80, 5), (120, 180, 4)), 20, 5, 50),
+    # with none that has room, the most room, in either order
+    (((10, 60, 5), (200, 240, 4)), 34, 4, 220),
+    (((10, 60, 5), (190, 250, 4)), 34, 5, 35),
+    (((0, 30, 6), (50, 120, 5), (170, 250, 4)), 60, 5, 85),
+    # a band of fragments neither wins on its room nor holds out a band twice as long
+    (((100, 103, 5), (150, 220, 4)), 34, 4, 185),
+    (((60, 120, 5), (180, 183, 4)), 34, 5, 90),
+])
+def test_training_takes_the_lowest_band_with_room(tmp_path, bands, room, slip, delay):
+    found = train_at_slip(tmp_path, 0, bands=bands, room=room)
+    print(bands, "room", room, found)
+    assert found["PASSED"] == 1 and found["FOUND"] == 1
+    assert (found["SLIP"], found["DELAY"]) == (slip, delay)
+
+
+def test_training_that_ignores_the_room_takes_the_first_band(tmp_path):
+    logic = patched_logic(tmp_path, "rd_train.sv", "&& chosen_room < band_room &&", "&& 1'b0 &&")
+    found = train_at_slip(tmp_path, 0, logic=logic, bands=((20, 80, 5), (120, 180, 4)))
+    print("room ignored", found)
+    assert (found["SLIP"], found["DELAY"]) == (5, 50)
+
+
 def test_training_that_counts_a_cut_run_at_its_length_fails(tmp_path):
-    """A copy that takes the longest run, cut or not, centres in the band cut by code 0."""
+    """Within a band the runs are weighed as pass_run weighs them. A copy that takes the longest
+    run, cut or not, centres in the run cut by code 0."""
+    bands = ((0, 40, 3), (60, 100, 3))
+    assert train_at_slip(tmp_path, 0, bands=bands)["DELAY"] == 80
     logic = patched_logic(tmp_path, "pass_run.sv",
-                          "(candidate_score > best_score)\n                          || (candidate_score == best_score && best_cut && !candidate_cut);",
-                          "candidate_length > best_length;")
-    found = train_at_slip(tmp_path, 0, logic=logic, bands=((0, 80, 2), (140, 199, 3)))
+                          "(candidate_score > best_score)\n                          || (candidate_score == best_score && best_cut && !candidate_cut)",
+                          "candidate_length > best_length")
+    (tmp_path / "copy").mkdir()
+    found = train_at_slip(tmp_path / "copy", 0, logic=logic, bands=bands)
     print("cut run at its length", found)
-    assert (found["SLIP"], found["DELAY"]) == (2, 40)
+    assert (found["SLIP"], found["DELAY"]) == (3, 20)
 
 
 @pytest.mark.parametrize("bands, moved, delay, reads", [
@@ -281,6 +317,142 @@ def test_trim_driver_rejects_a_bad_slip(tmp_path):
         train_trim(tmp_path, 0.0, slip=16)
 
 
+# Tracking updates of read training
+
+THREE_BANDS = ((0, 55, 5), (95, 165, 4), (202, 255, 3))
+
+
+def track(tmp_path, bands, updates, odd_ps=5.0, window=4, logic=ROOT / "logic"):
+    """rd_train in Icarus trained on bands of (first, last, slip), each lone zero passing 12
+    codes below and 3 above the byte, then updated once for each of updates, given as
+    (move, added odd timing ps) or (move, added odd timing ps, reads before a restart, move
+    after it). Returns the training's line and one line a update, each with its codes."""
+    program = tmp_path / "rd_train_track.vvp"
+    if not program.is_file():
+        subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic / "pass_run.sv"),
+                        str(logic / "rd_train.sv"), str(ROOT / "logic" / "tb" / "tb_rd_train_track.sv")],
+                       check=True, capture_output=True)
+    command = ["vvp", "-n", str(program), f"+even={burst_word(0):08x}", f"+odd={burst_word(1):08x}",
+               f"+bands={len(bands)}", "+below=12", "+above=3", f"+window={window}", "+ratio=77",
+               f"+odd_ps={odd_ps}", "+delay_step=1.83", "+trim_step=0.75", f"+updates={len(updates)}"]
+    for number, (first, last, slip) in enumerate(bands):
+        command += [f"+first{number}={first}", f"+last{number}={last}", f"+slip{number}={slip}"]
+    for number, step in enumerate(updates):
+        command += [f"+move{number}={step[0]}", f"+odd_extra{number}={step[1]}"]
+        if len(step) == 4:
+            command += [f"+restart{number}={step[2]}", f"+then{number}={step[3]}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    lines = [line.split() for line in result.stdout.splitlines()]
+    codes = [dict(zip(("delay", "slip", "trim", "low", "high", "trained"), map(int, words[1:])))
+             for words in lines if words[:1] == ["CODES"]]
+    ends = [words for words in lines if words[:1] == ["UPDATE"]]
+    band = [list(map(int, words[1:])) for words in lines if words[:1] == ["BAND"]]
+    if result.returncode != 0 or "DONE" not in result.stdout or len(codes) != len(updates) + 1 \
+            or len(ends) != len(updates) or len(band) != 1:
+        raise RuntimeError(f"rd_train track driver failed: {result.stdout}{result.stderr}")
+    trained = dict(codes[0], spacing=band[0][0], spacing_known=band[0][1], slip_rises=band[0][2],
+                   reach=(band[0][3], band[0][4]))
+    steps = [dict(code, outcome=words[2], band_step=int(words[3]), reads=int(words[4]), cycles=int(words[5]))
+             for code, words in zip(codes[1:], ends)]
+    return trained, steps
+
+
+def test_training_stores_the_edges_and_the_band_spacing(tmp_path):
+    trained, _ = track(tmp_path, THREE_BANDS, [])
+    print(trained)
+    assert (trained["delay"], trained["slip"], trained["trim"], trained["trained"]) == (130, 4, -7, 1)
+    assert (trained["low"], trained["high"]) == (94, 166)
+    assert (trained["spacing"], trained["spacing_known"], trained["slip_rises"]) == (107, 1, 0)
+    assert trained["reach"] == (12, 3)
+
+
+def test_update_follows_a_moved_run(tmp_path):
+    trained, steps = track(tmp_path, THREE_BANDS, [(-3, 0.0), (-1, 0.0)])
+    print(trained, steps)
+    assert [(step["outcome"], step["band_step"]) for step in steps] == [("DONE", 0)] * 2
+    assert [(step["delay"], step["low"], step["high"]) for step in steps] == [(127, 91, 163), (129, 93, 165)]
+    assert all((step["slip"], step["trim"]) == (4, -7) for step in steps)
+
+    # 21 codes around the lower edge and 12 around the upper one, 18 cycles a code
+    print("update cycles at E = 4:", steps[0]["cycles"], f"({steps[0]['cycles'] * 2 / 1000:.2f} us)")
+    assert steps[0]["reads"] == 33 and steps[0]["cycles"] < 700
+
+
+@pytest.mark.parametrize("bands", [THREE_BANDS, ((0, 55, 6), (95, 165, 5), (202, 255, 4))])
+def test_update_moves_the_trim_by_the_odd_timing(tmp_path, bands):
+    """clk_o 3.66 ps later moves the clk_o lone zeros two delay steps down, and with 2.41 trim
+    steps a delay step (ratio 77) the trim moves by round(2 x 2.41) = 5 steps against it. At
+    an odd slip the even DQ bits' lone zeros are the clk_o ones."""
+    trained, steps = track(tmp_path, bands, [(0, 3.66), (0, 3.66)])
+    print(trained, steps)
+    assert trained["trim"] == -7 and trained["slip"] == bands[1][2]
+    assert [(step["outcome"], step["trim"], step["delay"]) for step in steps] == [("DONE", -12, 130)] * 2
+
+
+@pytest.mark.parametrize("old, new, trim", [
+    # one pass read on the two passes' scale moves half as far
+    ("centre_sum   <= 15'(split_change) <<< 1;", "centre_sum   <= 15'(split_change);", -9),
+    # the groups not swapped at an odd slip move the wrong way
+    ("assign split_change = slip[0] ?", "assign split_change = 1'b0 ?", -2),
+])
+def test_update_with_a_wrong_odd_timing_scale_or_sign_fails(tmp_path, old, new, trim):
+    logic = patched_logic(tmp_path, "rd_train.sv", old, new)
+    _, steps = track(tmp_path, ((0, 55, 6), (95, 165, 5), (202, 255, 4)), [(0, 3.66)], logic=logic)
+    print(old, "->", new, steps)
+    assert steps[0]["trim"] == trim
+
+
+@pytest.mark.parametrize("slips, stepped_slip", [((4, 3), 3), ((3, 4), 4)])
+def test_update_steps_to_the_next_band_near_range_end(tmp_path, slips, stepped_slip):
+    """The run drops 3 codes an update. Once its lower edge lies within the window and the
+    lone zeros' reach of code 0 (15 < 4 + 12), the update moves to the band 107 codes up, with
+    the slip that the first sweep saw there."""
+    bands = ((40, 110, slips[0]), (147, 217, slips[1]))
+    updates = [(-3 * (number + 1), 0.0) for number in range(8)] + [(-24, 0.0), (-26, 0.0)]
+    trained, steps = track(tmp_path, bands, updates, odd_ps=0.0)
+    print(trained, steps)
+    assert (trained["delay"], trained["low"], trained["high"], trained["spacing"]) == (75, 39, 111, 107)
+    assert [step["band_step"] for step in steps] == [0] * 7 + [1, 0, 0]
+    assert [step["slip"] for step in steps] == [slips[0]] * 7 + [stepped_slip] * 3
+    assert (steps[6]["delay"], steps[6]["low"], steps[6]["high"]) == (54, 18, 90)
+    assert (steps[7]["delay"], steps[7]["low"], steps[7]["high"]) == (51 + 107, 15 + 107, 87 + 107)
+    assert (steps[9]["delay"], steps[9]["low"], steps[9]["high"]) == (156, 120, 192)
+    assert all(step["outcome"] == "DONE" for step in steps)
+
+
+def test_update_steps_down_near_the_top(tmp_path):
+    """A band short of room at code 10 leaves the band at 117 to 182, whose spacing comes from
+    the band below. The run rises 3 codes an update until its upper edge lies within the
+    window and reach of code 255 (249 + 4 + 3 > 255)."""
+    updates = [(3 * (number + 1), 0.0) for number in range(22)]
+    trained, steps = track(tmp_path, ((10, 75, 5), (117, 182, 4)), updates, odd_ps=0.0)
+    print(trained, steps[-2:])
+    assert (trained["delay"], trained["low"], trained["high"], trained["spacing"]) == (149, 116, 183, 107)
+    assert [step["band_step"] for step in steps] == [0] * 21 + [1]
+    assert (steps[-1]["slip"], steps[-1]["delay"]) == (5, (182 + 249) // 2 - 107)
+    assert (steps[-1]["low"], steps[-1]["high"]) == (182 - 107, 249 - 107)
+
+
+@pytest.mark.parametrize("move", [7, -7])
+def test_edge_outside_its_window_is_lost_and_changes_nothing(tmp_path, move):
+    trained, steps = track(tmp_path, THREE_BANDS, [(move, 3.66)])
+    print(trained, steps)
+    assert steps[0]["outcome"] == "LOST" and steps[0]["band_step"] == 0
+    assert {key: steps[0][key] for key in trained if key in steps[0]} == \
+        {key: trained[key] for key in trained if key in steps[0]}
+
+
+def test_restart_sweeps_the_windows_again(tmp_path):
+    """The run lies 20 codes off when the update starts and 2 codes off from the restart after
+    10 reads, so only a fresh sweep can find it."""
+    _, steps = track(tmp_path, THREE_BANDS, [(20, 0.0, 10, -2)])
+    print(steps)
+    assert (steps[0]["outcome"], steps[0]["reads"]) == ("DONE", 10 + 33)
+    assert (steps[0]["delay"], steps[0]["low"], steps[0]["high"]) == (128, 92, 164)
+    _, lost = track(tmp_path, THREE_BANDS, [(20, 0.0)])
+    assert lost[0]["outcome"] == "LOST"
+
+
 # Burst constants in the logic and the model
 
 def test_logic_bursts_match_the_model(tmp_path):
@@ -302,6 +474,12 @@ def test_logic_bursts_match_the_model(tmp_path):
 
 
 # Reference checks of the cocotb cases
+
+def test_delayed_nibbles_known_answer():
+    assert cases.delayed([0x1, 0x8], 1) == [0x2, 0x0, 0x1]
+    assert cases.delayed([0x1, 0x8], 4) == [0x0, 0x1, 0x8]
+    assert cases.delayed([0x5, 0xA], 0) == [0x5, 0xA]
+
 
 def test_runs_known_answer():
     assert cases.runs([0, 1, 1, 0, 1, 1, 1]) == [(1, 2), (4, 3)]
@@ -349,6 +527,49 @@ def test_check_centred_rejects_an_edge_code_and_a_closed_eye():
         cases.check_centred(passes, 2, "delay")
     with pytest.raises(AssertionError, match="no code"):
         cases.check_centred([0] * 10, 4, "delay")
+
+
+def bands_of(spec, length=256):
+    """Passes and slips over the codes from (first, last, slip) runs, failing elsewhere."""
+    passes, slips = [False] * length, [None] * length
+    for first, last, slip in spec:
+        for code in range(first, last + 1):
+            passes[code], slips[code] = True, slip
+    return passes, slips
+
+
+@pytest.mark.parametrize("spec, room, taken", [
+    # the lowest band with room, also over a longer one
+    (((40, 100, 5), (140, 220, 4)), 34, ((40, 61), 5)),
+    # a band short of room gives way to the next with room, or is taken at a smaller room
+    (((20, 80, 5), (120, 180, 4)), 34, ((120, 61), 4)),
+    (((20, 80, 5), (120, 180, 4)), 20, ((20, 61), 5)),
+    # none with room: the most room, in either order, and the lower of two alike
+    (((10, 60, 5), (200, 240, 4)), 34, ((200, 41), 4)),
+    (((10, 60, 5), (190, 250, 4)), 34, ((10, 51), 5)),
+    (((0, 60, 2), (190, 255, 3)), 34, ((0, 61), 2)),
+    # a band's runs are weighed as pass_run weighs them, a fragment band gives way
+    (((0, 40, 3), (60, 100, 3), (150, 200, 2)), 34, ((60, 41), 3)),
+    (((100, 103, 5), (150, 220, 4)), 34, ((150, 71), 4)),
+    (((60, 120, 5), (180, 183, 4)), 34, ((60, 61), 5)),
+])
+def test_chosen_band_known_answers(spec, room, taken):
+    passes, slips = bands_of(spec)
+    assert cases.chosen_band(passes, slips, room) == taken
+
+
+def test_check_centred_judges_the_delay_in_the_band_taken():
+    passes, slips = bands_of(((0, 60, 2), (100, 170, 1), (210, 255, 0)))
+    assert cases.check_centred(passes, 135, "delay", slips, [1]) == (100, 71)
+    with pytest.raises(AssertionError, match="not in a band"):
+        cases.check_centred(passes, 30, "delay", slips, [1])
+    with pytest.raises(AssertionError, match="not in a band"):
+        cases.check_centred(passes, 30, "delay", slips, [])
+    with pytest.raises(AssertionError, match="middle"):
+        cases.check_centred(passes, 110, "delay", slips, [1])
+    with pytest.raises(AssertionError, match="not in a band"):
+        cases.check_centred(passes, 85, "delay", slips, [1, 2])
+    assert cases.check_centred(passes, 30, "delay", slips, [1, 2]) == (0, 61)
 
 
 def test_zq_references_follow_the_comparator_sense():
@@ -432,13 +653,14 @@ def test_bringup_of_a_part_reports_the_trim_limit(tmp_path):
 
 
 def test_bringup_reports_the_checks_that_its_codes_miss(tmp_path):
-    """On the committed tt model file the +3 sigma part's byte passes in a run of 59 codes cut
-    by code 0 and one of 66 cut by code 255 at its trained codes. The last sweep over every
-    code takes the longer one, so both forms return the codes with no miss."""
+    """On the committed tt model file the +3 sigma part's byte passes at VREF code 64 in a run
+    cut by code 0, one from about 98 to 173 and one cut by code 255, each at its own slip. The
+    first sweep takes the middle one, the lowest with room, so both forms return the same
+    codes with no miss."""
     path = logicbench.DATA / "model_tt.json"
     result = logicbench.bringup(path, tmp_path / "reported", seed=1, part_sigma=3.0, report_checks=True)
     print(result)
-    assert result.check_failures == [] and result.delay_code == 222
+    assert result.check_failures == [] and result.delay_code == 123 and result.slip == 1
     assert not any(result.flags.values())
     plain = logicbench.bringup(path, tmp_path / "plain", seed=1, part_sigma=3.0)
     assert (plain.delay_code, plain.dcc_code) == (result.delay_code, result.dcc_code)
@@ -451,16 +673,16 @@ def test_bringup_reports_the_checks_that_its_codes_miss(tmp_path):
 
 def test_bringup_reports_a_vref_code_off_the_middle_of_its_run(tmp_path):
     """A known failing input: the committed tt model file's read pulses taken through 16 dB
-    at 4 GHz, where the +3 sigma part's bit 1 trains VREF code 39 in a run of codes 30 to 55.
+    at 4 GHz, where the -3 sigma part's bit 1 trains VREF code 48 in a run of codes 25 to 60.
     The reporting form returns the codes with that miss, and the plain form fails on it."""
     path = tmp_path / "model_tt_16db.json"
     path.write_text(json.dumps(training.at_loss(logicbench.DATA / "model_tt.json", 16.0)))
-    result = logicbench.bringup(path, tmp_path / "reported", seed=1, part_sigma=3.0, report_checks=True)
+    result = logicbench.bringup(path, tmp_path / "reported", seed=1, part_sigma=-3.0, report_checks=True)
     print(result)
-    assert result.check_failures == ["VREF of bit 1: code 39 is -3.5 from the middle of its run 30..55"]
-    assert result.vref_codes[1] == 39
+    assert result.check_failures == ["VREF of bit 1: code 48 is +5.5 from the middle of its run 25..60"]
+    assert result.vref_codes[1] == 48
     with pytest.raises(logicbench.LogicBenchError, match="VREF of bit 1"):
-        logicbench.bringup(path, tmp_path / "plain", seed=1, part_sigma=3.0)
+        logicbench.bringup(path, tmp_path / "plain", seed=1, part_sigma=-3.0)
 
 
 def test_bringup_on_a_nominal_only_model_file(tmp_path):

@@ -21,7 +21,7 @@ module tb_pass_run;
 
     // Each run is tagged with the low bits of its first code
     pass_run #(.WIDTH(8), .TAG_WIDTH(4)) dut (
-        .clk(clk), .rst_n(rst_n), .clear(clear), .step(step), .pass(pass), .last(last),
+        .clk(clk), .rst_n(rst_n), .clear(clear), .step(step), .regroup(1'b0), .pass(pass), .last(last),
         .code(code), .tag(code[3:0]), .best_start(best_start), .best_length(best_length),
         .best_cut(best_cut), .best_tag(best_tag));
 

@@ -15,7 +15,9 @@ module tb_rd_train_bursts;
                   .vref_codes(vref_codes), .delay_code(delay_code), .trim_load(1'b0),
                   .trim_value(6'd0), .trim_ratio(8'd77), .trim_code(trim_code),
                   .trim_limit(trim_limit), .slip(slip), .slip_found(slip_found), .busy(busy),
-                  .done(done), .fail(fail), .no_eye(no_eye));
+                  .done(done), .fail(fail), .no_eye(no_eye), .update(1'b0), .restart(1'b0),
+                  .edge_window(8'd4), .band_room(8'd34), .trained(), .tracking(), .update_done(),
+                  .track_lost(), .band_step());
 
     // Print each burst word and the lone zero of each bit as the comparison sees them
     initial begin

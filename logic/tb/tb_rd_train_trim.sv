@@ -42,7 +42,9 @@ module tb_rd_train_trim;
                   .delay_code(delay_code), .trim_load(1'b0), .trim_value(6'd0),
                   .trim_ratio(8'(ratio)), .trim_code(trim_code), .trim_limit(trim_limit),
                   .slip(slip), .slip_found(slip_found), .busy(busy), .done(done), .fail(fail),
-                  .no_eye(no_eye));
+                  .no_eye(no_eye), .update(1'b0), .restart(1'b0), .edge_window(8'd4),
+                  .band_room(8'd34), .trained(), .tracking(), .update_done(), .track_lost(),
+                  .band_step());
 
     // Each sampler's bits are right only inside its own eye. The clk_o eye sits the odd
     // timing error, less the trim, below the clk_e eye in delay codes. The trim burst is the

@@ -23,6 +23,7 @@ module tb_rd_train_words;
     logic [31:0]  even_burst;
     logic [31:0]  odd_burst;
     int           read_slip;
+    int           room;
     int           flip;
     int           bands;
     int           band_first [3];
@@ -43,7 +44,9 @@ module tb_rd_train_words;
                   .vref_codes(vref_codes), .delay_code(delay_code), .trim_load(1'b0),
                   .trim_value(6'd0), .trim_ratio(8'd77), .trim_code(trim_code),
                   .trim_limit(trim_limit), .slip(slip), .slip_found(slip_found), .busy(busy),
-                  .done(done), .fail(fail), .no_eye(no_eye));
+                  .done(done), .fail(fail), .no_eye(no_eye), .update(1'b0), .restart(1'b0),
+                  .edge_window(8'd4), .band_room(8'(room)), .trained(), .tracking(), .update_done(),
+                  .track_lost(), .band_step());
 
     // Both bursts placed at the slip of the delay band in use with the idle bus low, one bit
     // flipped on request. Outside every band the bus reads low. A bit whose VREF is off code
@@ -117,6 +120,7 @@ module tb_rd_train_words;
         if (!$value$plusargs("odd=%h", odd_burst)) $fatal(1, "no odd burst");
         if (!$value$plusargs("slip=%d", read_slip)) $fatal(1, "no slip");
         if (!$value$plusargs("flip=%d", flip)) flip = -1;
+        if (!$value$plusargs("room=%d", room)) room = 34;
         if (!$value$plusargs("bands=%d", bands)) bands = 0;
         if (read_slip < 0 || read_slip > 16) $fatal(1, "slip %0d is not 0 to 16", read_slip);
         if (!$value$plusargs("moved=%d", moved_bands)) moved_bands = 0;

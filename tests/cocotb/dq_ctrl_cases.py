@@ -25,6 +25,9 @@ ZQ_TIMEOUT = 2500
 QUIET_CYCLES = 500
 PAUSE_TIMEOUT = 10000
 WAIT_LIMIT = 80000
+BAND_ROOM = 34
+BAND_ROOM_SLACK = 2
+FIRST_VREFS = (64, 80, 48, 96, 32, 112, 16, 127, 0)
 
 
 def load_model(case):
@@ -219,16 +222,71 @@ def runs(passes):
     return found
 
 
-def check_centred(passes, code, what):
+def run_score(run, top):
+    """A run's weight as pass_run judges it: a run cut by either end counts half its length."""
+    start, length = run
+    return length if start == 0 or start + length - 1 == top else 2 * length
+
+
+def best_run(found, top):
+    """The run that pass_run keeps: the highest score, the first of equal ones unless a bounded
+    run follows a cut one of the same score."""
+    best = None
+    for run in found:
+        if best is None or run_score(run, top) > run_score(best, top) or (
+                run_score(run, top) == run_score(best, top) and run_score(best, top) == best[1]
+                and run_score(run, top) == 2 * run[1]):
+            best = run
+    return best
+
+
+def room(run, top):
+    """Codes from a run to the nearer end of the range."""
+    start, length = run
+    return min(start, top - (start + length - 1))
+
+
+def chosen_band(passes, slips, band_room=BAND_ROOM):
+    """The band that the first delay sweep takes, as (its best run, its slip). The runs of
+    each slip form a band, weighed by its best run's score. The lowest band whose best run
+    keeps band_room codes of room to either end is taken, and with none such the band with the
+    most room (the lower of two alike). A band that scores less than half of the one taken so
+    far is passed over, and one that scores more than twice replaces it."""
+    top = len(passes) - 1
+    bands = []
+    for run in runs(passes):
+        slip = slips[run[0]]
+        if bands and bands[-1][1] == slip:
+            bands[-1][0].append(run)
+        else:
+            bands.append(([run], slip))
+    chosen = None
+    for runs_of_band, slip in bands:
+        run = best_run(runs_of_band, top)
+        if chosen is None or run_score(run, top) > 2 * run_score(chosen[0], top) or (
+                2 * run_score(run, top) >= run_score(chosen[0], top)
+                and room(chosen[0], top) < band_room and room(run, top) > room(chosen[0], top)):
+            chosen = (run, slip)
+    return chosen
+
+
+def check_centred(passes, code, what, slips=None, band_slips=()):
     """The code sits in the middle of the run that training should take, to a code or two.
 
     A run cut by either end of the range counts half its length against a bounded one, so a
     bounded run is taken unless it is shorter than half the longest cut run. The code must lie
-    in a run of the kind taken, as long as the longest of that kind less 3 codes.
+    in a run of the kind taken, as long as the longest of that kind less 3 codes. With the
+    slip of each code and the slips of the bands that can be taken, as over delay, only the
+    runs of the code's own band count, and a code outside those bands fails.
     """
     found = runs(passes)
     if not found:
         raise AssertionError(f"{what}: the model passes at no code")
+    if slips is not None:
+        if slips[code] not in band_slips or not passes[code]:
+            raise AssertionError(f"{what}: code {code} at slip {slips[code]} is not in a band that "
+                                 f"training should take (slips {band_slips}, runs {found})")
+        found = [run for run in found if slips[run[0]] == slips[code]]
     cut = [(start, length) for start, length in found if start == 0 or start + length == len(passes)]
     longest_cut = max((length for _, length in cut), default=0)
     bounded = [run for run in found if run not in cut and 2 * run[1] >= longest_cut]
@@ -249,9 +307,36 @@ def check_centred(passes, code, what):
     return start, length
 
 
-def check_training(model, answers, result, seed):
-    """Delay centred at the trained VREFs, and each bit's VREF centred at the trained delay.
-    Returns the byte's run and each bit's, and the byte's passes over the delay codes."""
+def byte_passes(probe, vref, trim):
+    """The byte's passes over the delay codes at VREF and trim codes, and each code's slip.
+    A band read at a slip outside 0 to 15 does not pass, because the words cannot hold it."""
+    pattern = link.TRAINING_PATTERN
+    passes, slips = [], []
+    for code in range(256):
+        slip = probe.slip_at(code, trim)
+        bits = probe.training_read(vref, code, trim)
+        passes.append(0 <= slip < link.READ_SLIPS and all(bits[b] == pattern[b] for b in range(8)))
+        slips.append(slip)
+    return passes, slips
+
+
+def first_sweep_bands(probe, start_trim, band_room=BAND_ROOM):
+    """The slips of the bands that the first delay sweep can take, at the first VREF code of the
+    outward steps where the byte passes and at the trim that training starts from. A run whose
+    room lies within BAND_ROOM_SLACK codes of band_room can qualify or not on the noise of one
+    read at its edge, so the choices at band_room less and plus the slack count too."""
+    for vref in FIRST_VREFS:
+        passes, slips = byte_passes(probe, [vref] * 8, start_trim)
+        if any(passes):
+            return sorted({chosen_band(passes, slips, room_codes)[1]
+                           for room_codes in range(band_room - BAND_ROOM_SLACK, band_room + BAND_ROOM_SLACK + 1)})
+    return []
+
+
+def check_training(model, answers, result, seed, start_trim=0, band_room=BAND_ROOM):
+    """The band taken in the first sweep, the delay centred in it at the trained VREFs, and
+    each bit's VREF centred at the trained delay. Returns the byte's run and each bit's, the
+    byte's passes over the delay codes and the slip of the byte's band."""
     probe = model.answers(seed + 1000)
     probe.eye_offset_ps = answers.eye_offset_ps
     probe.vref_offset_mv = answers.vref_offset_mv
@@ -259,17 +344,17 @@ def check_training(model, answers, result, seed):
     probe.part_sigma = answers.part_sigma
     pattern = link.TRAINING_PATTERN
     vref, delay, trim = result["vref_codes"], result["delay_code"], result["trim_code"]
-    byte = []
-    for code in range(256):
-        bits = probe.training_read(vref, code, trim)
-        byte.append(all(bits[b] == pattern[b] for b in range(8)))
-    delay_run = check_centred(byte, delay, "delay")
+    taken = first_sweep_bands(probe, start_trim, band_room)
+    if not taken:
+        raise AssertionError("the byte passes at no delay code at any VREF code of the first sweep")
+    byte, slips = byte_passes(probe, vref, trim)
+    delay_run = check_centred(byte, delay, "delay", slips, taken)
     bit_runs = []
     columns = [probe.training_read([code] * 8, delay, trim) for code in range(128)]
     for bit in range(8):
         passes = [columns[code][bit] == pattern[bit] for code in range(128)]
         bit_runs.append(check_centred(passes, vref[bit], f"VREF of bit {bit}"))
-    return delay_run, bit_runs, byte
+    return delay_run, bit_runs, byte, slips[delay]
 
 
 def check_zq(model, answers, result):
@@ -364,10 +449,13 @@ async def checked_bringup(dut, case, model, answers, side):
     allowed = case.get("allowed_flags", ())
     if result["state"] != "mission" or raised(result, allowed):
         raise AssertionError(f"bring-up ended in {result['state']} with flags {raised(result, allowed)}")
-    if not result["slip_found"] or result["slip"] != answers.read_slip:
-        raise AssertionError(f"slip {result['slip']} (found {result['slip_found']}) against the read "
-                             f"path's {answers.read_slip}")
-    checks = (lambda: check_zq(model, answers, result), lambda: check_training(model, answers, result, case["seed"]))
+    band_slip = answers.slip_at(result["delay_code"], result["trim_code"])
+    if not result["slip_found"] or result["slip"] != band_slip:
+        raise AssertionError(f"slip {result['slip']} (found {result['slip_found']}) against {band_slip} "
+                             f"of the band at delay code {result['delay_code']}")
+    checks = (lambda: check_zq(model, answers, result),
+              lambda: check_training(model, answers, result, case["seed"], case.get("start_trim", 0),
+                                     case.get("band_room", BAND_ROOM)))
     if case.get("report_checks"):
         # the blocks bench takes the codes whatever the checks find, and reports what they find
         result["check_failures"] = []
@@ -553,12 +641,12 @@ async def case_no_eye(dut, case, model, answers):
 
 
 async def case_early_eye(dut, case, model, answers):
-    """The eye moved early, so that the band at slip 0 begins below delay code 0. The delay must
-    be centred in the next band, which is bounded."""
+    """The eye moved early, so that the lowest band begins below delay code 0. The delay must
+    be centred in a band that is bounded."""
     answers.eye_offset_ps = case["eye_offset_ps"]
     side = await start(dut, answers)
     result = await checked_bringup(dut, case, model, answers, side)
-    (first, length), _, byte = check_training(model, answers, result, case["seed"])
+    (first, length), _, byte, _ = check_training(model, answers, result, case["seed"])
     if not byte[0]:
         raise AssertionError(f"the byte fails at delay code 0 (runs {runs(byte)}), so the eye does not "
                              f"begin below it")
@@ -577,6 +665,7 @@ async def case_phases(dut, case, model, answers):
     if first["state"] != "mission":
         raise AssertionError(f"bring-up ended in {first['state']} with flags {raised(first)}")
     placed = []
+    trim = first["trim_code"]
     for step in range(case["phases"]):
         answers.eye_offset_ps = step * link.UI_PS / case["phases"]
         await apb_write(dut, CONTROL, 0b0110)
@@ -587,10 +676,11 @@ async def case_phases(dut, case, model, answers):
             raise AssertionError(f"phase {answers.eye_offset_ps:.1f} ps: ended in {result['state']} "
                                  f"with flags {raised(result)}")
         try:
-            check_training(model, answers, result, case["seed"] + step)
+            check_training(model, answers, result, case["seed"] + step, trim)
         except AssertionError as error:
             raise AssertionError(f"phase {answers.eye_offset_ps:.1f} ps: {error}") from None
         placed.append(result["delay_code"])
+        trim = result["trim_code"]
         dut._log.info("phase %.1f ps: delay code %d, VREF %s", answers.eye_offset_ps,
                       result["delay_code"], result["vref_codes"])
     first["delay_codes"] = placed
@@ -650,10 +740,20 @@ async def case_between_bursts(dut, case, model, answers):
     return result
 
 
+def delayed(nibbles, bits):
+    """Nibbles of a stream delayed by some bits, bit 0 of each nibble first in time."""
+    stream = [0] * bits + [(nibble >> k) & 1 for nibble in nibbles for k in range(4)]
+    stream += [0] * (-len(stream) % 4)
+    return [sum(stream[4 * n + k] << k for k in range(4)) for n in range(len(stream) // 4)]
+
+
 async def case_loopback(dut, case, model, answers):
-    """Mission writes looped back as reads through the read FIFO, gearbox and checker."""
+    """Mission writes looped back as reads through the read FIFO, gearbox and checker. Each
+    read returns its burst at the slip that training found, as the strobe at the trained delay
+    would."""
     await start(dut, answers)
     await wait_state(dut, (MISSION, HALT))
+    slip = (await read_result(dut))["slip"]
     sent = []
 
     async def capture():
@@ -690,7 +790,7 @@ async def case_loopback(dut, case, model, answers):
         nibbles = sent[32 * burst:32 * burst + 32]
         if len(nibbles) != 32:
             raise AssertionError(f"write burst {burst} sent {len(nibbles)} nibbles, not 32")
-        reader = cocotb.start_soon(strobe(nibbles))
+        reader = cocotb.start_soon(strobe(delayed(nibbles, slip)))
         dut.rd_cmd.value = 1
         await RisingEdge(dut.wclk)
         dut.rd_cmd.value = 0
@@ -722,8 +822,8 @@ async def case_slip(dut, case, model, answers):
 
     The bring-up runs at the slip. Then training runs twice more from the same seed and the
     same trim, at the slip and at the lowest slip of the same parity (0 or 1), and both must
-    end on exactly the same codes. A slip of the other parity hands the even bits to the
-    other sampler, which passes at other delay codes.
+    end on exactly the same codes, each at its band's slip. A slip of the other parity hands
+    the even bits to the other sampler, which passes at other delay codes.
     """
     answers.read_slip = case["read_slip"]
     side = await start(dut, answers)
@@ -735,9 +835,11 @@ async def case_slip(dut, case, model, answers):
         again = model.answers(case["seed"] + 500)
         again.read_slip = slip
         found = await retrain(dut, side, again)
-        if found["state"] != "mission" or raised(found) or not found["slip_found"] or found["slip"] != slip:
+        band_slip = again.slip_at(found["delay_code"], found["trim_code"])
+        if found["state"] != "mission" or raised(found) or not found["slip_found"] or found["slip"] != band_slip:
             raise AssertionError(f"training at slip {slip} ended in {found['state']} with flags "
-                                 f"{raised(found)}, slip {found['slip']} (found {found['slip_found']})")
+                                 f"{raised(found)}, slip {found['slip']} (found {found['slip_found']}) "
+                                 f"against {band_slip}")
         codes[slip] = (found["delay_code"], found["vref_codes"], found["trim_code"])
     if codes[slips[0]] != codes[slips[1]]:
         raise AssertionError(f"codes at slip {slips[0]} {codes[slips[0]]} differ from those at slip "
@@ -848,8 +950,9 @@ CASES = {"normal": case_normal, "duty": case_duty, "slip": case_slip, "zq_only":
 def read_record(answers, streams, vref, delay, trim, burst):
     """One training read for the trace: its codes, and whether each bit's burst came back whole."""
     pattern = link.TRAINING_PATTERN if burst == 0 else link.TRIM_PATTERN
-    slip = answers.read_slip
-    passes = [list(streams[bit][slip:slip + link.TRAINING_BITS]) == list(pattern[bit]) for bit in range(8)]
+    slip = answers.slip_at(delay, trim)
+    passes = [0 <= slip < link.READ_SLIPS and list(streams[bit][slip:slip + link.TRAINING_BITS]) == list(pattern[bit])
+              for bit in range(8)]
     return {"vref_codes": list(vref), "delay_code": delay, "trim_code": trim, "burst": burst, "passes": passes}
 
 
