@@ -139,7 +139,8 @@ module dq_ctrl_top (
         .trim_value(trim_value), .trim_ratio(trim_ratio), .trim_code(trim_code),
         .trim_limit(trim_limit), .slip(trained_slip),
         .slip_found(slip_found), .busy(train_busy), .done(train_done), .fail(train_fail),
-        .no_eye(no_eye));
+        .no_eye(no_eye), .update(1'b0), .restart(1'b0), .edge_window(8'd4), .band_room(8'd34),
+        .trained(), .tracking(), .update_done(), .track_lost(), .band_step());
 
     // Codes to the analog side and the read gearbox, or the register values when overridden
     assign pu_code    = override_enable ? override_pu    : zq_loop_pu;
