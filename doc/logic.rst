@@ -282,8 +282,8 @@ of the training is compared at that slip.
 The slip is not fixed at the first passing read, because the band that passes first may be
 cut by code 0. In the transistor lane the next band, one UI later in delay, passes at the
 next slip, and a slip fixed at code 0 would make it fail. With the slip held open, every
-band of the first sweep passes at its own slip and the bounded one is taken. When the sweep
-holds no bounded band, the cut band is taken with its own slip.
+band of the first sweep passes at its own slip, and the band taken (see "Band choice and
+tracking updates") keeps its slip.
 
 When no read ever matches, ``slip_found`` stays low and the first sweep ends with
 ``no_eye`` after the outward VREF steps. A closed eye, a slip of 16 bits or more and a
@@ -293,9 +293,154 @@ high bit on the idle bus before the burst all end this way. ``no_eye`` with
 Each training command searches again. The slip goes to ``rx_gearbox`` for mission reads
 and reads back in ``CODES``. In the transistor lane a strobe delay one UI later moves every
 bit one place in the read words, so at a fixed slip only one UI band of delay codes passes.
-The link model ties each burst bit to its sampler by the slip's parity as the lane does,
-but its slip does not move with the delay code. A delay one UI away therefore fails in the
-model too, while one two UI away passes again.
+The link model does the same: each strobe edge decides the bit whose window it falls in, so
+a strobe one UI later reads the burst one bit earlier.
+
+Band choice and tracking updates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The strobe path drifts with temperature and VDD after training, by 27 to 62 ps over the
+datasheet's range. Between full trainings the top raises ``update``, and ``rd_train`` follows
+the two failing edges of the trained run in small windows instead of sweeping again. For
+that to work the run must lie where the drift cannot push it past an end of the range, so
+the first delay sweep chooses its band with room to move.
+
+In the first sweep the runs of each slip form a band, and each band is weighed by its best
+run as ``pass_run`` weighs runs (a run cut by an end of the range counts half). The room of
+a run is its distance in codes to the nearer end of the range, ``min(start, 255 - end)``.
+The lowest band whose run has at least ``band_room`` codes of room is taken. When no band
+has that much room, the band with the most room is taken, and of two alike the lower. A
+band whose score is less than half of the band taken so far is passed over, and one whose
+score is more than twice that replaces it, so that a band of noise fragments at a marginal
+VREF code neither wins on its room nor keeps a real band out. The choice is made online as
+each band ends, with one ``pass_run`` tracker that drops its best run (``regroup``) when a
+read passes at a new slip.
+
+The band next to the one taken gives the band spacing, one UI in codes, and the way the
+slip goes from band to band. The start of the band above is used when there is one, and
+otherwise the end of the band below. Adjacent bands must differ by one in slip, otherwise
+no spacing is stored and an update cannot step bands.
+
+The room is judged at the first sweep's VREF and trim, where the run is narrower than at
+the trained codes. On the synthetic ss model the +3 sigma part's lowest band runs from code
+34 at VREF code 64 and trim 0, which qualifies, and from code 21 at the trained codes.
+
+Stored at the end of training
+"""""""""""""""""""""""""""""
+
+=============== ===========================================================================
+register        contents
+=============== ===========================================================================
+edge_low        first failing code below the byte's run in the last trim sweep
+edge_high       first failing code above that run
+split_train     sum of the even DQ bits' doubled lone-zero centres less the odd DQ bits', from
+                the training burst's pass of the last trim sweep
+reach_low       most codes by which a lone zero's run reaches below the byte's run
+reach_high      most codes by which a lone zero's run reaches above it
+band_spacing    codes between the taken band and the next, with ``slip_rises`` and
+                ``spacing_known``
+=============== ===========================================================================
+
+Every trim sweep reads the lone zeros of the training burst, also the sweep after a
+second trim move, so the split always belongs to the final trim. ``trained`` is raised with
+``done`` only when the final run is bounded in its sweep and every lone zero had a run.
+A new training clears it.
+
+Ports
+"""""
+
+=============== ===== =================================================================
+port            dir   function
+=============== ===== =================================================================
+update          in    one-cycle request for an update, taken only when trained and idle
+restart         in    during an update, drop what the windows read so far and sweep again
+edge_window     in    E, codes swept on each side of each stored edge (8 bits)
+band_room       in    M, codes of room a band's run needs on either side (8 bits)
+trained         out   edges are stored and updates are possible
+tracking        out   an update is under way (``busy`` is high too)
+update_done     out   one cycle, the update ended and its codes are in place
+track_lost      out   one cycle, an edge lay outside its window and nothing was changed
+band_step       out   one cycle with ``update_done``, the update moved to the next band
+=============== ===== =================================================================
+
+Update sequence
+"""""""""""""""
+
+An update reads two windows with the training burst at the trained slip, VREF codes and
+trim. The lower window runs from ``edge_low - E - reach_low`` to ``edge_low + E`` and the
+upper one from ``edge_high - E`` to ``edge_high + E + reach_high``, both clamped to the
+range. The reach widens each window so that it holds the lone zeros' edges. On the model
+files, at the codes that the logic bench trains, the lone zeros' runs reach 19 to 24 codes
+below the byte's and 9 to 11 above it.
+
+=========== ===========================================================================
+state       action
+=========== ===========================================================================
+TRACK_START set the lower window's first code and clear the window results
+SETTLE      then REQUEST, PRIME and COLLECT, read one code as in training, 18 cycles a
+            code with the bench's read latency
+EVALUATE    take the code's result, go to the next code, to the upper window after the
+            lower one's last code, or to TRACK_END, or back to TRACK_START on a restart
+TRACK_END   check the edges, set track_lost and end, or load the split's change
+TRIM_SCALE  multiply the change by the ratio, 8 cycles
+TRIM_MOVE   move the delay, the edges, the trim and the slip, raise ``update_done``
+=========== ===========================================================================
+
+The new lower edge is the last failing code of the lower window, and it must lie within E
+of ``edge_low`` with the window's last code passing. The new upper edge is the first failing
+code of the upper window, within E of ``edge_high``, with the window's first code passing.
+Every lone zero must fail at the lower window's first code and at the upper window's last
+code, and pass at the other two ends. Otherwise the update raises ``track_lost`` and changes
+nothing, and the top starts a full training. The delay moves to the lower middle of the new
+edges, ``(low + high) / 2``, and the new edges are stored.
+
+The change of odd timing is read from the same reads. At each code the number of even DQ
+bits whose lone zero passes, less that of odd DQ bits, is subtracted in the lower window and
+added in the upper one. With every lone-zero edge inside its windows that sum equals the
+split of doubled centres that ``split_train`` holds, so the difference is the split's change
+since training. At an even slip the even DQ bits' lone zeros fall on ``clk_e``, and at an odd
+slip on ``clk_o``, so the change is negated at an odd slip. One pass holds four bits a sampler
+where the trim sweep's two passes hold eight pairs, so the change is doubled onto the two
+passes' scale and goes through ``TRIM_SCALE`` and ``TRIM_MOVE`` as in training. The trim moves
+by round(2 · change · R / 512) steps against the sign of the change (R in 1/32), clamped to
+±31 with ``trim_limit``. No trim sweep is made.
+
+When the new lower edge lies within ``E + reach_low`` of code 0, or the upper one within
+``E + reach_high`` of code 255, the next update's window would pass the end of the range, and
+the update steps to the band one UI away. The delay and both edges move by the band spacing
+toward the middle of the range, the slip changes by one in the direction that the first
+sweep saw, and ``band_step`` is raised with ``update_done``. The step is made only when the
+spacing is known, the slip stays within 0 to 15 and the stepped windows fit the range. The
+trim is kept. After a step to a slip of the other parity the updates aim at the odd timing
+that training left with its sign turned, so they can end off by twice that residual, about
+a trim step.
+
+``restart`` is held until the read in flight has been taken, at ``EVALUATE``, ``TRACK_END``
+or ``TRIM_MOVE``, and then the sweep starts again from the lower window. Codes change only in
+those states, between reads. ``abort`` ends an update without a pulse.
+
+An update reads ``2 · (2E + 1) + reach_low + reach_high`` codes at 18 cycles each and takes
+11 cycles more. In ``tb_rd_train_track.sv`` with E = 4 and reaches of 12 and 3 codes it reads
+33 codes in 606 cycles (1.21 µs), and a restart after 10 reads adds 181 cycles. With the
+model files' reaches an update at E = 4 reads 48 to 51 codes in about 880 to 930 cycles
+(1.8 to 1.9 µs).
+
+The band choice and the update add 133 flip-flops to read training, which synthesises to
+about 7650 generic cells with its trackers flattened, against 5090 before.
+
+``tests/test_logicbench.py`` runs ``rd_train`` in ``logic/tb/tb_rd_train_track.sv`` on ideal
+bursts in up to three bands, each lone zero passing 12 codes below and 3 above the byte and
+its ``clk_o`` runs moved by the odd timing, with 1.83 ps a delay step and 0.75 ps a trim step.
+Training must store edges 94 and 166, a spacing of 107 codes and reaches of 12 and 3. An
+update after a move of 3 codes must recentre on 127 with edges 91 and 163. clk_o 3.66 ps later
+must move the trim from -7 to -12 at an even and an odd slip, where a copy without the
+doubling ends on -9 and one that keeps the groups at an odd slip on -2. A run that drops 3
+codes an update must step up a band at the eighth update, to slip 3 or 4 as the bands'
+slips go, and one that rises must step down. A move of 7 codes either way must be lost with
+every code kept, and a restart after 10 reads must follow the run to where it then lies.
+The word driver checks the band choice: the lowest band with room, also over a longer band
+above, the band with the most room in either order when none has room, and a band of
+fragments in either order. A copy that ignores the room must train in the first band.
 
 Read gate and FIFO
 ------------------
@@ -423,11 +568,13 @@ makes every case of its corner fail as not run.
 case           corner checks
 ============== ====== ======================================================================
 reset          none   no output is X or Z from three cycles into reset to 440 cycles after
-normal         all    mission with no flag and slip 0 found, ZQ codes within one code of the
-                      model's crossing with the comparator offset, delay and each VREF within
-                      2 + 0.05·length codes of the middle of a run within 3 codes of the
-                      longest at the trained trim, bounded unless no bounded run is half as
-                      long as the longest cut one. The odd timing left is printed
+normal         all    mission with no flag and the delay's slip found, ZQ codes within one
+                      code of the model's crossing with the comparator offset, the delay in
+                      a band that the first sweep takes at a band_room of 34 ± 2 codes,
+                      delay and each VREF within 2 + 0.05·length codes of the middle of a
+                      run within 3 codes of the longest of its band at the trained trim,
+                      bounded unless no bounded run is half as long as the longest cut one.
+                      The odd timing left is printed
 missing_rzq    tt     halt with ``zq_timeout`` and ``zq_no_crossing``, codes stay at 64/64
 zq_stop        tt     ZQ stop for 3000 cycles during the pu search: no comparator clock
                       and no code change in the pause, restart in pd mode at least 1 µs
@@ -446,9 +593,10 @@ early_eye      tt     eye 40 ps early, so the band at slip 0 begins below delay 
 zq_noise       ss     a pd code lies on the level, ten ZQ reruns without a flag
 between_bursts tt     ZQ rerun under back-to-back reads, the new pair lands with ``rd_en``,
                       ``odt_en`` and ``oe`` low
-loopback       tt     two mission bursts written and read back through the FIFO, no errors,
-                      and one ``ctle_en`` window a read that rises before ``rd_en``, falls
-                      after it, equals ``odt_en`` and is never high with ``oe``
+loopback       tt     two mission bursts written and read back through the FIFO at the
+                      trained slip, no errors, and one ``ctle_en`` window a read that rises
+                      before ``rd_en``, falls after it, equals ``odt_en`` and is never high
+                      with ``oe``
 slip           all    read slip 3 (tt), 9 (ss) or 14 (ff): a normal bring-up that finds the
                       slip, then training from one seed and one trim at that slip and at
                       slip 1 or 0 (the same parity) ends on exactly the same codes
@@ -537,9 +685,10 @@ where the delay must train to 127 and every VREF to 63, a burst a whole word lat
 with a wrong bit, and a copy of ``rd_train`` that ignores the slip, which must fail. The
 same driver passes reads only in up to three bands of delay codes, each at a slip of its
 own. A band cut by code 0 followed by a bounded band at the next slip (or the one before)
-must train in the bounded band at its slip, also when the cut band is longer. With no
-bounded band the longer cut band must be taken with its own slip. A copy of ``pass_run``
-that counts a cut run at its length must train in the cut band.
+must train in the bounded band at its slip, also when the cut band is longer. With no band
+of 34 codes' room the band with the most room must be taken with its own slip, the lower of
+two alike. Within a band a copy of ``pass_run`` that counts a cut run at its length must
+train in the cut run.
 Moved bands replace the bands for a bit whose VREF is off code 64, so a band can be
 bounded at VREF code 64 and cut at the trained VREF. A band from code 3 to 70 that becomes
 codes 0 to 58 and 190 to 255 must train to code 222, and a band from code 185 to 252 that
