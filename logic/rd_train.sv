@@ -28,7 +28,16 @@ module rd_train #(
     output logic         busy,
     output logic         done,
     output logic         fail,
-    output logic         no_eye
+    output logic         no_eye,
+    input  logic         update,
+    input  logic         restart,
+    input  logic [7:0]   edge_window,
+    input  logic [7:0]   band_room,
+    output logic         trained,
+    output logic         tracking,
+    output logic         update_done,
+    output logic         track_lost,
+    output logic         band_step
 );
 
     typedef enum logic [3:0] {IDLE, SETTLE, REQUEST, PRIME, COLLECT, EVALUATE, GATHER,
@@ -515,6 +524,16 @@ module rd_train #(
                 endcase
             end
         end
+    end
+
+    // Tracking stand-in, every update ends at once with the codes unchanged
+    assign trained    = 1'b0;
+    assign tracking   = 1'b0;
+    assign track_lost = 1'b0;
+    assign band_step  = 1'b0;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) update_done <= 1'b0;
+        else        update_done <= update;
     end
 
 endmodule
