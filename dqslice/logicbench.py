@@ -23,7 +23,7 @@ CORNERS = ("tt", "ss", "ff")
 TOP = "dq_ctrl_top"
 SOURCES = ["prbs7_gen.sv", "prbs7_chk.sv", "tx_gearbox.sv", "rx_gearbox.sv", "pass_run.sv",
            "zq_loop.sv", "rd_train.sv", "bringup.sv", "apb_regs.sv", "rd_gate.sv", "rd_fifo.sv",
-           "dq_ctrl_top.sv"]
+           "track_ctrl.sv", "dq_ctrl_top.sv"]
 RESET_BENCH = "tb/tb_top_reset.sv"
 WORD_CLOCK_NS = 2.0
 TRIM_FIELDS = ("duty_code", "dcc_even_ps", "dcc_odd_ps", "part_codes", "part_odd_ps")

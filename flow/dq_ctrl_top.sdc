@@ -27,10 +27,11 @@ source /opt/signoff/sdc.tcl
 set at_wclk [at_mean_arrival wclk]
 
 # register bus and commands, a fifth of the word clock each side
-set bus_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*] wr_cmd rd_cmd trn_valid trn_data[*]}]
+set bus_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*] wr_cmd rd_cmd track_req supply_step
+    trn_valid trn_data[*]}]
 set_input_delay {*}$at_wclk -max 400 $bus_inputs
 set_input_delay {*}$at_wclk -min 0 $bus_inputs
-set bus_outputs [get_ports {prdata[*] pready pslverr mission state_code[*] trn_req trn_burst}]
+set bus_outputs [get_ports {prdata[*] pready pslverr mission state_code[*] trn_req trn_burst bus_hold}]
 set_output_delay {*}$at_wclk -max 400 $bus_outputs
 set_output_delay {*}$at_wclk -min 0 $bus_outputs
 
@@ -53,7 +54,7 @@ set_input_delay -clock rclk -max 330 [get_ports {rx_nibble[*]}]
 set_input_delay -clock rclk -min 260 [get_ports {rx_nibble[*]}]
 
 # Asynchronous inputs each pass a two-flop synchroniser, so they keep only a bound of one word clock.
-set async_inputs [get_ports {rst_n supply_good vddq_changing}]
+set async_inputs [get_ports {rst_n supply_good vddq_changing supply_settled}]
 set_max_delay 2000 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 

@@ -25,8 +25,14 @@ module apb_regs (
     output logic [5:0]  trim_value,
     output logic [7:0]  trim_ratio,
     output logic [1:0]  ctle_boost,
+    output logic        update_request,
+    output logic        track_enable,
+    output logic        flag_clear,
+    output logic [15:0] track_interval,
+    output logic [7:0]  edge_window,
+    output logic [7:0]  band_room,
     input  logic [5:0]  trim_code,
-    input  logic [17:0] status,
+    input  logic [24:0] status,
     input  logic [6:0]  pu_code,
     input  logic [6:0]  pd_code,
     input  logic [7:0]  delay_code,
@@ -51,12 +57,22 @@ module apb_regs (
     localparam logic [7:0] CYCLES          = 8'h2C;
     localparam logic [7:0] TRIM            = 8'h30;
     localparam logic [7:0] BOOST           = 8'h34;
+    localparam logic [7:0] TRACK           = 8'h40;
+    localparam logic [7:0] INTERVAL        = 8'h44;
+    localparam logic [7:0] WINDOW          = 8'h48;
 
     // Trim steps a delay step in 1/32, 1.63 ps against 1.14 ps at ss and about the same at tt and ff
     localparam logic [7:0] RATIO_RESET     = 8'd43;
 
     // Equaliser boost code set for the bench channel
     localparam logic [1:0] BOOST_DEFAULT   = 2'd2;
+
+    // Update interval in units of 16384 word cycles, 3052 for 100 ms between updates
+    localparam logic [15:0] INTERVAL_RESET = 16'd3052;
+
+    // Edge window E and band room M in delay codes
+    localparam logic [7:0] WINDOW_RESET    = 8'd4;
+    localparam logic [7:0] ROOM_RESET      = 8'd34;
 
     // Four 7-bit codes a word, one a byte
     function automatic logic [31:0] spread(input logic [27:0] codes);
@@ -82,7 +98,7 @@ module apb_regs (
             OVERRIDE_DELAY:  prdata = {24'd0, override_delay};
             OVERRIDE_VREF_0: prdata = override_vref_0;
             OVERRIDE_VREF_1: prdata = override_vref_1;
-            STATUS:          prdata = {14'd0, status};
+            STATUS:          prdata = {7'd0, status};
             CODES:           prdata = {4'd0, read_slip, delay_code, 1'b0, pd_code, 1'b0, pu_code};
             VREF_0:          prdata = vref_0;
             VREF_1:          prdata = vref_1;
@@ -91,15 +107,18 @@ module apb_regs (
             CYCLES:          prdata = cycles;
             TRIM:            prdata = {16'd0, trim_ratio, 2'b00, trim_code};
             BOOST:           prdata = {30'd0, ctle_boost};
+            TRACK:           prdata = {30'd0, track_enable, 1'b0};
+            INTERVAL:        prdata = {16'd0, track_interval};
+            WINDOW:          prdata = {16'd0, band_room, edge_window};
             default:         prdata = 32'd0;
         endcase
-        known = (paddr <= BOOST) && aligned;
+        known = (paddr <= BOOST || (paddr >= TRACK && paddr <= WINDOW)) && aligned;
     end
 
     assign pready  = 1'b1;
     assign pslverr = psel && penable && !known;
 
-    // Writes land in the access phase, the two start bits are one-cycle commands
+    // Writes land in the access phase, the start, update and clear bits are one-cycle commands
     logic write;
     assign write      = psel && penable && pwrite;
     assign trim_load  = write && paddr == TRIM;
@@ -117,9 +136,17 @@ module apb_regs (
             override_vref   <= {8{7'd64}};
             trim_ratio      <= RATIO_RESET;
             ctle_boost      <= BOOST_DEFAULT;
+            update_request  <= 1'b0;
+            track_enable    <= 1'b1;
+            flag_clear      <= 1'b0;
+            track_interval  <= INTERVAL_RESET;
+            edge_window     <= WINDOW_RESET;
+            band_room       <= ROOM_RESET;
         end else begin
             zq_command    <= write && paddr == CONTROL && pwdata[0];
             train_command <= write && paddr == CONTROL && pwdata[1];
+            update_request <= write && paddr == TRACK && pwdata[0];
+            flag_clear     <= write && paddr == TRACK && pwdata[2];
             if (write) begin
                 case (paddr)
                     CONTROL: begin
@@ -136,6 +163,12 @@ module apb_regs (
                     OVERRIDE_VREF_1: override_vref[55:28] <= gather(pwdata);
                     TRIM:            trim_ratio            <= pwdata[15:8];
                     BOOST:           ctle_boost            <= pwdata[1:0];
+                    TRACK:           track_enable          <= pwdata[1];
+                    INTERVAL:        track_interval        <= pwdata[15:0];
+                    WINDOW: begin
+                        edge_window <= pwdata[7:0];
+                        band_room   <= pwdata[15:8];
+                    end
                     default: ;
                 endcase
             end

@@ -17,6 +17,7 @@ module bringup #(
     input  logic        zq_paused,
     input  logic        train_done,
     input  logic        train_fail,
+    input  logic        zq_tick,
     output logic        zq_start,
     output logic        zq_abort,
     output logic        train_start,
@@ -28,6 +29,8 @@ module bringup #(
     output logic        supply_timeout,
     output logic        zq_timeout,
     output logic        train_timeout,
+    output logic        zq_rerun,
+    output logic        zq_rerun_failed,
     output logic [31:0] cycles
 );
 
@@ -36,6 +39,7 @@ module bringup #(
 
     logic [31:0] timer;
     logic        full_run;
+    logic        zq_restart;
     logic        counting;
 
     assign state_code = state;
@@ -46,6 +50,7 @@ module bringup #(
             state          <= RESET;
             timer          <= 32'd0;
             full_run       <= 1'b1;
+            zq_restart     <= 1'b0;
             zq_start       <= 1'b0;
             zq_abort       <= 1'b0;
             train_start    <= 1'b0;
@@ -55,12 +60,15 @@ module bringup #(
             supply_timeout <= 1'b0;
             zq_timeout     <= 1'b0;
             train_timeout  <= 1'b0;
+            zq_rerun       <= 1'b0;
+            zq_rerun_failed <= 1'b0;
         end else begin
-            zq_start    <= 1'b0;
-            zq_abort    <= 1'b0;
-            train_start <= 1'b0;
-            train_abort <= 1'b0;
-            timer       <= timer + 32'd1;
+            zq_start        <= 1'b0;
+            zq_abort        <= 1'b0;
+            train_start     <= 1'b0;
+            train_abort     <= 1'b0;
+            zq_rerun_failed <= 1'b0;
+            timer           <= timer + 32'd1;
 
             case (state)
                 RESET: begin
@@ -84,9 +92,14 @@ module bringup #(
                 end
 
                 // The loop restarts the whole calibration after a pause, so the ZQ
-                // time-out is held at zero while it waits and restarts with it
+                // time-out is held at zero while it waits and restarts with it. A ZQ
+                // command that stopped a timer rerun starts the loop again here.
                 ZQ: begin
-                    if (zq_done) begin
+                    if (zq_restart) begin
+                        zq_start   <= 1'b1;
+                        zq_restart <= 1'b0;
+                        timer      <= 32'd0;
+                    end else if (zq_done) begin
                         zq_ok <= 1'b1;
                         timer <= 32'd0;
                         if (full_run) begin
@@ -124,15 +137,38 @@ module bringup #(
                 MISSION, HALT: begin
                     timer <= 32'd0;
                     if (zq_command) begin
-                        zq_start   <= 1'b1;
+                        zq_start   <= !zq_rerun;
+                        zq_abort   <= zq_rerun;
+                        zq_restart <= zq_rerun;
                         zq_ok      <= 1'b0;
                         zq_timeout <= 1'b0;
+                        zq_rerun   <= 1'b0;
                         full_run   <= (state == HALT);
                         state      <= ZQ;
                     end else if (train_command) begin
+                        zq_abort    <= zq_rerun;
+                        zq_rerun    <= 1'b0;
                         train_start <= 1'b1;
                         train_ok    <= 1'b0;
                         state       <= TRAIN;
+                    end else if (zq_rerun) begin
+                        // Rerun on the timer in mission, a failure keeps the last pair and mission
+                        timer <= timer + 32'd1;
+                        if (zq_done) begin
+                            zq_rerun <= 1'b0;
+                        end else if (zq_fail) begin
+                            zq_rerun        <= 1'b0;
+                            zq_rerun_failed <= 1'b1;
+                        end else if (zq_paused) begin
+                            timer <= 32'd0;
+                        end else if (timer >= ZQ_TIMEOUT - 1) begin
+                            zq_abort        <= 1'b1;
+                            zq_rerun        <= 1'b0;
+                            zq_rerun_failed <= 1'b1;
+                        end
+                    end else if (zq_tick && state == MISSION) begin
+                        zq_start <= 1'b1;
+                        zq_rerun <= 1'b1;
                     end
                 end
 

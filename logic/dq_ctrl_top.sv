@@ -42,6 +42,10 @@ module dq_ctrl_top (
 
     input  logic         wr_cmd,
     input  logic         rd_cmd,
+    input  logic         track_req,
+    input  logic         supply_step,
+    input  logic         supply_settled,
+    output logic         bus_hold,
     output logic         tx_valid,
     output logic [3:0]   tx_nibble,
     input  logic [3:0]   rx_nibble,
@@ -80,7 +84,7 @@ module dq_ctrl_top (
     logic [6:0]  override_pd;
     logic [7:0]  override_delay;
     logic [55:0] override_vref;
-    logic [17:0] status;
+    logic [24:0] status;
     logic        trim_load;
     logic [5:0]  trim_value;
     logic [7:0]  trim_ratio;
@@ -88,6 +92,12 @@ module dq_ctrl_top (
     logic [31:0] prbs_errors;
     logic [31:0] prbs_bits;
     logic [31:0] cycles;
+    logic        update_request;
+    logic        track_enable;
+    logic        flag_clear;
+    logic [15:0] track_interval;
+    logic [7:0]  edge_window;
+    logic [7:0]  band_room;
     apb_regs registers (
         .clk(wclk), .rst_n(reset_n), .psel(psel), .penable(penable), .pwrite(pwrite),
         .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
@@ -97,20 +107,39 @@ module dq_ctrl_top (
         .trim_load(trim_load), .trim_value(trim_value), .trim_ratio(trim_ratio), .ctle_boost(ctle_boost),
         .trim_code(trim_code), .status(status), .pu_code(pu_code), .pd_code(pd_code), .delay_code(delay_code),
         .read_slip(read_slip), .vref_codes(vref_codes), .prbs_errors(prbs_errors),
-        .prbs_bits(prbs_bits), .cycles(cycles));
+        .prbs_bits(prbs_bits), .cycles(cycles), .update_request(update_request),
+        .track_enable(track_enable), .flag_clear(flag_clear), .track_interval(track_interval),
+        .edge_window(edge_window), .band_room(band_room));
+
+    // Hold register commands while an update runs, and let a retraining after a lost track go first
+    logic zq_held, train_held, zq_go, train_go;
+    logic updating, retrain;
+    assign zq_go    = (zq_command || zq_held) && !updating && !retrain;
+    assign train_go = (train_command || train_held) && !updating && !retrain;
+    always_ff @(posedge wclk or negedge reset_n) begin
+        if (!reset_n) begin
+            zq_held    <= 1'b0;
+            train_held <= 1'b0;
+        end else begin
+            zq_held    <= (zq_held || zq_command) && !zq_go;
+            train_held <= (train_held || train_command) && !train_go;
+        end
+    end
 
     // Sequencer
     logic zq_start, zq_abort, zq_done, zq_fail, zq_paused, zq_busy;
     logic train_start, train_abort, train_done, train_fail, train_busy;
     logic zq_ok, train_ok, supply_timeout, zq_timeout, train_timeout;
+    logic zq_tick, zq_rerun, zq_rerun_failed, sequencer_abort;
     bringup sequencer (
-        .clk(wclk), .rst_n(reset_n), .supply_good(supply_sync[1]), .zq_command(zq_command),
-        .train_command(train_command), .zq_done(zq_done), .zq_fail(zq_fail),
+        .clk(wclk), .rst_n(reset_n), .supply_good(supply_sync[1]), .zq_command(zq_go),
+        .train_command(train_go || retrain), .zq_done(zq_done), .zq_fail(zq_fail),
         .zq_paused(zq_paused), .train_done(train_done), .train_fail(train_fail),
-        .zq_start(zq_start), .zq_abort(zq_abort), .train_start(train_start),
-        .train_abort(train_abort), .state_code(state_code), .mission(mission), .zq_ok(zq_ok),
+        .zq_tick(zq_tick), .zq_start(zq_start), .zq_abort(zq_abort), .train_start(train_start),
+        .train_abort(sequencer_abort), .state_code(state_code), .mission(mission), .zq_ok(zq_ok),
         .train_ok(train_ok), .supply_timeout(supply_timeout), .zq_timeout(zq_timeout),
-        .train_timeout(train_timeout), .cycles(cycles));
+        .train_timeout(train_timeout), .zq_rerun(zq_rerun), .zq_rerun_failed(zq_rerun_failed),
+        .cycles(cycles));
 
     // ZQ calibration
     logic       bus_idle;
@@ -132,6 +161,9 @@ module dq_ctrl_top (
     logic        slip_found;
     logic        no_eye;
     logic        trim_limit;
+    logic        update, restart, update_abort;
+    logic        trained, update_done, track_lost;
+    assign train_abort = sequencer_abort || update_abort;
     rd_train training (
         .clk(wclk), .rst_n(reset_n), .start(train_start), .abort(train_abort),
         .trn_req(trn_req), .trn_burst(trn_burst), .trn_valid(trn_valid), .trn_data(trn_data),
@@ -139,7 +171,9 @@ module dq_ctrl_top (
         .trim_value(trim_value), .trim_ratio(trim_ratio), .trim_code(trim_code),
         .trim_limit(trim_limit), .slip(trained_slip),
         .slip_found(slip_found), .busy(train_busy), .done(train_done), .fail(train_fail),
-        .no_eye(no_eye));
+        .no_eye(no_eye), .update(update), .restart(restart), .edge_window(edge_window),
+        .band_room(band_room), .trained(trained), .tracking(), .update_done(update_done),
+        .track_lost(track_lost), .band_step());
 
     // Codes to the analog side and the read gearbox, or the register values when overridden
     assign pu_code    = override_enable ? override_pu    : zq_loop_pu;
@@ -152,16 +186,62 @@ module dq_ctrl_top (
     assign dcc_sgn = trim_code[5];
     assign dcc_mag = trim_code[5] ? 5'(-trim_code) : trim_code[4:0];
 
-    // Mission commands
-    logic mission_on;
+    // Tracking updates
     logic gate_busy;
     logic write_busy;
+    logic bus_free;
+    logic step_wait;
+    logic lost_flag, zq_fail_flag, timeout_flag;
+    assign bus_free = !gate_busy && !write_busy;
+    track_ctrl tracker (
+        .clk(wclk), .rst_n(reset_n), .mission(mission), .enable(track_enable),
+        .override(override_enable), .interval(track_interval), .software_request(update_request),
+        .track_req(track_req), .supply_step(supply_step), .supply_settled(supply_settled),
+        .vddq_changing(vddq_changing), .zq_command(zq_go), .train_command(train_go),
+        .zq_busy(zq_busy), .zq_rerun(zq_rerun), .zq_rerun_failed(zq_rerun_failed),
+        .bus_busy(!bus_free), .trained(trained), .train_busy(train_busy),
+        .update_done(update_done), .track_lost(track_lost), .flag_clear(flag_clear),
+        .zq_tick(zq_tick), .update(update), .restart(restart), .abort(update_abort),
+        .retrain(retrain), .bus_hold(bus_hold), .updating(updating), .step_wait(step_wait),
+        .lost_flag(lost_flag), .zq_fail_flag(zq_fail_flag), .timeout_flag(timeout_flag));
+
+    // Mission commands. A command given while the bus is held is kept, one of each kind, and
+    // served once the hold drops, a kept read before a write. A second command of a kind
+    // already kept is lost and raises command_lost.
+    logic mission_on;
+    logic read_hold;
     logic read_mission;
     logic write_mission;
+    logic read_kept, write_kept;
+    logic rd_cmd_last, wr_cmd_last;
+    logic command_lost;
     assign mission_on    = mission && mission_enable;
-    assign read_mission  = mission_on && rd_cmd && !gate_busy && !write_busy;
-    assign write_mission = mission_on && wr_cmd && !gate_busy && !write_busy;
-    assign bus_idle      = !gate_busy && !write_busy;
+    assign read_hold     = bus_hold || step_wait;
+    assign read_mission  = mission_on && (rd_cmd || read_kept) && !read_hold && bus_free;
+    assign write_mission = mission_on && (wr_cmd || write_kept) && !bus_hold && bus_free
+                           && !(read_mission && (read_kept || write_kept));
+    always_ff @(posedge wclk or negedge reset_n) begin
+        if (!reset_n) begin
+            read_kept    <= 1'b0;
+            write_kept   <= 1'b0;
+            rd_cmd_last  <= 1'b0;
+            wr_cmd_last  <= 1'b0;
+            command_lost <= 1'b0;
+        end else begin
+            rd_cmd_last <= rd_cmd;
+            wr_cmd_last <= wr_cmd;
+            read_kept   <= (read_kept || (mission_on && rd_cmd && read_hold)) && !read_mission;
+            write_kept  <= (write_kept || (mission_on && wr_cmd && (bus_hold || read_mission)))
+                           && !write_mission;
+            if ((read_kept && rd_cmd && !rd_cmd_last) || (write_kept && wr_cmd && !wr_cmd_last))
+                command_lost <= 1'b1;
+            else if (flag_clear)
+                command_lost <= 1'b0;
+        end
+    end
+
+    // The ZQ pair lands between bursts and never within an update's sweep
+    assign bus_idle = bus_free && !updating;
 
     // Gate the strobe for training reads and mission reads
     rd_gate gate (
@@ -215,7 +295,8 @@ module dq_ctrl_top (
     prbs7_chk check (.clk(wclk), .rst(reset), .valid(rx_valid), .word(rx_word),
                        .locked(prbs_locked), .err_count(prbs_errors), .bit_count(prbs_bits));
 
-    assign status = {trim_limit, slip_found, prbs_locked, no_eye, pause_timeout, confirm_miss, no_crossing, train_timeout,
+    assign status = {step_wait, updating, bus_hold, command_lost, timeout_flag, zq_fail_flag, lost_flag,
+                     trim_limit, slip_found, prbs_locked, no_eye, pause_timeout, confirm_miss, no_crossing, train_timeout,
                      zq_timeout, supply_timeout, 1'b0, mission, train_ok, zq_ok, 1'b0, state_code};
 
 endmodule

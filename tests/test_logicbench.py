@@ -668,8 +668,8 @@ def test_boost_register_and_enable_on_the_logic(tmp_path, monkeypatch):
      "after a write of 3 reads 0x2"),
     ("apb_regs.sv", "            BOOST:           prdata = {30'd0, ctle_boost};",
      "            BOOST:           prdata = {28'd0, ctle_boost, ctle_boost};", "after reset reads 0xa"),
-    ("apb_regs.sv", "        known = (paddr <= BOOST) && aligned;", "        known = (paddr <= TRIM) && aligned;",
-     "pslverr 1"),
+    ("apb_regs.sv", "        known = (paddr <= BOOST || (paddr >= TRACK && paddr <= WINDOW)) && aligned;",
+     "        known = (paddr <= TRIM || (paddr >= TRACK && paddr <= WINDOW)) && aligned;", "pslverr 1"),
     ("apb_regs.sv", "            train_command <= write && paddr == CONTROL && pwdata[1];\n",
      "            train_command <= write && paddr == CONTROL && pwdata[1];\n"
      "            if (write && paddr == CONTROL && pwdata[1]) ctle_boost <= BOOST_DEFAULT;\n",

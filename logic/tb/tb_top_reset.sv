@@ -20,7 +20,7 @@ module tb_top_reset;
     logic [7:0]   delay_code;
     logic         dcc_sgn;
     logic [4:0]   dcc_mag;
-    logic         rd_en, odt_en, ctle_en, oe, trn_req, trn_burst, tx_valid, mission;
+    logic         rd_en, odt_en, ctle_en, oe, trn_req, trn_burst, tx_valid, mission, bus_hold;
     logic [1:0]   ctle_boost;
     logic [3:0]   tx_nibble;
     logic [2:0]   state_code;
@@ -37,7 +37,8 @@ module tb_top_reset;
         .zq_mode(zq_mode), .zq_clk(zq_clk), .zq_up(1'b0), .vref_codes(vref_codes),
         .delay_code(delay_code), .dcc_sgn(dcc_sgn), .dcc_mag(dcc_mag), .rd_en(rd_en), .odt_en(odt_en),
         .ctle_en(ctle_en), .ctle_boost(ctle_boost), .oe(oe), .trn_req(trn_req), .trn_burst(trn_burst),
-        .trn_valid(1'b0), .trn_data(128'd0), .wr_cmd(1'b0), .rd_cmd(1'b0), .tx_valid(tx_valid),
+        .trn_valid(1'b0), .trn_data(128'd0), .wr_cmd(1'b0), .rd_cmd(1'b0), .track_req(1'b0),
+        .supply_step(1'b0), .supply_settled(1'b0), .bus_hold(bus_hold), .tx_valid(tx_valid),
         .tx_nibble(tx_nibble), .rx_nibble(4'd0), .mission(mission), .state_code(state_code));
 
     // Check every output on each qclk edge once reset has been applied.
@@ -47,13 +48,14 @@ module tb_top_reset;
             checked_cycles++;
             if ((^{prdata, pready, pslverr, pu_code, pd_code, zq_pu_code, zq_pd_code, zq_mode,
                    zq_clk, vref_codes, delay_code, dcc_sgn, dcc_mag, rd_en, odt_en, ctle_en, ctle_boost, oe,
-                   trn_req, trn_burst, tx_valid, tx_nibble, mission, state_code}) === 1'bx) begin
+                   trn_req, trn_burst, tx_valid, tx_nibble, mission, state_code, bus_hold}) === 1'bx) begin
                 unknown_cycles++;
                 if (unknown_cycles <= 5)
                     $display("UNKNOWN at %0t ns: prdata %h codes %h %h %h %h vref %h delay %h trim %b %h boost %b flags %b",
                              $time, prdata, pu_code, pd_code, zq_pu_code, zq_pd_code, vref_codes,
                              delay_code, dcc_sgn, dcc_mag, ctle_boost, {pready, pslverr, zq_mode, zq_clk, rd_en,
-                             odt_en, ctle_en, oe, trn_req, trn_burst, tx_valid, tx_nibble, mission, state_code});
+                             odt_en, ctle_en, oe, trn_req, trn_burst, tx_valid, tx_nibble, mission, state_code,
+                             bus_hold});
             end
         end
     end

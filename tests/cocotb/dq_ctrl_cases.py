@@ -152,7 +152,8 @@ async def start(dut, answers, supply_good=True):
     Clock(dut.wclk, 2000, unit="ps", impl="gpi").start()
     Clock(dut.qclk, 500, unit="ps", impl="gpi").start()
     for name in ("rclk", "rst_n", "supply_good", "vddq_changing", "psel", "penable", "pwrite",
-                 "paddr", "pwdata", "zq_up", "trn_valid", "trn_data", "wr_cmd", "rd_cmd", "rx_nibble"):
+                 "paddr", "pwdata", "zq_up", "trn_valid", "trn_data", "wr_cmd", "rd_cmd", "rx_nibble",
+                 "track_req", "supply_step", "supply_settled"):
         getattr(dut, name).value = 0
     side = AnalogSide(dut, answers)
     cocotb.start_soon(side.comparator())
