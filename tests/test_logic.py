@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dqslice import logic
+from dqslice import logic, logicbench
 
 
 def prbs7_reference(count, seed=0x7F):
@@ -344,3 +344,274 @@ def test_pause_timeout_per_pause_never_ends_repeated_pauses(tmp_path):
 def test_zq_bench_rejects_an_unknown_scenario(tmp_path):
     with pytest.raises(RuntimeError, match="did not finish"):
         zq_restart(tmp_path, "unplanned")
+
+
+# Tracking updates, bus hold and ZQ in mission
+
+TRACK_SOURCES = [name for name in logicbench.SOURCES if name != "rd_train.sv"] + [
+    "tb/tb_rd_train_model.sv", "tb/tb_track.sv"]
+UNIT_CYCLES = 16384
+QUIET_CYCLES = 500
+UPDATE_TIMEOUT = 25000
+STATUS_BITS = {"zq_no_crossing": 11, "zq_pause_timeout": 13, "track_lost": 18, "zq_mission_fail": 19,
+               "update_timeout": 20, "command_lost": 21, "bus_hold": 22, "updating": 23, "step_wait": 24}
+
+
+def track_bench(folder, scenario, source=None):
+    """Run one scenario of tb_track. Returns its events as (name, fields) in time order."""
+    source = Path(source or logic.LOGIC)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "tb_track.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "tb_track", "-o", str(program)]
+                              + [str(source / name) for name in TRACK_SOURCES], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(program), f"+scenario={scenario}"], capture_output=True, text=True,
+                         cwd=folder)
+    lines = ran.stdout.splitlines()
+    if ran.returncode != 0 or "DONE" not in lines or any(line.startswith("UNKNOWN_") for line in lines):
+        raise RuntimeError(f"tb_track {scenario} did not finish: {ran.stdout[-500:]}{ran.stderr[-500:]}")
+    events = []
+    for line in lines:
+        head, _, rest = line.partition(" ")
+        if not head.isupper() or "=" not in rest:
+            continue
+        rest, _, name = rest.partition("name=")
+        fields = {key: int(value) for key, value in (word.split("=") for word in rest.split())}
+        if name:
+            fields["name"] = name
+        events.append((head, fields))
+    print(f"{scenario}: {len(events)} events, {events[-1]}")
+    return events
+
+
+def each(events, kind, start=0, end=None):
+    """Events of one kind within cycles start to end."""
+    end = float("inf") if end is None else end
+    return [fields for name, fields in events if name == kind and start <= fields["cycle"] <= end]
+
+
+def mark(events, name, after=0):
+    return next(fields["cycle"] for kind, fields in events
+                if kind == "MARK" and fields["name"] == name and fields["cycle"] >= after)
+
+
+def register(events, name, after=0):
+    return next(fields["value"] for kind, fields in events
+                if kind == "REG" and fields["name"] == name and fields["cycle"] >= after)
+
+
+def raised(value):
+    return {flag for flag, bit in STATUS_BITS.items() if value >> bit & 1}
+
+
+def bus_rule_breaks(events):
+    """Mission commands in a hold, an update on a busy bus, codes or a ZQ pair changed during a
+    burst or an update, a timer rerun outside mission, and unknown outputs."""
+    breaks = [f"{kind} in a hold at {fields['cycle']}" for kind, fields in events
+              if kind in ("READ", "WRITE") and fields["hold"]]
+    breaks += [f"update on a busy bus at {fields['cycle']}" for fields in each(events, "UPDATE")
+               if fields["gate"] or fields["write"] or not fields["hold"]]
+    breaks += [f"delay changed in a burst at {fields['cycle']}" for fields in each(events, "DELAY")
+               if fields["rd_en"] or fields["odt_en"] or fields["oe"]]
+    breaks += [f"pair changed in a burst or update at {fields['cycle']}" for fields in each(events, "PAIR")
+               if fields["rd_en"] or fields["odt_en"] or fields["oe"] or fields["updating"]]
+    breaks += [f"ZQ rerun in a hold at {fields['cycle']}" for fields in each(events, "ZQSTART") if fields["hold"]]
+    result = each(events, "RESULT")[0]
+    if result["unknown"] or not result["checked"]:
+        breaks.append(f"{result['unknown']} unknown outputs in {result['checked']} checks")
+    return breaks
+
+
+def hold_spans(events):
+    """(rise, fall) cycles of each bus hold."""
+    levels = each(events, "HOLD")
+    return [(rise["cycle"], fall["cycle"]) for rise, fall in zip(levels[::2], levels[1::2])]
+
+
+def test_timer_fires_at_the_interval_and_not_at_zero(tmp_path):
+    events = track_bench(tmp_path, "timer")
+    entry = each(events, "STATE")[-1]
+    ticks = [fields["cycle"] for fields in each(events, "TICK")]
+    starts = each(events, "ZQSTART", entry["cycle"])
+    updates = [fields["cycle"] for fields in each(events, "UPDATE")]
+    print("mission", entry, "ticks", ticks, "ZQ", starts, "updates", updates)
+    assert not bus_rule_breaks(events)
+    assert register(events, "track") == 2 and register(events, "window") == 34 * 256 + 4
+    assert abs(register(events, "interval") * UNIT_CYCLES * 2e-9 - 0.1) < 1e-4
+    assert entry["state"] == 4 and ticks[0] - entry["cycle"] == UNIT_CYCLES - 1
+    assert [b - a for a, b in zip(ticks, ticks[1:])] == [UNIT_CYCLES, 2 * UNIT_CYCLES, 2 * UNIT_CYCLES]
+    assert not each(events, "TICK", mark(events, "interval 0"))
+    assert [fields["cycle"] - 1 for fields in starts] == ticks and all(fields["state"] == 4 for fields in starts)
+    # each timer update follows the ZQ rerun of its tick
+    assert len(updates) == 4 and all(CALIBRATION_CYCLES < u - t < CALIBRATION_CYCLES + 10
+                                     for t, u in zip(ticks, updates))
+
+
+def test_request_waits_for_the_bus_and_keeps_commands(tmp_path):
+    events = track_bench(tmp_path, "request")
+    spans = hold_spans(events)
+    requests = [fields["cycle"] for fields in each(events, "REQUEST")]
+    updates = [fields["cycle"] for fields in each(events, "UPDATE")]
+    print("requests", requests, "updates", updates, "holds", spans)
+    assert not bus_rule_breaks(events)
+
+    # stand-in update on an idle bus: update 3 cycles after the request, bus held for 3
+    assert updates[0] - requests[0] == 3 and spans[0] == (requests[0] + 2, requests[0] + 5)
+
+    # a read or a write in flight delays the update until its end
+    read = each(events, "READ", mark(events, "read then request"))[0]["cycle"]
+    write = each(events, "WRITE", mark(events, "write then request"))[0]["cycle"]
+    assert updates[1] >= read + 19 and updates[2] >= write + 12
+
+    # commands given in a hold, in either order, are served after it, the read first
+    for phase, span in (("read then write kept", spans[1]), ("write then read kept", spans[2])):
+        served = [(kind, fields["cycle"]) for kind, fields in events
+                  if kind in ("READ", "WRITE") and mark(events, phase) <= fields["cycle"]]
+        print(phase, span, served[:2])
+        assert served[:2] == [("READ", span[1]), ("WRITE", span[1] + 19)]
+
+    # reads held high resume at the end of the hold
+    assert each(events, "READ", spans[3][1], spans[3][1])
+
+    # a second read in one hold is lost with the flag, which the clear bit drops
+    assert "command_lost" in raised(register(events, "status", mark(events, "two reads in a hold")))
+    assert "command_lost" not in raised(register(events, "status cleared"))
+    assert len(each(events, "READ", spans[4][0], mark(events, "zq command in an update"))) == 1
+
+    # a ZQ command during an update waits for its end
+    zq_state = [fields for fields in each(events, "STATE", mark(events, "zq command")) if fields["state"] == 2]
+    assert zq_state[0]["cycle"] == spans[5][1] + 1
+    assert each(events, "RESULT")[0]["state"] == 4
+
+
+def step_findings(events):
+    """What the step scenario breaks: reads before the update that follows each step, an update
+    before the supply has been settled and quiet, a step within an update that does not restart it."""
+    findings = bus_rule_breaks(events)
+    spans = hold_spans(events)
+    updates = [fields["cycle"] for fields in each(events, "UPDATE")]
+    settled = [fields["cycle"] for kind, fields in events if kind == "MARK" and fields["name"] == "settled"]
+    reads = [fields["cycle"] for fields in each(events, "READ")]
+    writes = [fields["cycle"] for fields in each(events, "WRITE")]
+    restarts = [fields["cycle"] for fields in each(events, "RESTART")]
+    steps = [fields["cycle"] for fields in each(events, "STEP")]
+    print("steps", steps, "settled", settled, "updates", updates, "holds", spans, "reads", reads,
+          "writes", writes, "restarts", restarts)
+    if len(updates) != 3 or len(settled) != 3 or len(steps) != 3:
+        return findings + [f"{len(updates)} updates, {len(settled)} settled reports, {len(steps)} steps"]
+    for update, report in zip(updates[:1] + updates[2:], settled[:1] + settled[2:]):
+        if update < report + QUIET_CYCLES:
+            findings.append(f"update at {update}, {update - report} cycles after the settled report")
+    if updates[1] < settled[1] + QUIET_CYCLES:
+        findings.append(f"second update at {updates[1]} before the quiet time")
+    if reads != [spans[0][1], spans[2][1]]:
+        findings.append(f"reads at {reads}, not at the ends of the first and third updates")
+    if not writes or writes[0] > mark(events, "write") + 3:
+        findings.append(f"write held by the step: {writes}")
+    if restarts != [steps[2] + 1]:
+        findings.append(f"restarts at {restarts} for a step at {steps[2]}")
+    if raised(register(events, "status")) & {"step_wait", "bus_hold", "updating"}:
+        findings.append("still holding at the end")
+    return findings
+
+
+def test_supply_step_holds_reads_until_the_update_after_it(tmp_path):
+    events = track_bench(tmp_path, "step")
+    assert step_findings(events) == []
+    assert each(events, "RESULT")[0]["restarts"] == 1
+
+
+def test_step_update_without_the_quiet_time_is_caught(tmp_path):
+    source = tmp_path / "logic"
+    shutil.copytree(logic.LOGIC, source)
+    path = source / "track_ctrl.sv"
+    text = path.read_text()
+    old = "    assign step_ready = (quiet_count == QUIET_BITS'(QUIET_CYCLES));\n"
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, "    assign step_ready = settled_sync[1];\n"))
+    findings = step_findings(track_bench(tmp_path / "run", "step", source=source))
+    assert any("cycles after the settled report" in finding for finding in findings)
+
+
+@pytest.mark.parametrize("name, old, new, broken", [
+    ("dq_ctrl_top.sv", "&& !read_hold && bus_free;", "&& bus_free;", "READ in a hold"),
+    ("track_ctrl.sv", "end else if (!bus_busy) begin", "end else begin", "update on a busy bus"),
+])
+def test_broken_bus_hold_is_caught(tmp_path, name, old, new, broken):
+    source = tmp_path / "logic"
+    shutil.copytree(logic.LOGIC, source)
+    path = source / name
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    breaks = bus_rule_breaks(track_bench(tmp_path / "run", "request", source=source))
+    print(breaks[:3])
+    assert any(broken in line for line in breaks)
+
+
+def test_zq_on_the_timer_keeps_mission_and_the_last_pair(tmp_path):
+    events = track_bench(tmp_path, "zq")
+    entry = next(fields for fields in each(events, "STATE") if fields["state"] == 4)
+    ticks = [fields["cycle"] for fields in each(events, "TICK")]
+    pairs = each(events, "PAIR", entry["cycle"])
+    missing = raised(register(events, "status", mark(events, "rzq removed")))
+    paused = raised(register(events, "status", mark(events, "vddq changing")))
+    result = each(events, "RESULT")[0]
+    print("ticks", ticks, "pairs", pairs, "flags", missing, paused)
+    assert not bus_rule_breaks(events)
+    command = mark(events, "zq command in a rerun")
+    assert entry["state"] == 4 and len(ticks) == 4
+    assert all(fields["state"] == 4 for fields in each(events, "ZQSTART", entry["cycle"], command))
+
+    # the first rerun lands its new pair, the two failed ones keep it
+    assert [(fields["pu"], fields["pd"]) for fields in pairs] == [(49, 58)]
+    assert ticks[0] < pairs[0]["cycle"] < ticks[1]
+    assert {"zq_mission_fail", "zq_no_crossing"} <= missing
+    assert {"zq_mission_fail", "zq_pause_timeout"} <= paused and "zq_no_crossing" not in paused
+    assert (result["state"], result["pu"], result["pd"]) == (4, 49, 58)
+
+    # reads go on while ZQ runs, and each tick's update follows its rerun
+    assert each(events, "READ", ticks[0] + 2, pairs[0]["cycle"])
+    assert result["updates"] == 3
+
+    # a ZQ command during the fourth rerun stops it and starts its own calibration
+    states = [fields["state"] for fields in each(events, "STATE", command)]
+    restarts = each(events, "ZQSTART", command)
+    print("after the command", states, restarts)
+    assert states == [2, 4] and [fields["state"] for fields in restarts] == [2]
+    assert restarts[0]["cycle"] <= command + 6
+    after = raised(register(events, "status after command"))
+    assert "zq_mission_fail" in after and not after & {"zq_no_crossing", "zq_pause_timeout"}
+
+
+def test_track_lost_starts_training_and_sets_its_flag(tmp_path):
+    events = track_bench(tmp_path, "lost")
+    ends = each(events, "END")
+    states = [(fields["cycle"], fields["state"]) for fields in each(events, "STATE")]
+    updates = [fields["cycle"] for fields in each(events, "UPDATE")]
+    print("ends", ends, "states", states)
+    assert not bus_rule_breaks(events)
+    assert ends[0]["lost"] == 1 and (ends[0]["cycle"] + 2, 3) in states
+    assert "track_lost" in raised(register(events, "status"))
+    assert not raised(register(events, "status cleared")) & {"track_lost", "update_timeout"}
+
+    # an update that never ends is stopped by its time-out and retrained
+    assert ends[1]["abort"] == 1 and ends[1]["cycle"] == updates[1] + UPDATE_TIMEOUT - 1
+    assert (ends[1]["cycle"] + 2, 3) in states and states[-1][1] == 4
+    assert raised(register(events, "status", mark(events, "hang"))) & {"update_timeout", "track_lost"} == {
+        "update_timeout"}
+
+
+def test_reset_during_an_update_leaves_no_unknown_output(tmp_path):
+    events = track_bench(tmp_path, "reset")
+    result = each(events, "RESULT")[0]
+    print(result)
+    assert not bus_rule_breaks(events)
+    assert result["checked"] > 5000 and result["unknown"] == 0
+    assert result["state"] == 4 and result["updates"] == 2 and result["delay"] == 101
+
+
+def test_track_bench_rejects_an_unknown_scenario(tmp_path):
+    with pytest.raises(RuntimeError, match="did not finish"):
+        track_bench(tmp_path, "unplanned")
