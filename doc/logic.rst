@@ -19,6 +19,7 @@ rd_train       strobe delay, per-bit VREF, duty-cycle trim and read word alignme
 pass_run       best unbroken passing run of a sweep, its start, length and tag
 rd_gate        ``rd_en`` and ``odt_en`` around each read burst
 rd_fifo        read FIFO from ``rclk`` to ``qclk``, pointers held while ``rd_en`` is low
+track_ctrl     timer, requests and supply steps for tracking updates in mission, bus hold
 apb_regs       control, override, status and readback registers
 prbs7_gen      PRBS7 (x^7 + x^6 + 1) words, bit 0 first in time, seedable
 prbs7_chk      self-synchronising checker, locks after one clean word, counts errors
@@ -50,7 +51,8 @@ halt     5     a register command        none
 ======== ===== ========================= ====================================
 
 In mission or halt, a ZQ command reruns calibration and a training command reruns
-training. A ZQ command from mission returns to mission with the training kept, and one
+training. In mission the update timer also reruns ZQ calibration without leaving mission
+(see "Updates in mission"). A ZQ command from mission returns to mission with the training kept, and one
 from halt continues into training. A ZQ command also clears ``zq_timeout`` and the loop's
 three flags, so the status describes the last calibration. The ``CYCLES`` register counts
 the cycles from reset release to the first entry to mission, and the training time is
@@ -92,8 +94,9 @@ least 500 cycles, so at most 20 calibrations can be interrupted, and a ZQ comman
 ``zq`` within 20 ZQ time-outs and the pause time-out, 60000 cycles (120 µs).
 
 The driver and termination keep the last confirmed pair (64/64 after reset). A new pair
-waits until no read or write burst is in progress and is then applied to ``pu_code`` and
-``pd_code`` in one cycle.
+waits until no read or write burst is in progress and no tracking update is under way, and
+is then applied to ``pu_code`` and ``pd_code`` in one cycle. A calibration that fails or is
+stopped leaves the pair as it was.
 
 Read training
 -------------
@@ -310,6 +313,101 @@ the retimer's divider is held in reset and ``rclk`` is stopped, so ``rd_en`` cle
 FIFO's write pointer directly. The read side runs on ``qclk``, which shares its source
 with ``wclk``, and passes nibbles to ``rx_gearbox`` and ``prbs7_chk``.
 
+Updates in mission
+------------------
+
+Training sets the sampling point at the temperature and supplies where it ran. In mission
+``rd_train`` follows the drift with tracking updates, each a short sweep around the two
+stored failing edges of the trained run (``edge_window`` E and ``band_room`` M from the
+``WINDOW`` register). ``track_ctrl`` decides when an update runs, keeps the bus free of
+mission traffic while it runs, and reruns ZQ calibration on the same timer.
+
+An update is requested in four ways:
+
+- by the interval timer, every ``INTERVAL`` units of 16384 cycles (32.768 µs) in mission,
+  3052 units (100 ms) after reset,
+- by a one-cycle pulse on ``track_req``,
+- by writing 1 to bit 0 of ``TRACK``,
+- by a supply step, one cycle on ``supply_step`` when the controller commands a VDD or
+  VDDQ step.
+
+The timer counts from the entry to mission and starts again at each tick. An interval of 0
+stops it, and a new interval takes effect at the next unit. Requests collect into one
+pending update. They are dropped outside mission, while training has not finished, with the
+code override on, or with tracking disabled (``TRACK`` bit 1, set after reset). An update
+does not start while a ZQ calibration runs, while ``vddq_changing`` is high, or while a step
+waits for its supply, so a timer update follows the ZQ rerun of its tick.
+
+Bus hold
+~~~~~~~~
+
+Once an update may start, ``bus_hold`` rises and no new mission read or write is taken.
+The update waits until the read gate and the write window are idle, then ``update`` is
+raised to ``rd_train`` for one cycle. ``bus_hold`` falls in the cycle after
+``update_done`` or ``track_lost``. On an idle bus ``bus_hold`` rises two cycles after a
+``track_req`` pulse and ``update`` follows one cycle later. An update that ends in the
+cycle after its request holds the bus for 3 cycles. A mission read in flight adds up to 19
+cycles and a write window up to 12. ``rd_train`` changes its codes only between its own
+reads, so every code of the update is applied with ``rd_en``, ``odt_en`` and ``oe`` low.
+
+A mission command given while ``bus_hold`` is high is kept and served when the hold
+drops. One read and one write can be kept, and a kept read is served before a kept write.
+A second command of a kind already kept is merged with it and sets ``command_lost`` in
+``STATUS``, so you must give at most one read and one write while ``bus_hold`` is high. A
+command held high through the hold counts as one. As before, ``rd_cmd`` and ``wr_cmd`` are
+taken only in a cycle where the read gate and the write window are idle, and a command
+outside a hold that finds them busy is not kept.
+
+ZQ and training commands written during an update wait until it ends. A training command
+then retrains the byte, and a ZQ command reruns calibration with the updated codes kept.
+
+Supply steps
+~~~~~~~~~~~~
+
+A step moves the strobe path by 20 to 34 ps, so mission reads wait from the
+``supply_step`` pulse until the update that follows it has ended. Writes go on. That update
+starts only when ``supply_settled`` has been high for 500 cycles (1 µs, the quiet time of
+ZQ calibration) since the step. ``supply_settled`` is synchronised inside and is read only
+from the step onwards, so it must be low within 500 cycles of the step unless the step has
+already settled. A further step before its update starts the wait again.
+
+A step during an update pulses ``restart`` to ``rd_train``, which drops what the window has
+read and sweeps again, and the reads then wait for one more update after the new step has
+settled. ``vddq_changing`` pulses ``restart`` when it rises and again when it falls, so
+that the sweep that lands its codes reads a still VDDQ. ZQ calibration must pause while a
+supply changes, or the termination moves under it ("LPDDR5 Training: a complete
+walk-through from ZQ calibration to command-bus tuning", section 6). With tracking disabled
+or the code override on, a step neither holds reads nor starts an update.
+
+ZQ in mission
+~~~~~~~~~~~~~
+
+Each tick of the timer also reruns ZQ calibration, whether tracking is enabled or not. The
+sequencer stays in mission and mission traffic goes on, because the new pair lands only
+between bursts. The rerun has the ZQ time-out of the bring-up, held at zero during a pause,
+and the pause time-out of ``zq_loop``. A time-out or a pause time-out sets
+``zq_mission_fail``, stops the rerun and keeps the last pair. The byte stays in mission.
+The loop's own flags ([11] to [13]) describe the rerun, as after a ZQ command. A ZQ
+command during a rerun stops it and starts its own calibration. At bring-up a ZQ failure
+still halts the sequencer.
+
+End of an update
+~~~~~~~~~~~~~~~~
+
+An update ends in one of three ways:
+
+============== =================================================================================
+end            action
+============== =================================================================================
+update_done    codes in place, hold released
+track_lost     an edge lay outside its window and nothing was changed: hold released, full
+               training started as a training command does, ``track_lost`` set
+time-out       no end within 25000 cycles (50 µs) of the update or its last restart: ``rd_train``
+               aborted, hold released, full training started, ``update_timeout`` set
+============== =================================================================================
+
+The four tracking flags ([18] to [21]) are held until you write 1 to bit 2 of ``TRACK``.
+
 Ports of dq_ctrl_top
 --------------------
 
@@ -349,6 +447,10 @@ trn_burst           out   1      burst of the read, 0 for the training burst, 1 
 trn_valid           in    1      a read word of a training burst is on ``trn_data``
 trn_data            in    128    16 received bits of each DQ bit, three words a burst
 wr_cmd, rd_cmd      in    1      mission write and read commands
+track_req           in    1      tracking update request, one cycle
+supply_step         in    1      the controller commands a supply step, one cycle
+supply_settled      in    1      the stepped supply has settled (synchronised inside)
+bus_hold            out   1      an update holds the bus, mission commands are kept
 tx_valid, tx_nibble out   1, 4   nibbles to the serialiser
 rx_nibble           in    4      nibbles from the retimer on ``rclk``
 mission             out   1      the sequencer is in mission
@@ -375,7 +477,11 @@ address name                type contents
                                  [8] supply time-out, [9] ZQ time-out, [10] training time-out,
                                  [11] ZQ no crossing, [12] ZQ confirmation miss,
                                  [13] ZQ pause time-out, [14] no eye, [15] PRBS checker locked,
-                                 [16] read slip found, [17] trim at an end of its range
+                                 [16] read slip found, [17] trim at an end of its range,
+                                 [18] track lost, [19] ZQ failed in mission,
+                                 [20] update time-out, [21] mission command lost,
+                                 [22] ``bus_hold``, [23] update under way,
+                                 [24] reads wait for a supply step
 0x18    CODES               ro   [6:0] ``pu_code``, [14:8] ``pd_code``, [23:16] ``delay_code``,
                                  [27:24] read slip
 0x1C    VREF_0              ro   applied VREF codes of bits 0 to 3
@@ -386,10 +492,18 @@ address name                type contents
 0x30    TRIM                rw   [5:0] duty-cycle trim, two's complement (reset 0),
                                  [15:8] trim steps a delay step in 1/32 (reset 43)
 0x34    BOOST               rw   [1:0] read equaliser boost code (reset 2)
+0x40    TRACK               rw   [0] update request (write 1, read 0), [1] tracking enable
+                                 (reset 1), [2] clear flags [18] to [21] (write 1, read 0)
+0x44    INTERVAL            rw   [15:0] update and ZQ interval in units of 16384 cycles
+                                 (reset 3052, 100 ms), 0 stops the timer
+0x48    WINDOW              rw   [7:0] edge window E (reset 4), [15:8] band room M (reset 34),
+                                 in delay codes
 ======= =================== ==== =================================================================
 
-The ZQ flags ([9] and [11] to [13]) clear when a ZQ command starts a calibration, and the
-slip found clears when training starts. The other flags are held until reset.
+Addresses 0x38 and 0x3C are not mapped. The ZQ flags ([9] and [11] to [13]) clear when a
+ZQ command or a rerun starts a calibration, and the slip found clears when training starts.
+The tracking flags ([18] to [21]) clear with bit 2 of ``TRACK``. The other flags are held
+until reset.
 With the override enabled, the analog side and the read gearbox get the override values
 and the readback registers show them. The trim is not overridden. A write to ``TRIM`` sets
 the ratio at once and the trim code only while training is off (-32 is taken as -31), and
@@ -519,7 +633,7 @@ one normal bring-up. It returns the ZQ, delay and VREF codes, the slip, the trim
 codes, and with p set to the model's ``duty_dev_ps`` the worst part for the margin rows.
 
 The reset test is ``logic/tb/tb_top_reset.sv``, which also watches ``dcc_sgn``,
-``dcc_mag``, ``ctle_en`` and ``ctle_boost``, and a copy without the ``BOOST`` reset must fail
+``dcc_mag``, ``ctle_en``, ``ctle_boost`` and ``bus_hold``, and a copy without the ``BOOST`` reset must fail
 it.
 
 ``tests/test_logicbench.py`` runs the ``registers`` case of ``tests/cocotb/dq_ctrl_cases.py``
@@ -574,6 +688,45 @@ halts with ``zq_timeout``) and one that counts each pause alone (it never leaves
 ``tests/test_logicbench.py`` runs ``zq_stop_late`` on a copy whose ZQ timer holds its count,
 and the case must fail on ``zq_timeout``.
 
+``tests/test_logic.py`` also runs the whole top in Icarus (``logic/tb/tb_track.sv``) with a
+model of ``rd_train`` (``logic/tb/tb_rd_train_model.sv``) that trains in 20 cycles, reads
+every 36 cycles of an update and can end an update with ``track_lost`` or never. The
+comparator crosses at pd code 57 and pu code 49 as in ``tb_zq_restart``. In every scenario
+no mission command may be taken while ``bus_hold`` is high, ``update`` may rise only on an
+idle bus, the delay and the ZQ pair may change only with ``rd_en``, ``odt_en`` and ``oe``
+low and the pair never during an update, and no output may be X or Z.
+
+========== ===========================================================================
+scenario   checks
+========== ===========================================================================
+timer      reset values of ``TRACK``, ``INTERVAL`` and ``WINDOW``, ticks 16383 cycles
+           after mission at interval 1, then 16384 and 32768 cycles apart at 1 and 2,
+           none at 0, each with a ZQ rerun in mission and its update 433 to 441 cycles
+           after the tick
+request    update 3 cycles after a request on an idle bus with the bus held for 3, an
+           update after a read or write in flight only at its end, a read and a write
+           given in a hold in either order served after it with the read first, reads
+           held high resumed at the end of the hold, ``command_lost`` after two reads in
+           one hold and cleared by ``TRACK``, a ZQ command during an update taken after it
+step       a read after a step served only at the end of the update that follows, a
+           write served at once, each update at least 500 cycles after the settled
+           report, a step during an update answered by ``restart`` the next cycle and
+           the read served only after one more update
+zq         under continuous reads: the first rerun lands pd code 58, a missing RZQ and
+           a VDDQ that changes for 11000 cycles each set ``zq_mission_fail`` with their
+           loop flag and keep 49/58, the sequencer never leaves mission, and a ZQ
+           command during the fourth rerun stops it and calibrates again from ``zq``
+lost       ``track_lost`` starts training two cycles later and sets its flag, the clear
+           drops it, an update that never ends is aborted in its 25000th cycle and sets
+           ``update_timeout``
+reset      reset in the middle of an update under reads, then a new bring-up and an
+           update, with no unknown output
+========== ===========================================================================
+
+Copies of the logic must fail these checks: one that takes reads during a hold, one
+that starts the update with a burst in flight, and one that starts the update after a
+step without the quiet time.
+
 ``tests/faults/zq_confirm_straddle.patch`` is a deliberate logic fault for the sign-off.
 It confirms the ZQ crossing at code and code+1, which straddle the level, and the bench
 must fail with it applied (``patch -p1``). ``tests/test_logicbench.py`` applies it to a
@@ -584,7 +737,8 @@ dq_ctrl_top"`` to 7575 generic cells, with no latch, and read training with its 
 4962 (``read_slang --keep-hierarchy``, each tracker about 210). The flow's synthesis for
 ASAP7 (``make synth`` of ``$FLOW_HOME`` with ``flow/config.mk``) gives 10166 cells, 1220 of
 them registers, and with ``SYNTH_HIERARCHICAL=1`` read training keeps 6730 of 10285. These
-are the counts at commit 75a1a95. Before the trackers were shared (commit 3e4fd09) the same
+are the counts at commit 75a1a95. ``track_ctrl`` alone synthesises to 396 generic cells, 69
+of them flip-flops. Before the trackers were shared (commit 3e4fd09) the same
 counts were 10525 and 7907 generic cells, and 13258 and 9866 of 13469 in the flow.
 
 Data path
