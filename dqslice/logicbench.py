@@ -3,6 +3,7 @@
 import argparse
 import copy
 import json
+import math
 import os
 import resource
 import subprocess
@@ -12,6 +13,8 @@ import time
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from dqslice import model as link
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "logic"
@@ -28,6 +31,10 @@ RESET_BENCH = "tb/tb_top_reset.sv"
 WORD_CLOCK_NS = 2.0
 TRIM_FIELDS = ("duty_code", "dcc_even_ps", "dcc_odd_ps", "part_codes", "part_odd_ps")
 OLD_TRIM_FIELDS = ("duty_dev_ps", "dcc_shift_ps")
+# one timer interval at the datasheet's slew of 10 C/s and 100 ms
+CROSSING_STEP_C = 1.0
+# slip of the band at code 255; a strobe that slows reads the band above at one slip less
+CROSSING_READ_SLIP = 2
 
 
 class LogicBenchError(RuntimeError):
@@ -98,6 +105,24 @@ CASES = [
     Case("duty_tt", "duty", "tt", settings={"parts": [0.0, 3.0, -3.0]}),
     Case("duty_ss", "duty", "ss", settings={"parts": [0.0, 3.0, -3.0]}),
     Case("duty_ff", "duty", "ff", settings={"parts": [0.0, 3.0, -3.0]}),
+    # drift after training: the read slip leaves room for a band one UI above the one at code 255
+    Case("crossing_tt", "crossing", "tt", settings={"read_slip": CROSSING_READ_SLIP}),
+    Case("crossing_ss", "crossing", "ss", settings={"read_slip": CROSSING_READ_SLIP}),
+    Case("crossing_ff", "crossing", "ff", settings={"read_slip": CROSSING_READ_SLIP}),
+    # the strobe part 3 sigma above the draws' mean, which the ss margin row judges
+    Case("crossing_ss_part", "crossing", "ss",
+         settings={"read_slip": CROSSING_READ_SLIP, "part_sigma": 3.0, "allowed_flags": ["trim_limit"]}),
+    Case("crossing_timer", "crossing", "tt",
+         settings={"read_slip": CROSSING_READ_SLIP, "drive": "timer", "temps": [25.0 + k for k in range(11)]}),
+    Case("at_once_ss", "jump", "ss", settings={"read_slip": CROSSING_READ_SLIP, "temp_c": -10.0}),
+    Case("vdd_step_tt", "vdd_step", "tt",
+         settings={"read_slip": CROSSING_READ_SLIP, "vdd": 0.665, "settle_cycles": 2000}),
+    Case("update_in_read", "update_in_read", "tt", settings={"read_slip": CROSSING_READ_SLIP, "temp_c": 33.0}),
+    Case("update_in_zq_pause", "update_in_zq_pause", "tt",
+         settings={"read_slip": CROSSING_READ_SLIP, "temp_c": 33.0, "pause_cycles": 1500}),
+    Case("update_in_training", "update_in_training", "tt", settings={"read_slip": CROSSING_READ_SLIP}),
+    Case("reset_in_update", "reset_in_update", "tt", settings={"read_slip": CROSSING_READ_SLIP, "temp_c": 33.0}),
+    Case("past_window", "jump", "tt", settings={"read_slip": CROSSING_READ_SLIP, "temp_c": 45.0}),
 ]
 
 # Cases that fail now, each with its reason. They still run and are printed as misses.
@@ -106,6 +131,17 @@ EXPECTED_MISSES = {
                    "103 mV, against 55 mV at 119 mV on the pad alone, so an eye moved up by 45 mV still "
                    "holds the VDDQ/4 code 64 and reaches above the top of the VREF range (0.2 V at tt); "
                    "the VREF codes end at 63 to 66, where the case wants them above 80",
+    "vdd_step_tt": "the update after the 5 % VDD step loses its track (819 cycles), as expected, but the read "
+                   "kept since the step is served in the cycle after track_lost, at the codes that lost "
+                   "their track (untracked margin 2.7 mV, 0.010 UI on the model), before the full "
+                   "training (40.4 us) starts: track_ctrl drops bus_hold in the cycle after track_lost, "
+                   "with its retrain pulse, and the sequencer is still in mission in that cycle",
+    "crossing_ss_part": "the +3 sigma part's update at -3 C (109th of 115) loses its track on a lone zero, "
+                        "not on an edge: rd_train keeps the lone zeros' reach below the byte's run from "
+                        "training at 105 C (17 codes), so with the stored lower edge at 99 the window "
+                        "starts at code 78, where the even bits' lone zeros still pass, because cold "
+                        "they reach 21 codes below the run (a delay code is about 10 % fewer ps); the "
+                        "full training that follows measures 21 and the crossing ends centred",
 }
 
 
@@ -271,6 +307,174 @@ def bringup(model_json_path, folder, seed, zq_only=False, part_sigma=0.0, report
     return Bringup(result["pu_code"], result["pd_code"], result["vref_codes"], result["delay_code"],
                    result["cycles"], result["flags"], result["cycles"] * WORD_CLOCK_NS / 1000,
                    result.get("slip", 0), result["trim_code"], list(result.get("check_failures", [])))
+
+
+@dataclass
+class CrossingStep:
+    temp_c: float
+    vdd: float
+    delay_code: int
+    trim_code: int
+    slip: int
+    vref_codes: list
+    update_cycles: int
+    band_step: bool
+    track_lost: bool
+    flags: dict
+    end: str = "done"
+
+
+@dataclass
+class Crossing:
+    trained: Bringup
+    steps: list
+    check_failures: list = field(default_factory=list)
+    note: str = ""
+
+
+def crossing_path(table, step_c=CROSSING_STEP_C):
+    """Temperatures from the drift table's own point to its hot end and then its cold end, each
+    end left out where it is the own point, in steps of at most step_c."""
+    if table is None:
+        raise LogicBenchError("the model has no drift table, so it has no temperature range to cross")
+    if not step_c > 0:
+        raise LogicBenchError(f"temperature step {step_c} is not positive")
+    own = table.own.temp_c
+    temps = [item.temp_c for item in table.along_temperature()]
+    path = [own]
+    for end in (max(temps), min(temps)):
+        if link.same_point(end, own):
+            continue
+        start = path[-1]
+        count = max(1, math.ceil(abs(end - start) / step_c - 1e-9))
+        path += [round(start + (end - start) * k / count, 6) for k in range(1, count + 1)]
+    return path
+
+
+def crossing_temps(model_json_path, step_c=CROSSING_STEP_C):
+    """The default temperatures of a crossing on a model file: ss 105 to -10 C, ff -10 to 105 C and
+    tt 25 to 105 to -10 C at 1 C a step."""
+    try:
+        data = json.loads(Path(model_json_path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise LogicBenchError(f"{model_json_path} is not a model file: {error}") from None
+    if not isinstance(data, dict) or data.get("drift") is None:
+        raise LogicBenchError(f"{model_json_path} has no drift table; make model-data writes it")
+    try:
+        table = link.drift_table(data["drift"], data.get("corner_params") or {})
+    except (link.ModelError, TypeError, AttributeError) as error:
+        raise LogicBenchError(f"{model_json_path}: {error}") from None
+    return crossing_path(table, step_c)
+
+
+def _whole(value, low, high, name):
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise LogicBenchError(f"crossing result: {name} {value!r} is not a whole number from {low} to {high}")
+    return value
+
+
+def _truth(value, name):
+    if not isinstance(value, bool):
+        raise LogicBenchError(f"crossing result: {name} {value!r} is not true or false")
+    return value
+
+
+def _crossing_step(item, number):
+    if not isinstance(item, dict):
+        raise LogicBenchError(f"crossing result: step {number} is {item!r}, not a record")
+    name = f"step {number}"
+    try:
+        temp_c, vdd = float(item["temp_c"]), float(item["vdd"])
+        vref = item["vref_codes"]
+        flags = item["flags"]
+        end = item["end"]
+        if not isinstance(vref, list) or len(vref) != 8:
+            raise LogicBenchError(f"crossing result: {name} has VREF codes {vref!r}, not eight")
+        if not isinstance(flags, dict):
+            raise LogicBenchError(f"crossing result: {name} has flags {flags!r}, not a table")
+        if end not in ("done", "lost", "timeout"):
+            raise LogicBenchError(f"crossing result: {name} ended {end!r}")
+        return CrossingStep(
+            temp_c, vdd, _whole(item["delay_code"], 0, 255, f"{name} delay_code"),
+            _whole(item["trim_code"], -31, 31, f"{name} trim_code"), _whole(item["slip"], 0, 15, f"{name} slip"),
+            [_whole(code, 0, 127, f"{name} VREF code") for code in vref],
+            _whole(item["update_cycles"], 0, 10**7, f"{name} update_cycles"),
+            _truth(item["band_step"], f"{name} band_step"), _truth(item["track_lost"], f"{name} track_lost"),
+            {key: _truth(value, f"{name} flag {key}") for key, value in flags.items()}, end)
+    except KeyError as error:
+        raise LogicBenchError(f"crossing result: {name} has no {error}") from None
+    except (TypeError, ValueError) as error:
+        raise LogicBenchError(f"crossing result: {name} is garbled ({error})") from None
+
+
+def crossing_result(result, steps_expected=None):
+    """The Crossing held in a crossing case's result. A field that is missing or of the wrong kind
+    raises, and so do fewer steps than the path holds unless a check failure says why."""
+    if not isinstance(result, dict):
+        raise LogicBenchError(f"crossing result {result!r} is not a record")
+    try:
+        cycles = _whole(result["cycles"], 0, 10**9, "cycles")
+        trained = Bringup(_whole(result["pu_code"], 0, 127, "pu_code"), _whole(result["pd_code"], 0, 127, "pd_code"),
+                          [_whole(code, 0, 127, "VREF code") for code in result["vref_codes"]],
+                          _whole(result["delay_code"], 0, 255, "delay_code"), cycles, dict(result["flags"]),
+                          cycles * WORD_CLOCK_NS / 1000, _whole(result["slip"], 0, 15, "slip"),
+                          _whole(result["trim_code"], -31, 31, "trim_code"),
+                          list(result.get("bringup_check_failures", [])))
+        steps = result["steps"]
+        failures = result.get("check_failures", [])
+        note = result.get("note", "")
+    except KeyError as error:
+        raise LogicBenchError(f"crossing result has no {error}") from None
+    except TypeError as error:
+        raise LogicBenchError(f"crossing result is garbled ({error})") from None
+    if len(trained.vref_codes) != 8:
+        raise LogicBenchError(f"crossing result has VREF codes {trained.vref_codes}, not eight")
+    if not isinstance(steps, list) or not isinstance(failures, list):
+        raise LogicBenchError("crossing result: steps and check_failures must be lists")
+    steps = [_crossing_step(item, number) for number, item in enumerate(steps, 1)]
+    if steps_expected is not None and len(steps) != steps_expected and not failures:
+        raise LogicBenchError(f"crossing result holds {len(steps)} of {steps_expected} steps and no failure")
+    return Crossing(trained, steps, [str(failure) for failure in failures], str(note))
+
+
+def crossing(model_json_path, folder, seed, part_sigma=0.0, temps=None, vdd=None,
+             read_slip=CROSSING_READ_SLIP, report_checks=True, drive="request"):
+    """Bring-up at the first temperature, then a tracking update after each step of the path.
+
+    temps is the path in C (crossing_temps of the model by default), vdd the supply of the
+    whole crossing (None for the corner's own) and read_slip the slip of the band at code 255.
+    With drive "request" each step is a track_req pulse, with the model's termination set back
+    by the ZQ rerun that the timer makes in every interval; the bench's ZQ tables do not move,
+    so a rerun would land the same pair. With drive "timer" INTERVAL is 1 and the timer's own
+    ticks rerun ZQ and raise the updates, at about 0.4 CPU s a step against 0.05. Either way
+    each bench step stands for one interval of the datasheet (100 ms, 1 C at 10 C/s).
+    Returns a Crossing: the trained codes as a Bringup, one CrossingStep per update and the
+    check failures (no lost track, no time-out, every update within 2500 cycles, the slip of
+    the band held, the codes centred on the moved model at each end of the path). Without
+    report_checks a failed check raises.
+    """
+    if not Path(model_json_path).is_file():
+        raise LogicBenchError(f"no model file {model_json_path}")
+    if drive not in ("request", "timer"):
+        raise LogicBenchError(f"drive {drive!r} is not request or timer")
+    strobe = check_trim_tables(model_json_path)
+    part_sigma = float(part_sigma)
+    if part_sigma and not strobe["part_codes"]:
+        raise LogicBenchError(f"{model_json_path} holds no strobe draws, so it has no part at {part_sigma:+g} sigma")
+    temps = crossing_temps(model_json_path) if temps is None else [float(temp) for temp in temps]
+    if len(temps) < 2:
+        raise LogicBenchError(f"a crossing needs at least two temperatures, got {temps}")
+    settings = {"temps": temps, "vdd": vdd, "read_slip": int(read_slip), "part_sigma": part_sigma, "drive": drive}
+    if part_sigma:
+        settings["allowed_flags"] = ["trim_limit"]
+    if report_checks:
+        settings["report_checks"] = True
+    runner = build(Path(folder) / "logic")
+    case = Case("crossing", "crossing", seed=seed, settings=settings)
+    outcome = run_case(runner, case, Path(folder) / "logic", model=str(Path(model_json_path).resolve()))
+    if not outcome.passed:
+        raise LogicBenchError(f"crossing on {model_json_path}: {outcome.message}")
+    return crossing_result(outcome.result, len(temps) - 1)
 
 
 def summary(result):

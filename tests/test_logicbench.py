@@ -909,3 +909,146 @@ def test_loopback_catches_an_enable_that_follows_rd_en(tmp_path, monkeypatch):
     outcome = run_on_logic(tmp_path / "run", logic, monkeypatch, LOOPBACK)["loopback"]
     assert outcome.ran and not outcome.passed
     assert "not before rd_en" in outcome.message
+
+
+# Drift crossings
+
+def test_crossing_temps_of_the_model_files():
+    """ss cools from its own 105 C, ff heats from -10 C, and tt heats to 105 C before it cools to
+    -10 C, 1 C a step."""
+    expected = {"tt": [25.0 + k for k in range(81)] + [104.0 - k for k in range(115)],
+                "ss": [105.0 - k for k in range(116)],
+                "ff": [-10.0 + k for k in range(116)]}
+    for corner, temps in expected.items():
+        found = logicbench.crossing_temps(logicbench.DATA / f"model_{corner}.json")
+        print(corner, found[:3], "...", found[-3:], len(found))
+        assert found == temps
+
+
+def test_crossing_path_goes_hot_first_in_either_order_of_the_table(tmp_path):
+    data = json.loads((logicbench.DATA / "model_tt.json").read_text())
+    path = tmp_path / "model_tt.json"
+    path.write_text(json.dumps(data))
+    coarse = [25.0, 65.0, 105.0, 66.666667, 28.333333, -10.0]
+    assert logicbench.crossing_temps(path, step_c=40.0) == coarse
+    conditions = data["drift"]["conditions"]
+    conditions[1], conditions[2] = conditions[2], conditions[1]
+    path.write_text(json.dumps(data))
+    assert logicbench.crossing_temps(path, step_c=40.0) == coarse
+
+
+def test_crossing_temps_need_a_drift_table(tmp_path):
+    data = json.loads((logicbench.DATA / "model_tt.json").read_text())
+    del data["drift"]
+    path = tmp_path / "model_tt.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(logicbench.LogicBenchError, match="no drift table"):
+        logicbench.crossing_temps(path)
+    with pytest.raises(logicbench.LogicBenchError, match="no drift table"):
+        logicbench.crossing_path(None)
+    data["drift"] = {"codes": [0, 255], "conditions": []}
+    path.write_text(json.dumps(data))
+    with pytest.raises(logicbench.LogicBenchError, match="conditions"):
+        logicbench.crossing_temps(path)
+    path.write_text("{")
+    with pytest.raises(logicbench.LogicBenchError, match="not a model file"):
+        logicbench.crossing_temps(path)
+
+
+def test_path_turns_known_answer():
+    assert cases.turns([25, 26, 27, 26, 25]) == [2, 4]
+    assert cases.turns([105, 104, 103]) == [2]
+    assert cases.turns([25, 26]) == [1]
+
+
+def crossing_record(steps=2):
+    step = {"temp_c": 26.0, "vdd": 0.7, "delay_code": 133, "trim_code": 4, "slip": 3, "vref_codes": [58] * 8,
+            "update_cycles": 828, "end": "done", "band_step": False, "track_lost": False,
+            "flags": {"no_eye": False, "track_lost": False}}
+    return {"pu_code": 48, "pd_code": 57, "vref_codes": [58] * 8, "delay_code": 134, "cycles": 20655,
+            "flags": {"no_eye": False}, "slip": 3, "trim_code": 3, "bringup_check_failures": [],
+            "steps": [dict(step, temp_c=25.0 + k) for k in range(1, steps + 1)], "check_failures": [],
+            "note": "2 updates"}
+
+
+def test_crossing_result_known_answer():
+    found = logicbench.crossing_result(crossing_record(), steps_expected=2)
+    print(found)
+    assert found.trained.delay_code == 134 and found.trained.training_us == pytest.approx(41.31)
+    assert [step.temp_c for step in found.steps] == [26.0, 27.0]
+    assert found.steps[0] == logicbench.CrossingStep(26.0, 0.7, 133, 4, 3, [58] * 8, 828, False, False,
+                                                     {"no_eye": False, "track_lost": False}, "done")
+    assert found.check_failures == [] and found.note == "2 updates"
+
+
+@pytest.mark.parametrize("garble", [
+    lambda record: record.pop("steps"),
+    lambda record: record.pop("delay_code"),
+    lambda record: record["steps"][0].pop("update_cycles"),
+    lambda record: record["steps"][0].update(delay_code="133"),
+    lambda record: record["steps"][0].update(delay_code=256),
+    lambda record: record["steps"][1].update(band_step=1),
+    lambda record: record["steps"][1].update(vref_codes=[58] * 7),
+    lambda record: record["steps"][1].update(end="maybe"),
+    lambda record: record["steps"][1].update(flags=[]),
+    lambda record: record.update(steps="none"),
+    lambda record: record.update(vref_codes=None),
+])
+def test_crossing_result_rejects_a_garbled_record(garble):
+    record = crossing_record()
+    garble(record)
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.crossing_result(record, steps_expected=2)
+
+
+def test_crossing_result_rejects_missing_steps_unless_a_failure_says_why():
+    for record in (None, "crossing", crossing_record(steps=1)):
+        with pytest.raises(logicbench.LogicBenchError):
+            logicbench.crossing_result(record, steps_expected=2)
+    record = crossing_record(steps=1)
+    record["check_failures"] = ["no update came at 27 C"]
+    assert len(logicbench.crossing_result(record, steps_expected=2).steps) == 1
+
+
+def test_crossing_on_the_tt_model_file(tmp_path):
+    """Five updates at 1 C a step from 25 C, each within the 5 us row, with the codes centred
+    on the moved model at 30 C."""
+    temps = [25.0 + k for k in range(6)]
+    found = logicbench.crossing(logicbench.DATA / "model_tt.json", tmp_path, seed=1, temps=temps)
+    print(found.note)
+    for step in found.steps:
+        print(step)
+    assert found.check_failures == []
+    assert [step.temp_c for step in found.steps] == temps[1:]
+    assert all(step.end == "done" and not step.track_lost and step.update_cycles <= 2500 for step in found.steps)
+    assert all(step.slip == found.trained.slip and step.vdd == pytest.approx(0.7) for step in found.steps)
+    assert abs(found.steps[-1].delay_code - found.trained.delay_code) <= 4
+
+
+def test_crossing_catches_an_update_that_keeps_the_delay(tmp_path, monkeypatch):
+    """A copy of rd_train whose update stores the new edges but leaves the delay where it was
+    follows 40 C at tt with no lost track, and the codes end off the middle of the moved run."""
+    logic = patched_logic(tmp_path, "rd_train.sv", "trained_delay <= found_middle + step_move;",
+                          "trained_delay <= trained_delay;")
+    case = logicbench.Case("crossing", "crossing", "tt",
+                           settings={"temps": [25.0 + k for k in range(41)], "read_slip": 2})
+    outcome = run_on_logic(tmp_path / "run", logic, monkeypatch, case)["crossing"]
+    assert outcome.ran and not outcome.passed
+    print(outcome.message)
+    assert "at 65 C: delay: code 134" in outcome.message
+
+
+def test_drift_cases_are_listed():
+    cases_by_name = {case.name: case for case in logicbench.CASES}
+    kinds = {"crossing_tt": "crossing", "crossing_ss": "crossing", "crossing_ff": "crossing",
+             "crossing_ss_part": "crossing", "crossing_timer": "crossing", "at_once_ss": "jump",
+             "vdd_step_tt": "vdd_step", "update_in_read": "update_in_read",
+             "update_in_zq_pause": "update_in_zq_pause", "update_in_training": "update_in_training",
+             "reset_in_update": "reset_in_update", "past_window": "jump"}
+    for name, kind in kinds.items():
+        case = cases_by_name[name]
+        assert case.kind == kind and case.kind in cases.CASES
+        assert case.settings["read_slip"] >= 1
+    assert cases_by_name["crossing_timer"].settings["drive"] == "timer"
+    assert cases_by_name["at_once_ss"].corner == "ss" and cases_by_name["at_once_ss"].settings["temp_c"] == -10.0
+    assert cases_by_name["past_window"].settings["temp_c"] - 25.0 == 20.0

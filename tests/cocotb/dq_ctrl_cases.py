@@ -6,8 +6,10 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, First, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
+from dqslice import logicbench
 from dqslice import model as link
 
 RESET, SUPPLY, ZQ, TRAIN, MISSION, HALT = range(6)
@@ -17,10 +19,13 @@ READ_WORDS = link.STREAM_BITS // 16
 COMPARATOR_DELAY_PS = 300
 CONTROL, STATUS, CODES, VREF_0, VREF_1, CYCLES, TRIM = 0x00, 0x14, 0x18, 0x1C, 0x20, 0x2C, 0x30
 BOOST = 0x34
+TRACK, INTERVAL, WINDOW = 0x40, 0x44, 0x48
 BOOST_DEFAULT = 2
 SLIP_FOUND = 16
 FLAGS = {"supply_timeout": 8, "zq_timeout": 9, "train_timeout": 10, "zq_no_crossing": 11,
          "zq_confirm_miss": 12, "zq_pause_timeout": 13, "no_eye": 14, "trim_limit": 17}
+TRACK_FLAGS = {"track_lost": 18, "zq_mission_fail": 19, "update_timeout": 20, "command_lost": 21}
+BUS_HOLD, UPDATING, STEP_WAIT = 22, 23, 24
 ZQ_TIMEOUT = 2500
 QUIET_CYCLES = 500
 PAUSE_TIMEOUT = 10000
@@ -193,7 +198,9 @@ async def read_result(dut):
             "delay_code": (codes >> 16) & 0xFF, "slip": (codes >> 24) & 0xF,
             "trim_code": signed6(trim), "trim_ratio": (trim >> 8) & 0xFF,
             "slip_found": bool(status >> SLIP_FOUND & 1), "vref_codes": vref, "cycles": cycles,
-            "flags": {name: bool(status >> bit & 1) for name, bit in FLAGS.items()}}
+            "flags": {name: bool(status >> bit & 1) for name, bit in FLAGS.items()},
+            "track_flags": {name: bool(status >> bit & 1) for name, bit in TRACK_FLAGS.items()},
+            "step_wait": bool(status >> STEP_WAIT & 1)}
 
 
 # Reference checks on the model
@@ -334,18 +341,25 @@ def first_sweep_bands(probe, start_trim, band_room=BAND_ROOM):
     return []
 
 
-def check_training(model, answers, result, seed, start_trim=0, band_room=BAND_ROOM):
+def check_training(model, answers, result, seed, start_trim=0, band_room=BAND_ROOM, band_slips=None):
     """The band taken in the first sweep, the delay centred in it at the trained VREFs, and
     each bit's VREF centred at the trained delay. Returns the byte's run and each bit's, the
-    byte's passes over the delay codes and the slip of the byte's band."""
+    byte's passes over the delay codes and the slip of the byte's band.
+
+    The probe stands where the answers stand, moved from the same model so that its bands lie
+    at the same slips. The band is the one that a first sweep there would take, or, after
+    tracking updates, any band whose slip is in band_slips.
+    """
     probe = model.answers(seed + 1000)
     probe.eye_offset_ps = answers.eye_offset_ps
     probe.vref_offset_mv = answers.vref_offset_mv
     probe.read_slip = answers.read_slip
     probe.part_sigma = answers.part_sigma
+    if answers.model is not answers.base_model:
+        probe.move(*answers.condition)
     pattern = link.TRAINING_PATTERN
     vref, delay, trim = result["vref_codes"], result["delay_code"], result["trim_code"]
-    taken = first_sweep_bands(probe, start_trim, band_room)
+    taken = first_sweep_bands(probe, start_trim, band_room) if band_slips is None else list(band_slips)
     if not taken:
         raise AssertionError("the byte passes at no delay code at any VREF code of the first sweep")
     byte, slips = byte_passes(probe, vref, trim)
@@ -474,8 +488,8 @@ async def checked_bringup(dut, case, model, answers, side):
     if side.bursts[1] == 0:
         raise AssertionError(f"training made {side.reads} reads and none of the trim burst")
     if not (answers.eye_offset_ps or answers.vref_offset_mv):
-        result["note"] = (f"{margins_text(model, result, answers.part_sigma)}, "
-                          f"{trim_text(model, result, answers.part_sigma)}")
+        result["note"] = (f"{margins_text(answers.model, result, answers.part_sigma)}, "
+                          f"{trim_text(answers.model, result, answers.part_sigma)}")
     return result
 
 
@@ -940,12 +954,547 @@ async def case_registers(dut, case, model, answers):
     return result
 
 
+# Drift after training
+
+WORD_NS = 2
+TICK_CYCLES = 16384
+UPDATE_LIMIT = 2500
+UPDATE_TIMEOUT = 25000
+RETRAIN_LIMIT = 60000
+OUTPUTS = ("prdata", "pready", "pslverr", "pu_code", "pd_code", "zq_pu_code", "zq_pd_code", "zq_mode",
+           "zq_clk", "vref_codes", "delay_code", "dcc_sgn", "dcc_mag", "rd_en", "odt_en", "ctle_en",
+           "ctle_boost", "oe", "trn_req", "trn_burst", "bus_hold", "tx_valid", "tx_nibble", "mission",
+           "state_code")
+
+
+def cycles_since(began_ns):
+    return round((get_sim_time("ns") - began_ns) / WORD_NS)
+
+
+async def rises_within(signal, cycles):
+    """True when the signal rises within so many word cycles."""
+    edge = RisingEdge(signal)
+    return await First(edge, Timer(cycles * WORD_NS, unit="ns")) is edge
+
+
+async def pulse(dut, signal):
+    signal.value = 1
+    await RisingEdge(dut.wclk)
+    signal.value = 0
+
+
+async def next_update(dut, wait_cycles):
+    """The next update from its update pulse to its end, or None when none starts within
+    wait_cycles. The end is done, lost, or timeout when neither came within the top's time-out."""
+    if not await rises_within(dut.update, wait_cycles):
+        return None
+    began = get_sim_time("ns")
+    done, lost = RisingEdge(dut.update_done), RisingEdge(dut.track_lost)
+    fired = await First(done, lost, Timer((UPDATE_TIMEOUT + 50) * WORD_NS, unit="ns"))
+    await ReadOnly()
+    end = "done" if fired is done else "lost" if fired is lost else "timeout"
+    record = {"end": end, "cycles": cycles_since(began), "began_ns": began, "ended_ns": get_sim_time("ns"),
+              "band_step": end == "done" and bool(int(dut.training.band_step.value))}
+    await RisingEdge(dut.wclk)
+    return record
+
+
+async def requested_update(dut, wait_cycles=100):
+    """A track_req pulse and the update that follows it."""
+    watcher = cocotb.start_soon(next_update(dut, wait_cycles))
+    await pulse(dut, dut.track_req)
+    return await watcher
+
+
+async def retrained(dut, began_ns):
+    """Wait for mission after a full training that the top started, two cycles after track_lost.
+    Returns its result and the time in us from began_ns to the entry to mission."""
+    await wait_state(dut, (TRAIN, HALT), limit=20, step=1)
+    entry = RisingEdge(dut.mission)
+    if await First(entry, Timer(RETRAIN_LIMIT * WORD_NS, unit="ns")) is entry:
+        began_us = cycles_since(began_ns) * WORD_NS / 1000
+    else:
+        began_us = float("nan")
+    await ClockCycles(dut.wclk, 2)
+    return await read_result(dut), began_us
+
+
+def own_point(model, temp_c, vdd):
+    if model.drift is None:
+        raise link.ModelError(f"the {model.corner} model has no drift table, so it cannot be moved")
+    own = model.drift.own
+    return link.same_point(temp_c, own.temp_c) and (vdd is None or link.same_point(vdd, own.vdd))
+
+
+def turns(temps):
+    """Indexes of the path's ends: where it turns, and its last point."""
+    return [k for k in range(1, len(temps))
+            if k == len(temps) - 1 or (temps[k + 1] - temps[k]) * (temps[k] - temps[k - 1]) < 0]
+
+
+def reads_pass(model, answers, result, seed):
+    """Whether a training read at the codes and slip that the logic holds returns every bit whole,
+    on a probe that stands where the answers stand."""
+    probe = model.answers(seed + 2000)
+    probe.read_slip = answers.read_slip
+    probe.part_sigma = answers.part_sigma
+    if answers.model is not answers.base_model:
+        probe.move(*answers.condition)
+    streams = probe.training_stream(result["vref_codes"], result["delay_code"], result["trim_code"])
+    slip = result["slip"]
+    return [list(streams[bit][slip:slip + link.TRAINING_BITS]) == list(link.TRAINING_PATTERN[bit])
+            for bit in range(8)]
+
+
+def tracked_text(answers, result, trained, part_sigma):
+    """Margins on the moved model at the tracked codes and, untracked, at the trained ones."""
+    temp_c, vdd, _ = answers.condition
+    return (f"at {temp_c:g} C {vdd:g} V tracked (delay {result['delay_code']}, trim {result['trim_code']}, "
+            f"slip {result['slip']}) {margins_text(answers.model, result, part_sigma)}, untracked "
+            f"{margins_text(answers.model, trained, part_sigma)}")
+
+
+def check_tracked(model, answers, result, seed, what):
+    """The logic's slip is its band's on the moved model, and the codes are centred there."""
+    band_slip = answers.slip_at(result["delay_code"], result["trim_code"])
+    if result["slip"] != band_slip:
+        raise AssertionError(f"{what}: slip {result['slip']} against {band_slip} of the band at delay "
+                             f"code {result['delay_code']}")
+    try:
+        check_training(model, answers, result, seed, band_slips=[result["slip"]])
+    except AssertionError as error:
+        raise AssertionError(f"{what}: {error}") from None
+
+
+async def case_crossing(dut, case, model, answers):
+    """Bring-up at the path's first temperature, then a step along case["temps"] (by default the
+    drift table's whole range) and an update after each step.
+
+    With drive "timer" INTERVAL is set to 1, its smallest unit, so that a tick comes every
+    16384 cycles, reruns ZQ and raises an update. Each bench interval stands for the
+    datasheet's interval of 100 ms, over which its slew of 10 C/s moves 1 C. The model moves
+    once each update has ended, so that the next tick's update reads the new temperature, with
+    the termination back at its own value after the tick's ZQ rerun. With drive "request" each
+    step is a track_req, and the termination is set back as the timer's ZQ rerun would do it.
+    The case checks that no track is lost, no update times out, every update ends within 2500
+    cycles (5 us), the slip stays the band's, each tick reruns ZQ, and the codes are centred
+    on the moved model at each end of the path.
+    """
+    temps = [float(temp) for temp in case.get("temps") or logicbench.crossing_path(model.drift)]
+    if len(temps) < 2:
+        raise ValueError(f"a crossing needs at least two temperatures, got {temps}")
+    vdd = case.get("vdd")
+    timer = case.get("drive", "request") == "timer"
+    part = answers.part_sigma
+    answers.read_slip = case.get("read_slip", 0)
+    if not own_point(model, temps[0], vdd):
+        answers.move(temps[0], vdd)
+    side = await start(dut, answers)
+    trained = await checked_bringup(dut, case, model, answers, side)
+    failures = list(trained.get("check_failures", []))
+    trained["bringup_check_failures"] = list(failures)
+    notes = [f"trained at {temps[0]:g} C {margins_text(answers.model, trained, part)}"]
+
+    # step and update
+    if timer:
+        await apb_write(dut, INTERVAL, 1)
+    ends = turns(temps)
+    steps = []
+    result = trained
+    no_rerun = []
+    for index, temp in enumerate(temps[1:], 1):
+        answers.move(temp, vdd, zq_rerun=True)
+        if timer:
+            decisions = sum(side.decisions.values())
+            update = await next_update(dut, TICK_CYCLES + 1000)
+            if sum(side.decisions.values()) == decisions:
+                no_rerun.append(temp)
+        else:
+            update = await requested_update(dut)
+        if update is None:
+            failures.append(f"no update came at {temp:g} C")
+            break
+        if update["end"] != "done":
+            result, _ = await retrained(dut, update["ended_ns"])
+        else:
+            result = await read_result(dut)
+        steps.append({"temp_c": temp, "vdd": answers.condition[1], "delay_code": result["delay_code"],
+                      "trim_code": result["trim_code"], "slip": result["slip"],
+                      "vref_codes": result["vref_codes"], "update_cycles": update["cycles"],
+                      "end": update["end"], "band_step": update["band_step"],
+                      "track_lost": update["end"] == "lost", "flags": {**result["flags"], **result["track_flags"]}})
+        if result["state"] != "mission":
+            failures.append(f"ended in {result['state']} after the update at {temp:g} C")
+            break
+        if result["slip"] != answers.slip_at(result["delay_code"], result["trim_code"]):
+            failures.append(f"slip {result['slip']} at {temp:g} C against "
+                            f"{answers.slip_at(result['delay_code'], result['trim_code'])} of the band "
+                            f"at delay code {result['delay_code']}")
+        if index in ends:
+            notes.append(tracked_text(answers, result, trained, part))
+            try:
+                check_tracked(model, answers, result, case["seed"], f"at {temp:g} C")
+            except AssertionError as error:
+                failures.append(str(error))
+
+    # judge the whole path
+    lost = [step["temp_c"] for step in steps if step["track_lost"]]
+    timed_out = [step["temp_c"] for step in steps if step["end"] == "timeout"]
+    slow = [(step["temp_c"], step["update_cycles"]) for step in steps if step["update_cycles"] > UPDATE_LIMIT]
+    raised_flags = raised({"flags": result["track_flags"]})
+    if lost:
+        failures.append(f"track lost at {lost} C")
+    if timed_out:
+        failures.append(f"update timed out at {timed_out} C")
+    if slow:
+        failures.append(f"updates past {UPDATE_LIMIT} cycles at (C, cycles) {slow[:4]}")
+    if raised_flags:
+        failures.append(f"tracking flags {raised_flags} raised")
+    if no_rerun:
+        failures.append(f"no ZQ rerun before the updates at {no_rerun} C")
+    if len(steps) < len(temps) - 1:
+        failures.append(f"{len(steps)} of {len(temps) - 1} steps made")
+    longest = max((step["update_cycles"] for step in steps), default=0)
+    band_steps = [(step["temp_c"], step["slip"]) for step in steps if step["band_step"]]
+    delays = [step["delay_code"] for step in steps] or [trained["delay_code"]]
+    notes.insert(1, f"{len(steps)} updates ({'timer' if timer else 'track_req'}), longest {longest} cycles "
+                    f"({longest * WORD_NS / 1000:.2f} us), band steps (C, slip) {band_steps}, "
+                    f"delay {min(delays)}..{max(delays)}")
+    notes.append(trim_text(answers.model, result, part))
+    trained["steps"] = steps
+    trained["final"] = {key: result[key] for key in ("delay_code", "trim_code", "slip", "vref_codes")}
+    trained["note"] = "; ".join(notes)
+    dut._log.info("crossing: %s", trained["note"])
+    if case.get("report_checks"):
+        trained["check_failures"] = failures
+    elif failures:
+        raise AssertionError(f"{'; '.join(failures)} ({trained['note']})")
+    return trained
+
+
+def check_retrained(model, answers, result, seed, start_trim):
+    """Mission after a full training that a lost track started, with only track_lost raised and
+    the codes centred on the moved model in the band that the first sweep takes there."""
+    if result["state"] != "mission" or raised(result, ("trim_limit",)):
+        raise AssertionError(f"the retraining ended in {result['state']} with flags {raised(result)}")
+    others = [name for name in raised({"flags": result["track_flags"]}) if name != "track_lost"]
+    if not result["track_flags"]["track_lost"] or others:
+        raise AssertionError(f"tracking flags {raised({'flags': result['track_flags']})} after the "
+                             f"retraining, where track_lost alone must be set")
+    band_slip = answers.slip_at(result["delay_code"], result["trim_code"])
+    if result["slip"] != band_slip:
+        raise AssertionError(f"slip {result['slip']} against {band_slip} of the band at delay code "
+                             f"{result['delay_code']}")
+    check_training(model, answers, result, seed, start_trim)
+
+
+def pass_text(whole):
+    failing = [bit for bit in range(8) if not whole[bit]]
+    return "pass" if not failing else f"fail on bits {failing}"
+
+
+async def case_jump(dut, case, model, answers):
+    """A temperature step at once after training at the corner's own point, larger than an
+    update's window. With no update the margins at the trained codes and whether a training read
+    still passes are printed. An update is then requested, which must lose its track and start a
+    full training that ends in mission with the codes centred on the moved model."""
+    answers.read_slip = case.get("read_slip", 0)
+    part = answers.part_sigma
+    side = await start(dut, answers)
+    trained = await checked_bringup(dut, case, model, answers, side)
+    own = model.condition[0]
+    answers.move(case["temp_c"])
+    notes = [f"trained at {own:g} C {margins_text(model, trained, part)}",
+             f"at {case['temp_c']:g} C untracked {margins_text(answers.model, trained, part)}, training "
+             f"reads {pass_text(reads_pass(model, answers, trained, case['seed']))}"]
+
+    # the update must give up and hand over to a full training
+    update = await requested_update(dut)
+    if update is None:
+        raise AssertionError("no update followed track_req")
+    if update["end"] != "lost":
+        raise AssertionError(f"the update after {own:g} -> {case['temp_c']:g} C ended {update['end']} after "
+                             f"{update['cycles']} cycles, not lost ({'; '.join(notes)})")
+    result, retrain_us = await retrained(dut, update["ended_ns"])
+    check_retrained(model, answers, result, case["seed"], trained["trim_code"])
+    notes.append(f"track lost after {update['cycles']} cycles, retrained in {retrain_us:.1f} us to delay "
+                 f"{result['delay_code']} slip {result['slip']} trim {result['trim_code']}, "
+                 f"{margins_text(answers.model, result, part)}")
+    result["note"] = "; ".join(notes)
+    return result
+
+
+async def case_vdd_step(dut, case, model, answers):
+    """A commanded VDD step: supply_step, the model at the new VDD at once, supply_settled raised
+    settle_cycles later. Mission reads wait from the command until the update after it has
+    ended (STATUS bit 24, a read given meanwhile is kept), the update starts no sooner than
+    500 cycles after the settled report, and it either tracks or falls back to full training,
+    with the codes centred on the moved model either way. The kept read must be served once the
+    codes are in place: after update_done, or after the full training that a lost track starts,
+    because the codes that lost their track are the ones the step moved off the eye."""
+    answers.read_slip = case.get("read_slip", 0)
+    part = answers.part_sigma
+    side = await start(dut, answers)
+    trained = await checked_bringup(dut, case, model, answers, side)
+    served = []
+
+    async def watch_reads():
+        while True:
+            await RisingEdge(dut.read_mission)
+            served.append(get_sim_time("ns"))
+
+    watcher = cocotb.start_soon(watch_reads())
+    dut.supply_settled.value = 0
+    step_ns = get_sim_time("ns")
+    await pulse(dut, dut.supply_step)
+    answers.move(None, case["vdd"])
+    untracked = margins_text(answers.model, trained, part)
+
+    # a read while the supply moves is kept
+    await ClockCycles(dut.wclk, 100)
+    await pulse(dut, dut.rd_cmd)
+    await ClockCycles(dut.wclk, 4)
+    waiting = await read_result(dut)
+    if not waiting["step_wait"]:
+        raise AssertionError("STATUS bit 24 is low after the supply step")
+    updating = cocotb.start_soon(next_update(dut, case["settle_cycles"] + 4 * QUIET_CYCLES))
+    await ClockCycles(dut.wclk, case["settle_cycles"])
+    settled_ns = get_sim_time("ns")
+    dut.supply_settled.value = 1
+    update = await updating
+    if update is None:
+        raise AssertionError("no update followed the settled supply")
+    quiet = round((update["began_ns"] - settled_ns) / WORD_NS)
+    if update["began_ns"] < settled_ns or quiet < QUIET_CYCLES:
+        raise AssertionError(f"the update began {quiet} cycles after the settled report, before the quiet time")
+
+    # tracked, or retrained after a lost track
+    if update["end"] == "done":
+        result = await read_result(dut)
+        check_tracked(model, answers, result, case["seed"], f"at {case['vdd']:g} V")
+        outcome = f"tracked in {update['cycles']} cycles ({update['cycles'] * WORD_NS / 1000:.2f} us)"
+        released_ns = update["ended_ns"]
+    elif update["end"] == "lost":
+        result, retrain_us = await retrained(dut, update["ended_ns"])
+        check_retrained(model, answers, result, case["seed"], trained["trim_code"])
+        outcome = (f"track lost after {update['cycles']} cycles, full training in {retrain_us:.1f} us")
+        released_ns = update["ended_ns"] + retrain_us * 1000
+    else:
+        raise AssertionError(f"the update after the step timed out after {update['cycles']} cycles")
+    await ClockCycles(dut.wclk, 40)
+    watcher.cancel()
+    note = (f"VDD {model.condition[1]:g} -> {case['vdd']:g} V, untracked {untracked}; {outcome}; "
+            f"delay {trained['delay_code']} -> {result['delay_code']}, slip {result['slip']}, "
+            f"{margins_text(answers.model, result, part)}")
+    early = [round((time - update["ended_ns"]) / WORD_NS) for time in served if step_ns <= time < released_ns]
+    if early:
+        raise AssertionError(f"{len(early)} mission reads served before the codes were in place, at "
+                             f"{early} cycles from the end of the update ({note})")
+    if len(served) != 1:
+        raise AssertionError(f"{len(served)} mission reads served after the update, where the kept read is one")
+    result["note"] = f"{note}; reads held {(served[0] - step_ns) / 1000:.1f} us from the step"
+    return result
+
+
+def codes_now(dut):
+    return (int(dut.delay_code.value), int(dut.vref_codes.value), int(dut.dcc_sgn.value),
+            int(dut.dcc_mag.value), int(dut.pu_code.value), int(dut.pd_code.value))
+
+
+async def case_update_in_read(dut, case, model, answers):
+    """An update requested while a mission read is in its burst, and a second read given while
+    the bus is held. The read in flight must keep its whole rd_en window, the update must start
+    after it, no code may change while rd_en is high, and the kept read must be served after
+    the update."""
+    answers.read_slip = case.get("read_slip", 0)
+    side = await start(dut, answers)
+    await checked_bringup(dut, case, model, answers, side)
+    answers.move(case["temp_c"])
+    samples = []
+
+    # sample each cycle once the clock edge has settled
+    async def sample():
+        while True:
+            await RisingEdge(dut.wclk)
+            await ReadOnly()
+            samples.append((int(dut.rd_en.value), int(dut.read_mission.value), int(dut.update.value),
+                            int(dut.update_done.value), codes_now(dut), int(dut.odt_en.value)))
+
+    sampler = cocotb.start_soon(sample())
+    await ClockCycles(dut.wclk, 2)
+    await pulse(dut, dut.rd_cmd)
+    await RisingEdge(dut.rd_en)
+    await ClockCycles(dut.wclk, 2)
+    updating = cocotb.start_soon(next_update(dut, 100))
+    await pulse(dut, dut.track_req)
+    await ClockCycles(dut.wclk, 3)
+    held = int(dut.bus_hold.value)
+    await pulse(dut, dut.rd_cmd)
+    update = await updating
+    await ClockCycles(dut.wclk, 40)
+    sampler.cancel()
+    if not held:
+        raise AssertionError("bus_hold was low three cycles after the request")
+    if update is None or update["end"] != "done":
+        raise AssertionError(f"the update ended {update and update['end']}, not done")
+
+    # the read in flight, the update after it, the kept read after the update
+    rd_en = [item[0] for item in samples]
+    reads = [k for k, item in enumerate(samples) if item[1]]
+    start_at = next((k for k, item in enumerate(samples) if item[2]), None)
+    done_at = next((k for k, item in enumerate(samples) if item[3]), None)
+    windows = runs(rd_en)
+    if start_at is None or done_at is None or len(reads) != 2 or not reads[0] < start_at < done_at < reads[1]:
+        raise AssertionError(f"mission reads at cycles {reads}, update from {start_at} to {done_at}")
+    first_start, first_length = windows[0]
+    if first_length != 11 or first_start + first_length > start_at:
+        raise AssertionError(f"the read in flight kept rd_en for {first_length} cycles from {first_start}, "
+                             f"update at {start_at}")
+
+    # codes held from the cycle before rd_en rises to its last cycle high; a change in the
+    # cycle that rd_en falls, and while odt_en is still high, is counted apart
+    changes = [k for k in range(1, len(samples)) if samples[k][4] != samples[k - 1][4]]
+    during = [k for k in changes for start, length in windows if start <= k < start + length]
+    if during:
+        raise AssertionError(f"codes changed with rd_en high at cycles {during[:4]} (rd_en windows {windows[:6]})")
+    falling = [k for k in changes if k > 0 and rd_en[k - 1]]
+    terminated = [k for k in changes if samples[k][5]]
+    result = await read_result(dut)
+    result["note"] = (f"read at cycle {reads[0]} ({first_length} cycles of rd_en), update {start_at} to {done_at}, "
+                      f"kept read at {reads[1]}, {len(changes)} code changes, none with rd_en high, "
+                      f"{len(falling)} in the cycle rd_en falls, {len(terminated)} with odt_en high")
+    return result
+
+
+async def case_update_in_zq_pause(dut, case, model, answers):
+    """Updates against a ZQ stop. A request given while vddq_changing is high waits until it has
+    fallen. A ZQ stop that rises during an update restarts its sweep when it rises and when it
+    falls. Both updates end with their codes in place, centred on the moved model."""
+    answers.read_slip = case.get("read_slip", 0)
+    side = await start(dut, answers)
+    await checked_bringup(dut, case, model, answers, side)
+    restarts = []
+
+    async def count_restarts():
+        while True:
+            await RisingEdge(dut.restart)
+            restarts.append(get_sim_time("ns"))
+
+    counter = cocotb.start_soon(count_restarts())
+
+    # a request in the stop waits for its end
+    answers.move(case["temp_c"])
+    dut.vddq_changing.value = 1
+    await ClockCycles(dut.wclk, 10)
+    updating = cocotb.start_soon(next_update(dut, case["pause_cycles"] + 200))
+    await pulse(dut, dut.track_req)
+    await ClockCycles(dut.wclk, case["pause_cycles"])
+    if int(dut.bus_hold.value) or int(dut.training.tracking.value):
+        raise AssertionError("the update started while vddq_changing was high")
+    fell_ns = get_sim_time("ns")
+    dut.vddq_changing.value = 0
+    first = await updating
+    if first is None or first["began_ns"] < fell_ns or first["end"] != "done":
+        raise AssertionError(f"the update requested in the stop gave {first}")
+    waited = round((first["began_ns"] - fell_ns) / WORD_NS)
+    result = await read_result(dut)
+    check_tracked(model, answers, result, case["seed"], f"after the stop at {case['temp_c']:g} C")
+
+    # a stop in an update restarts its sweep
+    moved = case["temp_c"] + case.get("second_step_c", 4.0)
+    answers.move(moved)
+    updating = cocotb.start_soon(next_update(dut, 100))
+    await pulse(dut, dut.track_req)
+    await ClockCycles(dut.wclk, 200)
+    dut.vddq_changing.value = 1
+    await ClockCycles(dut.wclk, 300)
+    dut.vddq_changing.value = 0
+    second = await updating
+    counter.cancel()
+    if second is None or second["end"] != "done":
+        raise AssertionError(f"the update with a stop in it gave {second}")
+    inside = [time for time in restarts if second["began_ns"] <= time <= second["ended_ns"]]
+    if len(inside) != 2 or len(restarts) != 2:
+        raise AssertionError(f"{len(inside)} restarts in the update and {len(restarts)} in all, where the stop's "
+                             f"rise and fall make two")
+    result = await read_result(dut)
+    check_tracked(model, answers, result, case["seed"], f"after the restarts at {moved:g} C")
+    result["note"] = (f"request in the stop began {waited} cycles after it fell and ended in {first['cycles']} "
+                      f"cycles; stop in an update gave {len(inside)} restarts and it ended in {second['cycles']} "
+                      f"cycles at delay {result['delay_code']}")
+    return result
+
+
+async def case_update_in_training(dut, case, model, answers):
+    """track_req and a TRACK request during the bring-up's training. Neither may start an update,
+    during the training or after it, and the training must complete as in normal."""
+    answers.read_slip = case.get("read_slip", 0)
+    side = await start(dut, answers)
+    updates = []
+
+    async def watch_updates():
+        while True:
+            await RisingEdge(dut.update)
+            updates.append(get_sim_time("ns"))
+
+    await wait_state(dut, (TRAIN,), step=5)
+    await ClockCycles(dut.wclk, case.get("train_cycles", 1000))
+    watcher = cocotb.start_soon(watch_updates())
+    await pulse(dut, dut.track_req)
+    await apb_write(dut, TRACK, 0b011)
+    result = await checked_bringup(dut, case, model, answers, side)
+    await ClockCycles(dut.wclk, 2000)
+    watcher.cancel()
+    if updates:
+        raise AssertionError(f"{len(updates)} updates started after requests made in training")
+    result["note"] = f"requests in training ignored, {result['note']}"
+    return result
+
+
+def unknown_outputs(dut):
+    return [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
+
+
+async def case_reset_in_update(dut, case, model, answers):
+    """rst_n pulled low in the middle of an update, then a new bring-up. No output may be X or Z
+    from three cycles into reset to 440 cycles after it, and the bring-up must be normal on the
+    moved model."""
+    answers.read_slip = case.get("read_slip", 0)
+    side = await start(dut, answers)
+    await checked_bringup(dut, case, model, answers, side)
+    answers.move(case["temp_c"])
+    await pulse(dut, dut.track_req)
+    if not await rises_within(dut.update, 100):
+        raise AssertionError("no update followed track_req")
+    await ClockCycles(dut.wclk, case.get("update_cycles", 300))
+    if not int(dut.training.tracking.value):
+        raise AssertionError("the update had ended before the reset")
+
+    # reset for 20 cycles, long enough for a training read in flight to end
+    dut.rst_n.value = 0
+    unknown = []
+    for cycle in range(20 + 440):
+        if cycle == 20:
+            dut.rst_n.value = 1
+        await RisingEdge(dut.wclk)
+        if cycle >= 3:
+            unknown += [(cycle, name) for name in unknown_outputs(dut)]
+    if unknown:
+        raise AssertionError(f"{len(unknown)} unknown outputs after the reset, first {unknown[:4]}")
+    result = await checked_bringup(dut, case, model, answers, side)
+    result["note"] = f"no unknown output in 457 cycles, {result['note']}"
+    return result
+
+
 CASES = {"normal": case_normal, "duty": case_duty, "slip": case_slip, "zq_only": case_zq_only, "missing_rzq": case_missing_rzq, "zq_stop": case_zq_stop,
          "zq_stop_late": case_zq_stop_late, "zq_rerun": case_zq_rerun,
          "zq_stop_long": case_zq_stop_long, "vref_offset": case_vref_offset, "no_eye": case_no_eye,
          "phases": case_phases, "early_eye": case_early_eye, "zq_noise": case_zq_noise,
          "between_bursts": case_between_bursts,
-         "loopback": case_loopback, "registers": case_registers}
+         "loopback": case_loopback, "registers": case_registers, "crossing": case_crossing,
+         "jump": case_jump, "vdd_step": case_vdd_step, "update_in_read": case_update_in_read,
+         "update_in_zq_pause": case_update_in_zq_pause, "update_in_training": case_update_in_training,
+         "reset_in_update": case_reset_in_update}
 
 
 def read_record(answers, streams, vref, delay, trim, burst):
