@@ -890,6 +890,122 @@ are the counts at commit 75a1a95. ``track_ctrl`` alone synthesises to 396 generi
 of them flip-flops. Before the trackers were shared (commit 3e4fd09) the same
 counts were 10525 and 7907 generic cells, and 13258 and 9866 of 13469 in the flow.
 
+Drift cases
+~~~~~~~~~~~
+
+The drift cases train at the corner's own point of the model file's ``drift`` table and then
+move the analog side's model with ``Answers.move``. The comparator's tables do not move, so a
+ZQ rerun lands the same pair, and a case that stands for a rerun moves the model with the
+termination set back (``zq_rerun``). Every drift case reads the band that holds code 255 at
+slip 2 (``CROSSING_READ_SLIP``). A strobe that slows can then still step up to the band above
+at slip 1, and the codes equal those of a bring-up at slip 0, because a slip of the same
+parity trains the same codes.
+
+A crossing moves the temperature 1 °C a step from the corner's own point to the hot end of the
+table and then to its cold end (``crossing_temps``): 105 to -10 °C at ss, -10 to 105 °C at ff
+and 25 to 105 to -10 °C at tt. Each step stands for one timer interval of the datasheet, 100 ms
+at its slew of 10 °C/s. The update after a step is requested on ``track_req``, with the model
+moved once the update before it has ended and its termination set back as the interval's ZQ
+rerun would do. On the timer itself (``INTERVAL`` 1, a tick every 16384 cycles) a step costs
+about 0.4 CPU s in Icarus against 0.05 s for a request, and the whole ss crossing took 67 CPU s
+against 19 s. Only ``crossing_timer`` therefore runs on the timer, over 10 steps.
+
+A crossing checks that no track is lost, no update times out and no tracking flag is raised,
+that every update ends within 2500 cycles (5 µs) of ``update``, and that after every step the
+logic's slip is that of the band at its delay on the moved model. At each end of the path the
+delay and VREF codes must be centred on the moved model as in ``normal``, in the band at the
+logic's slip rather than in the band that a first sweep there would take. The note prints the
+model's margins at the trained codes, and at each end of the path at the tracked codes and,
+untracked, at the trained ones.
+
+================== ====== ===================================================================
+case               corner checks
+================== ====== ===================================================================
+crossing_tt        tt     25 to 105 to -10 °C, one update a step, as above
+crossing_ss        ss     105 to -10 °C
+crossing_ff        ff     -10 to 105 °C
+crossing_ss_part   ss     105 to -10 °C with the +3 sigma strobe part
+crossing_timer     tt     25 to 35 °C on the timer at ``INTERVAL`` 1, with a ZQ rerun before each
+                          update
+at_once_ss         ss     the model at -10 °C at once: the margins and whether a training read
+                          at the trained codes passes are printed, then a requested update must
+                          raise ``track_lost`` and the full training must end in mission with
+                          ``track_lost`` alone set and the codes centred on the moved model
+vdd_step_tt        tt     ``supply_step``, the model at 0.665 V, ``supply_settled`` 2000 cycles
+                          later: STATUS bit 24 set, the update at least 500 cycles after the
+                          settled report, and a read given in the wait served only once the codes
+                          are in place, after ``update_done`` or after the full training that a
+                          lost track starts, with the codes centred either way
+update_in_read     tt     ``track_req`` during a mission read, the model 8 °C hotter: the read
+                          keeps its 11 cycles of ``rd_en``, the update starts after it, no code
+                          changes while ``rd_en`` is high, and a read given in the hold is served
+                          after ``update_done``
+update_in_zq_pause tt     a request while ``vddq_changing`` is high starts only after it falls, and
+                          a ZQ stop of 300 cycles inside an update gives exactly two restarts; both
+                          updates end with ``update_done`` and centred codes
+update_in_training tt     ``track_req`` and a ``TRACK`` request during the bring-up's training:
+                          no update then or in the 2000 cycles after mission, a normal bring-up
+reset_in_update    tt     ``rst_n`` low for 20 cycles, 300 cycles into an update: no output X or Z
+                          from three cycles into reset to 440 cycles after, then a normal
+                          bring-up on the moved model
+past_window        tt     the model 20 °C hotter at once, as ``at_once_ss``
+================== ====== ===================================================================
+
+The table gives the model's margins of the nominal part on seed 1 at commit df7cad0. Every
+update took 811 to 879 cycles (1.62 to 1.76 µs), and no crossing of the nominal part stepped a
+band.
+
+====== =================== ================================= =================================
+corner trained             tracked at the end                untracked at the end
+====== =================== ================================= =================================
+tt     34.4 mV, 0.213 UI   105 °C: 34.2 mV, 0.209 UI         105 °C: -1.0 mV, -0.004 UI
+                           -10 °C: 34.5 mV, 0.215 UI         -10 °C: 39.3 mV, 0.156 UI
+ss     29.7 mV, 0.189 UI   -10 °C: 28.5 mV, 0.171 UI         -10 °C: -74.6 mV, -0.170 UI
+ff     36.6 mV, 0.219 UI   105 °C: 36.8 mV, 0.226 UI         105 °C: -6.1 mV, -0.019 UI
+====== =================== ================================= =================================
+
+The delay moves from 134 to 112 and 147 at tt, from 112 to 147 at ss and from 106 to 76 at ff.
+At the whole range at once (``at_once_ss``) the trained codes have -76.1 mV and -0.180 UI and
+no bit's training read passes. The update reads 802 cycles before it loses its track, and the
+full training takes 45.5 µs to delay 61 at slip 5. Past the window (``past_window``) the
+training reads still pass at 31.8 mV and 0.163 UI, the update is lost after 819 cycles and the
+full training takes 28.3 µs. In ``update_in_read`` the update changes its codes 49 times, 47 of
+them in the cycle in which ``rd_en`` falls, while ``odt_en`` is still high.
+
+Two drift cases are listed misses. In ``vdd_step_tt`` the update after the step is lost as
+expected, but ``bus_hold`` falls in the cycle after ``track_lost`` while the sequencer is still
+in mission, so the read kept since the step is served at once, at the codes that lost their
+track (2.7 mV and 0.010 UI on the model), before the full training of 40.4 µs. In
+``crossing_ss_part`` the update at -3 °C is lost on a lone zero that passes at the first code of
+the lower window: the lone zeros' reach below the byte's run is stored at 105 °C (17 codes),
+while cold they reach 21 codes below it, because a delay code is about 10 % fewer ps. The full
+training that follows measures 21, and the crossing ends centred.
+
+In the same run the whole logic bench printed a CPU time of 447 s. The lines of the twelve
+drift cases add up to 165 s, of which the four crossings on ``track_req`` take 81 s.
+
+The blocks bench calls ``logicbench.crossing(model_file, folder, seed, part_sigma=0.0,
+temps=None, vdd=None, read_slip=2, report_checks=True, drive="request")``. It runs the bring-up
+at the first temperature of ``temps`` (``crossing_temps`` of the file by default) and an update
+after each further one, at ``vdd`` (None for the corner's own). It returns a ``Crossing`` with
+``trained`` (a ``Bringup``), ``steps``, ``check_failures`` and ``note``. With ``report_checks``
+the failures of the checks above are returned, and without it they raise.
+
+======================================== ================================================
+step field                               contents
+======================================== ================================================
+temp_c, vdd                              the condition of the model that the update read
+delay_code, trim_code, slip, vref_codes  the codes after the update, or after the full
+                                         training that a lost track started
+update_cycles                            word cycles from ``update`` to ``update_done`` or
+                                         ``track_lost``
+band_step                                the update moved to the band one UI away
+track_lost                               the update lost its track
+end                                      done, lost or timeout
+flags                                    every flag of ``STATUS``, the tracking flags
+                                         ([18] to [21]) included
+======================================== ================================================
+
 Data path
 ---------
 
