@@ -131,17 +131,6 @@ EXPECTED_MISSES = {
                    "103 mV, against 55 mV at 119 mV on the pad alone, so an eye moved up by 45 mV still "
                    "holds the VDDQ/4 code 64 and reaches above the top of the VREF range (0.2 V at tt); "
                    "the VREF codes end at 63 to 66, where the case wants them above 80",
-    "vdd_step_tt": "the update after the 5 % VDD step loses its track (819 cycles), as expected, but the read "
-                   "kept since the step is served in the cycle after track_lost, at the codes that lost "
-                   "their track (untracked margin 2.7 mV, 0.010 UI on the model), before the full "
-                   "training (40.4 us) starts: track_ctrl drops bus_hold in the cycle after track_lost, "
-                   "with its retrain pulse, and the sequencer is still in mission in that cycle",
-    "crossing_ss_part": "the +3 sigma part's update at -3 C (109th of 115) loses its track on a lone zero, "
-                        "not on an edge: rd_train keeps the lone zeros' reach below the byte's run from "
-                        "training at 105 C (17 codes), so with the stored lower edge at 99 the window "
-                        "starts at code 78, where the even bits' lone zeros still pass, because cold "
-                        "they reach 21 codes below the run (a delay code is about 10 % fewer ps); the "
-                        "full training that follows measures 21 and the crossing ends centred",
 }
 
 

@@ -216,7 +216,8 @@ module dq_ctrl_top (
     logic rd_cmd_last, wr_cmd_last;
     logic command_lost;
     assign mission_on    = mission && mission_enable;
-    assign read_hold     = bus_hold || step_wait;
+    // A lost track leaves codes off the eye, so reads wait through the cycle that starts the retraining
+    assign read_hold     = bus_hold || step_wait || retrain;
     assign read_mission  = mission_on && (rd_cmd || read_kept) && !read_hold && bus_free;
     assign write_mission = mission_on && (wr_cmd || write_kept) && !bus_hold && bus_free
                            && !(read_mission && (read_kept || write_kept));

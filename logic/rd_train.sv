@@ -242,6 +242,9 @@ module rd_train #(
     logic               restart_pending;
     logic [7:0]         found_low;
     logic [7:0]         found_high;
+    logic               zero_low_seen;
+    logic [7:0]         zero_low;
+    logic [7:0]         zero_high;
     logic signed [12:0] track_sum;
     logic [8:0]         low_margin;
     logic [8:0]         high_margin;
@@ -319,6 +322,13 @@ module rd_train #(
     assign step_down    = !near_low && near_high && spacing_known && down_slip_ok
                        && down_need <= {2'd0, found_low};
     assign step_move    = step_up ? band_spacing : step_down ? -band_spacing : 8'd0;
+
+    // The lone zeros' reach past the byte's run, measured again by each update at its own
+    // temperature, because a delay code spans fewer ps when the die is cold
+    logic [8:0] reach_low_diff;
+    logic [8:0] reach_high_diff;
+    assign reach_low_diff  = {1'b0, found_low} + 9'd1 - {1'b0, zero_low};
+    assign reach_high_diff = {1'b0, zero_high} + 9'd1 - {1'b0, found_high};
 
     // Last code of the sweep, registered because the code is held for a whole read before
     // the trackers take it
@@ -484,6 +494,9 @@ module rd_train #(
             restart_pending <= 1'b0;
             found_low       <= 8'd0;
             found_high      <= 8'd0;
+            zero_low_seen   <= 1'b0;
+            zero_low        <= 8'd0;
+            zero_high       <= 8'd0;
             track_sum       <= 13'sd0;
             update_done     <= 1'b0;
             track_lost      <= 1'b0;
@@ -607,6 +620,10 @@ module rd_train #(
                                     found_low <= sweep_code;
                                     low_seen  <= 1'b1;
                                 end
+                                if (zero_miss != 8'hFF && !zero_low_seen) begin
+                                    zero_low      <= sweep_code;
+                                    zero_low_seen <= 1'b1;
+                                end
                                 if ((track_first && zero_miss != 8'hFF)
                                     || (sweep_end && (zero_miss != 8'd0 || mismatch != 8'd0)))
                                     track_bad <= 1'b1;
@@ -617,6 +634,7 @@ module rd_train #(
                                     found_high <= sweep_code;
                                     high_seen  <= 1'b1;
                                 end
+                                if (zero_miss != 8'hFF) zero_high <= sweep_code;
                                 if ((track_first && (zero_miss != 8'd0 || mismatch != 8'd0))
                                     || (sweep_end && zero_miss != 8'hFF))
                                     track_bad <= 1'b1;
@@ -803,6 +821,8 @@ module rd_train #(
                                 trained_delay <= found_middle + step_move;
                                 edge_low      <= found_low + step_move;
                                 edge_high     <= found_high + step_move;
+                                reach_low     <= reach_low_diff[8] ? 8'd0 : reach_low_diff[7:0];
+                                reach_high    <= reach_high_diff[8] ? 8'd0 : reach_high_diff[7:0];
                                 if (step_up) slip <= up_slip;
                                 if (step_down) slip <= down_slip;
                             end
@@ -845,6 +865,7 @@ module rd_train #(
                         track_bad       <= 1'b0;
                         low_seen        <= 1'b0;
                         high_seen       <= 1'b0;
+                        zero_low_seen   <= 1'b0;
                         track_sum       <= 13'sd0;
                         restart_pending <= 1'b0;
                         trn_burst       <= 1'b0;
