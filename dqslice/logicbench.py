@@ -112,6 +112,10 @@ CASES = [
     # the strobe part 3 sigma above the draws' mean, which the ss margin row judges
     Case("crossing_ss_part", "crossing", "ss",
          settings={"read_slip": CROSSING_READ_SLIP, "part_sigma": 3.0, "allowed_flags": ["trim_limit"]}),
+    # the +3 sigma part at ff trains a wide run with little room below it, and heated its lone
+    # zeros' window reaches below code 0, where no band one UI away fits the range
+    Case("crossing_ff_part", "crossing", "ff",
+         settings={"read_slip": CROSSING_READ_SLIP, "part_sigma": 3.0, "allowed_flags": ["trim_limit"]}),
     Case("crossing_timer", "crossing", "tt",
          settings={"read_slip": CROSSING_READ_SLIP, "drive": "timer", "temps": [25.0 + k for k in range(11)]}),
     Case("at_once_ss", "jump", "ss", settings={"read_slip": CROSSING_READ_SLIP, "temp_c": -10.0}),

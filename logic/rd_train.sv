@@ -267,6 +267,15 @@ module rd_train #(
     assign high_first  = high_from[8] ? 8'd0 : high_from[7:0];
     assign high_last   = |high_to[9:8] ? 8'd255 : high_to[7:0];
 
+    // A window that the lone zeros' reach takes past an end of the range still finds the
+    // byte's edge, but not the lone zeros' own edges there, so the update then keeps the trim
+    // and the stored reach on that side. This is the case at ff, where the run is wide and a
+    // band one UI away does not fit the range.
+    logic low_clipped;
+    logic high_clipped;
+    assign low_clipped  = low_from[9];
+    assign high_clipped = |high_to[9:8];
+
     // Lone zeros that pass at this code, the even DQ bits' count less the odd DQ bits'. Summed
     // over a window, with the lower window's sign turned, it is the same split as
     // split_train once every lone zero has both edges inside its windows.
@@ -288,8 +297,6 @@ module rd_train #(
     // when the stepped windows fit it.
     logic               track_found;
     logic signed [13:0] split_change;
-    logic [8:0]         found_sum;
-    logic [7:0]         found_middle;
     logic [8:0]         low_reached;
     logic [8:0]         high_limit;
     logic [9:0]         up_need;
@@ -308,8 +315,6 @@ module rd_train #(
     assign track_found  = !track_bad && low_seen && high_seen
                        && low_reached >= {1'b0, edge_low} && {1'b0, found_high} <= high_limit;
     assign split_change = slip[0] ? 14'(split_train) - 14'(track_sum) : 14'(track_sum) - 14'(split_train);
-    assign found_sum    = {1'b0, found_low} + {1'b0, found_high};
-    assign found_middle = found_sum[8:1];
     assign up_need      = {2'd0, band_spacing} + {1'b0, high_margin};
     assign down_need    = {2'd0, band_spacing} + {1'b0, low_margin};
     assign near_low     = {1'b0, found_low} < low_margin;
@@ -323,12 +328,27 @@ module rd_train #(
                        && down_need <= {2'd0, found_low};
     assign step_move    = step_up ? band_spacing : step_down ? -band_spacing : 8'd0;
 
+    // One read a code decides each edge, so noise at a slow corner moves a found edge by a few
+    // codes from one update to the next. The stored edges go halfway to the found ones,
+    // rounded towards them, which halves that scatter at a lag of under a code at the
+    // datasheet's slew, and the delay is set to the middle of the stored edges.
+    logic [8:0] low_pair;
+    logic [8:0] high_pair;
+    logic [7:0] kept_low;
+    logic [7:0] kept_high;
+    logic [8:0] kept_sum;
+    assign low_pair  = {1'b0, edge_low} + {1'b0, found_low} + {8'd0, found_low > edge_low};
+    assign high_pair = {1'b0, edge_high} + {1'b0, found_high} + {8'd0, found_high > edge_high};
+    assign kept_low  = low_pair[8:1];
+    assign kept_high = high_pair[8:1];
+    assign kept_sum  = {1'b0, kept_low} + {1'b0, kept_high};
+
     // The lone zeros' reach past the byte's run, measured again by each update at its own
     // temperature, because a delay code spans fewer ps when the die is cold
     logic [8:0] reach_low_diff;
     logic [8:0] reach_high_diff;
-    assign reach_low_diff  = {1'b0, found_low} + 9'd1 - {1'b0, zero_low};
-    assign reach_high_diff = {1'b0, zero_high} + 9'd1 - {1'b0, found_high};
+    assign reach_low_diff  = {1'b0, kept_low} + 9'd1 - {1'b0, zero_low};
+    assign reach_high_diff = {1'b0, zero_high} + 9'd1 - {1'b0, kept_high};
 
     // Last code of the sweep, registered because the code is held for a whole read before
     // the trackers take it
@@ -624,7 +644,7 @@ module rd_train #(
                                     zero_low      <= sweep_code;
                                     zero_low_seen <= 1'b1;
                                 end
-                                if ((track_first && zero_miss != 8'hFF)
+                                if ((track_first && (low_clipped ? mismatch == 8'd0 : zero_miss != 8'hFF))
                                     || (sweep_end && (zero_miss != 8'd0 || mismatch != 8'd0)))
                                     track_bad <= 1'b1;
                             end else begin
@@ -636,7 +656,7 @@ module rd_train #(
                                 end
                                 if (zero_miss != 8'hFF) zero_high <= sweep_code;
                                 if ((track_first && (zero_miss != 8'd0 || mismatch != 8'd0))
-                                    || (sweep_end && zero_miss != 8'hFF))
+                                    || (sweep_end && (high_clipped ? mismatch == 8'd0 : zero_miss != 8'hFF)))
                                     track_bad <= 1'b1;
                             end
                             if (restart_pending) begin
@@ -818,11 +838,11 @@ module rd_train #(
                                     trim_code  <= trim_next;
                                     trim_limit <= trim_next == 6'sd31 || trim_next == -6'sd31;
                                 end
-                                trained_delay <= found_middle + step_move;
-                                edge_low      <= found_low + step_move;
-                                edge_high     <= found_high + step_move;
-                                reach_low     <= reach_low_diff[8] ? 8'd0 : reach_low_diff[7:0];
-                                reach_high    <= reach_high_diff[8] ? 8'd0 : reach_high_diff[7:0];
+                                trained_delay <= kept_sum[8:1] + step_move;
+                                edge_low      <= kept_low + step_move;
+                                edge_high     <= kept_high + step_move;
+                                if (!low_clipped)  reach_low  <= reach_low_diff[8] ? 8'd0 : reach_low_diff[7:0];
+                                if (!high_clipped) reach_high <= reach_high_diff[8] ? 8'd0 : reach_high_diff[7:0];
                                 if (step_up) slip <= up_slip;
                                 if (step_down) slip <= down_slip;
                             end
@@ -885,7 +905,7 @@ module rd_train #(
                             track_lost <= 1'b1;
                             state      <= IDLE;
                         end else begin
-                            centre_sum   <= 15'(split_change) <<< 1;
+                            centre_sum   <= (low_clipped || high_clipped) ? 15'sd0 : 15'(split_change) <<< 1;
                             trim_product <= 23'sd0;
                             state        <= TRIM_SCALE;
                         end

@@ -370,7 +370,8 @@ def test_update_follows_a_moved_run(tmp_path):
     trained, steps = track(tmp_path, THREE_BANDS, [(-3, 0.0), (-1, 0.0)])
     print(trained, steps)
     assert [(step["outcome"], step["band_step"]) for step in steps] == [("DONE", 0)] * 2
-    assert [(step["delay"], step["low"], step["high"]) for step in steps] == [(127, 91, 163), (129, 93, 165)]
+    # the stored edges go halfway to the found ones (91/163, then 93/165), rounded towards them
+    assert [(step["delay"], step["low"], step["high"]) for step in steps] == [(128, 92, 164), (129, 93, 165)]
     assert all((step["slip"], step["trim"]) == (4, -7) for step in steps)
 
     # 21 codes around the lower edge and 12 around the upper one, 18 cycles a code
@@ -391,7 +392,7 @@ def test_update_moves_the_trim_by_the_odd_timing(tmp_path, bands):
 
 @pytest.mark.parametrize("old, new, trim", [
     # one pass read on the two passes' scale moves half as far
-    ("centre_sum   <= 15'(split_change) <<< 1;", "centre_sum   <= 15'(split_change);", -9),
+    ("15'sd0 : 15'(split_change) <<< 1;", "15'sd0 : 15'(split_change);", -9),
     # the groups not swapped at an odd slip move the wrong way
     ("assign split_change = slip[0] ?", "assign split_change = 1'b0 ?", -2),
 ])
@@ -404,33 +405,34 @@ def test_update_with_a_wrong_odd_timing_scale_or_sign_fails(tmp_path, old, new, 
 
 @pytest.mark.parametrize("slips, stepped_slip", [((4, 3), 3), ((3, 4), 4)])
 def test_update_steps_to_the_next_band_near_range_end(tmp_path, slips, stepped_slip):
-    """The run drops 3 codes an update. Once its lower edge lies within the window and the
+    """The run drops a code an update. Once its lower edge lies within the window and the
     lone zeros' reach of code 0 (15 < 4 + 12), the update moves to the band 107 codes up, with
     the slip that the first sweep saw there."""
     bands = ((40, 110, slips[0]), (147, 217, slips[1]))
-    updates = [(-3 * (number + 1), 0.0) for number in range(8)] + [(-24, 0.0), (-26, 0.0)]
+    updates = [(-(number + 1), 0.0) for number in range(24)] + [(-25, 0.0), (-26, 0.0)]
     trained, steps = track(tmp_path, bands, updates, odd_ps=0.0)
     print(trained, steps)
     assert (trained["delay"], trained["low"], trained["high"], trained["spacing"]) == (75, 39, 111, 107)
-    assert [step["band_step"] for step in steps] == [0] * 7 + [1, 0, 0]
-    assert [step["slip"] for step in steps] == [slips[0]] * 7 + [stepped_slip] * 3
-    assert (steps[6]["delay"], steps[6]["low"], steps[6]["high"]) == (54, 18, 90)
-    assert (steps[7]["delay"], steps[7]["low"], steps[7]["high"]) == (51 + 107, 15 + 107, 87 + 107)
-    assert (steps[9]["delay"], steps[9]["low"], steps[9]["high"]) == (156, 120, 192)
+    assert [step["band_step"] for step in steps] == [0] * 23 + [1, 0, 0]
+    assert [step["slip"] for step in steps] == [slips[0]] * 23 + [stepped_slip] * 3
+    assert (steps[22]["delay"], steps[22]["low"], steps[22]["high"]) == (52, 16, 88)
+    assert (steps[23]["delay"], steps[23]["low"], steps[23]["high"]) == (51 + 107, 15 + 107, 87 + 107)
+    assert (steps[25]["delay"], steps[25]["low"], steps[25]["high"]) == (156, 120, 192)
     assert all(step["outcome"] == "DONE" for step in steps)
 
 
 def test_update_steps_down_near_the_top(tmp_path):
     """A band short of room at code 10 leaves the band at 117 to 182, whose spacing comes from
-    the band below. The run rises 3 codes an update until its upper edge lies within the
+    the band below. The run rises a code an update until its upper edge lies within the
     window and reach of code 255 (249 + 4 + 3 > 255)."""
-    updates = [(3 * (number + 1), 0.0) for number in range(22)]
+    updates = [(number + 1, 0.0) for number in range(68)]
     trained, steps = track(tmp_path, ((10, 75, 5), (117, 182, 4)), updates, odd_ps=0.0)
     print(trained, steps[-2:])
     assert (trained["delay"], trained["low"], trained["high"], trained["spacing"]) == (149, 116, 183, 107)
-    assert [step["band_step"] for step in steps] == [0] * 21 + [1]
-    assert (steps[-1]["slip"], steps[-1]["delay"]) == (5, (182 + 249) // 2 - 107)
-    assert (steps[-1]["low"], steps[-1]["high"]) == (182 - 107, 249 - 107)
+    assert [step["band_step"] for step in steps] == [0] * 65 + [1, 0, 0]
+    assert (steps[65]["slip"], steps[65]["delay"]) == (5, (182 + 249) // 2 - 107)
+    assert (steps[65]["low"], steps[65]["high"]) == (182 - 107, 249 - 107)
+    assert (steps[-1]["slip"], steps[-1]["delay"], steps[-1]["low"], steps[-1]["high"]) == (5, 110, 77, 144)
 
 
 @pytest.mark.parametrize("move", [7, -7])
@@ -448,7 +450,7 @@ def test_restart_sweeps_the_windows_again(tmp_path):
     _, steps = track(tmp_path, THREE_BANDS, [(20, 0.0, 10, -2)])
     print(steps)
     assert (steps[0]["outcome"], steps[0]["reads"]) == ("DONE", 10 + 33)
-    assert (steps[0]["delay"], steps[0]["low"], steps[0]["high"]) == (128, 92, 164)
+    assert (steps[0]["delay"], steps[0]["low"], steps[0]["high"]) == (129, 93, 165)
     _, lost = track(tmp_path, THREE_BANDS, [(20, 0.0)])
     assert lost[0]["outcome"] == "LOST"
 
@@ -1028,7 +1030,7 @@ def test_crossing_on_the_tt_model_file(tmp_path):
 def test_crossing_catches_an_update_that_keeps_the_delay(tmp_path, monkeypatch):
     """A copy of rd_train whose update stores the new edges but leaves the delay where it was
     follows 40 C at tt with no lost track, and the codes end off the middle of the moved run."""
-    logic = patched_logic(tmp_path, "rd_train.sv", "trained_delay <= found_middle + step_move;",
+    logic = patched_logic(tmp_path, "rd_train.sv", "trained_delay <= kept_sum[8:1] + step_move;",
                           "trained_delay <= trained_delay;")
     case = logicbench.Case("crossing", "crossing", "tt",
                            settings={"temps": [25.0 + k for k in range(41)], "read_slip": 2})
@@ -1041,7 +1043,7 @@ def test_crossing_catches_an_update_that_keeps_the_delay(tmp_path, monkeypatch):
 def test_drift_cases_are_listed():
     cases_by_name = {case.name: case for case in logicbench.CASES}
     kinds = {"crossing_tt": "crossing", "crossing_ss": "crossing", "crossing_ff": "crossing",
-             "crossing_ss_part": "crossing", "crossing_timer": "crossing", "at_once_ss": "jump",
+             "crossing_ss_part": "crossing", "crossing_ff_part": "crossing", "crossing_timer": "crossing", "at_once_ss": "jump",
              "vdd_step_tt": "vdd_step", "update_in_read": "update_in_read",
              "update_in_zq_pause": "update_in_zq_pause", "update_in_training": "update_in_training",
              "reset_in_update": "reset_in_update", "past_window": "jump"}
