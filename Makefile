@@ -5,7 +5,7 @@ CORNER ?= tt
 WORDS ?= 8
 STAMP := build/.setup
 
-.PHONY: setup lane blocks wires wires-nominal logic flow flow-plot flow-finish-clean model-data test signoff lane-corners divider clean
+.PHONY: setup lane blocks wires wires-nominal drift logic flow flow-plot flow-finish-clean model-data test signoff lane-corners divider clean
 
 $(STAMP): requirements.txt
 	@echo "setup: Python packages"
@@ -30,6 +30,11 @@ wires: $(STAMP)
 # the nominal part only, with the strobe delay at every code: every wires row but the margins
 wires-nominal: $(STAMP)
 	$(PYTHON) -m dqslice.lane --corner $(CORNER) --wire-scale 2 --full-sweep --folder build/wires-nominal/$(CORNER)
+
+# trained at the corner, the lane run again with the die hot on the trained and on the updated codes
+DRIFT_TEMP ?= 105
+drift: $(STAMP)
+	$(PYTHON) -m dqslice.lane --corner $(CORNER) --drift-temp $(DRIFT_TEMP) --folder build/drift-lane/$(CORNER)
 
 logic: $(STAMP)
 	$(PYTHON) -m dqslice.logicbench

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 import threading
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import common, ctle, impedance, logicbench, model, pulses, sampler, spice, strobe, training, zq
+from . import common, ctle, drift, impedance, logicbench, model, pulses, sampler, spice, strobe, training, zq
 
 UI_PS = 125.0
 DATA = spice.ROOT / "dqslice" / "data"
@@ -38,7 +39,7 @@ class Corner:
 
 
 # characterisers by the run folder below the bench's own, whose ngspice CPU time is printed
-CPU_GROUPS = ("zq", "strobe", "sampler", "ctle", "pulses", "impedance", "strobe_parts")
+CPU_GROUPS = ("zq", "strobe", "sampler", "ctle", "pulses", "impedance", "strobe_parts", "drift")
 
 
 class Steps:
@@ -57,13 +58,15 @@ class Steps:
         return result
 
 
-def characterise(header, cells, folder, log=print, model_only=False, mismatch=True, full_sweep=False):
+def characterise(header, cells, folder, log=print, model_only=False, mismatch=True, full_sweep=False,
+                 drift_runs=None):
     """Block tables, model, logic bring-up and block figures at the corner of header.
 
     With mismatch off, no mismatch draws are run and only the nominal part is trained, which
     is all that the lane's nominal transistors need. The margin rows take the draws. Without
     the draws the strobe path is measured at sparse codes, unless full_sweep asks for the
-    delay at every code (the delay step row) beside the sparse trim sweep.
+    delay at every code (the delay step row) beside the sparse trim sweep. The drift runs at
+    the other temperature and VDD go with the draws unless drift_runs says otherwise.
 
     blocks_cpu_s is the CPU time of the whole process when characterise returns, so it must
     be the first work of its process. The CPU time of each characteriser is the sum of its
@@ -72,6 +75,7 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = common.header_params(header)
+    drift_runs = mismatch if drift_runs is None else drift_runs
     steps = Steps(log)
     figures = {}
     draws = {} if mismatch else {"seeds": ()}
@@ -95,8 +99,8 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
     pu_code, pd_code = found.pu_code, found.pd_code
     log(f"blocks: ZQ codes pu {pu_code}, pd {pd_code}")
 
-    # transistor tables at those codes, four runs side by side in their own folders
-    with ThreadPoolExecutor(4) as pool:
+    # transistor tables at those codes, side by side in their own folders
+    with ThreadPoolExecutor(5) as pool:
         strobe_job = pool.submit(steps.run, "strobe delay at every code, duty trim and mismatch draws"
                                  if mismatch else "strobe delay at every code, sparse duty trim"
                                  if full_sweep else "strobe delay and duty trim, sparse",
@@ -107,15 +111,20 @@ def characterise(header, cells, folder, log=print, model_only=False, mismatch=Tr
         ctle_job = pool.submit(steps.run, "equaliser", equaliser, header, cells, folder / "ctle", log, **draws)
         pulse_job = pool.submit(steps.run, "pulse responses", pulses.extract, header, cells,
                                 folder / "pulses", pu_code, pd_code)
+        drift_job = pool.submit(steps.run, "drift runs at the other temperatures and VDD", drift.characterise,
+                                header, cells, folder / "drift", pd_code, pu_code, log=log) if drift_runs else None
     (strobe_tables, strobe_details), sampler_tables, ctle_tables, pulse_set = (
         job.result() for job in (strobe_job, sampler_job, ctle_job, pulse_job))
+    drift_table, drift_figures = drift_job.result() if drift_job else (None, {})
+    figures.update(drift_figures)
 
     # the model, its read pulses referred to the pad by the equaliser's DC gain, and the
     # whole bring-up on it
     pulse_set = pulses.referred(pulse_set, ctle_tables.dc_gain)
     link = model.LinkModel(pulse_set, zq_tables, strobe_tables, sampler_tables, params,
                            ctle=dict(dc_gain=ctle_tables.dc_gain, noise_pad_mv_rms=ctle_tables.noise_pad_mv_rms,
-                                     kick_mv=ctle_tables.kick_mv, boost_code=common.BOOST_DEFAULT))
+                                     kick_mv=ctle_tables.kick_mv, boost_code=common.BOOST_DEFAULT),
+                           drift=drift_table)
     figures.update({f"ctle_{name}": value for name, value in ctle_tables.figures().items()})
     model_path = folder / "model.json"
     link.to_json(model_path)
@@ -301,6 +310,8 @@ def judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code, 
     margin_mv, margin_ui, by_part = link.judged_margins(points)
     figures.update(margin_mv=margin_mv, margin_ui=margin_ui,
                    training_us=max(found.training_us for found in parts.values()))
+    if link.drift is not None:
+        figures.update(untracked_margins(link, points))
 
     # transistor runs of the judged parts beside the model's reach
     with ThreadPoolExecutor(len(parts)) as pool:
@@ -308,11 +319,16 @@ def judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code, 
                                   header, cells, folder / f"strobe_part{part:+g}", pd_code, link, strobe_tables,
                                   part, found, strobe_details["estimate"], steps.log)
                 for part, found in parts.items()}
+        crossing_jobs = {part: pool.submit(steps.run, f"temperature crossing of the {part:+g} sigma strobe part",
+                                           logicbench.crossing, folder / "model.json",
+                                           folder / f"crossing_part{part:+g}", LOGIC_SEED, part_sigma=part)
+                         for part in parts} if link.drift is not None else {}
         reach = steps.run("reach where the logic trains, at each loss", training.trained_reach,
                           folder / "model.json", folder / "reach", parallel=True, log=steps.log)
         figures.update(reach_db=reach.reach_db, reach_steps=len(reach.steps),
                        reach_best_point_db=steps.run("reach at the best point", link.reach_db))
         drawn = {part: job.result() for part, job in jobs.items()}
+        crossed = {part: job.result() for part, job in crossing_jobs.items()}
 
     allowance = trim["step_ps"] + strobe_tables.step_ps
     for part, found in parts.items():
@@ -331,6 +347,10 @@ def judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code, 
     figures.update(strobe_part_trimmed_ps_worst=worst, strobe_part_allowance_ps=allowance,
                    strobe_part_trim_margin_ps=allowance - worst)
 
+    if crossed:
+        figures.update(tracked_figures(link, crossed, steps.log))
+        figures.update(landed(header, cells, folder, pd_code, link, strobe_tables, crossed, allowance, steps))
+
     # where the margin goes: the eye itself, the best point, and no receiver mismatch
     eye = link.pda_eye()
     best_mv, best_ui = link.best_margins()
@@ -339,6 +359,127 @@ def judged(header, cells, folder, link, strobe_tables, strobe_details, pd_code, 
                    margin_best_mv=best_mv, margin_best_ui=best_ui,
                    margin_bound_mv=bound_mv, margin_bound_ui=bound_ui)
     return figures
+
+
+def crossing_ends(link):
+    """Temperatures of the drift table at the corner's own VDD, other than the corner's own."""
+    own_temp, own_vdd, _ = link.condition
+    return sorted({row.temp_c for row in link.drift.conditions[1:]
+                   if abs(row.vdd - own_vdd) < 1e-9 and row.temp_c != own_temp})
+
+
+def untracked_margins(link, points):
+    """Judged margins on the trained codes with the die at each end of the temperature range.
+
+    Nothing follows the move here, neither an update nor a ZQ rerun, so these are the figures
+    that tracking must improve on. The worse end is kept.
+    """
+    figures = {}
+    worst = None
+    for temp_c in crossing_ends(link):
+        margin_mv, margin_ui, _ = link.drift_margins(points, temp_c, zq_rerun=False)
+        tag = f"{temp_c:g}".replace("-", "m")
+        figures.update({f"untracked_margin_mv_t{tag}": margin_mv, f"untracked_margin_ui_t{tag}": margin_ui})
+        worst = (margin_mv, margin_ui) if worst is None else (min(worst[0], margin_mv), min(worst[1], margin_ui))
+    figures.update(untracked_margin_mv=worst[0], untracked_margin_ui=worst[1])
+    return figures
+
+
+def tracked_figures(link, crossed, log=print):
+    """Judged margins over a temperature crossing with an update after each step, and the updates' cost.
+
+    Each step is judged twice on the model moved to its temperature, with the ZQ pair rerun
+    as the timer does: on the codes that the previous update left, which is the drift between
+    two updates, and on the codes of its own update. The worst of every step and part is kept.
+    """
+    worst_mv = worst_ui = math.inf
+    cycles, lost, band_steps, misses = [], 0, 0, 0
+    for part, crossing in crossed.items():
+        for failure in crossing.check_failures:
+            log(f"blocks: the {part:+g} sigma strobe part's crossing misses a check of the logic bench: {failure}")
+        misses += len(crossing.check_failures)
+        codes = (crossing.trained.vref_codes, crossing.trained.delay_code, crossing.trained.dcc_code)
+        for step in crossing.steps:
+            moved = link.moved(step.temp_c, step.vdd, zq_rerun=True)
+            after = (step.vref_codes, step.delay_code, step.trim_code)
+            for point in (codes, after):
+                margin_mv, margin_ui, _ = moved.margins(*point, part_sigma=part)
+                worst_mv, worst_ui = min(worst_mv, margin_mv), min(worst_ui, margin_ui)
+            codes = after
+            cycles.append(step.update_cycles)
+            lost += int(step.track_lost)
+            band_steps += int(step.band_step)
+        last = crossing.steps[-1]
+        log(f"blocks: {part:+g} sigma strobe part crossed to {last.temp_c:g} C in {len(crossing.steps)} updates, "
+            f"delay {crossing.trained.delay_code} -> {last.delay_code}, trim {crossing.trained.dcc_code} -> "
+            f"{last.trim_code}, slip {crossing.trained.slip} -> {last.slip}")
+    if not cycles:
+        raise RuntimeError("the temperature crossings ran no update")
+    return dict(tracked_margin_mv=worst_mv, tracked_margin_ui=worst_ui,
+                update_us_worst=max(cycles) * logicbench.WORD_CLOCK_NS / 1000,
+                update_count=len(cycles), update_track_lost=lost, update_band_steps=band_steps,
+                crossing_check_failures=misses)
+
+
+def landed(header, cells, folder, pd_code, link, strobe_tables, crossed, allowance, steps):
+    """The judged parts on transistors where the crossing's updates leave them, at its last temperature.
+
+    Beside them the nominal path is probed at the codes the updates land on, at the corner's
+    own point and at the last temperature, and the model's move there is compared with the
+    transistors' own.
+    """
+    figures = {}
+    ends = {part: crossing.steps[-1] for part, crossing in crossed.items()}
+    temps = {step.temp_c for step in ends.values()}
+    if len(temps) != 1:
+        raise RuntimeError(f"the crossings end at different temperatures {sorted(temps)}")
+    temp_c = temps.pop()
+    far = drift.moved_header(header, temp_c=temp_c)
+    landing = sorted({step.delay_code for step in ends.values()})
+
+    # probe both ends of the line too, which place the far draws' code changes
+    codes = sorted(set(landing) | {0, strobe.CODES - 1})
+    with ThreadPoolExecutor(2) as pool:
+        probes = {name: pool.submit(steps.run, f"strobe probe of the landing codes, {name}", strobe.probe,
+                                    text, cells, folder / f"landing_probe_{name}", pd_code, codes=codes,
+                                    max_step=drift.PROBE_STEP_PS, log=steps.log)
+                  for name, text in (("own", header), ("far", far))}
+        own, _ = probes["own"].result()
+        moved, _ = probes["far"].result()
+    estimate = strobe.estimate_from(moved)
+    with ThreadPoolExecutor(len(ends)) as pool:
+        parts = {part: pool.submit(steps.run, f"{part:+g} sigma strobe part where the updates leave it at "
+                                   f"{temp_c:g} C", realised_part, far, cells, folder / f"strobe_landed{part:+g}",
+                                   pd_code, link, strobe_tables, part,
+                                   LandedCodes(step.delay_code, step.trim_code), estimate, steps.log)
+                 for part, step in ends.items()}
+        realised = {part: job.result() for part, job in parts.items()}
+
+    # the model's move at the landing codes against the transistors'
+    errors = []
+    for code in landing:
+        d_delay, d_odd, _, _ = link.drift_at(code, temp_c)
+        errors.append(d_delay - (moved[code].delay_ps - own[code].delay_ps))
+        errors.append(d_odd - (moved[code].odd_ps - own[code].odd_ps))
+        figures[f"landing_move_ps_c{code}"] = moved[code].delay_ps - own[code].delay_ps
+    figures["landing_model_error_ps"] = max(errors, key=abs)
+
+    for part, result in realised.items():
+        name = "pos" if part > 0 else "neg"
+        figures.update({f"landed_delay_code_part_{name}": ends[part].delay_code,
+                        f"landed_dcc_code_part_{name}": ends[part].trim_code,
+                        f"landed_trimmed_ps_{name}": result.trimmed.odd_ps})
+    worst = max(abs(result.trimmed.odd_ps) for result in realised.values())
+    figures.update(landed_trimmed_ps_worst=worst, landed_trim_margin_ps=allowance - worst)
+    return figures
+
+
+@dataclass
+class LandedCodes:
+    """Delay and trim of a part after its updates, in the form that realised_part reads."""
+
+    delay_code: int
+    dcc_code: int
 
 
 def corner_inputs(corner_name):

@@ -5,12 +5,13 @@ import json
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, channel, impedance, logic, measure, spice, stimulus
+from . import blocks, channel, drift, impedance, logic, logicbench, measure, spice, stimulus
 from .common import (BITS_PER_BURST, DRAM_EDGE, PARENTS, QCLK_PERIOD, SER4_LATENCY,  # noqa: F401
                    SOURCE_EDGE, STROBE_PERIOD, SUPPLY_RAMP, UI, WIRE_FF_PER_UM, Codes, Timeline,
                    bits_of, ctle_lines, header_params, wire)
@@ -532,6 +533,50 @@ def with_wire_scale(header, scale):
     return header.rstrip("\n") + f"\n.param wire_scale={scale:g}\n"
 
 
+def drift_proof(header_text, cells_text, folder, temp_c, words, log=print):
+    """The lane with the die moved to temp_c after training, on the trained codes and on the updated ones.
+
+    The nominal part is trained on the model at the corner's own point, then the logic follows
+    the temperature to temp_c in steps of a degree with an update after each. ZQ is run again
+    on transistors at temp_c, as the timer does in mission. Both lanes run at temp_c, side by
+    side, and each is compared with the model moved there.
+    """
+    folder = Path(folder)
+    found = blocks.characterise(header_text, cells_text, folder / "blocks", log=log, mismatch=False,
+                                drift_runs=True)
+    blocks.print_figures(found.figures)
+    link = found.link
+    own_temp, own_vdd, _ = link.condition
+    direction = 1 if temp_c > own_temp else -1
+    temps = [own_temp + direction * step for step in range(int(round(abs(temp_c - own_temp))) + 1)]
+    log(f"lane: crossing from {own_temp:g} to {temp_c:g} C on the model in {len(temps) - 1} updates")
+    crossing = logicbench.crossing(found.model_path, folder / "crossing", blocks.LOGIC_SEED, temps=temps)
+    last = crossing.steps[-1]
+    rerun = drift.zq_rerun(header_text, cells_text, folder / "zq_moved", (temp_c, own_vdd), log)
+    moved_header = drift.moved_header(header_text, temp_c=temp_c)
+    runs = {"trained": (found.codes, link.moved(temp_c, zq_rerun=False)),
+            "updated": (Codes(rerun.pu_code, rerun.pd_code, last.vref_codes[blocks.LANE_BIT], last.delay_code,
+                              last.trim_code), link.moved(temp_c, zq_rerun=True))}
+
+    def one(name):
+        codes, moved = runs[name]
+        options = Options(write_arrival=link.write_latency_ps + UI / 2)
+        return run(moved_header, cells_text, folder / f"lane_{name}", codes, options,
+                   timeline=Timeline(burst_bits=16 * words), link=moved, aperture_ps=link.aperture_ps,
+                   log=lambda text: log(f"[{name}] {text}"))
+
+    with ThreadPoolExecutor(2) as pool:
+        results = dict(zip(runs, pool.map(one, runs)))
+    for failure in crossing.check_failures:
+        log(f"lane: the crossing misses a check of the logic bench: {failure}")
+    figures = {"drift_temp_c": temp_c, "drift_updates": len(crossing.steps),
+               "drift_track_lost": sum(int(step.track_lost) for step in crossing.steps),
+               "drift_check_failures": len(crossing.check_failures)}
+    for name, result in results.items():
+        figures.update({f"{name}_{key}": value for key, value in result.items()})
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the transistor lane at one corner.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()),
@@ -546,6 +591,9 @@ def main(argv=None):
     parser.add_argument("--full-sweep", action="store_true",
                         help="without --mismatch, measure the strobe delay at every code (the delay step row)")
     parser.add_argument("--codes", help="pu,pd,vref,delay,dcc to skip the blocks bench while working")
+    parser.add_argument("--drift-temp", type=float,
+                        help="train at the corner, then run the lane with the die at this temperature on the "
+                             "trained codes and on the codes after the updates")
     parser.add_argument("--divider-check", action="store_true",
                         help="run twice with the retimer divider forced into each state")
     args = parser.parse_args(argv)
@@ -556,6 +604,17 @@ def main(argv=None):
 
     def log(text):
         print(text, flush=True)
+
+    if args.drift_temp is not None:
+        try:
+            figures = drift_proof(header_text, cells_text, folder, args.drift_temp, args.words, log)
+        except (spice.SpiceError, measure.MeasureError, logic.LogicError, RuntimeError, ValueError) as error:
+            print(f"lane: failed: {error}", flush=True)
+            return 1
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}", flush=True)
+        (folder / "drift.json").write_text(json.dumps(dict(figures, corner=corner), indent=1) + "\n")
+        return 0
 
     # codes found by the logic on the model, unless given by hand
     link, aperture = None, None
