@@ -409,6 +409,8 @@ def tracked_figures(link, crossed, log=print):
             cycles.append(step.update_cycles)
             lost += int(step.track_lost)
             band_steps += int(step.band_step)
+        if not crossing.steps:
+            raise RuntimeError(f"the {part:+g} sigma strobe part's temperature crossing ran no update")
         last = crossing.steps[-1]
         log(f"blocks: {part:+g} sigma strobe part crossed to {last.temp_c:g} C in {len(crossing.steps)} updates, "
             f"delay {crossing.trained.delay_code} -> {last.delay_code}, trim {crossing.trained.dcc_code} -> "
@@ -455,14 +457,7 @@ def landed(header, cells, folder, pd_code, link, strobe_tables, crossed, allowan
                  for part, step in ends.items()}
         realised = {part: job.result() for part, job in parts.items()}
 
-    # the model's move at the landing codes against the transistors'
-    errors = []
-    for code in landing:
-        d_delay, d_odd, _, _ = link.drift_at(code, temp_c)
-        errors.append(d_delay - (moved[code].delay_ps - own[code].delay_ps))
-        errors.append(d_odd - (moved[code].odd_ps - own[code].odd_ps))
-        figures[f"landing_move_ps_c{code}"] = moved[code].delay_ps - own[code].delay_ps
-    figures["landing_model_error_ps"] = max(errors, key=abs)
+    figures.update(move_error(link, landing, temp_c, own, moved))
 
     for part, result in realised.items():
         name = "pos" if part > 0 else "neg"
@@ -471,6 +466,25 @@ def landed(header, cells, folder, pd_code, link, strobe_tables, crossed, allowan
                         f"landed_trimmed_ps_{name}": result.trimmed.odd_ps})
     worst = max(abs(result.trimmed.odd_ps) for result in realised.values())
     figures.update(landed_trimmed_ps_worst=worst, landed_trim_margin_ps=allowance - worst)
+    return figures
+
+
+def move_error(link, codes, temp_c, own, moved):
+    """The transistors' move of the strobe delay at each code, and the model's largest error.
+
+    own and moved hold the probe's edges by code at the corner's own point and at temp_c. The
+    error is the model's move less the transistors', of the delay and of the odd timing, and
+    the one furthest from zero is kept with its sign.
+    """
+    figures, errors = {}, []
+    for code in codes:
+        d_delay, d_odd, _, _ = link.drift_at(code, temp_c)
+        errors.append(d_delay - (moved[code].delay_ps - own[code].delay_ps))
+        errors.append(d_odd - (moved[code].odd_ps - own[code].odd_ps))
+        figures[f"landing_move_ps_c{code}"] = moved[code].delay_ps - own[code].delay_ps
+    if not errors:
+        raise RuntimeError("no landing code to compare the model's move at")
+    figures["landing_model_error_ps"] = max(errors, key=abs)
     return figures
 
 
