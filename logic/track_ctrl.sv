@@ -71,7 +71,11 @@ module track_ctrl #(
     logic                 fire;
     assign unit_end = &unit_count;
     assign fire     = mission && interval != 16'd0 && unit_end && interval_count + 16'd1 >= interval;
-    assign zq_tick  = fire;
+    // ZQ runs again on each tick, and once a commanded supply step has settled, because the
+    // driver's pull-up legs follow VDD (48.5 ohm at ff after a 5 % step down)
+    logic step_settled;
+    logic step_settled_last;
+    assign zq_tick  = fire || (step_settled && !step_settled_last);
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             unit_count     <= '0;
@@ -106,6 +110,11 @@ module track_ctrl #(
     logic timed_out;
     assign allowed      = mission && enable && !override && trained;
     assign step_wait    = step_pending && trained;
+    assign step_settled = step_pending && step_ready && mission;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) step_settled_last <= 1'b0;
+        else        step_settled_last <= step_settled;
+    end
     assign go           = allowed && (pending || step_pending) && (!step_pending || step_ready)
                           && !zq_busy && !zq_rerun && !vddq_moving && !train_busy
                           && !zq_command && !train_command && !retrain;

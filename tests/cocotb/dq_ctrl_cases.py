@@ -1238,10 +1238,14 @@ async def case_vdd_step(dut, case, model, answers):
     trained = await checked_bringup(dut, case, model, answers, side)
     served = []
 
+    # sample at the clock edge, as the read gate does: read_mission is combinational and can
+    # pulse for a delta cycle while registered inputs settle at the edge
     async def watch_reads():
         while True:
-            await RisingEdge(dut.read_mission)
-            served.append(get_sim_time("ns"))
+            await RisingEdge(dut.wclk)
+            await ReadOnly()
+            if int(dut.read_mission.value):
+                served.append(get_sim_time("ns"))
 
     watcher = cocotb.start_soon(watch_reads())
     dut.supply_settled.value = 0
@@ -1260,10 +1264,13 @@ async def case_vdd_step(dut, case, model, answers):
     updating = cocotb.start_soon(next_update(dut, case["settle_cycles"] + 4 * QUIET_CYCLES))
     await ClockCycles(dut.wclk, case["settle_cycles"])
     settled_ns = get_sim_time("ns")
+    decisions = sum(side.decisions.values())
     dut.supply_settled.value = 1
     update = await updating
     if update is None:
         raise AssertionError("no update followed the settled supply")
+    if sum(side.decisions.values()) == decisions:
+        raise AssertionError("ZQ did not run again between the settled report and the update")
     quiet = round((update["began_ns"] - settled_ns) / WORD_NS)
     if update["began_ns"] < settled_ns or quiet < QUIET_CYCLES:
         raise AssertionError(f"the update began {quiet} cycles after the settled report, before the quiet time")
