@@ -243,6 +243,9 @@ module rd_train #(
     logic [7:0]         found_low;
     logic [7:0]         found_high;
     logic               zero_low_seen;
+    logic               track_retried;
+    logic               inner_miss;
+    assign inner_miss = (track_upper ? track_first : sweep_end) && (mismatch != 8'd0 || zero_miss != 8'd0);
     logic [7:0]         zero_low;
     logic [7:0]         zero_high;
     logic signed [12:0] track_sum;
@@ -515,6 +518,7 @@ module rd_train #(
             found_low       <= 8'd0;
             found_high      <= 8'd0;
             zero_low_seen   <= 1'b0;
+            track_retried   <= 1'b0;
             zero_low        <= 8'd0;
             zero_high       <= 8'd0;
             track_sum       <= 13'sd0;
@@ -631,44 +635,51 @@ module rd_train #(
                         count <= 5'd0;
                         state <= SETTLE;
                         if (sweep == TRACK) begin
-                            track_first <= 1'b0;
-                            track_sum   <= track_upper ? track_sum + 13'(zero_term) : track_sum - 13'(zero_term);
-                            if (!track_upper) begin
-                                // last failing code, every lone zero failing at the first
-                                // code and all passing at the last
-                                if (mismatch != 8'd0) begin
-                                    found_low <= sweep_code;
-                                    low_seen  <= 1'b1;
-                                end
-                                if (zero_miss != 8'hFF && !zero_low_seen) begin
-                                    zero_low      <= sweep_code;
-                                    zero_low_seen <= 1'b1;
-                                end
-                                if ((track_first && (low_clipped ? mismatch == 8'd0 : zero_miss != 8'hFF))
-                                    || (sweep_end && (zero_miss != 8'd0 || mismatch != 8'd0)))
-                                    track_bad <= 1'b1;
+                            // One read a code can miss on noise, so a miss at the run's inner end
+                            // of a window is read once more before it counts
+                            if (inner_miss && !track_retried && !restart_pending) begin
+                                track_retried <= 1'b1;
                             end else begin
-                                // first failing code, all passing at the first code and every
-                                // lone zero failing at the last
-                                if (mismatch != 8'd0 && !high_seen) begin
-                                    found_high <= sweep_code;
-                                    high_seen  <= 1'b1;
+                                track_retried <= 1'b0;
+                                track_first <= 1'b0;
+                                track_sum   <= track_upper ? track_sum + 13'(zero_term) : track_sum - 13'(zero_term);
+                                if (!track_upper) begin
+                                    // last failing code, every lone zero failing at the first
+                                    // code and all passing at the last
+                                    if (mismatch != 8'd0) begin
+                                        found_low <= sweep_code;
+                                        low_seen  <= 1'b1;
+                                    end
+                                    if (zero_miss != 8'hFF && !zero_low_seen) begin
+                                        zero_low      <= sweep_code;
+                                        zero_low_seen <= 1'b1;
+                                    end
+                                    if ((track_first && (low_clipped ? mismatch == 8'd0 : zero_miss != 8'hFF))
+                                        || (sweep_end && (zero_miss != 8'd0 || mismatch != 8'd0)))
+                                        track_bad <= 1'b1;
+                                end else begin
+                                    // first failing code, all passing at the first code and every
+                                    // lone zero failing at the last
+                                    if (mismatch != 8'd0 && !high_seen) begin
+                                        found_high <= sweep_code;
+                                        high_seen  <= 1'b1;
+                                    end
+                                    if (zero_miss != 8'hFF) zero_high <= sweep_code;
+                                    if ((track_first && (zero_miss != 8'd0 || mismatch != 8'd0))
+                                        || (sweep_end && (high_clipped ? mismatch == 8'd0 : zero_miss != 8'hFF)))
+                                        track_bad <= 1'b1;
                                 end
-                                if (zero_miss != 8'hFF) zero_high <= sweep_code;
-                                if ((track_first && (zero_miss != 8'd0 || mismatch != 8'd0))
-                                    || (sweep_end && (high_clipped ? mismatch == 8'd0 : zero_miss != 8'hFF)))
-                                    track_bad <= 1'b1;
-                            end
-                            if (restart_pending) begin
-                                state <= TRACK_START;
-                            end else if (!sweep_end) begin
-                                sweep_code <= sweep_code + 8'd1;
-                            end else if (!track_upper) begin
-                                track_upper <= 1'b1;
-                                track_first <= 1'b1;
-                                sweep_code  <= high_first;
-                            end else begin
-                                state <= TRACK_END;
+                                if (restart_pending) begin
+                                    state <= TRACK_START;
+                                end else if (!sweep_end) begin
+                                    sweep_code <= sweep_code + 8'd1;
+                                end else if (!track_upper) begin
+                                    track_upper <= 1'b1;
+                                    track_first <= 1'b1;
+                                    sweep_code  <= high_first;
+                                end else begin
+                                    state <= TRACK_END;
+                                end
                             end
                         end else if (!sweep_end) begin
                             sweep_code  <= sweep_code + 8'd1;
@@ -886,6 +897,7 @@ module rd_train #(
                         low_seen        <= 1'b0;
                         high_seen       <= 1'b0;
                         zero_low_seen   <= 1'b0;
+                        track_retried   <= 1'b0;
                         track_sum       <= 13'sd0;
                         restart_pending <= 1'b0;
                         trn_burst       <= 1'b0;

@@ -116,7 +116,7 @@ module track_ctrl #(
         else        step_settled_last <= step_settled;
     end
     assign go           = allowed && (pending || step_pending) && (!step_pending || step_ready)
-                          && !zq_busy && !zq_rerun && !vddq_moving && !train_busy
+                          && !zq_tick && !zq_busy && !zq_rerun && !vddq_moving && !train_busy
                           && !zq_command && !train_command && !retrain;
     assign start_update = (state == DRAIN) && go && !bus_busy;
     assign timed_out    = (update_count >= 15'(UPDATE_TIMEOUT - 1));

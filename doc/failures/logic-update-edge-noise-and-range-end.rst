@@ -29,3 +29,18 @@ about 1.2 ps over the whole range at ff, about one trim step. With both changes 
 crossing of the nominal and the plus and minus 3 sigma parts on the tt, ss and ff model files
 followed the whole range without a lost track (logic bench cases ``crossing_ss_part`` and
 ``crossing_ff_part``).
+
+The same noise can fail one read inside the run, at the window's inner end, where the byte
+and every lone zero must pass. In the crossing of the -3 sigma part on the tt model of the
+blocks bench at commit de798fd the update at 9 °C found the byte failing at code 97, the last
+code of its lower window and four codes inside the run, and lost its track. A miss at the
+inner end of a window is now read once more before it counts. With the three changes the 18
+crossings of the nominal and the plus and minus 3 sigma parts, on the committed model files
+and on the blocks bench's models of tt, ss and ff, followed the whole range with no lost
+track.
+
+A ZQ rerun after a settled supply step, added with this work, first opened the bus hold for
+one cycle in the cycle that the step's quiet time ended, because the update was allowed in
+that cycle and barred in the next while ZQ ran. An update is now also barred in the cycle of
+a ZQ tick, and the Icarus scenario ``step`` of ``tb_track.sv`` shows the hold rising only
+when the update starts, 435 cycles after the tick.
