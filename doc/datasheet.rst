@@ -59,7 +59,11 @@ wclk, qclk        in      500 MHz word clock, 2 GHz nibble clock (four phases in
 APB               in/out  8-bit address, 32-bit data register port (``psel`` ... ``pslverr``)
 supply_good       in      supplies are up; bring-up starts when it rises
 vddq_changing     in      stops ZQ calibration while VDDQ moves
-wr_cmd, rd_cmd    in      mission write and read commands
+wr_cmd, rd_cmd    in      mission write and read commands, kept while ``bus_hold`` is high
+track_req         in      requests a tracking update
+supply_step       in      the controller commands a VDD or VDDQ step; mission reads wait
+supply_settled    in      the stepped supply is reported settled
+bus_hold          out     an update holds the bus; commands are kept and served after it
 ================  ======  ==================================================================
 
 The logic's own ports, one a signal, are in ``doc/logic.rst`` (section "Ports").
@@ -87,6 +91,9 @@ address  name             type  use
 0x2C     CYCLES           ro    word-clock cycles from reset release to the first mission
 0x30     TRIM             rw    duty-cycle trim (-31 to +31) and the ratio of trim to delay steps (43)
 0x34     BOOST            rw    read equaliser boost code (0 to 3, reset 2)
+0x40     TRACK            rw    update request, tracking enable, flag clear
+0x44     INTERVAL         rw    update and ZQ timer interval, 16384 cycles a unit (3052, 100 ms)
+0x48     WINDOW           rw    edge window E (4) and band room M (34) in delay codes
 =======  ===============  ====  ==================================================================
 
 Bring-up and training
@@ -99,7 +106,10 @@ the code below, and hands both codes to the driver and the terminations. Read tr
 makes four kinds of sweep on the eight bits at once:
 
 1. A delay sweep over all 256 strobe codes at a VREF near VDDQ/4, which finds the byte's
-   passing run and the read word slip.
+   passing bands, one UI apart and each at its own read word slip. Training takes the lowest
+   band whose run keeps M codes of room to either end of the range, else the band with the
+   most room, so that the run can follow the drift after training (section "Drift after
+   training").
 2. A VREF sweep of each bit over its 128 codes at that delay, which centres each bit's VREF.
 3. Up to three delay sweeps within 88 codes of the delay found so far. A sweep that can
    still move the trim is read with the training burst and the trim burst. Each bit's two

@@ -614,3 +614,89 @@ findings are covered as each row says.
        with the same circuits, the fault failed margin_voltage at 9.9 mV again, its rerun
        took 38.5 CPU minutes and CI's total was 267.1 (48.2 and 290.1 in the CI run of
        709d7dc, the same code but the README).
+
+Findings on drift tracking
+--------------------------
+
+The plan for following the drift after training was read by arithmetic on the probes of the
+built strobe path at tt and on the model files. Tracking is now built (``doc/drift.rst``):
+training's band choice and the tracking update in ``rd_train``, the update scheduling in
+``track_ctrl``, the drift runs in the blocks bench (``dqslice/drift.py``) and the model moved
+by them (``LinkModel.moved``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A window of plus and minus W codes around the code in use cannot hold a run that has
+       moved, so every update falls back to full training.
+     - serious
+     - The update tracks the two stored failing edges, each in a window of plus and minus E
+       codes, with E covering the move between timer updates and two steps.
+     - ``tests/test_logicbench.py`` runs ``rd_train`` in Icarus (``tb_rd_train_track.sv``):
+       a moved run is followed and its edges stored, an edge moved by 7 codes at E = 4 is
+       lost with nothing changed. The logic bench cases ``crossing_tt``, ``crossing_ss``,
+       ``crossing_ff``, ``crossing_ss_part`` and ``crossing_ff_part`` follow the whole
+       temperature range in one-degree steps with no lost track, and the blocks bench runs
+       the same crossing for both judged strobe parts at every corner
+       (``update_track_lost``). ``past_window`` and ``at_once_ss`` move the temperature by
+       20 and 115 °C at once and are recovered by full training.
+   * - W2
+     - The short-delay preference puts runs where the move cuts them at a range end, and the
+       model's bands lay two UI apart.
+     - serious
+     - A band qualifies when its run widened by M on either side stays inside the range; the
+       lowest qualifying band is taken, else the one with most room; an update may step one
+       band with the slip changed by one; the model gives the band one UI away at the next
+       slip.
+     - The model's band at the next slip is pinned in ``tests/test_model.py`` (a shift of one
+       UI reads at slip plus or minus one, and a copy with the sign swapped fails). The band
+       choice and the band step are pinned by the Icarus word-driver and tracking tests in
+       ``tests/test_logicbench.py``, and the logic bench's checks judge every trained code
+       against the band that the rule takes (``check_training``). An update whose lone-zero
+       window reaches an end of the range keeps its trim
+       (``doc/failures/logic-update-edge-noise-and-range-end.rst``).
+   * - W3
+     - With the trim sweep and ZQ inside the update, an update takes about 16 µs at ss
+       against 10 µs, and a ZQ pause time-out halts the byte while the bus is held.
+     - serious
+     - The odd-timing change is read from the update's own pass and moves the trim with no
+       sweep; ZQ reruns on the timer outside the bus hold; in mission a ZQ failure flags and
+       keeps the last pair; an update takes at most 5 µs.
+     - Row ``update_time`` (the longest update of the blocks bench's crossings, at most
+       5 µs). The Icarus test of a moved odd timing moves the trim by the right steps, and
+       copies with the scale halved or the groups unswapped fail. ``tests/test_logic.py``
+       runs ``track_ctrl`` with a ZQ rerun in mission that fails and keeps the pair and
+       mission. Row ``drift_impedance`` is the impedance after ZQ runs again on transistors
+       at the other temperature.
+   * - W4
+     - An update started at a commanded supply step sweeps while the supply still moves and
+       centres off the settled point.
+     - serious
+     - The update after a commanded step waits for the settled report and a quiet time;
+       mission reads wait from the command until it ends; a new step or ZQ stop restarts its
+       sweep.
+     - Logic bench cases ``vdd_step_tt`` (reads held from the step, ZQ run again and the
+       update at least 500 cycles after the settled report, the lost track recovered by full
+       training before the kept read is served), ``update_in_zq_pause`` (restarts),
+       ``update_in_read``, ``update_in_training`` and ``reset_in_update``, and the Icarus
+       tests of ``track_ctrl`` in ``tests/test_logic.py``.
+   * - W5
+     - The drift left after and between updates is not budgeted, and a model moved by the
+       figures at the trained codes is 4 to 5 ps off at the codes that the updates reach.
+     - serious
+     - The move is measured at the codes that the updates land on and the judged parts are
+       realised on transistors there; the margin rows are judged over a whole-range crossing
+       in timer-spaced steps; the datasheet gives the longest timer interval.
+     - Rows ``drift_margin_voltage`` and ``drift_margin_time`` judge both judged parts at ss
+       at every step of the crossing, on the codes before and after each update, on the
+       model moved there. The blocks bench probes the nominal path at the landing codes at
+       both ends (``landing_model_error_ps``) and realises the judged parts on transistors
+       there at the far temperature (``landed_trim_margin_ps``). ``doc/drift.rst`` gives the
+       longest timer interval and the strobe supply's noise limit.
