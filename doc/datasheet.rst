@@ -126,18 +126,48 @@ comparator that never crosses, a pause of ZQ that never ends and a read with no 
 stop the bring-up with a flag in ``STATUS`` (``doc/logic.rst``).
 
 Training time on the model, from reset release to mission, the slowest of the nominal and
-the two judged strobe parts (logic on the model, CI run of 4167624):
+the two judged strobe parts (logic on the model, CI run of faa3201):
 
 ======================  ========  ========  ========  =========
 figure                  tt        ss        ff        limit
 ======================  ========  ========  ========  =========
-ZQ and read training    58.5 us   47.4 us   47.4 us   100 us
+ZQ and read training    47.4 us   47.4 us   41.3 us   100 us
 ======================  ========  ========  ========  =========
 
 The training trace below is the logic's search on the ss model file: each read's delay code
 and each bit's VREF code, marked by whether the burst came back whole.
 
 .. image:: plots/training_trace_ss.png
+
+Drift after training
+--------------------
+
+The strobe path from the pad to the sampler clocks is 2 to 6 UI of CMOS delay, so the
+trained sampling instant moves as the die's temperature and VDD move: by 27 to 74 ps over
+-10 to 105 °C and 0.4 to 1.2 ps/mV, more at long delay codes and at ss (``doc/drift.rst``,
+schematic). In mission the logic follows the move with tracking updates, each a short read of
+the trained run's two failing edges that recentres the delay and moves the duty-cycle trim by
+the odd timing read in the same pass. The timer raises an update and a ZQ rerun every 100 ms
+(``INTERVAL``), and the controller can request one (``track_req``) or announce a supply step
+(``supply_step``, ``supply_settled``). An update holds the bus for at most 1.9 µs, and
+commands given meanwhile are served after it.
+
+===================================================== ==========================================
+figure                                                value
+===================================================== ==========================================
+die temperature slew                                  at most 10 °C/s
+timer interval (reset, longest for that slew)         100 ms, 300 ms
+update time, longest over the crossings               1.86 µs (5 µs limit), logic on the model
+margins at ss over a tracked crossing of -10 to 105 °C 27.1 mV, 0.165 UI (20 mV, 0.15 UI), model
+the same with no tracking, worse end                  -67.0 mV, -0.158 UI, model
+impedance after the move and a ZQ rerun, worst        40.5, 39.9, 40.9 ohm at tt, ss, ff,
+                                                      schematic (36 to 44 ohm)
+full training after a move tracking cannot follow     28 to 46 µs, logic on the model
+VDD noise on the strobe path within a read, ss        below about 2 mV peak
+===================================================== ==========================================
+
+The figures come from the CI run of faa3201; ``doc/drift.rst`` gives them by corner with
+the runs behind them.
 
 Link budget
 -----------
@@ -300,5 +330,8 @@ Limits not met
 
 Every figure that misses its limit or the plan's budget stands in ``signoff/pending`` with its
 reason. Of the specification's rows, only the pad eye at ss misses. The project's own rows,
-the judged strobe parts on transistors at their trained codes and the trained codes' checks,
-are met at every corner in the CI run of 4167624.
+the judged strobe parts on transistors at their trained codes, the trained codes' checks,
+the margins over a tracked temperature crossing at ss, the update time and the impedance after
+the move and ZQ again, are met at every corner in the CI run of faa3201. The judged parts
+realised on transistors where the crossing leaves them keep more odd timing than a trim and a
+delay step at ss, which no row judges (``signoff/pending``).

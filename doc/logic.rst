@@ -514,7 +514,10 @@ A step moves the strobe path by 20 to 34 ps, so mission reads wait from the
 starts only when ``supply_settled`` has been high for 500 cycles (1 µs, the quiet time of
 ZQ calibration) since the step. ``supply_settled`` is synchronised inside and is read only
 from the step onwards, so it must be low within 500 cycles of the step unless the step has
-already settled. A further step before its update starts the wait again.
+already settled. A further step before its update starts the wait again. When the quiet time
+ends, ZQ calibration runs again first, because the driver's pull-up legs follow VDD (48.5 ohm
+at ff after a 5 % step down with the codes held, ``doc/drift.rst``), and the update starts
+once the new pair is in place. No update starts in the cycle of a ZQ tick.
 
 A step during an update pulses ``restart`` to ``rd_train``, which drops what the window has
 read and sweeps again, and the reads then wait for one more update after the new step has
@@ -925,6 +928,8 @@ crossing_tt        tt     25 to 105 to -10 °C, one update a step, as above
 crossing_ss        ss     105 to -10 °C
 crossing_ff        ff     -10 to 105 °C
 crossing_ss_part   ss     105 to -10 °C with the +3 sigma strobe part
+crossing_ff_part   ff     -10 to 105 °C with the +3 sigma strobe part, whose lone zeros' window
+                          reaches below code 0 when the die is hot
 crossing_timer     tt     25 to 35 °C on the timer at ``INTERVAL`` 1, with a ZQ rerun before each
                           update
 at_once_ss         ss     the model at -10 °C at once: the margins and whether a training read
@@ -932,8 +937,9 @@ at_once_ss         ss     the model at -10 °C at once: the margins and whether 
                           raise ``track_lost`` and the full training must end in mission with
                           ``track_lost`` alone set and the codes centred on the moved model
 vdd_step_tt        tt     ``supply_step``, the model at 0.665 V, ``supply_settled`` 2000 cycles
-                          later: STATUS bit 24 set, the update at least 500 cycles after the
-                          settled report, and a read given in the wait served only once the codes
+                          later: STATUS bit 24 set, ZQ run again and the update at least 500
+                          cycles after the settled report, and a read given in the wait served
+                          only once the codes
                           are in place, after ``update_done`` or after the full training that a
                           lost track starts, with the codes centred either way
 update_in_read     tt     ``track_req`` during a mission read, the model 8 °C hotter: the read
@@ -951,38 +957,35 @@ reset_in_update    tt     ``rst_n`` low for 20 cycles, 300 cycles into an update
 past_window        tt     the model 20 °C hotter at once, as ``at_once_ss``
 ================== ====== ===================================================================
 
-The table gives the model's margins of the nominal part on seed 1 at commit df7cad0. Every
-update took 811 to 879 cycles (1.62 to 1.76 µs), and no crossing of the nominal part stepped a
-band.
+The table gives the model's margins of the nominal part on seed 1 at commit 9e1a0ce. Every
+update took 811 to 930 cycles (1.62 to 1.86 µs), and no crossing stepped a band.
 
 ====== =================== ================================= =================================
 corner trained             tracked at the end                untracked at the end
 ====== =================== ================================= =================================
-tt     34.4 mV, 0.213 UI   105 °C: 34.2 mV, 0.209 UI         105 °C: -1.0 mV, -0.004 UI
-                           -10 °C: 34.5 mV, 0.215 UI         -10 °C: 39.3 mV, 0.156 UI
-ss     29.7 mV, 0.189 UI   -10 °C: 28.5 mV, 0.171 UI         -10 °C: -74.6 mV, -0.170 UI
-ff     36.6 mV, 0.219 UI   105 °C: 36.8 mV, 0.226 UI         105 °C: -6.1 mV, -0.019 UI
+tt     34.4 mV, 0.213 UI   105 °C: 34.6 mV, 0.217 UI         105 °C: -1.0 mV, -0.004 UI
+                           -10 °C: 34.3 mV, 0.211 UI         -10 °C: 39.3 mV, 0.156 UI
+ss     29.7 mV, 0.189 UI   -10 °C: 29.2 mV, 0.181 UI         -10 °C: -74.6 mV, -0.170 UI
+ff     36.6 mV, 0.219 UI   105 °C: 36.5 mV, 0.217 UI         105 °C: -6.1 mV, -0.019 UI
 ====== =================== ================================= =================================
 
-The delay moves from 134 to 112 and 147 at tt, from 112 to 147 at ss and from 106 to 76 at ff.
+The delay moves from 134 to 112 and 147 at tt, from 112 to 147 at ss and from 106 to 77 at ff.
 At the whole range at once (``at_once_ss``) the trained codes have -76.1 mV and -0.180 UI and
-no bit's training read passes. The update reads 802 cycles before it loses its track, and the
-full training takes 45.5 µs to delay 61 at slip 5. Past the window (``past_window``) the
-training reads still pass at 31.8 mV and 0.163 UI, the update is lost after 819 cycles and the
-full training takes 28.3 µs. In ``update_in_read`` the update changes its codes 49 times, 47 of
-them in the cycle in which ``rd_en`` falls, while ``odt_en`` is still high.
+no bit's training read passes. The update reads 819 cycles before it loses its track, and the
+full training takes 45.5 µs to delay 60 at slip 5. Past the window (``past_window``) the
+training reads still pass at 31.8 mV and 0.163 UI, the update is lost after 836 cycles and the
+full training takes 28.3 µs. In ``vdd_step_tt`` ZQ runs again once the supply has settled, the
+update after it is lost because the step moves the strobe by about 25 codes, and the full
+training takes 40.4 µs, with the read kept since the step served after it, 48.2 µs after the
+step. In ``update_in_read`` the update changes its codes 49 times, 47 of them in the cycle in
+which ``rd_en`` falls, while ``odt_en`` is still high.
 
-Two drift cases are listed misses. In ``vdd_step_tt`` the update after the step is lost as
-expected, but ``bus_hold`` falls in the cycle after ``track_lost`` while the sequencer is still
-in mission, so the read kept since the step is served at once, at the codes that lost their
-track (2.7 mV and 0.010 UI on the model), before the full training of 40.4 µs. In
-``crossing_ss_part`` the update at -3 °C is lost on a lone zero that passes at the first code of
-the lower window: the lone zeros' reach below the byte's run is stored at 105 °C (17 codes),
-while cold they reach 21 codes below it, because a delay code is about 10 % fewer ps. The full
-training that follows measures 21, and the crossing ends centred.
+The first runs of ``vdd_step_tt``, ``crossing_ss_part`` and the blocks bench's crossings of the
+judged parts found four faults of the logic, each fixed and described with its case in
+``doc/failures/logic-read-after-lost-track.rst``, ``doc/failures/logic-update-reach-cold.rst``
+and ``doc/failures/logic-update-edge-noise-and-range-end.rst``. No drift case is a listed miss.
 
-In the same run the whole logic bench printed a CPU time of 447 s. The lines of the twelve
-drift cases add up to 165 s, of which the four crossings on ``track_req`` take 81 s.
+In the same run the whole logic bench printed a CPU time of 418 s for its 39 tests.
 
 The blocks bench calls ``logicbench.crossing(model_file, folder, seed, part_sigma=0.0,
 temps=None, vdd=None, read_slip=2, report_checks=True, drive="request")``. It runs the bring-up

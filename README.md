@@ -34,11 +34,11 @@ Every figure below names where it comes from: the schematic (transistor-level ng
 of the blocks with junction estimates and wire loads, no extracted layout) or the model
 (the link model fitted to those runs at the same corner), or the layout (the logic's
 routed block, timed with extracted parasitics). They come from one run of CI on this
-machine, of commit 4167624 (`bash .ci/run` in a fresh clone beside the shared folder, with
+machine, of commit faa3201 (`bash .ci/run` in a fresh clone beside the shared folder, with
 an empty HOME), whose benches are `blocks` and `lane` at tt, ss and ff, `equaliser` at ss
-and `logic` and `flow` once. The commits after it change only the README, the docs, the
-pending list and one logic testbench, and the CI run of e623fb0 gave the same figure for
-every row; the CPU times below are from that later run.
+and `logic` and `flow` once, unless a row names another run. The equaliser's table and the
+rows of blocks whose circuits and codes are unchanged are from the CI run of 4167624, whose
+figures the run of faa3201 repeats.
 
 The lane bench trains a nominal part, because the lane's transistors are nominal. Its
 blocks run without the mismatch draws and measure the strobe at both ends of every coarse
@@ -57,15 +57,15 @@ it uses.
 | bits compared | 256 | 256 | 256 | at least 254 | schematic, lane |
 | read eye height at the receiver pad | 71.2 mV | 67.7 mV | 75.0 mV | at least 70 mV at ss | schematic, lane |
 | read eye width at the receiver pad | 0.68 UI | 0.68 UI | 0.68 UI | at least 0.5 UI at ss | schematic, lane |
-| read eye at the equaliser's differential output, height and width | 194.4 mV, 0.83 UI | 147.8 mV, 0.84 UI | 211.5 mV, 0.80 UI | | schematic, lane |
-| model eye at the equaliser's output on the lane's pattern, and its error | 184.4 mV, 5.2 % | 136.5 mV, 7.7 % | 206.6 mV, 2.3 % | within 20 % | model against schematic |
-| trained sampling instant in the bits at the equaliser's output, first and settled | 0.62, 0.61 UI | 0.32, 0.29 UI | 0.37, 0.36 UI | | schematic, lane |
+| read eye at the equaliser's differential output, height and width | 194.4 mV, 0.83 UI | 147.5 mV, 0.84 UI | 211.5 mV, 0.80 UI | | schematic, lane |
+| model eye at the equaliser's output on the lane's pattern, and its error | 184.4 mV, 5.2 % | 136.5 mV, 7.5 % | 206.6 mV, 2.3 % | within 20 % | model against schematic |
+| trained sampling instant in the bits at the equaliser's output, first and settled | 0.33, 0.32 UI | 0.31, 0.28 UI | 0.37, 0.36 UI | | schematic, lane |
 | write: errors, voltage margin, early and late margin at the fixed point | 0, 24.7 mV, 0.19 / 0.36 UI | 0, 26.2 mV, 0.35 / 0.32 UI | 0, 12.1 mV, 0.33 / 0.36 UI | | schematic, lane |
 | energy per bit, write and read | 0.585 pJ | 0.506 pJ | 0.727 pJ | at most 1.0 pJ at tt | schematic, lane |
 | of which the read equaliser | 0.097 pJ | 0.078 pJ | 0.133 pJ | about 0.1 pJ (plan) | schematic, lane |
-| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim, boost | 47, 57, 55, 35, +2, 2 | 110, 100, 55, 111, +1, 2 | 26, 36, 54, 105, +5, 2 | | logic on the lane bench's model |
-| CPU time of the lane bench's characterisation, sparse strobe codes | 9.5 min | 9.3 min | 9.8 min | 15 min | lane |
-| CPU time per simulated bit of the lane transient | 2.68 s | 2.49 s | 2.96 s | 3 s | lane |
+| lane codes: pull-up, pull-down, VREF of bit 0, delay, trim, boost | 47, 57, 55, 134, +4, 2 | 110, 100, 55, 110, +2, 2 | 26, 36, 53, 106, +4, 2 | | logic on the lane bench's model |
+| CPU time of the lane bench's characterisation, sparse strobe codes | 8.7 min | 8.2 min | 8.7 min | 15 min | lane |
+| CPU time per simulated bit of the lane transient | 2.81 s | 2.39 s | 2.94 s | 3 s | lane |
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
@@ -78,25 +78,31 @@ it uses.
 | strobe duty-cycle error, worst nominal code, seeds 1 to 16, trim at 0 | -12.4 ps | -16.9 ps | -9.2 ps | 1.5 ps (plan) | schematic, blocks |
 | duty trim step, and range each way | 1.09 ps, 26.7 ps | 1.31 ps, 35.1 ps | 0.93 ps, 21.3 ps | | schematic, blocks |
 | strobe draws' pooled sigma of odd timing, and its 90 % upper bound | 4.13, 5.47 ps | 6.18, 8.19 ps | 3.00, 3.98 ps | | schematic, blocks |
-| judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 times the bound | +15.1 / -17.0 ps | +22.6 / -26.9 ps | +11.0 / -13.0 ps | | model |
-| the same of the parts realised on transistors at those codes, trim at 0 | +15.1 / -12.2 ps | +22.6 / -26.7 ps | +10.8 / -13.3 ps | | schematic, blocks |
-| judged parts on transistors at their trained delay and trim, +3 / -3 | +2.39 / +1.00 ps | -0.01 / -2.35 ps | +0.70 / -0.15 ps | a trim and a delay step (2.62, 3.24, 2.31 ps) | schematic, blocks |
+| judged strobe parts' odd timing less the nominal at their trained codes, +3 / -3 times the bound | +14.8 / -18.1 ps | +22.6 / -26.9 ps | +11.0 / -13.0 ps | | model |
+| the same of the parts realised on transistors at those codes, trim at 0 | +14.8 / -17.5 ps | +22.6 / -26.7 ps | +11.6 / -13.3 ps | | schematic, blocks |
+| judged parts on transistors at their trained delay and trim, +3 / -3 | -0.46 / -0.73 ps | +1.11 / -2.35 ps | +1.77 / +0.88 ps | a trim and a delay step (2.62, 3.24, 2.31 ps) | schematic, blocks |
 | strobe drift after the four preamble cycles | 1.7 ps | 2.0 ps | 1.7 ps | | schematic, blocks |
 | sampler offset, even less odd, mean + 3 sigma, at the pad through the equaliser | 8.8 mV | 12.9 mV | 7.7 mV | 8.5 mV (plan) | schematic, blocks |
 | sampler aperture after the clock crossing, at the equaliser's output | 17.8 ps | 24.5 ps | 14.2 ps | | schematic, blocks |
 | largest VREF step over 128 codes | 1.18 mV | 1.12 mV | 1.24 mV | 1.25 mV (plan) | schematic, blocks |
-| trained VREF codes, bits 0 to 7, nominal part | 58 57 57 54 55 50 53 54 | 57 57 57 54 54 49 53 55 | 57 57 57 54 54 52 53 53 | | logic on the model |
-| trained delay code and trim: nominal, +3, -3 part | 36 +1, 222 -12, 36 +18 | 111 +2, 97 -20, 111 +25 | 106 +5, 97 -12, 107 +22 | | logic on the model |
+| trained VREF codes, bits 0 to 7, nominal part | 58 58 57 53 55 51 54 54 | 57 58 56 53 56 50 53 53 | 56 56 55 53 53 50 52 53 | | logic on the model |
+| trained delay code and trim: nominal, +3, -3 part | 134 +3, 123 -16, 133 +23 | 112 +1, 97 -19, 111 +25 | 106 +4, 95 -12, 105 +23 | | logic on the model |
 | peak-distortion eye at the equaliser's output, referred to the pad, with crosstalk | 141.3 mV, 0.80 UI | 137.7 mV, 0.79 UI | 138.2 mV, 0.82 UI | | model |
-| voltage margin of the worse judged part at its trained point, 1e-12 | 27.9 mV | 29.5 mV | 34.9 mV | at least 20 mV at ss | model |
-| time margin of the worse judged part at its trained point, 1e-12 | 0.129 UI | 0.174 UI | 0.203 UI | at least 0.15 UI at ss | model |
+| voltage margin of the worse judged part at its trained point, 1e-12 | 33.3 mV | 27.3 mV | 36.7 mV | at least 20 mV at ss | model |
+| time margin of the worse judged part at its trained point, 1e-12 | 0.196 UI | 0.167 UI | 0.222 UI | at least 0.15 UI at ss | model |
 | margins of the judged parts at their best points | 54.2 mV, 0.163 UI | 48.4 mV, 0.175 UI | 52.9 mV, 0.140 UI | | model |
 | margins with no receiver mismatch, at the best point | 58.9 mV, 0.172 UI | 55.0 mV, 0.194 UI | 58.0 mV, 0.157 UI | | model |
-| reach, trace loss at 4 GHz with positive margin, trained at each loss | 12.50 dB | 13.00 dB | 12.75 dB | at least 9 dB, stretch 10 dB | model, logic on the model |
+| reach, trace loss at 4 GHz with positive margin, trained at each loss | 13.00 dB | 13.00 dB | 12.75 dB | at least 9 dB, stretch 10 dB | model, logic on the model |
 | reach at the best point | 14.55 dB | 14.36 dB | 13.76 dB | | model |
-| training time of the slowest part, ZQ and read training of the byte | 58.5 us | 47.4 us | 47.4 us | at most 100 us | logic on the model |
+| training time of the slowest part, ZQ and read training of the byte | 47.4 us | 47.4 us | 41.3 us | at most 100 us | logic on the model |
 | checks of the logic bench that the trained codes miss, nominal and judged parts | 0 | 0 | 0 | 0 (own row) | logic on the model |
-| CPU time of the blocks bench's characterisation | 37.1 min | 36.8 min | 39.8 min | 15 min | blocks |
+| margins over a crossing of -10 to 105 °C in one-degree steps, an update after each, worse judged part | 33.2 mV, 0.192 UI | 27.1 mV, 0.165 UI | 36.2 mV, 0.208 UI | at least 20 mV and 0.15 UI at ss (own rows) | model, logic on the model |
+| the same on the trained codes with no update, worse end of the range | -0.5 mV, -0.002 UI | -67.0 mV, -0.158 UI | 0.6 mV, 0.002 UI | | model |
+| longest tracking update of the crossings, and the updates | 1.86 us, 390 | 1.79 us, 230 | 1.83 us, 230 | at most 5 us (own row) | logic on the model |
+| impedance furthest from 40 ohm after the move and ZQ again (at -10, -10, 105 °C) | 40.5 ohm | 39.9 ohm | 40.9 ohm | 36 to 44 ohm (own row) | schematic, blocks |
+| strobe delay move from -10 to 105 °C at codes 0 / 128 / 255 | 27.3 / 43.2 / 58.6 ps | 34.6 / 54.6 / 74.3 ps | 21.8 / 34.3 / 46.7 ps | | schematic, `python3 -m dqslice.drift` |
+| judged parts on transistors where the crossing leaves them, worse, against the allowance | 1.05 ps | 3.65 ps | 1.74 ps | a trim and a delay step | schematic, blocks |
+| CPU time of the blocks bench's characterisation | 50.7 min | 46.9 min | 49.1 min | 15 min | blocks |
 
 The read equaliser at its default boost code 2, in the blocks bench of the same run, with
 both samplers on their complementary clocks as its load (`doc/ctle.rst` has how each figure
@@ -152,15 +158,15 @@ trim reaches -35.5 to +35.0 ps at ss and covers the parts at every delay code wi
 1.31 ps at ss, and the trim ratio register resets to 43 for it. The blocks bench realises
 each judged part on transistors at the delay code that the logic trained for it, as a draw
 whose offsets, the corrector's aside, are scaled onto the model's deviation at that code, and
-runs it at the trained trim. At ss and ff the parts land within 0.3 ps of the model's
-deviation and keep at most 2.35 ps, within a trim and a delay step. At tt the +3 part lands
-within 0.1 ps of the model's deviation at delay code 222 and keeps +2.39 ps against 2.62 ps,
-and the -3 part's draw reached -12.2 ps against the model's -17.0 ps (its deviation stopped
-growing with the scale) and keeps +1.00 ps, so the project's own row strobe_part_check is met
-at every corner, by 0.24 ps at tt (CI run of 4167624, schematic). Before read training's last
-sweep over every delay code, the logic trained the +3 part at tt in a delay run cut by code 0,
-where it kept +4.71 ps, and its codes missed the logic bench's delay check (row
-training_checks, `doc/attempts/training_checks_1.rst`).
+runs it at the trained trim. In the CI run of faa3201 every part lands within 0.7 ps of the
+model's deviation at its code and keeps -0.46 and -0.73 ps at tt (delay codes 123 and 133),
++1.11 and -2.35 ps at ss and +1.77 and +0.88 ps at ff, within a trim and a delay step, so the
+project's own row strobe_part_check is met at every corner, by 0.53 ps at ff (schematic).
+Before training chose bands with room to move, the parts at tt trained at codes 222 and 36,
+in bands cut by an end of the range, and the row was met by 0.24 ps at tt (CI run of
+4167624); before read training's last sweep over every delay code, the logic trained the +3
+part at tt in a delay run cut by code 0, where it kept +4.71 ps, and its codes missed the
+logic bench's delay check (row training_checks, `doc/attempts/training_checks_1.rst`).
 
 The lane is error-free at every corner. The doubled strobe receiver raised the energy at tt
 from 0.447 to 0.490 pJ a bit, and the read equaliser, which is on from the read turnaround
@@ -170,22 +176,23 @@ to the end of the read, adds about 0.1 pJ a bit.
 
 ![Eyes at ss](doc/plots/lane_eyes_ss.png)
 
-The logic bench runs twenty-five cases on the committed model files of the three corners
+The logic bench runs 38 cases on the committed model files of the three corners
 (`dqslice/data/`, written by `make model-data` at 77fc48d, with the resized corrector and the
-read equaliser's pulses and offsets): normal bring-up at tt, ss and ff,
-missing ZQ resistor, ZQ stop, a pause that never ends and six pauses late in calibration,
-a new ZQ command after a missing resistor and after a pause time-out, eye off centre in
-VREF, no eye, the eye at eight strobe phases across a UI at each corner, the tt eye 40 ps
-early so that the byte passes at delay code 0 and again a band later, comparator noise
-on the comparison level, a ZQ update between bursts, mission loopback with the equaliser's
-enable checked against the read window, the boost register, a read word slip of
-3, 9 and 14 bits at tt, ss and ff, the nominal and both judged strobe parts at tt, ss and
-ff, and the Icarus reset test. Two cases are listed misses. In `duty_tt` the trims of the
-+3 and -3 parts end two and four codes short of the ideal at tt, with +2.03 and -3.84 ps of
-odd timing left against the case's limits of 1.93 and 1.84 ps, at delay codes 222 and 36,
-whose trim windows reach an end of the delay range. In `vref_offset` the equaliser's eye referred
-to the pad is 141 mV high at tt against 55 mV on the pad, so an eye moved up by 45 mV still
-holds the VDDQ/4 code and the VREF codes need not step outward (`signoff/pending`).
+read equaliser's pulses and offsets, and drift tables added by `python3 -m dqslice.drift`):
+normal bring-up at tt, ss and ff, missing ZQ resistor, ZQ stop, a pause that never ends and
+six pauses late in calibration, a new ZQ command after a missing resistor and after a pause
+time-out, eye off centre in VREF, no eye, the eye at eight strobe phases across a UI at each
+corner, the tt eye 40 ps early, comparator noise on the comparison level, a ZQ update
+between bursts, mission loopback with the equaliser's enable checked against the read
+window, the boost register, a read word slip of 3, 9 and 14 bits, the nominal and both
+judged strobe parts at each corner, and the Icarus reset test. Twelve drift cases follow the
+temperature across its range at each corner and with the +3 sigma part at ss and ff, on the
+timer, at once, past the window, after a 5 % VDD step, and with an update requested during a
+read, a ZQ stop and training and reset during an update (`doc/logic.rst`, section "Drift
+cases"). One case is a listed miss: in `vref_offset` the equaliser's eye referred to the pad
+is 141 mV high at tt against 55 mV on the pad, so an eye moved up by 45 mV still holds the
+VDDQ/4 code and the VREF codes need not step outward (`signoff/pending`). `duty_tt`, a listed
+miss before, passes since training takes the bounded middle band at tt.
 
 Read training shares its run trackers: one for the byte over delay and eight that serve
 the VREF sweep and, in two passes over the window, the training and trim bursts of each
@@ -203,11 +210,10 @@ same lines, and on ideal reads the trim bench gives the same codes as before. Ov
 to 6 each duty part's mean trim error moved by at most 0.4 ps. When the window of the trim
 sweeps reaches code 0 or code 255, read training sweeps the byte once more over every delay
 code after the trim and moves the delay where the best run lies outside the window
-(`doc/logic.rst`, section "Bands cut at both ends of the range"). At tt the +3 part, whose
-byte passes in a run of 59 codes cut by code 0 and one of 66 cut by code 255, then trains to
-code 222 in the longer run, and its bring-up takes 58.5 us, the slowest of the judged parts
-in the CI run of 4167624 (47.4 us at ss and ff); the slowest case of the logic bench is
-61.9 us (`zq_rerun_pause`, with a 20 us ZQ pause), under 100 us.
+(`doc/logic.rst`, section "Bands cut at both ends of the range"). With training's band
+choice the slowest bring-up of the judged parts takes 47.4 us at tt and ss and 41.3 us at ff
+(CI run of faa3201); the slowest case of the logic bench is 61.9 us (`zq_rerun_pause`, with a
+20 us ZQ pause), under 100 us.
 
 The channel is the project's own model of a 40 ohm trace with 7.0 dB of loss at 4 GHz,
 200 fF at each end and two neighbours coupled along the whole trace (`doc/channel.rst`).
@@ -218,11 +224,11 @@ No compliance with a standard is claimed.
 Four planted faults come with the parts that they test, each a patch applied to a copy:
 the read equaliser's stage 2 degeneration resistor entered as 711 ohm instead of 171 takes
 the trained margins at ss to 9.9 mV and 0.088 UI (row margin_voltage, the blocks bench
-rerun at ss, 36.1 CPU minutes), its boost bits wired to each other's capacitors take the
+rerun at ss, 43.4 CPU minutes), its boost bits wired to each other's capacitors take the
 boost's smallest rise between codes to -0.72 dB at ss (row ctle_boost_rise of the short
 bench `equaliser`, 6 CPU seconds of ngspice), the ZQ loop confirming its crossing at the
 code above fails the logic bench, and a post-route change that removes hold buffers fails
-hold_slack by 10.7 ps. All four were caught in the CI run of 4167624. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
+hold_slack by 11.2 ps. All four were caught in the CI run of faa3201. The doubled-wire run is a make target (`make wires CORNER=ss`) and not in CI; its
 runs at the three corners are in `doc/wires.rst`. Every such part, and every figure that is missed, is listed in
 `signoff/pending` with its reason. The crossed corners (slow and cold, fast and hot at low
 supply, passives against transistors) were run outside CI, see `doc/crossed_corners.rst`.
@@ -267,14 +273,15 @@ corners with a 5 % derate, a free placement site on each side of every cell, and
 step of its own on the routed layout with the parasitics that OpenRCX extracts
 (`dqslice/flow.py`, `flow/timing.tcl`). It is the bench `flow` of the sign-off, and `make
 flow` runs it alone, at three threads in `build/flow`. The flow's `make lvs` fails as
-installed and is not called. In the CI run of 4167624 it met setup by 23.2 ps (slow
-corner) and hold by 10.8 ps (fast corner) with no router violations, in 37.8 CPU minutes
-(layout). The logic, with the equaliser's boost register, synthesised to 10,150 cells
+installed and is not called. In the CI run of faa3201, with the tracking update in read
+training and the update scheduling of `track_ctrl`, it met setup by 39.7 ps (slow corner)
+and hold by 11.1 ps (fast corner) with no router violations, in 45.7 CPU minutes (layout);
+in the CI run of 4167624, before drift tracking, it met them by 23.2 and 10.8 ps in 37.8. The logic, with the equaliser's boost register, synthesised to 10,150 cells
 (1,222 registers) at 7ca7577; the cell count of later runs was not read. The
 planted layout fault (`tests/faults/hold_eco_after_route.patch`) is a post-route change
 through the flow's pre-final-report hook that removes a chain of hold buffers and leaves
-the wires as routed; it fails hold_slack by 10.7 ps and reruns only the finishing steps and
-the timing, in 1.2 CPU minutes (CI run of 4167624). Constraints, figures, costs and how a rerun in a used
+the wires as routed; it fails hold_slack by 11.2 ps and reruns only the finishing steps and
+the timing, in 1.4 CPU minutes (CI run of faa3201). Constraints, figures, costs and how a rerun in a used
 folder behaves are in `doc/flow.rst`. `make flow-plot` draws the routed block from the
 flow's GDS:
 
@@ -311,6 +318,13 @@ OUT.png` the model's eye, its 1e-12 contour and the trained points. The datashee
 The boost is the `BOOST` register at 0x34 (bits 1:0, reset 2, the bench channel's code),
 which training does not change.
 
+`make drift CORNER=tt` trains the nominal part at a corner, follows the temperature to 105 °C
+(`DRIFT_TEMP=...` for another) on the model with the logic's updates, runs ZQ again on
+transistors there, and runs the lane at that temperature on the trained and on the updated
+codes side by side; `python3 -m dqslice.drift --corner ss` runs the drift probes alone, and
+with `--model FILE` writes their table into a model file. The drift tracking, its figures and
+the recorded `make drift` run are in `doc/drift.rst`.
+
 `make wires CORNER=ss` runs the lane with every wire load doubled, with the blocks' mismatch
 draws and margins, at one corner, and `make wires-nominal CORNER=ss` the cheaper form that
 trains the nominal part only and measures the strobe delay at every code. Neither is part of
@@ -319,41 +333,48 @@ of f5bef76, which then took 49.9 minutes and 302.5 CPU minutes. The runs made at
 ff, and how the eye, the delay step and range, the margins and the energy move, are in
 `doc/wires.rst`.
 
-The CI run of e623fb0 took 40.4 minutes of wall time and 267.1 CPU minutes on this 8-core
+The CI run of faa3201 took 44.4 minutes of wall time and 317.6 CPU minutes on this 8-core
 machine, with nothing else running (`/usr/bin/time` over `bash .ci/run`, which counts the
-whole process tree), and ended SIGNOFF OPEN with 783 tests passed, 25 of 26 rows met and
-all four planted faults caught; every row's figure is the same as in the CI run of 4167624,
-whose circuits and benches it shares. Every ngspice run takes one of a slot a core
+whole process tree), and ended SIGNOFF OPEN with 982 tests passed, 29 of 30 rows met and all
+four planted faults caught. It is the first run with drift tracking: the drift runs, the
+judged parts' temperature crossings and their realisation where the updates leave them in
+the blocks bench, and twelve drift cases in the logic bench; `make test` now spreads its
+tests over the cores and took 2.2 minutes. Every ngspice run takes one of a slot a core
 (`doc/cost_blocks.rst`), so the sign-off's benches side by side hold eight runs at a time,
 and the flow runs beside them at three threads. The sign-off runs its faults after the
 benches, so the rerun of the blocks bench at ss for the equaliser fault adds its own wall
-time (the four faults took 7.4 minutes). To keep that short, the sampler and ZQ comparator
-seeds run four at a time and the trim sweep and the part draws start beside the strobe's
-delay sweep. Each ngspice run's CPU time is its own, read from its process by `os.wait4`; a
-characterisation's figure is the CPU time of the bench's process and every child it reaped,
-read once at its end (`blocks_cpu_s`). The CPU time of each bench in that run, from the
-figures that the benches print, against the ledger of the architecture's section "Budgets":
+time (the four faults took 9.1 minutes). Each ngspice run's CPU time is its own, read from
+its process by `os.wait4`; a characterisation's figure is the CPU time of the bench's
+process and every child it reaped, read once at its end (`blocks_cpu_s`). The CPU time of
+each bench in that run, from the figures that the benches print, against the ledger of the
+architecture's section "Budgets":
 
 | bench | tt | ss | ff | ledger |
 |---|---|---|---|---|
-| blocks, characterisation with the mismatch draws | 37.1 min | 36.8 min | 39.8 min | 22 a corner with the read equaliser |
-| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 21.9 min | 22.2 min | 23.3 min | |
-| of which the samplers' runs behind the equaliser (`blocks_sampler_cpu_s`) | 6.3 min | 6.2 min | 6.8 min | |
-| of which the equaliser's own runs (`blocks_ctle_cpu_s`) | 1.9 min | 1.5 min | 2.3 min | |
-| lane, characterisation without draws, sparse strobe codes | 9.5 min | 9.3 min | 9.8 min | 7 a corner |
-| lane, transient of 256 bits | 11.4 min (2.68 s a bit) | 10.6 min (2.49 s a bit) | 12.6 min (2.96 s a bit) | 3 s a bit |
-| lane, both | 20.9 min | 20.0 min | 22.5 min | 20 a corner |
-| equaliser, DC gain and boost codes | | 0.1 min | | |
-| flow, at three threads | 36.1 min | | | 40 |
-| logic | 3.7 min | | | 10 with its fault |
-| planted faults: equaliser degeneration (blocks at ss), boost bits (equaliser at ss) | | 38.5 min, 0.1 min | | 22, 10 |
-| planted faults: logic, layout | 3.5 min, 1.2 min | | | (in the logic's 10), 5 |
+| blocks, characterisation with the mismatch draws | 50.7 min | 46.9 min | 49.1 min | 22 a corner with the read equaliser |
+| of which the strobe path's runs (`blocks_strobe_cpu_s`) | 22.8 min | 23.0 min | 24.3 min | |
+| of which the samplers' runs behind the equaliser (`blocks_sampler_cpu_s`) | 7.0 min | 6.9 min | 6.9 min | |
+| of which the equaliser's own runs (`blocks_ctle_cpu_s`) | 2.1 min | 1.4 min | 2.1 min | |
+| of which the drift runs (`blocks_drift_cpu_s`) | 7.2 min | 4.3 min | 4.2 min | |
+| lane, characterisation without draws, sparse strobe codes | 8.7 min | 8.2 min | 8.7 min | 7 a corner |
+| lane, transient of 256 bits | 12.0 min (2.81 s a bit) | 10.2 min (2.39 s a bit) | 12.5 min (2.94 s a bit) | 3 s a bit |
+| lane, both | 20.7 min | 18.4 min | 21.2 min | 20 a corner |
+| equaliser, DC gain and boost codes (its ngspice runs) | | 0.1 min | | |
+| flow, at three threads | 45.7 min | | | 40 |
+| logic | 6.2 min | | | 10 with its fault |
+| planted faults: equaliser degeneration (blocks at ss) | | 43.4 min | | 22 |
+| planted faults: logic, layout | 6.1 min, 1.4 min | | | (in the logic's 10), 5 |
 
-The benches' and faults' figures add up to about 260 CPU minutes; the rest is `make test`
-(its tests took 5.0 minutes of wall time) and the sign-off itself. CI's aim is 30 minutes,
-and it must stay within 45 minutes here and 240 CPU minutes in all, so that it fits CI's 120
-minutes on a 2-core machine: the wall time is met and the aim is missed by 10.4 minutes, and
-the CPU minutes are 27.1 over, so they stand in `signoff/pending` as a budget row. The same
+CI's aim is 30 minutes, and it must stay within 45 minutes here and 240 CPU minutes in all,
+so that it fits CI's 120 minutes on a 2-core machine. The wall time is met by 0.6 minutes and
+the aim is missed by 14.4, and the CPU minutes are 77.6 over, so they stand in
+`signoff/pending` as a budget row. Earlier runs, before drift tracking, follow.
+
+The CI run of e623fb0 took 40.4 minutes and 267.1 CPU minutes, with 783 tests passed, 25 of
+26 rows met and all four faults caught; its benches' and faults' figures added up to about
+260 CPU minutes (blocks 37.1, 36.8 and 39.8 at tt, ss and ff, lane 20.9, 20.0 and 22.5, flow
+36.1, the equaliser fault's rerun 38.5), and the rest was `make test` in one process (5.0
+minutes of wall time) and the sign-off itself. The same
 circuits and benches took 38.8 minutes and 254.6 CPU minutes in the CI run of 4167624, and
 47.1 minutes and 319.1 CPU minutes in that of 87ab023 (only the README changed between
 them), the latter while the host ran slower: the same strobe part-draw deck alone took 35.9
