@@ -50,7 +50,7 @@ pin               kind    function
 ================  ======  ==================================================================
 DQ0 to DQ7        I/O     data pads, LVSTL to VDDQ, 40 ohm driver and 40 ohm read termination
 RDQS_t, RDQS_c    in      read strobe pair, each terminated by 40 ohm to VSS during a read
-ZQ                I/O     external 240 ohm 1 % reference to VSS
+ZQ                I/O     external 240 ohm 1 % reference to VDDQ
 VDD               power   0.7 V core: logic, serialiser, receivers, strobe path
 VDDQ              power   0.5 V I/O: driver pull-ups, VREF DACs, ZQ replica
 VDD_EQ            power   0.7 V for the read equalisers, on their own supply
