@@ -370,11 +370,10 @@ so that it fits CI's 120 minutes on a 2-core machine. The wall time is met by 0.
 the aim is missed by 14.4, and the CPU minutes are 77.6 over, so they stand in
 `signoff/pending` as a budget row. A second run of the same benches, at 4d768ca, took 50.9
 minutes and 364.5 CPU minutes with the same verdict and figures, on a host about 15 % slower,
-so the 45 minutes are missed too (budget_ci_wall in `signoff/pending`). The CI run of
-90dfc8b, which changed only the datasheet's ZQ pin row, took 107.7 minutes and 755.6 CPU
-minutes, again with the same verdict, while this host ran 2.4 to 2.8 times as slowly
-(`make test` 6.1 minutes against 2.2, the sign-off benches 78.6 against 33.1). Earlier runs, before
-drift tracking, follow.
+so the 45 minutes are missed too (budget_ci_wall in `signoff/pending`). The CI runs of
+90dfc8b and c15aa60, which changed only documents, took 107.7 and 83.3 minutes and 755.6 and
+589.1 CPU minutes with the same verdict; `doc/cost_ci.rst` lists every run since drift
+tracking with its phases. Earlier runs, before drift tracking, follow.
 
 The CI run of e623fb0 took 40.4 minutes and 267.1 CPU minutes, with 783 tests passed, 25 of
 26 rows met and all four faults caught; its benches' and faults' figures added up to about
